@@ -1,0 +1,34 @@
+# knotrow: build the controller netlist, regenerate the macro decks, run the tests and sign-off.
+PYTHON ?= python3
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+export TMPDIR := /tmp
+
+.PHONY: all ctrl decks test test-python test-logic check-decks signoff clean
+
+all: ctrl
+
+ctrl: build/ctrl/knotrow_ctrl.spice build/ctrl/knotrow_ctrl_cosim.vvp
+
+build/ctrl/knotrow_ctrl.json build/ctrl/knotrow_ctrl.v &: rtl/knotrow_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build/ctrl
+	yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
+
+build/ctrl/knotrow_ctrl.spice: build/ctrl/knotrow_ctrl.json scripts/ctrl_to_spice.py
+	$(PYTHON) scripts/ctrl_to_spice.py --cells $(STDCELL)/spice/sg13g2_stdcell.spice build/ctrl/knotrow_ctrl.json $@
+
+# the synthesised netlist with the kit's cell models, for d_cosim in the full-macro benches
+build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v
+	iverilog -g2012 -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
+
+decks:
+	cd benches && $(PYTHON) make_decks.py
+
+# The README's test command: unit tests of the project's own scripts, then the controller in Icarus.
+test: ctrl
+	bash tests/run_tests.sh
+
+signoff: ctrl
+	signoff run signoff/knotrow.toml
+
+clean:
+	rm -rf build

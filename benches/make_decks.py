@@ -1,0 +1,151 @@
+"""Writes the full-macro decks challenge.sp, wakeup.sp and memtest.sp from the plan in knotrow_plan.py."""
+
+import sys
+from pathlib import Path
+
+from knotrow_plan import CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, ROWS, SETS, schedule
+
+HERE = Path(__file__).resolve().parent
+EDGE_NS = 0.05
+CELL = "xdut.xcore.xarr.xcol{column}.xc{row}.{node}"
+TITLES = {
+    "challenge": ["* challenge: the challenge set at typical, from wake-up: lengths 2 to 5, both backgrounds, invalid",
+                  "* challenges, reversed order and a repeat after the array was overwritten. Expected bits are the final row's cells."],
+    "wakeup": ["* wakeup: power-down falling to a valid 2-row response and its repeat, start held high so the first ready",
+               "* edge accepts; energy from the header supply over the same interval. Expected bits are the final row's cells."],
+    "memtest": ["* memtest: selftest of both backgrounds on all 256 cells; every sense-amplifier output probed at its capture",
+                "* edge, and the controller's own error mask read from the response."],
+}
+
+
+def pwl(name, changes, start_level=0):
+    """A PWL source from [(time ns, 0 or 1)]; levels scale with {vdd}, edges EDGE_NS long."""
+    points, level = [(0.0, start_level)], start_level
+    for time, new in sorted(changes):
+        if new != level:
+            points += [(time, level), (time + EDGE_NS, new)]
+            level = new
+    text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in points)
+    return f"v_{name}_src {name}_src 0 pwl({text})"
+
+
+def stimulus(bench):
+    plan, end = schedule(bench)
+    held = held_start(bench)
+    bits = {name: [] for name in ["start", "chal_bg", "selftest"] + [f"chal_len_{i}" for i in range(3)] + [f"chal_rows_{i}" for i in range(20)]}
+    for challenge, edge in plan:
+        setup = PD_FALL_NS if held else edge - CLOCK_NS / 2  # inputs change half a cycle before the edge
+        word, length = challenge.word(), challenge.length
+        bits["chal_bg"].append((setup, challenge.background))
+        bits["selftest"].append((setup, int(challenge.selftest)))
+        for i in range(3):
+            bits[f"chal_len_{i}"].append((setup, (length >> i) & 1))
+        for i in range(20):
+            bits[f"chal_rows_{i}"].append((setup, (word >> i) & 1))
+        if held:
+            bits["start"].append((PD_FALL_NS, 1))
+        else:
+            bits["start"] += [(edge - CLOCK_NS / 2, 1), (edge + CLOCK_NS / 2, 0)]
+        if held:
+            break  # one challenge; its repeat comes from the held start
+    lines = [pwl("rst_n", [(RESET_RELEASE_NS, 1)]), pwl("pd", [(PD_FALL_NS, 0)], start_level=1),
+             f"v_clk_src clk_src 0 pulse(0 {{vdd}} {FIRST_RISE_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n {EDGE_NS}n "
+             f"{CLOCK_NS / 2 - EDGE_NS:.3f}n {CLOCK_NS}n)"]
+    lines += [pwl(name, changes) for name, changes in bits.items()]
+    return plan, end, lines
+
+
+def held_start(bench):
+    """The wake-up deck holds start high: the first ready edge accepts, and the same challenge repeats at once."""
+    return bench == "wakeup"
+
+
+def cell(row, column, node="q"):
+    return f"v({CELL.format(row=row, column=column, node=node)})"
+
+
+def measures(bench, plan, end):
+    """The .control lines: every sampled level is printed as name = value for knotrow_measure.py."""
+    half_cycle = CLOCK_NS / 2
+    lines = ["meas tran vdd_v find v(vdd) at=1n", "let half = vdd_v / 2",
+             f"meas tran t_pd when v(pd)=$&half fall=1"]
+    valid_count = 0
+    for k, (challenge, edge) in enumerate(plan):
+        window_end = plan[k + 1][1] if k + 1 < len(plan) else end
+        name = challenge.name
+        if bench == "wakeup":
+            window_end = end
+        if not held_start(bench):
+            lines.append(f"meas tran {name}_ready find v(ready) at={window_end - half_cycle - 0.5:.3f}n")
+        if challenge.kind == "invalid":
+            lines.append(f"meas tran {name}_valid_max max v(valid) from={edge:.3f}n to={window_end - half_cycle:.3f}n")
+            continue
+        valid_count += 1
+        tv = f"{name}_tv"
+        lines.append(f"meas tran {tv} when v(valid)=$&half rise={valid_count}")
+        if held_start(bench):  # ready rises with valid; the held start takes the controller again one edge later
+            lines += [f"let t_at = {tv} + 1e-9", f"meas tran {name}_ready find v(ready) at=$&t_at"]
+        if challenge.kind == "selftest":
+            for row in range(ROWS):
+                lines.append(f"let t_at = {tv} - {(ROWS - 1 - row) * READ_CYCLES * CLOCK_NS + 0.5:.3f}e-9")
+                for column in range(COLUMNS):
+                    lines.append(f"meas tran {name}_sa_r{row}_c{column} find v(xdut.sa_out_{column}) at=$&t_at")
+            lines.append(f"let t_at = {tv} + 1e-9")
+            for column in range(COLUMNS):
+                lines.append(f"meas tran {name}_resp_{column} find v(response_{column}) at=$&t_at")
+            continue
+        lines.append(f"let t_at = {tv} + 1e-9")
+        for column in range(COLUMNS):
+            lines += [f"meas tran {name}_resp_{column} find v(response_{column}) at=$&t_at",
+                      f"meas tran {name}_q_{column} find {cell(challenge.final_row, column)} at=$&t_at",
+                      f"meas tran {name}_qb_{column} find {cell(challenge.final_row, column, 'qb')} at=$&t_at"]
+        steps = challenge.steps()
+        for s, (row_a, row_b) in enumerate(steps, 1):
+            # step s ends at the start of the next operation; the read's first edge is 3 cycles before valid
+            back = (READ_CYCLES + 2 * (len(steps) - s)) * CLOCK_NS - 1.0
+            lines.append(f"let t_at = {tv} - {back:.3f}e-9")
+            for column in range(COLUMNS):
+                lines += [f"meas tran {name}_s{s}_a_{column} find {cell(row_a, column)} at=$&t_at",
+                          f"meas tran {name}_s{s}_b_{column} find {cell(row_b, column)} at=$&t_at"]
+    if bench == "wakeup":
+        first = plan[0][0].name + "_tv"
+        lines += [
+            f"let wake = ({first} - t_pd) * 1e9", 'echo "wake_ns = $&wake"',
+            f"meas tran q_header integ i(vvdd) from=$&t_pd to=$&{first}",
+            "let energy = -q_header * vdd_v / 16 * 1e12", 'echo "pj_per_bit = $&energy"',
+            "meas tran t_sleep when v(xdut.sleep)=$&half fall=1",
+            "let v95 = 0.95 * vdd_v",
+            "meas tran t_vddv95 when v(xdut.vddv)=$&v95 rise=1",
+            "let ramp = (t_vddv95 - t_sleep) * 1e9", 'echo "vddv_ramp_ns = $&ramp"',
+            # droop at the short's wordline pulse and at the read's wordline rise and sense, not at the restore peak
+            f"let t_a = {first} - {(READ_CYCLES + 1) * CLOCK_NS + 0.5:.3f}e-9", f"let t_b = {first} - {READ_CYCLES * CLOCK_NS + 2.0:.3f}e-9",
+            "meas tran vddv_short_min min v(xdut.vddv) from=$&t_a to=$&t_b",
+            f"let t_a = {first} - {(READ_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9", f"let t_b = {first} - {CLOCK_NS + 0.5:.3f}e-9",
+            "meas tran vddv_read_min min v(xdut.vddv) from=$&t_a to=$&t_b",
+            "let droop = (vdd_v - min(vddv_short_min, vddv_read_min)) / vdd_v * 100", 'echo "vddv_droop_pct = $&droop"',
+        ]
+    return lines
+
+
+def deck(bench):
+    plan, end, sources = stimulus(bench)
+    saved = "v(valid) v(ready) v(pd) v(vdd) " + " ".join(f"v(response_{c})" for c in range(COLUMNS))
+    saved += " v(xdut.vddv) v(xdut.sleep) i(vvdd)"
+    if bench == "memtest":
+        saved += " " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
+    else:
+        rows = sorted({row for challenge, _ in plan for row in challenge.rows[:challenge.length] if challenge.kind != "invalid"})
+        saved += " " + " ".join(cell(row, c, node) for row in rows for c in range(COLUMNS) for node in ("q", "qb"))
+    text = TITLES[bench] + [f"* Generated by benches/make_decks.py from benches/knotrow_plan.py; edit those, not this file.",
+                            ".param vdd=1.2", ".include macro_fixture_mixed.inc"] + sources
+    text += [f".tran 100p {end:.3f}n uic", ".control", f"save {saved}", "run"] + measures(bench, plan, end) + [".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def main(names):
+    for bench in names or ["challenge", "wakeup", "memtest"]:
+        (HERE / f"{bench}.sp").write_text(deck(bench))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

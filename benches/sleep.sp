@@ -1,0 +1,45 @@
+* sleep: the macro asleep with its clock stopped, vddv starting at 0 V so the whole supply stands across the header.
+* sleep_na is the current from vdd (header and all it feeds); controller_na the always-on controller's, from vddc.
+.param vdd=1.2
+.include macro_fixture.inc
+* reset with pd high, five clock cycles to let the synchronisers settle, then the clock stops low
+v_rst_n_src rst_n_src 0 pwl(0 0 2n 0 2.05n {vdd})
+v_pd_src pd_src 0 {vdd}
+v_clk_src clk_src 0 pulse(0 {vdd} 3.75n 50p 50p 2.45n 5n 5)
+v_start_src start_src 0 0
+v_chal_bg_src chal_bg_src 0 0
+v_chal_len_0_src chal_len_0_src 0 0
+v_chal_len_1_src chal_len_1_src 0 0
+v_chal_len_2_src chal_len_2_src 0 0
+v_chal_rows_0_src chal_rows_0_src 0 0
+v_chal_rows_1_src chal_rows_1_src 0 0
+v_chal_rows_2_src chal_rows_2_src 0 0
+v_chal_rows_3_src chal_rows_3_src 0 0
+v_chal_rows_4_src chal_rows_4_src 0 0
+v_chal_rows_5_src chal_rows_5_src 0 0
+v_chal_rows_6_src chal_rows_6_src 0 0
+v_chal_rows_7_src chal_rows_7_src 0 0
+v_chal_rows_8_src chal_rows_8_src 0 0
+v_chal_rows_9_src chal_rows_9_src 0 0
+v_chal_rows_10_src chal_rows_10_src 0 0
+v_chal_rows_11_src chal_rows_11_src 0 0
+v_chal_rows_12_src chal_rows_12_src 0 0
+v_chal_rows_13_src chal_rows_13_src 0 0
+v_chal_rows_14_src chal_rows_14_src 0 0
+v_chal_rows_15_src chal_rows_15_src 0 0
+v_chal_rows_16_src chal_rows_16_src 0 0
+v_chal_rows_17_src chal_rows_17_src 0 0
+v_chal_rows_18_src chal_rows_18_src 0 0
+v_chal_rows_19_src chal_rows_19_src 0 0
+v_selftest_src selftest_src 0 0
+* the header is off from the operating point on; the domain is then held empty, the worst case for the header
+.ic v(xdut.vddv)=0
+.tran 100p 60n
+.meas tran sleep_a avg i(vvdd) from=40n to=60n
+.meas tran ctrl_a avg i(vvddc) from=40n to=60n
+.meas tran vddv_end find v(xdut.vddv) at=60n
+.meas tran sleep_out find v(xdut.sleep) at=60n
+* ngspice gives a source's current flowing into its + node: a supply that delivers reads negative
+.meas tran sleep_na param='-sleep_a*1e9'
+.meas tran controller_na param='-ctrl_a*1e9'
+.end

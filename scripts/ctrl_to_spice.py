@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+"""Yosys JSON netlist of kit standard cells -> one SPICE subcircuit for ngspice.
+Cell pin orders come from the kit's .subckt lines; supplies go on vdd and vss."""
+
+import argparse
+import json
+import os
+import re
+import sys
+
+SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
+LINE_WIDTH = 100
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_subckt_pins(path):
+    """Pin order of every .subckt in a SPICE library, with '+' continuation lines joined."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise NetlistError(f"cannot read cell library {path}: {e.strerror}")
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    pins = {}
+    for line in lines:
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            pins[fields[1]] = [p for p in fields[2:] if "=" not in p]
+    if not pins:
+        raise NetlistError(f"no .subckt found in {path}")
+    return pins
+
+
+def plain_name(name, lead="n"):
+    """Lower-case identifier: bus bit x[i] -> x_i; no backslash, brackets, dots or slashes."""
+    name = name.lstrip("\\").lower()
+    name = re.sub(r"\[(\d+)\]", r"_\1", name)
+    name = re.sub(r"[^a-z0-9_]", "_", name)
+    name = re.sub(r"_+", "_", name)
+    if not name or not name[0].isalpha():
+        name = lead + name
+    return name
+
+
+def bit_names(bits, offset=0, upto=False):
+    """Index of each bit of a vector, LSB first as Yosys lists them."""
+    width = len(bits)
+    return [offset + (width - 1 - i if upto else i) for i in range(width)]
+
+
+def load_top(path, top_name):
+    try:
+        with open(path) as f:
+            data = json.load(f)
+    except OSError as e:
+        raise NetlistError(f"cannot read netlist {path}: {e.strerror}")
+    except json.JSONDecodeError as e:
+        raise NetlistError(f"{path} is not valid JSON: {e}")
+    modules = data.get("modules") if isinstance(data, dict) else None
+    if not isinstance(modules, dict) or not modules:
+        raise NetlistError(f"{path} has no modules")
+    if top_name:
+        if top_name not in modules:
+            raise NetlistError(f"module {top_name} not in {path}")
+        return top_name, modules[top_name], modules
+    tops = [n for n, m in modules.items() if int(str(m.get("attributes", {}).get("top", "0")), 2)]
+    if len(tops) != 1:
+        raise NetlistError(f"{path}: expected one top module, found {len(tops)}; give --top")
+    return tops[0], modules[tops[0]], modules
+
+
+def convert(json_path, cells_path, top_name=None):
+    top, module, modules = load_top(json_path, top_name)
+    cell_pins = read_subckt_pins(cells_path)
+    for key in ("ports", "cells", "netnames"):
+        if not isinstance(module.get(key), dict):
+            raise NetlistError(f"module {top} has no '{key}'")
+
+    net_of_bit = {}
+    used = set(SUPPLY_PINS.values())
+    port_nets = []
+    for port, info in module["ports"].items():
+        bits = info.get("bits")
+        if not isinstance(bits, list) or not bits:
+            raise NetlistError(f"port {port} has no bits")
+        base = plain_name(port)
+        if len(bits) == 1 and not info.get("offset"):
+            names = [base]
+        else:
+            names = [f"{base}_{i}" for i in bit_names(bits, info.get("offset", 0), info.get("upto", 0))]
+        for bit, name in zip(bits, names):
+            if not isinstance(bit, int):
+                raise NetlistError(f"port {port} is tied to constant '{bit}'")
+            if bit in net_of_bit:
+                raise NetlistError(f"ports {net_of_bit[bit]} and {name} are one net: buffer the feed-through")
+            if name in used:
+                raise NetlistError(f"port net name {name} is used twice")
+            net_of_bit[bit] = name
+            used.add(name)
+            port_nets.append(name)
+
+    # internal nets: the shortest visible Yosys name of each bit, else n<bit>
+    visible_name = {}
+    for name, info in sorted(module["netnames"].items()):
+        if info.get("hide_name", 0):
+            continue
+        bits = info.get("bits", [])
+        for i, bit in zip(bit_names(bits, info.get("offset", 0), info.get("upto", 0)), bits):
+            if not isinstance(bit, int) or bit in net_of_bit:
+                continue
+            plain = plain_name(name) if len(bits) == 1 else f"{plain_name(name)}_{i}"
+            if bit not in visible_name or (len(plain), plain) < (len(visible_name[bit]), visible_name[bit]):
+                visible_name[bit] = plain
+
+    def net(bit):
+        if not isinstance(bit, int):
+            raise NetlistError(f"constant '{bit}' on a cell pin: map constants to tie cells")
+        if bit not in net_of_bit:
+            name = visible_name.get(bit, f"n{bit}")
+            if name in used:
+                name = f"{name}_n{bit}"
+            net_of_bit[bit] = name
+            used.add(name)
+        return net_of_bit[bit]
+
+    instances = []
+    for cell_name, cell in sorted(module["cells"].items()):
+        ctype = str(cell.get("type", "")).lstrip("\\")
+        if ctype not in cell_pins:
+            raise NetlistError(f"cell {cell_name}: type {ctype or '?'} has no .subckt in {cells_path}")
+        conns = cell.get("connections", {})
+        dirs = cell.get("port_directions") or modules.get(ctype, {}).get("ports", {})
+        pins = cell_pins[ctype]
+        for pin in conns:
+            if pin not in pins:
+                raise NetlistError(f"cell {cell_name} ({ctype}): pin {pin} is not a port of the .subckt")
+        inst = "X" + plain_name(cell_name, lead="")
+        nodes = []
+        for pin in pins:
+            if pin in SUPPLY_PINS:
+                if pin in conns:
+                    raise NetlistError(f"cell {cell_name} ({ctype}): supply pin {pin} is wired in the netlist")
+                nodes.append(SUPPLY_PINS[pin])
+                continue
+            bits = conns.get(pin)
+            if bits is None:
+                direction = dirs.get(pin)
+                if isinstance(direction, dict):
+                    direction = direction.get("direction")
+                if direction != "output":
+                    raise NetlistError(f"cell {cell_name} ({ctype}): input pin {pin} is not connected")
+                name = plain_name(f"nc_{cell_name}_{pin}")
+                used.add(name)
+                nodes.append(name)
+                continue
+            if len(bits) != 1:
+                raise NetlistError(f"cell {cell_name} ({ctype}): pin {pin} has {len(bits)} bits")
+            nodes.append(net(bits[0]))
+        instances.append((inst, nodes, ctype))
+
+    return top, port_nets, instances
+
+
+def wrap(words, first):
+    lines, line = [], first
+    for w in words:
+        if len(line) + 1 + len(w) > LINE_WIDTH:
+            lines.append(line)
+            line = "+"
+        line += " " + w
+    lines.append(line)
+    return lines
+
+
+def write_spice(path, json_path, top, port_nets, instances):
+    out = [
+        f"* {top}: kit standard cells, generated by scripts/ctrl_to_spice.py from {os.path.basename(json_path)}",
+        "* Do not edit: regenerate from the RTL.",
+    ]
+    out += wrap(port_nets + ["vdd", "vss"], f".subckt {top}")
+    for inst, nodes, ctype in instances:
+        out += wrap(nodes + [ctype], inst)
+    out.append(f".ends {top}")
+    with open(path, "w") as f:
+        f.write("\n".join(out) + "\n")
+
+
+def main(argv=None):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    default_cells = os.path.join(pdk_root, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("netlist", help="Yosys JSON netlist")
+    ap.add_argument("output", help="SPICE file to write")
+    ap.add_argument("--cells", default=default_cells, help="kit standard-cell SPICE library")
+    ap.add_argument("--top", help="top module (default: the one Yosys marked top)")
+    args = ap.parse_args(argv)
+    try:
+        top, ports, instances = convert(args.netlist, args.cells, args.top)
+        write_spice(args.output, args.netlist, top, ports, instances)
+    except NetlistError as e:
+        print(f"ctrl_to_spice: error: {e}", file=sys.stderr)
+        return 1
+    print(f"ctrl_to_spice: {top}: {len(ports)} ports, {len(instances)} cells -> {args.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Controller reset test in Icarus, on the RTL and on the synthesised netlist; prints reset_unknowns for signoff.
+set -euo pipefail
+out=${SIGNOFF_DIR:-build/logic}
+stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+mkdir -p "$out"
+[ -f build/ctrl/knotrow_ctrl.v ] || { echo "logic_figures: build/ctrl/knotrow_ctrl.v missing (make ctrl)" >&2; exit 1; }
+iverilog -g2012 -o "$out/reset_rtl.vvp" tests/ctrl_reset_tb.sv rtl/knotrow_ctrl.sv
+iverilog -g2012 -o "$out/reset_gl.vvp" tests/ctrl_reset_tb.sv build/ctrl/knotrow_ctrl.v \
+  "$stdcell/sg13g2_stdcell.v" "$stdcell/sg13g2_udp.v" 2> "$out/iverilog_gl.log"
+worst=0
+for view in rtl gl; do
+  vvp -n "$out/reset_$view.vvp" > "$out/reset_$view.log" 2>&1 || true   # a failing test still prints its count
+  count=$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$/\1/p' "$out/reset_$view.log" | tail -n 1)
+  [ -n "$count" ] || { echo "logic_figures: no reset_unknowns in $out/reset_$view.log" >&2; exit 1; }
+  echo "reset_unknowns_$view = $count"
+  [ "$count" -gt "$worst" ] && worst=$count
+done
+echo "reset_unknowns = $worst"

@@ -1,0 +1,448 @@
+// Self-checking bench for knotrow_ctrl (RTL or the synthesised netlist) around a behavioural
+// 16 x 16 array that turns wordline, write, short and read events into sa_out.
+`timescale 1ns/10ps
+
+// Array model: acts on each wordline pulse, checks the phase rules of the controller's outputs.
+module array_model (
+  input  logic        pd,
+  input  logic        preb, eqb, wl_en, wen, wd, saen, en_b,
+  input  logic [3:0]  addr_a, addr_b,
+  output logic [15:0] sa_out
+);
+  logic [15:0] mem [16];
+  int          fault_row = -1, fault_col = 0;  // a write into this cell stores the inverse
+  int          violations = 0;
+  string       events = "";                    // W<r>, S<a>,<b>, R<r>, in order
+  int          rises = 0;                      // rising edges of preb, wl_en, wen and saen
+
+  int  row_a, row_b;
+  bit  pulse_write, pulse_two, wl_high = 0, preb_high = 0;  // X to 0 at reset is no falling edge
+  realtime wl_fall_at = -100.0, preb_fall_at = -200.0;
+
+  // pd forces every output low at once: phase rules do not apply to an abort
+  function automatic void violation(string what);
+    if (pd) return;
+    violations++;
+    $display("%.2f ns  array: %s", $realtime, what);
+  endfunction
+
+  // Winner of a fighting column in a short: fixed pseudo-random, symmetric in the two rows.
+  function automatic logic short_bit(int a, int b, int c);
+    int h = (a + b) * 37 + a * b * 11 + c * 29 + 5;
+    h = h * 40503;
+    return h[9];
+  endfunction
+
+  always @(posedge wl_en) begin
+    wl_high = 1;
+    row_a = addr_a;
+    row_b = addr_b;
+    pulse_two = en_b && addr_b != addr_a;
+    pulse_write = wen;
+    if (!preb || !eqb) violation("wordline with precharge on");
+    if (saen) violation("wordline rises with saen high");
+  end
+
+  always @(negedge wl_en) if (wl_high) begin
+    wl_high = 0;
+    wl_fall_at = $realtime;
+    if (preb_fall_at == $realtime) violation("wl_en and preb fall on one edge");
+    if (pulse_write) begin
+      if (!wen) violation("wen fell before wl_en");
+      for (int c = 0; c < 16; c++) begin
+        mem[row_a][c] = wd ^ c[0] ^ (row_a == fault_row && c == fault_col);
+        if (en_b) mem[row_b][c] = wd ^ c[0] ^ (row_b == fault_row && c == fault_col);
+      end
+      events = {events, $sformatf("W%0d ", row_a)};
+      if (en_b) events = {events, $sformatf("W%0d ", row_b)};
+    end else if (pulse_two) begin
+      for (int c = 0; c < 16; c++)
+        if (mem[row_a][c] !== mem[row_b][c]) begin
+          mem[row_a][c] = short_bit(row_a, row_b, c);
+          mem[row_b][c] = mem[row_a][c];
+        end
+      events = {events, $sformatf("S%0d,%0d ", row_a, row_b)};
+    end else
+      events = {events, $sformatf("R%0d ", row_a)};
+  end
+
+  always @(posedge saen) begin
+    if (!wl_en || wen || (en_b && addr_b != addr_a)) violation("saen outside a one-row read");
+    sa_out <= mem[addr_a];
+  end
+
+  always @(posedge preb or posedge wl_en or posedge wen or posedge saen) rises++;
+
+  always @(posedge preb) preb_high = 1;
+  always @(negedge preb) if (preb_high) begin
+    preb_high = 0;
+    preb_fall_at = $realtime;
+    if (wl_fall_at == $realtime) violation("preb and wl_en fall on one edge");
+  end
+  always @(preb or eqb) #0.01 if (preb !== eqb) violation("preb and eqb differ");
+  always @(posedge wen) if (wl_en) violation("wen rises inside a wordline pulse");
+  always @(negedge wen) if (wl_en) violation("wen falls inside a wordline pulse");
+
+  // addresses move only after wl_en has been low for half a cycle, port B enabled or not
+  always @(addr_a or en_b)
+    if (wl_en || $realtime - wl_fall_at < 2.5) violation("port A address or en_b moved near a wordline pulse");
+  always @(addr_b)
+    if (wl_en || $realtime - wl_fall_at < 2.5) violation("port B address moved near a wordline pulse");
+endmodule
+
+
+module ctrl_tb;
+  logic        clk = 1'b0, clk_run = 1'b1;
+  logic        rst_n = 1'b1, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic [2:0]  chal_len = 3'd0;
+  logic [19:0] chal_rows = 20'd0;
+  logic [15:0] sa_out, response;
+  logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b;
+  logic [3:0]  addr_a, addr_b;
+
+  always #2.5 if (clk_run) clk = ~clk;  // 200 MHz
+
+  knotrow_ctrl dut (.*);
+  array_model array (.pd, .preb, .eqb, .wl_en, .wen, .wd, .saen, .en_b, .addr_a, .addr_b, .sa_out);
+
+  int failures = 0;
+  int invalid_cycles_max = 0;  // slowest return of ready for an invalid challenge
+  localparam int WAKE_CYCLES = 8;
+  localparam int INVALID_CYCLES = 1;    // accepting edge E0 to ready
+  localparam int SELFTEST_CYCLES = 65;  // E0 to valid and ready: 1 + 8 pair writes x 2 + 16 reads x 3
+
+  // E0 to valid and ready for an L-row challenge: check, L writes, L-1 shorts, read
+  function automatic int challenge_cycles(input int len);
+    return 1 + 2 * len + 2 * (len - 1) + 3;
+  endfunction
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("%.2f ns  FAIL: %s", $realtime, what);
+    end
+  endtask
+
+  function automatic logic [3:0] row_of(input logic [19:0] rows, input int k);
+    return rows[4*k +: 4];
+  endfunction
+
+  // Expected response: rows written with the background, shorted in order, final row read.
+  function automatic logic [15:0] expected_response(input logic bg, input int len, input logic [19:0] rows);
+    logic [15:0] row_data [5];
+    logic [3:0]  row;
+    for (int k = 0; k < len; k++) begin
+      row = row_of(rows, k);
+      for (int c = 0; c < 16; c++) row_data[k][c] = bg ^ row[0] ^ c[0];
+    end
+    for (int i = 1; i < len; i++)
+      for (int c = 0; c < 16; c++)
+        if (row_data[i-1][c] !== row_data[i][c]) begin
+          row_data[i-1][c] = array.short_bit(row_of(rows, i-1), row_of(rows, i), c);
+          row_data[i][c]   = row_data[i-1][c];
+        end
+    return row_data[len-1];
+  endfunction
+
+  function automatic string expected_events(input int len, input logic [19:0] rows);
+    string s = "";
+    for (int r = 0; r < 16; r++)
+      for (int k = 0; k < len; k++)
+        if (row_of(rows, k) == r) begin
+          s = {s, $sformatf("W%0d ", r)};
+          break;
+        end
+    for (int i = 1; i < len; i++) s = {s, $sformatf("S%0d,%0d ", row_of(rows, i-1), row_of(rows, i))};
+    return {s, $sformatf("R%0d ", row_of(rows, len-1))};
+  endfunction
+
+  // gated-domain outputs all low (pd high)
+  function automatic bit gated_outputs_low();
+    return {preb, eqb, wl_en, wen, wd, saen, en_b, addr_a, addr_b} === '0;
+  endfunction
+
+  task automatic wait_cycles(input int n);
+    repeat (n) @(posedge clk);
+  endtask
+
+  // pd falls after a falling edge; sleep must fall 2 edges later and ready WAKE_CYCLES after that
+  task automatic wake_up(output realtime pd_fall_at);
+    int edges;
+    @(negedge clk);
+    pd = 1'b0;
+    pd_fall_at = $realtime;
+    edges = 0;
+    while (sleep === 1'b1 && edges < 10) begin
+      @(posedge clk);
+      edges++;
+      #0.1;
+    end
+    check(edges == 2, $sformatf("sleep fell %0d rising edges after pd (expected 2)", edges));
+    check(gated_outputs_low(), "gated outputs not low at wake-up");
+    edges = 0;
+    while (ready !== 1'b1 && edges < 20) begin
+      @(posedge clk);
+      edges++;
+      #0.1;
+      if (ready !== 1'b1) check(!preb && !eqb && !wl_en, "precharge off or wordline on during wake-up");
+    end
+    check(edges == WAKE_CYCLES, $sformatf("ready rose %0d cycles after sleep fell (expected %0d)", edges, WAKE_CYCLES));
+  endtask
+
+  // every duplicate pair (j, k) of a challenge, j < k, k within the length, is refused; (0, 1) is the parity check
+  task automatic run_duplicates();
+    logic [3:0] distinct [5] = '{4'd5, 4'd10, 4'd3, 4'd12, 4'd7};
+    logic [19:0] rows;
+    for (int k = 2; k < 5; k++)
+      for (int j = 0; j < k; j++) begin
+        for (int i = 0; i < 5; i++) rows[4*i +: 4] = (i == k) ? distinct[j] : distinct[i];
+        run_invalid(k + 1, rows, $sformatf("duplicate slots %0d,%0d, length %0d", j, k, k + 1));  // shortest holding k
+        if (k < 4) run_invalid(5, rows, $sformatf("duplicate slots %0d,%0d, length 5", j, k));
+      end
+  endtask
+
+  // valid challenges from a fixed seed: lengths 2 to 5, both backgrounds, anything in the unused slots
+  task automatic run_random(input int count);
+    int seed = 2024, len, cycles;
+    logic [19:0] rows;
+    logic [3:0] row;
+    bit taken;
+    for (int n = 0; n < count; n++) begin
+      len = 2 + $unsigned($random(seed)) % 4;
+      rows = $random(seed);
+      for (int k = 1; k < len; k++)
+        do begin
+          row = $random(seed);
+          if (k == 1) row[0] = ~rows[0];  // rows 0 and 1 of opposite parity
+          taken = 0;
+          for (int j = 0; j < k; j++) taken |= rows[4*j +: 4] == row;
+          rows[4*k +: 4] = row;
+        end while (taken);
+      run_challenge(1'($random(seed)), len, rows, $sformatf("random %0d, %0d rows %h", n, len, rows), cycles);
+    end
+  endtask
+
+  // pd rising at each half cycle of a 5-row challenge: the gated outputs drop at once with no pulse,
+  // valid stays 0, the response is kept, and the next wake-up is clean
+  task automatic run_abort_sweep(input logic [15:0] held);
+    realtime pd_fall_at;
+    int rises_before;
+    for (int half = 0; half < 2 * challenge_cycles(5); half++) begin
+      @(negedge clk);
+      check(ready === 1'b1, "abort sweep: not ready");
+      start = 1'b1; chal_bg = half[0]; chal_len = 3'd5; chal_rows = 20'h6d2b1;
+      @(posedge clk);  // E0
+      fork #2.5 start = 1'b0; join_none
+      #(2.5 * half + 1.2);
+      rises_before = array.rises;
+      pd = 1'b1;
+      #1;
+      check(array.rises == rises_before, $sformatf("abort %0d half cycles after E0: a gated output pulsed", half));
+      check(sleep === 1'b1 && ready === 1'b0 && gated_outputs_low(),
+            $sformatf("abort %0d half cycles after E0: outputs not asleep", half));
+      wait_cycles(3);
+      check(array.rises == rises_before, $sformatf("abort %0d half cycles after E0: a gated output rose asleep", half));
+      check(valid === 1'b0 && response === held, $sformatf("abort %0d half cycles after E0: valid or response changed", half));
+      wake_up(pd_fall_at);
+    end
+  endtask
+
+  // One start strobe. Returns the rising edges from the accepting edge E0 to the edge at which ready
+  // comes back, and to the edge at which valid rose (0 if it stayed low).
+  task automatic issue(input logic bg, input int len, input logic [19:0] rows, input logic st,
+                       output int cycles, output int valid_cycles);
+    @(negedge clk);
+    check(ready === 1'b1, "issue: not ready");
+    start = 1'b1; chal_bg = bg; chal_len = 3'(len); chal_rows = rows; selftest = st;
+    @(negedge clk);
+    start = 1'b0; chal_bg = ~bg; chal_len = 3'd7; chal_rows = ~rows; selftest = 1'b0;  // latched, not followed
+    check(ready === 1'b0 && valid === 1'b0, "ready or valid still high after the accepting edge");
+    cycles = 0;
+    valid_cycles = 0;
+    while (ready !== 1'b1 && cycles < 300) begin
+      @(posedge clk);
+      cycles++;
+      #0.1;
+      if (valid === 1'b1 && valid_cycles == 0) valid_cycles = cycles;
+    end
+    check(ready === 1'b1, "ready did not return");
+  endtask
+
+  task automatic run_challenge(input logic bg, input int len, input logic [19:0] rows, input string name,
+                               output int cycles);
+    logic [15:0] expected;
+    string want;
+    int valid_cycles;
+    array.events = "";
+    issue(bg, len, rows, 1'b0, cycles, valid_cycles);
+    check(valid_cycles == cycles, $sformatf("%s: valid rose %0d cycles after E0, ready %0d", name, valid_cycles, cycles));
+    check(cycles == challenge_cycles(len), $sformatf("%s: %0d cycles E0 to valid, expected %0d",
+                                                      name, cycles, challenge_cycles(len)));
+    expected = expected_response(bg, len, rows);
+    want = expected_events(len, rows);
+    check(valid === 1'b1, {name, ": valid low"});
+    check(response === expected, $sformatf("%s: response %h, expected %h", name, response, expected));
+    check(array.events == want, $sformatf("%s: events '%s', expected '%s'", name, array.events, want));
+  endtask
+
+  task automatic run_invalid(input int len, input logic [19:0] rows, input string name);
+    logic [15:0] response_before;
+    int cycles, valid_cycles, rises_before;
+    response_before = response;
+    rises_before = array.rises;
+    issue(1'b0, len, rows, 1'b0, cycles, valid_cycles);
+    check(valid === 1'b0 && valid_cycles == 0, {name, ": valid high"});
+    check(response === response_before, {name, ": response changed"});
+    check(array.rises == rises_before, {name, ": array accessed"});
+    check(cycles == INVALID_CYCLES, $sformatf("%s: ready back %0d cycles after E0, expected %0d",
+                                              name, cycles, INVALID_CYCLES));
+    if (cycles > invalid_cycles_max) invalid_cycles_max = cycles;
+  endtask
+
+  task automatic run_selftest(input logic bg, input logic [15:0] want_mask, input string name);
+    int cycles, valid_cycles;
+    string want = "";
+    array.events = "";
+    issue(bg, 3, 20'h5a3c9, 1'b1, cycles, valid_cycles);  // rows and length on the pins are ignored
+    for (int p = 0; p < 16; p++)
+      if (p[1] == 0) want = {want, $sformatf("W%0d W%0d ", p, p + 2)};
+    for (int r = 0; r < 16; r++) want = {want, $sformatf("R%0d ", r)};
+    check(valid === 1'b1, {name, ": valid low"});
+    check(response === want_mask, $sformatf("%s: mask %h, expected %h", name, response, want_mask));
+    check(array.events == want, $sformatf("%s: events '%s'", name, array.events));
+    check(cycles == SELFTEST_CYCLES && valid_cycles == cycles,
+          $sformatf("%s: valid %0d and ready %0d cycles after E0, expected %0d", name, valid_cycles, cycles, SELFTEST_CYCLES));
+    $display("%s: %0d cycles, mask %h", name, cycles, response);
+  endtask
+
+  initial begin
+    realtime pd_fall_at, valid_at;
+    int cycles, cycles_ab, cycles_ba;
+    int cycles_of_len [6];
+    logic [15:0] response_ab, response_ba, held;
+
+    // reset with pd high
+    #1 rst_n = 1'b0;
+    wait_cycles(3);
+    @(negedge clk) rst_n = 1'b1;
+    wait_cycles(4);
+    check(sleep === 1'b1 && ready === 1'b0 && valid === 1'b0 && gated_outputs_low(), "state after reset");
+
+    // wake-up, then a 2-row challenge as soon as ready: pd falling to valid
+    wake_up(pd_fall_at);
+    $display("pd falling to ready %.1f ns", $realtime - 0.1 - pd_fall_at);  // wake_up returns 0.1 ns after the edge
+    run_challenge(1'b0, 2, 20'h00043, "2-row (3,4)", cycles_ab);
+    valid_at = $realtime - 0.1;
+    response_ab = response;
+    $display("2-row challenge: %0d cycles E0 to valid, pd falling to valid %.1f ns",
+             cycles_ab, valid_at - pd_fall_at);
+
+    // order: (4,3) against (3,4), same writes in address order
+    run_challenge(1'b0, 2, 20'h00034, "2-row (4,3)", cycles_ba);
+    response_ba = response;
+    check(response_ab === response_ba, "(a,b) and (b,a) differ in this symmetric array model");
+    check(cycles_ab == cycles_ba, "(a,b) and (b,a) take different times");
+
+    run_challenge(1'b1, 2, 20'h000c9, "2-row (9,12) bg 1", cycles_of_len[2]);
+    run_challenge(1'b0, 3, 20'h00e27, "3-row (7,2,14)", cycles_of_len[3]);
+    run_challenge(1'b1, 5, 20'h4a3f8, "5-row (8,15,3,10,4)", cycles);
+    run_challenge(1'b0, 5, 20'h01234, "5-row (4,3,2,1,0)", cycles_of_len[5]);
+    run_challenge(1'b1, 4, 20'hbf0e1, "4-row (1,14,0,15)", cycles_of_len[4]);
+    // slots past the length are not part of the challenge: repeats there are no duplicates
+    run_challenge(1'b0, 2, 20'h33343, "2-row (3,4), slots 2-4 repeat row 3", cycles);
+    run_challenge(1'b1, 3, 20'hb9b29, "3-row (9,2,11), slots 3-4 repeat rows 0 and 2", cycles);
+    run_challenge(1'b0, 4, 20'h1f6a1, "4-row (1,10,6,15), slot 4 repeats row 1", cycles);
+    run_random(200);
+    $display("challenge cycles E0 to valid and ready: L=2 %0d, L=3 %0d, L=4 %0d, L=5 %0d",
+             cycles_of_len[2], cycles_of_len[3], cycles_of_len[4], cycles_of_len[5]);
+
+    // invalid challenges
+    run_invalid(1, 20'h00001, "length 1");
+    run_invalid(0, 20'h00021, "length 0");
+    run_invalid(6, 20'h54321, "length 6");
+    run_invalid(7, 20'h54321, "length 7");
+    run_invalid(2, 20'h00042, "equal parity (2,4)");
+    run_invalid(4, 20'h0b731, "equal parity (1,3,7,11)");
+    run_invalid(3, 20'h00121, "duplicate (1,2,1)");
+    run_invalid(5, 20'h69630, "duplicate (0,3,6,9,6)");
+    run_invalid(5, 20'h3ba23, "duplicate (3,2,10,11,3)");
+    run_duplicates();
+    $display("invalid challenges: ready back at most %0d cycles after E0", invalid_cycles_max);
+    // start while busy is ignored
+    begin
+      string want;
+      want = expected_events(3, 20'h00a50);
+      array.events = "";
+      @(negedge clk);
+      start = 1'b1; chal_bg = 1'b0; chal_len = 3'd3; chal_rows = 20'h00a50; selftest = 1'b0;
+      @(negedge clk);
+      start = 1'b0;
+      repeat (4) @(negedge clk);
+      start = 1'b1; chal_len = 3'd2; chal_rows = 20'h00076; selftest = 1'b1;  // busy: ignored
+      @(negedge clk);
+      start = 1'b0; selftest = 1'b0;
+      cycles = 0;
+      while (ready !== 1'b1 && cycles < 300) begin
+        @(negedge clk);
+        cycles++;
+      end
+      check(valid === 1'b1 && response === expected_response(1'b0, 3, 20'h00a50), "start while busy changed the result");
+      check(array.events == want, $sformatf("start while busy: events '%s'", array.events));
+    end
+
+    // valid and response hold through sleep
+    held = response;
+    @(negedge clk) pd = 1'b1;
+    #1;
+    check(sleep === 1'b1 && ready === 1'b0 && gated_outputs_low(), "pd: outputs not asleep");
+    wait_cycles(5);
+    check(valid === 1'b1 && response === held, "valid or response lost in sleep");
+    wake_up(pd_fall_at);
+    check(valid === 1'b1 && response === held, "valid or response lost at wake-up");
+
+    // pd abort mid-challenge, clock stopped with pd: no clock needed to clear the gated outputs
+    @(negedge clk);
+    start = 1'b1; chal_bg = 1'b1; chal_len = 3'd5; chal_rows = 20'h9e5c1;
+    @(negedge clk);
+    start = 1'b0;
+    repeat (13) @(negedge clk);
+    #1.2;
+    pd = 1'b1;
+    clk_run = 1'b0;
+    #1;
+    check(sleep === 1'b1 && ready === 1'b0 && gated_outputs_low(), "pd abort: outputs not asleep without clock");
+    check(valid === 1'b0 && response === held, "pd abort: valid or response changed");
+    #20;
+    clk_run = 1'b1;
+    wait_cycles(6);
+    check(valid === 1'b0 && response === held, "pd abort: valid or response changed in sleep");
+    wake_up(pd_fall_at);
+    check(valid === 1'b0 && response === held, "pd abort: valid or response changed at wake-up");
+    run_abort_sweep(held);
+    run_challenge(1'b1, 5, 20'h9e5c1, "5-row after abort", cycles);
+
+    // selftest, both backgrounds, then with one bad cell
+    run_selftest(1'b0, 16'h0000, "selftest bg 0");
+    run_selftest(1'b1, 16'h0000, "selftest bg 1");
+    array.fault_row = 6;
+    array.fault_col = 9;
+    run_selftest(1'b0, 16'h0200, "selftest bg 0, cell (6,9) bad");
+    run_selftest(1'b1, 16'h0200, "selftest bg 1, cell (6,9) bad");
+    array.fault_row = -1;
+
+    check(array.violations == 0, $sformatf("%0d phase-rule violations", array.violations));
+    $display("failures = %0d", failures);
+    if (failures == 0) $display("PASS ctrl_tb");
+    else begin
+      $display("FAIL ctrl_tb");
+      $fatal(1, "ctrl_tb: %0d failures", failures);
+    end
+    $finish;
+  end
+
+  initial begin
+    #200000;
+    $display("failures = timeout");
+    $fatal(1, "ctrl_tb: time-out");
+  end
+endmodule

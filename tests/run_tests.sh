@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# The project's tests: its own scripts (unittest), the controller in Icarus (RTL and netlist), generated decks current.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+out=build/tests
+stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+mkdir -p "$out"
+passed=0 failed=0
+
+run() {  # run NAME COMMAND...: one test, its output kept in build/tests/NAME.log
+  local name=$1; shift
+  if "$@" > "$out/$name.log" 2>&1; then passed=$((passed + 1)); echo "pass  $name"
+  else failed=$((failed + 1)); echo "FAIL  $name (see $out/$name.log)"; tail -n 5 "$out/$name.log"; fi
+}
+
+run unit_measure python3 -m unittest -v tests.test_measure
+run unit_ctrl_to_spice python3 -m unittest -v tests.test_ctrl_to_spice
+run unit_plan python3 -m unittest -v tests.test_plan
+
+iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv rtl/knotrow_ctrl.sv
+iverilog -g2012 -o "$out/ctrl_reset_rtl.vvp" tests/ctrl_reset_tb.sv rtl/knotrow_ctrl.sv
+for tb in ctrl_tb ctrl_reset_tb; do
+  iverilog -g2012 -o "$out/${tb}_gl.vvp" "tests/$tb.sv" build/ctrl/knotrow_ctrl.v "$stdcell/sg13g2_stdcell.v" "$stdcell/sg13g2_udp.v" 2> "$out/${tb}_gl.iverilog.log"
+done
+run ctrl_tb_rtl vvp -n "$out/ctrl_tb_rtl.vvp"
+run ctrl_reset_rtl vvp -n "$out/ctrl_reset_rtl.vvp"
+run ctrl_tb_netlist vvp -n "$out/ctrl_tb_gl.vvp"
+run ctrl_reset_netlist vvp -n "$out/ctrl_reset_tb_gl.vvp"
+
+# the committed decks are what make_decks.py writes now
+rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
+run decks_current bash -c "cd $out/decks && python3 make_decks.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp; done"
+
+echo "tests: $passed passed, $failed failed"
+[ "$failed" -eq 0 ]

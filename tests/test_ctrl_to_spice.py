@@ -1,0 +1,105 @@
+"""Tests of scripts/ctrl_to_spice.py: a hand-written netlist with a known SPICE answer, inputs that
+must fail, the kit library's pin orders, and the port order of the built controller netlist."""
+
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "ctrl_to_spice.py")
+CASES = os.path.join(ROOT, "tests", "cases", "ctrl_to_spice")
+TINY_CELLS = os.path.join(CASES, "tiny_cells.spice")
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+BUILT = os.path.join(ROOT, "build", "ctrl", "knotrow_ctrl.spice")
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import ctrl_to_spice  # noqa: E402
+
+
+def run(netlist, cells=TINY_CELLS):
+    with tempfile.TemporaryDirectory() as tmp:
+        out = os.path.join(tmp, "out.spice")
+        proc = subprocess.run([sys.executable, SCRIPT, netlist, out, "--cells", cells],
+                              capture_output=True, text=True)
+        text = None
+        if os.path.exists(out):
+            with open(out) as f:
+                text = f.read()
+    return proc, text
+
+
+class KnownAnswer(unittest.TestCase):
+    def test_tiny_netlist(self):
+        proc, text = run(os.path.join(CASES, "tiny.json"))
+        self.assertEqual(proc.returncode, 0, proc.stderr)
+        with open(os.path.join(CASES, "tiny_expected.spice")) as f:
+            self.assertEqual(text, f.read())
+
+    def test_plain_names(self):
+        self.assertEqual(ctrl_to_spice.plain_name("\\Core/Mid.x[12]"), "core_mid_x_12")
+        self.assertEqual(ctrl_to_spice.plain_name("$abc$3$n7"), "n_abc_3_n7")
+        self.assertEqual(ctrl_to_spice.plain_name("_42_", lead=""), "_42_")
+
+    def test_kit_pin_orders(self):
+        pins = ctrl_to_spice.read_subckt_pins(KIT_CELLS)
+        self.assertEqual(pins["sg13g2_dfrbpq_1"], ["Q", "CLK", "D", "RESET_B", "VDD", "VSS"])
+        self.assertEqual(pins["sg13g2_a21oi_1"], ["Y", "A1", "A2", "B1", "VDD", "VSS"])
+        self.assertEqual(pins["sg13g2_mux2_1"], ["X", "A0", "A1", "S", "VDD", "VSS"])
+
+
+class MustFail(unittest.TestCase):
+    def expect_failure(self, netlist, message, cells=TINY_CELLS):
+        proc, text = run(netlist, cells)
+        self.assertNotEqual(proc.returncode, 0)
+        self.assertIsNone(text, "no output file may be written")
+        self.assertIn(message, proc.stderr)
+
+    def test_missing_netlist(self):
+        self.expect_failure(os.path.join(CASES, "no_such_netlist.json"), "cannot read netlist")
+
+    def test_garbled_netlist(self):
+        self.expect_failure(os.path.join(CASES, "garbled.json"), "not valid JSON")
+
+    def test_missing_cell_library(self):
+        self.expect_failure(os.path.join(CASES, "tiny.json"), "cannot read cell library",
+                            cells=os.path.join(CASES, "no_such_cells.spice"))
+
+    def test_unknown_cell(self):
+        self.expect_failure(os.path.join(CASES, "unknown_cell.json"), "sg13g2_fancy_1 has no .subckt")
+
+    def test_pin_not_in_subckt(self):
+        self.expect_failure(os.path.join(CASES, "bad_pin.json"), "pin Z is not a port")
+
+    def test_constant_on_pin(self):
+        self.expect_failure(os.path.join(CASES, "constant_pin.json"), "constant '1'")
+
+    def test_open_input(self):
+        self.expect_failure(os.path.join(CASES, "open_input.json"), "input pin RESET_B is not connected")
+
+    def test_two_ports_one_net(self):
+        self.expect_failure(os.path.join(CASES, "shared_port.json"), "are one net")
+
+
+class BuiltController(unittest.TestCase):
+    def test_port_order(self):
+        self.assertTrue(os.path.exists(BUILT), f"{BUILT} not built")
+        with open(os.path.join(CASES, "knotrow_ctrl_ports.txt")) as f:
+            expected = [line for line in f if not line.startswith("#")][0].split()
+        with open(BUILT) as f:
+            lines = f.read().splitlines()
+        start = next(i for i, line in enumerate(lines) if line.startswith(".subckt"))
+        header = lines[start]
+        for line in lines[start + 1:]:
+            if not line.startswith("+"):
+                break
+            header += " " + line[1:]
+        fields = header.split()
+        self.assertEqual(fields[1], "knotrow_ctrl")
+        self.assertEqual(fields[2:], expected)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,176 @@
+"""Known-answer tests of benches/knotrow_measure.py on logs written here, in ngspice's print format."""
+
+import random
+import re
+import sys
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import knotrow_measure as measure  # noqa: E402
+from knotrow_plan import COLUMNS, ROWS, SETS, expected_cell  # noqa: E402
+
+VDD = 1.2
+
+
+def level(bit):
+    return VDD if bit else 1e-8
+
+
+def challenge_levels(bench, seed=1):
+    """Levels of a healthy run: every response equals its final row, every step leaves equal rows."""
+    draw = random.Random(seed)
+    found = {"vdd_v": VDD, "t_pd": 22.5e-9}
+    answers = {}
+    for challenge in SETS[bench]["challenges"]:
+        name = challenge.name
+        found[f"{name}_ready"] = VDD
+        if challenge.kind == "invalid":
+            found[f"{name}_valid_max"] = 0.002
+            continue
+        key = tuple(challenge.rows[:2])
+        bits = answers.setdefault(tuple(sorted(key)), [draw.randint(0, 1) for _ in range(COLUMNS)])
+        found[f"{name}_tv"] = 100e-9
+        for c in range(COLUMNS):
+            found[f"{name}_resp_{c}"] = level(bits[c])
+            found[f"{name}_q_{c}"] = level(bits[c])
+            found[f"{name}_qb_{c}"] = level(1 - bits[c])
+            for s in range(1, challenge.length):
+                found[f"{name}_s{s}_a_{c}"] = found[f"{name}_s{s}_b_{c}"] = level(bits[c])
+    return found
+
+
+def memtest_levels():
+    found = {"vdd_v": VDD}
+    for challenge in SETS["memtest"]["challenges"]:
+        name = challenge.name
+        found[f"{name}_tv"], found[f"{name}_ready"] = 400e-9, VDD
+        for row in range(ROWS):
+            for c in range(COLUMNS):
+                found[f"{name}_sa_r{row}_c{c}"] = level(expected_cell(challenge.background, row, c))
+        for c in range(COLUMNS):
+            found[f"{name}_resp_{c}"] = level(0)
+    return found
+
+
+def log(found, drop=()):
+    """The levels as ngspice prints them: meas results padded, echo lines plain, failures marked."""
+    lines = ["Circuit: * challenge", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for name, value in found.items():
+        if name in drop:
+            lines.append(f" meas tran {name} when v(valid)=vexprint1 rise=1 failed!")
+        elif name.endswith("_max"):
+            lines.append(f"{name:<20}=  {value:.6e} at=  1.000000e-07")
+        else:
+            lines.append(f"{name:<20}=  {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+class Challenge(unittest.TestCase):
+    def test_healthy_run_has_no_errors(self):
+        got = measure.figures("challenge", log(challenge_levels("challenge")))
+        self.assertEqual((got["errors"], got["unequal_columns"], got["powerup_flips"], got["order_flips"]), (0, 0, 0, 0))
+        self.assertAlmostEqual(got["final_split_min_v"], VDD, places=6)
+
+    def test_one_wrong_response_bit(self):
+        found = challenge_levels("challenge")
+        found["len3_resp_5"] = VDD - found["len3_resp_5"]
+        self.assertEqual(measure.figures("challenge", log(found))["errors"], 1)
+
+    def test_inverted_response_counts_every_bit(self):
+        found = challenge_levels("challenge")
+        for c in range(COLUMNS):
+            found[f"len4_resp_{c}"] = VDD - found[f"len4_resp_{c}"]
+        self.assertEqual(measure.figures("challenge", log(found))["errors"], COLUMNS)
+
+    def test_threshold_is_half_the_supply(self):
+        found = challenge_levels("challenge")
+        bit = found["first_q_0"] > VDD / 2
+        found["first_resp_0"] = 0.65 if bit else 0.55  # just on the right side of 0.6 V
+        got = measure.figures("challenge", log(found))
+        self.assertEqual(got["errors"], 0)
+        self.assertAlmostEqual(got["response_margin_v"], 0.05, places=6)
+        found["first_resp_0"] = 0.55 if bit else 0.65  # just on the wrong side
+        self.assertEqual(measure.figures("challenge", log(found))["errors"], 1)
+
+    def test_unequal_step_and_worst_difference_in_both_orders(self):
+        for first, second in ((0.9, 0.3), (0.3, 0.9)):
+            found = challenge_levels("challenge")
+            found["len5_s2_a_7"], found["len5_s2_b_7"] = first, second      # unequal: 0.6 V apart
+            found["len5_s3_a_2"], found["len5_s3_b_2"] = 1.0, 0.8           # equal bits, 0.2 V apart
+            got = measure.figures("challenge", log(found))
+            self.assertEqual(got["unequal_columns"], 1)
+            self.assertAlmostEqual(got["step_diff_max_v"], 0.6, places=6)
+
+    def test_flips_between_answers(self):
+        found = challenge_levels("challenge")
+        for c in (1, 9):
+            for node in ("resp", "q"):
+                found[f"again_{node}_{c}"] = VDD - found[f"again_{node}_{c}"]
+        found["reversed_resp_4"] = found["reversed_q_4"] = VDD - found["reversed_q_4"]
+        got = measure.figures("challenge", log(found))
+        self.assertEqual((got["powerup_flips"], got["order_flips"], got["errors"]), (2, 1, 0))
+
+    def test_missing_valid_counts_the_whole_answer(self):
+        found = challenge_levels("challenge")
+        got = measure.figures("challenge", log(found, drop={"len4_tv"}))
+        self.assertEqual(got["errors"], COLUMNS + 1)
+
+    def test_invalid_challenge_raising_valid(self):
+        found = challenge_levels("challenge")
+        found["parity_valid_max"] = VDD
+        found["duplicate_ready"] = 0.01
+        self.assertEqual(measure.figures("challenge", log(found))["errors"], 2)
+
+    def test_wakeup_repeat_that_differs(self):
+        found = challenge_levels("wakeup")
+        found["repeat_resp_3"] = found["repeat_q_3"] = VDD - found["repeat_q_3"]
+        got = measure.figures("wakeup", log(found))
+        self.assertEqual((got["repeat_flips"], got["errors"]), (1, 1))
+
+
+class Memtest(unittest.TestCase):
+    def test_healthy(self):
+        got = measure.figures("memtest", log(memtest_levels()))
+        self.assertEqual(got["errors"], 0)
+
+    def test_one_wrong_cell_and_one_mask_bit(self):
+        found = memtest_levels()
+        found["complement_sa_r9_c4"] = VDD - found["complement_sa_r9_c4"]
+        found["checker_resp_11"] = VDD
+        got = measure.figures("memtest", log(found))
+        self.assertEqual(got["errors"], 2)
+        self.assertAlmostEqual(got["sa_worst_v"], VDD, places=6)
+
+
+class Garbled(unittest.TestCase):
+    def test_no_supply_level(self):
+        found = challenge_levels("challenge")
+        del found["vdd_v"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("challenge", log(found))
+
+    def test_missing_cell_level(self):
+        found = challenge_levels("challenge")
+        del found["len3_q_2"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("challenge", log(found))
+
+    def test_unreadable_value(self):
+        text = re.sub(r"(?m)^(len4_s1_a_3 *=  )", r"\1x", log(challenge_levels("challenge")))
+        self.assertIn("=  x", text)
+        with self.assertRaises(measure.Garbled):
+            measure.figures("challenge", text)
+
+    def test_empty_log_and_missing_file_fail(self):
+        with self.assertRaises(measure.Garbled):
+            measure.figures("memtest", "")
+        self.assertEqual(measure.main(["memtest", "/nonexistent/run.log"]), 1)
+
+    def test_unknown_bench(self):
+        with self.assertRaises(measure.Garbled):
+            measure.figures("nobench", log(memtest_levels()))
+
+
+if __name__ == "__main__":
+    unittest.main()

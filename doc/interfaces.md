@@ -1,0 +1,33 @@
+# knotrow block interfaces
+
+Every block is one SPICE subcircuit in cells/NAME.spice (NAME = knotrow_*), sg13_lv devices
+instantiated with an X prefix, W/L/ng and junction areas given (ad = as = W x 0.34 um for one
+finger, pd = ps = 2 (W + 0.34 um)). Net names are lower case; bit i of bus x is x_i.
+Supplies: vdd (always on, header source), vddc (always-on logic: controller, isolation, response
+register), vddv (gated domain), vss. Logic 1 is the rail of the driving domain.
+
+| block | ports (in this order) | domain |
+|---|---|---|
+| knotrow_bitcell | bl blb wl vddv vss | vddv |
+| knotrow_precharge | bl blb preb eqb vddv | vddv |
+| knotrow_writedrv | bl blb wen d vddv vss | vddv |
+| knotrow_sense | bl blb saen out vddv vss | vddv |
+| knotrow_column | wl_0..wl_15 preb eqb wen d saen out vddv vss | vddv |
+| knotrow_array | wl_0..wl_15 preb eqb wen wd wdb saen sa_out_0..sa_out_15 vddv vss | vddv |
+| knotrow_decoder | addr_a_0..3 addr_b_0..3 en_b wl_en wl_0..wl_15 vddv vss | vddv |
+| knotrow_core | preb eqb wen wd saen wl_en addr_a_0..3 addr_b_0..3 en_b sa_out_0..15 vddv vss | vddv |
+| knotrow_header | sleep vdd vddv vss | vdd |
+| knotrow_ctrl | clk rst_n pd start chal_bg chal_len_0..2 chal_rows_0..19 selftest sa_out_0..15 response_0..15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0..3 addr_b_0..3 en_b vdd vss | vddc (its vdd port) |
+| knotrow_macro | vdd vddc vss rst_n pd clk start chal_bg chal_len_0..2 chal_rows_0..19 selftest response_0..15 valid ready | all |
+
+Polarities:
+- preb, eqb: 0 = precharge / equalise on (on through sleep and wake-up).
+- wen: 1 = write drivers on; d (column data) 1 writes q = 1 (bl high, blb low).
+  Column c takes d = wd for even c and d = wdb for odd c, so cell (r, c) gets wd ^ c[0].
+- saen: 1 = StrongARM evaluates; out = 1 when bl > blb (the cell holds q = 1). out holds its
+  value while saen is low (output latch).
+- wl_en: 1 = the selected rows' wordlines rise. sel_r = (addr_a == r) | (en_b & addr_b == r).
+- sleep: 1 = header off. The controller holds every output into the gated domain at 0 while
+  pd is high, without a clock.
+- Checkerboard background (chal_bg = 0): cell (r, c) holds (r + c) mod 2; chal_bg = 1 the complement.
+  The controller writes row r with wd = chal_bg ^ r[0].
