@@ -18,7 +18,7 @@ build/ctrl/knotrow_ctrl.spice: build/ctrl/knotrow_ctrl.json scripts/ctrl_to_spic
 
 # the synthesised netlist with the kit's cell models, for d_cosim in the full-macro benches
 build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v
-	iverilog -g2012 -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
+	iverilog -g2012 -s knotrow_ctrl_cosim -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
 
 decks:
 	cd benches && $(PYTHON) make_decks.py

@@ -1,10 +1,8 @@
 * macro_fixture_mixed: knotrow_macro_mixed with chip-side drivers on its inputs and chip-side loads on its outputs.
 * A bench defines a source NAME_src for every input; each reaches the pin through a kit buffer, as on chip.
-* the supplies come up from 0 V in 1 ns (the deck runs with uic): the array powers up into whatever its
-* mismatch gives, which is the power-up state the first challenge is answered from
-vvdd  vdd  0 pwl(0 0 1n {vdd})
-vvddc vddc 0 pwl(0 0 1n {vdd})
-vbench vbench 0 pwl(0 0 1n {vdd})
+vvdd  vdd  0 {vdd}
+vvddc vddc 0 {vdd}
+vbench vbench 0 {vdd}
 xdut vdd vddc 0 rst_n pd clk start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10 chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18 chal_rows_19 selftest response_0 response_1 response_2 response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11 response_12 response_13 response_14 response_15 valid ready knotrow_macro_mixed
 xdrv_rst_n rst_n rst_n_src vbench 0 sg13g2_buf_2
 xdrv_pd pd pd_src vbench 0 sg13g2_buf_2

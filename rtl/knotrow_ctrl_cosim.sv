@@ -1,10 +1,16 @@
-// Vector-port wrapper of the synthesised controller netlist, for ngspice's d_cosim (Icarus).
-// d_cosim takes one input and one output vector; its node lists run from the MSB down.
+// Wrapper of the synthesised controller netlist for ngspice's d_cosim (Icarus). Its ports run in order, each
+// from its MSB, as the d_cosim node lists do; Icarus's d_cosim carries at most 32 bits a port, so each side is split.
 `timescale 1ns/10ps
 module knotrow_ctrl_cosim (
-  input  logic [44:0] pins_in,   // {clk, rst_n, pd, start, chal_bg, chal_len, chal_rows, selftest, sa_out}
-  output logic [33:0] pins_out   // {response, valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b}
+  input  wire [31:0] in_high,   // {clk, rst_n, pd, start, chal_bg, chal_len[2:0], chal_rows[19:0], selftest, sa_out[15:13]}
+  input  wire [12:0] in_low,    // sa_out[12:0]
+  output wire [31:0] out_high,  // {response[15:0], valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a[3:0], addr_b[3:1]}
+  output wire [1:0]  out_low    // {addr_b[0], en_b}
 );
+  wire [44:0] pins_in = {in_high, in_low};
+  wire [33:0] pins_out;
+  assign {out_high, out_low} = pins_out;
+
   knotrow_ctrl ctrl (
     .clk(pins_in[44]), .rst_n(pins_in[43]), .pd(pins_in[42]), .start(pins_in[41]), .chal_bg(pins_in[40]),
     .chal_len(pins_in[39:37]), .chal_rows(pins_in[36:17]), .selftest(pins_in[16]), .sa_out(pins_in[15:0]),
