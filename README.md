@@ -33,7 +33,37 @@ domain sits at 0 V and only the header leaks.
 Each figure names the run that made it; all are schematic (no block is drawn yet) unless marked.
 Runs in CI: `signoff run signoff/knotrow.toml`, on the benches below.
 
-RESULTS_TABLE
+| row (specification) | limit | figure | corners | from |
+|---|---|---|---|---|
+| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 102.7 ns (102.69 to 102.77) | all five, 2 samples each | wakeup, schematic |
+| function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | all five, 2 samples each | wakeup, schematic |
+| rows_equal_corners: columns unequal after the shorting step | 0 | 0 | all five, 2 samples each | wakeup, schematic |
+| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 0.73 pJ | tt, 2 samples | wakeup, schematic |
+| sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.7 nA | ff_hot | sleep, schematic |
+| controller_leakage (reported) | none | 4.1 uA (595 kit cells) | ff_hot | sleep, schematic |
+| function_typical: the challenge set's answers, valid, ready | 0 | CHALLENGE_ERRORS | tt, 2 samples | challenge, schematic |
+| rows_equal_typical | 0 | 0 | tt, 2 samples | challenge, schematic |
+| powerup_independent: bits that move with the array's earlier state | 0 | 0 | tt, 2 samples | challenge, schematic |
+| order_independent: (3,8) against (8,3) | 0 | 0 | tt, 2 samples | challenge, schematic |
+| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | MEMTEST_ERRORS | all five | memtest, schematic |
+| pair_resolves (project's own): two shorted cells left unequal | 0 | 0; resolved 0.36 to 0.86 ns into the 2.5 ns pulse | all five, 2 samples each | pair, schematic |
+| logic_reset: controller outputs unknown after reset | 0 | 0 (RTL and netlist) | none (Icarus) | logic |
+| inter_instance_hd, rows_equal_mismatch, flips_low_cold, flips_high_hot | see limits | not built: pending | | |
+| model_agreement, logic_bench, flow_* | see limits | not built: pending | | |
+
+Other figures of the same runs: vddv reaches 95 % 6.6 ns after sleep falls (tt); vddv droop at the shorting pulse
+and at sense 3.1 to 4.9 %; every answer's cells split by at least 1.07 V; every step's rows within 0.13 mV of
+each other. Block benches (run by hand, not in CI): precharge restores both lines in 0.95 ns at ss_cold; the write
+driver flips a cell 0.16 ns after the wordline at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at
+100 mV (sigma of offset 9 to 13 mV); the decoder's port A and port B reach one row within 0.21 ps.
+
+The full-macro benches run the controller's synthesised netlist in Icarus (d_cosim) behind kit-cell pins: with the
+controller as transistors they cost 11.6 s of CPU per simulated ns (notes/controller-transistor-cpu.md). The sleep
+bench runs every device, the controller's 595 cells included.
+
+CPU, one core a run, measured in the sign-off run: wakeup 10 to 12 minutes a run (10 runs); challenge CHALLENGE_MIN
+minutes a run (2 runs); memtest MEMTEST_MIN minutes a run (5 runs); sleep 7 minutes; pair and logic under a minute.
+The 15-minute aim for one run is missed by challenge and memtest, which simulate 610 and 755 ns of the macro.
 
 ## Use
 

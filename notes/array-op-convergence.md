@@ -2,5 +2,8 @@
 
 Seen: the wake-up deck spent over 5 minutes in dynamic gmin stepping before any transient.
 Cause: 256 nominally symmetric bistable cells and 16 output latches give Newton a metastable starting point.
-Fix: the full-macro decks start with uic and the supplies ramping from 0 V in 1 ns, a power-up in which mismatch
-sets each cell; that state is what the first challenge is answered from.
+First fix, dropped: uic with the supplies ramping from 0 V: 0.5 ns of transient took over 5 minutes.
+Second fix, dropped: .ic of every cell to a drawn pattern: the operating point converged in 80 s, but the held cells
+pushed charge into the sleeping vddv through their pull-ups, so the wake-up energy read 0.29 pJ a bit, too low.
+Fix: .ic holds vddv and every cell and sense-latch node at 0 V, the state the macro is in asleep; nothing is then
+bistable at the operating point, and the array powers up with vddv after pd falls, into the state its mismatch gives.
