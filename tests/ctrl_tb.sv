@@ -249,10 +249,10 @@ module ctrl_tb;
 
   // One start strobe. Returns the rising edges from the accepting edge E0 to the edge at which ready
   // comes back, and to the edge at which valid rose (0 if it stayed low).
-  task automatic issue(input logic bg, input int len, input logic [19:0] rows, input logic st,
+  task automatic apply_challenge(input logic bg, input int len, input logic [19:0] rows, input logic st,
                        output int cycles, output int valid_cycles);
     @(negedge clk);
-    check(ready === 1'b1, "issue: not ready");
+    check(ready === 1'b1, "apply_challenge: not ready");
     start = 1'b1; chal_bg = bg; chal_len = 3'(len); chal_rows = rows; selftest = st;
     @(negedge clk);
     start = 1'b0; chal_bg = ~bg; chal_len = 3'd7; chal_rows = ~rows; selftest = 1'b0;  // latched, not followed
@@ -274,7 +274,7 @@ module ctrl_tb;
     string want;
     int valid_cycles;
     array.events = "";
-    issue(bg, len, rows, 1'b0, cycles, valid_cycles);
+    apply_challenge(bg, len, rows, 1'b0, cycles, valid_cycles);
     check(valid_cycles == cycles, $sformatf("%s: valid rose %0d cycles after E0, ready %0d", name, valid_cycles, cycles));
     check(cycles == challenge_cycles(len), $sformatf("%s: %0d cycles E0 to valid, expected %0d",
                                                       name, cycles, challenge_cycles(len)));
@@ -290,7 +290,7 @@ module ctrl_tb;
     int cycles, valid_cycles, rises_before;
     response_before = response;
     rises_before = array.rises;
-    issue(1'b0, len, rows, 1'b0, cycles, valid_cycles);
+    apply_challenge(1'b0, len, rows, 1'b0, cycles, valid_cycles);
     check(valid === 1'b0 && valid_cycles == 0, {name, ": valid high"});
     check(response === response_before, {name, ": response changed"});
     check(array.rises == rises_before, {name, ": array accessed"});
@@ -303,7 +303,7 @@ module ctrl_tb;
     int cycles, valid_cycles;
     string want = "";
     array.events = "";
-    issue(bg, 3, 20'h5a3c9, 1'b1, cycles, valid_cycles);  // rows and length on the pins are ignored
+    apply_challenge(bg, 3, 20'h5a3c9, 1'b1, cycles, valid_cycles);  // rows and length on the pins are ignored
     for (int p = 0; p < 16; p++)
       if (p[1] == 0) want = {want, $sformatf("W%0d W%0d ", p, p + 2)};
     for (int r = 0; r < 16; r++) want = {want, $sformatf("R%0d ", r)};

@@ -1,6 +1,6 @@
 # knotrow: developers
 
-Take one issue at a time; stop once its parts work and `bash .ci/run` is green on a clean clone. A
+Take one step of the work at a time; stop once its parts work and `bash .ci/run` is green on a clean clone. A
 limit still missed after three recorded attempts stays pending until the whole specification is
 built. While working, run one bench at one corner; run the whole of CI once, at the end. Helpers
 take a block each and hand back a first cut that works, sharing the cores: one run folder a

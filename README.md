@@ -30,8 +30,10 @@ domain sits at 0 V and only the header leaks.
 
 ## Results
 
-Each figure names the run that made it; all are schematic (no block is drawn yet) unless marked.
-Runs in CI: `signoff run signoff/knotrow.toml`, on the benches below.
+Every figure below is schematic (no block is drawn yet) and comes from one run of `bash .ci/run` in a fresh
+clone on 2026-12-19, whose `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN: the 13 rows that are built
+passed, and the 11 that are not stand on signoff/pending. The rows that the specification holds on an extracted
+column are met on the schematic only, until the column is drawn.
 
 | row (specification) | limit | figure | corners | from |
 |---|---|---|---|---|
@@ -41,11 +43,11 @@ Runs in CI: `signoff run signoff/knotrow.toml`, on the benches below.
 | energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 0.73 pJ | tt, 2 samples | wakeup, schematic |
 | sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.7 nA | ff_hot | sleep, schematic |
 | controller_leakage (reported) | none | 4.1 uA (595 kit cells) | ff_hot | sleep, schematic |
-| function_typical: the challenge set's answers, valid, ready | 0 | CHALLENGE_ERRORS | tt, 2 samples | challenge, schematic |
+| function_typical: the challenge set's answers, valid, ready | 0 | 0 | tt, 2 samples | challenge, schematic |
 | rows_equal_typical | 0 | 0 | tt, 2 samples | challenge, schematic |
 | powerup_independent: bits that move with the array's earlier state | 0 | 0 | tt, 2 samples | challenge, schematic |
 | order_independent: (3,8) against (8,3) | 0 | 0 | tt, 2 samples | challenge, schematic |
-| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | MEMTEST_ERRORS | all five | memtest, schematic |
+| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (sense outputs within 25 mV of their rail) | all five | memtest, schematic |
 | pair_resolves (project's own): two shorted cells left unequal | 0 | 0; resolved 0.36 to 0.86 ns into the 2.5 ns pulse | all five, 2 samples each | pair, schematic |
 | logic_reset: controller outputs unknown after reset | 0 | 0 (RTL and netlist) | none (Icarus) | logic |
 | inter_instance_hd, rows_equal_mismatch, flips_low_cold, flips_high_hot | see limits | not built: pending | | |
@@ -61,9 +63,20 @@ The full-macro benches run the controller's synthesised netlist in Icarus (d_cos
 controller as transistors they cost 11.6 s of CPU per simulated ns (notes/controller-transistor-cpu.md). The sleep
 bench runs every device, the controller's 595 cells included.
 
-CPU, one core a run, measured in the sign-off run: wakeup 10 to 12 minutes a run (10 runs); challenge CHALLENGE_MIN
-minutes a run (2 runs); memtest MEMTEST_MIN minutes a run (5 runs); sleep 7 minutes; pair and logic under a minute.
-The 15-minute aim for one run is missed by challenge and memtest, which simulate 610 and 755 ns of the macro.
+CPU, one core a run, measured in the sign-off run: wakeup 10 to 12 minutes a run (10 runs); challenge 33
+minutes a run (2 runs); memtest 38 to 43 minutes a run (5 runs); sleep 7 minutes; pair and logic under a minute.
+The 15-minute aim for one run is missed by challenge and memtest, which simulate 610 and 755 ns of the macro;
+the whole CI run took 64.5 minutes on 8 cores (389 core-minutes), over its 60-minute aim.
+
+Written down plainly, with their reasons:
+- The challenge set (first answer from the power-up state, the reversed pair, lengths 3, 4, 5 with both
+  backgrounds, three invalid challenges, a repeat) leaves selftest to memtest, which runs it on both backgrounds
+  at every corner: one more selftest would add 330 ns, about 18 minutes, to each challenge run.
+- The shorted-pair bench (pair) is a transient from the complementary state, with mismatch, not a DC sweep: a DC
+  solution cannot tell a stable equilibrium from an unstable one.
+- memtest runs on nominal devices (its row has no samples), so its deck starts each latch 50 mV tilted; without the
+  tilt ngspice stopped with 'timestep too small' while 256 symmetric cells powered up (notes/array-op-convergence.md).
+- The transient runs at reltol 1e-3 with gear (notes/reltol.md).
 
 ## Use
 
