@@ -73,9 +73,15 @@ def shorting(levels, challenge):
     return unequal, worst
 
 
+def written(levels, challenge):
+    """Cells of the challenged rows that did not hold the background just before the first short."""
+    return sum(levels.bit(f"{challenge.name}_w_r{row}_c{c}") != expected_cell(challenge.background, row, c)
+               for row in challenge.rows[:challenge.length] for c in range(COLUMNS))
+
+
 def challenge_figures(levels, bench):
     spec = SETS[bench]
-    errors = unequal = 0
+    errors = unequal = write_errors = 0
     worst_step, least_split, least_margin = 0.0, math.inf, math.inf
     answers = {}
     for challenge in spec["challenges"]:
@@ -88,8 +94,10 @@ def challenge_figures(levels, bench):
         if not levels.has(f"{name}_tv"):
             errors += COLUMNS + 1  # no valid: every bit counts as wrong
             continue
+        wrong = written(levels, challenge)
+        write_errors += wrong
         response, final, split, margin = answer(levels, name)
-        errors += sum(r != f for r, f in zip(response, final))
+        errors += wrong + sum(r != f for r, f in zip(response, final))
         answers[name] = response
         least_split, least_margin = min(least_split, split), min(least_margin, margin)
         count, worst = shorting(levels, challenge)
@@ -101,7 +109,7 @@ def challenge_figures(levels, bench):
             return COLUMNS
         return sum(a != b for a, b in zip(first, second))
 
-    figures = {"errors": errors, "unequal_columns": unequal, "step_diff_max_v": worst_step,
+    figures = {"errors": errors, "write_errors": write_errors, "unequal_columns": unequal, "step_diff_max_v": worst_step,
                "final_split_min_v": least_split, "response_margin_v": least_margin}
     if "powerup" in spec:
         figures["powerup_flips"] = flips(spec["powerup"])

@@ -10,7 +10,7 @@ ROWS, COLUMNS = 16, 16
 # upper bounds of the controller's counts (tests/test_plan.py holds them against the RTL).
 WAKE_CYCLES = 12          # pd falling to the first accepting edge
 READ_CYCLES = 3
-SHORT_CYCLES = 2
+SHORT_CYCLES = 3         # wordlines up 1.5 cycles
 
 
 def busy_cycles(kind, length=2):

@@ -4,7 +4,8 @@ import random
 import sys
 from pathlib import Path
 
-from knotrow_plan import CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, ROWS, SETS, schedule
+from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, ROWS, SETS,
+                          SHORT_CYCLES, schedule)
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
@@ -124,9 +125,15 @@ def measures(bench, plan, end):
                       f"meas tran {name}_q_{column} find {cell(challenge.final_row, column)} at=$&t_at",
                       f"meas tran {name}_qb_{column} find {cell(challenge.final_row, column, 'qb')} at=$&t_at"]
         steps = challenge.steps()
+        # every challenged row as written, 1 ns before the first short starts: the background, or the short has
+        # nothing to resolve
+        lines.append(f"let t_at = {tv} - {(READ_CYCLES + SHORT_CYCLES * len(steps)) * CLOCK_NS - 1.0:.3f}e-9")
+        for row in challenge.rows[:challenge.length]:
+            for column in range(COLUMNS):
+                lines.append(f"meas tran {name}_w_r{row}_c{column} find {cell(row, column)} at=$&t_at")
         for s, (row_a, row_b) in enumerate(steps, 1):
             # step s ends at the start of the next operation; the read's first edge is 3 cycles before valid
-            back = (READ_CYCLES + 2 * (len(steps) - s)) * CLOCK_NS - 1.0
+            back = (READ_CYCLES + SHORT_CYCLES * (len(steps) - s)) * CLOCK_NS - 1.0
             lines.append(f"let t_at = {tv} - {back:.3f}e-9")
             for column in range(COLUMNS):
                 lines += [f"meas tran {name}_s{s}_a_{column} find {cell(row_a, column)} at=$&t_at",
@@ -142,7 +149,8 @@ def measures(bench, plan, end):
             "meas tran t_vddv95 when v(xdut.vddv)=$&v95 rise=1",
             "let ramp = (t_vddv95 - t_sleep) * 1e9", 'echo "vddv_ramp_ns = $&ramp"',
             # droop at the short's wordline pulse and at the read's wordline rise and sense, not at the restore peak
-            f"let t_a = {first} - {(READ_CYCLES + 1) * CLOCK_NS + 0.5:.3f}e-9", f"let t_b = {first} - {READ_CYCLES * CLOCK_NS + 2.0:.3f}e-9",
+            f"let t_a = {first} - {(READ_CYCLES + SHORT_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9",
+            f"let t_b = {first} - {READ_CYCLES * CLOCK_NS + 2.0:.3f}e-9",
             "meas tran vddv_short_min min v(xdut.vddv) from=$&t_a to=$&t_b",
             f"let t_a = {first} - {(READ_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9", f"let t_b = {first} - {CLOCK_NS + 0.5:.3f}e-9",
             "meas tran vddv_read_min min v(xdut.vddv) from=$&t_a to=$&t_b",

@@ -2,7 +2,8 @@ Design review
 =============
 
 Findings of the plan's review (shared/design-review.md, by number), what the design does about each,
-and the run that covers it. "open" names the step of the work where it will be covered.
+and the run that covers it. "open" names the step of the work where it will be covered. R1 and R2 come
+from a second reading of the plan; both cases held.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +50,7 @@ and the run that covers it. "open" names the step of the work where it will be c
    * - L3
      - major
      - pd aborts from any state; valid stays 0; double-edge outputs gated by pd ahead of their flops.
-     - tests/ctrl_tb.sv (an abort at each of 44 half-cycles); the proof in scripts/synth_ctrl.tcl
+     - tests/ctrl_tb.sv (an abort at each of the 54 half-cycles of a 5-row challenge); the proof in scripts/synth_ctrl.tcl
    * - L4
      - major
      - start accepted only while ready; challenge latched on the accepting edge.
@@ -60,8 +61,8 @@ and the run that covers it. "open" names the step of the work where it will be c
      - tests/ctrl_tb.sv; bench wakeup (bitlines ramp with vddv)
    * - L6
      - major
-     - Phase table with 2-cycle writes and shorts and a 3-cycle read; addresses move only with wl_en low
-       for half a cycle; port B enable.
+     - Phase table with 2-cycle writes and a 3-cycle read, shorts now 3 cycles (R1); addresses move only
+       with wl_en low for half a cycle; port B enable.
      - tests/ctrl_tb.sv (address rule on every edge)
    * - L7
      - major
@@ -81,7 +82,7 @@ and the run that covers it. "open" names the step of the work where it will be c
      - bench memtest (mask read after each background); tests/ctrl_tb.sv (non-zero mask)
    * - L11
      - minor
-     - Recount: 76 flip-flops, 595 cells (the parallel row search and the selftest mask), above the plan's
+     - Recount: 77 flip-flops, 611 cells (the parallel row search and the selftest mask), above the plan's
        60 and 200.
      - build/ctrl/knotrow_ctrl_stat.txt
    * - V1
@@ -102,3 +103,20 @@ and the run that covers it. "open" names the step of the work where it will be c
      - sf_hot and fs_hot carry wcs resistors and capacitors (locked corners); a recorded wake-up run at
        ss, 1.08 V, 85 C sizes the wake count.
      - corners: signoff/knotrow.limits.toml; the ss 1.08 V 85 C run is open
+   * - R1
+     - blocker
+     - A pair near balance must resolve before its wordlines fall at the slowest corner, or the two rows
+       can settle apart. With a 2.5 ns pulse, the pair 35 nV either side of balance (1e-6 miss rate,
+       bounded by one access device's sigma of 27.9 mV) was unresolved at ss_cold and both rows ended
+       unequal (notes/short-pulse-ss-cold.md). A short now takes 3 cycles with the wordlines up 7.5 ns.
+     - bench pair_balanced at all five corners: a search for the column's balance point, then runs at
+       +-35 nV (rows pair_balanced_resolves, pair_balanced_decided, pair_balanced_margin); bench pair with
+       the 7.5 ns pulse
+   * - R2
+     - blocker
+     - A controller that writes every row with the background alone answers a constant, and the
+       full-macro benches saw nothing: their expected bits come from the final row. challenge and wakeup
+       now read every challenged row's cells 1 ns before the first short and count each cell that does
+       not hold (r + c) mod 2 xor background in errors and in write_errors.
+     - rows written_typical, written_corners; tests/test_measure.py (a row written without its parity);
+       tests/planted/wd_no_row_parity.patch makes tests/ctrl_tb.sv fail (test planted_wd_no_row_parity)

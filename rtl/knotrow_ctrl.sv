@@ -28,8 +28,8 @@ module knotrow_ctrl (
 
   localparam int WAKE_CYCLES = 8;  // sleep falling to ready rising; the 3-bit counter holds up to 8
 
-  // Cycles from the accepting edge E0: challenge 1 (check) + 2L (writes) + 2(L-1) (shorts) + 3 (read)
-  // = 4L + 2 to valid and ready; invalid 1; selftest 1 + 16 + 48 = 65.
+  // Cycles from the accepting edge E0: challenge 1 (check) + 2L (writes) + 3(L-1) (shorts) + 3 (read)
+  // = 5L + 1 to valid and ready; invalid 1; selftest 1 + 16 + 48 = 65.
   typedef enum logic [2:0] {
     SLEEP     = 3'd0,  // reset and pd clear to this code
     WAKE      = 3'd1,
@@ -39,12 +39,13 @@ module knotrow_ctrl (
     SELFTEST  = 3'd5
   } state_t;
 
-  // Array operation phases; each write and short takes 2 cycles, a read 3.
-  typedef enum logic [2:0] {
-    OP_NONE = 3'd0,
-    OP_W0 = 3'd1, OP_W1 = 3'd2,
-    OP_S0 = 3'd3, OP_S1 = 3'd4,
-    OP_R0 = 3'd5, OP_R1 = 3'd6, OP_R2 = 3'd7
+  // Array operation phases; a write takes 2 cycles, a short and a read 3. The short's wordlines stay up
+  // 1.5 cycles (7.5 ns): a pair balanced to the target miss rate needs 2.7 ns at ss_cold (pair_balanced bench).
+  typedef enum logic [3:0] {
+    OP_NONE = 4'd0,
+    OP_W0 = 4'd1, OP_W1 = 4'd2,
+    OP_S0 = 4'd3, OP_S1 = 4'd4, OP_S2 = 4'd5,
+    OP_R0 = 4'd6, OP_R1 = 4'd7, OP_R2 = 4'd8
   } op_t;
 
   // ---- reset and pd synchronisers
@@ -128,6 +129,7 @@ module knotrow_ctrl (
     case (op)
       OP_W0:   op_d = OP_W1;
       OP_S0:   op_d = OP_S1;
+      OP_S1:   op_d = OP_S2;
       OP_R0:   op_d = OP_R1;
       OP_R1:   op_d = OP_R2;
       default: op_d = OP_NONE;
@@ -165,12 +167,12 @@ module knotrow_ctrl (
 
       CHALLENGE:
         case (op)
-          OP_W1, OP_S1:
+          OP_W1, OP_S2:
             if (op == OP_W1 && next_found) begin
               op_d       = OP_W0;
               addr_a_d   = next_row;
               write_next = 1'b1;
-            end else if (op == OP_S1 && last == 3'd0) begin
+            end else if (op == OP_S2 && last == 3'd0) begin
               op_d     = OP_R0;  // read the final row, left in slot 0 by the last shift
               addr_a_d = short_a;
               en_b_d   = 1'b0;
@@ -248,7 +250,7 @@ module knotrow_ctrl (
   function automatic logic [2:0] high_half(input op_t phase);  // levels from the rising edge
     case (phase)
       OP_W0, OP_W1: high_half = 3'b101;
-      OP_S1, OP_R1: high_half = 3'b110;
+      OP_S1, OP_S2, OP_R1: high_half = 3'b110;
       OP_R2:        high_half = 3'b100;
       default:      high_half = 3'b000;
     endcase
@@ -257,7 +259,8 @@ module knotrow_ctrl (
   function automatic logic [3:0] low_half(input op_t phase);  // {preb, wl_en, wen, saen} from the falling edge
     case (phase)
       OP_W0:               low_half = 4'b1110;
-      OP_S0, OP_S1, OP_R0: low_half = 4'b1000;
+      OP_S0, OP_S2, OP_R0: low_half = 4'b1000;
+      OP_S1:               low_half = 4'b1100;
       OP_R1:               low_half = 4'b1101;
       default:             low_half = 4'b0000;
     endcase

@@ -111,9 +111,9 @@ module ctrl_tb;
   localparam int INVALID_CYCLES = 1;    // accepting edge E0 to ready
   localparam int SELFTEST_CYCLES = 65;  // E0 to valid and ready: 1 + 8 pair writes x 2 + 16 reads x 3
 
-  // E0 to valid and ready for an L-row challenge: check, L writes, L-1 shorts, read
+  // E0 to valid and ready for an L-row challenge: check, L writes (2 cycles), L-1 shorts (3), read (3)
   function automatic int challenge_cycles(input int len);
-    return 1 + 2 * len + 2 * (len - 1) + 3;
+    return 1 + 2 * len + 3 * (len - 1) + 3;
   endfunction
 
   task automatic check(input bit ok, input string what);

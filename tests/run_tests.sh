@@ -15,6 +15,7 @@ run() {  # run NAME COMMAND...: one test, its output kept in build/tests/NAME.lo
 
 run unit_measure python3 -m unittest -v tests.test_measure
 run unit_ctrl_to_spice python3 -m unittest -v tests.test_ctrl_to_spice
+run unit_pair_measure python3 -m unittest -v tests.test_pair_measure
 run unit_plan python3 -m unittest -v tests.test_plan
 
 iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv rtl/knotrow_ctrl.sv
@@ -27,9 +28,15 @@ run ctrl_reset_rtl vvp -n "$out/ctrl_reset_rtl.vvp"
 run ctrl_tb_netlist vvp -n "$out/ctrl_tb_gl.vvp"
 run ctrl_reset_netlist vvp -n "$out/ctrl_reset_tb_gl.vvp"
 
+# planted bugs: each patch, applied to a copy of the RTL, must make the controller bench report failures
+for bug in tests/planted/*.patch; do
+  name=planted_$(basename "$bug" .patch)
+  run "$name" bash -c "patch -s -o $out/$name.sv rtl/knotrow_ctrl.sv $bug && iverilog -g2012 -o $out/$name.vvp tests/ctrl_tb.sv $out/$name.sv && { vvp -n $out/$name.vvp > $out/$name.sim.log 2>&1; grep -E 'ctrl_tb: [1-9][0-9]* failures' $out/$name.sim.log; }"
+done
+
 # the committed decks are what make_decks.py writes now
 rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
-run decks_current bash -c "cd $out/decks && python3 make_decks.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp; done"
+run decks_current bash -c "cd $out/decks && python3 make_decks.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 
 echo "tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

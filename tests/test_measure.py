@@ -31,6 +31,9 @@ def challenge_levels(bench, seed=1):
         key = tuple(challenge.rows[:2])
         bits = answers.setdefault(tuple(sorted(key)), [draw.randint(0, 1) for _ in range(COLUMNS)])
         found[f"{name}_tv"] = 100e-9
+        for row in challenge.rows[:challenge.length]:
+            for c in range(COLUMNS):
+                found[f"{name}_w_r{row}_c{c}"] = level(expected_cell(challenge.background, row, c))
         for c in range(COLUMNS):
             found[f"{name}_resp_{c}"] = level(bits[c])
             found[f"{name}_q_{c}"] = level(bits[c])
@@ -69,7 +72,8 @@ def log(found, drop=()):
 class Challenge(unittest.TestCase):
     def test_healthy_run_has_no_errors(self):
         got = measure.figures("challenge", log(challenge_levels("challenge")))
-        self.assertEqual((got["errors"], got["unequal_columns"], got["powerup_flips"], got["order_flips"]), (0, 0, 0, 0))
+        self.assertEqual((got["errors"], got["write_errors"], got["unequal_columns"], got["powerup_flips"],
+                          got["order_flips"]), (0, 0, 0, 0, 0))
         self.assertAlmostEqual(got["final_split_min_v"], VDD, places=6)
 
     def test_one_wrong_response_bit(self):
@@ -101,6 +105,25 @@ class Challenge(unittest.TestCase):
             got = measure.figures("challenge", log(found))
             self.assertEqual(got["unequal_columns"], 1)
             self.assertAlmostEqual(got["step_diff_max_v"], 0.6, places=6)
+
+    def test_rows_written_without_their_parity(self):
+        # wd = background for every row: each row holds the pattern of an even row, so the odd rows of the
+        # first 2-row challenge (3, 8) are wrong in all 16 columns, while responses and steps stay consistent
+        found = challenge_levels("challenge")
+        for c in range(COLUMNS):
+            found[f"first_w_r3_c{c}"] = level(expected_cell(0, 8, c))
+        got = measure.figures("challenge", log(found))
+        self.assertEqual((got["write_errors"], got["errors"], got["unequal_columns"]), (COLUMNS, COLUMNS, 0))
+
+    def test_one_written_cell_wrong_in_each_background(self):
+        for name, row in (("len3", 10), ("len4", 2)):  # background 1 and background 0
+            found = challenge_levels("challenge")
+            want = expected_cell(1 if name == "len3" else 0, row, 6)
+            found[f"{name}_w_r{row}_c6"] = level(1 - want)
+            got = measure.figures("challenge", log(found))
+            self.assertEqual((got["write_errors"], got["errors"]), (1, 1))
+            found[f"{name}_w_r{row}_c6"] = 0.55 if want else 0.65  # on the wrong side of half the supply
+            self.assertEqual(measure.figures("challenge", log(found))["write_errors"], 1)
 
     def test_flips_between_answers(self):
         found = challenge_levels("challenge")
@@ -155,6 +178,12 @@ class Garbled(unittest.TestCase):
         del found["len3_q_2"]
         with self.assertRaises(measure.Garbled):
             measure.figures("challenge", log(found))
+
+    def test_missing_written_level(self):
+        found = challenge_levels("wakeup")
+        del found["first_w_r8_c15"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("wakeup", log(found))
 
     def test_unreadable_value(self):
         text = re.sub(r"(?m)^(len4_s1_a_3 *=  )", r"\1x", log(challenge_levels("challenge")))

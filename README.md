@@ -61,7 +61,7 @@ driver flips a cell 0.16 ns after the wordline at ss_cold; the sense amplifier d
 
 The full-macro benches run the controller's synthesised netlist in Icarus (d_cosim) behind kit-cell pins: with the
 controller as transistors they cost 11.6 s of CPU per simulated ns (notes/controller-transistor-cpu.md). The sleep
-bench runs every device, the controller's 595 cells included.
+bench runs every device, the controller's 611 cells included.
 
 CPU, one core a run, measured in the sign-off run: wakeup 10 to 12 minutes a run (10 runs); challenge 33
 minutes a run (2 runs); memtest 38 to 43 minutes a run (5 runs); sleep 7 minutes; pair and logic under a minute.
@@ -69,6 +69,13 @@ The 15-minute aim for one run is missed by challenge and memtest, which simulate
 the whole CI run took 64.5 minutes on 8 cores (389 core-minutes), over its 60-minute aim.
 
 Written down plainly, with their reasons:
+- A shorting step takes 3 cycles with its wordlines up 1.5 cycles (7.5 ns), where the plan had 2 cycles and half a
+  cycle: a pair near balance was left unresolved at ss_cold (notes/short-pulse-ss-cold.md). E0 to valid is 5L + 1
+  cycles for an L-row challenge.
+- The pair_balanced bench judges resolving time on nominal devices with a set imbalance: a search finds the
+  column's balance point on one access device's threshold, then the pair runs 35 nV either side of it. 35 nV is
+  1e-6 of that device's sigma over 0.8, so at most 1e-6 of column shorts fall closer to balance (the other eleven
+  devices only widen the spread). The figure is the bench's own target, not one of the specification's.
 - The challenge set (first answer from the power-up state, the reversed pair, lengths 3, 4, 5 with both
   backgrounds, three invalid challenges, a repeat) leaves selftest to memtest, which runs it on both backgrounds
   at every corner: one more selftest would add 330 ns, about 18 minutes, to each challenge run.
@@ -97,8 +104,8 @@ Python 3 (standard library only), the IHP SG13G2 kit under PDK_ROOT.
 | cells/ | one SPICE subcircuit a block; sizes explained beside the devices |
 | rtl/knotrow_ctrl.sv | the controller; rtl/knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | scripts/ | controller synthesis (Yosys) and its netlist to SPICE on kit cells |
-| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py; knotrow_measure.py turns their levels into figures |
-| tests/ | unit tests of the scripts, controller benches in Icarus, the bench plan against the RTL |
+| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py; knotrow_measure.py turns their levels into figures, pair_measure.py the pair_balanced waveforms |
+| tests/ | unit tests of the scripts, controller benches in Icarus, the bench plan against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch |
 | signoff/ | the sign-off configuration, the locked limits (copied), the pending list |
 | doc/ | block interfaces, design review table |
 | notes/ | design failures met, each with its cause and fix |
