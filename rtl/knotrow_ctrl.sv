@@ -40,7 +40,7 @@ module knotrow_ctrl (
   } state_t;
 
   // Array operation phases; a write takes 2 cycles, a short and a read 3. The short's wordlines stay up
-  // 1.5 cycles (7.5 ns): a pair balanced to the target miss rate needs 2.7 ns at ss_cold (pair_balanced bench).
+  // 1.5 cycles (7.5 ns): a pair near balance (1e-6 miss rate) takes up to 3.7 ns (fs_hot, pair_balanced bench).
   typedef enum logic [3:0] {
     OP_NONE = 4'd0,
     OP_W0 = 4'd1, OP_W1 = 4'd2,

@@ -8,5 +8,6 @@ every corner: its two samples draw an imbalance of order sigma, far from balance
 Cause: at 1.08 V and -20 C the two bitlines discharge through two access devices in series, so the pair reaches
 its balanced state late and then regenerates slowly (a 35 uV pair took 2.24 ns); half a cycle left no room.
 Fix: a short takes 3 cycles and holds the wordlines 1.5 cycles (7.5 ns), wl_en falling half a cycle before the
-precharge returns, as before. The same pair at ss_cold now resolves in 3.39 ns with 4.13 ns left. Each step costs
-one more cycle; a 2-row response is 5 ns later.
+precharge returns, as before. The same pair at ss_cold now resolves in 3.39 ns with 4.13 ns left; fs_hot, the
+slowest corner for it, takes 3.67 ns and keeps 3.85 ns. Each step costs one more cycle; a 2-row response is 5 ns
+later (107.8 ns at ss_cold).
