@@ -119,4 +119,6 @@ from a second reading of the plan; both cases held.
        now read every challenged row's cells 1 ns before the first short and count each cell that does
        not hold (r + c) mod 2 xor background in errors and in write_errors.
      - rows written_typical, written_corners; tests/test_measure.py (a row written without its parity);
-       tests/planted/wd_no_row_parity.patch makes tests/ctrl_tb.sv fail (test planted_wd_no_row_parity)
+       tests/planted/wd_no_row_parity.patch makes tests/ctrl_tb.sv fail (test planted_wd_no_row_parity),
+       and, run once by hand, the wakeup bench at tt with that patch gave write_errors 32 and errors 32
+       in both samples while rows_equal stayed 0

@@ -31,42 +31,60 @@ domain sits at 0 V and only the header leaks.
 ## Results
 
 Every figure below is schematic (no block is drawn yet) and comes from one run of `bash .ci/run` in a fresh
-clone on 2026-12-19, whose `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN: the 13 rows that are built
+clone on 2026-12-19, whose `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN: the 18 rows that are built
 passed, and the 11 that are not stand on signoff/pending. The rows that the specification holds on an extracted
 column are met on the schematic only, until the column is drawn.
 
 | row (specification) | limit | figure | corners | from |
 |---|---|---|---|---|
-| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 102.7 ns (102.69 to 102.77) | all five, 2 samples each | wakeup, schematic |
+| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 107.8 ns (107.68 to 107.76) | all five, 2 samples each | wakeup, schematic |
 | function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | all five, 2 samples each | wakeup, schematic |
 | rows_equal_corners: columns unequal after the shorting step | 0 | 0 | all five, 2 samples each | wakeup, schematic |
-| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 0.73 pJ | tt, 2 samples | wakeup, schematic |
+| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 0.74 pJ | tt, 2 samples | wakeup, schematic |
 | sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.7 nA | ff_hot | sleep, schematic |
-| controller_leakage (reported) | none | 4.1 uA (595 kit cells) | ff_hot | sleep, schematic |
+| controller_leakage (reported) | none | 4.1 uA (611 kit cells) | ff_hot | sleep, schematic |
 | function_typical: the challenge set's answers, valid, ready | 0 | 0 | tt, 2 samples | challenge, schematic |
 | rows_equal_typical | 0 | 0 | tt, 2 samples | challenge, schematic |
 | powerup_independent: bits that move with the array's earlier state | 0 | 0 | tt, 2 samples | challenge, schematic |
 | order_independent: (3,8) against (8,3) | 0 | 0 | tt, 2 samples | challenge, schematic |
 | write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (sense outputs within 25 mV of their rail) | all five | memtest, schematic |
-| pair_resolves (project's own): two shorted cells left unequal | 0 | 0; resolved 0.36 to 0.86 ns into the 2.5 ns pulse | all five, 2 samples each | pair, schematic |
 | logic_reset: controller outputs unknown after reset | 0 | 0 (RTL and netlist) | none (Icarus) | logic |
 | inter_instance_hd, rows_equal_mismatch, flips_low_cold, flips_high_hot | see limits | not built: pending | | |
 | model_agreement, logic_bench, flow_* | see limits | not built: pending | | |
 
-Other figures of the same runs: vddv reaches 95 % 6.6 ns after sleep falls (tt); vddv droop at the shorting pulse
-and at sense 3.1 to 4.9 %; every answer's cells split by at least 1.07 V; every step's rows within 0.13 mV of
-each other. Block benches (run by hand, not in CI): precharge restores both lines in 0.95 ns at ss_cold; the write
-driver flips a cell 0.16 ns after the wordline at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at
-100 mV (sigma of offset 9 to 13 mV); the decoder's port A and port B reach one row within 0.21 ps.
+The project's own rows, from the same run:
+
+| row | limit | figure | corners | from |
+|---|---|---|---|---|
+| pair_resolves: two shorted cells (mismatch) left unequal | 0 | 0; resolved 0.36 to 0.86 ns into the 7.5 ns pulse | all five, 2 samples each | pair, schematic |
+| pair_resolve_margin | at least 0.5 ns | 6.63 ns (fs_hot) | all five, 2 samples each | pair, schematic |
+| pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | all five, nominal | pair_balanced, schematic |
+| pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 0 | all five, nominal | pair_balanced, schematic |
+| pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 3.85 ns (fs_hot; resolved 3.67 ns after the wordline rose) | all five, nominal | pair_balanced, schematic |
+| written_typical: challenged cells not holding the background before the first short | 0 | 0 | tt, 2 samples | challenge, schematic |
+| written_corners: the same for the wake-up challenge | 0 | 0 | all five, 2 samples each | wakeup, schematic |
+
+Other figures of the same runs: vddv reaches 95 % 6.4 to 6.6 ns after sleep falls at tt (9.2 to 9.6 ns at ss_cold); vddv
+droop at the shorting pulse and at sense 3.1 to 4.9 %; every answer's cells split by at least 1.07 V; every step's
+rows within 0.13 mV of each other; energy 0.61 to 0.88 pJ per bit over the corners. pair_balanced: the pair near
+balance resolves in 1.49 (ff_hot), 2.10 (tt), 2.45 (sf_hot), 3.42 (ss_cold) and 3.67 ns (fs_hot); regeneration
+time constant 66 to 190 ps; the column's own balance point sits 14 to 250 uV off on one access threshold, under 1 %
+of its sigma. Block benches (run by hand, not in CI): precharge restores both lines in 0.95 ns at ss_cold; the
+write driver flips a cell 0.16 ns after the wordline at ss_cold; the sense amplifier decided 36 of 36 mismatch runs
+right at 100 mV (sigma of offset 9 to 13 mV); the decoder's port A and port B reach one row within 0.21 ps. With
+the controller patched to write every row with the background alone (tests/planted/wd_no_row_parity.patch), the
+wakeup bench at tt, run once by hand, gave write_errors 32 and errors 32 in both samples, rows_equal 0.
 
 The full-macro benches run the controller's synthesised netlist in Icarus (d_cosim) behind kit-cell pins: with the
 controller as transistors they cost 11.6 s of CPU per simulated ns (notes/controller-transistor-cpu.md). The sleep
 bench runs every device, the controller's 611 cells included.
 
-CPU, one core a run, measured in the sign-off run: wakeup 10 to 12 minutes a run (10 runs); challenge 33
-minutes a run (2 runs); memtest 38 to 43 minutes a run (5 runs); sleep 7 minutes; pair and logic under a minute.
-The 15-minute aim for one run is missed by challenge and memtest, which simulate 610 and 755 ns of the macro;
-the whole CI run took 64.5 minutes on 8 cores (389 core-minutes), over its 60-minute aim.
+Time, wall per run with up to eight runs sharing the 8 cores, in the sign-off run: wakeup 14 to 18 minutes (10
+runs); challenge 47 to 49 minutes (2 runs); memtest 50 to 56 minutes (5 runs); sleep 8 minutes; pair_balanced 2 to
+3 minutes (5 runs); pair and logic under a minute. About 550 core-minutes in all; the whole CI run took 88.5 minutes,
+over its 60-minute aim, and challenge and memtest miss the 15-minute aim for one run. memtest's deck is unchanged from
+the run before, which took 38 to 43 minutes a run; only the controller netlist that it runs in Icarus changed (611
+cells against 595). The cause of the slower runs was not looked into.
 
 Written down plainly, with their reasons:
 - A shorting step takes 3 cycles with its wordlines up 1.5 cycles (7.5 ns), where the plan had 2 cycles and half a
