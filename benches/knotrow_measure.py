@@ -149,6 +149,12 @@ def figures(bench, text):
     raise Garbled(f"no bench {bench}")
 
 
+def print_figures(found):
+    """Each figure as 'name = number', the form signoff reads."""
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv):
     if not argv or len(argv) > 2:
         print("knotrow_measure.py BENCH [LOG]", file=sys.stderr)
@@ -159,8 +165,7 @@ def main(argv):
     except (OSError, Garbled) as error:
         print(f"knotrow_measure: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(found)
     return 0
 
 

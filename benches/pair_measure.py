@@ -6,15 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from knotrow_measure import Garbled, print_figures  # noqa: E402
+
 RUNS = 3               # d0 + x, d0 - x, d0 + 1000 x
 RESOLVED = 0.8         # both cells this fraction of the supply apart
 WIDE = 1000            # imbalance of run 3 over that of runs 1 and 2
 COLUMNS = ["time", "v(wl_3)", "v(preb)", "v(xcol.xc3.q)", "v(xcol.xc3.qb)", "v(xcol.xc8.q)", "v(xcol.xc8.qb)", "v(vddv)"]
 FOUND = re.compile(r"^\s*pair_balanced_found\s*=\s*(\S+)", re.M)
-
-
-class Garbled(Exception):
-    pass
 
 
 def read_wave(path):
@@ -107,8 +106,7 @@ def main(argv):
     except (OSError, Garbled) as error:
         print(f"pair_measure: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(found)
     return 0
 
 
