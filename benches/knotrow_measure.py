@@ -9,7 +9,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from knotrow_plan import COLUMNS, ROWS, SETS, expected_cell  # noqa: E402
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+# Numbers as ngspice 45 prints them: meas results in %e ("1.077200e-07", integ "-1.20000e-11"), echo's $&
+# substitution in %G ("9.5", "1.43171E-08", "-NAN"). Both give a signed exponent of two digits or more and %G
+# drops trailing zeros, so a number cut short ("1.000000e-0", "1.000000") matches neither form.
+NUMBER = r"[+-]?(?:\d\.\d+e[+-]\d{2,3}|\d+(?:\.\d*[1-9])?(?:E[+-]\d{2,3})?|(?i:nan|inf))"
+ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+RESULT = re.compile(rf"({NUMBER})(?:\s+(?:at|from|to|targ|trig)=\s*{NUMBER})*")  # meas may add at=, from= to=, targ= trig=
+FAILED = re.compile(r"^\s*\.?meas\s+\w+\s+([A-Za-z_]\w*)\s.*\bfailed!\s*$", re.IGNORECASE)  # " meas tran NAME ... failed!"
 
 
 class Garbled(Exception):
@@ -17,35 +23,48 @@ class Garbled(Exception):
 
 
 def read_levels(text):
-    """{name: float} of the lines 'name = number'; a name printed as failed maps to None."""
+    """{name: value} of the lines 'name = number'. A failed measure maps to None, a value that does not parse
+    whole to its text (which Levels refuses)."""
     found = {}
     for line in text.splitlines():
-        match = VALUE.match(line)
-        if not match:
+        failed, assigned = FAILED.match(line), ASSIGNED.match(line)
+        if failed:
+            name, value = failed[1].lower(), None
+        elif assigned:
+            result = RESULT.fullmatch(assigned[2])
+            name, value = assigned[1].lower(), float(result[1]) if result else assigned[2]
+        else:
             continue
-        word = match[2].rstrip(",")
-        try:
-            found[match[1].lower()] = float(word)
-        except ValueError:
-            if word.lower().startswith("failed"):
-                found[match[1].lower()] = None
+        # a number or a failed measure printed twice means two runs in one log; text that is no number may repeat
+        # (rusage's 'Stack = 0 bytes.'), and is refused where a figure reads it
+        if name in found and not (isinstance(value, str) and isinstance(found[name], str)):
+            raise Garbled(f"{name} printed twice in the log")
+        found[name] = value
     return found
 
 
 class Levels:
     def __init__(self, found):
         self.found = found
-        if not isinstance(found.get("vdd_v"), float) or not 0.5 < found["vdd_v"] < 2.0:
+        vdd = found.get("vdd_v")
+        if not isinstance(vdd, float) or not 0.5 < vdd < 2.0:
             raise Garbled("no supply level vdd_v in the log")
-        self.vdd = found["vdd_v"]
-        self.half = self.vdd / 2
+        self.vdd = vdd
+        self.half = vdd / 2
+
+    def value(self, name):
+        """The level, or None if it is missing, failed or not finite; a value that did not parse is Garbled."""
+        value = self.found.get(name)
+        if isinstance(value, str):
+            raise Garbled(f"{name} = '{value}' is not a number")
+        return value if value is not None and math.isfinite(value) else None
 
     def has(self, name):
-        return self.found.get(name) is not None
+        return self.value(name) is not None
 
     def __getitem__(self, name):
-        value = self.found.get(name)
-        if value is None or math.isnan(value):
+        value = self.value(name)
+        if value is None:
             raise Garbled(f"the log has no level {name}")
         return value
 
@@ -92,7 +111,11 @@ def challenge_figures(levels, bench):
             errors += levels.bit(f"{name}_valid_max")  # valid must stay low
             continue
         if not levels.has(f"{name}_tv"):
-            errors += COLUMNS + 1  # no valid: every bit counts as wrong
+            # no valid edge (missing, failed or NaN): every figure the answer feeds counts it as wrong
+            errors += COLUMNS + 1
+            write_errors += challenge.length * COLUMNS
+            unequal += (challenge.length - 1) * COLUMNS
+            worst_step, least_split, least_margin = max(worst_step, levels.vdd), 0.0, 0.0
             continue
         wrong = written(levels, challenge)
         write_errors += wrong
@@ -125,26 +148,47 @@ def memtest_figures(levels):
     errors, worst = 0, 0.0
     for challenge in SETS["memtest"]["challenges"]:
         name = challenge.name
-        if not levels.has(f"{name}_tv"):
-            errors += ROWS * COLUMNS
-            continue
-        for row in range(ROWS):
-            for c in range(COLUMNS):
-                level = levels[f"{name}_sa_r{row}_c{c}"]
-                want = expected_cell(challenge.background, row, c)
-                errors += (level > levels.half) != want
-                worst = max(worst, abs(level - want * levels.vdd))
-        errors += sum(levels.bit(f"{name}_resp_{c}") for c in range(COLUMNS))  # the controller's error mask
+        if levels.has(f"{name}_tv"):
+            for row in range(ROWS):
+                for c in range(COLUMNS):
+                    level = levels[f"{name}_sa_r{row}_c{c}"]
+                    want = expected_cell(challenge.background, row, c)
+                    errors += (level > levels.half) != want
+                    worst = max(worst, abs(level - want * levels.vdd))
+            errors += sum(levels.bit(f"{name}_resp_{c}") for c in range(COLUMNS))  # the controller's error mask
+        else:
+            errors += ROWS * COLUMNS  # no valid edge (missing, failed or NaN): every cell of the background is wrong
+            worst = levels.vdd
         if not levels.has(f"{name}_ready") or levels.bit(f"{name}_ready") != 1:
             errors += 1
     return {"errors": errors, "sa_worst_v": worst}
+
+
+def wakeup_figures(levels):
+    """Wake-up time, energy per response bit from the header supply, vddv's ramp and droop, from the raw
+    measures of the wakeup deck. With no valid edge there is no wake-up time, and the script fails."""
+    first = SETS["wakeup"]["challenges"][0].name + "_tv"
+    if not levels.has(first):
+        raise Garbled(f"no valid edge {first}: no wake-up time")
+    found = {
+        "wake_ns": (levels[first] - levels["t_pd"]) * 1e9,
+        "pj_per_bit": -levels["q_header"] * levels.vdd / COLUMNS * 1e12,  # i(vvdd) < 0 while vvdd delivers
+        "vddv_ramp_ns": (levels["t_vddv95"] - levels["t_sleep"]) * 1e9,
+        "vddv_droop_pct": (levels.vdd - min(levels["vddv_short_min"], levels["vddv_read_min"])) / levels.vdd * 100,
+    }
+    for name in ("wake_ns", "pj_per_bit", "vddv_ramp_ns"):
+        if found[name] <= 0:  # a swapped edge or sign: no limit may read it as met
+            raise Garbled(f"{name} = {found[name]:.6g} is not positive")
+    return found
 
 
 def figures(bench, text):
     levels = Levels(read_levels(text))
     if bench == "memtest":
         return memtest_figures(levels)
-    if bench in ("challenge", "wakeup"):
+    if bench == "wakeup":
+        return {**challenge_figures(levels, bench), **wakeup_figures(levels)}
+    if bench == "challenge":
         return challenge_figures(levels, bench)
     raise Garbled(f"no bench {bench}")
 

@@ -58,24 +58,23 @@ def stimulus(bench):
 
 
 def asleep_state(tilt=False, seed=7):
-    """.ic for the operating point: the macro asleep, vddv and every cell and sense-latch node at 0 V. The array then
-    powers up with vddv after pd falls, into whatever its mismatch gives: the power-up state the first challenge
-    meets. (Holding the cells in a drawn pattern instead pushed charge into vddv through the pull-ups and falsified
-    the wake-up energy; leaving vddv free put 256 half-powered symmetric cells in front of Newton.) memtest runs on
-    nominal devices, so its latches get a small tilt: without it ngspice stopped with 'timestep too small'."""
-    draw = random.Random(seed)
-
-    def pair(q, qb):  # with tilt, one node of each latch starts 50 mV up, on a side drawn from a fixed seed
-        up = draw.randint(0, 1) if tilt else None
-        return f"{q}={0.05 if up == 1 else 0} {qb}={0.05 if up == 0 else 0}"
-
+    """.ic for the operating point: the macro asleep, vddv at 0 V. The unpowered array then sits at 0 V by itself and
+    powers up with vddv after pd falls, into whatever its mismatch gives: the power-up state the first challenge meets.
+    (Holding the cells in a drawn pattern instead pushed charge into vddv through the pull-ups and falsified the
+    wake-up energy.) Every .ic node costs a sweep of the whole matrix at each operating-point iteration, so only the
+    nodes that need one get it (notes/macro-bench-cpu.md). memtest runs on nominal devices, so one node of each latch
+    starts 50 mV up: without the tilt ngspice stopped with 'timestep too small' while 256 symmetric cells powered up."""
     lines = ["* asleep at the operating point: the gated domain empty", ".ic v(xdut.vddv)=0"]
-    if tilt:
-        lines.append("* nominal devices: each latch starts 50 mV tilted, else 256 symmetric cells power up metastable")
+    if not tilt:
+        return lines
+    draw = random.Random(seed)
+    lines.append("* nominal devices: each latch starts 50 mV tilted, else 256 symmetric cells power up metastable")
     for column in range(COLUMNS):
-        lines.append(" ".join([".ic"] + [pair(cell(row, column), cell(row, column, "qb")) for row in range(ROWS)]))
+        latches = [(cell(row, column), cell(row, column, "qb")) for row in range(ROWS)]
         sa = f"xdut.xcore.xarr.xcol{column}.xsa"
-        lines.append(f".ic {pair(f'v({sa}.q)', f'v({sa}.q_n)')}")
+        latches.append((f"v({sa}.q)", f"v({sa}.q_n)"))
+        # the side that starts up is drawn from a fixed seed, latch by latch
+        lines.append(" ".join([".ic"] + [f"{(q, qb)[1 - draw.randint(0, 1)]}=0.05" for q, qb in latches]))
     return lines
 
 
@@ -139,22 +138,20 @@ def measures(bench, plan, end):
                 lines += [f"meas tran {name}_s{s}_a_{column} find {cell(row_a, column)} at=$&t_at",
                           f"meas tran {name}_s{s}_b_{column} find {cell(row_b, column)} at=$&t_at"]
     if bench == "wakeup":
+        # raw times, charge and minima only: knotrow_measure.py makes wake_ns, pj_per_bit, vddv_ramp_ns and
+        # vddv_droop_pct of them, where they are tested
         first = plan[0][0].name + "_tv"
         lines += [
-            f"let wake = ({first} - t_pd) * 1e9", 'echo "wake_ns = $&wake"',
             f"meas tran q_header integ i(vvdd) from=$&t_pd to=$&{first}",
-            "let energy = -q_header * vdd_v / 16 * 1e12", 'echo "pj_per_bit = $&energy"',
             "meas tran t_sleep when v(xdut.sleep)=$&half fall=1",
             "let v95 = 0.95 * vdd_v",
             "meas tran t_vddv95 when v(xdut.vddv)=$&v95 rise=1",
-            "let ramp = (t_vddv95 - t_sleep) * 1e9", 'echo "vddv_ramp_ns = $&ramp"',
             # droop at the short's wordline pulse and at the read's wordline rise and sense, not at the restore peak
             f"let t_a = {first} - {(READ_CYCLES + SHORT_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9",
             f"let t_b = {first} - {READ_CYCLES * CLOCK_NS + 2.0:.3f}e-9",
             "meas tran vddv_short_min min v(xdut.vddv) from=$&t_a to=$&t_b",
             f"let t_a = {first} - {(READ_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9", f"let t_b = {first} - {CLOCK_NS + 0.5:.3f}e-9",
             "meas tran vddv_read_min min v(xdut.vddv) from=$&t_a to=$&t_b",
-            "let droop = (vdd_v - min(vddv_short_min, vddv_read_min)) / vdd_v * 100", 'echo "vddv_droop_pct = $&droop"',
         ]
     return lines
 

@@ -8,6 +8,8 @@
 * = 35 nV. A search on that device's threshold finds the balance point d0 of this column at this corner; the pair is
 * then run at d0 + x and d0 - x.
 .param vdd=1.2
+* the column, above the leaf cells that signoff/knotrow.toml lists
+.include ../cells/knotrow_column.spice
 vsup vddv 0 {vdd}
 vbench vbench 0 {vdd}
 * controller phases of a short (2.5 ns half cycles): preb/eqb released at 2.5 ns, wl_en 5.0 to 12.5 ns, restore at 15 ns

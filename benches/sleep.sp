@@ -34,7 +34,8 @@ v_chal_rows_19_src chal_rows_19_src 0 0
 v_selftest_src selftest_src 0 0
 * the header is off from the operating point on; the domain is then held empty, the worst case for the header
 .ic v(xdut.vddv)=0
-.tran 100p 60n
+* the clock stops at 25 ns; from then on nothing moves, so the step may grow to 1 ns (notes/macro-bench-cpu.md)
+.tran 100p 60n 0 1n
 .meas tran sleep_a avg i(vvdd) from=40n to=60n
 .meas tran ctrl_a avg i(vvddc) from=40n to=60n
 .meas tran vddv_end find v(xdut.vddv) at=60n

@@ -80,16 +80,16 @@ ALOGIC [ clk_d rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len
 + sa_out_4_d sa_out_3_d sa_out_2_d sa_out_1_d sa_out_0_d ]
 + [ response_15_q response_14_q response_13_q response_12_q response_11_q response_10_q response_9_q
 + response_8_q response_7_q response_6_q response_5_q response_4_q response_3_q response_2_q response_1_q
-+ response_0_q valid_q ready_q sleep_q preb_q eqb_q wl_en_q wen_q wd_q saen_q addr_a_3_q addr_a_2_q addr_a_1_q
++ response_0_q valid_q ready_q sleep_n_q preb_q eqb_q wl_en_q wen_q wd_q saen_q addr_a_3_q addr_a_2_q addr_a_1_q
 + addr_a_0_q addr_b_3_q addr_b_2_q addr_b_1_q addr_b_0_q en_b_q ] null knotrow_ctrl_netlist
 .model logic_to_pin dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 AOUT [ response_15_q response_14_q response_13_q response_12_q response_11_q response_10_q response_9_q
 + response_8_q response_7_q response_6_q response_5_q response_4_q response_3_q response_2_q response_1_q
-+ response_0_q valid_q ready_q sleep_q preb_q eqb_q wl_en_q wen_q wd_q saen_q addr_a_3_q addr_a_2_q addr_a_1_q
++ response_0_q valid_q ready_q sleep_n_q preb_q eqb_q wl_en_q wen_q wd_q saen_q addr_a_3_q addr_a_2_q addr_a_1_q
 + addr_a_0_q addr_b_3_q addr_b_2_q addr_b_1_q addr_b_0_q en_b_q ]
 + [ response_15_m response_14_m response_13_m response_12_m response_11_m response_10_m response_9_m
 + response_8_m response_7_m response_6_m response_5_m response_4_m response_3_m response_2_m response_1_m
-+ response_0_m valid_m ready_m sleep_m preb_m eqb_m wl_en_m wen_m wd_m saen_m addr_a_3_m addr_a_2_m addr_a_1_m
++ response_0_m valid_m ready_m sleep_n_m preb_m eqb_m wl_en_m wen_m wd_m saen_m addr_a_3_m addr_a_2_m addr_a_1_m
 + addr_a_0_m addr_b_3_m addr_b_2_m addr_b_1_m addr_b_0_m en_b_m ] logic_to_pin
 * output pins: kit buffers on the controller's supply, the drive of its output flops
 XOUT_response_15 response_15 response_15_m vdd vss sg13g2_buf_2
@@ -110,7 +110,9 @@ XOUT_response_1 response_1 response_1_m vdd vss sg13g2_buf_2
 XOUT_response_0 response_0 response_0_m vdd vss sg13g2_buf_2
 XOUT_valid valid valid_m vdd vss sg13g2_buf_2
 XOUT_ready ready ready_m vdd vss sg13g2_buf_2
-XOUT_sleep sleep sleep_m vdd vss sg13g2_buf_2
+* sleep crosses from the digital side as sleep_n (d_cosim starts its outputs at 0; sleep resets to 1):
+* an inverter with buf_2's output stage, so the pin keeps its drive
+XOUT_sleep sleep sleep_n_m vdd vss sg13g2_inv_2
 XOUT_preb preb preb_m vdd vss sg13g2_buf_2
 XOUT_eqb eqb eqb_m vdd vss sg13g2_buf_2
 XOUT_wl_en wl_en wl_en_m vdd vss sg13g2_buf_2

@@ -122,3 +122,85 @@ from a second reading of the plan; both cases held.
        tests/planted/wd_no_row_parity.patch makes tests/ctrl_tb.sv fail (test planted_wd_no_row_parity),
        and, run once by hand, the wakeup bench at tt with that patch gave write_errors 32 and errors 32
        in both samples while rows_equal stayed 0
+
+Review of the first cut
+-----------------------
+
+Findings C1 to C12 of the review of the first cut (shared/review-first-cut.md, by number). "open" names what
+is still to be built; each open item stands on signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - blocker
+     - Profiled with ngspice ``rusage all`` and perf (notes/macro-bench-cpu.md). Causes found and fixed: the
+       operating point swept the whole matrix once per .ic node at every iteration (530 .ic nodes: 96 s of a
+       60 ns cut), now one .ic (vddv) and memtest's 272 tilted latch nodes; the header was on at the operating
+       point (notes/asleep-header-on-at-start.md); SPARSE 1.3 replaced by KLU; the sleep bench's step may grow
+       to 1 ns once its clock has stopped. Tried and dropped: a larger transient step limit (150 ps to 1 ns,
+       gear and trap, trtol 1, 3 and 7) stopped with 'timestep too small' while the array powered up; a
+       sine clock source had fewer time points and as many Newton iterations. What is left is PSP device
+       evaluation: about 2,950 instances, 45 to 50 Newton iterations per simulated ns.
+     - the CI run recorded in README.md (wall minutes and core-minutes per bench); the same seeds before and
+       after at tt in notes/macro-bench-cpu.md
+   * - C2
+     - major
+     - open: forced-skew bench and the decoder's row-pair skew sigma
+     - signoff/pending (wordline_order_bench)
+   * - C3
+     - major
+     - open: share of ones and of first-risen-row bits in the statistics runs
+     - signoff/pending (order_bias_figures)
+   * - C4
+     - major
+     - open: every cell written and read with mismatch at every corner, on the column alone
+     - signoff/pending (column_write_read_mismatch)
+   * - C5
+     - minor
+     - open: own row on the wake-up margin; the recorded wake-up at ss, 1.08 V, 85 C
+     - signoff/pending (wakeup_margin_row)
+   * - C6
+     - minor
+     - open: the pair benches on the real column and periphery, vddv from the header, a driver per row
+     - signoff/pending (pair_on_real_column)
+   * - C7
+     - major
+     - open: the controller split into always-on and gated parts (an architecture change, reviewed first)
+     - signoff/pending (controller_split)
+   * - C8
+     - major
+     - benches/knotrow_measure.py: a missing, failed or NaN valid time counts in errors, write_errors,
+       unequal_columns and the flips it feeds, and in memtest every cell of that background; ready is
+       checked in memtest whatever happened to valid; a name printed twice, a number that does not parse
+       whole and the ngspice 45 ' meas tran X ... failed!' line are read as failures; wake_ns, pj_per_bit,
+       vddv_ramp_ns and vddv_droop_pct are computed by the post script from the deck's raw measures.
+       scripts/logic_figures.sh exits non-zero when the reset test fails.
+     - tests/test_measure.py (each case), tests/test_measure_ngspice.py (what ngspice 45 prints, and the
+       wakeup deck's own measure lines on a synthetic deck with known edges, charge and minima),
+       tests/planted/logic_figures/ (ready stuck low; addresses cleared only on the clock): make test
+   * - C9
+     - minor
+     - open: neighbouring columns' coupling from the drawn column; agreement of neighbouring bits
+     - signoff/pending (neighbour_coupling)
+   * - C10
+     - minor
+     - signoff/knotrow.toml lists leaf cells only; the fixtures and pair_balanced.sp .include the column,
+       array, core and macro from cells/
+     - every bench of the CI run (signoff prints the leaf cells it supplied)
+   * - C11
+     - minor
+     - fixed in shared/architecture.md
+     - none needed
+   * - C12
+     - minor
+     - tests/ctrl_reset_tb.sv: pd and rst_n start unknown and get real edges between clock edges; pd, and
+       later rst_n, also arrive in a short's wordline pulse with the clock running; outputs checked 0.5 ns
+       after each edge, before any clock edge, for unknowns and for their cleared levels
+     - bench logic (row logic_reset); tests/planted/logic_figures/addresses_cleared_on_clock.patch, which
+       the former test passed

@@ -1,24 +1,31 @@
-// Reset test for knotrow_ctrl (RTL or netlist): every flop starts unknown; rst_n falls with pd rising,
-// rst_n is released, then pd. Fails on any output bit unknown from 0.5 ns after the reset onwards.
+// Reset test for knotrow_ctrl (RTL or netlist): rst_n and pd start unknown, as undriven pins would; each clear
+// then comes between clock edges with the clock running: rst_n falling with pd rising at power-up, pd rising and
+// later rst_n falling in a short's wordline pulse. Fails on any output bit unknown from 0.5 ns after the first
+// edge on, on an output not at its cleared level 0.5 ns after each edge (before the next clock edge), and on
+// ready not coming back or an aborted challenge changing the response.
 `timescale 1ns/10ps
 module ctrl_reset_tb;
   logic        clk = 1'b0;
-  logic        rst_n = 1'b1, pd = 1'b0, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        rst_n = 1'bx, pd = 1'bx, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
-  logic [15:0] sa_out = 16'd0, response;
+  logic [15:0] sa_out = 16'ha5c3, response;  // a challenge's read loads sa_out into the response
   logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b;
   logic [3:0]  addr_a, addr_b;
 
-  always #2.5 clk = ~clk;
+  always #2.5 clk = ~clk;  // rising edges at 2.5 + 5k ns, falling at 5k ns
 
   knotrow_ctrl dut (.*);
 
   wire [33:0] outputs = {response, valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b};
+  wire [16:0] gated = {ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b};
+  localparam logic [16:0] GATED_CLEARED = 17'b0_1_000000_0000_0000_0;  // sleep high, all else low
   logic [33:0] unknown_seen = '0;
   bit sampling = 0;
+  int failures = 0;
 
-  always @(clk or outputs)
+  // off from each edge on rst_n or pd until 0.5 ns after it; turning on samples at once
+  always @(clk or outputs or sampling)
     if (sampling)
       for (int i = 0; i < 34; i++) if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
 
@@ -28,25 +35,101 @@ module ctrl_reset_tb;
     return n;
   endfunction
 
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("%.2f ns  FAIL %s", $realtime, what);
+    end
+  endtask
+
+  // 0.5 ns after an edge on rst_n or pd, with no clock edge since: the clear reached the outputs
+  task automatic check_cleared(input string what, input logic [15:0] response_want, input logic valid_want);
+    check(!$isunknown(outputs), $sformatf("%s: outputs %b unknown", what, outputs));
+    check(gated === GATED_CLEARED, $sformatf("%s: ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b = %b", what, gated));
+    check(response === response_want && valid === valid_want,
+          $sformatf("%s: response %h valid %b, want %h %b", what, response, valid, response_want, valid_want));
+  endtask
+
+  task automatic settle;
+    #0.5 sampling = 1;
+  endtask
+
+  task automatic wait_ready(input string what);
+    int n = 0;
+    while (ready !== 1'b1 && n < 24) begin  // wake-up 10 cycles, a 2-row challenge 11
+      @(posedge clk);
+      #0.1;
+      n++;
+    end
+    check(ready === 1'b1 && sleep === 1'b0, $sformatf("%s: ready %b, sleep %b", what, ready, sleep));
+  endtask
+
+  task automatic start_challenge;  // rows 3 then 8, background 0: two writes, one short, a read
+    @(negedge clk);
+    start = 1'b1; chal_len = 3'd2; chal_rows = 20'h00083;
+    @(negedge clk);
+    start = 1'b0;
+  endtask
+
+  // from the accepting edge E0: check to E1, two writes E1 to E5, the short from E5 with the wordlines up from E6
+  task automatic into_short_pulse(input string what);
+    repeat (6) @(posedge clk);  // start_challenge returns after E0
+    #1.0;
+    check(wl_en === 1'b1 && en_b === 1'b1 && preb === 1'b1, $sformatf("%s: not in the short's wordline pulse", what));
+    sampling = 0;
+  endtask
+
   initial begin
     int reset_unknowns;
+    logic [15:0] held;
     #1.3;
     $display("unknown outputs before reset = %0d", count_unknown(outputs));
     rst_n = 1'b0;  // asynchronous, between clock edges, with pd
     pd = 1'b1;
-    #0.5 sampling = 1;
+    settle;
+    check_cleared("power-up reset", 16'h0000, 1'b0);
     repeat (3) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
     repeat (6) @(posedge clk);  // synchronous release, pd still high
     @(negedge clk) pd = 1'b0;   // wake up to ready: still no unknown allowed
-    repeat (14) @(posedge clk);
+    wait_ready("wake-up after reset");
+
+    start_challenge;
+    wait_ready("challenge");
+    check(valid === 1'b1 && response === sa_out, $sformatf("challenge: valid %b response %h", valid, response));
+
+    // pd cuts the next one 1 ns after a rising clock edge, 1.5 ns before the falling one: the gated outputs
+    // clear, the response held from the last challenge stays
+    held = response;
+    start_challenge;
+    into_short_pulse("pd");
+    pd = 1'b1;
+    settle;
+    check_cleared("pd in a challenge", held, 1'b0);
+    repeat (2) @(posedge clk);
+    @(negedge clk) pd = 1'b0;
+    wait_ready("wake-up after pd");
+    check(valid === 1'b0 && response === held, "aborted challenge changed valid or the response");
+
+    start_challenge;            // rst_n cuts the next one at the same point, pd low: everything clears
+    into_short_pulse("rst_n");
+    rst_n = 1'b0;
+    settle;
+    check_cleared("rst_n in a challenge", 16'h0000, 1'b0);
+    @(negedge clk) pd = 1'b1;   // pd high while reset releases
+    repeat (2) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    repeat (6) @(posedge clk);
+    @(negedge clk) pd = 1'b0;
+    wait_ready("wake-up after the second reset");
+
     #1;
     sampling = 0;
     reset_unknowns = $countones(unknown_seen);
     $display("reset_unknowns = %0d", reset_unknowns);
-    if (reset_unknowns == 0 && ready === 1'b1 && sleep === 1'b0) $display("PASS ctrl_reset_tb");
+    if (reset_unknowns == 0 && failures == 0) $display("PASS ctrl_reset_tb");
     else begin
-      $display("FAIL ctrl_reset_tb: unknown bits %b, ready %b, sleep %b", unknown_seen, ready, sleep);
+      $display("FAIL ctrl_reset_tb: unknown bits %b, %0d failed checks", unknown_seen, failures);
       $fatal(1, "ctrl_reset_tb failed");
     end
     $finish;

@@ -17,6 +17,7 @@ run unit_measure python3 -m unittest -v tests.test_measure
 run unit_ctrl_to_spice python3 -m unittest -v tests.test_ctrl_to_spice
 run unit_pair_measure python3 -m unittest -v tests.test_pair_measure
 run unit_plan python3 -m unittest -v tests.test_plan
+run unit_measure_ngspice python3 -m unittest -v tests.test_measure_ngspice
 
 iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv rtl/knotrow_ctrl.sv
 iverilog -g2012 -o "$out/ctrl_reset_rtl.vvp" tests/ctrl_reset_tb.sv rtl/knotrow_ctrl.sv
@@ -32,6 +33,25 @@ run ctrl_reset_netlist vvp -n "$out/ctrl_reset_tb_gl.vvp"
 for bug in tests/planted/*.patch; do
   name=planted_$(basename "$bug" .patch)
   run "$name" bash -c "patch -s -o $out/$name.sv rtl/knotrow_ctrl.sv $bug && iverilog -g2012 -o $out/$name.vvp tests/ctrl_tb.sv $out/$name.sv && { vvp -n $out/$name.vvp > $out/$name.sim.log 2>&1; grep -E 'ctrl_tb: [1-9][0-9]* failures' $out/$name.sim.log; }"
+done
+
+# scripts/logic_figures.sh in a copy of what it reads, the netlist synthesised there from the copy's RTL: clean it
+# passes with reset_unknowns 0; with a planted bug that the reset test fails on, it must exit non-zero
+logic_figures_case() {  # logic_figures_case DIR pass|fail [PATCH]
+  local dir=$1 want=$2 bug=${3:-} root=$PWD status=0
+  rm -rf "$dir" && mkdir -p "$dir/rtl" "$dir/tests" "$dir/scripts" "$dir/build/ctrl" || return 1
+  cp rtl/knotrow_ctrl.sv "$dir/rtl/" && cp tests/ctrl_reset_tb.sv "$dir/tests/" && cp scripts/synth_ctrl.tcl "$dir/scripts/" || return 1
+  if [ -n "$bug" ]; then patch -s "$dir/rtl/knotrow_ctrl.sv" "$bug" || return 1; fi
+  (cd "$dir" && yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl) || return 1
+  (cd "$dir" && env -u SIGNOFF_DIR bash "$root/scripts/logic_figures.sh" > figures.txt 2> errors.txt) || status=$?
+  cat "$dir/figures.txt" "$dir/errors.txt"
+  grep -qx 'reset_unknowns = 0' "$dir/figures.txt" || return 1
+  if [ "$want" = pass ]; then [ "$status" -eq 0 ]; else [ "$status" -ne 0 ] && grep -q 'reset test failed' "$dir/errors.txt"; fi
+}
+run logic_figures_clean logic_figures_case "$out/logic_figures_clean" pass
+for bug in tests/planted/logic_figures/*.patch; do
+  name=logic_figures_$(basename "$bug" .patch)
+  run "$name" logic_figures_case "$out/$name" fail "$bug"
 done
 
 # the committed decks are what make_decks.py writes now

@@ -1,5 +1,6 @@
 """Known-answer tests of benches/knotrow_measure.py on logs written here, in ngspice's print format."""
 
+import math
 import random
 import re
 import sys
@@ -40,7 +41,16 @@ def challenge_levels(bench, seed=1):
             found[f"{name}_qb_{c}"] = level(1 - bits[c])
             for s in range(1, challenge.length):
                 found[f"{name}_s{s}_a_{c}"] = found[f"{name}_s{s}_b_{c}"] = level(bits[c])
+    if bench == "wakeup":
+        found.update(wakeup_raw())
     return found
+
+
+def wakeup_raw():
+    """The wakeup deck's raw measures. Known answers: wake 100 ns, 0.6 pJ a bit (8 pC at 1.2 V over 16 bits),
+    ramp 10 ns, droop 10 % (1.08 V at the read)."""
+    return {"first_tv": 122.5e-9, "q_header": -8e-12, "t_sleep": 30e-9, "t_vddv95": 40e-9,
+            "vddv_short_min": 1.14, "vddv_read_min": 1.08}
 
 
 def memtest_levels():
@@ -134,10 +144,32 @@ class Challenge(unittest.TestCase):
         got = measure.figures("challenge", log(found))
         self.assertEqual((got["powerup_flips"], got["order_flips"], got["errors"]), (2, 1, 0))
 
-    def test_missing_valid_counts_the_whole_answer(self):
-        found = challenge_levels("challenge")
-        got = measure.figures("challenge", log(found, drop={"len4_tv"}))
-        self.assertEqual(got["errors"], COLUMNS + 1)
+    def test_missing_valid_counts_every_figure_it_feeds(self):
+        # len4: 4 rows written, 3 steps; the levels measured against the missing time are all healthy
+        got = measure.figures("challenge", log(challenge_levels("challenge"), drop={"len4_tv"}))
+        self.assertEqual((got["errors"], got["write_errors"], got["unequal_columns"]),
+                         (COLUMNS + 1, 4 * COLUMNS, 3 * COLUMNS))
+        self.assertEqual((got["step_diff_max_v"], got["final_split_min_v"], got["response_margin_v"]), (VDD, 0, 0))
+        self.assertEqual((got["powerup_flips"], got["order_flips"]), (0, 0))
+
+    def test_missing_first_valid_counts_both_flips(self):
+        got = measure.figures("challenge", log(challenge_levels("challenge"), drop={"first_tv"}))
+        self.assertEqual((got["write_errors"], got["unequal_columns"], got["powerup_flips"], got["order_flips"]),
+                         (2 * COLUMNS, COLUMNS, COLUMNS, COLUMNS))
+
+    def test_nan_valid_counts_as_missing(self):
+        for text in ("nan", "-nan", "NAN", "-NAN"):  # %e and echo's %G
+            found = challenge_levels("challenge")
+            lines = log(found).replace(f"len4_tv             =  {found['len4_tv']:.6e}", f"len4_tv = {text}")
+            self.assertIn(f"len4_tv = {text}\n", lines)
+            got = measure.figures("challenge", lines)
+            self.assertEqual((got["errors"], got["write_errors"], got["unequal_columns"]),
+                             (COLUMNS + 1, 4 * COLUMNS, 3 * COLUMNS))
+
+    def test_failed_level_a_figure_needs_fails(self):
+        for name in ("len3_q_2", "len5_s4_b_0", "parity_valid_max"):
+            with self.assertRaises(measure.Garbled):
+                measure.figures("challenge", log(challenge_levels("challenge"), drop={name}))
 
     def test_invalid_challenge_raising_valid(self):
         found = challenge_levels("challenge")
@@ -152,6 +184,42 @@ class Challenge(unittest.TestCase):
         self.assertEqual((got["repeat_flips"], got["errors"]), (1, 1))
 
 
+class Wakeup(unittest.TestCase):
+    def test_known_answers(self):
+        got = measure.figures("wakeup", log(challenge_levels("wakeup")))
+        self.assertEqual((got["errors"], got["write_errors"], got["unequal_columns"], got["repeat_flips"]), (0, 0, 0, 0))
+        self.assertAlmostEqual(got["wake_ns"], 100.0, places=6)
+        self.assertAlmostEqual(got["pj_per_bit"], 0.6, places=9)
+        self.assertAlmostEqual(got["vddv_ramp_ns"], 10.0, places=6)
+        self.assertAlmostEqual(got["vddv_droop_pct"], 10.0, places=6)
+
+    def test_droop_is_the_lower_minimum_in_both_orders(self):
+        for short_min, read_min in ((1.08, 1.14), (1.14, 1.08)):
+            found = challenge_levels("wakeup")
+            found["vddv_short_min"], found["vddv_read_min"] = short_min, read_min
+            self.assertAlmostEqual(measure.figures("wakeup", log(found))["vddv_droop_pct"], 10.0, places=6)
+
+    def test_swapped_edge_or_sign_fails(self):
+        for name, value in (("q_header", 8e-12), ("t_pd", 130e-9), ("t_sleep", 45e-9)):
+            found = challenge_levels("wakeup")
+            found[name] = value
+            with self.assertRaises(measure.Garbled):
+                measure.figures("wakeup", log(found))
+
+    def test_missing_raw_measure_fails(self):
+        for name in ("t_pd", "q_header", "t_sleep", "t_vddv95", "vddv_short_min", "vddv_read_min"):
+            with self.assertRaises(measure.Garbled):
+                measure.figures("wakeup", log(challenge_levels("wakeup"), drop={name}))
+
+    def test_no_valid_edge_counts_and_fails(self):
+        text = log(challenge_levels("wakeup"), drop={"first_tv"})
+        got = measure.challenge_figures(measure.Levels(measure.read_levels(text)), "wakeup")
+        self.assertEqual((got["errors"], got["write_errors"], got["unequal_columns"], got["repeat_flips"]),
+                         (COLUMNS + 1 + COLUMNS, 2 * COLUMNS, COLUMNS, COLUMNS))
+        with self.assertRaises(measure.Garbled):
+            measure.figures("wakeup", text)
+
+
 class Memtest(unittest.TestCase):
     def test_healthy(self):
         got = measure.figures("memtest", log(memtest_levels()))
@@ -164,6 +232,14 @@ class Memtest(unittest.TestCase):
         got = measure.figures("memtest", log(found))
         self.assertEqual(got["errors"], 2)
         self.assertAlmostEqual(got["sa_worst_v"], VDD, places=6)
+
+    def test_missing_or_nan_valid_counts_every_cell_and_still_checks_ready(self):
+        for name in ("checker", "complement"):
+            found = memtest_levels()
+            found[f"{name}_ready"] = 0.01
+            self.assertEqual(measure.figures("memtest", log(found, drop={f"{name}_tv"}))["errors"], ROWS * COLUMNS + 1)
+            found[f"{name}_tv"] = math.nan
+            self.assertEqual(measure.figures("memtest", log(found))["errors"], ROWS * COLUMNS + 1)
 
 
 class Garbled(unittest.TestCase):
@@ -190,6 +266,41 @@ class Garbled(unittest.TestCase):
         self.assertIn("=  x", text)
         with self.assertRaises(measure.Garbled):
             measure.figures("challenge", text)
+
+    def test_number_cut_short(self):
+        healthy = log(challenge_levels("challenge"))
+        for cut in ("1.000000e-0", "1.000000e", "1.000000", "1.00000", "1.0E-0", "1.2 at=  1.0000", ""):
+            text = re.sub(r"(?m)^(len4_s1_a_3 *=  )\S+$", lambda m: m[1] + cut, healthy)
+            self.assertIn(f"len4_s1_a_3         =  {cut}\n", text)
+            with self.assertRaises(measure.Garbled, msg=cut):
+                measure.figures("challenge", text)
+
+    def test_ngspice_prints_parse(self):
+        lines = ["t_rise              =  1.050000e-08",
+                 "v_max               =  1.200000e+00 at=  2.000000e-08",
+                 "q_load              =  -6.00000e-12 from=  2.25500e-08 to=  1.30300e-07",
+                 "t_high              =  1.000000e-08 targ=  2.050000e-08 trig=  1.050000e-08",
+                 "a_name_of_twenty_one=  -3.000000e-03",
+                 "wake_ns = 9.5", "tiny = 1.23E-20", "big = 1.23457E+07", "small = -0.000123", "zero = 0",
+                 " meas tran t_never when v(valid)=6.000000e-01 rise=3 failed!",
+                 " meas tran v_later find v(valid) at=vexprint3 failed!"]
+        self.assertEqual(measure.read_levels("\n".join(lines)),
+                         {"t_rise": 1.05e-8, "v_max": 1.2, "q_load": -6e-12, "t_high": 1e-8, "a_name_of_twenty_one": -3e-3,
+                          "wake_ns": 9.5, "tiny": 1.23e-20, "big": 1.23457e7, "small": -0.000123, "zero": 0.0,
+                          "t_never": None, "v_later": None})
+
+    def test_name_printed_twice(self):
+        failing = challenge_levels("challenge")
+        failing["len3_resp_5"] = VDD - failing["len3_resp_5"]
+        with self.assertRaises(measure.Garbled):  # two runs in one log, the failing one first
+            measure.figures("challenge", log(failing) + log(challenge_levels("challenge")))
+        text = log(challenge_levels("challenge"))
+        for repeat in ("len3_resp_5         =  1.200000e+00", " meas tran len3_resp_5 find v(response_5) at=vexprint9 failed!",
+                       "len3_resp_5         =  1.2000"):
+            with self.assertRaises(measure.Garbled):
+                measure.figures("challenge", text + repeat + "\n")
+        # what rusage prints, twice: no number, read by no figure
+        self.assertEqual(measure.figures("challenge", text + "Stack = 0 bytes.\n" * 2)["errors"], 0)
 
     def test_empty_log_and_missing_file_fail(self):
         with self.assertRaises(measure.Garbled):

@@ -123,7 +123,7 @@ Python 3 (standard library only), the IHP SG13G2 kit under PDK_ROOT.
 | rtl/knotrow_ctrl.sv | the controller; rtl/knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | scripts/ | controller synthesis (Yosys) and its netlist to SPICE on kit cells |
 | benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py; knotrow_measure.py turns their levels into figures, pair_measure.py the pair_balanced waveforms |
-| tests/ | unit tests of the scripts, controller benches in Icarus, the bench plan against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch |
+| tests/ | unit tests of the scripts, controller benches in Icarus, the bench plan against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on |
 | signoff/ | the sign-off configuration, the locked limits (copied), the pending list |
 | doc/ | block interfaces, design review table |
 | notes/ | design failures met, each with its cause and fix |
