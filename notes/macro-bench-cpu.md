@@ -1,0 +1,46 @@
+# CPU of the full-macro benches: profile before and after
+
+Runs: benches/wakeup.sp at tt, sample 1, cut to 60 ns (asleep, vddv ramp, idle wake count), one thread, with
+7 to 9 other ngspice runs on the 8 cores; ngspice `rusage all`, and perf on 20 ns and 150 ns cuts.
+
+| 60 ns cut | as landed | after |
+|---|---|---|
+| deck lines after expansion; expansion + parsing | 381,150; 12.3 s | 380,867; 12.8 s |
+| operating point | 96 s, 186 iterations | 6.1 s, 160 iterations |
+| transient | 113 s: 1,049 points (78 rejected), 3,261 iterations | 91.5 s: 1,002 points (43 rejected), 3,067 iterations |
+| whole run | 218 s | 107 s |
+
+Causes found and fixed:
+- The operating point: ngspice clears the row of each .ic node by looking up every node of the matrix, at every
+  operating-point iteration (perf: 36 % of a 20 ns cut in that loop). The decks held 530 nodes (vddv, every cell
+  and sense-latch node); an unpowered array sits at 0 V by itself, so only vddv keeps its .ic. memtest keeps one
+  tilted node a latch (272), which costs it about 18 s.
+- The header was on at the operating point and fought the .ic on vddv (notes/asleep-header-on-at-start.md).
+- SPARSE 1.3 replaced by KLU (`[spice] options`): the operating point 16 s against 46 s, the transient about 10 %.
+- The sleep bench's step may grow to 1 ns once its clock stops at 25 ns: 171 s against 394 s, sleep_na 11.6517
+  against 11.6516 nA, controller_na 4090.5 against 4090.6 nA (ff_hot).
+
+Tried and not kept (40 or 60 ns cuts at tt):
+- A transient step limit above the 100 ps tstep: 150 ps, 200 ps, 300 ps and 1 ns with gear and trtol 7; 300 ps
+  and 500 ps with trtol 3; 300 ps with gear order 1, with trap, with itl4 = 50, with rshunt = 1e12, with the sense
+  outputs cut from the co-simulation, and with no co-simulation at all; 1 ns with trtol 1; memtest (tilted latches)
+  at 1 ns. Every one stopped with 'timestep too small' between 33.9 and 34.8 ns, while vddv ramps through 0.7 to
+  0.8 V and the cells leave q = qb and flip their power-up state by 0.2 V within one step. trtol 1 with 300 ps
+  ran through 40 ns but took 22 points a ns against 16.7. In the asleep first 30 ns a 1 ns limit saved 30 % of
+  the iterations (959 against 1,379).
+- A sine clock source (no breakpoints): 755 points against 1,002 in 60 ns, but 3,062 iterations against 3,069 and
+  the same time.
+
+What is left: device evaluation. perf of a 150 ns memtest cut: PSP 103 (its OSDI eval and loads) 58.6 %, libm
+(pow, log, exp, called by PSP) 13.3 %, ngspice (matrix, integration, the .ic loop) 25.6 %, Icarus and the
+digital code models under 0.1 %. The decks hold about 2,950 PSP instances (array and column periphery 2,080,
+decoder 332, controller pin cells 316, fixture drivers and loads 196, core drivers and header 31), each with its
+own model card from the kit's mismatch subcircuit, at about 10 us an evaluation. The step limit gives 10 points a
+simulated ns, each clock edge about 20 more: idle and clocked, a cycle takes 80 points; during memtest's reads
+105; about 3 Newton iterations a point, 51 (wake-up) to 67 (memtest) iterations and 1.5 to 1.8 s a simulated ns.
+
+Same seeds, tt, both samples (whole wake-up deck, 215 ns): with the header fix alone and with every change, wake_ns
+107.707 and 107.700 ns in both; pj_per_bit 0.801941 and 0.801922, 0.804694 and 0.804690; final_split_min_v
+1.19601 and 1.19605 in both; vddv_ramp_ns 6.998 and 6.828 in both; vddv_droop_pct 3.809 and 3.902 in both; the
+same 16 response bits, every count 0. Wall time of a run: 594 and 601 s as landed, 544 and 579 s with the header
+fix alone, 442 and 467 s with every change (with 6 to 10 runs on the machine).
