@@ -147,8 +147,9 @@ is still to be built; each open item stands on signoff/pending with its reason.
        gear and trap, trtol 1, 3 and 7) stopped with 'timestep too small' while the array powered up; a
        sine clock source had fewer time points and as many Newton iterations. What is left is PSP device
        evaluation: about 2,950 instances, 45 to 50 Newton iterations per simulated ns.
-     - the CI run recorded in README.md (wall minutes and core-minutes per bench); the same seeds before and
-       after at tt in notes/macro-bench-cpu.md
+     - the CI run recorded in README.md: 36.8 minutes wall and 215.6 core-minutes against 88.5 and about 550,
+       over the aims of 20 and 120 (signoff/pending, ci_time); the same seeds before and after at tt in
+       notes/macro-bench-cpu.md
    * - C2
      - major
      - open: forced-skew bench and the decoder's row-pair skew sigma

@@ -7,3 +7,6 @@ Second fix, dropped: .ic of every cell to a drawn pattern: the operating point c
 pushed charge into the sleeping vddv through their pull-ups, so the wake-up energy read 0.29 pJ a bit, too low.
 Fix: .ic holds vddv and every cell and sense-latch node at 0 V, the state the macro is in asleep; nothing is then
 bistable at the operating point, and the array powers up with vddv after pd falls, into the state its mismatch gives.
+Later: once the header was off at the operating point (notes/asleep-header-on-at-start.md), the .ic on vddv alone
+leaves the unpowered array at 0 V, and each cell's .ic cost every operating-point iteration a sweep of the matrix
+(notes/macro-bench-cpu.md); the decks now hold vddv only, and memtest one tilted node a latch.

@@ -28,6 +28,11 @@ Tried and not kept (40 or 60 ns cuts at tt):
   0.8 V and the cells leave q = qb and flip their power-up state by 0.2 V within one step. trtol 1 with 300 ps
   ran through 40 ns but took 22 points a ns against 16.7. In the asleep first 30 ns a 1 ns limit saved 30 % of
   the iterations (959 against 1,379).
+- A step limit of 1 ns everywhere but 28 to 45 ns (the power-up, held at 100 ps by a Verilog-A $bound_step
+  device) on the whole wake-up deck: it ran through, with 3,184 points and 12,312 iterations against 4,394 and
+  14,470 (302 s against 345 s of transient), pj_per_bit 0.798427 against 0.801922. 15 % does not pay for a
+  simulator-control device in every deck and the risk of the same stop elsewhere (shorts, writes) at other
+  corners; not kept. Away from the power-up, the steps are set by the circuit's own edges, not by the limit.
 - A sine clock source (no breakpoints): 755 points against 1,002 in 60 ns, but 3,062 iterations against 3,069 and
   the same time.
 
@@ -44,3 +49,9 @@ Same seeds, tt, both samples (whole wake-up deck, 215 ns): with the header fix a
 1.19601 and 1.19605 in both; vddv_ramp_ns 6.998 and 6.828 in both; vddv_droop_pct 3.809 and 3.902 in both; the
 same 16 response bits, every count 0. Wall time of a run: 594 and 601 s as landed, 544 and 579 s with the header
 fix alone, 442 and 467 s with every change (with 6 to 10 runs on the machine).
+
+The CI run after these changes (fresh clone, 8 cores, README.md): 36.8 minutes wall and 215.6 core-minutes against
+88.5 and about 550; memtest 22.2 to 25.1 minutes a run (118 core-minutes, over half the total), challenge 19.2 to
+19.7, wakeup 5.7 to 6.5. Still over the aims of 20 minutes, 120 core-minutes and 10 minutes a run. Left for a later
+step, as design questions rather than simulator settings: memtest spends two thirds of its 755 ns in the selftest's
+3-cycle reads, and a shorter read would shorten memtest, challenge and wakeup alike.
