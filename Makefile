@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl decks test test-python test-logic check-decks signoff clean
+.PHONY: all ctrl decks test test-python test-logic check-decks signoff wakeup-ss-hot clean
 
 all: ctrl
 
@@ -21,7 +21,7 @@ build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_
 	iverilog -g2012 -s knotrow_ctrl_cosim -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
 
 decks:
-	cd benches && $(PYTHON) make_decks.py
+	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py
 
 # The README's test command: unit tests of the project's own scripts, then the controller in Icarus.
 test: ctrl
@@ -29,6 +29,11 @@ test: ctrl
 
 signoff: ctrl
 	signoff run signoff/knotrow.toml
+
+# The macro's wake-up at ss, 1.08 V, 85 C (slowest header ramp with the hottest leakage), both samples; not a CI
+# corner. Its figures are recorded in notes/wakeup-ss-hot.md.
+wakeup-ss-hot: ctrl
+	signoff sim signoff/knotrow.toml wakeup --corner ss_cold --at temp=85 --out build/signoff/wakeup_ss_hot
 
 clean:
 	rm -rf build

@@ -176,6 +176,9 @@ def wakeup_figures(levels):
         "vddv_ramp_ns": (levels["t_vddv95"] - levels["t_sleep"]) * 1e9,
         "vddv_droop_pct": (levels.vdd - min(levels["vddv_short_min"], levels["vddv_read_min"])) / levels.vdd * 100,
     }
+    # wake-up margin: the first wordline rise less the latest of vddv and every bitline at 95 % of the supply
+    settled = max([levels["t_vddv95"]] + [levels[f"t_{line}95_c{c}"] for c in range(COLUMNS) for line in ("bl", "blb")])
+    found["wake_margin_ns"] = (levels["t_wl_first"] - settled) * 1e9
     for name in ("wake_ns", "pj_per_bit", "vddv_ramp_ns"):
         if found[name] <= 0:  # a swapped edge or sign: no limit may read it as met
             raise Garbled(f"{name} = {found[name]:.6g} is not positive")

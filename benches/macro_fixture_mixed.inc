@@ -11,7 +11,11 @@ vbench vbench 0 {vdd}
 xdut vdd vddc 0 rst_n pd clk start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10 chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18 chal_rows_19 selftest response_0 response_1 response_2 response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11 response_12 response_13 response_14 response_15 valid ready knotrow_macro_mixed
 xdrv_rst_n rst_n rst_n_src vbench 0 sg13g2_buf_2
 xdrv_pd pd pd_src vbench 0 sg13g2_buf_2
-xdrv_clk clk clk_src vbench 0 sg13g2_buf_8
+* the chip's clock as a digital net into the controller's model (knotrow_ctrl_logic): 200 MHz, rising at 5 ns and
+* every 5 ns after; high for the first half cycle, inside reset
+vclk_cntl clk_cntl 0 0
+aclk clk_cntl clk bench_clock
+.model bench_clock d_osc(cntl_array=[-1 1] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-12 fall_delay=1e-12)
 xdrv_start start start_src vbench 0 sg13g2_buf_2
 xdrv_chal_bg chal_bg chal_bg_src vbench 0 sg13g2_buf_2
 xdrv_chal_len_0 chal_len_0 chal_len_0_src vbench 0 sg13g2_buf_2

@@ -50,37 +50,49 @@ def stimulus(bench):
             bits["start"] += [(edge - CLOCK_NS / 2, 1), (edge + CLOCK_NS / 2, 0)]
         if held:
             break  # one challenge; its repeat comes from the held start
-    lines = [pwl("rst_n", [(RESET_RELEASE_NS, 1)]), pwl("pd", [(PD_FALL_NS, 0)], start_level=1),
-             f"v_clk_src clk_src 0 pulse(0 {{vdd}} {FIRST_RISE_NS - EDGE_NS / 2:.3f}n {EDGE_NS}n {EDGE_NS}n "
-             f"{CLOCK_NS / 2 - EDGE_NS:.3f}n {CLOCK_NS}n)"]
+    # the clock is the fixture's digital source (init_phase 180), rising one period in and every period after
+    assert FIRST_RISE_NS == CLOCK_NS, "macro_fixture_mixed.inc's clock rises first at one clock period"
+    lines = [pwl("rst_n", [(RESET_RELEASE_NS, 1)]), pwl("pd", [(PD_FALL_NS, 0)], start_level=1)]
     lines += [pwl(name, changes) for name, changes in bits.items()]
     return plan, end, lines
 
 
-def asleep_state(tilt=False, seed=7):
+def asleep_state():
     """.ic for the operating point: the macro asleep, vddv at 0 V. The unpowered array then sits at 0 V by itself and
     powers up with vddv after pd falls, into whatever its mismatch gives: the power-up state the first challenge meets.
     (Holding the cells in a drawn pattern instead pushed charge into vddv through the pull-ups and falsified the
     wake-up energy.) Every .ic node costs a sweep of the whole matrix at each operating-point iteration, so only the
-    nodes that need one get it (notes/macro-bench-cpu.md). memtest runs on nominal devices, so one node of each latch
-    starts 50 mV up: without the tilt ngspice stopped with 'timestep too small' while 256 symmetric cells powered up."""
-    lines = ["* asleep at the operating point: the gated domain empty", ".ic v(xdut.vddv)=0"]
-    if not tilt:
-        return lines
+    nodes that need one get it (notes/macro-bench-cpu.md)."""
+    return ["* asleep at the operating point: the gated domain empty", ".ic v(xdut.vddv)=0"]
+
+
+def powered_state(seed=7):
+    """.ic for memtest, which judges writes and reads, not the power-up: vddv at the supply and every cell holding a
+    state drawn from a fixed seed, one node a latch (the operating point settles the other). The controller still
+    resets and wakes; its header finds vddv up. Without a power-up the step limit can be 1 ns: the power-up of the
+    array is what stopped larger limits with 'timestep too small' (notes/macro-bench-cpu.md)."""
     draw = random.Random(seed)
-    lines.append("* nominal devices: each latch starts 50 mV tilted, else 256 symmetric cells power up metastable")
+    lines = ["* powered at the operating point: vddv up, each cell in a drawn state", ".ic v(xdut.vddv)={vdd}"]
     for column in range(COLUMNS):
-        latches = [(cell(row, column), cell(row, column, "qb")) for row in range(ROWS)]
-        sa = f"xdut.xcore.xarr.xcol{column}.xsa"
-        latches.append((f"v({sa}.q)", f"v({sa}.q_n)"))
-        # the side that starts up is drawn from a fixed seed, latch by latch
-        lines.append(" ".join([".ic"] + [f"{(q, qb)[1 - draw.randint(0, 1)]}=0.05" for q, qb in latches]))
+        lines.append(" ".join([".ic"] + [f"{cell(row, column)}={'{vdd}' if draw.randint(0, 1) else '0'}" for row in range(ROWS)]))
     return lines
+
+
+def step_limit_ns(bench):
+    return 1.0 if bench == "memtest" else 0.1
 
 
 def held_start(bench):
     """The wake-up deck holds start high: the first ready edge accepts, and the same challenge repeats at once."""
     return bench == "wakeup"
+
+
+def wordline(row):
+    return f"xdut.xcore.wl_{row}"
+
+
+def bitline(column, line):
+    return f"xdut.xcore.xarr.xcol{column}.{line}"
 
 
 def cell(row, column, node="q"):
@@ -152,7 +164,12 @@ def measures(bench, plan, end):
             "meas tran vddv_short_min min v(xdut.vddv) from=$&t_a to=$&t_b",
             f"let t_a = {first} - {(READ_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9", f"let t_b = {first} - {CLOCK_NS + 0.5:.3f}e-9",
             "meas tran vddv_read_min min v(xdut.vddv) from=$&t_a to=$&t_b",
+            # wake-up margin: the first wordline (the first written row) against vddv and every bitline at 95 %
+            f"meas tran t_wl_first when v({wordline(min(plan[0][0].rows))})=$&half rise=1",
         ]
+        for column in range(COLUMNS):
+            for line in ("bl", "blb"):
+                lines.append(f"meas tran t_{line}95_c{column} when v({bitline(column, line)})=$&v95 rise=1")
     return lines
 
 
@@ -160,6 +177,8 @@ def deck(bench):
     plan, end, sources = stimulus(bench)
     saved = "v(valid) v(ready) v(pd) v(vdd) " + " ".join(f"v(response_{c})" for c in range(COLUMNS))
     saved += " v(xdut.vddv) v(xdut.sleep) i(vvdd)"
+    if bench == "wakeup":
+        saved += f" v({wordline(min(plan[0][0].rows))}) " + " ".join(f"v({bitline(c, line)})" for c in range(COLUMNS) for line in ("bl", "blb"))
     if bench == "memtest":
         saved += " " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
     else:
@@ -167,7 +186,7 @@ def deck(bench):
         saved += " " + " ".join(cell(row, c, node) for row in rows for c in range(COLUMNS) for node in ("q", "qb"))
     text = TITLES[bench] + [f"* Generated by benches/make_decks.py from benches/knotrow_plan.py; edit those, not this file.",
                             ".param vdd=1.2", ".include macro_fixture_mixed.inc"] + sources
-    text += asleep_state(tilt=bench == "memtest") + [f".tran 100p {end:.3f}n",
+    text += (powered_state() if bench == "memtest" else asleep_state()) + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
              "* xtrtol keeps trtol at 7: with d_cosim present ngspice would cut it to 1, and the time step with it",
              ".control", f"save {saved}", "set xtrtol=7", "run"] + measures(bench, plan, end) + [".endc", ".end"]
     return "\n".join(text) + "\n"

@@ -1,54 +1,78 @@
-* pair: two cells of one column shorted through floating bitlines from complementary data (finding A2).
-* The complementary state must not hold: the pair resolves to equal rows within the 7.5 ns wordline pulse of a short.
+* pair: rows 3 and 8 of one column written complementary and shorted through floating bitlines, at the controller's timing.
+* The real column and its drivers (column_fixture.inc), vddv from the header woken by sleep; mismatch decides the pair.
 .param vdd=1.2
-vsup vddv 0 {vdd}
-* both wordlines from one kit driver, as the decoder does; edge set by the driver itself
-vstim wlin 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 8.0n 0 8.05n {vdd})
-rsrc wlin wlin_r 1k
-xwldrv wl wlin_r vddv 0 sg13g2_inv_8
-xa bl blb wl vddv 0 knotrow_bitcell
-xb bl blb wl vddv 0 knotrow_bitcell
-* the other 14 cells of the column load the bitlines with their access drains
-xidle0 bl blb 0 vddv 0 knotrow_bitcell
-xidle1 bl blb 0 vddv 0 knotrow_bitcell
-xidle2 bl blb 0 vddv 0 knotrow_bitcell
-xidle3 bl blb 0 vddv 0 knotrow_bitcell
-xidle4 bl blb 0 vddv 0 knotrow_bitcell
-xidle5 bl blb 0 vddv 0 knotrow_bitcell
-xidle6 bl blb 0 vddv 0 knotrow_bitcell
-xidle7 bl blb 0 vddv 0 knotrow_bitcell
-xidle8 bl blb 0 vddv 0 knotrow_bitcell
-xidle9 bl blb 0 vddv 0 knotrow_bitcell
-xidle10 bl blb 0 vddv 0 knotrow_bitcell
-xidle11 bl blb 0 vddv 0 knotrow_bitcell
-xidle12 bl blb 0 vddv 0 knotrow_bitcell
-xidle13 bl blb 0 vddv 0 knotrow_bitcell
-* estimated bitline wire, as in knotrow_column
-cwbl bl 0 9f
-cwblb blb 0 9f
-* 16 x 2 access gates on the wordline, as in the array
-cwl wl 0 12f
-.ic v(xa.q)={vdd} v(xa.qb)=0 v(xb.q)=0 v(xb.qb)={vdd} v(bl)={vdd} v(blb)={vdd} v(wl)=0
-.tran 10p 11n uic
+.include column_fixture.inc
+vvdd vdd 0 {vdd}
+vctrl vddc 0 {vdd}
+* the header and its decap as in knotrow_macro; 1.4 pF stands for the rest of the gated domain (15 columns, decoder),
+* from the 1.5 pF the header is sized with
+vsleep sleep_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
+xdrv_sleep sleep sleep_src vddc 0 sg13g2_buf_2
+xhdr sleep vdd vddv 0 knotrow_header
+cdomain vddv 0 1.4p
+* rtl/knotrow_ctrl.sv at 5 ns cycles with start held (tests/test_column_timing.py checks these sources against it):
+* sleep falls at 5 ns and the challenge (3, 8) on background 0 begins 50 ns later: W0 W1 of row 3 at 55 ns (q = 1),
+* of row 8 at 65 ns (q = 0), then the short S0 S1 S2 from 75 ns: precharge released at S0 falling (77.5 ns), both
+* wordlines S1 rising to S2 falling (80 to 87.5 ns), precharge back at R0 (90 ns). Writes: preb/eqb and wen W0 rising
+* to W1 falling, wordline W0 falling to W1 rising; wd = background xor addr_a[0] from each operation's first edge.
+vpreb preb_src 0 pwl(0 0 55n 0 55.05n {vdd} 62.5n {vdd} 62.55n 0 65n 0 65.05n {vdd} 72.5n {vdd} 72.55n 0
++ 77.5n 0 77.55n {vdd} 90n {vdd} 90.05n 0)
+veqb eqb_src 0 pwl(0 0 55n 0 55.05n {vdd} 62.5n {vdd} 62.55n 0 65n 0 65.05n {vdd} 72.5n {vdd} 72.55n 0
++ 77.5n 0 77.55n {vdd} 90n {vdd} 90.05n 0)
+vwen wen_src 0 pwl(0 0 55n 0 55.05n {vdd} 62.5n {vdd} 62.55n 0 65n 0 65.05n {vdd} 72.5n {vdd} 72.55n 0)
+vwd wd_src 0 pwl(0 0 55n 0 55.05n {vdd} 65n {vdd} 65.05n 0 75n 0 75.05n {vdd} 90n {vdd} 90.05n 0)
+vsaen saen_src 0 0
+* each row its own source and driver; 0.23 ns later than the controls for the decoder's wl_en buffer (as in
+* benches/make_column_rw.py)
+vwl_3 wl_3_src 0 pwl(0 0 57.73n 0 57.78n {vdd} 60.23n {vdd} 60.28n 0 80.23n 0 80.28n {vdd} 87.73n {vdd} 87.78n 0)
+vwl_8 wl_8_src 0 pwl(0 0 67.73n 0 67.78n {vdd} 70.23n {vdd} 70.28n 0 80.23n 0 80.28n {vdd} 87.73n {vdd} 87.78n 0)
+vwl_0 wl_0_src 0 0
+vwl_1 wl_1_src 0 0
+vwl_2 wl_2_src 0 0
+vwl_4 wl_4_src 0 0
+vwl_5 wl_5_src 0 0
+vwl_6 wl_6_src 0 0
+vwl_7 wl_7_src 0 0
+vwl_9 wl_9_src 0 0
+vwl_10 wl_10_src 0 0
+vwl_11 wl_11_src 0 0
+vwl_12 wl_12_src 0 0
+vwl_13 wl_13_src 0 0
+vwl_14 wl_14_src 0 0
+vwl_15 wl_15_src 0 0
+* asleep at the operating point: vddv held at 0 V; the cells power up into the state their mismatch gives
+.ic v(vddv)=0
 .control
-run
-let da = abs(v(xa.q) - v(xa.qb))
-let db = abs(v(xb.q) - v(xb.qb))
-meas tran wl_rise when v(wl)=0.6 rise=1
-meas tran wl_fall when v(wl)=0.6 fall=1
-meas tran ta when da=0.8 rise=last
-meas tran tb when db=0.8 rise=last
-meas tran qa_end find v(xa.q) at=10.9n
-meas tran qb_end find v(xb.q) at=10.9n
-meas tran qba_end find v(xa.qb) at=10.9n
-let unequal = abs(qa_end - qb_end) gt 0.5
-let split = abs(qa_end - qba_end)
-let resolve = (max(ta, tb) - wl_rise) * 1e9
-let margin = (wl_fall - max(ta, tb)) * 1e9
-echo "pair_unequal = $&unequal"
-echo "pair_split_v = $&split"
-echo "pair_resolve_ns = $&resolve"
-echo "pair_margin_ns = $&margin"
-echo "pair_q_end_v = $&qa_end"
+save v(wl_3) v(wl_8) v(preb) v(xcol.xc3.q) v(xcol.xc3.qb) v(xcol.xc8.q) v(xcol.xc8.qb) v(vddv) v(vdd)
+tran 100p 93n 0 500p
+* levels for benches/column_measure.py pair: wordlines at half of vddv; each cell's |q - qb| through the short: its last
+* rise through 80 % of vddv, its least, and its level at the restore; the cells after the restore
+meas tran vdd_v find v(vdd) at=1n
+meas tran p_vddv find v(vddv) at=77.5n
+let half = p_vddv / 2
+let level = 0.8 * p_vddv
+let split_3 = abs(v(xcol.xc3.q) - v(xcol.xc3.qb))
+let split_8 = abs(v(xcol.xc8.q) - v(xcol.xc8.qb))
+meas tran p_w3_q find v(xcol.xc3.q) at=75n
+meas tran p_w3_qb find v(xcol.xc3.qb) at=75n
+meas tran p_w8_q find v(xcol.xc8.q) at=75n
+meas tran p_w8_qb find v(xcol.xc8.qb) at=75n
+meas tran p_rise_3 when v(wl_3)=$&half rise=1 from=77.5n
+meas tran p_rise_8 when v(wl_8)=$&half rise=1 from=77.5n
+meas tran p_fall_3 when v(wl_3)=$&half fall=1 from=77.5n
+meas tran p_fall_8 when v(wl_8)=$&half fall=1 from=77.5n
+meas tran p_restore when v(preb)=$&half fall=1 from=80n
+meas tran p_resolved_3 when split_3=$&level rise=last from=80n to=90n
+meas tran p_resolved_8 when split_8=$&level rise=last from=80n to=90n
+meas tran p_dip_3 min split_3 from=80n to=90n
+meas tran p_dip_8 min split_8 from=80n to=90n
+meas tran p_split_3 find split_3 when v(preb)=$&half fall=1 from=80n
+meas tran p_split_8 find split_8 when v(preb)=$&half fall=1 from=80n
+meas tran p_end_q3 find v(xcol.xc3.q) at=92.5n
+meas tran p_end_qb3 find v(xcol.xc3.qb) at=92.5n
+meas tran p_end_q8 find v(xcol.xc8.q) at=92.5n
+meas tran p_end_qb8 find v(xcol.xc8.qb) at=92.5n
+meas tran p_vddv_min min v(vddv) from=77.5n to=90n
+rusage all
 .endc
 .end

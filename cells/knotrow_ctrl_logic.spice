@@ -11,8 +11,9 @@
 + response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11
 + response_12 response_13 response_14 response_15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0
 + addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b vdd vss
-* input pins: one kit gate each, as the synthesised netlist presents
-XIN_clk clk_in clk vdd vss sg13g2_buf_1
+* input pins: one kit gate each, as the synthesised netlist presents. clk is a digital net straight into the model:
+* it feeds nothing but the logic, and as an analog net through a driver and a pin cell its edges cost as much CPU
+* as all the macro's other activity (notes/macro-bench-cpu.md). knotrow_ctrl, all transistors, keeps its clock pin.
 XIN_rst_n rst_n_in rst_n vdd vss sg13g2_buf_1
 XIN_pd pd_in pd vdd vss sg13g2_buf_1
 XIN_start start_in start vdd vss sg13g2_buf_1
@@ -59,20 +60,20 @@ XIN_sa_out_1 sa_out_1_in sa_out_1 vdd vss sg13g2_buf_1
 XIN_sa_out_0 sa_out_0_in sa_out_0 vdd vss sg13g2_buf_1
 * threshold at mid-supply; 10 ps is the bridge's own delay
 .model pin_to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-AIN [ clk_in rst_n_in pd_in start_in chal_bg_in chal_len_2_in chal_len_1_in chal_len_0_in chal_rows_19_in
+AIN [ rst_n_in pd_in start_in chal_bg_in chal_len_2_in chal_len_1_in chal_len_0_in chal_rows_19_in
 + chal_rows_18_in chal_rows_17_in chal_rows_16_in chal_rows_15_in chal_rows_14_in chal_rows_13_in
 + chal_rows_12_in chal_rows_11_in chal_rows_10_in chal_rows_9_in chal_rows_8_in chal_rows_7_in chal_rows_6_in
 + chal_rows_5_in chal_rows_4_in chal_rows_3_in chal_rows_2_in chal_rows_1_in chal_rows_0_in selftest_in
 + sa_out_15_in sa_out_14_in sa_out_13_in sa_out_12_in sa_out_11_in sa_out_10_in sa_out_9_in sa_out_8_in
 + sa_out_7_in sa_out_6_in sa_out_5_in sa_out_4_in sa_out_3_in sa_out_2_in sa_out_1_in sa_out_0_in ]
-+ [ clk_d rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len_0_d chal_rows_19_d chal_rows_18_d
++ [ rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len_0_d chal_rows_19_d chal_rows_18_d
 + chal_rows_17_d chal_rows_16_d chal_rows_15_d chal_rows_14_d chal_rows_13_d chal_rows_12_d chal_rows_11_d
 + chal_rows_10_d chal_rows_9_d chal_rows_8_d chal_rows_7_d chal_rows_6_d chal_rows_5_d chal_rows_4_d
 + chal_rows_3_d chal_rows_2_d chal_rows_1_d chal_rows_0_d selftest_d sa_out_15_d sa_out_14_d sa_out_13_d
 + sa_out_12_d sa_out_11_d sa_out_10_d sa_out_9_d sa_out_8_d sa_out_7_d sa_out_6_d sa_out_5_d sa_out_4_d
 + sa_out_3_d sa_out_2_d sa_out_1_d sa_out_0_d ] pin_to_logic
 * the netlist's clock-to-output delay stands in d_cosim's delay (knotrow_ctrl_netlist, 100 ps)
-ALOGIC [ clk_d rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len_0_d chal_rows_19_d
+ALOGIC [ clk rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len_0_d chal_rows_19_d
 + chal_rows_18_d chal_rows_17_d chal_rows_16_d chal_rows_15_d chal_rows_14_d chal_rows_13_d chal_rows_12_d
 + chal_rows_11_d chal_rows_10_d chal_rows_9_d chal_rows_8_d chal_rows_7_d chal_rows_6_d chal_rows_5_d
 + chal_rows_4_d chal_rows_3_d chal_rows_2_d chal_rows_1_d chal_rows_0_d selftest_d sa_out_15_d sa_out_14_d

@@ -152,24 +152,39 @@ is still to be built; each open item stands on signoff/pending with its reason.
        notes/macro-bench-cpu.md
    * - C2
      - major
-     - open: forced-skew bench and the decoder's row-pair skew sigma
-     - signoff/pending (wordline_order_bench)
+     - benches/wordline_skew.sp (forced skew of row 8's wordline against row 3's, -10 to +10 ps, each row its own
+       copy of the decoder's row driver, nominal; the balance point's move in mV per ps), wordline_skew_flips.sp
+       (the same with mismatch), decoder_skew.sp (the decoder's own row-pair skew with mismatch). At the first
+       cut's drivers the order set an estimated 6.7 % of bits at tt and 9.5 % at ff_hot; the row NAND2 and driver
+       are now drawn at 4x the area for matching, which halves the skew sigma (notes/wordline-order-drivers.md):
+       3.7 % at tt, 5.8 % at ff_hot
+     - benches wordline_skew, wordline_skew_flips, decoder_skew at all five corners (stretch rows
+       wordline_sensitivity, wordline_skew_flips, decoder_pair_skew_sigma); the CI run recorded in README.md
    * - C3
      - major
-     - open: share of ones and of first-risen-row bits in the statistics runs
-     - signoff/pending (order_bias_figures)
+     - the statistics benches (hd, ber, sequence) print per instance the share of ones and the share of a
+       short's fights won by the data of the row whose wordline crossed half the supply first
+     - own row first_risen_share (hd, 16 seeds, mean 45 to 55 %); the CI run recorded in README.md
    * - C4
      - major
-     - open: every cell written and read with mismatch at every corner, on the column alone
-     - signoff/pending (column_write_read_mismatch)
+     - benches/column_rw.sp: every cell of column 0 written and read with mismatch, both backgrounds, at the
+       controller's 2-cycle write and 3-cycle read, each write flipping its cell, each read checked at the
+       capture edge; the column on the core's drivers and a decoder-sized driver per row
+     - own row column_write_read, five corners, 2 samples; tests/test_column_measure.py,
+       tests/test_column_timing.py; the CI run recorded in README.md
    * - C5
      - minor
-     - open: own row on the wake-up margin; the recorded wake-up at ss, 1.08 V, 85 C
-     - signoff/pending (wakeup_margin_row)
+     - wakeup bench: wake_margin_ns, the first wordline rise less the latest of vddv and all 32 bitlines at
+       95 %, gated at 10 ns or more (the slowest header ramp); `make wakeup-ss-hot` runs the macro's wake-up at
+       ss, 1.08 V, 85 C, recorded in notes/wakeup-ss-hot.md
+     - own row wakeup_margin, five corners, 2 samples; tests/test_measure.py, tests/test_measure_ngspice.py
    * - C6
      - minor
-     - open: the pair benches on the real column and periphery, vddv from the header, a driver per row
-     - signoff/pending (pair_on_real_column)
+     - benches/pair.sp rebuilt: rows 3 and 8 of knotrow_column with its precharge, equaliser, write driver and
+       sense amplifier, vddv from knotrow_header switched on by sleep, a driver per row, written then shorted at
+       the controller's timing
+     - rows pair_resolves and pair_resolve_margin, five corners, 2 samples; the planted fault
+       bitcell_pullup_logic_width fails pair_resolves; the CI run recorded in README.md
    * - C7
      - major
      - open: the controller split into always-on and gated parts (an architecture change, reviewed first)
@@ -187,8 +202,10 @@ is still to be built; each open item stands on signoff/pending with its reason.
        tests/planted/logic_figures/ (ready stuck low; addresses cleared only on the clock): make test
    * - C9
      - minor
-     - open: neighbouring columns' coupling from the drawn column; agreement of neighbouring bits
-     - signoff/pending (neighbour_coupling)
+     - the statistics benches print the agreement of neighbouring columns' bits per instance; the schematic
+       has no coupling between columns, so the figure can only show the coupling once the column is drawn
+     - open for the coupling itself: signoff/pending (neighbour_coupling); the agreement in the CI run recorded
+       in README.md
    * - C10
      - minor
      - signoff/knotrow.toml lists leaf cells only; the fixtures and pair_balanced.sp .include the column,

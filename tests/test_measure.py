@@ -48,9 +48,12 @@ def challenge_levels(bench, seed=1):
 
 def wakeup_raw():
     """The wakeup deck's raw measures. Known answers: wake 100 ns, 0.6 pJ a bit (8 pC at 1.2 V over 16 bits),
-    ramp 10 ns, droop 10 % (1.08 V at the read)."""
-    return {"first_tv": 122.5e-9, "q_header": -8e-12, "t_sleep": 30e-9, "t_vddv95": 40e-9,
-            "vddv_short_min": 1.14, "vddv_read_min": 1.08}
+    ramp 10 ns, droop 10 % (1.08 V at the read), wake-up margin 30 ns."""
+    found = {"first_tv": 122.5e-9, "q_header": -8e-12, "t_sleep": 30e-9, "t_vddv95": 40e-9,
+             "vddv_short_min": 1.14, "vddv_read_min": 1.08, "t_wl_first": 70e-9}
+    for c in range(COLUMNS):  # bitlines settle by 39 ns, under vddv: margin 30 ns
+        found[f"t_bl95_c{c}"], found[f"t_blb95_c{c}"] = 39e-9, 38e-9
+    return found
 
 
 def memtest_levels():
@@ -192,6 +195,18 @@ class Wakeup(unittest.TestCase):
         self.assertAlmostEqual(got["pj_per_bit"], 0.6, places=9)
         self.assertAlmostEqual(got["vddv_ramp_ns"], 10.0, places=6)
         self.assertAlmostEqual(got["vddv_droop_pct"], 10.0, places=6)
+        self.assertAlmostEqual(got["wake_margin_ns"], 30.0, places=6)
+
+    def test_margin_takes_the_latest_settling_in_both_orders(self):
+        for late, other in (("t_vddv95", "t_blb95_c7"), ("t_blb95_c7", "t_vddv95")):
+            found = challenge_levels("wakeup")
+            found[late], found[other] = 55e-9, 41e-9
+            self.assertAlmostEqual(measure.figures("wakeup", log(found))["wake_margin_ns"], 15.0, places=6)
+
+    def test_wordline_before_the_rail_is_a_negative_margin(self):
+        found = challenge_levels("wakeup")
+        found["t_wl_first"] = 35e-9
+        self.assertAlmostEqual(measure.figures("wakeup", log(found))["wake_margin_ns"], -5.0, places=6)
 
     def test_droop_is_the_lower_minimum_in_both_orders(self):
         for short_min, read_min in ((1.08, 1.14), (1.14, 1.08)):
@@ -207,7 +222,8 @@ class Wakeup(unittest.TestCase):
                 measure.figures("wakeup", log(found))
 
     def test_missing_raw_measure_fails(self):
-        for name in ("t_pd", "q_header", "t_sleep", "t_vddv95", "vddv_short_min", "vddv_read_min"):
+        for name in ("t_pd", "q_header", "t_sleep", "t_vddv95", "vddv_short_min", "vddv_read_min", "t_wl_first",
+                     "t_bl95_c0", "t_blb95_c15"):
             with self.assertRaises(measure.Garbled):
                 measure.figures("wakeup", log(challenge_levels("wakeup"), drop={name}))
 

@@ -16,7 +16,7 @@ import knotrow_measure as measure  # noqa: E402
 import wakeup_deck  # noqa: E402
 from knotrow_plan import COLUMNS  # noqa: E402
 
-WAKE_FIGURES = ("wake_ns", "pj_per_bit", "vddv_ramp_ns", "vddv_droop_pct")
+WAKE_FIGURES = ("wake_ns", "pj_per_bit", "vddv_ramp_ns", "vddv_droop_pct", "wake_margin_ns")
 
 
 def ngspice_log(text, folder):
@@ -67,7 +67,7 @@ class PrintFormats(unittest.TestCase):
 class WakeupDeck(unittest.TestCase):
     """Hand-worked answers of the synthetic deck: pd at half the supply 22.55 ns, valid 130.3 ns rising and 135.3 ns
     falling; 100 uA for 60 ns drawn from vdd between pd falling and valid rising (6 pC), more before and after;
-    sleep 37.55 ns, vddv 95 % at 47.5 ns; vddv dips to short_min in the short window, read_min in the read window
+    sleep 37.55 ns, vddv 95 % at 47.5 ns, the latest bitline at 49.5 ns, the first wordline at 75.05 ns; vddv dips to short_min in the short window, read_min in the read window
     and deeper outside both."""
 
     def run_deck(self, **variant):
@@ -87,6 +87,7 @@ class WakeupDeck(unittest.TestCase):
             self.assertAlmostEqual(got["pj_per_bit"], 6e-12 * 1.2 / 16 * 1e12, delta=1e-4)
             self.assertAlmostEqual(got["vddv_ramp_ns"], 47.5 - 37.55, delta=1e-3)
             self.assertAlmostEqual(got["vddv_droop_pct"], droop, delta=1e-3)
+            self.assertAlmostEqual(got["wake_margin_ns"], 75.05 - 49.5, delta=1e-3)   # the late bitline, not vddv
             self.assertEqual((got["errors"], got["write_errors"], got["unequal_columns"], got["repeat_flips"]),
                              (0, 0, 0, 0))
 

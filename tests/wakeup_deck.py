@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 from knotrow_plan import COLUMNS, expected_cell, schedule  # noqa: E402
-from make_decks import cell, measures  # noqa: E402
+from make_decks import bitline, cell, measures, wordline  # noqa: E402
 
 VDD = 1.2
 EDGE_NS = 0.1                       # every edge crosses half its swing 0.05 ns after it starts
@@ -18,6 +18,8 @@ SLEEP_FALL, SLEEP_RISE = 37.5, 206.0
 VDDV_START, VDDV_FULL = 38.0, 48.0  # linear from 0 V: 95 % at 47.5 ns
 VALID_EDGES = (130.25, 135.25, 195.25)  # rises (half at 130.3), falls (135.3), rises again (195.3)
 RESPONSE_AT = 125.0                 # the response register takes WINNER
+WORDLINE_RISE = 75.0                # row 3's wordline, written first: half the supply at 75.05 ns
+LATE_BITLINE = (5, "blb")           # this bitline ramps from 40 to 50 ns, 95 % at 49.5 ns; the others follow vddv
 # rows written with the background until ROWS_RESOLVED[0], shorted there, rewritten at 150 ns, shorted at 175 ns
 ROWS_RESOLVED, ROWS_REWRITTEN = (110.0, 175.0), 150.0
 # header current (start ns, stop ns, A): before pd falls, between pd falling and valid, after valid
@@ -61,7 +63,11 @@ def deck(valid_rises=2, short_min=1.16, read_min=1.13):
              pwl("sleep", "xdut.sleep", steps([(SLEEP_FALL, 0.0), (SLEEP_RISE, VDD)], VDD)),
              pwl("vddv", "xdut.vddv", vddv),
              pwl("valid", "valid", steps(valid, 0.0)), pwl("ready", "ready", steps(valid, 0.0))]
+    lines.append(pwl("wl_first", wordline(min(ROWS_SHORTED)), steps([(WORDLINE_RISE, VDD)], 0.0)))
     for c in range(COLUMNS):
+        for line in ("bl", "blb"):
+            ramp = [(0.0, 0.0), (40.0, 0.0), (50.0, VDD)] if (c, line) == LATE_BITLINE else [(0.0, 0.0), (VDDV_START, 0.0), (VDDV_FULL, VDD)]
+            lines.append(pwl(f"_{line}_c{c}", bitline(c, line), ramp))
         lines.append(pwl(f"response_{c}", f"response_{c}", steps([(RESPONSE_AT, VDD * WINNER[c])], 0.0)))
         for row in ROWS_SHORTED:
             written = VDD * expected_cell(0, row, c)

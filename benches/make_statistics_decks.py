@@ -1,0 +1,159 @@
+"""Writes the statistics decks hd.sp, ber.sp and sequence.sp from statistics_plan.py: the core alone, its controls
+driven through the controller's pin cells in the controller's order of events, the background laid by .ic, each
+step's rows read at the cell nodes once precharge is back."""
+
+import sys
+from pathlib import Path
+
+from statistics_plan import CLOCK_NS, CLOCK_TO_OUT_NS, COLUMNS, PLANS, ROWS, SHORT_CYCLES, background_bit
+
+HERE = Path(__file__).resolve().parent
+EDGE_NS = 0.05           # PWL edge into the pin cells; the pin cells make the real edge
+PORTS = ["preb", "eqb", "wen", "wd", "saen", "wl_en"] + [f"addr_a_{b}" for b in range(4)] + \
+        [f"addr_b_{b}" for b in range(4)] + ["en_b"]          # knotrow_core's control inputs, in its port order
+TITLES = {
+    "hd": ["* hd: two cores, each its own mismatch draw, short eight disjoint opposite-parity row pairs one after another;",
+           "* 128 bits an instance, read at the cell nodes."],
+    "ber": ["* ber: one core shorts eight opposite-parity pairs at 1.2 V 27 C (golden), 1.08 V -20 C, 1.32 V 85 C, the golden",
+            "* condition again (the draw kept) and at half the step limit (the numerical floor); one mismatch draw throughout."],
+    "sequence": ["* sequence: length-3 challenges (a,b,c), their reversals (c,b,a) and swaps (b,a,c), and reversed length-4 and",
+                 "* length-5 challenges, each order from the same background on the same mismatch draw."],
+}
+
+
+def cell_node(instance, row, column, node="q"):
+    return f"xi{instance}.xarr.xcol{column}.xc{row}.{node}"
+
+
+def address_params(condition, steps):
+    """{name: 0 or 1}: the address bits of each step, as .params, so that every condition of a run reuses one set of
+    sources (alterparam and reset between conditions keep the mismatch draw; sources cannot be swapped there)."""
+    params = {}
+    pairs = [(a, b) for _, a, b in condition.steps()]
+    for step in range(steps):
+        row_a, row_b = pairs[step] if step < len(pairs) else pairs[-1]
+        for bit in range(4):
+            params[f"ra{step}b{bit}"] = (row_a >> bit) & 1
+            params[f"rb{step}b{bit}"] = (row_b >> bit) & 1
+    return params
+
+
+def pwl(port, points):
+    text = " ".join(f"{t:.3f}n {level}" for t, level in points)
+    return f"v_{port} {port}_src 0 pwl({text})"
+
+
+def pwl_sources(condition, steps):
+    """One PWL source a control. Per step: addresses from S0's rising edge, precharge and equaliser released at its
+    falling edge, wordlines from S1 rising to S2 falling, precharge back at the next rising edge."""
+    timing = {"preb": [], "wl_en": []}
+    address = {f"addr_{port}_{bit}": [] for port in "ab" for bit in range(4)}
+    for step in range(steps):
+        s0 = condition.step_start_ns(step) + CLOCK_TO_OUT_NS
+        timing["preb"] += [(s0 + CLOCK_NS / 2, 1), (s0 + SHORT_CYCLES * CLOCK_NS, 0)]
+        timing["wl_en"] += [(s0 + CLOCK_NS, 1), (s0 + 2.5 * CLOCK_NS, 0)]
+        for port in "ab":
+            for bit in range(4):
+                address[f"addr_{port}_{bit}"].append((s0, f"{{r{port}{step}b{bit}*vdd}}"))
+    lines = []
+    for port in PORTS:
+        points = [(0.0, "0")]
+        changes = timing["preb"] if port == "eqb" else timing.get(port)
+        if changes is not None:
+            for time, level in changes:
+                points += [(time, "{vdd}" if not level else "0"), (time + EDGE_NS, "{vdd}" if level else "0")]
+        elif port in address:
+            previous = "0"
+            for time, level in address[port]:
+                points += [(time, previous), (time + EDGE_NS, level)]
+                previous = level
+        elif port == "en_b":
+            first = condition.step_start_ns(0) + CLOCK_TO_OUT_NS
+            points += [(first, "0"), (first + EDGE_NS, "{vdd}")]
+        lines.append(pwl(port, points))   # wen, wd, saen stay low: no write, no read
+    return lines
+
+
+def core_instance(instance):
+    """A core behind the controller's output pin cells (sg13g2_buf_2, 40 um of wire), its sense outputs loaded by the
+    controller's input pin cells."""
+    lines = [f"* core {instance}, its own mismatch draw",
+             f"xi{instance} " + " ".join(f"{port}_{instance}" for port in PORTS) + " " +
+             " ".join(f"sa_out_{c}_{instance}" for c in range(COLUMNS)) + " vdd 0 knotrow_core"]
+    for port in PORTS:
+        lines += [f"xpin_{port}_{instance} {port}_{instance} {port}_src vdd 0 sg13g2_buf_2",
+                  f"cw_{port}_{instance} {port}_{instance} 0 6f"]
+    for c in range(COLUMNS):
+        lines += [f"xsa_pin_{c}_{instance} sa_in_{c}_{instance} sa_out_{c}_{instance} vdd 0 sg13g2_buf_1",
+                  f"cw_sa_{c}_{instance} sa_out_{c}_{instance} 0 6f"]
+    return lines
+
+
+def background_ic(instance, background):
+    """One node a latch: the operating point settles its other node, and each .ic node costs a sweep of the matrix
+    at every operating-point iteration (notes/macro-bench-cpu.md)."""
+    return [".ic " + " ".join(f"v({cell_node(instance, r, c)})={'{vdd}' if background_bit(r, c, background) else '0'}"
+                              for r in range(ROWS)) for c in range(COLUMNS)]
+
+
+def condition_measures(instance, condition, prefix):
+    """Per step: the two wordlines' half-supply crossings, and both rows' cells once precharge is back."""
+    lines = []
+    for step, (_, row_a, row_b) in enumerate(condition.steps()):
+        s0 = condition.step_start_ns(step)
+        for side, row in (("a", row_a), ("b", row_b)):
+            lines.append(f"meas tran {prefix}i{instance}_s{step}_t{side} when v(xi{instance}.wl_{row})=$&half rise=1 td={s0:.3f}n")
+        for side, row in (("a", row_a), ("b", row_b)):
+            for c in range(COLUMNS):
+                for node in ("q", "qb"):
+                    lines.append(f"meas tran {prefix}i{instance}_s{step}_{side}{node}_{c} find "
+                                 f"v({cell_node(instance, row, c, node)}) at={condition.read_ns(step):.3f}n")
+    return lines
+
+
+def deck(bench):
+    instances, conditions = PLANS[bench]
+    first = conditions[0]
+    steps = max(len(c.steps()) for c in conditions)
+    if any(c.background != first.background for c in conditions):
+        raise ValueError(f"{bench}: the .ic background is one for the whole run")
+    rows = sorted({r for condition in conditions for _, a, b in condition.steps() for r in (a, b)})
+    params = address_params(first, steps)
+    text = TITLES[bench] + ["* Generated by benches/make_statistics_decks.py from benches/statistics_plan.py; edit those.",
+                            f".param vdd={first.vdd}"]
+    text += [".param " + " ".join(f"{name}={value}" for name, value in params.items())]
+    text += [".include ../cells/knotrow_column.spice", ".include ../cells/knotrow_array.spice",
+             ".include ../cells/knotrow_core.spice", "vvdd vdd 0 {vdd}"]
+    text += pwl_sources(first, steps)
+    for instance in range(instances):
+        text += core_instance(instance) + background_ic(instance, first.background)
+    saved = ["v(vdd)"] + [f"v(xi{i}.wl_{r})" for i in range(instances) for r in rows] + \
+            [f"v({cell_node(i, r, c, n)})" for i in range(instances) for r in rows for c in range(COLUMNS) for n in ("q", "qb")]
+    # noopiter: from the .ic state direct Newton never converged (500 iterations tried); gmin stepping at once takes
+    # about 140 iterations against 240
+    text += [".option noopiter", f".tran 100p {first.end_ns():.3f}n 0 {first.step_limit_ns}n", ".control",
+             "save " + " ".join(saved)]
+    for k, condition in enumerate(conditions):
+        prefix = "" if len(conditions) == 1 else f"{condition.name}_"
+        if k == 0:
+            text.append("run")
+        else:
+            changed = {name: value for name, value in address_params(condition, steps).items() if value != params[name]}
+            params.update(changed)
+            text += [f"alterparam vdd={condition.vdd}"] + [f"alterparam {name}={value}" for name, value in changed.items()]
+            # temperature after reset: reset reloads the deck with the run's own .temp (shared notes, measured here)
+            text += ["reset", f"option temp={condition.temp}", f"tran 100p {condition.end_ns():.3f}n 0 {condition.step_limit_ns}n"]
+        text += ["rusage totiter traniter trantime", f"meas tran {prefix}vdd_v find v(vdd) at=1n", f"let half = {prefix}vdd_v / 2"]
+        for instance in range(instances):
+            text += condition_measures(instance, condition, prefix)
+    text += [".endc", ".end"]
+    return "\n".join(text) + "\n"
+
+
+def main(names):
+    for bench in names or PLANS:
+        (HERE / f"{bench}.sp").write_text(deck(bench))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,191 @@
+"""Figures of the statistics benches from the cell levels their decks print (statistics_measure.py BENCH [LOG])."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from knotrow_measure import Garbled, read_levels  # noqa: E402
+from statistics_plan import (COLUMNS, LENGTH_4, LENGTH_5, PLANS, TRIPLE_REVERSED, TRIPLE_SWAPPED, background_bit,  # noqa: E402
+                             reverse, swap)
+
+TEMP_LINE = re.compile(r"^Doing analysis at TEMP = ([-+\d.eE]+)")
+
+
+class Log:
+    def __init__(self, text):
+        self.found = read_levels(text)
+        self.temps = [float(m[1]) for m in map(TEMP_LINE.match, text.splitlines()) if m]
+
+    def __getitem__(self, name):
+        value = self.found.get(name)
+        if isinstance(value, str):
+            raise Garbled(f"{name} = '{value}' is not a number")
+        if value is None or not math.isfinite(value):
+            raise Garbled(f"the log has no level {name}")
+        return value
+
+
+class Step:
+    """One short as read back: both rows' cells once precharge is back, and which wordline crossed half supply first."""
+
+    def __init__(self, log, key, vdd):
+        half = vdd / 2
+        self.a = [int(log[f"{key}_aq_{c}"] > half) for c in range(COLUMNS)]
+        self.b = [int(log[f"{key}_bq_{c}"] > half) for c in range(COLUMNS)]
+        self.splits = [abs(log[f"{key}_{side}q_{c}"] - log[f"{key}_{side}qb_{c}"]) for side in "ab" for c in range(COLUMNS)]
+        resolved = [min(abs(log[f"{key}_{side}q_{c}"] - log[f"{key}_{side}qb_{c}"]) for side in "ab") > half
+                    for c in range(COLUMNS)]
+        self.unequal = sum(1 for c in range(COLUMNS) if self.a[c] != self.b[c] or not resolved[c])
+        self.skew_ps = (log[f"{key}_tb"] - log[f"{key}_ta"]) * 1e12  # positive: row a's wordline first
+
+
+def run_condition(log, condition, instance, prefix):
+    """(answers {challenge: bits}, steps, fights, fights won by the first-risen row's data)."""
+    vdd = log[f"{prefix}vdd_v"]
+    if not 0.5 < vdd < 2.0:
+        raise Garbled(f"{prefix}vdd_v = {vdd} is no supply level")
+    data = {}  # row: bits it holds now
+    answers, steps, fights, first_won = {}, [], 0, 0
+    for s, (k, row_a, row_b) in enumerate(condition.steps()):
+        before_a = data.get(row_a, [background_bit(row_a, c, condition.background) for c in range(COLUMNS)])
+        before_b = data.get(row_b, [background_bit(row_b, c, condition.background) for c in range(COLUMNS)])
+        step = Step(log, f"{prefix}i{instance}_s{s}", vdd)
+        first = before_a if step.skew_ps > 0 else before_b
+        for c in range(COLUMNS):
+            if before_a[c] != before_b[c]:
+                fights += 1
+                first_won += int(step.a[c] == first[c])
+        data[row_a], data[row_b] = step.a, step.b
+        steps.append(step)
+        if row_b == condition.challenges[k][-1]:
+            answers[condition.challenges[k]] = step.b
+    return answers, steps, fights, first_won
+
+
+def pct(part, whole):
+    if whole == 0:
+        raise Garbled("no bits to count")
+    return 100.0 * part / whole
+
+
+def distance(x, y):
+    return sum(1 for p, q in zip(x, y) if p != q)
+
+
+def order_figures(answers, steps, fights, first_won, suffix, figures):
+    """Share of ones, of fights won by the first-risen row's data, and of neighbouring columns that agree."""
+    bits = [b for word in answers.values() for b in word]
+    figures[f"ones_pct{suffix}"] = pct(sum(bits), len(bits))
+    figures[f"first_risen_pct{suffix}"] = pct(first_won, fights)
+    agree = sum(1 for word in answers.values() for c in range(COLUMNS - 1) if word[c] == word[c + 1])
+    figures[f"neighbour_agree_pct{suffix}"] = pct(agree, len(answers) * (COLUMNS - 1))
+
+
+def common_figures(all_steps, figures):
+    figures["unequal_columns"] = sum(step.unequal for step in all_steps)
+    figures["split_min_mv"] = 1e3 * min(min(step.splits) for step in all_steps)
+    figures["wordline_skew_max_ps"] = max(abs(step.skew_ps) for step in all_steps)
+
+
+def check_conditions(log, conditions):
+    """Every condition ran, at its own temperature and supply; the first is the corner's own."""
+    if len(log.temps) != len(conditions):
+        raise Garbled(f"{len(log.temps)} analyses in the log, {len(conditions)} conditions planned")
+    for k, condition in enumerate(conditions[1:], 1):
+        if abs(log.temps[k] - condition.temp) > 0.01:
+            raise Garbled(f"condition {condition.name} ran at {log.temps[k]} C, not {condition.temp} C")
+        vdd = log[f"{condition.name}_vdd_v"]
+        if abs(vdd - condition.vdd) > 1e-3:
+            raise Garbled(f"condition {condition.name} ran at {vdd} V, not {condition.vdd} V")
+
+
+def hd_figures(log):
+    instances, (condition,) = PLANS["hd"]
+    check_conditions(log, [condition])
+    figures, words, all_steps, pooled = {}, [], [], [0, 0, 0, 0]
+    for i in range(instances):
+        answers, steps, fights, first_won = run_condition(log, condition, i, "")
+        order_figures(answers, steps, fights, first_won, f"_i{i}", figures)
+        words.append([b for challenge in condition.challenges for b in answers[challenge]])
+        all_steps += steps
+        pooled[0] += fights
+        pooled[1] += first_won
+        pooled[2] += sum(words[-1])
+        pooled[3] += len(words[-1])
+    figures["inter_instance_pct"] = pct(distance(words[0], words[1]), len(words[0]))
+    figures["first_risen_pct"] = pct(pooled[1], pooled[0])
+    figures["ones_pct"] = pct(pooled[2], pooled[3])
+    common_figures(all_steps, figures)
+    return figures
+
+
+def ber_figures(log):
+    _, conditions = PLANS["ber"]
+    check_conditions(log, conditions)
+    words, all_steps, figures = {}, [], {}
+    for condition in conditions:
+        answers, steps, fights, first_won = run_condition(log, condition, 0, f"{condition.name}_")
+        words[condition.name] = [b for challenge in condition.challenges for b in answers[challenge]]
+        all_steps += steps
+        if condition.name == "golden":
+            order_figures(answers, steps, fights, first_won, "", figures)
+    golden = words["golden"]
+    kept = len(words["golden_again"])
+    figures["flips_low_cold_pct"] = pct(distance(golden, words["low_cold"]), len(golden))
+    figures["flips_high_hot_pct"] = pct(distance(golden, words["high_hot"]), len(golden))
+    figures["golden_again_flips"] = distance(golden[:kept], words["golden_again"])
+    figures["numerical_floor_pct"] = pct(distance(golden, words["golden_fine"]), len(golden))
+    common_figures(all_steps, figures)
+    return figures
+
+
+def sequence_figures(log):
+    _, conditions = PLANS["sequence"]
+    check_conditions(log, conditions)
+    answers, all_steps, figures = {}, [], {}
+    for condition in conditions:
+        found, steps, fights, first_won = run_condition(log, condition, 0, f"{condition.name}_")
+        answers.update(found)
+        all_steps += steps
+        if condition.name == "forward":
+            order_figures(found, steps, fights, first_won, "", figures)
+
+    def hd(pairs):
+        return pct(sum(distance(answers[x], answers[y]) for x, y in pairs), COLUMNS * len(pairs))
+
+    figures["reversed_len3_pct"] = hd([(TRIPLE_REVERSED, reverse(TRIPLE_REVERSED))])
+    figures["swapped_len3_pct"] = hd([(TRIPLE_SWAPPED, swap(TRIPLE_SWAPPED))])
+    figures["reversed_len4_pct"] = hd([(LENGTH_4, reverse(LENGTH_4))])
+    figures["reversed_len5_pct"] = hd([(LENGTH_5, reverse(LENGTH_5))])
+    # the simple rule: the answer is the first row's background
+    for name, challenges in (("len3", [c for c in answers if len(c) == 3]), ("len4", [LENGTH_4, reverse(LENGTH_4)]),
+                             ("len5", [LENGTH_5, reverse(LENGTH_5)])):
+        same = sum(1 for ch in challenges for c in range(COLUMNS) if answers[ch][c] == background_bit(ch[0], c, 0))
+        figures[f"first_background_{name}_pct"] = pct(same, COLUMNS * len(challenges))
+    common_figures(all_steps, figures)
+    return figures
+
+
+FIGURES = {"hd": hd_figures, "ber": ber_figures, "sequence": sequence_figures}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
+        print("statistics_measure.py hd|ber|sequence [LOG]", file=sys.stderr)
+        return 2
+    path = Path(argv[2]) if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    try:
+        figures = FIGURES[argv[1]](Log(path.read_text()))
+    except (OSError, Garbled) as error:
+        print(f"statistics_measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

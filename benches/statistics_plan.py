@@ -1,0 +1,72 @@
+"""What the statistics benches short and when, shared by make_statistics_decks.py and statistics_measure.py.
+A run is a list of conditions (one transient each); a condition shorts its challenges one after another."""
+
+ROWS, COLUMNS = 16, 16
+CLOCK_NS = 5.0
+CLOCK_TO_OUT_NS = 0.1    # the controller's flops: outputs move this long after their clock edge
+START_NS = 5.0           # the first short's S0 rising edge; before it the core sits precharged
+SHORT_CYCLES = 3         # S0 (precharge released at its falling edge), S1, S2; wordlines from S1 rising to S2 falling
+READ_AFTER_NS = 2.0      # a step's rows are read this long after precharge is back: before the next release
+STEP_LIMIT_NS = 1.0      # transient step limit; the core is powered from the start, so no power-up to follow
+
+
+def background_bit(row, column, background):
+    """The checkerboard: cell (r, c) holds (r + c) mod 2 xor background."""
+    return (row + column + background) % 2
+
+
+class Condition:
+    """One transient: supply, temperature, step limit, and challenges on disjoint rows, shorted in list order."""
+
+    def __init__(self, name, challenges, vdd=1.2, temp=27.0, step_limit_ns=STEP_LIMIT_NS, background=0):
+        rows = [r for challenge in challenges for r in challenge]
+        if len(rows) != len(set(rows)):
+            raise ValueError(f"{name}: challenges share a row")
+        for challenge in challenges:
+            if len(challenge) < 2 or (challenge[0] + challenge[1]) % 2 == 0:
+                raise ValueError(f"{name}: {challenge} does not start with two rows of opposite parity")
+        self.name, self.challenges, self.vdd, self.temp = name, [tuple(c) for c in challenges], vdd, temp
+        self.step_limit_ns, self.background = step_limit_ns, background
+
+    def steps(self):
+        """[(challenge index, row_a, row_b)]: each new row shorted against the last resolved one."""
+        return [(k, challenge[i - 1], challenge[i]) for k, challenge in enumerate(self.challenges)
+                for i in range(1, len(challenge))]
+
+    def step_start_ns(self, step):
+        return START_NS + step * SHORT_CYCLES * CLOCK_NS
+
+    def read_ns(self, step):
+        return self.step_start_ns(step + 1) + CLOCK_TO_OUT_NS + READ_AFTER_NS
+
+    def end_ns(self):
+        return self.read_ns(len(self.steps()) - 1) + 0.5
+
+
+HD_PAIRS = [(2 * k, 2 * k + 1) for k in range(8)]   # eight disjoint opposite-parity pairs
+BER_PAIRS = [(3, 8), (12, 5)]                         # two responses a condition
+TRIPLE_REVERSED = (0, 1, 2)                          # a and c of one parity, as any reversible length-3 challenge
+TRIPLE_SWAPPED = (13, 14, 15)                        # against (b,a,c): the order dependence the scheme has
+LENGTH_4 = (9, 10, 12, 11)                           # middle rows 10 and 12 share a parity
+LENGTH_5 = (3, 4, 6, 8, 5)                           # middle rows 4, 6 and 8 share a parity
+
+
+def reverse(challenge):
+    return tuple(reversed(challenge))
+
+
+def swap(challenge):
+    return (challenge[1], challenge[0]) + tuple(challenge[2:])
+
+
+# bench: (instances, conditions). Every condition of a run lays the same background again by .ic.
+PLANS = {
+    "hd": (2, [Condition("hd", HD_PAIRS)]),
+    "ber": (1, [Condition("golden", BER_PAIRS),
+                Condition("low_cold", BER_PAIRS, vdd=1.08, temp=-20.0),
+                Condition("high_hot", BER_PAIRS, vdd=1.32, temp=85.0),
+                Condition("golden_again", BER_PAIRS[:1]),   # a kept draw repeats the golden bits exactly
+                Condition("golden_fine", BER_PAIRS, step_limit_ns=STEP_LIMIT_NS / 2)]),
+    "sequence": (1, [Condition("forward", [TRIPLE_REVERSED, TRIPLE_SWAPPED, LENGTH_4, LENGTH_5]),
+                     Condition("other", [reverse(TRIPLE_REVERSED), swap(TRIPLE_SWAPPED), reverse(LENGTH_4), reverse(LENGTH_5)])]),
+}

@@ -1,0 +1,39 @@
+// The controller's column controls for the column benches' timing test (tests/test_column_timing.py): awake from
+// pd falling with start held, the challenge (3, 8) on background 0, then a selftest on background 0. Prints every
+// output into the gated domain in the middle of each half cycle.
+`timescale 1ns/10ps
+module column_timing_tb;
+  logic        clk = 1'b0, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic [2:0]  chal_len = 3'd2;
+  logic [19:0] chal_rows = 20'h00083;  // row 3 then row 8
+  logic [15:0] sa_out = 16'd0, response;
+  logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b;
+  logic [3:0]  addr_a, addr_b;
+  knotrow_ctrl dut (.*);
+
+  initial forever begin #2.5 clk = 1'b1; #2.5 clk = 1'b0; end  // rising edges at 2.5 + 5k ns
+  initial forever begin
+    #1.25;
+    $display("%0.2f %b %b %b %b %b %b %b %0d %0d %b %b", $realtime, sleep, preb, eqb, wen, wl_en, saen, wd, addr_a,
+             addr_b, en_b, ready);
+    #1.25;
+  end
+
+  initial begin
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    repeat (2) @(negedge clk);
+    pd = 1'b0;
+    start = 1'b1;  // taken at the first ready edge
+    @(posedge valid);
+    @(negedge clk) start = 1'b0;
+    repeat (4) @(negedge clk);
+    selftest = 1'b1;
+    start = 1'b1;
+    @(posedge clk);
+    @(negedge clk) start = 1'b0;
+    @(posedge valid);
+    repeat (4) @(posedge clk);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,228 @@
+"""Known-answer tests of benches/column_measure.py on logs written here, in ngspice's print format."""
+
+import re
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import column_measure as measure  # noqa: E402
+from make_column_rw import BACKGROUNDS, ROWS, cell_value, schedule  # noqa: E402
+
+VDD = 1.2
+LOW = 1e-6
+
+
+def column_levels():
+    """A healthy column_rw run: wordline up 2.6 to 5.1 ns into each write, the cell crossing 0.1 ns after it rises;
+    every read split 1.1 V the right way, every sense output and cell at its rail."""
+    found = {"vdd_v": VDD}
+    ops, _ = schedule()
+    for kind, background, row, start in ops:
+        name, bit = f"b{background}_r{row}", cell_value(background, row)
+        t = start * 1e-9
+        if kind == "write":
+            found[f"w_{name}_rise"], found[f"w_{name}_fall"] = t + 2.6e-9, t + 5.1e-9
+            found[f"w_{name}_flip"] = t + 2.7e-9
+        else:
+            found[f"r_{name}_bl"], found[f"r_{name}_blb"] = (VDD, VDD - 1.1) if bit else (VDD - 1.1, VDD)
+            found[f"r_{name}_out"] = VDD if bit else LOW
+    for background in BACKGROUNDS:
+        for row in range(ROWS):
+            bit = cell_value(background, row)
+            for prefix in ("w", "h"):
+                found[f"{prefix}_b{background}_r{row}_q"] = VDD if bit else LOW
+                found[f"{prefix}_b{background}_r{row}_qb"] = LOW if bit else VDD
+    return found
+
+
+def pair_levels():
+    """A healthy pair run: rows 3 and 8 written complementary, both wordlines up 80.3 to 87.8 ns, the cells resolved
+    (80 % of vddv apart) at 81.0 and 81.2 ns, both rows at q = 1 after the restore at 90.1 ns."""
+    return {"vdd_v": VDD, "p_vddv": 1.19, "p_vddv_min": 1.13,
+            "p_w3_q": 1.19, "p_w3_qb": LOW, "p_w8_q": LOW, "p_w8_qb": 1.19,
+            "p_rise_3": 80.3e-9, "p_rise_8": 80.3e-9, "p_fall_3": 87.8e-9, "p_fall_8": 87.8e-9, "p_restore": 90.1e-9,
+            "p_resolved_3": 81.0e-9, "p_resolved_8": 81.2e-9, "p_dip_3": 0.3, "p_dip_8": 0.2,
+            "p_split_3": 1.18, "p_split_8": 1.18,
+            "p_end_q3": 1.19, "p_end_qb3": LOW, "p_end_q8": 1.19, "p_end_qb8": 0.05}
+
+
+def log(found, drop=()):
+    """The levels as ngspice prints them; names in drop as failed measures."""
+    lines = ["Circuit: * column", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for name, value in found.items():
+        if name in drop:
+            lines += [f"Error: measure  {name}  when(WHEN) : out of interval",
+                      f" meas tran {name} when v(x)=v(y) cross=1 from=5n to=15n failed!"]
+        else:
+            lines.append(f"{name:<20}=  {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+class ColumnKnown(unittest.TestCase):
+    def test_healthy_run(self):
+        got = measure.figures("column_rw", log(column_levels()))
+        self.assertEqual(got["errors"], 0)
+        self.assertAlmostEqual(got["read_split_min_mv"], 1100, delta=0.1)
+        self.assertAlmostEqual(got["write_flip_max_ns"], 0.1, delta=1e-4)
+        self.assertAlmostEqual(got["write_margin_min_ns"], 2.4, delta=1e-4)
+        self.assertAlmostEqual(got["cell_split_min_v"], VDD - LOW, delta=1e-6)
+        self.assertLess(got["sense_rail_gap_max_mv"], 0.01)
+
+    def test_split_sign_follows_the_cell(self):
+        # a 0 read with bl above blb is a split the wrong way: negative
+        found = column_levels()
+        found["r_b1_r1_bl"], found["r_b1_r1_blb"] = VDD, VDD - 0.2  # cell (1, 0) holds 0 under background 1
+        self.assertAlmostEqual(measure.figures("column_rw", log(found))["read_split_min_mv"], -200, delta=0.1)
+
+    def test_worst_write_and_read_in_both_orders(self):
+        for first, second in (((0, 2), (1, 9)), ((1, 9), (0, 2))):
+            found = column_levels()
+            for (background, row), late, split in ((first, 0.3e-9, 0.4), (second, 0.5e-9, 0.3)):
+                name = f"b{background}_r{row}"
+                found[f"w_{name}_flip"] = found[f"w_{name}_rise"] + late
+                high, low = (f"r_{name}_bl", f"r_{name}_blb")[::1 if cell_value(background, row) else -1]
+                found[high], found[low] = VDD, VDD - split
+            got = measure.figures("column_rw", log(found))
+            self.assertAlmostEqual(got["write_flip_max_ns"], 0.5, delta=1e-4)
+            self.assertAlmostEqual(got["write_margin_min_ns"], 2.0, delta=1e-4)
+            self.assertAlmostEqual(got["read_split_min_mv"], 300, delta=0.1)
+
+    def test_each_kind_of_error_counted(self):
+        found = column_levels()
+        found["w_b0_r4_q"], found["w_b0_r4_qb"] = VDD, LOW  # cell (4, 0) should hold 0 after background 0's writes
+        found["r_b1_r7_out"] = VDD                          # cell (7, 0) holds 0 under background 1
+        found["h_b1_r0_qb"] = VDD                           # cell (0, 0) holds 1: qb must be low
+        got = measure.figures("column_rw", log(found))
+        self.assertEqual((got["write_errors"], got["read_errors"], got["hold_errors"]), (1, 1, 1))
+        self.assertEqual(got["errors"], 3)
+        self.assertAlmostEqual(got["sense_rail_gap_max_mv"], VDD * 1e3, delta=0.1)
+
+    def test_write_that_never_flips(self):
+        got = measure.figures("column_rw", log(column_levels(), drop={"w_b1_r5_flip"}))
+        self.assertEqual((got["unflipped"], got["errors"]), (1, 1))
+        # taken as crossing at the write's end, 10 ns after it starts: 7.4 ns after the wordline, 4.9 ns after its fall
+        self.assertAlmostEqual(got["write_flip_max_ns"], 7.4, delta=1e-4)
+        self.assertAlmostEqual(got["write_margin_min_ns"], -4.9, delta=1e-4)
+
+
+class ColumnGarbled(unittest.TestCase):
+    def test_missing_level(self):
+        found = column_levels()
+        del found["r_b0_r3_out"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column_rw", log(found))
+
+    def test_failed_read_measure(self):
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column_rw", log(column_levels(), drop={"r_b1_r2_bl"}))
+
+    def test_number_cut_short(self):
+        good = log(column_levels())
+        text = re.sub(r"^(h_b0_r4_q\s+=\s+)1.000000e-06$", r"\g<1>1.000000e-0", good, flags=re.M)
+        self.assertNotEqual(text, good)
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column_rw", text)
+
+    def test_two_runs_in_one_log(self):
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column_rw", log(column_levels()) + log({"w_b0_r0_flip": 1e-9}))
+
+    def test_wordline_edges_outside_the_write(self):
+        found = column_levels()
+        found["w_b0_r6_rise"], found["w_b0_r6_fall"] = found["w_b0_r6_fall"], found["w_b0_r6_rise"]  # swapped edges
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column_rw", log(found))
+
+    def test_no_supply_level(self):
+        found = column_levels()
+        del found["vdd_v"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column_rw", log(found))
+
+    def test_main_exit_codes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text(log(column_levels()))
+            self.assertEqual(measure.main(["column_rw", str(path)]), 0)
+            path.write_text("")
+            self.assertEqual(measure.main(["column_rw", str(path)]), 1)
+            self.assertEqual(measure.main(["column_rw", str(Path(folder) / "none.log")]), 1)
+            self.assertEqual(measure.main(["nobench", str(path)]), 2)
+
+
+class PairKnown(unittest.TestCase):
+    def test_healthy_pair(self):
+        got = measure.figures("pair", log(pair_levels()))
+        self.assertEqual((got["pair_unequal"], got["pair_unwritten"]), (0, 0))
+        self.assertAlmostEqual(got["pair_resolve_ns"], 0.9, delta=1e-4)   # 81.2 - 80.3
+        self.assertAlmostEqual(got["pair_margin_ns"], 6.6, delta=1e-4)    # 87.8 - 81.2
+        self.assertAlmostEqual(got["pair_split_v"], 1.14, delta=1e-4)     # the smaller: row 8, 1.19 - 0.05
+        self.assertAlmostEqual(got["pair_vddv_droop_pct"], 0.06 / 1.19 * 100, delta=1e-3)
+
+    def test_later_rise_earlier_fall_later_cell_in_both_orders(self):
+        for a, b in ((3, 8), (8, 3)):
+            found = pair_levels()
+            found[f"p_rise_{a}"], found[f"p_rise_{b}"] = 80.3e-9, 80.5e-9
+            found[f"p_fall_{a}"], found[f"p_fall_{b}"] = 87.6e-9, 87.8e-9
+            found[f"p_resolved_{a}"], found[f"p_resolved_{b}"] = 81.5e-9, 81.0e-9
+            got = measure.figures("pair", log(found))
+            self.assertAlmostEqual(got["pair_resolve_ns"], 1.0, delta=1e-4)  # 81.5 - 80.5
+            self.assertAlmostEqual(got["pair_margin_ns"], 6.1, delta=1e-4)   # 87.6 - 81.5
+
+    def test_unresolved_until_restore(self):
+        got = measure.figures("pair", log(pair_levels(), drop={"p_resolved_8"}))
+        self.assertAlmostEqual(got["pair_margin_ns"], -2.3, delta=1e-4)  # 87.8 - 90.1
+        found = pair_levels()
+        found["p_split_3"] = 0.5  # back under 80 % of vddv at the restore
+        self.assertAlmostEqual(measure.figures("pair", log(found))["pair_margin_ns"], -2.3, delta=1e-4)
+
+    def test_cell_that_never_dips_is_resolved_from_the_rise(self):
+        # row 3 stays over 80 % of vddv apart (no crossing to measure), row 8 flips: resolved when row 8 is
+        for late in (81.2e-9, 80.9e-9):
+            found = pair_levels()
+            found["p_dip_3"], found["p_resolved_8"] = 0.96, late
+            got = measure.figures("pair", log(found, drop={"p_resolved_3"}))
+            self.assertAlmostEqual(got["pair_resolve_ns"], (late - 80.3e-9) * 1e9, delta=1e-4)
+            self.assertAlmostEqual(got["pair_margin_ns"], (87.8e-9 - late) * 1e9, delta=1e-4)
+
+    def test_unequal_rows(self):
+        found = pair_levels()
+        found["p_end_q8"], found["p_end_qb8"] = LOW, 1.19
+        self.assertEqual(measure.figures("pair", log(found))["pair_unequal"], 1)
+
+    def test_pair_not_written_complementary_fails(self):
+        found = pair_levels()
+        found["p_w8_q"], found["p_w8_qb"] = 1.19, LOW
+        got = measure.figures("pair", log(found))
+        self.assertEqual((got["pair_unwritten"], got["pair_unequal"]), (1, 1))
+
+
+class PairGarbled(unittest.TestCase):
+    def test_missing_level(self):
+        found = pair_levels()
+        del found["p_vddv"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("pair", log(found))
+
+    def test_failed_wordline_measure(self):
+        with self.assertRaises(measure.Garbled):
+            measure.figures("pair", log(pair_levels(), drop={"p_fall_3"}))
+
+    def test_edges_out_of_order(self):
+        found = pair_levels()
+        found["p_restore"] = 85e-9  # restore before the wordlines fall
+        with self.assertRaises(measure.Garbled):
+            measure.figures("pair", log(found))
+
+    def test_value_not_a_number(self):
+        good = log(pair_levels())
+        text = re.sub(r"^(p_end_q3\s+=\s+)1.190000e\+00$", r"\g<1>1.19x", good, flags=re.M)
+        self.assertNotEqual(text, good)
+        with self.assertRaises(measure.Garbled):
+            measure.figures("pair", text)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,190 @@
+"""Tests of benches/statistics_measure.py on synthetic logs with known answers."""
+
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+import statistics_measure as sm  # noqa: E402
+from knotrow_measure import Garbled  # noqa: E402
+from statistics_plan import COLUMNS, PLANS, background_bit  # noqa: E402
+
+VDD = 1.2
+
+
+def condition_lines(condition, instance, prefix, result, skew_ps=1.0, split=None, vdd=VDD):
+    """Log lines of one condition: result(step, row_a, row_b, before_a, before_b) gives the resolved bits of a step;
+    row a's wordline leads by skew_ps (negative: row b first)."""
+    lines = [f"{prefix}vdd_v = {vdd:.6e}"]
+    data = {}
+    for s, (_, row_a, row_b) in enumerate(condition.steps()):
+        before_a = data.get(row_a, [background_bit(row_a, c, 0) for c in range(COLUMNS)])
+        before_b = data.get(row_b, [background_bit(row_b, c, 0) for c in range(COLUMNS)])
+        bits = result(s, row_a, row_b, before_a, before_b)
+        t0 = 10e-9 + s * 15e-9
+        key = f"{prefix}i{instance}_s{s}"
+        lines += [f"{key}_ta = {t0:.6e}", f"{key}_tb = {t0 + skew_ps * 1e-12:.6e}"]
+        for side in "ab":
+            for c in range(COLUMNS):
+                high = vdd if bits[c] else 1e-8
+                low = 1e-8 if bits[c] else vdd
+                if split is not None and (s, side, c) in split:
+                    high, low = split[(s, side, c)]
+                lines += [f"{key}_{side}q_{c} = {high:.6e}", f"{key}_{side}qb_{c} = {low:.6e}"]
+        data[row_a] = data[row_b] = list(bits)
+    return lines
+
+
+def a_wins(s, row_a, row_b, before_a, before_b):
+    return list(before_a)
+
+
+def b_wins(s, row_a, row_b, before_a, before_b):
+    return list(before_b)
+
+
+def temp_lines(temps):
+    return [f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000" for t in temps]
+
+
+def hd_log(result0=a_wins, result1=a_wins, skew_ps=1.0, split=None):
+    instances, (condition,) = PLANS["hd"]
+    lines = temp_lines([27.0]) + condition_lines(condition, 0, "", result0, skew_ps, split)
+    lines += [l for l in condition_lines(condition, 1, "", result1, skew_ps) if not l.startswith("vdd_v")]
+    return "\n".join(lines) + "\n"
+
+
+def ber_log(results, temps=None):
+    _, conditions = PLANS["ber"]
+    lines = temp_lines(temps or [c.temp for c in conditions])
+    for condition in conditions:
+        lines += condition_lines(condition, 0, f"{condition.name}_", results.get(condition.name, a_wins), vdd=condition.vdd)
+    return "\n".join(lines) + "\n"
+
+
+class HammingDistance(unittest.TestCase):
+    def test_identical_instances(self):
+        figures = sm.hd_figures(sm.Log(hd_log()))
+        self.assertEqual(figures["inter_instance_pct"], 0.0)
+        self.assertEqual(figures["unequal_columns"], 0)
+        self.assertEqual(figures["first_risen_pct"], 100.0)   # row a first, and a's data won every column
+        self.assertEqual(figures["ones_pct"], 50.0)           # the even row's checkerboard
+        self.assertEqual(figures["neighbour_agree_pct_i0"], 0.0)
+
+    def test_opposite_instances(self):
+        figures = sm.hd_figures(sm.Log(hd_log(result1=b_wins)))
+        self.assertEqual(figures["inter_instance_pct"], 100.0)
+        self.assertEqual(figures["first_risen_pct"], 50.0)    # instance 1 took the later row's data
+
+    def test_quarter_distance(self):
+        # instance 1 differs from instance 0 in columns 0 to 3 of every pair: 4 of 16 bits, 25 %
+        def some(s, row_a, row_b, before_a, before_b):
+            return [before_b[c] if c < 4 else before_a[c] for c in range(COLUMNS)]
+        figures = sm.hd_figures(sm.Log(hd_log(result1=some)))
+        self.assertAlmostEqual(figures["inter_instance_pct"], 25.0)
+
+    def test_first_risen_follows_the_crossing(self):
+        self.assertEqual(sm.hd_figures(sm.Log(hd_log(skew_ps=2.0)))["first_risen_pct"], 100.0)
+        self.assertEqual(sm.hd_figures(sm.Log(hd_log(skew_ps=-2.0)))["first_risen_pct"], 0.0)
+        self.assertAlmostEqual(sm.hd_figures(sm.Log(hd_log(skew_ps=-3.0)))["wordline_skew_max_ps"], 3.0, places=3)
+
+    def test_unequal_and_unresolved_counted(self):
+        # step 0: column 5 of row b low where row a is high; step 2: column 7 of row a split only 0.4 V
+        split = {(0, "b", 5): (1e-8, VDD), (2, "a", 7): (0.8, 0.4)}
+        figures = sm.hd_figures(sm.Log(hd_log(split=split)))
+        self.assertEqual(figures["unequal_columns"], 2)
+        self.assertAlmostEqual(figures["split_min_mv"], 400.0, places=3)
+
+    def test_smallest_split_either_order(self):
+        for first, second in ((0.9, 1.0), (1.0, 0.9)):
+            split = {(0, "a", 2): (first, 0.0), (3, "b", 9): (second, 0.0)}
+            self.assertAlmostEqual(sm.hd_figures(sm.Log(hd_log(split=split)))["split_min_mv"], 900.0, places=3)
+
+    def test_missing_level_fails(self):
+        text = "\n".join(l for l in hd_log().splitlines() if not l.startswith("i1_s3_bq_4 "))
+        with self.assertRaises(Garbled):
+            sm.hd_figures(sm.Log(text))
+
+    def test_garbled_number_fails(self):
+        text = hd_log().replace("i0_s0_aq_0 = ", "i0_s0_aq_0 = 1.2000e-0 ", 1)
+        with self.assertRaises(Garbled):
+            sm.hd_figures(sm.Log(text))
+
+    def test_no_analysis_fails(self):
+        text = "\n".join(l for l in hd_log().splitlines() if not l.startswith("Doing analysis"))
+        with self.assertRaises(Garbled):
+            sm.hd_figures(sm.Log(text))
+
+
+class Flips(unittest.TestCase):
+    def test_known_flips(self):
+        def quarter(s, row_a, row_b, before_a, before_b):
+            return [before_b[c] if c < 4 else before_a[c] for c in range(COLUMNS)]
+
+        def one_step(s, row_a, row_b, before_a, before_b):
+            return list(before_b) if s == 0 else list(before_a)
+        figures = sm.ber_figures(sm.Log(ber_log({"low_cold": quarter, "high_hot": one_step})))
+        self.assertAlmostEqual(figures["flips_low_cold_pct"], 25.0)
+        self.assertAlmostEqual(figures["flips_high_hot_pct"], 50.0)   # one of two responses
+        self.assertEqual(figures["golden_again_flips"], 0)
+        self.assertEqual(figures["numerical_floor_pct"], 0.0)
+
+    def test_draw_lost_shows(self):
+        figures = sm.ber_figures(sm.Log(ber_log({"golden_again": b_wins})))
+        self.assertEqual(figures["golden_again_flips"], COLUMNS)   # the one pair it repeats
+
+    def test_lost_temperature_fails(self):
+        _, conditions = PLANS["ber"]
+        temps = [27.0, 27.0, 85.0, 27.0, 27.0]   # option temp before reset: -20 C lost
+        with self.assertRaises(Garbled):
+            sm.ber_figures(sm.Log(ber_log({}, temps=temps)))
+
+    def test_missing_condition_fails(self):
+        text = "\n".join(l for l in ber_log({}).splitlines() if not l.startswith("golden_fine_"))
+        with self.assertRaises(Garbled):
+            sm.ber_figures(sm.Log(text))
+
+
+class Sequence(unittest.TestCase):
+    def log(self, result):
+        _, conditions = PLANS["sequence"]
+        lines = temp_lines([c.temp for c in conditions])
+        for condition in conditions:
+            lines += condition_lines(condition, 0, f"{condition.name}_", result)
+        return sm.Log("\n".join(lines) + "\n")
+
+    def test_first_row_wins_everywhere(self):
+        # a (the resolved row) wins every step: every answer is the first row's background, and (a,b,c) against
+        # (c,b,a) differ wherever bg(a) differs from bg(c): never, a and c share a parity
+        figures = sm.sequence_figures(self.log(a_wins))
+        self.assertEqual(figures["reversed_len3_pct"], 0.0)
+        self.assertEqual(figures["swapped_len3_pct"], 100.0)   # bg(b) against bg(a)
+        self.assertEqual(figures["first_background_len3_pct"], 100.0)
+        self.assertEqual(figures["reversed_len4_pct"], 0.0)
+
+    def test_last_row_wins_everywhere(self):
+        figures = sm.sequence_figures(self.log(b_wins))
+        # forward and reversed end on a row of the first row's parity, (b,a,c) does not: 3 of 4 challenges
+        self.assertAlmostEqual(figures["first_background_len3_pct"], 75.0)
+        self.assertEqual(figures["first_background_len4_pct"], 100.0)   # (9,10,12,11) ends on a row of 9's parity
+
+
+class CommandLine(unittest.TestCase):
+    def test_exit_codes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            good, bad = Path(folder, "good.log"), Path(folder, "bad.log")
+            good.write_text(hd_log())
+            bad.write_text(hd_log().replace("i0_s5_tb", "i0_s5_xx"))
+            run = [sys.executable, str(BENCHES / "statistics_measure.py"), "hd"]
+            done = subprocess.run(run + [str(good)], capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertIn("inter_instance_pct = 0", done.stdout)
+            self.assertNotEqual(subprocess.run(run + [str(bad)], capture_output=True).returncode, 0)
+            self.assertNotEqual(subprocess.run(run + [str(Path(folder, "none.log"))], capture_output=True).returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -55,3 +55,30 @@ The CI run after these changes (fresh clone, 8 cores, README.md): 36.8 minutes w
 19.7, wakeup 5.7 to 6.5. Still over the aims of 20 minutes, 120 core-minutes and 10 minutes a run. Left for a later
 step, as design questions rather than simulator settings: memtest spends two thirds of its 755 ns in the selftest's
 3-cycle reads, and a shorter read would shorten memtest, challenge and wakeup alike.
+
+## The clock as a digital net (the next step)
+
+A clock edge cost as much as a control edge: in the asleep first 30 ns of the wake-up deck, with nothing but the
+clock moving, a cycle took about 160 Newton iterations over all 2,950 devices, so in memtest's 151 cycles the
+clock alone was about half the iterations. The clock feeds nothing but the controller's logic, which runs in
+Icarus; through the bench's buf_8 and the controller's buf_1 pin cell it made every device of the macro iterate
+at every edge. It now enters the co-simulation as a digital net (a d_osc source in macro_fixture_mixed.inc,
+straight into knotrow_ctrl_logic's model); the all-transistor controller of the sleep bench keeps its clock pin.
+
+| 100 ns cut of the wake-up deck at tt (the same deck otherwise, side by side) | analog clock | digital clock |
+|---|---|---|
+| accepted time points | 2,495 | 1,437 |
+| transient iterations | 9,648 | 4,560 |
+| transient CPU | 188 s | 88 s |
+
+Whole wake-up deck at tt, both samples, with the digital clock: 201 and 194 s a run against 442 and 467 s. Same
+seeds: wake_ns 107.599 and 107.598 ns against 107.707 and 107.700 (the clock's edges now reach the logic without
+the 0.1 ns of its two buffers), pj_per_bit 0.80193 and 0.80504 against 0.80192 and 0.80469, vddv_ramp_ns 7.005
+and 6.829 against 6.998 and 6.828, final_split_min_v 1.19608 and 1.19611 against 1.19601 and 1.19605, the same
+response bits and every count 0; vddv_droop_pct 3.59 and 3.93 against 3.81 and 3.90 (its windows are set from
+the valid edge, which moved with the clock).
+
+memtest no longer powers up: it judges writes and reads, so its decks start with vddv up and every cell in a
+state drawn from a fixed seed, and its step limit is 1 ns (the array's power-up is what stopped larger limits).
+With the analog clock still in, that alone took its tt run from 22 to 25 minutes in CI to 17.3 minutes on a
+machine carrying 7 other runs; errors 0, sa_worst_v 0.0156 V.

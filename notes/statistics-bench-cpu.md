@@ -1,0 +1,31 @@
+# CPU of the statistics benches: profile and cuts
+
+Runs: benches/hd.sp and cuts of it at tt, one thread, on a machine carrying 5 to 8 other ngspice runs; ngspice
+`rusage`, and `wrdata` of the time points of a one-core cut.
+
+| hd.sp, two cores, 8 shorts each (127 ns) | first cut | after |
+|---|---|---|
+| .ic | both nodes of every cell (1,024) | one node a latch (512); the operating point settles the other |
+| step limit | 100 ps (tstep) | 1 ns: the core is powered from the start, so there is no array power-up to follow |
+| operating point | 123 s, 201 iterations (dynamic gmin stepping after 100 failed direct iterations) | about 25 s, 140 iterations (`noopiter`) |
+| transient | 266 s: 1,964 points, 5,834 iterations | 209 s: 4,675 iterations |
+| whole run | 398 s | 206 to 224 s |
+
+Where a short's CPU goes (one core, 8 shorts, 990 accepted points, 4,861 iterations): the points gather at the
+short's four control edges, about 22 each (the address change with the precharge restore, the precharge and
+equaliser release, the wordline rise, the wordline fall), at 4 to 5 Newton iterations a point; the 7.5 ns of
+wordline and the idle precharge cost little. Device evaluation is 93 % of the analysis (matrix load 94.6 of
+101.9 s), about 7.7 us a device evaluation over about 2,400 devices a core. A short costs about 9 s of CPU a core.
+
+Tried on a two-short cut of one core (transient CPU, iterations):
+- as above: 19.7 s, 1,324;
+- PWL edges of 200 ps into the pin cells in place of 50 ps: 19.3 s, 1,328 (the pin cells make the edge);
+- trap in place of gear: 18.0 s, 1,217, and one of the three probed bits resolved the other way;
+- gear of order 1: 43.9 s, 3,096;
+- direct Newton with 500 iterations (itl1) or source stepping: the operating point took 640 to 660 iterations
+  against 240; `noopiter` (gmin stepping at once) 138.
+
+So the cost is set by the number of core-shorts a run needs: hd 16 (two cores, eight pairs: the specification's
+128 bits), ber 9 (two pairs at each of four conditions and one pair to show the draw was kept), sequence 22 (two
+conditions of eleven shorts: a length-3 challenge and its reversal, another and its swap, a length-4 and a
+length-5 challenge and their reversals). Measured whole runs: hd 206 to 224 s, ber 126 s, sequence about 200 s.
