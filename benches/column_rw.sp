@@ -46,7 +46,7 @@ vwl_15 wl_15_src 0 pwl(0 0 157.73n 0 157.78n {vdd} 160.23n {vdd} 160.28n 0 395.2
 .ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd}
 .control
 save v(xcol.xc0.q) v(xcol.xc0.qb) v(xcol.xc1.q) v(xcol.xc1.qb) v(xcol.xc2.q) v(xcol.xc2.qb) v(xcol.xc3.q) v(xcol.xc3.qb) v(xcol.xc4.q) v(xcol.xc4.qb) v(xcol.xc5.q) v(xcol.xc5.qb) v(xcol.xc6.q) v(xcol.xc6.qb) v(xcol.xc7.q) v(xcol.xc7.qb) v(xcol.xc8.q) v(xcol.xc8.qb) v(xcol.xc9.q) v(xcol.xc9.qb) v(xcol.xc10.q) v(xcol.xc10.qb) v(xcol.xc11.q) v(xcol.xc11.qb) v(xcol.xc12.q) v(xcol.xc12.qb) v(xcol.xc13.q) v(xcol.xc13.qb) v(xcol.xc14.q) v(xcol.xc14.qb) v(xcol.xc15.q) v(xcol.xc15.qb) v(wl_0) v(wl_1) v(wl_2) v(wl_3) v(wl_4) v(wl_5) v(wl_6) v(wl_7) v(wl_8) v(wl_9) v(wl_10) v(wl_11) v(wl_12) v(wl_13) v(wl_14) v(wl_15) v(xcol.bl) v(xcol.blb) v(saen) v(sa_out) v(vddv)
-tran 100p 806n 0 500p
+tran 100p 806n 0 100p
 let half = v(vddv)[0] / 2
 meas tran vdd_v find v(vddv) at=1n
 meas tran w_b0_r0_rise when v(wl_0)=$&half rise=1 from=5n to=15n

@@ -120,7 +120,7 @@ def deck():
     lines += [
         ".control",
         f"save {cells} {wordlines} v(xcol.bl) v(xcol.blb) v(saen) v(sa_out) v(vddv)",
-        f"tran 100p {end + 1:g}n 0 500p",
+        f"tran 100p {end + 1:g}n 0 100p",
         "let half = v(vddv)[0] / 2",
         "meas tran vdd_v find v(vddv) at=1n",
         *measures(ops, end),

@@ -69,8 +69,7 @@ def asleep_state():
 def powered_state(seed=7):
     """.ic for memtest, which judges writes and reads, not the power-up: vddv at the supply and every cell holding a
     state drawn from a fixed seed, one node a latch (the operating point settles the other). The controller still
-    resets and wakes; its header finds vddv up. Without a power-up the step limit can be 1 ns: the power-up of the
-    array is what stopped larger limits with 'timestep too small' (notes/macro-bench-cpu.md)."""
+    resets and wakes; its header finds vddv up. No nominal array powers up metastable, so no latch needs a tilt."""
     draw = random.Random(seed)
     lines = ["* powered at the operating point: vddv up, each cell in a drawn state", ".ic v(xdut.vddv)={vdd}"]
     for column in range(COLUMNS):
@@ -79,7 +78,9 @@ def powered_state(seed=7):
 
 
 def step_limit_ns(bench):
-    return 1.0 if bench == "memtest" else 0.1
+    """100 ps for every full-macro deck: larger limits stopped with 'timestep too small' in the array's power-up, and
+    memtest at 1 ns did at ff_hot at a controller output event (notes/memtest-step-limit.md)."""
+    return 0.1
 
 
 def held_start(bench):

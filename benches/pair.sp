@@ -44,7 +44,7 @@ vwl_15 wl_15_src 0 0
 .ic v(vddv)=0
 .control
 save v(wl_3) v(wl_8) v(preb) v(xcol.xc3.q) v(xcol.xc3.qb) v(xcol.xc8.q) v(xcol.xc8.qb) v(vddv) v(vdd)
-tran 100p 93n 0 500p
+tran 100p 93n 0 100p
 * levels for benches/column_measure.py pair: wordlines at half of vddv; each cell's |q - qb| through the short: its last
 * rise through 80 % of vddv, its least, and its level at the restore; the cells after the restore
 meas tran vdd_v find v(vdd) at=1n

@@ -7,7 +7,7 @@ CLOCK_TO_OUT_NS = 0.1    # the controller's flops: outputs move this long after 
 START_NS = 5.0           # the first short's S0 rising edge; before it the core sits precharged
 SHORT_CYCLES = 3         # S0 (precharge released at its falling edge), S1, S2; wordlines from S1 rising to S2 falling
 READ_AFTER_NS = 2.0      # a step's rows are read this long after precharge is back: before the next release
-STEP_LIMIT_NS = 1.0      # transient step limit; the core is powered from the start, so no power-up to follow
+STEP_LIMIT_NS = 0.1      # transient step limit: at 1 ns about one run in 16 stopped with 'timestep too small'
 
 
 def background_bit(row, column, background):

@@ -78,7 +78,8 @@ and 6.829 against 6.998 and 6.828, final_split_min_v 1.19608 and 1.19611 against
 response bits and every count 0; vddv_droop_pct 3.59 and 3.93 against 3.81 and 3.90 (its windows are set from
 the valid edge, which moved with the clock).
 
-memtest no longer powers up: it judges writes and reads, so its decks start with vddv up and every cell in a
-state drawn from a fixed seed, and its step limit is 1 ns (the array's power-up is what stopped larger limits).
-With the analog clock still in, that alone took its tt run from 22 to 25 minutes in CI to 17.3 minutes on a
-machine carrying 7 other runs; errors 0, sa_worst_v 0.0156 V.
+memtest no longer powers up: it judges writes and reads, so its deck starts with vddv up and every cell in a
+state drawn from a fixed seed (no latch needs a tilt). With a 1 ns step limit and the analog clock still in, its
+tt run took 17.3 minutes on a machine carrying 7 other runs against 22 to 25 in CI; errors 0, sa_worst_v
+0.0156 V. With the digital clock the 1 ns limit stopped with 'timestep too small' at ff_hot in CI
+(notes/memtest-step-limit.md), so memtest is back at 100 ps.

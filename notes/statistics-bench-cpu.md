@@ -6,7 +6,7 @@ Runs: benches/hd.sp and cuts of it at tt, one thread, on a machine carrying 5 to
 | hd.sp, two cores, 8 shorts each (127 ns) | first cut | after |
 |---|---|---|
 | .ic | both nodes of every cell (1,024) | one node a latch (512); the operating point settles the other |
-| step limit | 100 ps (tstep) | 1 ns: the core is powered from the start, so there is no array power-up to follow |
+| step limit | 100 ps (tstep) | 1 ns, then back to 100 ps (below) |
 | operating point | 123 s, 201 iterations (dynamic gmin stepping after 100 failed direct iterations) | about 25 s, 140 iterations (`noopiter`) |
 | transient | 266 s: 1,964 points, 5,834 iterations | 209 s: 4,675 iterations |
 | whole run | 398 s | 206 to 224 s |
@@ -29,3 +29,12 @@ So the cost is set by the number of core-shorts a run needs: hd 16 (two cores, e
 128 bits), ber 9 (two pairs at each of four conditions and one pair to show the draw was kept), sequence 22 (two
 conditions of eleven shorts: a length-3 challenge and its reversal, another and its swap, a length-4 and a
 length-5 challenge and their reversals). Measured whole runs: hd 206 to 224 s, ber 126 s, sequence about 200 s.
+
+## Back to a 100 ps step limit
+
+In the CI run of commit c5f6dcb, 4 of the 48 statistics runs at a 1 ns step limit stopped with 'timestep too
+small' (hd seed 11 at 25.7 ns, ber seed 10 at 10.7 ns, sequence seeds 3 and one more at 161 ns), each during a
+short with the step collapsing to 1.25e-21 s, and so did the pair bench at fs_hot under the planted bitcell
+fault (500 ps limit) and memtest at ff_hot (notes/memtest-step-limit.md). No full-macro run at 100 ps has stopped
+so, in any run kept here. The statistics decks, pair.sp and column_rw.sp now run at 100 ps (the ber bench's
+numerical floor at 50 ps). The first cut of hd at 100 ps took 266 s of transient against 209 s at 1 ns.
