@@ -145,10 +145,14 @@ is still to be built; each open item stands on signoff/pending with its reason.
        point (notes/asleep-header-on-at-start.md); SPARSE 1.3 replaced by KLU; the sleep bench's step may grow
        to 1 ns once its clock has stopped. Tried and dropped: a larger transient step limit (150 ps to 1 ns,
        gear and trap, trtol 1, 3 and 7) stopped with 'timestep too small' while the array powered up; a
-       sine clock source had fewer time points and as many Newton iterations. What is left is PSP device
-       evaluation: about 2,950 instances, 45 to 50 Newton iterations per simulated ns.
-     - the CI run recorded in README.md: 36.8 minutes wall and 215.6 core-minutes against 88.5 and about 550,
-       over the aims of 20 and 120 (signoff/pending, ci_time); the same seeds before and after at tt in
+       sine clock source had fewer time points and as many Newton iterations. A clock edge made every device of
+       the macro iterate; the clock now feeds the controller's model as a digital net. What is left is PSP device
+       evaluation: about 2,950 instances in the full macro, about 9 s of CPU per core and short in the statistics
+       benches.
+     - the CI run of 0a0410a: 36.8 minutes wall and 215.6 core-minutes against 88.5 and about 550. Since then
+       the clock enters the co-simulation as a digital net, which halved the full-macro benches, and the
+       statistics benches came in: the CI run recorded in README.md took 59 minutes and 468 core-minutes, over
+       the aims of 30 and 200 (signoff/pending, ci_time); the same seeds before and after at tt in
        notes/macro-bench-cpu.md
    * - C2
      - major

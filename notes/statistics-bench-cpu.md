@@ -28,7 +28,8 @@ Tried on a two-short cut of one core (transient CPU, iterations):
 So the cost is set by the number of core-shorts a run needs: hd 16 (two cores, eight pairs: the specification's
 128 bits), ber 9 (two pairs at each of four conditions and one pair to show the draw was kept), sequence 22 (two
 conditions of eleven shorts: a length-3 challenge and its reversal, another and its swap, a length-4 and a
-length-5 challenge and their reversals). Measured whole runs: hd 206 to 224 s, ber 126 s, sequence about 200 s.
+length-5 challenge and their reversals). Whole runs at 1 ns, with 5 to 8 other runs on the machine: hd 206 to
+224 s, ber 126 s, sequence about 230 s (four conditions, 26 shorts, before it was cut to two).
 
 ## Back to a 100 ps step limit
 
@@ -38,3 +39,5 @@ short with the step collapsing to 1.25e-21 s, and so did the pair bench at fs_ho
 fault (500 ps limit) and memtest at ff_hot (notes/memtest-step-limit.md). No full-macro run at 100 ps has stopped
 so, in any run kept here. The statistics decks, pair.sp and column_rw.sp now run at 100 ps (the ber bench's
 numerical floor at 50 ps). The first cut of hd at 100 ps took 266 s of transient against 209 s at 1 ns.
+In the CI run of commit 9456ccf (100 ps, eight runs on the 8 cores): hd 5.1 to 6.8 minutes a run, ber 4.7 to
+5.2, sequence 6.6 to 7.1; 284 core-minutes for the three, 61 % of the run.

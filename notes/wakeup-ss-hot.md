@@ -1,8 +1,8 @@
 # The macro's wake-up at ss, 1.08 V, 85 C
 
 `make wakeup-ss-hot`: the wakeup bench at ss, 1.08 V, 85 C (the slow corner's process and supply, hot), both
-mismatch samples, schematic; not a CI corner. Run on 2026-12-19 with the row drivers at 4x and the clock as a
-digital net (the log says 'Doing analysis at TEMP = 85.000000' in both runs).
+mismatch samples, schematic; not a CI corner. Run on 2026-12-19 on the wakeup deck and cells of commit c5f6dcb
+(row drivers at 4x, the clock a digital net; the log says 'Doing analysis at TEMP = 85.000000' in both runs).
 
 | figure | sample 1 | sample 2 |
 |---|---|---|
