@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from knotrow_measure import Garbled, read_levels  # noqa: E402
+from knotrow_measure import Garbled, print_figures, read_levels  # noqa: E402
 from statistics_plan import (COLUMNS, LENGTH_4, LENGTH_5, PLANS, TRIPLE_REVERSED, TRIPLE_SWAPPED, background_bit,  # noqa: E402
                              reverse, swap)
 
@@ -122,16 +122,25 @@ def hd_figures(log):
     return figures
 
 
-def ber_figures(log):
-    _, conditions = PLANS["ber"]
+def run_plan(log, bench):
+    """({condition: {challenge: answer bits}}, every step, figures) of a one-instance bench; the order figures are
+    those of its first condition, which runs at the corner's own supply and temperature."""
+    _, conditions = PLANS[bench]
     check_conditions(log, conditions)
-    words, all_steps, figures = {}, [], {}
-    for condition in conditions:
-        answers, steps, fights, first_won = run_condition(log, condition, 0, f"{condition.name}_")
-        words[condition.name] = [b for challenge in condition.challenges for b in answers[challenge]]
+    answers, all_steps, figures = {}, [], {}
+    for k, condition in enumerate(conditions):
+        found, steps, fights, first_won = run_condition(log, condition, 0, f"{condition.name}_")
+        answers[condition.name] = found
         all_steps += steps
-        if condition.name == "golden":
-            order_figures(answers, steps, fights, first_won, "", figures)
+        if k == 0:
+            order_figures(found, steps, fights, first_won, "", figures)
+    return answers, all_steps, figures
+
+
+def ber_figures(log):
+    answers, all_steps, figures = run_plan(log, "ber")
+    _, conditions = PLANS["ber"]
+    words = {c.name: [b for challenge in c.challenges for b in answers[c.name][challenge]] for c in conditions}
     golden = words["golden"]
     kept = len(words["golden_again"])
     figures["flips_low_cold_pct"] = pct(distance(golden, words["low_cold"]), len(golden))
@@ -143,15 +152,8 @@ def ber_figures(log):
 
 
 def sequence_figures(log):
-    _, conditions = PLANS["sequence"]
-    check_conditions(log, conditions)
-    answers, all_steps, figures = {}, [], {}
-    for condition in conditions:
-        found, steps, fights, first_won = run_condition(log, condition, 0, f"{condition.name}_")
-        answers.update(found)
-        all_steps += steps
-        if condition.name == "forward":
-            order_figures(found, steps, fights, first_won, "", figures)
+    by_condition, all_steps, figures = run_plan(log, "sequence")
+    answers = {challenge: bits for found in by_condition.values() for challenge, bits in found.items()}
 
     def hd(pairs):
         return pct(sum(distance(answers[x], answers[y]) for x, y in pairs), COLUMNS * len(pairs))
@@ -182,8 +184,7 @@ def main(argv):
     except (OSError, Garbled) as error:
         print(f"statistics_measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -14,6 +14,7 @@ from make_column_rw import HALF, ROWS, cell_value, schedule  # noqa: E402
 OUT = ROOT / "build" / "tests" / "column_timing"
 CONTROLS = ("preb", "eqb", "wen", "saen", "wd")  # the decks' sources, <name>_src
 PWL = re.compile(r"^v\w+\s+(\w+)_src\s+0\s+(?:pwl\((.*?)\)|(\S+))\s*$", re.M)
+PARAM = re.compile(r"(\w+)=([\d.]+)")
 
 
 def rtl_trace():
@@ -40,16 +41,25 @@ def rtl_trace():
 
 
 def deck_sources(path):
-    """{source: level(t ns) -> 0 or 1} of a deck's sources NAME_src (pwl or a constant), at half the supply."""
+    """{source: level(t ns) -> 0 or 1} of a deck's sources NAME_src (pwl or a constant), at half the supply; a level
+    may be {vdd} or {P*vdd} with P one of the deck's .params."""
     text = re.sub(r"\n\+", " ", path.read_text())
+    params = {name: float(value) for line in text.splitlines() if line.startswith(".param")
+              for name, value in PARAM.findall(line)}
+
+    def fraction(word):  # of the supply
+        if word.startswith("{"):
+            name = word.strip("{}").replace("*vdd", "")
+            return 1.0 if name == "vdd" else params[name]
+        return float(word) / params.get("vdd", 1.0)
+
     sources = {}
     for name, points, constant in PWL.findall(text):
         if constant:
             sources[name] = (lambda value: lambda t: value)(int(constant == "{vdd}"))
             continue
         words = points.split()
-        pairs = [(float(words[k].rstrip("n")), 1.0 if words[k + 1] == "{vdd}" else float(words[k + 1]))
-                 for k in range(0, len(words), 2)]
+        pairs = [(float(words[k].rstrip("n")), fraction(words[k + 1])) for k in range(0, len(words), 2)]
 
         def level(t, pairs=pairs):
             for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):

@@ -11,38 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 from statistics_plan import CLOCK_NS, CLOCK_TO_OUT_NS, PLANS  # noqa: E402
-from test_column_timing import rtl_trace  # noqa: E402
+from test_column_timing import deck_sources, rtl_trace  # noqa: E402
 
 HALF = CLOCK_NS / 2
-PWL = re.compile(r"^v_(\w+)\s+\w+_src\s+0\s+pwl\((.*?)\)\s*$", re.M)
 PARAM = re.compile(r"(\w+)=([\d.]+)")
-
-
-def deck_sources(path):
-    """{port: level(t ns) -> 0 or 1}, the deck's .param values put into its PWL levels."""
-    text = path.read_text()
-    params = {name: float(value) for line in text.splitlines() if line.startswith(".param")
-              for name, value in PARAM.findall(line)}
-    vdd = params["vdd"]
-
-    def value(word):
-        if word.startswith("{"):
-            expression = word.strip("{}").replace("*vdd", "")
-            return (params[expression] if expression != "vdd" else 1.0)
-        return float(word) / vdd
-
-    sources = {}
-    for port, points in PWL.findall(text):
-        words = points.split()
-        pairs = [(float(words[k].rstrip("n")), value(words[k + 1])) for k in range(0, len(words), 2)]
-
-        def level(t, pairs=pairs):
-            for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
-                if t0 <= t <= t1:
-                    return int(v0 + (v1 - v0) * (t - t0) / (t1 - t0) > 0.5) if t1 > t0 else int(v1 > 0.5)
-            return int(pairs[-1][1] > 0.5)
-        sources[port] = level
-    return sources
 
 
 def address(sources, port, t):
