@@ -3,9 +3,9 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl decks test test-python test-logic check-decks signoff wakeup-ss-hot clean
+.PHONY: all ctrl layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot clean
 
-all: ctrl
+all: ctrl layout
 
 ctrl: build/ctrl/knotrow_ctrl.spice build/ctrl/knotrow_ctrl_cosim.vvp
 
@@ -19,6 +19,20 @@ build/ctrl/knotrow_ctrl.spice: build/ctrl/knotrow_ctrl.json scripts/ctrl_to_spic
 # the synthesised netlist with the kit's cell models, for d_cosim in the full-macro benches
 build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v
 	iverilog -g2012 -s knotrow_ctrl_cosim -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
+
+# The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/knotrow_column.gds
+
+build/layout/knotrow_column.gds: layout/knotrow_column.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_column.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	test -s build/layout/knotrow_column.mag
+
+# The layout pictures in doc/ (committed): the whole column, and its bottom two cells with the periphery.
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_layout.png 150 1000
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_periphery.png 180 1480 -0.3 -24.1 3.3 6.3
 
 decks:
 	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py

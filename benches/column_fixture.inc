@@ -3,15 +3,14 @@
 * The deck sets vddv and vddc and drives the sources preb_src, eqb_src, wen_src, wd_src, saen_src and wl_0_src to 15.
 .include ../cells/knotrow_column.spice
 
-* A row as the decoder drives it: its 8u / 4u driver as the kit inverter of that size (sg13g2_inv_8, 8.96u / 5.92u),
-* fed by sg13g2_inv_4 in place of its NAND2 (4.48u / 2.96u against 3.2u / 4u stacked); src stands for wl_en & sel.
-* The keeper (0.15u / 1u, about 20 uA against the driver's mA) is left out.
+.include row_driver.inc
+* A row as the decoder drives it (row_driver.inc: the decoder's NAND2, driver and keeper); src stands for wl_en & sel.
+* On each wordline the other 15 columns' 30 access gates (about 0.3 fF each, benches/decoder.sp) and their wordline
+* wire (15 x 1.65 fF, the drawn column's extraction).
 .subckt column_row_driver wl src vddv vss
-xgate wl_b src vddv vss sg13g2_inv_4
-xdrv wl wl_b vddv vss sg13g2_inv_8
-* the other 15 columns' 30 access gates (about 0.3 fF each, benches/decoder.sp) and the wordline wire (knotrow_array)
+xrow wl src vddv vss row_driver
 cgates wl vss 9f
-cwire wl vss 6f
+cwire wl vss 25f
 .ends column_row_driver
 
 xrow_0 wl_0 wl_0_src vddv 0 column_row_driver
@@ -37,11 +36,13 @@ xbeq eqb eqb_src vddv 0 sg13g2_buf_4
 xbwen wen wen_src vddv 0 sg13g2_buf_4
 xbwd wd wd_src vddv 0 sg13g2_buf_2
 xbsaen saen saen_src vddv 0 sg13g2_buf_8
-cw_pre preb 0 12f
-cw_eq eqb 0 12f
-cw_wen wen 0 12f
-cw_wd wd 0 10f
-cw_saen saen 0 12f
+* the other 15 columns' control wire from the drawn column's extraction (preb 1.55, eqb 1.28, wen 1.51, saen 3.92 fF
+* a column); wd: 7 more even columns' d (3.07 fF each) and the array's wire to their pins (knotrow_core)
+cw_pre preb 0 23f
+cw_eq eqb 0 19f
+cw_wen wen 0 23f
+cw_wd wd 0 31f
+cw_saen saen 0 59f
 * the other columns' gates on each control, one device of their summed width; source, drain and body tied, so
 * only the gate loads the line. preb: 30 precharge PMOS 0.4u; eqb: 15 equalisers 0.4u; wen: 30 stack NMOS 0.6u;
 * wd: 7 more even columns' inverter (0.3u / 0.15u) and data NMOS 0.6u; saen: 15 tails 0.3u / 0.5u, 60 reset PMOS 0.3u

@@ -1,4 +1,4 @@
-"""Figures of the column benches from the levels their decks print (column_measure.py column_rw|pair [LOG])."""
+"""Figures of the column benches from the levels their decks print (column_measure.py column_rw|column|pair [LOG])."""
 
 import math
 import os
@@ -7,7 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from knotrow_measure import Garbled, Levels, print_figures, read_levels  # noqa: E402
-from make_column_rw import BACKGROUNDS, ROWS, WRITE, cell_value, schedule  # noqa: E402
+from make_column_rw import (BACKGROUNDS, ROWS, SHORT, WRITE, cell_value, column_schedule, schedule,  # noqa: E402
+                            step_name)
 
 RESOLVED = 0.8  # a shorted pair is resolved once both cells are this fraction of vddv apart
 
@@ -62,6 +63,53 @@ def column_rw_figures(levels):
     }
 
 
+def column_figures(levels):
+    """column.sp: per step, both rows written, both rows equal and resolved after the short, the sense output the final
+    row's value, and that row still holding it after the read."""
+    ops, _ = column_schedule()
+    written = unequal = reads = hold = 0
+    least_written, least_shorted, least_split, worst_rail = math.inf, math.inf, math.inf, 0.0
+    least_pulse, ones = math.inf, 0
+    for kind, background, pair, start in ops:
+        if kind != "short":
+            continue
+        name, (a, b) = step_name(background, pair), pair
+        for row in (a, b):
+            wrong, split = held(levels, f"w_{name}_r{row}", cell_value(background, row))
+            written, least_written = written + wrong, min(least_written, split)
+            rise, fall = levels[f"s_{name}_r{row}_rise"], levels[f"s_{name}_r{row}_fall"]
+            if not start * 1e-9 < rise < fall < (start + SHORT) * 1e-9:
+                raise Garbled(f"s_{name}_r{row}: wordline edges {rise:.4g} and {fall:.4g} s outside the short at {start} ns")
+            least_pulse = min(least_pulse, fall - rise)
+        # the rows after the short: the final row's value, and whether the other row holds the same, each cell resolved
+        value = levels.bit(f"e_{name}_r{b}_q")
+        splits = [levels[f"e_{name}_r{row}_q"] - levels[f"e_{name}_r{row}_qb"] for row in (a, b)]
+        left = any(levels.bit(f"e_{name}_r{row}_q") != value or levels.bit(f"e_{name}_r{row}_qb") == value
+                   for row in (a, b))
+        unequal += int(left or min(map(abs, splits)) < levels.half)
+        least_shorted = min(least_shorted, *map(abs, splits))
+        ones += value
+        bl, blb = levels[f"r_{name}_bl"], levels[f"r_{name}_blb"]
+        least_split = min(least_split, bl - blb if value else blb - bl)
+        reads += levels.bit(f"r_{name}_out") != value
+        worst_rail = max(worst_rail, abs(levels[f"r_{name}_out"] - levels.vdd * value))
+        wrong, _ = held(levels, f"h_{name}_r{b}", value)
+        hold += wrong
+    return {
+        "errors": written + unequal + reads + hold,
+        "write_errors": written,
+        "unequal_rows": unequal,
+        "read_errors": reads,
+        "hold_errors": hold,
+        "written_split_min_v": least_written,
+        "shorted_split_min_v": least_shorted,
+        "read_split_min_mv": least_split * 1e3,
+        "sense_rail_gap_max_mv": worst_rail * 1e3,
+        "short_pulse_min_ns": least_pulse * 1e9,
+        "final_ones": ones,
+    }
+
+
 def pair_figures(levels):
     supply = levels["p_vddv"]
     half, level = supply / 2, RESOLVED * supply
@@ -97,7 +145,7 @@ def pair_figures(levels):
     }
 
 
-BENCHES = {"column_rw": column_rw_figures, "pair": pair_figures}
+BENCHES = {"column_rw": column_rw_figures, "column": column_figures, "pair": pair_figures}
 
 
 def figures(bench, text):
@@ -106,7 +154,7 @@ def figures(bench, text):
 
 def main(argv):
     if not 1 <= len(argv) <= 2 or argv[0] not in BENCHES:
-        print("column_measure.py column_rw|pair [LOG]", file=sys.stderr)
+        print("column_measure.py column_rw|column|pair [LOG]", file=sys.stderr)
         return 2
     log = Path(argv[1]) if len(argv) == 2 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:

@@ -52,11 +52,11 @@ xdut addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_
 * wordline load: 16 cells x 2 access gates (W=0.15u L=0.13u). The 0 side of each cell is taken
 * with its channel at 0 V (full gate load), the 1 side at vddv; m=16 is fine, loads need no
 * mismatch.
-* Wire: estimated 8 fF per wordline across 16 cells.
+* Wire: 16 x 1.65 fF, the wordline of the drawn column's extraction.
 .subckt wl_load wl vddv vss
 xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-cwire wl vss 8f
+cwire wl vss 26f
 .ends wl_load
 xload_0 wl_0 vddv 0 wl_load
 xload_1 wl_1 vddv 0 wl_load

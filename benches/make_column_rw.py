@@ -1,4 +1,6 @@
-"""Writes benches/column_rw.sp: every cell of column 0 written and read, both backgrounds, at the controller's timing."""
+"""Writes the column benches from one plan, at the controller's timing (rtl/knotrow_ctrl.sv):
+benches/column_rw.sp, every cell of column 0 written and read with both backgrounds, and benches/column.sp, each
+background written into two opposite-parity rows, the rows shorted and the final row read through the sense amplifier."""
 
 import sys
 from pathlib import Path
@@ -10,7 +12,14 @@ RAMP = 0.05         # ns, source edge (the controller's pin model, dac_bridge in
 FIRST = CYCLE       # first operation after one idle cycle of precharge
 WRITE = 2 * CYCLE   # W0 W1
 READ = 3 * CYCLE    # R0 R1 R2
+SHORT = 3 * CYCLE   # S0 S1 S2
+IDLE = 2 * CYCLE    # between challenges: the cycle valid and ready come back (IDLE), then the check (CHECK)
 BACKGROUNDS = (0, 1)
+# column.sp's challenges (port A row, port B row): B is the final row, read after the short. Rows 0 and 15 are the
+# ends of the bitline (next to the periphery and farthest from it); 8 and 7 two neighbours mirrored about the edge
+# where their access devices and bitline contacts meet (rows 2k + 1 and 2k + 2; row 0's NMOS side is the column's
+# bottom edge). The second challenge runs port A above port B, the first below.
+PAIRS = ((0, 15), (8, 7))
 # ns: the wordline sources lag the controls by what column_fixture.inc's row driver leaves out of the decoder's path. From
 # wl_en to wordline the decoder takes 217 ps at tt and 344 ps at ss_cold (benches/decoder.sp), the fixture's driver
 # 73 and 111 ps from its source; the ss_cold difference, so that elsewhere the wordline comes a little late.
@@ -33,17 +42,40 @@ def schedule():
     return ops, t
 
 
+def column_schedule():
+    """[(kind, background, row, start ns)] of column.sp: per background and challenge (a, b) of PAIRS, the two rows
+    written in ascending order (the controller's write order), the short with row = (a, b), then row b read; IDLE
+    between challenges."""
+    ops, t = [], FIRST
+    for background in BACKGROUNDS:
+        for a, b in PAIRS:
+            if ops:
+                t += IDLE
+            for row in sorted((a, b)):
+                ops.append(("write", background, row, t))
+                t += WRITE
+            ops.append(("short", background, (a, b), t))
+            t += SHORT
+            ops.append(("read", background, b, t))
+            t += READ
+    return ops, t
+
+
 def levels(ops):
     """{signal: [(time ns, 0 or 1)]} of every source, from rtl/knotrow_ctrl.sv's phase tables:
     write: preb/eqb and wen high from W0 rising to W1 falling, wordline W0 falling to W1 rising;
+    short: preb/eqb high from S0 falling to S2 falling, both wordlines S1 rising to S2 falling;
     read: preb/eqb high from R0 falling to R2 falling, wordline R1 rising to R2 rising, saen R1 falling to R2 falling;
-    wd = background xor addr_a[0] from each operation's first edge."""
+    wd = background xor addr_a[0] from each operation's first edge (a short's port A row)."""
     changes = {name: [] for name in ("preb", "wen", "saen", "wd", *(f"wl_{r}" for r in range(ROWS)))}
     for kind, background, row, t in ops:
-        changes["wd"].append((t, cell_value(background, row)))
+        changes["wd"].append((t, cell_value(background, row[0] if kind == "short" else row)))
         if kind == "write":
             spans = {"preb": (t, t + 3 * HALF), "wen": (t, t + 3 * HALF),
                      f"wl_{row}": (t + HALF + WL_LAG, t + 2 * HALF + WL_LAG)}
+        elif kind == "short":
+            spans = {"preb": (t + HALF, t + 6 * HALF),
+                     **{f"wl_{r}": (t + 2 * HALF + WL_LAG, t + 5 * HALF + WL_LAG) for r in row}}
         else:
             spans = {"preb": (t + HALF, t + 5 * HALF), f"wl_{row}": (t + 2 * HALF + WL_LAG, t + 4 * HALF + WL_LAG),
                      "saen": (t + 3 * HALF, t + 5 * HALF)}
@@ -90,52 +122,111 @@ def measures(ops, end):
     return lines
 
 
-def deck():
-    ops, end = schedule()
-    changes = levels(ops)
-    first = BACKGROUNDS[0]
-    lines = [
-        "* column_rw: every cell of column 0 written and read with both backgrounds at the controller's timing, on the",
-        "* column alone with its core drivers and loads; mismatch. Written by benches/make_column_rw.py: edit that, not this.",
+def sources(changes, rows):
+    """The control and wordline sources of a deck (eqb follows preb, as in the controller)."""
+    lines = [f"vpreb preb_src 0 {pwl(changes['preb'])}",
+             f"veqb eqb_src 0 {pwl(changes['preb'])}",
+             f"vwen wen_src 0 {pwl(changes['wen'])}",
+             f"vwd wd_src 0 {pwl(changes['wd'])}",
+             f"vsaen saen_src 0 {pwl(changes['saen'])}"]
+    return lines + [f"vwl_{r} wl_{r}_src 0 {pwl(changes[f'wl_{r}']) if r in rows else 0}" for r in range(ROWS)]
+
+
+def assemble(title, plan, ic, probes, end, meas):
+    """A deck on column_fixture.inc: title lines, the sources, .ic lines, then one transient and its measures."""
+    return "\n".join([
+        *title,
         ".param vdd=1.2",
         ".include column_fixture.inc",
         "vsup vddv 0 {vdd}",
         "vctrl vddc 0 {vdd}",
-        f"* {ROWS} writes of 2 cycles then {ROWS} reads of 3 for background 0, then again for background 1;"
-        " cell (r, 0) holds r mod 2 xor background",
-        f"vpreb preb_src 0 {pwl(changes['preb'])}",
-        f"veqb eqb_src 0 {pwl(changes['preb'])}",
-        f"vwen wen_src 0 {pwl(changes['wen'])}",
-        f"vwd wd_src 0 {pwl(changes['wd'])}",
-        f"vsaen saen_src 0 {pwl(changes['saen'])}",
-    ]
-    lines += [f"vwl_{r} wl_{r}_src 0 {pwl(changes[f'wl_{r}'])}" for r in range(ROWS)]
-    lines.append("* every cell starts opposite to its first write, so that write flips it")
-    for r in range(ROWS):
-        q = 1 - cell_value(first, r)
-        lines.append(f".ic v(xcol.xc{r}.q)={'{vdd}' if q else 0} v(xcol.xc{r}.qb)={0 if q else '{vdd}'}")
-    lines.append(".ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd}")
-    cells = " ".join(f"v(xcol.xc{r}.q) v(xcol.xc{r}.qb)" for r in range(ROWS))
-    wordlines = " ".join(f"v(wl_{r})" for r in range(ROWS))
-    lines += [
+        *plan,
+        *ic,
+        ".ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd}",
         ".control",
-        f"save {cells} {wordlines} v(xcol.bl) v(xcol.blb) v(saen) v(sa_out) v(vddv)",
+        f"save {probes} v(xcol.bl) v(xcol.blb) v(saen) v(sa_out) v(vddv)",
         f"tran 100p {end + 1:g}n 0 100p",
         "let half = v(vddv)[0] / 2",
         "meas tran vdd_v find v(vddv) at=1n",
-        *measures(ops, end),
+        *meas,
         "rusage all",
         ".endc",
         ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    ]) + "\n"
+
+
+def cell_ic(row, q):
+    return f".ic v(xcol.xc{row}.q)={'{vdd}' if q else 0} v(xcol.xc{row}.qb)={0 if q else '{vdd}'}"
+
+
+def deck():
+    ops, end = schedule()
+    first = BACKGROUNDS[0]
+    title = ["* column_rw: every cell of column 0 written and read with both backgrounds at the controller's timing, on the",
+             "* column alone with its core drivers and loads; mismatch. Written by benches/make_column_rw.py: edit that, not this."]
+    plan = [f"* {ROWS} writes of 2 cycles then {ROWS} reads of 3 for background 0, then again for background 1;"
+            " cell (r, 0) holds r mod 2 xor background", *sources(levels(ops), range(ROWS))]
+    ic = ["* every cell starts opposite to its first write, so that write flips it",
+          *(cell_ic(r, 1 - cell_value(first, r)) for r in range(ROWS))]
+    cells = " ".join(f"v(xcol.xc{r}.q) v(xcol.xc{r}.qb)" for r in range(ROWS))
+    wordlines = " ".join(f"v(wl_{r})" for r in range(ROWS))
+    return assemble(title, plan, ic, f"{cells} {wordlines}", end, measures(ops, end))
+
+
+def step_name(background, pair):
+    return f"b{background}_s{pair[0]}_{pair[1]}"
+
+
+def column_measures(ops):
+    """Raw levels for benches/column_measure.py column, named by step b<background>_s<a>_<b>:
+    w_<step>_r<row>_q/qb (both rows as the short starts), s_<step>_r<row>_rise/fall (the short's wordlines at half
+    supply), e_<step>_r<row>_q/qb (both rows once the read's first half cycle of precharge is over, before its
+    wordline rises), r_<step>_bl/blb (at saen's rise), r_<step>_out (sense output at the capture edge that ends R2),
+    h_<step>_r<b>_q/qb (the final row at that edge)."""
+    lines = []
+    for k, (kind, background, row, t) in enumerate(ops):
+        if kind != "short":
+            continue
+        name, (a, b), read = step_name(background, row), row, ops[k + 1][3]
+        for r in (a, b):
+            cell, wl = f"xcol.xc{r}", f"v(wl_{r})"
+            lines += [f"meas tran w_{name}_r{r}_{node} find v({cell}.{node}) at={t:g}n" for node in ("q", "qb")]
+            lines += [f"meas tran s_{name}_r{r}_rise when {wl}=$&half rise=1 from={t:g}n to={t + SHORT:g}n",
+                      f"meas tran s_{name}_r{r}_fall when {wl}=$&half fall=1 from={t:g}n to={t + SHORT:g}n"]
+            lines += [f"meas tran e_{name}_r{r}_{node} find v({cell}.{node}) at={read + HALF:g}n" for node in ("q", "qb")]
+        lines += [f"meas tran r_{name}_bl find v(xcol.bl) when v(saen)=$&half rise=1 from={read:g}n to={read + READ:g}n",
+                  f"meas tran r_{name}_blb find v(xcol.blb) when v(saen)=$&half rise=1 from={read:g}n to={read + READ:g}n",
+                  f"meas tran r_{name}_out find v(sa_out) at={read + READ:g}n"]
+        lines += [f"meas tran h_{name}_r{b}_{node} find v(xcol.xc{b}.{node}) at={read + READ:g}n" for node in ("q", "qb")]
+    return lines
+
+
+def column_deck():
+    ops, end = column_schedule()
+    used = sorted({r for a, b in PAIRS for r in (a, b)})
+    first = BACKGROUNDS[0]
+    title = ["* column: each background written into two opposite-parity rows of column 0, the rows shorted and the final row",
+             "* read through the sense amplifier, at the controller's timing; the column alone with its core drivers and",
+             "* loads; mismatch. Written by benches/make_column_rw.py: edit that, not this."]
+    steps = ", ".join(f"({a}, {b})" for a, b in PAIRS)
+    plan = [f"* for background 0, then 1, the challenges {steps}: both rows written (ascending), shorted 3 cycles with",
+            "* both wordlines up 1.5 cycles, the second row read in 3 cycles; 2 idle cycles between challenges",
+            *sources(levels(ops), used)]
+    ic = ["* the challenged rows start opposite to their first write, so that it flips them; the others hold background 0",
+          *(cell_ic(r, 1 - cell_value(first, r) if r in used else cell_value(first, r)) for r in range(ROWS))]
+    probes = " ".join([*(f"v(xcol.xc{r}.q) v(xcol.xc{r}.qb)" for r in used), *(f"v(wl_{r})" for r in used)])
+    return assemble(title, plan, ic, probes, end, column_measures(ops))
+
+
+DECKS = {"column_rw.sp": deck, "column.sp": column_deck}
 
 
 def main(argv):
     if argv:
-        print("make_column_rw.py (writes column_rw.sp beside it)", file=sys.stderr)
+        print("make_column_rw.py (writes column_rw.sp and column.sp beside it)", file=sys.stderr)
         return 2
-    (Path(__file__).resolve().parent / "column_rw.sp").write_text(deck())
+    for name, make in DECKS.items():
+        (Path(__file__).resolve().parent / name).write_text(make())
     return 0
 
 

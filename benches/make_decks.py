@@ -9,7 +9,9 @@ from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYC
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
-CELL = "xdut.xcore.xarr.xcol{column}.xc{row}.{node}"
+# A cell node inside the drawn column: the column is simulated from its flat extracted netlist, where the schematic's
+# xc3/q is the net xc3_q (signoff renames probes only on a listed cell's top-level instance).
+CELL = "xdut.xcore.xarr.xcol{column}.xc{row}_{node}"
 TITLES = {
     "challenge": ["* challenge: the challenge set at typical, from wake-up: lengths 2 to 5, both backgrounds, invalid",
                   "* challenges, reversed order and a repeat after the array was overwritten. Expected bits are the final row's cells."],

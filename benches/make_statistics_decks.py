@@ -22,7 +22,8 @@ TITLES = {
 
 
 def cell_node(instance, row, column, node="q"):
-    return f"xi{instance}.xarr.xcol{column}.xc{row}.{node}"
+    """A cell node inside the drawn column, whose flat extracted netlist names the schematic's xc3/q as xc3_q."""
+    return f"xi{instance}.xarr.xcol{column}.xc{row}_{node}"
 
 
 def address_params(condition, steps):
@@ -94,6 +95,7 @@ def background_ic(instance, background):
     at every operating-point iteration (notes/macro-bench-cpu.md)."""
     return [".ic " + " ".join(f"v({cell_node(instance, r, c)})={'{vdd}' if background_bit(r, c, background) else '0'}"
                               for r in range(ROWS)) for c in range(COLUMNS)]
+
 
 
 def condition_measures(instance, condition, prefix):

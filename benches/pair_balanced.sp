@@ -7,6 +7,8 @@
 * (0.15/0.13 um) has sigma = 3.9 mV um / sqrt(0.0195 um2) = 27.9 mV (kit mismatch model): x = 1e-6 * 27.9 mV / 0.8
 * = 35 nV. A search on that device's threshold finds the balance point d0 of this column at this corner; the pair is
 * then run at d0 + x and d0 - x.
+* Altered device: n.xcol.xc3.xpg_q.nsg13_lv_nmos (row 3's bl-side access device, as the schematic names it). The bench
+* runs through benches/device_bench.py, which puts the netlist's own path of that device in its place.
 .param vdd=1.2
 * the column, above the leaf cells that signoff/knotrow.toml lists
 .include ../cells/knotrow_column.spice
@@ -32,11 +34,12 @@ xcol wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 w
 + vddv 0 knotrow_column
 * the controller's isolation gate on sa_out
 xiso sa_iso sa_out hi vbench 0 sg13g2_and2_1
-* each wordline also drives the other 15 columns' 30 access gates (about 0.3 fF each) and the array's wire
+* each wordline also drives the other 15 columns' 30 access gates (about 0.3 fF each) and their wire (15 x 1.65 fF,
+* the drawn column's extraction)
 cl_3 wl_3 0 15f
 cl_8 wl_8 0 15f
-cw_3 wl_3 0 6f
-cw_8 wl_8 0 6f
+cw_3 wl_3 0 25f
+cw_8 wl_8 0 25f
 * column 0 under the checkerboard: odd rows hold q = 1; rows 3 and 8 start complementary
 .ic v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0 v(xcol.xc8.q)=0 v(xcol.xc8.qb)={vdd}
 .ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0 v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd}
@@ -49,7 +52,8 @@ cw_8 wl_8 0 6f
 save v(wl_3) v(preb) v(xcol.xc3.q) v(xcol.xc3.qb) v(xcol.xc8.q) v(xcol.xc8.qb) v(vddv)
 * Balance point: the sign of s = (q3 - qb3) + (q8 - qb8) at 7.5 ns, 2.5 ns into the pulse, says which way the pair
 * goes. False position (Illinois) with a bisection whenever a step leaves over half the bracket; bracket +-100 mV
-* (3.6 sigma); stop when it is under x / 4 or when |s| is under 1 uV.
+* (3.6 sigma); stop when it is under x / 4. A stop on |s| under 1 uV ended the search at ss_cold on the drawn
+* column with the bracket still 61 uV wide (notes/pair-balanced-precision.md).
 set lo = -0.1
 set hi = 0.1
 set s_lo = 0
@@ -58,7 +62,7 @@ set kept = 0
 set bisect = 0
 set step = 0
 set found = 0
-repeat 40
+repeat 60
   let imbalance = 35e-9
   let step = $step
   let lo = $lo
@@ -99,12 +103,6 @@ repeat 40
         break
       end
     else
-      if abs(s) lt 1e-6
-        set lo = "$&x"
-        set hi = "$&x"
-        set found = 1
-        break
-      end
       let width = hi - lo
       if s * s_hi gt 0
         set hi = "$&x"
@@ -152,5 +150,6 @@ foreach scale 1 -1 1000
   wrdata pair_run$runs v(wl_3) v(preb) v(xcol.xc3.q) v(xcol.xc3.qb) v(xcol.xc8.q) v(xcol.xc8.qb) v(vddv)
   destroy all
 end
+rusage all
 .endc
 .end

@@ -17,9 +17,10 @@ FOUND = re.compile(r"^\s*pair_balanced_found\s*=\s*(\S+)", re.M)
 
 
 def read_wave(path):
-    """{column: [values]} of a wrdata file with vector names (wr_singlescale, wr_vecnames)."""
+    """{column: [values]} of a wrdata file with vector names (wr_singlescale, wr_vecnames). An extracted column is flat,
+    so its cell nodes come as v(xcol.xc3_q): read as v(xcol.xc3.q)."""
     lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
+    names = [re.sub(r"^v\(xcol\.(xc\d+)_(q|qb)\)$", r"v(xcol.\1.\2)", name) for name in lines[0].split()]
     if names != COLUMNS:
         raise Garbled(f"{path}: columns {names}, expected {COLUMNS}")
     rows = []

@@ -1,4 +1,6 @@
 * wordline_skew: balance point of a shorted column pair against the skew of row 8's wordline behind row 3's; nominal.
+* Altered device: n.xcol.xc3.xpg_q.nsg13_lv_nmos (row 3's bl-side access device, as the schematic names it). The bench
+* runs through benches/device_bench.py, which puts the netlist's own path of that device in its place.
 .param vdd=1.2
 .include wordline_pair_fixture.inc
 .control

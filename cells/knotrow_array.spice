@@ -16,21 +16,6 @@ XCOL12 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13
 XCOL13 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wdb saen sa_out_13 vddv vss knotrow_column
 XCOL14 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wd saen sa_out_14 vddv vss knotrow_column
 XCOL15 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wdb saen sa_out_15 vddv vss knotrow_column
-* estimated wordline wire: 16 columns x 1.9 um of Metal1/Metal3 at about 0.2 fF/um
-CW_WL0 wl_0 vss 6f
-CW_WL1 wl_1 vss 6f
-CW_WL2 wl_2 vss 6f
-CW_WL3 wl_3 vss 6f
-CW_WL4 wl_4 vss 6f
-CW_WL5 wl_5 vss 6f
-CW_WL6 wl_6 vss 6f
-CW_WL7 wl_7 vss 6f
-CW_WL8 wl_8 vss 6f
-CW_WL9 wl_9 vss 6f
-CW_WL10 wl_10 vss 6f
-CW_WL11 wl_11 vss 6f
-CW_WL12 wl_12 vss 6f
-CW_WL13 wl_13 vss 6f
-CW_WL14 wl_14 vss 6f
-CW_WL15 wl_15 vss 6f
+* The wordlines, preb, eqb, wen and saen run on Metal3 across each drawn column and join by abutment: their wire is
+* in each column's extraction (a wordline about 1.65 fF a column, layout/knotrow_column.tcl).
 .ends knotrow_array

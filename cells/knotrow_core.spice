@@ -12,11 +12,8 @@ XBWD wd_d wd vddv vss sg13g2_buf_2
 XBWDB wdb_d wd vddv vss sg13g2_inv_2
 * saen: 16 StrongARM tails and reset devices
 XBSAE saen_d saen vddv vss sg13g2_buf_8
-* estimated wire of the column controls across 16 columns (about 60 um of Metal2 each)
-CW_PRE  preb_d vss 12f
-CW_EQ   eqb_d  vss 12f
-CW_WEN  wen_d  vss 12f
+* preb, eqb, wen and saen cross the array on each drawn column's Metal3 (in its extraction). wd and wdb reach
+* eight columns' d pins each by wire not drawn yet: estimated, about 50 um of Metal2.
 CW_WD   wd_d   vss 10f
 CW_WDB  wdb_d  vss 10f
-CW_SAEN saen_d vss 12f
 .ends knotrow_core

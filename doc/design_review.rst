@@ -226,3 +226,83 @@ is still to be built; each open item stands on signoff/pending with its reason.
        after each edge, before any clock edge, for unknowns and for their cleared levels
      - bench logic (row logic_reset); tests/planted/logic_figures/addresses_cleared_on_clock.patch, which
        the former test passed
+
+Review of the drawn column
+--------------------------
+
+The drawn column (layout/knotrow_column.tcl) was read against the specification, the plan's layout part and the
+first cut's review by a reviewer who had no part in it, with its own decks on the extracted column (nominal,
+the pair (3, 8) of benches/pair_balanced.sp at tt and fs_hot) and an extraction of three abutted columns. Its
+findings L1 to L8 and what the design does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - finding and fix
+     - covered by
+   * - L1
+     - major
+     - The drawn bitline carries 20.3 fF of wire (22.0 fF with the dummy rows), against the schematic's 9 fF
+       estimate: 11.2 fF to vddv (the adjacent vddv strap and the NWell under the line), 4.0 fF to vss. In the
+       reviewer's pair deck at fs_hot (35 nV from balance) the resolve time rose from 3.74 to 6.12 ns and the
+       margin before the wordline falls dropped from 3.80 to 1.42 ns (limit 0.5 ns). Not changed: the margin
+       holds; moving bl/blb off the vddv straps or sharing the bitline contacts between mirrored cells (a
+       redrawn cell) would lower it.
+     - rows pair_resolve_margin and pair_balanced_margin at every corner on the extracted column; the CI run
+       recorded in README.md
+   * - L2
+     - major
+     - The benches' wordline and control loads were the first cut's estimates (6 fF of wordline wire against
+       26.4 fF drawn over 16 columns), and the array's and core's wire estimates would count the drawn wire
+       twice. Fixed: the array's wordline and the core's preb, eqb, wen and saen wire estimates are gone (the
+       drawn columns carry them); every fixture's other-column loads come from this column's extraction
+       (1.65 fF of wordline, 1.55 preb, 1.28 eqb, 1.51 wen, 3.92 saen, 3.07 d a column); the column benches drive
+       each row through the decoder's own row circuit (benches/row_driver.inc).
+     - benches wordline_skew, wordline_skew_flips, decoder_skew, column_rw, pair and pair_balanced; the CI run
+       recorded in README.md
+   * - L3
+     - major
+     - No dummy row: wl_0 and wl_15 carried 1.460 and 1.412 fF a column against 1.651 fF, so the edge rows
+       rose 1.4 and 1.8 ps early at tt (about 52.5 to 53.6 % of fights won by an edge row against an inner one,
+       the same in every instance). Fixed: a dummy row below row 0 and above row 15
+       (cells/knotrow_dummycell.spice: the bitcell with its wordline on vss and qb tied to vddv, so that its
+       state is set and no latch waits on the operating point; the top one mirrored so that each bitline sees
+       one low node behind an off access device); every wordline now carries 1.651 fF.
+     - the extraction (signoff extract); DRC and LVS of signoff/knotrow_column.toml (142 devices)
+   * - L4
+     - minor
+     - benches/pair_balanced.sp stopped its search when the split was under 1 uV; at ss_cold on the drawn
+       column it stopped inside a bracket of 0.336 to 0.397 mV, so both signs of the set imbalance gave the
+       same rows (pair_balanced_undecided = 1). Fixed: the search stops on the bracket's width only. At ss_cold it
+       then closes on a balance point where the pair is still at mid-rail 2.5 ns into the pulse, and the runs
+       35 nV either side still give equal rows: the test sits at the solver's resolution on the drawn column
+       (notes/pair-balanced-precision.md; reltol 1e-4 tried and undone).
+     - signoff/pending (knotrow:spec:pair_balanced_decided); pair_balanced_resolves and pair_balanced_margin
+       at every corner
+   * - L5
+     - minor
+     - blb of one column couples 0.425 fF to bl of the next across the vddv strap (the facing Metal1
+       bitline-contact pads), four times bl to blb within the column; the reviewer's two-column deck moved the
+       balance point by 1.47 mV (0.015 sigma), so neighbouring bits agree at most about 50.6 %. The simulated
+       array has no coupling between columns (each column is extracted alone).
+     - signoff/pending (neighbour_coupling)
+   * - L6
+     - minor
+     - The plan gives the sense amplifier's input pair dummies; none are drawn. At the 3.00 um pitch a dummy
+       finger either side of the pair leaves no path for the latch gates down to the inverters, so it needs a
+       redrawn StrongARM. The pair's surroundings are mirror images (x_bl 2.042 fF, x_blb 2.059 fF); the
+       reviewer's estimate of the offset this leaves is about 1 mV against a read split near full rail.
+     - signoff/pending (sense_pair_dummies)
+   * - L7
+     - minor
+     - No supply entry is drawn and resistance is not extracted: about 28 ohm of vss strap end to end, 18 ohm
+       of wordline, 33 ohm of via stack to each access gate (estimates); about 0.9 mV from row 0 to row 15 at
+       an assumed 50 uA a fighting cell. The macro's grid comes with a drawn macro; not part of this column.
+     - none: estimates only
+   * - L8
+     - minor
+     - The sense amplifier's vss rail R4 had no substrate tie. Fixed: two ties under its ends, mirror images.
+     - DRC and LVS of signoff/knotrow_column.toml

@@ -1,6 +1,6 @@
 // The controller's column controls for the column benches' timing test (tests/test_column_timing.py): awake from
-// pd falling with start held, the challenge (3, 8) on background 0, then a selftest on background 0. Prints every
-// output into the gated domain in the middle of each half cycle.
+// pd falling with start held, the challenge (3, 8) on background 0, a selftest on background 0, then the challenge
+// (9, 8) on background 1. Prints every output into the gated domain in the middle of each half cycle.
 `timescale 1ns/10ps
 module column_timing_tb;
   logic        clk = 1'b0, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
@@ -29,6 +29,14 @@ module column_timing_tb;
     @(negedge clk) start = 1'b0;
     repeat (4) @(negedge clk);
     selftest = 1'b1;
+    start = 1'b1;
+    @(posedge clk);
+    @(negedge clk) start = 1'b0;
+    @(posedge valid);
+    repeat (4) @(negedge clk);
+    selftest = 1'b0;
+    chal_bg = 1'b1;
+    chal_rows = 20'h00089;  // row 9 then row 8: written in ascending order, 8 read
     start = 1'b1;
     @(posedge clk);
     @(negedge clk) start = 1'b0;

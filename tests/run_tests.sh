@@ -18,6 +18,8 @@ run unit_ctrl_to_spice python3 -m unittest -v tests.test_ctrl_to_spice
 run unit_pair_measure python3 -m unittest -v tests.test_pair_measure
 run unit_skew_measure python3 -m unittest -v tests.test_skew_measure
 run unit_column_measure python3 -m unittest -v tests.test_column_measure
+run unit_column_caps python3 -m unittest -v tests.test_column_caps
+run unit_device_bench python3 -m unittest -v tests.test_device_bench
 run unit_statistics_measure python3 -m unittest -v tests.test_statistics_measure
 run unit_plan python3 -m unittest -v tests.test_plan
 run unit_column_timing python3 -m unittest -v tests.test_column_timing
@@ -59,10 +61,10 @@ for bug in tests/planted/logic_figures/*.patch; do
   run "$name" logic_figures_case "$out/$name" fail "$bug"
 done
 
-# the committed decks are what make_decks.py, make_column_rw.py and make_statistics_decks.py write now
+# the committed decks are what make_decks.py, make_column_rw.py (column_rw, column) and make_statistics_decks.py write now
 rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
 run decks_current bash -c "cd $out/decks && python3 make_decks.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
-run column_rw_current bash -c "cd $out/decks && python3 make_column_rw.py && diff -q column_rw.sp ../../../benches/column_rw.sp"
+run column_decks_current bash -c "cd $out/decks && python3 make_column_rw.py && for d in column_rw column; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber sequence; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 
 echo "tests: $passed passed, $failed failed"

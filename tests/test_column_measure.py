@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import column_measure as measure  # noqa: E402
-from make_column_rw import BACKGROUNDS, ROWS, cell_value, schedule  # noqa: E402
+from make_column_rw import BACKGROUNDS, HALF, ROWS, cell_value, column_schedule, schedule, step_name  # noqa: E402
 
 VDD = 1.2
 LOW = 1e-6
@@ -35,6 +35,35 @@ def column_levels():
                 found[f"{prefix}_b{background}_r{row}_q"] = VDD if bit else LOW
                 found[f"{prefix}_b{background}_r{row}_qb"] = LOW if bit else VDD
     return found
+
+
+# the value each step of column.sp resolves to in the healthy run below, in the schedule's order
+RESOLVED_TO = (1, 0, 0, 1)
+
+
+def short_levels(swap=False):
+    """A healthy column run: both rows written (with the other background if swap), the short's wordlines up
+    2.5 ns + 0.3 ns to 7.5 ns later, both rows at RESOLVED_TO after it, every read split 1.1 V that way, the sense
+    output and the final row at that rail after the read."""
+    found = {"vdd_v": VDD}
+    steps = [op for op in column_schedule()[0] if op[0] == "short"]
+    for (_, background, pair, start), value in zip(steps, RESOLVED_TO):
+        name, t = step_name(background, pair), start * 1e-9
+        for row in pair:
+            bit = cell_value(1 - background if swap else background, row)
+            found[f"w_{name}_r{row}_q"], found[f"w_{name}_r{row}_qb"] = (VDD, LOW) if bit else (LOW, VDD)
+            found[f"s_{name}_r{row}_rise"], found[f"s_{name}_r{row}_fall"] = t + 5.3e-9, t + 12.8e-9
+            found[f"e_{name}_r{row}_q"], found[f"e_{name}_r{row}_qb"] = (VDD, LOW) if value else (LOW, VDD)
+        found[f"r_{name}_bl"], found[f"r_{name}_blb"] = (VDD, VDD - 1.1) if value else (VDD - 1.1, VDD)
+        found[f"r_{name}_out"] = VDD if value else LOW
+        found[f"h_{name}_r{pair[1]}_q"], found[f"h_{name}_r{pair[1]}_qb"] = (VDD, LOW) if value else (LOW, VDD)
+    return found
+
+
+def steps():
+    """[(step name, (a, b), background)] of column.sp, in order."""
+    return [(step_name(background, pair), pair, background) for kind, background, pair, _ in column_schedule()[0]
+            if kind == "short"]
 
 
 def pair_levels():
@@ -150,6 +179,123 @@ class ColumnGarbled(unittest.TestCase):
             self.assertEqual(measure.main(["column_rw", str(path)]), 1)
             self.assertEqual(measure.main(["column_rw", str(Path(folder) / "none.log")]), 1)
             self.assertEqual(measure.main(["nobench", str(path)]), 2)
+
+
+class ShortKnown(unittest.TestCase):
+    def test_plan(self):
+        # per background the far pair and the mirrored pair, opposite parity, the final row read after the short
+        got = [(pair, background) for _, pair, background in steps()]
+        self.assertEqual(got, [((0, 15), 0), ((8, 7), 0), ((0, 15), 1), ((8, 7), 1)])
+        ops = column_schedule()[0]
+        self.assertEqual([op[0] for op in ops[:4]], ["write", "write", "short", "read"])
+        self.assertEqual([op[2] for op in ops[:4]], [0, 15, (0, 15), 15])
+        self.assertEqual([op[2] for op in ops[4:8]], [7, 8, (8, 7), 7])  # written in ascending order, as the controller
+
+    def test_healthy_run(self):
+        got = measure.figures("column", log(short_levels()))
+        self.assertEqual((got["errors"], got["write_errors"], got["unequal_rows"], got["read_errors"],
+                          got["hold_errors"]), (0, 0, 0, 0, 0))
+        self.assertEqual(got["final_ones"], 2)
+        self.assertAlmostEqual(got["short_pulse_min_ns"], 7.5, delta=1e-4)
+        self.assertAlmostEqual(got["read_split_min_mv"], 1100, delta=0.1)
+        self.assertAlmostEqual(got["shorted_split_min_v"], VDD - LOW, delta=1e-6)
+        self.assertAlmostEqual(got["written_split_min_v"], VDD - LOW, delta=1e-6)
+        self.assertLess(got["sense_rail_gap_max_mv"], 0.01)
+
+    def test_swapped_background(self):
+        # every cell written with the other background: all 8 cells wrong
+        got = measure.figures("column", log(short_levels(swap=True)))
+        self.assertEqual((got["write_errors"], got["errors"]), (8, 8))
+
+    def test_swapped_rows(self):
+        # the two rows of one step hold each other's data before the short
+        found = short_levels()
+        name, (a, b), _ = steps()[1]
+        for node in ("q", "qb"):
+            found[f"w_{name}_r{a}_{node}"], found[f"w_{name}_r{b}_{node}"] = (found[f"w_{name}_r{b}_{node}"],
+                                                                           found[f"w_{name}_r{a}_{node}"])
+        got = measure.figures("column", log(found))
+        self.assertEqual((got["write_errors"], got["errors"]), (2, 2))
+
+    def test_rows_left_unequal_or_unresolved(self):
+        found = short_levels()
+        name, (a, b), _ = steps()[0]
+        found[f"e_{name}_r{a}_q"], found[f"e_{name}_r{a}_qb"] = LOW, VDD  # row b resolved to 1 (RESOLVED_TO)
+        name, (a, b), _ = steps()[2]
+        found[f"e_{name}_r{b}_q"], found[f"e_{name}_r{b}_qb"] = 0.5, 0.8  # the same sign as row a, not resolved
+        got = measure.figures("column", log(found))
+        self.assertEqual((got["unequal_rows"], got["errors"]), (2, 2))
+        self.assertAlmostEqual(got["shorted_split_min_v"], 0.3, delta=1e-6)
+
+    def test_read_and_hold_errors(self):
+        found = short_levels()
+        name, (a, b), _ = steps()[3]  # resolved to 1
+        found[f"r_{name}_out"] = LOW
+        name, (a, b), _ = steps()[1]  # resolved to 0
+        found[f"h_{name}_r{b}_q"], found[f"h_{name}_r{b}_qb"] = VDD, LOW
+        got = measure.figures("column", log(found))
+        self.assertEqual((got["read_errors"], got["hold_errors"], got["errors"]), (1, 1, 2))
+        self.assertAlmostEqual(got["sense_rail_gap_max_mv"], (VDD - LOW) * 1e3, delta=0.1)
+
+    def test_read_split_sign_and_worst_in_both_orders(self):
+        for first, second in ((0, 3), (3, 0)):
+            found = short_levels()
+            for k, split in ((first, 0.4), (second, 0.25)):
+                name, _, _ = steps()[k]
+                value = RESOLVED_TO[k]
+                found[f"r_{name}_bl"], found[f"r_{name}_blb"] = (VDD, VDD - split) if value else (VDD - split, VDD)
+            self.assertAlmostEqual(measure.figures("column", log(found))["read_split_min_mv"], 250, delta=0.1)
+        found = short_levels()
+        name, _, _ = steps()[1]  # resolved to 0: bl above blb is a split the wrong way
+        found[f"r_{name}_bl"], found[f"r_{name}_blb"] = VDD, VDD - 0.2
+        self.assertAlmostEqual(measure.figures("column", log(found))["read_split_min_mv"], -200, delta=0.1)
+
+    def test_shortest_pulse_in_both_orders(self):
+        for rows in ((0, 15), (15, 0)):
+            found = short_levels()
+            name = steps()[0][0]
+            found[f"s_{name}_r{rows[0]}_fall"] -= 1e-9
+            found[f"s_{name}_r{rows[1]}_fall"] -= 0.5e-9
+            self.assertAlmostEqual(measure.figures("column", log(found))["short_pulse_min_ns"], 6.5, delta=1e-4)
+
+
+class ShortGarbled(unittest.TestCase):
+    def test_missing_level(self):
+        found = short_levels()
+        del found[f"e_{steps()[2][0]}_r15_qb"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column", log(found))
+
+    def test_failed_measure(self):
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column", log(short_levels(), drop={f"r_{steps()[3][0]}_out"}))
+
+    def test_wordline_edges_swapped_or_outside_the_short(self):
+        name = steps()[1][0]
+        found = short_levels()
+        found[f"s_{name}_r8_rise"], found[f"s_{name}_r8_fall"] = found[f"s_{name}_r8_fall"], found[f"s_{name}_r8_rise"]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column", log(found))
+        found = short_levels()
+        found[f"s_{name}_r7_fall"] += 5e-9  # past the short's last half cycle
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column", log(found))
+
+    def test_number_cut_short(self):
+        name = steps()[0][0]
+        good = log(short_levels())
+        text = re.sub(rf"^(w_{name}_r0_q\s+=\s+)1.000000e-06$", r"\g<1>1.000000e-0", good, flags=re.M)
+        self.assertNotEqual(text, good)
+        with self.assertRaises(measure.Garbled):
+            measure.figures("column", text)
+
+    def test_main_exit_codes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text(log(short_levels()))
+            self.assertEqual(measure.main(["column", str(path)]), 0)
+            path.write_text(log(column_levels()))  # column_rw's levels are not this bench's
+            self.assertEqual(measure.main(["column", str(path)]), 1)
 
 
 class PairKnown(unittest.TestCase):

@@ -1,5 +1,6 @@
-"""The column benches' sources against the controller RTL in Icarus: every write and read of column_rw.sp, and the
-wake-up, writes and short of pair.sp, hold the levels the controller gives its outputs in each half cycle."""
+"""The column benches' sources against the controller RTL in Icarus: every write and read of column_rw.sp, every write,
+short, read and idle cycle of column.sp, and the wake-up, writes and short of pair.sp, hold the levels the controller
+gives its outputs in each half cycle."""
 
 import re
 import subprocess
@@ -9,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-from make_column_rw import HALF, ROWS, cell_value, schedule  # noqa: E402
+from make_column_rw import (CYCLE, HALF, IDLE, READ, ROWS, SHORT, WRITE, cell_value, column_schedule,  # noqa: E402
+                            schedule)
 
 OUT = ROOT / "build" / "tests" / "column_timing"
 CONTROLS = ("preb", "eqb", "wen", "saen", "wd")  # the decks' sources, <name>_src
@@ -115,6 +117,62 @@ class ColumnTiming(unittest.TestCase):
                 for r in range(ROWS):
                     want = wordline(sample, rtl_row) if r == row else 0
                     self.assertEqual(sources[f"wl_{r}"](t), want, f"wl_{r} in the {where}")
+
+    def challenge(self, short):
+        """{kind: [half-cycle samples]} of the challenge whose short's first half cycle has its middle at `short`: its
+        two writes before, the read after (the controller runs them back to back)."""
+        start = short - HALF / 2
+        return {"writes": [template(self.trace, start - (2 - k) * WRITE - HALF / 2, 4) for k in range(2)],
+                "short": template(self.trace, start - HALF / 2, 6),
+                "read": template(self.trace, start + SHORT - HALF / 2, 6)}
+
+    def test_column_challenges(self):
+        # the RTL bench's challenges (3, 8) on background 0 (the first en_b rise) and (9, 8) on background 1 (the last)
+        rises = [t for (_, before), (t, now) in zip(self.trace, self.trace[1:]) if now["en_b"] and not before["en_b"]]
+        rtl = {(3, 8): (self.challenge(rises[0]), 0), (9, 8): (self.challenge(rises[-1]), 1)}
+        for (a, b), (got, bg) in rtl.items():
+            # written in ascending order, then port A = the first row, port B = the second; the second row read
+            self.assertEqual([w[0][1]["addr_a"] for w in got["writes"]], sorted((a, b)))
+            self.assertEqual([w[0][1]["wen"] for w in got["writes"]], [1, 1])
+            self.assertEqual([got["short"][0][1][k] for k in ("addr_a", "addr_b", "en_b")], [a, b, 1])
+            self.assertEqual((got["read"][3][1]["saen"], got["read"][0][1]["addr_a"], got["read"][0][1]["en_b"]), (1, b, 0))
+            for pattern in (*got["writes"], got["short"], got["read"]):
+                for _, sample in pattern:
+                    self.assertEqual(sample["wd"], bg ^ sample["addr_a"] & 1, "controller: wd = background xor addr_a[0]")
+        # the cycles before the first write: IDLE (ready) and CHECK, every control low
+        first_write = rtl[(3, 8)][0]["writes"][0][0][0] - HALF / 2
+        self.assertEqual(first_write - (self.rise("ready") - HALF / 2), IDLE)
+        idle = template(self.trace, first_write - IDLE - HALF / 2, round(2 * IDLE / CYCLE))
+        sources = deck_sources(ROOT / "benches/column.sp")
+        ops, _ = column_schedule()
+        for step in range(0, len(ops), 4):
+            (_, _, lo, t_lo), (_, _, hi, t_hi), (_, background, pair, t_short), (_, _, read_row, t_read) = ops[step:step + 4]
+            a, b = pair
+            got = rtl[(3, 8) if a < b else (9, 8)][0]  # the RTL challenge of the same order
+            self.assertEqual([lo, hi, read_row], [*sorted(pair), b])
+            self.assertEqual([t_hi - t_lo, t_short - t_hi, t_read - t_short], [WRITE, WRITE, SHORT])
+            for start, pattern, rows, data in ((t_lo, got["writes"][0], {lo: None}, lo), (t_hi, got["writes"][1], {hi: None}, hi),
+                                              (t_short, got["short"], {a: "addr_a", b: "addr_b"}, a),
+                                              (t_read, got["read"], {b: None}, b)):
+                first = pattern[0][1]
+                rtl_rows = {r: first[port or "addr_a"] for r, port in rows.items()}
+                for k, (_, sample) in enumerate(pattern):
+                    t = start + k * HALF + HALF / 2
+                    where = f"challenge {pair}, background {background}, {t:g} ns"
+                    for name in ("preb", "eqb", "wen", "saen"):
+                        self.assertEqual(sources[name](t), sample[name], f"{name} in the {where}")
+                    self.assertEqual(sources["wd"](t), cell_value(background, data), f"wd in the {where}")
+                    for r in range(ROWS):
+                        want = wordline(sample, rtl_rows[r]) if r in rtl_rows else 0
+                        self.assertEqual(sources[f"wl_{r}"](t), want, f"wl_{r} in the {where}")
+            if step:  # IDLE and CHECK before every challenge but the first, all controls and wordlines low
+                self.assertEqual(t_lo - (ops[step - 1][3] + READ), IDLE)
+                for k, (_, sample) in enumerate(idle):
+                    t = t_lo - IDLE + k * HALF + HALF / 2
+                    for name in ("preb", "eqb", "wen", "saen"):
+                        self.assertEqual(sources[name](t), sample[name], f"{name} at {t:g} ns, before challenge {pair}")
+                    for r in range(ROWS):
+                        self.assertEqual(sources[f"wl_{r}"](t), wordline(sample, r), f"wl_{r} at {t:g} ns")
 
     def test_pair_wake_writes_and_short(self):
         # pair.sp starts its operations 50 ns after sleep falls; the controller, with start held, the same

@@ -104,6 +104,16 @@ class Garbled(unittest.TestCase):
         with self.assertRaises(measure.Garbled):
             measure.figures(folder([wave(7.0), text, wave(6.0)]))
 
+    def test_extracted_column_names(self):
+        # on the extracted column the cells are flat nets, v(xcol.xc3_q): the same figures
+        flat = [text.replace("xc3.q", "xc3_q").replace("xc8.q", "xc8_q")
+                for text in (wave(7.0), wave(7.0, high=False), wave(6.0))]
+        self.assertIn("v(xcol.xc8_qb)", flat[0].split("\n")[0])
+        got = measure.figures(folder(flat))
+        self.assertAlmostEqual(got["pair_balanced_margin_ns"], 5.5, delta=0.02)
+        with self.assertRaises(measure.Garbled):  # a flat name of another cell is still a wrong column
+            measure.figures(folder([flat[0].replace("xc8_qb", "xc9_qb"), *flat[1:]]))
+
     def test_wordline_that_never_falls(self):
         lines = wave(7.0).split("\n")
         fixed = [lines[0]] + [" ".join(line.split()[:1] + [f"{VDD: .10e}"] + line.split()[2:]) for line in lines[1:] if line]

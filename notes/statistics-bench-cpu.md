@@ -41,3 +41,18 @@ so, in any run kept here. The statistics decks, pair.sp and column_rw.sp now run
 numerical floor at 50 ps). The first cut of hd at 100 ps took 266 s of transient against 209 s at 1 ns.
 In the CI run of commit 9456ccf (100 ps, eight runs on the 8 cores): hd 5.1 to 6.8 minutes a run, ber 4.7 to
 5.2, sequence 6.6 to 7.1; 284 core-minutes for the three, 61 % of the run.
+
+## The extracted column (profiled on a cut of hd.sp, 37.6 ns, two cores, tt, sample 1)
+
+Runs by hand from signoff's run folder, one thread, with 2 to 9 other runs on the machine. 18,627 equations;
+118,820 matrix non-zeros with the column's 467 extracted capacitors a column, 103,248 without them (a deck with the
+capacitors stripped did not finish its measures, so the two are not compared run against run).
+- The operating point: 200 iterations of gmin stepping, 104 to 119 s, 0.4 to 0.6 s of matrix load an iteration
+  against 66 ms in the transient. In ngspice each .ic node, at every operating-point load, zeroes its row by
+  looking up every node of the matrix (ZeroNoncurRow), so the cost goes as the .ic count times the node count:
+  512 x 18,627 in hd, a quarter of that in ber and sequence (one core). The drawn column's two dummy rows, left
+  free at first, made it 4 minutes; with their state set by construction (knotrow_dummycell) 2 minutes 20 s.
+  The SPARSE 1.3 solver in place of KLU had not finished the operating point after 3 minutes.
+- The transient: 541 accepted points, 1,689 iterations in 126 s for 30 ns (two shorts a core).
+Whole hd runs at tt, both samples side by side with 8 to 10 runs on the machine: 12.3 minutes wall (524 and 557 s
+of transient) against 5.1 to 6.8 minutes a run on the schematic in CI.
