@@ -173,8 +173,8 @@ is still to be built; each open item stands on signoff/pending with its reason.
      - major
      - benches/column_rw.sp: every cell of column 0 written and read with mismatch, both backgrounds, at the
        controller's 2-cycle write and 3-cycle read, each write flipping its cell, each read checked at the
-       capture edge; the column on the core's drivers and a decoder-sized driver per row
-     - own row column_write_read, five corners, 2 samples; tests/test_column_measure.py,
+       capture edge; the drawn column (extracted) on the core's drivers and the decoder's row circuit per row
+     - own row column_write_read in signoff/knotrow_column.toml, five corners, 2 samples; tests/test_column_measure.py,
        tests/test_column_timing.py; the CI run recorded in README.md
    * - C5
      - minor
@@ -206,14 +206,16 @@ is still to be built; each open item stands on signoff/pending with its reason.
        tests/planted/logic_figures/ (ready stuck low; addresses cleared only on the clock): make test
    * - C9
      - minor
-     - the statistics benches print the agreement of neighbouring columns' bits per instance; the schematic
-       has no coupling between columns, so the figure can only show the coupling once the column is drawn
+     - the statistics benches print the agreement of neighbouring columns' bits per instance. The column is now
+       drawn with a vddv strap between one column's blb and the next column's bl: an extraction of three abutted
+       columns gives 0.425 fF between them (design review L5 below), against the 2 fF estimated; each column is
+       extracted alone, so the simulated array still has no coupling between columns
      - open for the coupling itself: signoff/pending (neighbour_coupling); the agreement in the CI run recorded
        in README.md
    * - C10
      - minor
-     - signoff/knotrow.toml lists leaf cells only; the fixtures and pair_balanced.sp .include the column,
-       array, core and macro from cells/
+     - signoff/knotrow.toml lists leaf cells only: the drawn column (with its layout key) and the schematic
+       decoder, header and controller; the decks .include the array, core and macro from cells/
      - every bench of the CI run (signoff prints the leaf cells it supplied)
    * - C11
      - minor

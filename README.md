@@ -30,70 +30,86 @@ domain sits at 0 V and only the header leaks.
 
 ## Results
 
-Every figure below is schematic (no block is drawn yet) and comes from one run of `bash .ci/run` in a fresh
-clone beside ../shared with an empty HOME, on 2026-12-19 at commit 9456ccf, whose `signoff run
-signoff/knotrow.toml` ended SIGNOFF OPEN: 28 of its 35 rows passed, the planted fault was caught, and the 7 rows
-that failed (the model's agreement, the logic bench and the five flow rows, none built yet) stand on
-signoff/pending. The rows that the specification holds on an extracted column are met on
-the schematic only, until the column is drawn.
+The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
+inside the schematic array, decoder, header and controller. Every figure below comes from one run of `bash
+.ci/run` in a fresh clone beside ../shared with an empty HOME, on 2026-12-19 at commit 8796790:
+- `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 26 of its 34 rows passed and the
+  planted circuit fault was caught. The 8 rows that failed stand on signoff/pending: the model's agreement, the
+  logic bench and the five flow rows (none built yet), and the project's own pair_balanced_decided (below).
+- `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean,
+  LVS matched (142 devices, 24 ports), the locked row and the column's own rows met at every corner, and the
+  planted layout fault was caught.
+
+"extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic).
+The statistics rows (hd, flips), which the specification holds on the schematic, ran on the extracted column too:
+the configuration gives the column one netlist for every bench.
 
 | row (specification) | limit | figure | corners | from |
 |---|---|---|---|---|
-| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 107.6 ns (107.59 to 107.61) | all five, 2 samples each | wakeup, schematic |
-| function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | all five, 2 samples each | wakeup, schematic |
-| rows_equal_corners: columns unequal after the shorting step | 0 | 0 | all five, 2 samples each | wakeup, schematic |
-| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 0.91 pJ (0.909 and 0.912) | tt, 2 samples | wakeup, schematic |
-| sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.65 nA | ff_hot | sleep, schematic |
-| controller_leakage (reported) | none | 4.09 uA (611 kit cells) | ff_hot | sleep, schematic |
-| function_typical: the challenge set's answers, valid, ready | 0 | 0 | tt, 2 samples | challenge, schematic |
-| rows_equal_typical | 0 | 0 | tt, 2 samples | challenge, schematic |
-| powerup_independent: bits that move with the array's earlier state | 0 | 0 | tt, 2 samples | challenge, schematic |
-| order_independent: (3,8) against (8,3) | 0 | 0 | tt, 2 samples | challenge, schematic |
-| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (sense outputs within 27 mV of their rail) | all five | memtest, schematic |
-| inter_instance_hd: mean over 16 seeds, 128 bits from eight pairs, two instances a seed | 42 to 58 % | 50.9 % (43.8 to 60.9 over the seeds) | tt, 16 seeds | hd, schematic |
-| rows_equal_mismatch: columns unequal after a step, 16 seeds | 0 | 0 | tt, 16 seeds | hd, schematic |
-| flips_low_cold: against the golden at 1.2 V, 27 C; mean of 16 seeds | at most 15 % | 4.3 % | tt, 16 seeds | ber, schematic |
-| flips_high_hot: the same at 1.32 V, 85 C | at most 15 % | 3.3 % | tt, 16 seeds | ber, schematic |
-| flips_low_cold_stretch, flips_high_hot_stretch (printed) | at most 8 % | 4.3 % and 3.3 % | tt, 16 seeds | ber, schematic |
-| reversed_sequence_hd (stretch, printed): (a,b,c) against (c,b,a) | at least 20 % | 1.2 % (at the numerical floor: below) | tt, 16 seeds | sequence, schematic |
-| logic_reset: controller outputs unknown after reset | 0 | 0 (RTL and netlist) | none (Icarus) | logic |
+| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 107.6 ns (107.58 to 107.61) | all five, 2 samples each | wakeup, extracted |
+| function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | all five, 2 samples each | wakeup, extracted |
+| rows_equal_corners: columns unequal after the shorting step | 0 | 0 | all five, 2 samples each | wakeup, extracted |
+| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 1.07 pJ (1.067 and 1.069) | tt, 2 samples | wakeup, extracted |
+| sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.66 nA | ff_hot | sleep, extracted |
+| controller_leakage (reported) | none | 4.09 uA (611 kit cells) | ff_hot | sleep, extracted |
+| function_typical: the challenge set's answers, valid, ready | 0 | 0 | tt, 2 samples | challenge, extracted |
+| rows_equal_typical | 0 | 0 | tt, 2 samples | challenge, extracted |
+| powerup_independent: bits that move with the array's earlier state | 0 | 0 | tt, 2 samples | challenge, extracted |
+| order_independent: (3,8) against (8,3) | 0 | 0 | tt, 2 samples | challenge, extracted |
+| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (sense outputs within 32 mV of their rail) | all five | memtest, extracted |
+| inter_instance_hd: mean over 16 seeds, 128 bits from eight pairs, two instances a seed | 42 to 58 % | 50.5 % (41.4 to 59.4 over the seeds) | tt, 16 seeds | hd, extracted |
+| rows_equal_mismatch: columns unequal after a step, 16 seeds | 0 | 0 | tt, 16 seeds | hd, extracted |
+| flips_low_cold: against the golden at 1.2 V, 27 C; mean of 16 seeds | at most 15 % | 4.1 % | tt, 16 seeds | ber, extracted |
+| flips_high_hot: the same at 1.32 V, 85 C | at most 15 % | 4.3 % | tt, 16 seeds | ber, extracted |
+| flips_low_cold_stretch, flips_high_hot_stretch (printed) | at most 8 % | 4.1 % and 4.3 % | tt, 16 seeds | ber, extracted |
+| reversed_sequence_hd (stretch, printed): (a,b,c) against (c,b,a) | at least 20 % | 0 % (by the scheme's logic: below) | tt, 16 seeds | sequence, extracted |
+| logic_reset: controller outputs unknown after reset | 0 | 0 (RTL and netlist) | none (Icarus) | logic, schematic |
 | model_agreement, logic_bench, flow_* | see limits | not built: pending | | |
+| column_function (signoff/knotrow_column.toml): each background written into two opposite-parity rows, shorted, the final row read | 0 | 0; pairs (0, 15) and (8, 7), shorted rows split by the full supply, reads 1.10 V or more | all five, 2 samples each | column, extracted |
 
 The project's own rows, from the same run:
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
-| pair_resolves: rows 3 and 8 of the real column, vddv from the header, a driver per row, left unequal | 0 | 0; resolved 0.48 to 0.96 ns after the wordlines | all five, 2 samples each | pair, schematic |
-| pair_resolve_margin | at least 0.5 ns | 6.55 ns (ss_cold) | all five, 2 samples each | pair, schematic |
-| pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | all five, nominal | pair_balanced, schematic |
-| pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 0 | all five, nominal | pair_balanced, schematic |
-| pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 3.76 ns (ss_cold; resolved 3.79 ns after the wordline rose) | all five, nominal | pair_balanced, schematic |
-| written_typical: challenged cells not holding the background before the first short | 0 | 0 | tt, 2 samples | challenge, schematic |
-| written_corners: the same for the wake-up challenge | 0 | 0 | all five, 2 samples each | wakeup, schematic |
-| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 42.3 ns (ss_cold; 44.2 ns mean) | all five, 2 samples each | wakeup, schematic |
-| column_write_read: every cell of a column written and read with mismatch, both backgrounds | 0 | 0; smallest bitline split at saen 1.11 V (fs_hot) | all five, 2 samples each | column_rw, schematic |
-| first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 51.6 % (47.7 to 58.2 over the seeds) | tt, 16 seeds | hd, schematic |
-| ber_draw_kept: golden bits that move when the golden condition runs again | 0 | 0 in every seed | tt, 16 seeds | ber, schematic |
-| ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | tt, 16 seeds | ber, sequence, schematic |
-| wordline_sensitivity (printed) | none | -4.85 mV/ps at tt; -2.18 (ss_cold) to -9.07 (ff_hot) | all five, nominal | wordline_skew, schematic |
-| decoder_pair_skew_sigma (printed) | none | 1.15 and 1.23 ps at tt; 0.93 (ff_hot) to 1.84 (ss_cold) | all five, 2 samples each | decoder_skew, schematic |
-| wordline_skew_flips (printed): of 4 mismatch columns, moved by 10 ps of skew | none | 0 to 50 %, 15 % mean (4 columns a sample) | all five, 2 samples each | wordline_skew_flips, schematic |
+| pair_resolves: rows 3 and 8 of the real column, vddv from the header, a driver per row, left unequal | 0 | 0; resolved 0.85 to 1.70 ns after the wordlines | all five, 2 samples each | pair, extracted |
+| pair_resolve_margin | at least 0.5 ns | 5.83 ns (ss_cold) | all five, 2 samples each | pair, extracted |
+| pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | all five, nominal | pair_balanced, extracted |
+| pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 1 at ss_cold and sf_hot, 0 elsewhere: unmet, pending | all five, nominal | pair_balanced, extracted |
+| pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 1.08 ns (fs_hot; resolved 6.46 ns after the wordline rose, regeneration 336 ps) | all five, nominal | pair_balanced, extracted |
+| written_typical: challenged cells not holding the background before the first short | 0 | 0 | tt, 2 samples | challenge, extracted |
+| written_corners: the same for the wake-up challenge | 0 | 0 | all five, 2 samples each | wakeup, extracted |
+| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold; 43.9 ns mean) | all five, 2 samples each | wakeup, extracted |
+| first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % (44.5 to 59.8 over the seeds) | tt, 16 seeds | hd, extracted |
+| ber_draw_kept: golden bits that move when the golden condition runs again | 0 | 0 in every seed | tt, 16 seeds | ber, extracted |
+| ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | tt, 16 seeds | ber, sequence, extracted |
+| wordline_sensitivity (printed) | none | -2.56 mV/ps at tt; -1.11 (ss_cold) to -4.22 (ff_hot) | all five, nominal | wordline_skew, extracted |
+| decoder_pair_skew_sigma (printed) | none | 1.38 and 1.48 ps at tt; 1.14 (ff_hot) to 2.16 (ss_cold) | all five, 2 samples each | decoder_skew, schematic decoder, drawn loads |
+| wordline_skew_flips (printed): of 4 mismatch columns, moved by 10 ps of skew | none | 0 to 25 % (4 columns a sample) | all five, 2 samples each | wordline_skew_flips, extracted |
 
-Other figures of the same runs: vddv reaches 95 % 7.1 to 7.3 ns after sleep falls at tt (10.0 to 10.5 ns at
-ss_cold, 5.8 to 5.9 ns at ff_hot); vddv droop at the shorting pulse and at sense 3.4 to 4.7 %; every answer's cells
-split by at least 1.07 V; every step's rows within 0.12 mV of each other; energy 0.74 to 1.11 pJ per bit over the
-corners (1.11 pJ at ff_hot, 1.32 V and 85 C; the specification holds energy at typical). The row drivers drawn for
-matching (below) raised the energy at tt from 0.80 to 0.91 pJ per bit. column_rw: cells cross 0.03 to 0.08 ns
-after their wordline with at least 2.43 ns of pulse left. pair: the real column's pair resolves 0.48 to 0.96 ns
-after its wordlines, its vddv droops 0.95 to 1.19 %. pair_balanced: the pair near balance resolves in 1.50 (ff_hot)
-to 3.79 ns (ss_cold), regeneration time constant 70 to 200 ps. Block benches (run by hand, not in CI): precharge
-restores both lines in 0.95 ns at ss_cold; the write driver flips a cell 0.16 ns after the wordline at ss_cold; the
-sense amplifier decided 36 of 36 mismatch runs right at 100 mV (sigma of offset 9 to 13 mV); with the row drivers
-at 4x the wordlines lift 0.14 to 0.19 V while vddv ramps (decoder bench, 27 C). `make wakeup-ss-hot` (ss, 1.08 V,
-85 C, both samples): wake-up 107.6 ns, vddv ramp 11.1 to 11.5 ns, margin 41.3 ns, all counts 0
+The drawn column's own rows (signoff/knotrow_column.toml), from the same run:
+
+| row | limit | figure | corners | from |
+|---|---|---|---|---|
+| DRC (the kit's KLayout deck) and LVS (Magic, netgen) | clean, matched | no violation; 142 devices and 24 ports match | | layout |
+| bitline_cap_match: 100 |C(bl) - C(blb)| / mean | at most 1 % | 0.088 % (bl 22.03 fF, blb 22.05 fF; 0.117 fF between them) | one extraction | column_caps, extracted |
+| column_write_read: every cell of the column written and read with mismatch, both backgrounds | 0 | 0; every write flips its cell within 0.134 ns (ss_cold), smallest bitline split at saen 1.10 V (fs_hot) | all five, 2 samples each | column_rw, extracted |
+| wordline_order_drawn, wordline_order_schematic, wordline_order_ratio (printed) | none | drawn -2.56 mV/ps at tt (-1.11 ss_cold to -4.22 ff_hot), schematic with 9 fF of bitline wire -4.92 (-2.11 to -8.16): the drawn column 51.7 to 53.0 % of the schematic's | all five, nominal | wordline_order, extracted and schematic |
+
+Other figures of the same runs (extracted column): vddv reaches 95 % 7.5 to 7.6 ns after sleep falls at tt (10.6 to
+11.0 ns at ss_cold, 6.1 to 6.2 ns at ff_hot); vddv droop at the shorting pulse and at sense 5.5 to 7.3 % (3.4 to 4.7
+% on the schematic: the drawn bitlines, 22 fF against 9, and wordlines draw more charge); every answer's cells
+split by at least 1.07 V; every step's rows within 0.1 mV of each other; energy 0.87 to 1.30 pJ per bit over the
+corners (1.30 pJ at ff_hot, 1.32 V and 85 C; the specification holds energy at typical), 1.07 pJ at tt against 0.91
+on the schematic, 3 % under the limit. pair: the pair resolves 0.85 to 1.70 ns after its wordlines (0.48 to 0.96 on
+the schematic), its vddv droops 1.6 to 1.9 %. pair_balanced: the pair near balance resolves in 2.61 (ff_hot) to
+6.46 ns (fs_hot), regeneration time constant 80 to 336 ps (70 to 200 on the schematic). Block benches (run by hand
+on the schematic blocks, not in CI): precharge restores both lines in 0.95 ns at ss_cold; the write driver flips a
+cell 0.16 ns after the wordline at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at 100 mV
+(sigma of offset 9 to 13 mV). `make wakeup-ss-hot` (ss, 1.08 V, 85 C, both samples, run on the schematic column
+before it was drawn): wake-up 107.6 ns, vddv ramp 11.1 to 11.5 ns, margin 41.3 ns, all counts 0
 (notes/wakeup-ss-hot.md).
 
-### Statistics (schematic)
+### Statistics (extracted column)
 
 The statistics benches run the core alone (decoder, array with its column periphery, the core's drivers), its
 controls driven through the controller's own output pin cells (sg13g2_buf_2 and 40 um of wire) in the
@@ -104,29 +120,29 @@ reads what the cells hold). benches/make_statistics_decks.py writes the decks fr
 benches/statistics_measure.py makes the figures (tests/test_statistics_measure.py).
 
 - hd: two cores in each run, each its own mismatch draw, short (0,1), (2,3) ... (14,15) one after another: 128
-  bits an instance. Mean inter-instance distance 50.9 % over the 16 seeds, the first-risen share 51.6 %, ones 48.9
-%, neighbouring agreement 50.2 and 50.4 % (the two instances), every resolved cell split by the full supply.
+  bits an instance. Mean inter-instance distance 50.5 % over the 16 seeds (41.4 to 59.4 a seed), the first-risen
+  share 52.3 %, ones 48.9 %, neighbouring agreement 48.8 and 49.9 % (the two instances), every resolved cell split
+  by the full supply.
 - ber: one core shorts (3,8) and (12,5), 32 bits, at 1.2 V and 27 C (golden), 1.08 V and -20 C, 1.32 V and 85 C;
   then (3,8) once more at the golden condition (its flips must be 0: the draw was kept across alterparam and
   reset), and both pairs at the golden condition with half the step limit (50 ps), whose flips are the numerical
   floor. The post script checks each condition's temperature in the log. Thermal noise is not in the figure:
-  ngspice's devices are silent in transient. Over the 16 seeds: flips 4.3 % at 1.08 V and -20 C and 3.3 % at 1.32 V
-and 85 C; the golden condition again moved no bit in any seed; the numerical floor is 2.3 % (0 to 9.4 % a seed), so
-the flips lie only about 1 to 2 points above what the solver alone moves. The figures carry that floor; the
-specification's limits and the stretch bars hold with it included.
+  ngspice's devices are silent in transient. Over the 16 seeds: flips 4.1 % at 1.08 V and -20 C (0 to 9.4 % a seed)
+  and 4.3 % at 1.32 V and 85 C (0 to 15.6 %); the golden condition again moved no bit in any seed; the numerical
+  floor is 0.8 % (0 to 3.1 % a seed; 2.3 % on the schematic). The figures carry that floor; the specification's
+  limits and the stretch bars hold with it included.
 - sequence: one core, in two conditions from the same background on the same draw: (0,1,2) and (2,1,0);
   (13,14,15) and (14,13,15); the length-4 challenge (9,10,12,11) and the length-5 challenge (3,4,6,8,5), whose
-  middle rows share a parity, and their reversals. Over the 16 seeds: (a,b,c) against (c,b,a) 1.2 % (the stretch
-row asks at least 20 %); (a,b,c) against (b,a,c) 21.5 %; reversed length 4 35.6 % and length 5 35.6 %; answers
-equal to the first row's background 55.5 % (length 3), 63.9 % (length 4), 58.8 % (length 5); every step's rows
-equal.
+  middle rows share a parity, and their reversals. Over the 16 seeds: (a,b,c) against (c,b,a) 0 % (the stretch row
+  asks at least 20 %; 1.2 % on the schematic, all of it the solver's); (a,b,c) against (b,a,c) 15.2 %; reversed
+  length 4 30.5 % and length 5 39.1 %; answers equal to the first row's background 59.3 % (length 3), 60.9 %
+  (length 4), 60.5 % (length 5); every step's rows equal.
 
 Every statistics bench prints, per instance, the share of ones, the share of a short's fights won by the data of
-the row whose wordline crossed half the supply first, and the agreement of neighbouring columns' bits. hd: ones
-48.9 %, first-risen 51.6 %, neighbours 50.2 %; ber (golden): 55.3, 55.3 and 50.0 %; sequence (first condition):
-50.6, 51.0 and 46.2 %.
-The schematic has no coupling between columns, so neighbouring agreement can show coupling only once the column is
-drawn and extracted. The wordline crossings come from runs at a 100 ps step limit, where an edge takes a few time
+the row whose wordline crossed half the supply first, and the agreement of neighbouring columns' bits; means over
+the 16 seeds: hd 48.9, 52.3 and 49.3 %; ber 55.5, 49.2 and 47.9 %; sequence 52.0, 51.6 and 44.8 %. Each column is
+extracted alone, so the array has no coupling between columns and the neighbouring agreement cannot show it
+(0.425 fF between abutted columns, estimated at 0.015 sigma: signoff/pending, neighbour_coupling). The wordline crossings come from runs at a 100 ps step limit, where an edge takes a few time
 points: a fraction of a picosecond of error (notes/wordline-timing-step-limit.md), so steps with the smallest skews
 may be classed the wrong way, which pulls the share toward 50 %.
 
@@ -155,50 +171,102 @@ benches/decoder_skew.sp raises the short pairs (2i, 2i + 1) and (3, 8) through t
 array's wordline loads. benches/column_sigma.sp, run by hand (not in CI), refers the column's threshold mismatch to
 the same access device: 100 mV at tt, 93 to 119 mV over the corners.
 
-| corner | sensitivity, mV/ps | row-pair skew sigma, ps (2 draws) | bits set by the order (estimate) | first cut of the drivers |
-|---|---|---|---|---|
-| tt | -4.85 | 1.15, 1.23 | 3.7 % | 6.7 % |
-| ss_cold | -2.18 | 1.71, 1.84 | 2.1 % | 4.1 % |
-| ff_hot | -9.07 | 0.93, 0.93 | 5.8 % | 9.5 % |
-| sf_hot | -2.50 | 1.57, 1.57 | 2.6 % | 4.7 % |
-| fs_hot | -4.34 | 1.48, 1.58 | 4.0 % | 7.5 % |
+| corner | sensitivity, mV/ps | row-pair skew sigma, ps (2 draws) | bits set by the order (estimate) | on the schematic column | first cut of the drivers |
+|---|---|---|---|---|---|
+| tt | -2.56 | 1.38, 1.48 | 2.3 % | 3.7 % | 6.7 % |
+| ss_cold | -1.11 | 1.95, 2.16 | 1.3 % | 2.1 % | 4.1 % |
+| ff_hot | -4.22 | 1.14, 1.17 | 3.4 % | 5.8 % | 9.5 % |
+| sf_hot | -1.29 | 1.86, 1.88 | 1.6 % | 2.6 % | 4.7 % |
+| fs_hot | -2.21 | 1.78, 1.90 | 2.4 % | 4.0 % | 7.5 % |
 
-The estimate is (2/pi) atan(|S| sigma_skew / sigma_column); the last column is the same estimate with the row
-drivers of the first cut (NAND2 1u stack, driver 2u/1u; decoder_skew and wordline_skew run by hand on them), which
-set 6.7 % of bits by the order at tt and 9.5 % at
-ff_hot. The row NAND2 and driver are now drawn at four times the area for matching (notes/wordline-order-drivers.md):
-that halved the skew sigma and cost about 0.1 pJ per bit of energy at tt (the wl_en tree now has 115 um of gate).
-On the hd bench, a run by hand of 15 of its 16 seeds on the first cut's drivers gave a first-risen share of 53.6 %;
-the 16 seeds of this CI run give 51.6 %. The wordline order still sets a few per cent of bits, the most at ff_hot.
+Sensitivity and skew from the CI run recorded above (extracted column; the decoder is schematic, its wordline
+loads the drawn column's). The estimate is (2/pi) atan(|S| sigma_skew / sigma_column), with sigma_column from
+column_sigma on the schematic column (100 mV at tt; 92 to 117 mV), not rerun on the drawn one. The drawn column's
+22 fF bitlines halve the sensitivity (wordline_order in signoff/knotrow_column.toml: 51.7 to 53.0 % of the
+schematic's at every corner), and its 26 fF of drawn wordline wire a row slow the wordline edge, which raised the
+decoder's row-pair skew sigma by about a fifth; the order now sets an estimated 1.3 to 3.4 % of bits. The fifth
+column is the same estimate on the schematic column, the last with the row drivers of the first cut (NAND2 1u
+stack, driver 2u/1u; decoder_skew and wordline_skew run by hand on them). The row NAND2 and driver are drawn at four
+times the area for matching (notes/wordline-order-drivers.md): that halved the skew sigma and cost about 0.1 pJ per
+bit of energy at tt (the wl_en tree has 115 um of gate). On the hd bench the first-risen share is 52.3 % (53.6 % by
+hand on the first cut's drivers, 51.6 % on the schematic column).
+
+### The drawn column
+
+![the drawn column](doc/knotrow_column_layout.png) ![its periphery and first cells](doc/knotrow_column_periphery.png)
+
+One column is drawn in Magic from the kit's device generators by one script, layout/knotrow_column.tcl (`make
+layout`), and abutted sixteen times in the array: 3.00 um pitch, 68.5 um tall, 220.5 um2 (signoff's figure
+knotrow_column.area_um2). From the top: a dummy row, rows 15 to 0, a dummy row, then precharge and equaliser,
+write driver and StrongARM. Pictures above: the whole column, and its periphery with the bottom dummy row and row
+0 (`make layout-png`, from the GDS of that commit).
+- Floorplan: five vertical Metal2 lines run the whole height, bl at x = 0.48 um and blb at 2.52 um (mirror images
+  about the centre line x = 1.50), the vss strap on the centre line, vddv straps on the two column edges, shared
+  with the neighbours and standing between one column's blb and the next column's bl. Wordlines and the
+  periphery's controls are Metal3 lines across the pitch, joined by abutment; power rails Metal1.
+- Cells: 3.00 x 2.40 um, one NMOS strip bl | PG_Q | q | PD_Q | vss | PD_QB | qb | PG_QB | blb sharing contacts,
+  the PMOS row above with its gates continuing the pull-downs', mirrored in pairs to share rails, ties and NWell;
+  each wordline ties to its two access gates by two mirror-image via stacks. The cross-coupling is the one
+  asymmetry (two Metal1 links 0.34 um apart). The dummy rows (knotrow_dummycell: wordline on vss, qb tied to vddv
+  so their state is set) give rows 0 and 15 the surroundings of rows 1 to 14: every wordline carries 1.651 fF of
+  drawn wire a column, where rows 0 and 15 carried 1.460 and 1.412 fF before them.
+- Periphery: every pair drawn as mirror images about the centre line, the equaliser on it; the write driver's
+  inverter, the output buffer and d's Metal4 feed are the asymmetries left (d couples 0.148 fF to blb against
+  0.016 fF to bl; d is still during a short). The input pair has no dummies (signoff/pending, sense_pair_dummies).
+- Extracted (Magic, capacitance only): bl 22.03 fF, blb 22.05 fF of wire and coupling (0.09 % apart; the
+  schematic had estimated 9 fF each), mostly to the vddv strap and NWell beside and under each line; wordline
+  1.651 fF, preb 1.55, eqb 1.21, wen 1.51, saen 3.92, d 3.07 fF a column. The fixtures that stand for the rest of
+  the array take their loads from these figures, and the array's and core's wire estimates for what is now drawn
+  are gone. Between abutted columns blb couples 0.425 fF to the next bl across the strap (an extraction of three
+  abutted columns); the array simulates each column extracted alone, so that coupling is in no bench
+  (signoff/pending, neighbour_coupling).
+- Not drawn: the decoder, the header, the controller and the macro's supply grid; they stay schematic.
+
+The layout was reviewed against the plan before the results below were run (doc/design_review.rst, L1 to L8): the
+dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and the balance search's stop came of
+it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
-That CI run took 59 minutes wall and 468 core-minutes of CPU on 8 cores (the children's user and system time,
-which .ci/run prints); `signoff run` 59 min 10 s of it. Each run's wall time, with eight runs sharing the cores
-(one core a run, so the sums are core-minutes):
+The CI run recorded above took 102 minutes wall and 783.9 core-minutes of CPU on 8 cores (the children's user and
+system time, which .ci/run prints): `signoff run signoff/knotrow.toml` 93 min 46 s, then
+signoff/knotrow_column.toml 7 min 50 s. Each run's wall time, with eight runs sharing the cores (one core a run, so
+the sums are core-minutes), against the CI run of 9456ccf (schematic column):
 
-| bench | runs | minutes a run | core-minutes |
-|---|---|---|---|
-| sequence | 16 | 6.6 to 7.1 | 109.8 |
-| hd | 16 | 5.1 to 6.8 | 95.6 |
-| memtest | 5 | 17.4 to 18.1 | 88.5 |
-| ber | 16 | 4.7 to 5.2 | 78.1 |
-| wakeup | 10 | 3.4 to 3.7 | 35.6 |
-| challenge | 2 | 13.3 to 13.5 | 26.9 |
-| column_rw | 10 | 1.0 to 1.3 | 11.5 |
-| wordline_skew, wordline_skew_flips, decoder_skew | 5, 10, 10 | 0.4 to 1.1 | 15.4 |
-| pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 2.1 | 8.3 |
+| bench | runs | minutes a run | core-minutes | on the schematic column |
+|---|---|---|---|---|
+| sequence | 16 | 9.9 to 11.6 | 172.2 | 109.8 |
+| hd | 16 | 8.7 to 12.5 | 158.6 | 95.6 |
+| memtest | 5 | 26.3 to 28.4 | 137.6 | 88.5 |
+| ber | 16 | 7.4 to 9.2 | 129.3 | 78.1 |
+| wakeup | 10 | 6.1 to 6.7 | 62.9 | 35.6 |
+| challenge | 2 | 21.5 to 21.7 | 43.1 | 26.9 |
+| wordline_skew, wordline_skew_flips, decoder_skew | 5, 10, 10 | 0.5 to 2.0 | 25.3 | 15.4 |
+| pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 3.3 | 12.8 | 8.3 |
+| knotrow_column: column_rw, wordline_order, column | 10, 5, 10 | 0.7 to 4.5 | 57.4 | (column_rw 11.5) |
 
-This misses the aims of 30 minutes wall, 200 core-minutes and 10 minutes a run by far; on a 2-core machine it
-would take about 4 hours, past the 2 hours in which a CI run lands. What was done (notes/macro-bench-cpu.md,
-notes/statistics-bench-cpu.md): the clock enters the co-simulation as a digital net, which halved the full-macro
-benches (a wake-up run at tt 201 against 442 s, wakeup 60.8 to 35.6 and challenge 38.9 to 26.9 core-minutes
-against the run before); memtest starts powered and needs no tilted latches; the statistics decks hold one .ic
-node a latch and go to gmin stepping at once. Tried and undone: a 1 ns step limit, which cut a statistics run's
-transient by about a fifth, stopped with 'timestep too small' in about one run in 16 and in memtest at ff_hot.
-What is left is device evaluation, about 9 s of CPU per core and short: the statistics benches need 16 (hd), 9
-(ber) and 22 (sequence) core-shorts a seed at 16 seeds, 284 core-minutes together, and memtest's 755 ns of
-selftest cost 18 minutes a corner.
+The extracted netlist's cost, measured (notes/statistics-bench-cpu.md, on a 37.6 ns cut of hd.sp at tt, one thread,
+in two pairs side by side on the loaded machine): the extracted column and the same with every coupling capacitor
+lumped to ground took 86 and 84 ms of transient an iteration; just after, the schematic column and the extracted
+column with its devices sorted by cell 79 and 79 ms; as many iterations in all four (1,686 to 1,738): the extraction itself costs under a
+tenth a transient iteration, and its 467 capacitors a column cost nothing measurable. The operating point cost
+more: 109 iterations on the schematic and the sorted netlist, 200 on the netlist in Magic's order, at 0.7 to 1.0 s
+an iteration, because each .ic node (512 in hd) zeroes its row by visiting every node of the matrix at every
+operating-point load; the dummy rows, first left free, made it 4 minutes until their state was set by
+construction. Beside that the drawn column adds 12 devices (its dummy rows, 8 %). The rest of the rise against the
+run of 9456ccf, about 1.6 times a run on every bench alike, schematic decks of the same kind included
+(column_rw on the schematic column took 123 s at tt against 60 to 78 s in that CI run), is the machine's: it ran
+slower through this session than in the session of that run.
+
+This misses the aims of 30 minutes wall, 200 core-minutes and 10 minutes a run by far (signoff/pending, ci_time);
+on a 2-core machine it would take about 6.5 hours, past the 2 hours in which a CI run lands. Running the two
+configurations at once was considered and not done: each [[fault]] copies the project and its build, which the
+other run would be writing into. What was done before (notes/macro-bench-cpu.md, notes/statistics-bench-cpu.md): the clock
+enters the co-simulation as a digital net, which halved the full-macro benches; memtest starts powered; the
+statistics decks hold one .ic node a latch and go to gmin stepping at once. Tried and undone: a 1 ns step limit,
+which stopped with 'timestep too small' in about one run in 16. What is left is device evaluation: the statistics
+benches need 16 (hd), 9 (ber) and 22 (sequence) core-shorts a seed at 16 seeds, 460 core-minutes together in this
+run, and memtest's 755 ns of selftest cost 27 minutes a corner.
 
 Written down plainly, with their reasons:
 - A shorting step takes 3 cycles with its wordlines up 1.5 cycles (7.5 ns), where the plan had 2 cycles and half a
@@ -227,38 +295,57 @@ Written down plainly, with their reasons:
   simulated. Its 32 bits a condition are two responses; hd keeps the specification's 128 bits an instance.
 - wordline_skew_flips shorts four columns a sample; wordline_skew and column_sigma run on nominal devices with a set
   imbalance, as pair_balanced does. column_sigma (the column's mismatch referred to one access threshold) is run by
-  hand, not in CI; its five corners took 181 to 227 s each.
+  hand, not in CI; its five corners took 181 to 227 s each on the schematic column. It alters its twelve devices by
+  their schematic names, so it runs on the schematic column only (signoff sim --schematic).
 - The sleep bench lets its time step grow to 1 ns once its clock has stopped (25 ns); its figures agreed with the
   100 ps run to 0.01 % (notes/macro-bench-cpu.md).
 - The full-macro benches run the controller's synthesised netlist in Icarus (d_cosim) behind kit-cell pins: as
   transistors it cost 11.6 s of CPU per simulated ns (notes/controller-transistor-cpu.md). The sleep bench runs
   every device, the controller's 611 cells included.
-- signoff/knotrow.toml lists leaf cells only; the decks .include the column, array, core and macro from cells/.
+- signoff/knotrow.toml lists leaf cells only (the drawn column, decoder, header, controller); the decks .include the
+  array, core and macro from cells/. Every bench of both configurations simulates the column's extraction (Magic,
+  capacitance only; resistance is not extracted), the statistics benches too, though the specification holds hd and
+  the flips on the schematic: the configuration gives the column one netlist for every bench, and the run folders'
+  cells.spice hold the extracted column. signoff's summary lines of kind models read 'on the schematic' for every row
+  all the same. The decoder, header and controller are schematic.
+- In signoff/knotrow_column.toml (kind analog) signoff simulates the kit's cells from their own layouts too, so the
+  column fixtures' buffers run finger by finger; their rows stand for the decoder by its own row circuit
+  (benches/row_driver.inc) rather than by kit inverters. The header is listed there unlaid (the wordline-order
+  fixture's vddv); signoff notes it as not laid out.
+- Cell nodes below the macro's levels are probed by their extracted names (xcol0.xc8_q for the schematic's
+  xcol0.xc8.q): signoff renames probes only on a listed cell's top-level instance (notes/extracted-column-names.md).
+- pair_balanced, wordline_skew and wordline_order alter one access device's threshold; on the extracted netlist the
+  devices are numbered, so benches/device_bench.py finds that device by its nets (gate wl_3, one end on bl) and runs
+  the deck as a command bench.
 - The transient runs at reltol 1e-3 with gear and the KLU solver (notes/reltol.md, notes/macro-bench-cpu.md).
 
 ## Use
 
-    make ctrl test          # synthesise the controller, build its netlists, run the project's tests
+    make ctrl layout test   # synthesise the controller, draw the column, run the project's tests
     signoff run signoff/knotrow.toml
+    signoff run signoff/knotrow_column.toml
+    make layout-png         # the layout pictures in doc/ (KLayout's Python, $PYTHON_EXE)
     make wakeup-ss-hot      # the macro's wake-up at ss, 1.08 V, 85 C (not a CI corner; notes/wakeup-ss-hot.md)
 
 `make test` is the test command. Sign-off needs the installed command `signoff` (see `signoff help`);
 only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure left stands on the
 list signoff/pending, which CI prints.
 
-Tools used where they are installed: ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys,
-Python 3 (standard library only), the IHP SG13G2 kit under PDK_ROOT.
+Tools used where they are installed: ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys, Magic (the
+column's layout, with the kit's device generators), KLayout's Python module (the layout pictures only), Python 3
+(standard library only), the IHP SG13G2 kit under PDK_ROOT.
 
 ## Files
 
 | path | what |
 |---|---|
-| cells/ | one SPICE subcircuit a block; sizes explained beside the devices |
+| cells/ | one SPICE subcircuit a block; sizes explained beside the devices; knotrow_column.spice is the drawn column's schematic (LVS), with its dummy rows (knotrow_dummycell.spice) |
+| layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
 | rtl/knotrow_ctrl.sv | the controller; rtl/knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
-| scripts/ | controller synthesis (Yosys) and its netlist to SPICE on kit cells |
-| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced |
-| tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit fault that signoff plants ([[fault]]) |
-| signoff/ | the sign-off configuration, the locked limits (copied), the pending list |
-| doc/ | block interfaces, design review table |
+| scripts/ | controller synthesis (Yosys) and its netlist to SPICE on kit cells; layout_png.py renders the layout pictures |
+| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances |
+| tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
+| signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
+| doc/ | block interfaces, design review tables, the layout pictures |
 | notes/ | design failures met, each with its cause and fix |
 
