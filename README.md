@@ -39,6 +39,9 @@ inside the schematic array, decoder, header and controller. Every figure below c
 - `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean,
   LVS matched (142 devices, 24 ports), the locked row and the column's own rows met at every corner, and the
   planted layout fault was caught.
+- Changed after that run: this README, doc/design_review.rst, signoff/pending, the layout pictures (redrawn from
+  the same layout) and the statistics benches' time-outs (20 to 30 minutes, as their runs took up to 12.5). On
+  the final commit `make test` passed (23 of 23) and `signoff lock` passed; CI was not run again.
 
 "extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic).
 The statistics rows (hd, flips), which the specification holds on the schematic, ran on the extracted column too:
