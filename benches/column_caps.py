@@ -11,6 +11,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_cards  # noqa: E402
+
 COLUMN = "knotrow_column"
 LINES = ("bl", "blb")
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
@@ -33,19 +36,8 @@ def farads(word, line):
 
 
 def cards(text):
-    """Whole lines, continuations joined, comments dropped."""
-    lines = []
-    for raw in text.split("\n"):
-        line = re.sub(r"\s[$;].*$", "", raw).strip()
-        if not line or line[0] == "*":
-            continue
-        if line[0] == "+":
-            if not lines:
-                raise Unreadable(f"continuation with no line before it: '{line[:80]}'")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """Whole lines, continuations joined, comments dropped (spice_cards.py)."""
+    return spice_cards.cards(text, Unreadable)
 
 
 def column_lines(text):

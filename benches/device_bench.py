@@ -21,6 +21,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 from knotrow_measure import Garbled  # noqa: E402
 import skew_measure  # noqa: E402
+import spice_cards  # noqa: E402
 
 COLUMN, INSTANCE, MODEL = "knotrow_column", "xcol", "sg13_lv_nmos"
 GATE, END = "wl_3", "bl"
@@ -42,19 +43,8 @@ class Failed(Exception):
 
 
 def cards(text):
-    """Whole lines, continuations joined, comments dropped."""
-    lines = []
-    for line in text.split("\n"):
-        line = re.sub(r"\s[$;].*$", "", line).strip()
-        if not line or line[0] == "*":
-            continue
-        if line[0] == "+":
-            if not lines:
-                raise Failed(f"continuation with no line before it: '{line[:60]}'")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    """Whole lines, continuations joined, comments dropped (spice_cards.py)."""
+    return spice_cards.cards(text, Failed)
 
 
 def subcircuits(text):

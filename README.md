@@ -40,8 +40,11 @@ inside the schematic array, decoder, header and controller. Every figure below c
   LVS matched (142 devices, 24 ports), the locked row and the column's own rows met at every corner, and the
   planted layout fault was caught.
 - Changed after that run: this README, doc/design_review.rst, signoff/pending, the layout pictures (redrawn from
-  the same layout) and the statistics benches' time-outs (20 to 30 minutes, as their runs took up to 12.5). On
-  the final commit `make test` passed (23 of 23) and `signoff lock` passed; CI was not run again.
+  the same layout), the statistics benches' time-outs (20 to 30 minutes, as their runs took up to 12.5), two notes,
+  and benches/spice_cards.py, the one netlist-line reader that column_caps.py and device_bench.py now share. On the
+  final commit `make test` passed (23 of 23) and `signoff lock` passed; column_caps and pair_balanced at tt were
+  rerun through signoff sim and gave the CI run's figures (22.0265 / 22.0458 fF; margin 3.90112 ns). CI was not
+  run again.
 
 "extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic).
 The statistics rows (hd, flips), which the specification holds on the schematic, ran on the extracted column too:
@@ -346,7 +349,7 @@ column's layout, with the kit's device generators), KLayout's Python module (the
 | layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
 | rtl/knotrow_ctrl.sv | the controller; rtl/knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | scripts/ | controller synthesis (Yosys) and its netlist to SPICE on kit cells; layout_png.py renders the layout pictures |
-| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances |
+| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | doc/ | block interfaces, design review tables, the layout pictures |
