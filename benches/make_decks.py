@@ -69,14 +69,26 @@ def asleep_state():
 
 
 def powered_state(seed=7):
-    """.ic for memtest, which judges writes and reads, not the power-up: vddv at the supply and every cell holding a
-    state drawn from a fixed seed, one node a latch (the operating point settles the other). The controller still
-    resets and wakes; its header finds vddv up. No nominal array powers up metastable, so no latch needs a tilt."""
+    """The operating point of memtest, which judges writes and reads, not the power-up: vddv at the supply (.ic) and
+    every cell holding a state drawn from a fixed seed, one node a latch, held by a behavioural current source of 1 S
+    to its level at time 0 and none from the first time step on (i = 0 for time > 0); the operating point settles the
+    other node. Not .ic for the cells: ngspice clears an .ic node's matrix row by looking up every node of the matrix
+    at each operating-point iteration (notes/statistics-bench-cpu.md). The controller still resets and wakes; its
+    header finds vddv up. No nominal array powers up metastable, so no latch needs a tilt."""
     draw = random.Random(seed)
     lines = ["* powered at the operating point: vddv up, each cell in a drawn state", ".ic v(xdut.vddv)={vdd}"]
     for column in range(COLUMNS):
-        lines.append(" ".join([".ic"] + [f"{cell(row, column)}={'{vdd}' if draw.randint(0, 1) else '0'}" for row in range(ROWS)]))
+        for row in range(ROWS):
+            node = CELL.format(row=row, column=column, node="q")
+            level = "vdd" if draw.randint(0, 1) else "0"
+            lines.append(f"bhold_{row}_{column} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
     return lines
+
+
+def save_lines(saved, per_line=64):
+    """ngspice's save takes a bounded number of names a line (one of about 1,000 printed 'save: too many args.' and
+    saved every node), so the names go in lines of 64."""
+    return ["save " + " ".join(saved[i:i + per_line]) for i in range(0, len(saved), per_line)]
 
 
 def step_limit_ns(bench):
@@ -191,7 +203,7 @@ def deck(bench):
                             ".param vdd=1.2", ".include macro_fixture_mixed.inc"] + sources
     text += (powered_state() if bench == "memtest" else asleep_state()) + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
              "* xtrtol keeps trtol at 7: with d_cosim present ngspice would cut it to 1, and the time step with it",
-             ".control", f"save {saved}", "set xtrtol=7", "run"] + measures(bench, plan, end) + [".endc", ".end"]
+             ".control"] + save_lines(saved.split()) + ["set xtrtol=7", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 

@@ -59,7 +59,7 @@ def swap(challenge):
     return (challenge[1], challenge[0]) + tuple(challenge[2:])
 
 
-# bench: (instances, conditions). Every condition of a run lays the same background again by .ic.
+# bench: (instances, conditions). Every condition of a run holds the same background again at its operating point.
 PLANS = {
     "hd": (2, [Condition("hd", HD_PAIRS)]),
     "ber": (1, [Condition("golden", BER_PAIRS),

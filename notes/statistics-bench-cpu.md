@@ -56,3 +56,34 @@ capacitors stripped did not finish its measures, so the two are not compared run
 - The transient: 541 accepted points, 1,689 iterations in 126 s for 30 ns (two shorts a core).
 Whole hd runs at tt, both samples side by side with 8 to 10 runs on the machine: 12.3 minutes wall (524 and 557 s
 of transient) against 5.1 to 6.8 minutes a run on the schematic in CI.
+
+## The background held by behavioural sources, not .ic; save in lines of 64
+
+Runs: the 37.6 ns cut of hd.sp above (two cores, two shorts each, tt, sample 1), one thread, `rusage all`, two and
+then eight runs side by side on the 8 cores; then hd, ber and sequence at tt, samples 1 and 2, and memtest at tt,
+through `signoff sim`, with 7 runs on the machine.
+- Seen: every hd run's log began with 'save: too many args.': ngspice refused the one save line of 1,057 names and
+  saved every node (18,627 vectors, 545 MB a run). ber and sequence (about 530 names) and the full-macro decks
+  were not refused. The decks now write save lines of 64 names. Eight cuts side by side: 87 to 97 s a run against
+  96 to 102 s with the refused line; the same iterations.
+- The .ic background of 512 nodes took 92 s of the cut's operating point (200 iterations of gmin stepping) against
+  10 s when each of those nodes is held instead by a behavioural current source, i = (time > 0) ? 0 : (v(node) -
+  level), 1 S to its level at the operating point and zero current and conductance from the first time step on.
+  The same 200 operating-point iterations, the same 1,689 transient iterations and 570 time points, and the same
+  264 probed cell levels to the printed digit's bit (above or below half supply) in both. alterparam and reset
+  carry a new vdd into the sources (checked on a one-node deck: 1.2 V, then 1.08 V at the operating point).
+- Whole runs at tt against the CI run of 8796790 (same seeds): hd 361 and 364 s a run (607 and 551 s in CI), ber
+  308 and 307 s (552 and 489), sequence 460 and 459 s (694 and 642); in all six the same bits and the same iteration counts as
+  in CI (ber at 1.08 V: 1,865 against 1,832 transient iterations, the same bits). The transients themselves ran
+  about a quarter faster than in CI (a lighter machine); the rest is the operating points: hd about 27 s a run
+  outside its transient against 100 to 150 s, ber (five operating points) 56 s against about 180.
+- memtest's 256 cell nodes are held the same way (vddv keeps its one .ic).
+- Tried on the same cut, not kept: vntol 1e-5 with abstol 1e-10, 1,021 transient iterations against 1,037 (1.5 %);
+  a 200 ps step limit, 1,526 against 1,689 (10 %) with the same bits, not taken for the risk of 'timestep too
+  small' seen at 1 ns; the kit's typical models without mismatch, the same time (the device cost is not the
+  mismatch draw).
+- Where the transient's CPU goes (the cut, 541 accepted points): 319 points sit at the 100 ps step limit at 2
+  Newton iterations each; the four control edges of a short take about 17 to 19 points each at about 4.2
+  iterations. The load is 9.7 us a PSP evaluation (5,500 instances, run alone). Each instance carries its own
+  copies of the kit's six model cards (its model parameters depend on the instance's w, l and ng), so a 2-core
+  deck expands to 725,652 lines: 18.8 s of subcircuit and parameter expansion and 9.6 s of parsing a run.
