@@ -3,9 +3,9 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot clean
 
-all: ctrl layout
+all: ctrl osdi layout
 
 ctrl: build/ctrl/knotrow_ctrl.spice build/ctrl/knotrow_ctrl_cosim.vvp
 
@@ -19,6 +19,13 @@ build/ctrl/knotrow_ctrl.spice: build/ctrl/knotrow_ctrl.json scripts/ctrl_to_spic
 # the synthesised netlist with the kit's cell models, for d_cosim in the full-macro benches
 build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v
 	iverilog -g2012 -s knotrow_ctrl_cosim -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
+
+# The statistics decks' step control, a bench-side Verilog-A module (benches/step_window.va), for ngspice
+osdi: build/osdi/step_window.osdi
+
+build/osdi/step_window.osdi: benches/step_window.va
+	mkdir -p build/osdi
+	openvaf --target_cpu generic -o $@ $< > build/osdi/openvaf.log 2>&1 || { cat build/osdi/openvaf.log; exit 1; }
 
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -41,7 +48,7 @@ decks:
 test: ctrl
 	bash tests/run_tests.sh
 
-signoff: ctrl
+signoff: ctrl osdi
 	signoff run signoff/knotrow.toml
 
 # The macro's wake-up at ss, 1.08 V, 85 C (slowest header ramp with the hottest leakage), both samples; not a CI

@@ -5,7 +5,8 @@ point, each step's rows read at the cell nodes once precharge is back."""
 import sys
 from pathlib import Path
 
-from statistics_plan import CLOCK_NS, CLOCK_TO_OUT_NS, COLUMNS, PLANS, ROWS, SHORT_CYCLES, background_bit
+from statistics_plan import (CLOCK_NS, CLOCK_TO_OUT_NS, COLUMNS, PLANS, ROWS, SHORT_CYCLES, START_NS, STEP_WINDOWS_NS,
+                             background_bit)
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05           # PWL edge into the pin cells; the pin cells make the real edge
@@ -106,6 +107,18 @@ def background_hold(instance, background):
     return lines
 
 
+def step_window(condition):
+    """The bench's step control (benches/step_window.va, loaded by the configuration): the condition's fine step
+    limit inside each short's windows, its coarse one (the transient's own) between them. The fine limit is a
+    .param so that a later condition can halve it with alterparam."""
+    windows = " ".join(f"w{k}a={a:.1f}n w{k}b={b:.1f}n" for k, (a, b) in enumerate(STEP_WINDOWS_NS, 1))
+    period = SHORT_CYCLES * CLOCK_NS
+    return [f".param step_fine={condition.step_limit_ns}n",
+            f".model step_windows step_window first={START_NS + CLOCK_TO_OUT_NS:.1f}n period={period:.1f}n "
+            f"fine={{step_fine}} {windows}",
+            "nstep_window 0 step_windows"]
+
+
 def save_lines(saved, per_line=SAVE_PER_LINE):
     """ngspice's save takes a bounded number of names a line: one of about 1,000 printed 'save: too many args.' and
     saved every node, so the names go in lines of SAVE_PER_LINE."""
@@ -147,8 +160,10 @@ def deck(bench):
             [f"v({cell_node(i, r, c, n)})" for i in range(instances) for r in rows for c in range(COLUMNS) for n in ("q", "qb")]
     # noopiter: from the held background direct Newton never converged (500 iterations tried); gmin stepping at once
     # takes about 140 to 200 iterations against 240
-    text += [".option noopiter", f".tran 100p {first.end_ns():.3f}n 0 {first.step_limit_ns}n", ".control"]
+    text += step_window(first)
+    text += [".option noopiter", f".tran 100p {first.end_ns():.3f}n 0 {first.coarse_step_ns}n", ".control"]
     text += save_lines(saved)
+    fine_now = first.step_limit_ns
     for k, condition in enumerate(conditions):
         prefix = "" if len(conditions) == 1 else f"{condition.name}_"
         if k == 0:
@@ -157,8 +172,11 @@ def deck(bench):
             changed = {name: value for name, value in address_params(condition, steps).items() if value != params[name]}
             params.update(changed)
             text += [f"alterparam vdd={condition.vdd}"] + [f"alterparam {name}={value}" for name, value in changed.items()]
+            if condition.step_limit_ns != fine_now:
+                text.append(f"alterparam step_fine={condition.step_limit_ns}n")
+                fine_now = condition.step_limit_ns
             # temperature after reset: reset reloads the deck with the run's own .temp (shared notes, measured here)
-            text += ["reset", f"option temp={condition.temp}", f"tran 100p {condition.end_ns():.3f}n 0 {condition.step_limit_ns}n"]
+            text += ["reset", f"option temp={condition.temp}", f"tran 100p {condition.end_ns():.3f}n 0 {condition.coarse_step_ns}n"]
         text += ["rusage totiter traniter tranpoints trantime", f"meas tran {prefix}vdd_v find v(vdd) at=1n", f"let half = {prefix}vdd_v / 2"]
         for instance in range(instances):
             text += condition_measures(instance, condition, prefix)

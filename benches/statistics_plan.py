@@ -7,7 +7,13 @@ CLOCK_TO_OUT_NS = 0.1    # the controller's flops: outputs move this long after 
 START_NS = 5.0           # the first short's S0 rising edge; before it the core sits precharged
 SHORT_CYCLES = 3         # S0 (precharge released at its falling edge), S1, S2; wordlines from S1 rising to S2 falling
 READ_AFTER_NS = 2.0      # a step's rows are read this long after precharge is back: before the next release
-STEP_LIMIT_NS = 0.1      # transient step limit: at 1 ns about one run in 16 stopped with 'timestep too small'
+STEP_LIMIT_NS = 0.1      # the step limit in each short's windows: at 1 ns throughout, about one run in 16 stopped
+                         # with 'timestep too small' in a fight
+COARSE_STEP_NS = 1.0     # the transient's step limit between the windows, where no node moves
+# The windows of STEP_LIMIT_NS (benches/step_window.va), from each short's S0 output edge: addresses and precharge
+# back, precharge and equaliser released, wordlines up (the fight, 3 ns), wordlines down: 0.3 ns before each edge to
+# 1 ns after it (3 ns after the wordlines rise).
+STEP_WINDOWS_NS = [(-0.3, 1.0), (2.2, 3.5), (4.7, 8.0), (12.2, 13.5)]
 
 
 def background_bit(row, column, background):
@@ -27,6 +33,7 @@ class Condition:
                 raise ValueError(f"{name}: {challenge} does not start with two rows of opposite parity")
         self.name, self.challenges, self.vdd, self.temp = name, [tuple(c) for c in challenges], vdd, temp
         self.step_limit_ns, self.background = step_limit_ns, background
+        self.coarse_step_ns = step_limit_ns * COARSE_STEP_NS / STEP_LIMIT_NS   # halved with the fine limit
 
     def steps(self):
         """[(challenge index, row_a, row_b)]: each new row shorted against the last resolved one."""

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
-from statistics_plan import CLOCK_NS, CLOCK_TO_OUT_NS, PLANS  # noqa: E402
+from statistics_plan import CLOCK_NS, CLOCK_TO_OUT_NS, PLANS, SHORT_CYCLES, STEP_WINDOWS_NS  # noqa: E402
 from test_column_timing import deck_sources, rtl_trace  # noqa: E402
 
 HALF = CLOCK_NS / 2
@@ -69,6 +69,26 @@ class StatisticsTiming(unittest.TestCase):
                 for step, (_, row_a, row_b) in enumerate(condition.steps()):
                     got = tuple(sum(params[f"r{port}{step}b{bit}"] << bit for bit in range(4)) for port in "ab")
                     self.assertEqual(got, (row_a, row_b), f"{bench} {condition.name} step {step}")
+
+    def test_step_windows_hold_every_edge(self):
+        # the fine step limit (benches/step_window.va) from 0.3 ns before each control edge to 1 ns after it, and
+        # to 3 ns after the wordlines rise; the deck's step window takes the plan's windows and period
+        def inside(t):
+            return any(a <= t < b for a, b in STEP_WINDOWS_NS)
+
+        edges = {"preb back, addresses": 0.0, "release": HALF, "wordlines up": 2 * HALF, "wordlines down": 5 * HALF}
+        for name, t in edges.items():
+            after = 3.0 if name == "wordlines up" else 1.0
+            for dt in (-0.3, 0.0, 0.5, after - 0.01):
+                self.assertTrue(inside(t + dt), f"{name} {dt:+} ns is outside every window")
+        self.assertEqual(6 * HALF, SHORT_CYCLES * CLOCK_NS)
+        for bench in PLANS:
+            text = (ROOT / "benches" / f"{bench}.sp").read_text()
+            model = next(line for line in text.splitlines() if line.startswith(".model step_windows step_window"))
+            self.assertIn(f"period={SHORT_CYCLES * CLOCK_NS:.1f}n", model, bench)
+            for k, (a, b) in enumerate(STEP_WINDOWS_NS, 1):
+                self.assertIn(f"w{k}a={a:.1f}n w{k}b={b:.1f}n", model, bench)
+            self.assertIn("nstep_window 0 step_windows", text, bench)
 
 
 if __name__ == "__main__":
