@@ -11,9 +11,9 @@ STEP_LIMIT_NS = 0.1      # the step limit in each short's windows: at 1 ns throu
                          # with 'timestep too small' in a fight
 COARSE_STEP_NS = 1.0     # the transient's step limit between the windows, where no node moves
 # The windows of STEP_LIMIT_NS (benches/step_window.va), from each short's S0 output edge: addresses and precharge
-# back, precharge and equaliser released, wordlines up (the fight, 3 ns), wordlines down: 0.3 ns before each edge to
-# 1 ns after it (3 ns after the wordlines rise).
-STEP_WINDOWS_NS = [(-0.3, 1.0), (2.2, 3.5), (4.7, 8.0), (12.2, 13.5)]
+# back, precharge and equaliser released, wordlines up (the fight), wordlines down: from 0.3 ns before each edge to
+# 1.0, 0.7, 3.0 and 0.7 ns after it.
+STEP_WINDOWS_NS = [(-0.3, 1.0), (2.2, 3.2), (4.7, 8.0), (12.2, 13.2)]
 
 
 def background_bit(row, column, background):

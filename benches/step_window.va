@@ -12,9 +12,9 @@ module step_window(p);
   parameter real period = 15e-9 from (0:inf);
   parameter real fine = 1e-10 from (0:inf);
   parameter real w1a = -0.3e-9;  parameter real w1b = 1.0e-9;    // addresses and precharge back
-  parameter real w2a = 2.2e-9;   parameter real w2b = 3.5e-9;    // precharge and equaliser released
+  parameter real w2a = 2.2e-9;   parameter real w2b = 3.2e-9;    // precharge and equaliser released
   parameter real w3a = 4.7e-9;   parameter real w3b = 8.0e-9;    // wordlines up: the fight
-  parameter real w4a = 12.2e-9;  parameter real w4b = 13.5e-9;   // wordlines down
+  parameter real w4a = 12.2e-9;  parameter real w4b = 13.2e-9;   // wordlines down
   real phase;
 
   analog begin

@@ -71,14 +71,14 @@ class StatisticsTiming(unittest.TestCase):
                     self.assertEqual(got, (row_a, row_b), f"{bench} {condition.name} step {step}")
 
     def test_step_windows_hold_every_edge(self):
-        # the fine step limit (benches/step_window.va) from 0.3 ns before each control edge to 1 ns after it, and
+        # the fine step limit (benches/step_window.va) from 0.3 ns before each control edge to 0.7 ns after it, and
         # to 3 ns after the wordlines rise; the deck's step window takes the plan's windows and period
         def inside(t):
             return any(a <= t < b for a, b in STEP_WINDOWS_NS)
 
         edges = {"preb back, addresses": 0.0, "release": HALF, "wordlines up": 2 * HALF, "wordlines down": 5 * HALF}
         for name, t in edges.items():
-            after = 3.0 if name == "wordlines up" else 1.0
+            after = 3.0 if name == "wordlines up" else 0.7
             for dt in (-0.3, 0.0, 0.5, after - 0.01):
                 self.assertTrue(inside(t + dt), f"{name} {dt:+} ns is outside every window")
         self.assertEqual(6 * HALF, SHORT_CYCLES * CLOCK_NS)

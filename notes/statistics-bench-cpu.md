@@ -94,15 +94,19 @@ The 100 ps limit exists for the fights: at 1 ns throughout, 4 of 48 runs stopped
 within a nanosecond after a wordline rise. Between the control edges nothing moves, yet those spans held most of the
 points (319 of 541 in the cut) at two Newton iterations each. A bench-side Verilog-A module with one terminal on
 ground and no current, compiled by `make osdi` and loaded by the configuration's [spice] osdi, now bounds the step
-to 100 ps from 0.3 ns before each of a short's control edges to 1 ns after it (3 ns after the wordlines rise); the
-transient's own limit between the windows is 1 ns. The golden_fine condition of ber halves both.
-- The cut (windows then ending 0.7 ns after the release and the wordline fall): 442 time points and 1,461
-  iterations against 570 and 1,689, the same 264 bits.
-- hd, ber and sequence at tt, samples 1 and 2, through `signoff sim`, six runs side by side, with those first windows: every
-  printed bit the same as with 100 ps throughout; transient iterations hd 5,253 and 5,284 against 6,002 and 6,070,
-  ber 7,014 against 8,618 (sample 1, five conditions), sequence 14,179 against 16,321 (sample 1); a run took 306 s
-  (hd), 230 to 243 s (ber) and 409 to 419 s (sequence) against 361, 308 and 460 s.
+to 100 ps from 0.3 ns before each of a short's control edges to 1.0 ns after the address change, 0.7 ns after the
+release, 3.0 ns after the wordlines rise and 0.7 ns after they fall; the transient's own limit between the windows
+is 1 ns. The golden_fine condition of ber halves both.
+- The cut: 442 time points and 1,461 iterations against 570 and 1,689, the same 264 bits.
+- hd, ber and sequence at tt, samples 1 and 2, through `signoff sim`, six runs side by side: every printed bit the
+  same as with 100 ps throughout; transient iterations hd 5,253 and 5,284 against 6,002 and 6,070, ber 7,014
+  against 8,618 (sample 1, five conditions), sequence 14,179 against 16,321 (sample 1); a run took 306 s (hd), 230
+  to 243 s (ber) and 409 to 419 s (sequence) against 361, 308 and 460 s.
+- Windows to 1 ns after the release and the wordline fall: hd 5,563 and 5,586 iterations, ber 7,324 (sample 1),
+  the same bits again; not kept.
 - The windows come from statistics_plan.py (STEP_WINDOWS_NS, from each short's S0 output edge), which the deck
   generator writes into each deck's model line; tests/test_statistics_timing.py holds every control edge inside a
-  window. The full-macro decks keep 100 ps throughout: their 'timestep too small' at 1 ns came at a co-simulation
-  event (notes/memtest-step-limit.md), where ngspice's smallest step, 1e-11 of the step limit, is what failed.
+  window.
+- The full-macro decks keep 100 ps throughout: their 'timestep too small' at 1 ns came at a co-simulation event
+  (notes/memtest-step-limit.md), where the step that failed was below ngspice's smallest step, 1e-11 of the step
+  limit.
