@@ -120,7 +120,10 @@ before it was drawn): wake-up 107.6 ns, vddv ramp 11.1 to 11.5 ns, margin 41.3 n
 The statistics benches run the core alone (decoder, array with its column periphery, the core's drivers), its
 controls driven through the controller's own output pin cells (sg13g2_buf_2 and 40 um of wire) in the
 controller's order of events and timing, checked against the RTL in Icarus (tests/test_statistics_timing.py),
-and its sense outputs loaded by the controller's input pins. The background is laid by .ic; each step's two rows
+and its sense outputs loaded by the controller's input pins. The background is held at the operating point, one
+node a latch, by a behavioural current source of 1 S to its level at time 0 and none from the first time step on
+(.ic costs ngspice a sweep of its whole matrix per node at every operating-point iteration: 90 s against 10 s on
+the 2-core deck, notes/statistics-bench-cpu.md); each step's two rows
 are read at their cell nodes once precharge is back (the wake-up and challenge benches show that the sense path
 reads what the cells hold). benches/make_statistics_decks.py writes the decks from benches/statistics_plan.py, and
 benches/statistics_measure.py makes the figures (tests/test_statistics_measure.py).
@@ -288,8 +291,9 @@ Written down plainly, with their reasons:
 - The shorted-pair bench (pair) is a transient from the complementary state, with mismatch, not a DC sweep: a DC
   solution cannot tell a stable equilibrium from an unstable one.
 - memtest runs on nominal devices (its row has no samples) and judges writes and reads, not the power-up: its deck
-  starts with vddv up and each cell in a state drawn from a fixed seed. (From a power-up, 256 symmetric cells
-  needed a tilted latch each: notes/array-op-convergence.md.)
+  starts with vddv up and each cell in a state drawn from a fixed seed, held at the operating point as in the
+  statistics decks. (From a power-up, 256 symmetric cells needed a tilted latch each:
+  notes/array-op-convergence.md.)
 - The other full-macro decks hold only vddv at 0 V for the operating point; the unpowered array sits at 0 V by
   itself and powers up into the state its mismatch gives.
 - In the full-macro decks the clock is a digital net straight into the controller's model in Icarus, which is all
@@ -297,6 +301,10 @@ Written down plainly, with their reasons:
   than through the two clock buffers it replaced (notes/macro-bench-cpu.md).
 - Every transient of more than one column runs at a 100 ps step limit or less (notes/memtest-step-limit.md,
   notes/statistics-bench-cpu.md); the wordline-order benches at 10 and 5 ps (notes/wordline-timing-step-limit.md).
+  The statistics decks hold 100 ps in windows around each short's control edges and its fight and 1 ns between
+  them: benches/step_window.va, a bench-side Verilog-A module on ground that carries no current and only bounds the
+  time step, compiled by `make osdi` and loaded by the configuration. The same bits as at 100 ps throughout in the
+  six runs compared, with 12 to 19 % fewer iterations.
 - The ber bench's flips carry the solver's own floor (2.3 % at half the step limit); thermal noise is not
   simulated. Its 32 bits a condition are two responses; hd keeps the specification's 128 bits an instance.
 - wordline_skew_flips shorts four columns a sample; wordline_skew and column_sigma run on nominal devices with a set
