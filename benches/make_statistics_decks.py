@@ -96,8 +96,8 @@ def background_hold(instance, background):
     """The background at the operating point: one node a latch held by a behavioural current source, 1 S to its
     level at time 0 and none from the first time step on (i = 0 for time > 0), so the transient sees the circuit
     alone; the operating point settles the latch's other node. Not .ic: ngspice clears an .ic node's matrix row by
-    looking up every node of the matrix at each operating-point iteration, which took 80 to 250 s of a run here
-    against about 10 s with these sources and the same iterations (notes/statistics-bench-cpu.md)."""
+    looking up every node of the matrix at each operating-point iteration, which took 90 s of the 2-core deck's
+    operating point here against 10 s with these sources, in the same iterations (notes/statistics-bench-cpu.md)."""
     lines = []
     for c in range(COLUMNS):
         for r in range(ROWS):
@@ -158,8 +158,8 @@ def deck(bench):
         text += core_instance(instance) + background_hold(instance, first.background)
     saved = ["v(vdd)"] + [f"v(xi{i}.wl_{r})" for i in range(instances) for r in rows] + \
             [f"v({cell_node(i, r, c, n)})" for i in range(instances) for r in rows for c in range(COLUMNS) for n in ("q", "qb")]
-    # noopiter: from the held background direct Newton never converged (500 iterations tried); gmin stepping at once
-    # takes about 140 to 200 iterations against 240
+    # noopiter: direct Newton never converged from the background (500 iterations tried, the background then laid by
+    # .ic); gmin stepping at once takes about 140 to 200 iterations against 240
     text += step_window(first)
     text += [".option noopiter", f".tran 100p {first.end_ns():.3f}n 0 {first.coarse_step_ns}n", ".control"]
     text += save_lines(saved)

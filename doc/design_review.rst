@@ -152,9 +152,11 @@ is still to be built; each open item stands on signoff/pending with its reason.
      - the CI run of 0a0410a: 36.8 minutes wall and 215.6 core-minutes against 88.5 and about 550. Since then
        the clock enters the co-simulation as a digital net, which halved the full-macro benches, and the
        statistics benches came in: the CI run of 9456ccf took 59 minutes and 468 core-minutes; with the extracted
-       column in every bench the CI run of 8796790 (README.md) took 102 minutes and 784 core-minutes, over the
-       aims of 30 and 200 (signoff/pending, ci_time); the same seeds before and after at tt in
-       notes/macro-bench-cpu.md, the extraction's cost in notes/statistics-bench-cpu.md
+       column in every bench the CI run of 8796790 took 102 minutes and 784 core-minutes; with the background
+       held by behavioural sources in place of .ic, save lines of 64 names and the statistics decks' step limit
+       in windows, the CI run of 5638b52 took 89 minutes and 696 core-minutes (README.md), every figure as before,
+       still over the aims of 30 and 200 (signoff/pending, ci_time); the same seeds before and after at tt in
+       notes/macro-bench-cpu.md, the extraction's cost and the later cuts in notes/statistics-bench-cpu.md
    * - C2
      - major
      - benches/wordline_skew.sp (forced skew of row 8's wordline against row 3's, -10 to +10 ps, each row its own

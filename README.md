@@ -32,19 +32,20 @@ domain sits at 0 V and only the header leaks.
 
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
 inside the schematic array, decoder, header and controller. Every figure below comes from one run of `bash
-.ci/run` in a fresh clone beside ../shared with an empty HOME, on 2026-12-19 at commit 8796790:
+.ci/run` in a fresh clone beside ../shared with an empty HOME, on 2026-12-20 at commit 5638b52:
 - `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 26 of its 34 rows passed and the
   planted circuit fault was caught. The 8 rows that failed stand on signoff/pending: the model's agreement, the
   logic bench and the five flow rows (none built yet), and the project's own pair_balanced_decided (below).
 - `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean,
   LVS matched (142 devices, 24 ports), the locked row and the column's own rows met at every corner, and the
   planted layout fault was caught.
-- Changed after that run: this README, doc/design_review.rst, signoff/pending, the layout pictures (redrawn from
-  the same layout), the statistics benches' time-outs (20 to 30 minutes, as their runs took up to 12.5), two notes,
-  and benches/spice_cards.py, the one netlist-line reader that column_caps.py and device_bench.py now share. On the
-  final commit `make test` passed (23 of 23) and `signoff lock` passed; column_caps and pair_balanced at tt were
-  rerun through signoff sim and gave the CI run's figures (22.0265 / 22.0458 fF; margin 3.90112 ns). CI was not
-  run again.
+- Every row's figure is the same as in the CI run of 8796790, before the changes to the benches' numerics below
+  (CPU), to the printed digit in both configurations; so is every bit of the statistics benches. Of their other
+  printed figures only two moved: the smallest split of a resolved cell (by up to 0.02 mV of 1,080) and the largest
+  wordline skew (by up to 0.3 ps), both taken at the step points the windows move.
+- Changed after that run: this README, notes, doc/design_review.rst, signoff/pending and two comments in
+  benches/make_statistics_decks.py (the decks it writes are unchanged). A second run of .ci/run, with the two
+  configurations side by side, was stopped and not kept (below: CPU).
 
 "extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic).
 The statistics rows (hd, flips), which the specification holds on the schematic, ran on the extracted column too:
@@ -237,45 +238,44 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
-The CI run recorded above took 102 minutes wall and 783.9 core-minutes of CPU on 8 cores (the children's user and
-system time, which .ci/run prints): `signoff run signoff/knotrow.toml` 93 min 46 s, then
-signoff/knotrow_column.toml 7 min 50 s. Each run's wall time, with eight runs sharing the cores (one core a run, so
-the sums are core-minutes), against the CI run of 9456ccf (schematic column):
+The CI run recorded above took 89 minutes wall and 695.6 core-minutes of CPU on 8 cores (the children's user and
+system time, which .ci/run prints): `signoff run signoff/knotrow.toml` 80 min 17 s, then
+signoff/knotrow_column.toml 8 min 48 s. Each run's wall time, with eight runs sharing the cores (one core a run, so
+the sums are core-minutes), against the CI run of 8796790:
 
-| bench | runs | minutes a run | core-minutes | on the schematic column |
+| bench | runs | minutes a run | core-minutes | in the run of 8796790 |
 |---|---|---|---|---|
-| sequence | 16 | 9.9 to 11.6 | 172.2 | 109.8 |
-| hd | 16 | 8.7 to 12.5 | 158.6 | 95.6 |
-| memtest | 5 | 26.3 to 28.4 | 137.6 | 88.5 |
-| ber | 16 | 7.4 to 9.2 | 129.3 | 78.1 |
-| wakeup | 10 | 6.1 to 6.7 | 62.9 | 35.6 |
-| challenge | 2 | 21.5 to 21.7 | 43.1 | 26.9 |
-| wordline_skew, wordline_skew_flips, decoder_skew | 5, 10, 10 | 0.5 to 2.0 | 25.3 | 15.4 |
-| pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 3.3 | 12.8 | 8.3 |
-| knotrow_column: column_rw, wordline_order, column | 10, 5, 10 | 0.7 to 4.5 | 57.4 | (column_rw 11.5) |
+| sequence | 16 | 8.7 to 9.8 | 145.6 | 172.2 |
+| memtest | 5 | 26.1 to 28.9 | 136.3 | 137.6 |
+| hd | 16 | 6.3 to 7.7 | 113.7 | 158.6 |
+| ber | 16 | 5.3 to 6.1 | 90.3 | 129.3 |
+| wakeup | 10 | 5.8 to 7.0 | 65.2 | 62.9 |
+| challenge | 2 | 21.0 to 21.5 | 42.5 | 43.1 |
+| wordline_skew, wordline_skew_flips, decoder_skew | 5, 10, 10 | 0.5 to 1.9 | 25.3 | 25.3 |
+| pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 3.0 | 14.5 | 12.8 |
+| knotrow_column: column_rw, wordline_order, column | 10, 5, 10 | 0.8 to 4.4 | 62.9 | 57.4 |
 
-The extracted netlist's cost, measured (notes/statistics-bench-cpu.md, on a 37.6 ns cut of hd.sp at tt, one thread,
-in two pairs side by side on the loaded machine): the extracted column and the same with every coupling capacitor
-lumped to ground took 86 and 84 ms of transient an iteration; just after, the schematic column and the extracted
-column with its devices sorted by cell 79 and 79 ms; as many iterations in all four (1,686 to 1,738): the extraction itself costs under a
-tenth a transient iteration, and its 467 capacitors a column cost nothing measurable. The operating point cost
-more: 109 iterations on the schematic and the sorted netlist, 200 on the netlist in Magic's order, at 0.7 to 1.0 s
-an iteration, because each .ic node (512 in hd) zeroes its row by visiting every node of the matrix at every
-operating-point load; the dummy rows, first left free, made it 4 minutes until their state was set by
-construction. Beside that the drawn column adds 12 devices (its dummy rows, 8 %). The rest of the rise against the
-run of 9456ccf, about 1.6 times a run on every bench alike, schematic decks of the same kind included
-(column_rw on the schematic column took 123 s at tt against 60 to 78 s in that CI run), is the machine's: it ran
-slower through this session than in the session of that run.
+What changed against the run of 8796790, with the same iterations and the same printed bits in every run compared
+(notes/statistics-bench-cpu.md):
+- The statistics decks and memtest hold their background at the operating point with one behavioural current
+  source a latch in place of .ic, which ngspice serves by sweeping its whole matrix per node at every
+  operating-point iteration: 10 s against 90 s on the 2-core deck, the same 200 iterations.
+- hd's one save line of 1,057 names had been refused ('save: too many args.') and every node saved; the decks now
+  write lines of 64.
+- The statistics decks hold their 100 ps step limit only in windows around each short's control edges and its
+  fight, and 1 ns between them (benches/step_window.va): 12 to 19 % fewer iterations.
+- Tried and not kept: the two configurations side by side in .ci/run, to fill the cores that the macro's last runs
+  leave idle. With 16 runs on the 8 cores while the column's ran, the macro's runs slowed more than the overlap
+  gave back: 70 minutes in, that run stood where the one recorded here stood at 57. It was stopped.
 
-This misses the aims of 30 minutes wall, 200 core-minutes and 10 minutes a run by far (signoff/pending, ci_time);
-on a 2-core machine it would take about 6.5 hours, past the 2 hours in which a CI run lands. Running the two
-configurations at once was considered and not done: each [[fault]] copies the project and its build, which the
-other run would be writing into. What was done before (notes/macro-bench-cpu.md, notes/statistics-bench-cpu.md): the clock
-enters the co-simulation as a digital net, which halved the full-macro benches; memtest starts powered; the
-statistics decks hold one .ic node a latch and go to gmin stepping at once. Tried and undone: a 1 ns step limit,
-which stopped with 'timestep too small' in about one run in 16. What is left is device evaluation: the statistics
-benches need 16 (hd), 9 (ber) and 22 (sequence) core-shorts a seed at 16 seeds, 460 core-minutes together in this
-run, and memtest's 755 ns of selftest cost 27 minutes a corner.
+This still misses the aims of 30 minutes wall, 200 core-minutes and 10 minutes a run (signoff/pending, ci_time),
+and a 2-core machine would take about 6 hours. Two rows alone pass 200 core-minutes at transistor level: write_read
+(memtest at five corners, 755 ns of selftest each, about 27 minutes a run) and inter_instance_hd (16 seeds of two
+instances and eight shorts, about 27 s of CPU a core and short); with every corner, sample and case kept, what is
+left is device evaluation, 9.7 us a PSP evaluation over 2,950 (macro) to 5,500 (hd) instances, each with its own
+copies of the kit's model cards. Tried and not kept: a 1 ns step limit throughout (one run in 16 stopped with
+'timestep too small' in a fight, and memtest at a co-simulation event), 200 ps throughout (10 % fewer iterations),
+looser vntol and abstol (1.5 %).
 
 Written down plainly, with their reasons:
 - A shorting step takes 3 cycles with its wordlines up 1.5 cycles (7.5 ns), where the plan had 2 cycles and half a

@@ -110,3 +110,16 @@ is 1 ns. The golden_fine condition of ber halves both.
 - The full-macro decks keep 100 ps throughout: their 'timestep too small' at 1 ns came at a co-simulation event
   (notes/memtest-step-limit.md), where the step that failed was below ngspice's smallest step, 1e-11 of the step
   limit.
+
+## The CI run of 5638b52 (both changes above)
+
+A fresh clone beside ../shared, empty HOME, 8 cores: 89 minutes wall and 695.6 core-minutes (102 and 783.9 in the
+run of 8796790); the macro's configuration 80 min 17 s, the column's 8 min 48 s. Core-minutes against the run of
+8796790: hd 113.7 (158.6), ber 90.3 (129.3), sequence 145.6 (172.2), memtest 136.3 (137.6); the other benches as
+before. Every row's figure the same in both configurations; the 39,616 cell levels that the 48 statistics runs
+print are on the same side of half supply in every run; of the statistics benches' other figures only the
+smallest resolved split (by up to 0.02 mV) and the largest wordline skew (by up to 0.3 ps) moved.
+
+Tried after it and not kept: the two configurations side by side in .ci/run (16 runs on the 8 cores while the
+column's ran). The column's configuration took 17 minutes instead of 9, and the macro's runs slowed more than the
+overlap gave back: 70 minutes in, that run stood where the sequential one stood at 57.
