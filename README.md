@@ -255,7 +255,7 @@ the sums are core-minutes), against the CI run of 8796790:
 | pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 3.0 | 14.5 | 12.8 |
 | knotrow_column: column_rw, wordline_order, column | 10, 5, 10 | 0.8 to 4.4 | 62.9 | 57.4 |
 
-What changed against the run of 8796790, with the same iterations and the same printed bits in every run compared
+What changed against the run of 8796790, with the same printed bits in every run compared
 (notes/statistics-bench-cpu.md):
 - The statistics decks and memtest hold their background at the operating point with one behavioural current
   source a latch in place of .ic, which ngspice serves by sweeping its whole matrix per node at every
