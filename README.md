@@ -335,7 +335,8 @@ Written down plainly, with their reasons:
 
 ## Use
 
-    make ctrl layout test   # synthesise the controller, draw the column, run the project's tests
+    make ctrl osdi layout test   # synthesise the controller, compile the statistics decks' step control,
+                                 # draw the column, run the project's tests
     signoff run signoff/knotrow.toml
     signoff run signoff/knotrow_column.toml
     make layout-png         # the layout pictures in doc/ (KLayout's Python, $PYTHON_EXE)
@@ -346,8 +347,9 @@ only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure 
 list signoff/pending, which CI prints.
 
 Tools used where they are installed: ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys, Magic (the
-column's layout, with the kit's device generators), KLayout's Python module (the layout pictures only), Python 3
-(standard library only), the IHP SG13G2 kit under PDK_ROOT.
+column's layout, with the kit's device generators), OpenVAF (benches/step_window.va, the statistics decks' step
+control), KLayout's Python module (the layout pictures only), Python 3 (standard library only), the IHP SG13G2 kit
+under PDK_ROOT.
 
 ## Files
 
@@ -357,7 +359,7 @@ column's layout, with the kit's device generators), KLayout's Python module (the
 | layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
 | rtl/knotrow_ctrl.sv | the controller; rtl/knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | scripts/ | controller synthesis (Yosys) and its netlist to SPICE on kit cells; layout_png.py renders the layout pictures |
-| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both |
+| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | doc/ | block interfaces, design review tables, the layout pictures |
