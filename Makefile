@@ -3,18 +3,24 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut clean
 
 all: ctrl osdi layout
 
 ctrl: build/ctrl/knotrow_ctrl.spice build/ctrl/knotrow_ctrl_cosim.vvp
 
-build/ctrl/knotrow_ctrl.json build/ctrl/knotrow_ctrl.v &: rtl/knotrow_ctrl.sv scripts/synth_ctrl.tcl
+# the controller's top and its two parts: always on (vddc) and gated (vddl, the logic switch's rail)
+CTRL_RTL := rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl.sv
+
+# synthesis with the hierarchy kept, then the isolation and the gated part's reset checked on the netlist
+build/ctrl/knotrow_ctrl.json build/ctrl/knotrow_ctrl.v &: $(CTRL_RTL) scripts/synth_ctrl.tcl scripts/check_ctrl_netlist.py
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
+	$(PYTHON) scripts/check_ctrl_netlist.py build/ctrl/knotrow_ctrl.json
 
+# one flat subcircuit: the always-on cells on vdd (vddc in the macro), the gated cells on vddl
 build/ctrl/knotrow_ctrl.spice: build/ctrl/knotrow_ctrl.json scripts/ctrl_to_spice.py
-	$(PYTHON) scripts/ctrl_to_spice.py --cells $(STDCELL)/spice/sg13g2_stdcell.spice build/ctrl/knotrow_ctrl.json $@
+	$(PYTHON) scripts/ctrl_to_spice.py --cells $(STDCELL)/spice/sg13g2_stdcell.spice --rail knotrow_ctrl_gated=vddl build/ctrl/knotrow_ctrl.json $@
 
 # the synthesised netlist with the kit's cell models, for d_cosim in the full-macro benches
 build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v
@@ -42,7 +48,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_periphery.png 180 1480 -0.3 -24.1 3.3 6.3
 
 decks:
-	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py
+	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && $(PYTHON) make_model_decks.py
 
 # The README's test command: unit tests of the project's own scripts, then the controller in Icarus.
 test: ctrl
@@ -55,6 +61,38 @@ signoff: ctrl osdi
 # corner. Its figures are recorded in notes/wakeup-ss-hot.md.
 wakeup-ss-hot: ctrl
 	signoff sim signoff/knotrow.toml wakeup --corner ss_cold --at temp=85 --out build/signoff/wakeup_ss_hot
+
+# The datasheet's plots in doc/ (committed), from a sign-off run's own outputs: make plots [RUN=folder] [LABEL="CI run
+# of commit X"]. RUN defaults to build/signoff/knotrow; without LABEL the plots name the commit whose files the run
+# used, and stop if the work tree differs from it. matplotlib installs into a virtual environment under build/.
+# The timed model's sequence sweep (build/model/sequence_sweep.csv) is drawn when it exists.
+plots:
+	test -x build/plots-venv/bin/python || $(PYTHON) -m venv build/plots-venv
+	build/plots-venv/bin/python -c 'import matplotlib' 2> /dev/null || build/plots-venv/bin/pip install --quiet matplotlib
+	build/plots-venv/bin/python scripts/plots.py $(or $(RUN),build/signoff/knotrow) --out doc $(if $(LABEL),--label "$(LABEL)")
+
+# The controller through the stock OpenROAD flow (flow/config.mk) to a routed block, timed at the slow and fast
+# corners: prints the slacks and route violations; ORFS's work, results and reports stay in build/flow.
+flow:
+	env -u SIGNOFF_DIR bash scripts/flow.sh
+
+# The timed model's later uses (recorded in doc/model_sweeps.md, failures too): sequence-length sweeps, counts of
+# challenges and responses, the share of bits a simple rule predicts, on the parameters that a sign-off run's
+# wake-up bench made at each corner and sample: make model-sweeps [RUN=folder] [LABEL="CI run of commit X"].
+model-sweeps:
+	$(PYTHON) scripts/model_sweeps.py $(or $(RUN),build/signoff/knotrow) --out build/model $(if $(LABEL),--label "$(LABEL)")
+	cp build/model/model_sweeps.md doc/model_sweeps.md
+
+# The wake-up with the controller's count cut to WAKE_CUT cycles, below the vddv ramp, on a copy of the project in
+# build/wake_cut: the transistors and the model side by side at tt, both samples (notes/model-wake-cut.md).
+WAKE_CUT ?= 1
+model-wake-cut:
+	rm -rf build/wake_cut && mkdir -p build/wake_cut
+	git ls-files -z | xargs -0 -I{} cp --parents {} build/wake_cut/
+	sed -i 's/localparam int WAKE_CYCLES = 8;/localparam int WAKE_CYCLES = $(WAKE_CUT);/' build/wake_cut/rtl/knotrow_ctrl_aon.sv
+	grep -q 'WAKE_CYCLES = $(WAKE_CUT);' build/wake_cut/rtl/knotrow_ctrl_aon.sv
+	mkdir -p build/wake_cut/build && cp -r build/layout build/osdi build/wake_cut/build/
+	cd build/wake_cut && $(MAKE) ctrl && signoff sim signoff/knotrow.toml wakeup --corner tt --samples 2 --out build/signoff/wake_cut
 
 clean:
 	rm -rf build

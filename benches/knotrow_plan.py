@@ -11,6 +11,9 @@ ROWS, COLUMNS = 16, 16
 WAKE_CYCLES = 12          # pd falling to the first accepting edge
 READ_CYCLES = 3
 SHORT_CYCLES = 3         # wordlines up 1.5 cycles
+# The response is loaded at the capture edge (the rising edge that ends the read, where ready rises); valid rises at
+# the falling edge after it. The decks find valid's edge and place every sample from the capture edge behind it.
+VALID_DELAY_NS = CLOCK_NS / 2
 
 
 def busy_cycles(kind, length=2):

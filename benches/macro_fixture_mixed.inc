@@ -4,6 +4,7 @@
 .include ../cells/knotrow_column.spice
 .include ../cells/knotrow_array.spice
 .include ../cells/knotrow_core.spice
+.include ../cells/knotrow_logic_switch.spice
 .include ../cells/knotrow_macro_mixed.spice
 vvdd  vdd  0 {vdd}
 vvddc vddc 0 {vdd}

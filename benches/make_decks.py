@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, ROWS, SETS,
-                          SHORT_CYCLES, schedule)
+                          SHORT_CYCLES, VALID_DELAY_NS, schedule)
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
@@ -114,6 +114,12 @@ def cell(row, column, node="q"):
     return f"v({CELL.format(row=row, column=column, node=node)})"
 
 
+def before_capture(tv, ns):
+    """A time ns before the capture edge (negative: after it), from valid's rise tv, which comes VALID_DELAY_NS after
+    the capture edge: every sample keeps its place against the writes, shorts and read."""
+    return f"{tv} - {ns + VALID_DELAY_NS:.3f}e-9"
+
+
 def measures(bench, plan, end):
     """The .control lines: every sampled level is printed as name = value for knotrow_measure.py."""
     half_cycle = CLOCK_NS / 2
@@ -134,18 +140,18 @@ def measures(bench, plan, end):
         valid_count += 1
         tv = f"{name}_tv"
         lines.append(f"meas tran {tv} when v(valid)=$&half rise={valid_count}")
-        if held_start(bench):  # ready rises with valid; the held start takes the controller again one edge later
-            lines += [f"let t_at = {tv} + 1e-9", f"meas tran {name}_ready find v(ready) at=$&t_at"]
+        if held_start(bench):  # ready rises at the capture edge; the held start takes the controller again one edge later
+            lines += [f"let t_at = {before_capture(tv, -1.0)}", f"meas tran {name}_ready find v(ready) at=$&t_at"]
         if challenge.kind == "selftest":
             for row in range(ROWS):
-                lines.append(f"let t_at = {tv} - {(ROWS - 1 - row) * READ_CYCLES * CLOCK_NS + 0.5:.3f}e-9")
+                lines.append(f"let t_at = {before_capture(tv, (ROWS - 1 - row) * READ_CYCLES * CLOCK_NS + 0.5)}")
                 for column in range(COLUMNS):
                     lines.append(f"meas tran {name}_sa_r{row}_c{column} find v(xdut.sa_out_{column}) at=$&t_at")
-            lines.append(f"let t_at = {tv} + 1e-9")
+            lines.append(f"let t_at = {before_capture(tv, -1.0)}")
             for column in range(COLUMNS):
                 lines.append(f"meas tran {name}_resp_{column} find v(response_{column}) at=$&t_at")
             continue
-        lines.append(f"let t_at = {tv} + 1e-9")
+        lines.append(f"let t_at = {before_capture(tv, -1.0)}")
         for column in range(COLUMNS):
             lines += [f"meas tran {name}_resp_{column} find v(response_{column}) at=$&t_at",
                       f"meas tran {name}_q_{column} find {cell(challenge.final_row, column)} at=$&t_at",
@@ -153,34 +159,43 @@ def measures(bench, plan, end):
         steps = challenge.steps()
         # every challenged row as written, 1 ns before the first short starts: the background, or the short has
         # nothing to resolve
-        lines.append(f"let t_at = {tv} - {(READ_CYCLES + SHORT_CYCLES * len(steps)) * CLOCK_NS - 1.0:.3f}e-9")
+        lines.append(f"let t_at = {before_capture(tv, (READ_CYCLES + SHORT_CYCLES * len(steps)) * CLOCK_NS - 1.0)}")
         for row in challenge.rows[:challenge.length]:
             for column in range(COLUMNS):
                 lines.append(f"meas tran {name}_w_r{row}_c{column} find {cell(row, column)} at=$&t_at")
         for s, (row_a, row_b) in enumerate(steps, 1):
             # step s ends at the start of the next operation; the read's first edge is 3 cycles before valid
             back = (READ_CYCLES + SHORT_CYCLES * (len(steps) - s)) * CLOCK_NS - 1.0
-            lines.append(f"let t_at = {tv} - {back:.3f}e-9")
+            lines.append(f"let t_at = {before_capture(tv, back)}")
             for column in range(COLUMNS):
                 lines += [f"meas tran {name}_s{s}_a_{column} find {cell(row_a, column)} at=$&t_at",
                           f"meas tran {name}_s{s}_b_{column} find {cell(row_b, column)} at=$&t_at"]
     if bench == "wakeup":
         # raw times, charge and minima only: knotrow_measure.py makes wake_ns, pj_per_bit, vddv_ramp_ns and
-        # vddv_droop_pct of them, where they are tested
+        # vddv_droop_pct of them, where they are tested. The header's charge is integrated up to the capture edge,
+        # where it ended before valid moved half a cycle later: the bitlines' restore after the read stays outside.
         first = plan[0][0].name + "_tv"
         lines += [
-            f"meas tran q_header integ i(vvdd) from=$&t_pd to=$&{first}",
+            f"let t_cap = {before_capture(first, 0.0)}",
+            "meas tran q_header integ i(vvdd) from=$&t_pd to=$&t_cap",
             "meas tran t_sleep when v(xdut.sleep)=$&half fall=1",
             "let v95 = 0.95 * vdd_v",
             "meas tran t_vddv95 when v(xdut.vddv)=$&v95 rise=1",
             # droop at the short's wordline pulse and at the read's wordline rise and sense, not at the restore peak
-            f"let t_a = {first} - {(READ_CYCLES + SHORT_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9",
-            f"let t_b = {first} - {READ_CYCLES * CLOCK_NS + 2.0:.3f}e-9",
+            f"let t_a = {before_capture(first, (READ_CYCLES + SHORT_CYCLES - 1) * CLOCK_NS + 0.5)}",
+            f"let t_b = {before_capture(first, READ_CYCLES * CLOCK_NS + 2.0)}",
             "meas tran vddv_short_min min v(xdut.vddv) from=$&t_a to=$&t_b",
-            f"let t_a = {first} - {(READ_CYCLES - 1) * CLOCK_NS + 0.5:.3f}e-9", f"let t_b = {first} - {CLOCK_NS + 0.5:.3f}e-9",
+            f"let t_a = {before_capture(first, (READ_CYCLES - 1) * CLOCK_NS + 0.5)}",
+            f"let t_b = {before_capture(first, CLOCK_NS + 0.5)}",
             "meas tran vddv_read_min min v(xdut.vddv) from=$&t_a to=$&t_b",
             # wake-up margin: the first wordline (the first written row) against vddv and every bitline at 95 %
             f"meas tran t_wl_first when v({wordline(min(plan[0][0].rows))})=$&half rise=1",
+            # printed, not judged: the logic switch's ramp, and the gated controls and that wordline while vddv
+            # ramps (the gated part's output stages are unpowered until vddl passes their threshold)
+            "meas tran t_vddl95 when v(xdut.vddl)=$&v95 rise=1",
+            "meas tran wl_en_ramp_max max v(xdut.wl_en) from=$&t_sleep to=$&t_vddv95",
+            "meas tran wen_ramp_max max v(xdut.wen) from=$&t_sleep to=$&t_vddv95",
+            f"meas tran wl_ramp_max max v({wordline(min(plan[0][0].rows))}) from=$&t_sleep to=$&t_vddv95",
         ]
         for column in range(COLUMNS):
             for line in ("bl", "blb"):
@@ -193,7 +208,7 @@ def deck(bench):
     saved = "v(valid) v(ready) v(pd) v(vdd) " + " ".join(f"v(response_{c})" for c in range(COLUMNS))
     saved += " v(xdut.vddv) v(xdut.sleep) i(vvdd)"
     if bench == "wakeup":
-        saved += f" v({wordline(min(plan[0][0].rows))}) " + " ".join(f"v({bitline(c, line)})" for c in range(COLUMNS) for line in ("bl", "blb"))
+        saved += f" v(xdut.vddl) v(xdut.wl_en) v(xdut.wen) v({wordline(min(plan[0][0].rows))}) " + " ".join(f"v({bitline(c, line)})" for c in range(COLUMNS) for line in ("bl", "blb"))
     if bench == "memtest":
         saved += " " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
     else:

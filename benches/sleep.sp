@@ -1,5 +1,6 @@
-* sleep: the macro asleep with its clock stopped, vddv starting at 0 V so the whole supply stands across the header.
-* sleep_na is the current from vdd (header and all it feeds); controller_na the always-on controller's, from vddc.
+* sleep: the macro asleep with its clock stopped, vddv and vddl starting at 0 V so the whole supply stands across the
+* header and the logic switch. sleep_na is the current from vdd (header and all it feeds); controller_na the current
+* from vddc: the controller's always-on part, and the logic switch's off-current, which carries the gated part's.
 .param vdd=1.2
 .include macro_fixture.inc
 * reset with pd high, five clock cycles to let the synchronisers settle, then the clock stops low
@@ -32,13 +33,15 @@ v_chal_rows_17_src chal_rows_17_src 0 0
 v_chal_rows_18_src chal_rows_18_src 0 0
 v_chal_rows_19_src chal_rows_19_src 0 0
 v_selftest_src selftest_src 0 0
-* the header is off from the operating point on; the domain is then held empty, the worst case for the header
-.ic v(xdut.vddv)=0
+* the header and the logic switch are off from the operating point on; both domains are then held empty, the worst
+* case for each switch
+.ic v(xdut.vddv)=0 v(xdut.vddl)=0
 * the clock stops at 25 ns; from then on nothing moves, so the step may grow to 1 ns (notes/macro-bench-cpu.md)
 .tran 100p 60n 0 1n
 .meas tran sleep_a avg i(vvdd) from=40n to=60n
 .meas tran ctrl_a avg i(vvddc) from=40n to=60n
 .meas tran vddv_end find v(xdut.vddv) at=60n
+.meas tran vddl_end find v(xdut.vddl) at=60n
 .meas tran sleep_out find v(xdut.sleep) at=60n
 * ngspice gives a source's current flowing into its + node: a supply that delivers reads negative
 .meas tran sleep_na param='-sleep_a*1e9'

@@ -1,6 +1,8 @@
 * knotrow_ctrl_logic: the controller's synthesised netlist run in Icarus through d_cosim, with kit cells as its pins.
 * Same ports as knotrow_ctrl. Each input drives a kit buffer (the pin's load and edge) before the digital model sees
-* it; each output comes from a kit buffer on vdd, so the core is driven with real impedance and edges.
+* it; each output comes from a kit buffer, so the core is driven with real impedance and edges. The pins of the gated
+* part (its inputs start, chal_*, selftest and sa_out, and its outputs into the core) sit on vddl, the logic switch's
+* rail; those of the always-on part (rst_n, pd, response, valid, ready, sleep) on vdd (vddc in the macro).
 * The full-macro benches use it: the all-transistor controller costs 11 s of CPU per simulated ns (see notes/).
 * Needs the model knotrow_ctrl_netlist (d_cosim) from the deck: benches/macro_fixture_mixed.inc.
 .subckt knotrow_ctrl_logic clk rst_n pd start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1
@@ -10,54 +12,54 @@
 + sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 response_0 response_1 response_2
 + response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11
 + response_12 response_13 response_14 response_15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0
-+ addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b vdd vss
-* input pins: one kit gate each, as the synthesised netlist presents. clk is a digital net straight into the model:
++ addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b vdd vddl vss
+* input pins: one kit gate each, as the synthesised netlist presents, on the supply of the part it enters. clk is a digital net straight into the model:
 * it feeds nothing but the logic, and as an analog net through a driver and a pin cell its edges cost as much CPU
 * as all the macro's other activity (notes/macro-bench-cpu.md). knotrow_ctrl, all transistors, keeps its clock pin.
 XIN_rst_n rst_n_in rst_n vdd vss sg13g2_buf_1
 XIN_pd pd_in pd vdd vss sg13g2_buf_1
-XIN_start start_in start vdd vss sg13g2_buf_1
-XIN_chal_bg chal_bg_in chal_bg vdd vss sg13g2_buf_1
-XIN_chal_len_2 chal_len_2_in chal_len_2 vdd vss sg13g2_buf_1
-XIN_chal_len_1 chal_len_1_in chal_len_1 vdd vss sg13g2_buf_1
-XIN_chal_len_0 chal_len_0_in chal_len_0 vdd vss sg13g2_buf_1
-XIN_chal_rows_19 chal_rows_19_in chal_rows_19 vdd vss sg13g2_buf_1
-XIN_chal_rows_18 chal_rows_18_in chal_rows_18 vdd vss sg13g2_buf_1
-XIN_chal_rows_17 chal_rows_17_in chal_rows_17 vdd vss sg13g2_buf_1
-XIN_chal_rows_16 chal_rows_16_in chal_rows_16 vdd vss sg13g2_buf_1
-XIN_chal_rows_15 chal_rows_15_in chal_rows_15 vdd vss sg13g2_buf_1
-XIN_chal_rows_14 chal_rows_14_in chal_rows_14 vdd vss sg13g2_buf_1
-XIN_chal_rows_13 chal_rows_13_in chal_rows_13 vdd vss sg13g2_buf_1
-XIN_chal_rows_12 chal_rows_12_in chal_rows_12 vdd vss sg13g2_buf_1
-XIN_chal_rows_11 chal_rows_11_in chal_rows_11 vdd vss sg13g2_buf_1
-XIN_chal_rows_10 chal_rows_10_in chal_rows_10 vdd vss sg13g2_buf_1
-XIN_chal_rows_9 chal_rows_9_in chal_rows_9 vdd vss sg13g2_buf_1
-XIN_chal_rows_8 chal_rows_8_in chal_rows_8 vdd vss sg13g2_buf_1
-XIN_chal_rows_7 chal_rows_7_in chal_rows_7 vdd vss sg13g2_buf_1
-XIN_chal_rows_6 chal_rows_6_in chal_rows_6 vdd vss sg13g2_buf_1
-XIN_chal_rows_5 chal_rows_5_in chal_rows_5 vdd vss sg13g2_buf_1
-XIN_chal_rows_4 chal_rows_4_in chal_rows_4 vdd vss sg13g2_buf_1
-XIN_chal_rows_3 chal_rows_3_in chal_rows_3 vdd vss sg13g2_buf_1
-XIN_chal_rows_2 chal_rows_2_in chal_rows_2 vdd vss sg13g2_buf_1
-XIN_chal_rows_1 chal_rows_1_in chal_rows_1 vdd vss sg13g2_buf_1
-XIN_chal_rows_0 chal_rows_0_in chal_rows_0 vdd vss sg13g2_buf_1
-XIN_selftest selftest_in selftest vdd vss sg13g2_buf_1
-XIN_sa_out_15 sa_out_15_in sa_out_15 vdd vss sg13g2_buf_1
-XIN_sa_out_14 sa_out_14_in sa_out_14 vdd vss sg13g2_buf_1
-XIN_sa_out_13 sa_out_13_in sa_out_13 vdd vss sg13g2_buf_1
-XIN_sa_out_12 sa_out_12_in sa_out_12 vdd vss sg13g2_buf_1
-XIN_sa_out_11 sa_out_11_in sa_out_11 vdd vss sg13g2_buf_1
-XIN_sa_out_10 sa_out_10_in sa_out_10 vdd vss sg13g2_buf_1
-XIN_sa_out_9 sa_out_9_in sa_out_9 vdd vss sg13g2_buf_1
-XIN_sa_out_8 sa_out_8_in sa_out_8 vdd vss sg13g2_buf_1
-XIN_sa_out_7 sa_out_7_in sa_out_7 vdd vss sg13g2_buf_1
-XIN_sa_out_6 sa_out_6_in sa_out_6 vdd vss sg13g2_buf_1
-XIN_sa_out_5 sa_out_5_in sa_out_5 vdd vss sg13g2_buf_1
-XIN_sa_out_4 sa_out_4_in sa_out_4 vdd vss sg13g2_buf_1
-XIN_sa_out_3 sa_out_3_in sa_out_3 vdd vss sg13g2_buf_1
-XIN_sa_out_2 sa_out_2_in sa_out_2 vdd vss sg13g2_buf_1
-XIN_sa_out_1 sa_out_1_in sa_out_1 vdd vss sg13g2_buf_1
-XIN_sa_out_0 sa_out_0_in sa_out_0 vdd vss sg13g2_buf_1
+XIN_start start_in start vddl vss sg13g2_buf_1
+XIN_chal_bg chal_bg_in chal_bg vddl vss sg13g2_buf_1
+XIN_chal_len_2 chal_len_2_in chal_len_2 vddl vss sg13g2_buf_1
+XIN_chal_len_1 chal_len_1_in chal_len_1 vddl vss sg13g2_buf_1
+XIN_chal_len_0 chal_len_0_in chal_len_0 vddl vss sg13g2_buf_1
+XIN_chal_rows_19 chal_rows_19_in chal_rows_19 vddl vss sg13g2_buf_1
+XIN_chal_rows_18 chal_rows_18_in chal_rows_18 vddl vss sg13g2_buf_1
+XIN_chal_rows_17 chal_rows_17_in chal_rows_17 vddl vss sg13g2_buf_1
+XIN_chal_rows_16 chal_rows_16_in chal_rows_16 vddl vss sg13g2_buf_1
+XIN_chal_rows_15 chal_rows_15_in chal_rows_15 vddl vss sg13g2_buf_1
+XIN_chal_rows_14 chal_rows_14_in chal_rows_14 vddl vss sg13g2_buf_1
+XIN_chal_rows_13 chal_rows_13_in chal_rows_13 vddl vss sg13g2_buf_1
+XIN_chal_rows_12 chal_rows_12_in chal_rows_12 vddl vss sg13g2_buf_1
+XIN_chal_rows_11 chal_rows_11_in chal_rows_11 vddl vss sg13g2_buf_1
+XIN_chal_rows_10 chal_rows_10_in chal_rows_10 vddl vss sg13g2_buf_1
+XIN_chal_rows_9 chal_rows_9_in chal_rows_9 vddl vss sg13g2_buf_1
+XIN_chal_rows_8 chal_rows_8_in chal_rows_8 vddl vss sg13g2_buf_1
+XIN_chal_rows_7 chal_rows_7_in chal_rows_7 vddl vss sg13g2_buf_1
+XIN_chal_rows_6 chal_rows_6_in chal_rows_6 vddl vss sg13g2_buf_1
+XIN_chal_rows_5 chal_rows_5_in chal_rows_5 vddl vss sg13g2_buf_1
+XIN_chal_rows_4 chal_rows_4_in chal_rows_4 vddl vss sg13g2_buf_1
+XIN_chal_rows_3 chal_rows_3_in chal_rows_3 vddl vss sg13g2_buf_1
+XIN_chal_rows_2 chal_rows_2_in chal_rows_2 vddl vss sg13g2_buf_1
+XIN_chal_rows_1 chal_rows_1_in chal_rows_1 vddl vss sg13g2_buf_1
+XIN_chal_rows_0 chal_rows_0_in chal_rows_0 vddl vss sg13g2_buf_1
+XIN_selftest selftest_in selftest vddl vss sg13g2_buf_1
+XIN_sa_out_15 sa_out_15_in sa_out_15 vddl vss sg13g2_buf_1
+XIN_sa_out_14 sa_out_14_in sa_out_14 vddl vss sg13g2_buf_1
+XIN_sa_out_13 sa_out_13_in sa_out_13 vddl vss sg13g2_buf_1
+XIN_sa_out_12 sa_out_12_in sa_out_12 vddl vss sg13g2_buf_1
+XIN_sa_out_11 sa_out_11_in sa_out_11 vddl vss sg13g2_buf_1
+XIN_sa_out_10 sa_out_10_in sa_out_10 vddl vss sg13g2_buf_1
+XIN_sa_out_9 sa_out_9_in sa_out_9 vddl vss sg13g2_buf_1
+XIN_sa_out_8 sa_out_8_in sa_out_8 vddl vss sg13g2_buf_1
+XIN_sa_out_7 sa_out_7_in sa_out_7 vddl vss sg13g2_buf_1
+XIN_sa_out_6 sa_out_6_in sa_out_6 vddl vss sg13g2_buf_1
+XIN_sa_out_5 sa_out_5_in sa_out_5 vddl vss sg13g2_buf_1
+XIN_sa_out_4 sa_out_4_in sa_out_4 vddl vss sg13g2_buf_1
+XIN_sa_out_3 sa_out_3_in sa_out_3 vddl vss sg13g2_buf_1
+XIN_sa_out_2 sa_out_2_in sa_out_2 vddl vss sg13g2_buf_1
+XIN_sa_out_1 sa_out_1_in sa_out_1 vddl vss sg13g2_buf_1
+XIN_sa_out_0 sa_out_0_in sa_out_0 vddl vss sg13g2_buf_1
 * threshold at mid-supply; 10 ps is the bridge's own delay
 .model pin_to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 AIN [ rst_n_in pd_in start_in chal_bg_in chal_len_2_in chal_len_1_in chal_len_0_in chal_rows_19_in
@@ -92,7 +94,7 @@ AOUT [ response_15_q response_14_q response_13_q response_12_q response_11_q res
 + response_8_m response_7_m response_6_m response_5_m response_4_m response_3_m response_2_m response_1_m
 + response_0_m valid_m ready_m sleep_n_m preb_m eqb_m wl_en_m wen_m wd_m saen_m addr_a_3_m addr_a_2_m addr_a_1_m
 + addr_a_0_m addr_b_3_m addr_b_2_m addr_b_1_m addr_b_0_m en_b_m ] logic_to_pin
-* output pins: kit buffers on the controller's supply, the drive of its output flops
+* output pins: kit buffers on their part's supply, the drive of its output flops
 XOUT_response_15 response_15 response_15_m vdd vss sg13g2_buf_2
 XOUT_response_14 response_14 response_14_m vdd vss sg13g2_buf_2
 XOUT_response_13 response_13 response_13_m vdd vss sg13g2_buf_2
@@ -114,19 +116,19 @@ XOUT_ready ready ready_m vdd vss sg13g2_buf_2
 * sleep crosses from the digital side as sleep_n (d_cosim starts its outputs at 0; sleep resets to 1):
 * an inverter with buf_2's output stage, so the pin keeps its drive
 XOUT_sleep sleep sleep_n_m vdd vss sg13g2_inv_2
-XOUT_preb preb preb_m vdd vss sg13g2_buf_2
-XOUT_eqb eqb eqb_m vdd vss sg13g2_buf_2
-XOUT_wl_en wl_en wl_en_m vdd vss sg13g2_buf_2
-XOUT_wen wen wen_m vdd vss sg13g2_buf_2
-XOUT_wd wd wd_m vdd vss sg13g2_buf_2
-XOUT_saen saen saen_m vdd vss sg13g2_buf_2
-XOUT_addr_a_3 addr_a_3 addr_a_3_m vdd vss sg13g2_buf_2
-XOUT_addr_a_2 addr_a_2 addr_a_2_m vdd vss sg13g2_buf_2
-XOUT_addr_a_1 addr_a_1 addr_a_1_m vdd vss sg13g2_buf_2
-XOUT_addr_a_0 addr_a_0 addr_a_0_m vdd vss sg13g2_buf_2
-XOUT_addr_b_3 addr_b_3 addr_b_3_m vdd vss sg13g2_buf_2
-XOUT_addr_b_2 addr_b_2 addr_b_2_m vdd vss sg13g2_buf_2
-XOUT_addr_b_1 addr_b_1 addr_b_1_m vdd vss sg13g2_buf_2
-XOUT_addr_b_0 addr_b_0 addr_b_0_m vdd vss sg13g2_buf_2
-XOUT_en_b en_b en_b_m vdd vss sg13g2_buf_2
+XOUT_preb preb preb_m vddl vss sg13g2_buf_2
+XOUT_eqb eqb eqb_m vddl vss sg13g2_buf_2
+XOUT_wl_en wl_en wl_en_m vddl vss sg13g2_buf_2
+XOUT_wen wen wen_m vddl vss sg13g2_buf_2
+XOUT_wd wd wd_m vddl vss sg13g2_buf_2
+XOUT_saen saen saen_m vddl vss sg13g2_buf_2
+XOUT_addr_a_3 addr_a_3 addr_a_3_m vddl vss sg13g2_buf_2
+XOUT_addr_a_2 addr_a_2 addr_a_2_m vddl vss sg13g2_buf_2
+XOUT_addr_a_1 addr_a_1 addr_a_1_m vddl vss sg13g2_buf_2
+XOUT_addr_a_0 addr_a_0 addr_a_0_m vddl vss sg13g2_buf_2
+XOUT_addr_b_3 addr_b_3 addr_b_3_m vddl vss sg13g2_buf_2
+XOUT_addr_b_2 addr_b_2 addr_b_2_m vddl vss sg13g2_buf_2
+XOUT_addr_b_1 addr_b_1 addr_b_1_m vddl vss sg13g2_buf_2
+XOUT_addr_b_0 addr_b_0 addr_b_0_m vddl vss sg13g2_buf_2
+XOUT_en_b en_b en_b_m vddl vss sg13g2_buf_2
 .ends knotrow_ctrl_logic

@@ -194,8 +194,11 @@ is still to be built; each open item stands on signoff/pending with its reason.
        bitcell_pullup_logic_width fails pair_resolves; the CI run recorded in README.md
    * - C7
      - major
-     - open: the controller split into always-on and gated parts (an architecture change, reviewed first)
-     - signoff/pending (controller_split)
+     - The controller split into an always-on part (vddc: synchronisers, wake count, the switches' sleep, isolation,
+       response and valid) and a gated part on its own logic switch (vddl), reset by the wake-up
+       (doc/controller_split.md), after a review of the change (below, S1 to S6). Asleep at ff_hot the controller
+       now takes 833 nA from vddc against 4.09 uA; the 200 nA aim is not met (S1).
+     - sleep bench (sleep_na, controller_na); signoff/pending (controller_na)
    * - C8
      - major
      - benches/knotrow_measure.py: a missing, failed or NaN valid time counts in errors, write_errors,
@@ -311,3 +314,70 @@ findings L1 to L8 and what the design does about each.
      - minor
      - The sense amplifier's vss rail R4 had no substrate tie. Fixed: two ties under its ends, mirror images.
      - DRC and LVS of signoff/knotrow_column.toml
+
+Review of the controller split
+------------------------------
+
+The split (doc/controller_split.md) changes the architecture, so it was reviewed before it was built, from the
+requirements and the change alone, working power-up of the gated logic, isolation order, a pd abort in every state
+and half cycle, reset, the leakage budget and the existing benches' timing. The review's own runs were small kit-cell
+decks and a synthesis of the listed always-on part, outside the project. Findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - S1
+     - major
+     - The listed always-on part, synthesised and asleep at ff_hot: 783 nA, 3.9 times the 200 nA aim (a dfrbpq_1
+       leaks 20.7 to 25.8 nA). Built with kit cells: 68 cells, 26 flops, 833 nA with the logic switch's 15.4 nA.
+       Kit latches for the response (dlhrq_1, 16.1 nA) would save about 205 nA but race the selftest word at the
+       capture edge; synthesised, not kept. Meeting 200 nA needs custom latches: not built.
+     - sleep bench (controller_na); signoff/pending (controller_na)
+   * - S2
+     - major
+     - pd at the capture edge: iso_n falls within the setup and hold of the response flops and valid, so valid could
+       end 1 with a mixed or old response (the unsplit controller had the same race). Fixed: the response loads at the
+       capture edge and valid rises at the falling edge after it, only if iso_n is still 1; valid comes 2.5 ns later
+       (wake_ns 110.1 ns at tt against 107.6).
+     - tests/ctrl_tb.sv (pd stepped 50 ps at a time across both edges, 71 times); wakeup bench (wake_ns)
+   * - S3
+     - major
+     - Gated flops on the core's vddv: 5.9 and 10.3 fC a flop at the clock's edges, 57 and 99 mV on its 5.5 pF at the
+       wordline rise and the sense enable, on top of the measured droop; the co-simulated logic draws nothing, so no
+       bench would see it. Fixed: the gated part has its own switch from vddc on the same sleep
+       (cells/knotrow_logic_switch.spice, 32/0.3 um in 16 fingers, 4 pF), its pin cells on it.
+     - benches/ctrl_smoke.sp (vddl ramp 8.6 ns, deepest clock-edge dip 63 mV at tt); wakeup bench (droop,
+       pj_per_bit)
+   * - S4
+     - minor
+     - Yosys folds each word bit's isolation AND into the response's hold mux (select = isolated capture). Accepted:
+       with the select high the kit mux2_1 cuts both A0 stacks, so a floating input draws no current and reaches no
+       flop.
+     - scripts/check_ctrl_netlist.py (make ctrl, test unit_ctrl_netlist)
+   * - S5
+     - minor
+     - The synthesis proof that pd forces the double-edge outputs to 0 fails once their AND takes gated_rst_n, a flop
+       output. Fixed: the proof runs on the gated module with gated_rst_n = 0, and a selection checks that wake_done
+       is cleared by awake_clr_n.
+     - scripts/synth_ctrl.tcl (make ctrl)
+   * - S6
+     - minor
+     - A gated flop left on the always-on reset keeps its value in simulation but powers up random in silicon.
+       Fixed: the RTL bench deposits X into every gated flop while asleep and fails on any X after the wake-up; a
+       netlist check holds every one of the 53 gated flops on gated_rst_n.
+     - tests/ctrl_tb.sv, tests/ctrl_reset_tb.sv; scripts/check_ctrl_netlist.py
+
+Cases the review worked that held: power-up (gated_rst_n at 0 V from vddc holds every gated flop cleared as its
+supply rises, and the output ANDs keep wordlines and write off and precharge on); ready rising at the same edge as
+before; the release of gated_rst_n against the negedge flops (their first D that differs from reset comes a cycle
+later); isolation of every gated-to-always-on net, with no crowbar current at a mid-rail input; always-on-to-gated
+nets reaching gates only; a pd in IDLE, CHECK, W0 to R2 and SELFTEST at either half cycle; rst_n awake or asleep,
+alone or with pd; the sleep current staying the header's off-current. Found while building and left open: the gated
+controls float to 0.2 to 0.4 V while vddl ramps (notes/gated-outputs-vddl-ramp.md; signoff/pending,
+gated_outputs_ramp). gated_rst_n drives about 60 pins through one buf_1 in the synthesised netlist of the
+transistor benches; the flow bench buffers and routes it and times its release (recovery and removal checks).

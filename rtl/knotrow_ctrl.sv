@@ -1,6 +1,9 @@
 // knotrow controller: power-gate wake-up, background write, row-shorting steps, readout, selftest.
-// Always-on domain. Every output into the gated domain comes from a flip-flop or from a posedge/negedge
-// flop pair gated by the pd clear (preb, eqb, wl_en, wen); all of them go low from pd with no clock.
+// Two parts (doc/controller_split.md): knotrow_ctrl_aon on the always-on supply vddc (synchronisers, header
+// driver's input, wake count, the gated part's reset and isolation, response and valid), and knotrow_ctrl_gated
+// on vddl, the logic switch's rail, off while asleep (the operation machine and every control into the array).
+// The controls into the gated core come from the gated part: all go low with gated_rst_n, which falls with pd
+// at once, no clock needed. Valid rises at the falling edge after the capture edge, ready at the capture edge.
 module knotrow_ctrl (
   input  logic        clk,
   input  logic        rst_n,      // asynchronous assert, synchronous release
@@ -14,7 +17,7 @@ module knotrow_ctrl (
   output logic [15:0] response,
   output logic        valid,
   output logic        ready,
-  output logic        sleep,      // 1 = header off
+  output logic        sleep,      // 1 = header and logic switch off
   output logic        preb,
   output logic        eqb,
   output logic        wl_en,
@@ -26,303 +29,18 @@ module knotrow_ctrl (
   output logic        en_b
 );
 
-  localparam int WAKE_CYCLES = 8;  // sleep falling to ready rising; the 3-bit counter holds up to 8
+  logic        gated_rst_n, g_ready, g_capture, g_done, g_accept;
+  logic [15:0] g_word;
 
-  // Cycles from the accepting edge E0: challenge 1 (check) + 2L (writes) + 3(L-1) (shorts) + 3 (read)
-  // = 5L + 1 to valid and ready; invalid 1; selftest 1 + 16 + 48 = 65.
-  typedef enum logic [2:0] {
-    SLEEP     = 3'd0,  // reset and pd clear to this code
-    WAKE      = 3'd1,
-    IDLE      = 3'd2,
-    CHECK     = 3'd3,  // challenge latched: validity and first row decided combinationally
-    CHALLENGE = 3'd4,  // writes, shorts, read; op says which
-    SELFTEST  = 3'd5
-  } state_t;
+  knotrow_ctrl_aon u_aon (
+    .clk, .rst_n, .pd, .g_ready, .g_capture, .g_word, .g_done, .g_accept,
+    .gated_rst_n, .sleep, .response, .valid, .ready
+  );
 
-  // Array operation phases; a write takes 2 cycles, a short and a read 3. The short's wordlines stay up
-  // 1.5 cycles (7.5 ns): a pair near balance (1e-6 miss rate) takes up to 3.7 ns (fs_hot, pair_balanced bench).
-  typedef enum logic [3:0] {
-    OP_NONE = 4'd0,
-    OP_W0 = 4'd1, OP_W1 = 4'd2,
-    OP_S0 = 4'd3, OP_S1 = 4'd4, OP_S2 = 4'd5,
-    OP_R0 = 4'd6, OP_R1 = 4'd7, OP_R2 = 4'd8
-  } op_t;
-
-  // ---- reset and pd synchronisers
-  logic rst_meta, rst_sync_n;
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
-    else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
-
-  wire awake_clr_n = rst_sync_n & ~pd;  // clears everything that drives the gated domain, no clock needed
-
-  logic awake_meta, awake;  // awake = 0 while pd or its synchroniser is high
-  always_ff @(posedge clk or negedge awake_clr_n)
-    if (!awake_clr_n) {awake, awake_meta} <= 2'b00;
-    else              {awake, awake_meta} <= {awake_meta, 1'b1};
-
-  assign sleep = ~awake;
-
-  // ---- registers
-  state_t      state, state_d;
-  op_t         op, op_d;
-  logic [3:0]  addr_a_d, addr_b_d;
-  logic        en_b_d;
-  logic [2:0]  wake_count, wake_count_d;
-  logic        bg;
-  logic [2:0]  last;       // chal_len - 1: final row index while writing, then shorts still to start
-  logic [19:0] rows;       // challenge rows, shifted down one row per short; bits 15:0 take selftest reads
-  logic [4:0]  written;    // challenge slots written so far
-  logic [2:0]  last_d;
-  logic        valid_d;
-  logic        load_chal, write_next, shift_rows, read_done, capture;
-
-  wire [4:0][3:0] row = rows;  // row[k]: challenge slot k
-  wire [3:0] short_a = row[0], short_b = row[1];  // next step's pair once the writes are done
-
-  // ---- challenge check, all pairs at once. Rows 0 and 1 of opposite parity differ, so 9 compares.
-  wire       use_2 = last[2] | last[1];              // slot in the challenge (last >= k), for last 1..4
-  wire       use_3 = last[2] | (last[1] & last[0]);
-  wire       use_4 = last[2];
-  wire       len_ok = (last >= 3'd1) && (last <= 3'd4);
-  wire       parity_ok = rows[0] != rows[4];
-  wire       duplicate = use_2 & ((row[2] == row[0]) | (row[2] == row[1]))
-                       | use_3 & ((row[3] == row[0]) | (row[3] == row[1]) | (row[3] == row[2]))
-                       | use_4 & ((row[4] == row[0]) | (row[4] == row[1]) | (row[4] == row[2]) | (row[4] == row[3]));
-  wire       chal_ok = len_ok & parity_ok & ~duplicate;
-
-  // ---- write order: the smallest challenged row not yet written (for distinct rows, the smallest
-  // above the last one written), from a min tree of four compares; entries are {found, slot, row}.
-  function automatic logic [9:0] lower(input logic [9:0] x, input logic [9:0] y);
-    lower = (x[9] & (~y[9] | (x[3:0] < y[3:0]))) ? x : y;
-  endfunction
-
-  wire [4:0] unwritten = ~written & {use_4, use_3, use_2, 2'b11};
-  wire [9:0] lower_01  = lower({unwritten[0], 5'b00001, row[0]}, {unwritten[1], 5'b00010, row[1]});
-  wire [9:0] lower_23  = lower({unwritten[2], 5'b00100, row[2]}, {unwritten[3], 5'b01000, row[3]});
-  wire [9:0] lower_all = lower(lower(lower_01, lower_23), {unwritten[4], 5'b10000, row[4]});
-  wire       next_found = lower_all[9];
-  wire [4:0] next_slot  = lower_all[8:4];  // one-hot
-  wire [3:0] next_row   = lower_all[3:0];
-
-  // selftest: pairs (0,2) (1,3) (4,6) ... (13,15) step addr_a with bit 1 skipped, reads step by 1
-  wire        pair_mode = (op != OP_R2);  // the write steps: op is OP_NONE (first) or OP_W1
-  wire [3:0]  st_inc    = {addr_a[3:2], addr_a[1] | pair_mode, addr_a[0]} + 4'd1;
-  wire [3:0]  st_next   = {st_inc[3:2], st_inc[1] & ~pair_mode, st_inc[0]};
-  wire        pair_last = addr_a[3] & addr_a[2] & addr_a[0];  // (13,15) written; st_next is row 0
-
-  always_comb begin
-    state_d      = state;
-    addr_a_d     = addr_a;
-    addr_b_d     = addr_b;
-    en_b_d       = en_b;
-    wake_count_d = wake_count;
-    last_d       = last;
-    valid_d      = valid;
-    load_chal  = 1'b0;
-    write_next = 1'b0;
-    shift_rows = 1'b0;
-    read_done  = 1'b0;
-    capture    = 1'b0;
-
-    // operation sequencer; a new operation below overrides
-    case (op)
-      OP_W0:   op_d = OP_W1;
-      OP_S0:   op_d = OP_S1;
-      OP_S1:   op_d = OP_S2;
-      OP_R0:   op_d = OP_R1;
-      OP_R1:   op_d = OP_R2;
-      default: op_d = OP_NONE;
-    endcase
-
-    case (state)
-      SLEEP: begin
-        wake_count_d = 3'd1;  // the cycle in which sleep falls counts
-        if (awake) state_d = WAKE;
-      end
-
-      WAKE:
-        if (wake_count == 3'(WAKE_CYCLES - 1)) state_d = IDLE;
-        else wake_count_d = wake_count + 3'd1;
-
-      IDLE:
-        if (start) begin
-          load_chal = 1'b1;
-          valid_d   = 1'b0;
-          if (selftest) begin
-            state_d  = SELFTEST;
-            addr_a_d = 4'hf;  // st_next wraps to pair (0,2)
-          end else state_d = CHECK;
-        end
-
-      CHECK:
-        if (!chal_ok) state_d = IDLE;
-        else begin
-          state_d    = CHALLENGE;
-          op_d       = OP_W0;
-          addr_a_d   = next_row;
-          en_b_d     = 1'b0;
-          write_next = 1'b1;
-        end
-
-      CHALLENGE:
-        case (op)
-          OP_W1, OP_S2:
-            if (op == OP_W1 && next_found) begin
-              op_d       = OP_W0;
-              addr_a_d   = next_row;
-              write_next = 1'b1;
-            end else if (op == OP_S2 && last == 3'd0) begin
-              op_d     = OP_R0;  // read the final row, left in slot 0 by the last shift
-              addr_a_d = short_a;
-              en_b_d   = 1'b0;
-            end else begin
-              op_d       = OP_S0;  // step i: row i-1 on port A, row i on port B
-              addr_a_d   = short_a;
-              addr_b_d   = short_b;
-              en_b_d     = 1'b1;
-              shift_rows = 1'b1;
-              last_d     = last - 3'd1;
-            end
-          OP_R2: begin
-            capture = 1'b1;
-            valid_d = 1'b1;
-            state_d = IDLE;
-          end
-          OP_NONE: state_d = SLEEP;  // unreachable: no operation in progress
-          default: ;
-        endcase
-
-      SELFTEST:
-        case (op)
-          OP_NONE, OP_W1: begin
-            addr_a_d = st_next;
-            if (op == OP_W1 && pair_last) begin
-              op_d   = OP_R0;
-              en_b_d = 1'b0;
-            end else begin
-              op_d     = OP_W0;
-              addr_b_d = st_next | 4'b0010;
-              en_b_d   = 1'b1;
-            end
-          end
-          OP_R2: begin
-            read_done = 1'b1;
-            if (addr_a == 4'hf) begin
-              capture = 1'b1;
-              valid_d = 1'b1;
-              state_d = IDLE;
-            end else begin
-              op_d     = OP_R0;
-              addr_a_d = st_next;
-            end
-          end
-          default: ;
-        endcase
-
-      default: state_d = SLEEP;
-    endcase
-  end
-
-  // ---- registers into the gated domain, cleared from pd
-  always_ff @(posedge clk or negedge awake_clr_n)
-    if (!awake_clr_n) begin
-      state      <= SLEEP;
-      op         <= OP_NONE;
-      addr_a     <= 4'd0;
-      addr_b     <= 4'd0;
-      en_b       <= 1'b0;
-      wd         <= 1'b0;
-      wake_count <= 3'd0;
-    end else begin
-      state      <= state_d;
-      op         <= op_d;
-      addr_a     <= addr_a_d;
-      addr_b     <= addr_b_d;
-      en_b       <= en_b_d;
-      wd         <= awake & (bg ^ addr_a_d[0]);  // data for row addr_a, used only while wen is high
-      wake_count <= wake_count_d;
-    end
-
-  // preb/eqb, wl_en and wen switch on both clock edges. Each is the XOR of a posedge and a negedge
-  // flop (a double-edge register): clocked, only one input of the XOR moves at a time, so no glitch.
-  // Bits: {preb, wl_en, wen}.
-  function automatic logic [2:0] high_half(input op_t phase);  // levels from the rising edge
-    case (phase)
-      OP_W0, OP_W1: high_half = 3'b101;
-      OP_S1, OP_S2, OP_R1: high_half = 3'b110;
-      OP_R2:        high_half = 3'b100;
-      default:      high_half = 3'b000;
-    endcase
-  endfunction
-
-  function automatic logic [3:0] low_half(input op_t phase);  // {preb, wl_en, wen, saen} from the falling edge
-    case (phase)
-      OP_W0:               low_half = 4'b1110;
-      OP_S0, OP_S2, OP_R0: low_half = 4'b1000;
-      OP_S1:               low_half = 4'b1100;
-      OP_R1:               low_half = 4'b1101;
-      default:             low_half = 4'b0000;
-    endcase
-  endfunction
-
-  logic [2:0] edge_rise, edge_fall;
-  logic [3:0] low_now;
-  assign low_now = low_half(op);
-
-  always_ff @(posedge clk or negedge awake_clr_n)
-    if (!awake_clr_n) edge_rise <= 3'b000;
-    else              edge_rise <= high_half(op_d) ^ edge_fall;
-
-  always_ff @(negedge clk or negedge awake_clr_n)
-    if (!awake_clr_n) begin
-      edge_fall <= 3'b000;
-      saen      <= 1'b0;
-    end else begin
-      edge_fall <= low_now[3:1] ^ edge_rise;
-      saen      <= low_now[0];
-    end
-
-  // The two flops of a pair clear at slightly different times, so their XOR alone could pulse on pd:
-  // the clear net gates the last stage and holds each output at 0 (scripts/synth_ctrl.tcl proves it).
-  (* keep *) wire [2:0] double_edge = edge_rise ^ edge_fall;
-  assign preb  = double_edge[2] & awake_clr_n;
-  assign eqb   = double_edge[2] & awake_clr_n;
-  assign wl_en = double_edge[1] & awake_clr_n;
-  assign wen   = double_edge[0] & awake_clr_n;
-
-  assign ready = (state == IDLE);
-
-  // ---- always-on registers, cleared by reset only (valid and response hold through sleep)
-  // A selftest read lands in rows[15:0] (the rows are not needed then): the OR of its error columns
-  // with those of the rows before it. A challenge read goes straight to the response.
-  (* keep *) wire [15:0] sa_iso = sa_out & {16{awake}};  // isolation: first gate on each sa_out
-  wire        selftest_read = (state == SELFTEST);
-  wire        exp_even = selftest_read & (bg ^ addr_a[0]);  // cell (r, c) holds bg ^ r[0] ^ c[0]
-  wire [15:0] expected = {8{selftest_read & ~exp_even, exp_even}};
-  wire        keep_mask = selftest_read & (addr_a != 4'd0);
-  wire [15:0] read_word = (sa_iso ^ expected) | (rows[15:0] & {16{keep_mask}});
-
-  always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      bg       <= 1'b0;
-      last     <= 3'd0;
-      rows     <= 20'd0;
-      response <= 16'd0;
-      valid    <= 1'b0;
-      written  <= 5'd0;
-    end else begin
-      valid <= valid_d;
-      last  <= last_d;
-      if (load_chal) written <= 5'd0;
-      else if (write_next) written <= written | next_slot;
-      if (load_chal) begin
-        bg   <= chal_bg;
-        last <= chal_len - 3'd1;
-        rows <= chal_rows;
-      end else if (shift_rows) rows <= {4'd0, rows[19:4]};
-      else if (read_done) rows[15:0] <= read_word;
-      if (capture) response <= read_word;
-    end
+  knotrow_ctrl_gated u_gated (
+    .clk, .gated_rst_n, .start, .chal_bg, .chal_len, .chal_rows, .selftest, .sa_out,
+    .g_ready, .g_capture, .g_word, .g_done, .g_accept,
+    .preb, .eqb, .wl_en, .wen, .wd, .saen, .addr_a, .addr_b, .en_b
+  );
 
 endmodule

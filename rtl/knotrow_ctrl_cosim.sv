@@ -1,5 +1,7 @@
-// Wrapper of the synthesised controller netlist for ngspice's d_cosim (Icarus). Its ports run in order, each
-// from its MSB, as the d_cosim node lists do; Icarus's d_cosim carries at most 32 bits a port, so each side is split.
+// Wrapper of the synthesised controller netlist (knotrow_ctrl with its parts u_aon and u_gated, hierarchy kept) for
+// ngspice's d_cosim (Icarus). The parts' supplies are not modelled here: their pin cells in cells/knotrow_ctrl_logic.spice
+// sit on vddc and vddl. Its ports run in order, each from its MSB, as the d_cosim node lists do; Icarus's d_cosim
+// carries at most 32 bits a port, so each side is split.
 // d_cosim starts every output at 0 for the operating point, so sleep, whose reset level is 1, crosses as sleep_n
 // and an inverting pin cell restores it: the operating point then has the header off, as the chip has from reset.
 `timescale 1ns/10ps

@@ -77,15 +77,32 @@ def load_top(path, top_name):
     return tops[0], modules[tops[0]], modules
 
 
-def convert(json_path, cells_path, top_name=None):
+def is_design_module(modules, ctype):
+    """A module of the design (synthesised with the hierarchy kept), not a library cell's black box."""
+    info = modules.get(ctype)
+    if not isinstance(info, dict) or "cells" not in info:
+        return False
+    return not int(str(info.get("attributes", {}).get("blackbox", "0")), 2)
+
+
+def convert(json_path, cells_path, top_name=None, rails=None):
+    """Flattens the top module into (top, port nets, [(instance, nodes, cell type)]). A submodule's cells are named
+    and their internal nets prefixed by the instance path; rails maps a module's name to the supply net its cells
+    (and those of the modules below it) run on, in place of vdd."""
     top, module, modules = load_top(json_path, top_name)
     cell_pins = read_subckt_pins(cells_path)
+    rails = dict(rails or {})
+    for name, rail in rails.items():
+        if not is_design_module(modules, name):
+            raise NetlistError(f"--rail {name}={rail}: no module {name} in {json_path}")
+        if rail in SUPPLY_PINS.values():
+            raise NetlistError(f"--rail {name}={rail}: {rail} is already a supply of the top")
+    used = set(SUPPLY_PINS.values()) | set(rails.values())
     for key in ("ports", "cells", "netnames"):
         if not isinstance(module.get(key), dict):
             raise NetlistError(f"module {top} has no '{key}'")
 
     net_of_bit = {}
-    used = set(SUPPLY_PINS.values())
     port_nets = []
     for port, info in module["ports"].items():
         bits = info.get("bits")
@@ -107,66 +124,84 @@ def convert(json_path, cells_path, top_name=None):
             used.add(name)
             port_nets.append(name)
 
-    # internal nets: the shortest visible Yosys name of each bit, else n<bit>
-    visible_name = {}
-    for name, info in sorted(module["netnames"].items()):
-        if info.get("hide_name", 0):
-            continue
-        bits = info.get("bits", [])
-        for i, bit in zip(bit_names(bits, info.get("offset", 0), info.get("upto", 0)), bits):
-            if not isinstance(bit, int) or bit in net_of_bit:
-                continue
-            plain = plain_name(name) if len(bits) == 1 else f"{plain_name(name)}_{i}"
-            if bit not in visible_name or (len(plain), plain) < (len(visible_name[bit]), visible_name[bit]):
-                visible_name[bit] = plain
-
-    def net(bit):
-        if not isinstance(bit, int):
-            raise NetlistError(f"constant '{bit}' on a cell pin: map constants to tie cells")
-        if bit not in net_of_bit:
-            name = visible_name.get(bit, f"n{bit}")
-            if name in used:
-                name = f"{name}_n{bit}"
-            net_of_bit[bit] = name
-            used.add(name)
-        return net_of_bit[bit]
-
     instances = []
-    for cell_name, cell in sorted(module["cells"].items()):
-        ctype = str(cell.get("type", "")).lstrip("\\")
-        if ctype not in cell_pins:
-            raise NetlistError(f"cell {cell_name}: type {ctype or '?'} has no .subckt in {cells_path}")
-        conns = cell.get("connections", {})
-        dirs = cell.get("port_directions") or modules.get(ctype, {}).get("ports", {})
-        pins = cell_pins[ctype]
-        for pin in conns:
-            if pin not in pins:
-                raise NetlistError(f"cell {cell_name} ({ctype}): pin {pin} is not a port of the .subckt")
-        inst = "X" + plain_name(cell_name, lead="")
-        nodes = []
-        for pin in pins:
-            if pin in SUPPLY_PINS:
-                if pin in conns:
-                    raise NetlistError(f"cell {cell_name} ({ctype}): supply pin {pin} is wired in the netlist")
-                nodes.append(SUPPLY_PINS[pin])
-                continue
-            bits = conns.get(pin)
-            if bits is None:
-                direction = dirs.get(pin)
-                if isinstance(direction, dict):
-                    direction = direction.get("direction")
-                if direction != "output":
-                    raise NetlistError(f"cell {cell_name} ({ctype}): input pin {pin} is not connected")
-                name = plain_name(f"nc_{cell_name}_{pin}")
-                used.add(name)
-                nodes.append(name)
-                continue
-            if len(bits) != 1:
-                raise NetlistError(f"cell {cell_name} ({ctype}): pin {pin} has {len(bits)} bits")
-            nodes.append(net(bits[0]))
-        instances.append((inst, nodes, ctype))
 
-    return top, port_nets, instances
+    def flatten(mod_name, mod, net_of_bit, prefix, supply):
+        # internal nets: the shortest visible Yosys name of each bit, else n<bit>, after the instance path
+        visible_name = {}
+        for name, info in sorted(mod.get("netnames", {}).items()):
+            if info.get("hide_name", 0):
+                continue
+            bits = info.get("bits", [])
+            for i, bit in zip(bit_names(bits, info.get("offset", 0), info.get("upto", 0)), bits):
+                if not isinstance(bit, int) or bit in net_of_bit:
+                    continue
+                plain = plain_name(name) if len(bits) == 1 else f"{plain_name(name)}_{i}"
+                if bit not in visible_name or (len(plain), plain) < (len(visible_name[bit]), visible_name[bit]):
+                    visible_name[bit] = plain
+
+        def net(bit):
+            if not isinstance(bit, int):
+                raise NetlistError(f"constant '{bit}' on a cell pin: map constants to tie cells")
+            if bit not in net_of_bit:
+                name = prefix + visible_name.get(bit, f"n{bit}")
+                if name in used:
+                    name = f"{name}_n{bit}"
+                net_of_bit[bit] = name
+                used.add(name)
+            return net_of_bit[bit]
+
+        for cell_name, cell in sorted(mod.get("cells", {}).items()):
+            ctype = str(cell.get("type", "")).lstrip("\\")
+            conns = cell.get("connections", {})
+            if is_design_module(modules, ctype):
+                child = modules[ctype]
+                child_nets = {}
+                for port, info in child.get("ports", {}).items():
+                    bits = conns.get(port)
+                    if bits is None or len(bits) != len(info.get("bits", [])):
+                        raise NetlistError(f"instance {prefix}{cell_name} ({ctype}): port {port} not fully connected")
+                    for child_bit, bit in zip(info["bits"], bits):
+                        name = net(bit)
+                        if child_nets.get(child_bit, name) != name:
+                            raise NetlistError(f"module {ctype}: ports {child_nets[child_bit]} and {name} are one net")
+                        child_nets[child_bit] = name
+                flatten(ctype, child, child_nets, f"{prefix}{plain_name(cell_name)}_", rails.get(ctype, supply))
+                continue
+            if ctype not in cell_pins:
+                raise NetlistError(f"cell {cell_name}: type {ctype or '?'} has no .subckt in {cells_path}")
+            dirs = cell.get("port_directions") or modules.get(ctype, {}).get("ports", {})
+            pins = cell_pins[ctype]
+            for pin in conns:
+                if pin not in pins:
+                    raise NetlistError(f"cell {cell_name} ({ctype}): pin {pin} is not a port of the .subckt")
+            inst = "X" + prefix + plain_name(cell_name, lead="")
+            nodes = []
+            for pin in pins:
+                if pin in SUPPLY_PINS:
+                    if pin in conns:
+                        raise NetlistError(f"cell {cell_name} ({ctype}): supply pin {pin} is wired in the netlist")
+                    nodes.append(supply if SUPPLY_PINS[pin] == "vdd" else SUPPLY_PINS[pin])
+                    continue
+                bits = conns.get(pin)
+                if bits is None:
+                    direction = dirs.get(pin)
+                    if isinstance(direction, dict):
+                        direction = direction.get("direction")
+                    if direction != "output":
+                        raise NetlistError(f"cell {cell_name} ({ctype}): input pin {pin} is not connected")
+                    name = prefix + plain_name(f"nc_{cell_name}_{pin}")
+                    used.add(name)
+                    nodes.append(name)
+                    continue
+                if len(bits) != 1:
+                    raise NetlistError(f"cell {cell_name} ({ctype}): pin {pin} has {len(bits)} bits")
+                nodes.append(net(bits[0]))
+            instances.append((inst, nodes, ctype))
+
+    flatten(top, module, net_of_bit, "", "vdd")
+    supplies = ["vdd"] + sorted(set(rails.values()), key=list(rails.values()).index) + ["vss"]
+    return top, port_nets, instances, supplies
 
 
 def wrap(words, first):
@@ -180,12 +215,14 @@ def wrap(words, first):
     return lines
 
 
-def write_spice(path, json_path, top, port_nets, instances):
+def write_spice(path, json_path, top, port_nets, instances, supplies=("vdd", "vss"), rails=None):
     out = [
         f"* {top}: kit standard cells, generated by scripts/ctrl_to_spice.py from {os.path.basename(json_path)}",
         "* Do not edit: regenerate from the RTL.",
     ]
-    out += wrap(port_nets + ["vdd", "vss"], f".subckt {top}")
+    for name, rail in (rails or {}).items():
+        out.append(f"* the cells of module {name} run on {rail}, the others on vdd")
+    out += wrap(port_nets + list(supplies), f".subckt {top}")
     for inst, nodes, ctype in instances:
         out += wrap(nodes + [ctype], inst)
     out.append(f".ends {top}")
@@ -201,10 +238,18 @@ def main(argv=None):
     ap.add_argument("output", help="SPICE file to write")
     ap.add_argument("--cells", default=default_cells, help="kit standard-cell SPICE library")
     ap.add_argument("--top", help="top module (default: the one Yosys marked top)")
+    ap.add_argument("--rail", action="append", default=[], metavar="MODULE=NET",
+                    help="run the cells of MODULE on supply NET (a pin of the subcircuit after vdd); repeatable")
     args = ap.parse_args(argv)
     try:
-        top, ports, instances = convert(args.netlist, args.cells, args.top)
-        write_spice(args.output, args.netlist, top, ports, instances)
+        rails = {}
+        for item in args.rail:
+            name, sep, rail = item.partition("=")
+            if not sep or not name or not re.fullmatch(r"[a-z][a-z0-9_]*", rail):
+                raise NetlistError(f"--rail {item}: give MODULE=net, the net in lower case")
+            rails[name] = rail
+        top, ports, instances, supplies = convert(args.netlist, args.cells, args.top, rails)
+        write_spice(args.output, args.netlist, top, ports, instances, supplies, rails)
     except NetlistError as e:
         print(f"ctrl_to_spice: error: {e}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ out=${SIGNOFF_DIR:-build/logic}
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$out"
 [ -f build/ctrl/knotrow_ctrl.v ] || { echo "logic_figures: build/ctrl/knotrow_ctrl.v missing (make ctrl)" >&2; exit 1; }
-iverilog -g2012 -o "$out/reset_rtl.vvp" tests/ctrl_reset_tb.sv rtl/knotrow_ctrl.sv
+iverilog -g2012 -o "$out/reset_rtl.vvp" tests/ctrl_reset_tb.sv rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl.sv
 iverilog -g2012 -o "$out/reset_gl.vvp" tests/ctrl_reset_tb.sv build/ctrl/knotrow_ctrl.v \
   "$stdcell/sg13g2_stdcell.v" "$stdcell/sg13g2_udp.v" 2> "$out/iverilog_gl.log"
 worst=0 failed=0

@@ -1,5 +1,7 @@
-# Synthesis of rtl/knotrow_ctrl.sv onto sg13g2_stdcell (typical Liberty) for the transistor-level benches.
-# Run from the repository root: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
+# Synthesis of the controller (rtl/knotrow_ctrl.sv and its two parts) onto sg13g2_stdcell (typical Liberty) for the
+# transistor-level benches. The hierarchy is kept: every cell of knotrow_ctrl_aon runs on vddc and every cell of
+# knotrow_ctrl_gated on vddl (scripts/ctrl_to_spice.py gives each module its supply), and nothing is optimised across
+# the isolation. Run from the repository root: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
 yosys -import
 
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -16,9 +18,9 @@ set dont_use {}
 foreach cell $excluded { lappend dont_use -dont_use $cell }
 
 read_liberty -lib $liberty
-read_verilog -sv rtl/knotrow_ctrl.sv
+read_verilog -sv rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl.sv
 hierarchy -check -top knotrow_ctrl
-synth -top knotrow_ctrl -flatten -nofsm   ;# keep the coded state assignment: ready decodes IDLE
+synth -top knotrow_ctrl -nofsm   ;# no -flatten: one supply a module; keep the coded states: ready decodes IDLE
 dfflibmap -liberty $liberty {*}$dont_use
 abc -liberty $liberty {*}$dont_use
 opt_clean
@@ -42,12 +44,25 @@ if {[regexp {\massign\M} $netlist]} {
   error "assign statement left in $out_dir/knotrow_ctrl.v"
 }
 
-# pd alone holds the double-edge outputs at 0 whatever state their two flops are in, so flops that
-# clear at slightly different times cannot pulse them: proved on the written netlist, flops cut out
+# The gated part's reset alone holds the double-edge outputs at 0 whatever state their two flops are in, so flops
+# that clear at slightly different times, or power up in any state while vddl ramps, cannot pulse them: proved on
+# the written netlist's gated module, its flops cut out (their outputs free)
 design -reset
 read_liberty -ignore_miss_func $liberty
 read_verilog $out_dir/knotrow_ctrl.v
-hierarchy -top knotrow_ctrl
+hierarchy -top knotrow_ctrl_gated
 flatten
 delete t:\$_DFF_*
-sat -set pd 1 -prove preb 0 -prove eqb 0 -prove wl_en 0 -prove wen 0 -verify
+select -assert-none t:\$_DFF* t:\$_DLATCH* t:\$_SR*
+sat -set gated_rst_n 0 -prove preb 0 -prove eqb 0 -prove wl_en 0 -prove wen 0 -verify
+
+# wake_done (the gated part's reset and the isolation enable) is cleared by awake_clr_n = rst_sync_n & ~pd, so it
+# falls with pd at once: the one flop driving wake_done has its RESET_B on awake_clr_n
+design -reset
+read_liberty -lib $liberty
+read_verilog $out_dir/knotrow_ctrl.v
+hierarchy -top knotrow_ctrl
+yosys cd knotrow_ctrl_aon
+select -assert-count 1 w:wake_done {%ci1:+[Q]} t:sg13g2_df* %i
+select -assert-count 1 w:wake_done {%ci1:+[Q]} t:sg13g2_df* %i w:awake_clr_n {%co1:+[RESET_B]} %i
+yosys cd ..

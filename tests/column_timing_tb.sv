@@ -25,22 +25,21 @@ module column_timing_tb;
     repeat (2) @(negedge clk);
     pd = 1'b0;
     start = 1'b1;  // taken at the first ready edge
-    @(posedge valid);
-    @(negedge clk) start = 1'b0;
+    @(posedge valid) start = 1'b0;  // valid rises at the falling edge after the capture edge
     repeat (4) @(negedge clk);
     selftest = 1'b1;
     start = 1'b1;
     @(posedge clk);
     @(negedge clk) start = 1'b0;
-    @(posedge valid);
-    repeat (4) @(negedge clk);
+    @(posedge valid);  // at a falling edge: three more take the place of the four after the capture edge
+    repeat (3) @(negedge clk);
     selftest = 1'b0;
     chal_bg = 1'b1;
     chal_rows = 20'h00089;  // row 9 then row 8: written in ascending order, 8 read
     start = 1'b1;
     @(posedge clk);
     @(negedge clk) start = 1'b0;
-    @(posedge valid);
+    @(posedge valid);  // half a cycle after the capture edge: four rising edges end where they ended before
     repeat (4) @(posedge clk);
     $finish;
   end

@@ -1,5 +1,6 @@
 // Plays the full-macro benches' challenge schedule (a plan file that tests/test_plan.py writes) into the
-// controller RTL and reports, per start, whether it was accepted and when valid rose, in clock cycles.
+// controller RTL and reports, per start, whether it was accepted and when valid rose (the capture edge before it), in
+// clock cycles.
 `timescale 1ns/10ps
 module ctrl_plan_tb;
   logic        clk = 1'b0, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
@@ -19,7 +20,7 @@ module ctrl_plan_tb;
   int  file, pd_cycle, start_cycle, held, bg, len, rows, st, code, last_valid = 0;
   string path;
   always @(posedge clk) begin
-    if (valid && !last_valid) $display("valid_rise %0d", cycle - 1);  // the edge index it rose on
+    if (valid && !last_valid) $display("valid_rise %0d", cycle - 1);  // the capture edge: valid rose half a cycle after it
     last_valid <= valid;
   end
 

@@ -96,6 +96,7 @@ module ctrl_reset_tb;
 
     start_challenge;
     wait_ready("challenge");
+    @(negedge clk) #0.1;  // valid rises at the falling edge after the capture edge, where ready rose
     check(valid === 1'b1 && response === sa_out, $sformatf("challenge: valid %b response %h", valid, response));
 
     // pd cuts the next one 1 ns after a rising clock edge, 1.5 ns before the falling one: the gated outputs

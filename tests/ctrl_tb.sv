@@ -247,8 +247,84 @@ module ctrl_tb;
     end
   endtask
 
+  // pd rising at 50 ps steps from 0.5 ns before the capture edge of a 2-row challenge to 0.5 ns after the
+  // falling edge that follows it (where valid rises): valid = 1 must come with the complete new word, and
+  // valid = 0 with the word held before or the complete new word, never a mix or an unknown.
+  task automatic run_capture_sweep();
+    realtime pd_fall_at, offset;
+    logic [15:0] held_word, want;
+    logic [19:0] rows;
+    logic bg;
+    int steps = 0, valid_high = 0;
+    for (int k = 0; k <= 70; k++) begin
+      offset = -0.5 + 0.05 * k;  // from the capture edge; its falling edge is at +2.5
+      bg = steps[0];  // alternate the background so the held word differs from the new one
+      rows = bg ? 20'h000c9 : 20'h00043;
+      want = expected_response(bg, 2, rows);
+      held_word = response;
+      @(negedge clk);
+      check(ready === 1'b1, "capture sweep: not ready");
+      start = 1'b1; chal_bg = bg; chal_len = 3'd2; chal_rows = rows; selftest = 1'b0;
+      @(posedge clk);  // E0
+      fork #2.5 start = 1'b0; join_none
+      repeat (challenge_cycles(2) - 1) @(posedge clk);
+      #(5.0 + offset) pd = 1'b1;  // the next rising edge captures
+      wait_cycles(3);
+      check((^{valid, response}) !== 1'bx, $sformatf("capture sweep %.2f ns: valid %b response %h", offset, valid, response));
+      if (valid === 1'b1) begin
+        valid_high++;
+        check(response === want, $sformatf("capture sweep %.2f ns: valid with response %h, want %h", offset, response, want));
+      end else
+        check(response === held_word || response === want,
+              $sformatf("capture sweep %.2f ns: response %h is neither %h nor %h", offset, response, held_word, want));
+      if (offset > 2.6) check(valid === 1'b1, $sformatf("capture sweep %.2f ns: pd after valid rose cleared it", offset));
+      if (offset < 0.0) check(valid === 1'b0, $sformatf("capture sweep %.2f ns: pd before the capture edge gave valid", offset));
+      wake_up(pd_fall_at);
+      steps++;
+    end
+    $display("capture sweep: %0d pd times, valid held 1 in %0d", steps, valid_high);
+  endtask
+
+`ifndef GATE_LEVEL
+  // Every gated flop set to X while asleep (its supply is off, so it powers up in any state); the wake-up and
+  // a challenge after it must show no X on any output or gated flop: each one is cleared by gated_rst_n.
+  task automatic deposit_gated_x();
+    force dut.u_gated.state[0] = 1'bx; force dut.u_gated.state[1] = 1'bx;  // enums: bit by bit
+    force dut.u_gated.op[0] = 1'bx;    force dut.u_gated.op[1] = 1'bx;
+    force dut.u_gated.op[2] = 1'bx;    force dut.u_gated.op[3] = 1'bx;
+    force dut.u_gated.addr_a = 'x;    force dut.u_gated.addr_b = 'x;
+    force dut.u_gated.en_b = 'x;      force dut.u_gated.wd = 'x;
+    force dut.u_gated.bg = 'x;        force dut.u_gated.last = 'x;
+    force dut.u_gated.rows = 'x;      force dut.u_gated.written = 'x;
+    force dut.u_gated.g_done = 'x;    force dut.u_gated.saen = 'x;
+    force dut.u_gated.edge_rise = 'x; force dut.u_gated.edge_fall = 'x;
+    #0.01;
+    release dut.u_gated.state[0];  release dut.u_gated.state[1];
+    release dut.u_gated.op[0];     release dut.u_gated.op[1];
+    release dut.u_gated.op[2];     release dut.u_gated.op[3];
+    release dut.u_gated.addr_a;    release dut.u_gated.addr_b;
+    release dut.u_gated.en_b;      release dut.u_gated.wd;
+    release dut.u_gated.bg;        release dut.u_gated.last;
+    release dut.u_gated.rows;      release dut.u_gated.written;
+    release dut.u_gated.g_done;    release dut.u_gated.saen;
+    release dut.u_gated.edge_rise; release dut.u_gated.edge_fall;
+  endtask
+
+  function automatic bit gated_flops_known();
+    return (^{dut.u_gated.state, dut.u_gated.op, dut.u_gated.addr_a, dut.u_gated.addr_b, dut.u_gated.en_b,
+               dut.u_gated.wd, dut.u_gated.bg, dut.u_gated.last, dut.u_gated.rows, dut.u_gated.written,
+               dut.u_gated.g_done, dut.u_gated.saen, dut.u_gated.edge_rise, dut.u_gated.edge_fall}) !== 1'bx;
+  endfunction
+`endif
+
+  wire [33:0] all_outputs = {response, valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b};
+  bit  x_watch = 0;
+  int  x_seen = 0;
+  always @(clk or all_outputs) if (x_watch && (^all_outputs) === 1'bx) x_seen++;  // ^ of any X or Z bit is X
+
   // One start strobe. Returns the rising edges from the accepting edge E0 to the edge at which ready
-  // comes back, and to the edge at which valid rose (0 if it stayed low).
+  // comes back (the capture edge), and that count again if valid rose at the falling edge after it (0 if it
+  // stayed low). Returns 0.1 ns after that falling edge.
   task automatic apply_challenge(input logic bg, input int len, input logic [19:0] rows, input logic st,
                        output int cycles, output int valid_cycles);
     @(negedge clk);
@@ -266,6 +342,11 @@ module ctrl_tb;
       if (valid === 1'b1 && valid_cycles == 0) valid_cycles = cycles;
     end
     check(ready === 1'b1, "ready did not return");
+    // valid rises at the falling edge after the capture edge (where ready rose), never with it
+    check(valid_cycles == 0, $sformatf("valid rose at rising edge %0d after E0, with or before ready", valid_cycles));
+    @(negedge clk);
+    #0.1;
+    if (valid === 1'b1 && valid_cycles == 0) valid_cycles = cycles;
   endtask
 
   task automatic run_challenge(input logic bg, input int len, input logic [19:0] rows, input string name,
@@ -386,6 +467,7 @@ module ctrl_tb;
         @(negedge clk);
         cycles++;
       end
+      #0.1;  // valid rises at this falling edge
       check(valid === 1'b1 && response === expected_response(1'b0, 3, 20'h00a50), "start while busy changed the result");
       check(array.events == want, $sformatf("start while busy: events '%s'", array.events));
     end
@@ -420,6 +502,24 @@ module ctrl_tb;
     check(valid === 1'b0 && response === held, "pd abort: valid or response changed at wake-up");
     run_abort_sweep(held);
     run_challenge(1'b1, 5, 20'h9e5c1, "5-row after abort", cycles);
+    run_capture_sweep();
+
+`ifndef GATE_LEVEL
+    // unknown gated flops through sleep: cleared by gated_rst_n before the wake-up lets them run
+    @(negedge clk) pd = 1'b1;
+    wait_cycles(2);
+    check(sleep === 1'b1, "X deposit: not asleep");
+    deposit_gated_x();
+    check(!gated_flops_known(), "X deposit: the deposit did not take");
+    wait_cycles(3);  // in RTL a held asynchronous clear acts at a clock edge; on silicon at once
+    x_watch = 1;     // from here on, through the wake-up and a challenge, no output may be unknown
+    wake_up(pd_fall_at);
+    check(gated_flops_known(), "X deposit: a gated flop still unknown at ready");
+    run_challenge(1'b0, 3, 20'h00e27, "3-row after an X deposit", cycles);
+    check(gated_flops_known(), "X deposit: a gated flop unknown after a challenge");
+    x_watch = 0;
+    check(x_seen == 0, $sformatf("X deposit: an output was unknown at %0d samples", x_seen));
+`endif
 
     // selftest, both backgrounds, then with one bad cell
     run_selftest(1'b0, 16'h0000, "selftest bg 0");

@@ -6,6 +6,7 @@ out=build/tests
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$out"
 passed=0 failed=0
+ctrl_rtl="rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl.sv"  # the top and its two parts
 
 run() {  # run NAME COMMAND...: one test, its output kept in build/tests/NAME.log
   local name=$1; shift
@@ -25,21 +26,27 @@ run unit_plan python3 -m unittest -v tests.test_plan
 run unit_column_timing python3 -m unittest -v tests.test_column_timing
 run unit_statistics_timing python3 -m unittest -v tests.test_statistics_timing
 run unit_measure_ngspice python3 -m unittest -v tests.test_measure_ngspice
+run unit_model_bench python3 -m unittest -v tests.test_model_bench
+run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
+run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
 
-iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv rtl/knotrow_ctrl.sv
-iverilog -g2012 -o "$out/ctrl_reset_rtl.vvp" tests/ctrl_reset_tb.sv rtl/knotrow_ctrl.sv
+iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv $ctrl_rtl
+iverilog -g2012 -o "$out/ctrl_reset_rtl.vvp" tests/ctrl_reset_tb.sv $ctrl_rtl
+# the netlist view: GATE_LEVEL leaves out the X deposit into the RTL's gated registers (a netlist flop's state is inside
+# the kit's UDP); tests/test_ctrl_netlist.py checks instead that every gated flop is cleared by gated_rst_n
 for tb in ctrl_tb ctrl_reset_tb; do
-  iverilog -g2012 -o "$out/${tb}_gl.vvp" "tests/$tb.sv" build/ctrl/knotrow_ctrl.v "$stdcell/sg13g2_stdcell.v" "$stdcell/sg13g2_udp.v" 2> "$out/${tb}_gl.iverilog.log"
+  iverilog -g2012 -DGATE_LEVEL -o "$out/${tb}_gl.vvp" "tests/$tb.sv" build/ctrl/knotrow_ctrl.v "$stdcell/sg13g2_stdcell.v" "$stdcell/sg13g2_udp.v" 2> "$out/${tb}_gl.iverilog.log"
 done
 run ctrl_tb_rtl vvp -n "$out/ctrl_tb_rtl.vvp"
 run ctrl_reset_rtl vvp -n "$out/ctrl_reset_rtl.vvp"
 run ctrl_tb_netlist vvp -n "$out/ctrl_tb_gl.vvp"
 run ctrl_reset_netlist vvp -n "$out/ctrl_reset_tb_gl.vvp"
 
-# planted bugs: each patch, applied to a copy of the RTL, must make the controller bench report failures
+# planted bugs: each patch, applied to a copy of rtl/ (paths from the repository root), must make the controller
+# bench report failures
 for bug in tests/planted/*.patch; do
   name=planted_$(basename "$bug" .patch)
-  run "$name" bash -c "patch -s -o $out/$name.sv rtl/knotrow_ctrl.sv $bug && iverilog -g2012 -o $out/$name.vvp tests/ctrl_tb.sv $out/$name.sv && { vvp -n $out/$name.vvp > $out/$name.sim.log 2>&1; grep -E 'ctrl_tb: [1-9][0-9]* failures' $out/$name.sim.log; }"
+  run "$name" bash -c "rm -rf $out/$name && mkdir -p $out/$name && cp -r rtl $out/$name/ && patch -s -p0 -d $out/$name < $bug && (cd $out/$name && iverilog -g2012 -o $name.vvp ../../../tests/ctrl_tb.sv $ctrl_rtl) && { vvp -n $out/$name/$name.vvp > $out/$name.sim.log 2>&1; grep -E 'ctrl_tb: [1-9][0-9]* failures' $out/$name.sim.log; }"
 done
 
 # scripts/logic_figures.sh in a copy of what it reads, the netlist synthesised there from the copy's RTL: clean it
@@ -47,8 +54,8 @@ done
 logic_figures_case() {  # logic_figures_case DIR pass|fail [PATCH]
   local dir=$1 want=$2 bug=${3:-} root=$PWD status=0
   rm -rf "$dir" && mkdir -p "$dir/rtl" "$dir/tests" "$dir/scripts" "$dir/build/ctrl" || return 1
-  cp rtl/knotrow_ctrl.sv "$dir/rtl/" && cp tests/ctrl_reset_tb.sv "$dir/tests/" && cp scripts/synth_ctrl.tcl "$dir/scripts/" || return 1
-  if [ -n "$bug" ]; then patch -s "$dir/rtl/knotrow_ctrl.sv" "$bug" || return 1; fi
+  cp $ctrl_rtl "$dir/rtl/" && cp tests/ctrl_reset_tb.sv "$dir/tests/" && cp scripts/synth_ctrl.tcl "$dir/scripts/" || return 1
+  if [ -n "$bug" ]; then patch -s -p0 -d "$dir" < "$bug" || return 1; fi
   (cd "$dir" && yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl) || return 1
   (cd "$dir" && env -u SIGNOFF_DIR bash "$root/scripts/logic_figures.sh" > figures.txt 2> errors.txt) || status=$?
   cat "$dir/figures.txt" "$dir/errors.txt"
@@ -61,11 +68,27 @@ for bug in tests/planted/logic_figures/*.patch; do
   run "$name" logic_figures_case "$out/$name" fail "$bug"
 done
 
+# the logic bench around the timed model (scripts/logic_bench.sh) in a copy of what it reads: clean it reports
+# failures = 0; with the planted logic fault (the background written without the row's parity) failures above 0
+logic_bench_case() {  # logic_bench_case DIR pass|fail [PATCH]
+  local dir=$1 want=$2 bug=${3:-} root=$PWD
+  rm -rf "$dir" && mkdir -p "$dir" && cp -r rtl model "$dir/" || return 1
+  if [ -n "$bug" ]; then (cd "$dir" && patch -s -p0 < "$root/$bug") || return 1; fi
+  (cd "$dir" && SIGNOFF_DIR=out bash "$root/scripts/logic_bench.sh" > figures.txt) || return 1
+  cat "$dir/figures.txt"
+  if [ "$want" = pass ]; then grep -qx 'failures = 0' "$dir/figures.txt"; else grep -qE '^failures = [1-9][0-9]*$' "$dir/figures.txt"; fi
+}
+run logic_bench_clean logic_bench_case "$out/logic_bench_clean" pass
+run logic_bench_wd_no_row_parity logic_bench_case "$out/logic_bench_fault" fail tests/faults/wd_no_row_parity.patch
+# a model parameter file cut short must stop the bench, never read as a pass
+run logic_bench_bad_params bash -c "! (cd $out/logic_bench_clean && sed -i '/^end/d' out/logic_params.txt && vvp -n out/logic_tb.vvp +params=out/logic_params.txt | grep -qx 'failures = 0')"
+
 # the committed decks are what make_decks.py, make_column_rw.py (column_rw, column) and make_statistics_decks.py write now
 rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
 run decks_current bash -c "cd $out/decks && python3 make_decks.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run column_decks_current bash -c "cd $out/decks && python3 make_column_rw.py && for d in column_rw column; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber sequence; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
+run model_decks_current bash -c "cd $out/decks && python3 make_model_decks.py && for d in model_cell model_ramp; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 
 echo "tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -23,8 +23,9 @@ def rtl_trace():
     """[(time, {output: level})] in the middle of each half cycle, from tests/column_timing_tb.sv."""
     OUT.mkdir(parents=True, exist_ok=True)
     binary = OUT / "column_timing_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/column_timing_tb.sv"),
-                    str(ROOT / "rtl/knotrow_ctrl.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/column_timing_tb.sv")]
+                   + [str(ROOT / "rtl" / name) for name in ("knotrow_ctrl_aon.sv", "knotrow_ctrl_gated.sv", "knotrow_ctrl.sv")],
+                   check=True)
     text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     names = ("sleep", "preb", "eqb", "wen", "wl_en", "saen", "wd", "addr_a", "addr_b", "en_b", "ready")
     trace = []

@@ -1,5 +1,6 @@
-"""Tests of scripts/ctrl_to_spice.py: a hand-written netlist with a known SPICE answer, inputs that
-must fail, the kit library's pin orders, and the port order of the built controller netlist."""
+"""Tests of scripts/ctrl_to_spice.py: hand-written netlists with a known SPICE answer (one flat, one of two submodules
+on two supplies), inputs that must fail, the kit library's pin orders, and the port order of the built controller
+netlist."""
 
 import os
 import subprocess
@@ -19,10 +20,10 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import ctrl_to_spice  # noqa: E402
 
 
-def run(netlist, cells=TINY_CELLS):
+def run(netlist, cells=TINY_CELLS, extra=()):
     with tempfile.TemporaryDirectory() as tmp:
         out = os.path.join(tmp, "out.spice")
-        proc = subprocess.run([sys.executable, SCRIPT, netlist, out, "--cells", cells],
+        proc = subprocess.run([sys.executable, SCRIPT, netlist, out, "--cells", cells, *extra],
                               capture_output=True, text=True)
         text = None
         if os.path.exists(out):
@@ -36,6 +37,13 @@ class KnownAnswer(unittest.TestCase):
         proc, text = run(os.path.join(CASES, "tiny.json"))
         self.assertEqual(proc.returncode, 0, proc.stderr)
         with open(os.path.join(CASES, "tiny_expected.spice")) as f:
+            self.assertEqual(text, f.read())
+
+    def test_hierarchy_and_rail(self):
+        # two submodules flattened, the second's cells on vddl, its inner net named after the instance
+        proc, text = run(os.path.join(CASES, "tiny_hier.json"), extra=["--rail", "part_off=vddl"])
+        self.assertEqual(proc.returncode, 0, proc.stderr)
+        with open(os.path.join(CASES, "tiny_hier_expected.spice")) as f:
             self.assertEqual(text, f.read())
 
     def test_plain_names(self):
@@ -78,6 +86,12 @@ class MustFail(unittest.TestCase):
 
     def test_open_input(self):
         self.expect_failure(os.path.join(CASES, "open_input.json"), "input pin RESET_B is not connected")
+
+    def test_rail_of_unknown_module(self):
+        proc, text = run(os.path.join(CASES, "tiny_hier.json"), extra=["--rail", "part_gone=vddl"])
+        self.assertNotEqual(proc.returncode, 0)
+        self.assertIsNone(text)
+        self.assertIn("no module part_gone", proc.stderr)
 
     def test_two_ports_one_net(self):
         self.expect_failure(os.path.join(CASES, "shared_port.json"), "are one net")

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import knotrow_plan as plan  # noqa: E402
 
 OUT = ROOT / "build" / "tests" / "plan"
+CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_ctrl_aon.sv", "knotrow_ctrl_gated.sv", "knotrow_ctrl.sv")]
 
 
 def edge_index(ns):
@@ -29,7 +30,7 @@ def play(bench):
         lines.append(f"start {edge_index(edge)} {challenge.background} {challenge.length} {challenge.word()} {int(challenge.selftest)}")
     (OUT / f"{bench}.txt").write_text("\n".join(lines) + "\n")
     binary = OUT / "ctrl_plan_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/ctrl_plan_tb.sv"), str(ROOT / "rtl/knotrow_ctrl.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/ctrl_plan_tb.sv")] + CTRL_RTL, check=True)
     text = subprocess.run(["vvp", "-n", str(binary), f"+plan={OUT / bench}.txt"], check=True, capture_output=True, text=True).stdout
     accepted = [int(line.split()[3]) for line in text.splitlines() if line.startswith("start ")]
     rises = [int(line.split()[1]) for line in text.splitlines() if line.startswith("valid_rise ")]

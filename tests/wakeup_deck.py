@@ -17,6 +17,8 @@ PD_FALL, PD_RISE = 22.5, 205.0      # pd at half the supply: 22.55 ns falling, 2
 SLEEP_FALL, SLEEP_RISE = 37.5, 206.0
 VDDV_START, VDDV_FULL = 38.0, 48.0  # linear from 0 V: 95 % at 47.5 ns
 VALID_EDGES = (130.25, 135.25, 195.25)  # rises (half at 130.3), falls (135.3), rises again (195.3)
+# ready rises at the capture edge, half a cycle before valid, and falls with it at the accepting edge
+READY_EDGES = (127.75, 135.25, 192.75)
 RESPONSE_AT = 125.0                 # the response register takes WINNER
 WORDLINE_RISE = 75.0                # row 3's wordline, written first: half the supply at 75.05 ns
 LATE_BITLINE = (5, "blb")           # this bitline ramps from 40 to 50 ns, 95 % at 49.5 ns; the others follow vddv
@@ -28,7 +30,8 @@ HEADER_PULSES = [(10.0, 20.0, 50e-6), (40.0, 100.0, 100e-6), (140.0, 150.0, 200e
 
 def vddv_dips(short_min, read_min):
     """(bottom ns, bottom V) of triangular dips 1 ns either side: one in each droop window of the first challenge
-    (short 104.8 to 113.3 ns, read 119.8 to 124.8 ns) and deeper ones outside both."""
+    (short 102.3 to 110.8 ns, read 117.3 to 122.3 ns: from the capture edge, 2.5 ns before valid) and deeper ones
+    outside both."""
     return [(100.0, 1.0), (108.0, short_min), (116.0, 1.05), (122.0, read_min), (141.0, 0.9)]
 
 
@@ -51,6 +54,7 @@ def deck(valid_rises=2, short_min=1.16, read_min=1.13):
     plan, end = schedule("wakeup")
     rise_1, fall_1, rise_2 = VALID_EDGES
     valid = [(rise_1, VDD), (fall_1, 0.0), (rise_2, VDD)][:{0: 0, 1: 1, 2: 3}[valid_rises]]
+    ready = list(zip(READY_EDGES, (VDD, 0.0, VDD)))[:len(valid)]
     vddv = [(0.0, 0.0), (VDDV_START, 0.0), (VDDV_FULL, VDD)]
     for bottom, level in vddv_dips(short_min, read_min):
         vddv += [(bottom - 1.0, VDD), (bottom, level), (bottom + 1.0, VDD)]
@@ -62,7 +66,7 @@ def deck(valid_rises=2, short_min=1.16, read_min=1.13):
              pwl("pd", "pd", steps([(PD_FALL, 0.0), (PD_RISE, VDD)], VDD)),
              pwl("sleep", "xdut.sleep", steps([(SLEEP_FALL, 0.0), (SLEEP_RISE, VDD)], VDD)),
              pwl("vddv", "xdut.vddv", vddv),
-             pwl("valid", "valid", steps(valid, 0.0)), pwl("ready", "ready", steps(valid, 0.0))]
+             pwl("valid", "valid", steps(valid, 0.0)), pwl("ready", "ready", steps(ready, 0.0))]
     lines.append(pwl("wl_first", wordline(min(ROWS_SHORTED)), steps([(WORDLINE_RISE, VDD)], 0.0)))
     for c in range(COLUMNS):
         for line in ("bl", "blb"):

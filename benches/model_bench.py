@@ -1,0 +1,455 @@
+"""The macro's timed model against its transistors: a command bench (model_bench.py wakeup | timing).
+
+Both modes run the model's block decks at the corner and sample ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), write the
+model's parameters (params.txt) and run the model (model/knotrow_macro_model.sv around rtl/) in Icarus on the
+wake-up bench's stimulus (model/wakeup_tb.sv, times and challenge from benches/knotrow_plan.py):
+  ramp/   benches/model_ramp.sp: the vddv ramp, the sense delay and the output delay (the header and core as the
+          macro holds them, benches/macro_block.inc);
+  cell/   benches/model_cell.sp (wakeup only): a nominal cell's read current and flip level and their sensitivities
+          to each device's threshold and beta; with each cell device's drawn parameters, printed in the ramp deck,
+          they give every cell's strengths in this sample's draw.
+timing prints the model's wake-up figures (its shorts undecided: no strengths): model_wake_ns, model_vddv_ramp_ns,
+model_wake_margin_ns (vddv up to the edge that ends the wake count), model_count_short (wake-ups the count alone
+would have left short of the ramp), model_sense_ns, model_out_ns, model_unpowered_ops.
+wakeup also runs the transistor wake-up (benches/wakeup.sp on the netlist, transistor/), prints its figures
+(knotrow_measure.py wakeup) beside the model's, model_error_pct (latency, model against transistors) and
+model_bits_agree_pct (the model's response bits against the transistors' final row), and fails unless the ramp
+deck and the transistor deck drew the same mismatch (one cell device's delvto in both).
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import knotrow_measure  # noqa: E402
+import spice_cards  # noqa: E402
+import knotrow_plan  # noqa: E402
+from knotrow_plan import COLUMNS, ROWS, SETS  # noqa: E402
+
+MODEL_SOURCES = [ROOT / "model" / "knotrow_macro_model.sv"] + [ROOT / "rtl" / f"knotrow_ctrl{part}.sv" for part in ("", "_aon", "_gated")]
+WAKEUP_TB = ROOT / "model" / "wakeup_tb.sv"
+# the device whose mismatch the block decks and the transistor deck must share: row 3's bl-side access device of
+# column 0, found by its nets in the netlist (benches/device_bench.py)
+DRAW_COLUMN = "xdut.xcore.xarr.xcol0"
+# a failed measure ('Error: measure NAME ...') is left to the figures, which need each value once
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure )|error:|simulation\(s\) aborted|Timestep too small|no such command|"
+                   r"Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit|IC on non-existent node|"
+                   r"could not find a valid modelname|unknown subckt", re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class Failed(Exception):
+    pass
+
+
+def subckt_names(text):
+    return {line.split()[1].lower() for line in spice_cards.cards(text, Failed)
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def inlined(path, defined, seen=()):
+    """path's lines with its .include lines read in (relative to the including file); a .subckt that the netlist
+    defines is left out (the netlist's, drawn or schematic, stands), as is the deck's own supply .param and .end."""
+    if path in seen or not path.is_file():
+        raise Failed(f"cannot include {path}")
+    out, skipping = [], False
+    for line in path.read_text().split("\n"):
+        include = re.match(r"\s*\.include\s+['\"]?([^'\"\s]+)", line, re.I)
+        start = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+        if skipping:
+            skipping = not re.match(r"\s*\.ends\b", line, re.I)
+        elif start and start[1].lower() in defined:
+            skipping = True
+        elif include:
+            out += inlined((path.parent / include[1]).resolve(), defined, (*seen, path))
+        elif not re.match(r"\s*(\.param\s+vdd\s*=|\.end\s*$)", line, re.I):
+            out.append(line.replace("$ROOT", str(ROOT)))
+    return out
+
+
+def write_deck(template, netlist, header, folder, extra=()):
+    """folder/run.sp: the header, the netlist, then the template (title first) with its includes read in; extra lines
+    go just after its first analysis in .control, 'run' or 'dc' (the draw probe)."""
+    defined = subckt_names(netlist.read_text(errors="replace"))
+    lines = inlined(template.resolve(), defined)
+    if extra:
+        at = next((i for i, line in enumerate(lines) if re.match(r"\s*(run|dc\s.*)\s*$", line, re.I)), None)
+        if at is None:
+            raise Failed(f"{template.name} has no 'run' or 'dc' line")
+        lines[at + 1:at + 1] = list(extra)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("\n".join([lines[0], f"* written by benches/model_bench.py from benches/{template.name}",
+                                              f".include \"{header}\"", f".include \"{netlist}\"", *lines[1:], ".end", ""]))
+
+
+def simulate(folder):
+    """ngspice -b on one thread in folder; fails on an error or a temperature that is not the corner's."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as err:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=err, env=environment)
+    text = (folder / "run.log").read_text(errors="replace") + (folder / "run.err").read_text(errors="replace")
+    if done.returncode != 0 or (bad := ERROR.search(text)):
+        raise Failed(f"ngspice failed in {folder}: {bad[0] if done.returncode == 0 else f'exit code {done.returncode}'}")
+    temperatures = {float(t) for t in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    wanted = os.environ.get("SIGNOFF_TEMP")
+    if not temperatures or wanted and any(abs(t - float(wanted)) > 0.01 for t in temperatures):
+        raise Failed(f"ngspice ran at {sorted(temperatures)} C in {folder}, not at the corner's {wanted} C")
+    return text
+
+
+def measures(text, names):
+    """{name: value} of ngspice's 'name = value' lines; each name must appear exactly once, with a finite number."""
+    seen = {}
+    for name, value in re.findall(rf"^\s*(\w+)\s*=\s*({NUMBER})(?=\s|$)", text, re.M):
+        seen.setdefault(name.lower(), []).append(value)
+    found = {}
+    for name in names:
+        hits = seen.get(name.lower(), [])
+        if len(hits) != 1:
+            raise Failed(f"{name}: {len(hits)} values in the log, one is needed")
+        found[name] = float(hits[0])
+        if not math.isfinite(found[name]):
+            raise Failed(f"{name} is not a number")
+    return found
+
+
+# A cell's six devices, by their nets in the column: on side q the access device from bl to q (gate the row's
+# wordline), the pull-down and the pull-up of q (gate qb); side qb the mirror image.
+SIDES = {"q": ("bl", "qb"), "qb": ("blb", "q")}
+MODELS = {"pg": "sg13_lv_nmos", "pd": "sg13_lv_nmos", "pu": "sg13_lv_pmos"}
+PARAMS = ("delvto", "factuo", "w", "l")
+OTHER = {"q": "qb", "qb": "q"}
+
+
+def cell_devices(text):
+    """{(row, 'pg_q' ... 'pu_qb'): (path in the column, model, nominal w, nominal l)}: the column is found in the
+    netlist (drawn and flat, or the schematic), each device by its nets."""
+    import device_bench
+    found = device_bench.subcircuits(text)
+    wanted = {}
+    for model in set(MODELS.values()):
+        device_bench.MODEL = model
+        devices, _, deep = device_bench.flatten(found, device_bench.COLUMN)
+        wanted[model] = devices
+    device_bench.MODEL = "sg13_lv_nmos"
+    sizes = {}
+    for line in spice_cards.cards(text, Failed):
+        words = line.lower().split()
+        if words[0][0] == "x":
+            sizes.setdefault(words[0], dict(w.split("=", 1) for w in words if "=" in w))
+    table = {}
+    for r in range(ROWS):
+        node = (lambda n: f"xc{r}.{n}") if deep else (lambda n: f"xc{r}_{n}")
+        for side, (line, other) in SIDES.items():
+            tests = {"pg": lambda d, g, s: g == f"wl_{r}" and {d, s} == {line, node(side)},
+                     "pd": lambda d, g, s: g == node(other) and {d, s} == {node(side), "vss"},
+                     "pu": lambda d, g, s: g == node(other) and {d, s} == {node(side), "vddv"}}
+            for kind, test in tests.items():
+                model = MODELS[kind]
+                hits = [path for path, (d, g, src, _) in wanted[model] if test(d, g, src)]
+                if len(hits) != 1:
+                    raise Failed(f"{len(hits)} {kind} devices for cell row {r} side {side} in {device_bench.COLUMN}")
+                size = sizes.get(hits[0].split(".")[-1], {})
+                try:
+                    w, l = (float(size[k][:-1]) * 1e-6 if size[k].endswith("u") else float(size[k]) for k in "wl")
+                except (KeyError, ValueError):
+                    raise Failed(f"no w and l on {hits[0]} in the netlist") from None
+                table[(r, f"{kind}_{side}")] = (hits[0], model, w, l)
+    return table
+
+
+ARRAY = "xdut.xcore.xarr"   # the array's instance path in the full-macro decks (the statistics decks: xiN.xarr)
+
+
+def vector(column, path, model, param, array=ARRAY):
+    return f"@n.{array}.xcol{column}.{path}.n{model}[{param}]"
+
+
+def draw_prints(table, array=ARRAY):
+    """print lines for every cell device's drawn parameters, in every column of the array."""
+    vectors = [vector(c, path, model, p, array) for c in range(COLUMNS) for (path, model, _, _) in table.values()
+               for p in PARAMS]
+    return [f"print {' '.join(vectors[i:i + 32])}" for i in range(0, len(vectors), 32)]
+
+
+def cell_figures(text):
+    """The nominal cell at the corner from model_cell.sp's log: (read current in uA, flip level of bl in V,
+    {(device, 'vt' or 'beta'): d ln I / d x}, {(device, ...): d F / d x}), per V of threshold and unit of ln beta."""
+    import make_model_decks as decks
+    reads = {}
+    for name, *_ in decks.copies(decks.READ_DEVICES):
+        hits = re.findall(rf"^\s*i\(vbl_read_{name}\)\s*=\s*({NUMBER})", text, re.M | re.I)
+        if len(hits) != 1 or not float(hits[0]) > 0:
+            raise Failed(f"read copy {name}: {hits} in the cell deck's log, one positive current needed")
+        reads[name] = float(hits[0])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        raise Failed("$SIGNOFF_VDD is not set")
+    flips = {name: vdd * (1 - value) for name, value in
+             measures(text, [f"flip_{name}" for name, *_ in decks.copies(decks.FLIP_DEVICES)]).items()}
+    flips = {name[5:]: value for name, value in flips.items()}
+    read_slopes, flip_slopes = {}, {}
+    for name, device, what in decks.copies(decks.READ_DEVICES)[1:]:
+        step = decks.STEP_V if what == "vt" else math.log(decks.STEP_M)
+        read_slopes[(device, what)] = math.log(reads[name] / reads["base"]) / step
+    for name, device, what in decks.copies(decks.FLIP_DEVICES)[1:]:
+        step = decks.STEP_V if what == "vt" else math.log(decks.STEP_M)
+        flip_slopes[(device, what)] = (flips[name] - flips["base"]) / step
+    # a weaker read device lowers the current; a weaker access device makes bl fall further before the cell
+    # flips, a weaker pull-up less far: a swapped sign fails here
+    if not (read_slopes[("pg_q", "vt")] < 0 < read_slopes[("pg_q", "beta")] and read_slopes[("pd_q", "vt")] < 0
+            and flip_slopes[("pg_q", "vt")] < 0 < flip_slopes[("pu_q", "vt")]):
+        raise Failed(f"cell sensitivities of the wrong sign: read {read_slopes}, flip {flip_slopes}")
+    if not 0 < flips["base"] < vdd:
+        raise Failed(f"the nominal cell flips at bl = {flips['base']:.4g} V")
+    return reads["base"] * 1e6, flips["base"], read_slopes, flip_slopes
+
+
+def mirror(device, side):
+    """A device name of side q's sensitivities ('pg_q', 'pd_qb' ...) as it stands for side: q as is, qb mirrored."""
+    kind, own = device.split("_")
+    return f"{kind}_{own if side == 'q' else OTHER[own]}"
+
+
+def strengths(text, table, base, flip, read_slopes, flip_slopes, array=ARRAY):
+    """{(row, column): (iq, iqb, fq, fqb)}: each side's read current in uA and the bl (blb) level in V at which the cell
+    flips with that side high, the nominal cell's moved by the drawn threshold shift and beta (factuo, w / l against
+    the netlist's) of each device through the nominal cell's sensitivities (side qb the mirror image of side q)."""
+    seen = {}
+    for name, value in re.findall(rf"^\s*(@\S+)\s*=\s*({NUMBER})\s*$", text, re.M):
+        seen.setdefault(name.lower(), []).append(float(value))
+
+    def drawn(r, c, device):
+        path, model, w0, l0 = table[(r, device)]
+        got = {}
+        for p in PARAMS:
+            hits = seen.get(vector(c, path, model, p, array).lower(), [])
+            if len(hits) != 1 or not math.isfinite(hits[0]):
+                raise Failed(f"{vector(c, path, model, p, array)}: {len(hits)} values in the log")
+            got[p] = hits[0]
+        if min(got["factuo"], got["w"], got["l"]) <= 0:
+            raise Failed(f"cell ({r}, {c}) {device}: factuo, w or l not positive")
+        return {"vt": got["delvto"], "beta": math.log(got["factuo"] * (got["w"] / w0) / (got["l"] / l0))}
+
+    found = {}
+    for r in range(ROWS):
+        for c in range(COLUMNS):
+            x = {device: drawn(r, c, device) for device in {key[1] for key in table if key[0] == r}}
+            reads, flips = [], []
+            for side in ("q", "qb"):
+                reads.append(base * math.exp(sum(slope * x[mirror(d, side)][what] for (d, what), slope in read_slopes.items())))
+                flips.append(flip + sum(slope * x[mirror(d, side)][what] for (d, what), slope in flip_slopes.items()))
+            found[(r, c)] = (*reads, *flips)
+    return found
+
+
+def ramp_figures(text):
+    names = ["vdd_v", "t_sleep", "t_vddv95", "t_saen"] + [f"{kind}_{c}" for c in range(COLUMNS)
+                                                         for kind in ("sa_before", "sa_after")]
+    names += [f"t_{kind}_{k}" for k in range(2) for kind in ("oclk", "opin")]
+    if not re.search(rf"^\s*t_vddv95\s*=\s*{NUMBER}", text, re.M):
+        raise Failed("vddv did not reach 95 % of the supply before the ramp deck's write, 18 ns after sleep fell "
+                     "(the design's ramp is 7 to 11 ns; the wake count ends about 38 ns after sleep falls)")
+    levels = measures(text, names)
+    half = levels["vdd_v"] / 2
+    # row 0 holds wd ^ c[0] with wd = 0: 0 in the even columns, whose outputs fall from their resting 1
+    for c in range(COLUMNS):
+        want = c % 2
+        if (levels[f"sa_before_{c}"] > half) != 1 or (levels[f"sa_after_{c}"] > half) != want:
+            raise Failed(f"sense output {c}: {levels[f'sa_before_{c}']:.3g} V before the read and "
+                         f"{levels[f'sa_after_{c}']:.3g} V after, not 1 then {want}")
+    falling = range(0, COLUMNS, 2)
+    times = measures(text, [f"t_sa_{c}" for c in falling])
+    delays = [times[f"t_sa_{c}"] - levels["t_saen"] for c in falling]
+    out = [levels[f"t_opin_{k}"] - levels[f"t_oclk_{k}"] for k in range(2)]
+    found = {"vddv_ramp_ns": (levels["t_vddv95"] - levels["t_sleep"]) * 1e9,
+             "sense_ns": max(delays) * 1e9,
+             "out_rise_ns": out[0] * 1e9, "out_fall_ns": out[1] * 1e9}
+    for name in ("vddv_ramp_ns", "sense_ns", "out_rise_ns", "out_fall_ns"):
+        if not 0 < found[name] < 100:
+            raise Failed(f"{name} = {found[name]:.6g} ns: not a delay")
+    return found
+
+
+def write_params(path, ramp, cells, corner):
+    lines = [f"# knotrow timed model parameters, written by benches/model_bench.py from the block decks at {corner}",
+             f"vddv_ramp_ps {round(ramp['vddv_ramp_ns'] * 1000)}",
+             f"sense_ps {round(ramp['sense_ns'] * 1000)}",
+             f"out_rise_ps {round(ramp['out_rise_ns'] * 1000)}",
+             f"out_fall_ps {round(ramp['out_fall_ns'] * 1000)}",
+             f"vdd_mv {round(float(os.environ['SIGNOFF_VDD']) * 1000)}"]
+    for (r, c), (iq, iqb, fq, fqb) in sorted(cells.items()):
+        lines.append(f"cell {r} {c} {iq * 1000:.0f} {iqb * 1000:.0f} {fq * 1000:.1f} {fqb * 1000:.1f}")   # nA, mV
+    lines.append("end")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def wakeup_plusargs():
+    """The wake-up bench's stimulus from benches/knotrow_plan.py, as wakeup_tb.sv takes it."""
+    challenge = SETS["wakeup"]["challenges"][0]
+    _, end = knotrow_plan.schedule("wakeup")
+    ps = lambda ns: round(ns * 1000)
+    return [f"+clock_ps={ps(knotrow_plan.CLOCK_NS)}", f"+first_rise_ps={ps(knotrow_plan.FIRST_RISE_NS)}",
+            f"+reset_ps={ps(knotrow_plan.RESET_RELEASE_NS)}", f"+pd_fall_ps={ps(knotrow_plan.PD_FALL_NS)}",
+            f"+end_ps={ps(end)}", f"+chal_bg={challenge.background}", f"+chal_len={challenge.length}",
+            f"+chal_rows={challenge.word()}"]
+
+
+def run_model(folder, params, bench=WAKEUP_TB, plusargs=None):
+    """Icarus on the model and its bench; returns the bench's output."""
+    sources = [str(bench)] + [str(s) for s in MODEL_SOURCES]
+    vvp = folder / f"{bench.stem}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise Failed(f"iverilog failed: {done.stderr.strip()[:400]}")
+    extra = wakeup_plusargs() if plusargs is None else plusargs
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", *extra], capture_output=True, text=True, cwd=folder)
+    log = folder / f"{bench.stem}.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
+        raise Failed(f"the model failed (see {log})")
+    return done.stdout
+
+
+def draw_probe(netlist):
+    """The ngspice path of column 0's row-3 bl-side access device, and a print of its delvto."""
+    import device_bench
+    device, _, deep = device_bench.access_device(netlist.read_text(errors="replace"))
+    path = device.replace("n.xcol.", f"n.{DRAW_COLUMN}.", 1)
+    return path, f"print @{path}[delvto]"
+
+
+def delvto(text, path):
+    hits = re.findall(rf"^\s*@{re.escape(path)}\[delvto\]\s*=\s*({NUMBER})", text, re.M | re.I)
+    if len(hits) != 1:
+        raise Failed(f"delvto of {path}: {len(hits)} values in the log")
+    return float(hits[0])
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise Failed(f"${missing.args[0]} is not set: run this as a signoff command bench") from None
+
+
+def model_figures(out):
+    found = {}
+    for name in ("model_wake_ns", "model_count_short", "model_x_bits", "model_wake_margin_ns", "model_unpowered_ops"):
+        hits = re.findall(rf"^{name} = ({NUMBER})$", out, re.M)
+        if len(hits) != 1:
+            raise Failed(f"the model printed {len(hits)} values of {name}")
+        found[name] = float(hits[0])
+    bits = re.findall(r"^model_response = ([01x]{16})$", out, re.M)
+    if len(bits) != 1:
+        raise Failed(f"the model printed {len(bits)} responses")
+    return found, bits[0]
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in ("wakeup", "timing", "hd"):
+        print("model_bench.py wakeup|timing|hd", file=sys.stderr)
+        return 2
+    try:
+        netlist, header, folder = environment()
+        if argv[0] == "hd":
+            knotrow_measure.print_figures(hd(netlist, header, folder))
+            return 0
+        corner = os.environ.get("SIGNOFF_CORNER", "?")
+        params = folder / "params.txt"
+        if argv[0] == "timing":
+            write_deck(HERE / "model_ramp.sp", netlist, header, folder / "ramp")
+            ramp = ramp_figures(simulate(folder / "ramp"))
+            write_params(params, ramp, {}, corner)
+        else:
+            probe_path, probe = draw_probe(netlist)
+            table = cell_devices(netlist.read_text(errors="replace"))
+            write_deck(HERE / "model_cell.sp", netlist, header, folder / "cell")
+            base, flip, read_slopes, flip_slopes = cell_figures(simulate(folder / "cell"))
+            write_deck(HERE / "model_ramp.sp", netlist, header, folder / "ramp", draw_prints(table))
+            ramp_log = simulate(folder / "ramp")
+            ramp = ramp_figures(ramp_log)
+            write_params(params, ramp, strengths(ramp_log, table, base, flip, read_slopes, flip_slopes), corner)
+        found, bits = model_figures(run_model(folder, params))
+        figures = {"model_wake_ns": found["model_wake_ns"], "model_vddv_ramp_ns": ramp["vddv_ramp_ns"],
+                   "model_sense_ns": ramp["sense_ns"], "model_out_ns": max(ramp["out_rise_ns"], ramp["out_fall_ns"]),
+                   "model_wake_margin_ns": found["model_wake_margin_ns"],
+                   "model_count_short": int(found["model_count_short"]),
+                   "model_unpowered_ops": int(found["model_unpowered_ops"])}
+        if argv[0] == "wakeup":
+            write_deck(HERE / "wakeup.sp", netlist, header, folder / "transistor", [probe])
+            text = simulate(folder / "transistor")
+            if delvto(text, probe_path) != delvto(ramp_log, probe_path):
+                raise Failed(f"the block decks drew another mismatch than the transistor deck ({probe_path})")
+            levels = knotrow_measure.Levels(knotrow_measure.read_levels(text))
+            transistor = knotrow_measure.figures("wakeup", text)
+            _, final, _, _ = knotrow_measure.answer(levels, SETS["wakeup"]["challenges"][0].name)
+            figures = {**transistor, **figures, "model_x_bits": int(found["model_x_bits"]),
+                       "model_error_pct": abs(found["model_wake_ns"] - transistor["wake_ns"]) / transistor["wake_ns"] * 100,
+                       "model_bits_agree_pct": bits_agree(bits, final)}
+        knotrow_measure.print_figures(figures)
+    except (Failed, knotrow_measure.Garbled, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+SWEEP_TB = ROOT / "model" / "sweep_tb.sv"
+
+
+def hd(netlist, header, folder):
+    """The hd bench's transistors (benches/hd.sp, with each cell device's drawn parameters printed after the run) and
+    the model on the same draw: each instance's eight shorts as eight 2-row challenges from the background (the
+    model writes the rows as the background holds them), the final row against the transistors' cells."""
+    import statistics_measure
+    from statistics_plan import PLANS
+    instances, (condition,) = PLANS["hd"]
+    table = cell_devices(netlist.read_text(errors="replace"))
+    arrays = [f"xi{i}.xarr" for i in range(instances)]
+    write_deck(HERE / "hd.sp", netlist, header, folder / "transistor",
+               [line for array in arrays for line in draw_prints(table, array)])
+    text = simulate(folder / "transistor")
+    log = statistics_measure.Log(text)
+    figures = statistics_measure.hd_figures(log)
+    write_deck(HERE / "model_cell.sp", netlist, header, folder / "cell")
+    base, flip, read_slopes, flip_slopes = cell_figures(simulate(folder / "cell"))
+    listing = folder / "challenges.txt"
+    listing.write_text("".join(f"{condition.background} {len(ch)} {sum(r << (4 * k) for k, r in enumerate(ch)):05x}\n"
+                               for ch in condition.challenges))
+    agree = total = 0
+    for i, array in enumerate(arrays):
+        answers, _, _, _ = statistics_measure.run_condition(log, condition, i, "")
+        params = folder / f"params_i{i}.txt"
+        cells = strengths(text, table, base, flip, read_slopes, flip_slopes, array)
+        write_params(params, {"vddv_ramp_ns": 1.0, "sense_ns": 0.5, "out_rise_ns": 0.1, "out_fall_ns": 0.1}, cells,
+                     f"{os.environ.get('SIGNOFF_CORNER', '?')} (strengths; the core's timing does not enter)")
+        out = run_model(folder, params, SWEEP_TB, [f"+challenges={listing}"])
+        responses = re.findall(r"^response (\d+) ([0-9a-fx]{4})$", out, re.M)
+        if len(responses) != len(condition.challenges):
+            raise Failed(f"the model gave {len(responses)} responses for {len(condition.challenges)} shorts")
+        for (index, value), challenge in zip(responses, condition.challenges):
+            bits = format(int(value, 16), "016b") if "x" not in value else "x" * 16
+            agree += sum(m == str(t) for m, t in zip(reversed(bits), answers[challenge]))
+            total += COLUMNS
+    figures["model_agree_pct"] = 100 * agree / total
+    return figures
+
+
+def bits_agree(printed, final):
+    """Share in % of the model's response bits (printed bit 15 first; x never agrees) equal to the transistors' final
+    row (bit 0 first)."""
+    if len(printed) != COLUMNS or len(final) != COLUMNS:
+        raise Failed(f"{len(printed)} model bits and {len(final)} transistor bits, {COLUMNS} each needed")
+    return 100 * sum(m == str(int(f)) for m, f in zip(reversed(printed), final)) / COLUMNS
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,48 @@
+// Many challenges on the macro's timed model, one after the other from one wake-up: the bench behind the model's
+// sweeps (scripts/model_sweeps.py). +params=FILE as the model takes it; +challenges=FILE holds one challenge a line,
+// 'BACKGROUND LENGTH ROWS' (ROWS in hex, row k in bits 4k+3:4k). Prints 'response N HEX' for the N-th challenge
+// (or 'response N invalid'), then 'sweep done'.
+`timescale 1ps/1ps
+
+module sweep_tb;
+  localparam int T = 5000;
+  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic [2:0]  chal_len = '0;
+  logic [19:0] chal_rows = '0;
+  logic [15:0] response;
+  logic        valid, ready;
+
+  knotrow_macro_model dut (.*);
+
+  always #(T / 2) clk = ~clk;
+
+  initial begin
+    string file;
+    int fd, n, bg, len, rows, cycles;
+    if (!$value$plusargs("challenges=%s", file)) $fatal(1, "sweep_tb: no +challenges=FILE");
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "sweep_tb: cannot open %s", file);
+    #(12 * T + T / 2) rst_n = 1'b1;
+    @(negedge clk) pd = 1'b0;
+    wait (ready === 1'b1);
+    n = 0;
+    while ($fscanf(fd, "%d %d %h", bg, len, rows) == 3) begin
+      @(negedge clk);
+      start = 1'b1; chal_bg = bg[0]; chal_len = len[2:0]; chal_rows = rows[19:0];
+      @(negedge clk);
+      start = 1'b0;
+      cycles = 0;
+      while (ready !== 1'b1 && cycles < 100) begin
+        @(negedge clk);
+        cycles++;
+      end
+      @(negedge clk);
+      if (cycles >= 100) $fatal(1, "sweep_tb: challenge %0d never finished", n);
+      if (valid === 1'b1) $display("response %0d %h", n, response);
+      else $display("response %0d invalid", n);
+      n++;
+    end
+    $display("sweep done");
+    $finish;
+  end
+endmodule

@@ -1,0 +1,131 @@
+"""Known-answer tests of benches/flow_measure.py on reports in the flow's layout (tests/cases/flow/).
+
+Each case folder holds only what differs from tests/cases/flow/known: a run is the known reports with the
+case's files laid over them, in a scratch folder.
+"""
+
+import io
+import shutil
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import flow_measure as measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+SCRATCH = tempfile.TemporaryDirectory(prefix="flow_measure_")
+
+
+def tearDownModule():
+    SCRATCH.cleanup()
+
+
+def run_folder(case=None, remove=()):
+    """The known reports, overlaid with the case's files, less the files in remove."""
+    path = Path(tempfile.mkdtemp(dir=SCRATCH.name)) / "run"
+    shutil.copytree(CASES / "known", path)
+    if case:
+        shutil.copytree(CASES / case, path, dirs_exist_ok=True)
+    for name in remove:
+        (path / name).unlink()
+    return path
+
+
+def run_main(path):
+    """flow_measure's exit status, what it printed, and its error text."""
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        status = measure.main(["--timing", str(path / "timing"), "--drc", str(path / "5_route_drc.rpt"),
+                               "--route-log", str(path / "route_log.txt")])
+    return status, out.getvalue(), err.getvalue()
+
+
+class KnownAnswers(unittest.TestCase):
+    def test_known_reports(self):
+        # slow: 0.1007 / 0.1857; fast: -0.2500 (a miss keeps its sign) / 0.0479; 4 DRC entries + 2 unrouted nets
+        status, out, err = run_main(run_folder())
+        self.assertEqual(status, 0, err)
+        self.assertEqual(out.splitlines(), [
+            "setup_slack_slow_ns = 0.1007",
+            "hold_slack_slow_ns = 0.1857",
+            "setup_slack_fast_ns = -0.2500",
+            "hold_slack_fast_ns = 0.0479",
+            "route_violations = 6",
+        ])
+
+    def test_known_figures_by_name(self):
+        path = run_folder()
+        values = dict(measure.figures(path / "timing", path / "5_route_drc.rpt", path / "route_log.txt"))
+        self.assertAlmostEqual(values["setup_slack_slow_ns"], 0.1007, places=6)
+        self.assertAlmostEqual(values["hold_slack_slow_ns"], 0.1857, places=6)
+        self.assertAlmostEqual(values["setup_slack_fast_ns"], -0.2500, places=6)
+        self.assertAlmostEqual(values["hold_slack_fast_ns"], 0.0479, places=6)
+        self.assertEqual(values["route_violations"], 6)
+
+    def test_clean_route_empty_report(self):
+        # the router's empty report and a log ending on 0; a negative hold slack stays negative
+        status, out, err = run_main(run_folder("clean"))
+        self.assertEqual(status, 0, err)
+        self.assertIn("hold_slack_fast_ns = -0.0120", out.splitlines())
+        self.assertIn("setup_slack_slow_ns = 0.5342", out.splitlines())
+        self.assertIn("route_violations = 0", out.splitlines())
+
+    def test_drc_entries_counted(self):
+        self.assertEqual(measure.drc_violations(CASES / "known" / "5_route_drc.rpt"), 4)
+        self.assertEqual(measure.drc_violations(CASES / "clean" / "5_route_drc.rpt"), 0)
+
+    def test_final_count_is_the_last_in_either_order(self):
+        self.assertEqual(measure.final_route_violations(CASES / "route_logs" / "falling.txt"), 2)
+        self.assertEqual(measure.final_route_violations(CASES / "route_logs" / "rising.txt"), 9)
+
+
+class Failures(unittest.TestCase):
+    def assert_fails(self, path, words):
+        status, out, err = run_main(path)
+        self.assertNotEqual(status, 0)
+        self.assertEqual(out, "", "no figure may be printed from a bad report")
+        self.assertIn(words, err)
+
+    def test_missing_fast_report(self):
+        self.assert_fails(run_folder(remove=["timing/fast/worst_slack.rpt"]), "no such report")
+
+    def test_missing_drc_report(self):
+        self.assert_fails(run_folder(remove=["5_route_drc.rpt"]), "no such report")
+
+    def test_missing_unrouted_report(self):
+        self.assert_fails(run_folder(remove=["timing/slow/unrouted.rpt"]), "no such report")
+
+    def test_garbled_slack(self):
+        self.assert_fails(run_folder("garbled_slack"), "not a number")
+
+    def test_no_constrained_path(self):
+        self.assert_fails(run_folder("no_path"), "no constrained path")
+
+    def test_duplicate_slack_line(self):
+        self.assert_fails(run_folder("duplicate_slack"), "a second 'worst slack max' line")
+
+    def test_drc_report_cut_short(self):
+        self.assert_fails(run_folder("cut_drc"), "no bbox line")
+
+    def test_drc_report_disagrees_with_log(self):
+        self.assert_fails(run_folder("count_mismatch"), "ends on 3")
+
+    def test_unrouted_count_missing(self):
+        self.assert_fails(run_folder("no_unrouted_line"), "'unrouted nets N' lines")
+
+    def test_router_unfinished(self):
+        with self.assertRaisesRegex(measure.ReportError, "did not finish"):
+            measure.final_route_violations(CASES / "route_logs" / "unfinished.txt")
+
+    def test_missing_slack_line(self):
+        path = run_folder()
+        text = (path / "timing" / "slow" / "worst_slack.rpt").read_text()
+        (path / "timing" / "slow" / "worst_slack.rpt").write_text(text.replace("worst slack min 0.1857\n", ""))
+        self.assert_fails(path, "no 'worst slack min' line")
+
+
+if __name__ == "__main__":
+    unittest.main()

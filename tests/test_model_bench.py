@@ -1,0 +1,248 @@
+"""Tests of benches/model_bench.py (the timed model's block-deck figures) and of the model's equations in Icarus
+(model/knotrow_macro_model.sv on model/wakeup_tb.sv), on logs and parameter files with known answers."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import make_model_decks as decks  # noqa: E402
+import model_bench as mb  # noqa: E402
+
+
+def ramp_log(t_sleep=2.1e-9, t_vddv95=9.7e-9, t_saen=37.6e-9, fall_after=0.6e-9, slow=None, still=None):
+    """A ramp deck's measures: sense outputs of the even columns fall fall_after after saen (column slow one more
+    ns); column still does not fall."""
+    lines = ["vdd_v = 1.2", f"t_sleep = {t_sleep}", f"t_vddv95 = {t_vddv95}", f"t_saen = {t_saen}"]
+    for c in range(16):
+        falls = c % 2 == 0 and c != still
+        lines += [f"sa_before_{c} = 1.19", f"sa_after_{c} = {2e-5 if falls else 1.18}"]
+        if c % 2 == 0:
+            lines.append(f"t_sa_{c} = {t_saen + fall_after + (1e-9 if c == slow else 0)}")
+    lines += ["t_oclk_0 = 5.0e-9", "t_opin_0 = 5.25e-9", "t_oclk_1 = 10.0e-9", "t_opin_1 = 10.2e-9"]
+    return "\n".join(lines) + "\n"
+
+
+class Measures(unittest.TestCase):
+    def test_known(self):
+        self.assertEqual(mb.measures("a = 1.5e-9\nb = -2\n", ["a", "b"]), {"a": 1.5e-9, "b": -2.0})
+
+    def test_missing_twice_garbled(self):
+        for text in ("b = 1\n", "a = 1\na = 2\n", "a = 1.0e-\n", "a = nan\n"):
+            with self.assertRaises(mb.Failed, msg=text):
+                mb.measures(text, ["a"])
+
+
+class Ramp(unittest.TestCase):
+    def test_known_answer(self):
+        found = mb.ramp_figures(ramp_log())
+        self.assertAlmostEqual(found["vddv_ramp_ns"], 7.6, places=6)
+        self.assertAlmostEqual(found["sense_ns"], 0.6, places=6)
+        self.assertAlmostEqual(found["out_rise_ns"], 0.25, places=6)
+        self.assertAlmostEqual(found["out_fall_ns"], 0.2, places=6)
+
+    def test_worst_column_either_end(self):
+        for slow in (0, 14):
+            self.assertAlmostEqual(mb.ramp_figures(ramp_log(slow=slow))["sense_ns"], 1.6, places=6)
+
+    def test_swapped_edge_fails(self):
+        with self.assertRaises(mb.Failed):
+            mb.ramp_figures(ramp_log(t_sleep=9.7e-9, t_vddv95=2.1e-9))
+
+    def test_column_that_did_not_read_fails(self):
+        with self.assertRaises(mb.Failed):
+            mb.ramp_figures(ramp_log(still=4))
+
+    def test_ramp_past_the_write_fails(self):
+        with self.assertRaisesRegex(mb.Failed, "did not reach 95"):
+            mb.ramp_figures(ramp_log().replace("t_vddv95 = 9.7e-09\n", ""))
+
+    def test_missing_measure_fails(self):
+        with self.assertRaises(mb.Failed):
+            mb.ramp_figures(ramp_log().replace("t_opin_1", "t_opinx_1"))
+
+
+def cell_log(base=53.8e-6, flip_at=0.59, pg_vt=0.975, pd_vt=0.99, pg_beta=1.08, pd_beta=1.06, flip_pg=0.012,
+             flip_pu=-0.004):
+    """A cell deck's log: read currents scaled by the given ratios, flip sweeps moved by the given amounts."""
+    ratios = {"base": 1.0, "pg_q_vt": pg_vt, "pg_q_beta": pg_beta, "pd_q_vt": pd_vt, "pd_q_beta": pd_beta}
+    lines = [f"i(vbl_read_{name}) = {base * ratio}" for name, ratio in ratios.items()]
+    moves = {"pg_q_vt": flip_pg, "pu_q_vt": flip_pu}
+    for name, *_ in decks.copies(decks.FLIP_DEVICES):
+        lines.append(f"flip_{name} = {flip_at + moves.get(name, 0.0)}")
+    return "\n".join(lines) + "\n"
+
+
+class Cell(unittest.TestCase):
+    def setUp(self):
+        os.environ["SIGNOFF_VDD"] = "1.2"
+
+    def test_known_answer(self):
+        base, flip, read, flips = mb.cell_figures(cell_log())
+        self.assertAlmostEqual(base, 53.8, places=6)
+        self.assertAlmostEqual(flip, 1.2 * (1 - 0.59), places=9)
+        self.assertAlmostEqual(read[("pg_q", "vt")], math.log(0.975) / decks.STEP_V, places=9)
+        self.assertAlmostEqual(read[("pd_q", "beta")], math.log(1.06) / math.log(decks.STEP_M), places=9)
+        # the sweep moved up by 0.012 of the supply: bl 14.4 mV lower at the flip
+        self.assertAlmostEqual(flips[("pg_q", "vt")], -1.2 * 0.012 / decks.STEP_V, places=9)
+        self.assertAlmostEqual(flips[("pu_q", "vt")], 1.2 * 0.004 / decks.STEP_V, places=9)
+
+    def test_swapped_sign_fails(self):
+        for log in (cell_log(pg_vt=1.02), cell_log(pg_beta=0.95), cell_log(flip_pg=-0.01), cell_log(flip_pu=0.01)):
+            with self.assertRaises(mb.Failed):
+                mb.cell_figures(log)
+
+    def test_missing_or_negative_fails(self):
+        with self.assertRaises(mb.Failed):
+            mb.cell_figures(cell_log().replace("i(vbl_read_pd_q_vt)", "i(vbl_read_x)"))
+        with self.assertRaises(mb.Failed):
+            mb.cell_figures(cell_log(base=-53.8e-6))
+
+    def test_no_supply_fails(self):
+        del os.environ["SIGNOFF_VDD"]
+        with self.assertRaises(mb.Failed):
+            mb.cell_figures(cell_log())
+
+
+class Strengths(unittest.TestCase):
+    """Every device nominal but one: only its cell and side move, by the sensitivity times the shift."""
+    DEVICES = ("pg_q", "pd_q", "pu_q", "pg_qb", "pd_qb", "pu_qb")
+
+    def table(self):
+        return {(r, d): (f"x{r}{d.replace('_', '')}", "sg13_lv_pmos" if d.startswith("pu") else "sg13_lv_nmos",
+                         0.15e-6, 0.13e-6) for r in range(16) for d in self.DEVICES}
+
+    def log(self, table, moved=None):
+        lines = []
+        for c in range(16):
+            for (r, d), (path, model, w, l) in table.items():
+                shift = moved[3] if moved and moved[:3] == (r, c, d) else 0.0
+                values = {"delvto": shift, "factuo": 1.0, "w": w, "l": l}
+                lines += [f"{mb.vector(c, path, model, p)} = {values[p]}" for p in mb.PARAMS]
+        return "\n".join(lines) + "\n"
+
+    def test_known_answer(self):
+        table = self.table()
+        read = {("pg_q", "vt"): -1.5, ("pg_q", "beta"): 0.6, ("pd_q", "vt"): -0.7, ("pd_q", "beta"): 0.4}
+        flips = {(d, w): 0.0 for d in decks.FLIP_DEVICES for w in ("vt", "beta")}
+        flips[("pg_q", "vt")] = -0.8
+        found = mb.strengths(self.log(table, (5, 9, "pg_qb", 0.02)), table, 50.0, 0.49, read, flips)
+        iq, iqb, fq, fqb = found[(5, 9)]
+        self.assertAlmostEqual(iq, 50.0, places=9)
+        self.assertAlmostEqual(iqb, 50.0 * math.exp(-1.5 * 0.02), places=9)   # side qb's access device
+        self.assertAlmostEqual(fq, 0.49, places=9)
+        self.assertAlmostEqual(fqb, 0.49 - 0.8 * 0.02, places=9)
+        self.assertEqual(found[(5, 8)], (50.0, 50.0, 0.49, 0.49))
+        self.assertEqual(found[(4, 9)], (50.0, 50.0, 0.49, 0.49))
+
+    def test_missing_device_fails(self):
+        table = self.table()
+        text = self.log(table).replace(mb.vector(3, table[(2, "pd_q")][0], "sg13_lv_nmos", "factuo"), "@gone")
+        with self.assertRaises(mb.Failed):
+            mb.strengths(text, table, 50.0, 0.49, {}, {})
+
+
+class Bits(unittest.TestCase):
+    def test_known(self):
+        final = [1, 0] * 8                       # bit 0 first
+        self.assertEqual(mb.bits_agree("01" * 8, final), 100.0)
+        self.assertEqual(mb.bits_agree("10" * 8, final), 0.0)
+        self.assertEqual(mb.bits_agree("x1" + "01" * 7, final), 15 / 16 * 100)
+
+    def test_length_fails(self):
+        with self.assertRaises(mb.Failed):
+            mb.bits_agree("01" * 7, [1, 0] * 8)
+
+
+class ModelFigures(unittest.TestCase):
+    OUT = ("model_wake_ns = 110.249\nmodel_response = 0011011110011110\nmodel_x_bits = 0\nmodel_count_short = 0\n"
+           "model_wake_margin_ns = 29.7\nmodel_unpowered_ops = 0\n")
+
+    def test_known(self):
+        found, bits = mb.model_figures(self.OUT)
+        self.assertEqual(found["model_wake_ns"], 110.249)
+        self.assertEqual(bits, "0011011110011110")
+
+    def test_missing_or_twice_fails(self):
+        for out in (self.OUT.replace("model_x_bits = 0\n", ""), self.OUT + "model_wake_ns = 1\n",
+                    self.OUT.replace("0011011110011110", "00110111100111")):
+            with self.assertRaises(mb.Failed):
+                mb.model_figures(out)
+
+
+def params(ramp_ps=7600, cells=None):
+    lines = [f"vddv_ramp_ps {ramp_ps}", "sense_ps 650", "out_rise_ps 120", "out_fall_ps 110", "vdd_mv 1200"]
+    for (r, c), values in (cells or {}).items():
+        lines.append(f"cell {r} {c} " + " ".join(str(v) for v in values))
+    return "\n".join(lines + ["end"]) + "\n"
+
+
+@unittest.skipUnless(shutil.which("iverilog"), "iverilog is needed")
+class Model(unittest.TestCase):
+    """The model's equations on the wake-up challenge (3, 8), background 0: in column c row 8 holds q = c[0]
+    and row 3 its complement."""
+
+    def run_model(self, text):
+        with tempfile.TemporaryDirectory() as work:
+            path = Path(work) / "params.txt"
+            path.write_text(text)
+            try:
+                return mb.model_figures(mb.run_model(Path(work), path))
+            except mb.Failed as error:
+                raise AssertionError(str(error)) from None
+
+    def cells(self, winner_rows):
+        """Strengths that make the cell of row winner_rows[c] take column c: its low side draws twice the current."""
+        cells = {}
+        for r in range(16):
+            for c in range(16):
+                cells[(r, c)] = [50000, 50000, 490.0, 490.0]
+        for c, row in enumerate(winner_rows):
+            q = (row + c) % 2  # background 0
+            cells[(row, c)][0 if q == 0 else 1] = 100000
+        return cells
+
+    def test_fight_known_answer(self):
+        winners = [3, 8, 8, 3, 3, 3, 8, 8, 3, 8, 3, 8, 8, 8, 3, 3]
+        found, bits = self.run_model(params(cells=self.cells(winners)))
+        want = "".join(str((row + c) % 2) for c, row in enumerate(winners))  # the winner's q, bit 0 first
+        self.assertEqual(bits, want[::-1])
+        self.assertEqual(found["model_x_bits"], 0)
+
+    def test_flip_level_decides(self):
+        """Equal currents: the cell whose high node flips at the higher level (less far to fall) loses."""
+        cells = self.cells([])
+        for c in range(16):
+            loser = 3 if c % 2 else 8
+            q_high = (loser + c) % 2 == 1
+            cells[(loser, c)][2 if q_high else 3] = 560.0
+        found, bits = self.run_model(params(cells=cells))
+        want = "".join(str((8 if c % 2 else 3) + c & 1) for c in range(16))
+        self.assertEqual(bits, want[::-1])
+
+    def test_ramp_past_the_count(self):
+        """A ramp of 47.6 ns against 7.6 ns: the count ends 37.6 ns after sleep falls, so the model holds its clock
+        and valid comes 10 ns later, the count flagged short; with no strengths the fighting columns are x."""
+        short, _ = self.run_model(params(ramp_ps=7600))
+        found, bits = self.run_model(params(ramp_ps=47600))
+        self.assertEqual(short["model_count_short"], 0)
+        self.assertEqual(found["model_count_short"], 1)
+        self.assertAlmostEqual(found["model_wake_ns"] - short["model_wake_ns"], 10.0, places=3)
+        self.assertGreater(short["model_wake_margin_ns"], 20)
+        self.assertEqual(bits, "x" * 16)
+
+    def test_bad_files_fail(self):
+        for text in (params().replace("end\n", ""), params().replace("sense_ps 650\n", ""),
+                     params(cells={(0, 0): [1, 2, 3, 4]}), params().replace("vdd_mv", "vdd_volts")):
+            with self.assertRaises(AssertionError, msg=text[:40]):
+                self.run_model(text)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -17,16 +17,18 @@ Proposed PUF design).
  clk, start ─▶ ┌────┴─────┐ addr_a, addr_b, en_b, wl_en  ┌──────────────┐ wl[15:0] ┌──────────────────┐
  chal_* ─────▶ │knotrow_  │─────────────────────────────▶│knotrow_      │─────────▶│ knotrow_array    │
  selftest ───▶ │ctrl      │ preb, eqb, wen, wd, saen     │decoder       │          │ 16 x knotrow_    │
-               │(vddc,    │──────────────────────────────┼── drivers ───┼─────────▶│ column: 16 cells,│
-               │ sg13g2   │◀── isolation ◀── sa_out[15:0] ◀──────────────┼──────────│ precharge/eq,    │
+               │(vddc and │──────────────────────────────┼── drivers ───┼─────────▶│ column: 16 cells,│
+               │ vddl,    │◀──────────────── sa_out[15:0] ◀──────────────┼──────────│ precharge/eq,    │
                │ stdcell) │                                               │          │ write driver,    │
                └────┬─────┘                                               │          │ StrongARM        │
    response[15:0], valid, ready                                                      └──────────────────┘
 ```
 
-Always on (vddc): controller, synchronisers, isolation of sa_out, response register. Gated (vddv):
-array, column periphery, decoder and their drivers. Asleep, every controller output into the gated
-domain sits at 0 V and only the header leaks.
+Always on (vddc): the controller's always-on part (synchronisers, wake count, the gated part's reset
+and isolation, response and valid). Gated (vddl, behind knotrow_logic_switch on the same sleep): the
+controller's operation machine and its controls into the core. Gated (vddv): array, column periphery,
+decoder and their drivers. Asleep, every control into the core sits at 0 V and only the header leaks
+from vdd (doc/controller_split.md).
 
 ## Results
 
