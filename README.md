@@ -343,6 +343,15 @@ Written down plainly, with their reasons:
     signoff run signoff/knotrow_column.toml
     make layout-png         # the layout pictures in doc/ (KLayout's Python, $PYTHON_EXE)
     make wakeup-ss-hot      # the macro's wake-up at ss, 1.08 V, 85 C (not a CI corner; notes/wakeup-ss-hot.md)
+    make flow               # the controller through the stock OpenROAD flow, as the flow bench runs it
+    make plots RUN=build/signoff/knotrow   # the datasheet's plots from a sign-off run (matplotlib in build/)
+    make model-sweeps RUN=build/signoff/knotrow   # the timed model's sweeps on that run's parameters
+    make model-wake-cut     # the wake-up with the count cut below the vddv ramp: transistors and model, tt
+
+The timed model, model/knotrow_macro_model.sv, is the macro for the chip's simulations: the controller's RTL with
+the header, array, sense amplifiers and pins behavioural, their timing and each cell's strengths read from a file
+that the wake-up bench writes at each corner and sample (build/signoff/knotrow/spec/wakeup/*/params.txt; the
+format is in the model's header). doc/datasheet.md describes the macro's pins, timing and figures.
 
 `make test` is the test command. Sign-off needs the installed command `signoff` (see `signoff help`);
 only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure left stands on the
@@ -350,8 +359,9 @@ list signoff/pending, which CI prints.
 
 Tools used where they are installed: ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys, Magic (the
 column's layout, with the kit's device generators), OpenVAF (benches/step_window.va, the statistics decks' step
-control), KLayout's Python module (the layout pictures only), Python 3 (standard library only), the IHP SG13G2 kit
-under PDK_ROOT.
+control), OpenROAD with the stock ORFS flow under $FLOW_HOME (the controller's flow bench), KLayout's Python module
+(the layout pictures only), Python 3 (standard library only; `make plots` installs matplotlib into a virtual
+environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 
 ## Files
 
@@ -359,11 +369,13 @@ under PDK_ROOT.
 |---|---|
 | cells/ | one SPICE subcircuit a block; sizes explained beside the devices; knotrow_column.spice is the drawn column's schematic (LVS), with its dummy rows (knotrow_dummycell.spice) |
 | layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
-| rtl/knotrow_ctrl.sv | the controller; rtl/knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
-| scripts/ | controller synthesis (Yosys) and its netlist to SPICE on kit cells; layout_png.py renders the layout pictures |
-| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short |
+| rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
+| model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv) and the sweeps' bench (sweep_tb.sv) |
+| flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
+| scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps |
+| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
-| doc/ | block interfaces, design review tables, the layout pictures |
+| doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the model's sweeps (model_sweeps.md, generated), the layout pictures |
 | notes/ | design failures met, each with its cause and fix |
 
