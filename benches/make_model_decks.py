@@ -169,13 +169,13 @@ def ramp_deck():
               "meas tran t_vddv95 when v(xdut.vddv)=$&v95 rise=1",
               f"meas tran t_saen when v(saen)=$&half rise=1 from={READ_NS}n",
               f"let t_before = {READ_NS + 5.0:.1f}e-9", f"let t_after = {END_NS - 0.1:.1f}e-9"]
-    # the sense outputs rest high between reads; row 0 written with wd = 0 holds 0 in the even columns, whose
-    # outputs fall in the read
+    # row 0 written with wd = 0 holds 0 in the even columns and 1 in the odd; each sense output holds its power-up
+    # state until this first read, so the outputs that change in it give the sense delay (a measure of an output that
+    # does not change fails, and benches/model_bench.py asks for none of those)
     for c in range(COLUMNS):
         lines += [f"meas tran sa_before_{c} find v(sa_out_{c}) at=$&t_before",
-                  f"meas tran sa_after_{c} find v(sa_out_{c}) at=$&t_after"]
-        if c % 2 == 0:
-            lines.append(f"meas tran t_sa_{c} when v(sa_out_{c})=$&half fall=1 from={READ_NS + 5.0:.1f}n")
+                  f"meas tran sa_after_{c} find v(sa_out_{c}) at=$&t_after",
+                  f"meas tran t_sa_{c} when v(sa_out_{c})=$&half cross=1 from={READ_NS + 5.0:.1f}n"]
     for k, t in enumerate(FLOP_CLK_NS):
         lines += [f"meas tran t_oclk_{k} when v(oclk_in)=$&half rise={k + 1}",
                   f"meas tran t_opin_{k} when v(opin)=$&half cross={k + 1}"]

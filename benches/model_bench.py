@@ -259,15 +259,19 @@ def ramp_figures(text):
                      "(the design's ramp is 7 to 11 ns; the wake count ends about 38 ns after sleep falls)")
     levels = measures(text, names)
     half = levels["vdd_v"] / 2
-    # row 0 holds wd ^ c[0] with wd = 0: 0 in the even columns, whose outputs fall from their resting 1
+    # row 0 holds wd ^ c[0] with wd = 0: 0 in the even columns, 1 in the odd; every output must read that, and
+    # those whose power-up state differed change in the read and give the sense delay
+    changed = []
     for c in range(COLUMNS):
         want = c % 2
-        if (levels[f"sa_before_{c}"] > half) != 1 or (levels[f"sa_after_{c}"] > half) != want:
-            raise Failed(f"sense output {c}: {levels[f'sa_before_{c}']:.3g} V before the read and "
-                         f"{levels[f'sa_after_{c}']:.3g} V after, not 1 then {want}")
-    falling = range(0, COLUMNS, 2)
-    times = measures(text, [f"t_sa_{c}" for c in falling])
-    delays = [times[f"t_sa_{c}"] - levels["t_saen"] for c in falling]
+        if (levels[f"sa_after_{c}"] > half) != want:
+            raise Failed(f"sense output {c} reads {levels[f'sa_after_{c}']:.3g} V after the read, not {want}")
+        if (levels[f"sa_before_{c}"] > half) != want:
+            changed.append(c)
+    if not changed:
+        raise Failed("no sense output changed in the ramp deck's read: no sense delay")
+    times = measures(text, [f"t_sa_{c}" for c in changed])
+    delays = [times[f"t_sa_{c}"] - levels["t_saen"] for c in changed]
     out = [levels[f"t_opin_{k}"] - levels[f"t_oclk_{k}"] for k in range(2)]
     found = {"vddv_ramp_ns": (levels["t_vddv95"] - levels["t_sleep"]) * 1e9,
              "sense_ns": max(delays) * 1e9,

@@ -73,7 +73,7 @@ done
 logic_bench_case() {  # logic_bench_case DIR pass|fail [PATCH]
   local dir=$1 want=$2 bug=${3:-} root=$PWD
   rm -rf "$dir" && mkdir -p "$dir" && cp -r rtl model "$dir/" || return 1
-  if [ -n "$bug" ]; then (cd "$dir" && patch -s -p0 < "$root/$bug") || return 1; fi
+  if [ -n "$bug" ]; then (cd "$dir" && patch -s -p1 < "$root/$bug") || return 1; fi
   (cd "$dir" && SIGNOFF_DIR=out bash "$root/scripts/logic_bench.sh" > figures.txt) || return 1
   cat "$dir/figures.txt"
   if [ "$want" = pass ]; then grep -qx 'failures = 0' "$dir/figures.txt"; else grep -qE '^failures = [1-9][0-9]*$' "$dir/figures.txt"; fi

@@ -16,14 +16,16 @@ import make_model_decks as decks  # noqa: E402
 import model_bench as mb  # noqa: E402
 
 
-def ramp_log(t_sleep=2.1e-9, t_vddv95=9.7e-9, t_saen=37.6e-9, fall_after=0.6e-9, slow=None, still=None):
-    """A ramp deck's measures: sense outputs of the even columns fall fall_after after saen (column slow one more
-    ns); column still does not fall."""
+def ramp_log(t_sleep=2.1e-9, t_vddv95=9.7e-9, t_saen=37.6e-9, fall_after=0.6e-9, slow=None, still=None, wrong=None,
+             low_before=()):
+    """A ramp deck's measures: the outputs start high (or low, columns low_before) and read c % 2, changing
+    fall_after after saen (column slow one more ns); column still keeps its level, column wrong reads the other."""
     lines = ["vdd_v = 1.2", f"t_sleep = {t_sleep}", f"t_vddv95 = {t_vddv95}", f"t_saen = {t_saen}"]
     for c in range(16):
-        falls = c % 2 == 0 and c != still
-        lines += [f"sa_before_{c} = 1.19", f"sa_after_{c} = {2e-5 if falls else 1.18}"]
-        if c % 2 == 0:
+        after = c % 2 if c != wrong else 1 - c % 2
+        before = after if c == still else (0 if c in low_before else 1)
+        lines += [f"sa_before_{c} = {1.19 if before else 2e-5}", f"sa_after_{c} = {1.18 if after else 2e-5}"]
+        if before != after:
             lines.append(f"t_sa_{c} = {t_saen + fall_after + (1e-9 if c == slow else 0)}")
     lines += ["t_oclk_0 = 5.0e-9", "t_opin_0 = 5.25e-9", "t_oclk_1 = 10.0e-9", "t_opin_1 = 10.2e-9"]
     return "\n".join(lines) + "\n"
@@ -55,9 +57,25 @@ class Ramp(unittest.TestCase):
         with self.assertRaises(mb.Failed):
             mb.ramp_figures(ramp_log(t_sleep=9.7e-9, t_vddv95=2.1e-9))
 
-    def test_column_that_did_not_read_fails(self):
+    def test_wrong_read_fails(self):
         with self.assertRaises(mb.Failed):
-            mb.ramp_figures(ramp_log(still=4))
+            mb.ramp_figures(ramp_log(wrong=4))
+
+    def test_rising_outputs_count(self):
+        # an odd column that powered up low rises in the read; its delay counts
+        found = mb.ramp_figures(ramp_log(low_before=(3, 5), slow=3))
+        self.assertAlmostEqual(found["sense_ns"], 1.6, places=6)
+
+    def test_unchanged_output_is_not_asked(self):
+        self.assertAlmostEqual(mb.ramp_figures(ramp_log(still=4))["sense_ns"], 0.6, places=6)
+
+    def test_no_output_changed_fails(self):
+        text = "\n".join(line for line in ramp_log().split("\n") if not line.startswith("t_sa_"))
+        text = text.replace("sa_before_0 = 1.19", "sa_before_0 = 2e-05")
+        for c in range(0, 16, 2):
+            text = text.replace(f"sa_before_{c} = 1.19", f"sa_before_{c} = 2e-05")
+        with self.assertRaises(mb.Failed):
+            mb.ramp_figures(text)
 
     def test_ramp_past_the_write_fails(self):
         with self.assertRaisesRegex(mb.Failed, "did not reach 95"):

@@ -1,25 +1,28 @@
 # knotrow datasheet
 
 Power-gated 16 x 16 6T SRAM challenge-response PUF macro, IHP SG13G2 (sg13_lv devices). It answers one challenge
-with one 16-bit response, 107.6 ns from leaving sleep at 200 MHz (wakeup bench, CI run of commit 5638b52,
-extracted column; the specification's limit is 200 ns).
+with one 16-bit response, valid 110.08 to 110.10 ns after leaving sleep at 200 MHz (wakeup bench, run by hand on
+commit 1a3fa1a, tt, 2 samples, extracted column; the specification's limit is 200 ns). Asleep, the gated core
+takes 11.66 nA and the always-on controller 832.6 nA at ff_hot (sleep bench, same commit, all transistors).
 
-Every figure here comes from one run, the **CI run of commit 5638b52** (README.md, Results), unless a line says
-otherwise:
-- `signoff run signoff/knotrow.toml` (the macro): SIGNOFF OPEN. 26 of its 34 rows passed; the 8 others stand on
-  signoff/pending (below: What was not run). The planted circuit fault was caught.
-- `signoff run signoff/knotrow_column.toml` (the drawn column alone): SIGNOFF PASS.
+The figures are those of the **CI run of commit 3f459a4** (README.md, Results) except where a line names another
+run: the CI run of commit 5638b52 (before the controller split), or a run by hand on commit 1a3fa1a, whose design,
+model and benches are those of 3f459a4 (which changed documents only). That run covers:
+- `signoff run signoff/knotrow.toml` (the macro): 45 rows, 38 bound and 7 printed (stretch); planted faults
+  bitcell_pullup_logic_width (circuit, caught by pair_resolves), header_tenth_width (circuit, moves the model's
+  wake-up: wake_count_covers_ramp), wd_no_row_parity (logic: logic_bench). The rows on signoff/pending leave it
+  SIGNOFF OPEN at best.
+- `signoff run signoff/knotrow_column.toml` (the drawn column), planted layout fault column_wordline_via (LVS).
 
-Views. "extracted column" marks a transistor bench that simulates the drawn column's extraction (Magic, capacitance
-only) for every column it holds, with the schematic blocks the bench holds around it: decoder, header, and the
-controller synthesised onto kit cells (the full-macro benches run its netlist in Icarus through d_cosim, the sleep
-bench runs all of its transistors; the statistics benches run the core alone, driven through the controller's
-output pin cells). "schematic" marks a bench with no drawn block in it. No figure here comes from a model: the timed
-SystemVerilog model is not built. The specification holds the statistics (hd, flips) on the schematic; this run
-simulated them on the extracted column, as every bench that holds the column (the configuration gives each cell
-one netlist). The run's own table.md and values.csv read "on the schematic" and "schematic" for every transistor
-row whatever the netlist (the kind models of the sign-off tool); the views below come from the cells.spice of each
-bench's run folders.
+Views. "extracted column": a transistor bench on the drawn column's extraction (Magic, capacitance only), with the
+schematic decoder, header, logic switch and controller on kit cells around it (the full-macro benches run the
+controller's netlist in Icarus through d_cosim, the sleep bench all its transistors; the statistics benches run the
+core alone through the controller's pin cells). "schematic": no drawn block. "model": the timed SystemVerilog model
+(Timed model), its parameters from block decks on the extracted column at the corner and sample. "logic": Icarus on
+the RTL or its netlist. "flow": the routed controller timed by OpenSTA (Controller timing). The statistics, which
+the specification holds on the schematic, run on the extracted column (one netlist a cell in the configuration); a
+run's table.md reads "on the schematic" for every transistor row whatever the netlist, so the views here come from
+the cells.spice of each bench's run folders.
 
 ## Features
 
@@ -28,13 +31,15 @@ bench's run folders.
 - Sequence-dependent row shorting: two rows of complementary data are opened together onto floating bitlines and
   each column resolves by the mismatch of its twelve transistors; each later row is shorted against the last
   resolved one. Challenge: 2 to 5 distinct rows in order and a background bit. Response: the final row.
-- Power gating: one PMOS header (24/0.3 um) with a slewed gate and 4 pF of MIM decap on the gated supply vddv.
-  Asleep, only the header and the always-on controller leak.
+- Power gating with two switches on one sleep: a PMOS header (24/0.3 um, slewed gate, 4 pF of MIM on vddv) for the
+  array, periphery and decoder, and a logic switch (32/0.3 um, slewed gate, 4 pF on vddl) for the controller's
+  operation machine. Asleep, only the two switches and the controller's always-on part (68 kit cells) leak.
 - Single supply 1.08 to 1.32 V, -20 to 85 C, 200 MHz clock, nothing trimmed.
 - Built-in memory test of all 256 cells (selftest), both backgrounds.
-- Views: SPICE subcircuits (cells/), synthesisable SystemVerilog controller (rtl/knotrow_ctrl.sv), the drawn column
-  (layout/knotrow_column.tcl). No Liberty view (the specification judges the macro by its transistor benches and
-  its timed model); no LEF.
+- Views: SPICE subcircuits (cells/); synthesisable SystemVerilog controller (rtl/knotrow_ctrl.sv and its two parts);
+  the timed SystemVerilog model of the macro for the chip's simulations (model/knotrow_macro_model.sv); the
+  controller's OpenROAD flow and SDC (flow/); the drawn column (layout/knotrow_column.tcl). No Liberty view (the
+  specification judges the macro by its transistor benches and its timed model); no LEF.
 
 ## Block diagram
 
@@ -46,43 +51,48 @@ bench's run folders.
  clk, start ─▶ ┌────┴─────┐ addr_a, addr_b, en_b, wl_en  ┌──────────────┐ wl[15:0] ┌──────────────────┐
  chal_* ─────▶ │knotrow_  │─────────────────────────────▶│knotrow_      │─────────▶│ knotrow_array    │
  selftest ───▶ │ctrl      │ preb, eqb, wen, wd, saen     │decoder       │          │ 16 x knotrow_    │
-               │(vddc,    │──────────────────────────────┼── drivers ───┼─────────▶│ column: 16 cells,│
-               │ sg13g2   │◀── isolation ◀── sa_out[15:0] ◀──────────────┼──────────│ precharge/eq,    │
+               │(vddc and │──────────────────────────────┼── drivers ───┼─────────▶│ column: 16 cells,│
+               │ vddl,    │◀──────────────── sa_out[15:0] ◀──────────────┼──────────│ precharge/eq,    │
                │ stdcell) │                                               │          │ write driver,    │
                └────┬─────┘                                               │          │ StrongARM        │
    response[15:0], valid, ready                                                      └──────────────────┘
 ```
 
-Always on (vddc): controller, synchronisers, isolation of sa_out, response register. Gated (vddv): array, column
-periphery, decoder and their drivers. Asleep, every controller output into the gated domain sits at 0 V
-(precharge and equaliser on, wordlines and write drivers off) and only the header leaks on the gated side.
+Always on (vddc): the controller's always-on part, knotrow_ctrl_aon (synchronisers, wake count, the gated part's
+reset and isolation, response, valid). Gated (vddl, behind knotrow_logic_switch on the same sleep): its operation
+machine, knotrow_ctrl_gated, and the controls into the core. Gated (vddv): array, column periphery, decoder and
+their drivers. Asleep, every control into the core sits at 0 V and only the header leaks from vdd; gated_rst_n holds
+the gated part cleared from pd rising to the end of the wake count, and every net from it into the always-on part
+passes an isolation gate (doc/controller_split.md).
 
 ## Pins
 
 Ports of cells/knotrow_macro.spice (bus bit i is name_i there); the logic ports are those of rtl/knotrow_ctrl.sv.
+vddl is internal: the logic switch makes it from vddc inside the macro.
 
-| pin | direction | domain | description |
+| pin | direction | received by | description |
 |---|---|---|---|
-| vdd | supply | - | header source: feeds the gated supply vddv through the header, 1.08 to 1.32 V |
-| vddc | supply | - | always-on supply of the controller, isolation and response register; the same rail as vdd on chip, apart in the macro so that the benches measure the two currents |
-| vss | ground | - | ground of both domains |
-| clk | in | vddc | 200 MHz. Needed from pd falling to the end of an operation; may stop while pd is high (the sleep bench stops it) |
-| rst_n | in | vddc | 0 = reset: asserts asynchronously, releases on the second rising clk edge (two-flop synchroniser). Clears response and valid |
-| pd | in | vddc | 1 = power down. Falling: wake-up through a two-flop synchroniser. Rising: ends any operation at once with no clock; the header turns off and every control into vddv goes to 0 |
-| start | in | vddc | sampled at each rising edge while ready is 1; 1 takes the challenge (or selftest) at that edge |
-| chal_bg | in | vddc | background: 0 = checkerboard, cell (r, c) written with (r + c) mod 2; 1 = its complement |
-| chal_len[2:0] | in | vddc | number of rows in the challenge, 2 to 5 |
-| chal_rows[19:0] | in | vddc | the rows in shorting order, row k in bits 4k+3:4k; slots past chal_len are ignored |
-| selftest | in | vddc | sampled with start: 1 = run the memory test instead of a challenge |
-| response[15:0] | out | vddc | the final row as read, bit c from column c (1 = the cell holds q = 1); after selftest, the failing columns. Loaded at the valid edge, held through sleep until the next capture or reset |
-| valid | out | vddc | 1 = response answers the last accepted start. Falls at the accepting edge, rises with response; stays 0 after an invalid challenge; held through sleep, cleared by reset |
+| vdd | supply | - | header source: feeds vddv through the header, 1.08 to 1.32 V |
+| vddc | supply | - | always-on part and the logic switch (hence vddl); the same rail as vdd on chip, apart in the macro so that the benches measure the two currents |
+| vss | ground | - | ground of all three domains |
+| clk | in | both parts | 200 MHz. Needed from pd falling to the end of an operation; may stop while pd is high (the sleep bench stops it) |
+| rst_n | in | vddc | 0 = reset: asserts asynchronously, releases on the second rising clk edge (two-flop synchroniser). Clears response and valid at once; like pd, turns both switches off and clears the gated part; after release with pd low a wake-up follows as from pd falling |
+| pd | in | vddc | 1 = power down. Falling: wake-up through a two-flop synchroniser. Rising: ends any operation at once with no clock: gated_rst_n falls, the gated part is cleared and isolated, both switches turn off, every control into vddv goes to 0 |
+| start | in | vddl | sampled at each rising edge while ready is 1; 1 takes the challenge (or selftest) at that edge |
+| chal_bg | in | vddl | background: 0 = checkerboard, cell (r, c) written with (r + c) mod 2; 1 = its complement |
+| chal_len[2:0] | in | vddl | number of rows in the challenge, 2 to 5 |
+| chal_rows[19:0] | in | vddl | the rows in shorting order, row k in bits 4k+3:4k; slots past chal_len are ignored |
+| selftest | in | vddl | sampled with start: 1 = run the memory test instead of a challenge |
+| response[15:0] | out | vddc | the final row as read, bit c from column c (1 = the cell holds q = 1); after selftest, the failing columns. Loaded at the capture edge (where ready rises), held through sleep until the next capture or reset |
+| valid | out | vddc | 1 = response answers the last accepted start. Falls at the accepting edge; rises at the falling clk edge after the capture edge, half a cycle after ready and response, only if no pd or reset came between; stays 0 after an invalid challenge; held through sleep, cleared by reset |
 | ready | out | vddc | 1 = awake and idle: a start is taken at the next rising edge. 0 while asleep, waking and busy |
 
-Input set-up and hold against clk are not characterised (no Liberty; the controller's timing flow is not built:
-What was not run). The controller registers chal_bg, chal_len, chal_rows and selftest at the accepting edge only.
+The receivers of start, chal_* and selftest are kit cells on vddl, unpowered while the macro sleeps; the sleep
+bench holds these inputs low (What was not run). Set-up and hold against clk follow from the controller's SDC (Controller timing).
 
-Internal nets (not pins): sleep (1 = header off), vddv, preb and eqb (0 = precharge and equalise), wl_en, wen, wd,
-saen, addr_a[3:0], addr_b[3:0], en_b, sa_out[15:0] (doc/interfaces.md gives their polarities).
+Internal nets (not pins): sleep (1 = both switches off), vddv, vddl, gated_rst_n (0 = gated part cleared), preb
+and eqb (0 = precharge and equalise), wl_en, wen, wd, saen, addr_a[3:0], addr_b[3:0], en_b, sa_out[15:0]
+(doc/interfaces.md gives their polarities).
 
 ## Challenge format
 
@@ -95,28 +105,29 @@ Rows 2 to 4 may have either parity. An invalid challenge returns ready after 1 c
 unchanged. A valid one writes every challenged row with its background (row r gets chal_bg xor r[0], column c
 xor c[0]: the checkerboard), in ascending row order, then shorts (row 0, row 1), then (row 1, row 2) and so on,
 each step on the pair just resolved and the next row, then reads the final row. The answer depends on the
-rows, their order, the background and the mismatch, not on what the array held before (row powerup_independent,
-below).
+rows, their order, the background and the mismatch, not on what the array held before (row powerup_independent).
 
 Example: rows (3, 8), length 2: chal_len = 3'd2, chal_rows = 20'h00083.
 
 ## Timing
 
 Cycle counts from the accepting edge E0 (the rising edge at which ready and start are both 1), from
-rtl/knotrow_ctrl.sv:
+rtl/knotrow_ctrl_gated.sv and rtl/knotrow_ctrl_aon.sv. The capture edge loads the response and raises ready; valid
+rises at the falling edge after it, half a cycle later:
 
-| operation | phases after E0 | valid and ready at | at 200 MHz |
-|---|---|---|---|
-| L-row challenge, L = 2 to 5 | check 1, writes 2L, shorts 3(L - 1), read 3 | E(5L + 1) | 55 ns (L = 2) to 130 ns (L = 5) |
-| invalid challenge | check 1 | ready at E1, valid stays 0 | 5 ns |
-| selftest | start 1, 8 double-row writes 16, 16 reads 48 | E65 | 325 ns |
-| wake-up | sleep falls at the 2nd edge after pd falls; ready 8 cycles later | - | 40 ns + synchroniser |
+| operation | phases after E0 | capture edge (ready, response) | valid | at 200 MHz (valid) |
+|---|---|---|---|---|
+| L-row challenge, L = 2 to 5 | check 1, writes 2L, shorts 3(L - 1), read 3 | E(5L + 1) | E(5L + 1) + half a cycle | 57.5 ns (L = 2) to 132.5 ns (L = 5) |
+| invalid challenge | check 1 | ready at E1, response unchanged | stays 0 | - |
+| selftest | start 1, 8 double-row writes 16, 16 reads 48 | E65 | E65 + half a cycle | 327.5 ns |
+| wake-up | sleep falls at the 2nd edge after pd falls; ready 8 cycles later | - | - | 40 ns + synchroniser |
 
 A write takes 2 cycles with its wordline up for half a cycle; a short takes 3 cycles with both wordlines up for
 1.5 cycles (7.5 ns); a read takes 3 cycles, wordline up 1 cycle, sense amplifier enabled from the middle of the
 second cycle to the middle of the third. The next start is taken at E(5L + 2) at the earliest: a 2-row challenge
-every 12 cycles (60 ns). With start held high the macro takes a new challenge at every such edge and valid stays
-high for one cycle only.
+every 12 cycles (60 ns). With start held high the macro takes a new challenge at each such edge: valid is then high
+for half a cycle, from the falling edge after the capture edge to E(5L + 2), and a receiver clocked on the rising
+edge sees it at E(5L + 2) alone (the SDC's output hold of 0 ns).
 
 A 2-row challenge, rows (3, 8), from E0. High is `=`, low `_`; `X` marks a bus change.
 
@@ -126,7 +137,7 @@ clk       /==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\
 start     ======\_______________________________________________________________________
 chal_*    XstableX-----------------------------------------------------------------------
 ready     ======\_________________________________________________________________/=====
-valid     ======\_________________________________________________________________/=====
+valid     ======\____________________________________________________________________/==
 response  X                                previous                               X new
 phase     IDLE  CHK   W0    W1    W0    W1    S0    S1    S2    R0    R1    R2    IDLE
 addr_a    X-----------X     3     X     8     X        3        X        8        X-----
@@ -148,27 +159,105 @@ pd       ===\____________________ ~~ ________________________ ~~ ____________
 sleep    ============\___________ ~~ ________________________ ~~ ____________
 ready    ________________________ ~~ ______/=====\___________ ~~ ______/=====
 start    ___/==================== ~~ ============\___________ ~~ ____________
-valid    ======================== ~~ ============\___________ ~~ ______/=====
-state    SLEEP             WAKE            IDLE  CHECK W0
+valid    ======================== ~~ ============\___________ ~~ _________/==
+state    asleep            wake count      IDLE  CHECK W0
 ```
 
-sleep (internal) falls at A2 and the header ramps vddv to 95 % in 6.1 to 11.0 ns; the 8 wake cycles leave 41.8 to
-46.5 ns from vddv and every bitline at 95 % to the first wordline (wakeup bench, CI run of commit 5638b52,
-extracted column; below). valid before E0 is what
-it held before sleep. From pd falling, the first valid of an L-row challenge comes after t(pd to A1) + (5L + 11)
-cycles plus the clock-to-output delay: 105 to 110 ns at 200 MHz for L = 2 (107.6 ns simulated, with pd falling
-2.5 ns before A1); L = 3 to 5 were not simulated from a wake-up. A pd rising in any cycle ends the operation: the
-array's controls go low with no clock, response keeps its value and valid stays low if the challenge had not
-finished; the next wake-up starts from idle.
+sleep (internal) falls at A2 and both switches turn on. The always-on part counts A3 to A10 with the gated part
+held cleared; at A10 gated_rst_n and the isolation release and ready rises, as before the split. At tt vddv reaches
+95 % 7.45 to 7.61 ns after sleep falls and the first wordline rises 45.08 to 45.24 ns after vddv and every bitline
+are at 95 % (wakeup bench, by hand on 1a3fa1a, 2 samples, extracted column; over the corners the ramp was 6.1 to
+11.0 ns and the margin at least 41.8 ns in the CI run of 5638b52, same header and core). valid before E0 is what it
+held before sleep. From pd falling, the first valid of an L-row challenge comes t(pd to A1) + (5L + 11.5) cycles
+plus the clock-to-output delay later: 107.5 to 112.5 ns at 200 MHz for L = 2 (110.08 to 110.10 ns simulated, pd
+2.5 ns before A1, same hand run); L = 3 to 5 were not simulated from a wake-up. A pd rising in any cycle ends the
+operation: the array's controls go low with no clock, response keeps its value, valid stays low if the challenge
+had not finished, and the next wake-up starts from IDLE. A pd that cuts the capture edge clears the isolation 2.5 ns
+before the falling edge that would raise valid, so valid = 1 always comes with a complete response (tests/ctrl_tb.sv:
+pd stepped in 50 ps across both edges, 71 times; logic).
+
+## Controller timing
+
+scripts/flow.sh (the flow bench, `make flow`) takes rtl/ through the stock OpenROAD flow (ORFS, ihp-sg13g2) to a
+routed block (716 cells, 86 flops, 10,700 um2 after synthesis, 35 % utilisation) and times it at the kit's slow
+(1.08 V, 125 C, extracted RC + 11 %) and fast (1.32 V, -40 C, RC - 11 %) Liberty corners, 200 MHz, 5 % derate early
+and late. Flow bench run by hand on commit 1a3fa1a's RTL and SDC (build/flow), flow view; limits (rows flow_*):
+slacks at least 0, violations 0.
+
+| figure | value | worst path |
+|---|---|---|
+| setup_slack_slow_ns, setup_slack_fast_ns | 0.1023, 0.5685 | v_fall (falling edge) to the valid pin |
+| hold_slack_slow_ns, hold_slack_fast_ns | 0.1656, 0.0423 | chal_rows[16] into the gated row register |
+| route_violations | 0 (no unrouted net) | - |
+
+Recovery and removal of gated_rst_n and the reset synchroniser are timed as well: at least 1.22 ns of recovery
+slack at slow and 0.19 ns of removal slack at fast. What flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
+- clk: 5.0 ns from a sg13g2_buf_4, uncertainty 0.10 ns (set-up) and 0.05 ns (hold); every port budget counts from
+  the mean arrival of clk at the macro's registers, so the chip's clock tree is balanced to them.
+- start, chal_*, selftest: from a sg13g2_buf_2, settled up to 1.5 ns (30 % of the period) after a rising edge and
+  changing no sooner than 0 ns after it. The macro's set-up time is thus at most 3.4 ns (the period less that budget
+  and the uncertainty) and its hold time at most 0 ns, against that mean arrival.
+- rst_n, pd: false paths (two-flop synchronisers; pd clears the gated part with no clock).
+- response, valid, ready: 12.3 fF each (a sg13g2_buf_1 and 10 fF of wire), needed 1.5 ns before the next rising
+  edge, held 0 ns after it. valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow
+  corner's worst path.
+- inside: each control into the core is due 1.0 ns before either clock edge (9.7 to 15.3 fF with 6 fF of wire);
+  sa_out settles 2.0 ns after the falling edge that raises saen and is sampled two rising edges later.
+The routed block is timed, not simulated: the transistor benches run the Yosys netlist (make ctrl) with estimated
+wires.
+
+## Timed model
+
+model/knotrow_macro_model.sv is the macro for the chip's simulations: the logic pins of knotrow_macro, the
+controller's RTL inside (every event keeps its cycle), and around it, behavioural in its equations:
+- header: vddv is up (95 %) vddv_ramp_ps after sleep falls, gone when sleep rises; the controller's clock is held at
+  the end of its wake count until vddv is up (count_short counts such wake-ups);
+- write: a wordline pulse with wen high writes wd xor c[0] into column c of each selected row;
+- short: where the two cells differ, cell x (q = 0) and y (q = 1) each draw a bitline down and drag the other's high
+  node; the first to flip loses: q ends 0 when (vdd - fq[y]) / iq[x] < (vdd - fqb[x]) / iqb[y];
+- read: sa_out = the row's cells sense_ps after saen; outputs follow the registers out_rise_ps or out_fall_ps later.
+A cell written, shorted or read while vddv is not up becomes X, and the whole array when sleep rises.
+
+Its parameters, one file a corner and sample (+params=FILE, format in the model's header), come from the wakeup
+bench (benches/model_bench.py wakeup), on the netlist and mismatch draw of its transistor run (the bench checks the
+draw): benches/model_ramp.sp, the header and core driven through kit pin cells, gives the vddv ramp, the sense delay
+and the output delay (kit flop, buf_2 pin, buf_1 load), and prints each cell device's drawn threshold shift,
+factuo, w and l; benches/model_cell.sp gives a nominal cell's read current and flip level at the corner and their
+sensitivities to each device's threshold (30 mV steps) and beta (15 %). Each cell's iq, iqb, fq and fqb are the
+nominal cell's moved by its devices' drawn parameters through those sensitivities, to first order. A sign-off run
+leaves them in spec/wakeup/CORNER_sample_N/params.txt.
+
+| figure (model view unless named) | value | row, limit | run |
+|---|---|---|---|
+| model_wake_ns, pd falling to valid | 110.24 and 110.25 ns (transistors 110.08 to 110.10) | model_wakeup_latency, at most 200 ns | wakeup, by hand on 1a3fa1a, tt, 2 samples |
+| model_error_pct, latency against the transistors | 0.13 and 0.15 % | model_agreement, at most 10 % | same |
+| model_vddv_ramp_ns | 7.46 and 7.62 ns (transistors 7.45 and 7.61) | printed | same |
+| model_sense_ns, model_out_ns | 0.65 ns; 0.24 and 0.25 ns | printed | same |
+| model_bits_agree_pct, response bits equal to the transistors' | 87.5 and 75 % (mean 81.25 %) | model_bits_agree, mean at least 95 %: unmet | same |
+| model_agree_pct, the hd bench's 256 bits a sample | 85.16 and 84.77 % (mean 84.96 %) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, by hand on 1a3fa1a, tt, 2 seeds |
+| model_wake_margin_ns, vddv up to the edge that ends the count | 29.5 ns (model_wake_ns 110.39, ramp 10.54 ns) | printed | wake_count, by hand on 1a3fa1a, ss_cold |
+| model_count_short | 0 | wake_count_covers_ramp, at most 0 | same |
+
+With the wake count cut to 1 cycle (`make model-wake-cut`, by hand once on 1a3fa1a, tt, 2 samples) the model holds
+its clock until vddv is up and answers at 80.24 and 80.25 ns against the transistors' 75.06 and 75.07 ns, with
+model_count_short 1: it follows the ramp (notes/model-wake-cut.md). The planted header_tenth_width slows the ramp
+about tenfold; wake_count_covers_ramp must catch it. The logic bench (model/logic_tb.sv, row logic_bench) runs
+around the model, checking the array's cells, not the controller's wd: 5,444 checks, 0 failures (by hand on
+1a3fa1a, logic); the planted wd_no_row_parity must fail it. The reset test (row logic_reset) is as before.
+
+What the model leaves out: from the fight rule, the column's own offsets (precharge, equaliser, write driver and
+sense loads on bl against blb), the bitlines' capacitances and every effect beyond first order (its bits agree 81
+to 85 % with the transistors' against the 95 % aim); noise (a short is decided the same way every time: no flips at
+one condition, no majority votes); the wordline order within a short; the vddl ramp; supply currents, droop,
+energy and leakage.
 
 ## Selftest
 
-start with selftest = 1 writes the checkerboard of chal_bg into all 256 cells (pairs of same-parity rows, (0, 2),
-(1, 3), (4, 6) ... (13, 15), two rows a write), then reads the 16 rows one by one and compares each bit with the
-checkerboard. response bit c is 1 when column c read wrong in any row; all 0 is a pass. valid rises at E65. The
-array is left holding the checkerboard; a later challenge writes its own rows first, so selftest does not change
-its answer. The memtest bench runs selftest with both backgrounds at the five corners (row write_read, 0 wrong
-bits at every corner; sense outputs within 32 mV of their rails), CI run of commit 5638b52, extracted column.
+start with selftest = 1 writes the checkerboard of chal_bg into all 256 cells (same-parity row pairs (0, 2), (1, 3)
+... (13, 15)), reads the 16 rows and compares each bit with it: response bit c is 1 when column c read wrong in any
+row; all 0 is a pass. The array is left holding the checkerboard, which a later challenge overwrites. memtest runs
+selftest with both backgrounds at the five corners: row write_read 0 wrong bits, sense outputs within 32 mV of
+their rails (CI run of commit 5638b52, extracted column).
 
 ## Operating conditions
 
@@ -194,6 +283,8 @@ the table says otherwise:
 Every row of signoff/knotrow.toml, with the specification's limit, the figure at each corner (the two samples'
 range where a row has samples), the bench and view, and the sign-off status ("stretch": a stretch row; "none
 (printed)": reported, not bound). Rows with no figure were not measured (What was not run).
+
+The per-corner table is regenerated from the CI run of commit 3f459a4 by scripts/plots.py --table.
 
 <!-- generated by scripts/plots.py --table from build/signoff/knotrow of the CI run of commit 5638b52; do not edit -->
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, view | status |
@@ -247,43 +338,40 @@ rest of what each bench printed.
 
 ![wake-up latency, vddv ramp, wake-up margin and energy per bit per corner](knotrow_wakeup.png)
 
-wakeup bench, CI run of commit 5638b52, extracted column; 2-row challenge (3, 8) and its repeat, 2 samples a
-corner. The latency is set by the cycle counts (Timing) and moves by 0.03 ns over the corners; the analog part
-that the wake count must cover is the vddv ramp (6.1 ns at ff_hot to 11.0 ns at ss_cold) and the bitlines'
-precharge, which leave at least 41.8 ns (ss_cold) before the first wordline against the 10 ns the row
-wakeup_margin asks.
+Plot: wakeup bench, CI run of commit 5638b52 (before the split, which moved valid by 2.5 ns and no other event),
+extracted column, 2 samples a corner: the latency moved 0.03 ns over the corners; the vddv ramp (6.1 ns at ff_hot to
+11.0 ns at ss_cold) and the bitlines' precharge left at least 41.8 ns before the first wordline (wakeup_margin: 10).
 
-| budget | figure | corner | bench, view |
+| budget | figure | corner | bench, run, view |
 |---|---|---|---|
-| sleep current of the gated side (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.66 nA (limit 50) | ff_hot | sleep, extracted column |
-| always-on controller asleep (controller_na), 611 kit cells, clock stopped | 4.09 uA (reported, no limit) | ff_hot | sleep, extracted column |
-| energy per bit (pj_per_bit): header supply from pd falling to valid, over 16 bits, controller apart | 1.067 and 1.069 pJ (limit 1.1); 17.1 pJ a response | tt | wakeup, extracted column |
-| the same at the other corners (printed; the specification holds energy at tt) | 0.872 to 1.300 pJ (1.300 at ff_hot, 1.32 V) | all | wakeup, extracted column |
-| vddv droop at the short and at sense | 5.5 to 7.3 % | all | wakeup, extracted column |
+| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.659 nA (limit 50) | ff_hot | sleep, by hand on 1a3fa1a, extracted column |
+| controller asleep (controller_na) from vddc: always-on part, 68 kit cells of which 26 flops, about 817 nA; the logic switch off, about 15 nA | 832.6 nA (reported, no limit; 4.09 uA before the split, CI run of 5638b52) | ff_hot | sleep, by hand on 1a3fa1a, all transistors, extracted column |
+| energy per bit (pj_per_bit): vdd through the header from pd falling to the capture edge, over 16 bits; vddc (both controller parts) apart | 1.065 and 1.068 pJ (limit 1.1); 17.0 and 17.1 pJ a response | tt | wakeup, by hand on 1a3fa1a, extracted column |
+| the same at the other corners (printed; the specification holds energy at tt) | 0.872 to 1.300 pJ (1.300 at ff_hot, 1.32 V), before the split | all | wakeup, CI run of 5638b52, extracted column |
+| vddv droop at the short and at sense | 6.57 to 6.60 % at tt (5.5 to 7.3 % over the corners before the split, CI run of 5638b52) | tt | wakeup, by hand on 1a3fa1a, extracted column |
+| vddl: 95 % after sleep falls; deepest dip at a clock edge; mean current idle | 8.6 ns; 63 mV (5.3 %); 187 uA at 200 MHz | tt | benches/ctrl_smoke.sp, by hand outside CI, all transistors (doc/controller_split.md) |
 
-Asleep at ff_hot the controller's 4.09 uA is 350 times the gated side's 11.66 nA: the macro's sleep current is the
-controller's. Moving all but the synchronisers, wake counter, header driver, isolation, response register and
-valid behind the header is planned (doc/controller_split.md) and not built. Sleep currents at the other corners
-were not simulated (the specification holds sleep current at ff_hot).
+The split cut the controller's sleep current from 4.09 uA to 832.6 nA; it is still 71 times the gated core's, so
+the macro's sleep current is the always-on part's (26 kit flops at 20.7 to 25.8 nA each, the response's hold muxes);
+the 200 nA aim needs custom latches (signoff/pending, controller_na). The logic switch keeps the gated flops' clock
+charge off vddv, so vddv, its droop and pj_per_bit carry none of it. Sleep current is simulated at ff_hot only.
 
 ## Statistics
 
 ![inter-instance Hamming distance over 16 seeds](knotrow_hd.png)
 
-hd bench, CI run of commit 5638b52, extracted column: two cores a seed, each its own mismatch draw, shorting the
-eight pairs (0,1), (2,3) ... (14,15), 128 bits an instance, at tt. Mean 50.5 % over the 16 seeds (41.4 to 59.4 %
-a seed; the specification's limit, 42 to 58 %, is on the mean). Ones 48.9 %, first-risen share 52.3 % (row
-first_risen_share), neighbouring columns agreeing 48.8 and 49.9 % (the two instances); every resolved cell split by
-the full supply.
+hd bench, CI run of commit 5638b52, extracted column, tt: two cores a seed, each its own mismatch draw, shorting
+(0,1), (2,3) ... (14,15), 128 bits an instance. Mean 50.5 % over the 16 seeds (41.4 to 59.4 % a seed; the
+specification's 42 to 58 % is on the mean); ones 48.9 %, first-risen share 52.3 %, neighbouring columns agreeing
+48.8 and 49.9 %; every resolved cell split by the full supply. The bench also runs the timed model on each draw.
 
 ![flips against supply and temperature](knotrow_flips.png)
 
 ber bench, CI run of commit 5638b52, extracted column: one core a seed shorts (3, 8) and (12, 5), 32 bits, at the
-golden 1.2 V and 27 C and at the two other conditions, on the same draw. Flips 4.1 % at 1.08 V and -20 C (0 to
-9.4 % a seed) and 4.3 % at 1.32 V and 85 C (0 to 15.6 %), against 15 % (the specification's, on the mean) and the
-stretch 8 %. The third column is the solver's floor: the golden condition at half the step limit, 0.8 % (0 to
-3.1 %), which the flips carry. The golden condition run again after the other two moved no bit in any seed (row
-ber_draw_kept). Thermal noise is not in the figure: ngspice's devices are silent in transient.
+golden 1.2 V and 27 C and the two other conditions, on the same draw. Flips 4.1 % at 1.08 V and -20 C (0 to 9.4 % a
+seed) and 4.3 % at 1.32 V and 85 C (0 to 15.6 %), against 15 % (on the mean) and the stretch 8 %; they carry the
+solver's floor, 0.8 % (the golden condition at half the step limit). The golden condition run again moved no bit
+(ber_draw_kept). Thermal noise is not in the figure: ngspice's devices are silent in transient.
 
 The sequence bench (CI run of commit 5638b52, extracted column, 16 seeds at tt, one core, the same draw and
 background for each pair of orders):
@@ -295,40 +383,42 @@ background for each pair of orders):
 | (9,10,12,11) against its reversal | 30.5 % | 12.5 to 50.0 % |
 | (3,4,6,8,5) against its reversal | 39.1 % | 12.5 to 62.5 % |
 
-A reversed length-3 challenge gives the same fights with the same data, so the same answer, by the scheme's
-logic (README.md, Statistics, which also gives a proposed change); order dependence shows where a later fight
-puts a cell against data it did not start with, as in the other three lines.
+A reversed length-3 challenge gives the same fights with the same data, so the same answer, by the scheme's logic
+(README.md, Statistics, with a proposed change); order shows where a later fight meets data a cell did not start
+with.
 
-### Sequence-length sweep (timed model): not yet run
+### Sequence-length sweep (timed model)
 
-This section is reserved for the sweep of Hamming distance and flips against challenge length that the timed
-SystemVerilog model will give (build/model/sequence_sweep.csv, columns length, hd_pct, flips_pct; `make plots`
-draws doc/knotrow_sequence_sweep.png from it when it exists). The model is not built (signoff/pending,
-knotrow_model), so there is no sweep and no plot; no figure stands here.
+Filled from doc/model_sweeps.md, which `make model-sweeps RUN=build/signoff/knotrow LABEL="CI run of commit
+3f459a4"` (scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make
+plots` draws doc/knotrow_sequence_sweep.png from it), running the model on the parameters that the CI run of
+commit 3f459a4 made at each corner and sample. Per length 2 to 5, 400 random valid challenges (fixed seeds): the
+Hamming distance between the two tt samples, each corner's flips against tt on the same sample, and the share of
+bits that the first row's background predicts; then every valid challenge of lengths 2 and 3 on tt sample 1: the
+distinct responses, and the length-3 challenges that answer as their reversal. Not yet run: no figure stands here.
+Every figure there is the model's (bits agree 81 to 85 % with the transistors'). Majority-voted error rates are
+not computed: the model has no noise (signoff/pending, model_majority_votes).
 
 ## Wordline-order sensitivity
 
 ![wordline-order sensitivity, decoder skew and skew flips per corner](knotrow_wordline_order.png)
 
-CI run of commit 5638b52; printed rows, no limit. wordline_skew (extracted column, nominal devices): column 0's
-rows 3 and 8 shorted through copies of the decoder's row driver with row 8's wordline set -10 to +10 ps against
-row 3's; the balance point on row 3's access threshold moves -2.56 mV/ps at tt, -1.11 (ss_cold) to -4.22 (ff_hot).
-decoder_skew (schematic decoder, the drawn column's wordline loads, mismatch): the standard deviation of the skew
-within the short pairs is 1.14 (ff_hot) to 2.16 ps (ss_cold). wordline_skew_flips (extracted column, mismatch, 4
-columns a sample): 10 ps of skew moved 1 of the 4 columns (25 %) in 8 of the 10 samples, none in the other two.
-
-The share of bits that the order sets follows as (2/pi) atan(|S| sigma_skew / sigma_column): 1.3 to 3.4 % over the
-corners, 2.3 % at tt (README.md, Wordline order). sigma_column (100 mV at tt) comes from column_sigma, run outside
-the sign-off run on the schematic column and not on the drawn one, so that estimate is not a figure of this run.
+CI run of commit 5638b52; printed rows, no limit. wordline_skew (extracted column, nominal): rows 3 and 8 of
+column 0 shorted through copies of the row driver, row 8's wordline -10 to +10 ps against row 3's; the balance point
+on row 3's access threshold moves -2.56 mV/ps at tt, -1.11 (ss_cold) to -4.22 (ff_hot). decoder_skew (schematic
+decoder, drawn wordline loads, mismatch): skew sigma within the short pairs 1.14 (ff_hot) to 2.16 ps (ss_cold).
+wordline_skew_flips (extracted column, 4 columns a sample): 10 ps moved 1 of 4 columns in 8 of the 10 samples.
+The share of bits the order sets, (2/pi) atan(|S| sigma_skew / sigma_column), is 1.3 to 3.4 % (2.3 % at tt;
+README.md, Wordline order), with sigma_column (100 mV at tt) from column_sigma, run by hand on the schematic column:
+an estimate, not a figure of a CI run.
 
 ## Layout
 
 ![the drawn column](knotrow_column_layout.png) ![its periphery and first cells](knotrow_column_periphery.png)
 
-The column as drawn by layout/knotrow_column.tcl (`make layout`; pictures by `make layout-png` from the GDS of
-that commit): from the top a dummy row, rows 15 to 0, a dummy row, precharge and equaliser, write driver and
-StrongARM; 3.00 um pitch, abutted sixteen times in the array. bl and blb on Metal2, mirror images about the
-centre line; wordlines and controls on Metal3 across the pitch.
+The column as drawn by layout/knotrow_column.tcl (`make layout`; pictures by `make layout-png`): from the top a
+dummy row, rows 15 to 0, a dummy row, precharge and equaliser, write driver and StrongARM; 3.00 um pitch, abutted
+sixteen times; bl and blb on Metal2, mirror images about the centre line; wordlines and controls on Metal3.
 
 From `signoff run signoff/knotrow_column.toml`, CI run of commit 5638b52 (build/signoff/knotrow_column/report.json):
 
@@ -341,50 +431,54 @@ From `signoff run signoff/knotrow_column.toml`, CI run of commit 5638b52 (build/
 | bitline_cap_match | 0.088 % (limit 1 %): bl 22.03 fF, blb 22.05 fF |
 | column_function, column_write_read | 0 at all five corners, 2 samples each, extracted column |
 | wordline_order_ratio (printed) | the drawn column's sensitivity 51.7 to 53.0 % of the schematic's |
-| planted layout fault (a wordline via) | caught by LVS |
+| planted layout fault (column_wordline_via) | caught by LVS |
 | knotrow_header | not laid out, so not checked |
 
-The decoder, header, controller and the macro's supply grid are not drawn; they stay schematic.
+The decoder, header, logic switch, controller and the macro's supply grid are not drawn; they stay schematic (the
+controller's routed block from the flow is timed only).
 
 ## What was not run
 
-The rows of signoff/pending, with their reasons there:
+The items of signoff/pending, with their reasons there:
 
 | item | state | reason |
 |---|---|---|
-| model_agreement | not measured | the timed SystemVerilog model of the macro is not built |
-| logic_bench | not measured | the self-checking bench around the macro's model comes with the model; tests/ctrl_tb.sv runs around the RTL in `make test`, not in this table |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_violations | not measured | the OpenROAD flow of the controller is not built; input set-up and hold are therefore not characterised |
-| knotrow_model | not built | the timed SystemVerilog model; with it the sequence-length sweep above |
-| fault_circuit_model | not built | the planted fault that moves a model figure comes with the model |
-| fault_logic | not built | planted logic fault |
-| reversed_sequence_hd (stretch) | missed, 0 % | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
-| pair_balanced_decided | missed at ss_cold and sf_hot | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn 22 fF bitlines (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
-| controller_split | not built | asleep at ff_hot the always-on controller leaks 4.1 uA (doc/controller_split.md) |
+| model_bits_agree | unmet: 81.25 % at tt (87.5 and 75 %, wakeup bench by hand on 1a3fa1a) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
+| model_statistics_agree | unmet: 85.2 % on tt sample 1 (one run by hand, 256 bits) against the 95 % aim | the same rule and attempts |
+| model_majority_votes | not computed | the model decides each short without noise, so repeated reads at one condition agree; a noise term from the cell's .noise is not built |
+| gated_outputs_ramp | open | while vddl ramps the gated outputs float to 0.2 to 0.4 V (wl_en 0.34 V, preb 0.38 V in ctrl_smoke; wl_en 0.20 V, wen 0.16 V, the first wordline 0.20 V in the wakeup bench at tt); no bench showed an effect, but the core's controls are not held at 0 V through the ramp. Fixes to weigh: the final ANDs in the always-on part, or the logic switch a cycle or two ahead of the header (notes/gated-outputs-vddl-ramp.md) |
+| controller_na | 832.6 nA at ff_hot against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
+| pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 5638b52) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn 22 fF bitlines (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
+| reversed_sequence_hd (stretch) | missed, 0 % (CI run of 5638b52) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
 | neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
-| ci_time | over the aims | 89 minutes wall and 696 core-minutes on 8 cores against 30 minutes and 200 |
+| ci_time | over the aims | the CI run of 5638b52 took 89 minutes wall and 696 core-minutes on 8 cores against 30 minutes and 200 |
 
-Also not run, or not in this run:
-- statistics on the schematic: the specification holds hd and the flips on the schematic; this run simulated them
-  on the extracted column only;
-- thermal noise: not simulated (ngspice transient), so the flips hold the mismatch and the solver's floor only;
-- sleep current at corners other than ff_hot, and challenges of length 3 to 5 from a wake-up;
-- the wake-up at ss, 1.08 V, 85 C is not a CI corner: `make wakeup-ss-hot` gave 107.6 ns and 41.3 ns of margin on
-  the schematic column before it was drawn (notes/wakeup-ss-hot.md), not rerun on the drawn one;
-- column_sigma (the column's mismatch referred to one access threshold), the header, precharge, write driver and
-  sense-offset block benches: run outside CI on the schematic blocks (README.md, Results);
-- wire resistance: not extracted; the decoder, header and controller: not drawn, so not extracted.
+Also not run, or not in the runs named here:
+- statistics on the schematic (the specification's view): the runs simulate hd and the flips on the extracted column;
+- thermal noise (ngspice transient): the flips hold the mismatch and the solver's floor only;
+- sleep current at corners other than ff_hot, or with the challenge inputs high into the unpowered gated part (the
+  sleep bench holds them low); challenges of length 3 to 5 from a wake-up;
+- energy, droop and the vddv ramp at corners other than tt since the split: in the CI run of commit 3f459a4 only;
+- the wake-up at ss, 1.08 V, 85 C (not a CI corner): 107.6 ns and 41.3 ns of margin on the schematic column before
+  the column was drawn and before the split (`make wakeup-ss-hot`, notes/wakeup-ss-hot.md);
+- the model's sweeps (`make model-sweeps`): not yet run on the CI run's parameters;
+- column_sigma and the header, precharge, write driver, sense-offset and ctrl_smoke benches: run by hand outside CI;
+- wire resistance (not extracted); the decoder, header, logic switch and controller are not drawn, and the
+  controller's routed block is timed only.
 
 ## Files
 
 | path | what |
 |---|---|
-| cells/ | one SPICE subcircuit a block; cells/knotrow_macro.spice is the macro |
-| rtl/knotrow_ctrl.sv | the controller |
+| cells/ | one SPICE subcircuit a block; cells/knotrow_macro.spice is the macro, cells/knotrow_logic_switch.spice the gated logic's switch |
+| rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv |
+| model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up, logic and sweep benches |
+| flow/ | the controller's ORFS configuration and SDC (knotrow_ctrl.sdc); scripts/flow.sh runs it |
 | layout/knotrow_column.tcl | the drawn column |
 | signoff/ | the configurations, locked limits and the pending list |
 | doc/knotrow_*.png | the plots above, generated by `make plots` (scripts/plots.py) from a sign-off run's own outputs; each names its run and view |
+| doc/controller_split.md, doc/model_sweeps.md | the controller's two parts; the model's sweeps (`make model-sweeps`) |
 | doc/interfaces.md | block interfaces and polarities |
 
 Technique after "A sequence dependent challenge-response PUF using 28nm SRAM 6T bit cell" (section Proposed PUF
