@@ -10,7 +10,9 @@ wake-up bench's stimulus (model/wakeup_tb.sv, times and challenge from benches/k
           they give every cell's strengths in this sample's draw.
 timing prints the model's wake-up figures (its shorts undecided: no strengths): model_wake_ns, model_vddv_ramp_ns,
 model_wake_margin_ns (vddv up to the edge that ends the wake count), model_count_short (wake-ups the count alone
-would have left short of the ramp), model_sense_ns, model_out_ns, model_unpowered_ops.
+would have left short of the ramp), model_sense_ns, model_out_ns, model_unpowered_ops. If vddv does not reach 95 %
+within the ramp deck (43 ns after sleep falls, past the count's end at about 38 ns), it prints model_count_short = 1
+alone: the count is short, and no other figure can be made.
 wakeup also runs the transistor wake-up (benches/wakeup.sp on the netlist, transistor/), prints its figures
 (knotrow_measure.py wakeup) beside the model's, model_error_pct (latency, model against transistors) and
 model_bits_agree_pct (the model's response bits against the transistors' final row), and fails unless the ramp
@@ -47,6 +49,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 class Failed(Exception):
     pass
+
+
+class RampTooLong(Failed):
+    """vddv did not reach 95 % within the ramp deck: longer than the wake count, whose end comes sooner."""
 
 
 def subckt_names(text):
@@ -255,8 +261,8 @@ def ramp_figures(text):
                                                          for kind in ("sa_before", "sa_after")]
     names += [f"t_{kind}_{k}" for k in range(2) for kind in ("oclk", "opin")]
     if not re.search(rf"^\s*t_vddv95\s*=\s*{NUMBER}", text, re.M):
-        raise Failed("vddv did not reach 95 % of the supply before the ramp deck's write, 18 ns after sleep fell "
-                     "(the design's ramp is 7 to 11 ns; the wake count ends about 38 ns after sleep falls)")
+        raise RampTooLong("vddv did not reach 95 % of the supply in the ramp deck, 43 ns after sleep fell (the "
+                          "design's ramp is 6 to 11 ns; the wake count ends about 38 ns after sleep falls)")
     levels = measures(text, names)
     half = levels["vdd_v"] / 2
     # row 0 holds wd ^ c[0] with wd = 0: 0 in the even columns, 1 in the odd; every output must read that, and
@@ -371,7 +377,13 @@ def main(argv):
         params = folder / "params.txt"
         if argv[0] == "timing":
             write_deck(HERE / "model_ramp.sp", netlist, header, folder / "ramp")
-            ramp = ramp_figures(simulate(folder / "ramp"))
+            try:
+                ramp = ramp_figures(simulate(folder / "ramp"))
+            except RampTooLong as error:
+                # vddv is not up 43 ns after sleep fell, past the count's end at about 38 ns: the count is short
+                print(f"model_bench: {error}", file=sys.stderr)
+                knotrow_measure.print_figures({"model_count_short": 1})
+                return 0
             write_params(params, ramp, {}, corner)
         else:
             probe_path, probe = draw_probe(netlist)

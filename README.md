@@ -34,68 +34,84 @@ from vdd (doc/controller_split.md).
 
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
 inside the schematic array, decoder, header and controller. Every figure below comes from one run of `bash
-.ci/run` in a fresh clone beside ../shared with an empty HOME, on 2026-12-20 at commit 5638b52:
-- `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 26 of its 34 rows passed and the
-  planted circuit fault was caught. The 8 rows that failed stand on signoff/pending: the model's agreement, the
-  logic bench and the five flow rows (none built yet), and the project's own pair_balanced_decided (below).
-- `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean,
-  LVS matched (142 devices, 24 ports), the locked row and the column's own rows met at every corner, and the
-  planted layout fault was caught.
-- Every row's figure is the same as in the CI run of 8796790, before the changes to the benches' numerics below
-  (CPU), to the printed digit in both configurations; so is every bit of the statistics benches. Of their other
-  printed figures only two moved: the smallest split of a resolved cell (by up to 0.02 mV of 1,080) and the largest
-  wordline skew (by up to 0.3 ps), both taken at the step points the windows move.
-- Changed after that run: this README, notes, doc/design_review.rst, signoff/pending and two comments in
-  benches/make_statistics_decks.py (the decks it writes are unchanged). A second run of .ci/run, with the two
-  configurations side by side, was stopped and not kept (below: CPU).
+.ci/run` in a fresh clone beside ../shared with an empty HOME, on 2026-12-20 at commit 2be5509:
+- `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF FAIL. 35 of its 38 rows passed; the 3
+  that failed stand on signoff/pending (model_bits_agree and model_statistics_agree, the timed model's shorts
+  against the 95 % aim, and pair_balanced_decided). Two of the three planted faults were caught (the bitcell's
+  pull-ups at logic width, the background written without the row's parity). header_tenth_width was not counted
+  as caught: with the header at a tenth of its width vddv did not reach 95 % within the wake_count bench's ramp
+  deck, and the bench gave no figure where a failing one was needed. Fixed after that run (commit below): the bench
+  then prints model_count_short = 1, the count being short by construction; run by hand at ss_cold with and
+  without the fault, not in a CI run.
+- `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) did not run: .ci/run stops at the
+  first configuration that fails. The column, its layout and its configuration are unchanged since the CI run of
+  5638b52, in which it ended SIGNOFF PASS (DRC clean, LVS matched with 142 devices and 24 ports, every row met,
+  the planted layout fault caught); its figures below are that run's.
+- Changed after that run: benches/model_bench.py (the wake_count bench's answer to a ramp longer than its deck, above),
+  this README, doc/datasheet.md and its plots, doc/model_sweeps.md (`make model-sweeps` on that run) and
+  signoff/pending's figures.
 
-"extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic).
-The statistics rows (hd, flips), which the specification holds on the schematic, ran on the extracted column too:
-the configuration gives the column one netlist for every bench.
+"extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic, the
+flow); "model" one of the timed SystemVerilog model (model/knotrow_macro_model.sv), its parameters from the block
+decks of the same bench at the same corner and sample. The statistics rows (hd, flips), which the specification
+holds on the schematic, ran on the extracted column too: the configuration gives the column one netlist for every
+bench.
 
 | row (specification) | limit | figure | corners | from |
 |---|---|---|---|---|
-| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 107.6 ns (107.58 to 107.61) | all five, 2 samples each | wakeup, extracted |
+| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 110.1 ns (110.08 to 110.11) | all five, 2 samples each | wakeup, extracted |
 | function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | all five, 2 samples each | wakeup, extracted |
 | rows_equal_corners: columns unequal after the shorting step | 0 | 0 | all five, 2 samples each | wakeup, extracted |
-| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 1.07 pJ (1.067 and 1.069) | tt, 2 samples | wakeup, extracted |
+| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 1.07 pJ (1.065 and 1.068) | tt, 2 samples | wakeup, extracted |
 | sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.66 nA | ff_hot | sleep, extracted |
-| controller_leakage (reported) | none | 4.09 uA (611 kit cells) | ff_hot | sleep, extracted |
+| controller_leakage (reported): the controller's always-on part and the logic switch, from vddc | none | 833 nA (4.09 uA before the split) | ff_hot | sleep, extracted |
 | function_typical: the challenge set's answers, valid, ready | 0 | 0 | tt, 2 samples | challenge, extracted |
 | rows_equal_typical | 0 | 0 | tt, 2 samples | challenge, extracted |
 | powerup_independent: bits that move with the array's earlier state | 0 | 0 | tt, 2 samples | challenge, extracted |
 | order_independent: (3,8) against (8,3) | 0 | 0 | tt, 2 samples | challenge, extracted |
-| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (sense outputs within 32 mV of their rail) | all five | memtest, extracted |
+| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 | all five | memtest, extracted |
 | inter_instance_hd: mean over 16 seeds, 128 bits from eight pairs, two instances a seed | 42 to 58 % | 50.5 % (41.4 to 59.4 over the seeds) | tt, 16 seeds | hd, extracted |
 | rows_equal_mismatch: columns unequal after a step, 16 seeds | 0 | 0 | tt, 16 seeds | hd, extracted |
 | flips_low_cold: against the golden at 1.2 V, 27 C; mean of 16 seeds | at most 15 % | 4.1 % | tt, 16 seeds | ber, extracted |
 | flips_high_hot: the same at 1.32 V, 85 C | at most 15 % | 4.3 % | tt, 16 seeds | ber, extracted |
 | flips_low_cold_stretch, flips_high_hot_stretch (printed) | at most 8 % | 4.1 % and 4.3 % | tt, 16 seeds | ber, extracted |
 | reversed_sequence_hd (stretch, printed): (a,b,c) against (c,b,a) | at least 20 % | 0 % (by the scheme's logic: below) | tt, 16 seeds | sequence, extracted |
+| model_agreement: the model's wake-up latency against the transistors' in the same run | at most 10 % | 0.28 % (ss_cold; 0.07 at ff_hot to 0.28; the model 110.17 to 110.40 ns) | all five, 2 samples each | wakeup, model against extracted |
+| logic_bench: mismatches of the self-checking bench around the model (5,444 checks) | 0 | 0 | none (Icarus) | logic, model |
 | logic_reset: controller outputs unknown after reset | 0 | 0 (RTL and netlist) | none (Icarus) | logic, schematic |
-| model_agreement, logic_bench, flow_* | see limits | not built: pending | | |
-| column_function (signoff/knotrow_column.toml): each background written into two opposite-parity rows, shorted, the final row read | 0 | 0; pairs (0, 15) and (8, 7), shorted rows split by the full supply, reads 1.10 V or more | all five, 2 samples each | column, extracted |
+| flow_setup_slow, flow_hold_slow: worst slack at the slow corner, 5 % derate, 200 MHz, routed | at least 0 | 0.102 ns, 0.166 ns | slow (the flow's) | flow, schematic |
+| flow_setup_fast, flow_hold_fast: the same at the fast corner | at least 0 | 0.569 ns, 0.042 ns | fast (the flow's) | flow, schematic |
+| flow_violations: detailed-route violations and unrouted nets | 0 | 0 | | flow, schematic |
+| column_function (signoff/knotrow_column.toml; CI run of 5638b52): each background written into two opposite-parity rows, shorted, the final row read | 0 | 0 | all five, 2 samples each | column, extracted |
 
 The project's own rows, from the same run:
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
-| pair_resolves: rows 3 and 8 of the real column, vddv from the header, a driver per row, left unequal | 0 | 0; resolved 0.85 to 1.70 ns after the wordlines | all five, 2 samples each | pair, extracted |
+| pair_resolves: rows 3 and 8 of the real column, vddv from the header, a driver per row, left unequal | 0 | 0 | all five, 2 samples each | pair, extracted |
 | pair_resolve_margin | at least 0.5 ns | 5.83 ns (ss_cold) | all five, 2 samples each | pair, extracted |
 | pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | all five, nominal | pair_balanced, extracted |
 | pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 1 at ss_cold and sf_hot, 0 elsewhere: unmet, pending | all five, nominal | pair_balanced, extracted |
-| pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 1.08 ns (fs_hot; resolved 6.46 ns after the wordline rose, regeneration 336 ps) | all five, nominal | pair_balanced, extracted |
+| pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 1.08 ns (fs_hot) | all five, nominal | pair_balanced, extracted |
 | written_typical: challenged cells not holding the background before the first short | 0 | 0 | tt, 2 samples | challenge, extracted |
 | written_corners: the same for the wake-up challenge | 0 | 0 | all five, 2 samples each | wakeup, extracted |
-| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold; 43.9 ns mean) | all five, 2 samples each | wakeup, extracted |
-| first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % (44.5 to 59.8 over the seeds) | tt, 16 seeds | hd, extracted |
+| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold; 46.6 ns at ff_hot) | all five, 2 samples each | wakeup, extracted |
+| wake_count_covers_ramp: wake-ups whose count ends before vddv is at 95 % | 0 | 0 (the count ends 29.5 ns after vddv at ss_cold, 33.9 at ff_hot) | all five, nominal | wake_count, model |
+| model_wakeup_latency: pd falling to valid in the model | at most 200 ns | 110.17 (ff_hot) to 110.39 ns (ss_cold) | all five, nominal | wake_count, model |
+| model_bits_agree: the model's response bits equal to the transistors' (wake-up challenge) | at least 95 % (mean of 2) | 81.25 % at tt, ff_hot and fs_hot, 84.4 % at sf_hot, 87.5 % at ss_cold (75 to 93.75 % a sample): unmet, pending | all five, 2 samples each | wakeup, model against extracted |
+| model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 %: unmet, pending | tt, 16 seeds | hd, model against extracted |
+| first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % | tt, 16 seeds | hd, extracted |
 | ber_draw_kept: golden bits that move when the golden condition runs again | 0 | 0 in every seed | tt, 16 seeds | ber, extracted |
 | ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | tt, 16 seeds | ber, sequence, extracted |
-| wordline_sensitivity (printed) | none | -2.56 mV/ps at tt; -1.11 (ss_cold) to -4.22 (ff_hot) | all five, nominal | wordline_skew, extracted |
-| decoder_pair_skew_sigma (printed) | none | 1.38 and 1.48 ps at tt; 1.14 (ff_hot) to 2.16 (ss_cold) | all five, 2 samples each | decoder_skew, schematic decoder, drawn loads |
+| wordline_sensitivity (printed) | none | -1.11 (ss_cold) to -4.22 mV/ps (ff_hot) | all five, nominal | wordline_skew, extracted |
+| decoder_pair_skew_sigma (printed) | none | 1.14 (ff_hot) to 2.16 ps (ss_cold) | all five, 2 samples each | decoder_skew, schematic decoder, drawn loads |
 | wordline_skew_flips (printed): of 4 mismatch columns, moved by 10 ps of skew | none | 0 to 25 % (4 columns a sample) | all five, 2 samples each | wordline_skew_flips, extracted |
 
-The drawn column's own rows (signoff/knotrow_column.toml), from the same run:
+Planted faults, each run by signoff in a copy of the project at every corner of its row: bitcell_pullup_logic_width
+(pair_resolves failed: caught), wd_no_row_parity (logic_bench failed: caught), header_tenth_width (no figure:
+not counted as caught, above).
+
+The drawn column's own rows (signoff/knotrow_column.toml), from the CI run of 5638b52:
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
@@ -107,16 +123,30 @@ The drawn column's own rows (signoff/knotrow_column.toml), from the same run:
 Other figures of the same runs (extracted column): vddv reaches 95 % 7.5 to 7.6 ns after sleep falls at tt (10.6 to
 11.0 ns at ss_cold, 6.1 to 6.2 ns at ff_hot); vddv droop at the shorting pulse and at sense 5.5 to 7.3 % (3.4 to 4.7
 % on the schematic: the drawn bitlines, 22 fF against 9, and wordlines draw more charge); every answer's cells
-split by at least 1.07 V; every step's rows within 0.1 mV of each other; energy 0.87 to 1.30 pJ per bit over the
-corners (1.30 pJ at ff_hot, 1.32 V and 85 C; the specification holds energy at typical), 1.07 pJ at tt against 0.91
-on the schematic, 3 % under the limit. pair: the pair resolves 0.85 to 1.70 ns after its wordlines (0.48 to 0.96 on
+split by at least 1.07 V; every step's rows within 0.1 mV of each other; energy 0.87 to 1.30 pJ (1.29 and 1.30 pJ at ff_hot, 1.32 V and 85 C) per bit over the
+corners (the specification holds energy at typical), 1.07 pJ at tt against 0.91 on the schematic (before the
+split), 3 % under the limit. pair: the pair resolves 0.85 to 1.70 ns after its wordlines (0.48 to 0.96 on
 the schematic), its vddv droops 1.6 to 1.9 %. pair_balanced: the pair near balance resolves in 2.61 (ff_hot) to
 6.46 ns (fs_hot), regeneration time constant 80 to 336 ps (70 to 200 on the schematic). Block benches (run by hand
 on the schematic blocks, not in CI): precharge restores both lines in 0.95 ns at ss_cold; the write driver flips a
 cell 0.16 ns after the wordline at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at 100 mV
 (sigma of offset 9 to 13 mV). `make wakeup-ss-hot` (ss, 1.08 V, 85 C, both samples, run on the schematic column
 before it was drawn): wake-up 107.6 ns, vddv ramp 11.1 to 11.5 ns, margin 41.3 ns, all counts 0
-(notes/wakeup-ss-hot.md).
+(notes/wakeup-ss-hot.md; before the controller split).
+
+The controller is split (doc/controller_split.md, reviewed in doc/design_review.rst): an always-on part on vddc
+(68 kit cells, 26 flops) and a gated part on vddl behind its own switch (496 cells, 53 flops), reset by the
+wake-up. valid now rises at the falling edge after the capture edge, half a cycle after ready, so that a pd at
+the capture edge never leaves valid 1 with an incomplete response: the wake-up answer comes 2.5 ns later than
+before the split (107.6 ns in the CI run of 5638b52).
+
+The timed model (model/knotrow_macro_model.sv) runs the controller's RTL with the header, array, sense amplifiers
+and pins behavioural. Its parameters come from block decks that the wakeup, wake_count and hd benches run at each
+corner and sample (benches/model_ramp.sp: the vddv ramp, the sense and output delays; benches/model_cell.sp: a
+nominal cell's read current and flip level and their sensitivities, with every cell device's drawn parameters in
+the same draw). Its latency follows the transistors within 0.3 %; its shorts follow them in 81 to 85 % of the bits
+against the 95 % aim (notes/timed-model.md: what the rule leaves out). With the wake count cut below the vddv ramp
+(`make model-wake-cut`) the model waits for the ramp and flags the count as short (notes/model-wake-cut.md).
 
 ### Statistics (extracted column)
 
@@ -240,44 +270,47 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
-The CI run recorded above took 89 minutes wall and 695.6 core-minutes of CPU on 8 cores (the children's user and
-system time, which .ci/run prints): `signoff run signoff/knotrow.toml` 80 min 17 s, then
-signoff/knotrow_column.toml 8 min 48 s. Each run's wall time, with eight runs sharing the cores (one core a run, so
-the sums are core-minutes), against the CI run of 8796790:
+The CI run recorded above stopped after the macro's configuration, 94.7 minutes in (its rows 89 minutes, its faults 5;
+.ci/run's CPU total is printed only at its end, so the core-minutes here are the runs' sums); the column's
+configuration took 8.8 minutes in the CI run of 5638b52. Each run's wall time (from its command's start to its log's
+last write),
+with eight runs sharing the cores (one core a run, so the sums are core-minutes; the flow runs on two threads),
+against the CI run of 5638b52:
 
-| bench | runs | minutes a run | core-minutes | in the run of 8796790 |
+| bench | runs | minutes a run | core-minutes | in the run of 5638b52 |
 |---|---|---|---|---|
-| sequence | 16 | 8.7 to 9.8 | 145.6 | 172.2 |
-| memtest | 5 | 26.1 to 28.9 | 136.3 | 137.6 |
-| hd | 16 | 6.3 to 7.7 | 113.7 | 158.6 |
-| ber | 16 | 5.3 to 6.1 | 90.3 | 129.3 |
-| wakeup | 10 | 5.8 to 7.0 | 65.2 | 62.9 |
-| challenge | 2 | 21.0 to 21.5 | 42.5 | 43.1 |
-| wordline_skew, wordline_skew_flips, decoder_skew | 5, 10, 10 | 0.5 to 1.9 | 25.3 | 25.3 |
-| pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 3.0 | 14.5 | 12.8 |
-| knotrow_column: column_rw, wordline_order, column | 10, 5, 10 | 0.8 to 4.4 | 62.9 | 57.4 |
+| sequence | 16 | 8.7 to 10.7 | 154.0 | 145.6 |
+| memtest | 5 | 27.6 to 30.3 | 143.6 | 136.3 |
+| hd (with the model's part) | 16 | 6.9 to 8.0 | 120.4 | 113.7 |
+| ber | 16 | 5.8 to 6.3 | 98.1 | 90.3 |
+| wakeup (with the model's block decks) | 10 | 8.4 to 9.3 | 87.8 | 65.2 |
+| challenge | 2 | 22.6 to 22.9 | 45.5 | 42.5 |
+| wordline_skew, wordline_skew_flips, decoder_skew | 5, 10, 10 | 0.6 to 2.3 | 29.1 | 25.3 |
+| pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 3.2 | 16.3 | 14.5 |
+| wake_count (new) | 5 | 1.8 to 2.2 | 10.2 | |
+| flow (new, two threads) | 1 | 4.5 | 4.5 wall | |
+| knotrow_column (CI run of 5638b52): column_rw, wordline_order, column | 10, 5, 10 | 0.8 to 4.4 | 62.9 | 62.9 |
 
-What changed against the run of 8796790, with the same printed bits in every run compared
-(notes/statistics-bench-cpu.md):
-- The statistics decks and memtest hold their background at the operating point with one behavioural current
-  source a latch in place of .ic, which ngspice serves by sweeping its whole matrix per node at every
-  operating-point iteration: 10 s against 90 s on the 2-core deck, the same 200 iterations.
-- hd's one save line of 1,057 names had been refused ('save: too many args.') and every node saved; the decks now
-  write lines of 64.
-- The statistics decks hold their 100 ps step limit only in windows around each short's control edges and its
-  fight, and 1 ns between them (benches/step_window.va): 12 to 19 % fewer iterations.
-- Tried and not kept: the two configurations side by side in .ci/run, to fill the cores that the macro's last runs
-  leave idle. With 16 runs on the 8 cores while the column's ran, the macro's runs slowed more than the overlap
-  gave back: 70 minutes in, that run stood where the one recorded here stood at 57. It was stopped.
+The macro's runs add up to 709.5 core-minutes and its faults to about 20; with the column's 62.9, about 790.
+
+What this step added, against the run of 5638b52: the model's block decks in each wakeup run (the ramp deck, 45 ns
+of the header and core, about 1.6 minutes, and the cell deck, 12 s), the wake_count bench (the ramp deck alone at
+five corners), the model's part of each hd run (the cell deck and the model in Icarus, under 20 s), the flow bench
+(about 3.5 minutes on two threads), the logic bench around the model (under 2 s) and the two new planted faults
+(header_tenth_width reruns wake_count at five corners; wd_no_row_parity resynthesises the controller and reruns
+the logic bench). Of the controller split, only the sleep bench's transistor count bears on the CPU. A direct-current and a
+transient measure of every cell's strengths were tried first and not kept: each took as long as the transistor
+wake-up itself (notes/timed-model.md).
 
 This still misses the aims of 30 minutes wall, 200 core-minutes and 10 minutes a run (signoff/pending, ci_time),
 and a 2-core machine would take about 6 hours. Two rows alone pass 200 core-minutes at transistor level: write_read
-(memtest at five corners, 755 ns of selftest each, about 27 minutes a run) and inter_instance_hd (16 seeds of two
+(memtest at five corners, 755 ns of selftest each, about 26 minutes a run) and inter_instance_hd (16 seeds of two
 instances and eight shorts, about 27 s of CPU a core and short); with every corner, sample and case kept, what is
 left is device evaluation, 9.7 us a PSP evaluation over 2,950 (macro) to 5,500 (hd) instances, each with its own
-copies of the kit's model cards. Tried and not kept: a 1 ns step limit throughout (one run in 16 stopped with
-'timestep too small' in a fight, and memtest at a co-simulation event), 200 ps throughout (10 % fewer iterations),
-looser vntol and abstol (1.5 %).
+copies of the kit's model cards. Earlier attempts (notes/statistics-bench-cpu.md, notes/macro-bench-cpu.md): the
+clock as a digital net, memtest from a powered start, the background held by behavioural sources in place of .ic,
+save lines of 64 names, the statistics decks' step limit in windows; tried and not kept: a 1 ns step limit
+throughout, 200 ps throughout, looser vntol and abstol, the two configurations side by side.
 
 Written down plainly, with their reasons:
 - A shorting step takes 3 cycles with its wordlines up 1.5 cycles (7.5 ns), where the plan had 2 cycles and half a
@@ -317,7 +350,10 @@ Written down plainly, with their reasons:
   100 ps run to 0.01 % (notes/macro-bench-cpu.md).
 - The full-macro benches run the controller's synthesised netlist in Icarus (d_cosim) behind kit-cell pins: as
   transistors it cost 11.6 s of CPU per simulated ns (notes/controller-transistor-cpu.md). The sleep bench runs
-  every device, the controller's 611 cells included.
+  every device, the controller's 561 cells and its logic switch included.
+- The timed model's strengths are first order: each cell's read current and flip level from a nominal cell's
+  sensitivities at the corner and the cell's own drawn device parameters. Its latency agrees with the transistors';
+  its shorts do not reach the 95 % aim (pending), and it has no noise, so majority votes are not computed.
 - signoff/knotrow.toml lists leaf cells only (the drawn column, decoder, header, controller); the decks .include the
   array, core and macro from cells/. Every bench of both configurations simulates the column's extraction (Magic,
   capacitance only; resistance is not extracted), the statistics benches too, though the specification holds hd and

@@ -1,18 +1,24 @@
 # knotrow datasheet
 
 Power-gated 16 x 16 6T SRAM challenge-response PUF macro, IHP SG13G2 (sg13_lv devices). It answers one challenge
-with one 16-bit response, valid 110.08 to 110.10 ns after leaving sleep at 200 MHz (wakeup bench, run by hand on
-commit 1a3fa1a, tt, 2 samples, extracted column; the specification's limit is 200 ns). Asleep, the gated core
-takes 11.66 nA and the always-on controller 832.6 nA at ff_hot (sleep bench, same commit, all transistors).
+with one 16-bit response, valid 110.08 to 110.11 ns after leaving sleep at 200 MHz (wakeup bench, CI run of commit
+2be5509, five corners, 2 samples each, extracted column; the specification's limit is 200 ns). Asleep, the gated
+core takes 11.66 nA and the always-on controller 832.6 nA at ff_hot (sleep bench, same run, all transistors,
+extracted column).
 
-The figures are those of the **CI run of commit 3f459a4** (README.md, Results) except where a line names another
-run: the CI run of commit 5638b52 (before the controller split), or a run by hand on commit 1a3fa1a, whose design,
-model and benches are those of 3f459a4 (which changed documents only). That run covers:
+The figures are those of the **CI run of commit 2be5509** (README.md, Results) except where a line names another
+run: the cut wake count (`make model-wake-cut`, run by hand once on commit 1a3fa1a, before 2be5509 changed the ramp
+deck's sense check); benches/ctrl_smoke.sp, the block benches and the wake-up at ss, 1.08 V, 85 C (`make
+wakeup-ss-hot`), all by hand outside CI; the controller's sleep current before the split and the CI time (CI run of
+commit 5638b52). That run covers:
 - `signoff run signoff/knotrow.toml` (the macro): 45 rows, 38 bound and 7 printed (stretch); planted faults
-  bitcell_pullup_logic_width (circuit, caught by pair_resolves), header_tenth_width (circuit, moves the model's
-  wake-up: wake_count_covers_ramp), wd_no_row_parity (logic: logic_bench). The rows on signoff/pending leave it
-  SIGNOFF OPEN at best.
-- `signoff run signoff/knotrow_column.toml` (the drawn column), planted layout fault column_wordline_via (LVS).
+  bitcell_pullup_logic_width (circuit, for pair_resolves), header_tenth_width (circuit, slows the model's wake-up:
+  for wake_count_covers_ramp), wd_no_row_parity (logic: for logic_bench).
+  the macro's configuration ended SIGNOFF FAIL: 35 of its 38 rows passed, the 3 others stand on signoff/pending;
+  two of its three planted faults were caught; header_tenth_width gave no figure where a failing one was needed,
+  which benches/model_bench.py answers since (README.md, Results); the column's configuration did not run in it.
+- The drawn column's configuration (`signoff run signoff/knotrow_column.toml`, planted layout fault
+  column_wordline_via, LVS) is not in the figures of this run: Layout gives those of the CI run of commit 5638b52.
 
 Views. "extracted column": a transistor bench on the drawn column's extraction (Magic, capacitance only), with the
 schematic decoder, header, logic switch and controller on kit cells around it (the full-macro benches run the
@@ -166,11 +172,11 @@ state    asleep            wake count      IDLE  CHECK W0
 sleep (internal) falls at A2 and both switches turn on. The always-on part counts A3 to A10 with the gated part
 held cleared; at A10 gated_rst_n and the isolation release and ready rises, as before the split. At tt vddv reaches
 95 % 7.45 to 7.61 ns after sleep falls and the first wordline rises 45.08 to 45.24 ns after vddv and every bitline
-are at 95 % (wakeup bench, by hand on 1a3fa1a, 2 samples, extracted column; over the corners the ramp was 6.1 to
-11.0 ns and the margin at least 41.8 ns in the CI run of 5638b52, same header and core). valid before E0 is what it
+are at 95 %; over the five corners the ramp is 6.07 (ff_hot) to 11.03 ns (ss_cold) and the margin at least 41.79 ns
+(ss_cold) (wakeup bench, CI run of commit 2be5509, 2 samples a corner, extracted column). valid before E0 is what it
 held before sleep. From pd falling, the first valid of an L-row challenge comes t(pd to A1) + (5L + 11.5) cycles
-plus the clock-to-output delay later: 107.5 to 112.5 ns at 200 MHz for L = 2 (110.08 to 110.10 ns simulated, pd
-2.5 ns before A1, same hand run); L = 3 to 5 were not simulated from a wake-up. A pd rising in any cycle ends the
+plus the clock-to-output delay later: 107.5 to 112.5 ns at 200 MHz for L = 2 (110.08 to 110.11 ns simulated at
+the five corners, pd 2.5 ns before A1, same run); L = 3 to 5 were not simulated from a wake-up. A pd rising in any cycle ends the
 operation: the array's controls go low with no clock, response keeps its value, valid stays low if the challenge
 had not finished, and the next wake-up starts from IDLE. A pd that cuts the capture edge clears the isolation 2.5 ns
 before the falling edge that would raise valid, so valid = 1 always comes with a complete response (tests/ctrl_tb.sv:
@@ -181,7 +187,7 @@ pd stepped in 50 ps across both edges, 71 times; logic).
 scripts/flow.sh (the flow bench, `make flow`) takes rtl/ through the stock OpenROAD flow (ORFS, ihp-sg13g2) to a
 routed block (716 cells, 86 flops, 10,700 um2 after synthesis, 35 % utilisation) and times it at the kit's slow
 (1.08 V, 125 C, extracted RC + 11 %) and fast (1.32 V, -40 C, RC - 11 %) Liberty corners, 200 MHz, 5 % derate early
-and late. Flow bench run by hand on commit 1a3fa1a's RTL and SDC (build/flow), flow view; limits (rows flow_*):
+and late. Flow bench, CI run of commit 2be5509 (build/signoff/knotrow/spec/flow/tt), flow view; limits (rows flow_*):
 slacks at least 0, violations 0.
 
 | figure | value | worst path |
@@ -229,25 +235,28 @@ leaves them in spec/wakeup/CORNER_sample_N/params.txt.
 
 | figure (model view unless named) | value | row, limit | run |
 |---|---|---|---|
-| model_wake_ns, pd falling to valid | 110.24 and 110.25 ns (transistors 110.08 to 110.10) | model_wakeup_latency, at most 200 ns | wakeup, by hand on 1a3fa1a, tt, 2 samples |
-| model_error_pct, latency against the transistors | 0.13 and 0.15 % | model_agreement, at most 10 % | same |
-| model_vddv_ramp_ns | 7.46 and 7.62 ns (transistors 7.45 and 7.61) | printed | same |
-| model_sense_ns, model_out_ns | 0.65 ns; 0.24 and 0.25 ns | printed | same |
-| model_bits_agree_pct, response bits equal to the transistors' | 87.5 and 75 % (mean 81.25 %) | model_bits_agree, mean at least 95 %: unmet | same |
-| model_agree_pct, the hd bench's 256 bits a sample | 85.16 and 84.77 % (mean 84.96 %) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, by hand on 1a3fa1a, tt, 2 seeds |
-| model_wake_margin_ns, vddv up to the edge that ends the count | 29.5 ns (model_wake_ns 110.39, ramp 10.54 ns) | printed | wake_count, by hand on 1a3fa1a, ss_cold |
-| model_count_short | 0 | wake_count_covers_ramp, at most 0 | same |
+| model_wake_ns, pd falling to valid | 110.17 (ff_hot) to 110.40 ns (ss_cold), 110.24 and 110.25 ns at tt (transistors 110.08 to 110.11) | printed | wakeup, CI run of 2be5509, five corners, 2 samples each |
+| model_error_pct, latency against the transistors | 0.07 (ff_hot) to 0.28 % (ss_cold), 0.13 and 0.15 % at tt | model_agreement, at most 10 % | same |
+| model_vddv_ramp_ns | 6.10 (ff_hot) to 10.98 ns (ss_cold), 7.46 and 7.62 ns at tt; within 0.051 ns of the transistors' (6.07 to 11.03) | printed | same |
+| model_sense_ns, model_out_ns | 0.46 (ff_hot) to 1.05 ns (ss_cold), 0.65 ns at tt; 0.17 to 0.41 ns, 0.24 and 0.25 ns at tt | printed | same |
+| model_bits_agree_pct, response bits equal to the transistors' | 75 to 93.75 % a run; mean of the two samples 81.25 % (tt, ff_hot, fs_hot), 84.38 % (sf_hot), 87.5 % (ss_cold) | model_bits_agree, mean at least 95 % at each corner: unmet | same |
+| model_wake_margin_ns in the wakeup runs | 29.02 (ss_cold) to 33.90 ns (ff_hot) | printed | same |
+| model_agree_pct, the hd bench's 256 bits a seed | 84.52 % (mean of 16 seeds; 78.13 to 87.50 % a seed) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, CI run of 2be5509, tt, 16 seeds |
+| model_wake_ns in the wake_count runs | 110.17 (ff_hot) to 110.39 ns (ss_cold), 110.24 ns at tt | model_wakeup_latency, at most 200 ns | wake_count, CI run of 2be5509, five corners |
+| model_wake_margin_ns, vddv up to the edge that ends the count | 29.46 ns at ss_cold (model_wake_ns 110.39, ramp 10.54 ns) to 33.89 ns at ff_hot | printed | same |
+| model_count_short | 0 at the five corners | wake_count_covers_ramp, at most 0 | same |
 
 With the wake count cut to 1 cycle (`make model-wake-cut`, by hand once on 1a3fa1a, tt, 2 samples) the model holds
 its clock until vddv is up and answers at 80.24 and 80.25 ns against the transistors' 75.06 and 75.07 ns, with
 model_count_short 1: it follows the ramp (notes/model-wake-cut.md). The planted header_tenth_width slows the ramp
 about tenfold; wake_count_covers_ramp must catch it. The logic bench (model/logic_tb.sv, row logic_bench) runs
-around the model, checking the array's cells, not the controller's wd: 5,444 checks, 0 failures (by hand on
-1a3fa1a, logic); the planted wd_no_row_parity must fail it. The reset test (row logic_reset) is as before.
+around the model, checking the array's cells, not the controller's wd: 5,444 checks, 0 failures (logic bench, CI run
+of commit 2be5509, logic); the planted wd_no_row_parity must fail it. The reset test (row logic_reset) is as before.
 
 What the model leaves out: from the fight rule, the column's own offsets (precharge, equaliser, write driver and
-sense loads on bl against blb), the bitlines' capacitances and every effect beyond first order (its bits agree 81
-to 85 % with the transistors' against the 95 % aim); noise (a short is decided the same way every time: no flips at
+sense loads on bl against blb), the bitlines' capacitances and every effect beyond first order (its bits agree
+81.25 to 87.5 % with the transistors' on the wake-up challenge, means of the two samples at each corner, and 84.52 %
+on the hd bench's bits, CI run of commit 2be5509, against the 95 % aim); noise (a short is decided the same way every time: no flips at
 one condition, no majority votes); the wordline order within a short; the vddl ramp; supply currents, droop,
 energy and leakage.
 
@@ -257,7 +266,7 @@ start with selftest = 1 writes the checkerboard of chal_bg into all 256 cells (s
 ... (13, 15)), reads the 16 rows and compares each bit with it: response bit c is 1 when column c read wrong in any
 row; all 0 is a pass. The array is left holding the checkerboard, which a later challenge overwrites. memtest runs
 selftest with both backgrounds at the five corners: row write_read 0 wrong bits, sense outputs within 32 mV of
-their rails (CI run of commit 5638b52, extracted column).
+their rails (31.5 mV at worst; CI run of commit 2be5509, extracted column).
 
 ## Operating conditions
 
@@ -284,9 +293,9 @@ Every row of signoff/knotrow.toml, with the specification's limit, the figure at
 range where a row has samples), the bench and view, and the sign-off status ("stretch": a stretch row; "none
 (printed)": reported, not bound). Rows with no figure were not measured (What was not run).
 
-The per-corner table is regenerated from the CI run of commit 3f459a4 by scripts/plots.py --table.
+The per-corner table is regenerated from the CI run of commit 2be5509 by scripts/plots.py --table.
 
-<!-- generated by scripts/plots.py --table from build/signoff/knotrow of the CI run of commit 5638b52; do not edit -->
+<!-- generated by scripts/plots.py --table from build/signoff/knotrow of the CI run of commit 2be5509; do not edit -->
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
@@ -295,10 +304,10 @@ The per-corner table is regenerated from the CI run of commit 3f459a4 by scripts
 | order_independent | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | function_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
 | rows_equal_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_latency | at most 200 | ns | 107.58 to 107.60 | 107.59 to 107.60 | 107.602 to 107.603 | 107.60 to 107.61 | 107.596 to 107.599 | wakeup, extracted column | met |
+| wakeup_latency | at most 200 | ns | 110.08 to 110.10 | 110.091 to 110.095 | 110.089 to 110.092 | 110.10 to 110.11 | 110.09 to 110.10 | wakeup, extracted column | met |
 | sleep_current | at most 50 | nA |  |  | 11.66 |  |  | sleep, extracted column | met |
-| controller_leakage | none (printed) | nA |  |  | 4090 |  |  | sleep, extracted column | measured (stretch) |
-| energy_per_bit | at most 1.1 | pJ | 1.067 to 1.069 |  |  |  |  | wakeup, extracted column | met |
+| controller_leakage | none (printed) | nA |  |  | 832.6 |  |  | sleep, extracted column | measured (stretch) |
+| energy_per_bit | at most 1.1 | pJ | 1.065 to 1.068 |  |  |  |  | wakeup, extracted column | met |
 | write_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | memtest, extracted column | met |
 | inter_instance_hd | 42 to 58 | % | 50.54 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | rows_equal_mismatch | at most 0 |  | 0 |  |  |  |  | hd, extracted column | met |
@@ -307,14 +316,17 @@ The per-corner table is regenerated from the CI run of commit 3f459a4 by scripts
 | flips_low_cold_stretch | at most 8 (stretch) | % | 4.102 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | flips_high_hot_stretch | at most 8 (stretch) | % | 4.297 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | reversed_sequence_hd | at least 20 (stretch) | % | 0 (mean of 16) |  |  |  |  | sequence, extracted column | missed (stretch) |
-| model_agreement | at most 10 | % |  |  |  |  |  | wakeup, - | not measured |
-| logic_bench | at most 0 |  |  |  |  |  |  | logic, - | not measured |
+| model_agreement | at most 10 | % | 0.1344 to 0.1521 | 0.2669 to 0.2841 | 0.07099 to 0.07627 | 0.1814 to 0.1816 | 0.1950 to 0.1972 | wakeup, extracted column | met |
+| logic_bench | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
-| flow_setup_slow | at least 0 | ns |  |  |  |  |  | flow, - | not measured |
-| flow_hold_slow | at least 0 | ns |  |  |  |  |  | flow, - | not measured |
-| flow_setup_fast | at least 0 | ns |  |  |  |  |  | flow, - | not measured |
-| flow_hold_fast | at least 0 | ns |  |  |  |  |  | flow, - | not measured |
-| flow_violations | at most 0 |  |  |  |  |  |  | flow, - | not measured |
+| flow_setup_slow | at least 0 | ns | 0.1023 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_slow | at least 0 | ns | 0.1656 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_fast | at least 0 | ns | 0.5685 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_fast | at least 0 | ns | 0.0423 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_violations | at most 0 |  | 0 |  |  |  |  | flow, logic simulation, no transistors | met |
+| wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, extracted column | met |
+| model_wakeup_latency | at most 200 | ns | 110.2 | 110.4 | 110.2 | 110.3 | 110.3 | wake_count, extracted column | met |
+| model_bits_agree | at least 95 | % | 81.25 (mean of 2) | 87.5 (mean of 2) | 81.25 (mean of 2) | 84.38 (mean of 2) | 81.25 (mean of 2) | wakeup, extracted column | missed |
 | pair_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair, extracted column | met |
 | pair_resolve_margin | at least 0.5 | ns | 6.444 to 6.447 | 5.828 to 5.829 | 6.648 to 6.662 | 5.989 to 5.992 | 6.033 to 6.123 | pair, extracted column | met |
 | pair_balanced_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair_balanced, extracted column | met |
@@ -322,8 +334,9 @@ The per-corner table is regenerated from the CI run of commit 3f459a4 by scripts
 | pair_balanced_margin | at least 0.5 | ns | 3.901 | 2.741 | 4.907 | 3.595 | 1.075 | pair_balanced, extracted column | met |
 | written_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | written_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_margin | at least 10 | ns | 45.07 to 45.24 | 41.84 to 42.25 | 46.45 to 46.55 | 42.69 to 42.99 | 42.38 to 42.61 | wakeup, extracted column | met |
+| wakeup_margin | at least 10 | ns | 45.08 to 45.24 | 41.79 to 42.25 | 46.46 to 46.56 | 42.70 to 43.00 | 42.41 to 42.66 | wakeup, extracted column | met |
 | first_risen_share | 45 to 55 | % | 52.32 (mean of 16) |  |  |  |  | hd, extracted column | met |
+| model_statistics_agree | at least 95 | % | 84.52 (mean of 16) |  |  |  |  | hd, extracted column | missed |
 | ber_draw_kept | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
 | ber_rows_equal | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
 | sequence_rows_equal | at most 0 |  | 0 |  |  |  |  | sequence, extracted column | met |
@@ -338,17 +351,17 @@ rest of what each bench printed.
 
 ![wake-up latency, vddv ramp, wake-up margin and energy per bit per corner](knotrow_wakeup.png)
 
-Plot: wakeup bench, CI run of commit 5638b52 (before the split, which moved valid by 2.5 ns and no other event),
-extracted column, 2 samples a corner: the latency moved 0.03 ns over the corners; the vddv ramp (6.1 ns at ff_hot to
-11.0 ns at ss_cold) and the bitlines' precharge left at least 41.8 ns before the first wordline (wakeup_margin: 10).
+Plot: wakeup bench, CI run of commit 2be5509, extracted column, 2 samples a corner: the latency moved 0.03 ns over
+the corners (110.08 to 110.11 ns); the vddv ramp (6.07 ns at ff_hot to 11.03 ns at ss_cold) and the bitlines'
+precharge left at least 41.79 ns before the first wordline (wakeup_margin: 10).
 
 | budget | figure | corner | bench, run, view |
 |---|---|---|---|
-| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.659 nA (limit 50) | ff_hot | sleep, by hand on 1a3fa1a, extracted column |
-| controller asleep (controller_na) from vddc: always-on part, 68 kit cells of which 26 flops, about 817 nA; the logic switch off, about 15 nA | 832.6 nA (reported, no limit; 4.09 uA before the split, CI run of 5638b52) | ff_hot | sleep, by hand on 1a3fa1a, all transistors, extracted column |
-| energy per bit (pj_per_bit): vdd through the header from pd falling to the capture edge, over 16 bits; vddc (both controller parts) apart | 1.065 and 1.068 pJ (limit 1.1); 17.0 and 17.1 pJ a response | tt | wakeup, by hand on 1a3fa1a, extracted column |
-| the same at the other corners (printed; the specification holds energy at tt) | 0.872 to 1.300 pJ (1.300 at ff_hot, 1.32 V), before the split | all | wakeup, CI run of 5638b52, extracted column |
-| vddv droop at the short and at sense | 6.57 to 6.60 % at tt (5.5 to 7.3 % over the corners before the split, CI run of 5638b52) | tt | wakeup, by hand on 1a3fa1a, extracted column |
+| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.659 nA (limit 50) | ff_hot | sleep, CI run of 2be5509, extracted column |
+| controller asleep (controller_na) from vddc: always-on part, 68 kit cells of which 26 flops, about 817 nA; the logic switch off, about 15 nA | 832.6 nA (reported, no limit; 4.09 uA before the split, CI run of 5638b52) | ff_hot | sleep, CI run of 2be5509, all transistors, extracted column |
+| energy per bit (pj_per_bit): vdd through the header from pd falling to the capture edge, over 16 bits; vddc (both controller parts) apart | 1.065 and 1.068 pJ (limit 1.1); 17.0 and 17.1 pJ a response | tt | wakeup, CI run of 2be5509, extracted column |
+| the same at the other corners (printed; the specification holds energy at tt) | 0.872 (ss_cold) to 1.299 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of 2be5509, extracted column |
+| vddv droop at the short and at sense | 6.57 to 6.60 % at tt; 5.47 (ss_cold) to 7.29 % (ff_hot) over the corners | all | wakeup, CI run of 2be5509, extracted column |
 | vddl: 95 % after sleep falls; deepest dip at a clock edge; mean current idle | 8.6 ns; 63 mV (5.3 %); 187 uA at 200 MHz | tt | benches/ctrl_smoke.sp, by hand outside CI, all transistors (doc/controller_split.md) |
 
 The split cut the controller's sleep current from 4.09 uA to 832.6 nA; it is still 71 times the gated core's, so
@@ -360,20 +373,21 @@ charge off vddv, so vddv, its droop and pj_per_bit carry none of it. Sleep curre
 
 ![inter-instance Hamming distance over 16 seeds](knotrow_hd.png)
 
-hd bench, CI run of commit 5638b52, extracted column, tt: two cores a seed, each its own mismatch draw, shorting
+hd bench, CI run of commit 2be5509, extracted column, tt: two cores a seed, each its own mismatch draw, shorting
 (0,1), (2,3) ... (14,15), 128 bits an instance. Mean 50.5 % over the 16 seeds (41.4 to 59.4 % a seed; the
 specification's 42 to 58 % is on the mean); ones 48.9 %, first-risen share 52.3 %, neighbouring columns agreeing
-48.8 and 49.9 %; every resolved cell split by the full supply. The bench also runs the timed model on each draw.
+48.8 and 49.9 %; every resolved cell split by the full supply. The bench also runs the timed model on each draw: its bits agree 84.52 % with the transistors' (78.13 to 87.50 %
+a seed; model against transistors).
 
 ![flips against supply and temperature](knotrow_flips.png)
 
-ber bench, CI run of commit 5638b52, extracted column: one core a seed shorts (3, 8) and (12, 5), 32 bits, at the
+ber bench, CI run of commit 2be5509, extracted column: one core a seed shorts (3, 8) and (12, 5), 32 bits, at the
 golden 1.2 V and 27 C and the two other conditions, on the same draw. Flips 4.1 % at 1.08 V and -20 C (0 to 9.4 % a
 seed) and 4.3 % at 1.32 V and 85 C (0 to 15.6 %), against 15 % (on the mean) and the stretch 8 %; they carry the
 solver's floor, 0.8 % (the golden condition at half the step limit). The golden condition run again moved no bit
 (ber_draw_kept). Thermal noise is not in the figure: ngspice's devices are silent in transient.
 
-The sequence bench (CI run of commit 5638b52, extracted column, 16 seeds at tt, one core, the same draw and
+The sequence bench (CI run of commit 2be5509, extracted column, 16 seeds at tt, one core, the same draw and
 background for each pair of orders):
 
 | challenges compared | distance, mean of 16 seeds | range a seed |
@@ -390,20 +404,35 @@ with.
 ### Sequence-length sweep (timed model)
 
 Filled from doc/model_sweeps.md, which `make model-sweeps RUN=build/signoff/knotrow LABEL="CI run of commit
-3f459a4"` (scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make
+2be5509"` (scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make
 plots` draws doc/knotrow_sequence_sweep.png from it), running the model on the parameters that the CI run of
-commit 3f459a4 made at each corner and sample. Per length 2 to 5, 400 random valid challenges (fixed seeds): the
+commit 2be5509 made at each corner and sample. Per length 2 to 5, 400 random valid challenges (fixed seeds): the
 Hamming distance between the two tt samples, each corner's flips against tt on the same sample, and the share of
 bits that the first row's background predicts; then every valid challenge of lengths 2 and 3 on tt sample 1: the
-distinct responses, and the length-3 challenges that answer as their reversal. Not yet run: no figure stands here.
-Every figure there is the model's (bits agree 81 to 85 % with the transistors'). Majority-voted error rates are
+distinct responses, and the length-3 challenges that answer as their reversal. Run once on that run's
+parameters (model):
+
+| length | HD tt sample 1 against 2 (%) | flips ss_cold (%) | ff_hot | sf_hot | fs_hot | bits the first row's background predicts (%) |
+|---|---|---|---|---|---|---|
+| 2 | 53.6 | 7.02 | 5.05 | 3.22 | 2.57 | 49.9 |
+| 3 | 45.3 | 6.59 | 5.34 | 3.03 | 2.70 | 48.6 |
+| 4 | 42.7 | 6.88 | 5.49 | 3.27 | 2.63 | 48.3 |
+| 5 | 42.2 | 6.73 | 5.35 | 3.00 | 2.32 | 49.9 |
+
+![Sequence-length sweep](knotrow_sequence_sweep.png)
+
+- length 2: 256 valid challenges, 126 distinct responses
+- length 3: 3584 valid challenges, 1603 distinct responses; 896 of the 896 challenges whose reversal is valid answer as their reversal
+
+Every figure there is the model's (bits agree 81.25 to 87.5 % with the transistors' on the wake-up challenge and
+84.52 % on the hd bench's, CI run of commit 2be5509). Majority-voted error rates are
 not computed: the model has no noise (signoff/pending, model_majority_votes).
 
 ## Wordline-order sensitivity
 
 ![wordline-order sensitivity, decoder skew and skew flips per corner](knotrow_wordline_order.png)
 
-CI run of commit 5638b52; printed rows, no limit. wordline_skew (extracted column, nominal): rows 3 and 8 of
+CI run of commit 2be5509; printed rows, no limit. wordline_skew (extracted column, nominal): rows 3 and 8 of
 column 0 shorted through copies of the row driver, row 8's wordline -10 to +10 ps against row 3's; the balance point
 on row 3's access threshold moves -2.56 mV/ps at tt, -1.11 (ss_cold) to -4.22 (ff_hot). decoder_skew (schematic
 decoder, drawn wordline loads, mismatch): skew sigma within the short pairs 1.14 (ff_hot) to 2.16 ps (ss_cold).
@@ -443,26 +472,27 @@ The items of signoff/pending, with their reasons there:
 
 | item | state | reason |
 |---|---|---|
-| model_bits_agree | unmet: 81.25 % at tt (87.5 and 75 %, wakeup bench by hand on 1a3fa1a) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
-| model_statistics_agree | unmet: 85.2 % on tt sample 1 (one run by hand, 256 bits) against the 95 % aim | the same rule and attempts |
+| model_bits_agree | unmet: means of the two samples 81.25 % (tt, ff_hot, fs_hot) to 87.5 % (ss_cold), 75 to 93.75 % a run (wakeup bench, CI run of 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
+| model_statistics_agree | unmet: 84.52 % over the 16 seeds at tt (78.13 to 87.50 % a seed, 256 bits a seed; hd bench, CI run of 2be5509) against the 95 % aim | the same rule and attempts |
 | model_majority_votes | not computed | the model decides each short without noise, so repeated reads at one condition agree; a noise term from the cell's .noise is not built |
-| gated_outputs_ramp | open | while vddl ramps the gated outputs float to 0.2 to 0.4 V (wl_en 0.34 V, preb 0.38 V in ctrl_smoke; wl_en 0.20 V, wen 0.16 V, the first wordline 0.20 V in the wakeup bench at tt); no bench showed an effect, but the core's controls are not held at 0 V through the ramp. Fixes to weigh: the final ANDs in the always-on part, or the logic switch a cycle or two ahead of the header (notes/gated-outputs-vddl-ramp.md) |
-| controller_na | 832.6 nA at ff_hot against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
-| pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 5638b52) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn 22 fF bitlines (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
-| reversed_sequence_hd (stretch) | missed, 0 % (CI run of 5638b52) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
+| gated_outputs_ramp | open | while vddl ramps the gated outputs float up: wl_en 0.16 to 0.22 V, wen 0.12 to 0.18 V and the first wordline 0.15 to 0.21 V over the corners in the wakeup bench (CI run of 2be5509, printed in its logs, not judged); wl_en 0.34 V and preb 0.38 V in benches/ctrl_smoke.sp at tt (run by hand). No bench showed an effect (notes/gated-outputs-vddl-ramp.md) |
+| controller_na | 832.6 nA at ff_hot (sleep bench, CI run of 2be5509) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
+| pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 2be5509) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn 22 fF bitlines (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
+| reversed_sequence_hd (stretch) | missed, 0 % (CI run of 2be5509) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
 | neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
-| ci_time | over the aims | the CI run of 5638b52 took 89 minutes wall and 696 core-minutes on 8 cores against 30 minutes and 200 |
+| ci_time | over the aims | the CI run of 5638b52 took 89 minutes wall and 696 core-minutes on 8 cores against 30 minutes and 200; the CI run of 2be5509's time is not given here |
 
 Also not run, or not in the runs named here:
 - statistics on the schematic (the specification's view): the runs simulate hd and the flips on the extracted column;
 - thermal noise (ngspice transient): the flips hold the mismatch and the solver's floor only;
 - sleep current at corners other than ff_hot, or with the challenge inputs high into the unpowered gated part (the
   sleep bench holds them low); challenges of length 3 to 5 from a wake-up;
-- energy, droop and the vddv ramp at corners other than tt since the split: in the CI run of commit 3f459a4 only;
 - the wake-up at ss, 1.08 V, 85 C (not a CI corner): 107.6 ns and 41.3 ns of margin on the schematic column before
   the column was drawn and before the split (`make wakeup-ss-hot`, notes/wakeup-ss-hot.md);
 - the model's sweeps (`make model-sweeps`): not yet run on the CI run's parameters;
+- the drawn column's configuration (signoff/knotrow_column.toml) on commit 2be5509: Layout gives the CI run of
+  commit 5638b52;
 - column_sigma and the header, precharge, write driver, sense-offset and ctrl_smoke benches: run by hand outside CI;
 - wire resistance (not extracted); the decoder, header, logic switch and controller are not drawn, and the
   controller's routed block is timed only.
