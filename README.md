@@ -40,7 +40,7 @@ inside the schematic array, decoder, header and controller. Every figure below c
   against the 95 % aim, and pair_balanced_decided). Two of the three planted faults were caught (the bitcell's
   pull-ups at logic width, the background written without the row's parity). header_tenth_width was not counted
   as caught: with the header at a tenth of its width vddv did not reach 95 % within the wake_count bench's ramp
-  deck, and the bench gave no figure where a failing one was needed. Fixed after that run (commit below): the bench
+  deck, and the bench gave no figure where a failing one was needed. Fixed after that run in benches/model_bench.py: the bench
   then prints model_count_short = 1, the count being short by construction; run by hand at ss_cold with and
   without the fault, not in a CI run.
 - `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) did not run: .ci/run stops at the
