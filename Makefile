@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order clean
 
 all: ctrl osdi layout
 
@@ -61,6 +61,23 @@ signoff: ctrl osdi
 # corner. Its figures are recorded in notes/wakeup-ss-hot.md.
 wakeup-ss-hot: ctrl
 	signoff sim signoff/knotrow.toml wakeup --corner ss_cold --at temp=85 --out build/signoff/wakeup_ss_hot
+
+# Evidence outside CI (benches/evidence/, recorded in README.md, failures too): on the statistics benches' 16 seeds at tt,
+# the golden condition again and at half the step limit (ber_floor) and the reversed length-4 and length-5 challenges
+# (sequence_long); the wordline-order benches at every corner, on the macro's netlist and on the drawn column alone.
+EVIDENCE := benches/evidence/knotrow_evidence.toml
+statistics-evidence: ctrl osdi layout
+	signoff sim $(EVIDENCE) ber_floor sequence_long --out build/signoff/statistics_evidence
+
+# The ber bench with the fight's fine-step window held to the wordlines' fall, against a sign-off run's ber bits on the
+# same seeds (design review D12): make statistics-window [RUN=folder], RUN defaulting to build/signoff/knotrow.
+statistics-window: ctrl osdi layout
+	signoff sim $(EVIDENCE) ber_window --out build/signoff/statistics_window
+	$(PYTHON) benches/compare_bits.py $(or $(RUN),build/signoff/knotrow)/spec/ber build/signoff/statistics_window/spec/ber_window
+
+wordline-order: ctrl osdi layout
+	signoff sim $(EVIDENCE) wordline_skew wordline_skew_flips decoder_skew --out build/signoff/wordline_order
+	signoff sim benches/evidence/knotrow_column_evidence.toml wordline_order --out build/signoff/wordline_order_column
 
 # The datasheet's plots in doc/ (committed), from a sign-off run's own outputs: make plots [RUN=folder] [LABEL="CI run
 # of commit X"]. RUN defaults to build/signoff/knotrow; without LABEL the plots name the commit whose files the run

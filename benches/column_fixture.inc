@@ -2,6 +2,7 @@
 * every wordline, the other 15 columns' loads, the controller's isolation gate on its output.
 * The deck sets vddv and vddc and drives the sources preb_src, eqb_src, wen_src, wd_src, saen_src and wl_0_src to 15.
 .include ../cells/knotrow_column.spice
+.include ../cells/knotrow_sense_timer.spice
 
 .include row_driver.inc
 * A row as the decoder drives it (row_driver.inc: the decoder's NAND2, driver and keeper); src stands for wl_en & sel.
@@ -35,7 +36,8 @@ xbpre preb preb_src vddv 0 sg13g2_buf_8
 xbeq eqb eqb_src vddv 0 sg13g2_buf_4
 xbwen wen wen_src vddv 0 sg13g2_buf_4
 xbwd wd wd_src vddv 0 sg13g2_buf_2
-xbsaen saen saen_src vddv 0 sg13g2_buf_8
+xtsaen saen_src saen_timed vddv 0 knotrow_sense_timer
+xbsaen saen saen_timed vddv 0 sg13g2_buf_8
 * the other 15 columns' control wire from the drawn column's extraction (preb 1.55, eqb 1.28, wen 1.51, saen 3.92 fF
 * a column); wd: 7 more even columns' d (3.07 fF each) and the array's wire to their pins (knotrow_core)
 cw_pre preb 0 23f

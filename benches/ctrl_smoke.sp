@@ -1,9 +1,9 @@
-knotrow_ctrl smoke bench: reset, pd falling, sleep falls and ready rises WAKE_CYCLES (8) later
+knotrow_ctrl smoke bench: reset, pd falling, sleep falls and ready rises WAKE_CYCLES (3) later
 * Synthesised controller as kit standard cells at tt, 1.2 V, 27 C; clk 200 MHz, rst_n and pd through
 * 1 k with 50 ps edges. rst_n rises at 2.5 ns, pd falls mid-cycle at 12.5 ns: sleep falls at the
-* second rising edge after it (20 ns), ready at the eighth after that (60 ns). Challenge inputs low.
+* second rising edge after it (20 ns), ready at the third after that (35 ns). Challenge inputs low.
 * The gated part runs on vddl from knotrow_logic_switch on the same sleep: its ramp, its dips at the
-* clock edges once the gated flops run (from 60 ns), and the mean current through the switch.
+* clock edges once the gated flops run (from 35 ns), and the mean current through the switch.
 .param vdd=1.2 tedge=50p tclk=5n
 .temp 27
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -60,12 +60,12 @@ tran 10p 80n 0 50p
 meas tran sleep_fall when v(sleep)=0.6 fall=1
 meas tran ready_rise when v(ready)=0.6 rise=1
 meas tran edge_sleep when v(clk)=0.6 rise=4
-meas tran edge_ready when v(clk)=0.6 rise=12
-meas tran wl_max max v(wl_en) from=0 to=65n
-meas tran preb_max max v(preb) from=0 to=65n
+meas tran edge_ready when v(clk)=0.6 rise=7
+meas tran wl_max max v(wl_en) from=0 to=40n
+meas tran preb_max max v(preb) from=0 to=40n
 meas tran i_idle avg vsupply#branch from=65n to=80n
 meas tran vddl95 when v(vddl)=1.14 rise=1
-meas tran vddl_min min v(vddl) from=62.5n to=80n
+meas tran vddl_min min v(vddl) from=37.5n to=80n
 meas tran vddl_mean avg v(vddl) from=65n to=80n
 meas tran i_gated avg vmeter#branch from=65n to=80n
 meas tran i_peak min vsupply#branch from=20n to=40n

@@ -8,8 +8,8 @@ ROWS, COLUMNS = 16, 16
 
 # Cycles from the accepting edge of a challenge until its controller is ready for the next start;
 # upper bounds of the controller's counts (tests/test_plan.py holds them against the RTL).
-WAKE_CYCLES = 12          # pd falling to the first accepting edge
-READ_CYCLES = 3
+WAKE_CYCLES = 7           # pd falling to the first accepting edge
+READ_CYCLES = 2
 SHORT_CYCLES = 3         # wordlines up 1.5 cycles
 # The response is loaded at the capture edge (the rising edge that ends the read, where ready rises); valid rises at
 # the falling edge after it. The decks find valid's edge and place every sample from the capture edge behind it.
@@ -17,14 +17,14 @@ VALID_DELAY_NS = CLOCK_NS / 2
 
 
 def busy_cycles(kind, length=2):
-    """Cycles from an accepting edge to the edge at which ready is back, with one cycle of slack."""
+    """Cycles from an accepting edge to the first edge that can accept the next start: the one after ready rises."""
     if kind == "invalid":
         ready = 1
     elif kind == "selftest":
         ready = 1 + 8 * 2 + ROWS * READ_CYCLES
     else:
         ready = 1 + 2 * length + SHORT_CYCLES * (length - 1) + READ_CYCLES
-    return ready + 2  # a start is taken on the edge after ready rises; one more of slack
+    return ready + 1  # a start is taken on the edge after ready rises
 
 
 class Challenge:

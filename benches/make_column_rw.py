@@ -11,7 +11,7 @@ HALF = CYCLE / 2
 RAMP = 0.05         # ns, source edge (the controller's pin model, dac_bridge in knotrow_ctrl_logic)
 FIRST = CYCLE       # first operation after one idle cycle of precharge
 WRITE = 2 * CYCLE   # W0 W1
-READ = 3 * CYCLE    # R0 R1 R2
+READ = 2 * CYCLE    # R0 R1
 SHORT = 3 * CYCLE   # S0 S1 S2
 IDLE = 2 * CYCLE    # between challenges: the cycle valid and ready come back (IDLE), then the check (CHECK)
 BACKGROUNDS = (0, 1)
@@ -65,7 +65,7 @@ def levels(ops):
     """{signal: [(time ns, 0 or 1)]} of every source, from rtl/knotrow_ctrl.sv's phase tables:
     write: preb/eqb and wen high from W0 rising to W1 falling, wordline W0 falling to W1 rising;
     short: preb/eqb high from S0 falling to S2 falling, both wordlines S1 rising to S2 falling;
-    read: preb/eqb high from R0 falling to R2 falling, wordline R1 rising to R2 rising, saen R1 falling to R2 falling;
+    read: preb/eqb high from R0 falling to the rising edge after R1, wordline and saen R0 falling to R1 falling;
     wd = background xor addr_a[0] from each operation's first edge (a short's port A row)."""
     changes = {name: [] for name in ("preb", "wen", "saen", "wd", *(f"wl_{r}" for r in range(ROWS)))}
     for kind, background, row, t in ops:
@@ -77,8 +77,8 @@ def levels(ops):
             spans = {"preb": (t + HALF, t + 6 * HALF),
                      **{f"wl_{r}": (t + 2 * HALF + WL_LAG, t + 5 * HALF + WL_LAG) for r in row}}
         else:
-            spans = {"preb": (t + HALF, t + 5 * HALF), f"wl_{row}": (t + 2 * HALF + WL_LAG, t + 4 * HALF + WL_LAG),
-                     "saen": (t + 3 * HALF, t + 5 * HALF)}
+            spans = {"preb": (t + HALF, t + 4 * HALF), f"wl_{row}": (t + HALF + WL_LAG, t + 3 * HALF + WL_LAG),
+                     "saen": (t + HALF, t + 3 * HALF)}
         for name, (up, down) in spans.items():
             changes[name] += [(up, 1), (down, 0)]
     return changes
@@ -108,7 +108,7 @@ def measures(ops, end):
                       f"meas tran w_{name}_fall when {wl}=$&half fall=1 from={t:g}n to={t + WRITE:g}n",
                       f"meas tran w_{name}_flip when v({cell}.q)=v({cell}.qb) cross=1 from={t:g}n to={t + WRITE:g}n"]
         else:
-            # the controller's flop takes sa_out at the rising edge that ends R2
+            # the controller's flop takes sa_out at the rising edge that ends R1
             lines += [f"meas tran r_{name}_bl find v(xcol.bl) when v(saen)=$&half rise=1 from={t:g}n to={t + READ:g}n",
                       f"meas tran r_{name}_blb find v(xcol.blb) when v(saen)=$&half rise=1 from={t:g}n to={t + READ:g}n",
                       f"meas tran r_{name}_out find v(sa_out) at={t + READ:g}n"]
@@ -164,7 +164,7 @@ def deck():
     first = BACKGROUNDS[0]
     title = ["* column_rw: every cell of column 0 written and read with both backgrounds at the controller's timing, on the",
              "* column alone with its core drivers and loads; mismatch. Written by benches/make_column_rw.py: edit that, not this."]
-    plan = [f"* {ROWS} writes of 2 cycles then {ROWS} reads of 3 for background 0, then again for background 1;"
+    plan = [f"* {ROWS} writes of 2 cycles then {ROWS} reads of 2 for background 0, then again for background 1;"
             " cell (r, 0) holds r mod 2 xor background", *sources(levels(ops), range(ROWS))]
     ic = ["* every cell starts opposite to its first write, so that write flips it",
           *(cell_ic(r, 1 - cell_value(first, r)) for r in range(ROWS))]
@@ -181,7 +181,7 @@ def column_measures(ops):
     """Raw levels for benches/column_measure.py column, named by step b<background>_s<a>_<b>:
     w_<step>_r<row>_q/qb (both rows as the short starts), s_<step>_r<row>_rise/fall (the short's wordlines at half
     supply), e_<step>_r<row>_q/qb (both rows once the read's first half cycle of precharge is over, before its
-    wordline rises), r_<step>_bl/blb (at saen's rise), r_<step>_out (sense output at the capture edge that ends R2),
+    wordline rises), r_<step>_bl/blb (at saen's rise), r_<step>_out (sense output at the capture edge that ends R1),
     h_<step>_r<b>_q/qb (the final row at that edge)."""
     lines = []
     for k, (kind, background, row, t) in enumerate(ops):
@@ -210,7 +210,7 @@ def column_deck():
              "* loads; mismatch. Written by benches/make_column_rw.py: edit that, not this."]
     steps = ", ".join(f"({a}, {b})" for a, b in PAIRS)
     plan = [f"* for background 0, then 1, the challenges {steps}: both rows written (ascending), shorted 3 cycles with",
-            "* both wordlines up 1.5 cycles, the second row read in 3 cycles; 2 idle cycles between challenges",
+            "* both wordlines up 1.5 cycles, the second row read in 2 cycles; 2 idle cycles between challenges",
             *sources(levels(ops), used)]
     ic = ["* the challenged rows start opposite to their first write, so that it flips them; the others hold background 0",
           *(cell_ic(r, 1 - cell_value(first, r) if r in used else cell_value(first, r)) for r in range(ROWS))]

@@ -1,11 +1,11 @@
 """Writes the full-macro decks challenge.sp, wakeup.sp and memtest.sp from the plan in knotrow_plan.py."""
 
-import random
 import sys
 from pathlib import Path
 
+from make_model_decks import output_measures, output_path
 from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, ROWS, SETS,
-                          SHORT_CYCLES, VALID_DELAY_NS, schedule)
+                          SHORT_CYCLES, VALID_DELAY_NS, expected_cell, schedule)
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
@@ -68,19 +68,22 @@ def asleep_state():
     return ["* asleep at the operating point: the gated domain empty", ".ic v(xdut.vddv)=0"]
 
 
-def powered_state(seed=7):
+def powered_state():
     """The operating point of memtest, which judges writes and reads, not the power-up: vddv at the supply (.ic) and
-    every cell holding a state drawn from a fixed seed, one node a latch, held by a behavioural current source of 1 S
-    to its level at time 0 and none from the first time step on (i = 0 for time > 0); the operating point settles the
-    other node. Not .ic for the cells: ngspice clears an .ic node's matrix row by looking up every node of the matrix
-    at each operating-point iteration (notes/statistics-bench-cpu.md). The controller still resets and wakes; its
-    header finds vddv up. No nominal array powers up metastable, so no latch needs a tilt."""
-    draw = random.Random(seed)
-    lines = ["* powered at the operating point: vddv up, each cell in a drawn state", ".ic v(xdut.vddv)={vdd}"]
+    every cell holding the complement of the first selftest's background, so that the first selftest flips every cell
+    one way and the second every cell back (design review D9: from a drawn state half the cells were written one way
+    only). One node a latch is held by a behavioural current source of 1 S to its level at time 0 and none from the
+    first time step on (i = 0 for time > 0); the operating point settles the other node. Not .ic for the cells: ngspice
+    clears an .ic node's matrix row by looking up every node of the matrix at each operating-point iteration
+    (notes/statistics-bench-cpu.md). The controller still resets and wakes; its header finds vddv up. No nominal array
+    powers up metastable, so no latch needs a tilt."""
+    first = SETS["memtest"]["challenges"][0].background
+    lines = ["* powered at the operating point: vddv up, each cell holding the complement of the first background",
+             ".ic v(xdut.vddv)={vdd}"]
     for column in range(COLUMNS):
         for row in range(ROWS):
             node = CELL.format(row=row, column=column, node="q")
-            level = "vdd" if draw.randint(0, 1) else "0"
+            level = "0" if expected_cell(first, row, column) else "vdd"
             lines.append(f"bhold_{row}_{column} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
     return lines
 
@@ -164,7 +167,7 @@ def measures(bench, plan, end):
             for column in range(COLUMNS):
                 lines.append(f"meas tran {name}_w_r{row}_c{column} find {cell(row, column)} at=$&t_at")
         for s, (row_a, row_b) in enumerate(steps, 1):
-            # step s ends at the start of the next operation; the read's first edge is 3 cycles before valid
+            # step s ends at the start of the next operation; the read's first edge is READ_CYCLES before the capture
             back = (READ_CYCLES + SHORT_CYCLES * (len(steps) - s)) * CLOCK_NS - 1.0
             lines.append(f"let t_at = {before_capture(tv, back)}")
             for column in range(COLUMNS):
@@ -172,12 +175,11 @@ def measures(bench, plan, end):
                           f"meas tran {name}_s{s}_b_{column} find {cell(row_b, column)} at=$&t_at"]
     if bench == "wakeup":
         # raw times, charge and minima only: knotrow_measure.py makes wake_ns, pj_per_bit, vddv_ramp_ns and
-        # vddv_droop_pct of them, where they are tested. The header's charge is integrated up to the capture edge,
-        # where it ended before valid moved half a cycle later: the bitlines' restore after the read stays outside.
+        # vddv_droop_pct of them, where they are tested. The header's charge is integrated from pd falling to valid
+        # rising, as the row energy_per_bit says (design review D10), the bitlines' restore after the read included.
         first = plan[0][0].name + "_tv"
         lines += [
-            f"let t_cap = {before_capture(first, 0.0)}",
-            "meas tran q_header integ i(vvdd) from=$&t_pd to=$&t_cap",
+            f"meas tran q_header integ i(vvdd) from=$&t_pd to=$&{first}",
             "meas tran t_sleep when v(xdut.sleep)=$&half fall=1",
             "let v95 = 0.95 * vdd_v",
             "meas tran t_vddv95 when v(xdut.vddv)=$&v95 rise=1",
@@ -185,8 +187,9 @@ def measures(bench, plan, end):
             f"let t_a = {before_capture(first, (READ_CYCLES + SHORT_CYCLES - 1) * CLOCK_NS + 0.5)}",
             f"let t_b = {before_capture(first, READ_CYCLES * CLOCK_NS + 2.0)}",
             "meas tran vddv_short_min min v(xdut.vddv) from=$&t_a to=$&t_b",
-            f"let t_a = {before_capture(first, (READ_CYCLES - 1) * CLOCK_NS + 0.5)}",
-            f"let t_b = {before_capture(first, CLOCK_NS + 0.5)}",
+            # the read's wordline and sense: from 0.5 ns before R0's falling edge to R1's falling edge
+            f"let t_a = {before_capture(first, (READ_CYCLES - 0.5) * CLOCK_NS + 0.5)}",
+            f"let t_b = {before_capture(first, 0.5 * CLOCK_NS)}",
             "meas tran vddv_read_min min v(xdut.vddv) from=$&t_a to=$&t_b",
             # wake-up margin: the first wordline (the first written row) against vddv and every bitline at 95 %
             f"meas tran t_wl_first when v({wordline(min(plan[0][0].rows))})=$&half rise=1",
@@ -200,6 +203,15 @@ def measures(bench, plan, end):
         for column in range(COLUMNS):
             for line in ("bl", "blb"):
                 lines.append(f"meas tran t_{line}95_c{column} when v({bitline(column, line)})=$&v95 rise=1")
+        # the timed model's sense delay (benches/model_bench.py): saen's first rise (the first read) to each sense output
+        # that changes in it; each holds its power-up state until then, so a measure of one that does not change fails
+        lines += ["meas tran t_saen when v(xdut.saen)=$&half rise=1", "let t_before = t_saen - 0.2e-9",
+                  "let t_after = t_saen + 4.0e-9"]
+        for column in range(COLUMNS):
+            lines += [f"meas tran sa_before_{column} find v(xdut.sa_out_{column}) at=$&t_before",
+                      f"meas tran sa_after_{column} find v(xdut.sa_out_{column}) at=$&t_after",
+                      f"meas tran t_sa_{column} when v(xdut.sa_out_{column})=$&half cross=1 from=$&t_saen"]
+        lines += output_measures()
     return lines
 
 
@@ -216,6 +228,11 @@ def deck(bench):
         saved += " " + " ".join(cell(row, c, node) for row in rows for c in range(COLUMNS) for node in ("q", "qb"))
     text = TITLES[bench] + [f"* Generated by benches/make_decks.py from benches/knotrow_plan.py; edit those, not this file.",
                             ".param vdd=1.2", ".include macro_fixture_mixed.inc"] + sources
+    if bench == "wakeup":
+        # the timed model's output delay comes from this deck too (benches/model_bench.py): the output path on a supply of
+        # its own, so that the header's charge carries none of it
+        saved += " v(xdut.saen) v(oclk_in) v(opin) " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
+        text += ["vvout vdd_out 0 {vdd}"] + output_path("vdd_out")
     text += (powered_state() if bench == "memtest" else asleep_state()) + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
              "* xtrtol keeps trtol at 7: with d_cosim present ngspice would cut it to 1, and the time step with it",
              ".control"] + save_lines(saved.split()) + ["set xtrtol=7", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]

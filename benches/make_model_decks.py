@@ -126,12 +126,12 @@ def cell_deck():
 
 
 # model_ramp.sp timing (ns): sleep falls at SLEEP_NS; the write of row 0 and its read follow the controller's phases at
-# 5 ns cycles (rtl/knotrow_ctrl.sv: a write W0, W1; a read R0, R1, R2 with saen from R1's falling edge to R2's)
+# 5 ns cycles (rtl/knotrow_ctrl_gated.sv: a write W0, W1; a read R0, R1 with wl_en and saen from R0's falling edge to R1's)
 SLEEP_NS = 2.0
 WRITE_NS = 20.0        # W0's rising edge
 READ_NS = WRITE_NS + 10.0
 FLOP_CLK_NS = (5.0, 10.0)  # the output flop's clock edges: D rises before the first, falls before the second
-END_NS = READ_NS + 15.0
+END_NS = READ_NS + 10.0   # the read's sense outputs settle about 4 ns after R0's rising edge
 
 
 def ramp_deck():
@@ -141,46 +141,56 @@ def ramp_deck():
     lines.append(pwl("sleep_n", [(SLEEP_NS, 1)]))
     w, r = WRITE_NS, READ_NS
     # write row 0 with wd = 0 (columns take wd ^ c[0]): preb, eqb and wen rise at W0's rise, wen falls at W1's fall;
-    # wl_en high from W0's fall to W1's fall; preb falls at W1's fall. Read: preb rises at R0's fall, wl_en from R1's
-    # rise to R2's rise, saen from R1's fall to R2's fall, preb falls at R2's fall.
+    # wl_en high from W0's fall to W1's fall; preb falls at W1's fall. Read: preb rises at R0's fall, wl_en and saen
+    # from R0's fall to R1's fall, preb falls at the rising edge after R1.
     changes = {
-        "preb": [(w + 2.5, 1), (w + 7.5, 0), (r + 2.5, 1), (r + 12.5, 0)],
-        "eqb": [(w + 2.5, 1), (w + 7.5, 0), (r + 2.5, 1), (r + 12.5, 0)],
+        "preb": [(w + 2.5, 1), (w + 7.5, 0), (r + 2.5, 1), (r + 10.0, 0)],
+        "eqb": [(w + 2.5, 1), (w + 7.5, 0), (r + 2.5, 1), (r + 10.0, 0)],
         "wen": [(w + 2.5, 1), (w + 7.5, 0)],
-        "wl_en": [(w + 2.5, 1), (w + 7.5, 0), (r + 5.0, 1), (r + 10.0, 0)],
-        "saen": [(r + 7.5, 1), (r + 12.5, 0)],
+        "wl_en": [(w + 2.5, 1), (w + 7.5, 0), (r + 2.5, 1), (r + 7.5, 0)],
+        "saen": [(r + 2.5, 1), (r + 7.5, 0)],
     }
     for name in CONTROLS:
         lines.append(pwl(name, changes.get(name, [])))
     lines += block_instance()
-    # the output path: the controller's register cell, its output pin and the chip-side load
-    lines += ["v_oclk oclk 0 pwl(0 0 " + " ".join(f"{t - 0.025:.3f}n 0 {t + 0.025:.3f}n {{vdd}} {t + 2.475:.3f}n {{vdd}} "
-                                                 f"{t + 2.525:.3f}n 0" for t in FLOP_CLK_NS) + ")",
-              f"v_od od 0 pwl(0 0 {FLOP_CLK_NS[0] - 2.5:.3f}n 0 {FLOP_CLK_NS[0] - 2.45:.3f}n {{vdd}} "
-              f"{FLOP_CLK_NS[1] - 2.5:.3f}n {{vdd}} {FLOP_CLK_NS[1] - 2.45:.3f}n 0)",
-              "xoclk_pin oclk_in oclk vdd 0 sg13g2_buf_2",
-              "v_ores ores 0 pwl(0 0 1.000n 0 1.050n {vdd})", "xflop oq oclk_in od ores vdd 0 sg13g2_dfrbpq_1",
-              "xopin opin oq vdd 0 sg13g2_buf_2", "copin opin 0 10f",
-              "xoload oload opin vdd 0 sg13g2_buf_1"]
+    lines += output_path("vdd")
     saves = ["v(vdd)", "v(sleep)", "v(xdut.vddv)", "v(saen)", "v(oclk_in)", "v(opin)"] + [f"v(sa_out_{c})" for c in range(COLUMNS)]
     lines += [".ic v(xdut.vddv)=0", f".tran 100p {END_NS:.1f}n 0 0.1n", ".control", "save " + " ".join(saves), "run",
               "rusage all", "meas tran vdd_v find v(vdd) at=1n", "let half = vdd_v / 2", "let v95 = 0.95 * vdd_v",
               "meas tran t_sleep when v(sleep)=$&half fall=1",
               "meas tran t_vddv95 when v(xdut.vddv)=$&v95 rise=1",
               f"meas tran t_saen when v(saen)=$&half rise=1 from={READ_NS}n",
-              f"let t_before = {READ_NS + 5.0:.1f}e-9", f"let t_after = {END_NS - 0.1:.1f}e-9"]
+              f"let t_before = {READ_NS + 2.0:.1f}e-9", f"let t_after = {END_NS - 0.1:.1f}e-9"]
     # row 0 written with wd = 0 holds 0 in the even columns and 1 in the odd; each sense output holds its power-up
     # state until this first read, so the outputs that change in it give the sense delay (a measure of an output that
     # does not change fails, and benches/model_bench.py asks for none of those)
     for c in range(COLUMNS):
         lines += [f"meas tran sa_before_{c} find v(sa_out_{c}) at=$&t_before",
                   f"meas tran sa_after_{c} find v(sa_out_{c}) at=$&t_after",
-                  f"meas tran t_sa_{c} when v(sa_out_{c})=$&half cross=1 from={READ_NS + 5.0:.1f}n"]
-    for k, t in enumerate(FLOP_CLK_NS):
-        lines += [f"meas tran t_oclk_{k} when v(oclk_in)=$&half rise={k + 1}",
-                  f"meas tran t_opin_{k} when v(opin)=$&half cross={k + 1}"]
+                  f"meas tran t_sa_{c} when v(sa_out_{c})=$&half cross=1 from={READ_NS + 2.0:.1f}n"]
+    lines += output_measures()
     lines += [".endc", ".end"]
     return lines
+
+
+def output_path(supply):
+    """The controller's output path, for the model's output delay: its register cell clocked through its pin cell,
+    its output pin and the chip-side load, on supply; D rises before the first clock edge, falls before the second."""
+    return ["* the output path: the controller's register cell, its output pin and the chip-side load",
+            "v_oclk oclk 0 pwl(0 0 " + " ".join(f"{t - 0.025:.3f}n 0 {t + 0.025:.3f}n {{vdd}} {t + 2.475:.3f}n {{vdd}} "
+                                               f"{t + 2.525:.3f}n 0" for t in FLOP_CLK_NS) + ")",
+            f"v_od od 0 pwl(0 0 {FLOP_CLK_NS[0] - 2.5:.3f}n 0 {FLOP_CLK_NS[0] - 2.45:.3f}n {{vdd}} "
+            f"{FLOP_CLK_NS[1] - 2.5:.3f}n {{vdd}} {FLOP_CLK_NS[1] - 2.45:.3f}n 0)",
+            f"xoclk_pin oclk_in oclk {supply} 0 sg13g2_buf_2",
+            "v_ores ores 0 pwl(0 0 1.000n 0 1.050n {vdd})", f"xflop oq oclk_in od ores {supply} 0 sg13g2_dfrbpq_1",
+            f"xopin opin oq {supply} 0 sg13g2_buf_2", "copin opin 0 10f",
+            f"xoload oload opin {supply} 0 sg13g2_buf_1"]
+
+
+def output_measures():
+    return [line for k in range(len(FLOP_CLK_NS)) for line in (
+        f"meas tran t_oclk_{k} when v(oclk_in)=$&half rise={k + 1}",
+        f"meas tran t_opin_{k} when v(opin)=$&half cross={k + 1}")]
 
 
 def main(names):

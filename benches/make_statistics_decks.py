@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from statistics_plan import (CLOCK_NS, CLOCK_TO_OUT_NS, COLUMNS, PLANS, ROWS, SHORT_CYCLES, START_NS, STEP_WINDOWS_NS,
+                             WINDOWS,
                              background_bit)
 
 HERE = Path(__file__).resolve().parent
@@ -16,10 +17,16 @@ PORTS = ["preb", "eqb", "wen", "wd", "saen", "wl_en"] + [f"addr_a_{b}" for b in 
 TITLES = {
     "hd": ["* hd: two cores, each its own mismatch draw, short eight disjoint opposite-parity row pairs one after another;",
            "* 128 bits an instance, read at the cell nodes."],
-    "ber": ["* ber: one core shorts eight opposite-parity pairs at 1.2 V 27 C (golden), 1.08 V -20 C, 1.32 V 85 C, the golden",
-            "* condition again (the draw kept) and at half the step limit (the numerical floor); one mismatch draw throughout."],
-    "sequence": ["* sequence: length-3 challenges (a,b,c), their reversals (c,b,a) and swaps (b,a,c), and reversed length-4 and",
-                 "* length-5 challenges, each order from the same background on the same mismatch draw."],
+    "ber": ["* ber: one core shorts the pair (3, 8) at 1.2 V 27 C (golden), 1.08 V -20 C and 1.32 V 85 C; one mismatch draw",
+            "* throughout."],
+    "ber_floor": ["* ber_floor: one core shorts two opposite-parity pairs at 1.2 V 27 C (golden), then the first again (the draw",
+                  "* kept) and both at half the step limit (the numerical floor); one mismatch draw throughout."],
+    "ber_window": ["* ber_window: the ber bench with the fight's fine-step window held to the wordlines' fall; the same",
+                   "* bits as ber's on the same seeds show that the window does not decide them."],
+    "sequence": ["* sequence: the length-3 challenge (a,b,c) and its reversal (c,b,a), another and its swap (b,a,c), each order",
+                 "* from the same background on the same mismatch draw."],
+    "sequence_long": ["* sequence_long: a length-4 and a length-5 challenge whose middle rows share a parity, and their reversals,",
+                      "* each order from the same background on the same mismatch draw."],
 }
 
 
@@ -107,11 +114,11 @@ def background_hold(instance, background):
     return lines
 
 
-def step_window(condition):
+def step_window(condition, windows_ns=STEP_WINDOWS_NS):
     """The bench's step control (benches/step_window.va, loaded by the configuration): the condition's fine step
     limit inside each short's windows, its coarse one (the transient's own) between them. The fine limit is a
     .param so that a later condition can halve it with alterparam."""
-    windows = " ".join(f"w{k}a={a:.1f}n w{k}b={b:.1f}n" for k, (a, b) in enumerate(STEP_WINDOWS_NS, 1))
+    windows = " ".join(f"w{k}a={a:.1f}n w{k}b={b:.1f}n" for k, (a, b) in enumerate(windows_ns, 1))
     period = SHORT_CYCLES * CLOCK_NS
     return [f".param step_fine={condition.step_limit_ns}n",
             f".model step_windows step_window first={START_NS + CLOCK_TO_OUT_NS:.1f}n period={period:.1f}n "
@@ -160,7 +167,7 @@ def deck(bench):
             [f"v({cell_node(i, r, c, n)})" for i in range(instances) for r in rows for c in range(COLUMNS) for n in ("q", "qb")]
     # noopiter: direct Newton never converged from the background (500 iterations tried, the background then laid by
     # .ic); gmin stepping at once takes about 140 to 200 iterations against 240
-    text += step_window(first)
+    text += step_window(first, WINDOWS.get(bench, STEP_WINDOWS_NS))
     text += [".option noopiter", f".tran 100p {first.end_ns():.3f}n 0 {first.coarse_step_ns}n", ".control"]
     text += save_lines(saved)
     fine_now = first.step_limit_ns

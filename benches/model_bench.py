@@ -3,20 +3,21 @@
 Both modes run the model's block decks at the corner and sample ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), write the
 model's parameters (params.txt) and run the model (model/knotrow_macro_model.sv around rtl/) in Icarus on the
 wake-up bench's stimulus (model/wakeup_tb.sv, times and challenge from benches/knotrow_plan.py):
-  ramp/   benches/model_ramp.sp: the vddv ramp, the sense delay and the output delay (the header and core as the
-          macro holds them, benches/macro_block.inc);
+  ramp/   benches/model_ramp.sp (timing only): the vddv ramp, the sense delay and the output delay (the header and
+          core as the macro holds them, benches/macro_block.inc);
   cell/   benches/model_cell.sp (wakeup only): a nominal cell's read current and flip level and their sensitivities
-          to each device's threshold and beta; with each cell device's drawn parameters, printed in the ramp deck,
-          they give every cell's strengths in this sample's draw.
+          to each device's threshold and beta; with each cell device's drawn parameters, printed in the transistor
+          deck, they give every cell's strengths in this sample's draw.
 timing prints the model's wake-up figures (its shorts undecided: no strengths): model_wake_ns, model_vddv_ramp_ns,
 model_wake_margin_ns (vddv up to the edge that ends the wake count), model_count_short (wake-ups the count alone
 would have left short of the ramp), model_sense_ns, model_out_ns, model_unpowered_ops. If vddv does not reach 95 %
-within the ramp deck (43 ns after sleep falls, past the count's end at about 38 ns), it prints model_count_short = 1
+within the ramp deck (38 ns after sleep falls, past the count's end at 15 ns), it prints model_count_short = 1
 alone: the count is short, and no other figure can be made.
-wakeup also runs the transistor wake-up (benches/wakeup.sp on the netlist, transistor/), prints its figures
-(knotrow_measure.py wakeup) beside the model's, model_error_pct (latency, model against transistors) and
-model_bits_agree_pct (the model's response bits against the transistors' final row), and fails unless the ramp
-deck and the transistor deck drew the same mismatch (one cell device's delvto in both).
+wakeup runs the transistor wake-up (benches/wakeup.sp on the netlist, transistor/) first, and takes the vddv ramp,
+the sense delay (saen's first rise to the sense outputs that change in the first read), the output delay (the
+output path beside the macro on its own supply) and the cell devices' drawn parameters from that same run; it
+prints the transistors' figures (knotrow_measure.py wakeup) beside the model's, model_error_pct (latency, model
+against transistors) and model_bits_agree_pct (the model's response bits against the transistors' final row).
 """
 
 import math
@@ -37,9 +38,6 @@ from knotrow_plan import COLUMNS, ROWS, SETS  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "knotrow_macro_model.sv"] + [ROOT / "rtl" / f"knotrow_ctrl{part}.sv" for part in ("", "_aon", "_gated")]
 WAKEUP_TB = ROOT / "model" / "wakeup_tb.sv"
-# the device whose mismatch the block decks and the transistor deck must share: row 3's bl-side access device of
-# column 0, found by its nets in the netlist (benches/device_bench.py)
-DRAW_COLUMN = "xdut.xcore.xarr.xcol0"
 # a failed measure ('Error: measure NAME ...') is left to the figures, which need each value once
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure )|error:|simulation\(s\) aborted|Timestep too small|no such command|"
                    r"Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit|IC on non-existent node|"
@@ -256,20 +254,23 @@ def strengths(text, table, base, flip, read_slopes, flip_slopes, array=ARRAY):
     return found
 
 
-def ramp_figures(text):
+def ramp_figures(text, read=None):
+    """The vddv ramp, the sense delay and the output delay from a deck's log: the ramp deck's, whose first read is of
+    row 0 written with wd = 0 (0 in the even columns, 1 in the odd), or the transistor wake-up's, whose first read is
+    of the final row, read = its bits (bit 0 first)."""
     names = ["vdd_v", "t_sleep", "t_vddv95", "t_saen"] + [f"{kind}_{c}" for c in range(COLUMNS)
                                                          for kind in ("sa_before", "sa_after")]
     names += [f"t_{kind}_{k}" for k in range(2) for kind in ("oclk", "opin")]
     if not re.search(rf"^\s*t_vddv95\s*=\s*{NUMBER}", text, re.M):
-        raise RampTooLong("vddv did not reach 95 % of the supply in the ramp deck, 43 ns after sleep fell (the "
-                          "design's ramp is 6 to 11 ns; the wake count ends about 38 ns after sleep falls)")
+        raise RampTooLong("vddv did not reach 95 % of the supply in the ramp deck, 38 ns after sleep fell (the "
+                          "design's ramp is 6 to 11 ns; the wake count ends 15 ns after sleep falls)")
     levels = measures(text, names)
     half = levels["vdd_v"] / 2
-    # row 0 holds wd ^ c[0] with wd = 0: 0 in the even columns, 1 in the odd; every output must read that, and
-    # those whose power-up state differed change in the read and give the sense delay
+    # every output must read the row, and those whose power-up state differed change in the read and give the sense
+    # delay
     changed = []
     for c in range(COLUMNS):
-        want = c % 2
+        want = c % 2 if read is None else int(read[c])
         if (levels[f"sa_after_{c}"] > half) != want:
             raise Failed(f"sense output {c} reads {levels[f'sa_after_{c}']:.3g} V after the read, not {want}")
         if (levels[f"sa_before_{c}"] > half) != want:
@@ -329,21 +330,6 @@ def run_model(folder, params, bench=WAKEUP_TB, plusargs=None):
     return done.stdout
 
 
-def draw_probe(netlist):
-    """The ngspice path of column 0's row-3 bl-side access device, and a print of its delvto."""
-    import device_bench
-    device, _, deep = device_bench.access_device(netlist.read_text(errors="replace"))
-    path = device.replace("n.xcol.", f"n.{DRAW_COLUMN}.", 1)
-    return path, f"print @{path}[delvto]"
-
-
-def delvto(text, path):
-    hits = re.findall(rf"^\s*@{re.escape(path)}\[delvto\]\s*=\s*({NUMBER})", text, re.M | re.I)
-    if len(hits) != 1:
-        raise Failed(f"delvto of {path}: {len(hits)} values in the log")
-    return float(hits[0])
-
-
 def environment():
     try:
         return Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_DIR"])
@@ -380,20 +366,24 @@ def main(argv):
             try:
                 ramp = ramp_figures(simulate(folder / "ramp"))
             except RampTooLong as error:
-                # vddv is not up 43 ns after sleep fell, past the count's end at about 38 ns: the count is short
+                # vddv is not up 38 ns after sleep fell, past the count's end at 15 ns: the count is short
                 print(f"model_bench: {error}", file=sys.stderr)
                 knotrow_measure.print_figures({"model_count_short": 1})
                 return 0
             write_params(params, ramp, {}, corner)
         else:
-            probe_path, probe = draw_probe(netlist)
+            # the wake-up's ramp, sense and output delays and every cell device's drawn parameters come from the
+            # transistor deck itself, which runs the same span the ramp deck would (design review D1 to D12: CPU)
             table = cell_devices(netlist.read_text(errors="replace"))
             write_deck(HERE / "model_cell.sp", netlist, header, folder / "cell")
             base, flip, read_slopes, flip_slopes = cell_figures(simulate(folder / "cell"))
-            write_deck(HERE / "model_ramp.sp", netlist, header, folder / "ramp", draw_prints(table))
-            ramp_log = simulate(folder / "ramp")
-            ramp = ramp_figures(ramp_log)
-            write_params(params, ramp, strengths(ramp_log, table, base, flip, read_slopes, flip_slopes), corner)
+            write_deck(HERE / "wakeup.sp", netlist, header, folder / "transistor", draw_prints(table))
+            text = simulate(folder / "transistor")
+            levels = knotrow_measure.Levels(knotrow_measure.read_levels(text))
+            transistor = knotrow_measure.figures("wakeup", text)
+            _, final, _, _ = knotrow_measure.answer(levels, SETS["wakeup"]["challenges"][0].name)
+            ramp = ramp_figures(text, final)
+            write_params(params, ramp, strengths(text, table, base, flip, read_slopes, flip_slopes), corner)
         found, bits = model_figures(run_model(folder, params))
         figures = {"model_wake_ns": found["model_wake_ns"], "model_vddv_ramp_ns": ramp["vddv_ramp_ns"],
                    "model_sense_ns": ramp["sense_ns"], "model_out_ns": max(ramp["out_rise_ns"], ramp["out_fall_ns"]),
@@ -401,13 +391,6 @@ def main(argv):
                    "model_count_short": int(found["model_count_short"]),
                    "model_unpowered_ops": int(found["model_unpowered_ops"])}
         if argv[0] == "wakeup":
-            write_deck(HERE / "wakeup.sp", netlist, header, folder / "transistor", [probe])
-            text = simulate(folder / "transistor")
-            if delvto(text, probe_path) != delvto(ramp_log, probe_path):
-                raise Failed(f"the block decks drew another mismatch than the transistor deck ({probe_path})")
-            levels = knotrow_measure.Levels(knotrow_measure.read_levels(text))
-            transistor = knotrow_measure.figures("wakeup", text)
-            _, final, _, _ = knotrow_measure.answer(levels, SETS["wakeup"]["challenges"][0].name)
             figures = {**transistor, **figures, "model_x_bits": int(found["model_x_bits"]),
                        "model_error_pct": abs(found["model_wake_ns"] - transistor["wake_ns"]) / transistor["wake_ns"] * 100,
                        "model_bits_agree_pct": bits_agree(bits, final)}

@@ -137,46 +137,76 @@ def run_plan(log, bench):
     return answers, all_steps, figures
 
 
-def ber_figures(log):
-    answers, all_steps, figures = run_plan(log, "ber")
-    _, conditions = PLANS["ber"]
+def condition_words(log, bench):
+    """({condition: its answers end to end}, every step, order figures) of a one-instance bench."""
+    answers, all_steps, figures = run_plan(log, bench)
+    _, conditions = PLANS[bench]
     words = {c.name: [b for challenge in c.challenges for b in answers[c.name][challenge]] for c in conditions}
+    return words, all_steps, figures
+
+
+def ber_figures(log, bench="ber"):
+    words, all_steps, figures = condition_words(log, bench)
     golden = words["golden"]
-    kept = len(words["golden_again"])
     figures["flips_low_cold_pct"] = pct(distance(golden, words["low_cold"]), len(golden))
     figures["flips_high_hot_pct"] = pct(distance(golden, words["high_hot"]), len(golden))
+    common_figures(all_steps, figures)
+    return figures
+
+
+def ber_floor_figures(log):
+    """The golden condition again (the draw kept across alterparam and reset) and at half the step limit."""
+    words, all_steps, figures = condition_words(log, "ber_floor")
+    golden = words["golden"]
+    kept = len(words["golden_again"])
     figures["golden_again_flips"] = distance(golden[:kept], words["golden_again"])
     figures["numerical_floor_pct"] = pct(distance(golden, words["golden_fine"]), len(golden))
     common_figures(all_steps, figures)
     return figures
 
 
-def sequence_figures(log):
-    by_condition, all_steps, figures = run_plan(log, "sequence")
+def first_background_pct(answers, challenges):
+    """The simple rule: the answer is the first row's background."""
+    same = sum(1 for ch in challenges for c in range(COLUMNS) if answers[ch][c] == background_bit(ch[0], c, 0))
+    return pct(same, COLUMNS * len(challenges))
+
+
+def sequence_answers(log, bench):
+    by_condition, all_steps, figures = run_plan(log, bench)
     answers = {challenge: bits for found in by_condition.values() for challenge, bits in found.items()}
 
     def hd(pairs):
         return pct(sum(distance(answers[x], answers[y]) for x, y in pairs), COLUMNS * len(pairs))
+    return answers, hd, all_steps, figures
 
+
+def sequence_figures(log):
+    answers, hd, all_steps, figures = sequence_answers(log, "sequence")
     figures["reversed_len3_pct"] = hd([(TRIPLE_REVERSED, reverse(TRIPLE_REVERSED))])
     figures["swapped_len3_pct"] = hd([(TRIPLE_SWAPPED, swap(TRIPLE_SWAPPED))])
-    figures["reversed_len4_pct"] = hd([(LENGTH_4, reverse(LENGTH_4))])
-    figures["reversed_len5_pct"] = hd([(LENGTH_5, reverse(LENGTH_5))])
-    # the simple rule: the answer is the first row's background
-    for name, challenges in (("len3", [c for c in answers if len(c) == 3]), ("len4", [LENGTH_4, reverse(LENGTH_4)]),
-                             ("len5", [LENGTH_5, reverse(LENGTH_5)])):
-        same = sum(1 for ch in challenges for c in range(COLUMNS) if answers[ch][c] == background_bit(ch[0], c, 0))
-        figures[f"first_background_{name}_pct"] = pct(same, COLUMNS * len(challenges))
+    figures["first_background_len3_pct"] = first_background_pct(answers, list(answers))
     common_figures(all_steps, figures)
     return figures
 
 
-FIGURES = {"hd": hd_figures, "ber": ber_figures, "sequence": sequence_figures}
+def sequence_long_figures(log):
+    answers, hd, all_steps, figures = sequence_answers(log, "sequence_long")
+    figures["reversed_len4_pct"] = hd([(LENGTH_4, reverse(LENGTH_4))])
+    figures["reversed_len5_pct"] = hd([(LENGTH_5, reverse(LENGTH_5))])
+    figures["first_background_len4_pct"] = first_background_pct(answers, [LENGTH_4, reverse(LENGTH_4)])
+    figures["first_background_len5_pct"] = first_background_pct(answers, [LENGTH_5, reverse(LENGTH_5)])
+    common_figures(all_steps, figures)
+    return figures
+
+
+FIGURES = {"hd": hd_figures, "ber": ber_figures, "ber_window": lambda log: ber_figures(log, "ber_window"),
+           "ber_floor": ber_floor_figures, "sequence": sequence_figures,
+           "sequence_long": sequence_long_figures}
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in FIGURES:
-        print("statistics_measure.py hd|ber|sequence [LOG]", file=sys.stderr)
+        print("statistics_measure.py " + "|".join(FIGURES) + " [LOG]", file=sys.stderr)
         return 2
     path = Path(argv[2]) if len(argv) == 3 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     try:

@@ -14,6 +14,10 @@ COARSE_STEP_NS = 1.0     # the transient's step limit between the windows, where
 # back, precharge and equaliser released, wordlines up (the fight), wordlines down: from 0.3 ns before each edge to
 # 1.0, 0.7, 3.0 and 0.7 ns after it.
 STEP_WINDOWS_NS = [(-0.3, 1.0), (2.2, 3.2), (4.7, 8.0), (12.2, 13.2)]
+# The fight's window held to the wordlines' fall (S2's falling edge, 12.5 ns): a near-balanced pair regenerates for up
+# to 6.5 ns (pair_balanced at fs_hot), past the 3.3 ns the fight's window covers. ber_window runs the ber bench so,
+# to show on the same seeds that the bits hold (make statistics-window).
+WINDOWS_TO_PULSE_END_NS = [(-0.3, 1.0), (2.2, 3.2), (4.7, 13.2), (12.2, 13.2)]
 
 
 def background_bit(row, column, background):
@@ -51,7 +55,7 @@ class Condition:
 
 
 HD_PAIRS = [(2 * k, 2 * k + 1) for k in range(8)]   # eight disjoint opposite-parity pairs
-BER_PAIRS = [(3, 8), (12, 5)]                         # two responses a condition
+BER_PAIRS = [(3, 8), (12, 5)]                         # ber: the first, one response a condition; ber_floor: both
 TRIPLE_REVERSED = (0, 1, 2)                          # a and c of one parity, as any reversible length-3 challenge
 TRIPLE_SWAPPED = (13, 14, 15)                        # against (b,a,c): the order dependence the scheme has
 LENGTH_4 = (9, 10, 12, 11)                           # middle rows 10 and 12 share a parity
@@ -67,13 +71,21 @@ def swap(challenge):
 
 
 # bench: (instances, conditions). Every condition of a run holds the same background again at its operating point.
+# hd, ber and sequence run in CI (signoff/knotrow.toml); ber_floor and sequence_long are make targets whose results
+# are recorded (make statistics-evidence, benches/knotrow_evidence.toml): the repeat of the golden condition and the
+# half-step floor, and the reversed length-4 and length-5 challenges.
 PLANS = {
     "hd": (2, [Condition("hd", HD_PAIRS)]),
-    "ber": (1, [Condition("golden", BER_PAIRS),
-                Condition("low_cold", BER_PAIRS, vdd=1.08, temp=-20.0),
-                Condition("high_hot", BER_PAIRS, vdd=1.32, temp=85.0),
-                Condition("golden_again", BER_PAIRS[:1]),   # a kept draw repeats the golden bits exactly
-                Condition("golden_fine", BER_PAIRS, step_limit_ns=STEP_LIMIT_NS / 2)]),
-    "sequence": (1, [Condition("forward", [TRIPLE_REVERSED, TRIPLE_SWAPPED, LENGTH_4, LENGTH_5]),
-                     Condition("other", [reverse(TRIPLE_REVERSED), swap(TRIPLE_SWAPPED), reverse(LENGTH_4), reverse(LENGTH_5)])]),
+    "ber": (1, [Condition("golden", BER_PAIRS[:1]),
+                Condition("low_cold", BER_PAIRS[:1], vdd=1.08, temp=-20.0),
+                Condition("high_hot", BER_PAIRS[:1], vdd=1.32, temp=85.0)]),
+    "ber_floor": (1, [Condition("golden", BER_PAIRS),
+                      Condition("golden_again", BER_PAIRS[:1]),   # a kept draw repeats the golden bits exactly
+                      Condition("golden_fine", BER_PAIRS, step_limit_ns=STEP_LIMIT_NS / 2)]),
+    "sequence": (1, [Condition("forward", [TRIPLE_REVERSED, TRIPLE_SWAPPED]),
+                     Condition("other", [reverse(TRIPLE_REVERSED), swap(TRIPLE_SWAPPED)])]),
+    "sequence_long": (1, [Condition("forward", [LENGTH_4, LENGTH_5]),
+                          Condition("other", [reverse(LENGTH_4), reverse(LENGTH_5)])]),
 }
+PLANS["ber_window"] = PLANS["ber"]
+WINDOWS = {"ber_window": WINDOWS_TO_PULSE_END_NS}   # every other bench: STEP_WINDOWS_NS

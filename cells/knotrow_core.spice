@@ -10,8 +10,10 @@ XBEQ eqb_d eqb vddv vss sg13g2_buf_4
 XBWEN wen_d wen vddv vss sg13g2_buf_4
 XBWD wd_d wd vddv vss sg13g2_buf_2
 XBWDB wdb_d wd vddv vss sg13g2_inv_2
-* saen: 16 StrongARM tails and reset devices
-XBSAE saen_d saen vddv vss sg13g2_buf_8
+* saen: the sense timer (knotrow_sense_timer) fires the sense amplifiers once the read's bitlines are split, then
+* the buffer drives 16 StrongARM tails and reset devices
+XTSAE saen saen_timed vddv vss knotrow_sense_timer
+XBSAE saen_d saen_timed vddv vss sg13g2_buf_8
 * preb, eqb, wen and saen cross the array on each drawn column's Metal3 (in its extraction). wd and wdb reach
 * eight columns' d pins each by wire not drawn yet: estimated, about 50 um of Metal2.
 CW_WD   wd_d   vss 10f

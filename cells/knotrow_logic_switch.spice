@@ -2,7 +2,7 @@
 * pin cells), with a slewed gate driver and MIM decap on vddl. On the same sleep as the header, apart from it, so the
 * core's vddv, droop and energy do not carry the logic's clock charge (doc/controller_split.md).
 * sleep = 1: switch off (gate at vddc). The driver runs on vddc. The gated part is held cleared by gated_rst_n from
-* vddc while vddl ramps and for the 8 wake cycles, so the ramp may take several cycles.
+* vddc while vddl ramps and for the 3 wake cycles (15 ns at 200 MHz), which the ramp must fit inside.
 * Load: 496 kit cells, 53 of them flops. Charge from vddl per clock edge at tt: about 0.31 pC at the rising and
 * 0.55 pC at the falling edge from the flops' clock stages (5.9 and 10.3 fC a flop), plus the logic after them:
 * sized for 1.2 pC a cycle, 0.24 mA mean at 200 MHz; benches/ctrl_smoke.sp measures 0.19 mA idle at tt.

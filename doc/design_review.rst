@@ -381,3 +381,72 @@ alone or with pd; the sleep current staying the header's off-current. Found whil
 controls float to 0.2 to 0.4 V while vddl ramps (notes/gated-outputs-vddl-ramp.md; signoff/pending,
 gated_outputs_ramp). gated_rst_n drives about 60 pins through one buf_1 in the synthesised netlist of the
 transistor benches; the flow bench buffers and routes it and times its release (recovery and removal checks).
+
+Review of the controller timing
+-------------------------------
+
+The timing change (doc/controller_timing.md) changes the architecture, so it was reviewed before it was built, from
+the requirements and the change alone, by three reviewers each given one part: the wake-up and a pd at every half
+cycle; the read at ss_cold, fs_hot and sf_hot with the self-timed sense enable, and reads back to back; the writes and
+the transitions between operations. Their runs were small decks outside the project (a logic switch alone, a cell on
+25 fF of bitline at sf_hot, write after write on the column fixture at ss_cold, nominal). The proposal they read had
+one-cycle writes (address at the rising edge, data and wordline at the falling edge) and a one-cycle read (capture at
+the rising edge after R). Findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - T1
+     - minor
+     - The count now ends 15 ns after sleep falls, and vddl's ramp was known at tt only (8.6 ns); estimated 11.8 ns
+       at ss_cold and 13.8 ns at ss, 1.08 V, 85 C with a lumped load. The gated flops stay cleared from vddc until the
+       count ends and act first at the next edge, 5 ns later, so it holds. Measured (benches/ctrl_smoke.sp, all
+       transistors): 11.1 ns at ss_cold and 13.5 ns at ss, 1.08 V, 85 C, against the count's 15.2 ns.
+     - benches/ctrl_smoke.sp run by hand at ss, 1.08 V, -20 C and 85 C (doc/controller_timing.md)
+   * - T2
+     - major
+     - One-cycle writes changed the address at the rising edge where the previous row's wl_en fell. The select path
+       (predecode NAND2 and OAI22, or NAND3 and OAI22 for en_b) has fewer stages than wl_en's (XOR, AND, the core's
+       two inverters): at S0 after the last write, or at the first selftest read after the last pair write, the new
+       row's wordline can pulse while the write driver still drives the other row's data (a write flips a cell in
+       0.13 to 0.26 ns at ss_cold). Fixed: writes keep W0 and W1 (2 cycles); an address changes only half a cycle
+       after wl_en fell, and wl_en rises half a cycle after it.
+     - tests/ctrl_tb.sv (an address or en_b moving while wl_en is high or within half a cycle after it fell is a
+       violation), RTL and netlist; memtest (every cell, both backgrounds, five corners); column_rw
+   * - T3
+     - major
+     - The same race in the one-cycle read: in the selftest the next row's address changed at the edge where the
+       previous read's wl_en fell, with one bitline of every column pulled to near 0 V by that read and the next
+       row's cell holding the opposite value. Fixed: the read takes 2 cycles and its wl_en falls at R1's falling
+       edge, half a cycle before the next address.
+     - as T2
+   * - T4
+     - major
+     - The one-cycle read captured sa_out 2.5 ns after the falling edge that raised wl_en and saen: the controller's
+       output stages (about 0.6 ns), the decoder (0.34 ns), the split to 100 mV (about 0.1 ns), the StrongARM (up to
+       0.86 ns) and the path to the capture flops (about 0.5 ns) leave no window for the sense timer at ss_cold, and
+       the flow's SDC would have timed the path at 7.5 ns and passed it. Fixed: the capture is at the rising edge
+       after R1, 7.5 ns after saen rises, which is what the SDC checks.
+     - flow bench (flow_setup_slow, flow_setup_fast); benches/read_split.sp (sense outputs settled before the
+       capture edge, at every corner)
+   * - T5
+     - minor
+     - Constants outside the RTL follow the count: knotrow_plan.WAKE_CYCLES (pd falling to the first accepting edge),
+       benches/ctrl_smoke.sp's ready edge, the datasheet's wake-up diagram and formula. Fixed with the RTL.
+     - tests/test_plan.py (every start of the full-macro decks against the RTL); tests/test_column_timing.py and
+       tests/test_statistics_timing.py (the column and statistics decks' sources against the RTL, half cycle by
+       half cycle)
+
+Cases the reviews worked that held: the count against the vddv ramp at ss_cold and at ss, 1.08 V, 85 C (3.1 to 4.4 ns
+to spare) and the wake-up margin (about 16.8 ns); a slower clock, a late clock, a clock stopped in the count or in an
+operation; a pd at every half cycle of a 2-row challenge (every control forced to 0 through its AND, valid never 1
+with a stale or partial response); rst_n during the count; start held through the wake-up; the split the sense
+amplifier needs (6 sigma of 13 mV is 78 mV, so 100 mV holds), precharge and equaliser off before the wordline rises at
+fs_hot, the SR latch holding sa_out as saen falls; the read after the last short; a write after a write of the
+complementary row with the data at the wordline's edge (row 5 flipped 0.26 ns after its wordline at ss_cold, row 4
+undisturbed), moot since the writes keep W1's restore; the shorts' timing and the data every row holds at S0.

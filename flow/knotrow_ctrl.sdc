@@ -63,10 +63,11 @@ set_input_delay {*}$outside -min 0.0 [get_ports {start chal_bg chal_len[*] chal_
 set_input_delay {*}$outside -max [expr {0.30 * $clk_period}] [get_ports {rst_n pd}]
 set_input_delay {*}$outside -min 0.0 [get_ports {rst_n pd}]
 
-# sa_out: saen rises at a falling edge (the first read phase); the sense outputs settle 40 % of the
-# period after it (2.0 ns: the core's saen buffer and the StrongARM, 0.64 to 0.86 ns at ss, with margin),
-# and change no sooner than 0.3 ns after it (the saen buffer and the latch at ff). They hold while
-# saen is low, and the controller samples them only at the rising edge that ends the read (OP_R2).
+# sa_out: saen rises at a falling edge (R0's, with the read's wordline); the sense outputs settle 40 % of the
+# period after it (2.0 ns: the core's sense timer, saen buffer and the StrongARM; 0.78 to 1.49 ns over the
+# corners in benches/read_split.sp, row read_settle), and change no
+# sooner than 0.3 ns after it (the timer, the saen buffer and the latch at ff). They hold while saen is low, and
+# the controller samples them only at the rising edge that ends the read (OP_R1).
 set_input_delay {*}$outside -clock_fall -max [expr {0.40 * $clk_period}] $array_inputs
 set_input_delay {*}$outside -clock_fall -min 0.3 $array_inputs
 
@@ -88,9 +89,9 @@ set_output_delay {*}$outside -min 0.0 $core_outputs
 set_output_delay {*}$outside -min 0.0 -clock_fall -add_delay $core_outputs
 
 # ---- exceptions
-# sa_out is sampled only at the rising edge that ends OP_R2 (capture and read_done decode op == OP_R2),
-# the second rising edge after the falling edge that raised saen; at the first, in OP_R1, the response
-# and row registers hold. Setup is checked at that second edge, hold at the first.
+# sa_out is sampled only at the rising edge that ends OP_R1 (capture and read_done decode op == OP_R1),
+# the second rising edge after the falling edge that raised saen; at the first, in OP_R1's first half, the
+# response and row registers hold. Setup is checked at that second edge, hold at the first.
 set_multicycle_path -setup 2 -from $array_inputs
 set_multicycle_path -hold 1 -from $array_inputs
 # rst_n and pd are asynchronous: each enters a two-flop synchroniser, and pd also clears the gated

@@ -9,7 +9,8 @@
 //   short     a pulse on two rows without wen: in each column where the two cells differ, each cell's low side
 //             draws its bitline down and drags the other cell's high node; the cell whose high node reaches its
 //             flip level first loses, and both keep the winner's value (function fight below);
-//   read      saen rising on a one-row pulse gives sa_out = the row's cells sense_ps later;
+//   read      saen rising on a one-row pulse gives sa_out = the row's cells sense_ps later (the core's sense
+//             timer, the sense amplifiers, their latches);
 //   outputs   response, valid and ready follow the controller's registers out_rise_ps or out_fall_ps later.
 // A cell written, shorted or read while vddv is not up becomes X, as does the whole array when sleep rises.
 // Every number comes from the block runs at one corner and mismatch sample (benches/model_bench.py), read from the
@@ -174,10 +175,11 @@ module knotrow_macro_model (
     end
   end
 
-  // read: the row on the wordline when saen rises, sense_ps later
+  // read: the row on the wordline when saen rises (at the edge where the read's wordline rises, so looked at 1 ps
+  // later), sense_ps later: the core's sense timer, the sense amplifiers and their latches
   logic [15:0] word;
   initial sa_out = '0;
-  always @(posedge saen) if (saen === 1'b1) begin
+  always @(posedge saen) if (saen === 1'b1) #1 begin
     if (!vddv_up) unpowered_ops++;
     for (int c = 0; c < 16; c++) word[c] = (vddv_up && wl_en && !two_rows) ? mem[row_a][c] : 1'bx;
     sa_out <= #(sense_ps) word;

@@ -15,14 +15,14 @@
 
 module logic_tb;
   localparam int T = 5000;               // 200 MHz
-  localparam int WAKE_CYCLES = 8;        // sleep falling to ready rising
+  localparam int WAKE_CYCLES = 3;        // sleep falling to ready rising
   localparam int INVALID_CYCLES = 1;     // accepting edge to ready back
-  // accepting edge E0 to the capture edge: check, L writes (2 cycles), L-1 shorts (3), read (3); valid rises at the
+  // accepting edge E0 to the capture edge: check, L writes (2 cycles), L-1 shorts (3), read (2); valid rises at the
   // falling edge after it
   function automatic int challenge_cycles(int len);
-    return 1 + 2 * len + 3 * (len - 1) + 3;
+    return 1 + 2 * len + 3 * (len - 1) + 2;
   endfunction
-  localparam int SELFTEST_CYCLES = 1 + 8 * 2 + 16 * 3;
+  localparam int SELFTEST_CYCLES = 1 + 8 * 2 + 16 * 2;
 
   logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = '0;

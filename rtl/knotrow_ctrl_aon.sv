@@ -18,7 +18,9 @@ module knotrow_ctrl_aon (
   output logic        ready
 );
 
-  localparam int WAKE_CYCLES = 8;  // sleep falling to ready rising; the 3-bit counter counts 7, then wake_done
+  // Sleep falling to ready rising: the count ends 15 ns after sleep falls at 200 MHz, 4 ns after vddv is at 95 % at
+  // ss_cold (row wake_count_covers_ramp); the first wordline 12.5 ns later (row wakeup_margin, design review T1).
+  localparam int WAKE_CYCLES = 3;  // the 3-bit counter counts 2, then wake_done
 
   // ---- reset and pd synchronisers
   logic rst_meta, rst_sync_n;

@@ -27,9 +27,9 @@ module knotrow_ctrl_gated (
   output logic        en_b
 );
 
-  // Cycles from the accepting edge E0: challenge 1 (check) + 2L (writes) + 3(L-1) (shorts) + 3 (read)
-  // = 5L + 1 to the capture edge, where ready rises; valid rises at the falling edge after it.
-  // Invalid 1; selftest 1 + 16 + 48 = 65. The wake-up is counted in the always-on part; this part leaves
+  // Cycles from the accepting edge E0: challenge 1 (check) + 2L (writes) + 3(L-1) (shorts) + 2 (read)
+  // = 5L to the capture edge, where ready rises; valid rises at the falling edge after it.
+  // Invalid 1; selftest 1 + 16 + 32 = 49 (doc/controller_timing.md). The wake-up is counted in the always-on part; this part leaves
   // reset in IDLE at the edge where ready rises.
   typedef enum logic [1:0] {
     IDLE      = 2'd0,  // gated_rst_n clears to this code
@@ -38,13 +38,16 @@ module knotrow_ctrl_gated (
     SELFTEST  = 2'd3
   } state_t;
 
-  // Array operation phases; a write takes 2 cycles, a short and a read 3. The short's wordlines stay up
-  // 1.5 cycles (7.5 ns): a pair near balance (1e-6 miss rate) takes up to 3.7 ns (fs_hot, pair_balanced bench).
+  // Array operation phases; a write and a read take 2 cycles, a short 3. The short's wordlines stay up
+  // 1.5 cycles (7.5 ns): a pair near balance (1e-6 miss rate) takes up to 6.5 ns (fs_hot, pair_balanced bench).
+  // An address changes only at a rising edge at least half a cycle after wl_en fell, and wl_en rises only half a
+  // cycle after it: the decoder's select path is no slower than wl_en's, so a change at a wl_en edge could pulse a
+  // row (design review T2, T3).
   typedef enum logic [3:0] {
     OP_NONE = 4'd0,
     OP_W0 = 4'd1, OP_W1 = 4'd2,
     OP_S0 = 4'd3, OP_S1 = 4'd4, OP_S2 = 4'd5,
-    OP_R0 = 4'd6, OP_R1 = 4'd7, OP_R2 = 4'd8
+    OP_R0 = 4'd6, OP_R1 = 4'd7
   } op_t;
 
   // ---- registers
@@ -88,7 +91,7 @@ module knotrow_ctrl_gated (
   wire [3:0] next_row   = lower_all[3:0];
 
   // selftest: pairs (0,2) (1,3) (4,6) ... (13,15) step addr_a with bit 1 skipped, reads step by 1
-  wire        pair_mode = (op != OP_R2);  // the write steps: op is OP_NONE (first) or OP_W1
+  wire        pair_mode = (op != OP_R1);  // the write steps: op is OP_NONE (first) or OP_W1
   wire [3:0]  st_inc    = {addr_a[3:2], addr_a[1] | pair_mode, addr_a[0]} + 4'd1;
   wire [3:0]  st_next   = {st_inc[3:2], st_inc[1] & ~pair_mode, st_inc[0]};
   wire        pair_last = addr_a[3] & addr_a[2] & addr_a[0];  // (13,15) written; st_next is row 0
@@ -111,7 +114,6 @@ module knotrow_ctrl_gated (
       OP_S0:   op_d = OP_S1;
       OP_S1:   op_d = OP_S2;
       OP_R0:   op_d = OP_R1;
-      OP_R1:   op_d = OP_R2;
       default: op_d = OP_NONE;
     endcase
 
@@ -154,7 +156,7 @@ module knotrow_ctrl_gated (
               shift_rows = 1'b1;
               last_d     = last - 3'd1;
             end
-          OP_R2: begin
+          OP_R1: begin
             capture = 1'b1;
             state_d = IDLE;
           end
@@ -175,7 +177,7 @@ module knotrow_ctrl_gated (
               en_b_d   = 1'b1;
             end
           end
-          OP_R2: begin
+          OP_R1: begin
             read_done = 1'b1;
             if (addr_a == 4'hf) begin
               capture = 1'b1;
@@ -235,23 +237,26 @@ module knotrow_ctrl_gated (
 
   // preb/eqb, wl_en and wen switch on both clock edges. Each is the XOR of a posedge and a negedge
   // flop (a double-edge register): clocked, only one input of the XOR moves at a time, so no glitch.
-  // Bits: {preb, wl_en, wen}.
+  // Bits: {preb, wl_en, wen}. The read: R0's first half restores the precharge while the address settles; at its
+  // falling edge precharge and equaliser release and wl_en and saen rise, and the core's sense timer fires the
+  // sense amplifiers once the bitlines are split (knotrow_sense_timer); R1 holds the wordline until its falling
+  // edge, half a cycle before the precharge returns, as a short's; sa_out, held by the sense amplifiers' latches, is
+  // captured at the rising edge after R1.
   function automatic logic [2:0] high_half(input op_t phase);  // levels from the rising edge
     case (phase)
       OP_W0, OP_W1: high_half = 3'b101;
       OP_S1, OP_S2, OP_R1: high_half = 3'b110;
-      OP_R2:        high_half = 3'b100;
       default:      high_half = 3'b000;
     endcase
   endfunction
 
   function automatic logic [3:0] low_half(input op_t phase);  // {preb, wl_en, wen, saen} from the falling edge
     case (phase)
-      OP_W0:               low_half = 4'b1110;
-      OP_S0, OP_S2, OP_R0: low_half = 4'b1000;
-      OP_S1:               low_half = 4'b1100;
-      OP_R1:               low_half = 4'b1101;
-      default:             low_half = 4'b0000;
+      OP_W0:        low_half = 4'b1110;
+      OP_S0, OP_S2, OP_R1: low_half = 4'b1000;
+      OP_S1:        low_half = 4'b1100;
+      OP_R0:        low_half = 4'b1101;
+      default:      low_half = 4'b0000;
     endcase
   endfunction
 

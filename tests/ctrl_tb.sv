@@ -39,9 +39,9 @@ module array_model (
     row_b = addr_b;
     pulse_two = en_b && addr_b != addr_a;
     pulse_write = wen;
-    if (!preb || !eqb) violation("wordline with precharge on");
-    if (saen) violation("wordline rises with saen high");
   end
+  // a read releases the precharge at the edge where its wordline rises: the precharge must be off by 0.2 ns after
+  always @(posedge wl_en) #0.2 if (wl_en && (!preb || !eqb)) violation("wordline with precharge on");
 
   always @(negedge wl_en) if (wl_high) begin
     wl_high = 0;
@@ -66,10 +66,13 @@ module array_model (
       events = {events, $sformatf("R%0d ", row_a)};
   end
 
-  always @(posedge saen) begin
+  // saen rises with the read's wordline, at its falling edge (the core's sense timer delays the sense amplifiers), and
+  // falls with it
+  always @(posedge saen) #0.01 begin
     if (!wl_en || wen || (en_b && addr_b != addr_a)) violation("saen outside a one-row read");
     sa_out <= mem[addr_a];
   end
+  always @(negedge wl_en) #0.01 if (saen) violation("saen high after the wordline fell");
 
   always @(posedge preb or posedge wl_en or posedge wen or posedge saen) rises++;
 
@@ -107,13 +110,13 @@ module ctrl_tb;
 
   int failures = 0;
   int invalid_cycles_max = 0;  // slowest return of ready for an invalid challenge
-  localparam int WAKE_CYCLES = 8;
+  localparam int WAKE_CYCLES = 3;
   localparam int INVALID_CYCLES = 1;    // accepting edge E0 to ready
-  localparam int SELFTEST_CYCLES = 65;  // E0 to valid and ready: 1 + 8 pair writes x 2 + 16 reads x 3
+  localparam int SELFTEST_CYCLES = 49;  // E0 to valid and ready: 1 + 8 pair writes x 2 + 16 reads x 2
 
-  // E0 to valid and ready for an L-row challenge: check, L writes (2 cycles), L-1 shorts (3), read (3)
+  // E0 to valid and ready for an L-row challenge: check, L writes (2 cycles), L-1 shorts (3), read (2)
   function automatic int challenge_cycles(input int len);
-    return 1 + 2 * len + 3 * (len - 1) + 3;
+    return 1 + 2 * len + 3 * (len - 1) + 2;
   endfunction
 
   task automatic check(input bit ok, input string what);

@@ -22,6 +22,8 @@ run unit_column_measure python3 -m unittest -v tests.test_column_measure
 run unit_column_caps python3 -m unittest -v tests.test_column_caps
 run unit_device_bench python3 -m unittest -v tests.test_device_bench
 run unit_statistics_measure python3 -m unittest -v tests.test_statistics_measure
+run unit_compare_bits python3 -m unittest -v tests.test_compare_bits
+run unit_ci_bench_times python3 -m unittest -v tests.test_ci_bench_times
 run unit_plan python3 -m unittest -v tests.test_plan
 run unit_column_timing python3 -m unittest -v tests.test_column_timing
 run unit_statistics_timing python3 -m unittest -v tests.test_statistics_timing
@@ -87,7 +89,7 @@ run logic_bench_bad_params bash -c "! (cd $out/logic_bench_clean && sed -i '/^en
 rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
 run decks_current bash -c "cd $out/decks && python3 make_decks.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run column_decks_current bash -c "cd $out/decks && python3 make_column_rw.py && for d in column_rw column; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
-run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber sequence; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
+run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber ber_floor ber_window sequence sequence_long; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run model_decks_current bash -c "cd $out/decks && python3 make_model_decks.py && for d in model_cell model_ramp; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 
 echo "tests: $passed passed, $failed failed"

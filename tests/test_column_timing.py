@@ -102,7 +102,7 @@ class ColumnTiming(unittest.TestCase):
         write = template(self.trace, self.rise("wen") - HALF, 4)
         first = self.rise("saen")  # the challenge's read
         second = self.rise("saen", after=first)  # the selftest's first read, after its last write
-        read = template(self.trace, self.rise("saen", after=second) - 4 * HALF, 6)  # a selftest read after a read
+        read = template(self.trace, self.rise("saen", after=second) - 2 * HALF, 4)  # a selftest read after a read
         sources = deck_sources(ROOT / "benches/column_rw.sp")
         ops, _ = schedule()
         for kind, background, row, start in ops:
@@ -125,7 +125,7 @@ class ColumnTiming(unittest.TestCase):
         start = short - HALF / 2
         return {"writes": [template(self.trace, start - (2 - k) * WRITE - HALF / 2, 4) for k in range(2)],
                 "short": template(self.trace, start - HALF / 2, 6),
-                "read": template(self.trace, start + SHORT - HALF / 2, 6)}
+                "read": template(self.trace, start + SHORT - HALF / 2, 4)}
 
     def test_column_challenges(self):
         # the RTL bench's challenges (3, 8) on background 0 (the first en_b rise) and (9, 8) on background 1 (the last)
@@ -136,7 +136,7 @@ class ColumnTiming(unittest.TestCase):
             self.assertEqual([w[0][1]["addr_a"] for w in got["writes"]], sorted((a, b)))
             self.assertEqual([w[0][1]["wen"] for w in got["writes"]], [1, 1])
             self.assertEqual([got["short"][0][1][k] for k in ("addr_a", "addr_b", "en_b")], [a, b, 1])
-            self.assertEqual((got["read"][3][1]["saen"], got["read"][0][1]["addr_a"], got["read"][0][1]["en_b"]), (1, b, 0))
+            self.assertEqual((got["read"][1][1]["saen"], got["read"][0][1]["addr_a"], got["read"][0][1]["en_b"]), (1, b, 0))
             for pattern in (*got["writes"], got["short"], got["read"]):
                 for _, sample in pattern:
                     self.assertEqual(sample["wd"], bg ^ sample["addr_a"] & 1, "controller: wd = background xor addr_a[0]")
@@ -176,17 +176,17 @@ class ColumnTiming(unittest.TestCase):
                         self.assertEqual(sources[f"wl_{r}"](t), wordline(sample, r), f"wl_{r} at {t:g} ns")
 
     def test_pair_wake_writes_and_short(self):
-        # pair.sp starts its operations 50 ns after sleep falls; the controller, with start held, the same
+        # pair.sp starts its operations 25 ns after sleep falls; the controller, with start held, the same
         sources = deck_sources(ROOT / "benches/pair.sp")
         sleep_fall = next(t for t, s in self.trace if not s["sleep"]) - HALF / 2
         first_write = self.rise("wen") - HALF / 2
-        self.assertEqual(first_write - sleep_fall, 50.0)
+        self.assertEqual(first_write - sleep_fall, 25.0)
         self.assertEqual(sources["sleep"](4.0), 1)
         self.assertEqual(sources["sleep"](6.0), 0)
         valid_at = self.rise("ready", after=first_write)  # ready again with valid, after the read
         for t, sample in self.trace:
             if first_write - 2 * HALF < t < valid_at - 5 * HALF:  # from the check cycle to R0's first half
-                at = t - first_write + 55.0
+                at = t - first_write + 30.0
                 for name in ("preb", "eqb", "wen", "saen", "wd"):
                     self.assertEqual(sources[name](at), sample[name], f"{name} at {at} ns")
                 for row in range(ROWS):

@@ -67,7 +67,7 @@ class PrintFormats(unittest.TestCase):
 class WakeupDeck(unittest.TestCase):
     """Hand-worked answers of the synthetic deck: pd at half the supply 22.55 ns, valid 130.3 ns rising and 135.3 ns
     falling, ready rising 2.5 ns before valid (the capture edge); 100 uA for 60 ns drawn from vdd between pd falling
-    and the capture edge (6 pC), more before and after;
+    and valid rising (6 pC), more before and after;
     sleep 37.55 ns, vddv 95 % at 47.5 ns, the latest bitline at 49.5 ns, the first wordline at 75.05 ns; vddv dips to short_min in the short window, read_min in the read window
     and deeper outside both."""
 

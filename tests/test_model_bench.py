@@ -66,6 +66,14 @@ class Ramp(unittest.TestCase):
         found = mb.ramp_figures(ramp_log(low_before=(3, 5), slow=3))
         self.assertAlmostEqual(found["sense_ns"], 1.6, places=6)
 
+    def test_wakeup_read_against_its_row(self):
+        # the transistor wake-up reads the final row: a log whose outputs read c % 2 passes against those bits and
+        # fails against their complement, and the slowest changed output gives the delay
+        bits = [c % 2 for c in range(16)]
+        self.assertAlmostEqual(mb.ramp_figures(ramp_log(slow=6), bits)["sense_ns"], 1.6, places=6)
+        with self.assertRaises(mb.Failed):
+            mb.ramp_figures(ramp_log(), [1 - b for b in bits])
+
     def test_unchanged_output_is_not_asked(self):
         self.assertAlmostEqual(mb.ramp_figures(ramp_log(still=4))["sense_ns"], 0.6, places=6)
 
@@ -245,14 +253,14 @@ class Model(unittest.TestCase):
         self.assertEqual(bits, want[::-1])
 
     def test_ramp_past_the_count(self):
-        """A ramp of 47.6 ns against 7.6 ns: the count ends 37.6 ns after sleep falls, so the model holds its clock
+        """A ramp of 24.6 ns against 7.6 ns: the count ends 15 ns after sleep falls, so the model holds its clock
         and valid comes 10 ns later, the count flagged short; with no strengths the fighting columns are x."""
         short, _ = self.run_model(params(ramp_ps=7600))
-        found, bits = self.run_model(params(ramp_ps=47600))
+        found, bits = self.run_model(params(ramp_ps=24600))
         self.assertEqual(short["model_count_short"], 0)
         self.assertEqual(found["model_count_short"], 1)
         self.assertAlmostEqual(found["model_wake_ns"] - short["model_wake_ns"], 10.0, places=3)
-        self.assertGreater(short["model_wake_margin_ns"], 20)
+        self.assertAlmostEqual(short["model_wake_margin_ns"], 15.0 - 7.6, delta=0.5)
         self.assertEqual(bits, "x" * 16)
 
     def test_bad_files_fail(self):

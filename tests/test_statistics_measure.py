@@ -57,12 +57,16 @@ def hd_log(result0=a_wins, result1=a_wins, skew_ps=1.0, split=None):
     return "\n".join(lines) + "\n"
 
 
-def ber_log(results, temps=None):
-    _, conditions = PLANS["ber"]
+def plan_log(bench, results, temps=None):
+    _, conditions = PLANS[bench]
     lines = temp_lines(temps or [c.temp for c in conditions])
     for condition in conditions:
         lines += condition_lines(condition, 0, f"{condition.name}_", results.get(condition.name, a_wins), vdd=condition.vdd)
     return "\n".join(lines) + "\n"
+
+
+def ber_log(results, temps=None):
+    return plan_log("ber", results, temps)
 
 
 class HammingDistance(unittest.TestCase):
@@ -123,38 +127,45 @@ class Flips(unittest.TestCase):
     def test_known_flips(self):
         def quarter(s, row_a, row_b, before_a, before_b):
             return [before_b[c] if c < 4 else before_a[c] for c in range(COLUMNS)]
-
-        def one_step(s, row_a, row_b, before_a, before_b):
-            return list(before_b) if s == 0 else list(before_a)
-        figures = sm.ber_figures(sm.Log(ber_log({"low_cold": quarter, "high_hot": one_step})))
+        figures = sm.ber_figures(sm.Log(ber_log({"low_cold": quarter, "high_hot": b_wins})))
         self.assertAlmostEqual(figures["flips_low_cold_pct"], 25.0)
-        self.assertAlmostEqual(figures["flips_high_hot_pct"], 50.0)   # one of two responses
-        self.assertEqual(figures["golden_again_flips"], 0)
-        self.assertEqual(figures["numerical_floor_pct"], 0.0)
-
-    def test_draw_lost_shows(self):
-        figures = sm.ber_figures(sm.Log(ber_log({"golden_again": b_wins})))
-        self.assertEqual(figures["golden_again_flips"], COLUMNS)   # the one pair it repeats
+        self.assertAlmostEqual(figures["flips_high_hot_pct"], 100.0)   # the one response, every bit
+        self.assertAlmostEqual(sm.ber_figures(sm.Log(ber_log({"low_cold": b_wins, "high_hot": quarter})))[
+            "flips_high_hot_pct"], 25.0)   # the two conditions not swapped
 
     def test_lost_temperature_fails(self):
-        _, conditions = PLANS["ber"]
-        temps = [27.0, 27.0, 85.0, 27.0, 27.0]   # option temp before reset: -20 C lost
+        temps = [27.0, 27.0, 85.0]   # option temp before reset: -20 C lost
         with self.assertRaises(Garbled):
             sm.ber_figures(sm.Log(ber_log({}, temps=temps)))
 
     def test_missing_condition_fails(self):
-        text = "\n".join(l for l in ber_log({}).splitlines() if not l.startswith("golden_fine_"))
+        text = "\n".join(l for l in ber_log({}).splitlines() if not l.startswith("high_hot_"))
         with self.assertRaises(Garbled):
             sm.ber_figures(sm.Log(text))
 
 
+class Floor(unittest.TestCase):
+    def test_draw_kept_and_floor(self):
+        def one_step(s, row_a, row_b, before_a, before_b):
+            return list(before_b) if s == 0 else list(before_a)
+        figures = sm.ber_floor_figures(sm.Log(plan_log("ber_floor", {"golden_fine": one_step})))
+        self.assertEqual(figures["golden_again_flips"], 0)
+        self.assertAlmostEqual(figures["numerical_floor_pct"], 50.0)   # one of two responses
+
+    def test_draw_lost_shows(self):
+        figures = sm.ber_floor_figures(sm.Log(plan_log("ber_floor", {"golden_again": b_wins})))
+        self.assertEqual(figures["golden_again_flips"], COLUMNS)   # the one pair it repeats
+        self.assertEqual(figures["numerical_floor_pct"], 0.0)
+
+    def test_missing_condition_fails(self):
+        text = "\n".join(l for l in plan_log("ber_floor", {}).splitlines() if not l.startswith("golden_fine_"))
+        with self.assertRaises(Garbled):
+            sm.ber_floor_figures(sm.Log(text))
+
+
 class Sequence(unittest.TestCase):
-    def log(self, result):
-        _, conditions = PLANS["sequence"]
-        lines = temp_lines([c.temp for c in conditions])
-        for condition in conditions:
-            lines += condition_lines(condition, 0, f"{condition.name}_", result)
-        return sm.Log("\n".join(lines) + "\n")
+    def log(self, result, bench="sequence"):
+        return sm.Log(plan_log(bench, {c.name: result for c in PLANS[bench][1]}))
 
     def test_first_row_wins_everywhere(self):
         # a (the resolved row) wins every step: every answer is the first row's background, and (a,b,c) against
@@ -163,13 +174,23 @@ class Sequence(unittest.TestCase):
         self.assertEqual(figures["reversed_len3_pct"], 0.0)
         self.assertEqual(figures["swapped_len3_pct"], 100.0)   # bg(b) against bg(a)
         self.assertEqual(figures["first_background_len3_pct"], 100.0)
-        self.assertEqual(figures["reversed_len4_pct"], 0.0)
+        self.assertEqual(sm.sequence_long_figures(self.log(a_wins, "sequence_long"))["reversed_len4_pct"], 0.0)
 
     def test_last_row_wins_everywhere(self):
         figures = sm.sequence_figures(self.log(b_wins))
         # forward and reversed end on a row of the first row's parity, (b,a,c) does not: 3 of 4 challenges
         self.assertAlmostEqual(figures["first_background_len3_pct"], 75.0)
-        self.assertEqual(figures["first_background_len4_pct"], 100.0)   # (9,10,12,11) ends on a row of 9's parity
+        long = sm.sequence_long_figures(self.log(b_wins, "sequence_long"))
+        self.assertEqual(long["first_background_len4_pct"], 100.0)   # (9,10,12,11) ends on a row of 9's parity
+        self.assertEqual(long["first_background_len5_pct"], 100.0)   # (3,4,6,8,5) and (5,8,6,4,3) end on a row of 3's
+
+    def test_reversal_differs_where_the_last_fight_differs(self):
+        # the last step of (2,1,0) leaves every column 1; (0,1,2) answers bg(0), the checkerboard: 8 of 16 bits
+        def ones_last(s, row_a, row_b, before_a, before_b):
+            return [1] * COLUMNS if (row_a, row_b) == (1, 0) else list(before_a)
+        figures = sm.sequence_figures(self.log(ones_last))
+        self.assertEqual(figures["reversed_len3_pct"], 50.0)
+        self.assertEqual(figures["swapped_len3_pct"], 100.0)
 
 
 class CommandLine(unittest.TestCase):

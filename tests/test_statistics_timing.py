@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
-from statistics_plan import CLOCK_NS, CLOCK_TO_OUT_NS, PLANS, SHORT_CYCLES, STEP_WINDOWS_NS  # noqa: E402
+from statistics_plan import CLOCK_NS, CLOCK_TO_OUT_NS, PLANS, SHORT_CYCLES, STEP_WINDOWS_NS, WINDOWS  # noqa: E402
 from test_column_timing import deck_sources, rtl_trace  # noqa: E402
 
 HALF = CLOCK_NS / 2
@@ -86,7 +86,9 @@ class StatisticsTiming(unittest.TestCase):
             text = (ROOT / "benches" / f"{bench}.sp").read_text()
             model = next(line for line in text.splitlines() if line.startswith(".model step_windows step_window"))
             self.assertIn(f"period={SHORT_CYCLES * CLOCK_NS:.1f}n", model, bench)
-            for k, (a, b) in enumerate(STEP_WINDOWS_NS, 1):
+            windows = WINDOWS.get(bench, STEP_WINDOWS_NS)
+            self.assertTrue(all(any(a <= x and y <= b for a, b in windows) for x, y in STEP_WINDOWS_NS), bench)
+            for k, (a, b) in enumerate(windows, 1):
                 self.assertIn(f"w{k}a={a:.1f}n w{k}b={b:.1f}n", model, bench)
             self.assertIn("nstep_window 0 step_windows", text, bench)
 

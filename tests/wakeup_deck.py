@@ -16,23 +16,23 @@ WINNER = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0]   # the value both row
 PD_FALL, PD_RISE = 22.5, 205.0      # pd at half the supply: 22.55 ns falling, 205.05 ns rising
 SLEEP_FALL, SLEEP_RISE = 37.5, 206.0
 VDDV_START, VDDV_FULL = 38.0, 48.0  # linear from 0 V: 95 % at 47.5 ns
-VALID_EDGES = (130.25, 135.25, 195.25)  # rises (half at 130.3), falls (135.3), rises again (195.3)
+VALID_EDGES = (130.25, 135.25, 160.25)  # rises (half at 130.3), falls (135.3), rises again (160.3)
 # ready rises at the capture edge, half a cycle before valid, and falls with it at the accepting edge
-READY_EDGES = (127.75, 135.25, 192.75)
+READY_EDGES = (127.75, 135.25, 157.75)
 RESPONSE_AT = 125.0                 # the response register takes WINNER
 WORDLINE_RISE = 75.0                # row 3's wordline, written first: half the supply at 75.05 ns
 LATE_BITLINE = (5, "blb")           # this bitline ramps from 40 to 50 ns, 95 % at 49.5 ns; the others follow vddv
-# rows written with the background until ROWS_RESOLVED[0], shorted there, rewritten at 150 ns, shorted at 175 ns
-ROWS_RESOLVED, ROWS_REWRITTEN = (110.0, 175.0), 150.0
+# rows written with the background until ROWS_RESOLVED[0], shorted there, rewritten at 131 ns, shorted at 140 ns
+ROWS_RESOLVED, ROWS_REWRITTEN = (110.0, 140.0), 131.0
 # header current (start ns, stop ns, A): before pd falls, between pd falling and valid, after valid
 HEADER_PULSES = [(10.0, 20.0, 50e-6), (40.0, 100.0, 100e-6), (140.0, 150.0, 200e-6)]
 
 
 def vddv_dips(short_min, read_min):
     """(bottom ns, bottom V) of triangular dips 1 ns either side: one in each droop window of the first challenge
-    (short 102.3 to 110.8 ns, read 117.3 to 122.3 ns: from the capture edge, 2.5 ns before valid) and deeper ones
+    (short 107.3 to 115.8 ns, read 119.8 to 125.3 ns: from the capture edge, 2.5 ns before valid) and deeper ones
     outside both."""
-    return [(100.0, 1.0), (108.0, short_min), (116.0, 1.05), (122.0, read_min), (141.0, 0.9)]
+    return [(100.0, 1.0), (111.0, short_min), (117.8, 1.05), (122.5, read_min), (141.0, 0.9)]
 
 
 def pwl(name, node, points, kind="v"):

@@ -383,6 +383,11 @@ Written down plainly, with their reasons:
     make plots RUN=build/signoff/knotrow   # the datasheet's plots from a sign-off run (matplotlib in build/)
     make model-sweeps RUN=build/signoff/knotrow   # the timed model's sweeps on that run's parameters
     make model-wake-cut     # the wake-up with the count cut below the vddv ramp: transistors and model, tt
+    make statistics-evidence   # ber_floor (the golden condition again, the numerical floor) and sequence_long
+                               # (reversed length-4 and length-5 challenges) on the statistics benches' 16 seeds
+    make statistics-window RUN=build/signoff/knotrow   # ber with the fight's fine-step window to the wordlines'
+                               # fall, its bits against that sign-off run's ber bits (benches/compare_bits.py)
+    make wordline-order     # the wordline-order benches at every corner, on the macro's and the column's netlists
 
 The timed model, model/knotrow_macro_model.sv, is the macro for the chip's simulations: the controller's RTL with
 the header, array, sense amplifiers and pins behavioural, their timing and each cell's strengths read from a file
@@ -408,10 +413,11 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv) and the sweeps' bench (sweep_tb.sv) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
-| scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps |
-| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence from statistics_plan.py, statistics_measure.py makes their figures; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
+| scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; ci_bench_times.py prints each bench's runs and minutes at the end of CI |
+| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
-| doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the model's sweeps (model_sweeps.md, generated), the layout pictures |
+| benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
+| doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the controller's timing (controller_timing.md), the model's sweeps (model_sweeps.md, generated), the layout pictures |
 | notes/ | design failures met, each with its cause and fix |
 

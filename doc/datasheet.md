@@ -123,35 +123,38 @@ rises at the falling edge after it, half a cycle later:
 
 | operation | phases after E0 | capture edge (ready, response) | valid | at 200 MHz (valid) |
 |---|---|---|---|---|
-| L-row challenge, L = 2 to 5 | check 1, writes 2L, shorts 3(L - 1), read 3 | E(5L + 1) | E(5L + 1) + half a cycle | 57.5 ns (L = 2) to 132.5 ns (L = 5) |
+| L-row challenge, L = 2 to 5 | check 1, writes 2L, shorts 3(L - 1), read 2 | E(5L) | E(5L) + half a cycle | 52.5 ns (L = 2) to 127.5 ns (L = 5) |
 | invalid challenge | check 1 | ready at E1, response unchanged | stays 0 | - |
-| selftest | start 1, 8 double-row writes 16, 16 reads 48 | E65 | E65 + half a cycle | 327.5 ns |
-| wake-up | sleep falls at the 2nd edge after pd falls; ready 8 cycles later | - | - | 40 ns + synchroniser |
+| selftest | start 1, 8 double-row writes 16, 16 reads 32 | E49 | E49 + half a cycle | 247.5 ns |
+| wake-up | sleep falls at the 2nd edge after pd falls; ready 3 cycles later | - | - | 15 ns + synchroniser |
 
 A write takes 2 cycles with its wordline up for half a cycle; a short takes 3 cycles with both wordlines up for
-1.5 cycles (7.5 ns); a read takes 3 cycles, wordline up 1 cycle, sense amplifier enabled from the middle of the
-second cycle to the middle of the third. The next start is taken at E(5L + 2) at the earliest: a 2-row challenge
-every 12 cycles (60 ns). With start held high the macro takes a new challenge at each such edge: valid is then high
-for half a cycle, from the falling edge after the capture edge to E(5L + 2), and a receiver clocked on the rising
-edge sees it at E(5L + 2) alone (the SDC's output hold of 0 ns).
+1.5 cycles (7.5 ns); a read takes 2 cycles, its wordline up from the falling edge of the first to the falling edge of
+the second, and the sense amplifiers fired by the core's sense timer (knotrow_sense_timer) a fixed delay after the
+wordline, once the bitlines are split by about 100 mV at the worst corner (0.34 ns at ff_hot to 0.62 ns at ss_cold
+from saen's edge: benches/read_split.sp, doc/controller_timing.md). An address changes only half a cycle after the
+wordline enable fell and half a cycle before it rises. The next start is taken at E(5L + 1) at the earliest: a 2-row
+challenge every 11 cycles (55 ns). With start held high the macro takes a new challenge at each such edge: valid is
+then high for half a cycle, from the falling edge after the capture edge to E(5L + 1), and a receiver clocked on the
+rising edge sees it at E(5L + 1) alone (the SDC's output hold of 0 ns).
 
 A 2-row challenge, rows (3, 8), from E0. High is `=`, low `_`; `X` marks a bus change.
 
 ```
-                E0    E1    E2    E3    E4    E5    E6    E7    E8    E9    E10   E11
-clk       /==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__
-start     ======\_______________________________________________________________________
-chal_*    XstableX-----------------------------------------------------------------------
-ready     ======\_________________________________________________________________/=====
-valid     ======\____________________________________________________________________/==
-response  X                                previous                               X new
-phase     IDLE  CHK   W0    W1    W0    W1    S0    S1    S2    R0    R1    R2    IDLE
-addr_a    X-----------X     3     X     8     X        3        X        8        X-----
-en_b      ____________________________________/=================\_______________________   addr_b = 8
-preb      ____________/========\__/========\_____/==============\__/===========\________
-wl_en     _______________/==\________/==\___________/========\________/=====\___________
-wen       ____________/========\__/========\____________________________________________
-saen      _______________________________________________________________/=====\________
+                E0    E1    E2    E3    E4    E5    E6    E7    E8    E9    E10
+clk       /==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__
+start     ======\_________________________________________________________________
+chal_*    XstableX-----------------------------------------------------------------
+ready     ======\___________________________________________________________/=====
+valid     ======\______________________________________________________________/==
+response  X                                previous                         X new
+phase     IDLE  CHK   W0    W1    W0    W1    S0    S1    S2    R0    R1    IDLE
+addr_a    X-----------X     3     X     8     X        3        X     8     X-----
+en_b      ____________________________________/=================\_________________   addr_b = 8
+preb      ____________/========\__/========\_____/==============\__/========\_____
+wl_en     _______________/==\________/==\___________/========\_____/=====\________
+wen       ____________/========\__/========\______________________________________
+saen      _________________________________________________________/=====\________
 ```
 
 preb = 1 is precharge and equaliser off; addr_a and addr_b select the wordlines that wl_en raises. Wake-up, with
@@ -159,24 +162,21 @@ pd falling half a cycle before an edge and start high from then at least until E
 for a repeat challenge); A marks the rising edges after pd falls:
 
 ```
-               A1    A2    A3        A9    A10   E0    E1        E10   E11
-clk      /==\__/==\__/==\__/==\__ ~~ /==\__/==\__/==\__/==\__ ~~ /==\__/==\__
-pd       ===\____________________ ~~ ________________________ ~~ ____________
-sleep    ============\___________ ~~ ________________________ ~~ ____________
-ready    ________________________ ~~ ______/=====\___________ ~~ ______/=====
-start    ___/==================== ~~ ============\___________ ~~ ____________
-valid    ======================== ~~ ============\___________ ~~ _________/==
+               A1    A2    A3    A4    A5    E0    E1        E9    E10
+clk      /==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__ ~~ /==\__/==\__
+pd       ===\_______________________________________________ ~~ ____________
+sleep    ============\__________________________________________ ~~ ____________
+ready    ______________________________/=====\___________ ~~ ______/=====
+start    ___/========================================\___________ ~~ ____________
+valid    ============================================\___________ ~~ _________/==
 state    asleep            wake count      IDLE  CHECK W0
 ```
 
-sleep (internal) falls at A2 and both switches turn on. The always-on part counts A3 to A10 with the gated part
-held cleared; at A10 gated_rst_n and the isolation release and ready rises, as before the split. At tt vddv reaches
-95 % 7.45 to 7.61 ns after sleep falls and the first wordline rises 45.08 to 45.24 ns after vddv and every bitline
-are at 95 %; over the five corners the ramp is 6.07 (ff_hot) to 11.03 ns (ss_cold) and the margin at least 41.79 ns
-(ss_cold) (wakeup bench, CI run of commit 2be5509, 2 samples a corner, extracted column). valid before E0 is what it
-held before sleep. From pd falling, the first valid of an L-row challenge comes t(pd to A1) + (5L + 11.5) cycles
-plus the clock-to-output delay later: 107.5 to 112.5 ns at 200 MHz for L = 2 (110.08 to 110.11 ns simulated at
-the five corners, pd 2.5 ns before A1, same run); L = 3 to 5 were not simulated from a wake-up. A pd rising in any cycle ends the
+sleep (internal) falls at A2 and both switches turn on. The always-on part counts A3 to A5 with the gated part
+held cleared; at A5 gated_rst_n and the isolation release and ready rises. WAKE_FIGURES From pd falling, the first
+valid of an L-row challenge comes t(pd to A1) + (5L + 5.5) cycles plus the clock-to-output delay later: 77.5 to
+82.5 ns at 200 MHz for L = 2 (80.0 ns in the RTL bench, pd 2.5 ns before A1); L = 3 to 5 were not simulated from a
+wake-up. A pd rising in any cycle ends the
 operation: the array's controls go low with no clock, response keeps its value, valid stays low if the challenge
 had not finished, and the next wake-up starts from IDLE. A pd that cuts the capture edge clears the isolation 2.5 ns
 before the falling edge that would raise valid, so valid = 1 always comes with a complete response (tests/ctrl_tb.sv:
@@ -208,7 +208,8 @@ slack at slow and 0.19 ns of removal slack at fast. What flow/knotrow_ctrl.sdc a
   edge, held 0 ns after it. valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow
   corner's worst path.
 - inside: each control into the core is due 1.0 ns before either clock edge (9.7 to 15.3 fF with 6 fF of wire);
-  sa_out settles 2.0 ns after the falling edge that raises saen and is sampled two rising edges later.
+  sa_out settles 2.0 ns after the falling edge that raises saen and is sampled two rising edges later (the
+  read_settle row holds the transistors to it: 0.78 to 1.49 ns, read_split bench).
 The routed block is timed, not simulated: the transistor benches run the Yosys netlist (make ctrl) with estimated
 wires.
 

@@ -1,0 +1,74 @@
+# Controller timing: the shorter wake count and a two-cycle self-timed read
+
+The wake-up answer took 110.1 ns after pd fell (wakeup bench, every corner): a wake count that ended 29.5 ns after
+vddv was up at ss_cold, and a read of 3 cycles whose sense amplifier fired 2.5 ns after the wordline, with the bitline
+already down to 1.3 mV (13.8 mV at ss_cold). The change cuts the count to 3 cycles and the read to 2, with the sense
+amplifiers fired by the core a fixed delay after the read's wordline. Writes (2 cycles) and shorts (3 cycles,
+wordlines up 7.5 ns) keep their timing. It was reviewed before it was built (doc/design_review.rst, T1 to T6): the
+first proposal's one-cycle write and one-cycle read did not survive it.
+
+## Per operation, at 200 MHz (each cycle: the half from the rising edge, then the half from the falling edge)
+
+| op | rising-edge half | falling-edge half |
+|---|---|---|
+| W0 | address and wd to the row; wen high; precharge off | wl_en high: the row is written |
+| W1 | wl_en low, wen and the data held | precharge on, wen low |
+| S0 | precharge and equaliser on; addresses to the pair, en_b high | precharge and equaliser released |
+| S1 | wl_en high (both rows) | wl_en high |
+| S2 | wl_en high | wl_en low |
+| R0 | precharge and equaliser on (restore); address to the row, en_b low | released; wl_en high; saen high |
+| R1 | wl_en and saen high | wl_en and saen low; precharge still off |
+| (edge after R1) | capture of sa_out; precharge on | |
+
+- An address changes only at a rising edge at least half a cycle after wl_en fell, and wl_en rises half a cycle after
+  it. The decoder's select path (predecode NAND2 and OAI22, two or three stages) is no slower than wl_en's (the
+  controller's XOR and AND, then the core's two wl_en inverters), so an address that changed at a wl_en edge could
+  pulse a row while the bitlines hold another row's data (T2, T3).
+- saen rises with the read's wordline at R0's falling edge; knotrow_sense_timer (cells/) in the core delays its rising
+  edge until the bitlines are split by about 100 mV at the worst corner and passes its falling edge at once. The
+  StrongARM's SR latch holds sa_out from then until the next read, and the response is captured 7.5 ns after R0's
+  falling edge: the setup the flow's SDC has checked since the first cut (sa_out sampled at the second rising edge
+  after the falling edge that raised saen).
+- wl_en, preb/eqb and wen stay double-edge registers (an XOR of a rising-edge and a falling-edge flop, gated by
+  gated_rst_n); saen stays a falling-edge flop.
+
+## Counts
+
+| | before | after |
+|---|---|---|
+| wake count (sleep falling to wake_done) | 8 cycles | 3 cycles |
+| write, a row (a pair in selftest) | 2 cycles | 2 |
+| short | 3 cycles | 3 |
+| read | 3 cycles | 2 |
+| accepting edge E0 to the capture edge, L rows | 5L + 1 | 5L |
+| selftest, E0 to the capture edge | 65 | 49 |
+| pd falling to valid, 2 rows (RTL bench, pd half a cycle before a rising edge) | 110 ns | 80 ns |
+
+## Figures this rests on (CI run of 2be5509 and the block benches, extracted column)
+
+- vddv at 95 % 10.6 to 11.0 ns after sleep falls at ss_cold, 11.1 to 11.5 ns at ss, 1.08 V, 85 C (make wakeup-ss-hot),
+  6.1 ns at ff_hot. With a count of 3 the count ends 15 ns after sleep falls, 4.0 to 4.4 ns after vddv is at 95 % at
+  ss_cold. The first wordline (the first write, W0's falling edge) comes 27.5 ns after sleep falls: the wake-up margin
+  (row wakeup_margin, at least 10 ns) becomes about 16.8 ns at ss_cold, against 41.8 ns. A count of 2 would end before
+  vddv is at 95 % at ss_cold (row wake_count_covers_ramp).
+- vddl (the logic switch, benches/ctrl_smoke.sp with every controller cell as transistors, run by hand for its first
+  40 ns): at 95 % 8.6 ns after sleep falls at tt, 11.1 ns at ss, 1.08 V, -20 C and 13.5 ns at ss, 1.08 V, 85 C; ready
+  rises 15.2 ns after sleep falls at both ss corners. The gated flops are held cleared from vddc until then and act
+  first at the next rising edge, 5 ns later.
+- Decoder: wl_en to wordline 217 ps at tt, 344 ps at ss_cold. The sense amplifier: saen to out 0.64 to 0.86 ns at
+  ss_cold; offset sigma 9 to 13 mV; 36 of 36 mismatch runs right at 100 mV. The sense timer (benches/read_split.sp,
+  the drawn column with the core's drivers, 2 mismatch samples a corner, run by hand): saen's edge to the
+  StrongARM's enable at half supply 0.34 ns (ff_hot) to 0.62 ns (ss_cold); the bitlines then split by 116 to 127 mV
+  at ff_hot, the worst corner, and 214 to 328 mV elsewhere; the sense output settled 0.78 to 1.49 ns after saen's
+  edge, 6.0 ns or more before the capture edge. Kit delay cells missed the window: dlygate4sd3 gave about 400 mV at
+  ss_cold, dlygate4sd2 1 to 4 mV at ff_hot (notes/sense-timer-delay.md).
+- A shorted pair 35 nV from balance resolves within 6.46 ns of its wordlines at fs_hot on the drawn column
+  (pair_balanced_margin 1.08 ns of the 7.5 ns pulse): the short is not shortened.
+
+## Not built
+
+- Writes of 1.5 cycles a row (address at one edge, wordline up at the next, down at the one after, the next address
+  half a cycle later) need the addresses and wd on falling-edge registers as well: 5 ns off a 2-row answer and 4
+  cycles off each selftest background.
+- The read's wordline cut off by the sense timer: the bitline would stop near the split the sense amplifier needs
+  instead of swinging fully (about 0.12 pJ a bit, design review D5). The energy step takes it up.
