@@ -23,8 +23,8 @@ TITLES = {
                   "* kept) and both at half the step limit (the numerical floor); one mismatch draw throughout."],
     "ber_window": ["* ber_window: the ber bench with the fight's fine-step window held to the wordlines' fall; the same",
                    "* bits as ber's on the same seeds show that the window does not decide them."],
-    "sequence": ["* sequence: the length-3 challenge (a,b,c) and its reversal (c,b,a), another and its swap (b,a,c), each order",
-                 "* from the same background on the same mismatch draw."],
+    "sequence": ["* sequence: the length-3 challenge (a,b,c), its reversal (c,b,a) and its swap (b,a,c), each from the same",
+                 "* background on the same mismatch draw."],
     "sequence_long": ["* sequence_long: a length-4 and a length-5 challenge whose middle rows share a parity, and their reversals,",
                       "* each order from the same background on the same mismatch draw."],
 }

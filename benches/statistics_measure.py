@@ -8,8 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from knotrow_measure import Garbled, print_figures, read_levels  # noqa: E402
-from statistics_plan import (COLUMNS, LENGTH_4, LENGTH_5, PLANS, TRIPLE_REVERSED, TRIPLE_SWAPPED, background_bit,  # noqa: E402
-                             reverse, swap)
+from statistics_plan import COLUMNS, LENGTH_4, LENGTH_5, PLANS, TRIPLE, background_bit, reverse, swap  # noqa: E402
 
 TEMP_LINE = re.compile(r"^Doing analysis at TEMP = ([-+\d.eE]+)")
 
@@ -182,8 +181,8 @@ def sequence_answers(log, bench):
 
 def sequence_figures(log):
     answers, hd, all_steps, figures = sequence_answers(log, "sequence")
-    figures["reversed_len3_pct"] = hd([(TRIPLE_REVERSED, reverse(TRIPLE_REVERSED))])
-    figures["swapped_len3_pct"] = hd([(TRIPLE_SWAPPED, swap(TRIPLE_SWAPPED))])
+    figures["reversed_len3_pct"] = hd([(TRIPLE, reverse(TRIPLE))])
+    figures["swapped_len3_pct"] = hd([(TRIPLE, swap(TRIPLE))])
     figures["first_background_len3_pct"] = first_background_pct(answers, list(answers))
     common_figures(all_steps, figures)
     return figures

@@ -56,8 +56,9 @@ class Condition:
 
 HD_PAIRS = [(2 * k, 2 * k + 1) for k in range(8)]   # eight disjoint opposite-parity pairs
 BER_PAIRS = [(3, 8), (12, 5)]                         # ber: the first, one response a condition; ber_floor: both
-TRIPLE_REVERSED = (0, 1, 2)                          # a and c of one parity, as any reversible length-3 challenge
-TRIPLE_SWAPPED = (13, 14, 15)                        # against (b,a,c): the order dependence the scheme has
+TRIPLE = (0, 1, 2)                                   # a and c of one parity, as any reversible length-3 challenge;
+                                                     # against (c,b,a) and against (b,a,c), the order dependence the
+                                                     # scheme has
 LENGTH_4 = (9, 10, 12, 11)                           # middle rows 10 and 12 share a parity
 LENGTH_5 = (3, 4, 6, 8, 5)                           # middle rows 4, 6 and 8 share a parity
 
@@ -82,8 +83,9 @@ PLANS = {
     "ber_floor": (1, [Condition("golden", BER_PAIRS),
                       Condition("golden_again", BER_PAIRS[:1]),   # a kept draw repeats the golden bits exactly
                       Condition("golden_fine", BER_PAIRS, step_limit_ns=STEP_LIMIT_NS / 2)]),
-    "sequence": (1, [Condition("forward", [TRIPLE_REVERSED, TRIPLE_SWAPPED]),
-                     Condition("other", [reverse(TRIPLE_REVERSED), swap(TRIPLE_SWAPPED)])]),
+    "sequence": (1, [Condition("forward", [TRIPLE]),
+                     Condition("reversed", [reverse(TRIPLE)]),
+                     Condition("swapped", [swap(TRIPLE)])]),
     "sequence_long": (1, [Condition("forward", [LENGTH_4, LENGTH_5]),
                           Condition("other", [reverse(LENGTH_4), reverse(LENGTH_5)])]),
 }

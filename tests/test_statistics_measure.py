@@ -178,19 +178,20 @@ class Sequence(unittest.TestCase):
 
     def test_last_row_wins_everywhere(self):
         figures = sm.sequence_figures(self.log(b_wins))
-        # forward and reversed end on a row of the first row's parity, (b,a,c) does not: 3 of 4 challenges
-        self.assertAlmostEqual(figures["first_background_len3_pct"], 75.0)
+        # forward and reversed end on a row of the first row's parity, (b,a,c) does not: 2 of 3 challenges
+        self.assertAlmostEqual(figures["first_background_len3_pct"], 200.0 / 3)
         long = sm.sequence_long_figures(self.log(b_wins, "sequence_long"))
         self.assertEqual(long["first_background_len4_pct"], 100.0)   # (9,10,12,11) ends on a row of 9's parity
         self.assertEqual(long["first_background_len5_pct"], 100.0)   # (3,4,6,8,5) and (5,8,6,4,3) end on a row of 3's
 
     def test_reversal_differs_where_the_last_fight_differs(self):
-        # the last step of (2,1,0) leaves every column 1; (0,1,2) answers bg(0), the checkerboard: 8 of 16 bits
+        # a short of rows 1 and 0 in that order leaves every column 1: the last step of (2,1,0) and the first of
+        # (1,0,2), which then carries the ones into row 2; (0,1,2) answers bg(0), the checkerboard: 8 of 16 bits each
         def ones_last(s, row_a, row_b, before_a, before_b):
             return [1] * COLUMNS if (row_a, row_b) == (1, 0) else list(before_a)
         figures = sm.sequence_figures(self.log(ones_last))
         self.assertEqual(figures["reversed_len3_pct"], 50.0)
-        self.assertEqual(figures["swapped_len3_pct"], 100.0)
+        self.assertEqual(figures["swapped_len3_pct"], 50.0)
 
 
 class CommandLine(unittest.TestCase):
