@@ -373,7 +373,7 @@ def main(argv):
             write_params(params, ramp, {}, corner)
         else:
             # the wake-up's ramp, sense and output delays and every cell device's drawn parameters come from the
-            # transistor deck itself, which runs the same span the ramp deck would (design review D1 to D12: CPU)
+            # transistor deck itself, which runs the same span the ramp deck would (design review D1)
             table = cell_devices(netlist.read_text(errors="replace"))
             write_deck(HERE / "model_cell.sp", netlist, header, folder / "cell")
             base, flip, read_slopes, flip_slopes = cell_figures(simulate(folder / "cell"))

@@ -450,3 +450,54 @@ amplifier needs (6 sigma of 13 mV is 78 mV, so 100 mV holds), precharge and equa
 fs_hot, the SR latch holding sa_out as saen falls; the read after the last short; a write after a write of the
 complementary row with the data at the wordline's edge (row 5 flipped 0.26 ns after its wordline at ss_cold, row 4
 undisturbed), moot since the writes keep W1's restore; the shorts' timing and the data every row holds at S0.
+
+Review of the built specification
+---------------------------------
+
+The built specification was read and run as a whole (CPU, energy budget, power sequencing, benches, the timed model):
+findings D1 to D24. The timing change above and the benches' cuts answer D1, D5 and D9 to D12; the others are open,
+each named on signoff/pending or in README.md where it bears on a figure. Findings answered so far:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - D1
+     - major
+     - CI took 96 minutes and 687 core-minutes on 8 cores, about five hours on the project's 2-core machines, and a
+       run over 120 minutes does not land. Fixed in part: the controller's timing (T1 to T5), the statistics benches
+       cut to what their rows need, the benches that are evidence rather than limits moved to make targets
+       (benches/evidence/), the wake-up bench's model parameters taken from its own transistor run. What is left and
+       where it goes: README.md, CPU.
+     - the CI run recorded in README.md; .ci/run prints each bench's runs and minutes (scripts/ci_bench_times.py)
+   * - D5
+     - major
+     - The read was full swing: the sense amplifier fired 2.5 ns after the wordline, bl at 1.3 mV. Fixed in part:
+       knotrow_sense_timer fires it once the bitlines are split by about 100 mV at the worst corner, and the read
+       takes 2 cycles; the wordline still stays up until R1's falling edge, so the bitline still swings (the energy
+       is open).
+     - benches/read_split.sp (rows read_split, read_settle, read_right at every corner, 2 samples)
+   * - D9
+     - minor
+     - memtest started each cell in a drawn state, so about half the cells were written one way only. Fixed: it starts
+       from the complement of the first background; the first selftest flips every cell, the second flips it back.
+     - memtest (row write_read, five corners)
+   * - D10
+     - minor
+     - Energy was integrated to the capture edge, the row says to valid. Fixed: from pd falling to valid rising.
+     - wakeup (row energy_per_bit); tests/test_measure_ngspice.py (the synthetic deck's charge to valid)
+   * - D11
+     - minor
+     - signoff's summary reads 'on the schematic' for rows run on the extracted column. A tool item: a pending row
+       whose reason starts with 'tool:'; README.md's tables name each figure's netlist.
+     - signoff/pending (summary_netlist_label)
+   * - D12
+     - minor
+     - The statistics decks' fine-step window ends 3.3 ns after the wordlines rise, while a near-balanced pair
+       regenerates for up to 6.5 ns (fs_hot). ber with the fight's window held to the wordlines' fall, on the ber
+       bench's 16 seeds, against the CI run's bits.
+     - make statistics-window (benches/compare_bits.py); result in README.md

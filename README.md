@@ -314,20 +314,25 @@ throughout, 200 ps throughout, looser vntol and abstol, the two configurations s
 
 Written down plainly, with their reasons:
 - A shorting step takes 3 cycles with its wordlines up 1.5 cycles (7.5 ns), where the plan had 2 cycles and half a
-  cycle: a pair near balance was left unresolved at ss_cold (notes/short-pulse-ss-cold.md). E0 to valid is 5L + 1
-  cycles for an L-row challenge.
+  cycle: a pair near balance was left unresolved at ss_cold (notes/short-pulse-ss-cold.md). E0 to the capture edge is
+  5L cycles for an L-row challenge (doc/controller_timing.md); valid rises half a cycle later.
+- Writes take 2 cycles a row and a read 2 cycles: a one-cycle write and a one-cycle read were proposed and did not
+  survive the review (doc/design_review.rst T2 to T4, notes/one-cycle-write-read.md): the decoder's select path is no
+  slower than wl_en's, so an address may change only half a cycle after wl_en fell, and a capture 2.5 ns after the
+  read's wordline left no room at ss_cold.
 - The pair_balanced bench judges resolving time on nominal devices with a set imbalance: a search finds the
   column's balance point on one access device's threshold, then the pair runs 35 nV either side of it. 35 nV is
   1e-6 of that device's sigma over 0.8, so at most 1e-6 of column shorts fall closer to balance (the other eleven
   devices only widen the spread). The figure is the bench's own target, not one of the specification's.
 - The challenge set (first answer from the power-up state, the reversed pair, lengths 3, 4, 5 with both
   backgrounds, three invalid challenges, a repeat) leaves selftest to memtest, which runs it on both backgrounds
-  at every corner: one more selftest would add 330 ns of simulation to each challenge run.
+  at every corner: one more selftest would add 250 ns of simulation to each challenge run.
 - The shorted-pair bench (pair) is a transient from the complementary state, with mismatch, not a DC sweep: a DC
   solution cannot tell a stable equilibrium from an unstable one.
 - memtest runs on nominal devices (its row has no samples) and judges writes and reads, not the power-up: its deck
-  starts with vddv up and each cell in a state drawn from a fixed seed, held at the operating point as in the
-  statistics decks. (From a power-up, 256 symmetric cells needed a tilted latch each:
+  starts with vddv up and each cell holding the complement of the first selftest's background, held at the operating
+  point as in the statistics decks, so that the first selftest flips every cell one way and the second every cell
+  back (design review D9). (From a power-up, 256 symmetric cells needed a tilted latch each:
   notes/array-op-convergence.md.)
 - The other full-macro decks hold only vddv at 0 V for the operating point; the unpowered array sits at 0 V by
   itself and powers up into the state its mismatch gives.
@@ -340,8 +345,11 @@ Written down plainly, with their reasons:
   them: benches/step_window.va, a bench-side Verilog-A module on ground that carries no current and only bounds the
   time step, compiled by `make osdi` and loaded by the configuration. The same bits as at 100 ps throughout in the
   six runs compared, with 12 to 19 % fewer iterations.
-- The ber bench's flips carry the solver's own floor (2.3 % at half the step limit); thermal noise is not
-  simulated. Its 32 bits a condition are two responses; hd keeps the specification's 128 bits an instance.
+- The ber bench's flips carry the solver's own floor, measured beside them by `make statistics-evidence` (ber_floor:
+  the golden condition at half the step limit, on the same seeds); thermal noise is not simulated. In CI ber shorts
+  one pair, (3, 8), at each of its three conditions: 16 bits a condition and seed, one response; hd keeps the
+  specification's 128 bits an instance. The golden condition run again after the others (the draw kept across
+  alterparam and reset, design review A4) is ber_floor's too, not CI's.
 - wordline_skew_flips shorts four columns a sample; wordline_skew and column_sigma run on nominal devices with a set
   imbalance, as pair_balanced does. column_sigma (the column's mismatch referred to one access threshold) is run by
   hand, not in CI; its five corners took 181 to 227 s each on the schematic column. It alters its twelve devices by

@@ -14,7 +14,7 @@ knotrow_ctrl (rtl/knotrow_ctrl.sv, the same ports as before) holds two modules, 
   - the pd synchroniser, awake (2 flops, cleared by awake_clr_n = rst_sync_n & ~pd, with no clock);
   - the switches' driver input: sleep = ~awake, to the header and to the logic switch;
   - the wake counter wake_count (3 bits) and wake_done (1 flop), both cleared by awake_clr_n: wake_done rises at the
-    8th rising edge after sleep falls, the edge at which the controller entered IDLE before the split;
+    3rd rising edge after sleep falls (the 8th when the split was built; doc/controller_timing.md cut it);
   - gated_rst_n = wake_done (through one buf_1): the gated part's asynchronous clear, low while asleep, through the
     vddl ramp and through the wake count; it falls with pd at once (no clock) and rises at a clock edge;
   - iso_n = wake_done, the isolation enable (below);
@@ -32,7 +32,7 @@ knotrow_ctrl (rtl/knotrow_ctrl.sv, the same ports as before) holds two modules, 
   is high for the cycle after the capture edge.
 
 Every event keeps its cycle after sleep falls except valid: ready rises at the same edge (the capture edge, or the
-wake-up's 8th edge), so the writes, shorts and read, and every transistor bench's stimulus, are unchanged.
+wake-up's last counted edge), so the writes, shorts and read, and every transistor bench's stimulus, were unchanged by the split.
 
 ## Valid: half a cycle after the capture edge
 
@@ -49,10 +49,12 @@ setup and hold of the 16 response flops and valid, on a net of 75 pins that take
   so valid stays 0; a pd after the capture edge finds the response complete, and valid, 0 or 1, is consistent with it.
   Valid = 1 therefore always comes with a complete response.
 
-Valid rises 2.5 ns later than before: the 2-row wake-up answer 110.0 ns after pd falls in the RTL bench (107.5 ns
-before), 110.08 to 110.10 ns in the wakeup bench at tt (107.58 to 107.60 before), against the 200 ns limit. The full-macro decks (benches/make_decks.py) still find valid's rising edge and place every sample from the
+Valid rose 2.5 ns later than before the split: the 2-row wake-up answer 110.0 ns after pd falls in the RTL bench
+(107.5 ns before), 110.08 to 110.10 ns in the wakeup bench at tt (107.58 to 107.60 before), against the 200 ns limit
+(80 ns since the timing change, doc/controller_timing.md). The full-macro decks (benches/make_decks.py) still find valid's rising edge and place every sample from the
 capture edge behind it (knotrow_plan.VALID_DELAY_NS = 2.5 ns), so each sample lands where it did against the writes,
-shorts and read; the wake-up's header charge is integrated from pd falling to the capture edge, as it was.
+shorts and read; the wake-up's header charge was integrated from pd falling to the capture edge (to valid since
+the timing change, as the row energy_per_bit says: design review D10).
 tests/ctrl_tb.sv steps pd in 50 ps across the capture edge and the falling edge after it (71 times): valid 1 comes
 with the new word every time, valid 0 with the held or the new word.
 

@@ -71,4 +71,4 @@ first proposal's one-cycle write and one-cycle read did not survive it.
   half a cycle later) need the addresses and wd on falling-edge registers as well: 5 ns off a 2-row answer and 4
   cycles off each selftest background.
 - The read's wordline cut off by the sense timer: the bitline would stop near the split the sense amplifier needs
-  instead of swinging fully (about 0.12 pJ a bit, design review D5). The energy step takes it up.
+  instead of swinging fully (about 0.12 pJ a bit, design review D5): open.

@@ -12,6 +12,7 @@ register), vddv (gated domain), vss. Logic 1 is the rail of the driving domain.
 | knotrow_precharge | bl blb preb eqb vddv | vddv |
 | knotrow_writedrv | bl blb wen d vddv vss | vddv |
 | knotrow_sense | bl blb saen out vddv vss | vddv |
+| knotrow_sense_timer | saen_in saen_out vddv vss | vddv |
 | knotrow_column | wl_0..wl_15 preb eqb wen d saen out vddv vss | vddv |
 | knotrow_array | wl_0..wl_15 preb eqb wen wd wdb saen sa_out_0..sa_out_15 vddv vss | vddv |
 | knotrow_decoder | addr_a_0..3 addr_b_0..3 en_b wl_en wl_0..wl_15 vddv vss | vddv |
@@ -25,7 +26,9 @@ Polarities:
 - wen: 1 = write drivers on; d (column data) 1 writes q = 1 (bl high, blb low).
   Column c takes d = wd for even c and d = wdb for odd c, so cell (r, c) gets wd ^ c[0].
 - saen: 1 = StrongARM evaluates; out = 1 when bl > blb (the cell holds q = 1). out holds its
-  value while saen is low (output latch).
+  value while saen is low (output latch). In the core, knotrow_sense_timer delays saen's rise
+  (0.34 to 0.62 ns over the corners) and passes its fall at once, so the controller raises saen
+  with the read's wordline.
 - wl_en: 1 = the selected rows' wordlines rise. sel_r = (addr_a == r) | (en_b & addr_b == r).
 - sleep: 1 = header off. The controller holds every output into the gated domain at 0 while
   pd is high, without a clock.
