@@ -48,7 +48,8 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_periphery.png 180 1480 -0.3 -24.1 3.3 6.3
 
 decks:
-	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && $(PYTHON) make_model_decks.py
+	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_memtest.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && \
+		$(PYTHON) make_model_decks.py
 
 # The README's test command: unit tests of the project's own scripts, then the controller in Icarus.
 test: ctrl
@@ -80,13 +81,16 @@ wordline-order: ctrl osdi layout
 	signoff sim benches/evidence/knotrow_column_evidence.toml wordline_order --out build/signoff/wordline_order_column
 
 # The datasheet's plots in doc/ (committed), from a sign-off run's own outputs: make plots [RUN=folder] [LABEL="CI run
-# of commit X"]. RUN defaults to build/signoff/knotrow; without LABEL the plots name the commit whose files the run
-# used, and stop if the work tree differs from it. matplotlib installs into a virtual environment under build/.
+# of commit X"] [WORDLINE_RUN=folder] WORDLINE_LABEL="make wordline-order on commit X". RUN defaults to
+# build/signoff/knotrow; without LABEL the plots name the commit whose files the run used, and stop if the work tree
+# differs from it. The wordline-order plot comes from make wordline-order's run (default build/signoff/wordline_order),
+# which keeps no record of its inputs, so it needs its label. matplotlib installs into a virtual environment under build/.
 # The timed model's sequence sweep (build/model/sequence_sweep.csv) is drawn when it exists.
 plots:
 	test -x build/plots-venv/bin/python || $(PYTHON) -m venv build/plots-venv
 	build/plots-venv/bin/python -c 'import matplotlib' 2> /dev/null || build/plots-venv/bin/pip install --quiet matplotlib
-	build/plots-venv/bin/python scripts/plots.py $(or $(RUN),build/signoff/knotrow) --out doc $(if $(LABEL),--label "$(LABEL)")
+	build/plots-venv/bin/python scripts/plots.py $(or $(RUN),build/signoff/knotrow) --out doc $(if $(LABEL),--label "$(LABEL)") \
+		$(if $(WORDLINE_RUN),--wordline $(WORDLINE_RUN)) $(if $(WORDLINE_LABEL),--wordline-label "$(WORDLINE_LABEL)")
 
 # The controller through the stock OpenROAD flow (flow/config.mk) to a routed block, timed at the slow and fast
 # corners: prints the slacks and route violations; ORFS's work, results and reports stay in build/flow.

@@ -145,22 +145,16 @@ def challenge_figures(levels, bench):
 
 
 def memtest_figures(levels):
+    """Each read's sense outputs at its capture edge against the background written (benches/make_memtest.py: the
+    core alone, so no response, valid or ready); a level missing, failed or NaN fails the script."""
     errors, worst = 0, 0.0
     for challenge in SETS["memtest"]["challenges"]:
-        name = challenge.name
-        if levels.has(f"{name}_tv"):
-            for row in range(ROWS):
-                for c in range(COLUMNS):
-                    level = levels[f"{name}_sa_r{row}_c{c}"]
-                    want = expected_cell(challenge.background, row, c)
-                    errors += (level > levels.half) != want
-                    worst = max(worst, abs(level - want * levels.vdd))
-            errors += sum(levels.bit(f"{name}_resp_{c}") for c in range(COLUMNS))  # the controller's error mask
-        else:
-            errors += ROWS * COLUMNS  # no valid edge (missing, failed or NaN): every cell of the background is wrong
-            worst = levels.vdd
-        if not levels.has(f"{name}_ready") or levels.bit(f"{name}_ready") != 1:
-            errors += 1
+        for row in range(ROWS):
+            for c in range(COLUMNS):
+                level = levels[f"{challenge.name}_sa_r{row}_c{c}"]
+                want = expected_cell(challenge.background, row, c)
+                errors += (level > levels.half) != want
+                worst = max(worst, abs(level - want * levels.vdd))
     return {"errors": errors, "sa_worst_v": worst}
 
 

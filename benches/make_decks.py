@@ -1,11 +1,11 @@
-"""Writes the full-macro decks challenge.sp, wakeup.sp and memtest.sp from the plan in knotrow_plan.py."""
+"""Writes the full-macro decks challenge.sp and wakeup.sp from the plan in knotrow_plan.py (memtest.sp: make_memtest.py)."""
 
 import sys
 from pathlib import Path
 
 from make_model_decks import output_measures, output_path
-from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, ROWS, SETS,
-                          SHORT_CYCLES, VALID_DELAY_NS, expected_cell, schedule)
+from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, SHORT_CYCLES,
+                          VALID_DELAY_NS, schedule)
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
@@ -17,8 +17,6 @@ TITLES = {
                   "* challenges, reversed order and a repeat after the array was overwritten. Expected bits are the final row's cells."],
     "wakeup": ["* wakeup: power-down falling to a valid 2-row response and its repeat, start held high so the first ready",
                "* edge accepts; energy from the header supply over the same interval. Expected bits are the final row's cells."],
-    "memtest": ["* memtest: selftest of both backgrounds on all 256 cells; every sense-amplifier output probed at its capture",
-                "* edge, and the controller's own error mask read from the response."],
 }
 
 
@@ -66,26 +64,6 @@ def asleep_state():
     wake-up energy.) Every .ic node costs a sweep of the whole matrix at each operating-point iteration, so only the
     nodes that need one get it (notes/macro-bench-cpu.md)."""
     return ["* asleep at the operating point: the gated domain empty", ".ic v(xdut.vddv)=0"]
-
-
-def powered_state():
-    """The operating point of memtest, which judges writes and reads, not the power-up: vddv at the supply (.ic) and
-    every cell holding the complement of the first selftest's background, so that the first selftest flips every cell
-    one way and the second every cell back (design review D9: from a drawn state half the cells were written one way
-    only). One node a latch is held by a behavioural current source of 1 S to its level at time 0 and none from the
-    first time step on (i = 0 for time > 0); the operating point settles the other node. Not .ic for the cells: ngspice
-    clears an .ic node's matrix row by looking up every node of the matrix at each operating-point iteration
-    (notes/statistics-bench-cpu.md). The controller still resets and wakes; its header finds vddv up. No nominal array
-    powers up metastable, so no latch needs a tilt."""
-    first = SETS["memtest"]["challenges"][0].background
-    lines = ["* powered at the operating point: vddv up, each cell holding the complement of the first background",
-             ".ic v(xdut.vddv)={vdd}"]
-    for column in range(COLUMNS):
-        for row in range(ROWS):
-            node = CELL.format(row=row, column=column, node="q")
-            level = "0" if expected_cell(first, row, column) else "vdd"
-            lines.append(f"bhold_{row}_{column} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
-    return lines
 
 
 def save_lines(saved, per_line=64):
@@ -145,15 +123,6 @@ def measures(bench, plan, end):
         lines.append(f"meas tran {tv} when v(valid)=$&half rise={valid_count}")
         if held_start(bench):  # ready rises at the capture edge; the held start takes the controller again one edge later
             lines += [f"let t_at = {before_capture(tv, -1.0)}", f"meas tran {name}_ready find v(ready) at=$&t_at"]
-        if challenge.kind == "selftest":
-            for row in range(ROWS):
-                lines.append(f"let t_at = {before_capture(tv, (ROWS - 1 - row) * READ_CYCLES * CLOCK_NS + 0.5)}")
-                for column in range(COLUMNS):
-                    lines.append(f"meas tran {name}_sa_r{row}_c{column} find v(xdut.sa_out_{column}) at=$&t_at")
-            lines.append(f"let t_at = {before_capture(tv, -1.0)}")
-            for column in range(COLUMNS):
-                lines.append(f"meas tran {name}_resp_{column} find v(response_{column}) at=$&t_at")
-            continue
         lines.append(f"let t_at = {before_capture(tv, -1.0)}")
         for column in range(COLUMNS):
             lines += [f"meas tran {name}_resp_{column} find v(response_{column}) at=$&t_at",
@@ -221,11 +190,8 @@ def deck(bench):
     saved += " v(xdut.vddv) v(xdut.sleep) i(vvdd)"
     if bench == "wakeup":
         saved += f" v(xdut.vddl) v(xdut.wl_en) v(xdut.wen) v({wordline(min(plan[0][0].rows))}) " + " ".join(f"v({bitline(c, line)})" for c in range(COLUMNS) for line in ("bl", "blb"))
-    if bench == "memtest":
-        saved += " " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
-    else:
-        rows = sorted({row for challenge, _ in plan for row in challenge.rows[:challenge.length] if challenge.kind != "invalid"})
-        saved += " " + " ".join(cell(row, c, node) for row in rows for c in range(COLUMNS) for node in ("q", "qb"))
+    rows = sorted({row for challenge, _ in plan for row in challenge.rows[:challenge.length] if challenge.kind != "invalid"})
+    saved += " " + " ".join(cell(row, c, node) for row in rows for c in range(COLUMNS) for node in ("q", "qb"))
     text = TITLES[bench] + [f"* Generated by benches/make_decks.py from benches/knotrow_plan.py; edit those, not this file.",
                             ".param vdd=1.2", ".include macro_fixture_mixed.inc"] + sources
     if bench == "wakeup":
@@ -233,14 +199,14 @@ def deck(bench):
         # its own, so that the header's charge carries none of it
         saved += " v(xdut.saen) v(oclk_in) v(opin) " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
         text += ["vvout vdd_out 0 {vdd}"] + output_path("vdd_out")
-    text += (powered_state() if bench == "memtest" else asleep_state()) + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
+    text += asleep_state() + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
              "* xtrtol keeps trtol at 7: with d_cosim present ngspice would cut it to 1, and the time step with it",
              ".control"] + save_lines(saved.split()) + ["set xtrtol=7", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 
 def main(names):
-    for bench in names or ["challenge", "wakeup", "memtest"]:
+    for bench in names or ["challenge", "wakeup"]:
         (HERE / f"{bench}.sp").write_text(deck(bench))
 
 

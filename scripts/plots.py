@@ -41,8 +41,11 @@ SWEEP_COLUMNS = ("length", "hd_pct", "flips_pct")
 BER_CONDITIONS = [
     ("flips_low_cold_pct", "1.08 V, -20 °C"),
     ("flips_high_hot_pct", "1.32 V, 85 °C"),
-    ("numerical_floor_pct", "1.2 V, 27 °C, half\nthe step limit (floor)"),
 ]
+# The wordline-order benches are evidence outside CI (make wordline-order): their run and configuration
+WORDLINE_RUN = "build/signoff/wordline_order"
+WORDLINE_CONFIG = "benches/evidence/knotrow_evidence.toml"
+WORDLINE_ROWS = ("wordline_sensitivity", "decoder_pair_skew_sigma", "wordline_skew_flips")
 
 FIGSIZE = (7.5, 3.2)  # inches; at 100 dpi each PNG stays well under 80 kB
 DPI = 100
@@ -81,7 +84,7 @@ FOLDER = re.compile(r"^(?P<corner>.+?)(?:_sample_(?P<sample>\d+))?$")
 
 
 class Run:
-    def __init__(self, folder, config=None):
+    def __init__(self, folder, config=None, rows_only=None):
         self.folder = os.path.normpath(folder)
         self.spec = os.path.join(self.folder, "spec")
         if not os.path.isdir(self.spec):
@@ -91,6 +94,8 @@ class Run:
         self.root = git_root(self.folder)
         self.config = config or self.find_config()
         self.corners, self.rows = load_config(self.config)
+        if rows_only is not None:  # a run of some benches alone (signoff sim): its table holds their rows only
+            self.rows = [row for row in self.rows if row["name"] in rows_only]
         self.values = self.read_values()
         self.table = self.read_table()
 
@@ -231,7 +236,9 @@ def close(a, b):
 
 def load_config(path):
     """(corners {name: corner}, spec rows in signoff's order: the included limits file's, then the config's)."""
-    root = os.path.dirname(os.path.dirname(os.path.abspath(path)))
+    # include paths are the project's root's: the folder above signoff/ or above benches/evidence/
+    folder = os.path.dirname(os.path.abspath(path))
+    root = os.path.dirname(os.path.dirname(folder)) if os.path.basename(folder) == "evidence" else os.path.dirname(folder)
     with open(path, "rb") as handle:
         config = tomllib.load(handle)
     parts = []
@@ -435,14 +442,14 @@ def draw_flips(plt, data, label, path):
         ax.text(x + 0.32, mean, f"mean {mean:.1f} %", fontsize=7, va="center")
     spec, stretch = data["spec"], data["stretch"]
     ax.axhline(spec["max"], color="#c44e52", ls="--", lw=1)
-    ax.text(2.45, spec["max"], f"limit on the mean {spec['max']:g} %", fontsize=7, color="#c44e52", ha="right", va="bottom")
+    ax.text(1.45, spec["max"], f"limit on the mean {spec['max']:g} %", fontsize=7, color="#c44e52", ha="right", va="bottom")
     ax.axhline(stretch["max"], color="#dd8452", ls=":", lw=1)
-    ax.text(2.45, stretch["max"], f"stretch {stretch['max']:g} %", fontsize=7, color="#dd8452", ha="right", va="bottom")
+    ax.text(1.45, stretch["max"], f"stretch {stretch['max']:g} %", fontsize=7, color="#dd8452", ha="right", va="bottom")
     ax.set_xticks(range(len(BER_CONDITIONS)), [text for _, text in BER_CONDITIONS], fontsize=8)
-    ax.set_xlim(-0.5, 2.5)
+    ax.set_xlim(-0.5, 1.5)
     ax.set_ylim(-1, max(spec["max"], max(max(v) for v in data["per"].values())) + 2)
     ax.set_ylabel("bits flipped against the golden, %")
-    ax.set_title(f"Flips against 1.2 V, 27 °C, {data['n']} seeds x 32 bits, tt (ber bench)", fontsize=9)
+    ax.set_title(f"Flips against 1.2 V, 27 °C, {data['n']} seeds x 16 bits, tt (ber bench)", fontsize=9)
     fig.subplots_adjust(bottom=0.27, top=0.9)
     footnote(fig, label, data["view"], " Thermal noise not simulated.")
     save(fig, path, label)
@@ -621,6 +628,8 @@ def main(argv):
     parser.add_argument("--sweep", default="build/model/sequence_sweep.csv",
                         help="the timed model's sequence-length sweep (optional)")
     parser.add_argument("--table", action="store_true", help="print the per-corner Markdown table and stop")
+    parser.add_argument("--wordline", default=WORDLINE_RUN, help=f"the wordline-order benches' run (default {WORDLINE_RUN})")
+    parser.add_argument("--wordline-label", help="that run, as its plot names it (default from its work tree)")
     args = parser.parse_args(argv)
     try:
         run = Run(args.run, args.config)
@@ -628,8 +637,11 @@ def main(argv):
         if args.table:
             print_table(run, label)
             return 0
+        wordline = Run(args.wordline, WORDLINE_CONFIG, WORDLINE_ROWS)
+        labels = {name: label for name in PLOTS}
+        labels["knotrow_wordline_order.png"] = args.wordline_label or derive_label(wordline)
         data = {"knotrow_hd.png": hd_data(run), "knotrow_flips.png": flips_data(run),
-                "knotrow_wakeup.png": wakeup_data(run), "knotrow_wordline_order.png": wordline_data(run)}
+                "knotrow_wakeup.png": wakeup_data(run), "knotrow_wordline_order.png": wordline_data(wordline)}
         sweep = sweep_data(args.sweep)
     except Missing as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -641,7 +653,7 @@ def main(argv):
     draw = {"knotrow_hd.png": draw_hd, "knotrow_flips.png": draw_flips, "knotrow_wakeup.png": draw_wakeup,
             "knotrow_wordline_order.png": draw_wordline}
     for name in PLOTS:
-        draw[name](plt, data[name], label, os.path.join(args.out, name))
+        draw[name](plt, data[name], labels[name], os.path.join(args.out, name))
     if sweep is None:
         print(f"plots: {args.sweep} is absent: the sequence-length sweep is not run (the timed model is not built); "
               f"{SWEEP_PLOT} not drawn")

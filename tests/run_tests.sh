@@ -26,6 +26,7 @@ run unit_compare_bits python3 -m unittest -v tests.test_compare_bits
 run unit_ci_bench_times python3 -m unittest -v tests.test_ci_bench_times
 run unit_plan python3 -m unittest -v tests.test_plan
 run unit_column_timing python3 -m unittest -v tests.test_column_timing
+run unit_memtest_timing python3 -m unittest -v tests.test_memtest_timing
 run unit_statistics_timing python3 -m unittest -v tests.test_statistics_timing
 run unit_measure_ngspice python3 -m unittest -v tests.test_measure_ngspice
 run unit_model_bench python3 -m unittest -v tests.test_model_bench
@@ -85,9 +86,10 @@ run logic_bench_wd_no_row_parity logic_bench_case "$out/logic_bench_fault" fail 
 # a model parameter file cut short must stop the bench, never read as a pass
 run logic_bench_bad_params bash -c "! (cd $out/logic_bench_clean && sed -i '/^end/d' out/logic_params.txt && vvp -n out/logic_tb.vvp +params=out/logic_params.txt | grep -qx 'failures = 0')"
 
-# the committed decks are what make_decks.py, make_column_rw.py (column_rw, column) and make_statistics_decks.py write now
+# the committed decks are what make_decks.py and make_memtest.py, make_column_rw.py (column_rw, column) and
+# make_statistics_decks.py write now
 rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
-run decks_current bash -c "cd $out/decks && python3 make_decks.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
+run decks_current bash -c "cd $out/decks && python3 make_decks.py && python3 make_memtest.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run column_decks_current bash -c "cd $out/decks && python3 make_column_rw.py && for d in column_rw column; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber ber_floor ber_window sequence sequence_long; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run model_decks_current bash -c "cd $out/decks && python3 make_model_decks.py && for d in model_cell model_ramp; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"

@@ -59,13 +59,9 @@ def wakeup_raw():
 def memtest_levels():
     found = {"vdd_v": VDD}
     for challenge in SETS["memtest"]["challenges"]:
-        name = challenge.name
-        found[f"{name}_tv"], found[f"{name}_ready"] = 400e-9, VDD
         for row in range(ROWS):
             for c in range(COLUMNS):
-                found[f"{name}_sa_r{row}_c{c}"] = level(expected_cell(challenge.background, row, c))
-        for c in range(COLUMNS):
-            found[f"{name}_resp_{c}"] = level(0)
+                found[f"{challenge.name}_sa_r{row}_c{c}"] = level(expected_cell(challenge.background, row, c))
     return found
 
 
@@ -240,22 +236,27 @@ class Memtest(unittest.TestCase):
     def test_healthy(self):
         got = measure.figures("memtest", log(memtest_levels()))
         self.assertEqual(got["errors"], 0)
+        self.assertLess(got["sa_worst_v"], 0.01)
 
-    def test_one_wrong_cell_and_one_mask_bit(self):
-        found = memtest_levels()
-        found["complement_sa_r9_c4"] = VDD - found["complement_sa_r9_c4"]
-        found["checker_resp_11"] = VDD
-        got = measure.figures("memtest", log(found))
-        self.assertEqual(got["errors"], 2)
-        self.assertAlmostEqual(got["sa_worst_v"], VDD, places=6)
-
-    def test_missing_or_nan_valid_counts_every_cell_and_still_checks_ready(self):
-        for name in ("checker", "complement"):
+    def test_wrong_cells_each_background_and_the_worst_either_order(self):
+        for first, second in ((0.7, 0.9), (0.9, 0.7)):
             found = memtest_levels()
-            found[f"{name}_ready"] = 0.01
-            self.assertEqual(measure.figures("memtest", log(found, drop={f"{name}_tv"}))["errors"], ROWS * COLUMNS + 1)
-            found[f"{name}_tv"] = math.nan
-            self.assertEqual(measure.figures("memtest", log(found))["errors"], ROWS * COLUMNS + 1)
+            # cell (9, 4) of the complement and (2, 6) of the checker read on the wrong side, first and second volts
+            # from the level they should hold
+            for name, bg, row, c, off in (("complement", 1, 9, 4, first), ("checker", 0, 2, 6, second)):
+                found[f"{name}_sa_r{row}_c{c}"] = VDD - off if expected_cell(bg, row, c) else off
+            got = measure.figures("memtest", log(found))
+            self.assertEqual(got["errors"], 2)
+            self.assertAlmostEqual(got["sa_worst_v"], 0.9, places=6)
+
+    def test_missing_or_nan_level_fails(self):
+        for name in ("checker_sa_r0_c0", "complement_sa_r15_c15"):
+            with self.assertRaises(measure.Garbled):
+                measure.figures("memtest", log(memtest_levels(), drop={name}))
+            found = memtest_levels()
+            found[name] = math.nan
+            with self.assertRaises(measure.Garbled):
+                measure.figures("memtest", log(found))
 
 
 class Garbled(unittest.TestCase):

@@ -59,12 +59,6 @@ class Plan(unittest.TestCase):
             if k + 1 < len(edges):
                 self.assertLess(rise, edges[k + 1], f"{challenges[k].name} answered after the next start")
 
-    def test_memtest_on_rtl(self):
-        accepted, rises, edges = play("memtest")
-        self.assertEqual(accepted, [1, 1])
-        self.assertEqual(len(rises), 2)
-        self.assertLess(rises[0], edges[1])
-
     def test_wakeup_held_start_answers_twice(self):
         _, rises, edges = play("wakeup")
         _, end = plan.schedule("wakeup")

@@ -332,7 +332,12 @@ Written down plainly, with their reasons:
 - memtest runs on nominal devices (its row has no samples) and judges writes and reads, not the power-up: its deck
   starts with vddv up and each cell holding the complement of the first selftest's background, held at the operating
   point as in the statistics decks, so that the first selftest flips every cell one way and the second every cell
-  back (design review D9). (From a power-up, 256 symmetric cells needed a tilted latch each:
+  back (design review D9). It runs the core behind its header, not the full macro: its controls come through the
+  controller's output pin cells in the controller's order of events, held to the RTL half cycle by half cycle over
+  both selftests (tests/test_memtest_timing.py), and its sense outputs are loaded by the controller's input pins. On
+  the full macro a run took up to 16.6 minutes (notes/memtest-run-length.md). The controller's selftest mask is
+  therefore checked by the RTL and netlist benches (tests/ctrl_tb.sv, a bad cell planted in each background), not
+  in memtest. (From a power-up, 256 symmetric cells needed a tilted latch each:
   notes/array-op-convergence.md.)
 - The other full-macro decks hold only vddv at 0 V for the operating point; the unpowered array sits at 0 V by
   itself and powers up into the state its mismatch gives.
@@ -422,7 +427,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv) and the sweeps' bench (sweep_tb.sv) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; ci_bench_times.py prints each bench's runs and minutes at the end of CI |
-| benches/ | ngspice decks; make_decks.py writes challenge, wakeup and memtest from knotrow_plan.py, knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
+| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
