@@ -498,6 +498,7 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
    * - D12
      - minor
      - The statistics decks' fine-step window ends 3.3 ns after the wordlines rise, while a near-balanced pair
-       regenerates for up to 6.5 ns (fs_hot). ber with the fight's window held to the wordlines' fall, on the ber
-       bench's 16 seeds, against the CI run's bits.
-     - make statistics-window (benches/compare_bits.py); result in README.md
+       regenerates for up to 6.5 ns (fs_hot). Shown: ber with the fight's window held to the wordlines' fall, on
+       the ber bench's 16 seeds, gave the same cell levels as the CI run of 293777c, 0 of 1,536 apart; the window
+       is kept.
+     - make statistics-window (benches/compare_bits.py, tests/test_compare_bits.py); README.md

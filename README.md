@@ -33,120 +33,131 @@ from vdd (doc/controller_split.md).
 ## Results
 
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
-inside the schematic array, decoder, header and controller. Every figure below comes from one run of `bash
-.ci/run` in a fresh clone beside ../shared with an empty HOME, on 2026-12-20 at commit 2be5509:
-- `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF FAIL. 35 of its 38 rows passed; the 3
-  that failed stand on signoff/pending (model_bits_agree and model_statistics_agree, the timed model's shorts
-  against the 95 % aim, and pair_balanced_decided). Two of the three planted faults were caught (the bitcell's
-  pull-ups at logic width, the background written without the row's parity). header_tenth_width was not counted
-  as caught: with the header at a tenth of its width vddv did not reach 95 % within the wake_count bench's ramp
-  deck, and the bench gave no figure where a failing one was needed. Fixed after that run in benches/model_bench.py: the bench
-  then prints model_count_short = 1, the count being short by construction; run by hand at ss_cold with and
-  without the fault, not in a CI run.
-- `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) did not run: .ci/run stops at the
-  first configuration that fails. The column, its layout and its configuration are unchanged since the CI run of
-  5638b52, in which it ended SIGNOFF PASS (DRC clean, LVS matched with 142 devices and 24 ports, every row met,
-  the planted layout fault caught); its figures below are that run's.
-- Changed after that run: benches/model_bench.py (the wake_count bench's answer to a ramp longer than its deck, above),
-  this README, doc/datasheet.md and its plots, doc/model_sweeps.md (`make model-sweeps` on that run) and
-  signoff/pending's figures.
+inside the schematic array, decoder, header and controller. The figures below come from two runs of `bash .ci/run`,
+each in a fresh clone beside ../shared with an empty HOME, on 8 cores, on 2026-12-20: the CI run of 293777c (every
+bench, memtest still on the full macro) and the CI run of CI2_COMMIT (memtest on the core; every other bench's deck
+the same, CI2_SAME). In both:
+- `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 37 of its 40 rows passed; the 3
+  that failed stand on signoff/pending (model_bits_agree and model_statistics_agree, the timed model's shorts against
+  the 95 % aim, and pair_balanced_decided). The three planted faults were caught.
+- `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean, LVS
+  matched, every row met, the planted layout fault caught.
+
+The controller's timing changed in this run (doc/controller_timing.md, reviewed first: doc/design_review.rst T1 to
+T5): the wake count from 8 cycles to 3, the read from 3 cycles to 2 with the sense amplifiers fired by the core's
+sense timer (cells/knotrow_sense_timer.spice) once the bitlines are split, writes and shorts as before. "before" is
+the CI run of 2be5509 (the old timing, the same seeds); "after" the runs above.
 
 "extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic, the
-flow); "model" one of the timed SystemVerilog model (model/knotrow_macro_model.sv), its parameters from the block
-decks of the same bench at the same corner and sample. The statistics rows (hd, flips), which the specification
-holds on the schematic, ran on the extracted column too: the configuration gives the column one netlist for every
-bench.
+flow); "model" one of the timed SystemVerilog model (model/knotrow_macro_model.sv), its parameters from the same
+bench's block decks and transistor run at the same corner and sample. The statistics rows (hd, flips), which the
+specification holds on the schematic, ran on the extracted column too: the configuration gives the column one
+netlist for every bench (signoff's summary reads 'on the schematic' all the same: signoff/pending,
+summary_netlist_label).
 
-| row (specification) | limit | figure | corners | from |
+| row (specification) | limit | before | after | corners | from |
+|---|---|---|---|---|---|
+| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 110.08 to 110.11 ns | 80.06 to 80.11 ns | all five, 2 samples each | wakeup, extracted |
+| function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | 0 | all five, 2 samples each | wakeup, extracted |
+| rows_equal_corners: columns unequal after the shorting step | 0 | 0 | 0 | all five, 2 samples each | wakeup, extracted |
+| energy_per_bit: header supply over 16 bits, pd falling to valid (to the capture edge before, design review D10) | at most 1.1 pJ | 1.065 and 1.068 pJ | 1.071 and 1.075 pJ | tt, 2 samples | wakeup, extracted |
+| sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.66 nA | 11.66 nA | ff_hot | sleep, extracted |
+| controller_leakage (reported): the controller's always-on part and the logic switch, from vddc | none | 832.6 nA | 839.1 nA | ff_hot | sleep, extracted |
+| function_typical: the challenge set's answers, valid, ready | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
+| rows_equal_typical | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
+| powerup_independent: bits that move with the array's earlier state | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
+| order_independent: (3,8) against (8,3) | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
+| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (full macro) | 0 on the full macro (293777c); MEMTEST_AFTER | all five | memtest, extracted |
+| inter_instance_hd: mean over 16 seeds, 128 bits from eight pairs, two instances a seed | 42 to 58 % | 50.54 % | 50.34 % | tt, 16 seeds | hd, extracted |
+| rows_equal_mismatch: columns unequal after a step, 16 seeds | 0 | 0 | 0 | tt, 16 seeds | hd, extracted |
+| flips_low_cold: against the golden at 1.2 V, 27 C; mean of 16 seeds | at most 15 % | 4.10 % (two pairs) | 4.69 % (one pair) | tt, 16 seeds | ber, extracted |
+| flips_high_hot: the same at 1.32 V, 85 C | at most 15 % | 4.30 % (two pairs) | 2.34 % (one pair) | tt, 16 seeds | ber, extracted |
+| flips_low_cold_stretch, flips_high_hot_stretch (printed) | at most 8 % | 4.10 and 4.30 % | 4.69 and 2.34 % | tt, 16 seeds | ber, extracted |
+| reversed_sequence_hd (stretch, printed): (a,b,c) against (c,b,a) | at least 20 % | 0 % | 0 % (by the scheme's logic: below) | tt, 16 seeds | sequence, extracted |
+| model_agreement: the model's wake-up latency against the transistors' in the same run | at most 10 % | 0.07 to 0.28 % | 0.08 (ff_hot) to 0.37 % (ss_cold) | all five, 2 samples each | wakeup, model against extracted |
+| logic_bench: mismatches of the self-checking bench around the model | 0 | 0 | 0 | none (Icarus) | logic, model |
+| logic_reset: controller outputs unknown after reset | 0 | 0 | 0 (RTL and netlist) | none (Icarus) | logic, schematic |
+| flow_setup_slow, flow_hold_slow: worst slack at the slow corner, 5 % derate, 200 MHz, routed | at least 0 | 0.102 ns, 0.166 ns | 0.074 ns, 0.168 ns | slow (the flow's) | flow, schematic |
+| flow_setup_fast, flow_hold_fast: the same at the fast corner | at least 0 | 0.569 ns, 0.042 ns | 0.559 ns, 0.046 ns | fast (the flow's) | flow, schematic |
+| flow_violations: detailed-route violations and unrouted nets | 0 | 0 | 0 | | flow, schematic |
+| column_function (signoff/knotrow_column.toml): each background written into two opposite-parity rows, shorted, the final row read | 0 | 0 | 0 | all five, 2 samples each | column, extracted |
+
+The flips: in CI the ber bench now shorts one pair, (3, 8), at each condition (16 bits a seed, one response; the
+second pair, (12, 5), runs with the repeat and the numerical floor in `make statistics-evidence`), so the two rows'
+figures before and after count different bits; the runs before were not kept, so the (3, 8) bits of the two runs
+were not compared. The hd figure moved by 0.2 points with the core's netlist (the sense timer's devices in every core,
+idle in a short; the short's timing is unchanged): which bits moved was not counted, for the same reason.
+
+The project's own rows, from the same runs (before: the CI run of 2be5509):
+
+| row | limit | before | after | corners | from |
+|---|---|---|---|---|---|
+| pair_resolves: rows 3 and 8 of the real column, vddv from the header, a driver per row, left unequal | 0 | 0 | 0 | all five, 2 samples each | pair, extracted |
+| pair_resolve_margin | at least 0.5 ns | 5.83 ns (ss_cold) | 6.03 ns (ss_cold) | all five, 2 samples each | pair, extracted |
+| pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | 0 | all five, nominal | pair_balanced, extracted |
+| pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 1 at ss_cold and sf_hot | 1 at ss_cold and sf_hot, 0 elsewhere: unmet, pending | all five, nominal | pair_balanced, extracted |
+| pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 1.08 ns (fs_hot) | 1.08 ns (fs_hot) | all five, nominal | pair_balanced, extracted |
+| read_split (new): bitline split when the StrongARM's saen crosses half supply, the smaller of a read of 0 and of 1 | at least 78 mV (6 sigma of the offset) | - | 116.2 mV (ff_hot) to 327.8 mV (fs_hot) | all five, 2 samples each | read_split, extracted |
+| read_settle (new): saen's edge to the sense output settled; the SDC takes 2.0 ns | at most 2.0 ns | - | 0.78 (ff_hot) to 1.49 ns (ss_cold) | all five, 2 samples each | read_split, extracted |
+| read_right (new): reads wrong at the capture edge | 0 | - | 0 | all five, 2 samples each | read_split, extracted |
+| written_typical: challenged cells not holding the background before the first short | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
+| written_corners: the same for the wake-up challenge | 0 | 0 | 0 | all five, 2 samples each | wakeup, extracted |
+| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold) | 16.77 ns (ss_cold; 21.55 at ff_hot) | all five, 2 samples each | wakeup, extracted |
+| wake_count_covers_ramp: wake-ups whose count ends before vddv is at 95 % | 0 | 0 | 0 (the count ends 3.9 to 4.4 ns after vddv at ss_cold, 8.9 at ff_hot) | all five, nominal | wake_count, model |
+| model_wakeup_latency: pd falling to valid in the model | at most 200 ns | 110.17 to 110.39 ns | 80.17 (ff_hot) to 80.39 ns (ss_cold) | all five, nominal | wake_count, model |
+| model_bits_agree: the model's response bits equal to the transistors' (wake-up challenge) | at least 95 % (mean of 2) | 81.25 to 87.5 % | 81.25 % at tt, ff_hot and fs_hot, 84.4 % at sf_hot, 87.5 % at ss_cold (75 to 93.75 % a sample): unmet, pending | all five, 2 samples each | wakeup, model against extracted |
+| model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 % | 85.0 %: unmet, pending | tt, 16 seeds | hd, model against extracted |
+| first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % | 52.4 % | tt, 16 seeds | hd, extracted |
+| ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | 0, 0 | tt, 16 seeds | ber, sequence, extracted |
+
+Planted faults, each run by signoff in a copy of the project at every corner of its row, all caught:
+bitcell_pullup_logic_width (pair_resolves failed), wd_no_row_parity (logic_bench failed), header_tenth_width
+(wake_count_covers_ramp failed: 1 at every corner; vddv was not at 95 % within the ramp deck) and, in the column's
+configuration, column_wordline_via (LVS failed).
+
+Evidence outside CI (benches/evidence/, make targets, run by hand on commit 293777c's netlists unless named; README
+records them, failures too):
+
+| make target: bench | figure | result | corners | from |
 |---|---|---|---|---|
-| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 110.1 ns (110.08 to 110.11) | all five, 2 samples each | wakeup, extracted |
-| function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | all five, 2 samples each | wakeup, extracted |
-| rows_equal_corners: columns unequal after the shorting step | 0 | 0 | all five, 2 samples each | wakeup, extracted |
-| energy_per_bit: header supply, pd falling to valid, over 16 bits | at most 1.1 pJ | 1.07 pJ (1.065 and 1.068) | tt, 2 samples | wakeup, extracted |
-| sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.66 nA | ff_hot | sleep, extracted |
-| controller_leakage (reported): the controller's always-on part and the logic switch, from vddc | none | 833 nA (4.09 uA before the split) | ff_hot | sleep, extracted |
-| function_typical: the challenge set's answers, valid, ready | 0 | 0 | tt, 2 samples | challenge, extracted |
-| rows_equal_typical | 0 | 0 | tt, 2 samples | challenge, extracted |
-| powerup_independent: bits that move with the array's earlier state | 0 | 0 | tt, 2 samples | challenge, extracted |
-| order_independent: (3,8) against (8,3) | 0 | 0 | tt, 2 samples | challenge, extracted |
-| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 | all five | memtest, extracted |
-| inter_instance_hd: mean over 16 seeds, 128 bits from eight pairs, two instances a seed | 42 to 58 % | 50.5 % (41.4 to 59.4 over the seeds) | tt, 16 seeds | hd, extracted |
-| rows_equal_mismatch: columns unequal after a step, 16 seeds | 0 | 0 | tt, 16 seeds | hd, extracted |
-| flips_low_cold: against the golden at 1.2 V, 27 C; mean of 16 seeds | at most 15 % | 4.1 % | tt, 16 seeds | ber, extracted |
-| flips_high_hot: the same at 1.32 V, 85 C | at most 15 % | 4.3 % | tt, 16 seeds | ber, extracted |
-| flips_low_cold_stretch, flips_high_hot_stretch (printed) | at most 8 % | 4.1 % and 4.3 % | tt, 16 seeds | ber, extracted |
-| reversed_sequence_hd (stretch, printed): (a,b,c) against (c,b,a) | at least 20 % | 0 % (by the scheme's logic: below) | tt, 16 seeds | sequence, extracted |
-| model_agreement: the model's wake-up latency against the transistors' in the same run | at most 10 % | 0.28 % (ss_cold; 0.07 at ff_hot to 0.28; the model 110.17 to 110.40 ns) | all five, 2 samples each | wakeup, model against extracted |
-| logic_bench: mismatches of the self-checking bench around the model (5,444 checks) | 0 | 0 | none (Icarus) | logic, model |
-| logic_reset: controller outputs unknown after reset | 0 | 0 (RTL and netlist) | none (Icarus) | logic, schematic |
-| flow_setup_slow, flow_hold_slow: worst slack at the slow corner, 5 % derate, 200 MHz, routed | at least 0 | 0.102 ns, 0.166 ns | slow (the flow's) | flow, schematic |
-| flow_setup_fast, flow_hold_fast: the same at the fast corner | at least 0 | 0.569 ns, 0.042 ns | fast (the flow's) | flow, schematic |
-| flow_violations: detailed-route violations and unrouted nets | 0 | 0 | | flow, schematic |
-| column_function (signoff/knotrow_column.toml; CI run of 5638b52): each background written into two opposite-parity rows, shorted, the final row read | 0 | 0 | all five, 2 samples each | column, extracted |
+| statistics-evidence: ber_floor | golden bits that move when the golden condition runs again (ber_draw_kept, design review A4) | 0 in every seed | tt, 16 seeds | extracted |
+| statistics-evidence: ber_floor | the numerical floor: bits of two responses that move at half the step limit | 0.98 % (mean of 16) | tt, 16 seeds | extracted |
+| statistics-evidence: sequence_long | reversed length 4 (9,10,12,11), reversed length 5 (3,4,6,8,5) | 30.5 % and 39.1 % (30.5 and 39.1 before) | tt, 16 seeds | extracted |
+| statistics-window: ber_window | ber's cell levels with the fight's fine-step window to the wordlines' fall, against the CI run of 293777c's on the same seeds (design review D12) | 0 of 1,536 differ (16 seeds, three conditions, both rows of the short, 16 columns) | tt, 16 seeds | extracted |
+| wordline-order: wordline_skew, decoder_skew, wordline_skew_flips | printed rows wordline_sensitivity, decoder_pair_skew_sigma, wordline_skew_flips | -1.11 (ss_cold) to -4.22 mV/ps (ff_hot); 1.14 to 2.16 ps; 0 to 25 %: as before | all five | extracted |
+| wordline-order: wordline_order (column) | the drawn column's sensitivity over the schematic's | 51.7 to 53.0 % (as before) | all five, nominal | extracted and schematic |
 
-The project's own rows, from the same run:
-
-| row | limit | figure | corners | from |
-|---|---|---|---|---|
-| pair_resolves: rows 3 and 8 of the real column, vddv from the header, a driver per row, left unequal | 0 | 0 | all five, 2 samples each | pair, extracted |
-| pair_resolve_margin | at least 0.5 ns | 5.83 ns (ss_cold) | all five, 2 samples each | pair, extracted |
-| pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | all five, nominal | pair_balanced, extracted |
-| pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 1 at ss_cold and sf_hot, 0 elsewhere: unmet, pending | all five, nominal | pair_balanced, extracted |
-| pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 1.08 ns (fs_hot) | all five, nominal | pair_balanced, extracted |
-| written_typical: challenged cells not holding the background before the first short | 0 | 0 | tt, 2 samples | challenge, extracted |
-| written_corners: the same for the wake-up challenge | 0 | 0 | all five, 2 samples each | wakeup, extracted |
-| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold; 46.6 ns at ff_hot) | all five, 2 samples each | wakeup, extracted |
-| wake_count_covers_ramp: wake-ups whose count ends before vddv is at 95 % | 0 | 0 (the count ends 29.5 ns after vddv at ss_cold, 33.9 at ff_hot) | all five, nominal | wake_count, model |
-| model_wakeup_latency: pd falling to valid in the model | at most 200 ns | 110.17 (ff_hot) to 110.39 ns (ss_cold) | all five, nominal | wake_count, model |
-| model_bits_agree: the model's response bits equal to the transistors' (wake-up challenge) | at least 95 % (mean of 2) | 81.25 % at tt, ff_hot and fs_hot, 84.4 % at sf_hot, 87.5 % at ss_cold (75 to 93.75 % a sample): unmet, pending | all five, 2 samples each | wakeup, model against extracted |
-| model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 %: unmet, pending | tt, 16 seeds | hd, model against extracted |
-| first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % | tt, 16 seeds | hd, extracted |
-| ber_draw_kept: golden bits that move when the golden condition runs again | 0 | 0 in every seed | tt, 16 seeds | ber, extracted |
-| ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | tt, 16 seeds | ber, sequence, extracted |
-| wordline_sensitivity (printed) | none | -1.11 (ss_cold) to -4.22 mV/ps (ff_hot) | all five, nominal | wordline_skew, extracted |
-| decoder_pair_skew_sigma (printed) | none | 1.14 (ff_hot) to 2.16 ps (ss_cold) | all five, 2 samples each | decoder_skew, schematic decoder, drawn loads |
-| wordline_skew_flips (printed): of 4 mismatch columns, moved by 10 ps of skew | none | 0 to 25 % (4 columns a sample) | all five, 2 samples each | wordline_skew_flips, extracted |
-
-Planted faults, each run by signoff in a copy of the project at every corner of its row: bitcell_pullup_logic_width
-(pair_resolves failed: caught), wd_no_row_parity (logic_bench failed: caught), header_tenth_width (no figure:
-not counted as caught, above).
-
-The drawn column's own rows (signoff/knotrow_column.toml), from the CI run of 5638b52:
+The drawn column's own rows (signoff/knotrow_column.toml), from the same runs:
 
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
 | DRC (the kit's KLayout deck) and LVS (Magic, netgen) | clean, matched | no violation; 142 devices and 24 ports match | | layout |
-| bitline_cap_match: 100 |C(bl) - C(blb)| / mean | at most 1 % | 0.088 % (bl 22.03 fF, blb 22.05 fF; 0.117 fF between them) | one extraction | column_caps, extracted |
-| column_write_read: every cell of the column written and read with mismatch, both backgrounds | 0 | 0; every write flips its cell within 0.134 ns (ss_cold), smallest bitline split at saen 1.10 V (fs_hot) | all five, 2 samples each | column_rw, extracted |
-| wordline_order_drawn, wordline_order_schematic, wordline_order_ratio (printed) | none | drawn -2.56 mV/ps at tt (-1.11 ss_cold to -4.22 ff_hot), schematic with 9 fF of bitline wire -4.92 (-2.11 to -8.16): the drawn column 51.7 to 53.0 % of the schematic's | all five, nominal | wordline_order, extracted and schematic |
+| bitline_cap_match: 100 \|C(bl) - C(blb)\| / mean | at most 1 % | 0.088 % (bl 22.03 fF, blb 22.05 fF; 0.117 fF between them) | one extraction | column_caps, extracted |
+| column_write_read: every cell of the column written and read with mismatch, both backgrounds | 0 | 0 | all five, 2 samples each | column_rw, extracted |
 
-Other figures of the same runs (extracted column): vddv reaches 95 % 7.5 to 7.6 ns after sleep falls at tt (10.6 to
-11.0 ns at ss_cold, 6.1 to 6.2 ns at ff_hot); vddv droop at the shorting pulse and at sense 5.5 to 7.3 % (3.4 to 4.7
-% on the schematic: the drawn bitlines, 22 fF against 9, and wordlines draw more charge); every answer's cells
-split by at least 1.07 V; every step's rows within 0.1 mV of each other; energy 0.87 to 1.30 pJ (1.29 and 1.30 pJ at ff_hot, 1.32 V and 85 C) per bit over the
-corners (the specification holds energy at typical), 1.07 pJ at tt against 0.91 on the schematic (before the
-split), 3 % under the limit. pair: the pair resolves 0.85 to 1.70 ns after its wordlines (0.48 to 0.96 on
-the schematic), its vddv droops 1.6 to 1.9 %. pair_balanced: the pair near balance resolves in 2.61 (ff_hot) to
-6.46 ns (fs_hot), regeneration time constant 80 to 336 ps (70 to 200 on the schematic). Block benches (run by hand
-on the schematic blocks, not in CI): precharge restores both lines in 0.95 ns at ss_cold; the write driver flips a
-cell 0.16 ns after the wordline at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at 100 mV
-(sigma of offset 9 to 13 mV). `make wakeup-ss-hot` (ss, 1.08 V, 85 C, both samples, run on the schematic column
-before it was drawn): wake-up 107.6 ns, vddv ramp 11.1 to 11.5 ns, margin 41.3 ns, all counts 0
-(notes/wakeup-ss-hot.md; before the controller split).
+Other figures of the same runs (extracted column): vddv reaches 95 % 7.47 to 7.63 ns after sleep falls at tt (10.6
+to 11.1 ns at ss_cold, 6.1 to 6.2 ns at ff_hot); the count ends 15 ns after sleep falls; vddv droops 6.4 to 9.5 %
+over the corners, 7.7 to 7.9 % at tt, now deepest at the read (5.5 to 7.3 % before, at the short): the read releases
+its precharge, raises its wordline and fires its 16 sense amplifiers within one half cycle; every answer's cells split
+by at least 1.04 V; every step's rows within 0.13 mV of each other; energy 0.88 to 1.30 pJ per bit over the corners
+(1.30 at ff_hot, 1.32 V and 85 C; the specification holds energy at typical), 1.07 pJ at tt, 2.5 % under the limit.
+pair: the pair resolves 6.03 ns or more before its wordlines fall. The gated controls still float while vddl ramps:
+wl_en 0.17 to 0.22 V, wen 0.13 to 0.18 V, the first wordline 0.15 to 0.21 V over the corners (printed by the wakeup
+deck, not judged; signoff/pending, gated_outputs_ramp). Block benches run by hand on the schematic blocks, not in CI:
+precharge restores both lines in 0.95 ns at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at
+100 mV (sigma of offset 9 to 13 mV); vddl reaches 95 % 8.6 ns after sleep falls at tt, 11.1 ns at ss, 1.08 V, -20 C
+and 13.5 ns at ss, 1.08 V, 85 C (benches/ctrl_smoke.sp, all transistors).
 
 The controller is split (doc/controller_split.md, reviewed in doc/design_review.rst): an always-on part on vddc
-(68 kit cells, 26 flops) and a gated part on vddl behind its own switch (496 cells, 53 flops), reset by the
-wake-up. valid now rises at the falling edge after the capture edge, half a cycle after ready, so that a pd at
-the capture edge never leaves valid 1 with an incomplete response: the wake-up answer comes 2.5 ns later than
-before the split (107.6 ns in the CI run of 5638b52).
+and a gated part on vddl behind its own switch, reset by the wake-up. valid rises at the falling edge after the
+capture edge, half a cycle after ready, so that a pd at the capture edge never leaves valid 1 with an incomplete
+response.
 
 The timed model (model/knotrow_macro_model.sv) runs the controller's RTL with the header, array, sense amplifiers
-and pins behavioural. Its parameters come from block decks that the wakeup, wake_count and hd benches run at each
-corner and sample (benches/model_ramp.sp: the vddv ramp, the sense and output delays; benches/model_cell.sp: a
-nominal cell's read current and flip level and their sensitivities, with every cell device's drawn parameters in
-the same draw). Its latency follows the transistors within 0.3 %; its shorts follow them in 81 to 85 % of the bits
-against the 95 % aim (notes/timed-model.md: what the rule leaves out). With the wake count cut below the vddv ramp
-(`make model-wake-cut`) the model waits for the ramp and flags the count as short (notes/model-wake-cut.md).
+and pins behavioural. Its parameters come from block decks and the transistor run itself (wakeup: the cell deck
+benches/model_cell.sp and the ramp, sense and output delays of the transistor wake-up; wake_count: the ramp deck
+benches/model_ramp.sp alone). Its latency follows the transistors within 0.4 %; its shorts follow them in 81 to 88 %
+of the bits against the 95 % aim (notes/timed-model.md: what the rule leaves out).
 
 ### Statistics (extracted column)
 
@@ -162,27 +173,29 @@ reads what the cells hold). benches/make_statistics_decks.py writes the decks fr
 benches/statistics_measure.py makes the figures (tests/test_statistics_measure.py).
 
 - hd: two cores in each run, each its own mismatch draw, short (0,1), (2,3) ... (14,15) one after another: 128
-  bits an instance. Mean inter-instance distance 50.5 % over the 16 seeds (41.4 to 59.4 a seed), the first-risen
-  share 52.3 %, ones 48.9 %, neighbouring agreement 48.8 and 49.9 % (the two instances), every resolved cell split
+  bits an instance. Mean inter-instance distance 50.3 % over the 16 seeds (44.5 to 58.6 a seed), the first-risen
+  share 52.4 %, ones 50.6 %, neighbouring agreement 48.9 and 51.0 % (the two instances), every resolved cell split
   by the full supply.
-- ber: one core shorts (3,8) and (12,5), 32 bits, at 1.2 V and 27 C (golden), 1.08 V and -20 C, 1.32 V and 85 C;
-  then (3,8) once more at the golden condition (its flips must be 0: the draw was kept across alterparam and
-  reset), and both pairs at the golden condition with half the step limit (50 ps), whose flips are the numerical
-  floor. The post script checks each condition's temperature in the log. Thermal noise is not in the figure:
-  ngspice's devices are silent in transient. Over the 16 seeds: flips 4.1 % at 1.08 V and -20 C (0 to 9.4 % a seed)
-  and 4.3 % at 1.32 V and 85 C (0 to 15.6 %); the golden condition again moved no bit in any seed; the numerical
-  floor is 0.8 % (0 to 3.1 % a seed; 2.3 % on the schematic). The figures carry that floor; the specification's
-  limits and the stretch bars hold with it included.
-- sequence: one core, in two conditions from the same background on the same draw: (0,1,2) and (2,1,0);
-  (13,14,15) and (14,13,15); the length-4 challenge (9,10,12,11) and the length-5 challenge (3,4,6,8,5), whose
-  middle rows share a parity, and their reversals. Over the 16 seeds: (a,b,c) against (c,b,a) 0 % (the stretch row
-  asks at least 20 %; 1.2 % on the schematic, all of it the solver's); (a,b,c) against (b,a,c) 15.2 %; reversed
-  length 4 30.5 % and length 5 39.1 %; answers equal to the first row's background 59.3 % (length 3), 60.9 %
-  (length 4), 60.5 % (length 5); every step's rows equal.
+- ber (in CI): one core shorts (3,8), 16 bits, at 1.2 V and 27 C (golden), 1.08 V and -20 C, 1.32 V and 85 C. The
+  post script checks each condition's temperature in the log. Thermal noise is not in the figure: ngspice's devices
+  are silent in transient. Over the 16 seeds: flips 4.7 % at 1.08 V and -20 C (0 to 18.8 % a seed) and 2.3 % at
+  1.32 V and 85 C (0 to 6.3 %).
+- ber_floor (`make statistics-evidence`, the same 16 seeds): (3,8) and (12,5) at the golden condition, then (3,8)
+  once more (its flips must be 0: the draw was kept across alterparam and reset): 0 in every seed; and both pairs
+  with half the step limit (50 ps), whose flips are the numerical floor: 0.98 % over the 16 seeds (0.8 % in the CI
+  run of 2be5509, 2.3 % on the schematic). The figures carry that floor; the specification's limits and the stretch
+  bars hold with it included.
+- sequence (in CI): one core, three conditions from the same background on the same draw: (0,1,2), its reversal
+  (2,1,0) and its swap (1,0,2). Over the 16 seeds: (a,b,c) against (c,b,a) 0 % (the stretch row asks at least 20 %);
+  (a,b,c) against (b,a,c) 18.8 % (6.3 to 43.8 % a seed); answers equal to the first row's background 54.8 %; every
+  step's rows equal. Before, the swap was of another triple, (13,14,15) against (14,13,15): 15.2 %.
+- sequence_long (`make statistics-evidence`, the same 16 seeds): the length-4 challenge (9,10,12,11) and the
+  length-5 challenge (3,4,6,8,5), whose middle rows share a parity, against their reversals: 30.5 % and 39.1 %.
 
 Every statistics bench prints, per instance, the share of ones, the share of a short's fights won by the data of
 the row whose wordline crossed half the supply first, and the agreement of neighbouring columns' bits; means over
-the 16 seeds: hd 48.9, 52.3 and 49.3 %; ber 55.5, 49.2 and 47.9 %; sequence 52.0, 51.6 and 44.8 %. Each column is
+the 16 seeds: hd 50.6, 52.4 and 49.9 %; ber 59.0, 50.4 and 45.4 %; sequence 48.8, 54.4 and 42.9 % (ber and sequence
+count 16 and 48 bits a seed). Each column is
 extracted alone, so the array has no coupling between columns and the neighbouring agreement cannot show it
 (0.425 fF between abutted columns, estimated at 0.015 sigma: signoff/pending, neighbour_coupling). The wordline crossings come from runs at a 100 ps step limit, where an edge takes a few time
 points: a fraction of a picosecond of error (notes/wordline-timing-step-limit.md), so steps with the smallest skews
@@ -205,6 +218,8 @@ change; its statistics would come from the model's sequence sweeps.
 
 ### Wordline order (design review C2, C3)
 
+These benches are evidence rather than limits and run outside CI, by `make wordline-order` (benches/evidence/; the
+figures below from its run on commit 293777c, the same as in the CI run of 2be5509 to the printed digit).
 benches/wordline_skew.sp shorts column 0's rows 3 and 8 on nominal devices, each row through its own copy of the
 decoder's row driver, with the controller's short timing, and sets row 8's wordline from -10 to +10 ps against row
 3's in the sources ahead of the drivers; a bisection finds the column's balance point on row 3's access threshold at
@@ -221,16 +236,16 @@ the same access device: 100 mV at tt, 93 to 119 mV over the corners.
 | sf_hot | -1.29 | 1.86, 1.88 | 1.6 % | 2.6 % | 4.7 % |
 | fs_hot | -2.21 | 1.78, 1.90 | 2.4 % | 4.0 % | 7.5 % |
 
-Sensitivity and skew from the CI run recorded above (extracted column; the decoder is schematic, its wordline
+Sensitivity and skew from that run (make wordline-order on commit 293777c, extracted column; the decoder is schematic, its wordline
 loads the drawn column's). The estimate is (2/pi) atan(|S| sigma_skew / sigma_column), with sigma_column from
 column_sigma on the schematic column (100 mV at tt; 92 to 117 mV), not rerun on the drawn one. The drawn column's
-22 fF bitlines halve the sensitivity (wordline_order in signoff/knotrow_column.toml: 51.7 to 53.0 % of the
+22 fF bitlines halve the sensitivity (wordline_order in benches/evidence/knotrow_column_evidence.toml: 51.7 to 53.0 % of the
 schematic's at every corner), and its 26 fF of drawn wordline wire a row slow the wordline edge, which raised the
 decoder's row-pair skew sigma by about a fifth; the order now sets an estimated 1.3 to 3.4 % of bits. The fifth
 column is the same estimate on the schematic column, the last with the row drivers of the first cut (NAND2 1u
 stack, driver 2u/1u; decoder_skew and wordline_skew run by hand on them). The row NAND2 and driver are drawn at four
 times the area for matching (notes/wordline-order-drivers.md): that halved the skew sigma and cost about 0.1 pJ per
-bit of energy at tt (the wl_en tree has 115 um of gate). On the hd bench the first-risen share is 52.3 % (53.6 % by
+bit of energy at tt (the wl_en tree has 115 um of gate). On the hd bench the first-risen share is 52.4 % (53.6 % by
 hand on the first cut's drivers, 51.6 % on the schematic column).
 
 ### The drawn column

@@ -265,9 +265,11 @@ energy and leakage.
 
 start with selftest = 1 writes the checkerboard of chal_bg into all 256 cells (same-parity row pairs (0, 2), (1, 3)
 ... (13, 15)), reads the 16 rows and compares each bit with it: response bit c is 1 when column c read wrong in any
-row; all 0 is a pass. The array is left holding the checkerboard, which a later challenge overwrites. memtest runs
-selftest with both backgrounds at the five corners: row write_read 0 wrong bits, sense outputs within 32 mV of
-their rails (31.5 mV at worst; CI run of commit 2be5509, extracted column).
+row; all 0 is a pass. The array is left holding the checkerboard, which a later challenge overwrites. It takes 49
+cycles after the accepting edge (245 ns at 200 MHz). memtest runs the selftest's writes and reads of both
+backgrounds on the core behind its header, in the controller's order of events, at the five corners, every cell
+starting opposite to the first background: MEMTEST_FIGURES. The mask logic itself is checked in the RTL and netlist
+benches (tests/ctrl_tb.sv: a bad cell in each background shows in its column's bit).
 
 ## Operating conditions
 
