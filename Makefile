@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw clean
 
 all: ctrl osdi layout
 
@@ -79,6 +79,11 @@ statistics-window: ctrl osdi layout
 wordline-order: ctrl osdi layout
 	signoff sim $(EVIDENCE) wordline_skew wordline_skew_flips decoder_skew --out build/signoff/wordline_order
 	signoff sim benches/evidence/knotrow_column_evidence.toml wordline_order --out build/signoff/wordline_order_column
+
+# Every cell of the drawn column written and read with mismatch, both backgrounds, at the controller's timing, at every
+# corner (column_rw; design review C4), on the column alone as its configuration simulates it.
+column-rw: layout
+	signoff sim benches/evidence/knotrow_column_evidence.toml column_rw --out build/signoff/column_rw
 
 # The datasheet's plots in doc/ (committed), from a sign-off run's own outputs: make plots [RUN=folder] [LABEL="CI run
 # of commit X"] [WORDLINE_RUN=folder] WORDLINE_LABEL="make wordline-order on commit X". RUN defaults to

@@ -35,8 +35,8 @@ from vdd (doc/controller_split.md).
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
 inside the schematic array, decoder, header and controller. The figures below come from two runs of `bash .ci/run`,
 each in a fresh clone beside ../shared with an empty HOME, on 8 cores, on 2026-12-20: the CI run of 293777c (every
-bench, memtest still on the full macro) and the CI run of CI2_COMMIT (memtest on the core; every other bench's deck
-the same, CI2_SAME). In both:
+bench, memtest still on the full macro) and the CI run of f893f0e (memtest on the core; every other bench's deck
+the same, and every figure of theirs the same to the printed digit as in the first). In both:
 - `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 37 of its 40 rows passed; the 3
   that failed stand on signoff/pending (model_bits_agree and model_statistics_agree, the timed model's shorts against
   the 95 % aim, and pair_balanced_decided). The three planted faults were caught.
@@ -67,7 +67,7 @@ summary_netlist_label).
 | rows_equal_typical | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
 | powerup_independent: bits that move with the array's earlier state | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
 | order_independent: (3,8) against (8,3) | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
-| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (full macro) | 0 on the full macro (293777c); MEMTEST_AFTER | all five | memtest, extracted |
+| write_read: both backgrounds on all 256 cells, every sense output probed | 0 | 0 (full macro) | 0 on the full macro (293777c) and on the core (f893f0e); sense outputs within 31.2 mV of their rails | all five | memtest, extracted |
 | inter_instance_hd: mean over 16 seeds, 128 bits from eight pairs, two instances a seed | 42 to 58 % | 50.54 % | 50.34 % | tt, 16 seeds | hd, extracted |
 | rows_equal_mismatch: columns unequal after a step, 16 seeds | 0 | 0 | 0 | tt, 16 seeds | hd, extracted |
 | flips_low_cold: against the golden at 1.2 V, 27 C; mean of 16 seeds | at most 15 % | 4.10 % (two pairs) | 4.69 % (one pair) | tt, 16 seeds | ber, extracted |
@@ -116,7 +116,13 @@ bitcell_pullup_logic_width (pair_resolves failed), wd_no_row_parity (logic_bench
 configuration, column_wordline_via (LVS failed).
 
 Evidence outside CI (benches/evidence/, make targets, run by hand on commit 293777c's netlists unless named; README
-records them, failures too):
+records them, failures too). Of the benches whose rows are evidence rather than limits, these stay in CI because
+they fit its budget: pair (10 runs, 1.3 core-minutes), pair_balanced, wake_count, read_split and the hd bench's
+model rows; these moved to make targets: the wordline-order benches (wordline_skew, wordline_skew_flips,
+decoder_skew, the column's wordline_order), ber's repeat and floor (ber_floor), the reversed length-4 and length-5
+challenges (sequence_long) and column_rw (after the two runs above, in which it ran in CI: 14.6 core-minutes against
+the column configuration's 15); the wakeup bench's ramp deck is gone (its figures come from its own transistor run),
+the wake_count bench keeps its own.
 
 | make target: bench | figure | result | corners | from |
 |---|---|---|---|---|
@@ -133,7 +139,7 @@ The drawn column's own rows (signoff/knotrow_column.toml), from the same runs:
 |---|---|---|---|---|
 | DRC (the kit's KLayout deck) and LVS (Magic, netgen) | clean, matched | no violation; 142 devices and 24 ports match | | layout |
 | bitline_cap_match: 100 \|C(bl) - C(blb)\| / mean | at most 1 % | 0.088 % (bl 22.03 fF, blb 22.05 fF; 0.117 fF between them) | one extraction | column_caps, extracted |
-| column_write_read: every cell of the column written and read with mismatch, both backgrounds | 0 | 0 | all five, 2 samples each | column_rw, extracted |
+| column_write_read: every cell of the column written and read with mismatch, both backgrounds (in both runs above; since, `make column-rw`) | 0 | 0 | all five, 2 samples each | column_rw, extracted |
 
 Other figures of the same runs (extracted column): vddv reaches 95 % 7.47 to 7.63 ns after sleep falls at tt (10.6
 to 11.1 ns at ss_cold, 6.1 to 6.2 ns at ff_hot); the count ends 15 ns after sleep falls; vddv droops 6.4 to 9.5 %
@@ -285,47 +291,57 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
-The CI run recorded above stopped after the macro's configuration, 94.7 minutes in (its rows 89 minutes, its faults 5;
-.ci/run's CPU total is printed only at its end, so the core-minutes here are the runs' sums); the column's
-configuration took 8.8 minutes in the CI run of 5638b52. Each run's wall time (from its command's start to its log's
-last write),
-with eight runs sharing the cores (one core a run, so the sums are core-minutes; the flow runs on two threads),
-against the CI run of 5638b52:
+The CI run of f893f0e: 44 minutes wall and 321.7 core-minutes of CPU (.ci/run's own count, the simulations
+included), on 8 cores; the macro's configuration 40 min 14 s, the column's 3 min 36 s. The CI run of 293777c (memtest
+on the full macro): 45 minutes and 333.0 core-minutes. Before this step (CI run of bb1177d): 96 minutes and 686.7.
+.ci/run prints each bench's and fault's runs at its end (scripts/ci_bench_times.py: a run's wall time from its
+command line's file to its folder's last write; one core a run, so the sums are core-minutes; the flow runs on two
+threads). The 2-core estimate is core-minutes / 2: runs side by side slow each other by 15 to 25 % whether two or
+eight share the machine (shared/notes, measured here).
 
-| bench | runs | minutes a run | core-minutes | in the run of 5638b52 |
-|---|---|---|---|---|
-| sequence | 16 | 8.7 to 10.7 | 154.0 | 145.6 |
-| memtest | 5 | 27.6 to 30.3 | 143.6 | 136.3 |
-| hd (with the model's part) | 16 | 6.9 to 8.0 | 120.4 | 113.7 |
-| ber | 16 | 5.8 to 6.3 | 98.1 | 90.3 |
-| wakeup (with the model's block decks) | 10 | 8.4 to 9.3 | 87.8 | 65.2 |
-| challenge | 2 | 22.6 to 22.9 | 45.5 | 42.5 |
-| wordline_skew, wordline_skew_flips, decoder_skew | 5, 10, 10 | 0.6 to 2.3 | 29.1 | 25.3 |
-| pair_balanced, sleep, pair, logic | 5, 1, 10, 1 | up to 3.2 | 16.3 | 14.5 |
-| wake_count (new) | 5 | 1.8 to 2.2 | 10.2 | |
-| flow (new, two threads) | 1 | 4.5 | 4.5 wall | |
-| knotrow_column (CI run of 5638b52): column_rw, wordline_order, column | 10, 5, 10 | 0.8 to 4.4 | 62.9 | 62.9 |
+| bench | runs | longest run, min | core-minutes | 2-core estimate, min | budget | CI run of 293777c | before (CI run of 2be5509) |
+|---|---|---|---|---|---|---|---|
+| hd (with the model's part) | 16 | 5.7 | 73.0 | 36.5 | 100 | 82.3 | 120.4 |
+| memtest (on the core; 293777c: full macro) | 5 | 13.6 | 65.2 | 32.6 | 25 | 80.3 (16.6 a run) | 143.6 |
+| wakeup (with the model) | 10 | 4.9 | 45.3 | 22.7 | 40 | 39.3 | 87.8 |
+| sequence | 16 | 2.8 | 36.1 | 18.0 | 30 | 37.4 | 154.0 |
+| challenge | 2 | 15.7 | 30.9 | 15.5 | 16 | 27.5 (13.9 a run) | 45.5 |
+| ber | 16 | 1.7 | 25.4 | 12.7 | 25 | 23.8 | 98.1 |
+| the project's own rows: wake_count, pair_balanced, read_split, pair | 5, 5, 10, 10 | 1.5 | 14.6 | 7.3 | 20 | 13.6 | 45.4 (wordline benches, wake_count, pair, pair_balanced) |
+| sleep, logic, flow | 1, 1, 1 | 2.9 | 7.2 | 3.6 | 12 | 6.5 | about 8 |
+| faults: header_tenth_width, bitcell_pullup_logic_width, wd_no_row_parity, column_wordline_via | 7, 12, 2, 2 | 2.8 | 9.4 | 4.7 | 10 | 9.1 | about 20 |
+| the column's configuration: column_rw, column, column_caps | 10, 10, 1 | 1.8 | 21.1 | 10.6 | 15 | 20.3 | 62.9 (CI run of 5638b52) |
+| all (sums of runs) | 148 | 15.7 | 328.2 | 164.1 | 300 | 340.1 | about 790 |
 
-The macro's runs add up to 709.5 core-minutes and its faults to about 20; with the column's 62.9, about 790.
+Met: hd, wakeup in the first run (39.3; 45.3 in the second, on a busier machine), ber, the project's own rows, sleep,
+logic and flow, faults. Missed: memtest (65.2 against 25), sequence (36.1 against 30), challenge (30.9 against 16,
+and one run of 15.7 minutes against the 15 a run), the column's configuration (21.1 against 15: column_rw has since
+moved to `make column-rw`, which leaves the configuration about 5), and the whole: 321.7 core-minutes and 44 minutes
+against 300 and 40 (with column_rw out, about 305). On a 2-core machine this CI would take about 2 hours 40 minutes,
+past the 120 minutes a CI run may take. signoff/pending (ci_time) keeps it open. Where the rest goes, and what
+design change would remove it (notes/ci-budget.md):
+- hd: 256 core-shorts (16 seeds, two instances, eight shorts each: the specification's 128 bits an instance), about
+  17 s of CPU each with every run's parsing and operating point counted, nearly all of it device evaluation; no design
+  change within the specification removes it.
+- memtest: two selftests of 49 cycles, about 31,500 Newton iterations at 9,200 to 9,800 time points for 510 ns, 43
+  points a half cycle, set by the edges that the controls and the 16 columns make every half cycle, not by the step
+  limit. Writes and reads of 1.5 cycles (the addresses and wd on falling-edge registers, doc/controller_timing.md)
+  would take each selftest from 49 cycles to 37.
+- challenge: 102 cycles of the full macro, 36 of them the set's 12 shorts of 3 cycles. A 2-cycle short needs the
+  pair near balance to resolve faster: with the drawn 22 fF bitlines it takes 6.46 ns of the 7.5 ns pulse at fs_hot
+  (pair_balanced_margin 1.08 ns); bitlines ended at the sense amplifier's inputs and spaced from the straps (design
+  review D3, about 13 fF) are the change that could allow it.
+- sequence: three conditions a run, each with its reset and operating point (about 25 s) and two shorts.
 
-What this step added, against the run of 5638b52: the model's block decks in each wakeup run (the ramp deck, 45 ns
-of the header and core, about 1.6 minutes, and the cell deck, 12 s), the wake_count bench (the ramp deck alone at
-five corners), the model's part of each hd run (the cell deck and the model in Icarus, under 20 s), the flow bench
-(about 3.5 minutes on two threads), the logic bench around the model (under 2 s) and the two new planted faults
-(header_tenth_width reruns wake_count at five corners; wd_no_row_parity resynthesises the controller and reruns
-the logic bench). Of the controller split, only the sleep bench's transistor count bears on the CPU. A direct-current and a
-transient measure of every cell's strengths were tried first and not kept: each took as long as the transistor
-wake-up itself (notes/timed-model.md).
-
-This still misses the aims of 30 minutes wall, 200 core-minutes and 10 minutes a run (signoff/pending, ci_time),
-and a 2-core machine would take about 6 hours. Two rows alone pass 200 core-minutes at transistor level: write_read
-(memtest at five corners, 755 ns of selftest each, about 26 minutes a run) and inter_instance_hd (16 seeds of two
-instances and eight shorts, about 27 s of CPU a core and short); with every corner, sample and case kept, what is
-left is device evaluation, 9.7 us a PSP evaluation over 2,950 (macro) to 5,500 (hd) instances, each with its own
-copies of the kit's model cards. Earlier attempts (notes/statistics-bench-cpu.md, notes/macro-bench-cpu.md): the
-clock as a digital net, memtest from a powered start, the background held by behavioural sources in place of .ic,
-save lines of 64 names, the statistics decks' step limit in windows; tried and not kept: a 1 ns step limit
-throughout, 200 ps throughout, looser vntol and abstol, the two configurations side by side.
+What this step changed: the controller's timing (every full-macro transient shorter: wakeup 215 to 165 ns,
+challenge 670 to 565 ns); memtest on the core (755 ns of full macro to 510 ns of core); ber at three conditions with
+one pair; sequence the reversed triple and its control; the wordline-order benches, ber's repeat and floor, the
+reversed length-4 and length-5 challenges and, after these runs, column_rw to make targets; the wakeup bench's ramp
+deck dropped (its model takes the ramp, sense and output delays and the cells' drawn parameters from its own
+transistor run). Earlier attempts (notes/statistics-bench-cpu.md, notes/macro-bench-cpu.md): the clock as a digital
+net, memtest from a powered start, the background held by behavioural sources in place of .ic, save lines of 64
+names, the statistics decks' step limit in windows; tried and not kept: a 1 ns step limit throughout, 200 ps
+throughout, looser vntol and abstol, the two configurations side by side.
 
 Written down plainly, with their reasons:
 - A shorting step takes 3 cycles with its wordlines up 1.5 cycles (7.5 ns), where the plan had 2 cycles and half a
@@ -416,6 +432,7 @@ Written down plainly, with their reasons:
     make statistics-window RUN=build/signoff/knotrow   # ber with the fight's fine-step window to the wordlines'
                                # fall, its bits against that sign-off run's ber bits (benches/compare_bits.py)
     make wordline-order     # the wordline-order benches at every corner, on the macro's and the column's netlists
+    make column-rw          # every cell of the drawn column written and read with mismatch, every corner
 
 The timed model, model/knotrow_macro_model.sv, is the macro for the chip's simulations: the controller's RTL with
 the header, array, sense amplifiers and pins behavioural, their timing and each cell's strengths read from a file

@@ -1,24 +1,23 @@
 # knotrow datasheet
 
 Power-gated 16 x 16 6T SRAM challenge-response PUF macro, IHP SG13G2 (sg13_lv devices). It answers one challenge
-with one 16-bit response, valid 110.08 to 110.11 ns after leaving sleep at 200 MHz (wakeup bench, CI run of commit
-2be5509, five corners, 2 samples each, extracted column; the specification's limit is 200 ns). Asleep, the gated
-core takes 11.66 nA and the always-on controller 832.6 nA at ff_hot (sleep bench, same run, all transistors,
-extracted column).
+with one 16-bit response, valid 80.06 to 80.11 ns after leaving sleep at 200 MHz (wakeup bench, five corners, 2
+samples each, extracted column; the specification's limit is 200 ns). Asleep, the gated core takes 11.66 nA and the
+always-on controller 839.1 nA at ff_hot (sleep bench, all transistors, extracted column).
 
-The figures are those of the **CI run of commit 2be5509** (README.md, Results) except where a line names another
-run: the cut wake count (`make model-wake-cut`, run by hand once on commit 1a3fa1a, before 2be5509 changed the ramp
-deck's sense check); benches/ctrl_smoke.sp, the block benches and the wake-up at ss, 1.08 V, 85 C (`make
-wakeup-ss-hot`), all by hand outside CI; the controller's sleep current before the split and the CI time (CI run of
-commit 5638b52). That run covers:
-- `signoff run signoff/knotrow.toml` (the macro): 45 rows, 38 bound and 7 printed (stretch); planted faults
-  bitcell_pullup_logic_width (circuit, for pair_resolves), header_tenth_width (circuit, slows the model's wake-up:
-  for wake_count_covers_ramp), wd_no_row_parity (logic: for logic_bench).
-  the macro's configuration ended SIGNOFF FAIL: 35 of its 38 rows passed, the 3 others stand on signoff/pending;
-  two of its three planted faults were caught; header_tenth_width gave no figure where a failing one was needed,
-  which benches/model_bench.py answers since (README.md, Results); the column's configuration did not run in it.
-- The drawn column's configuration (`signoff run signoff/knotrow_column.toml`, planted layout fault
-  column_wordline_via, LVS) is not in the figures of this run: Layout gives those of the CI run of commit 5638b52.
+The figures are those of the **CI runs of commits 293777c and f893f0e** (README.md, Results: every bench but
+memtest gave the same figures in both; memtest ran on the full macro in the first and on the core in the second)
+except where a line names another run: the evidence benches (make statistics-evidence, statistics-window,
+wordline-order, run by hand on 293777c); the cut wake count (`make model-wake-cut`, run by hand once on commit
+1a3fa1a, with the old timing); benches/ctrl_smoke.sp, benches/read_split.sp by hand while it was designed, the block
+benches and the wake-up at ss, 1.08 V, 85 C (`make wakeup-ss-hot`, old timing), all by hand outside CI. Those runs
+cover:
+- `signoff run signoff/knotrow.toml` (the macro): 40 rows, 37 passed and the 3 others on signoff/pending, and 4 stretch
+  rows printed; planted faults bitcell_pullup_logic_width (circuit, for pair_resolves), header_tenth_width (circuit,
+  slows the vddv ramp past the wake count: for wake_count_covers_ramp), wd_no_row_parity (logic: for logic_bench), all
+  caught. SIGNOFF OPEN.
+- `signoff run signoff/knotrow_column.toml` (the drawn column): DRC, LVS, its rows and the planted layout fault
+  column_wordline_via (LVS): SIGNOFF PASS.
 
 Views. "extracted column": a transistor bench on the drawn column's extraction (Magic, capacitance only), with the
 schematic decoder, header, logic switch and controller on kit cells around it (the full-macro benches run the
@@ -162,18 +161,23 @@ pd falling half a cycle before an edge and start high from then at least until E
 for a repeat challenge); A marks the rising edges after pd falls:
 
 ```
-               A1    A2    A3    A4    A5    E0    E1        E9    E10
-clk      /==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__ ~~ /==\__/==\__
-pd       ===\_______________________________________________ ~~ ____________
-sleep    ============\__________________________________________ ~~ ____________
-ready    ______________________________/=====\___________ ~~ ______/=====
-start    ___/========================================\___________ ~~ ____________
-valid    ============================================\___________ ~~ _________/==
-state    asleep            wake count      IDLE  CHECK W0
+               A1    A2    A3    A4    A5    E0    E1        E9    E10   E11
+clk      /==\__/==\__/==\__/==\__/==\__/==\__/==\__/==\__ ~~ /==\__/==\__/==\__
+pd       ===\____________________________________________ ~~ __________________
+sleep    ============\___________________________________ ~~ __________________
+ready    ______________________________/=====\___________ ~~ ______/===========
+start    ___/===================================\________ ~~ __________________
+valid    ====================================\___________ ~~ _________/========
+state    asleep            wake count  IDLE  CHECK W0
 ```
 
 sleep (internal) falls at A2 and both switches turn on. The always-on part counts A3 to A5 with the gated part
-held cleared; at A5 gated_rst_n and the isolation release and ready rises. WAKE_FIGURES From pd falling, the first
+held cleared; at A5 gated_rst_n and the isolation release and ready rises. At tt vddv reaches 95 % 7.47 to 7.63 ns
+after sleep falls and the first wordline rises 20.07 to 20.23 ns after vddv and every bitline are at 95 %; over the
+five corners the ramp is 6.08 (ff_hot) to 11.05 ns (ss_cold) and the margin at least 16.77 ns (ss_cold) (wakeup bench,
+2 samples a corner, extracted column; row wakeup_margin, at least 10 ns). vddl reaches 95 % 8.6 to 13.5 ns after
+sleep falls over tt and ss at -20 and 85 C (benches/ctrl_smoke.sp by hand, all transistors), inside the count's
+15 ns. valid before E0 is what it held before sleep. From pd falling, the first
 valid of an L-row challenge comes t(pd to A1) + (5L + 5.5) cycles plus the clock-to-output delay later: 77.5 to
 82.5 ns at 200 MHz for L = 2 (80.0 ns in the RTL bench, pd 2.5 ns before A1); L = 3 to 5 were not simulated from a
 wake-up. A pd rising in any cycle ends the
@@ -185,18 +189,18 @@ pd stepped in 50 ps across both edges, 71 times; logic).
 ## Controller timing
 
 scripts/flow.sh (the flow bench, `make flow`) takes rtl/ through the stock OpenROAD flow (ORFS, ihp-sg13g2) to a
-routed block (716 cells, 86 flops, 10,700 um2 after synthesis, 35 % utilisation) and times it at the kit's slow
+routed block (696 cells, 85 flops, 10,430 um2 after synthesis, 35 % utilisation) and times it at the kit's slow
 (1.08 V, 125 C, extracted RC + 11 %) and fast (1.32 V, -40 C, RC - 11 %) Liberty corners, 200 MHz, 5 % derate early
-and late. Flow bench, CI run of commit 2be5509 (build/signoff/knotrow/spec/flow/tt), flow view; limits (rows flow_*):
-slacks at least 0, violations 0.
+and late. Flow bench, CI runs of commits 293777c and f893f0e (build/signoff/knotrow/spec/flow/tt), flow view;
+limits (rows flow_*): slacks at least 0, violations 0.
 
 | figure | value | worst path |
 |---|---|---|
-| setup_slack_slow_ns, setup_slack_fast_ns | 0.1023, 0.5685 | v_fall (falling edge) to the valid pin |
-| hold_slack_slow_ns, hold_slack_fast_ns | 0.1656, 0.0423 | chal_rows[16] into the gated row register |
+| setup_slack_slow_ns, setup_slack_fast_ns | 0.0738, 0.5589 | v_fall (falling edge) to the valid pin |
+| hold_slack_slow_ns, hold_slack_fast_ns | 0.1682, 0.0459 | chal_rows[19] into the gated row register |
 | route_violations | 0 (no unrouted net) | - |
 
-Recovery and removal of gated_rst_n and the reset synchroniser are timed as well: at least 1.22 ns of recovery
+Recovery and removal of gated_rst_n and the reset synchroniser are timed as well: at least 1.50 ns of recovery
 slack at slow and 0.19 ns of removal slack at fast. What flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
 - clk: 5.0 ns from a sg13g2_buf_4, uncertainty 0.10 ns (set-up) and 0.05 ns (hold); every port budget counts from
   the mean arrival of clk at the macro's registers, so the chip's clock tree is balanced to them.
@@ -226,38 +230,40 @@ controller's RTL inside (every event keeps its cycle), and around it, behavioura
 A cell written, shorted or read while vddv is not up becomes X, and the whole array when sleep rises.
 
 Its parameters, one file a corner and sample (+params=FILE, format in the model's header), come from the wakeup
-bench (benches/model_bench.py wakeup), on the netlist and mismatch draw of its transistor run (the bench checks the
-draw): benches/model_ramp.sp, the header and core driven through kit pin cells, gives the vddv ramp, the sense delay
-and the output delay (kit flop, buf_2 pin, buf_1 load), and prints each cell device's drawn threshold shift,
-factuo, w and l; benches/model_cell.sp gives a nominal cell's read current and flip level at the corner and their
+bench (benches/model_bench.py wakeup), from its transistor run itself: the vddv ramp (sleep falling to vddv at
+95 %), the sense delay (saen's first rise to the slowest sense output that changes in the first read: the core's
+sense timer, the StrongARM and its latch), the output delay (a kit flop, buf_2 pin and buf_1 load beside the macro on
+a supply of their own) and each cell device's drawn threshold shift, factuo, w and l, printed after the run; the
+wake_count bench takes the same delays from benches/model_ramp.sp (the header and core driven through kit pin cells)
+alone. benches/model_cell.sp gives a nominal cell's read current and flip level at the corner and their
 sensitivities to each device's threshold (30 mV steps) and beta (15 %). Each cell's iq, iqb, fq and fqb are the
 nominal cell's moved by its devices' drawn parameters through those sensitivities, to first order. A sign-off run
 leaves them in spec/wakeup/CORNER_sample_N/params.txt.
 
 | figure (model view unless named) | value | row, limit | run |
 |---|---|---|---|
-| model_wake_ns, pd falling to valid | 110.17 (ff_hot) to 110.40 ns (ss_cold), 110.24 and 110.25 ns at tt (transistors 110.08 to 110.11) | printed | wakeup, CI run of 2be5509, five corners, 2 samples each |
-| model_error_pct, latency against the transistors | 0.07 (ff_hot) to 0.28 % (ss_cold), 0.13 and 0.15 % at tt | model_agreement, at most 10 % | same |
-| model_vddv_ramp_ns | 6.10 (ff_hot) to 10.98 ns (ss_cold), 7.46 and 7.62 ns at tt; within 0.051 ns of the transistors' (6.07 to 11.03) | printed | same |
-| model_sense_ns, model_out_ns | 0.46 (ff_hot) to 1.05 ns (ss_cold), 0.65 ns at tt; 0.17 to 0.41 ns, 0.24 and 0.25 ns at tt | printed | same |
+| model_wake_ns, pd falling to valid | 80.17 (ff_hot) to 80.40 ns (ss_cold), 80.24 and 80.25 ns at tt (transistors 80.06 to 80.11) | printed | wakeup, five corners, 2 samples each |
+| model_error_pct, latency against the transistors | 0.08 (ff_hot) to 0.37 % (ss_cold), 0.17 and 0.23 % at tt | model_agreement, at most 10 % | same |
+| model_vddv_ramp_ns | 6.08 (ff_hot) to 11.05 ns (ss_cold), 7.47 and 7.63 ns at tt; the transistors' own ramp, from the same run | printed | same |
+| model_sense_ns, model_out_ns | 0.76 (ff_hot) to 1.66 ns (ss_cold), 1.03 and 1.04 ns at tt (the sense timer included); 0.17 to 0.40 ns, 0.24 and 0.25 ns at tt | printed | same |
 | model_bits_agree_pct, response bits equal to the transistors' | 75 to 93.75 % a run; mean of the two samples 81.25 % (tt, ff_hot, fs_hot), 84.38 % (sf_hot), 87.5 % (ss_cold) | model_bits_agree, mean at least 95 % at each corner: unmet | same |
-| model_wake_margin_ns in the wakeup runs | 29.02 (ss_cold) to 33.90 ns (ff_hot) | printed | same |
-| model_agree_pct, the hd bench's 256 bits a seed | 84.52 % (mean of 16 seeds; 78.13 to 87.50 % a seed) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, CI run of 2be5509, tt, 16 seeds |
-| model_wake_ns in the wake_count runs | 110.17 (ff_hot) to 110.39 ns (ss_cold), 110.24 ns at tt | model_wakeup_latency, at most 200 ns | wake_count, CI run of 2be5509, five corners |
-| model_wake_margin_ns, vddv up to the edge that ends the count | 29.46 ns at ss_cold (model_wake_ns 110.39, ramp 10.54 ns) to 33.89 ns at ff_hot | printed | same |
+| model_wake_margin_ns in the wakeup runs | 3.95 (ss_cold) to 8.92 ns (ff_hot) | printed | same |
+| model_agree_pct, the hd bench's 256 bits a seed | 85.03 % (mean of 16 seeds; 80.86 to 87.89 % a seed) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, tt, 16 seeds |
+| model_wake_ns in the wake_count runs | 80.17 (ff_hot) to 80.39 ns (ss_cold), 80.24 ns at tt | model_wakeup_latency, at most 200 ns | wake_count, five corners |
+| model_wake_margin_ns, vddv up to the edge that ends the count | 4.44 ns at ss_cold (ramp 10.56 ns) to 8.88 ns at ff_hot | printed | same |
 | model_count_short | 0 at the five corners | wake_count_covers_ramp, at most 0 | same |
 
-With the wake count cut to 1 cycle (`make model-wake-cut`, by hand once on 1a3fa1a, tt, 2 samples) the model holds
-its clock until vddv is up and answers at 80.24 and 80.25 ns against the transistors' 75.06 and 75.07 ns, with
-model_count_short 1: it follows the ramp (notes/model-wake-cut.md). The planted header_tenth_width slows the ramp
+With the wake count cut to 1 cycle (`make model-wake-cut`, by hand once on 1a3fa1a, with the old timing's 8-cycle
+count cut, tt, 2 samples) the model held its clock until vddv was up and answered at 80.24 and 80.25 ns against the
+transistors' 75.06 and 75.07 ns, with model_count_short 1: it follows the ramp (notes/model-wake-cut.md); not rerun
+with the 3-cycle count. The planted header_tenth_width slows the ramp
 about tenfold; wake_count_covers_ramp must catch it. The logic bench (model/logic_tb.sv, row logic_bench) runs
-around the model, checking the array's cells, not the controller's wd: 5,444 checks, 0 failures (logic bench, CI run
-of commit 2be5509, logic); the planted wd_no_row_parity must fail it. The reset test (row logic_reset) is as before.
+around the model, checking the array's cells, not the controller's wd: 5,089 checks (5,444 with the old timing: the pd sweep has fewer half cycles), 0 failures (logic bench, logic); the planted wd_no_row_parity must fail it. The reset test (row logic_reset) is as before.
 
 What the model leaves out: from the fight rule, the column's own offsets (precharge, equaliser, write driver and
 sense loads on bl against blb), the bitlines' capacitances and every effect beyond first order (its bits agree
-81.25 to 87.5 % with the transistors' on the wake-up challenge, means of the two samples at each corner, and 84.52 %
-on the hd bench's bits, CI run of commit 2be5509, against the 95 % aim); noise (a short is decided the same way every time: no flips at
+81.25 to 87.5 % with the transistors' on the wake-up challenge, means of the two samples at each corner, and 85.03 %
+on the hd bench's bits, CI run of commit f893f0e, against the 95 % aim); noise (a short is decided the same way every time: no flips at
 one condition, no majority votes); the wordline order within a short; the vddl ramp; supply currents, droop,
 energy and leakage.
 
@@ -268,7 +274,8 @@ start with selftest = 1 writes the checkerboard of chal_bg into all 256 cells (s
 row; all 0 is a pass. The array is left holding the checkerboard, which a later challenge overwrites. It takes 49
 cycles after the accepting edge (245 ns at 200 MHz). memtest runs the selftest's writes and reads of both
 backgrounds on the core behind its header, in the controller's order of events, at the five corners, every cell
-starting opposite to the first background: MEMTEST_FIGURES. The mask logic itself is checked in the RTL and netlist
+starting opposite to the first background: row write_read 0 wrong bits, sense outputs within 32 mV of their
+rails (19.3 mV at ff_hot to 31.2 mV at fs_hot; CI run of commit f893f0e, extracted column). The mask logic itself is checked in the RTL and netlist
 benches (tests/ctrl_tb.sv: a bad cell in each background shows in its column's bit).
 
 ## Operating conditions
@@ -296,9 +303,10 @@ Every row of signoff/knotrow.toml, with the specification's limit, the figure at
 range where a row has samples), the bench and view, and the sign-off status ("stretch": a stretch row; "none
 (printed)": reported, not bound). Rows with no figure were not measured (What was not run).
 
-The per-corner table is regenerated from the CI run of commit 2be5509 by scripts/plots.py --table.
+The per-corner table is regenerated from the CI run of commit f893f0e by scripts/plots.py --table. The wordline-order
+rows are evidence outside CI now (make wordline-order; Wordline order).
 
-<!-- generated by scripts/plots.py --table from build/signoff/knotrow of the CI run of commit 2be5509; do not edit -->
+<!-- generated by scripts/plots.py --table from build/signoff/knotrow of the CI run of commit f893f0e; do not edit -->
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
@@ -307,45 +315,44 @@ The per-corner table is regenerated from the CI run of commit 2be5509 by scripts
 | order_independent | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | function_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
 | rows_equal_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_latency | at most 200 | ns | 110.08 to 110.10 | 110.091 to 110.095 | 110.089 to 110.092 | 110.10 to 110.11 | 110.09 to 110.10 | wakeup, extracted column | met |
+| wakeup_latency | at most 200 | ns | 80.06 to 80.10 | 80.10 to 80.11 | 80.103 to 80.105 | 80.105 to 80.111 | 80.09 to 80.10 | wakeup, extracted column | met |
 | sleep_current | at most 50 | nA |  |  | 11.66 |  |  | sleep, extracted column | met |
-| controller_leakage | none (printed) | nA |  |  | 832.6 |  |  | sleep, extracted column | measured (stretch) |
-| energy_per_bit | at most 1.1 | pJ | 1.065 to 1.068 |  |  |  |  | wakeup, extracted column | met |
+| controller_leakage | none (printed) | nA |  |  | 839.1 |  |  | sleep, extracted column | measured (stretch) |
+| energy_per_bit | at most 1.1 | pJ | 1.071 to 1.075 |  |  |  |  | wakeup, extracted column | met |
 | write_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | memtest, extracted column | met |
-| inter_instance_hd | 42 to 58 | % | 50.54 (mean of 16) |  |  |  |  | hd, extracted column | met |
+| inter_instance_hd | 42 to 58 | % | 50.34 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | rows_equal_mismatch | at most 0 |  | 0 |  |  |  |  | hd, extracted column | met |
-| flips_low_cold | at most 15 | % | 4.102 (mean of 16) |  |  |  |  | ber, extracted column | met |
-| flips_high_hot | at most 15 | % | 4.297 (mean of 16) |  |  |  |  | ber, extracted column | met |
-| flips_low_cold_stretch | at most 8 (stretch) | % | 4.102 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
-| flips_high_hot_stretch | at most 8 (stretch) | % | 4.297 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
+| flips_low_cold | at most 15 | % | 4.688 (mean of 16) |  |  |  |  | ber, extracted column | met |
+| flips_high_hot | at most 15 | % | 2.344 (mean of 16) |  |  |  |  | ber, extracted column | met |
+| flips_low_cold_stretch | at most 8 (stretch) | % | 4.688 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
+| flips_high_hot_stretch | at most 8 (stretch) | % | 2.344 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | reversed_sequence_hd | at least 20 (stretch) | % | 0 (mean of 16) |  |  |  |  | sequence, extracted column | missed (stretch) |
-| model_agreement | at most 10 | % | 0.1344 to 0.1521 | 0.2669 to 0.2841 | 0.07099 to 0.07627 | 0.1814 to 0.1816 | 0.1950 to 0.1972 | wakeup, extracted column | met |
+| model_agreement | at most 10 | % | 0.1709 to 0.2267 | 0.3552 to 0.3733 | 0.08303 to 0.08759 | 0.2385 to 0.2479 | 0.2585 to 0.2743 | wakeup, extracted column | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
-| flow_setup_slow | at least 0 | ns | 0.1023 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_slow | at least 0 | ns | 0.1656 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_setup_fast | at least 0 | ns | 0.5685 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_fast | at least 0 | ns | 0.0423 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_slow | at least 0 | ns | 0.0738 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_slow | at least 0 | ns | 0.1682 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_fast | at least 0 | ns | 0.5589 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_fast | at least 0 | ns | 0.0459 |  |  |  |  | flow, logic simulation, no transistors | met |
 | flow_violations | at most 0 |  | 0 |  |  |  |  | flow, logic simulation, no transistors | met |
 | wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, extracted column | met |
-| model_wakeup_latency | at most 200 | ns | 110.2 | 110.4 | 110.2 | 110.3 | 110.3 | wake_count, extracted column | met |
+| model_wakeup_latency | at most 200 | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 | wake_count, extracted column | met |
 | model_bits_agree | at least 95 | % | 81.25 (mean of 2) | 87.5 (mean of 2) | 81.25 (mean of 2) | 84.38 (mean of 2) | 81.25 (mean of 2) | wakeup, extracted column | missed |
 | pair_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair, extracted column | met |
-| pair_resolve_margin | at least 0.5 | ns | 6.444 to 6.447 | 5.828 to 5.829 | 6.648 to 6.662 | 5.989 to 5.992 | 6.033 to 6.123 | pair, extracted column | met |
+| pair_resolve_margin | at least 0.5 | ns | 6.568 to 6.592 | 6.031 to 6.040 | 6.739 to 6.748 | 6.145 to 6.194 | 6.338 to 6.342 | pair, extracted column | met |
 | pair_balanced_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair_balanced, extracted column | met |
 | pair_balanced_decided | at most 0 |  | 0 | 1 | 0 | 1 | 0 | pair_balanced, extracted column | missed |
 | pair_balanced_margin | at least 0.5 | ns | 3.901 | 2.741 | 4.907 | 3.595 | 1.075 | pair_balanced, extracted column | met |
+| read_split | at least 78 | mV | 214.4 to 229.9 | 263.5 to 286.9 | 116.2 to 127.4 | 234.2 to 251.8 | 305.7 to 327.8 | read_split, extracted column | met |
+| read_settle | at most 2 | ns | 0.994 to 1.004 | 1.477 to 1.492 | 0.7802 to 0.7877 | 1.278 to 1.292 | 1.261 to 1.274 | read_split, extracted column | met |
+| read_right | at most 0 |  | 0 | 0 | 0 | 0 | 0 | read_split, extracted column | met |
 | written_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | written_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_margin | at least 10 | ns | 45.08 to 45.24 | 41.79 to 42.25 | 46.46 to 46.56 | 42.70 to 43.00 | 42.41 to 42.66 | wakeup, extracted column | met |
-| first_risen_share | 45 to 55 | % | 52.32 (mean of 16) |  |  |  |  | hd, extracted column | met |
-| model_statistics_agree | at least 95 | % | 84.52 (mean of 16) |  |  |  |  | hd, extracted column | missed |
-| ber_draw_kept | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
+| wakeup_margin | at least 10 | ns | 20.07 to 20.23 | 16.77 to 17.23 | 21.44 to 21.55 | 17.69 to 18.00 | 17.39 to 17.65 | wakeup, extracted column | met |
+| first_risen_share | 45 to 55 | % | 52.37 (mean of 16) |  |  |  |  | hd, extracted column | met |
+| model_statistics_agree | at least 95 | % | 85.03 (mean of 16) |  |  |  |  | hd, extracted column | missed |
 | ber_rows_equal | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
 | sequence_rows_equal | at most 0 |  | 0 |  |  |  |  | sequence, extracted column | met |
-| wordline_sensitivity | none (printed) | mV/ps | -2.563 | -1.113 | -4.219 | -1.289 | -2.212 | wordline_skew, extracted column | measured (stretch) |
-| wordline_skew_flips | none (printed) | % | 25 | 0 to 25 | 25 | 0 to 25 | 25 | wordline_skew_flips, extracted column | measured (stretch) |
-| decoder_pair_skew_sigma | none (printed) | ps | 1.385 to 1.482 | 1.951 to 2.160 | 1.137 to 1.172 | 1.858 to 1.882 | 1.778 to 1.898 | decoder_skew, transistors, schematic | measured (stretch) |
 
 The rows' full wording is in signoff/knotrow.limits.toml and signoff/knotrow.toml; README.md (Results) gives the
 rest of what each bench printed.
@@ -354,20 +361,20 @@ rest of what each bench printed.
 
 ![wake-up latency, vddv ramp, wake-up margin and energy per bit per corner](knotrow_wakeup.png)
 
-Plot: wakeup bench, CI run of commit 2be5509, extracted column, 2 samples a corner: the latency moved 0.03 ns over
-the corners (110.08 to 110.11 ns); the vddv ramp (6.07 ns at ff_hot to 11.03 ns at ss_cold) and the bitlines'
-precharge left at least 41.79 ns before the first wordline (wakeup_margin: 10).
+Plot: wakeup bench, CI run of commit f893f0e, extracted column, 2 samples a corner: the latency moved 0.05 ns over
+the corners (80.06 to 80.11 ns); the vddv ramp (6.08 ns at ff_hot to 11.05 ns at ss_cold) and the bitlines'
+precharge left at least 16.77 ns before the first wordline (wakeup_margin: 10).
 
 | budget | figure | corner | bench, run, view |
 |---|---|---|---|
-| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.659 nA (limit 50) | ff_hot | sleep, CI run of 2be5509, extracted column |
-| controller asleep (controller_na) from vddc: always-on part, 68 kit cells of which 26 flops, about 817 nA; the logic switch off, about 15 nA | 832.6 nA (reported, no limit; 4.09 uA before the split, CI run of 5638b52) | ff_hot | sleep, CI run of 2be5509, all transistors, extracted column |
-| energy per bit (pj_per_bit): vdd through the header from pd falling to the capture edge, over 16 bits; vddc (both controller parts) apart | 1.065 and 1.068 pJ (limit 1.1); 17.0 and 17.1 pJ a response | tt | wakeup, CI run of 2be5509, extracted column |
-| the same at the other corners (printed; the specification holds energy at tt) | 0.872 (ss_cold) to 1.299 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of 2be5509, extracted column |
-| vddv droop at the short and at sense | 6.57 to 6.60 % at tt; 5.47 (ss_cold) to 7.29 % (ff_hot) over the corners | all | wakeup, CI run of 2be5509, extracted column |
-| vddl: 95 % after sleep falls; deepest dip at a clock edge; mean current idle | 8.6 ns; 63 mV (5.3 %); 187 uA at 200 MHz | tt | benches/ctrl_smoke.sp, by hand outside CI, all transistors (doc/controller_split.md) |
+| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.659 nA (limit 50) | ff_hot | sleep, CI run of f893f0e, extracted column |
+| controller asleep (controller_na) from vddc: always-on part and the logic switch off | 839.1 nA (reported, no limit; 832.6 nA with the old timing, 4.09 uA before the split) | ff_hot | sleep, CI run of f893f0e, all transistors, extracted column |
+| energy per bit (pj_per_bit): vdd through the header from pd falling to valid rising, over 16 bits; vddc (both controller parts) apart | 1.071 and 1.075 pJ (limit 1.1); 17.1 and 17.2 pJ a response (1.065 and 1.068 pJ with the old timing, integrated to the capture edge) | tt | wakeup, CI run of f893f0e, extracted column |
+| the same at the other corners (printed; the specification holds energy at tt) | 0.876 (ss_cold) to 1.304 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of f893f0e, extracted column |
+| vddv droop at the short and at the read | 7.68 to 7.85 % at tt; 6.38 (ss_cold) to 9.52 % (ff_hot) over the corners, deepest at the read, which releases its precharge, raises its wordline and fires the sense amplifiers in one half cycle (5.47 to 7.29 % with the old timing) | all | wakeup, CI run of f893f0e, extracted column |
+| vddl: 95 % after sleep falls; deepest dip at a clock edge; mean current idle | 8.6 ns (11.1 at ss, 1.08 V, -20 C; 13.5 at ss, 1.08 V, 85 C); 63 mV (5.3 %); 187 uA at 200 MHz | tt | benches/ctrl_smoke.sp, by hand outside CI, all transistors (doc/controller_split.md, doc/controller_timing.md) |
 
-The split cut the controller's sleep current from 4.09 uA to 832.6 nA; it is still 71 times the gated core's, so
+The split cut the controller's sleep current from 4.09 uA to 832.6 nA (839.1 nA now); it is still 72 times the gated core's, so
 the macro's sleep current is the always-on part's (26 kit flops at 20.7 to 25.8 nA each, the response's hold muxes);
 the 200 nA aim needs custom latches (signoff/pending, controller_na). The logic switch keeps the gated flops' clock
 charge off vddv, so vddv, its droop and pj_per_bit carry none of it. Sleep current is simulated at ff_hot only.
@@ -376,29 +383,31 @@ charge off vddv, so vddv, its droop and pj_per_bit carry none of it. Sleep curre
 
 ![inter-instance Hamming distance over 16 seeds](knotrow_hd.png)
 
-hd bench, CI run of commit 2be5509, extracted column, tt: two cores a seed, each its own mismatch draw, shorting
-(0,1), (2,3) ... (14,15), 128 bits an instance. Mean 50.5 % over the 16 seeds (41.4 to 59.4 % a seed; the
-specification's 42 to 58 % is on the mean); ones 48.9 %, first-risen share 52.3 %, neighbouring columns agreeing
-48.8 and 49.9 %; every resolved cell split by the full supply. The bench also runs the timed model on each draw: its bits agree 84.52 % with the transistors' (78.13 to 87.50 %
-a seed; model against transistors).
+hd bench, CI run of commit f893f0e, extracted column, tt: two cores a seed, each its own mismatch draw, shorting
+(0,1), (2,3) ... (14,15), 128 bits an instance. Mean 50.3 % over the 16 seeds (44.5 to 58.6 % a seed; the
+specification's 42 to 58 % is on the mean); ones 50.6 %, first-risen share 52.4 %, neighbouring columns agreeing
+48.9 and 51.0 %; every resolved cell split by the full supply. The bench also runs the timed model on each draw: its
+bits agree 85.03 % with the transistors' (80.86 to 87.89 % a seed; model against transistors).
 
 ![flips against supply and temperature](knotrow_flips.png)
 
-ber bench, CI run of commit 2be5509, extracted column: one core a seed shorts (3, 8) and (12, 5), 32 bits, at the
-golden 1.2 V and 27 C and the two other conditions, on the same draw. Flips 4.1 % at 1.08 V and -20 C (0 to 9.4 % a
-seed) and 4.3 % at 1.32 V and 85 C (0 to 15.6 %), against 15 % (on the mean) and the stretch 8 %; they carry the
-solver's floor, 0.8 % (the golden condition at half the step limit). The golden condition run again moved no bit
-(ber_draw_kept). Thermal noise is not in the figure: ngspice's devices are silent in transient.
+ber bench, CI run of commit f893f0e, extracted column: one core a seed shorts (3, 8), 16 bits, at the golden 1.2 V
+and 27 C and the two other conditions, on the same draw. Flips 4.7 % at 1.08 V and -20 C (0 to 18.8 % a seed) and
+2.3 % at 1.32 V and 85 C (0 to 6.3 %), against 15 % (on the mean) and the stretch 8 %; they carry the solver's floor,
+0.98 % (the golden condition at half the step limit, on (3, 8) and (12, 5); `make statistics-evidence` on commit
+293777c, the same seeds). There too the golden condition run again moved no bit (ber_draw_kept). With the fight's
+fine-step window held to the wordlines' fall, the same 16 seeds gave the same cell levels, 0 of 1,536 apart (`make
+statistics-window`). Thermal noise is not in the figure: ngspice's devices are silent in transient.
 
-The sequence bench (CI run of commit 2be5509, extracted column, 16 seeds at tt, one core, the same draw and
-background for each pair of orders):
+The sequence bench (CI run of commit f893f0e, extracted column, 16 seeds at tt, one core, the same draw and
+background for each order) and sequence_long (`make statistics-evidence` on commit 293777c, the same seeds):
 
-| challenges compared | distance, mean of 16 seeds | range a seed |
-|---|---|---|
-| (0,1,2) against (2,1,0): row reversed_sequence_hd, stretch at least 20 % | 0 % (missed) | 0 to 0 % |
-| (13,14,15) against (14,13,15) | 15.2 % | 0 to 31.3 % |
-| (9,10,12,11) against its reversal | 30.5 % | 12.5 to 50.0 % |
-| (3,4,6,8,5) against its reversal | 39.1 % | 12.5 to 62.5 % |
+| challenges compared | distance, mean of 16 seeds | range a seed | run |
+|---|---|---|---|
+| (0,1,2) against (2,1,0): row reversed_sequence_hd, stretch at least 20 % | 0 % (missed) | 0 to 0 % | sequence, CI |
+| (0,1,2) against (1,0,2) | 18.8 % | 6.3 to 43.8 % | sequence, CI |
+| (9,10,12,11) against its reversal | 30.5 % | | sequence_long, evidence |
+| (3,4,6,8,5) against its reversal | 39.1 % | | sequence_long, evidence |
 
 A reversed length-3 challenge gives the same fights with the same data, so the same answer, by the scheme's logic
 (README.md, Statistics, with a proposed change); order shows where a later fight meets data a cell did not start
@@ -407,9 +416,9 @@ with.
 ### Sequence-length sweep (timed model)
 
 Filled from doc/model_sweeps.md, which `make model-sweeps RUN=build/signoff/knotrow LABEL="CI run of commit
-2be5509"` (scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make
+f893f0e"` (scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make
 plots` draws doc/knotrow_sequence_sweep.png from it), running the model on the parameters that the CI run of
-commit 2be5509 made at each corner and sample. Per length 2 to 5, 400 random valid challenges (fixed seeds): the
+commit f893f0e made at each corner and sample (the same figures as on those of 2be5509). Per length 2 to 5, 400 random valid challenges (fixed seeds): the
 Hamming distance between the two tt samples, each corner's flips against tt on the same sample, and the share of
 bits that the first row's background predicts; then every valid challenge of lengths 2 and 3 on tt sample 1: the
 distinct responses, and the length-3 challenges that answer as their reversal. Run once on that run's
@@ -428,21 +437,22 @@ parameters (model):
 - length 3: 3584 valid challenges, 1603 distinct responses; 896 of the 896 challenges whose reversal is valid answer as their reversal
 
 Every figure there is the model's (bits agree 81.25 to 87.5 % with the transistors' on the wake-up challenge and
-84.52 % on the hd bench's, CI run of commit 2be5509). Majority-voted error rates are
+85.03 % on the hd bench's, CI run of commit f893f0e). Majority-voted error rates are
 not computed: the model has no noise (signoff/pending, model_majority_votes).
 
 ## Wordline-order sensitivity
 
 ![wordline-order sensitivity, decoder skew and skew flips per corner](knotrow_wordline_order.png)
 
-CI run of commit 2be5509; printed rows, no limit. wordline_skew (extracted column, nominal): rows 3 and 8 of
+`make wordline-order` on commit 293777c (the same figures as in the CI run of 2be5509, where these benches still ran
+in CI); printed rows, no limit. wordline_skew (extracted column, nominal): rows 3 and 8 of
 column 0 shorted through copies of the row driver, row 8's wordline -10 to +10 ps against row 3's; the balance point
 on row 3's access threshold moves -2.56 mV/ps at tt, -1.11 (ss_cold) to -4.22 (ff_hot). decoder_skew (schematic
 decoder, drawn wordline loads, mismatch): skew sigma within the short pairs 1.14 (ff_hot) to 2.16 ps (ss_cold).
 wordline_skew_flips (extracted column, 4 columns a sample): 10 ps moved 1 of 4 columns in 8 of the 10 samples.
 The share of bits the order sets, (2/pi) atan(|S| sigma_skew / sigma_column), is 1.3 to 3.4 % (2.3 % at tt;
 README.md, Wordline order), with sigma_column (100 mV at tt) from column_sigma, run by hand on the schematic column:
-an estimate, not a figure of a CI run.
+an estimate, not a figure of a run.
 
 ## Layout
 
@@ -452,7 +462,7 @@ The column as drawn by layout/knotrow_column.tcl (`make layout`; pictures by `ma
 dummy row, rows 15 to 0, a dummy row, precharge and equaliser, write driver and StrongARM; 3.00 um pitch, abutted
 sixteen times; bl and blb on Metal2, mirror images about the centre line; wordlines and controls on Metal3.
 
-From `signoff run signoff/knotrow_column.toml`, CI run of commit 5638b52 (build/signoff/knotrow_column/report.json):
+From `signoff run signoff/knotrow_column.toml`, CI runs of commits 293777c and f893f0e (build/signoff/knotrow_column/report.json):
 
 | check | result |
 |---|---|
@@ -461,10 +471,9 @@ From `signoff run signoff/knotrow_column.toml`, CI run of commit 5638b52 (build/
 | area | 220.5 um2 |
 | extraction | 109.6 fF of wiring, capacitance only (resistance not extracted) |
 | bitline_cap_match | 0.088 % (limit 1 %): bl 22.03 fF, blb 22.05 fF |
-| column_function, column_write_read | 0 at all five corners, 2 samples each, extracted column |
-| wordline_order_ratio (printed) | the drawn column's sensitivity 51.7 to 53.0 % of the schematic's |
+| column_function, column_write_read | 0 at all five corners, 2 samples each, extracted column (column_write_read in `make column-rw` since) |
+| wordline_order_ratio (printed; `make wordline-order` on 293777c) | the drawn column's sensitivity 51.7 to 53.0 % of the schematic's |
 | planted layout fault (column_wordline_via) | caught by LVS |
-| knotrow_header | not laid out, so not checked |
 
 The decoder, header, logic switch, controller and the macro's supply grid are not drawn; they stay schematic (the
 controller's routed block from the flow is timed only).
@@ -475,16 +484,16 @@ The items of signoff/pending, with their reasons there:
 
 | item | state | reason |
 |---|---|---|
-| model_bits_agree | unmet: means of the two samples 81.25 % (tt, ff_hot, fs_hot) to 87.5 % (ss_cold), 75 to 93.75 % a run (wakeup bench, CI run of 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
-| model_statistics_agree | unmet: 84.52 % over the 16 seeds at tt (78.13 to 87.50 % a seed, 256 bits a seed; hd bench, CI run of 2be5509) against the 95 % aim | the same rule and attempts |
+| model_bits_agree | unmet: means of the two samples 81.25 % (tt, ff_hot, fs_hot) to 87.5 % (ss_cold), 75 to 93.75 % a run (wakeup bench, CI run of f893f0e; the same in that of 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
+| model_statistics_agree | unmet: 85.03 % over the 16 seeds at tt (80.86 to 87.89 % a seed, 256 bits a seed; hd bench, CI run of f893f0e) against the 95 % aim | the same rule and attempts |
 | model_majority_votes | not computed | the model decides each short without noise, so repeated reads at one condition agree; a noise term from the cell's .noise is not built |
-| gated_outputs_ramp | open | while vddl ramps the gated outputs float up: wl_en 0.16 to 0.22 V, wen 0.12 to 0.18 V and the first wordline 0.15 to 0.21 V over the corners in the wakeup bench (CI run of 2be5509, printed in its logs, not judged); wl_en 0.34 V and preb 0.38 V in benches/ctrl_smoke.sp at tt (run by hand). No bench showed an effect (notes/gated-outputs-vddl-ramp.md) |
-| controller_na | 832.6 nA at ff_hot (sleep bench, CI run of 2be5509) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
-| pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 2be5509) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn 22 fF bitlines (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
-| reversed_sequence_hd (stretch) | missed, 0 % (CI run of 2be5509) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
+| gated_outputs_ramp | open | while vddl ramps the gated outputs float up: wl_en 0.17 to 0.22 V, wen 0.13 to 0.18 V and the first wordline 0.15 to 0.21 V over the corners in the wakeup bench (CI run of 293777c, printed in its logs, not judged); wl_en 0.34 V and preb 0.38 V in benches/ctrl_smoke.sp at tt (run by hand). No bench showed an effect (notes/gated-outputs-vddl-ramp.md) |
+| controller_na | 839.1 nA at ff_hot (sleep bench, CI run of f893f0e) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
+| pair_balanced_decided | missed at ss_cold and sf_hot (CI run of f893f0e) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn 22 fF bitlines (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
+| reversed_sequence_hd (stretch) | missed, 0 % (CI run of f893f0e) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
 | neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
-| ci_time | over the aims | the CI run of 5638b52 took 89 minutes wall and 696 core-minutes on 8 cores against 30 minutes and 200; the CI run of 2be5509's time is not given here |
+| ci_time | over the budget | the CI run of f893f0e took 44 minutes wall and 321.7 core-minutes on 8 cores against 40 minutes and 300 (the aims 30 and 200); memtest, challenge and sequence over their own budgets, one challenge run of 15.7 minutes against 15 (README.md, CPU) |
 
 Also not run, or not in the runs named here:
 - statistics on the schematic (the specification's view): the runs simulate hd and the flips on the extracted column;
@@ -493,9 +502,9 @@ Also not run, or not in the runs named here:
   sleep bench holds them low); challenges of length 3 to 5 from a wake-up;
 - the wake-up at ss, 1.08 V, 85 C (not a CI corner): 107.6 ns and 41.3 ns of margin on the schematic column before
   the column was drawn and before the split (`make wakeup-ss-hot`, notes/wakeup-ss-hot.md);
-- the model's sweeps (`make model-sweeps`): not yet run on the CI run's parameters;
-- the drawn column's configuration (signoff/knotrow_column.toml) on commit 2be5509: Layout gives the CI run of
-  commit 5638b52;
+- the evidence benches outside CI (ber_floor, ber_window, sequence_long, the wordline-order benches, column_rw after
+  f893f0e): run by hand, make targets, recorded in README.md;
+- the cut wake count (`make model-wake-cut`) and the wake-up at ss, 1.08 V, 85 C were not rerun with the new timing;
 - column_sigma and the header, precharge, write driver, sense-offset and ctrl_smoke benches: run by hand outside CI;
 - wire resistance (not extracted); the decoder, header, logic switch and controller are not drawn, and the
   controller's routed block is timed only.
