@@ -115,7 +115,7 @@ WAKE_CUT ?= 1
 model-wake-cut:
 	rm -rf build/wake_cut && mkdir -p build/wake_cut
 	git ls-files -z | xargs -0 -I{} cp --parents {} build/wake_cut/
-	sed -i 's/localparam int WAKE_CYCLES = 8;/localparam int WAKE_CYCLES = $(WAKE_CUT);/' build/wake_cut/rtl/knotrow_ctrl_aon.sv
+	sed -i 's/localparam int WAKE_CYCLES = [0-9]*;/localparam int WAKE_CYCLES = $(WAKE_CUT);/' build/wake_cut/rtl/knotrow_ctrl_aon.sv
 	grep -q 'WAKE_CYCLES = $(WAKE_CUT);' build/wake_cut/rtl/knotrow_ctrl_aon.sv
 	mkdir -p build/wake_cut/build && cp -r build/layout build/osdi build/wake_cut/build/
 	cd build/wake_cut && $(MAKE) ctrl && signoff sim signoff/knotrow.toml wakeup --corner tt --samples 2 --out build/signoff/wake_cut

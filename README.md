@@ -36,14 +36,15 @@ The column is drawn (below: The drawn column) and every bench of both configurat
 inside the schematic array, decoder, header and controller. The figures below come from two runs of `bash .ci/run`,
 each in a fresh clone beside ../shared with an empty HOME, on 8 cores, on 2026-12-20: the CI run of 293777c (every
 bench, memtest still on the full macro) and the CI run of f893f0e (memtest on the core; every other bench's deck
-the same, and every figure of theirs the same to the printed digit as in the first). In both:
+the same, and every row's figure the same as in the first, to the printed digit); the CI run of 27e0d45, with
+column_rw moved to a make target, gave the same figures again. In each:
 - `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 37 of its 40 rows passed; the 3
   that failed stand on signoff/pending (model_bits_agree and model_statistics_agree, the timed model's shorts against
   the 95 % aim, and pair_balanced_decided). The three planted faults were caught.
 - `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean, LVS
   matched, every row met, the planted layout fault caught.
 
-The controller's timing changed in this run (doc/controller_timing.md, reviewed first: doc/design_review.rst T1 to
+The controller's timing changed in these runs (doc/controller_timing.md, reviewed first: doc/design_review.rst T1 to
 T5): the wake count from 8 cycles to 3, the read from 3 cycles to 2 with the sense amplifiers fired by the core's
 sense timer (cells/knotrow_sense_timer.spice) once the bitlines are split, writes and shorts as before. "before" is
 the CI run of 2be5509 (the old timing, the same seeds); "after" the runs above.
@@ -291,35 +292,36 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
-The CI run of f893f0e: 44 minutes wall and 321.7 core-minutes of CPU (.ci/run's own count, the simulations
-included), on 8 cores; the macro's configuration 40 min 14 s, the column's 3 min 36 s. The CI run of 293777c (memtest
-on the full macro): 45 minutes and 333.0 core-minutes. Before this step (CI run of bb1177d): 96 minutes and 686.7.
-.ci/run prints each bench's and fault's runs at its end (scripts/ci_bench_times.py: a run's wall time from its
-command line's file to its folder's last write; one core a run, so the sums are core-minutes; the flow runs on two
-threads). The 2-core estimate is core-minutes / 2: runs side by side slow each other by 15 to 25 % whether two or
-eight share the machine (shared/notes, measured here).
+The CI run of 27e0d45 (the commit after f893f0e, column_rw moved to a make target; every row's figure the same as in
+the two runs above): 41 minutes wall and 301.3 core-minutes of CPU (.ci/run's own count, the simulations included),
+on 8 cores; the macro's configuration 39 min 52 s, the column's 1 min 15 s, no run over 13.3 minutes. The CI runs of
+f893f0e and 293777c: 44 and 45 minutes, 321.7 and 333.0 core-minutes. Before this step (CI run of bb1177d): 96
+minutes and 686.7. .ci/run prints each bench's and fault's runs at its end (scripts/ci_bench_times.py: a run's wall
+time from its command line's file to its folder's last write; one core a run, so the sums are core-minutes; the flow
+runs on two threads). The 2-core estimate is core-minutes / 2: runs side by side slow each other by 15 to 25 %
+whether two or eight share the machine (shared/notes, measured here). The same bench moves by up to 10 % from run to
+run with what shares the machine (hd 82.3, 73.0 and 81.0 core-minutes).
 
-| bench | runs | longest run, min | core-minutes | 2-core estimate, min | budget | CI run of 293777c | before (CI run of 2be5509) |
-|---|---|---|---|---|---|---|---|
-| hd (with the model's part) | 16 | 5.7 | 73.0 | 36.5 | 100 | 82.3 | 120.4 |
-| memtest (on the core; 293777c: full macro) | 5 | 13.6 | 65.2 | 32.6 | 25 | 80.3 (16.6 a run) | 143.6 |
-| wakeup (with the model) | 10 | 4.9 | 45.3 | 22.7 | 40 | 39.3 | 87.8 |
-| sequence | 16 | 2.8 | 36.1 | 18.0 | 30 | 37.4 | 154.0 |
-| challenge | 2 | 15.7 | 30.9 | 15.5 | 16 | 27.5 (13.9 a run) | 45.5 |
-| ber | 16 | 1.7 | 25.4 | 12.7 | 25 | 23.8 | 98.1 |
-| the project's own rows: wake_count, pair_balanced, read_split, pair | 5, 5, 10, 10 | 1.5 | 14.6 | 7.3 | 20 | 13.6 | 45.4 (wordline benches, wake_count, pair, pair_balanced) |
-| sleep, logic, flow | 1, 1, 1 | 2.9 | 7.2 | 3.6 | 12 | 6.5 | about 8 |
-| faults: header_tenth_width, bitcell_pullup_logic_width, wd_no_row_parity, column_wordline_via | 7, 12, 2, 2 | 2.8 | 9.4 | 4.7 | 10 | 9.1 | about 20 |
-| the column's configuration: column_rw, column, column_caps | 10, 10, 1 | 1.8 | 21.1 | 10.6 | 15 | 20.3 | 62.9 (CI run of 5638b52) |
-| all (sums of runs) | 148 | 15.7 | 328.2 | 164.1 | 300 | 340.1 | about 790 |
+| bench | runs | longest run, min | core-minutes | 2-core estimate, min | budget | CI run of f893f0e | CI run of 293777c | before (CI run of 2be5509) |
+|---|---|---|---|---|---|---|---|---|
+| hd (with the model's part) | 16 | 5.4 | 81.0 | 40.5 | 100 | 73.0 | 82.3 | 120.4 |
+| memtest (on the core; 293777c: full macro) | 5 | 13.3 | 65.5 | 32.7 | 25 | 65.2 | 80.3 (16.6 a run) | 143.6 |
+| sequence | 16 | 2.5 | 37.8 | 18.9 | 30 | 36.1 | 37.4 | 154.0 |
+| wakeup (with the model) | 10 | 3.8 | 36.0 | 18.0 | 40 | 45.3 | 39.3 | 87.8 |
+| ber | 16 | 1.8 | 25.4 | 12.7 | 25 | 25.4 | 23.8 | 98.1 |
+| challenge | 2 | 12.6 | 25.0 | 12.5 | 16 | 30.9 (15.7 a run) | 27.5 | 45.5 |
+| the project's own rows: wake_count, pair_balanced, read_split, pair | 5, 5, 10, 10 | 1.5 | 13.3 | 6.7 | 20 | 14.6 | 13.6 | 45.4 (wordline benches, wake_count, pair, pair_balanced) |
+| sleep, logic, flow | 1, 1, 1 | 2.5 | 6.4 | 3.2 | 12 | 7.2 | 6.5 | about 8 |
+| faults: header_tenth_width, bitcell_pullup_logic_width, wd_no_row_parity, column_wordline_via | 7, 12, 2, 2 | 3.2 | 11.1 | 5.6 | 10 | 9.4 | 9.1 | about 20 |
+| the column's configuration: column, column_caps (and column_rw before 27e0d45) | 10, 1 | 0.7 | 6.1 | 3.1 | 15 | 21.1 | 20.3 | 62.9 (CI run of 5638b52) |
+| all (sums of runs) | 138 | 13.3 | 307.6 | 153.8 | 300 | 328.2 | 340.1 | about 790 |
 
-Met: hd, wakeup in the first run (39.3; 45.3 in the second, on a busier machine), ber, the project's own rows, sleep,
-logic and flow, faults. Missed: memtest (65.2 against 25), sequence (36.1 against 30), challenge (30.9 against 16,
-and one run of 15.7 minutes against the 15 a run), the column's configuration (21.1 against 15: column_rw has since
-moved to `make column-rw`, which leaves the configuration about 5), and the whole: 321.7 core-minutes and 44 minutes
-against 300 and 40 (with column_rw out, about 305). On a 2-core machine this CI would take about 2 hours 40 minutes,
-past the 120 minutes a CI run may take. signoff/pending (ci_time) keeps it open. Where the rest goes, and what
-design change would remove it (notes/ci-budget.md):
+Met in the run of 27e0d45: hd, wakeup, the project's own rows, sleep, logic and flow, the column's configuration,
+and no run over 15 minutes. Missed: memtest (65.5 against 25), sequence (37.8 against 30), challenge (25.0 against
+16; one run of 15.7 minutes in the run of f893f0e), ber and the faults by a few tenths to one core-minute, and the
+whole by a hair: 301.3 core-minutes and 41 minutes against 300 and 40. On a 2-core machine this CI would take about
+2 hours 30 minutes, past the 120 minutes a CI run may take. signoff/pending (ci_time) keeps it open. Where the rest
+goes, and what design change would remove it (notes/ci-budget.md):
 - hd: 256 core-shorts (16 seeds, two instances, eight shorts each: the specification's 128 bits an instance), about
   17 s of CPU each with every run's parsing and operating point counted, nearly all of it device evaluation; no design
   change within the specification removes it.
@@ -406,8 +408,9 @@ Written down plainly, with their reasons:
   all the same. The decoder, header and controller are schematic.
 - In signoff/knotrow_column.toml (kind analog) signoff simulates the kit's cells from their own layouts too, so the
   column fixtures' buffers run finger by finger; their rows stand for the decoder by its own row circuit
-  (benches/row_driver.inc) rather than by kit inverters. The header is listed there unlaid (the wordline-order
-  fixture's vddv); signoff notes it as not laid out.
+  (benches/row_driver.inc) rather than by kit inverters. The wordline-order bench's fixture takes vddv from the
+  header, so its evidence configuration (benches/evidence/knotrow_column_evidence.toml) lists the header unlaid; the
+  sign-off configuration no longer does.
 - Cell nodes below the macro's levels are probed by their extracted names (xcol0.xc8_q for the schematic's
   xcol0.xc8.q): signoff renames probes only on a listed cell's top-level instance (notes/extracted-column-names.md).
 - pair_balanced, wordline_skew and wordline_order alter one access device's threshold; on the extracted netlist the

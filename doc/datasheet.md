@@ -6,7 +6,8 @@ samples each, extracted column; the specification's limit is 200 ns). Asleep, th
 always-on controller 839.1 nA at ff_hot (sleep bench, all transistors, extracted column).
 
 The figures are those of the **CI runs of commits 293777c and f893f0e** (README.md, Results: every bench but
-memtest gave the same figures in both; memtest ran on the full macro in the first and on the core in the second)
+memtest gave the same figures in both; memtest ran on the full macro in the first and on the core in the second; the
+CI run of 27e0d45 gave the same figures again)
 except where a line names another run: the evidence benches (make statistics-evidence, statistics-window,
 wordline-order, run by hand on 293777c); the cut wake count (`make model-wake-cut`, run by hand once on commit
 1a3fa1a, with the old timing); benches/ctrl_smoke.sp, benches/read_split.sp by hand while it was designed, the block

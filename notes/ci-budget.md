@@ -1,7 +1,8 @@
 # CI over its budget after the timing change and the cuts
 
-Seen: the CI runs of 293777c and f893f0e (fresh clones beside ../shared, empty HOME, 8 cores) took 45 and 44 minutes
-and 333.0 and 321.7 core-minutes, against a budget of 300 core-minutes and 40 minutes (96 minutes and 686.7 before).
+Seen: the CI runs of 293777c, f893f0e and 27e0d45 (fresh clones beside ../shared, empty HOME, 8 cores) took 45, 44
+and 41 minutes and 333.0, 321.7 and 301.3 core-minutes, against a budget of 300 core-minutes and 40 minutes (96
+minutes and 686.7 before); the same benches move by up to 10 % from run to run.
 Per bench (f893f0e, core-minutes against its budget): hd 73.0 (100), memtest 65.2 (25), wakeup 45.3 (40; 39.3 in
 293777c), sequence 36.1 (30), challenge 30.9 (16; one run of 15.7 minutes against the 15 a run), ber 25.4 (25), the
 project's own rows 14.6 (20), sleep, logic and flow 7.2 (12), faults 9.4 (10), the column's configuration 21.1 (15).
@@ -15,6 +16,7 @@ Cause, from the runs' own ngspice rusage:
   pair near balance needs 6.46 ns of its 7.5 ns pulse at fs_hot on the drawn 22 fF bitlines.
 Fix so far: the timing change (wake count 3 cycles, read 2), memtest on the core, ber and sequence cut to the rows'
 conditions, the evidence benches and column_rw to make targets, the wakeup bench's ramp deck dropped. Not fixed: the
-total (about 305 core-minutes with column_rw out), memtest, challenge, sequence. Design changes that would cut more:
+total (301.3 core-minutes and 41 minutes in the run of 27e0d45), memtest, challenge, sequence; and on a 2-core
+machine the run takes about 2.5 hours, past CI's 120 minutes. Design changes that would cut more:
 writes and reads of 1.5 cycles (falling-edge address and data registers: each selftest 49 cycles to 37); shorter
 bitlines (design review D3), which could allow a 2-cycle short.
