@@ -7,8 +7,8 @@ Xin_n  d1  saen_in vss  vss  sg13_lv_nmos w=0.42u l=0.13u ng=1 ad=0.143p as=0.14
 * delay stages: the long channels set the delay, between the kit's dlygate4sd2 (0.25u / 0.18u) and sd3 (0.5u);
 * 0.36u PMOS times d2's rise, 0.26u NMOS d3's fall. saen (after the buf_8) crosses vddv/2 0.34 ns after saen_in
 * at ff_hot, the bitlines then 116 to 127 mV apart (the worst corner, benches/read_split.sp); 6 ps less
-* (0.35u / 0.25u) gave 99 mV, as the split grows about 2.8 mV/ps there. 0.62 ns at ss_cold, sa_out settled 1.0 ns
-* before the capture edge.
+* (0.35u / 0.25u) gave 99 mV, as the split grows about 2.8 mV/ps there. 0.62 ns at ss_cold, sa_out settled 1.49 ns
+* after saen's edge, 6 ns before the capture edge (the read's second cycle ends 7.5 ns after it).
 * Widths as the kit's delay cells; the long channels also keep the delay's mismatch to a few ps.
 Xd2_p  d2  d1      vddv vddv sg13_lv_pmos w=1.0u  l=0.36u ng=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 Xd2_n  d2  d1      vss  vss  sg13_lv_nmos w=0.42u l=0.26u ng=1 ad=0.143p as=0.143p pd=1.52u ps=1.52u

@@ -639,6 +639,9 @@ def main(argv):
             return 0
         wordline = Run(args.wordline, WORDLINE_CONFIG, WORDLINE_ROWS)
         labels = {name: label for name in PLOTS}
+        if not args.wordline_label and not os.path.isfile(os.path.join(wordline.folder, "report.json")):
+            raise Missing(f"{wordline.folder} is a signoff sim run with no record of its inputs: give --wordline-label "
+                          "(make plots WORDLINE_LABEL=...)")
         labels["knotrow_wordline_order.png"] = args.wordline_label or derive_label(wordline)
         data = {"knotrow_hd.png": hd_data(run), "knotrow_flips.png": flips_data(run),
                 "knotrow_wakeup.png": wakeup_data(run), "knotrow_wordline_order.png": wordline_data(wordline)}
