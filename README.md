@@ -296,7 +296,8 @@ The CI run of 27e0d45 (the commit after f893f0e, column_rw moved to a make targe
 the two runs above): 41 minutes wall and 301.3 core-minutes of CPU (.ci/run's own count, the simulations included),
 on 8 cores; the macro's configuration 39 min 52 s, the column's 1 min 15 s, no run over 13.3 minutes. The CI runs of
 f893f0e and 293777c: 44 and 45 minutes, 321.7 and 333.0 core-minutes. Before this step (CI run of bb1177d): 96
-minutes and 686.7. .ci/run prints each bench's and fault's runs at its end (scripts/ci_bench_times.py: a run's wall
+minutes and 686.7. The CI run of 3755670 (comments and documents changed since 27e0d45): 42 minutes, 309.3
+core-minutes, the same figures, no run over 12.9 minutes. .ci/run prints each bench's and fault's runs at its end (scripts/ci_bench_times.py: a run's wall
 time from its command line's file to its folder's last write; one core a run, so the sums are core-minutes; the flow
 runs on two threads). The 2-core estimate is core-minutes / 2: runs side by side slow each other by 15 to 25 %
 whether two or eight share the machine (shared/notes, measured here). The same bench moves by up to 10 % from run to
