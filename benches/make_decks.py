@@ -200,8 +200,9 @@ def deck(bench):
         saved += " v(xdut.saen) v(oclk_in) v(opin) " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
         text += ["vvout vdd_out 0 {vdd}"] + output_path("vdd_out")
     text += asleep_state() + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
-             "* xtrtol keeps trtol at 7: with d_cosim present ngspice would cut it to 1, and the time step with it",
-             ".control"] + save_lines(saved.split()) + ["set xtrtol=7", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
+             "* xtrtol sets trtol, which ngspice would cut to 1 with d_cosim present: 15, twice its default, took 13 to",
+             "* 16 % fewer iterations with every printed bit the same and valid 3 ps earlier (notes/full-macro-trtol.md)",
+             ".control"] + save_lines(saved.split()) + ["set xtrtol=15", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 

@@ -129,7 +129,10 @@ def deck():
         lines += [f"xsa_pin_{c} sa_in_{c} sa_out_{c} vdd 0 sg13g2_buf_1", f"cw_sa_{c} sa_out_{c} 0 6f"]
     lines += powered_state()
     saved = ["v(vdd)", "v(vddv)"] + [f"v(sa_out_{c})" for c in range(COLUMNS)]
-    lines += [f".tran 100p {end:.3f}n 0 0.1n", ".control"]
+    # Step control: the bench judges bits, and every control edge is a source breakpoint, so the step may grow to
+    # 0.5 ns between edges and the truncation error to twice ngspice's default: 30 % fewer Newton iterations, every
+    # sense output within 0.5 mV and each write's flip 19 ps later (3.4 %) at ss_cold (notes/memtest-step-control.md)
+    lines += [".option trtol=15", f".tran 100p {end:.3f}n 0 0.5n", ".control"]
     lines += ["save " + " ".join(saved[i:i + SAVE_PER_LINE]) for i in range(0, len(saved), SAVE_PER_LINE)]
     lines += ["run", "rusage all", "meas tran vdd_v find v(vdd) at=1n"]
     for name, e0 in runs:
