@@ -78,6 +78,13 @@ def step_limit_ns(bench):
     return 0.1
 
 
+def trtol(bench):
+    """The challenge set judges bits and states: 15, twice ngspice's default, took 16 % fewer iterations with every
+    printed level on the same side of half supply. The wake-up deck times edges (latency, the model's sense and output
+    delays): 7, at which its sense delay is 3.5 % shorter than at 15."""
+    return 15 if bench == "challenge" else 7
+
+
 def held_start(bench):
     """The wake-up deck holds start high: the first ready edge accepts, and the same challenge repeats at once."""
     return bench == "wakeup"
@@ -200,9 +207,8 @@ def deck(bench):
         saved += " v(xdut.saen) v(oclk_in) v(opin) " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
         text += ["vvout vdd_out 0 {vdd}"] + output_path("vdd_out")
     text += asleep_state() + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
-             "* xtrtol sets trtol, which ngspice would cut to 1 with d_cosim present: 15, twice its default, took 13 to",
-             "* 16 % fewer iterations with every printed bit the same and valid 3 ps earlier (notes/full-macro-trtol.md)",
-             ".control"] + save_lines(saved.split()) + ["set xtrtol=15", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
+             f"* xtrtol sets trtol, which ngspice would cut to 1 with d_cosim present: {trtol(bench)} (notes/full-macro-trtol.md)",
+             ".control"] + save_lines(saved.split()) + [f"set xtrtol={trtol(bench)}", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
     return "\n".join(text) + "\n"
 
 

@@ -379,7 +379,16 @@ Written down plainly, with their reasons:
   it feeds; the sleep bench's all-transistor controller keeps its clock pin. The valid edge comes 0.1 ns earlier
   than through the two clock buffers it replaced (notes/macro-bench-cpu.md).
 - Every transient of more than one column runs at a 100 ps step limit or less (notes/memtest-step-limit.md,
-  notes/statistics-bench-cpu.md); the wordline-order benches at 10 and 5 ps (notes/wordline-timing-step-limit.md).
+  notes/statistics-bench-cpu.md), but memtest; the wordline-order benches at 10 and 5 ps
+  (notes/wordline-timing-step-limit.md). memtest, which judges bits and whose every control edge is a breakpoint of
+  its own sources, lets the step grow to 0.5 ns between edges and takes trtol 15, twice ngspice's default: 28 % fewer
+  iterations at ss_cold, every sense output within 0.47 mV, each write's flip 19 ps later (notes/memtest-step-control.md).
+  The challenge deck sets trtol 15 through xtrtol (ngspice cuts it to 1 under co-simulation): 16 % fewer
+  iterations, every printed cell level on the same side of half supply (notes/full-macro-trtol.md). The decks that
+  time edges or find a balance keep trtol 7: wakeup (at 15 its sense delay, which the timed model takes, moved by
+  3.5 %), pair_balanced, read_split, pair, sleep and the model's ramp deck (at 0.5 ns it stopped with 'timestep too
+  small' in the power-up at ss_cold); so do the statistics decks, where trtol 15 moved one bit of 256 on the hd deck,
+  and a 200 ps fine step with it 15 (notes/statistics-bench-cpu.md).
   The statistics decks hold 100 ps in windows around each short's control edges and its fight and 1 ns between
   them: benches/step_window.va, a bench-side Verilog-A module on ground that carries no current and only bounds the
   time step, compiled by `make osdi` and loaded by the configuration. The same bits as at 100 ps throughout in the

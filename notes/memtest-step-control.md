@@ -18,7 +18,7 @@ times, q crossing half supply, against 100 ps and trtol 7):
 | 250 ps, 7 | 7,355 | | 0.22 mV | |
 | 500 ps, 7 | 7,096 | | 0.22 mV | |
 | 250 ps, 15 | 6,091 | | 0.03 mV | |
-| 500 ps, 15 | 5,838 | 6,039 | 0.47 mV | 18.5 to 19.1 ps later (3.4 % of 550 ps) |
+| 500 ps, 15 | 5,838 | 6,039 | 0.09 mV (tt), 0.47 mV (ss_cold) | 18.5 to 19.1 ps later (3.4 % of 550 ps) |
 | 250 ps, 25 | 5,271 | 5,444 | 0.27 mV | 37 ps later |
 | 500 ps, 25 | | 5,120 | 0.54 mV | 37 ps later |
 
@@ -27,3 +27,6 @@ Fix: memtest takes a 0.5 ns step limit and trtol 15 (benches/make_memtest.py). T
 and all 512 sense outputs within 0.47 mV of the CI run's. The full-macro decks keep 100 ps: their co-simulated
 controller puts events between breakpoints, and ngspice's smallest step is 1e-11 of the step limit
 (notes/memtest-step-limit.md). trtol 25 is not taken: it moves each write's flip by twice as much for 10 % more.
+The CI run of 8e259e2 (fresh clone, 8 cores): memtest 42.2 core-minutes (62.2 in the run of 3755670), its longest
+run 8.9 minutes (12.9); transient iterations 20,115 to 22,750 against 30,365 to 31,710 at the five corners;
+write_read 0 at every corner; the 2,560 sense outputs within 0.56 mV of the run of 3755670's (ff_hot).

@@ -123,3 +123,15 @@ smallest resolved split (by up to 0.02 mV) and the largest wordline skew (by up 
 Tried after it and not kept: the two configurations side by side in .ci/run (16 runs on the 8 cores while the
 column's ran). The column's configuration took 17 minutes instead of 9, and the macro's runs slowed more than the
 overlap gave back: 70 minutes in, that run stood where the sequential one stood at 57.
+
+## trtol and the fine step, tried after the timing change (not kept)
+
+Runs: the CI run of 3755670's own decks at tt, sample 1, one thread, five to six runs side by side; every printed
+cell level against the CI run's, on which side of half supply it sits.
+- hd.sp (two cores, eight shorts, 256 bits): trtol 15, 4,808 transient iterations against 5,229 (8 %), one bit
+  moved (instance 0, the third short, column 2); trtol 15 with a 150 ps fine step, 4,465 (15 %), none moved;
+  trtol 15 with 200 ps, 4,738, 15 bits moved; trtol 7 with 200 ps, 5,181, one moved.
+- sequence.sp: trtol 15, 3,829 transient iterations against 4,222 (9 %), none of 263 levels moved. ber.sp: trtol 15, 2,167
+  against 2,379 (9 %), none of 113 moved.
+The fights are where these decks spend their points, and a 200 ps step there moves 6 % of the bits: the decks keep
+100 ps and trtol 7, so that a bit decided within the solver's floor is not traded for 8 to 15 % of their CPU.
