@@ -471,9 +471,11 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
      - CI took 96 minutes and 687 core-minutes on 8 cores, about five hours on the project's 2-core machines, and a
        run over 120 minutes does not land. Fixed in part: the controller's timing (T1 to T5), the statistics benches
        cut to what their rows need, the benches that are evidence rather than limits moved to make targets
-       (benches/evidence/), the wake-up bench's model parameters taken from its own transistor run. What is left and
-       where it goes: README.md, CPU.
-     - the CI run recorded in README.md; .ci/run prints each bench's runs and minutes (scripts/ci_bench_times.py)
+       (benches/evidence/), the wake-up bench's model parameters taken from its own transistor run, memtest at a
+       0.5 ns step limit and trtol 15 and the challenge deck at trtol 15 (notes/memtest-step-control.md,
+       notes/full-macro-trtol.md), the column's configuration beside the macro's faults. The budget met: 33 minutes
+       and 248.0 core-minutes on 8 cores; still about 2 hours on a 2-core machine (signoff/pending, ci_time).
+     - the CI run of 24469d3 (README.md, CPU); .ci/run prints each bench's runs and minutes (scripts/ci_bench_times.py)
    * - D5
      - major
      - The read was full swing: the sense amplifier fired 2.5 ns after the wordline, bl at 1.3 mV. Fixed in part:

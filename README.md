@@ -37,7 +37,8 @@ inside the schematic array, decoder, header and controller. The figures below co
 each in a fresh clone beside ../shared with an empty HOME, on 8 cores, on 2026-12-20: the CI run of 293777c (every
 bench, memtest still on the full macro) and the CI run of f893f0e (memtest on the core; every other bench's deck
 the same, and every row's figure the same as in the first, to the printed digit); the CI run of 27e0d45, with
-column_rw moved to a make target, gave the same figures again. In each:
+column_rw moved to a make target, gave the same figures again, and so did the CI run of 24469d3, with memtest's and
+the challenge deck's step control (CPU, below). In each:
 - `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 37 of its 40 rows passed; the 3
   that failed stand on signoff/pending (model_bits_agree and model_statistics_agree, the timed model's shorts against
   the 95 % aim, and pair_balanced_decided). The three planted faults were caught.
@@ -292,52 +293,55 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
-The CI run of 27e0d45 (the commit after f893f0e, column_rw moved to a make target; every row's figure the same as in
-the two runs above): 41 minutes wall and 301.3 core-minutes of CPU (.ci/run's own count, the simulations included),
-on 8 cores; the macro's configuration 39 min 52 s, the column's 1 min 15 s, no run over 13.3 minutes. The CI runs of
-f893f0e and 293777c: 44 and 45 minutes, 321.7 and 333.0 core-minutes. Before this step (CI run of bb1177d): 96
-minutes and 686.7. The CI run of 3755670 (comments and documents changed since 27e0d45): 42 minutes, 309.3
-core-minutes, the same figures, no run over 12.9 minutes. .ci/run prints each bench's and fault's runs at its end (scripts/ci_bench_times.py: a run's wall
-time from its command line's file to its folder's last write; one core a run, so the sums are core-minutes; the flow
-runs on two threads). The 2-core estimate is core-minutes / 2: runs side by side slow each other by 15 to 25 %
-whether two or eight share the machine (shared/notes, measured here). The same bench moves by up to 10 % from run to
-run with what shares the machine (hd 82.3, 73.0 and 81.0 core-minutes).
+The CI run of 24469d3 (fresh clone beside ../shared, empty HOME, 8 cores): 33 minutes wall and 248.0 core-minutes of
+CPU (.ci/run's own count, the simulations included), the macro's configuration 33 min 4 s, no run over 10.5 minutes;
+every row's figure the same as in the run of 3755670. The run of 8e259e2 before it (the wake-up deck at trtol 15 as
+well, since returned to 7: notes/full-macro-trtol.md): 35 minutes, 260.9 core-minutes. The budget: 40 minutes and 300
+core-minutes, no run over 15 (the aims 30 and 200). Before: the CI run of 3755670, 42 minutes and 309.3; of 27e0d45,
+41 and 301.3; of bb1177d, before the timing change, 96 and 686.7. .ci/run prints each bench's and fault's runs at its
+end (scripts/ci_bench_times.py: a run's wall time from its command line's file to its folder's last write; one core a
+run, so the sums are core-minutes; the flow runs on two threads; a fault's own folder counts the time it waits for its
+runs). The 2-core estimate is core-minutes / 2: runs side by side slow each other by 15 to 25 % whether two or eight
+share the machine (shared/notes, measured here). The same bench moves by up to 20 % from run to run with what shares
+the machine (sequence 34.6 and 42.0 core-minutes in the two runs above, with the same decks).
 
-| bench | runs | longest run, min | core-minutes | 2-core estimate, min | budget | CI run of f893f0e | CI run of 293777c | before (CI run of 2be5509) |
+| bench | runs | longest run, min | core-minutes | 2-core estimate, min | budget | CI run of 8e259e2 | CI run of 3755670 | before (CI run of 2be5509) |
 |---|---|---|---|---|---|---|---|---|
-| hd (with the model's part) | 16 | 5.4 | 81.0 | 40.5 | 100 | 73.0 | 82.3 | 120.4 |
-| memtest (on the core; 293777c: full macro) | 5 | 13.3 | 65.5 | 32.7 | 25 | 65.2 | 80.3 (16.6 a run) | 143.6 |
-| sequence | 16 | 2.5 | 37.8 | 18.9 | 30 | 36.1 | 37.4 | 154.0 |
-| wakeup (with the model) | 10 | 3.8 | 36.0 | 18.0 | 40 | 45.3 | 39.3 | 87.8 |
-| ber | 16 | 1.8 | 25.4 | 12.7 | 25 | 25.4 | 23.8 | 98.1 |
-| challenge | 2 | 12.6 | 25.0 | 12.5 | 16 | 30.9 (15.7 a run) | 27.5 | 45.5 |
-| the project's own rows: wake_count, pair_balanced, read_split, pair | 5, 5, 10, 10 | 1.5 | 13.3 | 6.7 | 20 | 14.6 | 13.6 | 45.4 (wordline benches, wake_count, pair, pair_balanced) |
-| sleep, logic, flow | 1, 1, 1 | 2.5 | 6.4 | 3.2 | 12 | 7.2 | 6.5 | about 8 |
-| faults: header_tenth_width, bitcell_pullup_logic_width, wd_no_row_parity, column_wordline_via | 7, 12, 2, 2 | 3.2 | 11.1 | 5.6 | 10 | 9.4 | 9.1 | about 20 |
-| the column's configuration: column, column_caps (and column_rw before 27e0d45) | 10, 1 | 0.7 | 6.1 | 3.1 | 15 | 21.1 | 20.3 | 62.9 (CI run of 5638b52) |
-| all (sums of runs) | 138 | 13.3 | 307.6 | 153.8 | 300 | 328.2 | 340.1 | about 790 |
+| hd (with the model's part) | 16 | 4.9 | 67.9 | 33.9 | 100 | 70.9 | 80.8 | 120.4 |
+| wakeup (with the model) | 10 | 4.4 | 39.1 | 19.5 | 40 | 30.1 (trtol 15) | 39.0 | 87.8 |
+| memtest (on the core) | 5 | 7.9 | 37.8 | 18.9 | 25 | 42.2 | 62.2 (12.9 a run) | 143.6 |
+| sequence | 16 | 2.4 | 34.6 | 17.3 | 30 | 42.0 | 42.2 | 154.0 |
+| ber | 16 | 1.6 | 22.9 | 11.5 | 25 | 22.7 | 28.4 | 98.1 |
+| challenge | 2 | 10.5 | 20.8 | 10.4 | 16 | 20.3 | 24.8 | 45.5 |
+| the project's own rows: wake_count, pair_balanced, read_split, pair | 5, 5, 10, 10 | 1.2 | 11.0 | 5.5 | 20 | 16.1 | 17.5 | 45.4 (wordline benches, wake_count, pair, pair_balanced) |
+| sleep, logic, flow | 1, 1, 1 | 2.1 | 5.6 | 2.8 | 12 | 6.6 | 6.8 | about 8 |
+| faults: header_tenth_width, bitcell_pullup_logic_width, wd_no_row_parity, column_wordline_via | 7, 12, 2, 2 | 2.9 | 10.5 | 5.2 | 10 | 13.1 | 10.4 | about 20 |
+| the column's configuration: column, column_caps | 10, 1 | 0.8 | 6.1 | 3.1 | 15 | 9.0 | 4.3 | 62.9 (CI run of 5638b52) |
+| all (sums of runs) | 138 | 10.5 | 256.3 | 128.2 | 300 | 272.9 | 316.2 | about 790 |
 
-Met in the run of 27e0d45: hd, wakeup, the project's own rows, sleep, logic and flow, the column's configuration,
-and no run over 15 minutes. Missed: memtest (65.5 against 25), sequence (37.8 against 30), challenge (25.0 against
-16; one run of 15.7 minutes in the run of f893f0e), ber and the faults by a few tenths to one core-minute, and the
-whole by a hair: 301.3 core-minutes and 41 minutes against 300 and 40. On a 2-core machine this CI would take about
-2 hours 30 minutes, past the 120 minutes a CI run may take. signoff/pending (ci_time) keeps it open. Where the rest
-goes, and what design change would remove it (notes/ci-budget.md):
+Met in the run of 24469d3: the whole (33 minutes and 248.0 core-minutes against 40 and 300), no run over 15 minutes,
+and every bench's budget but memtest (37.8 against 25), sequence (34.6 against 30; 42.0 in the run of 8e259e2) and
+challenge (20.8 against 16); the faults' 10.5 counts the waiting of their own folders (their runs took about 6.6).
+Not met: the aims of 30 minutes and 200 core-minutes, and a 2-core machine, where this CI would take about 2 hours 4
+minutes against the 120 a CI run may take (signoff/pending, ci_time). Where the rest goes, and what design change
+would remove it (notes/ci-budget.md):
 - hd: 256 core-shorts (16 seeds, two instances, eight shorts each: the specification's 128 bits an instance), about
-  17 s of CPU each with every run's parsing and operating point counted, nearly all of it device evaluation; no design
-  change within the specification removes it.
-- memtest: two selftests of 49 cycles, about 31,500 Newton iterations at 9,200 to 9,800 time points for 510 ns, 43
-  points a half cycle, set by the edges that the controls and the 16 columns make every half cycle, not by the step
-  limit. Writes and reads of 1.5 cycles (the addresses and wd on falling-edge registers, doc/controller_timing.md)
-  would take each selftest from 49 cycles to 37.
+  16 s of CPU each with every run's parsing and operating point counted, nearly all of it device evaluation at the
+  shorts' control edges and fights; no design change within the specification removes it, and a looser solver moves
+  bits (trtol 15 one of 256, a 200 ps fine step 15: notes/statistics-bench-cpu.md).
+- memtest: two selftests of 49 cycles, 20,100 to 22,800 Newton iterations at about 5,300 time points for 510 ns, set
+  by the edges that the controls and the 16 columns make every half cycle. Writes and reads of 1.5 cycles (the
+  addresses and wd on falling-edge registers, doc/controller_timing.md) would take each selftest from 49 cycles to 37.
 - challenge: 102 cycles of the full macro, 36 of them the set's 12 shorts of 3 cycles. A 2-cycle short needs the
   pair near balance to resolve faster: with the drawn 22 fF bitlines it takes 6.46 ns of the 7.5 ns pulse at fs_hot
   (pair_balanced_margin 1.08 ns); bitlines ended at the sense amplifier's inputs and spaced from the straps (design
   review D3, about 13 fF) are the change that could allow it.
-- sequence: three conditions a run, each with its reset and operating point (about 25 s) and two shorts.
+- sequence: three conditions a run, each with its reset and operating point (about 8 s) and two shorts.
 
 What this step changed: the controller's timing (every full-macro transient shorter: wakeup 215 to 165 ns,
-challenge 670 to 565 ns); memtest on the core (755 ns of full macro to 510 ns of core); ber at three conditions with
+challenge 670 to 565 ns); memtest on the core (755 ns of full macro to 510 ns of core), then its step limit to 0.5 ns
+and trtol 15 (notes/memtest-step-control.md); the challenge deck at trtol 15 (notes/full-macro-trtol.md); the
+column's configuration started in .ci/run once the macro's configuration runs its faults, on the cores they leave idle; ber at three conditions with
 one pair; sequence the reversed triple and its control; the wordline-order benches, ber's repeat and floor, the
 reversed length-4 and length-5 challenges and, after these runs, column_rw to make targets; the wakeup bench's ramp
 deck dropped (its model takes the ramp, sense and output delays and the cells' drawn parameters from its own
