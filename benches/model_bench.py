@@ -424,8 +424,10 @@ def hd(netlist, header, folder):
     listing.write_text("".join(f"{condition.background} {len(ch)} {sum(r << (4 * k) for k, r in enumerate(ch)):05x}\n"
                                for ch in condition.challenges))
     agree = total = 0
+    words = []
     for i, array in enumerate(arrays):
         answers, _, _, _ = statistics_measure.run_condition(log, condition, i, "")
+        words.append("".join(str(b) for challenge in condition.challenges for b in answers[challenge]))
         params = folder / f"params_i{i}.txt"
         cells = strengths(text, table, base, flip, read_slopes, flip_slopes, array)
         write_params(params, {"vddv_ramp_ns": 1.0, "sense_ns": 0.5, "out_rise_ns": 0.1, "out_fall_ns": 0.1}, cells,
@@ -439,6 +441,8 @@ def hd(netlist, header, folder):
             agree += sum(m == str(t) for m, t in zip(reversed(bits), answers[challenge]))
             total += COLUMNS
     figures["model_agree_pct"] = 100 * agree / total
+    # each instance's 128 bits, bit 16 k + c column c of the k-th short, for the bias over all runs (scripts/bit_bias.py)
+    (folder / "response_bits.txt").write_text("".join(word + "\n" for word in words))
     return figures
 
 

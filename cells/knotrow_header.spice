@@ -14,14 +14,14 @@ Xdrv2_n1 hdr_gate sleep_b slew_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p
 Xdrv2_n2 slew_1 sleep_b slew_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xdrv2_n3 slew_2 sleep_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * header: L=0.3u minimises Ioff(ff_hot) x Ron(fs_hot) for this kit (3.1 nA.kohm per um against 11 at
-* L=0.13u and 3.0 at 0.5u with 1.7x the gate area). W=24u: Ron x C(vddv) 1.0 ns at tt, 1.4 ns at
+* L=0.13u and 3.0 at 0.5u with 1.7x the gate area). W=24u: Ron x C(vddv) 0.55 ns at tt, 0.8 ns at
 * fs_hot, and 11.7 nA asleep at ff_hot, under half the 25 nA design target (header bench).
 * 12 fingers of 2u, drain (vddv) shared
 Xheader vddv hdr_gate vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-* decap: 4 x 1.0 pF MIM (25.8u square, 1.5 fF/um2) = 4.0 pF; with the domain's 1.5 pF a 0.6 pC
-* restore sags vddv by 80 to 90 mV, and under 2 % is left 2.5 ns later at the next wordline
-Xdecap_1 vddv vss cap_cmim w=25.8u l=25.8u
-Xdecap_2 vddv vss cap_cmim w=25.8u l=25.8u
-Xdecap_3 vddv vss cap_cmim w=25.8u l=25.8u
-Xdecap_4 vddv vss cap_cmim w=25.8u l=25.8u
+* decap: 2 x 0.75 pF MIM (22.3u square, 1.5 fF/um2) = 1.5 pF, charged from 0 V at every wake-up. Sized by the
+* dip it leaves and what it feeds: with the domain's own 1.5 pF the deepest dip (the read's restore) is 9.6 % at tt
+* and 11.5 % at ff_hot, and the shorts, writes and reads hold at every corner; 4 pF cost 0.22 pJ a bit more for
+* 7.7 and 9.5 % (notes/decap-sizing.md)
+Xdecap_1 vddv vss cap_cmim w=22.3u l=22.3u
+Xdecap_2 vddv vss cap_cmim w=22.3u l=22.3u
 .ends knotrow_header

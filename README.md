@@ -12,7 +12,7 @@ Proposed PUF design).
 ```
  vdd ───────────────┬──────────────────────────────────────────────┐
                     │ knotrow_header: PMOS 24/0.3 um, slewed gate    │
- pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 4 pF (cap_cmim)
+ pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 1.5 pF (cap_cmim)
                     │                  │
  clk, start ─▶ ┌────┴─────┐ addr_a, addr_b, en_b, wl_en  ┌──────────────┐ wl[15:0] ┌──────────────────┐
  chal_* ─────▶ │knotrow_  │─────────────────────────────▶│knotrow_      │─────────▶│ knotrow_array    │
@@ -199,6 +199,13 @@ benches/statistics_measure.py makes the figures (tests/test_statistics_measure.p
   step's rows equal. Before, the swap was of another triple, (13,14,15) against (14,13,15): 15.2 %.
 - sequence_long (`make statistics-evidence`, the same 16 seeds): the length-4 challenge (9,10,12,11) and the
   length-5 challenge (3,4,6,8,5), whose middle rows share a parity, against their reversals: 30.5 % and 39.1 %.
+
+Bias by bit position (design review D13; scripts/bit_bias.py, which .ci/run prints after sign-off, from the
+response_bits.txt that each hd run writes): the share of ones at each of the 128 bit positions over the hd bench's 32
+instances (16 seeds, two instances each) and at each column over its 256 bits. In the CI run of CI3COMMIT: the worst
+column is column 8 at 57.0 % (an unbiased column's share has a sigma of 3.1 %), the worst position bit 3 (the first
+short, column 3) at 28.1 % of 32 (sigma 8.8 %): 2.3 and 2.5 sigma, where the largest of 16 and of 128 unbiased
+shares lies beyond 2.0 and 2.8 sigma half the time. No bias that every chip shares shows at this count.
 
 Every statistics bench prints, per instance, the share of ones, the share of a short's fights won by the data of
 the row whose wordline crossed half the supply first, and the agreement of neighbouring columns' bits; means over

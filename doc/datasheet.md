@@ -37,7 +37,7 @@ the cells.spice of each bench's run folders.
 - Sequence-dependent row shorting: two rows of complementary data are opened together onto floating bitlines and
   each column resolves by the mismatch of its twelve transistors; each later row is shorted against the last
   resolved one. Challenge: 2 to 5 distinct rows in order and a background bit. Response: the final row.
-- Power gating with two switches on one sleep: a PMOS header (24/0.3 um, slewed gate, 4 pF of MIM on vddv) for the
+- Power gating with two switches on one sleep: a PMOS header (24/0.3 um, slewed gate, 1.5 pF of MIM on vddv) for the
   array, periphery and decoder, and a logic switch (32/0.3 um, slewed gate, 4 pF on vddl) for the controller's
   operation machine. Asleep, only the two switches and the controller's always-on part (68 kit cells) leak.
 - Single supply 1.08 to 1.32 V, -20 to 85 C, 200 MHz clock, nothing trimmed.
@@ -52,7 +52,7 @@ the cells.spice of each bench's run folders.
 ```
  vdd ───────────────┬──────────────────────────────────────────────┐
                     │ knotrow_header: PMOS 24/0.3 um, slewed gate    │
- pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 4 pF (cap_cmim)
+ pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 1.5 pF (cap_cmim)
                     │                  │
  clk, start ─▶ ┌────┴─────┐ addr_a, addr_b, en_b, wl_en  ┌──────────────┐ wl[15:0] ┌──────────────────┐
  chal_* ─────▶ │knotrow_  │─────────────────────────────▶│knotrow_      │─────────▶│ knotrow_array    │
@@ -217,6 +217,18 @@ slack at slow and 0.19 ns of removal slack at fast. What flow/knotrow_ctrl.sdc a
   read_settle row holds the transistors to it: 0.78 to 1.49 ns, read_split bench).
 The routed block is timed, not simulated: the transistor benches run the Yosys netlist (make ctrl) with estimated
 wires.
+
+What the chip must give the asynchronous inputs, and when it may act on ready (design review D8; from
+rtl/knotrow_ctrl_aon.sv and the kit's Liberty for sg13g2_dfrbpq_1, read, not simulated):
+- rst_n low and pd high for at least 1.0 ns, each edge under 0.5 ns. Both reach the flops' RESET_B pins (rst_n the
+  reset synchroniser's, pd through awake_clr_n = rst_sync_n AND NOT pd the pd synchroniser's and the wake count's),
+  whose shortest reset pulse at the slow corner (1.08 V, 125 C) is 0.17 ns at a sharp edge and 0.85 ns at a 0.52 ns
+  edge. A shorter pulse can leave those flops, and with them wake_done, gated_rst_n and the isolation, part way.
+- Their release needs no timing: rst_n and pd fall into two-flop synchronisers (0.20 to 0.40 ns recovery at slow),
+  and the wake count's flops hold their state while awake is 0.
+- ready rises at the capture edge, valid at the falling edge after it: ready is 1 for half a cycle (2.5 ns at 200
+  MHz) before valid. A chip that raises pd on ready inside that half cycle ends the answer before valid rises (valid
+  stays 0; the response register holds what was captured, but valid does not vouch for it): wait for valid.
 
 ## Timed model
 
