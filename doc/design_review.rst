@@ -455,7 +455,8 @@ Review of the built specification
 ---------------------------------
 
 The built specification was read and run as a whole (CPU, energy budget, power sequencing, benches, the timed model):
-findings D1 to D24. The timing change above and the benches' cuts answer D1, D5 and D9 to D12; the others are open,
+findings D1 to D24. The timing change above and the benches' cuts answer D1, D5 and D9 to D12; the decap's sizing,
+the datasheet's input pulses and the bias figure answer D2 (in part), D8 and D13; the others are open,
 each named on signoff/pending or in README.md where it bears on a figure. Findings answered so far:
 
 .. list-table::
@@ -504,3 +505,24 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
        the ber bench's 16 seeds, gave the same cell levels as the CI run of 293777c, 0 of 1,536 apart; the window
        is kept.
      - make statistics-window (benches/compare_bits.py, tests/test_compare_bits.py); README.md
+   * - D2
+     - major
+     - 4 pF of decap, charged from 0 V at every wake-up, took 0.36 pJ of the 1.07 a bit. Fixed in part: sized by the
+       dip it leaves and the rows it feeds, 1.5 pF: 0.852 and 0.853 pJ at tt, the deepest dip 9.6 % at tt and 11.5 %
+       at ff_hot (7.7 and 9.5 % with 4 pF), every row met or pending as before. The keepers, bitlines and buffers (D3, D4, D6) are
+       open, and with them the 0.75 pJ target.
+     - wakeup (energy_per_bit, vddv_droop_pct), pair, memtest, challenge, wake_count: the CI run of 58f4fc3;
+       notes/decap-sizing.md (2 and 1.5 pF against 4 at tt and ff_hot)
+   * - D8
+     - minor
+     - The datasheet gave no shortest pd or rst_n pulse and did not say that ready rises half a cycle before valid.
+       Fixed: at least 1.0 ns with edges under 0.5 ns (the kit flop's reset pulse at slow: 0.17 ns at a sharp edge,
+       0.85 ns at 0.52 ns), and wait for valid, not ready, before pd. From the RTL and the kit's Liberty, not
+       simulated.
+     - doc/datasheet.md, Controller timing
+   * - D13
+     - minor
+     - No figure showed bias by bit position over instances. Fixed: the hd bench writes each instance's bits and
+       .ci/run prints the share of ones at each of the 128 positions over the 32 instances, and at each column:
+       the worst column 57.0 % (sigma 3.1 %), the worst position 28.1 % of 32 (sigma 8.8 %).
+     - scripts/bit_bias.py (tests/test_bit_bias.py); README.md, Statistics

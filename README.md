@@ -48,7 +48,10 @@ the challenge deck's step control (CPU, below). In each:
 The controller's timing changed in these runs (doc/controller_timing.md, reviewed first: doc/design_review.rst T1 to
 T5): the wake count from 8 cycles to 3, the read from 3 cycles to 2 with the sense amplifiers fired by the core's
 sense timer (cells/knotrow_sense_timer.spice) once the bitlines are split, writes and shorts as before. "before" is
-the CI run of 2be5509 (the old timing, the same seeds); "after" the runs above.
+the CI run of 2be5509 (the old timing, the same seeds); "after" the runs above. Since them the header's decap went
+from 4 to 1.5 pF (notes/decap-sizing.md): in the CI run of 58f4fc3 the rows it moves (wakeup_latency, energy_per_bit,
+sleep_current, model_agreement, model_bits_agree, wakeup_margin, pair_resolve_margin and the wake count's margin)
+give its figures, the 4 pF ones beside them; every other figure came out the same to the printed digit.
 
 "extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic, the
 flow); "model" one of the timed SystemVerilog model (model/knotrow_macro_model.sv), its parameters from the same
@@ -59,11 +62,11 @@ summary_netlist_label).
 
 | row (specification) | limit | before | after | corners | from |
 |---|---|---|---|---|---|
-| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 110.08 to 110.11 ns | 80.06 to 80.11 ns | all five, 2 samples each | wakeup, extracted |
+| wakeup_latency: pd falling to a valid 2-row response, 200 MHz | at most 200 ns | 110.08 to 110.11 ns | 80.08 to 80.12 ns (80.06 to 80.11 with 4 pF) | all five, 2 samples each | wakeup, extracted |
 | function_corners: wrong response, valid or ready, or a repeat that differs | 0 | 0 | 0 | all five, 2 samples each | wakeup, extracted |
 | rows_equal_corners: columns unequal after the shorting step | 0 | 0 | 0 | all five, 2 samples each | wakeup, extracted |
-| energy_per_bit: header supply over 16 bits, pd falling to valid (to the capture edge before, design review D10) | at most 1.1 pJ | 1.065 and 1.068 pJ | 1.071 and 1.075 pJ | tt, 2 samples | wakeup, extracted |
-| sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.66 nA | 11.66 nA | ff_hot | sleep, extracted |
+| energy_per_bit: header supply over 16 bits, pd falling to valid (to the capture edge before, design review D10) | at most 1.1 pJ | 1.065 and 1.068 pJ | 0.852 and 0.853 pJ (1.071 and 1.075 with 4 pF) | tt, 2 samples | wakeup, extracted |
+| sleep_current: header and all it feeds, vddv from 0 V, clock stopped | at most 50 nA | 11.66 nA | 11.64 nA (11.66 with 4 pF) | ff_hot | sleep, extracted |
 | controller_leakage (reported): the controller's always-on part and the logic switch, from vddc | none | 832.6 nA | 839.1 nA | ff_hot | sleep, extracted |
 | function_typical: the challenge set's answers, valid, ready | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
 | rows_equal_typical | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
@@ -95,7 +98,7 @@ The project's own rows, from the same runs (before: the CI run of 2be5509):
 | row | limit | before | after | corners | from |
 |---|---|---|---|---|---|
 | pair_resolves: rows 3 and 8 of the real column, vddv from the header, a driver per row, left unequal | 0 | 0 | 0 | all five, 2 samples each | pair, extracted |
-| pair_resolve_margin | at least 0.5 ns | 5.83 ns (ss_cold) | 6.03 ns (ss_cold) | all five, 2 samples each | pair, extracted |
+| pair_resolve_margin | at least 0.5 ns | 5.83 ns (ss_cold) | 6.01 ns (ss_cold; 6.03 with 4 pF) | all five, 2 samples each | pair, extracted |
 | pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | 0 | all five, nominal | pair_balanced, extracted |
 | pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 1 at ss_cold and sf_hot | 1 at ss_cold and sf_hot, 0 elsewhere: unmet, pending | all five, nominal | pair_balanced, extracted |
 | pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 1.08 ns (fs_hot) | 1.08 ns (fs_hot) | all five, nominal | pair_balanced, extracted |
@@ -104,10 +107,10 @@ The project's own rows, from the same runs (before: the CI run of 2be5509):
 | read_right (new): reads wrong at the capture edge | 0 | - | 0 | all five, 2 samples each | read_split, extracted |
 | written_typical: challenged cells not holding the background before the first short | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
 | written_corners: the same for the wake-up challenge | 0 | 0 | 0 | all five, 2 samples each | wakeup, extracted |
-| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold) | 16.77 ns (ss_cold; 21.55 at ff_hot) | all five, 2 samples each | wakeup, extracted |
-| wake_count_covers_ramp: wake-ups whose count ends before vddv is at 95 % | 0 | 0 | 0 (the count ends 3.9 to 4.4 ns after vddv at ss_cold, 8.9 at ff_hot) | all five, nominal | wake_count, model |
+| wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold) | 19.42 ns (ss_cold; 23.19 at ff_hot; 16.77 with 4 pF) | all five, 2 samples each | wakeup, extracted |
+| wake_count_covers_ramp: wake-ups whose count ends before vddv is at 95 % | 0 | 0 | 0 (the count ends 7.1 ns after vddv at ss_cold, 10.5 at ff_hot; 4.4 and 8.9 with 4 pF) | all five, nominal | wake_count, model |
 | model_wakeup_latency: pd falling to valid in the model | at most 200 ns | 110.17 to 110.39 ns | 80.17 (ff_hot) to 80.39 ns (ss_cold) | all five, nominal | wake_count, model |
-| model_bits_agree: the model's response bits equal to the transistors' (wake-up challenge) | at least 95 % (mean of 2) | 81.25 to 87.5 % | 81.25 % at tt, ff_hot and fs_hot, 84.4 % at sf_hot, 87.5 % at ss_cold (75 to 93.75 % a sample): unmet, pending | all five, 2 samples each | wakeup, model against extracted |
+| model_bits_agree: the model's response bits equal to the transistors' (wake-up challenge) | at least 95 % (mean of 2) | 81.25 to 87.5 % | 93.75 % at tt, sf_hot and fs_hot, 90.6 % at ss_cold and ff_hot (87.5 to 93.75 % a sample; 81.25 to 87.5 % with 4 pF): unmet, pending | all five, 2 samples each | wakeup, model against extracted |
 | model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 % | 85.0 %: unmet, pending | tt, 16 seeds | hd, model against extracted |
 | first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % | 52.4 % | tt, 16 seeds | hd, extracted |
 | ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | 0, 0 | tt, 16 seeds | ber, sequence, extracted |
@@ -143,13 +146,16 @@ The drawn column's own rows (signoff/knotrow_column.toml), from the same runs:
 | bitline_cap_match: 100 \|C(bl) - C(blb)\| / mean | at most 1 % | 0.088 % (bl 22.03 fF, blb 22.05 fF; 0.117 fF between them) | one extraction | column_caps, extracted |
 | column_write_read: every cell of the column written and read with mismatch, both backgrounds (in both runs above; since, `make column-rw`) | 0 | 0 | all five, 2 samples each | column_rw, extracted |
 
-Other figures of the same runs (extracted column): vddv reaches 95 % 7.47 to 7.63 ns after sleep falls at tt (10.6
-to 11.1 ns at ss_cold, 6.1 to 6.2 ns at ff_hot); the count ends 15 ns after sleep falls; vddv droops 6.4 to 9.5 %
-over the corners, 7.7 to 7.9 % at tt, now deepest at the read (5.5 to 7.3 % before, at the short): the read releases
+Other figures of the same runs (extracted column; with 1.5 pF of decap, the CI run of 58f4fc3): vddv reaches 95 %
+5.43 to 5.58 ns after sleep falls at tt (8.0 to 8.4 ns at ss_cold, 4.45 to 4.55 ns at ff_hot; 7.47 to 7.63, 10.6 to
+11.1 and 6.1 to 6.2 ns with 4 pF); the count ends 15 ns after sleep falls; vddv droops 7.6 to 11.5 % over the
+corners, 9.6 % at tt (6.4 to 9.5 and 7.7 to 7.9 % with 4 pF), deepest at the read (5.5 to 7.3 % with the old timing,
+at the short): the read releases
 its precharge, raises its wordline and fires its 16 sense amplifiers within one half cycle; every answer's cells split
-by at least 1.04 V; every step's rows within 0.13 mV of each other; energy 0.88 to 1.30 pJ per bit over the corners
-(1.30 at ff_hot, 1.32 V and 85 C; the specification holds energy at typical), 1.07 pJ at tt, 2.5 % under the limit.
-pair: the pair resolves 6.03 ns or more before its wordlines fall. The gated controls still float while vddl ramps:
+by at least 1.04 V; every step's rows within 0.13 mV of each other; energy 0.68 to 1.06 pJ per bit over the corners
+(1.06 at ff_hot, 1.32 V and 85 C; the specification holds energy at typical), 0.85 pJ at tt, 22.5 % under the limit
+(1.07 pJ and 2.5 % with 4 pF; notes/decap-sizing.md). pair: the pair resolves 6.01 ns or more before its wordlines
+fall. The gated controls still float while vddl ramps:
 wl_en 0.17 to 0.22 V, wen 0.13 to 0.18 V, the first wordline 0.15 to 0.21 V over the corners (printed by the wakeup
 deck, not judged; signoff/pending, gated_outputs_ramp). Block benches run by hand on the schematic blocks, not in CI:
 precharge restores both lines in 0.95 ns at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at
@@ -202,7 +208,7 @@ benches/statistics_measure.py makes the figures (tests/test_statistics_measure.p
 
 Bias by bit position (design review D13; scripts/bit_bias.py, which .ci/run prints after sign-off, from the
 response_bits.txt that each hd run writes): the share of ones at each of the 128 bit positions over the hd bench's 32
-instances (16 seeds, two instances each) and at each column over its 256 bits. In the CI run of CI3COMMIT: the worst
+instances (16 seeds, two instances each) and at each column over its 256 bits. In the CI run of 58f4fc3: the worst
 column is column 8 at 57.0 % (an unbiased column's share has a sigma of 3.1 %), the worst position bit 3 (the first
 short, column 3) at 28.1 % of 32 (sigma 8.8 %): 2.3 and 2.5 sigma, where the largest of 16 and of 128 unbiased
 shares lies beyond 2.0 and 2.8 sigma half the time. No bias that every chip shares shows at this count.
@@ -302,7 +308,9 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 The CI run of 24469d3 (fresh clone beside ../shared, empty HOME, 8 cores): 33 minutes wall and 248.0 core-minutes of
 CPU (.ci/run's own count, the simulations included), the macro's configuration 33 min 4 s, no run over 10.5 minutes;
-every row's figure the same as in the run of 3755670. The run of 8e259e2 before it (the wake-up deck at trtol 15 as
+every row's figure the same as in the run of 3755670. The CI run of 58f4fc3 after it (the 1.5 pF decap, the bias
+print): 35 minutes, 262.3 core-minutes, no run over 11.3 minutes (hd 79.1, memtest 43.5, sequence 30.9: the same
+decks, another load). The run of 8e259e2 before it (the wake-up deck at trtol 15 as
 well, since returned to 7: notes/full-macro-trtol.md): 35 minutes, 260.9 core-minutes. The budget: 40 minutes and 300
 core-minutes, no run over 15 (the aims 30 and 200). Before: the CI run of 3755670, 42 minutes and 309.3; of 27e0d45,
 41 and 301.3; of bb1177d, before the timing change, 96 and 686.7. .ci/run prints each bench's and fault's runs at its

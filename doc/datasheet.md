@@ -1,13 +1,14 @@
 # knotrow datasheet
 
 Power-gated 16 x 16 6T SRAM challenge-response PUF macro, IHP SG13G2 (sg13_lv devices). It answers one challenge
-with one 16-bit response, valid 80.06 to 80.11 ns after leaving sleep at 200 MHz (wakeup bench, five corners, 2
-samples each, extracted column; the specification's limit is 200 ns). Asleep, the gated core takes 11.66 nA and the
+with one 16-bit response, valid 80.08 to 80.12 ns after leaving sleep at 200 MHz (wakeup bench, five corners, 2
+samples each, extracted column; the specification's limit is 200 ns). Asleep, the gated core takes 11.64 nA and the
 always-on controller 839.1 nA at ff_hot (sleep bench, all transistors, extracted column).
 
 The figures are those of the **CI runs of commits 293777c and f893f0e** (README.md, Results: every bench but
 memtest gave the same figures in both; memtest ran on the full macro in the first and on the core in the second; the
-CI runs of 27e0d45 and 24469d3 gave the same figures again)
+CI runs of 27e0d45 and 24469d3 gave the same figures again), and for what the header's decap moves (4 to 1.5 pF:
+wake-up, energy, sleep current, the model's wake-up figures, the pair's margin) those of the **CI run of 58f4fc3**,
 except where a line names another run: the evidence benches (make statistics-evidence, statistics-window,
 wordline-order, run by hand on 293777c); the cut wake count (`make model-wake-cut`, run by hand once on commit
 1a3fa1a, with the old timing); benches/ctrl_smoke.sp, benches/read_split.sp by hand while it was designed, the block
@@ -173,9 +174,9 @@ state    asleep            wake count  IDLE  CHECK W0
 ```
 
 sleep (internal) falls at A2 and both switches turn on. The always-on part counts A3 to A5 with the gated part
-held cleared; at A5 gated_rst_n and the isolation release and ready rises. At tt vddv reaches 95 % 7.47 to 7.63 ns
-after sleep falls and the first wordline rises 20.07 to 20.23 ns after vddv and every bitline are at 95 %; over the
-five corners the ramp is 6.08 (ff_hot) to 11.05 ns (ss_cold) and the margin at least 16.77 ns (ss_cold) (wakeup bench,
+held cleared; at A5 gated_rst_n and the isolation release and ready rises. At tt vddv reaches 95 % 5.43 to 5.58 ns
+after sleep falls and the first wordline rises 22.12 to 22.27 ns after vddv and every bitline are at 95 %; over the
+five corners the ramp is 4.45 (ff_hot) to 8.40 ns (ss_cold) and the margin at least 19.42 ns (ss_cold) (wakeup bench,
 2 samples a corner, extracted column; row wakeup_margin, at least 10 ns). vddl reaches 95 % 8.6 to 13.5 ns after
 sleep falls over tt and ss at -20 and 85 C (benches/ctrl_smoke.sp by hand, all transistors), inside the count's
 15 ns. valid before E0 is what it held before sleep. From pd falling, the first
@@ -255,15 +256,15 @@ leaves them in spec/wakeup/CORNER_sample_N/params.txt.
 
 | figure (model view unless named) | value | row, limit | run |
 |---|---|---|---|
-| model_wake_ns, pd falling to valid | 80.17 (ff_hot) to 80.40 ns (ss_cold), 80.24 and 80.25 ns at tt (transistors 80.06 to 80.11) | printed | wakeup, five corners, 2 samples each |
-| model_error_pct, latency against the transistors | 0.08 (ff_hot) to 0.37 % (ss_cold), 0.17 and 0.23 % at tt | model_agreement, at most 10 % | same |
-| model_vddv_ramp_ns | 6.08 (ff_hot) to 11.05 ns (ss_cold), 7.47 and 7.63 ns at tt; the transistors' own ramp, from the same run | printed | same |
-| model_sense_ns, model_out_ns | 0.76 (ff_hot) to 1.66 ns (ss_cold), 1.03 and 1.04 ns at tt (the sense timer included); 0.17 to 0.40 ns, 0.24 and 0.25 ns at tt | printed | same |
-| model_bits_agree_pct, response bits equal to the transistors' | 75 to 93.75 % a run; mean of the two samples 81.25 % (tt, ff_hot, fs_hot), 84.38 % (sf_hot), 87.5 % (ss_cold) | model_bits_agree, mean at least 95 % at each corner: unmet | same |
-| model_wake_margin_ns in the wakeup runs | 3.95 (ss_cold) to 8.92 ns (ff_hot) | printed | same |
+| model_wake_ns, pd falling to valid | 80.17 (ff_hot) to 80.40 ns (ss_cold), 80.24 and 80.25 ns at tt (transistors 80.08 to 80.12) | printed | wakeup, five corners, 2 samples each |
+| model_error_pct, latency against the transistors | 0.08 (ff_hot) to 0.37 % (ss_cold), 0.17 and 0.18 % at tt | model_agreement, at most 10 % | same |
+| model_vddv_ramp_ns | 4.45 (ff_hot) to 8.40 ns (ss_cold), 5.43 and 5.58 ns at tt; the transistors' own ramp, from the same run | printed | same |
+| model_sense_ns, model_out_ns | 0.79 (ff_hot) to 1.71 ns (ss_cold), 1.07 and 1.08 ns at tt (the sense timer included; deeper dips than with 4 pF, 1.03 and 1.04 ns then); 0.17 to 0.40 ns, 0.24 and 0.25 ns at tt | printed | same |
+| model_bits_agree_pct, response bits equal to the transistors' | 87.5 to 93.75 % a run; mean of the two samples 93.75 % (tt, sf_hot, fs_hot), 90.63 % (ss_cold, ff_hot); 81.25 to 87.5 % with 4 pF | model_bits_agree, mean at least 95 % at each corner: unmet | same |
+| model_wake_margin_ns in the wakeup runs | 6.60 (ss_cold) to 10.55 ns (ff_hot) | printed | same |
 | model_agree_pct, the hd bench's 256 bits a seed | 85.03 % (mean of 16 seeds; 80.86 to 87.89 % a seed) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, tt, 16 seeds |
 | model_wake_ns in the wake_count runs | 80.17 (ff_hot) to 80.39 ns (ss_cold), 80.24 ns at tt | model_wakeup_latency, at most 200 ns | wake_count, five corners |
-| model_wake_margin_ns, vddv up to the edge that ends the count | 4.44 ns at ss_cold (ramp 10.56 ns) to 8.88 ns at ff_hot | printed | same |
+| model_wake_margin_ns, vddv up to the edge that ends the count | 7.12 ns at ss_cold (ramp 7.88 ns) to 10.52 ns at ff_hot | printed | same |
 | model_count_short | 0 at the five corners | wake_count_covers_ramp, at most 0 | same |
 
 With the wake count cut to 1 cycle (`make model-wake-cut`, by hand once on 1a3fa1a, with the old timing's 8-cycle
@@ -275,8 +276,8 @@ around the model, checking the array's cells, not the controller's wd: 5,089 che
 
 What the model leaves out: from the fight rule, the column's own offsets (precharge, equaliser, write driver and
 sense loads on bl against blb), the bitlines' capacitances and every effect beyond first order (its bits agree
-81.25 to 87.5 % with the transistors' on the wake-up challenge, means of the two samples at each corner, and 85.03 %
-on the hd bench's bits, CI run of commit f893f0e, against the 95 % aim); noise (a short is decided the same way every time: no flips at
+90.6 to 93.75 % with the transistors' on the wake-up challenge, means of the two samples at each corner, CI run of
+commit 58f4fc3, and 85.03 % on the hd bench's bits, CI run of commit f893f0e, against the 95 % aim); noise (a short is decided the same way every time: no flips at
 one condition, no majority votes); the wordline order within a short; the vddl ramp; supply currents, droop,
 energy and leakage.
 
@@ -316,10 +317,10 @@ Every row of signoff/knotrow.toml, with the specification's limit, the figure at
 range where a row has samples), the bench and view, and the sign-off status ("stretch": a stretch row; "none
 (printed)": reported, not bound). Rows with no figure were not measured (What was not run).
 
-The per-corner table is regenerated from the CI run of commit 24469d3 by scripts/plots.py --table. The wordline-order
+The per-corner table is regenerated from the CI run of commit 58f4fc3 by scripts/plots.py --table. The wordline-order
 rows are evidence outside CI now (make wordline-order; Wordline order).
 
-<!-- generated by scripts/plots.py --table from /tmp/ci2_signoff/knotrow of the CI run of commit 24469d3; do not edit -->
+<!-- generated by scripts/plots.py --table from /tmp/ci4_signoff/knotrow of the CI run of commit 58f4fc3; do not edit -->
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
@@ -328,10 +329,10 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | order_independent | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | function_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
 | rows_equal_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_latency | at most 200 | ns | 80.06 to 80.10 | 80.10 to 80.11 | 80.103 to 80.105 | 80.105 to 80.111 | 80.09 to 80.10 | wakeup, extracted column | met |
-| sleep_current | at most 50 | nA |  |  | 11.66 |  |  | sleep, extracted column | met |
+| wakeup_latency | at most 200 | ns | 80.10 to 80.11 | 80.10 to 80.11 | 80.10 to 80.11 | 80.10 to 80.12 | 80.08 to 80.10 | wakeup, extracted column | met |
+| sleep_current | at most 50 | nA |  |  | 11.64 |  |  | sleep, extracted column | met |
 | controller_leakage | none (printed) | nA |  |  | 839.1 |  |  | sleep, extracted column | measured (stretch) |
-| energy_per_bit | at most 1.1 | pJ | 1.071 to 1.075 |  |  |  |  | wakeup, extracted column | met |
+| energy_per_bit | at most 1.1 | pJ | 0.8515 to 0.8535 |  |  |  |  | wakeup, extracted column | met |
 | write_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | memtest, extracted column | met |
 | inter_instance_hd | 42 to 58 | % | 50.34 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | rows_equal_mismatch | at most 0 |  | 0 |  |  |  |  | hd, extracted column | met |
@@ -340,7 +341,7 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | flips_low_cold_stretch | at most 8 (stretch) | % | 4.688 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | flips_high_hot_stretch | at most 8 (stretch) | % | 2.344 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | reversed_sequence_hd | at least 20 (stretch) | % | 0 (mean of 16) |  |  |  |  | sequence, extracted column | missed (stretch) |
-| model_agreement | at most 10 | % | 0.1709 to 0.2267 | 0.3552 to 0.3733 | 0.08303 to 0.08759 | 0.2385 to 0.2479 | 0.2585 to 0.2743 | wakeup, extracted column | met |
+| model_agreement | at most 10 | % | 0.1748 to 0.1788 | 0.3650 to 0.3654 | 0.08312 to 0.08323 | 0.2375 to 0.2447 | 0.2697 to 0.2917 | wakeup, extracted column | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | flow_setup_slow | at least 0 | ns | 0.0738 |  |  |  |  | flow, logic simulation, no transistors | met |
@@ -350,9 +351,9 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | flow_violations | at most 0 |  | 0 |  |  |  |  | flow, logic simulation, no transistors | met |
 | wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, extracted column | met |
 | model_wakeup_latency | at most 200 | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 | wake_count, extracted column | met |
-| model_bits_agree | at least 95 | % | 81.25 (mean of 2) | 87.5 (mean of 2) | 81.25 (mean of 2) | 84.38 (mean of 2) | 81.25 (mean of 2) | wakeup, extracted column | missed |
+| model_bits_agree | at least 95 | % | 93.75 (mean of 2) | 90.62 (mean of 2) | 90.62 (mean of 2) | 93.75 (mean of 2) | 93.75 (mean of 2) | wakeup, extracted column | missed |
 | pair_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair, extracted column | met |
-| pair_resolve_margin | at least 0.5 | ns | 6.568 to 6.592 | 6.031 to 6.040 | 6.739 to 6.748 | 6.145 to 6.194 | 6.338 to 6.342 | pair, extracted column | met |
+| pair_resolve_margin | at least 0.5 | ns | 6.557 to 6.579 | 6.008 to 6.022 | 6.733 to 6.739 | 6.128 to 6.172 | 6.326 to 6.327 | pair, extracted column | met |
 | pair_balanced_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair_balanced, extracted column | met |
 | pair_balanced_decided | at most 0 |  | 0 | 1 | 0 | 1 | 0 | pair_balanced, extracted column | missed |
 | pair_balanced_margin | at least 0.5 | ns | 3.901 | 2.741 | 4.907 | 3.595 | 1.075 | pair_balanced, extracted column | met |
@@ -361,7 +362,7 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | read_right | at most 0 |  | 0 | 0 | 0 | 0 | 0 | read_split, extracted column | met |
 | written_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | written_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_margin | at least 10 | ns | 20.07 to 20.23 | 16.77 to 17.23 | 21.44 to 21.55 | 17.69 to 18.00 | 17.39 to 17.65 | wakeup, extracted column | met |
+| wakeup_margin | at least 10 | ns | 22.12 to 22.27 | 19.42 to 19.83 | 23.08 to 23.19 | 20.35 to 20.66 | 20.42 to 20.63 | wakeup, extracted column | met |
 | first_risen_share | 45 to 55 | % | 52.37 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | model_statistics_agree | at least 95 | % | 85.03 (mean of 16) |  |  |  |  | hd, extracted column | missed |
 | ber_rows_equal | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
@@ -374,17 +375,17 @@ rest of what each bench printed.
 
 ![wake-up latency, vddv ramp, wake-up margin and energy per bit per corner](knotrow_wakeup.png)
 
-Plot: wakeup bench, CI run of commit f893f0e, extracted column, 2 samples a corner: the latency moved 0.05 ns over
-the corners (80.06 to 80.11 ns); the vddv ramp (6.08 ns at ff_hot to 11.05 ns at ss_cold) and the bitlines'
-precharge left at least 16.77 ns before the first wordline (wakeup_margin: 10).
+Plot: wakeup bench, CI run of commit 58f4fc3, extracted column, 2 samples a corner: the latency moved 0.04 ns over
+the corners (80.08 to 80.12 ns); the vddv ramp (4.45 ns at ff_hot to 8.40 ns at ss_cold) and the bitlines'
+precharge left at least 19.42 ns before the first wordline (wakeup_margin: 10).
 
 | budget | figure | corner | bench, run, view |
 |---|---|---|---|
-| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.659 nA (limit 50) | ff_hot | sleep, CI run of f893f0e, extracted column |
+| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.639 nA (limit 50; 11.659 with 4 pF) | ff_hot | sleep, CI run of 58f4fc3, extracted column |
 | controller asleep (controller_na) from vddc: always-on part and the logic switch off | 839.1 nA (reported, no limit; 832.6 nA with the old timing, 4.09 uA before the split) | ff_hot | sleep, CI run of f893f0e, all transistors, extracted column |
-| energy per bit (pj_per_bit): vdd through the header from pd falling to valid rising, over 16 bits; vddc (both controller parts) apart | 1.071 and 1.075 pJ (limit 1.1); 17.1 and 17.2 pJ a response (1.065 and 1.068 pJ with the old timing, integrated to the capture edge) | tt | wakeup, CI run of f893f0e, extracted column |
-| the same at the other corners (printed; the specification holds energy at tt) | 0.876 (ss_cold) to 1.304 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of f893f0e, extracted column |
-| vddv droop at the short and at the read | 7.68 to 7.85 % at tt; 6.38 (ss_cold) to 9.52 % (ff_hot) over the corners, deepest at the read, which releases its precharge, raises its wordline and fires the sense amplifiers in one half cycle (5.47 to 7.29 % with the old timing) | all | wakeup, CI run of f893f0e, extracted column |
+| energy per bit (pj_per_bit): vdd through the header from pd falling to valid rising, over 16 bits; vddc (both controller parts) apart | 0.852 and 0.853 pJ (limit 1.1); 13.6 and 13.7 pJ a response (1.071 and 1.075 pJ with 4 pF of decap; 1.065 and 1.068 pJ with the old timing, integrated to the capture edge) | tt | wakeup, CI run of 58f4fc3, extracted column |
+| the same at the other corners (printed; the specification holds energy at tt) | 0.681 (ss_cold) to 1.056 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of 58f4fc3, extracted column |
+| vddv droop at the short and at the read | 9.61 to 9.63 % at tt; 7.64 (ss_cold) to 11.52 % (ff_hot) over the corners, deepest at the read, which releases its precharge, raises its wordline and fires the sense amplifiers in one half cycle (7.68 to 7.85 and 6.38 to 9.52 % with 4 pF; 5.47 to 7.29 % with the old timing) | all | wakeup, CI run of 58f4fc3, extracted column |
 | vddl: 95 % after sleep falls; deepest dip at a clock edge; mean current idle | 8.6 ns (11.1 at ss, 1.08 V, -20 C; 13.5 at ss, 1.08 V, 85 C); 63 mV (5.3 %); 187 uA at 200 MHz | tt | benches/ctrl_smoke.sp, by hand outside CI, all transistors (doc/controller_split.md, doc/controller_timing.md) |
 
 The split cut the controller's sleep current from 4.09 uA to 832.6 nA (839.1 nA now); it is still 72 times the gated core's, so
@@ -497,7 +498,7 @@ The items of signoff/pending, with their reasons there:
 
 | item | state | reason |
 |---|---|---|
-| model_bits_agree | unmet: means of the two samples 81.25 % (tt, ff_hot, fs_hot) to 87.5 % (ss_cold), 75 to 93.75 % a run (wakeup bench, CI run of f893f0e; the same in that of 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
+| model_bits_agree | unmet: means of the two samples 90.63 % (ss_cold, ff_hot) to 93.75 % (tt, sf_hot, fs_hot), 87.5 to 93.75 % a run (wakeup bench, CI run of 58f4fc3, 1.5 pF of decap; 81.25 to 87.5 % with 4 pF in the runs of f893f0e and 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
 | model_statistics_agree | unmet: 85.03 % over the 16 seeds at tt (80.86 to 87.89 % a seed, 256 bits a seed; hd bench, CI run of f893f0e) against the 95 % aim | the same rule and attempts |
 | model_majority_votes | not computed | the model decides each short without noise, so repeated reads at one condition agree; a noise term from the cell's .noise is not built |
 | gated_outputs_ramp | open | while vddl ramps the gated outputs float up: wl_en 0.17 to 0.22 V, wen 0.13 to 0.18 V and the first wordline 0.15 to 0.21 V over the corners in the wakeup bench (CI run of 293777c, printed in its logs, not judged); wl_en 0.34 V and preb 0.38 V in benches/ctrl_smoke.sp at tt (run by hand). No bench showed an effect (notes/gated-outputs-vddl-ramp.md) |

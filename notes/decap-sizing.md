@@ -17,6 +17,8 @@ Runs (signoff sim, the commit of 24469d3 with only the decap changed, 2 samples 
 pair_balanced and read_split run the column in a fixture without the header, and column_rw (a make target) too:
 the decap does not enter them (their figures at ss_cold, sf_hot and ff_hot came out the same to the digit).
 Fix: 1.5 pF (two 0.75 pF MIM squares, cells/knotrow_header.spice): 0.22 pJ a bit less at tt, 20 % under the 1.07
-before. The deepest dip at ff_hot rises from 9.5 to 11.5 %; every row that the header feeds holds at every corner in
-the CI run recorded in README.md. The rest of the energy budget (the wordline keepers, the bitlines, the control
-buffers, design review D3, D4, D6) is not changed yet.
+before. The deepest dip at ff_hot rises from 9.5 to 11.5 %. The CI run of e006b96 stopped at the planted
+header_tenth_width fault: its patch's context held the 4 pF lines, so it no longer applied (fixed in 58f4fc3, the
+patch regenerated; by hand it still makes wake_count_covers_ramp fail at ff_hot, the fastest ramp); its rows passed
+as in the CI run of 58f4fc3, which README.md and the datasheet give. The rest of the energy budget (the wordline
+keepers, the bitlines, the control buffers, design review D3, D4, D6) is not changed yet.
