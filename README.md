@@ -320,25 +320,27 @@ runs). The 2-core estimate is core-minutes / 2: runs side by side slow each othe
 share the machine (shared/notes, measured here). The same bench moves by up to 20 % from run to run with what shares
 the machine (sequence 34.6 and 42.0 core-minutes in the two runs above, with the same decks).
 
-| bench | runs | longest run, min | core-minutes | 2-core estimate, min | budget | CI run of 8e259e2 | CI run of 3755670 | before (CI run of 2be5509) |
-|---|---|---|---|---|---|---|---|---|
-| hd (with the model's part) | 16 | 4.9 | 67.9 | 33.9 | 100 | 70.9 | 80.8 | 120.4 |
-| wakeup (with the model) | 10 | 4.4 | 39.1 | 19.5 | 40 | 30.1 (trtol 15) | 39.0 | 87.8 |
-| memtest (on the core) | 5 | 7.9 | 37.8 | 18.9 | 25 | 42.2 | 62.2 (12.9 a run) | 143.6 |
-| sequence | 16 | 2.4 | 34.6 | 17.3 | 30 | 42.0 | 42.2 | 154.0 |
-| ber | 16 | 1.6 | 22.9 | 11.5 | 25 | 22.7 | 28.4 | 98.1 |
-| challenge | 2 | 10.5 | 20.8 | 10.4 | 16 | 20.3 | 24.8 | 45.5 |
-| the project's own rows: wake_count, pair_balanced, read_split, pair | 5, 5, 10, 10 | 1.2 | 11.0 | 5.5 | 20 | 16.1 | 17.5 | 45.4 (wordline benches, wake_count, pair, pair_balanced) |
-| sleep, logic, flow | 1, 1, 1 | 2.1 | 5.6 | 2.8 | 12 | 6.6 | 6.8 | about 8 |
-| faults: header_tenth_width, bitcell_pullup_logic_width, wd_no_row_parity, column_wordline_via | 7, 12, 2, 2 | 2.9 | 10.5 | 5.2 | 10 | 13.1 | 10.4 | about 20 |
-| the column's configuration: column, column_caps | 10, 1 | 0.8 | 6.1 | 3.1 | 15 | 9.0 | 4.3 | 62.9 (CI run of 5638b52) |
-| all (sums of runs) | 138 | 10.5 | 256.3 | 128.2 | 300 | 272.9 | 316.2 | about 790 |
+| bench | runs | longest run, min | core-minutes | 2-core estimate, min | budget | CI run of 24469d3 | CI run of 8e259e2 | CI run of 3755670 | before (CI run of 2be5509) |
+|---|---|---|---|---|---|---|---|---|---|
+| hd (with the model's part) | 16 | 5.3 | 79.1 | 39.6 | 100 | 67.9 | 70.9 | 80.8 | 120.4 |
+| wakeup (with the model) | 10 | 4.2 | 39.0 | 19.5 | 40 | 39.1 | 30.1 (trtol 15) | 39.0 | 87.8 |
+| memtest (on the core) | 5 | 9.2 | 43.5 | 21.7 | 25 | 37.8 | 42.2 | 62.2 (12.9 a run) | 143.6 |
+| sequence | 16 | 2.1 | 30.9 | 15.5 | 30 | 34.6 | 42.0 | 42.2 | 154.0 |
+| ber | 16 | 1.8 | 22.3 | 11.1 | 25 | 22.9 | 22.7 | 28.4 | 98.1 |
+| challenge | 2 | 11.3 | 22.5 | 11.2 | 16 | 20.8 | 20.3 | 24.8 | 45.5 |
+| the project's own rows: wake_count, pair_balanced, read_split, pair | 5, 5, 10, 10 | 1.2 | 11.7 | 5.9 | 20 | 11.0 | 16.1 | 17.5 | 45.4 (wordline benches, wake_count, pair, pair_balanced) |
+| sleep, logic, flow | 1, 1, 1 | 2.5 | 5.9 | 3.0 | 12 | 5.6 | 6.6 | 6.8 | about 8 |
+| faults: header_tenth_width, bitcell_pullup_logic_width, wd_no_row_parity, column_wordline_via | 7, 12, 2, 2 | 3.0 | 10.6 | 5.3 | 10 | 10.5 | 13.1 | 10.4 | about 20 |
+| the column's configuration: column, column_caps | 10, 1 | 0.6 | 5.4 | 2.7 | 15 | 6.1 | 9.0 | 4.3 | 62.9 (CI run of 5638b52) |
+| all (sums of runs) | 138 | 11.3 | 270.8 | 135.4 | 300 | 256.3 | 272.9 | 316.2 | about 790 |
 
-Met in the run of 24469d3: the whole (33 minutes and 248.0 core-minutes against 40 and 300), no run over 15 minutes,
-and every bench's budget but memtest (37.8 against 25), sequence (34.6 against 30; 42.0 in the run of 8e259e2) and
-challenge (20.8 against 16); the faults' 10.5 counts the waiting of their own folders (their runs took about 6.6).
-Not met: the aims of 30 minutes and 200 core-minutes, and a 2-core machine, where this CI would take about 2 hours 4
-minutes against the 120 a CI run may take (signoff/pending, ci_time). Where the rest goes, and what design change
+The first columns are the CI run of 58f4fc3 (the final code: the 1.5 pF decap and the bias print; 35 minutes wall,
+2135 s, and 262.3 core-minutes by .ci/run's own count). Met in the runs of 58f4fc3 and 24469d3: the whole (35 and 33 minutes, 262.3 and 248.0 core-minutes against 40 and
+300), no run over 15 minutes (11.3 and 10.5), and every bench's budget but memtest (43.5 and 37.8 against 25),
+sequence (30.9 and 34.6 against 30; 42.0 in the run of 8e259e2) and challenge (22.5 and 20.8 against 16); the faults'
+10.6 and 10.5 count the waiting of their own folders (their runs took about 6.6). Not met: the aims of 30 minutes and
+200 core-minutes, and a 2-core machine, where this CI would take about 2 hours 4 to 2 hours 11 minutes (core-minutes
+/ 2) against the 120 a CI run may take (signoff/pending, ci_time). Where the rest goes, and what design change
 would remove it (notes/ci-budget.md):
 - hd: 256 core-shorts (16 seeds, two instances, eight shorts each: the specification's 128 bits an instance), about
   16 s of CPU each with every run's parsing and operating point counted, nearly all of it device evaluation at the
