@@ -5,8 +5,8 @@
 # The column, 3.00 um pitch, abutted sixteen times to make the array: the 16-cell strip (part 1) above
 # y = 0, row 0 at the bottom, between two dummy rows whose wordlines are on vss, and the periphery
 # (part 2: precharge and equaliser, write driver, StrongARM) below it. The five vertical Metal2
-# lines (vddv at x = 0 and 3.00, bl 0.48, vss 1.50, blb 2.52) run through both and meet at y = 0; bl and blb are
-# mirror images about x = 1.50.
+# lines (vddv at x = 0 and 3.00, bl 0.58, vss 1.50, blb 2.42) run through both and meet at y = 0; bl and blb are
+# mirror images about x = 1.50 and end at the sense amplifier's input vias (y = -13.75).
 #
 # Part 1 draws the bitcell and the strip, part 2 the periphery, part 3 assembles the column and writes it.
 
@@ -27,9 +27,12 @@
 # all wiring is painted here. Units: microns; every coordinate is on the 5 nm grid.
 #
 # Column floorplan kept here:
-#   Metal2 verticals, 0.20 wide: vddv at x = 0 and 3.00, bl 0.48, vss 1.50, blb 2.52; other Metal2 only in
-#   x in [0.79, 1.19] and [1.81, 2.21] (0.21 from the lines). Metal1 rails and Metal3 wordlines run from
-#   x = 0 to 3.00. The bl half (x < 1.50) and the blb half are mirror images, except the cross-coupling.
+#   Metal2 verticals, 0.20 wide: vddv at x = 0 and 3.00, bl 0.58, vss 1.50, blb 2.42; other Metal2 only in
+#   x in [0.89, 1.19] and [1.81, 2.11] (0.21 from the lines), and the bitline via tabs reaching 0.38 and 2.62.
+#   bl sits 0.38 from the vddv strap and 0.72 from vss: further right the wordline pad between bl and vss
+#   narrows and grows taller beside bl (0.20 x 0.72 at 0.48 from vddv, the most that M2.a/b/d allow), and
+#   the total on bl rises again. Metal1 rails and Metal3 wordlines run from x = 0 to 3.00. The bl half
+#   (x < 1.50) and the blb half are mirror images, except the cross-coupling.
 #
 # Bitcell, bottom to top (cell coordinates):
 #   y = 0     vss rail, substrate tie and via1 to the vss strap (shared with the cell below)
@@ -112,8 +115,8 @@ proc krc::pin {name layer x1 y1 x2 y2 index} {
 # ---------------------------------------------------------------- bitcell
 
 # Draw the bitcell's devices and wiring into the edit cell with its origin (vss rail centre at the
-# column's left edge) at (x0, y0).
-proc krc::bitcell_draw {x0 y0} {
+# column's left edge) at (x0, y0); bl and blb stop at bltop if given.
+proc krc::bitcell_draw {x0 y0 {bltop ""}} {
     variable ox
     variable oy
     variable H
@@ -125,7 +128,7 @@ proc krc::bitcell_draw {x0 y0} {
 
     # NMOS strip. Pull-downs share the vss contact on the centre line; contact pitch 0.51 at L = 0.13
     # (0.16 cut + 2 x 0.11 Cnt.f + 0.13 gate); the 0.15 access devices bring a dog-bone diffusion whose
-    # contact sits 0.285 from the gate, so bl lands at 0.42 and blb at 2.58, under their Metal2 lines.
+    # contact sits 0.285 from the gate, so bl lands at 0.42 and blb at 2.58, under tabs of their Metal2 lines.
     krc::dev PG_Q  sg13_lv_nmos 0.15 0.13 0.705 $yn
     krc::dev PD_Q  sg13_lv_nmos 0.30 0.13 1.245 $yn
     krc::dev PD_QB sg13_lv_nmos 0.30 0.13 1.755 $yn
@@ -147,18 +150,21 @@ proc krc::bitcell_draw {x0 y0} {
     # diffusion (Cnt.e) and the pad stays 0.19 from the pull-down's end cap (Gat.b).
     krc::sym poly 0.64 0.22 0.99 0.52
     krc::sym metal1 0.71 0.29 0.92 0.45
-    # via pad: 0.42 x 0.22 for M1.d, 0.18 above the vss rail; Metal2 pad fills the free zone [0.79, 1.19]
+    # via pad: 0.42 x 0.22 for M1.d, 0.18 above the vss rail; Metal2 pad fills the free zone [0.89, 1.19],
+    # 0.48 tall for M2.d (0.144 um2) and 0.26 from the mirrored cell's pad below
     krc::sym metal1 0.785 0.26 1.205 0.48
-    krc::sym metal2 0.79 0.18 1.19 0.56
+    krc::sym metal2 0.89 0.13 1.19 0.61
     krc::sym pc 0.76 0.29 0.92 0.45
     krc::rect metal3 0.0 [expr {$ywl - 0.12}] 3.0 [expr {$ywl + 0.12}]
-    krc::sym via1 0.89 0.27 1.09 0.47
-    krc::sym via2 0.89 0.27 1.09 0.47
+    krc::sym via1 0.94 0.27 1.14 0.47
+    krc::sym via2 0.94 0.27 1.14 0.47
 
-    # Bitline contacts: via1 straight onto the bl line at the contact row; Metal1 0.05 past the cut above,
-    # below and to the left (V1.c1) and widened for M1.d, 0.18 from the q column (M1.b).
+    # Bitline contacts: via1 over the contact, which the q column (M1.b) keeps left of 0.585, and a Metal2
+    # tab 0.10 out of the bl line to it; Metal1 0.05 past the cut above, below and to the left (V1.c1) and
+    # widened for M1.d.
     krc::sym metal1 0.20 0.595 0.585 0.885
     krc::sym via1 0.38 0.64 0.58 0.84
+    krc::sym metal2 0.38 0.59 0.58 0.89
 
     # q and qb columns, full height from the NMOS to the PMOS contact, 0.18 from the bitline pads.
     krc::sym metal1 0.765 0.66 0.925 1.90
@@ -196,8 +202,12 @@ proc krc::bitcell_draw {x0 y0} {
     }
 
     # Metal2 lines, 0.15 past both edges so that the edge vias keep their end cap in a lone cell.
-    foreach x {0.0 0.48 1.50 2.52 3.0} {
+    if {$bltop eq ""} { set bltop [expr {$H + 0.15}] }
+    foreach x {0.0 1.50 3.0} {
         krc::rect metal2 [expr {$x - 0.10}] -0.15 [expr {$x + 0.10}] [expr {$H + 0.15}]
+    }
+    foreach x {0.58 2.42} {
+        krc::rect metal2 [expr {$x - 0.10}] -0.15 [expr {$x + 0.10}] $bltop
     }
 }
 
@@ -209,8 +219,8 @@ proc krc::bitcell_make {{name knotrow_bitcell}} {
     krc::bitcell_draw 0 0
     set ::krc::ox 0.0
     set ::krc::oy 0.0
-    krc::pin bl   metal2 0.38 1.00 0.58 1.20 1
-    krc::pin blb  metal2 2.42 1.00 2.62 1.20 2
+    krc::pin bl   metal2 0.48 1.00 0.68 1.20 1
+    krc::pin blb  metal2 2.32 1.00 2.52 1.20 2
     krc::pin wl   metal3 1.40 [expr {$ywl - 0.10}] 1.60 [expr {$ywl + 0.10}] 3
     krc::pin vddv metal2 -0.10 1.00 0.10 1.20 4
     krc::pin vss  metal2 1.40 1.00 1.60 1.20 5
@@ -219,18 +229,20 @@ proc krc::bitcell_make {{name knotrow_bitcell}} {
 
 # The dummy row's cell: the bitcell with qb's Metal1 column carried up to the vddv rail, so that its state is set
 # (q = 0, qb = vddv) and no latch of the array is left to the operating point. The strip ties its wordline to vss.
+# Its bl and blb end at the top of the bitline via tabs (0.89): the top dummy is the line's far end, and the strip
+# carries them on through the bottom dummy.
 proc krc::dummycell_make {{name knotrow_dummycell}} {
     variable H
     cellname create $name
     load $name
-    krc::bitcell_draw 0 0
+    krc::bitcell_draw 0 0 0.89
     set ::krc::ox 0.0
     set ::krc::oy 0.0
     # qb's column (the mirror of q's, 2.075 to 2.235) from its PMOS contact to the rail; 0.36 um clear of the
     # NWell tie's Metal1 and of the edge via pads
     krc::rect metal1 2.075 1.90 2.235 $H
-    krc::pin bl   metal2 0.38 1.00 0.58 1.20 1
-    krc::pin blb  metal2 2.42 1.00 2.62 1.20 2
+    krc::pin bl   metal2 0.48 0.10 0.68 0.30 1
+    krc::pin blb  metal2 2.32 0.10 2.52 0.30 2
     krc::pin vddv metal2 -0.10 1.00 0.10 1.20 3
     krc::pin vss  metal2 1.40 1.00 1.60 1.20 4
     return $name
@@ -285,14 +297,19 @@ proc krc::strip_draw {x0 y0 {cell knotrow_bitcell} {labels 1}} {
         set w [krc::wly $r]
         krc::rect via2 1.40 [expr {$w - 0.10}] 1.60 [expr {$w + 0.10}]
     }
-    # Metal2 lines over the strip's whole height, from the periphery edge to 0.15 past the top rail
+    # Metal2 lines over the strip's whole height, from the periphery edge to 0.15 past the top rail; bl and
+    # blb only up to the top dummy's bitline via tabs, their last via
     set top [expr {$Y0 + 17 * $H + 0.15}]
-    foreach x {0.0 0.48 1.50 2.52 3.0} {
+    set bltop [expr {$Y0 + 16 * $H + 0.89}]
+    foreach x {0.0 1.50 3.0} {
         krc::rect metal2 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] $top
     }
+    foreach x {0.58 2.42} {
+        krc::rect metal2 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] $bltop
+    }
     if {$labels} {
-        krc::pin bl  metal2 0.38 0.0 0.58 $top 1
-        krc::pin blb metal2 2.42 0.0 2.62 $top 2
+        krc::pin bl  metal2 0.48 0.0 0.68 $bltop 1
+        krc::pin blb metal2 2.32 0.0 2.52 $bltop 2
         for {set r 0} {$r < 16} {incr r} {
             set w [krc::wly $r]
             krc::pin wl_$r metal3 0.0 [expr {$w - 0.12}] 3.0 [expr {$w + 0.12}] [expr {3 + $r}]
@@ -320,8 +337,9 @@ proc krc::strip_make {{name knotrow_strip} {cell knotrow_bitcell}} {
 # own beyond the source/drain cuts; all wiring is painted here. Units: microns.
 #
 # Column floorplan kept by every cell:
-#   Metal2 verticals, 0.20 wide, full height: vddv at x = 0 and 3.00, bl 0.48, vss 1.50, blb 2.52.
-#   Other Metal2 only in the two free zones x in [0.80, 1.18] and [1.82, 2.20] (0.21 from the lines).
+#   Metal2 verticals, 0.20 wide: vddv at x = 0 and 3.00, bl 0.58, vss 1.50, blb 2.42, full height except bl
+#   and blb, which end at the sense amplifier's input vias. Other Metal2 only in the two free zones x in
+#   [0.89, 1.19] and [1.81, 2.11] (0.21 from the lines), and the write driver's via tabs reaching 0.38 and 2.62.
 #   Metal1 rails and Metal3 controls run from x = 0 to 3.00 so that abutted columns join them.
 #   bl half on the left, blb half on the right, mirror images about x = 1.50.
 
@@ -388,10 +406,10 @@ proc kr::via2 {x y} { kr::crect via2 $x $y 0.20 0.20 }
 proc kr::via3 {x y} { kr::crect via3 $x $y 0.20 0.20 }
 
 # Metal1 -> Metal3 drop in a free Metal2 zone: M1 pad 0.26 x 0.36 (V1.c1 endcaps, M1.d area),
-# M2 pad 0.34 x 0.44 (M2.d area 0.144, and 0.21 from the neighbouring Metal2 lines).
-proc kr::stack13 {x y {m1w 0.26} {m1h 0.36}} {
+# M2 pad 0.30 x 0.48 (M2.d area 0.144, the zone's width), its centre m2dy above the vias.
+proc kr::stack13 {x y {m1w 0.26} {m1h 0.36} {m2dy 0.0}} {
     kr::crect metal1 $x $y $m1w $m1h
-    kr::crect metal2 $x $y 0.34 0.44
+    kr::crect metal2 $x [expr {$y + $m2dy}] 0.30 0.48
     kr::via1 $x $y
     kr::via2 $x $y
 }
@@ -403,10 +421,14 @@ proc kr::pin {name layer x1 y1 x2 y2 num} {
     magic::port make $num
 }
 
-# The five full-height Metal2 lines of the column, from y = ybot to y = 0
-proc kr::m2lines {ybot} {
-    foreach xc {0.0 0.48 1.50 2.52 3.00} {
+# The five Metal2 lines of the column, from y = ybot to y = 0; bl and blb from blbot if given
+proc kr::m2lines {ybot {blbot ""}} {
+    if {$blbot eq ""} { set blbot $ybot }
+    foreach xc {0.0 1.50 3.00} {
         kr::rect metal2 [expr {$xc - 0.10}] $ybot [expr {$xc + 0.10}] 0
+    }
+    foreach xc {0.58 2.42} {
+        kr::rect metal2 [expr {$xc - 0.10}] $blbot [expr {$xc + 0.10}] 0
     }
 }
 
@@ -468,17 +490,17 @@ proc kr::precharge {} {
     kr::rect poly 1.435 -1.05 1.565 -0.70
     kr::pc 1.50 -0.55 0.26 0.22
     kr::rect metal1 0.80 -0.66 2.20 -0.44
-    kr::stack13 0.99 -0.55 0.26 0.22
-    kr::stack13 2.01 -0.55 0.26 0.22
+    kr::stack13 1.04 -0.55 0.26 0.22
+    kr::stack13 1.96 -0.55 0.26 0.22
     kr::m3line -0.55
 
     # bl / blb: contact up, strap out to the line, Via1 on the line (mirror images)
     kr::rect metal1 1.115 -1.40 1.375 -0.84
-    kr::rect metal1 0.335 -1.06 1.375 -0.84
-    kr::via1 0.48 -0.95
+    kr::rect metal1 0.435 -1.06 1.375 -0.84
+    kr::via1 0.58 -0.95
     kr::rect metal1 1.625 -1.40 1.885 -0.84
-    kr::rect metal1 1.625 -1.06 2.665 -0.84
-    kr::via1 2.52 -0.95
+    kr::rect metal1 1.625 -1.06 2.565 -0.84
+    kr::via1 2.42 -0.95
 
     # vddv: outer contacts down to the rail; ties 0.24 inside the NWell edge, clear of the gates' pSD
     kr::rect metal1 0.605 -1.80 0.865 -1.40
@@ -492,13 +514,13 @@ proc kr::precharge {} {
     kr::rect poly 1.945 -2.56 2.075 -1.75
     kr::pc 0.99 -2.56 0.26 0.36
     kr::pc 2.01 -2.56 0.26 0.36
-    kr::stack13 0.99 -2.56
-    kr::stack13 2.01 -2.56
+    kr::stack13 1.04 -2.56
+    kr::stack13 1.96 -2.56
     kr::m3line -2.56
 
     kr::m2lines [expr {-$::kr::H_pre}]
-    kr::pin bl   metal2 0.38 -0.30 0.58 -0.10 1
-    kr::pin blb  metal2 2.42 -0.30 2.62 -0.10 2
+    kr::pin bl   metal2 0.48 -0.30 0.68 -0.10 1
+    kr::pin blb  metal2 2.32 -0.30 2.52 -0.10 2
     kr::pin preb metal3 0.10 -2.66 0.30 -2.46 3
     kr::pin eqb  metal3 0.10 -0.65 0.30 -0.45 4
     kr::pin vddv metal2 -0.10 -1.20 0.10 -1.00 5
@@ -508,8 +530,8 @@ proc kr::precharge {} {
 # ---------------------------------------------------------------- knotrow_writedrv
 #
 # The two stacks share one NMOS diffusion: bl | wen | mid_bl | d_n | vss | d | mid_blb | wen | blb,
-# contacts 0.51 apart so that the bl, vss and blb contacts land under their own Metal2 lines and take
-# a Via1 straight up; the stacks are mirror images about x = 1.50. The inverter (d -> d_n) sits below
+# contacts 0.51 apart so that the bl, vss and blb contacts land under their own Metal2 lines (bl and blb under
+# tabs) and take a Via1 straight up; the stacks are mirror images about x = 1.50. The inverter (d -> d_n) sits below
 # on the d gate's poly, the one asymmetric part; d comes in from below on Metal4.
 
 set ::kr::H_wd 4.45
@@ -522,17 +544,20 @@ proc kr::writedrv {} {
     kr::dev Xdat_bl  sg13_lv_nmos 0.6 0.13 1.245 $yd
     kr::dev Xdat_blb sg13_lv_nmos 0.6 0.13 1.755 $yd h
     kr::dev Xen_blb  sg13_lv_nmos 0.6 0.13 2.265 $yd h
-    # bl, vss, blb contacts: Via1 straight onto the lines above them
+    # bl, vss, blb contacts: Via1 on the contacts, onto the vss line and Metal2 tabs out of bl and blb (the
+    # mid_bl contact's Metal1 leaves no room to carry bl's under its line)
     kr::via1 0.48 $yd
     kr::via1 1.50 $yd
     kr::via1 2.52 $yd
+    kr::crect metal2 0.48 $yd 0.20 0.30
+    kr::crect metal2 2.52 $yd 0.20 0.30
 
     # wen: both gates up to contacts on one Metal1 strip, drops at the two free zones
     kr::pc 0.735 -0.35 0.26 0.22
     kr::pc 2.265 -0.35 0.26 0.22
     kr::rect metal1 0.60 -0.46 2.40 -0.24
-    kr::stack13 0.99 -0.35 0.26 0.22
-    kr::stack13 2.01 -0.35 0.26 0.22
+    kr::stack13 1.04 -0.35 0.26 0.22
+    kr::stack13 1.96 -0.35 0.26 0.22
     kr::m3line -0.35
 
     # vss rail under the stack with the substrate ties, their pSD 0.30 clear of the stack gates
@@ -565,14 +590,14 @@ proc kr::writedrv {} {
     kr::rect poly 1.69 -4.12 1.82 -3.40
     kr::pc 1.755 -4.12 0.26 0.22
     kr::rect metal1 1.62 -4.23 2.16 -4.01
-    kr::stack13 2.01 -4.12 0.26 0.22
+    kr::stack13 1.96 -4.12 0.26 0.22 0.02   ;# pad 0.02 up: 0.21 from the sense amplifier's saen pad
     kr::crect metal3 2.01 -4.12 0.38 0.40
     kr::via3 2.01 -4.12
     kr::rect metal4 1.91 -4.45 2.11 -3.70
 
     kr::m2lines [expr {-$::kr::H_wd}]
-    kr::pin bl   metal2 0.38 -0.20 0.58 -0.10 1
-    kr::pin blb  metal2 2.42 -0.20 2.62 -0.10 2
+    kr::pin bl   metal2 0.48 -0.20 0.68 -0.10 1
+    kr::pin blb  metal2 2.32 -0.20 2.52 -0.10 2
     kr::pin wen  metal3 0.10 -0.45 0.30 -0.25 3
     kr::pin d    metal4 1.91 -4.40 2.11 -4.20 4
     kr::pin vddv metal2 -0.10 -3.68 0.10 -3.48 5
@@ -616,20 +641,20 @@ proc kr::sense {} {
     kr::pc 1.245 -0.35 0.26 0.22
     kr::pc 1.755 -0.35 0.26 0.22
     kr::rect metal1 0.80 -0.46 2.20 -0.24
-    kr::stack13 0.99 -0.35 0.26 0.22
-    kr::stack13 2.01 -0.35 0.26 0.22
+    kr::stack13 1.04 -0.35 0.26 0.22
+    kr::stack13 1.96 -0.35 0.26 0.22
     kr::m3line -0.35
 
     # --- PB: input-pair drain resets, x_bl / x_blb taken down on Metal2 in the free zones
     set yb -0.80
     kr::dev Xrst_xbl  sg13_lv_pmos 0.3 0.13 1.245 $yb
     kr::dev Xrst_xblb sg13_lv_pmos 0.3 0.13 1.755 $yb h
-    kr::rect metal1 0.86 -1.12 1.12 -0.72
-    kr::via1 0.99 -0.97
-    kr::rect metal1 1.88 -1.12 2.14 -0.72
-    kr::via1 2.01 -0.97
-    kr::rect metal2 0.89 -5.165 1.09 -0.82         ;# x_bl down to NA2, 0.31 from bl and vss
-    kr::rect metal2 1.91 -5.165 2.11 -0.82         ;# x_blb
+    kr::rect metal1 0.86 -1.12 1.185 -0.72
+    kr::via1 1.08 -0.97
+    kr::rect metal1 1.815 -1.12 2.14 -0.72
+    kr::via1 1.92 -0.97
+    kr::rect metal2 0.98 -5.165 1.18 -0.82         ;# x_bl down to NA2, 0.30 from bl, 0.22 from vss
+    kr::rect metal2 1.82 -5.165 2.02 -0.82         ;# x_blb
     kr::rect metal1 1.37 -1.30 1.63 -0.80          ;# vddv to R1
     # saen gates run on from PB to PC's reset devices
     kr::rect poly 1.18 -1.55 1.31 -1.12
@@ -686,10 +711,10 @@ proc kr::sense {} {
     kr::rect poly 0.54 -8.24 0.67 -5.04
     kr::rect poly 2.33 -8.24 2.46 -5.04
     # x_bl: NA1 to NA2 drain, Via1 to the Metal2 from PB
-    kr::rect metal1 0.86 -5.23 1.12 -4.82
-    kr::via1 0.99 -5.02
-    kr::rect metal1 1.88 -5.23 2.14 -4.82
-    kr::via1 2.01 -5.02
+    kr::rect metal1 0.86 -5.23 1.185 -4.82
+    kr::via1 1.08 -5.02
+    kr::rect metal1 1.815 -5.23 2.14 -4.82
+    kr::via1 1.92 -5.02
 
     # --- NA2: input pair (1.0 x 0.2), tail node on the centre line
     set yn2 -5.66
@@ -697,11 +722,11 @@ proc kr::sense {} {
     kr::dev Xin_blb sg13_lv_nmos 1.0 0.2 1.79 $yn2 h
     # gates below to contacts, straps to the bitline lines (mirror images, equal length)
     kr::pc 1.08 -6.4 0.26 0.22
-    kr::rect metal1 0.335 -6.51 1.21 -6.29
-    kr::via1 0.48 -6.4
+    kr::rect metal1 0.435 -6.51 1.21 -6.29
+    kr::via1 0.58 -6.4
     kr::pc 1.92 -6.4 0.26 0.22
-    kr::rect metal1 1.79 -6.51 2.665 -6.29
-    kr::via1 2.52 -6.4
+    kr::rect metal1 1.79 -6.51 2.565 -6.29
+    kr::via1 2.42 -6.4
 
     # --- tail, turned so that its diffusion runs down the centre line
     set yt -6.99
@@ -812,9 +837,10 @@ proc kr::sense {} {
     kr::via3 2.01 -15.04
     kr::crect metal3 2.01 -15.04 0.38 0.40
 
-    kr::m2lines [expr {-$::kr::H_sa}]
-    kr::pin bl   metal2 0.38 -0.20 0.58 -0.10 1
-    kr::pin blb  metal2 2.42 -0.20 2.62 -0.10 2
+    # bl and blb end 0.05 past their input vias (M2.c1): no stub below the pair
+    kr::m2lines [expr {-$::kr::H_sa}] -6.545
+    kr::pin bl   metal2 0.48 -0.20 0.68 -0.10 1
+    kr::pin blb  metal2 2.32 -0.20 2.52 -0.10 2
     kr::pin saen metal3 0.10 -0.45 0.30 -0.25 3
     kr::pin out  metal2 0.89 -14.46 1.09 -14.26 4
     kr::pin vddv metal2 -0.10 -1.50 0.10 -1.40 5
@@ -836,8 +862,8 @@ proc kr::periphery_pins {{x0 0.0} {y0 0.0}} {
     set ys [expr {$y0 - $::kr::H_pre - $::kr::H_wd}]
     set p {}
     # name layer x1 y1 x2 y2 (patch inside the child's wire), in port order
-    lappend p bl   metal2 0.40 -0.20 0.56 -0.10
-    lappend p blb  metal2 2.44 -0.20 2.60 -0.10
+    lappend p bl   metal2 0.50 -0.20 0.66 -0.10
+    lappend p blb  metal2 2.34 -0.20 2.50 -0.10
     lappend p preb metal3 0.10 -2.65 0.30 -2.47
     lappend p eqb  metal3 0.10 -0.64 0.30 -0.46
     lappend p wen  metal3 0.10 [expr {$yw - 0.44 - $y0}] 0.30 [expr {$yw - 0.26 - $y0}]

@@ -28,3 +28,19 @@ Periphery (precharge, write driver, StrongARM):
 Assembly: the two pieces were first written into one folder by two drawing scripts, each of which deleted every
 .mag file there before drawing; a run of one removed the other's cells. `make layout` now draws everything from one
 script into build/layout/, deleting the stale .mag files once at the start.
+
+Bitlines moved off the vddv straps (bl 0.48 to 0.58 um, blb 2.52 to 2.42; both cut at their last vias, the sense
+amplifier's input pair below and the top dummy's access device above): DRC and LVS passed on the first run, so no
+rule failed; these set the geometry:
+- M1.b: the q column (x = 0.765) keeps the bitline contact's Metal1 left of 0.585, so the via stays at 0.48 and a
+  Metal2 tab reaches it from the line; the write driver likewise (mid_bl's contact Metal1).
+- M2.a, M2.b, M2.d: the wordline's Metal2 pad sits between bl and vss, 0.21 from both, so it narrows and grows
+  taller beside bl as bl moves right (0.144 um2). bl can go no further than 0.68 (0.48 from vddv; 0.55 would need
+  1.47 um between the two straps' edges, which are 1.30 apart). With the stub cut and the periphery not yet moved,
+  bl came to 18.63 fF at 0.68 against 18.38 at 0.58 and 18.35 at 0.605: bl to the wordlines rose from 1.80 to
+  3.23 fF as bl to vddv fell. Kept: 0.58 (pad 0.30 x 0.48), which also leaves the periphery's free zones 0.30 wide.
+- M2.b across a block edge: with 0.48 tall drop pads, the write driver's d pad would sit 0.20 from the sense
+  amplifier's saen pad; it is drawn 0.02 up (stack13's m2dy).
+- Result: bl 22.03 to 17.56 fF, blb 22.05 to 17.67 fF, against an estimate of about 13 fF: the closer vss
+  strap and the taller wordline pads take back part of what the wider vddv gap gives. The mismatch rose from
+  0.09 to 0.60 %: the stub on bl had coupled 0.11 fF to out, which offset d's 0.14 fF on blb.
