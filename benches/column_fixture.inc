@@ -7,11 +7,11 @@
 .include row_driver.inc
 * A row as the decoder drives it (row_driver.inc: the decoder's NAND2, driver and keeper); src stands for wl_en & sel.
 * On each wordline the other 15 columns' 30 access gates (about 0.3 fF each, benches/decoder.sp) and their wordline
-* wire (15 x 1.65 fF, the drawn column's extraction).
+* wire (15 x 1.75 fF, the drawn column's extraction).
 .subckt column_row_driver wl src vddv vss
 xrow wl src vddv vss row_driver
 cgates wl vss 9f
-cwire wl vss 25f
+cwire wl vss 26f
 .ends column_row_driver
 
 xrow_0 wl_0 wl_0_src vddv 0 column_row_driver
@@ -38,12 +38,12 @@ xbwen wen wen_src vddv 0 sg13g2_buf_4
 xbwd wd wd_src vddv 0 sg13g2_buf_2
 xtsaen saen_src saen_timed vddv 0 knotrow_sense_timer
 xbsaen saen saen_timed vddv 0 sg13g2_buf_8
-* the other 15 columns' control wire from the drawn column's extraction (preb 1.55, eqb 1.28, wen 1.51, saen 3.92 fF
-* a column); wd: 7 more even columns' d (3.07 fF each) and the array's wire to their pins (knotrow_core)
-cw_pre preb 0 23f
-cw_eq eqb 0 19f
-cw_wen wen 0 23f
-cw_wd wd 0 31f
+* the other 15 columns' control wire from the drawn column's extraction (preb 1.68, eqb 1.30, wen 1.63, saen 3.90 fF
+* a column); wd: 7 more even columns' d (3.10 fF each) and the array's wire to their pins (knotrow_core)
+cw_pre preb 0 25f
+cw_eq eqb 0 20f
+cw_wen wen 0 24f
+cw_wd wd 0 32f
 cw_saen saen 0 59f
 * the other columns' gates on each control, one device of their summed width; source, drain and body tied, so
 * only the gate loads the line. preb: 30 precharge PMOS 0.4u; eqb: 15 equalisers 0.4u; wen: 30 stack NMOS 0.6u;

@@ -28,13 +28,13 @@ xdut clk rst_n pd 0 0 0 0 0
 + resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7
 + resp_8 resp_9 resp_10 resp_11 resp_12 resp_13 resp_14 resp_15
 + valid ready sleep preb eqb wl_en wen wd saen
-+ addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b vdd vddl 0 knotrow_ctrl
++ addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep vdd vddl 0 knotrow_ctrl
 xlsw sleep vdd vddl_sw 0 knotrow_logic_switch
 * the switch's output current into the gated part: a 0 V meter between the switch and its load
 vmeter vddl_sw vddl 0
 
-* next stage on the flags (vdd) and the gated controls (on vddl, as the core's inputs sit in the gated domain):
-* one kit inverter input each
+* next stage on the flags (vdd) and the controls (on vddl, standing in for the core's gated inputs): one kit
+* inverter input each; wl_keep into the decoder's 16 keeper gates (0.15u / 1u each)
 xl_ready ready_l ready vdd 0 sg13g2_inv_1
 xl_valid valid_l valid vdd 0 sg13g2_inv_1
 xl_sleep sleep_l sleep vdd 0 sg13g2_inv_4
@@ -45,6 +45,7 @@ xl_wen wen_l wen vddl 0 sg13g2_inv_4
 xl_wd wd_l wd vddl 0 sg13g2_inv_4
 xl_saen saen_l saen vddl 0 sg13g2_inv_4
 xl_en_b en_b_l en_b vddl 0 sg13g2_inv_1
+xl_keep 0 wl_keep 0 0 sg13_lv_nmos w=0.15u l=1u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xl_a0 a0_l addr_a_0 vddl 0 sg13g2_inv_1
 xl_a1 a1_l addr_a_1 vddl 0 sg13g2_inv_1
 xl_a2 a2_l addr_a_2 vddl 0 sg13g2_inv_1

@@ -44,19 +44,23 @@ xbuf_b2 addr_b_2 b2_src vddc 0 sg13g2_buf_1
 xbuf_b3 addr_b_3 b3_src vddc 0 sg13g2_buf_1
 xbuf_enb en_b enb_src vddc 0 sg13g2_buf_1
 xbuf_wlen wl_en wlen_src vddc 0 sg13g2_buf_1
+* the keepers' enable, as the controller makes it: wl_keep = ~wake_done, wake_done rising at the wake count's end
+* (15 ns after sleep falls)
+vkeep wake_done_src 0 pwl(0 0 16n 0 {16n+tedge} {vdd})
+xbuf_keep wl_keep wake_done_src vddc 0 sg13g2_inv_1
 
-xdut addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_en
+xdut addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_en wl_keep
 + wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15
 + vddv 0 knotrow_decoder
 
 * wordline load: 16 cells x 2 access gates (W=0.15u L=0.13u). The 0 side of each cell is taken
 * with its channel at 0 V (full gate load), the 1 side at vddv; m=16 is fine, loads need no
 * mismatch.
-* Wire: 16 x 1.65 fF, the wordline of the drawn column's extraction.
+* Wire: 16 x 1.75 fF, the wordline of the drawn column's extraction.
 .subckt wl_load wl vddv vss
 xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-cwire wl vss 26f
+cwire wl vss 28f
 .ends wl_load
 xload_0 wl_0 vddv 0 wl_load
 xload_1 wl_1 vddv 0 wl_load

@@ -41,16 +41,17 @@ cw_b2 addr_b_2 0 6f
 cw_b3 addr_b_3 0 6f
 cw_enb en_b 0 6f
 cw_wlen wl_en 0 6f
-xdec addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_en
+* wl_keep low: the keepers are off once awake
+xdec addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_en 0
 + wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 vddv 0 knotrow_decoder
 * A wordline in the array: 16 cells' two access gates, one with its channel at 0 V and one at vddv (the 0 and
-* 1 sides of each cell, as in benches/decoder.sp), and the array's wordline wire (16 x 1.65 fF,
+* 1 sides of each cell, as in benches/decoder.sp), and the array's wordline wire (16 x 1.75 fF,
 * the drawn column's extraction). m=16 draws one mismatch
 * of 1/4 the single device's sigma, that of the 16 gates' mean.
 .subckt wl_load wl vddv vss
 xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-cwire wl vss 26f
+cwire wl vss 28f
 .ends wl_load
 xload_0 wl_0 vddv 0 wl_load
 xload_1 wl_1 vddv 0 wl_load

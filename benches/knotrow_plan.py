@@ -15,6 +15,14 @@ SHORT_CYCLES = 3         # wordlines up 1.5 cycles
 # the falling edge after it. The decks find valid's edge and place every sample from the capture edge behind it.
 VALID_DELAY_NS = CLOCK_NS / 2
 
+# The controller's output pin cells into the core (cells/knotrow_ctrl_logic.spice): the array's controls and the
+# keepers' enable leave its always-on part through an and2_1 (an inv_1 for wl_keep), the rest its gated part's buf_2.
+ISOLATED_CONTROLS = ("preb", "eqb", "wen", "saen", "wl_en", "wl_keep")
+
+
+def pin_cell(control):
+    return "sg13g2_buf_1" if control in ISOLATED_CONTROLS else "sg13g2_buf_2"
+
 
 def busy_cycles(kind, length=2):
     """Cycles from an accepting edge to the first edge that can accept the next start: the one after ready rises."""

@@ -6,10 +6,10 @@
 .include ../cells/knotrow_array.spice
 .include ../cells/knotrow_core.spice
 .subckt knotrow_macro_block vdd vss sleep preb eqb wen wd saen wl_en addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0
-+ addr_b_1 addr_b_2 addr_b_3 en_b sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8
++ addr_b_1 addr_b_2 addr_b_3 en_b wl_keep sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8
 + sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15
 XHDR sleep vdd vddv vss knotrow_header
-XCORE preb eqb wen wd saen wl_en addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8 sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 vddv vss knotrow_core
+XCORE preb eqb wen wd saen wl_en addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8 sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 vddv vss knotrow_core
 * estimated wire from the controller to the core's inputs (about 40 um each)
 CW_PREB preb vss 6f
 CW_EQB eqb vss 6f
@@ -18,6 +18,8 @@ CW_WD wd vss 6f
 CW_SAEN saen vss 6f
 CW_WL_EN wl_en vss 6f
 CW_EN_B en_b vss 6f
+* wl_keep runs along the decoder to its 16 keepers (about 60 um)
+CW_WL_KEEP wl_keep vss 9f
 CW_ADDR_A_0 addr_a_0 vss 6f
 CW_ADDR_A_1 addr_a_1 vss 6f
 CW_ADDR_A_2 addr_a_2 vss 6f

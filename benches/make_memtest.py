@@ -5,7 +5,7 @@ cycle by half cycle by tests/test_memtest_timing.py), every sense output probed 
 import sys
 from pathlib import Path
 
-from knotrow_plan import CLOCK_NS, COLUMNS, ROWS, SETS, expected_cell
+from knotrow_plan import CLOCK_NS, COLUMNS, ROWS, SETS, expected_cell, pin_cell
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05           # PWL edge into the pin cells; the pin cells make the real edge
@@ -13,7 +13,7 @@ CLOCK_TO_OUT_NS = 0.1    # the controller's flops: outputs move this long after 
 FIRST_EDGE_NS = 5.0      # the first selftest's accepting edge E0; before it the core sits precharged
 SAMPLE_BEFORE_NS = 0.5   # each read's sense outputs are sampled this long before its capture edge
 PORTS = ["preb", "eqb", "wen", "wd", "saen", "wl_en"] + [f"addr_a_{b}" for b in range(4)] + \
-        [f"addr_b_{b}" for b in range(4)] + ["en_b"]          # knotrow_core's control inputs, in its port order
+        [f"addr_b_{b}" for b in range(4)] + ["en_b", "wl_keep"]   # knotrow_core's control inputs, in its port order
 SAVE_PER_LINE = 64
 # rtl/knotrow_ctrl_gated.sv's phase tables: {preb, wl_en, wen} from the rising edge, {preb, wl_en, wen, saen} from the
 # falling edge (eqb follows preb); a cycle with no operation holds them all low (precharge on)
@@ -124,7 +124,7 @@ def deck():
     lines.append("* outputs loaded by the controller's input pins")
     lines.append("xcore " + " ".join(PORTS) + " " + " ".join(f"sa_out_{c}" for c in range(COLUMNS)) + " vddv 0 knotrow_core")
     for port in PORTS:
-        lines += [f"xpin_{port} {port} {port}_src vdd 0 sg13g2_buf_2", f"cw_{port} {port} 0 6f"]
+        lines += [f"xpin_{port} {port} {port}_src vdd 0 {pin_cell(port)}", f"cw_{port} {port} 0 6f"]
     for c in range(COLUMNS):
         lines += [f"xsa_pin_{c} sa_in_{c} sa_out_{c} vdd 0 sg13g2_buf_1", f"cw_sa_{c} sa_out_{c} 0 6f"]
     lines += powered_state()

@@ -21,23 +21,23 @@ at half supply).
 import sys
 from pathlib import Path
 
-from knotrow_plan import COLUMNS, ROWS
+from knotrow_plan import COLUMNS, ROWS, pin_cell
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
 CELL = "xdut.xcore.xarr.xcol{column}.xc{row}_{node}"
 BITLINE = "xdut.xcore.xarr.xcol{column}.{line}"
 CONTROLS = ["preb", "eqb", "wen", "wd", "saen", "wl_en", "addr_a_0", "addr_a_1", "addr_a_2", "addr_a_3",
-            "addr_b_0", "addr_b_1", "addr_b_2", "addr_b_3", "en_b"]
+            "addr_b_0", "addr_b_1", "addr_b_2", "addr_b_3", "en_b", "wl_keep"]
 SA = [f"sa_out_{c}" for c in range(COLUMNS)]
 
 
 def block_instance():
-    """The header and core, driven from the pin nodes NAME (each a kit buf_2 output, as the controller's pins)."""
+    """The header and core, driven from the pin nodes NAME (each a kit buffer's output, as the controller's pins)."""
     ports = " ".join(["vdd", "0", "sleep", *CONTROLS, *SA])
     lines = [f"xdut {ports} knotrow_macro_block"]
     for name in CONTROLS:
-        lines.append(f"xpin_{name} {name} {name}_src vdd 0 sg13g2_buf_2")
+        lines.append(f"xpin_{name} {name} {name}_src vdd 0 {pin_cell(name)}")
     lines.append("xpin_sleep sleep sleep_n_src vdd 0 sg13g2_inv_2")
     for c in range(COLUMNS):
         lines.append(f"xsa_pin_{c} sa_in_{c} sa_out_{c} vdd 0 sg13g2_buf_1")  # the controller's sa_out pin cell
@@ -128,6 +128,7 @@ def cell_deck():
 # model_ramp.sp timing (ns): sleep falls at SLEEP_NS; the write of row 0 and its read follow the controller's phases at
 # 5 ns cycles (rtl/knotrow_ctrl_gated.sv: a write W0, W1; a read R0, R1 with wl_en and saen from R0's falling edge to R1's)
 SLEEP_NS = 2.0
+WAKE_COUNT_NS = 15.0   # sleep falling to wake_done: 3 cycles (rtl/knotrow_ctrl_aon.sv)
 WRITE_NS = 20.0        # W0's rising edge
 READ_NS = WRITE_NS + 10.0
 FLOP_CLK_NS = (5.0, 10.0)  # the output flop's clock edges: D rises before the first, falls before the second
@@ -150,8 +151,10 @@ def ramp_deck():
         "wl_en": [(w + 2.5, 1), (w + 7.5, 0), (r + 2.5, 1), (r + 7.5, 0)],
         "saen": [(r + 2.5, 1), (r + 7.5, 0)],
     }
+    # the wordline keepers on through the ramp, off at the wake count's end (wake_done, 3 cycles after sleep falls)
+    changes["wl_keep"] = [(SLEEP_NS + WAKE_COUNT_NS, 0)]
     for name in CONTROLS:
-        lines.append(pwl(name, changes.get(name, [])))
+        lines.append(pwl(name, changes.get(name, []), start_level=1 if name == "wl_keep" else 0))
     lines += block_instance()
     lines += output_path("vdd")
     saves = ["v(vdd)", "v(sleep)", "v(xdut.vddv)", "v(saen)", "v(oclk_in)", "v(opin)"] + [f"v(sa_out_{c})" for c in range(COLUMNS)]

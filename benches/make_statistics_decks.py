@@ -8,12 +8,13 @@ from pathlib import Path
 from statistics_plan import (CLOCK_NS, CLOCK_TO_OUT_NS, COLUMNS, PLANS, ROWS, SHORT_CYCLES, START_NS, STEP_WINDOWS_NS,
                              WINDOWS,
                              background_bit)
+from knotrow_plan import pin_cell
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05           # PWL edge into the pin cells; the pin cells make the real edge
 SAVE_PER_LINE = 64       # names a save line
 PORTS = ["preb", "eqb", "wen", "wd", "saen", "wl_en"] + [f"addr_a_{b}" for b in range(4)] + \
-        [f"addr_b_{b}" for b in range(4)] + ["en_b"]          # knotrow_core's control inputs, in its port order
+        [f"addr_b_{b}" for b in range(4)] + ["en_b", "wl_keep"]   # knotrow_core's control inputs, in its port order
 TITLES = {
     "hd": ["* hd: two cores, each its own mismatch draw, short eight disjoint opposite-parity row pairs one after another;",
            "* 128 bits an instance, read at the cell nodes."],
@@ -80,7 +81,7 @@ def pwl_sources(condition, steps):
         elif port == "en_b":
             first = condition.step_start_ns(0) + CLOCK_TO_OUT_NS
             points += [(first, "0"), (first + EDGE_NS, "{vdd}")]
-        lines.append(pwl(port, points))   # wen, wd, saen stay low: no write, no read
+        lines.append(pwl(port, points))   # wen, wd, saen stay low: no write, no read; wl_keep low: awake
     return lines
 
 
@@ -91,7 +92,7 @@ def core_instance(instance):
              f"xi{instance} " + " ".join(f"{port}_{instance}" for port in PORTS) + " " +
              " ".join(f"sa_out_{c}_{instance}" for c in range(COLUMNS)) + " vdd 0 knotrow_core"]
     for port in PORTS:
-        lines += [f"xpin_{port}_{instance} {port}_{instance} {port}_src vdd 0 sg13g2_buf_2",
+        lines += [f"xpin_{port}_{instance} {port}_{instance} {port}_src vdd 0 {pin_cell(port)}",
                   f"cw_{port}_{instance} {port}_{instance} 0 6f"]
     for c in range(COLUMNS):
         lines += [f"xsa_pin_{c}_{instance} sa_in_{c}_{instance} sa_out_{c}_{instance} vdd 0 sg13g2_buf_1",

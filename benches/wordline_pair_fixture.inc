@@ -20,16 +20,16 @@ cw_preb preb_c 0 6f
 cw_eqb eqb_c 0 6f
 xbpre preb preb_c vddv 0 sg13g2_buf_8
 xbeq eqb eqb_c vddv 0 sg13g2_buf_4
-* the other 15 columns' preb and eqb wire (1.55 and 1.28 fF a column, the drawn column's extraction)
-cw_pre preb 0 23f
-cw_eq eqb 0 19f
+* the other 15 columns' preb and eqb wire (1.68 and 1.30 fF a column, the drawn column's extraction)
+cw_pre preb 0 25f
+cw_eq eqb 0 20f
 * Each row through its own copy of the decoder's row (NAND2, driver, keeper)
 .include row_driver.inc
 xrow3 wl_3 row3_src vddv 0 row_driver
 xrow8 wl_8 row8_src vddv 0 row_driver
 * the array's other 15 columns as loads: on each wordline their access gates (one device of each cell with its
 * channel at 0 V, the other at vddv, as in benches/decoder.sp), on preb and eqb their precharge and equaliser gates;
-* and their wordline wire (15 x 1.65 fF, the drawn column's extraction)
+* and their wordline wire (15 x 1.75 fF, the drawn column's extraction)
 .subckt other_columns wl_3 wl_8 preb eqb vddv vss
 xacc3_0 vss wl_3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xacc3_1 vddv wl_3 vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -37,8 +37,8 @@ xacc8_0 vss wl_8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15 ad=0.051p as=0.0
 xacc8_1 vddv wl_8 vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=15 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpre vddv preb vddv vddv sg13_lv_pmos w=0.4u l=0.13u ng=1 m=30 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xeq vddv eqb vddv vddv sg13_lv_pmos w=0.4u l=0.13u ng=1 m=15 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-cw_wl3 wl_3 vss 25f
-cw_wl8 wl_8 vss 25f
+cw_wl3 wl_3 vss 26f
+cw_wl8 wl_8 vss 26f
 .ends other_columns
 xothers wl_3 wl_8 preb eqb vddv 0 other_columns
 * idle rows held low by their drivers' NMOS; wen, d and saen low (no write, no sense in a short)

@@ -20,11 +20,11 @@ cw_preb preb_c 0 6f
 cw_eqb eqb_c 0 6f
 xbpre preb preb_c vddv 0 sg13g2_buf_8
 xbeq eqb eqb_c vddv 0 sg13g2_buf_4
-* the other 12 columns' preb and eqb wire (1.55 and 1.28 fF a column, the drawn column's extraction)
-cw_pre preb 0 19f
-cw_eq eqb 0 15f
+* the other 12 columns' preb and eqb wire (1.68 and 1.30 fF a column, the drawn column's extraction)
+cw_pre preb 0 20f
+cw_eq eqb 0 16f
 * Each row as in knotrow_decoder: its NAND2 (4u NMOS stack and 3.2u PMOS, sel tied high) into its 8u / 4u
-* driver and keeper, at the decoder's sizes.
+* driver and keeper, at the decoder's sizes; the keeper off (wl_keep low once awake).
 .subckt row_driver wl wl_en vddv vss
 xnand_p1 wl_b wl_en vddv vddv sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
 xnand_p2 wl_b vddv vddv vddv sg13_lv_pmos w=3.2u l=0.13u ng=1 ad=1.09p as=1.09p pd=7.08u ps=7.08u
@@ -32,13 +32,13 @@ xnand_n1 wl_b wl_en nand_s vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p 
 xnand_n2 nand_s vddv vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xdrv_p wl wl_b vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 xdrv_n wl wl_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xkeep wl vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xkeep wl vss vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends row_driver
 xrow3 wl_3 row3_src vddv 0 row_driver
 xrow8 wl_8 row8_src vddv 0 row_driver
 * the array's other 12 columns as loads: on each wordline their access gates (one device of each cell with its
 * channel at 0 V, the other at vddv, as in benches/decoder.sp), on preb and eqb their precharge and equaliser
-* gates; and their wordline wire (12 x 1.65 fF, the drawn column's extraction)
+* gates; and their wordline wire (12 x 1.75 fF, the drawn column's extraction)
 .subckt other_columns wl_3 wl_8 preb eqb vddv vss
 xacc3_0 vss wl_3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=12 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xacc3_1 vddv wl_3 vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=12 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -46,8 +46,8 @@ xacc8_0 vss wl_8 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=12 ad=0.051p as=0.0
 xacc8_1 vddv wl_8 vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=12 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpre vddv preb vddv vddv sg13_lv_pmos w=0.4u l=0.13u ng=1 m=24 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 xeq vddv eqb vddv vddv sg13_lv_pmos w=0.4u l=0.13u ng=1 m=12 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-cw_wl3 wl_3 vss 20f
-cw_wl8 wl_8 vss 20f
+cw_wl3 wl_3 vss 21f
+cw_wl8 wl_8 vss 21f
 .ends other_columns
 xothers wl_3 wl_8 preb eqb vddv 0 other_columns
 * 4 columns, each its own mismatch draw; idle rows held low by their drivers' NMOS; wen, d and saen low

@@ -17,5 +17,5 @@ XCOL13 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13
 XCOL14 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wd saen sa_out_14 vddv vss knotrow_column
 XCOL15 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wdb saen sa_out_15 vddv vss knotrow_column
 * The wordlines, preb, eqb, wen and saen run on Metal3 across each drawn column and join by abutment: their wire is
-* in each column's extraction (a wordline about 1.65 fF a column, layout/knotrow_column.tcl).
+* in each column's extraction (a wordline about 1.75 fF a column, layout/knotrow_column.tcl).
 .ends knotrow_array

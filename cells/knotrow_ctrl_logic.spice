@@ -1,8 +1,9 @@
 * knotrow_ctrl_logic: the controller's synthesised netlist run in Icarus through d_cosim, with kit cells as its pins.
 * Same ports as knotrow_ctrl. Each input drives a kit buffer (the pin's load and edge) before the digital model sees
 * it; each output comes from a kit buffer, so the core is driven with real impedance and edges. The pins of the gated
-* part (its inputs start, chal_*, selftest and sa_out, and its outputs into the core) sit on vddl, the logic switch's
-* rail; those of the always-on part (rst_n, pd, response, valid, ready, sleep) on vdd (vddc in the macro).
+* part (its inputs start, chal_*, selftest and sa_out, and its outputs wd, addr_a, addr_b and en_b) sit on vddl, the
+* logic switch's rail; those of the always-on part (rst_n, pd, response, valid, ready, sleep, the isolated array
+* controls preb, eqb, wl_en, wen and saen, and wl_keep) on vdd (vddc in the macro).
 * The full-macro benches use it: the all-transistor controller costs 11 s of CPU per simulated ns (see notes/).
 * Needs the model knotrow_ctrl_netlist (d_cosim) from the deck: benches/macro_fixture_mixed.inc.
 .subckt knotrow_ctrl_logic clk rst_n pd start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1
@@ -12,7 +13,7 @@
 + sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 response_0 response_1 response_2
 + response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11
 + response_12 response_13 response_14 response_15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0
-+ addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b vdd vddl vss
++ addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep vdd vddl vss
 * input pins: one kit gate each, as the synthesised netlist presents, on the supply of the part it enters. clk is a digital net straight into the model:
 * it feeds nothing but the logic, and as an analog net through a driver and a pin cell its edges cost as much CPU
 * as all the macro's other activity (notes/macro-bench-cpu.md). knotrow_ctrl, all transistors, keeps its clock pin.
@@ -84,16 +85,16 @@ ALOGIC [ clk rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len_0
 + [ response_15_q response_14_q response_13_q response_12_q response_11_q response_10_q response_9_q
 + response_8_q response_7_q response_6_q response_5_q response_4_q response_3_q response_2_q response_1_q
 + response_0_q valid_q ready_q sleep_n_q preb_q eqb_q wl_en_q wen_q wd_q saen_q addr_a_3_q addr_a_2_q addr_a_1_q
-+ addr_a_0_q addr_b_3_q addr_b_2_q addr_b_1_q addr_b_0_q en_b_q ] null knotrow_ctrl_netlist
++ addr_a_0_q addr_b_3_q addr_b_2_q addr_b_1_q addr_b_0_q en_b_q wl_keep_n_q ] null knotrow_ctrl_netlist
 .model logic_to_pin dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 AOUT [ response_15_q response_14_q response_13_q response_12_q response_11_q response_10_q response_9_q
 + response_8_q response_7_q response_6_q response_5_q response_4_q response_3_q response_2_q response_1_q
 + response_0_q valid_q ready_q sleep_n_q preb_q eqb_q wl_en_q wen_q wd_q saen_q addr_a_3_q addr_a_2_q addr_a_1_q
-+ addr_a_0_q addr_b_3_q addr_b_2_q addr_b_1_q addr_b_0_q en_b_q ]
++ addr_a_0_q addr_b_3_q addr_b_2_q addr_b_1_q addr_b_0_q en_b_q wl_keep_n_q ]
 + [ response_15_m response_14_m response_13_m response_12_m response_11_m response_10_m response_9_m
 + response_8_m response_7_m response_6_m response_5_m response_4_m response_3_m response_2_m response_1_m
 + response_0_m valid_m ready_m sleep_n_m preb_m eqb_m wl_en_m wen_m wd_m saen_m addr_a_3_m addr_a_2_m addr_a_1_m
-+ addr_a_0_m addr_b_3_m addr_b_2_m addr_b_1_m addr_b_0_m en_b_m ] logic_to_pin
++ addr_a_0_m addr_b_3_m addr_b_2_m addr_b_1_m addr_b_0_m en_b_m wl_keep_n_m ] logic_to_pin
 * output pins: kit buffers on their part's supply, the drive of its output flops
 XOUT_response_15 response_15 response_15_m vdd vss sg13g2_buf_2
 XOUT_response_14 response_14 response_14_m vdd vss sg13g2_buf_2
@@ -116,12 +117,15 @@ XOUT_ready ready ready_m vdd vss sg13g2_buf_2
 * sleep crosses from the digital side as sleep_n (d_cosim starts its outputs at 0; sleep resets to 1):
 * an inverter with buf_2's output stage, so the pin keeps its drive
 XOUT_sleep sleep sleep_n_m vdd vss sg13g2_inv_2
-XOUT_preb preb preb_m vddl vss sg13g2_buf_2
-XOUT_eqb eqb eqb_m vddl vss sg13g2_buf_2
-XOUT_wl_en wl_en wl_en_m vddl vss sg13g2_buf_2
-XOUT_wen wen wen_m vddl vss sg13g2_buf_2
+* the isolated array controls: the always-on part's and2_1 (eqb; preb through a buf_1 after it) on vdd
+XOUT_preb preb preb_m vdd vss sg13g2_buf_1
+XOUT_eqb eqb eqb_m vdd vss sg13g2_buf_1
+XOUT_wl_en wl_en wl_en_m vdd vss sg13g2_buf_1
+XOUT_wen wen wen_m vdd vss sg13g2_buf_1
+XOUT_saen saen saen_m vdd vss sg13g2_buf_1
+* wl_keep crosses as wl_keep_n (wake_done), as sleep does; the always-on part's inv_1
+XOUT_wl_keep wl_keep wl_keep_n_m vdd vss sg13g2_inv_1
 XOUT_wd wd wd_m vddl vss sg13g2_buf_2
-XOUT_saen saen saen_m vddl vss sg13g2_buf_2
 XOUT_addr_a_3 addr_a_3 addr_a_3_m vddl vss sg13g2_buf_2
 XOUT_addr_a_2 addr_a_2 addr_a_2_m vddl vss sg13g2_buf_2
 XOUT_addr_a_1 addr_a_1 addr_a_1_m vddl vss sg13g2_buf_2

@@ -2,7 +2,7 @@
 * sel_r = (addr_a == r) | (en_b & addr_b == r) is a static OAI22 settled before wl_en; then
 * wl_r = wl_en & sel_r through one NAND2 and the driver, the same devices for either port.
 .subckt knotrow_decoder addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3
-+ en_b wl_en wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15
++ en_b wl_en wl_keep wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15
 + vddv vss
 
 * address complements; each output drives two predecode inputs, no speed need (2.5 ns to settle)
@@ -117,13 +117,13 @@ Xwlen2_n wl_en_v wl_en_b vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=1.52p as=1.7p
 * 2u PMOS the skew of a row pair had a sigma of 2.2 to 2.5 ps at tt (an estimated 6.7 % of bits set by
 * the order), at 4x the area 1.2 ps (3.7 %); notes/wordline-order-drivers.md. 10-90 % rise 39 ps at
 * tt and 56 ps at ss_cold (decoder bench).
-* Keeper: weak NMOS (0.15u / 1u) from wl to vss, gate on vddv. While vddv ramps through the
-* threshold region the NAND2 output lags and the driver PMOS lifted every wordline to 0.28-0.48 V;
-* the keeper's Vgs (vddv) beats the PMOS's Vsg and holds wl under 0.26 V, below the access
-* threshold. It draws about 20 uA while its row is up (0.12 pJ per two-row op, decoder bench).
-* L=2u halves that but lets 0.30 V through at ss_cold; longer L couples the ramp onto wl through
-* its own gate (0.72 V at 8u). With the 4x driver the wake-up lift is 0.14 to 0.19 V (decoder bench,
-* the five corners' process and supply, at 27 C).
+* Keeper: weak NMOS (0.15u / 1u) from wl to vss, gate on wl_keep, which the controller's always-on part holds at
+* vddc while asleep, through the vddv ramp and the wake count, and drops when the count ends (back at once with pd).
+* While vddv ramps through the threshold region the NAND2 output lags and the driver PMOS lifted every wordline to
+* 0.28-0.48 V; the keeper's Vgs beats the PMOS's Vsg and holds wl below the access threshold (with its gate on
+* vddv, the lift was 0.14 to 0.19 V with the 4x driver: decoder bench, the five corners' process and supply at
+* 27 C). Once awake it is off: with its gate on vddv it drew 24.7 uA a raised row at tt against the driver (0.74 pJ
+* a challenge). L=2u lets 0.30 V through at ss_cold; longer L couples the ramp onto wl through its own gate.
 * row 0
 Xr0_sel_n1 sel_0 pa_lo_b_0 sel_s_0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr0_sel_n2 sel_0 pa_hi_b_0 sel_s_0 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -139,7 +139,7 @@ Xr0_nand_n1 wl_b_0 wl_en_v nand_s_0 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr0_nand_n2 nand_s_0 sel_0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr0_drv_p wl_0 wl_b_0 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr0_drv_n wl_0 wl_b_0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr0_keep wl_0 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr0_keep wl_0 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 1
 Xr1_sel_n1 sel_1 pa_lo_b_1 sel_s_1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr1_sel_n2 sel_1 pa_hi_b_0 sel_s_1 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -155,7 +155,7 @@ Xr1_nand_n1 wl_b_1 wl_en_v nand_s_1 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr1_nand_n2 nand_s_1 sel_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr1_drv_p wl_1 wl_b_1 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr1_drv_n wl_1 wl_b_1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr1_keep wl_1 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr1_keep wl_1 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 2
 Xr2_sel_n1 sel_2 pa_lo_b_2 sel_s_2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr2_sel_n2 sel_2 pa_hi_b_0 sel_s_2 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -171,7 +171,7 @@ Xr2_nand_n1 wl_b_2 wl_en_v nand_s_2 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr2_nand_n2 nand_s_2 sel_2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr2_drv_p wl_2 wl_b_2 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr2_drv_n wl_2 wl_b_2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr2_keep wl_2 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr2_keep wl_2 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 3
 Xr3_sel_n1 sel_3 pa_lo_b_3 sel_s_3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr3_sel_n2 sel_3 pa_hi_b_0 sel_s_3 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -187,7 +187,7 @@ Xr3_nand_n1 wl_b_3 wl_en_v nand_s_3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr3_nand_n2 nand_s_3 sel_3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr3_drv_p wl_3 wl_b_3 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr3_drv_n wl_3 wl_b_3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr3_keep wl_3 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr3_keep wl_3 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 4
 Xr4_sel_n1 sel_4 pa_lo_b_0 sel_s_4 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr4_sel_n2 sel_4 pa_hi_b_1 sel_s_4 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -203,7 +203,7 @@ Xr4_nand_n1 wl_b_4 wl_en_v nand_s_4 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr4_nand_n2 nand_s_4 sel_4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr4_drv_p wl_4 wl_b_4 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr4_drv_n wl_4 wl_b_4 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr4_keep wl_4 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr4_keep wl_4 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 5
 Xr5_sel_n1 sel_5 pa_lo_b_1 sel_s_5 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr5_sel_n2 sel_5 pa_hi_b_1 sel_s_5 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -219,7 +219,7 @@ Xr5_nand_n1 wl_b_5 wl_en_v nand_s_5 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr5_nand_n2 nand_s_5 sel_5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr5_drv_p wl_5 wl_b_5 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr5_drv_n wl_5 wl_b_5 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr5_keep wl_5 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr5_keep wl_5 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 6
 Xr6_sel_n1 sel_6 pa_lo_b_2 sel_s_6 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr6_sel_n2 sel_6 pa_hi_b_1 sel_s_6 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -235,7 +235,7 @@ Xr6_nand_n1 wl_b_6 wl_en_v nand_s_6 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr6_nand_n2 nand_s_6 sel_6 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr6_drv_p wl_6 wl_b_6 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr6_drv_n wl_6 wl_b_6 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr6_keep wl_6 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr6_keep wl_6 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 7
 Xr7_sel_n1 sel_7 pa_lo_b_3 sel_s_7 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr7_sel_n2 sel_7 pa_hi_b_1 sel_s_7 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -251,7 +251,7 @@ Xr7_nand_n1 wl_b_7 wl_en_v nand_s_7 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr7_nand_n2 nand_s_7 sel_7 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr7_drv_p wl_7 wl_b_7 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr7_drv_n wl_7 wl_b_7 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr7_keep wl_7 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr7_keep wl_7 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 8
 Xr8_sel_n1 sel_8 pa_lo_b_0 sel_s_8 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr8_sel_n2 sel_8 pa_hi_b_2 sel_s_8 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -267,7 +267,7 @@ Xr8_nand_n1 wl_b_8 wl_en_v nand_s_8 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr8_nand_n2 nand_s_8 sel_8 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr8_drv_p wl_8 wl_b_8 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr8_drv_n wl_8 wl_b_8 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr8_keep wl_8 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr8_keep wl_8 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 9
 Xr9_sel_n1 sel_9 pa_lo_b_1 sel_s_9 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr9_sel_n2 sel_9 pa_hi_b_2 sel_s_9 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -283,7 +283,7 @@ Xr9_nand_n1 wl_b_9 wl_en_v nand_s_9 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p 
 Xr9_nand_n2 nand_s_9 sel_9 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr9_drv_p wl_9 wl_b_9 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr9_drv_n wl_9 wl_b_9 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr9_keep wl_9 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr9_keep wl_9 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 10
 Xr10_sel_n1 sel_10 pa_lo_b_2 sel_s_10 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr10_sel_n2 sel_10 pa_hi_b_2 sel_s_10 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -299,7 +299,7 @@ Xr10_nand_n1 wl_b_10 wl_en_v nand_s_10 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.3
 Xr10_nand_n2 nand_s_10 sel_10 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr10_drv_p wl_10 wl_b_10 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr10_drv_n wl_10 wl_b_10 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr10_keep wl_10 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr10_keep wl_10 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 11
 Xr11_sel_n1 sel_11 pa_lo_b_3 sel_s_11 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr11_sel_n2 sel_11 pa_hi_b_2 sel_s_11 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -315,7 +315,7 @@ Xr11_nand_n1 wl_b_11 wl_en_v nand_s_11 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.3
 Xr11_nand_n2 nand_s_11 sel_11 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr11_drv_p wl_11 wl_b_11 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr11_drv_n wl_11 wl_b_11 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr11_keep wl_11 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr11_keep wl_11 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 12
 Xr12_sel_n1 sel_12 pa_lo_b_0 sel_s_12 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr12_sel_n2 sel_12 pa_hi_b_3 sel_s_12 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -331,7 +331,7 @@ Xr12_nand_n1 wl_b_12 wl_en_v nand_s_12 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.3
 Xr12_nand_n2 nand_s_12 sel_12 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr12_drv_p wl_12 wl_b_12 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr12_drv_n wl_12 wl_b_12 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr12_keep wl_12 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr12_keep wl_12 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 13
 Xr13_sel_n1 sel_13 pa_lo_b_1 sel_s_13 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr13_sel_n2 sel_13 pa_hi_b_3 sel_s_13 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -347,7 +347,7 @@ Xr13_nand_n1 wl_b_13 wl_en_v nand_s_13 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.3
 Xr13_nand_n2 nand_s_13 sel_13 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr13_drv_p wl_13 wl_b_13 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr13_drv_n wl_13 wl_b_13 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr13_keep wl_13 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr13_keep wl_13 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 14
 Xr14_sel_n1 sel_14 pa_lo_b_2 sel_s_14 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr14_sel_n2 sel_14 pa_hi_b_3 sel_s_14 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -363,7 +363,7 @@ Xr14_nand_n1 wl_b_14 wl_en_v nand_s_14 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.3
 Xr14_nand_n2 nand_s_14 sel_14 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr14_drv_p wl_14 wl_b_14 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr14_drv_n wl_14 wl_b_14 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr14_keep wl_14 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr14_keep wl_14 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * row 15
 Xr15_sel_n1 sel_15 pa_lo_b_3 sel_s_15 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 Xr15_sel_n2 sel_15 pa_hi_b_3 sel_s_15 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
@@ -379,5 +379,5 @@ Xr15_nand_n1 wl_b_15 wl_en_v nand_s_15 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.3
 Xr15_nand_n2 nand_s_15 sel_15 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 Xr15_drv_p wl_15 wl_b_15 vddv vddv sg13_lv_pmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 Xr15_drv_n wl_15 wl_b_15 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-Xr15_keep wl_15 vddv vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xr15_keep wl_15 wl_keep vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 .ends knotrow_decoder

@@ -3,8 +3,8 @@
 * feeds the controller's gated part (vdd and vddc are the same rail on chip).
 .subckt knotrow_macro vdd vddc vss rst_n pd clk start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10 chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18 chal_rows_19 selftest response_0 response_1 response_2 response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11 response_12 response_13 response_14 response_15 valid ready
 XHDR sleep vdd vddv vss knotrow_header
-XCORE preb eqb wen wd saen wl_en addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8 sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 vddv vss knotrow_core
-XCTRL clk rst_n pd start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10 chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18 chal_rows_19 selftest sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8 sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 response_0 response_1 response_2 response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11 response_12 response_13 response_14 response_15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b vddc vddl vss knotrow_ctrl
+XCORE preb eqb wen wd saen wl_en addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8 sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 vddv vss knotrow_core
+XCTRL clk rst_n pd start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10 chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18 chal_rows_19 selftest sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8 sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 response_0 response_1 response_2 response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11 response_12 response_13 response_14 response_15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep vddc vddl vss knotrow_ctrl
 * the gated logic's own switch from vddc on the same sleep (after XCORE: the header's and core's devices keep their
 * mismatch draw order)
 XLSW sleep vddc vddl vss knotrow_logic_switch
@@ -18,6 +18,8 @@ CW_WD wd vss 6f
 CW_SAEN saen vss 6f
 CW_WL_EN wl_en vss 6f
 CW_EN_B en_b vss 6f
+* wl_keep runs along the decoder to its 16 keepers (about 60 um)
+CW_WL_KEEP wl_keep vss 9f
 CW_ADDR_A_0 addr_a_0 vss 6f
 CW_ADDR_A_1 addr_a_1 vss 6f
 CW_ADDR_A_2 addr_a_2 vss 6f

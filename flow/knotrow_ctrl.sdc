@@ -50,6 +50,8 @@ set_load 0.0153 [get_ports wl_en]
 # sleep: the header's first inverter (0.3 um at L = 0.3 um and 0.3 um at 0.13 um, about 1.5 fF)
 # and 6 fF of wire
 set_load 0.0075 [get_ports sleep]
+# wl_keep: the decoder's 16 keeper gates (0.15 x 1 um, about 1.35 fF each) and 9 fF of wire along it
+set_load 0.0306 [get_ports wl_keep]
 
 # ---- port budgets, from the mean clock arrival at the registers (after the drivers, loads and derates)
 source /opt/signoff/sdc.tcl
@@ -77,6 +79,9 @@ set_output_delay {*}$outside -min 0.0 $chip_outputs
 # sleep: no clocked receiver (the header ramps within the 8-cycle wake count); held to the chip-side budget
 set_output_delay {*}$outside -max [expr {0.30 * $clk_period}] [get_ports sleep]
 set_output_delay {*}$outside -min 0.0 [get_ports sleep]
+# wl_keep: no clocked receiver either (it falls with wake_done, 12.5 ns before the first wordline); the same budget
+set_output_delay {*}$outside -max [expr {0.30 * $clk_period}] [get_ports wl_keep]
+set_output_delay {*}$outside -min 0.0 [get_ports wl_keep]
 
 # array controls: the array acts at every edge of either polarity, so each control is due half a period
 # after it leaves its register, less what the core needs before that edge: 20 % of the period (1.0 ns)

@@ -89,7 +89,7 @@ module knotrow_macro_model (
   end
 
   // ---- the controller, its clock held while its wake count waits for vddv
-  logic        sleep, preb, eqb, wl_en, wen, wd, saen, en_b;
+  logic        sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
   logic [3:0]  addr_a, addr_b;
   logic [15:0] sa_out, response_c;
   logic        valid_c, ready_c, hold = 0, hold_l = 0, vddv_up = 0;
@@ -98,7 +98,7 @@ module knotrow_macro_model (
   knotrow_ctrl u_ctrl (
     .clk(clk_ctrl), .rst_n, .pd, .start, .chal_bg, .chal_len, .chal_rows, .selftest, .sa_out,
     .response(response_c), .valid(valid_c), .ready(ready_c), .sleep, .preb, .eqb, .wl_en, .wen, .wd, .saen,
-    .addr_a, .addr_b, .en_b
+    .addr_a, .addr_b, .en_b, .wl_keep
   );
 
   // the cycle before the wake count ends: the next rising edge would make the controller ready

@@ -2,8 +2,9 @@
 // Two parts (doc/controller_split.md): knotrow_ctrl_aon on the always-on supply vddc (synchronisers, header
 // driver's input, wake count, the gated part's reset and isolation, response and valid), and knotrow_ctrl_gated
 // on vddl, the logic switch's rail, off while asleep (the operation machine and every control into the array).
-// The controls into the gated core come from the gated part: all go low with gated_rst_n, which falls with pd
-// at once, no clock needed. Valid rises at the falling edge after the capture edge, ready at the capture edge.
+// The controls into the gated core come from the gated part; the last gate of preb, eqb, wl_en, wen and saen is
+// the always-on part's AND with iso_n, so all go low with pd at once, no clock needed, and stay at 0 V while vddl
+// ramps or decays. Valid rises at the falling edge after the capture edge, ready at the capture edge.
 module knotrow_ctrl (
   input  logic        clk,
   input  logic        rst_n,      // asynchronous assert, synchronous release
@@ -26,21 +27,24 @@ module knotrow_ctrl (
   output logic        saen,
   output logic [3:0]  addr_a,
   output logic [3:0]  addr_b,
-  output logic        en_b
+  output logic        en_b,
+  output logic        wl_keep     // 1 = wordline keepers on (asleep, ramps, wake count)
 );
 
   logic        gated_rst_n, g_ready, g_capture, g_done, g_accept;
   logic [15:0] g_word;
+  logic        g_pre, g_wl_en, g_wen, g_saen;
 
   knotrow_ctrl_aon u_aon (
     .clk, .rst_n, .pd, .g_ready, .g_capture, .g_word, .g_done, .g_accept,
-    .gated_rst_n, .sleep, .response, .valid, .ready
+    .g_pre, .g_wl_en, .g_wen, .g_saen,
+    .gated_rst_n, .sleep, .response, .valid, .ready, .preb, .eqb, .wl_en, .wen, .saen, .wl_keep
   );
 
   knotrow_ctrl_gated u_gated (
     .clk, .gated_rst_n, .start, .chal_bg, .chal_len, .chal_rows, .selftest, .sa_out,
     .g_ready, .g_capture, .g_word, .g_done, .g_accept,
-    .preb, .eqb, .wl_en, .wen, .wd, .saen, .addr_a, .addr_b, .en_b
+    .g_pre, .g_wl_en, .g_wen, .wd, .g_saen, .addr_a, .addr_b, .en_b
   );
 
 endmodule

@@ -11,11 +11,21 @@ module knotrow_ctrl_aon (
   input  logic [15:0] g_word,         // the word to capture
   input  logic        g_done,         // the capture edge has passed (a flop of the gated part)
   input  logic        g_accept,       // this rising edge accepts a start
+  input  logic        g_pre,          // the array's controls, isolated here on their way to the core
+  input  logic        g_wl_en,
+  input  logic        g_wen,
+  input  logic        g_saen,
   output logic        gated_rst_n,    // asynchronous clear of every gated flop
   output logic        sleep,          // 1 = header and logic switch off
   output logic [15:0] response,
   output logic        valid,
-  output logic        ready
+  output logic        ready,
+  output logic        preb,           // 0 = precharge on
+  output logic        eqb,            // 0 = equaliser on
+  output logic        wl_en,
+  output logic        wen,
+  output logic        saen,
+  output logic        wl_keep         // 1 = the decoder's wordline keepers on: asleep, through the ramps and the wake count
 );
 
   // Sleep falling to ready rising: the count ends 15 ns after sleep falls at 200 MHz, 4 ns after vddv is at 95 % at
@@ -61,6 +71,18 @@ module knotrow_ctrl_aon (
   wire        done_iso    = iso_n & g_done;
   wire        accept_iso  = iso_n & g_accept;
   assign ready = iso_n & g_ready;
+
+  // The array's controls: the last gate of each is here, on vddc, so it is driven to 0 V while vddl (and the
+  // gated part's output stages) ramp at wake-up and decay at sleep entry; 0 is the safe level of every one
+  // (precharge and equaliser on, wordlines, write and sense off). preb and eqb are one net of the gated part.
+  assign preb  = iso_n & g_pre;
+  assign eqb   = iso_n & g_pre;
+  assign wl_en = iso_n & g_wl_en;
+  assign wen   = iso_n & g_wen;
+  assign saen  = iso_n & g_saen;
+  // The keepers hold the wordlines low while vddv ramps; once the wake count ends they would only fight each
+  // raised row's driver (24.7 uA a row at tt), so they turn off with iso_n and back on at once with pd.
+  assign wl_keep = ~iso_n;
 
   // ---- response: loaded at the capture edge. Yosys folds the AND of each g_word bit with iso_n into the
   // hold mux, whose select is capture_iso (doc/controller_split.md, Isolation as synthesised).

@@ -1,5 +1,7 @@
 // knotrow controller, gated part (vddl, the logic switch's rail, off while asleep): the operation state machine,
-// the op sequencer, the challenge registers, the array's controls and the word to capture. Every flop is cleared
+// the op sequencer, the challenge registers, the array's controls and the word to capture. The controls that act
+// on the array (g_pre, g_wl_en, g_wen, g_saen) pass the always-on part's isolation gates on their way to the core,
+// so they sit at 0 V while vddl ramps or decays (doc/controller_split.md). Every flop is cleared
 // asynchronously by gated_rst_n, which the always-on part holds at 0 from vddc while vddl is off or ramping and
 // through the wake count, so every flop starts cleared whatever state it powered up in.
 module knotrow_ctrl_gated (
@@ -16,12 +18,11 @@ module knotrow_ctrl_gated (
   output logic [15:0] g_word,
   output logic        g_done,
   output logic        g_accept,
-  output logic        preb,
-  output logic        eqb,
-  output logic        wl_en,
-  output logic        wen,
+  output logic        g_pre,      // precharge and equaliser off (preb, eqb), through the isolation
+  output logic        g_wl_en,    // through the isolation
+  output logic        g_wen,      // through the isolation
   output logic        wd,
-  output logic        saen,
+  output logic        g_saen,     // through the isolation
   output logic [3:0]  addr_a,
   output logic [3:0]  addr_b,
   output logic        en_b
@@ -271,20 +272,19 @@ module knotrow_ctrl_gated (
   always_ff @(negedge clk or negedge gated_rst_n)
     if (!gated_rst_n) begin
       edge_fall <= 3'b000;
-      saen      <= 1'b0;
+      g_saen    <= 1'b0;
     end else begin
       edge_fall <= low_now[3:1] ^ edge_rise;
-      saen      <= low_now[0];
+      g_saen    <= low_now[0];
     end
 
-  // The two flops of a pair clear at slightly different times, so their XOR alone could pulse on pd: the
-  // clear net gates the last stage and holds each output at 0 whatever the flops hold, also while vddl ramps
-  // (scripts/synth_ctrl.tcl proves gated_rst_n = 0 forces them to 0).
+  // The two flops of a pair clear at slightly different times, so their XOR alone could pulse on pd; the
+  // always-on part's AND with iso_n (wake_done, the same flop as gated_rst_n, falling first) holds each control at
+  // 0 then, and while vddl ramps or decays.
   (* keep *) wire [2:0] double_edge = edge_rise ^ edge_fall;
-  assign preb  = double_edge[2] & gated_rst_n;
-  assign eqb   = double_edge[2] & gated_rst_n;
-  assign wl_en = double_edge[1] & gated_rst_n;
-  assign wen   = double_edge[0] & gated_rst_n;
+  assign g_pre   = double_edge[2];
+  assign g_wl_en = double_edge[1];
+  assign g_wen   = double_edge[0];
 
   // ---- to the always-on part
   assign g_ready   = (state == IDLE);

@@ -44,17 +44,18 @@ if {[regexp {\massign\M} $netlist]} {
   error "assign statement left in $out_dir/knotrow_ctrl.v"
 }
 
-# The gated part's reset alone holds the double-edge outputs at 0 whatever state their two flops are in, so flops
-# that clear at slightly different times, or power up in any state while vddl ramps, cannot pulse them: proved on
-# the written netlist's gated module, its flops cut out (their outputs free)
+# The isolation alone holds the array's controls at 0 (and the wordline keepers on) whatever the gated part's
+# outputs are, so gated flops that clear at slightly different times, or power up in any state, or output stages
+# that float while vddl ramps or decays, cannot reach the core: proved on the written netlist's always-on module,
+# its flops cut out (their outputs free)
 design -reset
 read_liberty -ignore_miss_func $liberty
 read_verilog $out_dir/knotrow_ctrl.v
-hierarchy -top knotrow_ctrl_gated
+hierarchy -top knotrow_ctrl_aon
 flatten
 delete t:\$_DFF_*
 select -assert-none t:\$_DFF* t:\$_DLATCH* t:\$_SR*
-sat -set gated_rst_n 0 -prove preb 0 -prove eqb 0 -prove wl_en 0 -prove wen 0 -verify
+sat -set wake_done 0 -prove preb 0 -prove eqb 0 -prove wl_en 0 -prove wen 0 -prove saen 0 -prove wl_keep 1 -verify
 
 # wake_done (the gated part's reset and the isolation enable) is cleared by awake_clr_n = rst_sync_n & ~pd, so it
 # falls with pd at once: the one flop driving wake_done has its RESET_B on awake_clr_n

@@ -10,7 +10,7 @@ module ctrl_reset_tb;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out = 16'ha5c3, response;  // a challenge's read loads sa_out into the response
-  logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b;
+  logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
   logic [3:0]  addr_a, addr_b;
 
   always #2.5 clk = ~clk;  // rising edges at 2.5 + 5k ns, falling at 5k ns

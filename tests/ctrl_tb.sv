@@ -5,7 +5,7 @@
 // Array model: acts on each wordline pulse, checks the phase rules of the controller's outputs.
 module array_model (
   input  logic        pd,
-  input  logic        preb, eqb, wl_en, wen, wd, saen, en_b,
+  input  logic        preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep,
   input  logic [3:0]  addr_a, addr_b,
   output logic [15:0] sa_out
 );
@@ -42,6 +42,7 @@ module array_model (
   end
   // a read releases the precharge at the edge where its wordline rises: the precharge must be off by 0.2 ns after
   always @(posedge wl_en) #0.2 if (wl_en && (!preb || !eqb)) violation("wordline with precharge on");
+  always @(posedge wl_en) if (wl_keep !== 1'b0) violation("wordline with its keepers on");
 
   always @(negedge wl_en) if (wl_high) begin
     wl_high = 0;
@@ -100,15 +101,21 @@ module ctrl_tb;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out, response;
-  logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b;
+  logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
   logic [3:0]  addr_a, addr_b;
 
   always #2.5 if (clk_run) clk = ~clk;  // 200 MHz
 
   knotrow_ctrl dut (.*);
-  array_model array (.pd, .preb, .eqb, .wl_en, .wen, .wd, .saen, .en_b, .addr_a, .addr_b, .sa_out);
+  array_model array (.pd, .preb, .eqb, .wl_en, .wen, .wd, .saen, .en_b, .wl_keep, .addr_a, .addr_b, .sa_out);
 
   int failures = 0;
+
+  // the wordline keepers hold the rows low whenever the core's supply is off or ramping
+  always @(sleep or wl_keep) #0.01 if (sleep === 1'b1 && wl_keep !== 1'b1) begin
+    failures++;
+    $display("%.2f ns  wl_keep %b while asleep", $realtime, wl_keep);
+  end
   int invalid_cycles_max = 0;  // slowest return of ready for an invalid challenge
   localparam int WAKE_CYCLES = 3;
   localparam int INVALID_CYCLES = 1;    // accepting edge E0 to ready
@@ -299,7 +306,7 @@ module ctrl_tb;
     force dut.u_gated.en_b = 'x;      force dut.u_gated.wd = 'x;
     force dut.u_gated.bg = 'x;        force dut.u_gated.last = 'x;
     force dut.u_gated.rows = 'x;      force dut.u_gated.written = 'x;
-    force dut.u_gated.g_done = 'x;    force dut.u_gated.saen = 'x;
+    force dut.u_gated.g_done = 'x;    force dut.u_gated.g_saen = 'x;
     force dut.u_gated.edge_rise = 'x; force dut.u_gated.edge_fall = 'x;
     #0.01;
     release dut.u_gated.state[0];  release dut.u_gated.state[1];
@@ -309,14 +316,14 @@ module ctrl_tb;
     release dut.u_gated.en_b;      release dut.u_gated.wd;
     release dut.u_gated.bg;        release dut.u_gated.last;
     release dut.u_gated.rows;      release dut.u_gated.written;
-    release dut.u_gated.g_done;    release dut.u_gated.saen;
+    release dut.u_gated.g_done;    release dut.u_gated.g_saen;
     release dut.u_gated.edge_rise; release dut.u_gated.edge_fall;
   endtask
 
   function automatic bit gated_flops_known();
     return (^{dut.u_gated.state, dut.u_gated.op, dut.u_gated.addr_a, dut.u_gated.addr_b, dut.u_gated.en_b,
                dut.u_gated.wd, dut.u_gated.bg, dut.u_gated.last, dut.u_gated.rows, dut.u_gated.written,
-               dut.u_gated.g_done, dut.u_gated.saen, dut.u_gated.edge_rise, dut.u_gated.edge_fall}) !== 1'bx;
+               dut.u_gated.g_done, dut.u_gated.g_saen, dut.u_gated.edge_rise, dut.u_gated.edge_fall}) !== 1'bx;
   endfunction
 `endif
 

@@ -15,10 +15,10 @@ register), vddv (gated domain), vss. Logic 1 is the rail of the driving domain.
 | knotrow_sense_timer | saen_in saen_out vddv vss | vddv |
 | knotrow_column | wl_0..wl_15 preb eqb wen d saen out vddv vss | vddv |
 | knotrow_array | wl_0..wl_15 preb eqb wen wd wdb saen sa_out_0..sa_out_15 vddv vss | vddv |
-| knotrow_decoder | addr_a_0..3 addr_b_0..3 en_b wl_en wl_0..wl_15 vddv vss | vddv |
-| knotrow_core | preb eqb wen wd saen wl_en addr_a_0..3 addr_b_0..3 en_b sa_out_0..15 vddv vss | vddv |
+| knotrow_decoder | addr_a_0..3 addr_b_0..3 en_b wl_en wl_keep wl_0..wl_15 vddv vss | vddv |
+| knotrow_core | preb eqb wen wd saen wl_en addr_a_0..3 addr_b_0..3 en_b wl_keep sa_out_0..15 vddv vss | vddv |
 | knotrow_header | sleep vdd vddv vss | vdd |
-| knotrow_ctrl | clk rst_n pd start chal_bg chal_len_0..2 chal_rows_0..19 selftest sa_out_0..15 response_0..15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0..3 addr_b_0..3 en_b vdd vss | vddc (its vdd port) |
+| knotrow_ctrl | clk rst_n pd start chal_bg chal_len_0..2 chal_rows_0..19 selftest sa_out_0..15 response_0..15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0..3 addr_b_0..3 en_b wl_keep vdd vddl vss | vddc (its vdd port), vddl |
 | knotrow_macro | vdd vddc vss rst_n pd clk start chal_bg chal_len_0..2 chal_rows_0..19 selftest response_0..15 valid ready | all |
 
 Polarities:
@@ -30,7 +30,12 @@ Polarities:
   (0.34 to 0.62 ns over the corners) and passes its fall at once, so the controller raises saen
   with the read's wordline.
 - wl_en: 1 = the selected rows' wordlines rise. sel_r = (addr_a == r) | (en_b & addr_b == r).
+- wl_keep: 1 = the decoder's wordline keepers on (weak NMOS from each wordline to vss). The
+  controller's always-on part drives it from vddc: 1 while asleep, through the vddv ramp and the
+  wake count, 0 from wake_done on (the keepers would fight each raised row's driver), 1 again at
+  once with pd.
 - sleep: 1 = header off. The controller holds every output into the gated domain at 0 while
-  pd is high, without a clock.
+  pd is high, without a clock; preb, eqb, wl_en, wen and saen leave it through an always-on AND
+  with iso_n, so they stay at 0 V while its gated rail vddl ramps or decays.
 - Checkerboard background (chal_bg = 0): cell (r, c) holds (r + c) mod 2; chal_bg = 1 the complement.
   The controller writes row r with wd = chal_bg ^ r[0].
