@@ -18,10 +18,11 @@ Xdrv2_n3 slew_2 sleep_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0
 * fs_hot, and 11.7 nA asleep at ff_hot, under half the 25 nA design target (header bench).
 * 12 fingers of 2u, drain (vddv) shared
 Xheader vddv hdr_gate vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12 ad=4.56p as=5.16p pd=28.56u ps=33.16u
-* decap: 2 x 0.75 pF MIM (22.3u square, 1.5 fF/um2) = 1.5 pF, charged from 0 V at every wake-up. Sized by the
-* dip it leaves and what it feeds: with the domain's own 1.5 pF the deepest dip (the read's restore) is 9.6 % at tt
-* and 11.5 % at ff_hot, and the shorts, writes and reads hold at every corner; 4 pF cost 0.22 pJ a bit more for
-* 7.7 and 9.5 % (notes/decap-sizing.md)
-Xdecap_1 vddv vss cap_cmim w=22.3u l=22.3u
-Xdecap_2 vddv vss cap_cmim w=22.3u l=22.3u
+* decap: 2 x 0.5 pF MIM (18.26u square, 1.5 fF/um2) = 1.0 pF, charged from 0 V at every wake-up. Sized by the
+* dip it leaves and what it feeds: with the domain's own capacitance (the 17.6 fF bitlines) the deepest dip (the
+* read's restore) is 8.9 to 9.2 % at tt and 11.0 to 11.2 % at ff_hot, no deeper than 1.5 pF left with 22 fF
+* bitlines, and the shorts, writes and reads hold at every corner; each 0.5 pF more costs 0.045 pJ a bit
+* (notes/decap-sizing.md)
+Xdecap_1 vddv vss cap_cmim w=18.26u l=18.26u
+Xdecap_2 vddv vss cap_cmim w=18.26u l=18.26u
 .ends knotrow_header

@@ -22,3 +22,15 @@ header_tenth_width fault: its patch's context held the 4 pF lines, so it no long
 patch regenerated; by hand it still makes wake_count_covers_ramp fail at ff_hot, the fastest ramp); its rows passed
 as in the CI run of 58f4fc3, which README.md and the datasheet give. The rest of the energy budget (the wordline
 keepers, the bitlines, the control buffers, design review D3, D4, D6) is not changed yet.
+
+Then 1.0 pF, once the bitlines were redrawn (22 to 17.6 fF) and the keepers turned off after the wake count: the dip
+is set by the header's on-resistance against each edge's charge more than by the decap, and the lighter bitlines
+took 0.8 points off it. Runs (signoff sim on the commit of 2a0ad18 with only the decap changed, 2 samples):
+
+| decap | energy_per_bit, tt | deepest dip tt, ff_hot | vddv ramp tt, ff_hot | wakeup_margin tt, ff_hot | other rows |
+|---|---|---|---|---|---|
+| 1.5 pF (2a0ad18) | 0.788, 0.789 pJ | 8.7, 8.8 % | 5.40 to 5.56 ns | 22.17 to 22.33 ns | |
+| 1.0 pF | 0.743, 0.744 pJ | 8.9 to 9.2, 11.0 to 11.2 % | 5.00 to 5.16, 4.12 to 4.21 ns | 22.58 to 22.74, 23.45 to 23.54 ns | wakeup function rows met at tt and ff_hot; pair_resolve_margin 6.18 to 6.19 ns at ss_cold (6.01 with 1.5 pF and 22 fF) |
+
+Fix: 1.0 pF (two 0.5 pF MIM squares): no dip deeper than the 1.5 pF design had with the old bitlines, 0.045 pJ a
+bit less. The planted header_tenth_width patch was regenerated against it.
