@@ -5,6 +5,8 @@
 .include column_fixture.inc
 vsup vddv 0 {vdd}
 vctrl vddc 0 {vdd}
+* awake throughout: the wordline keepers off
+vwake wake_done_src 0 {vdd}
 * for background 0, then 1, the challenges (0, 15), (8, 7): both rows written (ascending), shorted 3 cycles with
 * both wordlines up 1.5 cycles, the second row read in 2 cycles; 2 idle cycles between challenges
 vpreb preb_src 0 pwl(0 0 5n 0 5.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 22.5n {vdd} 22.55n 0 27.5n 0 27.55n {vdd} 40n {vdd} 40.05n 0 42.5n 0 42.55n {vdd} 50n {vdd} 50.05n 0 60n 0 60.05n {vdd} 67.5n {vdd} 67.55n 0 70n 0 70.05n {vdd} 77.5n {vdd} 77.55n 0 82.5n 0 82.55n {vdd} 95n {vdd} 95.05n 0 97.5n 0 97.55n {vdd} 105n {vdd} 105.05n 0 115n 0 115.05n {vdd} 122.5n {vdd} 122.55n 0 125n 0 125.05n {vdd} 132.5n {vdd} 132.55n 0 137.5n 0 137.55n {vdd} 150n {vdd} 150.05n 0 152.5n 0 152.55n {vdd} 160n {vdd} 160.05n 0 170n 0 170.05n {vdd} 177.5n {vdd} 177.55n 0 180n 0 180.05n {vdd} 187.5n {vdd} 187.55n 0 192.5n 0 192.55n {vdd} 205n {vdd} 205.05n 0 207.5n 0 207.55n {vdd} 215n {vdd} 215.05n 0)

@@ -1,6 +1,7 @@
 * column_fixture: knotrow_column as it sits in the core: the core's drivers on its controls, a decoder-sized driver on
 * every wordline, the other 15 columns' loads, the controller's isolation gate on its output.
-* The deck sets vddv and vddc and drives the sources preb_src, eqb_src, wen_src, wd_src, saen_src and wl_0_src to 15.
+* The deck sets vddv and vddc and drives the sources preb_src, eqb_src, wen_src, wd_src, saen_src, wl_0_src to 15
+* and wake_done_src (the controller's wake_done: low asleep and through the ramp, high once awake).
 .include ../cells/knotrow_column.spice
 .include ../cells/knotrow_sense_timer.spice
 
@@ -8,28 +9,32 @@
 * A row as the decoder drives it (row_driver.inc: the decoder's NAND2, driver and keeper); src stands for wl_en & sel.
 * On each wordline the other 15 columns' 30 access gates (about 0.3 fF each, benches/decoder.sp) and their wordline
 * wire (15 x 1.75 fF, the drawn column's extraction).
-.subckt column_row_driver wl src vddv vss
-xrow wl src vddv vss row_driver
+.subckt column_row_driver wl src keep vddv vss
+xrow wl src keep vddv vss row_driver
 cgates wl vss 9f
 cwire wl vss 26f
 .ends column_row_driver
 
-xrow_0 wl_0 wl_0_src vddv 0 column_row_driver
-xrow_1 wl_1 wl_1_src vddv 0 column_row_driver
-xrow_2 wl_2 wl_2_src vddv 0 column_row_driver
-xrow_3 wl_3 wl_3_src vddv 0 column_row_driver
-xrow_4 wl_4 wl_4_src vddv 0 column_row_driver
-xrow_5 wl_5 wl_5_src vddv 0 column_row_driver
-xrow_6 wl_6 wl_6_src vddv 0 column_row_driver
-xrow_7 wl_7 wl_7_src vddv 0 column_row_driver
-xrow_8 wl_8 wl_8_src vddv 0 column_row_driver
-xrow_9 wl_9 wl_9_src vddv 0 column_row_driver
-xrow_10 wl_10 wl_10_src vddv 0 column_row_driver
-xrow_11 wl_11 wl_11_src vddv 0 column_row_driver
-xrow_12 wl_12 wl_12_src vddv 0 column_row_driver
-xrow_13 wl_13 wl_13_src vddv 0 column_row_driver
-xrow_14 wl_14 wl_14_src vddv 0 column_row_driver
-xrow_15 wl_15 wl_15_src vddv 0 column_row_driver
+xrow_0 wl_0 wl_0_src wl_keep vddv 0 column_row_driver
+xrow_1 wl_1 wl_1_src wl_keep vddv 0 column_row_driver
+xrow_2 wl_2 wl_2_src wl_keep vddv 0 column_row_driver
+xrow_3 wl_3 wl_3_src wl_keep vddv 0 column_row_driver
+xrow_4 wl_4 wl_4_src wl_keep vddv 0 column_row_driver
+xrow_5 wl_5 wl_5_src wl_keep vddv 0 column_row_driver
+xrow_6 wl_6 wl_6_src wl_keep vddv 0 column_row_driver
+xrow_7 wl_7 wl_7_src wl_keep vddv 0 column_row_driver
+xrow_8 wl_8 wl_8_src wl_keep vddv 0 column_row_driver
+xrow_9 wl_9 wl_9_src wl_keep vddv 0 column_row_driver
+xrow_10 wl_10 wl_10_src wl_keep vddv 0 column_row_driver
+xrow_11 wl_11 wl_11_src wl_keep vddv 0 column_row_driver
+xrow_12 wl_12 wl_12_src wl_keep vddv 0 column_row_driver
+xrow_13 wl_13 wl_13_src wl_keep vddv 0 column_row_driver
+xrow_14 wl_14 wl_14_src wl_keep vddv 0 column_row_driver
+xrow_15 wl_15 wl_15_src wl_keep vddv 0 column_row_driver
+
+* the keepers' enable as the controller's always-on inv_1 makes it from wake_done, on vddc
+xpin_keep wl_keep wake_done_src vddc 0 sg13g2_inv_1
+cw_keep wl_keep 0 9f
 
 * column controls through the core's buffers (knotrow_core: sizes, wire); column 0 takes wd
 xbpre preb preb_src vddv 0 sg13g2_buf_8

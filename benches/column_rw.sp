@@ -4,6 +4,8 @@
 .include column_fixture.inc
 vsup vddv 0 {vdd}
 vctrl vddc 0 {vdd}
+* awake throughout: the wordline keepers off
+vwake wake_done_src 0 {vdd}
 * 16 writes of 2 cycles then 16 reads of 2 for background 0, then again for background 1; cell (r, 0) holds r mod 2 xor background
 vpreb preb_src 0 pwl(0 0 5n 0 5.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 22.5n {vdd} 22.55n 0 25n 0 25.05n {vdd} 32.5n {vdd} 32.55n 0 35n 0 35.05n {vdd} 42.5n {vdd} 42.55n 0 45n 0 45.05n {vdd} 52.5n {vdd} 52.55n 0 55n 0 55.05n {vdd} 62.5n {vdd} 62.55n 0 65n 0 65.05n {vdd} 72.5n {vdd} 72.55n 0 75n 0 75.05n {vdd} 82.5n {vdd} 82.55n 0 85n 0 85.05n {vdd} 92.5n {vdd} 92.55n 0 95n 0 95.05n {vdd} 102.5n {vdd} 102.55n 0 105n 0 105.05n {vdd} 112.5n {vdd} 112.55n 0 115n 0 115.05n {vdd} 122.5n {vdd} 122.55n 0 125n 0 125.05n {vdd} 132.5n {vdd} 132.55n 0 135n 0 135.05n {vdd} 142.5n {vdd} 142.55n 0 145n 0 145.05n {vdd} 152.5n {vdd} 152.55n 0 155n 0 155.05n {vdd} 162.5n {vdd} 162.55n 0 167.5n 0 167.55n {vdd} 175n {vdd} 175.05n 0 177.5n 0 177.55n {vdd} 185n {vdd} 185.05n 0 187.5n 0 187.55n {vdd} 195n {vdd} 195.05n 0 197.5n 0 197.55n {vdd} 205n {vdd} 205.05n 0 207.5n 0 207.55n {vdd} 215n {vdd} 215.05n 0 217.5n 0 217.55n {vdd} 225n {vdd} 225.05n 0 227.5n 0 227.55n {vdd} 235n {vdd} 235.05n 0 237.5n 0 237.55n {vdd} 245n {vdd} 245.05n 0 247.5n 0 247.55n {vdd} 255n {vdd} 255.05n 0 257.5n 0 257.55n {vdd} 265n {vdd} 265.05n 0 267.5n 0 267.55n {vdd} 275n {vdd} 275.05n 0 277.5n 0 277.55n {vdd} 285n {vdd} 285.05n 0 287.5n 0 287.55n {vdd} 295n {vdd} 295.05n 0 297.5n 0 297.55n {vdd} 305n {vdd} 305.05n 0 307.5n 0 307.55n {vdd} 315n {vdd} 315.05n 0 317.5n 0 317.55n {vdd} 325n {vdd} 325.05n 0 325n 0 325.05n {vdd} 332.5n {vdd} 332.55n 0 335n 0 335.05n {vdd} 342.5n {vdd} 342.55n 0 345n 0 345.05n {vdd} 352.5n {vdd} 352.55n 0 355n 0 355.05n {vdd} 362.5n {vdd} 362.55n 0 365n 0 365.05n {vdd} 372.5n {vdd} 372.55n 0 375n 0 375.05n {vdd} 382.5n {vdd} 382.55n 0 385n 0 385.05n {vdd} 392.5n {vdd} 392.55n 0 395n 0 395.05n {vdd} 402.5n {vdd} 402.55n 0 405n 0 405.05n {vdd} 412.5n {vdd} 412.55n 0 415n 0 415.05n {vdd} 422.5n {vdd} 422.55n 0 425n 0 425.05n {vdd} 432.5n {vdd} 432.55n 0 435n 0 435.05n {vdd} 442.5n {vdd} 442.55n 0 445n 0 445.05n {vdd} 452.5n {vdd} 452.55n 0 455n 0 455.05n {vdd} 462.5n {vdd} 462.55n 0 465n 0 465.05n {vdd} 472.5n {vdd} 472.55n 0 475n 0 475.05n {vdd} 482.5n {vdd} 482.55n 0 487.5n 0 487.55n {vdd} 495n {vdd} 495.05n 0 497.5n 0 497.55n {vdd} 505n {vdd} 505.05n 0 507.5n 0 507.55n {vdd} 515n {vdd} 515.05n 0 517.5n 0 517.55n {vdd} 525n {vdd} 525.05n 0 527.5n 0 527.55n {vdd} 535n {vdd} 535.05n 0 537.5n 0 537.55n {vdd} 545n {vdd} 545.05n 0 547.5n 0 547.55n {vdd} 555n {vdd} 555.05n 0 557.5n 0 557.55n {vdd} 565n {vdd} 565.05n 0 567.5n 0 567.55n {vdd} 575n {vdd} 575.05n 0 577.5n 0 577.55n {vdd} 585n {vdd} 585.05n 0 587.5n 0 587.55n {vdd} 595n {vdd} 595.05n 0 597.5n 0 597.55n {vdd} 605n {vdd} 605.05n 0 607.5n 0 607.55n {vdd} 615n {vdd} 615.05n 0 617.5n 0 617.55n {vdd} 625n {vdd} 625.05n 0 627.5n 0 627.55n {vdd} 635n {vdd} 635.05n 0 637.5n 0 637.55n {vdd} 645n {vdd} 645.05n 0)
 veqb eqb_src 0 pwl(0 0 5n 0 5.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 22.5n {vdd} 22.55n 0 25n 0 25.05n {vdd} 32.5n {vdd} 32.55n 0 35n 0 35.05n {vdd} 42.5n {vdd} 42.55n 0 45n 0 45.05n {vdd} 52.5n {vdd} 52.55n 0 55n 0 55.05n {vdd} 62.5n {vdd} 62.55n 0 65n 0 65.05n {vdd} 72.5n {vdd} 72.55n 0 75n 0 75.05n {vdd} 82.5n {vdd} 82.55n 0 85n 0 85.05n {vdd} 92.5n {vdd} 92.55n 0 95n 0 95.05n {vdd} 102.5n {vdd} 102.55n 0 105n 0 105.05n {vdd} 112.5n {vdd} 112.55n 0 115n 0 115.05n {vdd} 122.5n {vdd} 122.55n 0 125n 0 125.05n {vdd} 132.5n {vdd} 132.55n 0 135n 0 135.05n {vdd} 142.5n {vdd} 142.55n 0 145n 0 145.05n {vdd} 152.5n {vdd} 152.55n 0 155n 0 155.05n {vdd} 162.5n {vdd} 162.55n 0 167.5n 0 167.55n {vdd} 175n {vdd} 175.05n 0 177.5n 0 177.55n {vdd} 185n {vdd} 185.05n 0 187.5n 0 187.55n {vdd} 195n {vdd} 195.05n 0 197.5n 0 197.55n {vdd} 205n {vdd} 205.05n 0 207.5n 0 207.55n {vdd} 215n {vdd} 215.05n 0 217.5n 0 217.55n {vdd} 225n {vdd} 225.05n 0 227.5n 0 227.55n {vdd} 235n {vdd} 235.05n 0 237.5n 0 237.55n {vdd} 245n {vdd} 245.05n 0 247.5n 0 247.55n {vdd} 255n {vdd} 255.05n 0 257.5n 0 257.55n {vdd} 265n {vdd} 265.05n 0 267.5n 0 267.55n {vdd} 275n {vdd} 275.05n 0 277.5n 0 277.55n {vdd} 285n {vdd} 285.05n 0 287.5n 0 287.55n {vdd} 295n {vdd} 295.05n 0 297.5n 0 297.55n {vdd} 305n {vdd} 305.05n 0 307.5n 0 307.55n {vdd} 315n {vdd} 315.05n 0 317.5n 0 317.55n {vdd} 325n {vdd} 325.05n 0 325n 0 325.05n {vdd} 332.5n {vdd} 332.55n 0 335n 0 335.05n {vdd} 342.5n {vdd} 342.55n 0 345n 0 345.05n {vdd} 352.5n {vdd} 352.55n 0 355n 0 355.05n {vdd} 362.5n {vdd} 362.55n 0 365n 0 365.05n {vdd} 372.5n {vdd} 372.55n 0 375n 0 375.05n {vdd} 382.5n {vdd} 382.55n 0 385n 0 385.05n {vdd} 392.5n {vdd} 392.55n 0 395n 0 395.05n {vdd} 402.5n {vdd} 402.55n 0 405n 0 405.05n {vdd} 412.5n {vdd} 412.55n 0 415n 0 415.05n {vdd} 422.5n {vdd} 422.55n 0 425n 0 425.05n {vdd} 432.5n {vdd} 432.55n 0 435n 0 435.05n {vdd} 442.5n {vdd} 442.55n 0 445n 0 445.05n {vdd} 452.5n {vdd} 452.55n 0 455n 0 455.05n {vdd} 462.5n {vdd} 462.55n 0 465n 0 465.05n {vdd} 472.5n {vdd} 472.55n 0 475n 0 475.05n {vdd} 482.5n {vdd} 482.55n 0 487.5n 0 487.55n {vdd} 495n {vdd} 495.05n 0 497.5n 0 497.55n {vdd} 505n {vdd} 505.05n 0 507.5n 0 507.55n {vdd} 515n {vdd} 515.05n 0 517.5n 0 517.55n {vdd} 525n {vdd} 525.05n 0 527.5n 0 527.55n {vdd} 535n {vdd} 535.05n 0 537.5n 0 537.55n {vdd} 545n {vdd} 545.05n 0 547.5n 0 547.55n {vdd} 555n {vdd} 555.05n 0 557.5n 0 557.55n {vdd} 565n {vdd} 565.05n 0 567.5n 0 567.55n {vdd} 575n {vdd} 575.05n 0 577.5n 0 577.55n {vdd} 585n {vdd} 585.05n 0 587.5n 0 587.55n {vdd} 595n {vdd} 595.05n 0 597.5n 0 597.55n {vdd} 605n {vdd} 605.05n 0 607.5n 0 607.55n {vdd} 615n {vdd} 615.05n 0 617.5n 0 617.55n {vdd} 625n {vdd} 625.05n 0 627.5n 0 627.55n {vdd} 635n {vdd} 635.05n 0 637.5n 0 637.55n {vdd} 645n {vdd} 645.05n 0)

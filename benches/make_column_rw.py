@@ -140,6 +140,8 @@ def assemble(title, plan, ic, probes, end, meas):
         ".include column_fixture.inc",
         "vsup vddv 0 {vdd}",
         "vctrl vddc 0 {vdd}",
+        "* awake throughout: the wordline keepers off",
+        "vwake wake_done_src 0 {vdd}",
         *plan,
         *ic,
         ".ic v(xcol.xsa.q)=0 v(xcol.xsa.q_n)={vdd}",

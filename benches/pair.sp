@@ -4,6 +4,8 @@
 .include column_fixture.inc
 vvdd vdd 0 {vdd}
 vctrl vddc 0 {vdd}
+* the controller's wake count: wake_done rises 3 cycles after sleep falls, turning the wordline keepers off
+vwake wake_done_src 0 pwl(0 0 20n 0 20.05n {vdd})
 * the header and its decap as in knotrow_macro; 1.4 pF stands for the rest of the gated domain (15 columns, decoder),
 * from the 1.5 pF the header is sized with
 vsleep sleep_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)

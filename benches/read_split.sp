@@ -4,6 +4,8 @@
 .include column_fixture.inc
 vsup vddv 0 {vdd}
 vctrl vddc 0 {vdd}
+* awake throughout: the wordline keepers off
+vwake wake_done_src 0 {vdd}
 * controller edges at 5 ns cycles, 50 ps source edges (doc/controller_timing.md): W0 W1 of row 14 <- 1 at 5 ns
 * (blb to 0), R0 R1 of row 15 at 15 ns (bl falls), of row 14 at 25 ns (blb falls); wordline and saen from each R0's
 * falling edge to R1's, captures at 25 and 35 ns. Precharge and equaliser on (preb = eqb = 0) before the write, from

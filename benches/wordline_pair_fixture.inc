@@ -25,8 +25,8 @@ cw_pre preb 0 25f
 cw_eq eqb 0 20f
 * Each row through its own copy of the decoder's row (NAND2, driver, keeper)
 .include row_driver.inc
-xrow3 wl_3 row3_src vddv 0 row_driver
-xrow8 wl_8 row8_src vddv 0 row_driver
+xrow3 wl_3 row3_src 0 vddv 0 row_driver
+xrow8 wl_8 row8_src 0 vddv 0 row_driver
 * the array's other 15 columns as loads: on each wordline their access gates (one device of each cell with its
 * channel at 0 V, the other at vddv, as in benches/decoder.sp), on preb and eqb their precharge and equaliser gates;
 * and their wordline wire (15 x 1.75 fF, the drawn column's extraction)
