@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers clean
 
 all: ctrl osdi layout
 
@@ -84,6 +84,12 @@ wordline-order: ctrl osdi layout
 # corner (column_rw; design review C4), on the column alone as its configuration simulates it.
 column-rw: layout
 	signoff sim benches/evidence/knotrow_column_evidence.toml column_rw --out build/signoff/column_rw
+
+# The core's control buffers on the 16 drawn columns with the decoder, at the core's sizes, at ss_cold and tt
+# (benches/control_buffers.sp, notes/control-buffer-sizing.md); other sizes with --at pre_size=1,2,4 (eq_size, wen_size,
+# wd_size, sae_size), the rail through the header with --at header=1.
+control-buffers: layout
+	signoff sim $(EVIDENCE) control_buffers --corner ss_cold,tt --out build/signoff/control_buffers
 
 # The datasheet's plots in doc/ (committed), from a sign-off run's own outputs: make plots [RUN=folder] [LABEL="CI run
 # of commit X"] [WORDLINE_RUN=folder] WORDLINE_LABEL="make wordline-order on commit X". RUN defaults to

@@ -37,9 +37,9 @@ xpin_keep wl_keep wake_done_src vddc 0 sg13g2_inv_1
 cw_keep wl_keep 0 9f
 
 * column controls through the core's buffers (knotrow_core: sizes, wire); column 0 takes wd
-xbpre preb preb_src vddv 0 sg13g2_buf_8
-xbeq eqb eqb_src vddv 0 sg13g2_buf_4
-xbwen wen wen_src vddv 0 sg13g2_buf_4
+xbpre preb preb_src vddv 0 sg13g2_buf_4
+xbeq eqb eqb_src vddv 0 sg13g2_buf_1
+xbwen wen wen_src vddv 0 sg13g2_buf_1
 xbwd wd wd_src vddv 0 sg13g2_buf_2
 xtsaen saen_src saen_timed vddv 0 knotrow_sense_timer
 xbsaen saen saen_timed vddv 0 sg13g2_buf_8

@@ -78,9 +78,9 @@ cw_wl_keep wl_keep 0 9f
 
 * the core's input stages as cells/knotrow_core.spice has them, into the array's control nets (50 to 115 fF each,
 * the drawn column's Metal3 across 16 columns and its gates: estimates)
-xbpre preb_d preb vddv 0 sg13g2_buf_8
-xbeq eqb_d eqb vddv 0 sg13g2_buf_4
-xbwen wen_d wen vddv 0 sg13g2_buf_4
+xbpre preb_d preb vddv 0 sg13g2_buf_4
+xbeq eqb_d eqb vddv 0 sg13g2_buf_1
+xbwen wen_d wen vddv 0 sg13g2_buf_1
 xbwd wd_d wd vddv 0 sg13g2_buf_2
 xbwdb wdb_d wd vddv 0 sg13g2_inv_2
 xtsae saen saen_timed vddv 0 knotrow_sense_timer

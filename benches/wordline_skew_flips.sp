@@ -18,8 +18,8 @@ xbuf_preb preb_c pre_src vbench 0 sg13g2_buf_2
 xbuf_eqb eqb_c pre_src vbench 0 sg13g2_buf_2
 cw_preb preb_c 0 6f
 cw_eqb eqb_c 0 6f
-xbpre preb preb_c vddv 0 sg13g2_buf_8
-xbeq eqb eqb_c vddv 0 sg13g2_buf_4
+xbpre preb preb_c vddv 0 sg13g2_buf_4
+xbeq eqb eqb_c vddv 0 sg13g2_buf_1
 * the other 12 columns' preb and eqb wire (1.68 and 1.30 fF a column, the drawn column's extraction)
 cw_pre preb 0 20f
 cw_eq eqb 0 16f

@@ -34,11 +34,11 @@ set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $array_inputs
 set chip_outputs [get_ports {response[*] valid ready}]
 # chip side: one sg13g2_buf_1 input (2.3 fF) and 10 fF of wire
 set_load 0.0123 $chip_outputs
-# cells/knotrow_core.spice: preb into sg13g2_buf_8 (8.6 fF), eqb and wen into sg13g2_buf_4 (3.7 fF),
-# wd into sg13g2_buf_2 and sg13g2_inv_2 (2.6 + 5.7 fF), saen into sg13g2_buf_8; each with 6 fF of wire
-# (cells/knotrow_macro.spice's estimate, about 40 um)
-set_load 0.0146 [get_ports preb]
-set_load 0.0097 [get_ports {eqb wen}]
+# cells/knotrow_core.spice: preb into sg13g2_buf_4 (3.7 fF), eqb and wen into sg13g2_buf_1 (2.3 fF),
+# wd into sg13g2_buf_2 and sg13g2_inv_2 (2.6 + 5.7 fF), saen into sg13g2_buf_8 (8.6 fF); each with 6 fF of
+# wire (cells/knotrow_macro.spice's estimate, about 40 um)
+set_load 0.0097 [get_ports preb]
+set_load 0.0083 [get_ports {eqb wen}]
 set_load 0.0143 [get_ports wd]
 set_load 0.0146 [get_ports saen]
 # cells/knotrow_decoder.spice: each address bit drives its complement inverter and two predecode
