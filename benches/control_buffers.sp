@@ -5,7 +5,7 @@
 .param pre_size=4 eq_size=1 wen_size=1 wd_size=2 sae_size=8
 * the sizes as vectors, for the figures
 .csparam preb_buf='pre_size' eqb_buf='eq_size' wen_buf='wen_size' wd_buf='wd_size' saen_buf='sae_size' on_header='header'
-* the transient's step limit: the split at saen's edge moves about 3 mV/ps there (20 ps read 30 mV high at ff_hot)
+* the transient's step limit: the split at saen's edge moves fast (read_split.sp's 20 ps reads it 9 mV high at ff_hot)
 .param step=5p
 .csparam step_limit='step'
 .include ../cells/knotrow_column.spice
@@ -14,8 +14,8 @@
 .include ../cells/knotrow_header.spice
 .include ../cells/knotrow_decoder.spice
 vctrl vddc 0 {vdd}
-* header = 1: the array, row drivers and sense timer on the gated rail through knotrow_header (awake, its decap), to
-* see the restore with the rail's dip; header = 0: on a source, for the buffers alone
+* header = 1: the array, decoder and sense timer on the gated rail through knotrow_header (awake, its decap), to see
+* the restore with the rail's dip; header = 0: on a source, for the buffers alone
 .param header=0
 .if (header == 1)
 vhdr vdd 0 {vdd}
@@ -25,7 +25,7 @@ xhdr sleep vdd vddv 0 knotrow_header
 .else
 vsup vddv 0 {vdd}
 .endif
-* each buffer on its own source at the vddv level, so that its charge (load and own) is read alone
+* each buffer on its own source at the vddv level (header or not), so that its charge (load and own) is read alone
 vbuf_pre vddv_pre 0 {vdd}
 vbuf_eq vddv_eq 0 {vdd}
 vbuf_wen vddv_wen 0 {vdd}
@@ -284,7 +284,7 @@ meas tran eq_off when v(eqb)=$&v_90 rise=1 from=27.5n
 meas tran wl_on when v(wl_14)=$&v_10 rise=1 from=27.5n
 meas tran wl_half when v(wl_14)=$&half rise=1 from=27.5n
 
-* write: wen's edge to the driven line below 10 % (columns 14 and 15), the cells flipped
+* write: wen's and wd's edge to the driven line below 10 % (columns 14 and 15), the cells flipped
 meas tran wb_14 when v(xarr.xcol14.bl)=$&v_10 fall=1 from=5n
 meas tran wb_15 when v(xarr.xcol15.blb)=$&v_10 fall=1 from=5n
 meas tran wq_14 find v(xarr.xcol14.xc14_q) at=12n

@@ -8,20 +8,21 @@ XARR wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 w
 * Sizes from benches/control_buffers.sp (16 drawn columns, the decoder, the controller's output cells) at ss_cold:
 * each control's job done in at most half the time the array gives it (notes/control-buffer-sizing.md).
 * preb: 32 precharge gates and 27 fF of wire. buf_4: a full read swing back within 10 mV of vddv 1.18 ns after the
-* controller's edge, a write's 1.21 (of the 2.5 ns half cycle; buf_2 1.25); buf_8's input held the controller's
-* buf_1 back, so its release was no earlier, for 44 fJ a cycle more at tt
+* controller's edge, a write's 1.21 ns, of the 2.5 ns half cycle (buf_2: 1.25, no margin left). buf_8 released
+* only 5 ps sooner, its input slowing the controller's buf_1, for 44 fJ a cycle more at tt
 XBPRE preb_d preb vddv vss sg13g2_buf_4
-* eqb: 16 equaliser gates. buf_1 (0.17 ns fall, 0.22 ns rise): the precharge sets the restore, 0.01 ns either way
+* eqb: 16 equaliser gates. buf_1 (0.17 ns fall, 0.22 ns rise): the precharge sets the restore, within 0.01 ns,
+* and its small input leaves the controller's and2_1 quicker for preb's buf_1
 XBEQ eqb_d eqb vddv vss sg13g2_buf_1
-* wen: 16 write-driver stacks. buf_1: the written line below 10 % 0.98 ns after the edge, half of the 2.5 ns before
-* the wordline or less. wd, wdb: 8 write drivers each, kept at buf_2 and inv_2: buf_1 and inv_1 save 9 fJ a
-* challenge for a 0.43 ns data edge. wdb from wd here, so one wire crosses the domain
+* wen: 16 write-driver stacks. buf_1: the written line below 10 % 0.98 ns after the edge, of the 2.5 ns before the
+* wordline. wd, wdb: 8 write drivers each, kept at buf_2 and inv_2: buf_1 and inv_1 save 9 fJ a challenge for a
+* 0.43 ns data edge. wdb from wd here, so one wire crosses the domain
 XBWEN wen_d wen vddv vss sg13g2_buf_1
 XBWD wd_d wd vddv vss sg13g2_buf_2
 XBWDB wdb_d wd vddv vss sg13g2_inv_2
 * saen: the sense timer (knotrow_sense_timer) fires the sense amplifiers once the read's bitlines are split, then
 * the buffer drives 16 StrongARM tails and reset devices. Kept at buf_8, the StrongARMs' timing edge (0.13 ns at
-* ss_cold): buf_4 saves 28 fJ a read but doubles the edge and settles the outputs 0.09 ns later
+* ss_cold): buf_4 saves 30 fJ a read at tt but doubles the edge and settles the outputs 0.09 ns later
 XTSAE saen saen_timed vddv vss knotrow_sense_timer
 XBSAE saen_d saen_timed vddv vss sg13g2_buf_8
 * preb, eqb, wen and saen cross the array on each drawn column's Metal3 (in its extraction). wd and wdb reach
