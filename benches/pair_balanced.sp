@@ -55,10 +55,14 @@ save v(wl_3) v(preb) v(xcol.xc3.q) v(xcol.xc3.qb) v(xcol.xc8.q) v(xcol.xc8.qb) v
 * goes. False position (Illinois) with a bisection whenever a step leaves over half the bracket; bracket +-100 mV
 * (3.6 sigma); stop when it is under x / 4. A stop on |s| under 1 uV ended the search at ss_cold on the drawn
 * column with the bracket still 61 uV wide (notes/pair-balanced-precision.md).
-set lo = -0.1
-set hi = 0.1
-set s_lo = 0
-set s_hi = 0
+* The bracket and the step live in the constants plot: a vector there keeps its full precision across the
+* transients, where a variable set from $& keeps 6 digits (10 nV at a balance point near 4 mV, over the 8.75 nV stop).
+setplot const
+let lo = -0.1
+let hi = 0.1
+let s_lo = 0
+let s_hi = 0
+let x = 0
 set kept = 0
 set bisect = 0
 set step = 0
@@ -66,63 +70,58 @@ set found = 0
 repeat 60
   let imbalance = 35e-9
   let step = $step
-  let lo = $lo
-  let hi = $hi
-  let s_lo = $s_lo
-  let s_hi = $s_hi
   if step eq 0
-    let x = lo
+    let const.x = const.lo
   else
     if step eq 1
-      let x = hi
+      let const.x = const.hi
     else
-      if abs(hi - lo) lt imbalance / 4
+      if abs(const.hi - const.lo) lt imbalance / 4
         set found = 1
         break
       end
       if $bisect eq 1
-        let x = (lo + hi) / 2
+        let const.x = (const.lo + const.hi) / 2
       else
-        let x = hi - s_hi * (hi - lo) / (s_hi - s_lo)
+        let const.x = const.hi - const.s_hi * (const.hi - const.lo) / (const.s_hi - const.s_lo)
       end
     end
   end
-  alter n.xcol.xc3.xpg_q.nsg13_lv_nmos delvto=$&x
+  alter n.xcol.xc3.xpg_q.nsg13_lv_nmos delvto = const.x
   tran 50p 7.5n
   meas tran qa find v(xcol.xc3.q) at=7.5n
   meas tran qba find v(xcol.xc3.qb) at=7.5n
   meas tran qb find v(xcol.xc8.q) at=7.5n
   meas tran qbb find v(xcol.xc8.qb) at=7.5n
   let s = qa - qba + qb - qbb
-  echo "search $&step: d = $&x V, s = $&s V"
+  let d_now = const.x
+  echo "search $&step: d = $&d_now V, s = $&s V"
   if step eq 0
-    set s_lo = "$&s"
+    let const.s_lo = s
   else
     if step eq 1
-      set s_hi = "$&s"
-      if s_lo * s ge 0
+      let const.s_hi = s
+      if const.s_lo * s ge 0
         break
       end
     else
-      let width = hi - lo
-      if s * s_hi gt 0
-        set hi = "$&x"
-        set s_hi = "$&s"
+      let width = const.hi - const.lo
+      if s * const.s_hi gt 0
+        let const.hi = const.x
+        let const.s_hi = s
         if $kept eq 1
-          let half_lo = s_lo / 2
-          set s_lo = "$&half_lo"
+          let const.s_lo = const.s_lo / 2
         end
         set kept = 1
-        let left = x - lo
+        let left = const.x - const.lo
       else
-        set lo = "$&x"
-        set s_lo = "$&s"
+        let const.lo = const.x
+        let const.s_lo = s
         if $kept eq -1
-          let half_hi = s_hi / 2
-          set s_hi = "$&half_hi"
+          let const.s_hi = const.s_hi / 2
         end
         set kept = -1
-        let left = hi - x
+        let left = const.hi - const.x
       end
       let slow = left gt width / 2
       set bisect = "$&slow"
@@ -132,7 +131,7 @@ repeat 60
   set step = "$&next"
   destroy all
 end
-let balance = ($lo + $hi) / 2 * 1e3
+let balance = (const.lo + const.hi) / 2 * 1e3
 let found = $found
 echo "pair_balanced_found = $&found"
 echo "pair_balance_mv = $&balance"
@@ -142,9 +141,8 @@ set wr_singlescale
 set wr_vecnames
 set runs = 0
 foreach scale 1 -1 1000
-  let balance = ($lo + $hi) / 2
-  let x = balance + $scale * 35e-9
-  alter n.xcol.xc3.xpg_q.nsg13_lv_nmos delvto=$&x
+  let const.x = (const.lo + const.hi) / 2 + $scale * 35e-9
+  alter n.xcol.xc3.xpg_q.nsg13_lv_nmos delvto = const.x
   tran 50p 17n
   let runs = $runs + 1
   set runs = "$&runs"

@@ -377,9 +377,9 @@ supply rises, and the output ANDs keep wordlines and write off and precharge on)
 before; the release of gated_rst_n against the negedge flops (their first D that differs from reset comes a cycle
 later); isolation of every gated-to-always-on net, with no crowbar current at a mid-rail input; always-on-to-gated
 nets reaching gates only; a pd in IDLE, CHECK, W0 to R2 and SELFTEST at either half cycle; rst_n awake or asleep,
-alone or with pd; the sleep current staying the header's off-current. Found while building and left open: the gated
-controls float to 0.2 to 0.4 V while vddl ramps (notes/gated-outputs-vddl-ramp.md; signoff/pending,
-gated_outputs_ramp). gated_rst_n drives about 60 pins through one buf_1 in the synthesised netlist of the
+alone or with pd; the sleep current staying the header's off-current. Found while building and left open then: the gated
+controls floated to 0.2 to 0.4 V while vddl ramped (notes/gated-outputs-vddl-ramp.md), fixed since by the always-on
+gates on the array's controls (D7 below). gated_rst_n drives about 60 pins through one buf_1 in the synthesised netlist of the
 transistor benches; the flow bench buffers and routes it and times its release (recovery and removal checks).
 
 Review of the controller timing
@@ -455,8 +455,9 @@ Review of the built specification
 ---------------------------------
 
 The built specification was read and run as a whole (CPU, energy budget, power sequencing, benches, the timed model):
-findings D1 to D24. The timing change above and the benches' cuts answer D1, D5 and D9 to D12; the decap's sizing,
-the datasheet's input pulses and the bias figure answer D2 (in part), D8 and D13; the others are open,
+findings D1 to D24. The timing change above and the benches' cuts answer D1, D5 and D9 to D12; the energy step (the
+decap, the bitlines, the keepers and the buffers sized; the array's controls isolated on vddc), the datasheet's input
+pulses and the bias figure answer D2 to D4, D6 to D8 and D13 (D3 in part); the others are open,
 each named on signoff/pending or in README.md where it bears on a figure. Findings answered so far:
 
 .. list-table::
@@ -507,12 +508,50 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
      - make statistics-window (benches/compare_bits.py, tests/test_compare_bits.py); README.md
    * - D2
      - major
-     - 4 pF of decap, charged from 0 V at every wake-up, took 0.36 pJ of the 1.07 a bit. Fixed in part: sized by the
-       dip it leaves and the rows it feeds, 1.5 pF: 0.852 and 0.853 pJ at tt, the deepest dip 9.6 % at tt and 11.5 %
-       at ff_hot (7.7 and 9.5 % with 4 pF), every row met or pending as before. The keepers, bitlines and buffers (D3, D4, D6) are
-       open, and with them the 0.75 pJ target.
-     - wakeup (energy_per_bit, vddv_droop_pct), pair, memtest, challenge, wake_count: the CI run of 58f4fc3;
-       notes/decap-sizing.md (2 and 1.5 pF against 4 at tt and ff_hot)
+     - 4 pF of decap, charged from 0 V at every wake-up, took 0.36 pJ of the 1.07 a bit. Fixed: sized by the dip it
+       leaves and the rows it feeds, first 1.5 pF (0.852 pJ a bit at tt, the CI run of 58f4fc3), then, with the
+       lighter bitlines (D3), 1.0 pF: the deepest dip 8.8 to 9.2 % at tt and 10.9 to 11.0 % at ff_hot, no deeper than 1.5 pF
+       left on the old bitlines (9.6 and 11.5 %). With the keepers, bitlines and buffers: 0.723 and 0.724 pJ a bit at
+       tt (34 % under the limit; target 0.75). Every row met or pending as before but pair_balanced_decided, pending
+       before at ss_cold and sf_hot and now missed at all five corners (the solver's resolution, signoff/pending).
+     - wakeup (energy_per_bit, vddv_droop_pct), pair, memtest, challenge, wake_count: the CI run of c10cc48;
+       notes/decap-sizing.md (4, 2, 1.5 and 1.0 pF)
+   * - D3
+     - major
+     - The drawn bitlines were 22 fF, half of it the vddv strap 0.28 um away and 10.1 um of stub past the sense
+       amplifier's input. Fixed in part: the lines end at their last vias and run 0.38 um from the straps (0.48 um is
+       the most the cell's wordline via stack, between bl and the vss line, leaves; 0.38 gave the least total): bl
+       17.56, blb 17.67 fF (0.60 % apart, limit 1 %). The review's 13 fF is not reached. The wordline-order
+       sensitivity rose as expected: the drawn column's is now 61 % of the schematic's (52 % before), -3.08 mV/ps at
+       tt (-2.56), and the hd bench's first-risen share is 52.1 % (52.4 % before).
+     - signoff/knotrow_column.toml (DRC, LVS, bitline_cap_match); make wordline-order on commit 2a0ad18; hd (the CI
+       run of c10cc48); notes/column-layout-rules.md
+   * - D4
+     - major
+     - Each raised row drew 24.7 uA through its keeper (gate on vddv) against its driver, 0.74 pJ a challenge. Fixed:
+       the keepers' gates are on wl_keep, which the controller's always-on part drives from vddc: high asleep,
+       through the vddv ramp and the wake count, low from wake_done, high again at once with pd. 0.64 pJ a challenge
+       less at tt (wakeup bench, 0.852 to 0.812 pJ a bit); the first wordline 0.115 to 0.120 V in the ramp at tt
+       (0.20 V before, the keepers now at the full vddc through it).
+     - wakeup; gated_outputs (row wordline_ramp_lift); tests/ctrl_tb.sv (wl_keep high whenever asleep, low at every
+       wordline); scripts/synth_ctrl.tcl (wake_done = 0 forces wl_keep 1)
+   * - D6
+     - minor
+     - The control buffers were buf_8 and buf_4 by habit. Fixed: each sized by its restore and edge at ss_cold with
+       half the time the array gives it to spare (benches/control_buffers.sp, make control-buffers): preb buf_4 (a
+       read swing back within 10 mV in 1.18 ns of 2.5), eqb and wen buf_1; saen (its edge times the StrongARMs) and
+       wd, wdb kept: 0.32 pJ a challenge less at tt (wakeup bench on 2a0ad18 with 1.5 pF: 0.7885 to 0.7686 pJ a bit).
+     - make control-buffers; notes/control-buffer-sizing.md; read_split, memtest and wakeup in the CI run of c10cc48
+   * - D7
+     - major
+     - While vddl ramped (and again as it decays) the gated part's outputs floated: wl_en about 0.2 V, wen 0.15 V.
+       Fixed: the last gate of preb, eqb, wl_en, wen and saen is the always-on part's and2_1 with iso_n (wake_done),
+       on vddc; the gated part hands over its raw values. On transistors (the controller, header, decoder and the
+       core's input stages) at ff_hot and ss_cold the controls stay under 4.6 mV in the ramp and 0.3 mV in
+       the decay, the wordlines under 64 mV in the ramp; the controller's leakage asleep at ff_hot rose from 839.1 to
+       885.7 nA (the five gates and wl_keep's inverter; reported, not bound).
+     - gated_outputs (rows gated_controls_ramp, gated_controls_decay), sleep (controller_leakage); scripts/synth_ctrl.tcl
+       (wake_done = 0 forces the five to 0); scripts/check_ctrl_netlist.py (every gated net enters an iso_n gate)
    * - D8
      - minor
      - The datasheet gave no shortest pd or rst_n pulse and did not say that ready rises half a cycle before valid.

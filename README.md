@@ -12,7 +12,7 @@ Proposed PUF design).
 ```
  vdd ───────────────┬──────────────────────────────────────────────┐
                     │ knotrow_header: PMOS 24/0.3 um, slewed gate    │
- pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 1.5 pF (cap_cmim)
+ pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 1.0 pF (cap_cmim)
                     │                  │
  clk, start ─▶ ┌────┴─────┐ addr_a, addr_b, en_b, wl_en  ┌──────────────┐ wl[15:0] ┌──────────────────┐
  chal_* ─────▶ │knotrow_  │─────────────────────────────▶│knotrow_      │─────────▶│ knotrow_array    │
@@ -51,7 +51,10 @@ sense timer (cells/knotrow_sense_timer.spice) once the bitlines are split, write
 the CI run of 2be5509 (the old timing, the same seeds); "after" the runs above. Since them the header's decap went
 from 4 to 1.5 pF (notes/decap-sizing.md): in the CI run of 58f4fc3 the rows it moves (wakeup_latency, energy_per_bit,
 sleep_current, model_agreement, model_bits_agree, wakeup_margin, pair_resolve_margin and the wake count's margin)
-give its figures, the 4 pF ones beside them; every other figure came out the same to the printed digit.
+give its figures, the 4 pF ones beside them; every other figure came out the same to the printed digit. The energy
+step after it (the wordline keepers off once awake, the bitlines redrawn, the decap at 1.0 pF, the control buffers
+resized, the array's controls isolated on vddc) is in Energy with margin below, with every figure it moved, from the
+CI run of c10cc48; the tables here keep the figures from before it.
 
 "extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic, the
 flow); "model" one of the timed SystemVerilog model (model/knotrow_macro_model.sv), its parameters from the same
@@ -144,10 +147,11 @@ The drawn column's own rows (signoff/knotrow_column.toml), from the same runs:
 | row | limit | figure | corners | from |
 |---|---|---|---|---|
 | DRC (the kit's KLayout deck) and LVS (Magic, netgen) | clean, matched | no violation; 142 devices and 24 ports match | | layout |
-| bitline_cap_match: 100 \|C(bl) - C(blb)\| / mean | at most 1 % | 0.088 % (bl 22.03 fF, blb 22.05 fF; 0.117 fF between them) | one extraction | column_caps, extracted |
+| bitline_cap_match: 100 \|C(bl) - C(blb)\| / mean | at most 1 % | 0.599 % (bl 17.56 fF, blb 17.67 fF), since the bitlines' redraw (CI run of c10cc48); 0.088 % (22.03, 22.05 fF) before | one extraction | column_caps, extracted |
 | column_write_read: every cell of the column written and read with mismatch, both backgrounds (in both runs above; since, `make column-rw`) | 0 | 0 | all five, 2 samples each | column_rw, extracted |
 
-Other figures of the same runs (extracted column; with 1.5 pF of decap, the CI run of 58f4fc3): vddv reaches 95 %
+Other figures of the same runs (extracted column; with 1.5 pF of decap, the CI run of 58f4fc3; the energy step's
+figures, with 1.0 pF, in Energy with margin below): vddv reaches 95 %
 5.43 to 5.58 ns after sleep falls at tt (8.0 to 8.4 ns at ss_cold, 4.45 to 4.55 ns at ff_hot; 7.47 to 7.63, 10.6 to
 11.1 and 6.1 to 6.2 ns with 4 pF); the count ends 15 ns after sleep falls; vddv droops 7.6 to 11.5 % over the
 corners, 9.6 % at tt (6.4 to 9.5 and 7.7 to 7.9 % with 4 pF), deepest at the read (5.5 to 7.3 % with the old timing,
@@ -156,9 +160,8 @@ its precharge, raises its wordline and fires its 16 sense amplifiers within one 
 by at least 1.04 V; every step's rows within 0.13 mV of each other; energy 0.68 to 1.06 pJ per bit over the corners
 (1.06 at ff_hot, 1.32 V and 85 C; the specification holds energy at typical), 0.85 pJ at tt, 22.5 % under the limit
 (1.07 pJ and 2.5 % with 4 pF; notes/decap-sizing.md). pair: the pair resolves 6.01 ns or more before its wordlines
-fall. The gated controls still float while vddl ramps:
-wl_en 0.17 to 0.22 V, wen 0.13 to 0.18 V, the first wordline 0.15 to 0.21 V over the corners (printed by the wakeup
-deck, not judged; signoff/pending, gated_outputs_ramp). Block benches run by hand on the schematic blocks, not in CI:
+fall. The gated controls floated while vddl ramped (wl_en 0.17 to 0.22 V, wen 0.13 to 0.18 V, the first wordline 0.15
+to 0.21 V over the corners): since the energy step they leave through always-on gates (below, Energy with margin). Block benches run by hand on the schematic blocks, not in CI:
 precharge restores both lines in 0.95 ns at ss_cold; the sense amplifier decided 36 of 36 mismatch runs right at
 100 mV (sigma of offset 9 to 13 mV); vddl reaches 95 % 8.6 ns after sleep falls at tt, 11.1 ns at ss, 1.08 V, -20 C
 and 13.5 ns at ss, 1.08 V, 85 C (benches/ctrl_smoke.sp, all transistors).
@@ -173,6 +176,48 @@ and pins behavioural. Its parameters come from block decks and the transistor ru
 benches/model_cell.sp and the ramp, sense and output delays of the transistor wake-up; wake_count: the ramp deck
 benches/model_ramp.sp alone). Its latency follows the transistors within 0.4 %; its shorts follow them in 81 to 88 %
 of the bits against the 95 % aim (notes/timed-model.md: what the rule leaves out).
+
+### Energy with margin: keepers, bitlines, decap, buffers; the controls held at 0 V
+
+The energy per bit stood 3 % under its limit before the decap was sized (1.065 pJ), and 22.5 % under it after (0.852
+pJ, the CI run of 58f4fc3). Each of the changes below was run alone at tt on top of the one before (the wakeup bench,
+2 samples, extracted column; notes/energy-budget.md), then everything in the CI run of c10cc48:
+
+| change | energy_per_bit at tt | what else it moved |
+|---|---|---|
+| before: 1.5 pF decap, 22 fF bitlines, keepers on while awake (CI run of 58f4fc3) | 0.852, 0.853 pJ | |
+| the wordline keepers off once the wake count ends (wl_keep from the controller's always-on part, design review D4) | 0.812, 0.812 pJ | the first wordline 0.115 to 0.120 V in the vddv ramp at tt (0.20 V): the keepers now sit at the full vddc through it |
+| the bitlines cut at their last vias and moved 0.10 um off the vddv straps (design review D3): bl 22.03 to 17.56 fF, blb 22.05 to 17.67 fF | 0.788, 0.789 pJ | dip at tt 8.7 % (9.6 %) |
+| the decap 1.5 to 1.0 pF (notes/decap-sizing.md) | 0.743, 0.744 pJ | dip 8.9 to 9.2 % at tt, 11.0 to 11.2 % at ff_hot |
+| the control buffers sized at ss_cold (design review D6; notes/control-buffer-sizing.md): preb buf_8 to buf_4, eqb and wen buf_4 to buf_1 | 0.723 and 0.724 pJ (CI run of c10cc48) | |
+
+Target 0.75 pJ a bit at tt (30 % under the 1.1 pJ limit): met, 0.723 and 0.724 pJ. The review's 13 fF bitlines were not reached: the
+cell's wordline via stack sits between bl and the vss line, so bl can move 0.10 um of the 0.27 asked (notes/column-layout-rules.md).
+
+The array's controls through the gated rail's ramps (design review D7): the last gate of preb, eqb, wl_en, wen and
+saen is now the controller's always-on and2_1 with iso_n, on vddc. benches/gated_outputs.sp runs the controller as
+transistors with the logic switch, the header, the decoder and the core's input stages, from both rails at 0 V through
+the wake-up and, after pd, until both rails have decayed (20 kohm bleeds shorten the decays to about 100 ns; the
+levels depend on the rails' voltage, not their rate). Rows gated_controls_ramp and gated_controls_decay (at most 50
+mV) and wordline_ramp_lift (at most 0.2 V), at ff_hot and ss_cold: the controls under 4.6 mV in the ramp and 0.3 mV in the decay, the wordlines under 64 mV (0.15 to 0.21 V before the keepers moved to wl_keep). The controller's leakage asleep at ff_hot
+rose from 839.1 to 885.7 nA with the five gates and wl_keep's inverter (controller_leakage, reported).
+
+What moved elsewhere, against the CI run of 58f4fc3 (the datasheet's per-corner table is regenerated from this run):
+- energy_per_bit 0.852, 0.853 to 0.723, 0.724 pJ at tt; the other corners 0.582 (ss_cold) to 0.903 pJ (0.681 to 1.056);
+  vddv's deepest dip 7.2 to 11.0 % over the corners (7.6 to 11.5 %); its ramp 4.98 to 5.14 ns at tt (5.43 to 5.58);
+- wakeup_margin at least 20.07 ns (19.42), pair_resolve_margin at least 5.53 ns at fs_hot (6.01 at ss_cold), read_split
+  at least 134.1 mV at ff_hot (116.2), read_settle at most 1.52 ns (1.49), pair_balanced_margin at least 1.67 ns
+  (1.08); wakeup_latency 80.09 to 80.11 ns (80.08 to 80.12); sleep_current 11.63 nA (11.64); controller_leakage 885.7
+  nA (839.1); model_agreement 0.08 to 0.38 % (0.08 to 0.37);
+- the statistics on the same seeds: inter_instance_hd 48.83 % (50.34), flips_low_cold 4.30 % (4.69), flips_high_hot
+  3.91 % (2.34), first_risen_share 52.1 % (52.4); model_statistics_agree 84.45 % (85.03), model_bits_agree 84.38 % at
+  ff_hot (90.63), the other corners as before;
+- flow slacks (the aon part's five gates and wl_keep, the SDC's lighter loads): setup 0.093 ns slow (0.074), 0.565 ns
+  fast (0.559); hold 0.178 and 0.046 ns (0.168, 0.046);
+- pair_balanced_decided: missed at all five corners (at ss_cold and sf_hot before), the solver's resolution on a pair
+  held 35 nV either side of its balance point (signoff/pending); pair_balanced_resolves 0 and its margin hold.
+Every other row came out the same as before. The bit-bias print over the hd bench's 32 instances: the worst column
+43.8 % (sigma 3.1 %), the worst position 18.8 % of 32 (sigma 8.8 %; 28.1 % before).
 
 ### Statistics (extracted column)
 
@@ -241,7 +286,7 @@ change; its statistics would come from the model's sequence sweeps.
 ### Wordline order (design review C2, C3)
 
 These benches are evidence rather than limits and run outside CI, by `make wordline-order` (benches/evidence/; the
-figures below from its run on commit 293777c, the same as in the CI run of 2be5509 to the printed digit).
+figures below from its run on commit 2a0ad18, beside those of 293777c).
 benches/wordline_skew.sp shorts column 0's rows 3 and 8 on nominal devices, each row through its own copy of the
 decoder's row driver, with the controller's short timing, and sets row 8's wordline from -10 to +10 ps against row
 3's in the sources ahead of the drivers; a bisection finds the column's balance point on row 3's access threshold at
@@ -250,24 +295,29 @@ benches/decoder_skew.sp raises the short pairs (2i, 2i + 1) and (3, 8) through t
 array's wordline loads. benches/column_sigma.sp, run by hand (not in CI), refers the column's threshold mismatch to
 the same access device: 100 mV at tt, 93 to 119 mV over the corners.
 
-| corner | sensitivity, mV/ps | row-pair skew sigma, ps (2 draws) | bits set by the order (estimate) | on the schematic column | first cut of the drivers |
-|---|---|---|---|---|---|
-| tt | -2.56 | 1.38, 1.48 | 2.3 % | 3.7 % | 6.7 % |
-| ss_cold | -1.11 | 1.95, 2.16 | 1.3 % | 2.1 % | 4.1 % |
-| ff_hot | -4.22 | 1.14, 1.17 | 3.4 % | 5.8 % | 9.5 % |
-| sf_hot | -1.29 | 1.86, 1.88 | 1.6 % | 2.6 % | 4.7 % |
-| fs_hot | -2.21 | 1.78, 1.90 | 2.4 % | 4.0 % | 7.5 % |
+| corner | sensitivity, mV/ps | row-pair skew sigma, ps (2 draws) | bits set by the order (estimate) | before the energy step (293777c) | on the schematic column | first cut of the drivers |
+|---|---|---|---|---|---|---|
+| tt | -3.08 | 1.73, 2.17 | 3.8 % | 2.3 % | 3.7 % | 6.7 % |
+| ss_cold | -1.33 | 2.69, 3.36 | 2.3 % | 1.3 % | 2.1 % | 4.1 % |
+| ff_hot | -4.98 | 1.29, 1.60 | 5.0 % | 3.4 % | 5.8 % | 9.5 % |
+| sf_hot | -1.52 | 2.24, 2.85 | 2.6 % | 1.6 % | 2.6 % | 4.7 % |
+| fs_hot | -2.67 | 2.29, 2.83 | 4.0 % | 2.4 % | 4.0 % | 7.5 % |
 
-Sensitivity and skew from that run (make wordline-order on commit 293777c, extracted column; the decoder is schematic, its wordline
-loads the drawn column's). The estimate is (2/pi) atan(|S| sigma_skew / sigma_column), with sigma_column from
-column_sigma on the schematic column (100 mV at tt; 92 to 117 mV), not rerun on the drawn one. The drawn column's
-22 fF bitlines halve the sensitivity (wordline_order in benches/evidence/knotrow_column_evidence.toml: 51.7 to 53.0 % of the
-schematic's at every corner), and its 26 fF of drawn wordline wire a row slow the wordline edge, which raised the
-decoder's row-pair skew sigma by about a fifth; the order now sets an estimated 1.3 to 3.4 % of bits. The fifth
-column is the same estimate on the schematic column, the last with the row drivers of the first cut (NAND2 1u
-stack, driver 2u/1u; decoder_skew and wordline_skew run by hand on them). The row NAND2 and driver are drawn at four
-times the area for matching (notes/wordline-order-drivers.md): that halved the skew sigma and cost about 0.1 pJ per
-bit of energy at tt (the wl_en tree has 115 um of gate). On the hd bench the first-risen share is 52.4 % (53.6 % by
+Sensitivity and skew from `make wordline-order` on commit 2a0ad18 (the bitlines redrawn to 17.6 fF, the keepers off
+once awake, the header's decap at 1.5 pF; extracted column; the decoder is schematic, its wordline loads the drawn
+column's), against its run on 293777c (22 fF bitlines, 4 pF, keepers on) in the fifth column. The estimate is (2/pi)
+atan(|S| sigma_skew / sigma_column), with sigma_column from column_sigma on the schematic column (100 mV at tt; 91 to
+112 mV), not rerun on the drawn one. What moved: the drawn column now takes the sensitivity to 61 % of the
+schematic's (60.7 to 61.6 % at every corner in wordline_order; 51.7 to 53.0 % with 22 fF bitlines), 20 % more than
+before; and the row-pair skew sigma rose by a fifth to a half. The skew's rise is the decap's, not the bitlines' or
+the keepers': decoder_skew on 4f29f54 (1.5 pF, 22 fF, keepers on) gave 1.71 and 2.15 ps at tt, with the keepers'
+gates on vddv 1.74 and 2.20 ps, and 1.38 and 1.48 ps with 4 pF (the bench's vddv comes through the header, whose
+dip at the wordline edge slows both rows). The order now sets an estimated 2.3 to 5.0 % of bits (1.3 to 3.4 %);
+the bench has not been run with the 1.0 pF decap. The sixth column is the same estimate on the schematic column, the
+last with the row drivers of the first cut (NAND2 1u stack, driver 2u/1u; decoder_skew and wordline_skew run by
+hand on them). The row NAND2 and driver are drawn at four times the area for matching
+(notes/wordline-order-drivers.md): that halved the skew sigma and cost about 0.1 pJ per bit of energy at tt (the
+wl_en tree has 115 um of gate). On the hd bench the first-risen share is 52.1 % in the CI run of c10cc48 (52.4 % before the energy step; 53.6 % by
 hand on the first cut's drivers, 51.6 % on the schematic column).
 
 ### The drawn column
@@ -279,7 +329,8 @@ layout`), and abutted sixteen times in the array: 3.00 um pitch, 68.5 um tall, 2
 knotrow_column.area_um2). From the top: a dummy row, rows 15 to 0, a dummy row, then precharge and equaliser,
 write driver and StrongARM. Pictures above: the whole column, and its periphery with the bottom dummy row and row
 0 (`make layout-png`, from the GDS of that commit).
-- Floorplan: five vertical Metal2 lines run the whole height, bl at x = 0.48 um and blb at 2.52 um (mirror images
+- Floorplan: five vertical Metal2 lines run the whole height, bl at x = 0.58 um and blb at 2.42 um (0.48 and 2.52
+  before the energy step; mirror images
   about the centre line x = 1.50), the vss strap on the centre line, vddv straps on the two column edges, shared
   with the neighbours and standing between one column's blb and the next column's bl. Wordlines and the
   periphery's controls are Metal3 lines across the pitch, joined by abutment; power rails Metal1.
@@ -287,12 +338,14 @@ write driver and StrongARM. Pictures above: the whole column, and its periphery 
   the PMOS row above with its gates continuing the pull-downs', mirrored in pairs to share rails, ties and NWell;
   each wordline ties to its two access gates by two mirror-image via stacks. The cross-coupling is the one
   asymmetry (two Metal1 links 0.34 um apart). The dummy rows (knotrow_dummycell: wordline on vss, qb tied to vddv
-  so their state is set) give rows 0 and 15 the surroundings of rows 1 to 14: every wordline carries 1.651 fF of
+  so their state is set) give rows 0 and 15 the surroundings of rows 1 to 14: every wordline carries 1.751 fF (1.651 before the redraw) of
   drawn wire a column, where rows 0 and 15 carried 1.460 and 1.412 fF before them.
 - Periphery: every pair drawn as mirror images about the centre line, the equaliser on it; the write driver's
   inverter, the output buffer and d's Metal4 feed are the asymmetries left (d couples 0.148 fF to blb against
   0.016 fF to bl; d is still during a short). The input pair has no dummies (signoff/pending, sense_pair_dummies).
-- Extracted (Magic, capacitance only): bl 22.03 fF, blb 22.05 fF of wire and coupling (0.09 % apart; the
+- Extracted (Magic, capacitance only), since the bitlines end at their last vias and run 0.38 um from the vddv
+  straps (notes/column-layout-rules.md): bl 17.56 fF, blb 17.67 fF (0.60 % apart); wordline 1.751 fF, preb 1.68, eqb
+  1.30, wen 1.63, saen 3.90, d 3.10 fF a column. Before: bl 22.03 fF, blb 22.05 fF of wire and coupling (0.09 % apart; the
   schematic had estimated 9 fF each), mostly to the vddv strap and NWell beside and under each line; wordline
   1.651 fF, preb 1.55, eqb 1.21, wen 1.51, saen 3.92, d 3.07 fF a column. The fixtures that stand for the rest of
   the array take their loads from these figures, and the array's and core's wire estimates for what is now drawn
@@ -351,9 +404,9 @@ would remove it (notes/ci-budget.md):
   by the edges that the controls and the 16 columns make every half cycle. Writes and reads of 1.5 cycles (the
   addresses and wd on falling-edge registers, doc/controller_timing.md) would take each selftest from 49 cycles to 37.
 - challenge: 102 cycles of the full macro, 36 of them the set's 12 shorts of 3 cycles. A 2-cycle short needs the
-  pair near balance to resolve faster: with the drawn 22 fF bitlines it takes 6.46 ns of the 7.5 ns pulse at fs_hot
-  (pair_balanced_margin 1.08 ns); bitlines ended at the sense amplifier's inputs and spaced from the straps (design
-  review D3, about 13 fF) are the change that could allow it.
+  pair near balance to resolve faster: with the drawn 22 fF bitlines it took 6.46 ns of the 7.5 ns pulse at fs_hot
+  (pair_balanced_margin 1.08 ns); with the redrawn 17.6 fF lines 5.85 ns (margin 1.67 ns, the CI run of c10cc48),
+  still over the 5 ns a 2-cycle short would give it.
 - sequence: three conditions a run, each with its reset and operating point (about 8 s) and two shorts.
 
 What this step changed: the controller's timing (every full-macro transient shorter: wakeup 215 to 165 ns,
@@ -494,7 +547,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv) and the sweeps' bench (sweep_tb.sv) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; ci_bench_times.py prints each bench's runs and minutes at the end of CI |
-| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
+| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |

@@ -20,14 +20,17 @@ knotrow_ctrl (rtl/knotrow_ctrl.sv, the same ports as before) holds two modules, 
   - iso_n = wake_done, the isolation enable (below);
   - the response register (16 flops), loaded from g_word at the capture edge (g_capture high), reset only;
   - valid, a double-edge register of 2 flops (below), reset only; response and valid hold through sleep;
-  - ready = iso_n & g_ready.
+  - ready = iso_n & g_ready;
+  - the last gate of each array control: preb = eqb = iso_n & g_pre, wl_en = iso_n & g_wl_en, wen = iso_n & g_wen,
+    saen = iso_n & g_saen (and2_1 cells on vddc), so the controls sit at 0 V while vddl ramps or decays;
+  - wl_keep = ~iso_n, the decoder's wordline keepers' enable: on asleep, through the ramps and the wake count.
 - u_gated, knotrow_ctrl_gated (rtl/knotrow_ctrl_gated.sv), on vddl: 496 kit cells, 53 of them flops, every flop cleared
   asynchronously by gated_rst_n: the operation state machine (IDLE, CHECK, CHALLENGE, SELFTEST; IDLE is its reset
   state, the old SLEEP and WAKE states are gone with the wake count), the op sequencer, addr_a, addr_b, en_b, wd, the
-  double-edge flops of preb, eqb, wl_en and wen, saen, the challenge registers (bg, last, rows, written), the selftest's
-  error mask and g_done. Its outputs to the array stay in the gated domain. The double-edge outputs are ANDed with
-  gated_rst_n, so they are held at 0 (precharge and equaliser on, wordlines and write off) whatever state their flops
-  power up in. It reads sa_out straight (the same domain), forms the word (sa_out for a challenge, the error mask for
+  double-edge flops of preb, eqb, wl_en and wen and the saen flop (their raw values g_pre, g_wl_en, g_wen and g_saen go to
+the always-on part's isolation gates), the challenge registers (bg, last, rows, written), the selftest's
+  error mask and g_done. Its other outputs to the array (addr_a, addr_b, en_b, wd) stay in the gated domain; they act
+  only under wl_en or wen. It reads sa_out straight (the same domain), forms the word (sa_out for a challenge, the error mask for
   a selftest) and offers it as g_word with the strobe g_capture; g_accept marks an accepting edge and g_done (a flop)
   is high for the cycle after the capture edge.
 
@@ -80,11 +83,13 @@ sleep, and vddv, its droop and the wake-up energy carry none of the logic's char
 | mean current into the gated part, idle, 200 MHz | 187 uA |
 | peak supply current during the wake-up ramp | 3.6 mA (the always-on part's clocking included) |
 
-While vddl ramps, the gated part's output stages are not driven low until vddl passes the NMOS threshold: in
+Before the array's controls moved to the always-on part's gates (the energy step; notes/gated-outputs-vddl-ramp.md),
+while vddl ramped the gated part's output stages were not driven low until vddl passed the NMOS threshold: in
 ctrl_smoke wl_en reached 0.34 V and preb 0.38 V 3.5 ns after sleep fell; in the wakeup bench (co-simulated logic,
 pin cells on vddl, tt) wl_en 0.20 to 0.21 V, wen 0.15 to 0.16 V and the first wordline 0.20 V during the vddv ramp
-(printed as wl_en_ramp_max, wen_ramp_max, wl_ramp_max). No bench shows an effect on the array (write errors 0,
-wake-up margin unchanged), but it is open (notes/gated-outputs-vddl-ramp.md).
+(printed as wl_en_ramp_max, wen_ramp_max, wl_ramp_max). Now, in benches/gated_outputs.sp (the controller as
+transistors) at ff_hot and ss_cold, the five controls stay under 4.6 mV through the ramps and 0.3 mV through the
+decays (rows gated_controls_ramp, gated_controls_decay; CI run of c10cc48).
 
 In the co-simulated controller (cells/knotrow_ctrl_logic.spice) the gated part's pin cells, its inputs and its outputs
 into the core, sit on vddl; the macros (cells/knotrow_macro.spice, knotrow_macro_mixed.spice) place the switch XLSW
@@ -94,8 +99,8 @@ after XCORE, so the header's and core's devices keep their order and their misma
 
 pd falls; two edges later awake rises and sleep falls; the header turns on and vddv ramps (7.6 ns at tt, 10.4 ns at
 ss, 1.08 V, 85 C in the header bench), and the logic switch ramps vddl. All through the ramp gated_rst_n is held at
-0 V by a vddc gate, so each gated flop is cleared as soon as its supply rises, and the AND on each double-edge output
-holds the array's controls low. The isolation holds ready, the capture strobe, the accept strobe, g_done and the word
+0 V by a vddc gate, so each gated flop is cleared as soon as its supply rises, and the always-on AND on each array
+control holds it at 0 V; wl_keep holds the decoder's keepers on until the count ends. The isolation holds ready, the capture strobe, the accept strobe, g_done and the word
 at 0 while vddl is low, so an unpowered or half-powered gated output cannot reach the always-on flops.
 
 ## Going to sleep and pd aborts
@@ -125,8 +130,9 @@ net enters anything else, or a mux whose select is not that gate of iso_n and g_
 
 ## Checks
 
-- scripts/synth_ctrl.tcl proves on the written netlist's gated module, its flops cut out, that gated_rst_n = 0 forces
-  preb, eqb, wl_en and wen to 0; and that the one flop driving wake_done has its RESET_B on awake_clr_n.
+- scripts/synth_ctrl.tcl proves on the written netlist's always-on module, its flops cut out, that wake_done = 0
+  forces preb, eqb, wl_en, wen and saen to 0 and wl_keep to 1, whatever the gated part's outputs are; and that the
+  one flop driving wake_done has its RESET_B on awake_clr_n.
 - scripts/check_ctrl_netlist.py: the isolation above, and every flop of knotrow_ctrl_gated cleared by its gated_rst_n
   port (no latch).
 - tests/ctrl_tb.sv (RTL): every gated register is set to X while asleep; through the wake-up and a challenge after

@@ -1,14 +1,18 @@
 # knotrow datasheet
 
 Power-gated 16 x 16 6T SRAM challenge-response PUF macro, IHP SG13G2 (sg13_lv devices). It answers one challenge
-with one 16-bit response, valid 80.08 to 80.12 ns after leaving sleep at 200 MHz (wakeup bench, five corners, 2
-samples each, extracted column; the specification's limit is 200 ns). Asleep, the gated core takes 11.64 nA and the
-always-on controller 839.1 nA at ff_hot (sleep bench, all transistors, extracted column).
+with one 16-bit response, valid 80.09 to 80.11 ns after leaving sleep at 200 MHz (wakeup bench, five corners, 2
+samples each, extracted column; the specification's limit is 200 ns), for 0.723 to 0.724 pJ a bit at tt. Asleep, the
+gated core takes 11.63 nA and the always-on controller 885.7 nA at ff_hot (sleep bench, all transistors, extracted
+column).
 
 The figures are those of the **CI runs of commits 293777c and f893f0e** (README.md, Results: every bench but
 memtest gave the same figures in both; memtest ran on the full macro in the first and on the core in the second; the
 CI runs of 27e0d45 and 24469d3 gave the same figures again), and for what the header's decap moves (4 to 1.5 pF:
-wake-up, energy, sleep current, the model's wake-up figures, the pair's margin) those of the **CI run of 58f4fc3**,
+wake-up, energy, sleep current, the model's wake-up figures, the pair's margin) those of the **CI run of 58f4fc3**;
+the per-corner table below and every figure that the energy step moved (the keepers off once awake, the bitlines
+redrawn to 17.6 fF, the decap at 1.0 pF, the control buffers resized, the array's controls isolated on vddc) are those
+of the **CI run of c10cc48** (README.md, Energy with margin),
 except where a line names another run: the evidence benches (make statistics-evidence, statistics-window,
 wordline-order, run by hand on 293777c); the cut wake count (`make model-wake-cut`, run by hand once on commit
 1a3fa1a, with the old timing); benches/ctrl_smoke.sp, benches/read_split.sp by hand while it was designed, the block
@@ -38,7 +42,7 @@ the cells.spice of each bench's run folders.
 - Sequence-dependent row shorting: two rows of complementary data are opened together onto floating bitlines and
   each column resolves by the mismatch of its twelve transistors; each later row is shorted against the last
   resolved one. Challenge: 2 to 5 distinct rows in order and a background bit. Response: the final row.
-- Power gating with two switches on one sleep: a PMOS header (24/0.3 um, slewed gate, 1.5 pF of MIM on vddv) for the
+- Power gating with two switches on one sleep: a PMOS header (24/0.3 um, slewed gate, 1.0 pF of MIM on vddv) for the
   array, periphery and decoder, and a logic switch (32/0.3 um, slewed gate, 4 pF on vddl) for the controller's
   operation machine. Asleep, only the two switches and the controller's always-on part (68 kit cells) leak.
 - Single supply 1.08 to 1.32 V, -20 to 85 C, 200 MHz clock, nothing trimmed.
@@ -53,7 +57,7 @@ the cells.spice of each bench's run folders.
 ```
  vdd ───────────────┬──────────────────────────────────────────────┐
                     │ knotrow_header: PMOS 24/0.3 um, slewed gate    │
- pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 1.5 pF (cap_cmim)
+ pd, rst_n ─▶ ctrl ─┼─ sleep ─▶┤hdr├──┬── vddv (gated) ── decap 1.0 pF (cap_cmim)
                     │                  │
  clk, start ─▶ ┌────┴─────┐ addr_a, addr_b, en_b, wl_en  ┌──────────────┐ wl[15:0] ┌──────────────────┐
  chal_* ─────▶ │knotrow_  │─────────────────────────────▶│knotrow_      │─────────▶│ knotrow_array    │
@@ -260,7 +264,7 @@ leaves them in spec/wakeup/CORNER_sample_N/params.txt.
 | model_error_pct, latency against the transistors | 0.08 (ff_hot) to 0.37 % (ss_cold), 0.17 and 0.18 % at tt | model_agreement, at most 10 % | same |
 | model_vddv_ramp_ns | 4.45 (ff_hot) to 8.40 ns (ss_cold), 5.43 and 5.58 ns at tt; the transistors' own ramp, from the same run | printed | same |
 | model_sense_ns, model_out_ns | 0.79 (ff_hot) to 1.71 ns (ss_cold), 1.07 and 1.08 ns at tt (the sense timer included; deeper dips than with 4 pF, 1.03 and 1.04 ns then); 0.17 to 0.40 ns, 0.24 and 0.25 ns at tt | printed | same |
-| model_bits_agree_pct, response bits equal to the transistors' | 87.5 to 93.75 % a run; mean of the two samples 93.75 % (tt, sf_hot, fs_hot), 90.63 % (ss_cold, ff_hot); 81.25 to 87.5 % with 4 pF | model_bits_agree, mean at least 95 % at each corner: unmet | same |
+| model_bits_agree_pct, response bits equal to the transistors' | mean of the two samples 93.75 % (tt, sf_hot, fs_hot), 90.63 % (ss_cold), 84.38 % (ff_hot) in the CI run of c10cc48; 90.63 to 93.75 % in that of 58f4fc3; 81.25 to 87.5 % with 4 pF | model_bits_agree, mean at least 95 % at each corner: unmet | same |
 | model_wake_margin_ns in the wakeup runs | 6.60 (ss_cold) to 10.55 ns (ff_hot) | printed | same |
 | model_agree_pct, the hd bench's 256 bits a seed | 85.03 % (mean of 16 seeds; 80.86 to 87.89 % a seed) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, tt, 16 seeds |
 | model_wake_ns in the wake_count runs | 80.17 (ff_hot) to 80.39 ns (ss_cold), 80.24 ns at tt | model_wakeup_latency, at most 200 ns | wake_count, five corners |
@@ -320,7 +324,7 @@ range where a row has samples), the bench and view, and the sign-off status ("st
 The per-corner table is regenerated from the CI run of commit 58f4fc3 by scripts/plots.py --table. The wordline-order
 rows are evidence outside CI now (make wordline-order; Wordline order).
 
-<!-- generated by scripts/plots.py --table from /tmp/ci4_signoff/knotrow of the CI run of commit 58f4fc3; do not edit -->
+<!-- generated by scripts/plots.py --table from build/signoff/ci_c10cc48 of the CI run of commit c10cc48; do not edit -->
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
@@ -329,42 +333,45 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | order_independent | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | function_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
 | rows_equal_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_latency | at most 200 | ns | 80.10 to 80.11 | 80.10 to 80.11 | 80.10 to 80.11 | 80.10 to 80.12 | 80.08 to 80.10 | wakeup, extracted column | met |
-| sleep_current | at most 50 | nA |  |  | 11.64 |  |  | sleep, extracted column | met |
-| controller_leakage | none (printed) | nA |  |  | 839.1 |  |  | sleep, extracted column | measured (stretch) |
-| energy_per_bit | at most 1.1 | pJ | 0.8515 to 0.8535 |  |  |  |  | wakeup, extracted column | met |
+| wakeup_latency | at most 200 | ns | 80.097 to 80.103 | 80.09 to 80.11 | 80.10 to 80.11 | 80.09 to 80.10 | 80.10 to 80.11 | wakeup, extracted column | met |
+| sleep_current | at most 50 | nA |  |  | 11.63 |  |  | sleep, extracted column | met |
+| controller_leakage | none (printed) | nA |  |  | 885.7 |  |  | sleep, extracted column | measured (stretch) |
+| energy_per_bit | at most 1.1 | pJ | 0.7232 to 0.7240 |  |  |  |  | wakeup, extracted column | met |
 | write_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | memtest, extracted column | met |
-| inter_instance_hd | 42 to 58 | % | 50.34 (mean of 16) |  |  |  |  | hd, extracted column | met |
+| inter_instance_hd | 42 to 58 | % | 48.83 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | rows_equal_mismatch | at most 0 |  | 0 |  |  |  |  | hd, extracted column | met |
-| flips_low_cold | at most 15 | % | 4.688 (mean of 16) |  |  |  |  | ber, extracted column | met |
-| flips_high_hot | at most 15 | % | 2.344 (mean of 16) |  |  |  |  | ber, extracted column | met |
-| flips_low_cold_stretch | at most 8 (stretch) | % | 4.688 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
-| flips_high_hot_stretch | at most 8 (stretch) | % | 2.344 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
+| flips_low_cold | at most 15 | % | 4.297 (mean of 16) |  |  |  |  | ber, extracted column | met |
+| flips_high_hot | at most 15 | % | 3.906 (mean of 16) |  |  |  |  | ber, extracted column | met |
+| flips_low_cold_stretch | at most 8 (stretch) | % | 4.297 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
+| flips_high_hot_stretch | at most 8 (stretch) | % | 3.906 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | reversed_sequence_hd | at least 20 (stretch) | % | 0 (mean of 16) |  |  |  |  | sequence, extracted column | missed (stretch) |
-| model_agreement | at most 10 | % | 0.1748 to 0.1788 | 0.3650 to 0.3654 | 0.08312 to 0.08323 | 0.2375 to 0.2447 | 0.2697 to 0.2917 | wakeup, extracted column | met |
+| model_agreement | at most 10 | % | 0.1755 to 0.1834 | 0.3595 to 0.3786 | 0.08076 to 0.08647 | 0.2496 to 0.2642 | 0.2570 to 0.2695 | wakeup, extracted column | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
-| flow_setup_slow | at least 0 | ns | 0.0738 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_slow | at least 0 | ns | 0.1682 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_setup_fast | at least 0 | ns | 0.5589 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_fast | at least 0 | ns | 0.0459 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_slow | at least 0 | ns | 0.0928 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_slow | at least 0 | ns | 0.1779 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_fast | at least 0 | ns | 0.5649 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_fast | at least 0 | ns | 0.0464 |  |  |  |  | flow, logic simulation, no transistors | met |
 | flow_violations | at most 0 |  | 0 |  |  |  |  | flow, logic simulation, no transistors | met |
 | wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, extracted column | met |
 | model_wakeup_latency | at most 200 | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 | wake_count, extracted column | met |
-| model_bits_agree | at least 95 | % | 93.75 (mean of 2) | 90.62 (mean of 2) | 90.62 (mean of 2) | 93.75 (mean of 2) | 93.75 (mean of 2) | wakeup, extracted column | missed |
+| model_bits_agree | at least 95 | % | 93.75 (mean of 2) | 90.62 (mean of 2) | 84.38 (mean of 2) | 93.75 (mean of 2) | 93.75 (mean of 2) | wakeup, extracted column | missed |
+| gated_controls_ramp | at most 0.05 | V |  | 0.004322 | 0.004574 |  |  | gated_outputs, transistors, schematic | met |
+| gated_controls_decay | at most 0.05 | V |  | 0.0001286 | 0.0002985 |  |  | gated_outputs, transistors, schematic | met |
+| wordline_ramp_lift | at most 0.2 | V |  | 0.06297 | 0.06356 |  |  | gated_outputs, transistors, schematic | met |
 | pair_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair, extracted column | met |
-| pair_resolve_margin | at least 0.5 | ns | 6.557 to 6.579 | 6.008 to 6.022 | 6.733 to 6.739 | 6.128 to 6.172 | 6.326 to 6.327 | pair, extracted column | met |
+| pair_resolve_margin | at least 0.5 | ns | 6.265 to 6.478 | 5.927 to 5.931 | 6.639 to 6.672 | 5.994 to 6.066 | 5.531 to 6.054 | pair, extracted column | met |
 | pair_balanced_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair_balanced, extracted column | met |
-| pair_balanced_decided | at most 0 |  | 0 | 1 | 0 | 1 | 0 | pair_balanced, extracted column | missed |
-| pair_balanced_margin | at least 0.5 | ns | 3.901 | 2.741 | 4.907 | 3.595 | 1.075 | pair_balanced, extracted column | met |
-| read_split | at least 78 | mV | 214.4 to 229.9 | 263.5 to 286.9 | 116.2 to 127.4 | 234.2 to 251.8 | 305.7 to 327.8 | read_split, extracted column | met |
-| read_settle | at most 2 | ns | 0.994 to 1.004 | 1.477 to 1.492 | 0.7802 to 0.7877 | 1.278 to 1.292 | 1.261 to 1.274 | read_split, extracted column | met |
+| pair_balanced_decided | at most 0 |  | 1 | 1 | 1 | 1 | 1 | pair_balanced, extracted column | missed |
+| pair_balanced_margin | at least 0.5 | ns | 4.147 | 3.508 | 5.168 | 4.035 | 1.666 | pair_balanced, extracted column | met |
+| read_split | at least 78 | mV | 260.7 to 265.2 | 330.7 to 337.7 | 134.1 to 137.3 | 289.6 to 296.5 | 379.3 to 386.8 | read_split, extracted column | met |
+| read_settle | at most 2 | ns | 0.995 to 1.021 | 1.471 to 1.519 | 0.7796 to 0.7968 | 1.281 to 1.317 | 1.262 to 1.299 | read_split, extracted column | met |
 | read_right | at most 0 |  | 0 | 0 | 0 | 0 | 0 | read_split, extracted column | met |
 | written_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | written_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_margin | at least 10 | ns | 22.12 to 22.27 | 19.42 to 19.83 | 23.08 to 23.19 | 20.35 to 20.66 | 20.42 to 20.63 | wakeup, extracted column | met |
-| first_risen_share | 45 to 55 | % | 52.37 (mean of 16) |  |  |  |  | hd, extracted column | met |
-| model_statistics_agree | at least 95 | % | 85.03 (mean of 16) |  |  |  |  | hd, extracted column | missed |
+| wakeup_margin | at least 10 | ns | 22.59 to 22.76 | 20.07 to 20.51 | 23.46 to 23.56 | 20.94 to 21.25 | 21.10 to 21.34 | wakeup, extracted column | met |
+| first_risen_share | 45 to 55 | % | 52.1 (mean of 16) |  |  |  |  | hd, extracted column | met |
+| model_statistics_agree | at least 95 | % | 84.45 (mean of 16) |  |  |  |  | hd, extracted column | missed |
 | ber_rows_equal | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
 | sequence_rows_equal | at most 0 |  | 0 |  |  |  |  | sequence, extracted column | met |
 
@@ -375,20 +382,29 @@ rest of what each bench printed.
 
 ![wake-up latency, vddv ramp, wake-up margin and energy per bit per corner](knotrow_wakeup.png)
 
-Plot: wakeup bench, CI run of commit 58f4fc3, extracted column, 2 samples a corner: the latency moved 0.04 ns over
-the corners (80.08 to 80.12 ns); the vddv ramp (4.45 ns at ff_hot to 8.40 ns at ss_cold) and the bitlines'
-precharge left at least 19.42 ns before the first wordline (wakeup_margin: 10).
+Plot: wakeup bench, CI run of commit c10cc48, extracted column, 2 samples a corner: the latency moved 0.02 ns over
+the corners (80.09 to 80.11 ns); the vddv ramp (4.10 ns at ff_hot to 7.83 ns at ss_cold, with 1.0 pF of decap) and
+the bitlines' precharge left at least 20.07 ns before the first wordline (wakeup_margin: 10).
 
 | budget | figure | corner | bench, run, view |
 |---|---|---|---|
-| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.639 nA (limit 50; 11.659 with 4 pF) | ff_hot | sleep, CI run of 58f4fc3, extracted column |
-| controller asleep (controller_na) from vddc: always-on part and the logic switch off | 839.1 nA (reported, no limit; 832.6 nA with the old timing, 4.09 uA before the split) | ff_hot | sleep, CI run of f893f0e, all transistors, extracted column |
-| energy per bit (pj_per_bit): vdd through the header from pd falling to valid rising, over 16 bits; vddc (both controller parts) apart | 0.852 and 0.853 pJ (limit 1.1); 13.6 and 13.7 pJ a response (1.071 and 1.075 pJ with 4 pF of decap; 1.065 and 1.068 pJ with the old timing, integrated to the capture edge) | tt | wakeup, CI run of 58f4fc3, extracted column |
-| the same at the other corners (printed; the specification holds energy at tt) | 0.681 (ss_cold) to 1.056 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of 58f4fc3, extracted column |
-| vddv droop at the short and at the read | 9.61 to 9.63 % at tt; 7.64 (ss_cold) to 11.52 % (ff_hot) over the corners, deepest at the read, which releases its precharge, raises its wordline and fires the sense amplifiers in one half cycle (7.68 to 7.85 and 6.38 to 9.52 % with 4 pF; 5.47 to 7.29 % with the old timing) | all | wakeup, CI run of 58f4fc3, extracted column |
+| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.634 nA (limit 50; 11.639 before the energy step, 11.659 with 4 pF) | ff_hot | sleep, CI run of c10cc48, extracted column |
+| controller asleep (controller_na) from vddc: always-on part and the logic switch off | 885.7 nA (reported, no limit; 839.1 nA before the array's controls were isolated on vddc, 832.6 nA with the old timing, 4.09 uA before the split) | ff_hot | sleep, CI run of c10cc48, all transistors, extracted column |
+| energy per bit (pj_per_bit): vdd through the header from pd falling to valid rising, over 16 bits; vddc (both controller parts) apart | 0.723 and 0.724 pJ (limit 1.1, target 0.75); 11.6 pJ a response (0.852 and 0.853 pJ before the energy step, 1.071 and 1.075 pJ with 4 pF of decap; the steps in notes/energy-budget.md) | tt | wakeup, CI run of c10cc48, extracted column |
+| the same at the other corners (printed; the specification holds energy at tt) | 0.582 (ss_cold) to 0.903 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of c10cc48, extracted column |
+| vddv droop at the short and at the read | 8.82 to 9.16 % at tt; 7.23 (ss_cold) to 10.98 % (ff_hot) over the corners, deepest at the read, which releases its precharge, raises its wordline and fires the sense amplifiers in one half cycle (9.61 to 9.63 and 7.64 to 11.52 % before the energy step, with 1.5 pF; 7.68 to 7.85 and 6.38 to 9.52 % with 4 pF) | all | wakeup, CI run of c10cc48, extracted column |
 | vddl: 95 % after sleep falls; deepest dip at a clock edge; mean current idle | 8.6 ns (11.1 at ss, 1.08 V, -20 C; 13.5 at ss, 1.08 V, 85 C); 63 mV (5.3 %); 187 uA at 200 MHz | tt | benches/ctrl_smoke.sp, by hand outside CI, all transistors (doc/controller_split.md, doc/controller_timing.md) |
 
-The split cut the controller's sleep current from 4.09 uA to 832.6 nA (839.1 nA now); it is still 72 times the gated core's, so
+The array's controls through the ramps: the last gate of preb, eqb, wl_en, wen and saen is the controller's
+always-on and2_1 with iso_n (on vddc), and wl_keep (the wordline keepers' enable) comes from vddc, high asleep and
+through the wake count. gated_outputs bench (the controller as transistors, the logic switch, the header, the decoder
+and the core's input stages; CI run of c10cc48, nominal): at ss_cold and ff_hot the controls stay under 4.6 mV while
+vddl and vddv ramp and under 0.3 mV while they decay after pd (rows gated_controls_ramp, gated_controls_decay: at most
+50 mV), the wordlines under 64 mV in the ramp (wordline_ramp_lift: at most 0.2 V). The decays run through 20 kohm
+bench bleeds (about 100 ns in place of microseconds to milliseconds); the levels depend on the rails' voltage.
+
+The split cut the controller's sleep current from 4.09 uA to 832.6 nA (885.7 nA now, with the five isolation gates
+and wl_keep's inverter); it is still 76 times the gated core's, so
 the macro's sleep current is the always-on part's (26 kit flops at 20.7 to 25.8 nA each, the response's hold muxes);
 the 200 nA aim needs custom latches (signoff/pending, controller_na). The logic switch keeps the gated flops' clock
 charge off vddv, so vddv, its droop and pj_per_bit carry none of it. Sleep current is simulated at ff_hot only.
@@ -397,17 +413,19 @@ charge off vddv, so vddv, its droop and pj_per_bit carry none of it. Sleep curre
 
 ![inter-instance Hamming distance over 16 seeds](knotrow_hd.png)
 
-hd bench, CI run of commit f893f0e, extracted column, tt: two cores a seed, each its own mismatch draw, shorting
-(0,1), (2,3) ... (14,15), 128 bits an instance. Mean 50.3 % over the 16 seeds (44.5 to 58.6 % a seed; the
-specification's 42 to 58 % is on the mean); ones 50.6 %, first-risen share 52.4 %, neighbouring columns agreeing
-48.9 and 51.0 %; every resolved cell split by the full supply. The bench also runs the timed model on each draw: its
-bits agree 85.03 % with the transistors' (80.86 to 87.89 % a seed; model against transistors).
+hd bench, CI run of commit c10cc48, extracted column, tt: two cores a seed, each its own mismatch draw, shorting
+(0,1), (2,3) ... (14,15), 128 bits an instance. Mean 48.8 % over the 16 seeds (39.8 to 56.3 % a seed; the
+specification's 42 to 58 % is on the mean; 50.3 % and 44.5 to 58.6 % in the CI run of f893f0e, before the energy
+step); ones 48.6 % (43.8 to 53.9 % a seed), first-risen share 52.1 % (52.4 %); every resolved cell split by the full
+supply. The bench also runs the timed model on each draw: its bits agree 84.45 % with the transistors' (85.03 %
+before; model against transistors).
 
 ![flips against supply and temperature](knotrow_flips.png)
 
-ber bench, CI run of commit f893f0e, extracted column: one core a seed shorts (3, 8), 16 bits, at the golden 1.2 V
-and 27 C and the two other conditions, on the same draw. Flips 4.7 % at 1.08 V and -20 C (0 to 18.8 % a seed) and
-2.3 % at 1.32 V and 85 C (0 to 6.3 %), against 15 % (on the mean) and the stretch 8 %; they carry the solver's floor,
+ber bench, CI run of commit c10cc48, extracted column: one core a seed shorts (3, 8), 16 bits, at the golden 1.2 V
+and 27 C and the two other conditions, on the same draw. Flips 4.3 % at 1.08 V and -20 C (0 to 18.8 % a seed) and
+3.9 % at 1.32 V and 85 C (0 to 12.5 %), against 15 % (on the mean) and the stretch 8 % (4.7 and 2.3 % in the CI run
+of f893f0e, before the energy step); they carry the solver's floor,
 0.98 % (the golden condition at half the step limit, on (3, 8) and (12, 5); `make statistics-evidence` on commit
 293777c, the same seeds). There too the golden condition run again moved no bit (ber_draw_kept). With the fight's
 fine-step window held to the wordlines' fall, the same 16 seeds gave the same cell levels, 0 of 1,536 apart (`make
@@ -498,15 +516,15 @@ The items of signoff/pending, with their reasons there:
 
 | item | state | reason |
 |---|---|---|
-| model_bits_agree | unmet: means of the two samples 90.63 % (ss_cold, ff_hot) to 93.75 % (tt, sf_hot, fs_hot), 87.5 to 93.75 % a run (wakeup bench, CI run of 58f4fc3, 1.5 pF of decap; 81.25 to 87.5 % with 4 pF in the runs of f893f0e and 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
-| model_statistics_agree | unmet: 85.03 % over the 16 seeds at tt (80.86 to 87.89 % a seed, 256 bits a seed; hd bench, CI run of f893f0e) against the 95 % aim | the same rule and attempts |
+| model_bits_agree | unmet: means of the two samples 84.38 % (ff_hot), 90.63 % (ss_cold) and 93.75 % (tt, sf_hot, fs_hot) in the CI run of c10cc48 (90.63 to 93.75 % in that of 58f4fc3, 1.5 pF of decap; 81.25 to 87.5 % with 4 pF in the runs of f893f0e and 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
+| model_statistics_agree | unmet: 84.45 % over the 16 seeds at tt in the CI run of c10cc48; 85.03 % (80.86 to 87.89 % a seed, 256 bits a seed; hd bench, CI run of f893f0e) against the 95 % aim | the same rule and attempts |
 | model_majority_votes | not computed | the model decides each short without noise, so repeated reads at one condition agree; a noise term from the cell's .noise is not built |
-| gated_outputs_ramp | open | while vddl ramps the gated outputs float up: wl_en 0.17 to 0.22 V, wen 0.13 to 0.18 V and the first wordline 0.15 to 0.21 V over the corners in the wakeup bench (CI run of 293777c, printed in its logs, not judged); wl_en 0.34 V and preb 0.38 V in benches/ctrl_smoke.sp at tt (run by hand). No bench showed an effect (notes/gated-outputs-vddl-ramp.md) |
-| controller_na | 839.1 nA at ff_hot (sleep bench, CI run of f893f0e) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
-| pair_balanced_decided | missed at ss_cold and sf_hot (CI run of f893f0e) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn 22 fF bitlines (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
+| controller_na | 885.7 nA at ff_hot (sleep bench, CI run of c10cc48; 839.1 nA before the array's controls were isolated on vddc) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
+| pair_balanced_decided | missed at all five corners in the CI run of c10cc48 (at ss_cold and sf_hot in that of f893f0e, before the energy step) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn bitlines (22 fF then, 17.6 fF now) (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
 | reversed_sequence_hd (stretch) | missed, 0 % (CI run of f893f0e) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
-| neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
+| neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF (with the bitlines 0.28 um from the strap, before their redraw) from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
+| read_precharge_release | no row bounds it | at ss_cold preb crosses half supply 26 ps before the read's wordline (benches/control_buffers.sp, nominal; 30 ps with buf_8); no read lost its split (read_split met at every corner), but a read whose wordline rose a quarter cycle after the release would widen it (notes/control-buffer-sizing.md) |
 | ci_time | the budget met, the aims and a 2-core machine not | the CI run of 24469d3 took 33 minutes wall and 248.0 core-minutes on 8 cores against 40 minutes and 300 (the aims 30 and 200); on a 2-core machine about 2 hours 4 minutes against the 120 a CI run may take (README.md, CPU) |
 
 Also not run, or not in the runs named here:

@@ -18,3 +18,11 @@ Tried:
 Open: signoff/pending (knotrow:spec:pair_balanced_decided). The test asks the solver to tell 35 nV of threshold
 apart on a pair that the drawn bitline's 22 fF leaves at mid-rail for 2.5 ns at ss_cold; pair_balanced_resolves
 (no pair left unequal) and pair_balanced_margin hold at every corner.
+
+Then undecided at all five corners (the CI run of c10cc48), and the cause was the search itself: with the bitlines
+redrawn (bl and blb 0.6 % apart) the balance point moved to 4.47 mV at tt, and the search carried its bracket from
+one transient to the next in variables set from `$&`, which keep 6 significant digits: 10 nV at 4.47 mV, over the
+8.75 nV stop, so the bracket never closed, the 60 steps ran out and found stayed 0; the delvto given to `alter` was
+rounded the same way. Fix: the bracket, its two splits and the step live as vectors in ngspice's constants plot
+(kept across transients at full precision) and `alter ... delvto = const.x` takes the vector. At tt the search now
+closes in 23 steps (60 before) and the pair 35 nV either side gives opposite rows (decided; 46 s of CPU).
