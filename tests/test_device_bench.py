@@ -1,6 +1,7 @@
 """Tests of benches/device_bench.py: the altered device found by its nets in flat and hierarchical netlists (one, none,
 two), the deck written from a template, and the schematic netlist of wordline_order. No simulation."""
 
+import re
 import sys
 import tempfile
 import unittest
@@ -97,7 +98,7 @@ class Deck(unittest.TestCase):
             self.assertEqual(device, bench.MARK)
             self.assertIn("v(xcol.xc3.q)", text)
             self.assertEqual(text.count(".include"), 2)
-            self.assertIn(f"alter {bench.MARK} delvto=", text)
+            self.assertRegex(text, rf"alter {re.escape(bench.MARK)} delvto ?= ?")
 
     def test_unknown_net(self):
         with self.assertRaisesRegex(bench.Failed, "no net xc9_q"):
