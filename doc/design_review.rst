@@ -512,8 +512,9 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
        leaves and the rows it feeds, first 1.5 pF (0.852 pJ a bit at tt, the CI run of 58f4fc3), then, with the
        lighter bitlines (D3), 1.0 pF: the deepest dip 8.8 to 9.2 % at tt and 10.9 to 11.0 % at ff_hot, no deeper than 1.5 pF
        left on the old bitlines (9.6 and 11.5 %). With the keepers, bitlines and buffers: 0.723 and 0.724 pJ a bit at
-       tt (34 % under the limit; target 0.75). Every row met or pending as before but pair_balanced_decided, pending
-       before at ss_cold and sf_hot and now missed at all five corners (the solver's resolution, signoff/pending).
+       tt (34 % under the limit; target 0.75). Every row met or pending as before (pair_balanced_decided missed at all five corners in
+       that run, from its search's 6-digit bracket; with the bracket at full precision, the CI run of 6c93875, at
+       ss_cold and sf_hot as before).
      - wakeup (energy_per_bit, vddv_droop_pct), pair, memtest, challenge, wake_count: the CI run of c10cc48;
        notes/decap-sizing.md (4, 2, 1.5 and 1.0 pF)
    * - D3

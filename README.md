@@ -214,8 +214,12 @@ What moved elsewhere, against the CI run of 58f4fc3 (the datasheet's per-corner 
   ff_hot (90.63), the other corners as before;
 - flow slacks (the aon part's five gates and wl_keep, the SDC's lighter loads): setup 0.093 ns slow (0.074), 0.565 ns
   fast (0.559); hold 0.178 and 0.046 ns (0.168, 0.046);
-- pair_balanced_decided: missed at all five corners (at ss_cold and sf_hot before), the solver's resolution on a pair
-  held 35 nV either side of its balance point (signoff/pending); pair_balanced_resolves 0 and its margin hold.
+- pair_balanced_decided: missed at all five corners in this run (at ss_cold and sf_hot before). The cause was the
+  bench's search, not the pair: the bitlines' new 0.6 % imbalance moved the balance point to 4.47 mV at tt, where the
+  6-digit variables carrying its bracket could not close below the 8.75 nV stop (notes/pair-balanced-precision.md).
+  With the bracket kept at full precision (the CI run of 6c93875, the final code, every other figure the same to the
+  printed digit) it is decided at tt, ff_hot and fs_hot and missed at ss_cold and sf_hot, as before; its margin
+  1.68 ns at fs_hot.
 Every other row came out the same as before. The bit-bias print over the hd bench's 32 instances: the worst column
 43.8 % (sigma 3.1 %), the worst position 18.8 % of 32 (sigma 8.8 %; 28.1 % before).
 
@@ -359,6 +363,18 @@ dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and
 it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
+
+The CI run of 6c93875 (the final code of the energy step: the gated_outputs bench added, the keepers off once
+awake, lighter bitlines and buffers, pair_balanced's search fixed): 34 minutes wall (2075 s) and 249.5 core-minutes
+by .ci/run's own count, no run over 10.6 minutes; sums of runs 257.6 core-minutes, 2-core estimate 128.8 minutes.
+Per bench (core-minutes, against the budgets below): hd 68.1, memtest 40.8, wakeup 35.5, sequence 29.1, ber 22.3,
+challenge 21.1, the project's own rows 18.3 (pair_balanced 5.2, its search now 23 steps and not 60; gated_outputs
+6.1 at ff_hot and ss_cold, the bench this step added; wake_count 4.6, read_split 1.4, pair 1.0), sleep, logic and
+flow 6.4, faults 10.8 (header_tenth_width 8.4), the column's configuration 5.4. The CI run of c10cc48 before it
+(43 minutes, 302.4 core-minutes, a run of 15.3) shared the machine with other runs for its first 20 minutes and is
+no budget figure. Met: 34 minutes and 249.5 core-minutes against 40 and 300, no run over 15; over their own budgets
+still: memtest (40.8 against 25) and challenge (21.1 against 16). Not met: the aims of 30 minutes and 200
+core-minutes, and a 2-core machine (about 2 hours 5 minutes, core-minutes / 2, against 120).
 
 The CI run of 24469d3 (fresh clone beside ../shared, empty HOME, 8 cores): 33 minutes wall and 248.0 core-minutes of
 CPU (.ci/run's own count, the simulations included), the macro's configuration 33 min 4 s, no run over 10.5 minutes;
