@@ -564,5 +564,17 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
      - minor
      - No figure showed bias by bit position over instances. Fixed: the hd bench writes each instance's bits and
        .ci/run prints the share of ones at each of the 128 positions over the 32 instances, and at each column:
-       the worst column 57.0 % (sigma 3.1 %), the worst position 28.1 % of 32 (sigma 8.8 %).
+       the worst column 57.0 % (sigma 3.1 %), the worst position 28.1 % of 32 (sigma 8.8 %); in the CI run of
+       6c93875 43.8 % and 18.8 %.
      - scripts/bit_bias.py (tests/test_bit_bias.py); README.md, Statistics
+
+Found while building the energy step, with the run that covers each:
+
+- pair_balanced's search carried its bracket in 6-digit variables; at the redrawn column's 4.47 mV balance point it
+  could not close (undecided at all five corners in the CI run of c10cc48). Fixed: the bracket in ngspice's
+  constants plot; decided at tt, ff_hot and fs_hot again in the CI run of 6c93875 (notes/pair-balanced-precision.md).
+- The column fixture's keepers, tied off, let the planted bitcell_pullup_logic_width fault's pair run stop on a
+  time step too small in the vddv ramp (CI run of ed68d1c). Fixed: the fixture's keepers on wl_keep from a wake_done
+  source; the fault caught in the CI runs of c10cc48 and 6c93875 (notes/keepers-after-wake-count.md).
+- The read's precharge releases 26 ps before its wordline at ss_cold (control_buffers, nominal). Open, no row bounds
+  it: signoff/pending, read_precharge_release.

@@ -199,7 +199,7 @@ saen is now the controller's always-on and2_1 with iso_n, on vddc. benches/gated
 transistors with the logic switch, the header, the decoder and the core's input stages, from both rails at 0 V through
 the wake-up and, after pd, until both rails have decayed (20 kohm bleeds shorten the decays to about 100 ns; the
 levels depend on the rails' voltage, not their rate). Rows gated_controls_ramp and gated_controls_decay (at most 50
-mV) and wordline_ramp_lift (at most 0.2 V), at ff_hot and ss_cold: the controls under 4.6 mV in the ramp and 0.3 mV in the decay, the wordlines under 64 mV (0.15 to 0.21 V before the keepers moved to wl_keep). The controller's leakage asleep at ff_hot
+mV) and wordline_ramp_lift (at most 0.2 V), at ff_hot and ss_cold, nominal, schematic (no drawn block in the bench): the controls under 4.6 mV in the ramp and 0.3 mV in the decay, the wordlines under 64 mV (0.15 to 0.21 V before the keepers moved to wl_keep). The controller's leakage asleep at ff_hot
 rose from 839.1 to 885.7 nA with the five gates and wl_keep's inverter (controller_leakage, reported).
 
 What moved elsewhere, against the CI run of 58f4fc3 (the datasheet's per-corner table is regenerated from this run):

@@ -16,8 +16,9 @@ Fixed: the last gate of preb, eqb, wl_en, wen and saen is now the always-on part
 vddc, and the gated part hands over its raw values (g_pre, g_wl_en, g_wen, g_saen); scripts/synth_ctrl.tcl proves
 on the netlist that wake_done = 0 forces all five to 0. benches/gated_outputs.sp (controller as transistors, the
 header, decoder and the core's input stages, 20 kohm bleeds so the decays take about 100 ns) at ff_hot and ss_cold:
-the controls reach 4.5 and 4.3 mV in the ramp and 0.28 and 0.13 mV in the decay (rows gated_controls_ramp and
-gated_controls_decay, at most 50 mV); the wordlines 79 and 57 mV in the ramp, with the keepers now on vddc through
+the controls reach 4.6 and 4.3 mV in the ramp and 0.30 and 0.13 mV in the decay (rows gated_controls_ramp and
+gated_controls_decay, at most 50 mV; CI run of 6c93875, schematic blocks and the controller as transistors); the
+wordlines 64 and 63 mV in the ramp (79 and 57 mV by hand before the bitlines' redraw), with the keepers now on vddc through
 it (wl_keep, below). In the wakeup bench at tt: wl_en 5.4 to 5.6 mV, wen 2.3 to 2.4 mV, the first wordline 0.115
 to 0.120 V (0.20 V before).
 A first cut of the co-simulated pin for wl_keep left it at 0 V all through the wake-up: d_cosim starts every output
