@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers hostile clean
 
 all: ctrl osdi layout
 
@@ -50,6 +50,10 @@ layout-png: layout
 decks:
 	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_memtest.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && \
 		$(PYTHON) make_model_decks.py
+
+# The hostile bench around the timed model (model/hostile_tb.sv): a chip driving the macro badly; also in make test.
+hostile:
+	bash scripts/hostile_bench.sh build/hostile
 
 # The README's test command: unit tests of the project's own scripts, then the controller in Icarus.
 test: ctrl

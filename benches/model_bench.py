@@ -36,8 +36,9 @@ import spice_cards  # noqa: E402
 import knotrow_plan  # noqa: E402
 from knotrow_plan import COLUMNS, ROWS, SETS  # noqa: E402
 
-MODEL_SOURCES = [ROOT / "model" / "knotrow_macro_model.sv"] + [ROOT / "rtl" / f"knotrow_ctrl{part}.sv" for part in ("", "_aon", "_gated")]
+MODEL_SOURCES = [ROOT / "model" / "knotrow_macro.sv", ROOT / "model" / "knotrow_macro_model.sv"] + [ROOT / "rtl" / f"knotrow_ctrl{part}.sv" for part in ("", "_aon", "_gated")]
 WAKEUP_TB = ROOT / "model" / "wakeup_tb.sv"
+MODEL_FIGURE_ERRORS = ("the wake count ended before vddv was up", "while vddv is not up")
 # a failed measure ('Error: measure NAME ...') is left to the figures, which need each value once
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!: measure )|error:|simulation\(s\) aborted|Timestep too small|no such command|"
                    r"Unable to open|^Undefined parameter|Too (few|many) parameters for subcircuit|IC on non-existent node|"
@@ -325,8 +326,12 @@ def run_model(folder, params, bench=WAKEUP_TB, plusargs=None):
     done = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", *extra], capture_output=True, text=True, cwd=folder)
     log = folder / f"{bench.stem}.log"
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
-        raise Failed(f"the model failed (see {log})")
+    # the model's errors of a short wake count and of operations on an unpowered array are its figures
+    # (model_count_short, model_unpowered_ops); any other error fails the run
+    errors = [line for line in done.stdout.splitlines() if line.startswith("ERROR")
+              and not any(known in line for known in MODEL_FIGURE_ERRORS)]
+    if done.returncode != 0 or "FATAL" in done.stdout or errors:
+        raise Failed(f"the model failed (see {log}){': ' + errors[0] if errors else ''}")
     return done.stdout
 
 

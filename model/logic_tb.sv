@@ -30,7 +30,8 @@ module logic_tb;
   logic [15:0] response;
   logic        valid, ready;
 
-  knotrow_macro_model dut (.*);
+  wire         vdd = 1'b1, vddc = 1'b1, vss = 1'b0;
+  knotrow_macro dut (.*);
 
   always #(T / 2) clk = ~clk;
 
@@ -48,13 +49,13 @@ module logic_tb;
   bit first_short_seen = 0, watch_first = 0;
   logic [15:0] at_first_short [16];
   int pulses = 0;
-  always @(posedge dut.wl_en) if (dut.wl_en === 1'b1) begin
+  always @(posedge dut.u_model.wl_en) if (dut.u_model.wl_en === 1'b1) begin
     pulses++;
-    if (dut.en_b && dut.addr_b != dut.addr_a && !dut.wen) begin
-      shorts = {shorts, $sformatf("%0d,%0d ", dut.addr_a, dut.addr_b)};
+    if (dut.u_model.en_b && dut.u_model.addr_b != dut.u_model.addr_a && !dut.u_model.wen) begin
+      shorts = {shorts, $sformatf("%0d,%0d ", dut.u_model.addr_a, dut.u_model.addr_b)};
       if (watch_first && !first_short_seen) begin
         first_short_seen = 1;
-        for (int r = 0; r < 16; r++) for (int c = 0; c < 16; c++) at_first_short[r][c] = dut.mem[r][c];
+        for (int r = 0; r < 16; r++) for (int c = 0; c < 16; c++) at_first_short[r][c] = dut.u_model.mem[r][c];
       end
     end
   end
@@ -70,8 +71,8 @@ module logic_tb;
     if (qa == qb) return qa;
     x = qa ? b : a;
     y = qa ? a : b;
-    t_y = (dut.vdd_mv - dut.fq[y][c]) / dut.iq[x][c];
-    t_x = (dut.vdd_mv - dut.fqb[x][c]) / dut.iqb[y][c];
+    t_y = (dut.u_model.vdd_mv - dut.u_model.fq[y][c]) / dut.u_model.iq[x][c];
+    t_x = (dut.u_model.vdd_mv - dut.u_model.fqb[x][c]) / dut.u_model.iqb[y][c];
     return (t_y < t_x) ? 1'b0 : 1'b1;
   endfunction
 
@@ -97,7 +98,7 @@ module logic_tb;
   endfunction
 
   function automatic bit array_controls_low();
-    return {dut.wl_en, dut.wen, dut.saen, dut.preb, dut.eqb} === 5'b0;
+    return {dut.u_model.wl_en, dut.u_model.wen, dut.u_model.saen, dut.u_model.preb, dut.u_model.eqb} === 5'b0;
   endfunction
 
   // ---- wake-up: pd falls after a falling edge; ready rises WAKE_CYCLES rising edges after sleep falls
@@ -105,7 +106,7 @@ module logic_tb;
     int edges;
     @(negedge clk);
     pd = 1'b0;
-    wait (dut.sleep === 1'b0);
+    wait (dut.u_model.sleep === 1'b0);
     edges = 0;
     while (ready !== 1'b1 && edges < 40) begin
       @(posedge clk);
@@ -229,9 +230,9 @@ module logic_tb;
     seed = 11;
     #(12 * T + T / 2) rst_n = 1'b1;
     repeat (3) @(posedge clk);
-    check(dut.sleep === 1'b1 && ready === 1'b0 && valid === 1'b0, "state after reset");
+    check(dut.u_model.sleep === 1'b1 && ready === 1'b0 && valid === 1'b0, "state after reset");
     wake_up();
-    check(dut.count_short == 0, "the wake count ended before vddv was up");
+    check(dut.u_model.count_short == 0, "the wake count ended before vddv was up");
 
     // valid challenges from a fixed seed: lengths 2 to 5, both backgrounds, anything in the unused slots
     for (int n = 0; n < 40; n++) begin
@@ -268,12 +269,12 @@ module logic_tb;
     // selftest: a good array, then stuck sense outputs
     run_selftest(1'b0, 16'h0000, "selftest, background 0");
     run_selftest(1'b1, 16'h0000, "selftest, background 1");
-    force dut.sa_out[5] = 1'b1;
+    force dut.u_model.sa_out[5] = 1'b1;
     run_selftest(1'b0, 16'h0020, "selftest, column 5 stuck at 1");
-    force dut.sa_out[12] = 1'b0;
+    force dut.u_model.sa_out[12] = 1'b0;
     run_selftest(1'b1, 16'h1020, "selftest, columns 5 and 12 stuck");
-    release dut.sa_out[5];
-    release dut.sa_out[12];
+    release dut.u_model.sa_out[5];
+    release dut.u_model.sa_out[12];
     run_selftest(1'b0, 16'h0000, "selftest after release");
 
     run_aborts();

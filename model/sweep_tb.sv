@@ -12,7 +12,8 @@ module sweep_tb;
   logic [15:0] response;
   logic        valid, ready;
 
-  knotrow_macro_model dut (.*);
+  wire         vdd = 1'b1, vddc = 1'b1, vss = 1'b0;
+  knotrow_macro dut (.*);
 
   always #(T / 2) clk = ~clk;
 

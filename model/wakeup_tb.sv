@@ -16,7 +16,8 @@ module wakeup_tb;
   int clock_ps, first_rise_ps, reset_ps, pd_fall_ps, end_ps, bg, len, rows;
   realtime valid_at = -1;
 
-  knotrow_macro_model dut (.*);
+  wire         vdd = 1'b1, vddc = 1'b1, vss = 1'b0;
+  knotrow_macro dut (.*);
 
   function automatic int arg(string name);
     int value;
@@ -51,9 +52,9 @@ module wakeup_tb;
       begin
         #(end_ps);
         if (valid_at < 0) $display("model: FATAL no valid edge by %0d ps", end_ps);
-        $display("model_count_short = %0d", dut.count_short);
-        $display("model_wake_margin_ns = %.3f", (dut.count_end_at - dut.vddv_up_at) / 1000.0);
-        $display("model_unpowered_ops = %0d", dut.unpowered_ops);
+        $display("model_count_short = %0d", dut.u_model.count_short);
+        $display("model_wake_margin_ns = %.3f", (dut.u_model.count_end_at - dut.u_model.vddv_up_at) / 1000.0);
+        $display("model_unpowered_ops = %0d", dut.u_model.unpowered_ops);
         $finish;
       end
     join

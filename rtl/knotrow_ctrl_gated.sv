@@ -128,15 +128,14 @@ module knotrow_ctrl_gated (
           end else state_d = CHECK;
         end
 
-      CHECK:
-        if (!chal_ok) state_d = IDLE;
-        else begin
+      CHECK:  // the accepting branch first: an unknown chal_ok (X on a challenge input) takes the refusing one
+        if (chal_ok) begin
           state_d    = CHALLENGE;
           op_d       = OP_W0;
           addr_a_d   = next_row;
           en_b_d     = 1'b0;
           write_next = 1'b1;
-        end
+        end else state_d = IDLE;
 
       CHALLENGE:
         case (op)

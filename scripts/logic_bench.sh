@@ -16,7 +16,7 @@ for r in range(16):
                      f"{draw.gauss(490, 15):.1f} {draw.gauss(490, 15):.1f}")
 open(sys.argv[1], "w").write("\n".join(lines + ["end"]) + "\n")
 PY
-iverilog -g2012 -o "$out/logic_tb.vvp" model/logic_tb.sv model/knotrow_macro_model.sv \
+iverilog -g2012 -o "$out/logic_tb.vvp" model/logic_tb.sv model/knotrow_macro.sv model/knotrow_macro_model.sv \
   rtl/knotrow_ctrl.sv rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv
 status=0
 vvp -n "$out/logic_tb.vvp" "+params=$out/logic_params.txt" > "$out/logic_tb.log" 2>&1 || status=$?

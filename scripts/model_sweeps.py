@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "sweep_tb.sv", ROOT / "model" / "knotrow_macro_model.sv"] + \
+SOURCES = [ROOT / "model" / "sweep_tb.sv", ROOT / "model" / "knotrow_macro.sv", ROOT / "model" / "knotrow_macro_model.sv"] + \
           [ROOT / "rtl" / f"knotrow_ctrl{part}.sv" for part in ("", "_aon", "_gated")]
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 

@@ -34,6 +34,9 @@ run unit_model_bench python3 -m unittest -v tests.test_model_bench
 run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
 run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
 
+# the timed model as a chip takes it in (model/knotrow_macro.sv): the hostile bench
+run hostile_tb bash scripts/hostile_bench.sh "$out/hostile"
+
 iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv $ctrl_rtl
 iverilog -g2012 -o "$out/ctrl_reset_rtl.vvp" tests/ctrl_reset_tb.sv $ctrl_rtl
 # the netlist view: GATE_LEVEL leaves out the X deposit into the RTL's gated registers (a netlist flop's state is inside

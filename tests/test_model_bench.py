@@ -253,14 +253,20 @@ class Model(unittest.TestCase):
         self.assertEqual(bits, want[::-1])
 
     def test_ramp_past_the_count(self):
-        """A ramp of 24.6 ns against 7.6 ns: the count ends 15 ns after sleep falls, so the model holds its clock
-        and valid comes 10 ns later, the count flagged short; with no strengths the fighting columns are x."""
-        short, _ = self.run_model(params(ramp_ps=7600))
-        found, bits = self.run_model(params(ramp_ps=24600))
+        """A ramp of 40 ns against 7.6 ns: the count ends 15 ns after sleep falls whatever the ramp, so valid comes
+        at the same time, the count is flagged short with a negative margin, and the first write (27.5 ns after
+        sleep falls) meets a half-powered array: every response bit x, though every cell has its strengths."""
+        cells = self.cells([3] * 16)
+        short, good = self.run_model(params(ramp_ps=7600, cells=cells))
+        found, bits = self.run_model(params(ramp_ps=40000, cells=cells))
         self.assertEqual(short["model_count_short"], 0)
+        self.assertEqual(short["model_unpowered_ops"], 0)
+        self.assertNotIn("x", good)
         self.assertEqual(found["model_count_short"], 1)
-        self.assertAlmostEqual(found["model_wake_ns"] - short["model_wake_ns"], 10.0, places=3)
+        self.assertAlmostEqual(found["model_wake_ns"], short["model_wake_ns"], places=3)
         self.assertAlmostEqual(short["model_wake_margin_ns"], 15.0 - 7.6, delta=0.5)
+        self.assertAlmostEqual(found["model_wake_margin_ns"], 15.0 - 40.0, delta=0.5)
+        self.assertGreater(found["model_unpowered_ops"], 0)
         self.assertEqual(bits, "x" * 16)
 
     def test_bad_files_fail(self):

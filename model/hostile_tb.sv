@@ -1,0 +1,356 @@
+// The hostile bench: knotrow_macro (model/knotrow_macro.sv) as a careless chip would drive it. The inputs change
+// 1 ns after a rising edge (a chip register's launch), the clock is 200 MHz unless a case says otherwise.
+//   unknowns  X on each input in turn (pd, rst_n, clk, start, selftest, chal_bg, each bit of chal_len and
+//             chal_rows) where the macro takes it in: an error each time and no definite answer (valid or the
+//             response X); then a reset and a challenge answered as a clean instance answers it. X on the
+//             challenge inputs while start is low is no error;
+//   pulses    pd (5 ns) and rst_n (5 ns) pulses starting at every half cycle of a 2-row challenge: no error, and
+//             the next challenge answers right; a 10 ps pd glitch and a 10 ps rst_n glitch are errors;
+//   busy      start held high through a challenge and the one it starts again: both answers right, no error;
+//   timing    a clock of 250 MHz and of 400 MHz, a challenge changed 1 ps after the accepting edge and 1 ns before
+//             it: errors, no definite answer;
+//   ramp      an instance whose vddv ramp (60 ns) outlasts the wake count: its count ends on time, its writes meet
+//             a half-powered array, and it answers X (errors from the model), never a late correct answer;
+//   supplies  vdd lost while awake: the array is lost (the response X); vddc lost: every output X; both back and a
+//             reset: the right answer;
+//   instances two instances on their default draws (seeds from their paths) answer one challenge differently, and
+//             two instances given one seed answer it alike.
+// Every wait is bounded by a count of clock cycles. Prints the checks, 'failures = N' and PASS or FAIL.
+`timescale 1ps/1ps
+
+module hostile_tb;
+  int half_ps = 2500;
+  logic clk_src = 1'b0, clk_x = 1'b0;
+  always #(half_ps) clk_src = ~clk_src;
+  wire clk = clk_x ? 1'bx : clk_src;
+
+  logic        vdd = 1'b1, vddc = 1'b1, vss = 1'b0;
+  logic        rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic [2:0]  chal_len = 3'd0;
+  logic [19:0] chal_rows = 20'd0;
+  logic [15:0] response;
+  logic        valid, ready;
+
+  // the instance under attack, and one on the same seed whose inputs stay clean
+  knotrow_macro #(.SEED(11)) dut (.*);
+  logic        r_rst_n = 1'b0, r_pd = 1'b1, r_start = 1'b0, r_bg = 1'b0;
+  logic [2:0]  r_len = 3'd0;
+  logic [19:0] r_rows = 20'd0;
+  logic [15:0] r_response;
+  logic        r_valid, r_ready;
+  knotrow_macro #(.SEED(11)) twin (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(r_response), .valid(r_valid), .ready(r_ready)
+  );
+  // two instances on their default draws, with the clean inputs
+  logic [15:0] a_response, b_response;
+  logic        a_valid, a_ready, b_valid, b_ready;
+  knotrow_macro first_default (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(a_response), .valid(a_valid), .ready(a_ready)
+  );
+  knotrow_macro second_default (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(b_response), .valid(b_valid), .ready(b_ready)
+  );
+  // the typical corner's timing with the header's ramp at 60 ns, cells drawn from seed 11
+  logic [15:0] s_response;
+  logic        s_valid, s_ready;
+  knotrow_macro #(.PARAMS("tests/cases/model_long_ramp.txt")) slow (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(s_response), .valid(s_valid), .ready(s_ready)
+  );
+
+  int failures = 0, checks = 0;
+  task automatic check(bit ok, string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      if (failures <= 40) $display("%0t ps  FAIL: %s", $time, what);
+    end
+  endtask
+
+  function automatic bit definite(logic [15:0] word, logic v);
+    return (^{word, v}) !== 1'bx && v === 1'b1;
+  endfunction
+
+  task automatic cycles(int n);
+    repeat (n) @(posedge clk_src);
+  endtask
+
+  // ---- the clean twin: the reference answers
+  logic [15:0] answer_a, answer_b;   // (bg 0, rows 3, 8) and (bg 1, rows 5, 10, 1)
+  localparam logic [19:0] ROWS_A = 20'h00083, ROWS_B = 20'h001a5;
+
+  task automatic twin_challenge(logic bg, int len, logic [19:0] rows, output logic [15:0] word);
+    int n = 0;
+    @(posedge clk_src); #1000;
+    r_start = 1'b1; r_bg = bg; r_len = 3'(len); r_rows = rows;
+    @(posedge clk_src); #1000;
+    r_start = 1'b0;
+    while (r_valid !== 1'b1 && n < 100) begin @(posedge clk_src); n++; end
+    #1000;
+    word = r_response;
+    check(n < 100 && r_valid === 1'b1 && (^word) !== 1'bx, "the clean twin answered");
+  endtask
+
+  // ---- the instance under attack
+  task automatic reset_dut();
+    clk_x = 1'b0;
+    @(negedge clk_src);
+    rst_n = 1'b0; pd = 1'b1; start = 1'b0; selftest = 1'b0; chal_bg = 1'b0; chal_len = 3'd0; chal_rows = 20'd0;
+    cycles(3);
+    @(negedge clk_src);
+    rst_n = 1'b1;
+    cycles(3);
+  endtask
+
+  task automatic wake_dut();
+    int n = 0;
+    @(negedge clk_src);
+    pd = 1'b0;
+    while (ready !== 1'b1 && n < 20) begin @(posedge clk_src); n++; end
+    #1000;
+    check(ready === 1'b1, "ready after the wake-up");
+  endtask
+
+  // a challenge from a launch 1 ns after a rising edge; waits at most 100 cycles for valid
+  task automatic challenge(logic bg, int len, logic [19:0] rows, output logic [15:0] word, output bit answered);
+    int n = 0;
+    @(posedge clk_src); #1000;
+    start = 1'b1; chal_bg = bg; chal_len = 3'(len); chal_rows = rows; selftest = 1'b0;
+    @(posedge clk_src); #1000;
+    start = 1'b0;
+    wait_valid(100, word, answered);
+  endtask
+
+  // valid's next rise within max cycles: the response and whether the answer was definite, 100 ps after it
+  task automatic wait_valid(int max, output logic [15:0] word, output bit answered);
+    bit rose = 0;
+    fork : waiting
+      begin wait (valid === 1'b1); rose = 1; end
+      repeat (max) @(posedge clk_src);
+    join_any
+    disable waiting;
+    #100;
+    word = response;
+    answered = rose && definite(response, valid);
+  endtask
+
+  task automatic recovers(string what);
+    logic [15:0] word;
+    bit ok;
+    reset_dut();
+    wake_dut();
+    challenge(1'b0, 2, ROWS_A, word, ok);
+    check(ok && word === answer_a, $sformatf("%s: after a reset the answer is %h, the clean twin's %h", what, word, answer_a));
+  endtask
+
+  // an error must have been counted since 'before', and the outputs must give no definite answer
+  task automatic poisoned(int was, string what);
+    check(dut.errors > was, {what, ": no error reported"});
+    check(!definite(response, valid), $sformatf("%s: a definite answer (valid %b, response %h)", what, valid, response));
+  endtask
+
+  // X on one challenge input (bit k of the 25: chal_bg, chal_len, chal_rows, selftest) at the accepting edge
+  task automatic x_on_challenge(int k, string name);
+    int was;
+    logic [24:0] inputs;
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    inputs = {selftest, chal_rows, chal_len, chal_bg};
+    start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A; selftest = 1'b0;
+    inputs = {selftest, chal_rows, chal_len, chal_bg};
+    inputs[k] = 1'bx;
+    {selftest, chal_rows, chal_len, chal_bg} = inputs;
+    @(posedge clk_src); #1000;
+    start = 1'b0;
+    cycles(14);
+    poisoned(was, {"X on ", name});
+    recovers({"X on ", name});
+  endtask
+
+  initial begin
+    logic [15:0] word, word2;
+    bit ok, ok2;
+    int was, n;
+
+    // ---- the reference answers, and the instances' draws
+    #(20 * 5000);
+    @(negedge clk_src) r_rst_n = 1'b1;
+    cycles(3);
+    @(negedge clk_src) r_pd = 1'b0;
+    cycles(6);
+    twin_challenge(1'b0, 2, ROWS_A, answer_a);
+    check(slow.u_model.count_short == 1, "the long ramp's count was not counted short");
+    check(!definite(s_response, s_valid), $sformatf("the long ramp gave a definite answer (valid %b, response %h)",
+                                                    s_valid, s_response));
+    twin_challenge(1'b1, 3, ROWS_B, answer_b);
+    check(a_valid === 1'b1 && b_valid === 1'b1 && (^{a_response, b_response}) !== 1'bx,
+          "the default-draw instances answered");
+    check(a_response !== b_response, $sformatf("two instances on their default draws answer alike (%h)", a_response));
+    check(slow.u_model.unpowered_ops > 0, "the long ramp's writes did not meet a half-powered array");
+
+    // ---- a clean start, and start held high through a challenge (the held start begins the next one)
+    reset_dut();
+    wake_dut();
+    challenge(1'b0, 2, ROWS_A, word, ok);
+    check(ok && word === answer_a, $sformatf("a clean challenge: %h, the twin's %h", word, answer_a));
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    start = 1'b1; chal_bg = 1'b1; chal_len = 3'd3; chal_rows = ROWS_B;
+    n = 0;
+    while (valid !== 1'b0 && n < 5) begin @(posedge clk_src); n++; end
+    wait_valid(100, word, ok);
+    check(ok && word === answer_b, $sformatf("start held high: %h, the twin's %h", word, answer_b));
+    n = 0;
+    while (valid !== 1'b0 && n < 5) begin @(posedge clk_src); n++; end
+    wait_valid(100, word, ok);
+    start = 1'b0;
+    check(ok && word === answer_b, $sformatf("start held high, again: %h, the twin's %h", word, answer_b));
+    check(dut.errors == was, "start held high was reported as an error");
+    cycles(20);
+
+    // ---- X on a challenge input while start is low: no error, the next answer right
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    chal_rows = 20'hxxxxx; chal_len = 3'bxxx; chal_bg = 1'bx; selftest = 1'bx;
+    cycles(3);
+    challenge(1'b0, 2, ROWS_A, word, ok);
+    check(dut.errors == was && ok && word === answer_a, $sformatf("X on the challenge inputs with start low: errors %0d, answer %h (valid %b), the twin's %h",
+                                                                  dut.errors - was, word, valid, answer_a));
+
+    // ---- X on each input where the macro takes it in
+    was = dut.errors;
+    #1300 pd = 1'bx;
+    #1000 pd = 1'b0;
+    cycles(4);
+    poisoned(was, "X on pd");
+    recovers("X on pd");
+    was = dut.errors;
+    @(posedge clk_src); #1300 rst_n = 1'bx;
+    #1000 rst_n = 1'b1;
+    cycles(4);
+    poisoned(was, "X on rst_n");
+    recovers("X on rst_n");
+    was = dut.errors;
+    @(posedge clk_src); #500 clk_x = 1'b1;
+    #500 clk_x = 1'b0;
+    cycles(4);
+    poisoned(was, "X on clk");
+    recovers("X on clk");
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    start = 1'bx; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
+    @(posedge clk_src); #1000;
+    start = 1'b0;
+    cycles(14);
+    poisoned(was, "X on start");
+    recovers("X on start");
+    x_on_challenge(0, "chal_bg");
+    for (int k = 0; k < 3; k++) x_on_challenge(1 + k, $sformatf("chal_len[%0d]", k));
+    for (int k = 0; k < 20; k++) x_on_challenge(4 + k, $sformatf("chal_rows[%0d]", k));
+    x_on_challenge(24, "selftest");
+
+    // ---- pd and rst_n pulses (5 ns) at every half cycle of a 2-row challenge, then the next answer
+    for (int h = 0; h < 24; h++) begin
+      was = dut.errors;
+      @(posedge clk_src); #1000;
+      start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
+      @(posedge clk_src);
+      #(h * 2500 + 1000);
+      start = 1'b0;
+      pd = 1'b1;
+      #5000 pd = 1'b0;
+      n = 0;
+      while (ready !== 1'b1 && n < 40) begin @(posedge clk_src); n++; end
+      challenge(1'b0, 2, ROWS_A, word, ok);
+      check(dut.errors == was && ok && word === answer_a,
+            $sformatf("pd pulse at half cycle %0d: errors %0d, answer %h, the twin's %h", h, dut.errors - was, word, answer_a));
+    end
+    for (int h = 0; h < 24; h++) begin
+      was = dut.errors;
+      @(posedge clk_src); #1000;
+      start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
+      @(posedge clk_src);
+      #(h * 2500 + 1000);
+      start = 1'b0;
+      rst_n = 1'b0;
+      #5000 rst_n = 1'b1;
+      cycles(2);
+      check(valid === 1'b0 && response === 16'd0, $sformatf("rst_n pulse at half cycle %0d: valid %b response %h", h, valid, response));
+      n = 0;
+      while (ready !== 1'b1 && n < 40) begin @(posedge clk_src); n++; end
+      challenge(1'b0, 2, ROWS_A, word, ok);
+      check(dut.errors == was && ok && word === answer_a,
+            $sformatf("rst_n pulse at half cycle %0d: errors %0d, answer %h, the twin's %h", h, dut.errors - was, word, answer_a));
+    end
+    was = dut.errors;
+    @(posedge clk_src); #1300 pd = 1'b1;
+    #10 pd = 1'b0;
+    cycles(8);
+    poisoned(was, "a 10 ps pd glitch");
+    recovers("a 10 ps pd glitch");
+    was = dut.errors;
+    @(posedge clk_src); #1300 rst_n = 1'b0;
+    #10 rst_n = 1'b1;
+    cycles(8);
+    poisoned(was, "a 10 ps rst_n glitch");
+    recovers("a 10 ps rst_n glitch");
+
+    // ---- timing: fast clocks, hold and setup of the challenge
+    for (int i = 0; i < 2; i++) begin
+      was = dut.errors;
+      half_ps = (i == 0) ? 2000 : 1250;
+      challenge(1'b0, 2, ROWS_A, word, ok);
+      half_ps = 2500;
+      poisoned(was, $sformatf("a %0d MHz clock", 1000000 / (2 * ((i == 0) ? 2000 : 1250))));
+      recovers("a fast clock");
+    end
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
+    @(posedge clk_src); #1;
+    chal_rows = ROWS_B;
+    #999 start = 1'b0;
+    cycles(14);
+    poisoned(was, "the challenge changed 1 ps after the accepting edge");
+    recovers("a hold violation");
+    was = dut.errors;
+    @(posedge clk_src); #4000;
+    start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
+    @(posedge clk_src); #1000;
+    start = 1'b0;
+    cycles(14);
+    poisoned(was, "the challenge set 1 ns was the accepting edge");
+    recovers("a setup violation");
+
+    // ---- supplies
+    @(posedge clk_src); #1000;
+    start = 1'b1; chal_bg = 1'b1; chal_len = 3'd3; chal_rows = ROWS_B;
+    @(posedge clk_src); #1000;
+    start = 1'b0;
+    cycles(4);
+    vdd = 1'b0;
+    cycles(2);
+    vdd = 1'b1;
+    n = 0;
+    while (valid !== 1'b1 && n < 100) begin @(posedge clk_src); n++; end
+    #1000;
+    check(!definite(response, valid), $sformatf("vdd lost in a challenge: a definite answer %h", response));
+    recovers("vdd lost");
+    @(posedge clk_src); #1000 vddc = 1'b0;
+    cycles(1);
+    check((^{response, valid, ready}) === 1'bx, "vddc lost: an output stayed known");
+    vddc = 1'b1;
+    cycles(2);
+    check((^{response, valid, ready}) === 1'bx, "vddc back without a reset: an output is known");
+    recovers("vddc lost");
+
+    $display("hostile_tb: %0d checks, %0d errors and %0d warnings reported by the instance under attack", checks,
+             dut.errors, dut.warnings);
+    $display("failures = %0d", failures);
+    if (failures == 0) $display("PASS hostile_tb"); else $display("FAIL hostile_tb");
+    $finish;
+  end
+endmodule
