@@ -183,9 +183,10 @@ def draw_prints(table, array=ARRAY):
     return [f"print {' '.join(vectors[i:i + 32])}" for i in range(0, len(vectors), 32)]
 
 
-def cell_figures(text):
+def cell_figures(text, vdd=None):
     """The nominal cell at the corner from model_cell.sp's log: (read current in uA, flip level of bl in V,
-    {(device, 'vt' or 'beta'): d ln I / d x}, {(device, ...): d F / d x}), per V of threshold and unit of ln beta."""
+    {(device, 'vt' or 'beta'): d ln I / d x}, {(device, ...): d F / d x}), per V of threshold and unit of ln beta;
+    the supply vdd in V, $SIGNOFF_VDD if not given."""
     import make_model_decks as decks
     reads = {}
     for name, *_ in decks.copies(decks.READ_DEVICES):
@@ -193,7 +194,7 @@ def cell_figures(text):
         if len(hits) != 1 or not float(hits[0]) > 0:
             raise Failed(f"read copy {name}: {hits} in the cell deck's log, one positive current needed")
         reads[name] = float(hits[0])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan")) if vdd is None else vdd
     if not math.isfinite(vdd):
         raise Failed("$SIGNOFF_VDD is not set")
     flips = {name: vdd * (1 - value) for name, value in
@@ -222,10 +223,10 @@ def mirror(device, side):
     return f"{kind}_{own if side == 'q' else OTHER[own]}"
 
 
-def strengths(text, table, base, flip, read_slopes, flip_slopes, array=ARRAY):
-    """{(row, column): (iq, iqb, fq, fqb)}: each side's read current in uA and the bl (blb) level in V at which the cell
-    flips with that side high, the nominal cell's moved by the drawn threshold shift and beta (factuo, w / l against
-    the netlist's) of each device through the nominal cell's sensitivities (side qb the mirror image of side q)."""
+def drawn_devices(text, table, array=ARRAY):
+    """{(row, column): {device: {'vt': delvto in V, 'beta': ln beta, 'ln_factuo', 'ln_w', 'ln_l'}}}: each cell device's
+    drawn threshold shift and ln beta (factuo, w / l against the netlist's) and the three parts of ln beta, from the
+    printed vectors of the array in the log."""
     seen = {}
     for name, value in re.findall(rf"^\s*(@\S+)\s*=\s*({NUMBER})\s*$", text, re.M):
         seen.setdefault(name.lower(), []).append(float(value))
@@ -240,18 +241,28 @@ def strengths(text, table, base, flip, read_slopes, flip_slopes, array=ARRAY):
             got[p] = hits[0]
         if min(got["factuo"], got["w"], got["l"]) <= 0:
             raise Failed(f"cell ({r}, {c}) {device}: factuo, w or l not positive")
-        return {"vt": got["delvto"], "beta": math.log(got["factuo"] * (got["w"] / w0) / (got["l"] / l0))}
+        parts = {"ln_factuo": math.log(got["factuo"]), "ln_w": math.log(got["w"] / w0), "ln_l": math.log(got["l"] / l0)}
+        return {"vt": got["delvto"], "beta": parts["ln_factuo"] + parts["ln_w"] - parts["ln_l"], **parts}
 
-    found = {}
-    for r in range(ROWS):
-        for c in range(COLUMNS):
-            x = {device: drawn(r, c, device) for device in {key[1] for key in table if key[0] == r}}
-            reads, flips = [], []
-            for side in ("q", "qb"):
-                reads.append(base * math.exp(sum(slope * x[mirror(d, side)][what] for (d, what), slope in read_slopes.items())))
-                flips.append(flip + sum(slope * x[mirror(d, side)][what] for (d, what), slope in flip_slopes.items()))
-            found[(r, c)] = (*reads, *flips)
-    return found
+    return {(r, c): {device: drawn(r, c, device) for device in {key[1] for key in table if key[0] == r}}
+            for r in range(ROWS) for c in range(COLUMNS)}
+
+
+def strengths(text, table, base, flip, read_slopes, flip_slopes, array=ARRAY):
+    """{(row, column): (iq, iqb, fq, fqb)}: each side's read current in uA and the bl (blb) level in V at which the cell
+    flips with that side high, the nominal cell's moved by the drawn threshold shift and beta (factuo, w / l against
+    the netlist's) of each device through the nominal cell's sensitivities (side qb the mirror image of side q)."""
+    return {key: cell_strengths(x, base, flip, read_slopes, flip_slopes)
+            for key, x in drawn_devices(text, table, array).items()}
+
+
+def cell_strengths(x, base, flip, read_slopes, flip_slopes):
+    """(iq, iqb, fq, fqb) of one cell whose devices are drawn x ({device: {'vt': V, 'beta': ln beta}})."""
+    reads, flips = [], []
+    for side in ("q", "qb"):
+        reads.append(base * math.exp(sum(slope * x[mirror(d, side)][what] for (d, what), slope in read_slopes.items())))
+        flips.append(flip + sum(slope * x[mirror(d, side)][what] for (d, what), slope in flip_slopes.items()))
+    return (*reads, *flips)
 
 
 def ramp_figures(text, read=None):
