@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers clean
+.PHONY: fit-bits all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers clean
 
 all: ctrl osdi layout
 
@@ -128,3 +128,7 @@ model-wake-cut:
 
 clean:
 	rm -rf build
+
+# The hd bench's fights fitted (notes/bit-agreement-fit.md): RUN a sign-off run's folder with spec/hd/tt_sample_1 to 16
+fit-bits:
+	$(PYTHON) scripts/fit_bits.py $(sort $(wildcard $(or $(RUN),build/signoff/knotrow)/spec/hd/tt_sample_*))

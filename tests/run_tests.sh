@@ -25,6 +25,7 @@ run unit_statistics_measure python3 -m unittest -v tests.test_statistics_measure
 run unit_compare_bits python3 -m unittest -v tests.test_compare_bits
 run unit_ci_bench_times python3 -m unittest -v tests.test_ci_bench_times
 run unit_bit_bias python3 -m unittest -v tests.test_bit_bias
+run unit_fit_bits python3 -m unittest -v tests.test_fit_bits
 run unit_plan python3 -m unittest -v tests.test_plan
 run unit_column_timing python3 -m unittest -v tests.test_column_timing
 run unit_memtest_timing python3 -m unittest -v tests.test_memtest_timing

@@ -36,3 +36,8 @@ cell device's effect beyond first order.
 
 Also tried: the ramp deck with a 0.5 ns step limit in place of 100 ps (76 s against 113 s): the transient stopped
 at its first write and every later measure failed. The ramp deck keeps 100 ps.
+
+Later, by a fit on the hd bench's 4,096 fights (notes/bit-agreement-fit.md, CI run of 6c93875, 16 seeds at tt): the
+rule's gap is mostly its ln beta, which moves each device's drawn w and l through the beta sensitivity; w and l fitted
+apart from factuo take a linear rule from 88 to 96.3 % held-out, and the model's own rule with w and l left out
+scores 90.5 %. A common offset and the wordline skew add about 2 % more; no per-column or per-row term shows.
