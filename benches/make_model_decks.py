@@ -70,9 +70,15 @@ READ_DEVICES = ("pg_q", "pd_q")
 FLIP_DEVICES = ("pg_q", "pu_q", "pd_qb", "pu_qb")
 
 
+SIZES = {"pd": (0.30, 0.13), "pg": (0.15, 0.13), "pu": (0.15, 0.26)}   # w, l in um, as cells/knotrow_bitcell.spice
+MOVES = ("vt", "factuo", "w", "l")
+
+
 def copies(devices):
-    """[(name, device, 'vt' or 'beta' or None)]: the nominal copy, then each device's threshold and beta."""
-    return [("base", None, None)] + [(f"{d}_{p}", d, p) for d in devices for p in ("vt", "beta")]
+    """[(name, device, move or None)]: the nominal copy, then each device's threshold, factuo (its current factor, as
+    the device's m), drawn width and drawn length, each moved alone: the kit draws w and l apart from factuo, and a
+    narrower or shorter device is not simply a weaker or stronger one (its threshold moves with w and l)."""
+    return [("base", None, None)] + [(f"{d}_{p}", d, p) for d in devices for p in MOVES]
 
 
 def cell_copy(kind, name, device, what):
@@ -80,21 +86,25 @@ def cell_copy(kind, name, device, what):
     k = f"{kind}_{name}"
     gates = {"pd_q": f"qb_{k}", "pd_qb": f"q_{k}", "pg_q": "vdd", "pg_qb": "vdd", "pu_q": f"qb_{k}", "pu_qb": f"q_{k}"}
     m = {d: 1.0 for d in gates}
+    size = {d: list(SIZES[d.split("_")[0]]) for d in gates}
     lines = [f"* {kind} copy {name}"]
     if what == "vt":
         sign = 1 if device.startswith("pu") else -1   # weaker: NMOS gate down, PMOS gate up
         lines.append(f"vs_{k} g_{k} {gates[device]} {sign * STEP_V}")
         gates[device] = f"g_{k}"
-    elif what == "beta":
+    elif what == "factuo":
         m[device] = STEP_M
+    elif what in ("w", "l"):
+        size[device]["wl".index(what)] *= STEP_M   # the junctions stay as drawn
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     small, large = "ad=0.051p as=0.051p pd=0.98u ps=0.98u", "ad=0.102p as=0.102p pd=1.28u ps=1.28u"
-    lines += [f"xpd_q_{k} q_{k} {gates['pd_q']} 0 0 {n} w=0.30u l=0.13u ng=1 m={m['pd_q']} mm_ok=0 {large}",
-              f"xpd_qb_{k} qb_{k} {gates['pd_qb']} 0 0 {n} w=0.30u l=0.13u ng=1 m={m['pd_qb']} mm_ok=0 {large}",
-              f"xpg_q_{k} bl_{k} {gates['pg_q']} q_{k} 0 {n} w=0.15u l=0.13u ng=1 m={m['pg_q']} mm_ok=0 {small}",
-              f"xpg_qb_{k} blb_{k} {gates['pg_qb']} qb_{k} 0 {n} w=0.15u l=0.13u ng=1 m={m['pg_qb']} mm_ok=0 {small}",
-              f"xpu_q_{k} q_{k} {gates['pu_q']} vdd vdd {p} w=0.15u l=0.26u ng=1 m={m['pu_q']} mm_ok=0 {small}",
-              f"xpu_qb_{k} qb_{k} {gates['pu_qb']} vdd vdd {p} w=0.15u l=0.26u ng=1 m={m['pu_qb']} mm_ok=0 {small}"]
+    wl = {d: f"w={size[d][0]:.5g}u l={size[d][1]:.5g}u" for d in gates}
+    lines += [f"xpd_q_{k} q_{k} {gates['pd_q']} 0 0 {n} {wl['pd_q']} ng=1 m={m['pd_q']} mm_ok=0 {large}",
+              f"xpd_qb_{k} qb_{k} {gates['pd_qb']} 0 0 {n} {wl['pd_qb']} ng=1 m={m['pd_qb']} mm_ok=0 {large}",
+              f"xpg_q_{k} bl_{k} {gates['pg_q']} q_{k} 0 {n} {wl['pg_q']} ng=1 m={m['pg_q']} mm_ok=0 {small}",
+              f"xpg_qb_{k} blb_{k} {gates['pg_qb']} qb_{k} 0 {n} {wl['pg_qb']} ng=1 m={m['pg_qb']} mm_ok=0 {small}",
+              f"xpu_q_{k} q_{k} {gates['pu_q']} vdd vdd {p} {wl['pu_q']} ng=1 m={m['pu_q']} mm_ok=0 {small}",
+              f"xpu_qb_{k} qb_{k} {gates['pu_qb']} vdd vdd {p} {wl['pu_qb']} ng=1 m={m['pu_qb']} mm_ok=0 {small}"]
     if kind == "read":
         lines += [f"vbl_{k} vdd bl_{k} 0", f"vblb_{k} vdd blb_{k} 0", f".nodeset v(q_{k})=0 v(qb_{k})={{vdd}}"]
     else:
@@ -196,8 +206,95 @@ def output_measures():
         f"meas tran t_opin_{k} when v(opin)=$&half cross={k + 1}")]
 
 
+# model_pair.sp: the balance of a shorted pair, the deciding quantity of the model's fight. Two nominal cells (mm_ok = 0)
+# on one pair of floating bitlines precharged to the supply (the drawn column's 17.6 fF each), y holding q = 1 and x
+# q = 0, both wordlines raised through the decoder's row driver (8u / 4u inverter, its input from a 3.2u / 2u one) into
+# the other columns' gates and wire (41 fF, as benches/pair_balanced.sp). In copies, one device of one cell is moved
+# by a small step (threshold, factuo, w, l); one more copy raises x's wordline PAIR_LEAD_PS late. The split
+# s = (q_y - qb_y) + (q_x - qb_x) a few times into the pulse, against the nominal copy's, over that of the reference
+# copy (y's bl-side access device pg_q, its threshold PAIR_STEP_V up), is each device's weight in the balance in mV of
+# that threshold: benches/model_bench.py takes the latest time at which every copy is still within PAIR_LINEAR_V of
+# the nominal one.
+PAIR_STEP_V, PAIR_STEP_M = 0.005, 1.02
+PAIR_LEAD_PS = 5.0
+PAIR_WL_NS = 0.5                     # the wordlines' source edge
+PAIR_TIMES_NS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.75, 1.0)   # after PAIR_WL_NS
+PAIR_LINEAR_V = 0.05
+PAIR_BL_F, PAIR_WL_F = 17.6e-15, 41e-15
+PAIR_DEVICES = ("pg_q", "pd_q", "pu_q", "pg_qb", "pd_qb", "pu_qb")
+PAIR_ROLES = ("y", "x")              # y: the high cell (q = 1), x: the low cell (q = 0)
+
+
+def pair_copies():
+    """[(name, role, device, move)]: the nominal copy, every role, device and move, and the late wordline of x."""
+    return ([("base", None, None, None)] + [(f"{r}_{d}_{m}", r, d, m) for r in PAIR_ROLES for d in PAIR_DEVICES
+                                             for m in MOVES] + [("lead", "x", None, "lead")])
+
+
+def pair_copy(name, role, device, move):
+    k = name
+    lines = [f"* pair copy {name}"]
+    for cell in PAIR_ROLES:
+        q, qb, wl = f"q{cell}_{k}", f"qb{cell}_{k}", f"wl{cell}_{k}"
+        gates = {"pd_q": qb, "pd_qb": q, "pg_q": wl, "pg_qb": wl, "pu_q": qb, "pu_qb": q}
+        m = {d: 1.0 for d in gates}
+        size = {d: list(SIZES[d.split("_")[0]]) for d in gates}
+        if cell == role and device is not None:
+            if move == "vt":
+                sign = 1 if device.startswith("pu") else -1   # weaker: NMOS gate down, PMOS gate up
+                lines.append(f"vs{cell}_{k} g{cell}_{k} {gates[device]} {sign * PAIR_STEP_V}")
+                gates[device] = f"g{cell}_{k}"
+            elif move == "factuo":
+                m[device] = PAIR_STEP_M
+            else:
+                size[device]["wl".index(move)] *= PAIR_STEP_M
+        n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+        small, large = "ad=0.051p as=0.051p pd=0.98u ps=0.98u", "ad=0.102p as=0.102p pd=1.28u ps=1.28u"
+        wl_ = {d: f"w={size[d][0]:.5g}u l={size[d][1]:.5g}u ng=1 m={m[d]} mm_ok=0" for d in gates}
+        lines += [f"xpd_q{cell}_{k} {q} {gates['pd_q']} 0 0 {n} {wl_['pd_q']} {large}",
+                  f"xpd_qb{cell}_{k} {qb} {gates['pd_qb']} 0 0 {n} {wl_['pd_qb']} {large}",
+                  f"xpg_q{cell}_{k} bl_{k} {gates['pg_q']} {q} 0 {n} {wl_['pg_q']} {small}",
+                  f"xpg_qb{cell}_{k} blb_{k} {gates['pg_qb']} {qb} 0 {n} {wl_['pg_qb']} {small}",
+                  f"xpu_q{cell}_{k} {q} {gates['pu_q']} vdd vdd {p} {wl_['pu_q']} {small}",
+                  f"xpu_qb{cell}_{k} {qb} {gates['pu_qb']} vdd vdd {p} {wl_['pu_qb']} {small}"]
+        # the row driver and its input stage, as cells/knotrow_decoder.spice's; the wordline's load
+        source = "wl_late" if (move == "lead" and cell == "x") else "wl_src"
+        # the input stage as drawn devices with mm_ok = 0: a kit cell would draw mismatch, and the two rows' skew with it
+        lines += [f"xprep{cell}_{k} {wl}_b {source} vdd vdd {p} w=3.2u l=0.13u ng=1 mm_ok=0 ad=1.09p as=1.09p pd=7.08u ps=7.08u",
+                  f"xpren{cell}_{k} {wl}_b {source} 0 0 {n} w=2u l=0.13u ng=1 mm_ok=0 ad=0.68p as=0.68p pd=4.68u ps=4.68u",
+                  f"xdrvp{cell}_{k} {wl} {wl}_b vdd vdd {p} w=8u l=0.13u ng=1 mm_ok=0 ad=2.72p as=2.72p pd=16.7u ps=16.7u",
+                  f"xdrvn{cell}_{k} {wl} {wl}_b 0 0 {n} w=4u l=0.13u ng=1 mm_ok=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u",
+                  f"cwl{cell}_{k} {wl} 0 {PAIR_WL_F:.3g}"]
+    lines += [f"cbl_{k} bl_{k} 0 {PAIR_BL_F:.3g}", f"cblb_{k} blb_{k} 0 {PAIR_BL_F:.3g}",
+              f".ic v(bl_{k})={{vdd}} v(blb_{k})={{vdd}} v(qy_{k})={{vdd}} v(qby_{k})=0 v(qx_{k})=0 v(qbx_{k})={{vdd}}"]
+    return lines
+
+
+def pair_deck():
+    lines = ["* model_pair: the balance of a shorted pair and each cell device's weight in it, for the macro's timed model.",
+             "* Generated by benches/make_model_decks.py; edit that, not this file.",
+             "* Sizes and junctions as cells/knotrow_bitcell.spice and the decoder's row driver; mm_ok = 0: no copy draws",
+             "* mismatch. The bitlines float from the supply, as once the precharge is released.",
+             ".param vdd=1.2", "vvdd vdd 0 {vdd}",
+             # the row drivers' input falls (the decoder's NAND2 output): the wordlines rise
+             f"v_wl wl_src 0 pwl(0 0 {PAIR_WL_NS:.3f}n 0 {PAIR_WL_NS + 0.05:.3f}n {{vdd}})",
+             f"v_wl_late wl_late 0 pwl(0 0 {PAIR_WL_NS + PAIR_LEAD_PS / 1000:.4f}n 0 "
+             f"{PAIR_WL_NS + PAIR_LEAD_PS / 1000 + 0.05:.4f}n {{vdd}})"]
+    for copy in pair_copies():
+        lines += pair_copy(*copy)
+    end = PAIR_WL_NS + max(PAIR_TIMES_NS) + 0.1
+    saves = [f"v(q{c}_{k}) v(qb{c}_{k})" for k, *_ in pair_copies() for c in PAIR_ROLES]
+    lines += [f".tran 5p {end:.2f}n 0 5p", ".control", "save " + " ".join(saves), "run", "rusage all"]
+    for k, *_ in pair_copies():
+        lines.append(f"let s_{k} = v(qy_{k}) - v(qby_{k}) + v(qx_{k}) - v(qbx_{k})")
+        for j, t in enumerate(PAIR_TIMES_NS):
+            lines.append(f"meas tran split_{k}_{j} find s_{k} at={PAIR_WL_NS + t:.3f}n")
+    lines += [".endc", ".end"]
+    return lines
+
+
 def main(names):
-    decks = {"model_cell": cell_deck, "model_ramp": ramp_deck}
+    decks = {"model_cell": cell_deck, "model_ramp": ramp_deck, "model_pair": pair_deck}
     for name in names or decks:
         (HERE / f"{name}.sp").write_text("\n".join(decks[name]()) + "\n")
     return 0

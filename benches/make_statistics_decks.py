@@ -26,6 +26,8 @@ TITLES = {
                    "* bits as ber's on the same seeds show that the window does not decide them."],
     "sequence": ["* sequence: the length-3 challenge (a,b,c), its reversal (c,b,a) and its swap (b,a,c), each from the same",
                  "* background on the same mismatch draw."],
+    "shorts": ["* shorts: one core at the corner's own supply and temperature shorts four disjoint opposite-parity row pairs",
+               "* one after another; 64 bits, read at the cell nodes, for the timed model's agreement (model_bench.py)."],
     "sequence_long": ["* sequence_long: a length-4 and a length-5 challenge whose middle rows share a parity, and their reversals,",
                       "* each order from the same background on the same mismatch draw."],
 }

@@ -210,12 +210,53 @@ def cell_figures(text, vdd=None):
         flip_slopes[(device, what)] = (flips[name] - flips["base"]) / step
     # a weaker read device lowers the current; a weaker access device makes bl fall further before the cell
     # flips, a weaker pull-up less far: a swapped sign fails here
-    if not (read_slopes[("pg_q", "vt")] < 0 < read_slopes[("pg_q", "beta")] and read_slopes[("pd_q", "vt")] < 0
+    if not (read_slopes[("pg_q", "vt")] < 0 < read_slopes[("pg_q", "factuo")] and read_slopes[("pd_q", "vt")] < 0
             and flip_slopes[("pg_q", "vt")] < 0 < flip_slopes[("pu_q", "vt")]):
         raise Failed(f"cell sensitivities of the wrong sign: read {read_slopes}, flip {flip_slopes}")
     if not 0 < flips["base"] < vdd:
         raise Failed(f"the nominal cell flips at bl = {flips['base']:.4g} V")
     return reads["base"] * 1e6, flips["base"], read_slopes, flip_slopes
+
+
+def pair_weights(text):
+    """The pair deck's log (model_pair.sp): ({(device, move): weight} of the high cell, in mV of its pg_q threshold per
+    mV of threshold or per unit of ln factuo, w, l; the wordline lead's weight in mV per ps; the time in ns after the
+    wordlines' source edge at which they were read). The time is the latest at which every copy's split is within
+    PAIR_LINEAR_V of the nominal copy's and the reference copy's has left it by a millivolt."""
+    import make_model_decks as decks
+    copies = decks.pair_copies()
+    splits = {}
+    for name, value in re.findall(rf"^\s*split_(\w+?_\d+)\s*=\s*({NUMBER})(?=\s|$)", text, re.M):
+        if name in splits:
+            raise Failed(f"split_{name}: two values in the pair deck's log")
+        splits[name] = float(value)
+    times = range(len(decks.PAIR_TIMES_NS))
+    missing = [f"{n}_{j}" for n, *_ in copies for j in times if f"{n}_{j}" not in splits]
+    if missing:
+        raise Failed(f"the pair deck's log lacks split_{missing[0]} ({len(missing)} missing)")
+    usable = [j for j in times if abs(splits[f"y_pg_q_vt_{j}"] - splits[f"base_{j}"]) >= 1e-3
+              and max(abs(splits[f"{n}_{j}"] - splits[f"base_{j}"]) for n, *_ in copies) <= decks.PAIR_LINEAR_V]
+    if not usable:
+        raise Failed("no time in the pair deck at which every copy is within its linear range and the reference moved")
+    j = max(usable)
+    base, ref = splits[f"base_{j}"], splits[f"y_pg_q_vt_{j}"] - splits[f"base_{j}"]
+    ratio = {(role, device, move): (splits[f"{name}_{j}"] - base) / ref for name, role, device, move in copies[1:]}
+    unit = {"vt": 1.0, "lead": 1000 * decks.PAIR_STEP_V / decks.PAIR_LEAD_PS}
+    per = 1000 * decks.PAIR_STEP_V / math.log(decks.PAIR_STEP_M)
+    weights = {(device, move): ratio[("y", device, move)] * unit.get(move, per)
+               for device in decks.PAIR_DEVICES for move in decks.MOVES}
+    # the column is symmetric: the low cell's weights are the high cell's mirrored and negated
+    for device in decks.PAIR_DEVICES:
+        for move in decks.MOVES:
+            own, other = ratio[("y", device, move)], ratio[("x", mirror(device, "qb"), move)]
+            if abs(own + other) > 0.05 * max(abs(own), abs(other)) + 0.01:
+                raise Failed(f"pair deck: the high cell's {device} {move} ({own:.4g}) is not the low cell's mirror "
+                             f"({other:.4g}) negated")
+    # a weaker access device on the low cell's bl side helps the high cell; on the high cell's blb side, the low one
+    if not (ratio[("x", "pg_q", "vt")] > 0 and ratio[("y", "pg_qb", "vt")] < 0):
+        raise Failed(f"pair deck: access-device weights of the wrong sign ({ratio[('x', 'pg_q', 'vt')]:.3g}, "
+                     f"{ratio[('y', 'pg_qb', 'vt')]:.3g})")
+    return weights, ratio[("x", None, "lead")] * unit["lead"], decks.PAIR_TIMES_NS[j]
 
 
 def mirror(device, side):
@@ -257,12 +298,19 @@ def strengths(text, table, base, flip, read_slopes, flip_slopes, array=ARRAY):
             for key, x in drawn_devices(text, table, array).items()}
 
 
+# a sensitivity's drawn quantity: threshold shift (V), or the log of factuo, of w against the netlist's, of l
+# against the netlist's; 'beta' (ln of factuo w / l) for sensitivities to beta as one
+DRAWN_KEY = {"vt": "vt", "factuo": "ln_factuo", "w": "ln_w", "l": "ln_l", "beta": "beta"}
+
+
 def cell_strengths(x, base, flip, read_slopes, flip_slopes):
-    """(iq, iqb, fq, fqb) of one cell whose devices are drawn x ({device: {'vt': V, 'beta': ln beta}})."""
+    """(iq, iqb, fq, fqb) of one cell whose devices are drawn x ({device: {'vt': V, 'ln_factuo', 'ln_w', 'ln_l',
+    'beta'}}), through sensitivities keyed (device, 'vt' | 'factuo' | 'w' | 'l' | 'beta')."""
     reads, flips = [], []
     for side in ("q", "qb"):
-        reads.append(base * math.exp(sum(slope * x[mirror(d, side)][what] for (d, what), slope in read_slopes.items())))
-        flips.append(flip + sum(slope * x[mirror(d, side)][what] for (d, what), slope in flip_slopes.items()))
+        reads.append(base * math.exp(sum(slope * x[mirror(d, side)][DRAWN_KEY[what]]
+                                         for (d, what), slope in read_slopes.items())))
+        flips.append(flip + sum(slope * x[mirror(d, side)][DRAWN_KEY[what]] for (d, what), slope in flip_slopes.items()))
     return (*reads, *flips)
 
 
@@ -301,15 +349,28 @@ def ramp_figures(text, read=None):
     return found
 
 
-def write_params(path, ramp, cells, corner):
+def write_params(path, ramp, corner, weights=None, drawn=None, noise_mv=None):
+    """The model's parameter file: timing; the pair's weights ({(device, move): mV}) and every cell device's drawn
+    quantities ({(row, column): {device: {'vt': V, 'ln_factuo', 'ln_w', 'ln_l'}}}), or neither (timing alone)."""
+    import make_model_decks as decks
     lines = [f"# knotrow timed model parameters, written by benches/model_bench.py from the block decks at {corner}",
              f"vddv_ramp_ps {round(ramp['vddv_ramp_ns'] * 1000)}",
              f"sense_ps {round(ramp['sense_ns'] * 1000)}",
              f"out_rise_ps {round(ramp['out_rise_ns'] * 1000)}",
              f"out_fall_ps {round(ramp['out_fall_ns'] * 1000)}",
              f"vdd_mv {round(float(os.environ['SIGNOFF_VDD']) * 1000)}"]
-    for (r, c), (iq, iqb, fq, fqb) in sorted(cells.items()):
-        lines.append(f"cell {r} {c} {iq * 1000:.0f} {iqb * 1000:.0f} {fq * 1000:.1f} {fqb * 1000:.1f}")   # nA, mV
+    if (weights is None) != (drawn is None):
+        raise Failed("write_params: weights and drawn devices go together")
+    if noise_mv is not None:
+        lines.append(f"noise_mv {noise_mv:.4g}")
+    if weights is not None:
+        lines += [f"weight {device} {move} {weights[(device, move)]:.6g}" for device in decks.PAIR_DEVICES
+                  for move in decks.MOVES]
+        for (r, c), devices in sorted(drawn.items()):
+            for device in decks.PAIR_DEVICES:
+                x = devices[device]
+                lines.append(f"device {r} {c} {device} {x['vt'] * 1000:.4f} {x['ln_factuo']:.6f} {x['ln_w']:.6f} "
+                             f"{x['ln_l']:.6f}")
     lines.append("end")
     path.write_text("\n".join(lines) + "\n")
 
@@ -386,20 +447,21 @@ def main(argv):
                 print(f"model_bench: {error}", file=sys.stderr)
                 knotrow_measure.print_figures({"model_count_short": 1})
                 return 0
-            write_params(params, ramp, {}, corner)
+            write_params(params, ramp, corner)
         else:
             # the wake-up's ramp, sense and output delays and every cell device's drawn parameters come from the
             # transistor deck itself, which runs the same span the ramp deck would (design review D1)
             table = cell_devices(netlist.read_text(errors="replace"))
-            write_deck(HERE / "model_cell.sp", netlist, header, folder / "cell")
-            base, flip, read_slopes, flip_slopes = cell_figures(simulate(folder / "cell"))
+            weights, lead, pair_ns = pair_weights(run_block(HERE / "model_pair.sp", netlist, header, folder / "pair"))
             write_deck(HERE / "wakeup.sp", netlist, header, folder / "transistor", draw_prints(table))
             text = simulate(folder / "transistor")
             levels = knotrow_measure.Levels(knotrow_measure.read_levels(text))
             transistor = knotrow_measure.figures("wakeup", text)
             _, final, _, _ = knotrow_measure.answer(levels, SETS["wakeup"]["challenges"][0].name)
             ramp = ramp_figures(text, final)
-            write_params(params, ramp, strengths(text, table, base, flip, read_slopes, flip_slopes), corner)
+            write_params(params, ramp, corner, weights, drawn_devices(text, table))
+            # 64 more bits on a core of its own at the corner (benches/shorts.sp), the model on the same draw
+            shorts = shorts_agreement("shorts", netlist, header, folder / "shorts", table, weights)
         found, bits = model_figures(run_model(folder, params))
         figures = {"model_wake_ns": found["model_wake_ns"], "model_vddv_ramp_ns": ramp["vddv_ramp_ns"],
                    "model_sense_ns": ramp["sense_ns"], "model_out_ns": max(ramp["out_rise_ns"], ramp["out_fall_ns"]),
@@ -407,9 +469,14 @@ def main(argv):
                    "model_count_short": int(found["model_count_short"]),
                    "model_unpowered_ops": int(found["model_unpowered_ops"])}
         if argv[0] == "wakeup":
+            wake_agree = round(bits_agree(bits, final) * COLUMNS / 100)
             figures = {**transistor, **figures, "model_x_bits": int(found["model_x_bits"]),
                        "model_error_pct": abs(found["model_wake_ns"] - transistor["wake_ns"]) / transistor["wake_ns"] * 100,
-                       "model_bits_agree_pct": bits_agree(bits, final)}
+                       "model_wake_bits_agree_pct": bits_agree(bits, final),
+                       "model_shorts_agree_pct": 100 * shorts["agree"] / shorts["total"],
+                       "model_bits_compared": COLUMNS + shorts["total"],
+                       "model_bits_agree_pct": 100 * (wake_agree + shorts["agree"]) / (COLUMNS + shorts["total"]),
+                       "model_pair_lead_mv_per_ps": lead, "model_pair_read_ns": pair_ns}
         knotrow_measure.print_figures(figures)
     except (Failed, knotrow_measure.Garbled, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
@@ -420,22 +487,26 @@ def main(argv):
 SWEEP_TB = ROOT / "model" / "sweep_tb.sv"
 
 
-def hd(netlist, header, folder):
-    """The hd bench's transistors (benches/hd.sp, with each cell device's drawn parameters printed after the run) and
-    the model on the same draw: each instance's eight shorts as eight 2-row challenges from the background (the
-    model writes the rows as the background holds them), the final row against the transistors' cells."""
+def run_block(template, netlist, header, folder):
+    """A block deck written into folder and run; its log."""
+    write_deck(template, netlist, header, folder)
+    return simulate(folder)
+
+
+def shorts_agreement(bench, netlist, header, folder, table, weights):
+    """A statistics deck (benches/BENCH.sp: hd or shorts, each row pair shorted from the background, the cell devices'
+    drawn parameters printed after the run) and the model on each instance's draw with the pair's weights: each
+    short a 2-row challenge from the background (the model writes the rows as the background holds them), its final
+    row against the transistors' cells. {'agree', 'total', 'words' (each instance's bits), 'log'}."""
     import statistics_measure
     from statistics_plan import PLANS
-    instances, (condition,) = PLANS["hd"]
-    table = cell_devices(netlist.read_text(errors="replace"))
+    instances, (condition,) = PLANS[bench]
     arrays = [f"xi{i}.xarr" for i in range(instances)]
-    write_deck(HERE / "hd.sp", netlist, header, folder / "transistor",
+    write_deck(HERE / f"{bench}.sp", netlist, header, folder / "transistor",
                [line for array in arrays for line in draw_prints(table, array)])
     text = simulate(folder / "transistor")
     log = statistics_measure.Log(text)
-    figures = statistics_measure.hd_figures(log)
-    write_deck(HERE / "model_cell.sp", netlist, header, folder / "cell")
-    base, flip, read_slopes, flip_slopes = cell_figures(simulate(folder / "cell"))
+    statistics_measure.check_conditions(log, [condition])
     listing = folder / "challenges.txt"
     listing.write_text("".join(f"{condition.background} {len(ch)} {sum(r << (4 * k) for k, r in enumerate(ch)):05x}\n"
                                for ch in condition.challenges))
@@ -445,9 +516,9 @@ def hd(netlist, header, folder):
         answers, _, _, _ = statistics_measure.run_condition(log, condition, i, "")
         words.append("".join(str(b) for challenge in condition.challenges for b in answers[challenge]))
         params = folder / f"params_i{i}.txt"
-        cells = strengths(text, table, base, flip, read_slopes, flip_slopes, array)
-        write_params(params, {"vddv_ramp_ns": 1.0, "sense_ns": 0.5, "out_rise_ns": 0.1, "out_fall_ns": 0.1}, cells,
-                     f"{os.environ.get('SIGNOFF_CORNER', '?')} (strengths; the core's timing does not enter)")
+        write_params(params, {"vddv_ramp_ns": 1.0, "sense_ns": 0.5, "out_rise_ns": 0.1, "out_fall_ns": 0.1},
+                     f"{os.environ.get('SIGNOFF_CORNER', '?')} (the pair's weights and this draw; the core's timing "
+                     "does not enter)", weights, drawn_devices(text, table, array))
         out = run_model(folder, params, SWEEP_TB, [f"+challenges={listing}"])
         responses = re.findall(r"^response (\d+) ([0-9a-fx]{4})$", out, re.M)
         if len(responses) != len(condition.challenges):
@@ -456,9 +527,21 @@ def hd(netlist, header, folder):
             bits = format(int(value, 16), "016b") if "x" not in value else "x" * 16
             agree += sum(m == str(t) for m, t in zip(reversed(bits), answers[challenge]))
             total += COLUMNS
-    figures["model_agree_pct"] = 100 * agree / total
+    return {"agree": agree, "total": total, "words": words, "log": log}
+
+
+def hd(netlist, header, folder):
+    """The hd bench's transistors (benches/hd.sp) and the model on the same draw (shorts_agreement), with the pair's
+    weights from benches/model_pair.sp at the corner."""
+    import statistics_measure
+    table = cell_devices(netlist.read_text(errors="replace"))
+    weights, lead, pair_ns = pair_weights(run_block(HERE / "model_pair.sp", netlist, header, folder / "pair"))
+    found = shorts_agreement("hd", netlist, header, folder, table, weights)
+    figures = statistics_measure.hd_figures(found["log"])
+    figures["model_agree_pct"] = 100 * found["agree"] / found["total"]
+    figures["model_pair_lead_mv_per_ps"] = lead
     # each instance's 128 bits, bit 16 k + c column c of the k-th short, for the bias over all runs (scripts/bit_bias.py)
-    (folder / "response_bits.txt").write_text("".join(word + "\n" for word in words))
+    (folder / "response_bits.txt").write_text("".join(word + "\n" for word in found["words"]))
     return figures
 
 

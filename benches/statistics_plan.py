@@ -90,4 +90,7 @@ PLANS = {
                           Condition("other", [reverse(LENGTH_4), reverse(LENGTH_5)])]),
 }
 PLANS["ber_window"] = PLANS["ber"]
+# shorts: the wakeup bench's own core, at every corner and sample, four of hd's pairs on one core: the timed model's
+# bits against these (row model_bits_agree), 64 more bits a sample beside the wake-up challenge's 16
+PLANS["shorts"] = (1, [Condition("shorts", HD_PAIRS[:4])])
 WINDOWS = {"ber_window": WINDOWS_TO_PULSE_END_NS}   # every other bench: STEP_WINDOWS_NS

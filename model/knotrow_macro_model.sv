@@ -8,9 +8,9 @@
 //             count shorter than the ramp is an error with its margin, and the writes that follow meet a half-powered
 //             array (their cells become X), as on silicon; count_short counts such wake-ups;
 //   write     a wordline pulse with wen high writes wd ^ c[0] into column c of each selected row;
-//   short     a pulse on two rows without wen: in each column where the two cells differ, each cell's low side
-//             draws its bitline down and drags the other cell's high node; the cell whose high node reaches its
-//             flip level first loses, and both keep the winner's value (function fight below);
+//   short     a pulse on two rows without wen: in each column where the two cells differ, both keep the value that
+//             the pair's balance gives (function fight below): each cell's drawn devices weighed by the pair's
+//             sensitivities at the corner (benches/model_pair.sp), a common offset and, when given, noise;
 //   read      saen rising on a one-row pulse gives sa_out = the row's cells sense_ps later (the core's sense
 //             timer, the sense amplifiers, their latches);
 //   outputs   response, valid and ready follow the controller's registers out_rise_ps or out_fall_ps later.
@@ -18,12 +18,13 @@
 // rises, when an address or control into the array is unknown at a pulse, and when poison rises (knotrow_macro:
 // an unknown input or supply was taken in).
 // Parameters: the file named by the module parameter PARAMS, or by the plusarg +params=FILE, which overrides it
-// for every instance (the benches' route). Lines 'vddv_ramp_ps N', 'sense_ps N', 'out_rise_ps N',
-// 'out_fall_ps N', 'vdd_mv N', 256 lines 'cell ROW COLUMN IQ_NA IQB_NA FQ_MV FQB_MV' (or 'draw SEED', the cells
-// drawn as below, or neither, for timing alone: the shorts' fighting columns are then X), and 'end'; benches/model_bench.py writes them from the block runs at a
-// corner and mismatch sample. With neither, the model takes the typical corner's timing (the CI run of 6c93875,
-// wakeup bench at tt) and draws every cell's strengths from SEED (0: a seed from the instance's path, so two
-// instances differ) with the spread of the typical corner's cells.
+// for every instance (the benches' route). Lines 'vddv_ramp_ps N', 'sense_ps N', 'out_rise_ps N', 'out_fall_ps N',
+// 'vdd_mv N'; 24 lines 'weight DEVICE MOVE VALUE' and 1,536 lines 'device ROW COLUMN DEVICE VT_MV LN_FACTUO LN_W
+// LN_L' (or 'draw SEED': the devices drawn as below, with the typical weights unless weight lines are given; or
+// neither, for timing alone: the shorts' fighting columns are then X); optional 'offset_mv V', 'noise_mv SIGMA'
+// and 'noise_seed N'; and 'end'. benches/model_bench.py writes them from the block runs at a corner and mismatch
+// sample. With neither file nor plusarg, the model takes the typical corner's timing and weights and draws every
+// cell device from SEED (0: a seed from the instance's path, so two instances differ) with the kit's spreads.
 `timescale 1ps/1ps
 
 module knotrow_macro_model #(
@@ -49,17 +50,51 @@ module knotrow_macro_model #(
   // ---- parameters of one corner and sample
   int vddv_ramp_ps = -1, sense_ps = -1, out_rise_ps = -1, out_fall_ps = -1;
   int vdd_mv = -1;
-  real iq [16][16];   // nA: read current of side q (q = 0, drawn from bl) and side qb (q = 1, from blb)
-  real iqb [16][16];
-  real fq [16][16];   // mV: the bl level at which the cell flips with q = 1, and the blb level with q = 0
-  real fqb [16][16];
-  bit strengths_given;   // without cell lines (a timing-only file) every fighting column of a short is X
+  // The fight (benches/model_pair.sp): a shorted pair's balance, in mV of the high cell's bl-side access threshold,
+  //   margin = S1[y] - S0[x] + offset_mv + noise,   q ends 1 (the high cell y wins) when margin > 0,
+  // S1 a cell's strength holding 1, S0 holding 0: the sum over its six devices d and four drawn quantities m of
+  // weight[d][m] x[d][m], with x read from the cell's high side (as drawn for S1, mirrored for S0: the column is
+  // symmetric, so the low cell's weights are the high cell's mirrored and negated). Quantities m: threshold shift
+  // (mV), ln factuo, ln of w and of l against the drawn size; devices d: pg_q, pd_q, pu_q, pg_qb, pd_qb, pu_qb.
+  localparam int NDEV = 6, NMOVE = 4;
+  real weight [NDEV][NMOVE];        // mV per mV of threshold, or per unit of ln
+  real x [16][16][NDEV][NMOVE];     // each cell device's drawn quantities
+  real s1 [16][16], s0 [16][16];    // mV
+  real offset_mv = 0.0, noise_mv = 0.0;
+  int noise_seed = 1;
+  bit strengths_given;   // without device lines or a draw (a timing-only file) every fighting column of a short is X
   int count_short = 0;   // wake-ups whose count ended before vddv was up
   int unpowered_ops = 0; // writes, shorts and reads that met vddv down
 
-  // the typical corner (wakeup bench at tt, sample 1, CI run of 6c93875): timing, and the cells' means and spreads
+  function automatic int device_index(string name);   // (an if chain: Icarus 13 misreads a case on strings)
+    if (name == "pg_q") return 0;
+    if (name == "pd_q") return 1;
+    if (name == "pu_q") return 2;
+    if (name == "pg_qb") return 3;
+    if (name == "pd_qb") return 4;
+    if (name == "pu_qb") return 5;
+    return -1;
+  endfunction
+  function automatic int move_index(string name);
+    if (name == "vt") return 0;
+    if (name == "factuo") return 1;
+    if (name == "w") return 2;
+    if (name == "l") return 3;
+    return -1;
+  endfunction
+
   localparam int TT_VDDV_RAMP_PS = 5144, TT_SENSE_PS = 1088, TT_OUT_PS = 244, TT_VDD_MV = 1200;
-  localparam real TT_IQ_NA = 52500.0, TT_IQ_LN_SIGMA = 0.055, TT_F_MV = 480.0, TT_F_SIGMA_MV = 22.0;
+  task automatic typical_weights();   // pg_q, pd_q, pu_q, pg_qb, pd_qb, pu_qb; vt, factuo, w, l
+    real w [24];
+    w = '{1.0, -126.88, 275.52, 23.11,     0.010, 35.42, 27.15, -1.364,    -0.430, 189.61, 62.71, -120.82,
+          -1.751, 624.25, -396.66, -418.03, -1.243, 593.76, 524.33, 6.82,    0.045, 14.01, 25.76, 19.60};
+    for (int d = 0; d < NDEV; d++) for (int m = 0; m < NMOVE; m++) weight[d][m] = w[NMOVE * d + m];
+  endtask
+  function automatic real sigma(int kind, int m);  // kind 0 pg, 1 pd, 2 pu
+    real t [12];
+    t = '{27.9, 0.0359, 0.0267, 0.0155,   19.8, 0.0255, 0.0133, 0.0155,   11.1, 0.0165, 0.0267, 0.0075};
+    return t[NMOVE * kind + m];
+  endfunction
 
   function automatic int path_seed(string path);  // a 31-bit hash of the instance's path
     int h = 17;
@@ -67,25 +102,31 @@ module knotrow_macro_model #(
     return (h == 0) ? 1 : h;
   endfunction
 
-  // every cell's strengths drawn from seed with the typical corner's means and spreads
-  task automatic draw_cells(int seed);
+  task automatic draw_cells(int seed);  // every cell device's drawn quantities, with the kit's spreads
+    for (int r = 0; r < 16; r++) for (int c = 0; c < 16; c++) for (int d = 0; d < NDEV; d++) for (int m = 0; m < NMOVE; m++)
+      x[r][c][d][m] = sigma(d % 3, m) * $dist_normal(seed, 0, 1000000) / 1000000.0;
+  endtask
+
+  task automatic cell_strengths();
     for (int r = 0; r < 16; r++) for (int c = 0; c < 16; c++) begin
-      iq[r][c] = TT_IQ_NA * $exp(TT_IQ_LN_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0);
-      iqb[r][c] = TT_IQ_NA * $exp(TT_IQ_LN_SIGMA * $dist_normal(seed, 0, 1000) / 1000.0);
-      fq[r][c] = TT_F_MV + TT_F_SIGMA_MV * $dist_normal(seed, 0, 1000) / 1000.0;
-      fqb[r][c] = TT_F_MV + TT_F_SIGMA_MV * $dist_normal(seed, 0, 1000) / 1000.0;
+      s1[r][c] = 0.0;
+      s0[r][c] = 0.0;
+      for (int d = 0; d < NDEV; d++) for (int m = 0; m < NMOVE; m++) begin
+        s1[r][c] += weight[d][m] * x[r][c][d][m];
+        s0[r][c] += weight[d][m] * x[r][c][(d + 3) % NDEV][m];
+      end
     end
   endtask
 
   initial begin : load
-    string file, key;
-    int fd, r, c, n, cells, seed;
-    real a, b, f, g;
+    string file, key, dev, mv;
+    int fd, r, c, n, d, m, devices, weights, seed;
+    real a, b, f, g, v;
     bit done;
-    cells = 0;
+    devices = 0;
+    weights = 0;
     done = 0;
     seed = 0;
-    for (r = 0; r < 16; r++) for (c = 0; c < 16; c++) begin iq[r][c] = -1; iqb[r][c] = -1; fq[r][c] = -1; fqb[r][c] = -1; end
     file = PARAMS;
     void'($value$plusargs("params=%s", file));
     if (file == "") begin
@@ -95,25 +136,38 @@ module knotrow_macro_model #(
       out_rise_ps = TT_OUT_PS;
       out_fall_ps = TT_OUT_PS;
       vdd_mv = TT_VDD_MV;
+      typical_weights();
       draw_cells(seed);
+      noise_seed = seed;
       strengths_given = 1;
-      $display("knotrow_macro %m: no parameter file; typical timing and cells drawn from seed %0d", seed);
+      $display("knotrow_macro %m: no parameter file; typical timing and weights, cells drawn from seed %0d", seed);
     end else begin
       fd = $fopen(file, "r");
       if (fd == 0) $fatal(1, "knotrow_macro_model: cannot open %s", file);
+      for (d = 0; d < NDEV; d++) for (m = 0; m < NMOVE; m++) weight[d][m] = 0.0;
       while (!done && $fscanf(fd, "%s", key) == 1) begin
         if (key == "#") begin
           void'($fgets(key, fd));  // a comment to the end of its line
         end else if (key == "end") done = 1;
-        else if (key == "cell") begin
-          if ($fscanf(fd, "%d %d %f %f %f %f", r, c, a, b, f, g) != 6 || r < 0 || r > 15 || c < 0 || c > 15
-              || a <= 0 || b <= 0 || f <= 0 || g <= 0)
-            $fatal(1, "knotrow_macro_model: bad cell line in %s", file);
-          iq[r][c] = a;
-          iqb[r][c] = b;
-          fq[r][c] = f;
-          fqb[r][c] = g;
-          cells++;
+        else if (key == "device") begin
+          if ($fscanf(fd, "%d %d %s %f %f %f %f", r, c, dev, a, b, f, g) != 7 || r < 0 || r > 15 || c < 0 || c > 15
+              || device_index(dev) < 0)
+            $fatal(1, "knotrow_macro_model: bad device line in %s", file);
+          d = device_index(dev);
+          x[r][c][d][0] = a;
+          x[r][c][d][1] = b;
+          x[r][c][d][2] = f;
+          x[r][c][d][3] = g;
+          devices++;
+        end else if (key == "weight") begin
+          if ($fscanf(fd, "%s %s %f", dev, mv, v) != 3 || device_index(dev) < 0 || move_index(mv) < 0)
+            $fatal(1, "knotrow_macro_model: bad weight line in %s", file);
+          weight[device_index(dev)][move_index(mv)] = v;
+          weights++;
+        end else if (key == "offset_mv" || key == "noise_mv") begin
+          if ($fscanf(fd, "%f", v) != 1 || (key == "noise_mv" && v < 0))
+            $fatal(1, "knotrow_macro_model: bad value of %s in %s", key, file);
+          if (key == "offset_mv") offset_mv = v; else noise_mv = v;
         end else begin
           if ($fscanf(fd, "%d", n) != 1 || n <= 0) $fatal(1, "knotrow_macro_model: bad value of %s in %s", key, file);
           if (key == "vddv_ramp_ps") vddv_ramp_ps = n;
@@ -121,7 +175,8 @@ module knotrow_macro_model #(
           else if (key == "out_rise_ps") out_rise_ps = n;
           else if (key == "out_fall_ps") out_fall_ps = n;
           else if (key == "vdd_mv") vdd_mv = n;
-          else if (key == "draw") seed = n;   // the cells drawn from this seed, as with no file
+          else if (key == "draw") seed = n;         // the cells drawn from this seed, as with no file
+          else if (key == "noise_seed") noise_seed = n;
           else $fatal(1, "knotrow_macro_model: unknown parameter %s in %s", key, file);
         end
       end
@@ -129,13 +184,16 @@ module knotrow_macro_model #(
       if (!done) $fatal(1, "knotrow_macro_model: %s ends before its 'end' line", file);
       if (vddv_ramp_ps < 0 || sense_ps < 0 || out_rise_ps < 0 || out_fall_ps < 0 || vdd_mv < 0)
         $fatal(1, "knotrow_macro_model: a timing parameter is missing from %s", file);
-      if (seed != 0 && cells > 0) $fatal(1, "knotrow_macro_model: %s has both cell lines and a draw", file);
+      if (seed != 0 && devices > 0) $fatal(1, "knotrow_macro_model: %s has both device lines and a draw", file);
+      if (devices > 0 && devices != 16 * 16 * NDEV)
+        $fatal(1, "knotrow_macro_model: %0d device lines in %s, %0d needed", devices, file, 16 * 16 * NDEV);
+      if ((devices > 0 || seed != 0) && weights == 0) typical_weights();   // a draw alone takes the typical weights
+      else if ((devices > 0 || seed != 0) && weights != NDEV * NMOVE)
+        $fatal(1, "knotrow_macro_model: %0d weight lines in %s, %0d needed", weights, file, NDEV * NMOVE);
       if (seed != 0) draw_cells(seed);
-      strengths_given = cells > 0 || seed != 0;
-      if (cells > 0)
-        for (r = 0; r < 16; r++) for (c = 0; c < 16; c++)
-          if (iq[r][c] < 0) $fatal(1, "knotrow_macro_model: no strength for cell (%0d, %0d) in %s", r, c, file);
+      strengths_given = devices > 0 || seed != 0;
     end
+    if (strengths_given) cell_strengths();
   end
 
   // ---- the controller, on the macro's clock: nothing holds it (the silicon's count ends on time)
@@ -190,23 +248,23 @@ module knotrow_macro_model #(
   always @(negedge vdd_ok) lose_array();
   always @(posedge poison) lose_array();
 
-  // short: the value both cells of column c keep. Cell x holds q = 0 and y q = 1: x's side q draws bl down and
-  // drags y's high node q, which flips when bl reaches fq[y]; y's side qb draws blb down and drags x's high node qb,
-  // which flips when blb reaches fqb[x]. The first to flip loses: q ends 0 when y flips first,
-  //   (vdd - fq[y]) / iq[x]  <  (vdd - fqb[x]) / iqb[y].
+  // short: the value both cells of column c keep, from the balance of the pair (above): the cell holding 1 is y,
+  // the one holding 0 is x; each fight draws its own noise (noise_mv, from the pair's .noise: an estimate)
+  real last_margin_mv;
   function automatic logic fight(int a, int b, int c);
-    int x, y;
-    real t_y, t_x;
+    int xr, yr;
+    real margin;
     logic qa = mem[a][c], qb = mem[b][c];
     if (qa === 1'bx || qb === 1'bx) return 1'bx;
     if (qa == qb) return qa;
     if (!strengths_given) return 1'bx;
-    x = qa ? b : a;
-    y = qa ? a : b;
-    t_y = (vdd_mv - fq[y][c]) / iq[x][c];
-    t_x = (vdd_mv - fqb[x][c]) / iqb[y][c];
-    if (t_y == t_x) return 1'bx;
-    return (t_y < t_x) ? 1'b0 : 1'b1;
+    yr = qa ? a : b;
+    xr = qa ? b : a;
+    margin = s1[yr][c] - s0[xr][c] + offset_mv;
+    if (noise_mv > 0) margin += noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1000000.0;
+    last_margin_mv = margin;
+    if (margin == 0.0) return 1'bx;
+    return (margin > 0) ? 1'b1 : 1'b0;
   endfunction
 
   // an X or Z bit anywhere in v (Icarus 13's $isunknown misreads a concatenation)

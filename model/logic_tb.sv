@@ -64,16 +64,17 @@ module logic_tb;
     return rows[4 * k +: 4];
   endfunction
 
-  // the model's rule, on the bench's own copy: x holds q = 0, y q = 1; q ends 0 when y's high node flips first
+  // the model's rule, on the bench's own copy: y holds q = 1, x q = 0; q ends 1 when the balance favours y
   function automatic logic fight(logic qa, logic qb, int a, int b, int c);
-    int x, y;
-    real t_y, t_x;
+    int xr, yr;
+    real margin;
     if (qa == qb) return qa;
-    x = qa ? b : a;
-    y = qa ? a : b;
-    t_y = (dut.u_model.vdd_mv - dut.u_model.fq[y][c]) / dut.u_model.iq[x][c];
-    t_x = (dut.u_model.vdd_mv - dut.u_model.fqb[x][c]) / dut.u_model.iqb[y][c];
-    return (t_y < t_x) ? 1'b0 : 1'b1;
+    yr = qa ? a : b;
+    xr = qa ? b : a;
+    margin = dut.u_model.offset_mv;
+    for (int d = 0; d < 6; d++) for (int m = 0; m < 4; m++)
+      margin += dut.u_model.weight[d][m] * (dut.u_model.x[yr][c][d][m] - dut.u_model.x[xr][c][(d + 3) % 6][m]);
+    return (margin > 0) ? 1'b1 : 1'b0;
   endfunction
 
   function automatic logic [15:0] expected_response(logic bg, int len, logic [19:0] rows);

@@ -1,21 +1,20 @@
 #!/usr/bin/env bash
 # The self-checking logic bench around the macro's timed model (model/logic_tb.sv) in Icarus; prints failures for
-# signoff. The model's strengths here are pseudo-random from a fixed seed: the logic is under test, not a corner.
+# signoff. The model's cells here are drawn from a fixed seed: the logic is under test, not a corner.
 # Paths are taken from the working directory (the project's root, or a copy of it).
 set -euo pipefail
 out=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$out"
-python3 - "$out/logic_params.txt" <<'PY'
-import random, sys
-draw = random.Random(7)
-lines = ["# the logic bench's model parameters (scripts/logic_bench.sh): pseudo-random strengths, fixed seed",
-         "vddv_ramp_ps 7600", "sense_ps 650", "out_rise_ps 250", "out_fall_ps 245", "vdd_mv 1200"]
-for r in range(16):
-    for c in range(16):
-        lines.append(f"cell {r} {c} {draw.gauss(50000, 3000):.0f} {draw.gauss(50000, 3000):.0f} "
-                     f"{draw.gauss(490, 15):.1f} {draw.gauss(490, 15):.1f}")
-open(sys.argv[1], "w").write("\n".join(lines + ["end"]) + "\n")
-PY
+cat > "$out/logic_params.txt" <<'END'
+# the logic bench's model parameters (scripts/logic_bench.sh): cells drawn from a fixed seed, the typical weights
+vddv_ramp_ps 7600
+sense_ps 650
+out_rise_ps 250
+out_fall_ps 245
+vdd_mv 1200
+draw 7
+end
+END
 iverilog -g2012 -o "$out/logic_tb.vvp" model/logic_tb.sv model/knotrow_macro.sv model/knotrow_macro_model.sv \
   rtl/knotrow_ctrl.sv rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv
 status=0

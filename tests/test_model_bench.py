@@ -2,6 +2,7 @@
 (model/knotrow_macro_model.sv on model/wakeup_tb.sv), on logs and parameter files with known answers."""
 
 import math
+import re
 import os
 import shutil
 import subprocess
@@ -97,8 +98,8 @@ class Ramp(unittest.TestCase):
 def cell_log(base=53.8e-6, flip_at=0.59, pg_vt=0.975, pd_vt=0.99, pg_beta=1.08, pd_beta=1.06, flip_pg=0.012,
              flip_pu=-0.004):
     """A cell deck's log: read currents scaled by the given ratios, flip sweeps moved by the given amounts."""
-    ratios = {"base": 1.0, "pg_q_vt": pg_vt, "pg_q_beta": pg_beta, "pd_q_vt": pd_vt, "pd_q_beta": pd_beta}
-    lines = [f"i(vbl_read_{name}) = {base * ratio}" for name, ratio in ratios.items()]
+    ratios = {"base": 1.0, "pg_q_vt": pg_vt, "pg_q_factuo": pg_beta, "pd_q_vt": pd_vt, "pd_q_factuo": pd_beta}
+    lines = [f"i(vbl_read_{name}) = {base * ratios.get(name, 1.0)}" for name, *_ in decks.copies(decks.READ_DEVICES)]
     moves = {"pg_q_vt": flip_pg, "pu_q_vt": flip_pu}
     for name, *_ in decks.copies(decks.FLIP_DEVICES):
         lines.append(f"flip_{name} = {flip_at + moves.get(name, 0.0)}")
@@ -114,7 +115,8 @@ class Cell(unittest.TestCase):
         self.assertAlmostEqual(base, 53.8, places=6)
         self.assertAlmostEqual(flip, 1.2 * (1 - 0.59), places=9)
         self.assertAlmostEqual(read[("pg_q", "vt")], math.log(0.975) / decks.STEP_V, places=9)
-        self.assertAlmostEqual(read[("pd_q", "beta")], math.log(1.06) / math.log(decks.STEP_M), places=9)
+        self.assertAlmostEqual(read[("pd_q", "factuo")], math.log(1.06) / math.log(decks.STEP_M), places=9)
+        self.assertAlmostEqual(read[("pd_q", "w")], 0.0, places=12)
         # the sweep moved up by 0.012 of the supply: bl 14.4 mV lower at the flip
         self.assertAlmostEqual(flips[("pg_q", "vt")], -1.2 * 0.012 / decks.STEP_V, places=9)
         self.assertAlmostEqual(flips[("pu_q", "vt")], 1.2 * 0.004 / decks.STEP_V, places=9)
@@ -202,11 +204,64 @@ class ModelFigures(unittest.TestCase):
                 mb.model_figures(out)
 
 
-def params(ramp_ps=7600, cells=None):
+def params(ramp_ps=7600, devices=None, weights=None):
+    """A model parameter file: devices {(row, column, device): threshold shift in mV} (every other quantity 0; all
+    cells listed when given), weights {(device, move): mV} (the rest 0)."""
     lines = [f"vddv_ramp_ps {ramp_ps}", "sense_ps 650", "out_rise_ps 120", "out_fall_ps 110", "vdd_mv 1200"]
-    for (r, c), values in (cells or {}).items():
-        lines.append(f"cell {r} {c} " + " ".join(str(v) for v in values))
+    if devices is not None:
+        for device in decks.PAIR_DEVICES:
+            for move in decks.MOVES:
+                lines.append(f"weight {device} {move} {(weights or {}).get((device, move), 0.0)}")
+        for r in range(16):
+            for c in range(16):
+                for device in decks.PAIR_DEVICES:
+                    lines.append(f"device {r} {c} {device} {devices.get((r, c, device), 0.0)} 0 0 0")
     return "\n".join(lines + ["end"]) + "\n"
+
+
+def pair_log(weights=None, lead=3.0, base=0.0, scale=1.0, drop=None):
+    """A pair deck's log whose splits make the high cell's weights the given ones ({(device, move): per step}, the
+    rest 0.1), the low cell's their mirror negated, the reference copy's split 7 mV a step at every time but the last
+    (which saturates at 0.3 V), scaled by scale; the high cell's pg_qb threshold -1.75 unless given."""
+    weights = {("pg_qb", "vt"): -1.75, **(weights or {})}   # the high cell's blb-side access device, as at tt
+    lines = []
+    times = len(decks.PAIR_TIMES_NS)
+    for name, role, device, move in decks.pair_copies():
+        if name == "base":
+            ratio = 0.0
+        elif move == "lead":
+            ratio = lead
+        elif role == "y":
+            ratio = 1.0 if (device, move) == ("pg_q", "vt") else weights.get((device, move), 0.1)
+        else:
+            mirrored = mb.mirror(device, "qb")
+            ratio = -(1.0 if (mirrored, move) == ("pg_q", "vt") else weights.get((mirrored, move), 0.1))
+        for j in range(times):
+            step = 0.007 * scale if j < times - 1 else 0.3
+            if name == drop and j == 0:
+                continue
+            lines.append(f"split_{name}_{j} = {base + ratio * step}")
+    return "\n".join(lines) + "\n"
+
+
+class Pair(unittest.TestCase):
+    def test_known_weights(self):
+        weights, lead, at = mb.pair_weights(pair_log({("pd_qb", "vt"): -1.25, ("pg_qb", "factuo"): 2.0}, lead=3.0))
+        per = 1000 * decks.PAIR_STEP_V / math.log(decks.PAIR_STEP_M)
+        self.assertAlmostEqual(weights[("pg_q", "vt")], 1.0, places=9)
+        self.assertAlmostEqual(weights[("pd_qb", "vt")], -1.25, places=9)
+        self.assertAlmostEqual(weights[("pg_qb", "factuo")], 2.0 * per, places=6)
+        self.assertAlmostEqual(lead, 3.0 * 1000 * decks.PAIR_STEP_V / decks.PAIR_LEAD_PS, places=9)
+        # the last time saturates: the one before it is taken
+        self.assertEqual(at, decks.PAIR_TIMES_NS[-2])
+
+    def test_broken_mirror_or_sign_fails(self):
+        text = pair_log()
+        # the low cell's pd_qb moved like the high cell's pd_q, not against it, at every time
+        broken = re.sub(r"^(split_x_pd_qb_vt_\d+) = (\S+)", lambda m: f"{m[1]} = {-float(m[2])}", text, flags=re.M)
+        for bad in (broken, pair_log({("pg_qb", "vt"): 1.0}), pair_log(drop="x_pu_q_l"), "", pair_log(scale=1e-4)):
+            with self.assertRaises(mb.Failed):
+                mb.pair_weights(bad)
 
 
 @unittest.skipUnless(shutil.which("iverilog"), "iverilog is needed")
@@ -223,42 +278,37 @@ class Model(unittest.TestCase):
             except mb.Failed as error:
                 raise AssertionError(str(error)) from None
 
-    def cells(self, winner_rows):
-        """Strengths that make the cell of row winner_rows[c] take column c: its low side draws twice the current."""
-        cells = {}
-        for r in range(16):
-            for c in range(16):
-                cells[(r, c)] = [50000, 50000, 490.0, 490.0]
+    WEIGHTS = {("pg_q", "vt"): 1.0}   # the balance: the high cell's pg_q threshold less the low cell's pg_qb
+
+    def winners(self, winner_rows):
+        """Devices that make the cell of row winner_rows[c] take column c: its weighted threshold 10 mV up."""
+        devices = {}
         for c, row in enumerate(winner_rows):
             q = (row + c) % 2  # background 0
-            cells[(row, c)][0 if q == 0 else 1] = 100000
-        return cells
+            devices[(row, c, "pg_q" if q else "pg_qb")] = 10.0   # its high side's access device weaker
+        return devices
 
     def test_fight_known_answer(self):
         winners = [3, 8, 8, 3, 3, 3, 8, 8, 3, 8, 3, 8, 8, 8, 3, 3]
-        found, bits = self.run_model(params(cells=self.cells(winners)))
+        found, bits = self.run_model(params(devices=self.winners(winners), weights=self.WEIGHTS))
         want = "".join(str((row + c) % 2) for c, row in enumerate(winners))  # the winner's q, bit 0 first
         self.assertEqual(bits, want[::-1])
         self.assertEqual(found["model_x_bits"], 0)
 
-    def test_flip_level_decides(self):
-        """Equal currents: the cell whose high node flips at the higher level (less far to fall) loses."""
-        cells = self.cells([])
-        for c in range(16):
-            loser = 3 if c % 2 else 8
-            q_high = (loser + c) % 2 == 1
-            cells[(loser, c)][2 if q_high else 3] = 560.0
-        found, bits = self.run_model(params(cells=cells))
-        want = "".join(str((8 if c % 2 else 3) + c & 1) for c in range(16))
-        self.assertEqual(bits, want[::-1])
+    def test_weight_sign_decides(self):
+        """The same draw with the weight negated: every fighting column's bit flips."""
+        devices = self.winners([3] * 16)
+        _, plus = self.run_model(params(devices=devices, weights=self.WEIGHTS))
+        _, minus = self.run_model(params(devices=devices, weights={("pg_q", "vt"): -1.0}))
+        self.assertEqual(plus, "".join("1" if b == "0" else "0" for b in minus))
 
     def test_ramp_past_the_count(self):
         """A ramp of 40 ns against 7.6 ns: the count ends 15 ns after sleep falls whatever the ramp, so valid comes
         at the same time, the count is flagged short with a negative margin, and the first write (27.5 ns after
         sleep falls) meets a half-powered array: every response bit x, though every cell has its strengths."""
-        cells = self.cells([3] * 16)
-        short, good = self.run_model(params(ramp_ps=7600, cells=cells))
-        found, bits = self.run_model(params(ramp_ps=40000, cells=cells))
+        devices = self.winners([3] * 16)
+        short, good = self.run_model(params(ramp_ps=7600, devices=devices, weights=self.WEIGHTS))
+        found, bits = self.run_model(params(ramp_ps=40000, devices=devices, weights=self.WEIGHTS))
         self.assertEqual(short["model_count_short"], 0)
         self.assertEqual(short["model_unpowered_ops"], 0)
         self.assertNotIn("x", good)
@@ -270,8 +320,10 @@ class Model(unittest.TestCase):
         self.assertEqual(bits, "x" * 16)
 
     def test_bad_files_fail(self):
+        full = params(devices={}, weights=self.WEIGHTS)
         for text in (params().replace("end\n", ""), params().replace("sense_ps 650\n", ""),
-                     params(cells={(0, 0): [1, 2, 3, 4]}), params().replace("vdd_mv", "vdd_volts")):
+                     full.replace("device 0 0 pg_q 0.0 0 0 0\n", ""), full.replace("weight pu_qb l", "weight pu_qb len"),
+                     full.replace("device 5 5 pd_q", "device 5 5 pd_x"), params().replace("vdd_mv", "vdd_volts")):
             with self.assertRaises(AssertionError, msg=text[:40]):
                 self.run_model(text)
 
