@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers clean
 
 all: ctrl osdi layout
 
@@ -107,6 +107,13 @@ plots:
 # corners: prints the slacks and route violations; ORFS's work, results and reports stay in build/flow.
 flow:
 	env -u SIGNOFF_DIR bash scripts/flow.sh
+
+# The macro's Liberty view at the slow and fast corners (build/liberty/knotrow_macro_{slow,fast}.lib, not committed), from
+# the routed controller of build/flow (the flow runs first when that is missing or older than its inputs), timed as the
+# flow's corner timing times it; prints the datasheet's timing figures. Measured: 5 s wall, 0.08 core-minutes, with the
+# routed block in place; 2.0 minutes wall and 2.7 core-minutes more when the flow has to run (flow.sh on 2 threads).
+liberty:
+	bash scripts/liberty.sh
 
 # The timed model's later uses (recorded in doc/model_sweeps.md, failures too): sequence-length sweeps, counts of
 # challenges and responses, the share of bits a simple rule predicts, on the parameters that a sign-off run's

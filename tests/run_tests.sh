@@ -33,6 +33,23 @@ run unit_measure_ngspice python3 -m unittest -v tests.test_measure_ngspice
 run unit_model_bench python3 -m unittest -v tests.test_model_bench
 run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
 run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
+run unit_liberty_view python3 -m unittest -v tests.test_liberty_view
+
+# the Liberty view (make liberty: the flow first when build/flow has no current routed block), read back by OpenSTA;
+# a missing, a garbled and five broken views (tests/liberty_cases.py) must each fail the read-back
+run liberty_build bash scripts/liberty.sh
+lib=build/liberty
+run liberty_readback bash scripts/check_liberty.sh $lib/knotrow_macro_slow.lib $lib/knotrow_macro_fast.lib $out/liberty/clean
+run liberty_missing bash -c "! bash scripts/check_liberty.sh $out/liberty/no_such.lib $lib/knotrow_macro_fast.lib $out/liberty/missing"
+run liberty_garbled bash -c "! bash scripts/check_liberty.sh tests/cases/liberty/garbled.lib $lib/knotrow_macro_fast.lib $out/liberty/garbled"
+mkdir -p "$out/liberty/cases"
+if python3 tests/liberty_cases.py $lib/knotrow_macro_slow.lib $lib/knotrow_macro_fast.lib "$out/liberty/cases" > "$out/liberty_cases.log" 2>&1; then
+  for case in swapped no_setup valid_in valid_zero extra_pin; do
+    run "liberty_$case" bash -c "! bash scripts/check_liberty.sh $out/liberty/cases/${case}_slow.lib $out/liberty/cases/${case}_fast.lib $out/liberty/$case"
+  done
+else
+  run liberty_cases false
+fi
 
 iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv $ctrl_rtl
 iverilog -g2012 -o "$out/ctrl_reset_rtl.vvp" tests/ctrl_reset_tb.sv $ctrl_rtl

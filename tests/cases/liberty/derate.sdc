@@ -1,0 +1,3 @@
+create_clock -name clk -period 5.0 [get_ports clk]
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
