@@ -528,6 +528,8 @@ Written down plainly, with their reasons:
     make layout-png         # the layout pictures in doc/ (KLayout's Python, $PYTHON_EXE)
     make wakeup-ss-hot      # the macro's wake-up at ss, 1.08 V, 85 C (not a CI corner; notes/wakeup-ss-hot.md)
     make flow               # the controller through the stock OpenROAD flow, as the flow bench runs it
+    make liberty            # the macro's Liberty view at slow and fast (build/liberty, from the routed controller;
+                            # the flow first if build/flow is stale; doc/datasheet.md, Liberty view and timing table)
     make plots RUN=build/signoff/knotrow   # the datasheet's plots from a sign-off run (matplotlib in build/)
     make model-sweeps RUN=build/signoff/knotrow   # the timed model's sweeps on that run's parameters
     make model-wake-cut     # the wake-up with the count cut below the vddv ramp: transistors and model, tt

@@ -50,8 +50,10 @@ the cells.spice of each bench's run folders.
 - Built-in memory test of all 256 cells (selftest), both backgrounds.
 - Views: SPICE subcircuits (cells/); synthesisable SystemVerilog controller (rtl/knotrow_ctrl.sv and its two parts);
   the timed SystemVerilog model of the macro for the chip's simulations (model/knotrow_macro_model.sv); the
-  controller's OpenROAD flow and SDC (flow/); the drawn column (layout/knotrow_column.tcl). No Liberty view (the
-  specification judges the macro by its transistor benches and its timed model); no LEF.
+  controller's OpenROAD flow and SDC (flow/); the drawn column (layout/knotrow_column.tcl); a Liberty timing view of
+  the macro's logic pins at the slow and fast corners (`make liberty`, built in build/liberty, not committed:
+  Liberty view below). No LEF. The sign-off does not read the Liberty view (signoff/knotrow.limits.toml, locked,
+  still names none).
 
 ## Block diagram
 
@@ -235,6 +237,69 @@ rtl/knotrow_ctrl_aon.sv and the kit's Liberty for sg13g2_dfrbpq_1, read, not sim
 - ready rises at the capture edge, valid at the falling edge after it: ready is 1 for half a cycle (2.5 ns at 200
   MHz) before valid. A chip that raises pd on ready inside that half cycle ends the answer before valid rises (valid
   stays 0; the response register holds what was captured, but valid does not vouch for it): wait for valid.
+
+### Liberty view and timing table
+
+`make liberty` (scripts/liberty.sh) writes build/liberty/knotrow_macro_slow.lib and knotrow_macro_fast.lib: the
+cell knotrow_macro, its logic pins as cells/knotrow_macro.spice has them (clk, rst_n, pd, start, chal_bg,
+chal_len[2:0], chal_rows[19:0], selftest in; response[15:0], valid, ready out), vdd, vddc and vss as pg_pins
+(every signal pin on vddc). It takes the routed controller of build/flow (running scripts/flow.sh first when that
+is missing or older than the flow's inputs) and times it as the flow's corner timing does (flow/liberty.tcl): the
+corner's kit Liberty, the extracted RC x 1.11 (slow) or x 0.89 (fast), flow/knotrow_ctrl.sdc against the propagated
+tree. OpenSTA's write_timing_model writes the block's model; it sets the SDC's derate aside (notes/liberty-view.md),
+so scripts/liberty_view.py puts it back: each set-up, hold, recovery and removal arc is the worst path end measured
+in the same session with the 0.95/1.05 derate (the same measurement without derate must equal the model's arcs
+within 1 ps, or no view is written), and each clock-to-output table and the clock's longest tree path is scaled
+by 1.05 (the shortest by 0.95), as every delay on those paths is derated alike.
+
+What the view holds: set-up and hold of start, chal_bg, chal_len, chal_rows and selftest against clk's rising edge;
+recovery and removal of rst_n and pd (the SDC's false path from them is lifted for the view: both stay
+asynchronous, each enters a two-flop synchroniser, and a release that misses them moves by a cycle); clock to
+response, valid (from both clock edges) and ready at the controller's output ports, as tables of the load; clk's
+tree latency (min and max clock tree path); clk's minimum high and low pulse and min_period; rst_n's minimum low
+pulse and pd's minimum high pulse. What it does not hold: the array (the sense outputs into the controller and the
+read and short timing, which the transistor benches simulate at 200 MHz), the wake-up latency (a count of clock
+cycles: Timing above), the outputs' asynchronous clearing by rst_n and pd (write_timing_model gives no arc through a
+flop's clear), power and leakage, the macro's area, and the output path's wire beyond the controller's ports. The
+view's min_period is 5.0 ns at both corners: the macro is specified and simulated at 200 MHz, though the controller
+alone closes faster (below). Timed with an ideal clock, OpenSTA takes the macro's clock tree latency off its arcs:
+the chip's timing reads the view with a propagated clock, as the read-back test does.
+
+Timing at the macro's pins, ns (clk's edge at the clk pin; the SDC's 0.10/0.05 ns clock uncertainty is not in them:
+the chip's own STA adds its clock's). From `make liberty` on commit 513c30a, routed controller, STA (the routed
+block of `make flow` on cda8d2b, whose RTL, flow and SDC are the same); the worst over each bus's bits, both data
+edges and every path end; outputs at the SDC's 12.3 fF:
+
+| figure | slow (1.08 V, 125 C, RC + 11 %) | fast (1.32 V, -40 C, RC - 11 %) |
+|---|---|---|
+| set-up: start | 1.572 | 0.605 |
+| set-up: chal_bg | -0.016 | -0.018 |
+| set-up: chal_len | 0.309 | 0.113 |
+| set-up: chal_rows | 0.295 | 0.094 |
+| set-up: selftest | 1.342 | 0.507 |
+| hold: start | -0.038 | -0.004 |
+| hold: chal_bg | 0.230 | 0.098 |
+| hold: chal_len | 0.259 | 0.109 |
+| hold: chal_rows | 0.273 | 0.112 |
+| hold: selftest | 0.198 | 0.093 |
+| clock to response (rising edge) | 1.043 | 0.428 |
+| clock to valid (rising edge; falling edge) | 1.396; 1.361 | 0.577; 0.566 |
+| clock to ready (rising edge) | 1.621 | 0.655 |
+| rst_n: recovery; removal | -0.116; 0.223 | -0.055; 0.099 |
+| pd (its fall): recovery; removal | 0.457; -0.306 | 0.159; -0.097 |
+| rst_n minimum low pulse | 0.257 | 0.106 |
+| pd minimum high pulse | 0.643 | 0.309 |
+| clk minimum high; low pulse | 0.248; 0.240 | 0.085; 0.085 |
+| controller's shortest period (register to register; maximum clock) | 4.532 ns (220.7 MHz) | 1.840 ns (543.4 MHz) |
+
+The shortest period is that of the controller's register-to-register paths with the SDC's derate and uncertainty
+(same-edge paths need the period less their slack at 5 ns, opposite-edge ones the period less twice it); its
+ports' budgets to the chip and the array are not in it, and the macro runs at 200 MHz only. The pulse widths are
+OpenSTA's minimum pulse width checks at the registers' clock and RESET_B pins, taken back to the pin through the
+paths' rise and fall delays (rst_n and pd each timed as a probe clock for this); they are narrower than the 1.0 ns
+asked of the chip above, which keeps its margin for the edges' slew. The
+read-back test (tests/run_tests.sh: scripts/check_liberty.sh reads both files with OpenSTA's sta, times an instance,
+and must fail on a missing, a garbled and five broken views) costs 5 s with the routed block in place.
 
 ## Timed model
 
@@ -550,6 +615,7 @@ Also not run, or not in the runs named here:
 | rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv |
 | model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up, logic and sweep benches |
 | flow/ | the controller's ORFS configuration and SDC (knotrow_ctrl.sdc); scripts/flow.sh runs it |
+| flow/liberty.tcl, scripts/liberty.sh, scripts/liberty_view.py | the Liberty view (`make liberty`); scripts/check_liberty.sh reads it back |
 | layout/knotrow_column.tcl | the drawn column |
 | signoff/ | the configurations, locked limits and the pending list |
 | doc/knotrow_*.png | the plots above, generated by `make plots` (scripts/plots.py) from a sign-off run's own outputs; each names its run and view |
