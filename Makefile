@@ -111,7 +111,7 @@ flow:
 # The macro's Liberty view at the slow and fast corners (build/liberty/knotrow_macro_{slow,fast}.lib, not committed), from
 # the routed controller of build/flow (the flow runs first when that is missing or older than its inputs), timed as the
 # flow's corner timing times it; prints the datasheet's timing figures. Measured: 5 s wall, 0.08 core-minutes, with the
-# routed block in place; 2.0 minutes wall and 2.7 core-minutes more when the flow has to run (flow.sh on 2 threads).
+# routed block in place; with the flow (flow.sh on 2 threads) 135 s wall and 3.2 core-minutes in all.
 liberty:
 	bash scripts/liberty.sh
 
