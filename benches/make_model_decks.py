@@ -219,7 +219,7 @@ PAIR_STEP_V, PAIR_STEP_M = 0.005, 1.02
 PAIR_LEAD_PS = 5.0
 PAIR_WL_NS = 0.5                     # the wordlines' source edge
 PAIR_TIMES_NS = (0.2, 0.3, 0.4, 0.5, 0.6, 0.75, 1.0)   # after PAIR_WL_NS
-PAIR_LINEAR_V = 0.05
+PAIR_LINEAR_V = 0.15              # the splits stay in the pair's linear range (s swings 2.4 V): notes/model-pair-balance.md
 PAIR_BL_F, PAIR_WL_F = 17.6e-15, 41e-15
 PAIR_DEVICES = ("pg_q", "pd_q", "pu_q", "pg_qb", "pd_qb", "pu_qb")
 PAIR_ROLES = ("y", "x")              # y: the high cell (q = 1), x: the low cell (q = 0)

@@ -15,10 +15,12 @@
 // The checks are written twice: in the specify block for simulators that run timing checks, and as processes,
 // which every simulator runs (Icarus ignores timing checks); set CHECKS = 0 where the specify block runs, so that
 // each violation is reported once.
-// Figures (module parameters): the interface the routed controller was timed to (flow/knotrow_ctrl.sdc), at the
-// macro's clk pin. The inputs may change from the clock's arrival at the registers (0.21 ns at the fast corner to
-// 0.59 ns at the slow one, the routed block) and settle within 1.5 ns after it: hold 0.6 ns, setup 3.5 ns; the
-// clock 200 MHz with its 0.1 ns of uncertainty taken from each half.
+// Figures (module parameters): the routed controller's own at the slow corner (make liberty: the Liberty view's setup,
+// hold, recovery and removal, doc/datasheet.md's timing table) with the SDC's clock uncertainty added (0.10 ns to
+// setup and recovery, 0.05 ns to hold and removal), at the macro's clk pin: setup 1.572 ns (start), hold 0.273 ns
+// (chal_rows), recovery 0.457 ns (pd), removal 0.223 ns (rst_n), rounded up. The shortest pd and rst_n pulses are the
+// datasheet's 1 ns (the flops' own 0.64 and 0.26 ns at slow); the clock 200 MHz, the speed every bench runs the
+// macro at, with its 0.1 ns of uncertainty taken from each half.
 // Parameters of a corner and sample: PARAMS names a file (benches/model_bench.py writes them), +params=FILE
 // overrides it for every instance, and with neither the model takes the typical corner and a draw from SEED (0: a
 // seed from the instance's path, so two instances differ).
@@ -31,12 +33,12 @@ module knotrow_macro #(
   parameter int    T_PERIOD_PS   = 5000,  // shortest clock period: 200 MHz
   parameter int    T_HIGH_PS     = 2400,  // shortest high phase, and low phase: the array acts at both edges
   parameter int    T_LOW_PS      = 2400,
-  parameter int    T_SETUP_PS    = 2000,  // PROVISIONAL
-  parameter int    T_HOLD_PS     = 600,
-  parameter int    T_PD_PS       = 5000,  // shortest pd pulse (high): a sleep and a wake-up follow
-  parameter int    T_RST_PS      = 5000,  // shortest rst_n pulse (low)
+  parameter int    T_SETUP_PS    = 1700,
+  parameter int    T_HOLD_PS     = 350,
+  parameter int    T_PD_PS       = 1000,  // shortest pd pulse (high): a sleep and a wake-up follow
+  parameter int    T_RST_PS      = 1000,  // shortest rst_n pulse (low)
   parameter int    T_RECOVERY_PS = 600,   // rst_n or pd released at least this long before a rising edge ...
-  parameter int    T_REMOVAL_PS  = 600    // ... or this long after it, for a known edge of release
+  parameter int    T_REMOVAL_PS  = 300    // ... or this long after it, for a known edge of release
 ) (
   input  wire         vdd,
   input  wire         vddc,

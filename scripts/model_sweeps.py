@@ -17,6 +17,7 @@ import argparse
 import csv
 import itertools
 import random
+import os
 import re
 import subprocess
 import sys
@@ -82,6 +83,87 @@ def run(params, challenges, work, name):
     return [found[i] for i in range(len(challenges))]
 
 
+# Majority votes (a noise term from benches/pair_noise.sp, .noise at the pair's balance: an estimate): the golden
+# condition and the supply and temperature extremes of the specification, typical process
+CONDITIONS = {"golden": (1.2, 27.0), "cold_low": (1.08, -20.0), "hot_high": (1.32, 85.0)}
+VOTES = (1, 3, 5, 9)
+
+
+def read_noise(path):
+    """{condition: (white_mv, flicker_mv, window_ns)} from make pair-noise's file, one line a condition."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            if len(words) != 4 or words[0] not in CONDITIONS or words[0] in found:
+                raise ValueError
+            white, flicker, window = (float(w) for w in words[1:])
+            if not (white > 0 and flicker >= 0 and window > 0):
+                raise ValueError
+        except ValueError:
+            raise Failed(f"{path}:{number}: not 'CONDITION WHITE_MV FLICKER_MV WINDOW_NS' with a known condition") from None
+        found[words[0]] = (white, flicker, window)
+    if set(found) != set(CONDITIONS):
+        raise Failed(f"{path} holds {sorted(found)}, not {sorted(CONDITIONS)}")
+    return found
+
+
+def condition_weights(run_dir, work, condition):
+    """The pair's weights at a condition (typical process, its supply and temperature): benches/model_pair.sp on
+    the run's tt netlist, its header's temperature and supply set to the condition's."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import model_bench
+    vdd, temp = CONDITIONS[condition]
+    source = run_dir / "spec" / "wakeup" / "tt_sample_1"
+    header = source / "header.spice"
+    text = header.read_text()
+    if not re.search(r"^\.temp\s", text, re.M) or not re.search(r"^\.param vdd=", text, re.M):
+        raise Failed(f"{header}: no .temp or .param vdd line to set")
+    text = re.sub(r"^\.temp\s.*$", f".temp {temp}", text, flags=re.M)
+    text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
+    folder = work / f"pair_{condition}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(text)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if spiceinit.is_file():
+        (folder / ".spiceinit").write_text(spiceinit.read_text())
+    try:
+        model_bench.write_deck(ROOT / "benches" / "model_pair.sp", source / "cells.spice", folder / "header.spice", folder)
+        weights, _, _ = model_bench.pair_weights(model_bench.simulate(folder))
+    except model_bench.Failed as error:
+        raise Failed(f"pair deck at {condition}: {error}") from None
+    return weights
+
+
+def with_terms(params, weights=None, noise_mv=None, noise_seed=None, out=None):
+    """params' text with its weight lines replaced, and a noise term added, written to out."""
+    lines = [line for line in Path(params).read_text().splitlines()
+             if not (weights and line.startswith("weight ")) and not line.startswith(("noise_mv", "noise_seed"))
+             and line != "end"]
+    if weights:
+        lines += [f"weight {device} {move} {value:.6g}" for (device, move), value in weights.items()]
+    if noise_mv:
+        lines += [f"noise_mv {noise_mv:.6g}", f"noise_seed {noise_seed}"]
+    Path(out).write_text("\n".join(lines + ["end"]) + "\n")
+    return out
+
+
+def vote_rates(reference, reads):
+    """{votes: error rate in %}: the bits of the majority of the first n reads against the reference, n in VOTES."""
+    rates = {}
+    for n in VOTES:
+        wrong = total = 0
+        for k, ref in enumerate(reference):
+            for c in range(16):
+                ones = sum((read[k] >> c) & 1 for read in reads[:n])
+                wrong += (ones > n // 2) != bool((ref >> c) & 1)
+                total += 1
+        rates[n] = 100 * wrong / total
+    return rates
+
+
 def distance(a, b):
     return bin(a ^ b).count("1")
 
@@ -92,6 +174,9 @@ def main(argv):
     parser.add_argument("--out", default=str(ROOT / "build" / "model"))
     parser.add_argument("--challenges", type=int, default=400)
     parser.add_argument("--label", default=None, help="the run's name in the report")
+    parser.add_argument("--noise", default=str(ROOT / "build" / "pair_noise" / "noise.txt"),
+                        help="make pair-noise's figures (benches/pair_noise.sp)")
+    parser.add_argument("--votes-challenges", type=int, default=200)
     args = parser.parse_args(argv)
     run_dir, out = Path(args.run), Path(args.out)
     params = {(corner, sample): run_dir / "spec" / "wakeup" / f"{corner}_sample_{sample}" / "params.txt"
@@ -130,8 +215,28 @@ def main(argv):
                 alike = sum(index[(bg, tuple(rows))] == index[(bg, tuple(reversed(rows)))]
                             for bg, rows in challenges if (rows[2] % 2) != (rows[1] % 2) and rows[0] < rows[2])
                 pairs = sum(1 for bg, rows in challenges if (rows[2] % 2) != (rows[1] % 2) and rows[0] < rows[2])
-                note = f"; {alike} of the {pairs} challenges whose reversal is valid answer as their reversal"
+                note = f"; of the {pairs} pairs of a challenge and its reversal (both valid, each pair counted once), {alike} answer alike"
             counts.append(f"- length {length}: {len(challenges)} valid challenges, {distinct} distinct responses{note}")
+        # majority votes: each sample's tt draw, the weights and white noise of each condition, nine noisy reads of
+        # each challenge (noise seeds 1 to 9), against the golden condition's noiseless answers
+        noise = read_noise(args.noise)
+        vote_lines, flicker_lines = [], []
+        challenges = random_challenges(2, args.votes_challenges, 300)
+        weights = {condition: condition_weights(run_dir, out / "work", condition) for condition in CONDITIONS}
+        for sample in (1, 2):
+            tt = params[("tt", sample)]
+            golden = with_terms(tt, weights["golden"], out=out / "work" / f"votes_ref_{sample}.txt")
+            reference = run(golden, challenges, out / "work", f"votes_ref_{sample}")
+            for condition in CONDITIONS:
+                white, flicker, window = noise[condition]
+                reads = [run(with_terms(tt, weights[condition], white, seed,
+                                        out / "work" / f"votes_{condition}_{sample}_{seed}.txt"),
+                             challenges, out / "work", f"votes_{condition}_{sample}_{seed}") for seed in range(1, 10)]
+                rates = vote_rates(reference, reads)
+                vote_lines.append(f"| {condition} | {sample} | {white:.3g} | " +
+                                  " | ".join(f"{rates[n]:.3f}" for n in VOTES) + " |")
+                if sample == 1:
+                    flicker_lines.append(f"| {condition} | {flicker:.3g} | {window:.3g} |")
     except (Failed, OSError) as error:
         print(f"model_sweeps: {error}", file=sys.stderr)
         return 1
@@ -150,8 +255,22 @@ def main(argv):
               "|---|---|---|---|---|---|---|", *lines, "",
               "Flips: the same sample's response at the corner against tt (the same seed draws the same mismatch).", "",
               "Challenge-response counts on tt sample 1:", "", *counts, "",
-              "Not computed: majority-voted error rates (3, 5, 9 votes). The model decides each short without noise, so",
-              "repeated reads at one condition always agree; a noise term from the cell's .noise is not in the model.", ""]
+              "Independent fights behind the responses: each short decides a fight between two cells of one column that",
+              "hold opposite data, so a column has 16 x 15 / 2 = 120 row pairs, each in two data states (which of the",
+              "two holds 1): 240 fights a column, 3,840 over the 16 columns. Every response follows from these: the",
+              "counts above are of challenges, not of independent fights, and an attacker who learns the 3,840 fights",
+              "predicts every response.", "",
+              f"Majority votes (the model with a noise term; make pair-noise's figures from {args.noise}, an estimate",
+              "from .noise at the pair's balance, not a transient noise simulation): for each tt sample's draw, "
+              f"{args.votes_challenges} random",
+              "length-2 challenges read nine times at each condition (its pair weights from benches/model_pair.sp at",
+              "typical process and that supply and temperature, its white noise sigma in each fight, noise seeds 1 to",
+              "9), the majority of the first n reads against the golden condition's noiseless answer:", "",
+              "| condition | sample | white noise sigma (mV) | single read (%) | 3 votes (%) | 5 votes (%) | 9 votes (%) |",
+              "|---|---|---|---|---|---|---|", *vote_lines, "",
+              "The 1/f part is kept apart (it does not average over votes that follow each other closely): its sigma",
+              "over the band make pair-noise states, beside the decision window the white part was integrated over:", "",
+              "| condition | 1/f sigma (mV) | decision window (ns) |", "|---|---|---|", *flicker_lines, ""]
     (out / "model_sweeps.md").write_text("\n".join(report))
     print("\n".join(report))
     return 0

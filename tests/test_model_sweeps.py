@@ -1,0 +1,54 @@
+"""scripts/model_sweeps.py's vote counting and noise file, on inputs with known answers."""
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import model_sweeps as ms  # noqa: E402
+
+
+class Votes(unittest.TestCase):
+    def test_known_majorities(self):
+        """One challenge, bit 0 wrong in reads 1 and 2 only, bit 1 wrong in reads 1 to 4: a single read errs on 2 of
+        16 bits, 3 votes on bit 0 (2 of 3) and bit 1 (3 of 3), 5 votes on bit 1 alone (4 of 5), 9 votes on none."""
+        reference = [0b0000]
+        reads = [[0b11], [0b11], [0b10], [0b10], [0], [0], [0], [0], [0]]
+        rates = ms.vote_rates(reference, reads)
+        self.assertAlmostEqual(rates[1], 100 * 2 / 16)
+        self.assertAlmostEqual(rates[3], 100 * 2 / 16)
+        self.assertAlmostEqual(rates[5], 100 * 1 / 16)
+        self.assertAlmostEqual(rates[9], 0.0)
+
+    def test_reference_of_ones(self):
+        """A reference of ones read as ones: no error; read as zeros: every bit wrong, at every vote count."""
+        self.assertEqual(set(ms.vote_rates([0xffff], [[0xffff]] * 9).values()), {0.0})
+        self.assertEqual(set(ms.vote_rates([0xffff], [[0]] * 9).values()), {100.0})
+
+
+class NoiseFile(unittest.TestCase):
+    GOOD = "# make pair-noise\ngolden 1.5 0.8 2.1\ncold_low 1.2 0.7 2.6\nhot_high 1.9 0.9 1.7\n"
+
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as work:
+            path = Path(work) / "noise.txt"
+            path.write_text(text)
+            return ms.read_noise(path)
+
+    def test_known_file(self):
+        found = self.read(self.GOOD)
+        self.assertEqual(found["golden"], (1.5, 0.8, 2.1))
+        self.assertEqual(found["hot_high"], (1.9, 0.9, 1.7))
+
+    def test_bad_files_fail(self):
+        for text in (self.GOOD.replace("hot_high 1.9 0.9 1.7\n", ""), self.GOOD.replace("1.2 0.7", "1.2"),
+                     self.GOOD.replace("golden 1.5", "golden -1.5"), self.GOOD + "golden 1.5 0.8 2.1\n",
+                     self.GOOD.replace("cold_low", "cold"), self.GOOD.replace("0.9", "x")):
+            with self.assertRaises(ms.Failed, msg=text):
+                self.read(text)
+        with self.assertRaises(OSError):
+            ms.read_noise("/nonexistent/noise.txt")
+
+
+if __name__ == "__main__":
+    unittest.main()
