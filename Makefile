@@ -123,7 +123,7 @@ liberty:
 # challenges and responses, the share of bits a simple rule predicts, on the parameters that a sign-off run's
 # wake-up bench made at each corner and sample: make model-sweeps [RUN=folder] [LABEL="CI run of commit X"].
 model-sweeps:
-	$(PYTHON) scripts/model_sweeps.py $(or $(RUN),build/signoff/knotrow) --out build/model $(if $(LABEL),--label "$(LABEL)")
+	$(PYTHON) scripts/model_sweeps.py $(or $(RUN),build/signoff/knotrow) --out build/model --noise $(or $(NOISE),build/pair_noise/noise.txt) $(if $(LABEL),--label "$(LABEL)")
 	cp build/model/model_sweeps.md doc/model_sweeps.md
 
 # The wake-up with the controller's count cut to WAKE_CUT cycles, below the vddv ramp, on a copy of the project in

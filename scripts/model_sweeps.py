@@ -176,7 +176,7 @@ def main(argv):
     parser.add_argument("--label", default=None, help="the run's name in the report")
     parser.add_argument("--noise", default=str(ROOT / "build" / "pair_noise" / "noise.txt"),
                         help="make pair-noise's figures (benches/pair_noise.sp)")
-    parser.add_argument("--votes-challenges", type=int, default=200)
+    parser.add_argument("--votes-challenges", type=int, default=400)
     args = parser.parse_args(argv)
     run_dir, out = Path(args.run), Path(args.out)
     params = {(corner, sample): run_dir / "spec" / "wakeup" / f"{corner}_sample_{sample}" / "params.txt"
@@ -225,12 +225,12 @@ def main(argv):
         weights = {condition: condition_weights(run_dir, out / "work", condition) for condition in CONDITIONS}
         for sample in (1, 2):
             tt = params[("tt", sample)]
-            golden = with_terms(tt, weights["golden"], out=out / "work" / f"votes_ref_{sample}.txt")
+            golden = with_terms(tt, weights["golden"], out=out / "work" / f"params_votes_ref_{sample}.txt")
             reference = run(golden, challenges, out / "work", f"votes_ref_{sample}")
             for condition in CONDITIONS:
                 white, flicker, window = noise[condition]
                 reads = [run(with_terms(tt, weights[condition], white, seed,
-                                        out / "work" / f"votes_{condition}_{sample}_{seed}.txt"),
+                                        out / "work" / f"params_votes_{condition}_{sample}_{seed}.txt"),
                              challenges, out / "work", f"votes_{condition}_{sample}_{seed}") for seed in range(1, 10)]
                 rates = vote_rates(reference, reads)
                 vote_lines.append(f"| {condition} | {sample} | {white:.3g} | " +

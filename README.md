@@ -531,7 +531,11 @@ Written down plainly, with their reasons:
     make liberty            # the macro's Liberty view at slow and fast (build/liberty, from the routed controller;
                             # the flow first if build/flow is stale; doc/datasheet.md, Liberty view and timing table)
     make plots RUN=build/signoff/knotrow   # the datasheet's plots from a sign-off run (matplotlib in build/)
-    make model-sweeps RUN=build/signoff/knotrow   # the timed model's sweeps on that run's parameters
+    make model-sweeps RUN=build/signoff/knotrow   # the timed model's sweeps on that run's parameters, and its
+                               # majority votes with make pair-noise's figures (NOISE=file)
+    make pair-noise         # .noise of the shorted pair at its balance, three conditions (an estimate, not in CI)
+    make hostile            # the hostile bench around the timed model (also in make test)
+    make fit-bits RUN=build/signoff/knotrow   # the hd bench's fights fitted on 8 seeds, scored on 8 (scripts/fit_bits.py)
     make model-wake-cut     # the wake-up with the count cut below the vddv ramp: transistors and model, tt
     make statistics-evidence   # ber_floor (the golden condition again, the numerical floor) and sequence_long
                                # (reversed length-4 and length-5 challenges) on the statistics benches' 16 seeds
@@ -562,7 +566,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | cells/ | one SPICE subcircuit a block; sizes explained beside the devices; knotrow_column.spice is the drawn column's schematic (LVS), with its dummy rows (knotrow_dummycell.spice) |
 | layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
 | rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
-| model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv) and the sweeps' bench (sweep_tb.sv) |
+| model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; ci_bench_times.py prints each bench's runs and minutes at the end of CI |
 | benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |

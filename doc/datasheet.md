@@ -49,7 +49,8 @@ the cells.spice of each bench's run folders.
 - Single supply 1.08 to 1.32 V, -20 to 85 C, 200 MHz clock, nothing trimmed.
 - Built-in memory test of all 256 cells (selftest), both backgrounds.
 - Views: SPICE subcircuits (cells/); synthesisable SystemVerilog controller (rtl/knotrow_ctrl.sv and its two parts);
-  the timed SystemVerilog model of the macro for the chip's simulations (model/knotrow_macro_model.sv); the
+  the timed SystemVerilog model of the macro for the chip's simulations (model/knotrow_macro.sv, module knotrow_macro
+  with the macro's pins and supplies, around model/knotrow_macro_model.sv); the
   controller's OpenROAD flow and SDC (flow/); the drawn column (layout/knotrow_column.tcl); a Liberty timing view of
   the macro's logic pins at the slow and fast corners (`make liberty`, built in build/liberty, not committed:
   Liberty view below). No LEF. The sign-off does not read the Liberty view (signoff/knotrow.limits.toml, locked,
@@ -613,7 +614,7 @@ Also not run, or not in the runs named here:
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/knotrow_macro.spice is the macro, cells/knotrow_logic_switch.spice the gated logic's switch |
 | rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv |
-| model/ | the macro's timed model (knotrow_macro_model.sv), its wake-up, logic and sweep benches |
+| model/ | the macro's timed model (knotrow_macro.sv around knotrow_macro_model.sv), its wake-up, logic, sweep and hostile benches |
 | flow/ | the controller's ORFS configuration and SDC (knotrow_ctrl.sdc); scripts/flow.sh runs it |
 | flow/liberty.tcl, scripts/liberty.sh, scripts/liberty_view.py | the Liberty view (`make liberty`); scripts/check_liberty.sh reads it back |
 | layout/knotrow_column.tcl | the drawn column |
