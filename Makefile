@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers pair-noise clean
 
 all: ctrl osdi layout
 
@@ -79,6 +79,17 @@ statistics-window: ctrl osdi layout
 wordline-order: ctrl osdi layout
 	signoff sim $(EVIDENCE) wordline_skew wordline_skew_flips decoder_skew --out build/signoff/wordline_order
 	signoff sim benches/evidence/knotrow_column_evidence.toml wordline_order --out build/signoff/wordline_order_column
+
+# The shorted pair's noise at its balance point (benches/pair_noise.sp, pair_noise_op.sp; notes/pair-noise.md): typical
+# process at 1.2 V 27 C, 1.08 V -20 C and 1.32 V 85 C on the drawn column, an estimate from .noise at the pair's
+# metastable point. Writes build/pair_noise/noise.txt, a line a condition: CONDITION white_mv flicker_mv window_ns.
+# One ngspice run at a time (one core); not in CI.
+pair-noise: layout
+	signoff sim $(EVIDENCE) pair_noise --corner tt --out build/signoff/pair_noise
+	mkdir -p build/pair_noise
+	$(PYTHON) benches/pair_noise_measure.py table build/signoff/pair_noise/spec/pair_noise/tt/pair_noise > build/pair_noise/noise.tmp
+	mv build/pair_noise/noise.tmp build/pair_noise/noise.txt
+	cat build/pair_noise/noise.txt
 
 # Every cell of the drawn column written and read with mismatch, both backgrounds, at the controller's timing, at every
 # corner (column_rw; design review C4), on the column alone as its configuration simulates it.

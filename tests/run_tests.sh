@@ -17,6 +17,7 @@ run() {  # run NAME COMMAND...: one test, its output kept in build/tests/NAME.lo
 run unit_measure python3 -m unittest -v tests.test_measure
 run unit_ctrl_to_spice python3 -m unittest -v tests.test_ctrl_to_spice
 run unit_pair_measure python3 -m unittest -v tests.test_pair_measure
+run unit_pair_noise_measure python3 -m unittest -v tests.test_pair_noise_measure
 run unit_skew_measure python3 -m unittest -v tests.test_skew_measure
 run unit_column_measure python3 -m unittest -v tests.test_column_measure
 run unit_column_caps python3 -m unittest -v tests.test_column_caps

@@ -19,6 +19,39 @@ def case(name):
     return (CASES / name).read_text()
 
 
+class Probes(unittest.TestCase):
+    """pair_noise's netlist: 0 V gate-series probes on row 3's bl-side access device and q-side pull-down."""
+
+    def probed(self, text):
+        with tempfile.TemporaryDirectory() as scratch:
+            source = Path(scratch) / "in.spice"
+            source.write_text(text)
+            path, devices = bench.probed_netlist(source, Path(scratch) / "out.spice")
+            return path.read_text(), devices
+
+    def test_flat_column(self):
+        # X5 (written over two lines) and X4 get their gates on the probes; the decoys keep theirs
+        text, devices = self.probed(case("flat.spice"))
+        self.assertEqual(devices, {"pg": "n.xcol.x5.nsg13_lv_nmos", "pd": "n.xcol.x4.nsg13_lv_nmos"})
+        self.assertRegex(text, r"(?m)^X5 XC3_q probe_pg bl vss sg13_lv_nmos .*w=0.15u l=0.13u")
+        self.assertRegex(text, r"(?m)^Vprobe_pg wl_3 probe_pg 0 ac 0$")
+        self.assertRegex(text, r"(?m)^X4 XC3_q probe_pd vss vss sg13_lv_nmos")
+        self.assertRegex(text, r"(?m)^Vprobe_pd xc3_qb probe_pd 0 ac 0$")
+        self.assertRegex(text, r"(?m)^X0 XC3_qb wl_3 blb vss")
+        self.assertRegex(text, r"(?m)^X2 bl wl_3 vddv vddv")
+        # the probed netlist still has one access device with wl_3 on its gate's far side: the probe
+        devices_after, _, _ = bench.flatten(bench.subcircuits(text), bench.COLUMN)
+        self.assertIn(("x5", ["xc3_q", "probe_pg", "bl", "vss"]), [(p, [n.lower() for n in nodes]) for p, nodes in devices_after])
+
+    def test_hierarchical_column_fails(self):
+        with self.assertRaisesRegex(bench.Failed, "extracted"):
+            self.probed(SCHEMATIC)
+
+    def test_no_pull_down_fails(self):
+        with self.assertRaisesRegex(bench.Failed, "^0 sg13_lv_nmos"):
+            self.probed(case("flat.spice").replace("X4 XC3_q XC3_qb vss vss", "X4 XC3_q XC3_qb vddv vss"))
+
+
 class Lookup(unittest.TestCase):
     def test_flat_column(self):
         # X5, source on bl and drain on the cell: found whatever the order of its ends, the decoys passed over

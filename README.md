@@ -140,6 +140,7 @@ the wake_count bench keeps its own.
 | statistics-window: ber_window | ber's cell levels with the fight's fine-step window to the wordlines' fall, against the CI run of 293777c's on the same seeds (design review D12) | 0 of 1,536 differ (16 seeds, three conditions, both rows of the short, 16 columns) | tt, 16 seeds | extracted |
 | wordline-order: wordline_skew, decoder_skew, wordline_skew_flips | printed rows wordline_sensitivity, decoder_pair_skew_sigma, wordline_skew_flips | -1.11 (ss_cold) to -4.22 mV/ps (ff_hot); 1.14 to 2.16 ps; 0 to 25 %: as before | all five | extracted |
 | wordline-order: wordline_order (column) | the drawn column's sensitivity over the schematic's | 51.7 to 53.0 % (as before) | all five, nominal | extracted and schematic |
+| pair-noise: pair_noise | the shorted pair's noise at balance as sigma of XPG_Q's threshold, white over the decision window and flicker from 1 MHz (notes/pair-noise.md; an estimate from .noise at the metastable point, 7.8 core-minutes) | 0.159 mV (golden: 0.155 white, 0.038 flicker, window 0.761 ns), 0.040 mV (1.08 V -20 C), 0.667 mV (1.32 V 85 C) | tt at three conditions, nominal | extracted |
 | control-buffers: control_buffers (on 2a0ad18's netlists) | printed rows control_restore, control_write_low, control_challenge_energy: a full read swing within 10 mV of vddv, the written line below 10 %, the control buffers' energy in a 2-row challenge | 1.18 ns (ss_cold); 0.98 ns (ss_cold); 1.13 pJ at tt (1.44 with buf_8 on preb, buf_4 on eqb and wen; notes/control-buffer-sizing.md) | ss_cold, tt, nominal | extracted |
 
 The drawn column's own rows (signoff/knotrow_column.toml), from the same runs:
