@@ -186,11 +186,18 @@ def draw_prints(table, array=ARRAY):
 
 def cell_figures(text, vdd=None):
     """The nominal cell at the corner from model_cell.sp's log: (read current in uA, flip level of bl in V,
-    {(device, 'vt' or 'beta'): d ln I / d x}, {(device, ...): d F / d x}), per V of threshold and unit of ln beta;
-    the supply vdd in V, $SIGNOFF_VDD if not given."""
+    {(device, move): d ln I / d x}, {(device, move): d F / d x}), per V of threshold and per unit of ln factuo, w or l.
+    A log of the deck before w and l had copies of their own (moves 'vt' and 'beta', the device's m) reads as such:
+    scripts/fit_bits.py reads those runs. The supply vdd in V, $SIGNOFF_VDD if not given."""
     import make_model_decks as decks
+    old = re.search(r"^\s*i\(vbl_read_pg_q_beta\)\s*=", text, re.M | re.I) is not None
+    moves = ("vt", "beta") if old else decks.MOVES
+
+    def copies(devices):
+        return [("base", None, None)] + [(f"{d}_{p}", d, p) for d in devices for p in moves]
+
     reads = {}
-    for name, *_ in decks.copies(decks.READ_DEVICES):
+    for name, *_ in copies(decks.READ_DEVICES):
         hits = re.findall(rf"^\s*i\(vbl_read_{name}\)\s*=\s*({NUMBER})", text, re.M | re.I)
         if len(hits) != 1 or not float(hits[0]) > 0:
             raise Failed(f"read copy {name}: {hits} in the cell deck's log, one positive current needed")
@@ -199,18 +206,19 @@ def cell_figures(text, vdd=None):
     if not math.isfinite(vdd):
         raise Failed("$SIGNOFF_VDD is not set")
     flips = {name: vdd * (1 - value) for name, value in
-             measures(text, [f"flip_{name}" for name, *_ in decks.copies(decks.FLIP_DEVICES)]).items()}
+             measures(text, [f"flip_{name}" for name, *_ in copies(decks.FLIP_DEVICES)]).items()}
     flips = {name[5:]: value for name, value in flips.items()}
     read_slopes, flip_slopes = {}, {}
-    for name, device, what in decks.copies(decks.READ_DEVICES)[1:]:
+    for name, device, what in copies(decks.READ_DEVICES)[1:]:
         step = decks.STEP_V if what == "vt" else math.log(decks.STEP_M)
         read_slopes[(device, what)] = math.log(reads[name] / reads["base"]) / step
-    for name, device, what in decks.copies(decks.FLIP_DEVICES)[1:]:
+    for name, device, what in copies(decks.FLIP_DEVICES)[1:]:
         step = decks.STEP_V if what == "vt" else math.log(decks.STEP_M)
         flip_slopes[(device, what)] = (flips[name] - flips["base"]) / step
     # a weaker read device lowers the current; a weaker access device makes bl fall further before the cell
     # flips, a weaker pull-up less far: a swapped sign fails here
-    if not (read_slopes[("pg_q", "vt")] < 0 < read_slopes[("pg_q", "factuo")] and read_slopes[("pd_q", "vt")] < 0
+    strength = "beta" if old else "factuo"
+    if not (read_slopes[("pg_q", "vt")] < 0 < read_slopes[("pg_q", strength)] and read_slopes[("pd_q", "vt")] < 0
             and flip_slopes[("pg_q", "vt")] < 0 < flip_slopes[("pu_q", "vt")]):
         raise Failed(f"cell sensitivities of the wrong sign: read {read_slopes}, flip {flip_slopes}")
     if not 0 < flips["base"] < vdd:

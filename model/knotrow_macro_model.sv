@@ -24,7 +24,8 @@
 // neither, for timing alone: the shorts' fighting columns are then X); optional 'offset_mv V', 'noise_mv SIGMA'
 // and 'noise_seed N'; and 'end'. benches/model_bench.py writes them from the block runs at a corner and mismatch
 // sample. With neither file nor plusarg, the model takes the typical corner's timing and weights and draws every
-// cell device from SEED (0: a seed from the instance's path, so two instances differ) with the kit's spreads.
+// cell device from SEED (0: a seed from the instance's path, so two instances differ) with the kit's spreads, and
+// adds the typical white noise to each fight (0.155 mV, an estimate from .noise: make pair-noise).
 `timescale 1ps/1ps
 
 module knotrow_macro_model #(
@@ -83,7 +84,12 @@ module knotrow_macro_model #(
     return -1;
   endfunction
 
+  // The typical corner, for a model with no parameter file: the timing of the wakeup bench at tt (sample 1, CI run of
+  // 6c93875); the weights of benches/model_pair.sp at tt on that run's netlist (read at 0.6 ns); the kit's mismatch
+  // spreads of each device kind as the hd bench of that run drew them (threshold in mV, then ln factuo, ln w, ln l);
   localparam int TT_VDDV_RAMP_PS = 5144, TT_SENSE_PS = 1088, TT_OUT_PS = 244, TT_VDD_MV = 1200;
+  // the white noise of a fight at 1.2 V 27 C: an estimate from .noise at the pair's balance (make pair-noise)
+  localparam real TT_NOISE_MV = 0.155;
   task automatic typical_weights();   // pg_q, pd_q, pu_q, pg_qb, pd_qb, pu_qb; vt, factuo, w, l
     real w [24];
     w = '{1.0, -126.88, 275.52, 23.11,     0.010, 35.42, 27.15, -1.364,    -0.430, 189.61, 62.71, -120.82,
@@ -138,9 +144,10 @@ module knotrow_macro_model #(
       vdd_mv = TT_VDD_MV;
       typical_weights();
       draw_cells(seed);
+      noise_mv = TT_NOISE_MV;
       noise_seed = seed;
       strengths_given = 1;
-      $display("knotrow_macro %m: no parameter file; typical timing and weights, cells drawn from seed %0d", seed);
+      $display("knotrow_macro %m: no parameter file; typical timing, weights and noise, cells drawn from seed %0d", seed);
     end else begin
       fd = $fopen(file, "r");
       if (fd == 0) $fatal(1, "knotrow_macro_model: cannot open %s", file);

@@ -10,6 +10,8 @@ same bitlines; its outcome is the value the pair settles to (1: the high cell's 
   params_i0/i1.txt       the model's per-cell figures (iq, iqb in nA, fq, fqb in mV), which the nominal cell's
                          sensitivities (cell/run.log, model_bench.cell_figures) and the draw must give again;
   command.log            the run's model_agree_pct, which rule (a) must reproduce seed by seed.
+It reads the hd runs of the model's race rule (cell lines in params_i*.txt: the CI run of 6c93875 and those before);
+a run of the pair-balance rule that replaced it (device and weight lines) has no cells to check, and fails.
 Rules are fitted on seeds 1 to 8 and scored on seeds 9 to 16 (the seed of each folder's header.spice; a fixed split,
 no randomness), by logistic regression (Newton's method with a fixed weak ridge on the standardised features). The
 weights print in mV of threshold of the low cell's access device on bl (x.pg_q): the logit that 1 mV of a device's

@@ -127,11 +127,13 @@ def column_netlist():
 
 
 def cell_log():
-    """A nominal cell deck's log: base read 54 uA, flip at 41 % below the supply; signs as the kit's."""
+    """A nominal cell deck's log as the runs fit_bits.py reads wrote it (copies moving threshold and beta): base read
+    54 uA, flip at 41 % below the supply; signs as the kit's."""
     ratios = {"base": 1.0, "pg_q_vt": 0.955, "pg_q_beta": 1.08, "pd_q_vt": 0.978, "pd_q_beta": 1.055}
     lines = [f"i(vbl_read_{name}) = {54e-6 * ratio}" for name, ratio in ratios.items()]
     moves = {"pg_q_vt": 0.02, "pu_q_vt": -0.006, "pd_qb_vt": -0.004}
-    lines += [f"flip_{name} = {0.59 + moves.get(name, 0.0)}" for name, *_ in decks.copies(decks.FLIP_DEVICES)]
+    flip_copies = ["base"] + [f"{d}_{p}" for d in decks.FLIP_DEVICES for p in ("vt", "beta")]
+    lines += [f"flip_{name} = {0.59 + moves.get(name, 0.0)}" for name in flip_copies]
     return "\n".join(lines) + "\n"
 
 
@@ -162,12 +164,11 @@ def write_folder(folder, seed):
     text = "\n".join(lines) + "\n"
     for i in range(2):
         cells = {key: mb.cell_strengths(x, *sensitivities) for key, x in mb.drawn_devices(text, table, f"xi{i}.xarr").items()}
-        old = os.environ.get("SIGNOFF_VDD")
-        os.environ["SIGNOFF_VDD"] = "1.2"
-        mb.write_params(folder / f"params_i{i}.txt", {"vddv_ramp_ns": 1.0, "sense_ns": 0.5, "out_rise_ns": 0.1,
-                                                      "out_fall_ns": 0.1}, cells, "tt (strengths)")
-        if old is None:
-            del os.environ["SIGNOFF_VDD"]
+        # the parameter file as the runs fit_bits.py reads wrote it: a cell line each (currents in nA, levels in mV)
+        (folder / f"params_i{i}.txt").write_text("\n".join(
+            ["vddv_ramp_ps 1000", "sense_ps 500", "out_rise_ps 100", "out_fall_ps 100", "vdd_mv 1200"] +
+            [f"cell {r} {c} {iq * 1000:.0f} {iqb * 1000:.0f} {fq * 1000:.1f} {fqb * 1000:.1f}"
+             for (r, c), (iq, iqb, fq, fqb) in sorted(cells.items())] + ["end"]) + "\n")
         vdd, given = fb.read_params(folder / f"params_i{i}.txt")
         word = ""
         for k, (a, b) in enumerate(fb.CONDITION.challenges):
