@@ -457,7 +457,8 @@ Review of the built specification
 The built specification was read and run as a whole (CPU, energy budget, power sequencing, benches, the timed model):
 findings D1 to D24. The timing change above and the benches' cuts answer D1, D5 and D9 to D12; the energy step (the
 decap, the bitlines, the keepers and the buffers sized; the array's controls isolated on vddc), the datasheet's input
-pulses and the bias figure answer D2 to D4, D6 to D8 and D13 (D3 in part); the others are open,
+pulses and the bias figure answer D2 to D4, D6 to D8 and D13 (D3 in part); the timed model's step D14 to D24 (D24 in
+part, below); the others are open,
 each named on signoff/pending or in README.md where it bears on a figure. Findings answered so far:
 
 .. list-table::
@@ -578,3 +579,93 @@ Found while building the energy step, with the run that covers each:
   source; the fault caught in the CI runs of c10cc48 and 6c93875 (notes/keepers-after-wake-count.md).
 - The read's precharge releases 26 ps before its wordline at ss_cold (control_buffers, nominal). Open, no row bounds
   it: signoff/pending, read_precharge_release.
+
+The timed model's step answers D14 to D23 and the Liberty view and timing table of D24 (its LEF and the whole
+macro's layout stand on signoff/pending, macro_lef_layout):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - D14
+     - major
+     - Unknown challenge inputs gave definite answers. Fixed: model/knotrow_macro.sv reports X on start, selftest or
+       any chal_* at an edge that samples it as an error and makes every output and cell X until rst_n; the RTL's
+       CHECK state takes the accepting branch only on a definite chal_ok (an unknown one refuses), so RTL and
+       netlist agree.
+     - make hostile (model/hostile_tb.sv: X on each of the 25 challenge inputs and on start, X with start low)
+   * - D15
+     - major
+     - X on start, clk or pd changed nothing; rst_n and pd both X turned the header on. Fixed: X on rst_n, or on pd
+       or clk while rst_n is not low, is an error with the outputs X until rst_n is low with the supplies up.
+     - make hostile (X on pd, rst_n, clk)
+   * - D16
+     - major
+     - With a ramp longer than the count the model held its clock and answered correctly late. Fixed: the count ends
+       on time (the model reads it from wl_keep, a controller port); a short count is an error with its margin, the
+       writes meet a half-powered array and the answer is X.
+     - make hostile (a 60 ns ramp); tests/test_model_bench.py (a 40 ns ramp: valid on time, the bits x)
+   * - D17
+     - major
+     - No timing checks. Fixed: setup and hold of start, chal_* and selftest from the Liberty view at slow with the
+       SDC's uncertainty (1.7 and 0.35 ns), the clock's period and phases, pd and rst_n pulses of 1 ns, recovery and
+       removal (warnings), in a specify block and as processes (Icarus ignores timing checks).
+     - make hostile (hold 1 ps, setup 1 ns, 10 ps glitches, 250 and 400 MHz)
+   * - D18
+     - minor
+     - No supply pins, a global parameter file, a hierarchical reference into the controller. Fixed: knotrow_macro
+       with vdd, vddc and vss; PARAMS as a module parameter with +params as an override and a seeded default draw
+       (SEED, 0 from the instance's path); the count read from a port.
+     - make hostile (two default instances differ, two on one seed agree; supplies lost)
+   * - D19
+     - minor
+     - The latency's independence of the ramp was unstated, the strength equations lived in the bench, the fight's
+       quantity was not a time. Fixed: the datasheet says what model_agreement compares; the fight is the pair's
+       balance in mV, its equation in the model from each device's draw and the pair's weights.
+     - doc/datasheet.md, Timed model
+   * - D20
+     - major
+     - Bits agreed 81 to 87 %. Found by a fit on the hd bench's 4,096 fights: w and l moved through the beta
+       sensitivity (the wrong sign for the access devices). Fixed: the fight is the balance of the 48 drawn
+       quantities, its weights from a pair deck at the corner (benches/model_pair.sp). HD_FIX
+     - hd (model_statistics_agree), wakeup (model_bits_agree); notes/bit-agreement-fit.md, notes/model-pair-balance.md
+   * - D21
+     - minor
+     - model_bits_agree judged 32 bits a corner. Fixed: 160 (each sample's 16 wake-up bits and 64 of four shorts on
+       a core at the corner, benches/shorts.sp); the limit stays 95 %.
+     - wakeup (model_bits_agree, model_bits_compared)
+   * - D22
+     - major
+     - No noise, no votes. Fixed: benches/pair_noise.sp (.noise at the pair's metastable balance, referred to the
+       same threshold, white part over the decision window, 1/f apart; an estimate); the model adds the white sigma
+       to each fight; make model-sweeps gives single-read and 3, 5 and 9-vote error rates at the golden condition
+       and the extremes. VOTES_FIX
+     - make pair-noise, make model-sweeps (doc/model_sweeps.md); tests/test_pair_noise_measure.py,
+       tests/test_model_sweeps.py
+   * - D23
+     - minor
+     - The sweeps counted challenges as if independent. Fixed: doc/model_sweeps.md and the datasheet give the 240
+       fights a column (120 row pairs by two data states), 3,840 in all, that every response follows from, and
+       count reversal pairs as pairs.
+     - doc/model_sweeps.md
+   * - D24
+     - minor
+     - No Liberty, LEF, whole layout or timing table. Fixed in part: make liberty writes the macro's logic pins'
+       Liberty view at slow and fast from the routed controller (OpenSTA), read back in make test; the datasheet's
+       timing table in ns. Open: LEF and the whole macro's layout.
+     - make liberty, scripts/check_liberty.sh (make test); doc/datasheet.md; signoff/pending (macro_lef_layout)
+
+Found while building the model's step, with the run that covers each:
+
+- The pair deck's first cut drove each row through a kit inverter, whose mismatch skewed the two rows: the nominal
+  pair 7 mV off balance and its weights not mirror images. Fixed: the input stage as drawn devices with mm_ok = 0
+  (notes/model-pair-balance.md).
+- Icarus 13 misread $isunknown of a concatenation, a case on strings, typed string and unpacked array parameters,
+  and ignores timing checks (notes/icarus-model-limits.md); the model uses forms it takes.
+- Referred straight to the access device's threshold at the metastable point, the pair's noise came out in volts
+  (the device carries no current there): the noise bench refers it through the pull-down and a second balance search
+  (notes/pair-noise-referral.md).

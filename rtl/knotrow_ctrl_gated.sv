@@ -76,6 +76,13 @@ module knotrow_ctrl_gated (
                        | use_3 & ((row[3] == row[0]) | (row[3] == row[1]) | (row[3] == row[2]))
                        | use_4 & ((row[4] == row[0]) | (row[4] == row[1]) | (row[4] == row[2]) | (row[4] == row[3]));
   wire       chal_ok = len_ok & parity_ok & ~duplicate;
+  // The decision taken on the check: in simulation an unknown check (X on a challenge input) refuses, as a definite
+  // answer must never come from unknown inputs; synthesis sees the check itself, so the netlist is unchanged by it.
+`ifdef SYNTHESIS
+  wire       chal_accept = chal_ok;
+`else
+  wire       chal_accept = (chal_ok === 1'b1);
+`endif
 
   // ---- write order: the smallest challenged row not yet written (for distinct rows, the smallest
   // above the last one written), from a min tree of four compares; entries are {found, slot, row}.
@@ -128,14 +135,15 @@ module knotrow_ctrl_gated (
           end else state_d = CHECK;
         end
 
-      CHECK:  // the accepting branch first: an unknown chal_ok (X on a challenge input) takes the refusing one
-        if (chal_ok) begin
+      CHECK:
+        if (!chal_accept) state_d = IDLE;
+        else begin
           state_d    = CHALLENGE;
           op_d       = OP_W0;
           addr_a_d   = next_row;
           en_b_d     = 1'b0;
           write_next = 1'b1;
-        end else state_d = IDLE;
+        end
 
       CHALLENGE:
         case (op)

@@ -17,6 +17,7 @@ import argparse
 import csv
 import itertools
 import random
+import math
 import os
 import re
 import subprocess
@@ -116,16 +117,18 @@ def condition_weights(run_dir, work, condition):
     sys.path.insert(0, str(ROOT / "benches"))
     import model_bench
     vdd, temp = CONDITIONS[condition]
-    source = run_dir / "spec" / "wakeup" / "tt_sample_1"
+    source = (run_dir / "spec" / "wakeup" / "tt_sample_1").resolve()
     header = source / "header.spice"
     text = header.read_text()
     if not re.search(r"^\.temp\s", text, re.M) or not re.search(r"^\.param vdd=", text, re.M):
         raise Failed(f"{header}: no .temp or .param vdd line to set")
     text = re.sub(r"^\.temp\s.*$", f".temp {temp}", text, flags=re.M)
     text = re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
-    folder = work / f"pair_{condition}"
+    folder = (work / f"pair_{condition}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(text)
+    # the kit's .spiceinit loads its device models from $PDK_ROOT/$PDK
+    os.environ["PDK"] = "ihp-sg13g2"
     spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     if spiceinit.is_file():
         (folder / ".spiceinit").write_text(spiceinit.read_text())
@@ -148,6 +151,57 @@ def with_terms(params, weights=None, noise_mv=None, noise_seed=None, out=None):
         lines += [f"noise_mv {noise_mv:.6g}", f"noise_seed {noise_seed}"]
     Path(out).write_text("\n".join(lines + ["end"]) + "\n")
     return out
+
+
+def read_terms(path):
+    """(weights {(device, move): mV}, {(row, column): {device: [vt_mV, ln_factuo, ln_w, ln_l]}}, offset_mv) of a
+    model parameter file."""
+    weights, devices, offset = {}, {}, 0.0
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["weight"]:
+            weights[(words[1], words[2])] = float(words[3])
+        elif words[:1] == ["device"]:
+            devices.setdefault((int(words[1]), int(words[2])), {})[words[3]] = [float(w) for w in words[4:8]]
+        elif words[:1] == ["offset_mv"]:
+            offset = float(words[1])
+    if len(weights) != 24 or len(devices) != 256 or any(len(d) != 6 for d in devices.values()):
+        raise Failed(f"{path}: {len(weights)} weights and {len(devices)} cells, 24 and 256 (six devices each) needed")
+    return weights, devices, offset
+
+
+DEVICES = ("pg_q", "pd_q", "pu_q", "pg_qb", "pd_qb", "pu_qb")
+MOVES = ("vt", "factuo", "w", "l")
+
+
+def margins(weights, devices, offset, challenges):
+    """Each fight's margin in mV (positive: the pair ends 1), the model's equation, for length-2 challenges: the
+    cell holding 1 (its devices as drawn) against the one holding 0 (mirrored: pg_q for pg_qb and so on)."""
+    def strength(cell, holding):
+        x = devices[cell]
+        return sum(weights[(d, m)] * x[DEVICES[(k + (0 if holding else 3)) % 6]][j]
+                   for k, d in enumerate(DEVICES) for j, m in enumerate(MOVES))
+    found = []
+    for bg, rows in challenges:
+        a, b = rows[:2]
+        for c in range(16):
+            qa = bg ^ (a & 1) ^ (c & 1)
+            y, x = (a, b) if qa else (b, a)
+            found.append(strength((y, c), 1) - strength((x, c), 0) + offset)
+    return found
+
+
+def expected_vote_rates(golden, read, sigma):
+    """{votes: expected error in %}: each fight's reads err with p = Phi(-s m / sigma) (s the sign of its golden
+    margin, m its margin at the condition), the majority of n independent reads with the binomial sum."""
+    rates = {}
+    for n in VOTES:
+        total = 0.0
+        for g, m in zip(golden, read):
+            p = 0.5 * math.erfc((m if g > 0 else -m) / (sigma * math.sqrt(2)))
+            total += sum(math.comb(n, k) * p ** k * (1 - p) ** (n - k) for k in range(n // 2 + 1, n + 1))
+        rates[n] = 100 * total / len(golden)
+    return rates
 
 
 def vote_rates(reference, reads):
@@ -182,6 +236,8 @@ def main(argv):
     params = {(corner, sample): run_dir / "spec" / "wakeup" / f"{corner}_sample_{sample}" / "params.txt"
               for corner in CORNERS for sample in (1, 2)}
     try:
+        # the sweeps' bench is compiled afresh each run: a build left from an older model would answer for it
+        (out / "work" / "sweep.vvp").unlink(missing_ok=True)
         missing = [str(path) for path in params.values() if not path.is_file()]
         if missing:
             raise Failed(f"no model parameters: {', '.join(missing[:3])}")
@@ -233,8 +289,15 @@ def main(argv):
                                         out / "work" / f"params_votes_{condition}_{sample}_{seed}.txt"),
                              challenges, out / "work", f"votes_{condition}_{sample}_{seed}") for seed in range(1, 10)]
                 rates = vote_rates(reference, reads)
+                terms = read_terms(tt)
+                golden_m = margins(weights["golden"], terms[1], terms[2], challenges)
+                bits = [(word >> c) & 1 for word in reference for c in range(16)]
+                if any((m > 0) != bool(b) for m, b in zip(golden_m, bits)):
+                    raise Failed(f"sample {sample}: the margins computed here disagree with the model's golden answers")
+                read_m = margins(weights[condition], terms[1], terms[2], challenges)
+                expected = expected_vote_rates(golden_m, read_m, white)
                 vote_lines.append(f"| {condition} | {sample} | {white:.3g} | " +
-                                  " | ".join(f"{rates[n]:.3f}" for n in VOTES) + " |")
+                                  " | ".join(f"{rates[n]:.3f} ({expected[n]:.2g})" for n in VOTES) + " |")
                 if sample == 1:
                     flicker_lines.append(f"| {condition} | {flicker:.3g} | {window:.3g} |")
     except (Failed, OSError) as error:
@@ -249,7 +312,8 @@ def main(argv):
     label = args.label or str(run_dir)
     report = ["# The timed model's sweeps", "",
               f"Generated by scripts/model_sweeps.py (make model-sweeps) from the model's parameters of {label}: the block",
-              "decks' figures at each corner and the per-cell strengths of each sample's draw. Every figure is the model's.",
+              "decks' figures at each corner (the pair's weights among them) and each sample's drawn cell devices. Every figure is",
+              "the model's.",
               "", f"Per length, {args.challenges} random valid challenges (fixed seeds, both backgrounds):", "",
               "| length | HD tt sample 1 against 2 (%) | flips ss_cold (%) | ff_hot | sf_hot | fs_hot | bits the first row's background predicts (%) |",
               "|---|---|---|---|---|---|---|", *lines, "",
@@ -265,7 +329,10 @@ def main(argv):
               f"{args.votes_challenges} random",
               "length-2 challenges read nine times at each condition (its pair weights from benches/model_pair.sp at",
               "typical process and that supply and temperature, its white noise sigma in each fight, noise seeds 1 to",
-              "9), the majority of the first n reads against the golden condition's noiseless answer:", "",
+              "9), the majority of the first n reads against the golden condition's noiseless answer; in brackets the",
+              "expected rate, the model's equation on the same fights (each read errs with Phi(-|margin| / sigma) against",
+              "the golden sign, the majority of n independent reads by the binomial sum), which resolves rates far below",
+              "the one bit in 6,400 that the counted reads can:", "",
               "| condition | sample | white noise sigma (mV) | single read (%) | 3 votes (%) | 5 votes (%) | 9 votes (%) |",
               "|---|---|---|---|---|---|---|", *vote_lines, "",
               "The 1/f part is kept apart (it does not average over votes that follow each other closely): its sigma",

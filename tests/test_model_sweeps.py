@@ -26,6 +26,34 @@ class Votes(unittest.TestCase):
         self.assertEqual(set(ms.vote_rates([0xffff], [[0]] * 9).values()), {100.0})
 
 
+class Expected(unittest.TestCase):
+    def test_known_probabilities(self):
+        """A fight at 1 sigma from balance errs with p = Phi(-1) = 15.87 % a read; 3 votes 3 p^2 (1 - p) + p^3
+        = 6.79 %; a fight 1 sigma on the wrong side of its golden sign errs with 1 - p; two fights average."""
+        p = 0.158655
+        rates = ms.expected_vote_rates([5.0], [2.0], 2.0)
+        self.assertAlmostEqual(rates[1], 100 * p, places=3)
+        self.assertAlmostEqual(rates[3], 100 * (3 * p * p * (1 - p) + p ** 3), places=3)
+        self.assertAlmostEqual(ms.expected_vote_rates([-5.0], [2.0], 2.0)[1], 100 * (1 - p), places=3)
+        both = ms.expected_vote_rates([5.0, 5.0], [2.0, 40.0], 2.0)
+        self.assertAlmostEqual(both[1], 100 * p / 2, places=3)
+        self.assertLess(both[9], both[3])
+
+    def test_margins_by_the_equation(self):
+        """One weight (pg_q threshold 1 mV a mV): the margin is the cell holding 1's pg_q less the cell holding
+        0's pg_qb (its mirror), in each column of a length-2 challenge on background 0, rows 3 and 8."""
+        weights = {(d, m): 0.0 for d in ms.DEVICES for m in ms.MOVES}
+        weights[("pg_q", "vt")] = 1.0
+        devices = {(r, c): {d: [0.0, 0.0, 0.0, 0.0] for d in ms.DEVICES} for r in range(16) for c in range(16)}
+        devices[(3, 0)]["pg_q"][0] = 7.0    # column 0: row 3 holds 1 (3 odd, column even)
+        devices[(8, 0)]["pg_qb"][0] = 2.0   # row 8 holds 0: its qb side is its high side
+        devices[(3, 1)]["pg_q"][0] = 9.0    # column 1: row 3 holds 0, so only its pg_qb would count
+        found = ms.margins(weights, devices, 0.0, [(0, [3, 8])])
+        self.assertAlmostEqual(found[0], 7.0 - 2.0)
+        self.assertAlmostEqual(found[1], 0.0)
+        self.assertAlmostEqual(ms.margins(weights, devices, -1.5, [(0, [3, 8])])[0], 3.5)
+
+
 class NoiseFile(unittest.TestCase):
     GOOD = "# make pair-noise\ngolden 1.5 0.8 2.1\ncold_low 1.2 0.7 2.6\nhot_high 1.9 0.9 1.7\n"
 

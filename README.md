@@ -113,8 +113,8 @@ The project's own rows, from the same runs (before: the CI run of 2be5509):
 | wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold) | 19.42 ns (ss_cold; 23.19 at ff_hot; 16.77 with 4 pF) | all five, 2 samples each | wakeup, extracted |
 | wake_count_covers_ramp: wake-ups whose count ends before vddv is at 95 % | 0 | 0 | 0 (the count ends 7.1 ns after vddv at ss_cold, 10.5 at ff_hot; 4.4 and 8.9 with 4 pF) | all five, nominal | wake_count, model |
 | model_wakeup_latency: pd falling to valid in the model | at most 200 ns | 110.17 to 110.39 ns | 80.17 (ff_hot) to 80.39 ns (ss_cold) | all five, nominal | wake_count, model |
-| model_bits_agree: the model's response bits equal to the transistors' (wake-up challenge) | at least 95 % (mean of 2) | 81.25 to 87.5 % | 93.75 % at tt, sf_hot and fs_hot, 90.6 % at ss_cold and ff_hot (87.5 to 93.75 % a sample; 81.25 to 87.5 % with 4 pF): unmet, pending | all five, 2 samples each | wakeup, model against extracted |
-| model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 % | 85.0 %: unmet, pending | tt, 16 seeds | hd, model against extracted |
+| model_bits_agree: the model's bits equal to the transistors', 80 a sample (the wake-up challenge's 16 and four shorts on a core at the corner) | at least 95 % (mean of 2) | 81.25 to 87.5 % (16 bits a sample) | 96.25 % (tt), 96.88 % (ss_cold), 95.00 % (ff_hot), 96.25 % (sf_hot), 95.63 % (fs_hot), the pair-balance rule (CIRUN); 84.38 to 93.75 % on 16 bits a sample with the race rule | all five, 2 samples each | wakeup, model against extracted |
+| model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 % | 96.58 % (94.14 to 97.66 % a seed; CIRUN), 84.45 % with the race rule | tt, 16 seeds | hd, model against extracted |
 | first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % | 52.4 % | tt, 16 seeds | hd, extracted |
 | ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | 0, 0 | tt, 16 seeds | ber, sequence, extracted |
 
@@ -172,11 +172,13 @@ and a gated part on vddl behind its own switch, reset by the wake-up. valid rise
 capture edge, half a cycle after ready, so that a pd at the capture edge never leaves valid 1 with an incomplete
 response.
 
-The timed model (model/knotrow_macro_model.sv) runs the controller's RTL with the header, array, sense amplifiers
-and pins behavioural. Its parameters come from block decks and the transistor run itself (wakeup: the cell deck
-benches/model_cell.sp and the ramp, sense and output delays of the transistor wake-up; wake_count: the ramp deck
-benches/model_ramp.sp alone). Its latency follows the transistors within 0.4 %; its shorts follow them in 81 to 88 %
-of the bits against the 95 % aim (notes/timed-model.md: what the rule leaves out).
+The timed model (model/knotrow_macro.sv, module knotrow_macro with the macro's pins and supplies, around
+model/knotrow_macro_model.sv) runs the controller's RTL with the header, array, sense amplifiers and pins
+behavioural. Its parameters come from block decks and the transistor run itself (wakeup: the pair deck
+benches/model_pair.sp for the fight's weights and the ramp, sense and output delays of the transistor wake-up;
+wake_count: the ramp deck benches/model_ramp.sp alone). Its latency follows the transistors within 0.4 %; its shorts
+follow them in 95.0 to 96.9 % of the bits at the five corners and 96.6 % on the hd bench's (The timed model a chip
+can take in, below).
 
 ### Energy with margin: keepers, bitlines, decap, buffers; the controls held at 0 V
 
@@ -223,6 +225,42 @@ What moved elsewhere, against the CI run of 58f4fc3 (the datasheet's per-corner 
   1.68 ns at fs_hot.
 Every other row came out the same as before. The bit-bias print over the hd bench's 32 instances: the worst column
 43.8 % (sigma 3.1 %), the worst position 18.8 % of 32 (sigma 8.8 %; 28.1 % before).
+
+### The timed model a chip can take in: unknowns, timing checks, the pair's balance, noise and votes, Liberty
+
+The review's findings D14 to D24 (doc/design_review.rst). Figures from the CI run of CIRUN unless named; "model" is
+the timed model, "extracted" the transistor benches on the drawn column.
+
+- Integration (D14 to D18): model/knotrow_macro.sv, module knotrow_macro, with the macro's pins and supplies around
+  the model. X or Z on an input that the macro takes in, a timing violation (setup 1.7 ns, hold 0.35 ns, the clock's
+  period and phases, pd and rst_n pulses of 1 ns; recovery and removal as warnings; in a specify block and as
+  processes) or a supply down is an error, and every output and cell is X until rst_n is low with the supplies up.
+  The wake count ends on time: a ramp longer than it answers X with an error, never late and right. Parameters by
+  module parameter (PARAMS, SEED) with +params as override; with no file, the typical corner and a draw from the
+  instance's path. The RTL refuses a challenge whose check is unknown. The hostile bench (`make hostile`, in `make
+  test`): 232 checks, 0 failures.
+- Bit agreement (D20, D21). A fit on the hd bench's 4,096 fights (CI run of 6c93875; notes/bit-agreement-fit.md,
+  `make fit-bits`) put the old rule's 84.4 % on its ln beta, which moved each device's drawn w and l as beta: 48
+  drawn quantities with free weights gave 96.3 % held out; no per-column or per-row term showed. The fight is now the
+  pair's balance in mV: each cell device's threshold, factuo, w and l weighed by the sensitivities of a pair deck at
+  the corner (benches/model_pair.sp, notes/model-pair-balance.md, three attempts). model_bits_agree now compares 160
+  bits a corner (16 wake-up bits and 64 of four shorts on a core, benches/shorts.sp, a sample): 96.25 % at tt, 96.88 at ss_cold, 95.00 at ff_hot,
+  96.25 at sf_hot, 95.63 at fs_hot (means of 2 samples); met at every corner (it stood at 84.4 to 93.75 %, 32 bits a corner). model_statistics_agree 96.58 % (84.45 %): met.
+- Noise and votes (D22; an estimate from .noise, not a transient noise simulation): `make pair-noise` at the pair's
+  metastable balance, referred to the high cell's access threshold: white sigma 0.155 mV at 1.2 V 27 C, 0.039 mV at
+  1.08 V -20 C, 0.642 mV at 1.32 V 85 C over decision windows of 0.76, 0.72 and 0.67 ns; the 1/f part 0.038, 0.008 and
+  0.179 mV from 1 MHz up, kept apart. `make model-sweeps` with that white noise in each fight (doc/model_sweeps.md, on the parameters of the
+  CI run of 5e0522e, 400 length-2 challenges a sample read nine times): at the golden condition a single read errs
+  on 0.031 and 0.000 % of the bits of the two samples' draws, 9 votes on 0.031 and 0.000 % (expected from the
+  model's equation 0.065 and 0.033 % single, 0.020 and 0.005 % for 9 votes: near-balanced fights do not average
+  out); against the golden answer at 1.08 V -20 C 3.41 and 3.28 % and at 1.32 V 85 C 4.00 and 2.83 % a single read,
+  the same within 0.1 % at 9 votes (the extremes' error is the weights' shift, not noise; the transistors' ber bench:
+  4.30 and 3.91 % over 16 seeds).
+- Views (D23, D24): `make liberty` writes the Liberty view of the macro's logic pins at slow and fast from the routed
+  controller, read back by OpenSTA in `make test`; the datasheet's timing table in ns (setup 1.572 ns slow for start,
+  hold 0.273 ns for chal_rows, clock to valid 1.396 ns, to ready 1.621 ns at slow). The responses rest on 240 fights a
+  column (120 row pairs by two data states), 3,840 in all (doc/model_sweeps.md). No LEF and no whole-macro layout
+  (signoff/pending, macro_lef_layout).
 
 ### Statistics (extracted column)
 
@@ -545,10 +583,12 @@ Written down plainly, with their reasons:
     make wordline-order     # the wordline-order benches at every corner, on the macro's and the column's netlists
     make column-rw          # every cell of the drawn column written and read with mismatch, every corner
 
-The timed model, model/knotrow_macro_model.sv, is the macro for the chip's simulations: the controller's RTL with
-the header, array, sense amplifiers and pins behavioural, their timing and each cell's strengths read from a file
-that the wake-up bench writes at each corner and sample (build/signoff/knotrow/spec/wakeup/*/params.txt; the
-format is in the model's header). doc/datasheet.md describes the macro's pins, timing and figures.
+The timed model, model/knotrow_macro.sv, is the macro for the chip's simulations: module knotrow_macro with the
+macro's pins and supplies, unknowns and timing violations reported as errors with the outputs X, the controller's
+RTL with the header, array, sense amplifiers and pins behavioural; its timing and each cell device's draw and the
+pair's weights read from a file that the wake-up bench writes at each corner and sample
+(build/signoff/knotrow/spec/wakeup/*/params.txt; the format is in the model's header), or with no file the typical
+corner and a draw seeded from the instance's path. doc/datasheet.md describes the macro's pins, timing and figures.
 
 `make test` is the test command. Sign-off needs the installed command `signoff` (see `signoff help`);
 only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure left stands on the
@@ -557,7 +597,8 @@ list signoff/pending, which CI prints.
 Tools used where they are installed: ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys, Magic (the
 column's layout, with the kit's device generators), OpenVAF (benches/step_window.va, the statistics decks' step
 control), OpenROAD with the stock ORFS flow under $FLOW_HOME (the controller's flow bench), KLayout's Python module
-(the layout pictures only), Python 3 (standard library only; `make plots` installs matplotlib into a virtual
+(the layout pictures only), Python 3 (the standard library, and NumPy for scripts/fit_bits.py, which .ci/run installs
+where it is missing; `make plots` installs matplotlib into a virtual
 environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 
 ## Files

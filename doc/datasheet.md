@@ -304,53 +304,96 @@ and must fail on a missing, a garbled and five broken views) costs 5 s with the 
 
 ## Timed model
 
-model/knotrow_macro_model.sv is the macro for the chip's simulations: the logic pins of knotrow_macro, the
-controller's RTL inside (every event keeps its cycle), and around it, behavioural in its equations:
-- header: vddv is up (95 %) vddv_ramp_ps after sleep falls, gone when sleep rises; the controller's clock is held at
-  the end of its wake count until vddv is up (count_short counts such wake-ups);
-- write: a wordline pulse with wen high writes wd xor c[0] into column c of each selected row;
-- short: where the two cells differ, cell x (q = 0) and y (q = 1) each draw a bitline down and drag the other's high
-  node; the first to flip loses: q ends 0 when (vdd - fq[y]) / iq[x] < (vdd - fqb[x]) / iqb[y];
-- read: sa_out = the row's cells sense_ps after saen; outputs follow the registers out_rise_ps or out_fall_ps later.
-A cell written, shorted or read while vddv is not up becomes X, and the whole array when sleep rises.
+model/knotrow_macro.sv is the macro for the chip's simulations: module knotrow_macro, with the macro's pins and
+supplies as cells/knotrow_macro.spice has them (vdd, vddc, vss; clk, rst_n, pd, start, chal_bg, chal_len[2:0],
+chal_rows[19:0], selftest in; response[15:0], valid, ready out), around model/knotrow_macro_model.sv: the
+controller's RTL (every event keeps its cycle) and, behavioural in their equations, the header, the array, the
+sense amplifiers and the output pins.
 
-Its parameters, one file a corner and sample (+params=FILE, format in the model's header), come from the wakeup
-bench (benches/model_bench.py wakeup), from its transistor run itself: the vddv ramp (sleep falling to vddv at
-95 %), the sense delay (saen's first rise to the slowest sense output that changes in the first read: the core's
-sense timer, the StrongARM and its latch), the output delay (a kit flop, buf_2 pin and buf_1 load beside the macro on
-a supply of their own) and each cell device's drawn threshold shift, factuo, w and l, printed after the run; the
-wake_count bench takes the same delays from benches/model_ramp.sp (the header and core driven through kit pin cells)
-alone. benches/model_cell.sp gives a nominal cell's read current and flip level at the corner and their
-sensitivities to each device's threshold (30 mV steps) and beta (15 %). Each cell's iq, iqb, fq and fqb are the
-nominal cell's moved by its devices' drawn parameters through those sensitivities, to first order. A sign-off run
-leaves them in spec/wakeup/CORNER_sample_N/params.txt.
+Instantiating it: `knotrow_macro #(.PARAMS(""), .SEED(0)) u_puf (.vdd, .vddc, .vss, .clk, ...)`. With no parameter
+file the model takes the typical corner's timing, the pair's typical weights and its typical noise, and draws every
+cell device from SEED (0: a seed hashed from the instance's path, so two instances are two chips); PARAMS names a
+file of one corner and sample (the format is in the model's header; a sign-off run leaves one in
+spec/wakeup/CORNER_sample_N/params.txt), and the plusarg +params=FILE overrides PARAMS for every instance (the
+benches' route). The supplies are levels: vddc or vss not up makes every output X; vdd not up loses the array and
+keeps vddv down.
+
+Unknowns and timing. X or Z on rst_n, on pd or clk while rst_n is not low, on start at a rising edge of a ready
+macro, or on chal_*, selftest at the edge that accepts a start, is an error (`$error`), and every output and every
+cell is then X until rst_n is low again with the supplies up. So is a timing violation:
+
+| check | figure | from |
+|---|---|---|
+| setup of start, chal_*, selftest to clk's rising edge (at the edges that sample them) | 1.7 ns | the Liberty view's worst at slow (start, 1.572 ns) with the SDC's 0.10 ns uncertainty |
+| hold of the same | 0.35 ns | chal_rows 0.273 ns at slow, with 0.05 ns |
+| clock period; high and low phase | 5.0 ns; 2.4 ns each | 200 MHz, the speed every bench runs the macro at; the array acts at both edges |
+| pd high, rst_n low, shortest | 1.0 ns | the datasheet's pulses (the flops' own 0.64 and 0.26 ns at slow) |
+| recovery; removal of rst_n and pd (a warning: both enter synchronisers, the release moves by a cycle) | 0.6 ns; 0.3 ns | pd 0.457 ns, rst_n 0.223 ns at slow, with the uncertainty |
+
+The checks stand twice: in a specify block for simulators that run timing checks, and as processes that every
+simulator runs (Icarus ignores timing checks); a simulator that runs the specify block takes CHECKS = 0. Each figure
+is a module parameter. The RTL itself refuses a challenge whose check is unknown (its CHECK state takes the accepting
+branch only on a definite chal_ok), so its netlist and the model agree on X.
+
+Wake-up. The controller's count ends when it ends, whether vddv is up or not: a count shorter than the ramp is an
+error with its margin, and the writes that follow meet a half-powered array, whose cells become X (a ramp of 60 ns
+against the 15 ns count answers X, never a late correct answer; model/hostile_tb.sv). The model's latency therefore
+does not depend on the ramp until the ramp outlasts the count: model_agreement compares the controller's cycle count
+and the sense and output delays, not the ramp.
+
+The fight. Where a short's two cells differ, both keep the value of the pair's balance, in mV of the high cell's
+bl-side access threshold:
+
+    margin = S1[y] - S0[x] + offset + noise,    q = 1 when margin > 0,
+    S1[cell] = sum over d, m of weight[d][m] x[cell][d][m],    S0[cell] = the same with x mirrored (q side for qb),
+
+y the cell holding 1 and x the one holding 0; x[cell][d][m] the cell's drawn quantities: each of its six devices'
+threshold shift (mV), ln factuo, ln w and ln l against the drawn size, as the transistor run draws them. The 24
+weights are the high cell's, from benches/model_pair.sp at the corner: two nominal cells on the drawn column's
+bitline load, in copies each moving one device of one cell by a small step, their splits against the nominal copy's
+over the reference copy's (the high cell's pg_q threshold), read at the latest time every copy is still within
+150 mV of the nominal one (0.6 ns after the drivers' input edge at tt); the low cell's are the high cell's mirrored
+and negated, which the deck must show (benches/model_bench.py fails it otherwise). The offset (the column's
+periphery) is 0: no block deck measures it. The noise term is white, drawn for each fight: noise_mv of the
+parameter file (0 in every sign-off run: the transistors' transient has no noise), 0.155 mV with no file.
+
+Noise and majority votes (an estimate from .noise, not a transient noise simulation): `make pair-noise`
+(benches/pair_noise.sp, notes/pair-noise.md) runs .noise on the drawn column's shorted pair at its metastable
+balance point, referred to the same threshold, and integrates the white part over the decision window taken from
+the transient; the 1/f part is kept apart. `make model-sweeps` runs the model with that white noise in each fight
+(Statistics below, and doc/model_sweeps.md).
 
 | figure (model view unless named) | value | row, limit | run |
 |---|---|---|---|
-| model_wake_ns, pd falling to valid | 80.17 (ff_hot) to 80.40 ns (ss_cold), 80.24 and 80.25 ns at tt (transistors 80.08 to 80.12) | printed | wakeup, five corners, 2 samples each |
-| model_error_pct, latency against the transistors | 0.08 (ff_hot) to 0.37 % (ss_cold), 0.17 and 0.18 % at tt | model_agreement, at most 10 % | same |
-| model_vddv_ramp_ns | 4.45 (ff_hot) to 8.40 ns (ss_cold), 5.43 and 5.58 ns at tt; the transistors' own ramp, from the same run | printed | same |
-| model_sense_ns, model_out_ns | 0.79 (ff_hot) to 1.71 ns (ss_cold), 1.07 and 1.08 ns at tt (the sense timer included; deeper dips than with 4 pF, 1.03 and 1.04 ns then); 0.17 to 0.40 ns, 0.24 and 0.25 ns at tt | printed | same |
-| model_bits_agree_pct, response bits equal to the transistors' | mean of the two samples 93.75 % (tt, sf_hot, fs_hot), 90.63 % (ss_cold), 84.38 % (ff_hot) in the CI run of c10cc48; 90.63 to 93.75 % in that of 58f4fc3; 81.25 to 87.5 % with 4 pF | model_bits_agree, mean at least 95 % at each corner: unmet | same |
-| model_wake_margin_ns in the wakeup runs | 6.60 (ss_cold) to 10.55 ns (ff_hot) | printed | same |
-| model_agree_pct, the hd bench's 256 bits a seed | 85.03 % (mean of 16 seeds; 80.86 to 87.89 % a seed) | model_statistics_agree, mean of 16 seeds at least 95 %: unmet | hd, tt, 16 seeds |
+| model_wake_ns, pd falling to valid | 80.17 (ff_hot) to 80.40 ns (ss_cold), 80.24 ns at tt (transistors 80.09 to 80.11) | printed | wakeup, five corners, 2 samples each |
+| model_error_pct, latency against the transistors | 0.08 (ff_hot) to 0.38 % (ss_cold), 0.18 and 0.18 % at tt | model_agreement, at most 10 % | same |
+| model_bits_agree_pct: 16 bits of the wake-up challenge and 64 of four shorts on a core (benches/shorts.sp) a sample, the model on the same draw | mean of the two samples 96.25 % (tt), 96.88 % (ss_cold), 95.00 % (ff_hot), 96.25 % (sf_hot), 95.63 % (fs_hot); 93.75 to 98.75 % a sample (84.38 to 93.75 % on the wake-up challenge's 16 bits alone before, the race rule) | model_bits_agree, mean of 2 samples at least 95 % at each corner: met | same |
+| model_wake_bits_agree_pct, model_shorts_agree_pct (the two parts) | wake-up bits 87.5 to 100 % a sample, the shorts 93.75 to 98.44 % | printed | same |
+| model_pair_read_ns, the time the pair's weights are read at | 0.4 ns (ff_hot), 0.6 ns (tt), 0.75 ns (ss_cold, sf_hot, fs_hot) | printed | same |
+| model_pair_lead_mv_per_ps, the balance a ps of the high cell's wordline leading | 1.66 (ss_cold) to 5.76 mV a ps (ff_hot), 3.75 at tt | printed (not in the rule) | same |
+| model_agree_pct, the hd bench's 256 bits a seed | 96.58 % (mean of 16 seeds; 94.14 to 97.66 % a seed; 84.45 % with the race rule) | model_statistics_agree, mean of 16 seeds at least 95 %: met | hd, tt, 16 seeds |
 | model_wake_ns in the wake_count runs | 80.17 (ff_hot) to 80.39 ns (ss_cold), 80.24 ns at tt | model_wakeup_latency, at most 200 ns | wake_count, five corners |
-| model_wake_margin_ns, vddv up to the edge that ends the count | 7.12 ns at ss_cold (ramp 7.88 ns) to 10.52 ns at ff_hot | printed | same |
 | model_count_short | 0 at the five corners | wake_count_covers_ramp, at most 0 | same |
 
-With the wake count cut to 1 cycle (`make model-wake-cut`, by hand once on 1a3fa1a, with the old timing's 8-cycle
-count cut, tt, 2 samples) the model held its clock until vddv was up and answered at 80.24 and 80.25 ns against the
-transistors' 75.06 and 75.07 ns, with model_count_short 1: it follows the ramp (notes/model-wake-cut.md); not rerun
-with the 3-cycle count. The planted header_tenth_width slows the ramp
-about tenfold; wake_count_covers_ramp must catch it. The logic bench (model/logic_tb.sv, row logic_bench) runs
-around the model, checking the array's cells, not the controller's wd: 5,089 checks (5,444 with the old timing: the pd sweep has fewer half cycles), 0 failures (logic bench, logic); the planted wd_no_row_parity must fail it. The reset test (row logic_reset) is as before.
+The hostile bench (model/hostile_tb.sv, `make hostile`, and in `make test`): X on each of pd, rst_n, clk, start,
+selftest, chal_bg and every bit of chal_len and chal_rows where the macro takes it in (an error each time and no
+definite answer, then a reset and the clean twin's answer), X on the challenge inputs with start low (no error), pd
+and rst_n pulses of 5 ns at 24 half cycles of a 2-row challenge (no error; the next answer right), 10 ps pd and
+rst_n glitches, 250 and 400 MHz clocks, the challenge changed 1 ps after and set 1 ns before the accepting edge
+(errors, no definite answer), start held high through two challenges (both right, no error), a 60 ns ramp (the count
+counted short, unpowered writes, no definite answer), vdd lost in a challenge and vddc lost (no definite answer, X
+outputs until a reset), two instances on their default draws answering one challenge differently and two on one
+seed alike: 232 checks, 0 failures (make test in the CI run of CIRUN). The logic bench (model/logic_tb.sv, row logic_bench) runs around
+the model, checking the array's cells against its own copy of the fight: 5,089 checks, 0 failures (logic bench,
+logic); the planted wd_no_row_parity must fail it. The planted header_tenth_width slows the ramp about tenfold;
+wake_count_covers_ramp must catch it.
 
-What the model leaves out: from the fight rule, the column's own offsets (precharge, equaliser, write driver and
-sense loads on bl against blb), the bitlines' capacitances and every effect beyond first order (its bits agree
-90.6 to 93.75 % with the transistors' on the wake-up challenge, means of the two samples at each corner, CI run of
-commit 58f4fc3, and 85.03 % on the hd bench's bits, CI run of commit f893f0e, against the 95 % aim); noise (a short is decided the same way every time: no flips at
-one condition, no majority votes); the wordline order within a short; the vddl ramp; supply currents, droop,
-energy and leakage.
+What the model leaves out: from the fight, the column's periphery (a common offset; pair_balanced's balance point,
+4.5 mV at tt), the two rows' wordline skew (the deck prints its weight, about 3 to 4 mV a ps, but the rows' own
+delays are not in the model), vddv's droop in the full macro, the 1/f noise (printed apart in the votes); the vddl
+ramp; supply currents, energy and leakage. The strengths it took before (a race of each cell's read current against
+its flip level, w and l moved as beta) agreed 84.4 % on the hd bench's bits: notes/bit-agreement-fit.md and
+notes/model-pair-balance.md give the fit and the attempts.
 
 ## Selftest
 
@@ -512,32 +555,56 @@ A reversed length-3 challenge gives the same fights with the same data, so the s
 (README.md, Statistics, with a proposed change); order shows where a later fight meets data a cell did not start
 with.
 
-### Sequence-length sweep (timed model)
+### Sequence-length sweep, challenge counts and majority votes (timed model)
 
-Filled from doc/model_sweeps.md, which `make model-sweeps RUN=build/signoff/knotrow LABEL="CI run of commit
-f893f0e"` (scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make
-plots` draws doc/knotrow_sequence_sweep.png from it), running the model on the parameters that the CI run of
-commit f893f0e made at each corner and sample (the same figures as on those of 2be5509). Per length 2 to 5, 400 random valid challenges (fixed seeds): the
-Hamming distance between the two tt samples, each corner's flips against tt on the same sample, and the share of
-bits that the first row's background predicts; then every valid challenge of lengths 2 and 3 on tt sample 1: the
-distinct responses, and the length-3 challenges that answer as their reversal. Run once on that run's
-parameters (model):
+Filled from doc/model_sweeps.md, which `make model-sweeps RUN=build/signoff/knotrow LABEL="the CI run of 5e0522e"`
+(scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make plots` draws
+doc/knotrow_sequence_sweep.png from it), running the model on the parameters that the CI run of 5e0522e made at each
+corner and sample (the pair-balance rule). Per length 2 to 5, 400 random valid challenges (fixed seeds): the Hamming
+distance between the two tt samples, each corner's flips against tt on the same sample, and the share of bits that
+the first row's background predicts; then every valid challenge of lengths 2 and 3 on tt sample 1 (model):
 
 | length | HD tt sample 1 against 2 (%) | flips ss_cold (%) | ff_hot | sf_hot | fs_hot | bits the first row's background predicts (%) |
 |---|---|---|---|---|---|---|
-| 2 | 53.6 | 7.02 | 5.05 | 3.22 | 2.57 | 49.9 |
-| 3 | 45.3 | 6.59 | 5.34 | 3.03 | 2.70 | 48.6 |
-| 4 | 42.7 | 6.88 | 5.49 | 3.27 | 2.63 | 48.3 |
-| 5 | 42.2 | 6.73 | 5.35 | 3.00 | 2.32 | 49.9 |
+| 2 | 50.8 | 4.12 | 5.90 | 2.91 | 2.59 | 50.1 |
+| 3 | 43.1 | 3.55 | 6.07 | 2.45 | 2.23 | 48.7 |
+| 4 | 39.9 | 3.71 | 5.80 | 2.75 | 2.23 | 47.7 |
+| 5 | 40.0 | 3.93 | 5.93 | 2.72 | 2.13 | 50.4 |
 
 ![Sequence-length sweep](knotrow_sequence_sweep.png)
 
-- length 2: 256 valid challenges, 126 distinct responses
-- length 3: 3584 valid challenges, 1603 distinct responses; 896 of the 896 challenges whose reversal is valid answer as their reversal
+- length 2: 256 valid challenges, 127 distinct responses
+- length 3: 3,584 valid challenges, 1,626 distinct responses; of the 896 pairs of a challenge and its reversal (both
+  valid, each pair counted once), all 896 answer alike.
 
-Every figure there is the model's (bits agree 81.25 to 87.5 % with the transistors' on the wake-up challenge and
-85.03 % on the hd bench's, CI run of commit f893f0e). Majority-voted error rates are
-not computed: the model has no noise (signoff/pending, model_majority_votes).
+Independent fights: each short decides a fight between two cells of a column that hold opposite data, so a column
+has 120 row pairs, each in two data states: 240 fights a column, 3,840 in the macro. Every response follows from
+these (the counts above are of challenges, not of independent fights): an attacker who learns the 3,840 fights
+predicts every response, and the length-3 answers follow from the length-2 ones.
+
+Majority votes, an estimate from .noise (make pair-noise: the white noise of the shorted pair at its metastable
+balance, integrated over the decision window from the transient; not a transient noise simulation). 400 random
+length-2 challenges a sample read nine times (noise seeds 1 to 9) with the white noise in each fight and the pair's
+weights at each condition, the majority of the first n reads against the golden condition's noiseless answer; in
+brackets the rate the model's equation gives on the same fights (each read errs with Phi(-|margin| / sigma), the
+majority of n by the binomial sum):
+
+| condition | sample | white sigma (mV) | single read (%) | 3 votes (%) | 5 votes (%) | 9 votes (%) |
+|---|---|---|---|---|---|---|
+| golden, 1.2 V 27 C | 1 | 0.155 | 0.031 (0.065) | 0.016 (0.044) | 0.031 (0.032) | 0.031 (0.020) |
+| 1.08 V -20 C | 1 | 0.039 | 3.406 (3.4) | 3.406 (3.4) | 3.406 (3.4) | 3.406 (3.4) |
+| 1.32 V 85 C | 1 | 0.642 | 4.000 (4.0) | 4.094 (4.1) | 4.016 (4.1) | 4.062 (4.1) |
+| golden, 1.2 V 27 C | 2 | 0.155 | 0.000 (0.033) | 0.016 (0.018) | 0.016 (0.011) | 0.000 (0.005) |
+| 1.08 V -20 C | 2 | 0.039 | 3.281 (3.3) | 3.281 (3.3) | 3.281 (3.3) | 3.281 (3.3) |
+| 1.32 V 85 C | 2 | 0.642 | 2.828 (2.8) | 2.766 (2.8) | 2.797 (2.8) | 2.781 (2.8) |
+
+At the golden condition votes help little: the errors come from fights within a fraction of a millivolt of
+balance, which err on nearly every second read. At the extremes the error is the balance's shift with supply and
+temperature (the weights at that condition), which no vote removes; the transistors' ber bench gives 4.30 and 3.91 %
+there (16 seeds). The 1/f part, kept apart since it does not average over votes read close together: 0.038 mV at
+the golden condition, 0.008 mV at 1.08 V -20 C, 0.179 mV at 1.32 V 85 C (from 1 MHz, one read to the next at 1 us, to
+the decision window's bandwidth; windows 0.76, 0.72 and 0.67 ns). Not in these: the wordline skew's own noise, the
+sense amplifier (a short reads its cells, not a sensed bit).
 
 ## Wordline-order sensitivity
 
@@ -583,20 +650,19 @@ The items of signoff/pending, with their reasons there:
 
 | item | state | reason |
 |---|---|---|
-| model_bits_agree | unmet: means of the two samples 84.38 % (ff_hot), 90.63 % (ss_cold) and 93.75 % (tt, sf_hot, fs_hot) in the CI run of c10cc48 (90.63 to 93.75 % in that of 58f4fc3, 1.5 pF of decap; 81.25 to 87.5 % with 4 pF in the runs of f893f0e and 2be5509) against the 95 % aim | the fight rule leaves out the column's own offsets, the bitlines' capacitances and effects beyond first order; tried: read currents alone (12 of 16 bits), read currents and flip levels (14 and 12 of 16, kept) (notes/timed-model.md) |
-| model_statistics_agree | unmet: 84.45 % over the 16 seeds at tt in the CI run of c10cc48; 85.03 % (80.86 to 87.89 % a seed, 256 bits a seed; hd bench, CI run of f893f0e) against the 95 % aim | the same rule and attempts |
-| model_majority_votes | not computed | the model decides each short without noise, so repeated reads at one condition agree; a noise term from the cell's .noise is not built |
 | controller_na | 885.7 nA at ff_hot (sleep bench, CI run of c10cc48; 839.1 nA before the array's controls were isolated on vddc) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
 | pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 6c93875, as in that of f893f0e; at all five in that of c10cc48, before the search's bracket was kept at full precision) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn bitlines (22 fF then, 17.6 fF now) (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
 | reversed_sequence_hd (stretch) | missed, 0 % (CI run of f893f0e) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
 | neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF (with the bitlines 0.28 um from the strap, before their redraw) from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
+| macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |
 | read_precharge_release | no row bounds it | at ss_cold preb crosses half supply 26 ps before the read's wordline (benches/control_buffers.sp, nominal; 30 ps with buf_8); no read lost its split (read_split met at every corner), but a read whose wordline rose a quarter cycle after the release would widen it (notes/control-buffer-sizing.md) |
 | ci_time | the budget met, the aims and a 2-core machine not | the CI run of 24469d3 took 33 minutes wall and 248.0 core-minutes on 8 cores against 40 minutes and 300 (the aims 30 and 200); on a 2-core machine about 2 hours 4 minutes against the 120 a CI run may take (README.md, CPU) |
 
 Also not run, or not in the runs named here:
 - statistics on the schematic (the specification's view): the runs simulate hd and the flips on the extracted column;
-- thermal noise (ngspice transient): the flips hold the mismatch and the solver's floor only;
+- thermal noise in a transient (ngspice has none): the flips hold the mismatch and the solver's floor only; the
+  votes' noise is an estimate from .noise (make pair-noise);
 - sleep current at corners other than ff_hot, or with the challenge inputs high into the unpowered gated part (the
   sleep bench holds them low); challenges of length 3 to 5 from a wake-up;
 - the wake-up at ss, 1.08 V, 85 C (not a CI corner): 107.6 ns and 41.3 ns of margin on the schematic column before

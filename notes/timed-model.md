@@ -41,3 +41,7 @@ Later, by a fit on the hd bench's 4,096 fights (notes/bit-agreement-fit.md, CI r
 rule's gap is mostly its ln beta, which moves each device's drawn w and l through the beta sensitivity; w and l fitted
 apart from factuo take a linear rule from 88 to 96.3 % held-out, and the model's own rule with w and l left out
 scores 90.5 %. A common offset and the wordline skew add about 2 % more; no per-column or per-row term shows.
+
+Then the rule itself was replaced (notes/model-pair-balance.md): the fight is the shorted pair's balance, each cell
+device's threshold, factuo, w and l weighed by the pair's sensitivities from benches/model_pair.sp at the corner; the
+race, its read currents and flip levels are gone from the model (benches/model_cell.sp stays for scripts/fit_bits.py).
