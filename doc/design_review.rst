@@ -631,7 +631,8 @@ macro's layout stand on signoff/pending, macro_lef_layout):
      - major
      - Bits agreed 81 to 87 %. Found by a fit on the hd bench's 4,096 fights: w and l moved through the beta
        sensitivity (the wrong sign for the access devices). Fixed: the fight is the balance of the 48 drawn
-       quantities, its weights from a pair deck at the corner (benches/model_pair.sp). HD_FIX
+       quantities, its weights from a pair deck at the corner (benches/model_pair.sp): the hd bench's bits agree
+       96.58 % (84.45 %), the wake-up bench's 95.0 to 96.9 % at the five corners (84.4 to 93.75 %).
      - hd (model_statistics_agree), wakeup (model_bits_agree); notes/bit-agreement-fit.md, notes/model-pair-balance.md
    * - D21
      - minor
@@ -643,7 +644,8 @@ macro's layout stand on signoff/pending, macro_lef_layout):
      - No noise, no votes. Fixed: benches/pair_noise.sp (.noise at the pair's metastable balance, referred to the
        same threshold, white part over the decision window, 1/f apart; an estimate); the model adds the white sigma
        to each fight; make model-sweeps gives single-read and 3, 5 and 9-vote error rates at the golden condition
-       and the extremes. VOTES_FIX
+       and the extremes: at 1.2 V 27 C a single read errs on 0.03 to 0.07 % of the bits (the model's equation),
+       9 votes on 0.005 to 0.02 %; at the extremes 2.8 to 4.1 %, the balance's own shift, whatever the votes.
      - make pair-noise, make model-sweeps (doc/model_sweeps.md); tests/test_pair_noise_measure.py,
        tests/test_model_sweeps.py
    * - D23

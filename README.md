@@ -33,17 +33,21 @@ from vdd (doc/controller_split.md).
 ## Results
 
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
-inside the schematic array, decoder, header and controller. The figures below come from two runs of `bash .ci/run`,
-each in a fresh clone beside ../shared with an empty HOME, on 8 cores, on 2026-12-20: the CI run of 293777c (every
-bench, memtest still on the full macro) and the CI run of f893f0e (memtest on the core; every other bench's deck
-the same, and every row's figure the same as in the first, to the printed digit); the CI run of 27e0d45, with
-column_rw moved to a make target, gave the same figures again, and so did the CI run of 24469d3, with memtest's and
-the challenge deck's step control (CPU, below). In each:
-- `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 37 of its 40 rows passed; the 3
-  that failed stand on signoff/pending (model_bits_agree and model_statistics_agree, the timed model's shorts against
-  the 95 % aim, and pair_balanced_decided). The three planted faults were caught.
+inside the schematic array, decoder, header and controller. The latest run of `bash .ci/run` (a fresh clone beside
+../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of d0e502e, with the timed model's step (The timed
+model a chip can take in, below):
+- `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 42 of its 43 rows passed; the one
+  that failed, pair_balanced_decided (at ss_cold and sf_hot), stands on signoff/pending. model_bits_agree and
+  model_statistics_agree, on pending before, are met. The three planted faults were caught.
 - `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean, LVS
   matched, every row met, the planted layout fault caught.
+- `make test`: 48 tests passed, the hostile bench and the Liberty view's read-back among them.
+Every transistor figure of that run is the same, to the printed digit, as in the CI run of 6c93875 before the
+model's step (the controller's netlist is the same); the tables below name older runs where their figures have not
+moved since. Before: the CI run of 293777c (every bench, memtest still on the full macro) and the CI run of f893f0e
+(memtest on the core; every other bench's deck the same, and every row's figure the same as in the first, to the
+printed digit); the CI run of 27e0d45, with column_rw moved to a make target, gave the same figures again, and so did
+the CI run of 24469d3, with memtest's and the challenge deck's step control (CPU, below).
 
 The controller's timing changed in these runs (doc/controller_timing.md, reviewed first: doc/design_review.rst T1 to
 T5): the wake count from 8 cycles to 3, the read from 3 cycles to 2 with the sense amplifiers fired by the core's
@@ -57,7 +61,7 @@ resized, the array's controls isolated on vddc) is in Energy with margin below, 
 CI run of c10cc48; the tables here keep the figures from before it.
 
 "extracted" marks a figure from the extracted column; "schematic" one with no drawn block in it (the logic, the
-flow); "model" one of the timed SystemVerilog model (model/knotrow_macro_model.sv), its parameters from the same
+flow); "model" one of the timed SystemVerilog model (model/knotrow_macro.sv), its parameters from the same
 bench's block decks and transistor run at the same corner and sample. The statistics rows (hd, flips), which the
 specification holds on the schematic, ran on the extracted column too: the configuration gives the column one
 netlist for every bench (signoff's summary reads 'on the schematic' all the same: signoff/pending,
@@ -113,8 +117,8 @@ The project's own rows, from the same runs (before: the CI run of 2be5509):
 | wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold) | 19.42 ns (ss_cold; 23.19 at ff_hot; 16.77 with 4 pF) | all five, 2 samples each | wakeup, extracted |
 | wake_count_covers_ramp: wake-ups whose count ends before vddv is at 95 % | 0 | 0 | 0 (the count ends 7.1 ns after vddv at ss_cold, 10.5 at ff_hot; 4.4 and 8.9 with 4 pF) | all five, nominal | wake_count, model |
 | model_wakeup_latency: pd falling to valid in the model | at most 200 ns | 110.17 to 110.39 ns | 80.17 (ff_hot) to 80.39 ns (ss_cold) | all five, nominal | wake_count, model |
-| model_bits_agree: the model's bits equal to the transistors', 80 a sample (the wake-up challenge's 16 and four shorts on a core at the corner) | at least 95 % (mean of 2) | 81.25 to 87.5 % (16 bits a sample) | 96.25 % (tt), 96.88 % (ss_cold), 95.00 % (ff_hot), 96.25 % (sf_hot), 95.63 % (fs_hot), the pair-balance rule (CIRUN); 84.38 to 93.75 % on 16 bits a sample with the race rule | all five, 2 samples each | wakeup, model against extracted |
-| model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 % | 96.58 % (94.14 to 97.66 % a seed; CIRUN), 84.45 % with the race rule | tt, 16 seeds | hd, model against extracted |
+| model_bits_agree: the model's bits equal to the transistors', 80 a sample (the wake-up challenge's 16 and four shorts on a core at the corner) | at least 95 % (mean of 2) | 81.25 to 87.5 % (16 bits a sample) | 96.25 % (tt), 96.88 % (ss_cold), 95.00 % (ff_hot), 96.25 % (sf_hot), 95.63 % (fs_hot), the pair-balance rule (d0e502e); 84.38 to 93.75 % on 16 bits a sample with the race rule | all five, 2 samples each | wakeup, model against extracted |
+| model_statistics_agree: the same on the hd bench's 16 shorts a seed | at least 95 % (mean of 16) | 84.5 % | 96.58 % (94.14 to 97.66 % a seed; d0e502e), 84.45 % with the race rule | tt, 16 seeds | hd, model against extracted |
 | first_risen_share: columns that took the first-risen row's data, mean of 16 seeds | 45 to 55 % | 52.3 % | 52.4 % | tt, 16 seeds | hd, extracted |
 | ber_rows_equal, sequence_rows_equal | 0 | 0, 0 | 0, 0 | tt, 16 seeds | ber, sequence, extracted |
 
@@ -228,7 +232,7 @@ Every other row came out the same as before. The bit-bias print over the hd benc
 
 ### The timed model a chip can take in: unknowns, timing checks, the pair's balance, noise and votes, Liberty
 
-The review's findings D14 to D24 (doc/design_review.rst). Figures from the CI run of CIRUN unless named; "model" is
+The review's findings D14 to D24 (doc/design_review.rst). Figures from the CI run of d0e502e unless named; "model" is
 the timed model, "extracted" the transistor benches on the drawn column.
 
 - Integration (D14 to D18): model/knotrow_macro.sv, module knotrow_macro, with the macro's pins and supplies around
@@ -403,6 +407,20 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
+The CI run of d0e502e (the timed model's step): 39 minutes wall (2363 s) and 275.2 core-minutes by .ci/run's own
+count, no run over 9.2 minutes; sums of runs 281.3 core-minutes, 2-core estimate 140.7 minutes. Per bench
+(core-minutes): hd 76.6, wakeup 42.9, sequence 38.2, memtest 37.6, ber 25.7, challenge 18.2, the project's own rows
+19.0 (gated_outputs 6.5, wake_count 5.0, pair_balanced 4.9, read_split 1.4, pair 1.2), sleep and flow 6.1, faults 11.1,
+the column's configuration 5.8. What the step added: in the wakeup bench a pair deck (benches/model_pair.sp, 6 to 15 s
+a run) in place of the cell deck (12 s) and a core's four shorts (benches/shorts.sp, about 55 s a run), 7.4
+core-minutes in all (wakeup 35.5 in the run of 6c93875); in the hd bench the pair deck in place of the cell deck; in
+make test, before the sign-off, a flow run for the Liberty view (3.2 core-minutes, about 2 minutes wall on two
+threads) and the hostile bench (under a second). Not in CI: make pair-noise 7.8 core-minutes, make model-sweeps about
+1.5. The same decks move by up to 30 % between runs with what shares the machine (sequence 29.1, 40.0 and 38.2
+core-minutes in the runs of 6c93875, 5e0522e and d0e502e; hd 68.1, 65.8 and 76.6). Met: 39 minutes and 275.2
+core-minutes against 40 and 300, no run over 15, with about a minute of wall time to spare; not met: the aims of 30
+minutes and 200 core-minutes, and a 2-core machine (about 2 hours 18 minutes against 120).
+
 The CI run of 6c93875 (the final code of the energy step: the gated_outputs bench added, the keepers off once
 awake, lighter bitlines and buffers, pair_balanced's search fixed): 34 minutes wall (2075 s) and 249.5 core-minutes
 by .ci/run's own count, no run over 10.6 minutes; sums of runs 257.6 core-minutes, 2-core estimate 128.8 minutes.
@@ -537,9 +555,10 @@ Written down plainly, with their reasons:
 - The full-macro benches run the controller's synthesised netlist in Icarus (d_cosim) behind kit-cell pins: as
   transistors it cost 11.6 s of CPU per simulated ns (notes/controller-transistor-cpu.md). The sleep bench runs
   every device, the controller's 561 cells and its logic switch included.
-- The timed model's strengths are first order: each cell's read current and flip level from a nominal cell's
-  sensitivities at the corner and the cell's own drawn device parameters. Its latency agrees with the transistors';
-  its shorts do not reach the 95 % aim (pending), and it has no noise, so majority votes are not computed.
+- The timed model's fight is first order: the pair's balance, each cell device's drawn threshold, factuo, w and l
+  weighed by a nominal pair's sensitivities at the corner (benches/model_pair.sp); the column's periphery offset
+  and the rows' wordline skew are not in it. Its noise is an estimate from .noise, white only in the fights (the 1/f
+  part printed apart).
 - signoff/knotrow.toml lists leaf cells only (the drawn column, decoder, header, controller); the decks .include the
   array, core and macro from cells/. Every bench of both configurations simulates the column's extraction (Magic,
   capacitance only; resistance is not extracted), the statistics benches too, though the specification holds hd and
@@ -610,8 +629,8 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
-| scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; ci_bench_times.py prints each bench's runs and minutes at the end of CI |
-| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_cell.sp, written by make_model_decks.py, on macro_block.inc) |
+| scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
+| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
