@@ -671,3 +671,105 @@ Found while building the model's step, with the run that covers each:
 - Referred straight to the access device's threshold at the metastable point, the pair's noise came out in volts
   (the device carries no current there): the noise bench refers it through the pull-down and a second balance search
   (notes/pair-noise-referral.md).
+
+Review of the sequence mode (proposal)
+--------------------------------------
+
+The sequence mode (doc/sequence_mode.md: a challenge input chal_mode; in mode 1 every row in slot 2 or later written
+with the complement of its checkerboard value) changes the architecture, so it was reviewed before it was built, from
+the proposal, the RTL and the model alone, by two reviewers with no part in it: one on the write rule and the fights,
+one on validity, pd and reset, and every place the new pin must go. Their runs were scratch copies of the gated
+controller with the change sketched (Icarus, RTL and the synthesised netlist, in lockstep with the original) and
+the model's fight equation on the CI run of 5e0522e's parameters; no ngspice. Nothing is built yet. Findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and proposed fix
+     - state
+   * - S1
+     - major
+     - The reversed share is not 37 %. With independent fair-coin fights it is exactly 3/8 (the forward and reversed
+       chains meet four distinct fights), but the fights share cells (b is in all four), and a cell's strengths
+       holding 1 and holding 0 are anti-correlated in the model (-0.64 to -0.79), so a pair's two data states tend to
+       resolve alike: on the model's per-cell strengths, every reversible length-3 challenge, the reversed bits differ
+       in 15.4 to 19.8 % of the columns over the ten corner samples, under the stretch row's 20 % (the sequence bench's
+       16 bits over 16 seeds carry about 2.5 % of standard error). Fix: decide on the mode by the model's sweep and
+       the sequence bench in mode 1 before the pins, SDC and views are touched.
+     - open: the model and the sequence bench in mode 1 first
+   * - S2
+     - major
+     - Mode 1 reaches no fight that mode 0 does not: an anti short (each row holding the other's checkerboard value)
+       is the same fight as the checkerboard short of that pair at the other background. Both modes rest on the same
+       240 fights a column; forward = L2(a,b,bg) == d(a) ? L2(b,c,not bg) : d(b) held for 57,344 of 57,344 bits on tt
+       sample 1. Mode 1 changes the Boolean function of the same fights and doubles the challenges of lengths 3 to 5;
+       it adds no secret. Fix: say so wherever the mode is described.
+     - open: for the datasheet's security section
+   * - S3
+     - major
+     - The wd rule as written (wd = bg xor r[0] xor (mode and slot >= 2) at every edge) writes wrong data: written and
+       next_slot move at the write's first edge, so at W1's edge, where wl_en falls with wen still high, wd takes the
+       next row's slot (after the last write next_slot reads slot 4); even length 2 in mode 1 fails (4,875 wrong rows
+       in 4,800 challenges). Gated by write_next it reverts at W1's edge (every slot-2 row wrong). Fix: a held flag,
+       loaded at write_next with (mode and slot >= 2), cleared at load_chal, wd = bg xor addr[0] xor flag (0 errors in
+       4,800 challenges; without the clear a selftest after a mode-1 challenge reads ffff); a ctrl_tb rule that wd
+       does not move between wl_en rising and wen falling (the present RTL passes it), with a planted fault.
+     - open
+   * - S4
+     - major
+     - The d_cosim wrapper's input vectors are full (in_high 32 bits, clk its top bit, notes/cosim-32-bit-ports.md),
+       and a node list that disagrees with the wrapper draws only a warning from d_cosim: every bit after the
+       insertion shifts by one, and length-2 benches still pass (the mode term is 0 in slots 0 and 1). Fix: a 1-bit
+       third input at the end of the node list; a unit test of the ALOGIC node list against the ports file; the mixed
+       benches failing on that warning.
+     - open
+   * - S5
+     - major
+     - Positional pin lists are not checked against the controller's ports: the XCTRL lines of cells/knotrow_macro.spice
+       and knotrow_macro_mixed.spice, knotrow_ctrl_logic's pins, the xdut lines of the macro fixtures. chal_mode
+       placed differently in one of them lands on chal_len_0 with the count still right. Fix: a test that each node
+       list equals the ports file; every driven pin's source present in each deck that includes a fixture.
+     - open
+   * - S6
+     - major
+     - Which mode the stretch row is read in is undefined; the specification's challenge is a background bit and rows.
+       Fix: decide (mode 1's figure as the row with mode 0's beside it, or mode 1 as evidence only).
+     - open
+   * - S7
+     - minor
+     - The SDC, the Liberty view (flow/liberty.tcl, liberty_view.py's INPUTS and table groups), the timed model's
+       wrapper (unknown list, hold process, specify checks), named-port instances (which compile with the pin
+       floating), sweep_tb, wakeup_tb, model_bench's plusargs, sleep.sp (hand-written) each keep their own list of the
+       challenge inputs; the flow passes an unconstrained input silently (check_setup.rpt is not read). Fix: derive
+       the lists where possible, fail the flow on an unconstrained endpoint, and update the rest by hand.
+     - open
+   * - S8
+     - minor
+     - An unknown chal_mode (and today an unknown chal_bg) is accepted by the RTL's check: the check holds the rows and
+       the length only. Fix: refuse in simulation on an unknown background or mode as on an unknown check; the macro's
+       wrapper poisons either way.
+     - open
+   * - S9
+     - minor
+     - Length 2 in mode 1 equals mode 0 (256 duplicate challenges), selftest ignores the mode, the responses' bias
+       hides in parity classes (the first or second row's background predicts 66 to 71 % of a class in either mode,
+       75 % under fair coins), and the "Why" of the proposal garbled the mode-0 reason (both orders answer d(b) exactly
+       when b beats a and b beats c). Fix: in the proposal and the datasheet.
+     - open
+   * - S10
+     - minor
+     - Cost: one flop and about 16 gates in the gated part (482 to 499 cells, +2.1 % area), about 3 uA awake at 200
+       MHz, nothing asleep; chal_mode's setup and hold as chal_bg's (-0.016 / 0.230 ns at slow). wd's D path grows by an
+       OR3, a mux and an XOR: the flow's slack to be rerun.
+     - open
+
+Cases the reviews worked that held, on the sketch with the held flag: the write rule at every slot and both
+backgrounds, lengths 2 to 5 (300 random challenges a length, mode and background; each row written once before the
+first short, so the ascending write order does not matter); every invalid challenge refused in mode 1 as in mode 0
+(lengths 0, 1, 6, 7, one parity, all 15 duplicate cases); chal_mode changed after the accepting edge; selftest with
+chal_mode high (mask 0000, 49 cycles); pd at each of 50 half cycles of a mode-1 length-5 challenge and rst_n at each of
+50 (every control low, valid 0, the response kept, the next mode-0 challenge right); the isolation check on the
+synthesised sketch (53 gated flops, all cleared by gated_rst_n); mode 0 matching the original at every half cycle.

@@ -321,14 +321,17 @@ a and c of one parity (both (a,b) and (c,b) must start complementary), so c hold
 (holding bg(b)). The answer is bg(a) where a or c beats b and bg(b) otherwise. (c,b,a) gives the same fights with
 the same data in each cell, so the same answer; only the wordline order and the solver tell the two apart. The
 order dependence the scheme does have shows where a later fight puts a cell against data it did not start with:
-(a,b,c) against (b,a,c), and reversed length-4 and length-5 challenges whose middle rows share a parity.
+(a,b,c) against (b,a,c), and reversed length-4 and length-5 challenges (a quarter of a reversed length-4 challenge's
+bits under fair-coin fights, whether or not its middle rows share a parity, and 25 to 26 % on the model's strengths:
+the review of the sequence mode, doc/design_review.rst).
 
-A change within the specification that would give reversals real order dependence (a proposal, not built): write
-each row after the second with the complement of its checkerboard value. In (a,b,c) the last row then holds bg(b):
-forward, b (where a won, holding bg(a)) fights c holding bg(b); reversed, b (where c won) fights a holding bg(b).
-Those are different fights, of cells holding data they did not start with, so the two orders no longer share
-their answers. It needs one more write rule in the controller (the row's place in the challenge) and no circuit
-change; its statistics would come from the model's sequence sweeps.
+A change that would give reversals order dependence, the sequence mode (doc/sequence_mode.md: a challenge input
+chal_mode; in mode 1 each row after the second written with the complement of its checkerboard value), is a
+proposal, reviewed and not built (doc/design_review.rst, S1 to S10). Under fair-coin fights it would make 3/8 of a
+reversed length-3 challenge's bits differ; on the model's strengths 15.4 to 19.8 %, since a cell's strengths holding
+1 and holding 0 are anti-correlated; and it reaches no fight mode 0 does not (the same 3,840). Its write data needs a
+held flag, and its pin goes into lists no test checks yet; the next step is the model's sweep and the sequence bench
+in mode 1.
 
 ### Wordline order (design review C2, C3)
 
