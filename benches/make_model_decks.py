@@ -81,6 +81,20 @@ def copies(devices):
     return [("base", None, None)] + [(f"{d}_{p}", d, p) for d in devices for p in MOVES]
 
 
+def bitcell_devices(name, q, qb, bl, blb, gates, m, size):
+    """The six devices of a nominal bitcell (mm_ok = 0), sizes and junctions as cells/knotrow_bitcell.spice: name(device)
+    the instance's name, q, qb, bl, blb its nodes, gates {device: gate node}, m {device: m}, size {device: [w, l] um}."""
+    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
+    small, large = "ad=0.051p as=0.051p pd=0.98u ps=0.98u", "ad=0.102p as=0.102p pd=1.28u ps=1.28u"
+    kit = {d: f"w={size[d][0]:.5g}u l={size[d][1]:.5g}u ng=1 m={m[d]} mm_ok=0" for d in gates}
+    return [f"{name('pd_q')} {q} {gates['pd_q']} 0 0 {n} {kit['pd_q']} {large}",
+            f"{name('pd_qb')} {qb} {gates['pd_qb']} 0 0 {n} {kit['pd_qb']} {large}",
+            f"{name('pg_q')} {bl} {gates['pg_q']} {q} 0 {n} {kit['pg_q']} {small}",
+            f"{name('pg_qb')} {blb} {gates['pg_qb']} {qb} 0 {n} {kit['pg_qb']} {small}",
+            f"{name('pu_q')} {q} {gates['pu_q']} vdd vdd {p} {kit['pu_q']} {small}",
+            f"{name('pu_qb')} {qb} {gates['pu_qb']} vdd vdd {p} {kit['pu_qb']} {small}"]
+
+
 def cell_copy(kind, name, device, what):
     """One copy's lines: nodes q_K, qb_K, bl_K, blb_K with K = kind_name."""
     k = f"{kind}_{name}"
@@ -96,15 +110,7 @@ def cell_copy(kind, name, device, what):
         m[device] = STEP_M
     elif what in ("w", "l"):
         size[device]["wl".index(what)] *= STEP_M   # the junctions stay as drawn
-    n, p = "sg13_lv_nmos", "sg13_lv_pmos"
-    small, large = "ad=0.051p as=0.051p pd=0.98u ps=0.98u", "ad=0.102p as=0.102p pd=1.28u ps=1.28u"
-    wl = {d: f"w={size[d][0]:.5g}u l={size[d][1]:.5g}u" for d in gates}
-    lines += [f"xpd_q_{k} q_{k} {gates['pd_q']} 0 0 {n} {wl['pd_q']} ng=1 m={m['pd_q']} mm_ok=0 {large}",
-              f"xpd_qb_{k} qb_{k} {gates['pd_qb']} 0 0 {n} {wl['pd_qb']} ng=1 m={m['pd_qb']} mm_ok=0 {large}",
-              f"xpg_q_{k} bl_{k} {gates['pg_q']} q_{k} 0 {n} {wl['pg_q']} ng=1 m={m['pg_q']} mm_ok=0 {small}",
-              f"xpg_qb_{k} blb_{k} {gates['pg_qb']} qb_{k} 0 {n} {wl['pg_qb']} ng=1 m={m['pg_qb']} mm_ok=0 {small}",
-              f"xpu_q_{k} q_{k} {gates['pu_q']} vdd vdd {p} {wl['pu_q']} ng=1 m={m['pu_q']} mm_ok=0 {small}",
-              f"xpu_qb_{k} qb_{k} {gates['pu_qb']} vdd vdd {p} {wl['pu_qb']} ng=1 m={m['pu_qb']} mm_ok=0 {small}"]
+    lines += bitcell_devices(lambda d: f"x{d}_{k}", f"q_{k}", f"qb_{k}", f"bl_{k}", f"blb_{k}", gates, m, size)
     if kind == "read":
         lines += [f"vbl_{k} vdd bl_{k} 0", f"vblb_{k} vdd blb_{k} 0", f".nodeset v(q_{k})=0 v(qb_{k})={{vdd}}"]
     else:
@@ -248,15 +254,8 @@ def pair_copy(name, role, device, move):
                 m[device] = PAIR_STEP_M
             else:
                 size[device]["wl".index(move)] *= PAIR_STEP_M
+        lines += bitcell_devices(lambda d: f"x{d}{cell}_{k}", q, qb, f"bl_{k}", f"blb_{k}", gates, m, size)
         n, p = "sg13_lv_nmos", "sg13_lv_pmos"
-        small, large = "ad=0.051p as=0.051p pd=0.98u ps=0.98u", "ad=0.102p as=0.102p pd=1.28u ps=1.28u"
-        wl_ = {d: f"w={size[d][0]:.5g}u l={size[d][1]:.5g}u ng=1 m={m[d]} mm_ok=0" for d in gates}
-        lines += [f"xpd_q{cell}_{k} {q} {gates['pd_q']} 0 0 {n} {wl_['pd_q']} {large}",
-                  f"xpd_qb{cell}_{k} {qb} {gates['pd_qb']} 0 0 {n} {wl_['pd_qb']} {large}",
-                  f"xpg_q{cell}_{k} bl_{k} {gates['pg_q']} {q} 0 {n} {wl_['pg_q']} {small}",
-                  f"xpg_qb{cell}_{k} blb_{k} {gates['pg_qb']} {qb} 0 {n} {wl_['pg_qb']} {small}",
-                  f"xpu_q{cell}_{k} {q} {gates['pu_q']} vdd vdd {p} {wl_['pu_q']} {small}",
-                  f"xpu_qb{cell}_{k} {qb} {gates['pu_qb']} vdd vdd {p} {wl_['pu_qb']} {small}"]
         # the row driver and its input stage, as cells/knotrow_decoder.spice's; the wordline's load
         source = "wl_late" if (move == "lead" and cell == "x") else "wl_src"
         # the input stage as drawn devices with mm_ok = 0: a kit cell would draw mismatch, and the two rows' skew with it

@@ -16,13 +16,19 @@ COLUMNS = ["time", "v(wl_3)", "v(preb)", "v(xcol.xc3.q)", "v(xcol.xc3.qb)", "v(x
 FOUND = re.compile(r"^\s*pair_balanced_found\s*=\s*(\S+)", re.M)
 
 
-def read_wave(path):
-    """{column: [values]} of a wrdata file with vector names (wr_singlescale, wr_vecnames). An extracted column is flat,
-    so its cell nodes come as v(xcol.xc3_q): read as v(xcol.xc3.q)."""
-    lines = Path(path).read_text().split("\n")
+def read_wave(path, columns=None, least_rows=2, rising=False):
+    """{column: [values]} of a wrdata file with vector names (wr_singlescale, wr_vecnames), its columns the given ones
+    (COLUMNS by default), at least least_rows rows, the first column rising where asked. An extracted column is flat,
+    so its cell nodes come as v(xcol.xc3_q): read as v(xcol.xc3.q). benches/pair_noise_measure.py reads its own
+    decks' files with it."""
+    columns = COLUMNS if columns is None else columns
+    path = Path(path)
+    if not path.is_file():
+        raise Garbled(f"{path}: missing")
+    lines = path.read_text(errors="replace").split("\n")
     names = [re.sub(r"^v\(xcol\.(xc\d+)_(q|qb)\)$", r"v(xcol.\1.\2)", name) for name in lines[0].split()]
-    if names != COLUMNS:
-        raise Garbled(f"{path}: columns {names}, expected {COLUMNS}")
+    if names != columns:
+        raise Garbled(f"{path}: columns {names}, expected {columns}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -34,8 +40,10 @@ def read_wave(path):
         if len(values) != len(names) or not all(map(math.isfinite, values)):
             raise Garbled(f"{path}:{number}: {len(values)} values")
         rows.append(values)
-    if len(rows) < 2:
-        raise Garbled(f"{path}: no waveform")
+    if len(rows) < least_rows:
+        raise Garbled(f"{path}: {len(rows)} rows, at least {least_rows} needed")
+    if rising and any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise Garbled(f"{path}: its first column does not rise")
     return {name: [row[k] for row in rows] for k, name in enumerate(names)}
 
 

@@ -24,6 +24,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from knotrow_measure import Garbled, print_figures  # noqa: E402
+import pair_measure  # noqa: E402
 
 CONDITIONS = ["golden", "cold_low", "hot_high"]
 RUN_COLUMNS = ["time", "v(wl_3)", "v(xcol.xc3.q)", "v(xcol.xc3.qb)", "v(xcol.xc8.q)", "v(xcol.xc8.qb)", "v(vddv)"]
@@ -37,30 +38,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def read_table(path, columns):
-    """{column: [values]} of a wrdata file with vector names; the extracted column's nodes read as the schematic's."""
-    path = Path(path)
-    if not path.is_file():
-        raise Garbled(f"{path}: missing")
-    lines = path.read_text(errors="replace").split("\n")
-    names = [re.sub(r"^v\(xcol\.(xc\d+)_(q|qb)\)$", r"v(xcol.\1.\2)", name) for name in lines[0].split()]
-    if names != columns:
-        raise Garbled(f"{path}: columns {names}, expected {columns}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise Garbled(f"{path}:{number}: unreadable line") from None
-        if len(values) != len(names) or not all(map(math.isfinite, values)):
-            raise Garbled(f"{path}:{number}: {len(values)} values")
-        rows.append(values)
-    if len(rows) < 3:
-        raise Garbled(f"{path}: under 3 rows")
-    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
-        raise Garbled(f"{path}: its first column does not rise")
-    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+    """{column: [values]} of a wrdata file with vector names, at least 3 rows, its first column rising; the extracted
+    column's nodes read as the schematic's (pair_measure.read_wave)."""
+    return pair_measure.read_wave(path, columns, least_rows=3, rising=True)
 
 
 def interpolate(xs, ys, x):

@@ -581,7 +581,8 @@ Found while building the energy step, with the run that covers each:
   it: signoff/pending, read_precharge_release.
 
 The timed model's step answers D14 to D23 and the Liberty view and timing table of D24 (its LEF and the whole
-macro's layout stand on signoff/pending, macro_lef_layout):
+macro's layout stand on signoff/pending, macro_lef_layout). The run that covers each is the CI run of d0e502e (make
+test and the sign-off) unless a row names another:
 
 .. list-table::
    :header-rows: 1
@@ -646,8 +647,8 @@ macro's layout stand on signoff/pending, macro_lef_layout):
        to each fight; make model-sweeps gives single-read and 3, 5 and 9-vote error rates at the golden condition
        and the extremes: at 1.2 V 27 C a single read errs on 0.03 to 0.07 % of the bits (the model's equation),
        9 votes on 0.005 to 0.02 %; at the extremes 2.8 to 4.1 %, the balance's own shift, whatever the votes.
-     - make pair-noise, make model-sweeps (doc/model_sweeps.md); tests/test_pair_noise_measure.py,
-       tests/test_model_sweeps.py
+     - make pair-noise on 5bad9a5 and make model-sweeps on the CI run of 5e0522e's parameters (doc/model_sweeps.md), by
+       hand; tests/test_pair_noise_measure.py, tests/test_model_sweeps.py in CI
    * - D23
      - minor
      - The sweeps counted challenges as if independent. Fixed: doc/model_sweeps.md and the datasheet give the 240

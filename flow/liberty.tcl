@@ -29,13 +29,10 @@ read_db $::env(KNOTROW_ODB)
 foreach lib $::env(KNOTROW_LIB) { read_liberty $lib }
 
 # Parasitics as the flow's corner timing takes them: extracted, then resistance and both capacitances scaled
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(KNOTROW_RCX_RULES)
-set factor $::env(KNOTROW_RC_FACTOR)
-adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
+source [file join [file dirname [info script]] corner_rc.tcl]
 set spef $out/knotrow_ctrl_${corner}_$mode.spef
-write_spef $spef
-read_spef $spef
+set factor $::env(KNOTROW_RC_FACTOR)
+corner_rc $::env(KNOTROW_RCX_RULES) $factor $spef
 set ::clock_tree_built 1
 read_sdc $::env(KNOTROW_SDC)
 read_spef $spef

@@ -16,12 +16,9 @@ read_db $::env(KNOTROW_ODB)
 foreach lib $::env(KNOTROW_LIB) { read_liberty $lib }
 
 # Parasitics of the routed wires, scaled to the corner: resistance, coupling and ground capacitance alike
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(KNOTROW_RCX_RULES)
+source [file join [file dirname [info script]] corner_rc.tcl]
 set factor $::env(KNOTROW_RC_FACTOR)
-adjust_rc -res_factor $factor -cc_factor $factor -gndc_factor $factor
-write_spef $out/knotrow_ctrl_$corner.spef
-read_spef $out/knotrow_ctrl_$corner.spef
+corner_rc $::env(KNOTROW_RCX_RULES) $factor $out/knotrow_ctrl_$corner.spef
 
 # The constraints as committed, after the tree; the SPEF is read again after them, as a load set in the
 # SDC is timed wrongly until it is.

@@ -152,6 +152,57 @@ module hostile_tb;
     check(!definite(response, valid), $sformatf("%s: a definite answer (valid %b, response %h)", what, valid, response));
   endtask
 
+  // X for 1 ns on pd (kind 0), rst_n (1) or clk (2, 0.5 ns in its high phase), or a 10 ps pd (3) or rst_n (4) glitch:
+  // an error and no definite answer, then a reset and the clean twin's answer
+  task automatic disturb(int kind);
+    int was;
+    string what;
+    was = dut.errors;
+    what = (kind == 0) ? "X on pd" : (kind == 1) ? "X on rst_n" : (kind == 2) ? "X on clk" :
+           (kind == 3) ? "a 10 ps pd glitch" : "a 10 ps rst_n glitch";
+    @(posedge clk_src);
+    case (kind)
+      0: begin #1300 pd = 1'bx; #1000 pd = 1'b0; end
+      1: begin #1300 rst_n = 1'bx; #1000 rst_n = 1'b1; end
+      2: begin #500 clk_x = 1'b1; #500 clk_x = 1'b0; end
+      3: begin #1300 pd = 1'b1; #10 pd = 1'b0; end
+      default: begin #1300 rst_n = 1'b0; #10 rst_n = 1'b1; end
+    endcase
+    cycles(kind < 3 ? 4 : 8);
+    poisoned(was, what);
+    recovers(what);
+  endtask
+
+  // a 5 ns pd (on_rst 0) or rst_n (1) pulse starting at half cycle h after a 2-row challenge's accepting edge: no
+  // error, rst_n clears valid and the response, and the next challenge answers as the clean twin does
+  task automatic pulse_in_challenge(int h, bit on_rst);
+    int was, n;
+    logic [15:0] word;
+    bit ok;
+    string what;
+    what = on_rst ? "rst_n" : "pd";
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
+    @(posedge clk_src);
+    #(h * 2500 + 1000);
+    start = 1'b0;
+    if (on_rst) begin
+      rst_n = 1'b0;
+      #5000 rst_n = 1'b1;
+      cycles(2);
+      check(valid === 1'b0 && response === 16'd0, $sformatf("rst_n pulse at half cycle %0d: valid %b response %h", h, valid, response));
+    end else begin
+      pd = 1'b1;
+      #5000 pd = 1'b0;
+    end
+    n = 0;
+    while (ready !== 1'b1 && n < 40) begin @(posedge clk_src); n++; end
+    challenge(1'b0, 2, ROWS_A, word, ok);
+    check(dut.errors == was && ok && word === answer_a,
+          $sformatf("%s pulse at half cycle %0d: errors %0d, answer %h, the twin's %h", what, h, dut.errors - was, word, answer_a));
+  endtask
+
   // X on one challenge input (bit k of the 25: chal_bg, chal_len, chal_rows, selftest) at the accepting edge
   task automatic x_on_challenge(int k, string name);
     int was;
@@ -221,24 +272,7 @@ module hostile_tb;
                                                                   dut.errors - was, word, valid, answer_a));
 
     // ---- X on each input where the macro takes it in
-    was = dut.errors;
-    #1300 pd = 1'bx;
-    #1000 pd = 1'b0;
-    cycles(4);
-    poisoned(was, "X on pd");
-    recovers("X on pd");
-    was = dut.errors;
-    @(posedge clk_src); #1300 rst_n = 1'bx;
-    #1000 rst_n = 1'b1;
-    cycles(4);
-    poisoned(was, "X on rst_n");
-    recovers("X on rst_n");
-    was = dut.errors;
-    @(posedge clk_src); #500 clk_x = 1'b1;
-    #500 clk_x = 1'b0;
-    cycles(4);
-    poisoned(was, "X on clk");
-    recovers("X on clk");
+    for (int kind = 0; kind < 3; kind++) disturb(kind);
     was = dut.errors;
     @(posedge clk_src); #1000;
     start = 1'bx; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
@@ -253,50 +287,9 @@ module hostile_tb;
     x_on_challenge(24, "selftest");
 
     // ---- pd and rst_n pulses (5 ns) at every half cycle of a 2-row challenge, then the next answer
-    for (int h = 0; h < 24; h++) begin
-      was = dut.errors;
-      @(posedge clk_src); #1000;
-      start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
-      @(posedge clk_src);
-      #(h * 2500 + 1000);
-      start = 1'b0;
-      pd = 1'b1;
-      #5000 pd = 1'b0;
-      n = 0;
-      while (ready !== 1'b1 && n < 40) begin @(posedge clk_src); n++; end
-      challenge(1'b0, 2, ROWS_A, word, ok);
-      check(dut.errors == was && ok && word === answer_a,
-            $sformatf("pd pulse at half cycle %0d: errors %0d, answer %h, the twin's %h", h, dut.errors - was, word, answer_a));
-    end
-    for (int h = 0; h < 24; h++) begin
-      was = dut.errors;
-      @(posedge clk_src); #1000;
-      start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A;
-      @(posedge clk_src);
-      #(h * 2500 + 1000);
-      start = 1'b0;
-      rst_n = 1'b0;
-      #5000 rst_n = 1'b1;
-      cycles(2);
-      check(valid === 1'b0 && response === 16'd0, $sformatf("rst_n pulse at half cycle %0d: valid %b response %h", h, valid, response));
-      n = 0;
-      while (ready !== 1'b1 && n < 40) begin @(posedge clk_src); n++; end
-      challenge(1'b0, 2, ROWS_A, word, ok);
-      check(dut.errors == was && ok && word === answer_a,
-            $sformatf("rst_n pulse at half cycle %0d: errors %0d, answer %h, the twin's %h", h, dut.errors - was, word, answer_a));
-    end
-    was = dut.errors;
-    @(posedge clk_src); #1300 pd = 1'b1;
-    #10 pd = 1'b0;
-    cycles(8);
-    poisoned(was, "a 10 ps pd glitch");
-    recovers("a 10 ps pd glitch");
-    was = dut.errors;
-    @(posedge clk_src); #1300 rst_n = 1'b0;
-    #10 rst_n = 1'b1;
-    cycles(8);
-    poisoned(was, "a 10 ps rst_n glitch");
-    recovers("a 10 ps rst_n glitch");
+    for (int h = 0; h < 24; h++) pulse_in_challenge(h, 1'b0);
+    for (int h = 0; h < 24; h++) pulse_in_challenge(h, 1'b1);
+    for (int kind = 3; kind < 5; kind++) disturb(kind);
 
     // ---- timing: fast clocks, hold and setup of the challenge
     for (int i = 0; i < 2; i++) begin

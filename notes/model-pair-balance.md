@@ -27,3 +27,9 @@ parameters come from block decks at the corner, each scored on the same 4,096 fi
 What the rule leaves out: the column's periphery (a common offset, pair_balanced's balance point, 4.5 mV at tt), the
 wordline skew between the two rows (3.75 mV a ps of the high cell's row leading, from the deck's late-wordline copy;
 the rows' own delays are not in the model), vddv's droop in the full macro.
+
+Also met: the first wakeup run with the pair deck (tt, 2 samples, by hand) read the weights at 0.4 ns, not 0.6: the
+150 mV limit had been written into this note but the deck generator still held PAIR_LINEAR_V = 0.05. model_bits_agree
+came out at 91.9 % at tt; with the constant set to 0.15 the same run's saved logs gave 96.1 % on the shorts' bits, and
+the CI runs of 5e0522e and d0e502e 96.25 % at tt. Fix: the constant set, and benches/model_bench.py prints the time
+it read (model_pair_read_ns) beside every run's figures.
