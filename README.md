@@ -35,7 +35,8 @@ from vdd (doc/controller_split.md).
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
 inside the schematic array, decoder, header and controller. The latest run of `bash .ci/run` (a fresh clone beside
 ../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of d0e502e, with the timed model's step (The timed
-model a chip can take in, below):
+model a chip can take in, below); 4d578ba after it (the same decks: shared code in scripts and benches) gave every
+figure the same in two more runs (CPU, below):
 - `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 42 of its 43 rows passed; the one
   that failed, pair_balanced_decided (at ss_cold and sf_hot), stands on signoff/pending. model_bits_agree and
   model_statistics_agree, on pending before, are met. The three planted faults were caught.
@@ -409,6 +410,17 @@ dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and
 it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
+
+Two CI runs of 4d578ba, the final code (the same decks and netlists as d0e502e; scripts, Tcl and benches' shared
+code only): the first took 45 minutes wall (2736 s) and 312.8 core-minutes, every bench slower alike with the same
+work (the wakeup deck 7,401 transient iterations in both runs, 190.8 s against 179.0 s; the challenge deck 23,710,
+681 s against 539; the hd deck 5,269, 247 s against 205): the machine, a shared virtual one, was slower, not the
+decks. The second took 41 minutes (2484 s) and 285.4 core-minutes (the core-minutes within 300, the wall over 40 by one;
+no run over 11.3 minutes): hd 69.7, wakeup 51.4, memtest 41.5, sequence 35.9, ber 22.6, challenge 22.5,
+header_tenth_width 9.0, gated_outputs 7.7, pair_balanced 7.3, the column 6.4, wake_count 4.8, flow 4.3; 2-core
+estimate 145.6 minutes. The budget of 40 minutes and
+300 core-minutes is therefore met or missed by the machine's load as the runs stand: without a cut it has no
+margin (signoff/pending, ci_time).
 
 The CI run of d0e502e (the timed model's step): 39 minutes wall (2363 s) and 275.2 core-minutes by .ci/run's own
 count, no run over 9.2 minutes; sums of runs 281.3 core-minutes, 2-core estimate 140.7 minutes. Per bench

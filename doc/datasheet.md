@@ -657,7 +657,7 @@ The items of signoff/pending, with their reasons there:
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |
 | read_precharge_release | no row bounds it | at ss_cold preb crosses half supply 26 ps before the read's wordline (benches/control_buffers.sp, nominal; 30 ps with buf_8); no read lost its split (read_split met at every corner), but a read whose wordline rose a quarter cycle after the release would widen it (notes/control-buffer-sizing.md) |
-| ci_time | the budget met, the aims and a 2-core machine not | the CI run of d0e502e took 39 minutes wall and 275.2 core-minutes on 8 cores against 40 minutes and 300 (the aims 30 and 200); on a 2-core machine about 2 hours 18 minutes against the 120 a CI run may take (README.md, CPU) |
+| ci_time | the budget without margin, the aims and a 2-core machine not | the CI run of d0e502e took 39 minutes wall and 275.2 core-minutes on 8 cores against 40 minutes and 300; the runs of 4d578ba, the same decks on a slower host, 45 and 312.8, then 41 and 285.4 (the aims 30 and 200); on a 2-core machine about 2 hours 18 minutes against the 120 a CI run may take (README.md, CPU) |
 
 Also not run, or not in the runs named here:
 - statistics on the schematic (the specification's view): the runs simulate hd and the flips on the extracted column;
