@@ -24,8 +24,8 @@ TITLES = {
                   "* kept) and both at half the step limit (the numerical floor); one mismatch draw throughout."],
     "ber_window": ["* ber_window: the ber bench with the fight's fine-step window held to the wordlines' fall; the same",
                    "* bits as ber's on the same seeds show that the window does not decide them."],
-    "sequence": ["* sequence: the length-3 challenge (a,b,c), its reversal (c,b,a) and its swap (b,a,c), each from the same",
-                 "* background on the same mismatch draw."],
+    "sequence": ["* sequence: the length-3 challenge (a,b,c), its reversal (c,b,a) and its swap (b,a,c), then (a,b,c) and (c,b,a)",
+                 "* in chal_mode 1 (the last row written with its complement), each from its own data on the same mismatch draw."],
     "shorts": ["* shorts: one core at the corner's own supply and temperature shorts four disjoint opposite-parity row pairs",
                "* one after another; 64 bits, read at the cell nodes, for the timed model's agreement (model_bench.py)."],
     "sequence_long": ["* sequence_long: a length-4 and a length-5 challenge whose middle rows share a parity, and their reversals,",
@@ -56,9 +56,21 @@ def pwl(port, points):
     return f"v_{port} {port}_src 0 pwl({text})"
 
 
+def pwl_alter(port, points, params, vdd):
+    """An alter of the port's PWL to a later condition's points, its levels as numbers (no reset between them)."""
+    def volts(level):
+        if level == "0":
+            return 0.0
+        name = level.strip("{}").replace("*vdd", "")
+        return vdd * (1 if name == "vdd" else params[name])
+    text = " ".join(f"{t * 1e-9:.6g} {volts(level):.6g}" for t, level in points)
+    return f"alter @v_{port}[pwl] = [ {text} ]"
+
+
 def pwl_sources(condition, steps):
-    """One PWL source a control. Per step: addresses from S0's rising edge, precharge and equaliser released at its
-    falling edge, wordlines from S1 rising to S2 falling, precharge back at the next rising edge."""
+    """One PWL source a control, as (port, points). Per step: addresses from S0's rising edge, precharge and
+    equaliser released at its falling edge, wordlines from S1 rising to S2 falling, precharge back at the next rising
+    edge."""
     timing = {"preb": [], "wl_en": []}
     address = {f"addr_{port}_{bit}": [] for port in "ab" for bit in range(4)}
     for step in range(steps):
@@ -83,7 +95,7 @@ def pwl_sources(condition, steps):
         elif port == "en_b":
             first = condition.step_start_ns(0) + CLOCK_TO_OUT_NS
             points += [(first, "0"), (first + EDGE_NS, "{vdd}")]
-        lines.append(pwl(port, points))   # wen, wd, saen stay low: no write, no read; wl_keep low: awake
+        lines.append((port, points))   # wen, wd, saen stay low: no write, no read; wl_keep low: awake
     return lines
 
 
@@ -102,19 +114,34 @@ def core_instance(instance):
     return lines
 
 
-def background_hold(instance, background):
+def background_hold(instance, background, levels=False):
     """The background at the operating point: one node a latch held by a behavioural current source, 1 S to its
     level at time 0 and none from the first time step on (i = 0 for time > 0), so the transient sees the circuit
     alone; the operating point settles the latch's other node. Not .ic: ngspice clears an .ic node's matrix row by
     looking up every node of the matrix at each operating-point iteration, which took 90 s of the 2-core deck's
-    operating point here against 10 s with these sources, in the same iterations (notes/statistics-bench-cpu.md)."""
+    operating point here against 10 s with these sources, in the same iterations (notes/statistics-bench-cpu.md).
+    With levels, each cell's level is the node lev_R_P of its row and column parity (level_sources), which an alter
+    moves between conditions."""
     lines = []
     for c in range(COLUMNS):
         for r in range(ROWS):
             node = cell_node(instance, r, c)
-            level = "vdd" if background_bit(r, c, background) else "0"
+            if levels:
+                level = f"v(lev_{r}_{c % 2})"
+            else:
+                level = "vdd" if background_bit(r, c, background) else "0"
             lines.append(f"bhold_{instance}_{r}_{c} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
     return lines
+
+
+def level_volts(condition, row, parity):
+    return condition.vdd * condition.initial_bit(row, parity)
+
+
+def level_sources(condition):
+    """The level each row's cells are held to at the operating point, by column parity; bench-side references of the
+    background holds, drawing no current from the circuit."""
+    return [f"vlev_{r}_{p} lev_{r}_{p} 0 {level_volts(condition, r, p):g}" for r in range(ROWS) for p in (0, 1)]
 
 
 def step_window(condition, windows_ns=STEP_WINDOWS_NS):
@@ -151,11 +178,19 @@ def condition_measures(instance, condition, prefix):
 
 
 def deck(bench):
+    """A run's deck. Conditions at one step limit follow each other by alter alone: the supply, the sources' PWLs, the
+    held levels (level sources) and the temperature (option temp, which takes effect without a reset: measured on a
+    transistor's current at 85 C, the same to six digits as after a reset). A condition at another step limit needs
+    alterparam and reset, which re-expand the whole netlist (about 10 s a condition for one core); such a run keeps
+    its data in the background."""
     instances, conditions = PLANS[bench]
     first = conditions[0]
     steps = max(len(c.steps()) for c in conditions)
     if any(c.background != first.background for c in conditions):
         raise ValueError(f"{bench}: the held background is one for the whole run")
+    by_alter = len(conditions) > 1 and all(c.step_limit_ns == first.step_limit_ns for c in conditions)
+    if not by_alter and any(c.mode for c in conditions):
+        raise ValueError(f"{bench}: a chal_mode-1 condition moves the held levels, which only alter does")
     rows = sorted({r for condition in conditions for _, a, b in condition.steps() for r in (a, b)})
     params = address_params(first, steps)
     text = TITLES[bench] + ["* Generated by benches/make_statistics_decks.py from benches/statistics_plan.py; edit those.",
@@ -163,9 +198,12 @@ def deck(bench):
     text += [".param " + " ".join(f"{name}={value}" for name, value in params.items())]
     text += [".include ../cells/knotrow_column.spice", ".include ../cells/knotrow_array.spice",
              ".include ../cells/knotrow_core.spice", "vvdd vdd 0 {vdd}"]
-    text += pwl_sources(first, steps)
+    sources = pwl_sources(first, steps)
+    text += [pwl(port, points) for port, points in sources]
+    if by_alter:
+        text += level_sources(first)
     for instance in range(instances):
-        text += core_instance(instance) + background_hold(instance, first.background)
+        text += core_instance(instance) + background_hold(instance, first.background, by_alter)
     saved = ["v(vdd)"] + [f"v(xi{i}.wl_{r})" for i in range(instances) for r in rows] + \
             [f"v({cell_node(i, r, c, n)})" for i in range(instances) for r in rows for c in range(COLUMNS) for n in ("q", "qb")]
     # noopiter: direct Newton never converged from the background (500 iterations tried, the background then laid by
@@ -178,6 +216,22 @@ def deck(bench):
         prefix = "" if len(conditions) == 1 else f"{condition.name}_"
         if k == 0:
             text.append("run")
+        elif by_alter:
+            # the supply, the sources that move (their levels are the supply's), the held levels that move, the
+            # temperature
+            previous, now = conditions[k - 1], address_params(condition, steps)
+            if condition.vdd != previous.vdd:
+                text.append(f"alter vvdd dc = {condition.vdd}")
+            for (port, points), (_, points_before) in zip(pwl_sources(condition, steps), pwl_sources(previous, steps)):
+                alter = pwl_alter(port, points, now, condition.vdd)
+                if alter != pwl_alter(port, points_before, params, previous.vdd):
+                    text.append(alter)
+            text += [f"alter vlev_{r}_{p} dc = {level_volts(condition, r, p):g}" for r in range(ROWS) for p in (0, 1)
+                     if level_volts(condition, r, p) != level_volts(previous, r, p)]
+            if condition.temp != previous.temp:
+                text.append(f"option temp={condition.temp}")
+            params = now
+            text += [f"tran 100p {condition.end_ns():.3f}n 0 {condition.coarse_step_ns}n"]
         else:
             changed = {name: value for name, value in address_params(condition, steps).items() if value != params[name]}
             params.update(changed)

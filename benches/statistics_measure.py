@@ -49,8 +49,8 @@ def run_condition(log, condition, instance, prefix):
     data = {}  # row: bits it holds now
     answers, steps, fights, first_won = {}, [], 0, 0
     for s, (k, row_a, row_b) in enumerate(condition.steps()):
-        before_a = data.get(row_a, [background_bit(row_a, c, condition.background) for c in range(COLUMNS)])
-        before_b = data.get(row_b, [background_bit(row_b, c, condition.background) for c in range(COLUMNS)])
+        before_a = data.get(row_a, [condition.initial_bit(row_a, c) for c in range(COLUMNS)])
+        before_b = data.get(row_b, [condition.initial_bit(row_b, c) for c in range(COLUMNS)])
         step = Step(log, f"{prefix}i{instance}_s{s}", vdd)
         first = before_a if step.skew_ps > 0 else before_b
         for c in range(COLUMNS):
@@ -170,9 +170,12 @@ def first_background_pct(answers, challenges):
     return pct(same, COLUMNS * len(challenges))
 
 
-def sequence_answers(log, bench):
+def sequence_answers(log, bench, mode=0):
+    """({challenge: answer bits} of the conditions in chal_mode `mode`, hd(pairs) over them, every step of the run,
+    the order figures)."""
     by_condition, all_steps, figures = run_plan(log, bench)
-    answers = {challenge: bits for found in by_condition.values() for challenge, bits in found.items()}
+    _, conditions = PLANS[bench]
+    answers = {challenge: bits for c in conditions if c.mode == mode for challenge, bits in by_condition[c.name].items()}
 
     def hd(pairs):
         return pct(sum(distance(answers[x], answers[y]) for x, y in pairs), COLUMNS * len(pairs))
@@ -180,10 +183,17 @@ def sequence_answers(log, bench):
 
 
 def sequence_figures(log):
+    """The reversal's distance in chal_mode 1 (reversed_len3_pct, the stretch row's) and in mode 0 beside it, the swap's
+    and the first row's background in mode 0, and each mode-1 answer against mode 0's for the same challenge."""
     answers, hd, all_steps, figures = sequence_answers(log, "sequence")
-    figures["reversed_len3_pct"] = hd([(TRIPLE, reverse(TRIPLE))])
+    mode1, hd1, _, _ = sequence_answers(log, "sequence", mode=1)
+    figures["reversed_len3_pct"] = hd1([(TRIPLE, reverse(TRIPLE))])
+    figures["reversed_len3_mode0_pct"] = hd([(TRIPLE, reverse(TRIPLE))])
     figures["swapped_len3_pct"] = hd([(TRIPLE, swap(TRIPLE))])
     figures["first_background_len3_pct"] = first_background_pct(answers, list(answers))
+    figures["first_background_len3_mode1_pct"] = first_background_pct(mode1, list(mode1))
+    figures["mode1_against_mode0_len3_pct"] = pct(sum(distance(mode1[ch], answers[ch]) for ch in mode1),
+                                                 COLUMNS * len(mode1))
     common_figures(all_steps, figures)
     return figures
 

@@ -28,7 +28,9 @@ def background_bit(row, column, background):
 class Condition:
     """One transient: supply, temperature, step limit, and challenges on disjoint rows, shorted in list order."""
 
-    def __init__(self, name, challenges, vdd=1.2, temp=27.0, step_limit_ns=STEP_LIMIT_NS, background=0):
+    def __init__(self, name, challenges, vdd=1.2, temp=27.0, step_limit_ns=STEP_LIMIT_NS, background=0, mode=0):
+        if mode not in (0, 1):
+            raise ValueError(f"{name}: mode {mode} is neither 0 nor 1")
         rows = [r for challenge in challenges for r in challenge]
         if len(rows) != len(set(rows)):
             raise ValueError(f"{name}: challenges share a row")
@@ -36,8 +38,14 @@ class Condition:
             if len(challenge) < 2 or (challenge[0] + challenge[1]) % 2 == 0:
                 raise ValueError(f"{name}: {challenge} does not start with two rows of opposite parity")
         self.name, self.challenges, self.vdd, self.temp = name, [tuple(c) for c in challenges], vdd, temp
-        self.step_limit_ns, self.background = step_limit_ns, background
+        self.step_limit_ns, self.background, self.mode = step_limit_ns, background, mode
+        # chal_mode 1: every row after a challenge's second is written with the complement of its checkerboard value
+        self.flipped = {r for challenge in self.challenges for r in challenge[2:]} if mode else set()
         self.coarse_step_ns = step_limit_ns * COARSE_STEP_NS / STEP_LIMIT_NS   # halved with the fine limit
+
+    def initial_bit(self, row, column):
+        """What the cell holds before the first short: its checkerboard value, complemented for a flipped row."""
+        return background_bit(row, column, self.background) ^ (row in self.flipped)
 
     def steps(self):
         """[(challenge index, row_a, row_b)]: each new row shorted against the last resolved one."""
@@ -58,7 +66,7 @@ HD_PAIRS = [(2 * k, 2 * k + 1) for k in range(8)]   # eight disjoint opposite-pa
 BER_PAIRS = [(3, 8), (12, 5)]                         # ber: the first, one response a condition; ber_floor: both
 TRIPLE = (0, 1, 2)                                   # a and c of one parity, as any reversible length-3 challenge;
                                                      # against (c,b,a) and against (b,a,c), the order dependence the
-                                                     # scheme has
+                                                     # scheme has; (a,b,c) and (c,b,a) again in chal_mode 1
 LENGTH_4 = (9, 10, 12, 11)                           # middle rows 10 and 12 share a parity
 LENGTH_5 = (3, 4, 6, 8, 5)                           # middle rows 4, 6 and 8 share a parity
 
@@ -71,7 +79,8 @@ def swap(challenge):
     return (challenge[1], challenge[0]) + tuple(challenge[2:])
 
 
-# bench: (instances, conditions). Every condition of a run holds the same background again at its operating point.
+# bench: (instances, conditions). Every condition of a run holds the same background again at its operating point,
+# a chal_mode-1 condition with its rows after the second complemented.
 # hd, ber and sequence run in CI (signoff/knotrow.toml); ber_floor and sequence_long are make targets whose results
 # are recorded (make statistics-evidence, benches/knotrow_evidence.toml): the repeat of the golden condition and the
 # half-step floor, and the reversed length-4 and length-5 challenges.
@@ -85,7 +94,9 @@ PLANS = {
                       Condition("golden_fine", BER_PAIRS, step_limit_ns=STEP_LIMIT_NS / 2)]),
     "sequence": (1, [Condition("forward", [TRIPLE]),
                      Condition("reversed", [reverse(TRIPLE)]),
-                     Condition("swapped", [swap(TRIPLE)])]),
+                     Condition("swapped", [swap(TRIPLE)]),
+                     Condition("forward_mode1", [TRIPLE], mode=1),
+                     Condition("reversed_mode1", [reverse(TRIPLE)], mode=1)]),
     "sequence_long": (1, [Condition("forward", [LENGTH_4, LENGTH_5]),
                           Condition("other", [reverse(LENGTH_4), reverse(LENGTH_5)])]),
 }

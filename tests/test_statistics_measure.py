@@ -21,8 +21,8 @@ def condition_lines(condition, instance, prefix, result, skew_ps=1.0, split=None
     lines = [f"{prefix}vdd_v = {vdd:.6e}"]
     data = {}
     for s, (_, row_a, row_b) in enumerate(condition.steps()):
-        before_a = data.get(row_a, [background_bit(row_a, c, 0) for c in range(COLUMNS)])
-        before_b = data.get(row_b, [background_bit(row_b, c, 0) for c in range(COLUMNS)])
+        before_a = data.get(row_a, [condition.initial_bit(row_a, c) for c in range(COLUMNS)])
+        before_b = data.get(row_b, [condition.initial_bit(row_b, c) for c in range(COLUMNS)])
         bits = result(s, row_a, row_b, before_a, before_b)
         t0 = 10e-9 + s * 15e-9
         key = f"{prefix}i{instance}_s{s}"
@@ -184,13 +184,37 @@ class Sequence(unittest.TestCase):
         self.assertEqual(long["first_background_len4_pct"], 100.0)   # (9,10,12,11) ends on a row of 9's parity
         self.assertEqual(long["first_background_len5_pct"], 100.0)   # (3,4,6,8,5) and (5,8,6,4,3) end on a row of 3's
 
+    def test_mode1_reversal_where_the_lower_row_wins(self):
+        # the lower-numbered row wins every fight. Mode 0: (0,1,2) and (2,1,0) both answer bg(0). Mode 1, the last
+        # row complemented: (0,1,2) meets row 2 holding not bg(0) = bg(1), row 1 wins with bg(0); (2,1,0) leaves
+        # bg(1) after (2,1) and meets row 0 holding not bg(0) = bg(1): no fight, bg(1). Every bit differs.
+        def lower_wins(s, row_a, row_b, before_a, before_b):
+            return list(before_a if row_a < row_b else before_b)
+        figures = sm.sequence_figures(self.log(lower_wins))
+        self.assertEqual(figures["reversed_len3_pct"], 100.0)
+        self.assertEqual(figures["reversed_len3_mode0_pct"], 0.0)
+        self.assertEqual(figures["first_background_len3_mode1_pct"], 50.0)   # forward bg(0), reversed bg(1)
+        self.assertEqual(figures["mode1_against_mode0_len3_pct"], 50.0)      # reversed moved, forward did not
+
+    def test_mode1_same_as_mode0_where_the_first_row_wins(self):
+        # a wins every fight: mode 1's complemented last row loses, both orders answer bg(0) in both modes
+        figures = sm.sequence_figures(self.log(a_wins))
+        self.assertEqual(figures["reversed_len3_pct"], 0.0)
+        self.assertEqual(figures["mode1_against_mode0_len3_pct"], 0.0)
+        self.assertEqual(figures["first_background_len3_mode1_pct"], 100.0)
+
+    def test_mode1_condition_missing_fails(self):
+        text = "\n".join(l for l in plan_log("sequence", {}).splitlines() if not l.startswith("reversed_mode1_"))
+        with self.assertRaises(Garbled):
+            sm.sequence_figures(sm.Log(text))
+
     def test_reversal_differs_where_the_last_fight_differs(self):
         # a short of rows 1 and 0 in that order leaves every column 1: the last step of (2,1,0) and the first of
         # (1,0,2), which then carries the ones into row 2; (0,1,2) answers bg(0), the checkerboard: 8 of 16 bits each
         def ones_last(s, row_a, row_b, before_a, before_b):
             return [1] * COLUMNS if (row_a, row_b) == (1, 0) else list(before_a)
         figures = sm.sequence_figures(self.log(ones_last))
-        self.assertEqual(figures["reversed_len3_pct"], 50.0)
+        self.assertEqual(figures["reversed_len3_mode0_pct"], 50.0)
         self.assertEqual(figures["swapped_len3_pct"], 50.0)
 
 

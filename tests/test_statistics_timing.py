@@ -55,20 +55,51 @@ class StatisticsTiming(unittest.TestCase):
                 self.assertEqual(sources["preb"](t), self.after["preb"], f"precharge back after {bench} step {step}")
 
     def test_later_conditions(self):
-        # each condition after the first: its alterparams give the addresses of its own steps, then reset and tran
+        # each condition after the first: by alterparam, reset and tran, its .params give the addresses of its own
+        # steps; by alter and tran (a run with a chal_mode-1 condition), its altered PWLs do, and its held levels
+        # are its own data (a mode-1 condition's rows after the second complemented)
         for bench, (_, conditions) in PLANS.items():
             text = (ROOT / "benches" / f"{bench}.sp").read_text()
             params = {name: int(float(value)) for line in text.splitlines() if line.startswith(".param")
                       for name, value in PARAM.findall(line) if name != "vdd"}
-            blocks = text.split("\nreset\n")
-            self.assertEqual(len(blocks), len(conditions), bench)
-            for condition, block in zip(conditions[1:], blocks[:-1]):
-                for name, value in re.findall(r"^alterparam (r[ab]\d+b\d)=(\d)$", block, re.M):
-                    params[name] = int(value)
-                self.assertIn(f"alterparam vdd={condition.vdd}", block, f"{bench} {condition.name}")
+            sources = deck_sources(ROOT / "benches" / f"{bench}.sp")
+            levels = {m[0]: float(m[1]) for m in re.findall(r"^vlev_(\d+_\d) \S+ 0 (\S+)$", text, re.M)}
+            control = text.split("\n.control\n")[1]
+            blocks = re.split(r"^(?:run|tran .*)$", control, flags=re.M)[1:-1]
+            self.assertEqual(len(blocks), len(conditions) - 1, bench)
+            for k, (condition, block) in enumerate(zip(conditions[1:], blocks), 1):
+                where = f"{bench} {condition.name}"
+                if "\nreset\n" in block:
+                    for name, value in re.findall(r"^alterparam (r[ab]\d+b\d)=(\d)$", block, re.M):
+                        params[name] = int(value)
+                    self.assertIn(f"alterparam vdd={condition.vdd}", block, where)
+                    self.assertFalse(levels, f"{where}: held levels moved only by alter")
+                    for step, (_, row_a, row_b) in enumerate(condition.steps()):
+                        got = tuple(sum(params[f"r{port}{step}b{bit}"] << bit for bit in range(4)) for port in "ab")
+                        self.assertEqual(got, (row_a, row_b), f"{where} step {step}")
+                    continue
+                self.assertNotIn("alterparam", block, where)
+                previous = conditions[k - 1]
+                if condition.vdd != previous.vdd:
+                    self.assertIn(f"\nalter vvdd dc = {condition.vdd}\n", block, where)
+                if condition.temp != previous.temp:
+                    self.assertIn(f"\noption temp={condition.temp}\n", block, where)
+                for port, points in re.findall(r"^alter @v_(\w+)\[pwl\] = \[ (.*) \]$", block, re.M):
+                    self.assertTrue(all(float(v) in (0.0, condition.vdd) for v in points.split()[1::2]), where)
+                    values = [float(w) for w in points.split()]
+                    pairs = list(zip(values[0::2], values[1::2]))
+                    sources[port] = (lambda pairs: lambda t: int(next(v for t1, v in reversed(pairs) if t1 <= t * 1e-9)
+                                                                 > condition.vdd / 2))(pairs)
+                for name, value in re.findall(r"^alter vlev_(\d+_\d) dc = (\S+)$", block, re.M):
+                    levels[name] = float(value)
                 for step, (_, row_a, row_b) in enumerate(condition.steps()):
-                    got = tuple(sum(params[f"r{port}{step}b{bit}"] << bit for bit in range(4)) for port in "ab")
-                    self.assertEqual(got, (row_a, row_b), f"{bench} {condition.name} step {step}")
+                    t = condition.step_start_ns(step) + CLOCK_TO_OUT_NS + 2 * HALF + HALF / 2   # wordlines up
+                    self.assertEqual((address(sources, "a", t), address(sources, "b", t)), (row_a, row_b),
+                                     f"{where} step {step}")
+                for row in range(16):
+                    for parity in (0, 1):
+                        self.assertEqual(levels[f"{row}_{parity}"], condition.vdd * condition.initial_bit(row, parity),
+                                         f"{where} row {row} parity {parity}")
 
     def test_step_windows_hold_every_edge(self):
         # the fine step limit (benches/step_window.va) from 0.3 ns before each control edge to 0.7 ns after it, and
