@@ -135,3 +135,22 @@ cell level against the CI run's, on which side of half supply it sits.
   against 2,379 (9 %), none of 113 moved.
 The fights are where these decks spend their points, and a 200 ps step there moves 6 % of the bits: the decks keep
 100 ps and trtol 7, so that a bit decided within the solver's floor is not traded for 8 to 15 % of their CPU.
+
+## Conditions by alter, not alterparam and reset (the sequence bench's two chal_mode-1 conditions)
+
+Seen: the sequence bench's deck of the CI run of 4d578ba (tt, sample 1) by hand, one thread, `rusage all`, on a
+quiet machine: 43.7, 37.1 and 33.9 s its three conditions; in each, 5.0 to 7.8 s of subcircuit and parameter
+expansion and 3.1 to 5.1 s of parsing (the reset re-reads and re-expands the whole netlist), 4.5 s of operating
+point (about 200 iterations, with or without noopiter) and 28 to 31 s of transient. Two more conditions (the
+challenge and its reversal in chal_mode 1) would add about 25 core-minutes to CI at that price.
+Fix: a run whose conditions share the step limit follows them by alter alone: the supply (alter vvdd), each PWL
+that moves (alter @v_X[pwl], its levels in volts), the held levels (the background holds now reference level
+sources lev_R_P, one a row and column parity, which alter moves: a chal_mode-1 condition's rows after the second
+held at their complement) and the temperature (option temp, which takes effect without a reset: a kit nmos's
+drain current at 85 C, 31.3913 uA, the same to six digits as after reset). ber_floor's half-step condition still
+resets. hd and shorts, one condition each, are written as before, byte for byte.
+Runs (`signoff sim`, tt, samples 1 and 2, two runs side by side with two to four others on the machine):
+- sequence, five conditions: every printed cell level of the three mode-0 conditions within 7e-11 V of the CI run's
+  and every wordline crossing the same (248 levels and 12 crossings a sample), the same figures; 194 s a run
+  (transients 32 to 35 s each).
+- ber, three conditions: the same 104 levels to 1e-12 V and the same figures; 77 s a run.
