@@ -93,8 +93,8 @@ def shorting(levels, challenge):
 
 
 def written(levels, challenge):
-    """Cells of the challenged rows that did not hold the background just before the first short."""
-    return sum(levels.bit(f"{challenge.name}_w_r{row}_c{c}") != expected_cell(challenge.background, row, c)
+    """Cells of the challenged rows that did not hold what the write rule gives just before the first short."""
+    return sum(levels.bit(f"{challenge.name}_w_r{row}_c{c}") != challenge.written_cell(row, c)
                for row in challenge.rows[:challenge.length] for c in range(COLUMNS))
 
 

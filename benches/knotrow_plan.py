@@ -36,10 +36,13 @@ def busy_cycles(kind, length=2):
 
 
 class Challenge:
-    def __init__(self, name, rows, background=0, length=None, selftest=False, expect="valid"):
+    def __init__(self, name, rows, background=0, length=None, selftest=False, expect="valid", mode=0):
+        if mode not in (0, 1):
+            raise ValueError(f"challenge {name}: mode {mode!r}, not 0 or 1")
         self.name, self.rows, self.background, self.selftest = name, list(rows), background, selftest
         self.length = len(self.rows) if length is None else length
         self.expect = expect  # "valid", "invalid" or "selftest"
+        self.mode = mode      # chal_mode: 1 writes the rows of slot 2 on with their checkerboard value's complement
 
     @property
     def kind(self):
@@ -52,6 +55,11 @@ class Challenge:
     def steps(self):
         """(row on port A, row on port B) of each shorting step, in order."""
         return [(self.rows[i - 1], self.rows[i]) for i in range(1, self.length)]
+
+    def written_cell(self, row, column):
+        """What a challenged row's cell holds before the first short: its checkerboard value, complemented in mode 1
+        for the rows of slot 2 on."""
+        return expected_cell(self.background, row, column) ^ (self.mode and self.rows.index(row) >= 2)
 
     def word(self):
         """chal_rows as the controller takes it: row k in bits 4k+3:4k; unused slots hold 0."""

@@ -390,8 +390,8 @@ def wakeup_plusargs():
     ps = lambda ns: round(ns * 1000)
     return [f"+clock_ps={ps(knotrow_plan.CLOCK_NS)}", f"+first_rise_ps={ps(knotrow_plan.FIRST_RISE_NS)}",
             f"+reset_ps={ps(knotrow_plan.RESET_RELEASE_NS)}", f"+pd_fall_ps={ps(knotrow_plan.PD_FALL_NS)}",
-            f"+end_ps={ps(end)}", f"+chal_bg={challenge.background}", f"+chal_len={challenge.length}",
-            f"+chal_rows={challenge.word()}"]
+            f"+end_ps={ps(end)}", f"+chal_bg={challenge.background}", f"+chal_mode={challenge.mode}",
+            f"+chal_len={challenge.length}", f"+chal_rows={challenge.word()}"]
 
 
 def run_model(folder, params, bench=WAKEUP_TB, plusargs=None):
@@ -516,7 +516,8 @@ def shorts_agreement(bench, netlist, header, folder, table, weights):
     log = statistics_measure.Log(text)
     statistics_measure.check_conditions(log, [condition])
     listing = folder / "challenges.txt"
-    listing.write_text("".join(f"{condition.background} {len(ch)} {sum(r << (4 * k) for k, r in enumerate(ch)):05x}\n"
+    # sweep_tb's lines: BACKGROUND LENGTH ROWS MODE, mode 0 (the statistics benches write the checkerboard)
+    listing.write_text("".join(f"{condition.background} {len(ch)} {sum(r << (4 * k) for k, r in enumerate(ch)):05x} 0\n"
                                for ch in condition.challenges))
     agree = total = 0
     words = []

@@ -1,9 +1,11 @@
 // The hostile bench: knotrow_macro (model/knotrow_macro.sv) as a careless chip would drive it. The inputs change
 // 1 ns after a rising edge (a chip register's launch), the clock is 200 MHz unless a case says otherwise.
-//   unknowns  X on each input in turn (pd, rst_n, clk, start, selftest, chal_bg, each bit of chal_len and
-//             chal_rows) where the macro takes it in: an error each time and no definite answer (valid or the
+//   unknowns  X on each input in turn (pd, rst_n, clk, start, selftest, chal_bg, chal_mode, each bit of chal_len
+//             and chal_rows) where the macro takes it in: an error each time and no definite answer (valid or the
 //             response X); then a reset and a challenge answered as a clean instance answers it. X on the
 //             challenge inputs while start is low is no error;
+//   mode 1    challenges in mode 1 answer as the write rule (slot 2 on complemented) and the model's strengths give,
+//             in every column whose fights are clear of the noise;
 //   pulses    pd (5 ns) and rst_n (5 ns) pulses starting at every half cycle of a 2-row challenge: no error, and
 //             the next challenge answers right; a 10 ps pd glitch and a 10 ps rst_n glitch are errors;
 //   busy      start held high through a challenge and the one it starts again: both answers right, no error;
@@ -25,7 +27,7 @@ module hostile_tb;
   wire clk = clk_x ? 1'bx : clk_src;
 
   logic        vdd = 1'b1, vddc = 1'b1, vss = 1'b0;
-  logic        rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] response;
@@ -39,25 +41,25 @@ module hostile_tb;
   logic [15:0] r_response;
   logic        r_valid, r_ready;
   knotrow_macro #(.SEED(11)) twin (
-    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg), .chal_mode(1'b0),
     .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(r_response), .valid(r_valid), .ready(r_ready)
   );
   // two instances on their default draws, with the clean inputs
   logic [15:0] a_response, b_response;
   logic        a_valid, a_ready, b_valid, b_ready;
   knotrow_macro first_default (
-    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg), .chal_mode(1'b0),
     .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(a_response), .valid(a_valid), .ready(a_ready)
   );
   knotrow_macro second_default (
-    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg), .chal_mode(1'b0),
     .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(b_response), .valid(b_valid), .ready(b_ready)
   );
   // the typical corner's timing with the header's ramp at 60 ns, cells drawn from seed 11
   logic [15:0] s_response;
   logic        s_valid, s_ready;
   knotrow_macro #(.PARAMS("tests/cases/model_long_ramp.txt")) slow (
-    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg),
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg), .chal_mode(1'b0),
     .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(s_response), .valid(s_valid), .ready(s_ready)
   );
 
@@ -98,7 +100,8 @@ module hostile_tb;
   task automatic reset_dut();
     clk_x = 1'b0;
     @(negedge clk_src);
-    rst_n = 1'b0; pd = 1'b1; start = 1'b0; selftest = 1'b0; chal_bg = 1'b0; chal_len = 3'd0; chal_rows = 20'd0;
+    rst_n = 1'b0; pd = 1'b1; start = 1'b0; selftest = 1'b0; chal_bg = 1'b0; chal_mode = 1'b0; chal_len = 3'd0;
+    chal_rows = 20'd0;
     cycles(3);
     @(negedge clk_src);
     rst_n = 1'b1;
@@ -115,13 +118,48 @@ module hostile_tb;
   endtask
 
   // a challenge from a launch 1 ns after a rising edge; waits at most 100 cycles for valid
-  task automatic challenge(logic bg, int len, logic [19:0] rows, output logic [15:0] word, output bit answered);
-    int n = 0;
+  task automatic challenge_in_mode(logic bg, logic mode, int len, logic [19:0] rows, output logic [15:0] word,
+                                   output bit answered);
     @(posedge clk_src); #1000;
-    start = 1'b1; chal_bg = bg; chal_len = 3'(len); chal_rows = rows; selftest = 1'b0;
+    start = 1'b1; chal_bg = bg; chal_mode = mode; chal_len = 3'(len); chal_rows = rows; selftest = 1'b0;
     @(posedge clk_src); #1000;
     start = 1'b0;
     wait_valid(100, word, answered);
+  endtask
+
+  task automatic challenge(logic bg, int len, logic [19:0] rows, output logic [15:0] word, output bit answered);
+    challenge_in_mode(bg, 1'b0, len, rows, word, answered);
+  endtask
+
+  // The write rule (slot k holds bg ^ r[0] ^ c[0], complemented in mode 1 from slot 2 on) and the shorts in order on
+  // the instance's own strengths, as the model's fight weighs them. clear marks the columns whose every fight is at
+  // least CLEAR_MV from balance (13 sigma of the typical noise, 0.155 mV): only there is the answer definite.
+  localparam real CLEAR_MV = 2.0;
+  task automatic rule_response(logic bg, logic mode, int len, logic [19:0] rows, output logic [15:0] word,
+                               output logic [15:0] clear);
+    logic [15:0] data [5];
+    logic [3:0] r, row_a, row_b;
+    int high, low;
+    real margin;
+    clear = 16'hffff;
+    for (int k = 0; k < len; k++) begin
+      r = rows[4 * k +: 4];
+      for (int c = 0; c < 16; c++) data[k][c] = bg ^ r[0] ^ c[0] ^ (mode && k >= 2);
+    end
+    for (int i = 1; i < len; i++) begin
+      row_a = rows[4 * (i - 1) +: 4];
+      row_b = rows[4 * i +: 4];
+      for (int c = 0; c < 16; c++)
+        if (data[i - 1][c] != data[i][c]) begin
+          high = data[i - 1][c] ? row_a : row_b;  // the cell holding 1
+          low = data[i - 1][c] ? row_b : row_a;
+          margin = dut.u_model.s1[high][c] - dut.u_model.s0[low][c] + dut.u_model.offset_mv;
+          if (margin < CLEAR_MV && margin > -CLEAR_MV) clear[c] = 1'b0;
+          data[i - 1][c] = margin > 0;
+          data[i][c] = data[i - 1][c];
+        end
+    end
+    word = data[len - 1];
   endtask
 
   // valid's next rise within max cycles: the response and whether the answer was definite, 100 ps after it
@@ -203,17 +241,16 @@ module hostile_tb;
           $sformatf("%s pulse at half cycle %0d: errors %0d, answer %h, the twin's %h", what, h, dut.errors - was, word, answer_a));
   endtask
 
-  // X on one challenge input (bit k of the 25: chal_bg, chal_len, chal_rows, selftest) at the accepting edge
+  // X on one challenge input (bit k of the 26: chal_bg, chal_mode, chal_len, chal_rows, selftest) at the accepting edge
   task automatic x_on_challenge(int k, string name);
     int was;
-    logic [24:0] inputs;
+    logic [25:0] inputs;
     was = dut.errors;
     @(posedge clk_src); #1000;
-    inputs = {selftest, chal_rows, chal_len, chal_bg};
-    start = 1'b1; chal_bg = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A; selftest = 1'b0;
-    inputs = {selftest, chal_rows, chal_len, chal_bg};
+    start = 1'b1; chal_bg = 1'b0; chal_mode = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A; selftest = 1'b0;
+    inputs = {selftest, chal_rows, chal_len, chal_mode, chal_bg};
     inputs[k] = 1'bx;
-    {selftest, chal_rows, chal_len, chal_bg} = inputs;
+    {selftest, chal_rows, chal_len, chal_mode, chal_bg} = inputs;
     @(posedge clk_src); #1000;
     start = 1'b0;
     cycles(14);
@@ -262,10 +299,43 @@ module hostile_tb;
     check(dut.errors == was, "start held high was reported as an error");
     cycles(20);
 
+    // ---- mode 1 against the write rule on the instance's strengths; the rule's mode-0 answer must differ from its
+    // mode-1 answer in some clear column, or the check could not tell the modes apart
+    begin
+      logic [15:0] want, want_0, clear, clear_0;
+      int clear_bits, mode_bits;
+      logic bgs [3];
+      int lens [3];
+      logic [19:0] rowss [3];
+      bgs = '{1'b1, 1'b0, 1'b1};
+      lens = '{3, 5, 4};
+      rowss = '{ROWS_B, 20'h4a3f8, 20'hbf0e1};  // (5,10,1), (8,15,3,10,4), (1,14,0,15)
+      clear_bits = 0;
+      mode_bits = 0;
+      was = dut.errors;
+      for (int i = 0; i < 3; i++) begin
+        rule_response(bgs[i], 1'b1, lens[i], rowss[i], want, clear);
+        rule_response(bgs[i], 1'b0, lens[i], rowss[i], want_0, clear_0);
+        challenge_in_mode(bgs[i], 1'b1, lens[i], rowss[i], word, ok);
+        check(ok && ((word ^ want) & clear) == 16'd0,
+              $sformatf("mode 1, %0d rows %h: answer %h, the rule's %h in the clear columns %h", lens[i], rowss[i], word,
+                        want, clear));
+        for (int c = 0; c < 16; c++) begin
+          clear_bits += clear[c];
+          mode_bits += clear[c] & clear_0[c] & (want[c] ^ want_0[c]);
+        end
+      end
+      check(dut.errors == was, "mode-1 challenges reported as errors");
+      check(clear_bits >= 24, $sformatf("mode 1: only %0d of 48 columns clear of the noise", clear_bits));
+      check(mode_bits > 0, "mode 1: the rule answers alike in both modes in every clear column");
+      $display("hostile_tb: mode 1, %0d of 48 columns clear of the noise, %0d of them differ from mode 0's rule",
+               clear_bits, mode_bits);
+    end
+
     // ---- X on a challenge input while start is low: no error, the next answer right
     was = dut.errors;
     @(posedge clk_src); #1000;
-    chal_rows = 20'hxxxxx; chal_len = 3'bxxx; chal_bg = 1'bx; selftest = 1'bx;
+    chal_rows = 20'hxxxxx; chal_len = 3'bxxx; chal_bg = 1'bx; chal_mode = 1'bx; selftest = 1'bx;
     cycles(3);
     challenge(1'b0, 2, ROWS_A, word, ok);
     check(dut.errors == was && ok && word === answer_a, $sformatf("X on the challenge inputs with start low: errors %0d, answer %h (valid %b), the twin's %h",
@@ -282,9 +352,10 @@ module hostile_tb;
     poisoned(was, "X on start");
     recovers("X on start");
     x_on_challenge(0, "chal_bg");
-    for (int k = 0; k < 3; k++) x_on_challenge(1 + k, $sformatf("chal_len[%0d]", k));
-    for (int k = 0; k < 20; k++) x_on_challenge(4 + k, $sformatf("chal_rows[%0d]", k));
-    x_on_challenge(24, "selftest");
+    x_on_challenge(1, "chal_mode");
+    for (int k = 0; k < 3; k++) x_on_challenge(2 + k, $sformatf("chal_len[%0d]", k));
+    for (int k = 0; k < 20; k++) x_on_challenge(5 + k, $sformatf("chal_rows[%0d]", k));
+    x_on_challenge(25, "selftest");
 
     // ---- pd and rst_n pulses (5 ns) at every half cycle of a 2-row challenge, then the next answer
     for (int h = 0; h < 24; h++) pulse_in_challenge(h, 1'b0);

@@ -48,6 +48,7 @@ module knotrow_macro #(
   input  logic        pd,
   input  logic        start,
   input  logic        chal_bg,
+  input  logic        chal_mode,
   input  logic [2:0]  chal_len,
   input  logic [19:0] chal_rows,
   input  logic        selftest,
@@ -66,7 +67,7 @@ module knotrow_macro #(
 
   knotrow_macro_model #(.PARAMS(PARAMS), .SEED(SEED)) u_model (
     .vdd_ok, .poison(poisoned), .accepting,
-    .clk, .rst_n, .pd, .start, .chal_bg, .chal_len, .chal_rows, .selftest,
+    .clk, .rst_n, .pd, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest,
     .response(m_response), .valid(m_valid), .ready(m_ready)
   );
 
@@ -108,9 +109,9 @@ module knotrow_macro #(
     sampled_start = accepting === 1'b1;
     sampled_chal  = sampled_start && start === 1'b1;
     if (sampled_start && unknown(start)) fault("start is unknown at a rising edge of a ready macro");
-    if (sampled_chal && unknown({chal_bg, chal_len, chal_rows, selftest}))
-      fault($sformatf("a challenge input is unknown at the accepting edge (chal_bg %b chal_len %b chal_rows %h selftest %b)",
-                      chal_bg, chal_len, chal_rows, selftest));
+    if (sampled_chal && unknown({chal_bg, chal_mode, chal_len, chal_rows, selftest}))
+      fault($sformatf({"a challenge input is unknown at the accepting edge (chal_bg %b chal_mode %b chal_len %b ",
+                       "chal_rows %h selftest %b)"}, chal_bg, chal_mode, chal_len, chal_rows, selftest));
     if (CHECKS) begin
       if ($realtime - last_rise < T_PERIOD_PS)
         fault($sformatf("clock period %0.0f ps, under %0d ps", $realtime - last_rise, T_PERIOD_PS));
@@ -144,7 +145,7 @@ module knotrow_macro #(
       fault($sformatf("hold of start %0.0f ps, under %0d ps", $realtime - last_rise, T_HOLD_PS));
     start_at = $realtime;
   end
-  always @(chal_bg or chal_len or chal_rows or selftest) begin
+  always @(chal_bg or chal_mode or chal_len or chal_rows or selftest) begin
     if (CHECKS && sampled_chal && $realtime - last_rise < T_HOLD_PS)
       fault($sformatf("hold of the challenge %0.0f ps, under %0d ps", $realtime - last_rise, T_HOLD_PS));
     chal_at = $realtime;
@@ -181,6 +182,8 @@ module knotrow_macro #(
     $hold(posedge clk &&& accepting, start, tHOLD, notifier);
     $setup(chal_bg, posedge clk &&& accepting, tSETUP, notifier);
     $hold(posedge clk &&& accepting, chal_bg, tHOLD, notifier);
+    $setup(chal_mode, posedge clk &&& accepting, tSETUP, notifier);
+    $hold(posedge clk &&& accepting, chal_mode, tHOLD, notifier);
     $setup(chal_len, posedge clk &&& accepting, tSETUP, notifier);
     $hold(posedge clk &&& accepting, chal_len, tHOLD, notifier);
     $setup(chal_rows, posedge clk &&& accepting, tSETUP, notifier);

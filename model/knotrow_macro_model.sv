@@ -40,6 +40,7 @@ module knotrow_macro_model #(
   input  logic        pd,
   input  logic        start,
   input  logic        chal_bg,
+  input  logic        chal_mode,
   input  logic [2:0]  chal_len,
   input  logic [19:0] chal_rows,
   input  logic        selftest,
@@ -211,7 +212,7 @@ module knotrow_macro_model #(
   realtime     sleep_fell = 0;
 
   knotrow_ctrl u_ctrl (
-    .clk, .rst_n, .pd, .start, .chal_bg, .chal_len, .chal_rows, .selftest, .sa_out,
+    .clk, .rst_n, .pd, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest, .sa_out,
     .response(response_c), .valid(valid_c), .ready(ready_c), .sleep, .preb, .eqb, .wl_en, .wen, .wd, .saen,
     .addr_a, .addr_b, .en_b, .wl_keep
   );

@@ -1,12 +1,13 @@
 // The self-checking logic bench around the macro's timed model (model/knotrow_macro_model.sv, the controller's RTL
 // inside). Every check reads the array's side, the model's cells, never the controller's wd:
-//   - every challenged row holds (r + c) mod 2 xor background just before the first short;
+//   - every challenged row holds (r + c) mod 2 xor background just before the first short, complemented from slot 2
+//     on in mode 1 (chal_mode);
 //   - the shorts are the challenge's pairs (row i-1, row i), in order, and the response is the final row after them,
 //     each short decided by the model's strengths (the bench works the same rule on its own copy of the rows);
 //   - valid rises a fixed number of cycles after the accepting edge, ready returns, the wake count is exact;
 //   - invalid challenges (length, parity, duplicates) leave the array, valid and the response untouched;
-//   - pd aborts at every half cycle of a 5-row challenge drop every array control at once, keep the response, and
-//     the next wake-up answers correctly;
+//   - pd aborts at every half cycle of a 5-row challenge (mode 1 in every other pair of half cycles) drop every
+//     array control at once, keep the response, and the next wake-up answers a mode-0 challenge correctly;
 //   - selftest gives a zero mask on a good array and the stuck columns' bits with stuck sense outputs (forced from
 //     this bench on the model's sa_out).
 // The model's parameters come from +params=FILE (scripts/logic_figures.sh writes a file of pseudo-random strengths
@@ -24,7 +25,7 @@ module logic_tb;
   endfunction
   localparam int SELFTEST_CYCLES = 1 + 8 * 2 + 16 * 2;
 
-  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = '0;
   logic [19:0] chal_rows = '0;
   logic [15:0] response;
@@ -77,13 +78,15 @@ module logic_tb;
     return (margin > 0) ? 1'b1 : 1'b0;
   endfunction
 
-  function automatic logic [15:0] expected_response(logic bg, int len, logic [19:0] rows);
+  // the write rule: slot k's row r holds bg ^ r[0] ^ c[0] in column c, complemented in mode 1 from slot 2 on
+  function automatic logic written(logic bg, logic mode, int k, logic [3:0] r, int c);
+    return bg ^ r[0] ^ c[0] ^ (mode && k >= 2);
+  endfunction
+
+  function automatic logic [15:0] expected_response(logic bg, logic mode, int len, logic [19:0] rows);
     logic [15:0] data [5];
-    logic [3:0] r;
-    for (int k = 0; k < len; k++) begin
-      r = row_of(rows, k);
-      for (int c = 0; c < 16; c++) data[k][c] = bg ^ r[0] ^ c[0];
-    end
+    for (int k = 0; k < len; k++)
+      for (int c = 0; c < 16; c++) data[k][c] = written(bg, mode, k, row_of(rows, k), c);
     for (int i = 1; i < len; i++)
       for (int c = 0; c < 16; c++) begin
         data[i][c] = fight(data[i - 1][c], data[i][c], row_of(rows, i - 1), row_of(rows, i), c);
@@ -121,13 +124,15 @@ module logic_tb;
 
   // one start strobe on the edge after the inputs settle; returns the rising edges from the accepting edge E0 to
   // valid's rise (counted at each falling edge: valid rises at the falling edge after the capture edge)
-  task automatic apply(logic bg, int len, logic [19:0] rows, logic st, output int cycles, output bit valid_rose);
+  task automatic apply(logic bg, logic mode, int len, logic [19:0] rows, logic st, output int cycles,
+                       output bit valid_rose);
     @(negedge clk);
     check(ready === 1'b1, "not ready for a start");
-    start = 1'b1; chal_bg = bg; chal_len = 3'(len); chal_rows = rows; selftest = st;
+    start = 1'b1; chal_bg = bg; chal_mode = mode; chal_len = 3'(len); chal_rows = rows; selftest = st;
     @(posedge clk);  // E0
     @(negedge clk);
-    start = 1'b0; chal_bg = ~bg; chal_len = 3'd7; chal_rows = ~rows; selftest = 1'b0;  // latched, not followed
+    // latched, not followed
+    start = 1'b0; chal_bg = ~bg; chal_mode = ~mode; chal_len = 3'd7; chal_rows = ~rows; selftest = 1'b0;
     cycles = 0;
     valid_rose = 0;
     while (!valid_rose && ready !== 1'b1 && cycles < 100) begin
@@ -142,7 +147,7 @@ module logic_tb;
     end
   endtask
 
-  task automatic run_challenge(logic bg, int len, logic [19:0] rows, string name);
+  task automatic run_challenge(logic bg, logic mode, int len, logic [19:0] rows, string name);
     int cycles;
     bit rose;
     logic [15:0] want;
@@ -150,8 +155,8 @@ module logic_tb;
     shorts = "";
     first_short_seen = 0;
     watch_first = 1;
-    want = expected_response(bg, len, rows);
-    apply(bg, len, rows, 1'b0, cycles, rose);
+    want = expected_response(bg, mode, len, rows);
+    apply(bg, mode, len, rows, 1'b0, cycles, rose);
     watch_first = 0;
     check(rose, {name, ": valid did not rise"});
     check(cycles == challenge_cycles(len), $sformatf("%s: valid %0d cycles after the accepting edge, expected %0d",
@@ -160,9 +165,9 @@ module logic_tb;
     for (int k = 0; k < len; k++) begin
       r = row_of(rows, k);
       for (int c = 0; c < 16; c++)
-        check(at_first_short[r][c] === (bg ^ r[0] ^ c[0]),
+        check(at_first_short[r][c] === written(bg, mode, k, r, c),
               $sformatf("%s: cell (%0d, %0d) holds %b before the first short, expected %b", name, r, c,
-                        at_first_short[r][c], bg ^ r[0] ^ c[0]));
+                        at_first_short[r][c], written(bg, mode, k, r, c)));
     end
     check(shorts == expected_shorts(len, rows), $sformatf("%s: shorts '%s', expected '%s'", name, shorts,
                                                            expected_shorts(len, rows)));
@@ -170,13 +175,13 @@ module logic_tb;
     wait (ready === 1'b1);
   endtask
 
-  task automatic run_invalid(int len, logic [19:0] rows, string name);
+  task automatic run_invalid(logic mode, int len, logic [19:0] rows, string name);
     int cycles, pulses_before;
     bit rose;
     logic [15:0] held;
     held = response;
     pulses_before = pulses;
-    apply(1'b0, len, rows, 1'b0, cycles, rose);
+    apply(1'b0, mode, len, rows, 1'b0, cycles, rose);
     check(!rose && valid === 1'b0, {name, ": valid rose"});
     check(cycles == INVALID_CYCLES, $sformatf("%s: ready back %0d cycles after the accepting edge, expected %0d",
                                               name, cycles, INVALID_CYCLES));
@@ -184,10 +189,10 @@ module logic_tb;
     check(response === held, {name, ": the response changed"});
   endtask
 
-  task automatic run_selftest(logic bg, logic [15:0] want, string name);
+  task automatic run_selftest(logic bg, logic mode, logic [15:0] want, string name);
     int cycles;
     bit rose;
-    apply(bg, 3, 20'h5a3c9, 1'b1, cycles, rose);  // rows and length on the pins are ignored
+    apply(bg, mode, 3, 20'h5a3c9, 1'b1, cycles, rose);  // rows, length and mode on the pins are ignored
     check(rose, {name, ": valid did not rise"});
     check(cycles == SELFTEST_CYCLES, $sformatf("%s: valid %0d cycles after the accepting edge, expected %0d", name,
                                                cycles, SELFTEST_CYCLES));
@@ -205,7 +210,7 @@ module logic_tb;
       held = response;
       @(negedge clk);
       check(ready === 1'b1, "abort sweep: not ready");
-      start = 1'b1; chal_bg = half[0]; chal_len = 3'd5; chal_rows = rows;
+      start = 1'b1; chal_bg = half[0]; chal_mode = half[1]; chal_len = 3'd5; chal_rows = rows;
       @(posedge clk);  // E0
       fork #(T / 2) start = 1'b0; join_none
       #(half * T / 2 + T / 4);
@@ -216,7 +221,7 @@ module logic_tb;
       check(array_controls_low(), $sformatf("abort at half cycle %0d: an array control rose asleep", half));
       check(valid === 1'b0 && response === held, $sformatf("abort at half cycle %0d: valid or the response changed", half));
       wake_up();
-      run_challenge(half[0], 2, 20'h00074, $sformatf("after the abort at half cycle %0d", half));
+      run_challenge(half[0], 1'b0, 3, 20'h00e74, $sformatf("after the abort at half cycle %0d", half));
     end
   endtask
 
@@ -235,8 +240,8 @@ module logic_tb;
     wake_up();
     check(dut.u_model.count_short == 0, "the wake count ended before vddv was up");
 
-    // valid challenges from a fixed seed: lengths 2 to 5, both backgrounds, anything in the unused slots
-    for (int n = 0; n < 40; n++) begin
+    // valid challenges from a fixed seed: lengths 2 to 5, both backgrounds, both modes, anything in the unused slots
+    for (int n = 0; n < 80; n++) begin
       len = 2 + $unsigned($random(seed)) % 4;
       rows = $random(seed);
       for (int k = 1; k < len; k++)
@@ -247,36 +252,44 @@ module logic_tb;
           for (int j = 0; j < k; j++) taken |= row_of(rows, j) == row;
           rows[4 * k +: 4] = row;
         end while (taken);
-      run_challenge(1'($random(seed)), len, rows, $sformatf("challenge %0d (%0d rows %h)", n, len, rows));
+      run_challenge(1'($random(seed)), n[0], len, rows, $sformatf("challenge %0d (mode %0d, %0d rows %h)", n, n[0], len,
+                                                                   rows));
     end
     // a row and its order: (3,8) against (8,3), and a length-3 challenge and its reversal
-    run_challenge(1'b0, 2, 20'h00083, "(3,8)");
-    run_challenge(1'b0, 2, 20'h00038, "(8,3)");
-    run_challenge(1'b1, 3, 20'h001a5, "(5,10,1)");
-    run_challenge(1'b1, 3, 20'h005a1, "(1,10,5)");
+    run_challenge(1'b0, 1'b0, 2, 20'h00083, "(3,8)");
+    run_challenge(1'b0, 1'b0, 2, 20'h00038, "(8,3)");
+    run_challenge(1'b1, 1'b0, 3, 20'h001a5, "(5,10,1)");
+    run_challenge(1'b1, 1'b0, 3, 20'h005a1, "(1,10,5)");
+    run_challenge(1'b1, 1'b1, 3, 20'h001a5, "(5,10,1) in mode 1");
+    run_challenge(1'b1, 1'b1, 3, 20'h005a1, "(1,10,5) in mode 1");
 
     // invalid: lengths 0, 1, 6, 7; rows 0 and 1 of one parity; each duplicate slot pair
-    run_invalid(0, 20'h00083, "length 0");
-    run_invalid(1, 20'h00083, "length 1");
-    run_invalid(6, 20'h6d2b1, "length 6");
-    run_invalid(7, 20'h6d2b1, "length 7");
-    run_invalid(2, 20'h00042, "rows 2 and 4 (one parity)");
-    for (int k = 2; k < 5; k++)
-      for (int j = 0; j < k; j++) begin
-        for (int i = 0; i < 5; i++) rows[4 * i +: 4] = (i == k) ? distinct[j] : distinct[i];
-        run_invalid(k + 1, rows, $sformatf("duplicate slots %0d and %0d", j, k));
-      end
+    for (int mode = 0; mode < 2; mode++) begin
+      run_invalid(mode[0], 0, 20'h00083, $sformatf("mode %0d, length 0", mode));
+      run_invalid(mode[0], 1, 20'h00083, $sformatf("mode %0d, length 1", mode));
+      run_invalid(mode[0], 6, 20'h6d2b1, $sformatf("mode %0d, length 6", mode));
+      run_invalid(mode[0], 7, 20'h6d2b1, $sformatf("mode %0d, length 7", mode));
+      run_invalid(mode[0], 2, 20'h00042, $sformatf("mode %0d, rows 2 and 4 (one parity)", mode));
+      for (int k = 2; k < 5; k++)
+        for (int j = 0; j < k; j++) begin
+          for (int i = 0; i < 5; i++) rows[4 * i +: 4] = (i == k) ? distinct[j] : distinct[i];
+          run_invalid(mode[0], k + 1, rows, $sformatf("mode %0d, duplicate slots %0d and %0d", mode, j, k));
+        end
+    end
 
     // selftest: a good array, then stuck sense outputs
-    run_selftest(1'b0, 16'h0000, "selftest, background 0");
-    run_selftest(1'b1, 16'h0000, "selftest, background 1");
+    run_selftest(1'b0, 1'b0, 16'h0000, "selftest, background 0");
+    run_selftest(1'b1, 1'b0, 16'h0000, "selftest, background 1");
+    // chal_mode high, after a mode-1 challenge whose last row written (14) is in slot 2: the mode is ignored
+    run_challenge(1'b0, 1'b1, 3, 20'h00e27, "(7,2,14) in mode 1");
+    run_selftest(1'b0, 1'b1, 16'h0000, "selftest, background 0, chal_mode 1");
     force dut.u_model.sa_out[5] = 1'b1;
-    run_selftest(1'b0, 16'h0020, "selftest, column 5 stuck at 1");
+    run_selftest(1'b0, 1'b0, 16'h0020, "selftest, column 5 stuck at 1");
     force dut.u_model.sa_out[12] = 1'b0;
-    run_selftest(1'b1, 16'h1020, "selftest, columns 5 and 12 stuck");
+    run_selftest(1'b1, 1'b1, 16'h1020, "selftest, columns 5 and 12 stuck, chal_mode 1");
     release dut.u_model.sa_out[5];
     release dut.u_model.sa_out[12];
-    run_selftest(1'b0, 16'h0000, "selftest after release");
+    run_selftest(1'b0, 1'b0, 16'h0000, "selftest after release");
 
     run_aborts();
 

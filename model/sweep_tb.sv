@@ -1,12 +1,12 @@
 // Many challenges on the macro's timed model, one after the other from one wake-up: the bench behind the model's
 // sweeps (scripts/model_sweeps.py). +params=FILE as the model takes it; +challenges=FILE holds one challenge a line,
-// 'BACKGROUND LENGTH ROWS' (ROWS in hex, row k in bits 4k+3:4k). Prints 'response N HEX' for the N-th challenge
-// (or 'response N invalid'), then 'sweep done'.
+// 'BACKGROUND LENGTH ROWS MODE' (ROWS in hex, row k in bits 4k+3:4k; BACKGROUND and MODE 0 or 1; any other line but
+// a blank one is fatal). Prints 'response N HEX' for the N-th challenge (or 'response N invalid'), then 'sweep done'.
 `timescale 1ps/1ps
 
 module sweep_tb;
   localparam int T = 5000;
-  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = '0;
   logic [19:0] chal_rows = '0;
   logic [15:0] response;
@@ -18,8 +18,8 @@ module sweep_tb;
   always #(T / 2) clk = ~clk;
 
   initial begin
-    string file;
-    int fd, n, bg, len, rows, cycles;
+    string file, line, extra;
+    int fd, n, bg, len, rows, mode, cycles, fields, line_number;
     if (!$value$plusargs("challenges=%s", file)) $fatal(1, "sweep_tb: no +challenges=FILE");
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "sweep_tb: cannot open %s", file);
@@ -27,9 +27,17 @@ module sweep_tb;
     @(negedge clk) pd = 1'b0;
     wait (ready === 1'b1);
     n = 0;
-    while ($fscanf(fd, "%d %d %h", bg, len, rows) == 3) begin
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      if ($sscanf(line, "%s", extra) != 1) continue;  // a blank line
+      if (line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
+      fields = $sscanf(line, "%d %d %h %d %s", bg, len, rows, mode, extra);
+      if (fields != 4 || (bg !== 0 && bg !== 1) || (mode !== 0 && mode !== 1) || (^{len, rows}) === 1'bx)
+        $fatal(1, "sweep_tb: line %0d of %s is not 'BACKGROUND LENGTH ROWS MODE' with 0 or 1 for each bit: %s",
+               line_number, file, line);
       @(negedge clk);
-      start = 1'b1; chal_bg = bg[0]; chal_len = len[2:0]; chal_rows = rows[19:0];
+      start = 1'b1; chal_bg = bg[0]; chal_mode = mode[0]; chal_len = len[2:0]; chal_rows = rows[19:0];
       @(negedge clk);
       start = 1'b0;
       cycles = 0;

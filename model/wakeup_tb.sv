@@ -1,19 +1,19 @@
 // The wake-up bench's stimulus on the macro's timed model: reset, pd falling, one challenge held on the inputs with
 // start high, so that the first ready edge accepts it (benches/wakeup.sp does the same to the transistors).
 // Times and the challenge come from benches/knotrow_plan.py through plusargs (benches/model_bench.py):
-//   +clock_ps +first_rise_ps +reset_ps +pd_fall_ps +end_ps +chal_bg +chal_len +chal_rows (decimal).
+//   +clock_ps +first_rise_ps +reset_ps +pd_fall_ps +end_ps +chal_bg +chal_mode +chal_len +chal_rows (decimal).
 // Prints model_wake_ns (pd falling to valid rising), model_response (bit 15 first, at valid + 1 ns),
 // model_x_bits, model_count_short, model_wake_margin_ns (vddv up to the edge that ends the wake count) and
 // model_unpowered_ops.
 `timescale 1ps/1ps
 
 module wakeup_tb;
-  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = '0;
   logic [19:0] chal_rows = '0;
   logic [15:0] response;
   logic        valid, ready;
-  int clock_ps, first_rise_ps, reset_ps, pd_fall_ps, end_ps, bg, len, rows;
+  int clock_ps, first_rise_ps, reset_ps, pd_fall_ps, end_ps, bg, mode, len, rows;
   realtime valid_at = -1;
 
   wire         vdd = 1'b1, vddc = 1'b1, vss = 1'b0;
@@ -32,9 +32,11 @@ module wakeup_tb;
     pd_fall_ps = arg("pd_fall_ps");
     end_ps = arg("end_ps");
     bg = arg("chal_bg");
+    mode = arg("chal_mode");
     len = arg("chal_len");
     rows = arg("chal_rows");
     if (first_rise_ps != clock_ps) $fatal(1, "wakeup_tb: the clock is high for its first half cycle only");
+    if ((bg != 0 && bg != 1) || (mode != 0 && mode != 1)) $fatal(1, "wakeup_tb: +chal_bg and +chal_mode take 0 or 1");
     fork
       begin  // high for the first half cycle, rising at first_rise_ps and every clock_ps after
         #(clock_ps / 2) clk = 1'b0;
@@ -46,6 +48,7 @@ module wakeup_tb;
         pd = 1'b0;
         start = 1'b1;
         chal_bg = bg[0];
+        chal_mode = mode[0];
         chal_len = len[2:0];
         chal_rows = rows[19:0];
       end

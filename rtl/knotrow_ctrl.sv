@@ -11,6 +11,7 @@ module knotrow_ctrl (
   input  logic        pd,         // 1 = asleep
   input  logic        start,
   input  logic        chal_bg,
+  input  logic        chal_mode,  // 0: every row its checkerboard value; 1: slots 2 and later its complement
   input  logic [2:0]  chal_len,
   input  logic [19:0] chal_rows,  // row k in bits 4k+3:4k, shorted in that order
   input  logic        selftest,
@@ -42,7 +43,7 @@ module knotrow_ctrl (
   );
 
   knotrow_ctrl_gated u_gated (
-    .clk, .gated_rst_n, .start, .chal_bg, .chal_len, .chal_rows, .selftest, .sa_out,
+    .clk, .gated_rst_n, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest, .sa_out,
     .g_ready, .g_capture, .g_word, .g_done, .g_accept,
     .g_pre, .g_wl_en, .g_wen, .wd, .g_saen, .addr_a, .addr_b, .en_b
   );

@@ -9,6 +9,7 @@ module knotrow_ctrl_gated (
   input  logic        gated_rst_n,
   input  logic        start,
   input  logic        chal_bg,
+  input  logic        chal_mode,  // 1: rows in slot 2 and later written with their checkerboard value's complement
   input  logic [2:0]  chal_len,
   input  logic [19:0] chal_rows,  // row k in bits 4k+3:4k, shorted in that order
   input  logic        selftest,
@@ -57,6 +58,8 @@ module knotrow_ctrl_gated (
   logic [3:0]  addr_a_d, addr_b_d;
   logic        en_b_d;
   logic        bg;
+  logic        mode;       // chal_mode, latched with the challenge
+  logic        invert;     // held for the whole write: this row is written with its value's complement
   logic [2:0]  last;       // chal_len - 1: final row index while writing, then shorts still to start
   logic [19:0] rows;       // challenge rows, shifted down one row per short; bits 15:0 take selftest reads
   logic [4:0]  written;    // challenge slots written so far
@@ -78,10 +81,11 @@ module knotrow_ctrl_gated (
   wire       chal_ok = len_ok & parity_ok & ~duplicate;
   // The decision taken on the check: in simulation an unknown check (X on a challenge input) refuses, as a definite
   // answer must never come from unknown inputs; synthesis sees the check itself, so the netlist is unchanged by it.
+  // An unknown background or mode refuses too: the check does not read them, but they set every written row.
 `ifdef SYNTHESIS
   wire       chal_accept = chal_ok;
 `else
-  wire       chal_accept = (chal_ok === 1'b1);
+  wire       chal_accept = (chal_ok === 1'b1) && ((bg ^ mode) !== 1'bx);
 `endif
 
   // ---- write order: the smallest challenged row not yet written (for distinct rows, the smallest
@@ -97,6 +101,13 @@ module knotrow_ctrl_gated (
   wire       next_found = lower_all[9];
   wire [4:0] next_slot  = lower_all[8:4];  // one-hot
   wire [3:0] next_row   = lower_all[3:0];
+
+  // The write flag is loaded only at a write's first edge: written, and so next_slot, move at that edge, and at the
+  // next one (W1's, where wl_en falls with wen still high) next_slot already names the following row. Cleared with
+  // the challenge's load, so selftest writes with 0.
+  wire       invert_d = load_chal  ? 1'b0
+                      : write_next ? mode & (next_slot[4:2] != 3'd0)
+                      : invert;
 
   // selftest: pairs (0,2) (1,3) (4,6) ... (13,15) step addr_a with bit 1 skipped, reads step by 1
   wire        pair_mode = (op != OP_R1);  // the write steps: op is OP_NONE (first) or OP_W1
@@ -220,6 +231,8 @@ module knotrow_ctrl_gated (
       en_b    <= 1'b0;
       wd      <= 1'b0;
       bg      <= 1'b0;
+      mode    <= 1'b0;
+      invert  <= 1'b0;
       last    <= 3'd0;
       rows    <= 20'd0;
       written <= 5'd0;
@@ -230,13 +243,15 @@ module knotrow_ctrl_gated (
       addr_a <= addr_a_d;
       addr_b <= addr_b_d;
       en_b   <= en_b_d;
-      wd     <= bg ^ addr_a_d[0];  // data for row addr_a, used only while wen is high
+      invert <= invert_d;
+      wd     <= bg ^ addr_a_d[0] ^ invert_d;  // data for row addr_a, used only while wen is high
       g_done <= capture;           // high for the cycle after the capture edge: valid rises in its middle
       last   <= last_d;
       if (load_chal) written <= 5'd0;
       else if (write_next) written <= written | next_slot;
       if (load_chal) begin
         bg   <= chal_bg;
+        mode <= chal_mode;
         last <= chal_len - 3'd1;
         rows <= chal_rows;
       end else if (shift_rows) rows <= {4'd0, rows[19:4]};

@@ -114,10 +114,12 @@ def read_folder(folder):
         raise Failed(f"{folder} is not a folder")
     seed = run_seed(folder)
     listing = folder / "challenges.txt"
-    want = "".join(f"{CONDITION.background} {len(ch)} {sum(r << (4 * k) for k, r in enumerate(ch)):05x}\n"
-                   for ch in CONDITION.challenges)
-    if not listing.is_file() or listing.read_text() != want:
-        raise Failed(f"{listing}: not the hd bench's eight shorts from background {CONDITION.background}")
+    # sweep_tb's lines BACKGROUND LENGTH ROWS MODE in mode 0, or the three fields of runs from before chal_mode
+    lines = [f"{CONDITION.background} {len(ch)} {sum(r << (4 * k) for k, r in enumerate(ch)):05x}"
+             for ch in CONDITION.challenges]
+    wants = ("".join(f"{line} 0\n" for line in lines), "".join(f"{line}\n" for line in lines))
+    if not listing.is_file() or listing.read_text() not in wants:
+        raise Failed(f"{listing}: not the hd bench's eight shorts from background {CONDITION.background} in mode 0")
     for name in ("cells.spice", "transistor/run.log", "cell/run.log", "response_bits.txt"):
         if not (folder / name).is_file():
             raise Failed(f"{folder / name} is missing")

@@ -60,13 +60,28 @@ def all_challenges(length):
                     yield bg, [first, second, *rest]
 
 
+def listing_lines(challenges):
+    """sweep_tb's challenge file: a line 'BACKGROUND LENGTH ROWS MODE' for each (bg, rows) or (bg, rows, mode) tuple,
+    mode 0 where it is not given."""
+    lines = []
+    for challenge in challenges:
+        if len(challenge) not in (2, 3):
+            raise Failed(f"challenge {challenge!r}: not (bg, rows) or (bg, rows, mode)")
+        bg, rows, mode = (*challenge, 0)[:3]
+        if bg not in (0, 1) or mode not in (0, 1):
+            raise Failed(f"challenge {challenge!r}: background and mode take 0 or 1")
+        lines.append(f"{bg} {len(rows)} {word(rows):05x} {mode}\n")
+    return "".join(lines)
+
+
 def run(params, challenges, work, name):
-    """{index: response} of the model on params for the challenges."""
+    """[response] of the model on params for the challenges, (bg, rows) or (bg, rows, mode) tuples."""
     work.mkdir(parents=True, exist_ok=True)
     listing = work / f"{name}.txt"
-    listing.write_text("".join(f"{bg} {len(rows)} {word(rows):05x}\n" for bg, rows in challenges))
+    listing.write_text(listing_lines(challenges))
     vvp = work / "sweep.vvp"
-    if not vvp.exists():
+    # compiled again when a source is newer: a bench left from before a format change would misread the listing
+    if not vvp.exists() or vvp.stat().st_mtime < max(source.stat().st_mtime for source in SOURCES):
         done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, SOURCES)], capture_output=True, text=True)
         if done.returncode != 0:
             raise Failed(f"iverilog: {done.stderr.strip()[:300]}")

@@ -3,7 +3,7 @@
 // (9, 8) on background 1. Prints every output into the gated domain in the middle of each half cycle.
 `timescale 1ns/10ps
 module column_timing_tb;
-  logic        clk = 1'b0, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        clk = 1'b0, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = 3'd2;
   logic [19:0] chal_rows = 20'h00083;  // row 3 then row 8
   logic [15:0] sa_out = 16'd0, response;

@@ -6,7 +6,7 @@
 `timescale 1ns/10ps
 module ctrl_reset_tb;
   logic        clk = 1'b0;
-  logic        rst_n = 1'bx, pd = 1'bx, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        rst_n = 1'bx, pd = 1'bx, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out = 16'ha5c3, response;  // a challenge's read loads sa_out into the response

@@ -18,6 +18,9 @@ module array_model (
   int  row_a, row_b;
   bit  pulse_write, pulse_two, wl_high = 0, preb_high = 0;  // X to 0 at reset is no falling edge
   realtime wl_fall_at = -100.0, preb_fall_at = -200.0;
+  logic [15:0] at_first_short [16];  // every row as the first short of a challenge meets it
+  bit  first_short_seen = 0;         // cleared by the bench before each challenge
+  bit  write_open = 0;               // from a write's wordline rising to its wen falling
 
   // pd forces every output low at once: phase rules do not apply to an abort
   function automatic void violation(string what);
@@ -39,7 +42,15 @@ module array_model (
     row_b = addr_b;
     pulse_two = en_b && addr_b != addr_a;
     pulse_write = wen;
+    if (pulse_two && !wen && !first_short_seen) begin
+      first_short_seen = 1;
+      for (int r = 0; r < 16; r++) at_first_short[r] = mem[r];
+    end
+    if (wen) write_open = 1;
   end
+  // the written data holds from the wordline's rise to wen's fall, whichever edge the cells take it at
+  always @(negedge wen) write_open = 0;
+  always @(wd) if (write_open) violation("wd moved between wl_en rising and wen falling");
   // a read releases the precharge at the edge where its wordline rises: the precharge must be off by 0.2 ns after
   always @(posedge wl_en) #0.2 if (wl_en && (!preb || !eqb)) violation("wordline with precharge on");
   always @(posedge wl_en) if (wl_keep !== 1'b0) violation("wordline with its keepers on");
@@ -97,7 +108,7 @@ endmodule
 
 module ctrl_tb;
   logic        clk = 1'b0, clk_run = 1'b1;
-  logic        rst_n = 1'b1, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, selftest = 1'b0;
+  logic        rst_n = 1'b1, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out, response;
@@ -137,14 +148,19 @@ module ctrl_tb;
     return rows[4*k +: 4];
   endfunction
 
-  // Expected response: rows written with the background, shorted in order, final row read.
-  function automatic logic [15:0] expected_response(input logic bg, input int len, input logic [19:0] rows);
+  // The write rule: the row in slot k holds its checkerboard value bg ^ r[0] ^ c[0], complemented in mode 1 from
+  // slot 2 on.
+  function automatic logic [15:0] written_value(input logic bg, input logic mode, input int k, input logic [3:0] row);
+    logic [15:0] data;
+    for (int c = 0; c < 16; c++) data[c] = bg ^ row[0] ^ c[0] ^ (mode && k >= 2);
+    return data;
+  endfunction
+
+  // Expected response: rows written by the rule, shorted in order, final row read.
+  function automatic logic [15:0] expected_response(input logic bg, input logic mode, input int len,
+                                                    input logic [19:0] rows);
     logic [15:0] row_data [5];
-    logic [3:0]  row;
-    for (int k = 0; k < len; k++) begin
-      row = row_of(rows, k);
-      for (int c = 0; c < 16; c++) row_data[k][c] = bg ^ row[0] ^ c[0];
-    end
+    for (int k = 0; k < len; k++) row_data[k] = written_value(bg, mode, k, row_of(rows, k));
     for (int i = 1; i < len; i++)
       for (int c = 0; c < 16; c++)
         if (row_data[i-1][c] !== row_data[i][c]) begin
@@ -200,19 +216,19 @@ module ctrl_tb;
   endtask
 
   // every duplicate pair (j, k) of a challenge, j < k, k within the length, is refused; (0, 1) is the parity check
-  task automatic run_duplicates();
+  task automatic run_duplicates(input logic mode);
     logic [3:0] distinct [5] = '{4'd5, 4'd10, 4'd3, 4'd12, 4'd7};
     logic [19:0] rows;
     for (int k = 2; k < 5; k++)
       for (int j = 0; j < k; j++) begin
         for (int i = 0; i < 5; i++) rows[4*i +: 4] = (i == k) ? distinct[j] : distinct[i];
-        run_invalid(k + 1, rows, $sformatf("duplicate slots %0d,%0d, length %0d", j, k, k + 1));  // shortest holding k
-        if (k < 4) run_invalid(5, rows, $sformatf("duplicate slots %0d,%0d, length 5", j, k));
+        run_invalid(1'b0, mode, k + 1, rows, $sformatf("mode %0d, duplicate slots %0d,%0d, length %0d", mode, j, k, k + 1));
+        if (k < 4) run_invalid(1'b0, mode, 5, rows, $sformatf("mode %0d, duplicate slots %0d,%0d, length 5", mode, j, k));
       end
   endtask
 
   // valid challenges from a fixed seed: lengths 2 to 5, both backgrounds, anything in the unused slots
-  task automatic run_random(input int count);
+  task automatic run_random(input logic mode, input int count);
     int seed = 2024, len, cycles;
     logic [19:0] rows;
     logic [3:0] row;
@@ -228,19 +244,21 @@ module ctrl_tb;
           for (int j = 0; j < k; j++) taken |= rows[4*j +: 4] == row;
           rows[4*k +: 4] = row;
         end while (taken);
-      run_challenge(1'($random(seed)), len, rows, $sformatf("random %0d, %0d rows %h", n, len, rows), cycles);
+      run_challenge(1'($random(seed)), mode, len, rows, $sformatf("mode %0d, random %0d, %0d rows %h", mode, n, len, rows),
+                    cycles);
     end
   endtask
 
-  // pd rising at each half cycle of a 5-row challenge: the gated outputs drop at once with no pulse,
-  // valid stays 0, the response is kept, and the next wake-up is clean
-  task automatic run_abort_sweep(input logic [15:0] held);
+  // pd rising at each half cycle of a 5-row challenge in the mode given: the gated outputs drop at once with no
+  // pulse, valid stays 0, the response is kept, and the next wake-up is clean; after a mode-1 abort a mode-0
+  // challenge must answer as mode 0 does (nothing of the mode or the write flag survives the sleep)
+  task automatic run_abort_sweep(input logic mode, inout logic [15:0] held);
     realtime pd_fall_at;
-    int rises_before;
+    int rises_before, cycles;
     for (int half = 0; half < 2 * challenge_cycles(5); half++) begin
       @(negedge clk);
       check(ready === 1'b1, "abort sweep: not ready");
-      start = 1'b1; chal_bg = half[0]; chal_len = 3'd5; chal_rows = 20'h6d2b1;
+      start = 1'b1; chal_bg = half[0]; chal_mode = mode; chal_len = 3'd5; chal_rows = 20'h6d2b1;
       @(posedge clk);  // E0
       fork #2.5 start = 1'b0; join_none
       #(2.5 * half + 1.2);
@@ -254,6 +272,10 @@ module ctrl_tb;
       check(array.rises == rises_before, $sformatf("abort %0d half cycles after E0: a gated output rose asleep", half));
       check(valid === 1'b0 && response === held, $sformatf("abort %0d half cycles after E0: valid or response changed", half));
       wake_up(pd_fall_at);
+      if (mode) begin
+        run_challenge(~half[0], 1'b0, 3, 20'h00e27, $sformatf("mode 0 after a mode-1 abort at %0d half cycles", half), cycles);
+        held = response;
+      end
     end
   endtask
 
@@ -270,11 +292,11 @@ module ctrl_tb;
       offset = -0.5 + 0.05 * k;  // from the capture edge; its falling edge is at +2.5
       bg = steps[0];  // alternate the background so the held word differs from the new one
       rows = bg ? 20'h000c9 : 20'h00043;
-      want = expected_response(bg, 2, rows);
+      want = expected_response(bg, 1'b0, 2, rows);
       held_word = response;
       @(negedge clk);
       check(ready === 1'b1, "capture sweep: not ready");
-      start = 1'b1; chal_bg = bg; chal_len = 3'd2; chal_rows = rows; selftest = 1'b0;
+      start = 1'b1; chal_bg = bg; chal_mode = 1'b0; chal_len = 3'd2; chal_rows = rows; selftest = 1'b0;
       @(posedge clk);  // E0
       fork #2.5 start = 1'b0; join_none
       repeat (challenge_cycles(2) - 1) @(posedge clk);
@@ -305,6 +327,7 @@ module ctrl_tb;
     force dut.u_gated.addr_a = 'x;    force dut.u_gated.addr_b = 'x;
     force dut.u_gated.en_b = 'x;      force dut.u_gated.wd = 'x;
     force dut.u_gated.bg = 'x;        force dut.u_gated.last = 'x;
+    force dut.u_gated.mode = 'x;      force dut.u_gated.invert = 'x;
     force dut.u_gated.rows = 'x;      force dut.u_gated.written = 'x;
     force dut.u_gated.g_done = 'x;    force dut.u_gated.g_saen = 'x;
     force dut.u_gated.edge_rise = 'x; force dut.u_gated.edge_fall = 'x;
@@ -315,6 +338,7 @@ module ctrl_tb;
     release dut.u_gated.addr_a;    release dut.u_gated.addr_b;
     release dut.u_gated.en_b;      release dut.u_gated.wd;
     release dut.u_gated.bg;        release dut.u_gated.last;
+    release dut.u_gated.mode;      release dut.u_gated.invert;
     release dut.u_gated.rows;      release dut.u_gated.written;
     release dut.u_gated.g_done;    release dut.u_gated.g_saen;
     release dut.u_gated.edge_rise; release dut.u_gated.edge_fall;
@@ -322,7 +346,8 @@ module ctrl_tb;
 
   function automatic bit gated_flops_known();
     return (^{dut.u_gated.state, dut.u_gated.op, dut.u_gated.addr_a, dut.u_gated.addr_b, dut.u_gated.en_b,
-               dut.u_gated.wd, dut.u_gated.bg, dut.u_gated.last, dut.u_gated.rows, dut.u_gated.written,
+               dut.u_gated.wd, dut.u_gated.bg, dut.u_gated.mode, dut.u_gated.invert, dut.u_gated.last,
+               dut.u_gated.rows, dut.u_gated.written,
                dut.u_gated.g_done, dut.u_gated.g_saen, dut.u_gated.edge_rise, dut.u_gated.edge_fall}) !== 1'bx;
   endfunction
 `endif
@@ -335,13 +360,14 @@ module ctrl_tb;
   // One start strobe. Returns the rising edges from the accepting edge E0 to the edge at which ready
   // comes back (the capture edge), and that count again if valid rose at the falling edge after it (0 if it
   // stayed low). Returns 0.1 ns after that falling edge.
-  task automatic apply_challenge(input logic bg, input int len, input logic [19:0] rows, input logic st,
-                       output int cycles, output int valid_cycles);
+  task automatic apply_challenge(input logic bg, input logic mode, input int len, input logic [19:0] rows,
+                                 input logic st, output int cycles, output int valid_cycles);
     @(negedge clk);
     check(ready === 1'b1, "apply_challenge: not ready");
-    start = 1'b1; chal_bg = bg; chal_len = 3'(len); chal_rows = rows; selftest = st;
+    start = 1'b1; chal_bg = bg; chal_mode = mode; chal_len = 3'(len); chal_rows = rows; selftest = st;
     @(negedge clk);
-    start = 1'b0; chal_bg = ~bg; chal_len = 3'd7; chal_rows = ~rows; selftest = 1'b0;  // latched, not followed
+    // latched, not followed
+    start = 1'b0; chal_bg = ~bg; chal_mode = ~mode; chal_len = 3'd7; chal_rows = ~rows; selftest = 1'b0;
     check(ready === 1'b0 && valid === 1'b0, "ready or valid still high after the accepting edge");
     cycles = 0;
     valid_cycles = 0;
@@ -359,29 +385,39 @@ module ctrl_tb;
     if (valid === 1'b1 && valid_cycles == 0) valid_cycles = cycles;
   endtask
 
-  task automatic run_challenge(input logic bg, input int len, input logic [19:0] rows, input string name,
-                               output int cycles);
+  task automatic run_challenge(input logic bg, input logic mode, input int len, input logic [19:0] rows,
+                               input string name, output int cycles);
     logic [15:0] expected;
+    logic [3:0] row;
     string want;
     int valid_cycles;
     array.events = "";
-    apply_challenge(bg, len, rows, 1'b0, cycles, valid_cycles);
+    array.first_short_seen = 0;
+    apply_challenge(bg, mode, len, rows, 1'b0, cycles, valid_cycles);
     check(valid_cycles == cycles, $sformatf("%s: valid rose %0d cycles after E0, ready %0d", name, valid_cycles, cycles));
     check(cycles == challenge_cycles(len), $sformatf("%s: %0d cycles E0 to valid, expected %0d",
                                                       name, cycles, challenge_cycles(len)));
-    expected = expected_response(bg, len, rows);
+    expected = expected_response(bg, mode, len, rows);
     want = expected_events(len, rows);
+    check(array.first_short_seen, {name, ": no short"});
+    for (int k = 0; k < len; k++) begin
+      row = row_of(rows, k);
+      check(array.at_first_short[row] === written_value(bg, mode, k, row),
+            $sformatf("%s: row %0d (slot %0d) holds %h at the first short, expected %h", name, row, k,
+                      array.at_first_short[row], written_value(bg, mode, k, row)));
+    end
     check(valid === 1'b1, {name, ": valid low"});
     check(response === expected, $sformatf("%s: response %h, expected %h", name, response, expected));
     check(array.events == want, $sformatf("%s: events '%s', expected '%s'", name, array.events, want));
   endtask
 
-  task automatic run_invalid(input int len, input logic [19:0] rows, input string name);
+  task automatic run_invalid(input logic bg, input logic mode, input int len, input logic [19:0] rows,
+                             input string name);
     logic [15:0] response_before;
     int cycles, valid_cycles, rises_before;
     response_before = response;
     rises_before = array.rises;
-    apply_challenge(1'b0, len, rows, 1'b0, cycles, valid_cycles);
+    apply_challenge(bg, mode, len, rows, 1'b0, cycles, valid_cycles);
     check(valid === 1'b0 && valid_cycles == 0, {name, ": valid high"});
     check(response === response_before, {name, ": response changed"});
     check(array.rises == rises_before, {name, ": array accessed"});
@@ -390,11 +426,11 @@ module ctrl_tb;
     if (cycles > invalid_cycles_max) invalid_cycles_max = cycles;
   endtask
 
-  task automatic run_selftest(input logic bg, input logic [15:0] want_mask, input string name);
+  task automatic run_selftest(input logic bg, input logic mode, input logic [15:0] want_mask, input string name);
     int cycles, valid_cycles;
     string want = "";
     array.events = "";
-    apply_challenge(bg, 3, 20'h5a3c9, 1'b1, cycles, valid_cycles);  // rows and length on the pins are ignored
+    apply_challenge(bg, mode, 3, 20'h5a3c9, 1'b1, cycles, valid_cycles);  // rows, length and mode are ignored
     for (int p = 0; p < 16; p++)
       if (p[1] == 0) want = {want, $sformatf("W%0d W%0d ", p, p + 2)};
     for (int r = 0; r < 16; r++) want = {want, $sformatf("R%0d ", r)};
@@ -406,10 +442,46 @@ module ctrl_tb;
     $display("%s: %0d cycles, mask %h", name, cycles, response);
   endtask
 
+  // the fixed challenge set in one mode: lengths 2 to 5, both backgrounds, rows written in ascending row order
+  // (not slot order), repeats past the length; cycles_of_len[L] takes the cycles of an L-row challenge
+  int cycles_of_len [6];
+  task automatic run_fixed(input logic mode);
+    int cycles;
+    string m;
+    m = mode ? "mode 1, " : "";
+    run_challenge(1'b1, mode, 2, 20'h000c9, {m, "2-row (9,12) bg 1"}, cycles_of_len[2]);
+    run_challenge(1'b0, mode, 3, 20'h00e27, {m, "3-row (7,2,14)"}, cycles_of_len[3]);
+    run_challenge(1'b1, mode, 3, 20'h00e27, {m, "3-row (7,2,14) bg 1"}, cycles);
+    run_challenge(1'b1, mode, 5, 20'h4a3f8, {m, "5-row (8,15,3,10,4)"}, cycles);
+    run_challenge(1'b0, mode, 5, 20'h01234, {m, "5-row (4,3,2,1,0)"}, cycles_of_len[5]);
+    run_challenge(1'b0, mode, 5, 20'h43210, {m, "5-row (0,1,2,3,4)"}, cycles);
+    run_challenge(1'b1, mode, 4, 20'hbf0e1, {m, "4-row (1,14,0,15)"}, cycles_of_len[4]);
+    run_challenge(1'b0, mode, 4, 20'h0e1f0, {m, "4-row (0,15,1,14)"}, cycles);
+    // slots past the length are not part of the challenge: repeats there are no duplicates
+    run_challenge(1'b0, mode, 2, 20'h33343, {m, "2-row (3,4), slots 2-4 repeat row 3"}, cycles);
+    run_challenge(1'b1, mode, 3, 20'hb9b29, {m, "3-row (9,2,11), slots 3-4 repeat rows 0 and 2"}, cycles);
+    run_challenge(1'b0, mode, 4, 20'h1f6a1, {m, "4-row (1,10,6,15), slot 4 repeats row 1"}, cycles);
+  endtask
+
+  task automatic run_invalid_set(input logic mode);
+    string m;
+    m = mode ? "mode 1, " : "";
+    run_invalid(1'b0, mode, 1, 20'h00001, {m, "length 1"});
+    run_invalid(1'b0, mode, 0, 20'h00021, {m, "length 0"});
+    run_invalid(1'b1, mode, 6, 20'h54321, {m, "length 6"});
+    run_invalid(1'b0, mode, 7, 20'h54321, {m, "length 7"});
+    run_invalid(1'b0, mode, 2, 20'h00042, {m, "equal parity (2,4)"});
+    run_invalid(1'b1, mode, 4, 20'h0b731, {m, "equal parity (1,3,7,11)"});
+    run_invalid(1'b0, mode, 3, 20'h00121, {m, "duplicate (1,2,1)"});
+    run_invalid(1'b0, mode, 5, 20'h69630, {m, "duplicate (0,3,6,9,6)"});
+    run_invalid(1'b1, mode, 5, 20'h3ba23, {m, "duplicate (3,2,10,11,3)"});
+    run_duplicates(mode);
+  endtask
+
   initial begin
     realtime pd_fall_at, valid_at;
     int cycles, cycles_ab, cycles_ba;
-    int cycles_of_len [6];
+    int cycles_of_len_0 [6];
     logic [15:0] response_ab, response_ba, held;
 
     // reset with pd high
@@ -422,42 +494,42 @@ module ctrl_tb;
     // wake-up, then a 2-row challenge as soon as ready: pd falling to valid
     wake_up(pd_fall_at);
     $display("pd falling to ready %.1f ns", $realtime - 0.1 - pd_fall_at);  // wake_up returns 0.1 ns after the edge
-    run_challenge(1'b0, 2, 20'h00043, "2-row (3,4)", cycles_ab);
+    run_challenge(1'b0, 1'b0, 2, 20'h00043, "2-row (3,4)", cycles_ab);
     valid_at = $realtime - 0.1;
     response_ab = response;
     $display("2-row challenge: %0d cycles E0 to valid, pd falling to valid %.1f ns",
              cycles_ab, valid_at - pd_fall_at);
 
     // order: (4,3) against (3,4), same writes in address order
-    run_challenge(1'b0, 2, 20'h00034, "2-row (4,3)", cycles_ba);
+    run_challenge(1'b0, 1'b0, 2, 20'h00034, "2-row (4,3)", cycles_ba);
     response_ba = response;
     check(response_ab === response_ba, "(a,b) and (b,a) differ in this symmetric array model");
     check(cycles_ab == cycles_ba, "(a,b) and (b,a) take different times");
+    // a length-2 challenge in mode 1 is the mode-0 challenge: no slot 2
+    run_challenge(1'b0, 1'b1, 2, 20'h00043, "mode 1, 2-row (3,4)", cycles);
+    check(response === response_ab, "mode 1, 2-row (3,4): differs from mode 0");
 
-    run_challenge(1'b1, 2, 20'h000c9, "2-row (9,12) bg 1", cycles_of_len[2]);
-    run_challenge(1'b0, 3, 20'h00e27, "3-row (7,2,14)", cycles_of_len[3]);
-    run_challenge(1'b1, 5, 20'h4a3f8, "5-row (8,15,3,10,4)", cycles);
-    run_challenge(1'b0, 5, 20'h01234, "5-row (4,3,2,1,0)", cycles_of_len[5]);
-    run_challenge(1'b1, 4, 20'hbf0e1, "4-row (1,14,0,15)", cycles_of_len[4]);
-    // slots past the length are not part of the challenge: repeats there are no duplicates
-    run_challenge(1'b0, 2, 20'h33343, "2-row (3,4), slots 2-4 repeat row 3", cycles);
-    run_challenge(1'b1, 3, 20'hb9b29, "3-row (9,2,11), slots 3-4 repeat rows 0 and 2", cycles);
-    run_challenge(1'b0, 4, 20'h1f6a1, "4-row (1,10,6,15), slot 4 repeats row 1", cycles);
-    run_random(200);
+    // both modes over the fixed set and 200 random challenges a mode; the same cycle counts in both
+    run_fixed(1'b0);
+    for (int len = 2; len <= 5; len++) cycles_of_len_0[len] = cycles_of_len[len];
+    run_fixed(1'b1);
+    for (int len = 2; len <= 5; len++)
+      check(cycles_of_len[len] == cycles_of_len_0[len], $sformatf("length %0d: %0d cycles in mode 1, %0d in mode 0", len,
+                                                                 cycles_of_len[len], cycles_of_len_0[len]));
+    run_random(1'b0, 200);
+    run_random(1'b1, 200);
     $display("challenge cycles E0 to valid and ready: L=2 %0d, L=3 %0d, L=4 %0d, L=5 %0d",
              cycles_of_len[2], cycles_of_len[3], cycles_of_len[4], cycles_of_len[5]);
 
-    // invalid challenges
-    run_invalid(1, 20'h00001, "length 1");
-    run_invalid(0, 20'h00021, "length 0");
-    run_invalid(6, 20'h54321, "length 6");
-    run_invalid(7, 20'h54321, "length 7");
-    run_invalid(2, 20'h00042, "equal parity (2,4)");
-    run_invalid(4, 20'h0b731, "equal parity (1,3,7,11)");
-    run_invalid(3, 20'h00121, "duplicate (1,2,1)");
-    run_invalid(5, 20'h69630, "duplicate (0,3,6,9,6)");
-    run_invalid(5, 20'h3ba23, "duplicate (3,2,10,11,3)");
-    run_duplicates();
+    // invalid challenges, in both modes
+    run_invalid_set(1'b0);
+    run_invalid_set(1'b1);
+`ifndef GATE_LEVEL
+    // an unknown background or mode at the check refuses, as an unknown check does (the RTL's simulation view)
+    run_invalid(1'bx, 1'b0, 2, 20'h00043, "chal_bg unknown");
+    run_invalid(1'b0, 1'bx, 3, 20'h00e27, "chal_mode unknown");
+    run_invalid(1'b1, 1'bx, 2, 20'h00043, "chal_mode unknown, length 2");
+`endif
     $display("invalid challenges: ready back at most %0d cycles after E0", invalid_cycles_max);
     // start while busy is ignored
     begin
@@ -465,11 +537,11 @@ module ctrl_tb;
       want = expected_events(3, 20'h00a50);
       array.events = "";
       @(negedge clk);
-      start = 1'b1; chal_bg = 1'b0; chal_len = 3'd3; chal_rows = 20'h00a50; selftest = 1'b0;
+      start = 1'b1; chal_bg = 1'b0; chal_mode = 1'b1; chal_len = 3'd3; chal_rows = 20'h00a50; selftest = 1'b0;
       @(negedge clk);
       start = 1'b0;
       repeat (4) @(negedge clk);
-      start = 1'b1; chal_len = 3'd2; chal_rows = 20'h00076; selftest = 1'b1;  // busy: ignored
+      start = 1'b1; chal_mode = 1'b0; chal_len = 3'd2; chal_rows = 20'h00076; selftest = 1'b1;  // busy: ignored
       @(negedge clk);
       start = 1'b0; selftest = 1'b0;
       cycles = 0;
@@ -478,7 +550,8 @@ module ctrl_tb;
         cycles++;
       end
       #0.1;  // valid rises at this falling edge
-      check(valid === 1'b1 && response === expected_response(1'b0, 3, 20'h00a50), "start while busy changed the result");
+      check(valid === 1'b1 && response === expected_response(1'b0, 1'b1, 3, 20'h00a50),
+            "start while busy changed the result");
       check(array.events == want, $sformatf("start while busy: events '%s'", array.events));
     end
 
@@ -494,7 +567,7 @@ module ctrl_tb;
 
     // pd abort mid-challenge, clock stopped with pd: no clock needed to clear the gated outputs
     @(negedge clk);
-    start = 1'b1; chal_bg = 1'b1; chal_len = 3'd5; chal_rows = 20'h9e5c1;
+    start = 1'b1; chal_bg = 1'b1; chal_mode = 1'b0; chal_len = 3'd5; chal_rows = 20'h9e5c1;
     @(negedge clk);
     start = 1'b0;
     repeat (13) @(negedge clk);
@@ -510,8 +583,11 @@ module ctrl_tb;
     check(valid === 1'b0 && response === held, "pd abort: valid or response changed in sleep");
     wake_up(pd_fall_at);
     check(valid === 1'b0 && response === held, "pd abort: valid or response changed at wake-up");
-    run_abort_sweep(held);
-    run_challenge(1'b1, 5, 20'h9e5c1, "5-row after abort", cycles);
+    run_abort_sweep(1'b0, held);
+    run_challenge(1'b1, 1'b0, 5, 20'h9e5c1, "5-row after abort", cycles);
+    // pd at every half cycle of a mode-1 challenge (its writes among them), a mode-0 challenge after each wake-up
+    held = response;
+    run_abort_sweep(1'b1, held);
     run_capture_sweep();
 
 `ifndef GATE_LEVEL
@@ -525,19 +601,24 @@ module ctrl_tb;
     x_watch = 1;     // from here on, through the wake-up and a challenge, no output may be unknown
     wake_up(pd_fall_at);
     check(gated_flops_known(), "X deposit: a gated flop still unknown at ready");
-    run_challenge(1'b0, 3, 20'h00e27, "3-row after an X deposit", cycles);
+    run_challenge(1'b0, 1'b1, 3, 20'h00e27, "mode 1, 3-row after an X deposit", cycles);
     check(gated_flops_known(), "X deposit: a gated flop unknown after a challenge");
     x_watch = 0;
     check(x_seen == 0, $sformatf("X deposit: an output was unknown at %0d samples", x_seen));
 `endif
 
-    // selftest, both backgrounds, then with one bad cell
-    run_selftest(1'b0, 16'h0000, "selftest bg 0");
-    run_selftest(1'b1, 16'h0000, "selftest bg 1");
+    // selftest, both backgrounds, then with one bad cell; with chal_mode high, and right after a mode-1 challenge
+    // (the write flag of its last row must not reach the selftest's writes)
+    run_selftest(1'b0, 1'b0, 16'h0000, "selftest bg 0");
+    run_selftest(1'b1, 1'b0, 16'h0000, "selftest bg 1");
+    run_challenge(1'b1, 1'b1, 5, 20'h4a3f8, "mode 1, 5-row (8,15,3,10,4) before a selftest", cycles);
+    run_selftest(1'b0, 1'b1, 16'h0000, "selftest bg 0, chal_mode 1");
+    run_challenge(1'b0, 1'b1, 3, 20'h00e27, "mode 1, 3-row (7,2,14) before a selftest", cycles);
+    run_selftest(1'b1, 1'b1, 16'h0000, "selftest bg 1, chal_mode 1");
     array.fault_row = 6;
     array.fault_col = 9;
-    run_selftest(1'b0, 16'h0200, "selftest bg 0, cell (6,9) bad");
-    run_selftest(1'b1, 16'h0200, "selftest bg 1, cell (6,9) bad");
+    run_selftest(1'b0, 1'b0, 16'h0200, "selftest bg 0, cell (6,9) bad");
+    run_selftest(1'b1, 1'b1, 16'h0200, "selftest bg 1, chal_mode 1, cell (6,9) bad");
     array.fault_row = -1;
 
     check(array.violations == 0, $sformatf("%0d phase-rule violations", array.violations));

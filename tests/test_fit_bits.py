@@ -144,7 +144,7 @@ def write_folder(folder, seed):
     rng = np.random.default_rng(seed)
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(f"* tt sample {seed}\n.option seed={seed} method=gear\n.temp 27\n")
-    listing = "".join(f"0 2 {sum(r << (4 * k) for k, r in enumerate(ch)):05x}\n" for ch in fb.CONDITION.challenges)
+    listing = "".join(f"0 2 {sum(r << (4 * k) for k, r in enumerate(ch)):05x} 0\n" for ch in fb.CONDITION.challenges)
     (folder / "challenges.txt").write_text(listing)
     netlist = column_netlist()
     (folder / "cells.spice").write_text(netlist)
@@ -225,6 +225,14 @@ class Folder(unittest.TestCase):
         beta = data["x.pd_q.lnf"] + data["x.pd_q.lnw"] - data["x.pd_q.lnl"]
         self.assertTrue(np.allclose(beta, data["x.pd_q.beta"]))
 
+    def test_listing_before_the_mode_reads(self):
+        """A run from before chal_mode wrote sweep_tb's lines in three fields: read as the same mode-0 shorts."""
+        def three_fields(f):
+            listing = f / "challenges.txt"
+            listing.write_text(listing.read_text().replace(" 0\n", "\n"))
+        data = fb.read_folder(self.broken("three_fields", three_fields))
+        self.assertTrue(np.array_equal(data["outcome"], fb.read_folder(self.good)["outcome"]))
+
     def test_missing_or_garbled_fails(self):
         def drop(path):
             return lambda f: (f / path).unlink()
@@ -257,6 +265,7 @@ class Folder(unittest.TestCase):
                  "params_garbled": replace("params_i0.txt", "cell 0 0 ", "cell 0 0 x"),
                  "agree_off": replace("command.log", "model_agree_pct = ", "model_agree_pct = 1"),
                  "background": replace("challenges.txt", "0 2 ", "1 2 "),
+                 "mode_1": replace("challenges.txt", " 0\n", " 1\n"),
                  "no_vector": replace("transistor/run.log", vector, "@gone"),
                  "no_level": replace("transistor/run.log", "i1_s4_bq_3 =", "i1_s4_bq_x ="),
                  "no_seed": replace("header.spice", ".option seed=3", ".option")}

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import knotrow_measure as measure  # noqa: E402
+import knotrow_plan  # noqa: E402
 from knotrow_plan import COLUMNS, ROWS, SETS, expected_cell  # noqa: E402
 
 VDD = 1.2
@@ -133,6 +134,20 @@ class Challenge(unittest.TestCase):
             self.assertEqual((got["write_errors"], got["errors"]), (1, 1))
             found[f"{name}_w_r{row}_c6"] = 0.55 if want else 0.65  # on the wrong side of half the supply
             self.assertEqual(measure.figures("challenge", log(found))["write_errors"], 1)
+
+    def test_written_rows_in_mode_1(self):
+        """len3 (5, 10, 1) on background 1 with row 1 (slot 2) complemented: no error if the challenge is in mode 1,
+        16 in mode 0; the rows of slots 0 and 1 as in mode 0."""
+        found = challenge_levels("challenge")
+        for c in range(COLUMNS):
+            found[f"len3_w_r1_c{c}"] = level(1 - expected_cell(1, 1, c))
+        levels = measure.Levels(measure.read_levels(log(found)))
+        rows = [5, 10, 1]
+        self.assertEqual(measure.written(levels, knotrow_plan.Challenge("len3", rows, background=1, mode=1)), 0)
+        self.assertEqual(measure.written(levels, knotrow_plan.Challenge("len3", rows, background=1)), COLUMNS)
+        found[f"len3_w_r10_c3"] = level(1 - expected_cell(1, 10, 3))
+        levels = measure.Levels(measure.read_levels(log(found)))
+        self.assertEqual(measure.written(levels, knotrow_plan.Challenge("len3", rows, background=1, mode=1)), 1)
 
     def test_flips_between_answers(self):
         found = challenge_levels("challenge")

@@ -54,6 +54,48 @@ class Expected(unittest.TestCase):
         self.assertAlmostEqual(ms.margins(weights, devices, -1.5, [(0, [3, 8])])[0], 3.5)
 
 
+class Listing(unittest.TestCase):
+    def test_known_lines(self):
+        """(bg, rows) is mode 0; (bg, rows, mode) gives its mode; rows in hex, slot k in bits 4k+3:4k."""
+        self.assertEqual(ms.listing_lines([(1, [5, 10, 1]), (0, [3, 8], 1), (0, [0, 15, 6, 11, 4], 0)]),
+                         "1 3 001a5 0\n0 2 00083 1\n0 5 4b6f0 0\n")
+
+    def test_bad_challenges_fail(self):
+        for challenge in ((0, [3, 8], 2), (2, [3, 8]), (0, [3, 8], 1, 0), (0,)):
+            with self.assertRaises(ms.Failed, msg=repr(challenge)):
+                ms.listing_lines([challenge])
+
+
+PARAMS = "vddv_ramp_ps 7600\nsense_ps 650\nout_rise_ps 250\nout_fall_ps 245\nvdd_mv 1200\ndraw 7\nend\n"
+
+
+class SweepBench(unittest.TestCase):
+    """run() on model/sweep_tb.sv with the logic bench's draw (scripts/logic_bench.sh): the modes answer alike at
+    length 2, and (5, 10, 1) gives the answers that model/logic_tb.sv's own copy of the write rule and fight works out
+    on that draw in each mode; a listing of three fields a line stops the bench."""
+
+    def test_modes(self):
+        with tempfile.TemporaryDirectory() as work:
+            params = Path(work) / "params.txt"
+            params.write_text(PARAMS)
+            found = ms.run(params, [(0, [3, 8]), (0, [3, 8], 1), (1, [5, 10, 1]), (1, [5, 10, 1], 1),
+                                    (1, [5, 10, 1], 0)], Path(work), "modes")
+        self.assertEqual(found[0], found[1])
+        self.assertEqual(found[2:], [0xe891, 0x6555, 0xe891])
+
+    def test_three_fields_fail(self):
+        with tempfile.TemporaryDirectory() as work:
+            params = Path(work) / "params.txt"
+            params.write_text(PARAMS)
+            three = lambda challenges: "".join(f"{bg} {len(rows)} {ms.word(rows):05x}\n" for bg, rows in challenges)
+            kept, ms.listing_lines = ms.listing_lines, three
+            try:
+                with self.assertRaises(ms.Failed):
+                    ms.run(params, [(0, [3, 8]), (1, [5, 10, 1])], Path(work), "three")
+            finally:
+                ms.listing_lines = kept
+
+
 class NoiseFile(unittest.TestCase):
     GOOD = "# make pair-noise\ngolden 1.5 0.8 2.1\ncold_low 1.2 0.7 2.6\nhot_high 1.9 0.9 1.7\n"
 

@@ -48,6 +48,20 @@ class Plan(unittest.TestCase):
         self.assertEqual([plan.expected_cell(0, 0, c) for c in range(4)], [0, 1, 0, 1])
         self.assertEqual([plan.expected_cell(1, 3, c) for c in range(4)], [0, 1, 0, 1])  # complement of 1, 0, 1, 0
 
+    def test_write_rule(self):
+        """Mode 0: every row its checkerboard value; mode 1: the rows of slot 2 on complemented, whatever their order."""
+        mode_0 = plan.Challenge("x", [5, 10, 1, 6], background=1)
+        mode_1 = plan.Challenge("x", [5, 10, 1, 6], background=1, mode=1)
+        for row in (5, 10, 1, 6):
+            self.assertEqual([mode_0.written_cell(row, c) for c in range(4)],
+                             [plan.expected_cell(1, row, c) for c in range(4)])
+        self.assertEqual([mode_1.written_cell(5, c) for c in range(2)], [0, 1])   # slot 0: 1 ^ 1 ^ c
+        self.assertEqual([mode_1.written_cell(10, c) for c in range(2)], [1, 0])  # slot 1: 1 ^ 0 ^ c
+        self.assertEqual([mode_1.written_cell(1, c) for c in range(2)], [1, 0])   # slot 2: complemented
+        self.assertEqual([mode_1.written_cell(6, c) for c in range(2)], [0, 1])   # slot 3: complemented
+        with self.assertRaises(ValueError):
+            plan.Challenge("x", [3, 8], mode=2)
+
     def test_challenge_set_on_rtl(self):
         accepted, rises, edges = play("challenge")
         challenges = [c for c, _ in plan.schedule("challenge")[0]]
