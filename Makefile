@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers hostile fit-bits pair-noise clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers hostile fit-bits pair-noise attack clean
 
 all: ctrl osdi layout
 
@@ -136,6 +136,13 @@ liberty:
 model-sweeps:
 	$(PYTHON) scripts/model_sweeps.py $(or $(RUN),build/signoff/knotrow) --out build/model --noise $(or $(NOISE),build/pair_noise/noise.txt) $(if $(LABEL),--label "$(LABEL)")
 	cp build/model/model_sweeps.md doc/model_sweeps.md
+
+# The attack bench (doc/attack.md, generated): a fight-table attacker and a linear learner against the timed model's
+# CRPs in both modes, noiseless on four corner samples and with each condition's pair weights and white noise on the
+# tt samples: make attack [RUN=folder] [NOISE=file] [LABEL="CI run of commit X"]. Two workers; not in CI.
+attack:
+	$(PYTHON) scripts/attack.py $(or $(RUN),build/signoff/knotrow) --out build/attack --noise $(or $(NOISE),build/pair_noise/noise.txt) $(if $(LABEL),--label "$(LABEL)")
+	cp build/attack/attack.md doc/attack.md
 
 # The wake-up with the controller's count cut to WAKE_CUT cycles, below the vddv ramp, on a copy of the project in
 # build/wake_cut: the transistors and the model side by side at tt, both samples (notes/model-wake-cut.md).
