@@ -60,6 +60,22 @@ def all_challenges(length):
                     yield bg, [first, second, *rest]
 
 
+def reversal_pairs(challenges):
+    """[(challenge, its reversal)] among (bg, rows) challenges of length 3, both valid, each pair once."""
+    found = {(bg, tuple(rows)) for bg, rows in challenges}
+    pairs = [((bg, tuple(rows)), (bg, tuple(reversed(rows)))) for bg, rows in sorted(found)
+             if len(rows) == 3 and rows[0] < rows[2] and (bg, tuple(reversed(rows))) in found]
+    if not pairs:
+        raise Failed("no challenge and its reversal among the challenges")
+    return pairs
+
+
+def reversal_figures(index, pairs):
+    """(pairs answering alike, % of response bits that differ between a challenge and its reversal)."""
+    alike = sum(index[x] == index[y] for x, y in pairs)
+    return alike, 100 * sum(distance(index[x], index[y]) for x, y in pairs) / (16 * len(pairs))
+
+
 def listing_lines(challenges):
     """sweep_tb's challenge file: a line 'BACKGROUND LENGTH ROWS MODE' for each (bg, rows) or (bg, rows, mode) tuple,
     mode 0 where it is not given."""
@@ -282,12 +298,22 @@ def main(argv):
             distinct = len(set(answers))
             note = ""
             if length == 3:
-                index = {(bg, tuple(rows)): a for (bg, rows), a in zip(challenges, answers)}
-                alike = sum(index[(bg, tuple(rows))] == index[(bg, tuple(reversed(rows)))]
-                            for bg, rows in challenges if (rows[2] % 2) != (rows[1] % 2) and rows[0] < rows[2])
-                pairs = sum(1 for bg, rows in challenges if (rows[2] % 2) != (rows[1] % 2) and rows[0] < rows[2])
-                note = f"; of the {pairs} pairs of a challenge and its reversal (both valid, each pair counted once), {alike} answer alike"
+                pairs = reversal_pairs(challenges)
+                alike, _ = reversal_figures({(bg, tuple(rows)): a for (bg, rows), a in zip(challenges, answers)}, pairs)
+                note = f"; of the {len(pairs)} pairs of a challenge and its reversal (both valid, each pair counted once), {alike} answer alike"
             counts.append(f"- length {length}: {len(challenges)} valid challenges, {distinct} distinct responses{note}")
+        # every reversible length-3 challenge in both modes on every corner sample: the sequence bench's reversal
+        # figure (reversed_len3_pct, on transistors a single challenge) over all of them
+        challenges = list(all_challenges(3))
+        pairs = reversal_pairs(challenges)
+        reversal_lines = []
+        for key, path in params.items():
+            cells = []
+            for mode in (0, 1):
+                answers = run(path, [(bg, rows, mode) for bg, rows in challenges], out / "work", f"all3_mode{mode}_{key[0]}_{key[1]}")
+                alike, share = reversal_figures({(bg, tuple(rows)): a for (bg, rows), a in zip(challenges, answers)}, pairs)
+                cells += [f"{share:.2f}", f"{alike}"]
+            reversal_lines.append(f"| {key[0]} | {key[1]} | " + " | ".join(cells) + " |")
         # majority votes: each sample's tt draw, the weights and white noise of each condition, nine noisy reads of
         # each challenge (noise seeds 1 to 9), against the golden condition's noiseless answers
         noise = read_noise(args.noise)
@@ -334,6 +360,11 @@ def main(argv):
               "|---|---|---|---|---|---|---|", *lines, "",
               "Flips: the same sample's response at the corner against tt (the same seed draws the same mismatch).", "",
               "Challenge-response counts on tt sample 1:", "", *counts, "",
+              f"Reversals: every valid length-3 challenge whose reversal is valid too ({len(pairs)} pairs, each once),",
+              "in chal_mode 0 and 1 on each corner sample; the share of response bits that differ between a challenge and",
+              "its reversal (the sequence bench's reversed_len3_pct over every such pair) and the pairs that answer alike:", "",
+              "| corner | sample | mode 0 bits differing (%) | mode 0 pairs alike | mode 1 bits differing (%) | mode 1 pairs alike |",
+              "|---|---|---|---|---|---|", *reversal_lines, "",
               "Independent fights behind the responses: each short decides a fight between two cells of one column that",
               "hold opposite data, so a column has 16 x 15 / 2 = 120 row pairs, each in two data states (which of the",
               "two holds 1): 240 fights a column, 3,840 over the 16 columns. Every response follows from these: the",

@@ -54,6 +54,22 @@ class Expected(unittest.TestCase):
         self.assertAlmostEqual(ms.margins(weights, devices, -1.5, [(0, [3, 8])])[0], 3.5)
 
 
+class Reversals(unittest.TestCase):
+    def test_pairs_once_and_valid(self):
+        challenges = [(0, [0, 1, 2]), (0, [2, 1, 0]), (1, [0, 1, 2]), (0, [0, 1, 4]), (0, [3, 4, 5])]
+        # (1, [0,1,2]) has no reversal listed at background 1, (0,1,4) none listed, (3,4,5)'s reversal absent
+        self.assertEqual(ms.reversal_pairs(challenges), [((0, (0, 1, 2)), (0, (2, 1, 0)))])
+        with self.assertRaises(ms.Failed):
+            ms.reversal_pairs([(0, [0, 1, 2])])
+
+    def test_known_distances(self):
+        pairs = [("f1", "r1"), ("f2", "r2")]
+        index = {"f1": 0x0000, "r1": 0x00ff, "f2": 0x1234, "r2": 0x1234}
+        self.assertEqual(ms.reversal_figures(index, pairs), (1, 25.0))   # 8 of 32 bits, one pair alike
+        index["r2"] = 0xedcb                                              # every bit of the second pair
+        self.assertEqual(ms.reversal_figures(index, pairs), (0, 75.0))
+
+
 class Listing(unittest.TestCase):
     def test_known_lines(self):
         """(bg, rows) is mode 0; (bg, rows, mode) gives its mode; rows in hex, slot k in bits 4k+3:4k."""
