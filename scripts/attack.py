@@ -6,6 +6,7 @@ OUT/ladders.csv. Every figure is the model's (model/sweep_tb.sv through scripts/
 import argparse
 import csv
 import itertools
+import math
 import multiprocessing
 import os
 import random
@@ -32,6 +33,7 @@ LADDER = (16, 32, 64, 128, 240, 480, 1000, 2000)
 HELD_LENGTHS = (3, 4, 5)
 HELD_PER_LENGTH = 200
 TARGETS = (90.0, 99.0)
+ACCEPT_BITS = 3                   # a verifier's example tolerance: 3 of 16 bits (flips 2.3 to 4.7 % on transistors)
 UNKNOWN = -1
 
 
@@ -297,6 +299,14 @@ def accuracy(predicted, reference):
     return 100.0 * (1 - wrong / (COLUMNS * len(reference)))
 
 
+def within(predicted, reference, wrong_bits):
+    """Share of responses (%) predicted with at most wrong_bits bits wrong: what a verifier that accepts that many
+    would take."""
+    if not reference or len(predicted) != len(reference):
+        raise Failed(f"{len(predicted)} predictions for {len(reference)} held-out responses")
+    return 100.0 * sum(ms.distance(p, r) <= wrong_bits for p, r in zip(predicted, reference)) / len(reference)
+
+
 def worst(by_condition):
     """(condition, accuracy) of the lowest accuracy; ties go to the first named."""
     if not by_condition:
@@ -503,6 +513,8 @@ def ladder(crps, targets, rungs, seed, linear=True):
                 predicted["linear"] = learner.predict(held)
             for who, answers in predicted.items():
                 row[(who, name)] = accuracy(answers, reference)
+                row[(who, name, "whole")] = within(answers, reference, 0)
+                row[(who, name, "within")] = within(answers, reference, ACCEPT_BITS)
                 for length in sorted({len(c[1]) for c in held}):
                     picked = [k for k, c in enumerate(held) if len(c[1]) == length]
                     row[(who, name, length)] = accuracy([answers[k] for k in picked], [reference[k] for k in picked])
@@ -732,7 +744,7 @@ def report(label, run_dir, noise_path, modes, noise, noiseless, noisy):
         lines += ["## By held-out length", "", "tt sample 1, random strategy:", ""]
         rows = []
         for m in modes:
-            for q in (240, 2000):
+            for q in sorted({240, max(RUNGS)} & set(RUNGS)):
                 r = at_rung(tt1["ladders"][(m, "random")], q)
                 rows.append([m, q] + [cell(r[(w, f"m{m}", length)]) for length in HELD_LENGTHS for w in WHO])
         names = {"table_coin": "table coin", "table_strength": "table strength", "linear": "linear"}
@@ -754,6 +766,25 @@ def report(label, run_dir, noise_path, modes, noise, noiseless, noisy):
         lines += ["CRPs to reach 90 % and 99 % (length 5, passive):", ""]
         lines += md_table(["mode", "table coin 90 %", "99 %", "table strength 90 %", "99 %", "linear 90 %", "99 %"],
                           rows) + [""]
+        lines += ["## What a verifier may spend", "",
+                  f"tt sample 1, mode {modes[0]}: the held-out responses (lengths 3 to 5 for the chosen strategy, 5 for the passive",
+                  f"one) that the attacker predicts whole, and within {ACCEPT_BITS} wrong bits (a verifier that accepts "
+                  f"{ACCEPT_BITS} of 16 wrong, for",
+                  "the flips, takes these), after N CRPs: passive, an eavesdropper on a verifier's random length-5",
+                  "CRPs; chosen, an attacker who asks the device. A fair coin gets "
+                  f"{100 * sum(math.comb(16, k) for k in range(ACCEPT_BITS + 1)) / 2 ** 16:.2f} % within {ACCEPT_BITS} bits.", ""]
+        passive, chosen0, m = tt1["paper"][modes[0]], tt1["ladders"][(modes[0], "chosen")], f"m{modes[0]}"
+        rows = []
+        for r in passive:
+            row = [f"{r['queries']:,}"]
+            for source in (r, at_rung(chosen0, r["queries"])):
+                for w in WHO[:2]:
+                    row += [cell(source[(w, m, k)] if k else source[(w, m)]) for k in (None, "whole", "within")] \
+                        if source else ["-"] * 3
+            rows.append(row)
+        lines += md_table(["CRPs", "passive coin: bits", "whole", f"within {ACCEPT_BITS}", "passive strength: bits", "whole",
+                           f"within {ACCEPT_BITS}", "chosen coin: bits", "whole", f"within {ACCEPT_BITS}",
+                           "chosen strength: bits", "whole", f"within {ACCEPT_BITS}"], rows) + [""]
 
     lines += ["## Noise and conditions", "",
               "tt samples 1 and 2, typical process; at each condition the pair's weights from benches/model_pair.sp at",
@@ -807,7 +838,7 @@ def report(label, run_dir, noise_path, modes, noise, noiseless, noisy):
         for m in modes:
             if (sample, conditions[0]) not in noisy:
                 continue
-            for q in (240, 2000):
+            for q in sorted({240, max(RUNGS)} & set(RUNGS)):
                 by = {c: at_rung(noisy[(sample, c)]["ladders"][(m, "random")], q)[("table_strength", f"m{m}_golden")]
                       for c in conditions}
                 name, value = worst(by)

@@ -214,6 +214,14 @@ class Scores(unittest.TestCase):
         with self.assertRaises(at.Failed):
             at.accuracy([1], [1, 2])
 
+    def test_within_counts_responses(self):
+        """Wrong bits 0, 3 and 4: whole 1 of 3, within 3 bits 2 of 3."""
+        predicted, reference = [0x0000, 0x0007, 0x000f], [0, 0, 0]
+        self.assertAlmostEqual(at.within(predicted, reference, 0), 100 / 3)
+        self.assertAlmostEqual(at.within(predicted, reference, 3), 200 / 3)
+        with self.assertRaises(at.Failed):
+            at.within([], [], 3)
+
     def test_worst_in_both_orders(self):
         self.assertEqual(at.worst({"golden": 99.0, "hot_high": 95.5}), ("hot_high", 95.5))
         self.assertEqual(at.worst({"golden": 95.5, "hot_high": 99.0}), ("golden", 95.5))
