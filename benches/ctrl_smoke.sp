@@ -22,7 +22,7 @@ rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rpd pd_src pd 1k
 
-xdut clk rst_n pd 0 0 0 0 0
+xdut clk rst_n pd 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7

@@ -21,7 +21,7 @@ xdrv_pd pd pd_src vbench 0 sg13g2_buf_2
 xdrv_clk clk clk_src vbench 0 sg13g2_buf_8
 xdrv_lo lo lo_src vbench 0 sg13g2_buf_8
 
-xctrl clk rst_n pd lo lo lo lo lo
+xctrl clk rst_n pd lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7 resp_8 resp_9 resp_10 resp_11 resp_12 resp_13 resp_14 resp_15

@@ -16,6 +16,7 @@ NUMBER = r"[+-]?(?:\d\.\d+e[+-]\d{2,3}|\d+(?:\.\d*[1-9])?(?:E[+-]\d{2,3})?|(?i:n
 ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 RESULT = re.compile(rf"({NUMBER})(?:\s+(?:at|from|to|targ|trig)=\s*{NUMBER})*")  # meas may add at=, from= to=, targ= trig=
 FAILED = re.compile(r"^\s*\.?meas\s+\w+\s+([A-Za-z_]\w*)\s.*\bfailed!\s*$", re.IGNORECASE)  # " meas tran NAME ... failed!"
+COSIM_MISMATCH = re.compile(r"mismatched XSPICE/co-simulator \w+ counts: \d+/\d+")
 
 
 class Garbled(Exception):
@@ -180,6 +181,11 @@ def wakeup_figures(levels):
 
 
 def figures(bench, text):
+    # d_cosim only warns when an instance's node list and its co-simulated ports differ in count ('mismatched
+    # XSPICE/co-simulator input counts: 45/46'): every bit after the gap lands on the next port, so the run fails
+    mismatch = COSIM_MISMATCH.search(text)
+    if mismatch:
+        raise Garbled(f"d_cosim: {mismatch[0]}")
     levels = Levels(read_levels(text))
     if bench == "memtest":
         return memtest_figures(levels)

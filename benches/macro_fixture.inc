@@ -9,7 +9,7 @@
 vvdd  vdd  0 {vdd}
 vvddc vddc 0 {vdd}
 vbench vbench 0 {vdd}
-xdut vdd vddc 0 rst_n pd clk start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10 chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18 chal_rows_19 selftest response_0 response_1 response_2 response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11 response_12 response_13 response_14 response_15 valid ready knotrow_macro
+xdut vdd vddc 0 rst_n pd clk start chal_bg chal_mode chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10 chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18 chal_rows_19 selftest response_0 response_1 response_2 response_3 response_4 response_5 response_6 response_7 response_8 response_9 response_10 response_11 response_12 response_13 response_14 response_15 valid ready knotrow_macro
 xdrv_rst_n rst_n rst_n_src vbench 0 sg13g2_buf_2
 xdrv_pd pd pd_src vbench 0 sg13g2_buf_2
 xdrv_clk clk clk_src vbench 0 sg13g2_buf_8
@@ -58,3 +58,5 @@ xload_response_14 response_14_load response_14 vbench 0 sg13g2_buf_1
 xload_response_15 response_15_load response_15 vbench 0 sg13g2_buf_1
 xload_valid valid_load valid vbench 0 sg13g2_buf_1
 xload_ready ready_load ready vbench 0 sg13g2_buf_1
+* chal_mode's driver, as the other inputs' but last: every device before it keeps its mismatch draw
+xdrv_chal_mode chal_mode chal_mode_src vbench 0 sg13g2_buf_2

@@ -34,11 +34,13 @@ def pwl(name, changes, start_level=0):
 def stimulus(bench):
     plan, end = schedule(bench)
     held = held_start(bench)
-    bits = {name: [] for name in ["start", "chal_bg", "selftest"] + [f"chal_len_{i}" for i in range(3)] + [f"chal_rows_{i}" for i in range(20)]}
+    bits = {name: [] for name in ["start", "chal_bg", "chal_mode", "selftest"] + [f"chal_len_{i}" for i in range(3)] +
+            [f"chal_rows_{i}" for i in range(20)]}
     for challenge, edge in plan:
         setup = PD_FALL_NS if held else edge - CLOCK_NS / 2  # inputs change half a cycle before the edge
         word, length = challenge.word(), challenge.length
         bits["chal_bg"].append((setup, challenge.background))
+        bits["chal_mode"].append((setup, challenge.mode))
         bits["selftest"].append((setup, int(challenge.selftest)))
         for i in range(3):
             bits[f"chal_len_{i}"].append((setup, (length >> i) & 1))

@@ -9,6 +9,7 @@ v_pd_src pd_src 0 {vdd}
 v_clk_src clk_src 0 pulse(0 {vdd} 3.75n 50p 50p 2.45n 5n 5)
 v_start_src start_src 0 0
 v_chal_bg_src chal_bg_src 0 0
+v_chal_mode_src chal_mode_src 0 0
 v_chal_len_0_src chal_len_0_src 0 0
 v_chal_len_1_src chal_len_1_src 0 0
 v_chal_len_2_src chal_len_2_src 0 0

@@ -6,8 +6,8 @@
 * controls preb, eqb, wl_en, wen and saen, and wl_keep) on vdd (vddc in the macro).
 * The full-macro benches use it: the all-transistor controller costs 11 s of CPU per simulated ns (see notes/).
 * Needs the model knotrow_ctrl_netlist (d_cosim) from the deck: benches/macro_fixture_mixed.inc.
-.subckt knotrow_ctrl_logic clk rst_n pd start chal_bg chal_len_0 chal_len_1 chal_len_2 chal_rows_0 chal_rows_1
-+ chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10
+.subckt knotrow_ctrl_logic clk rst_n pd start chal_bg chal_mode chal_len_0 chal_len_1 chal_len_2 chal_rows_0
++ chal_rows_1 chal_rows_2 chal_rows_3 chal_rows_4 chal_rows_5 chal_rows_6 chal_rows_7 chal_rows_8 chal_rows_9 chal_rows_10
 + chal_rows_11 chal_rows_12 chal_rows_13 chal_rows_14 chal_rows_15 chal_rows_16 chal_rows_17 chal_rows_18
 + chal_rows_19 selftest sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8
 + sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 response_0 response_1 response_2
@@ -68,20 +68,20 @@ AIN [ rst_n_in pd_in start_in chal_bg_in chal_len_2_in chal_len_1_in chal_len_0_
 + chal_rows_12_in chal_rows_11_in chal_rows_10_in chal_rows_9_in chal_rows_8_in chal_rows_7_in chal_rows_6_in
 + chal_rows_5_in chal_rows_4_in chal_rows_3_in chal_rows_2_in chal_rows_1_in chal_rows_0_in selftest_in
 + sa_out_15_in sa_out_14_in sa_out_13_in sa_out_12_in sa_out_11_in sa_out_10_in sa_out_9_in sa_out_8_in
-+ sa_out_7_in sa_out_6_in sa_out_5_in sa_out_4_in sa_out_3_in sa_out_2_in sa_out_1_in sa_out_0_in ]
++ sa_out_7_in sa_out_6_in sa_out_5_in sa_out_4_in sa_out_3_in sa_out_2_in sa_out_1_in sa_out_0_in chal_mode_in ]
 + [ rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len_0_d chal_rows_19_d chal_rows_18_d
 + chal_rows_17_d chal_rows_16_d chal_rows_15_d chal_rows_14_d chal_rows_13_d chal_rows_12_d chal_rows_11_d
 + chal_rows_10_d chal_rows_9_d chal_rows_8_d chal_rows_7_d chal_rows_6_d chal_rows_5_d chal_rows_4_d
 + chal_rows_3_d chal_rows_2_d chal_rows_1_d chal_rows_0_d selftest_d sa_out_15_d sa_out_14_d sa_out_13_d
 + sa_out_12_d sa_out_11_d sa_out_10_d sa_out_9_d sa_out_8_d sa_out_7_d sa_out_6_d sa_out_5_d sa_out_4_d
-+ sa_out_3_d sa_out_2_d sa_out_1_d sa_out_0_d ] pin_to_logic
++ sa_out_3_d sa_out_2_d sa_out_1_d sa_out_0_d chal_mode_d ] pin_to_logic
 * the netlist's clock-to-output delay stands in d_cosim's delay (knotrow_ctrl_netlist, 100 ps)
 ALOGIC [ clk rst_n_d pd_d start_d chal_bg_d chal_len_2_d chal_len_1_d chal_len_0_d chal_rows_19_d
 + chal_rows_18_d chal_rows_17_d chal_rows_16_d chal_rows_15_d chal_rows_14_d chal_rows_13_d chal_rows_12_d
 + chal_rows_11_d chal_rows_10_d chal_rows_9_d chal_rows_8_d chal_rows_7_d chal_rows_6_d chal_rows_5_d
 + chal_rows_4_d chal_rows_3_d chal_rows_2_d chal_rows_1_d chal_rows_0_d selftest_d sa_out_15_d sa_out_14_d
 + sa_out_13_d sa_out_12_d sa_out_11_d sa_out_10_d sa_out_9_d sa_out_8_d sa_out_7_d sa_out_6_d sa_out_5_d
-+ sa_out_4_d sa_out_3_d sa_out_2_d sa_out_1_d sa_out_0_d ]
++ sa_out_4_d sa_out_3_d sa_out_2_d sa_out_1_d sa_out_0_d chal_mode_d ]
 + [ response_15_q response_14_q response_13_q response_12_q response_11_q response_10_q response_9_q
 + response_8_q response_7_q response_6_q response_5_q response_4_q response_3_q response_2_q response_1_q
 + response_0_q valid_q ready_q sleep_n_q preb_q eqb_q wl_en_q wen_q wd_q saen_q addr_a_3_q addr_a_2_q addr_a_1_q
@@ -135,4 +135,6 @@ XOUT_addr_b_2 addr_b_2 addr_b_2_m vddl vss sg13g2_buf_2
 XOUT_addr_b_1 addr_b_1 addr_b_1_m vddl vss sg13g2_buf_2
 XOUT_addr_b_0 addr_b_0 addr_b_0_m vddl vss sg13g2_buf_2
 XOUT_en_b en_b en_b_m vddl vss sg13g2_buf_2
+* chal_mode's input pin, as the other challenge inputs' but last: the mismatch draws of every cell before it are kept
+XIN_chal_mode chal_mode_in chal_mode vddl vss sg13g2_buf_1
 .ends knotrow_ctrl_logic

@@ -37,6 +37,7 @@ run unit_model_sweeps python3 -m unittest -v tests.test_model_sweeps
 run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
 run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
 run unit_liberty_view python3 -m unittest -v tests.test_liberty_view
+run unit_pin_lists python3 -m unittest -v tests.test_pin_lists
 
 # the Liberty view (make liberty: the flow first when build/flow has no current routed block), read back by OpenSTA;
 # a missing, a garbled and five broken views (tests/liberty_cases.py) must each fail the read-back

@@ -135,6 +135,18 @@ class Challenge(unittest.TestCase):
             found[f"{name}_w_r{row}_c6"] = 0.55 if want else 0.65  # on the wrong side of half the supply
             self.assertEqual(measure.figures("challenge", log(found))["write_errors"], 1)
 
+    def test_cosim_port_count_warning_fails(self):
+        """d_cosim's warning on a node list one short (as ngspice prints it for the controller's ALOGIC) fails a run
+        whose levels are all healthy, in both mixed benches."""
+        warning = "Instance: a.xdut.xctrl.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 45/46.\n"
+        for bench in ("challenge", "wakeup"):
+            text = log(challenge_levels(bench))
+            measure.figures(bench, text)
+            with self.assertRaises(measure.Garbled):
+                measure.figures(bench, text + warning)
+            with self.assertRaises(measure.Garbled):
+                measure.figures(bench, warning.replace("input", "output").replace("45/46", "36/35") + text)
+
     def test_written_rows_in_mode_1(self):
         """len3 (5, 10, 1) on background 1 with row 1 (slot 2) complemented: no error if the challenge is in mode 1,
         16 in mode 0; the rows of slots 0 and 1 as in mode 0."""
