@@ -2,13 +2,15 @@
 """Figures of the controller's flow run (scripts/flow.sh), from the reports it leaves.
 
   TIMING/slow/worst_slack.rpt, TIMING/fast/worst_slack.rpt   OpenSTA's report_worst_slack -max and -min (ns)
+  TIMING/slow/check_setup.rpt, TIMING/fast/check_setup.rpt   OpenSTA's check_setup -verbose: empty, or the run fails
   TIMING/slow/unrouted.rpt                                   'unrouted nets N' (flow/time_corners.tcl)
   DRC                                                        the detailed router's violation report
   ROUTE_LOG                                                  the detailed router's log
 
 Prints setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns and route_violations
-(the routed block's DRC violations plus its unrouted nets). A missing or unreadable report is an error: the
-script exits non-zero and prints no figure.
+(the routed block's DRC violations plus its unrouted nets). A missing or unreadable report is an error, and so is
+any line of check_setup's (a port with no input or output delay, an unclocked register, a loop: its paths would go
+untimed, and the slacks would not show it): the script exits non-zero and prints no figure.
 """
 import argparse
 import math
@@ -63,6 +65,13 @@ def worst_slacks(path):
     return found
 
 
+def setup_clean(path):
+    """Nothing in the check_setup report."""
+    lines = [line.strip() for line in read_text(path).splitlines() if line.strip()]
+    if lines:
+        raise ReportError(f"{path}: {' '.join(lines)[:300]}")
+
+
 def unrouted_nets(path):
     """The count on the report's one 'unrouted nets N' line."""
     counts = [int(m.group(1)) for m in map(UNROUTED_LINE.match, read_text(path).splitlines()) if m]
@@ -107,6 +116,7 @@ def figures(timing_dir, drc_report, route_log):
     """The five figures, in print order."""
     values = {}
     for corner in CORNERS:
+        setup_clean(os.path.join(timing_dir, corner, "check_setup.rpt"))
         slacks = worst_slacks(os.path.join(timing_dir, corner, "worst_slack.rpt"))
         values[f"setup_slack_{corner}_ns"] = slacks["max"]
         values[f"hold_slack_{corner}_ns"] = slacks["min"]

@@ -20,7 +20,7 @@ set_timing_derate -late 1.05
 set_max_fanout 8 [current_design]
 
 # ---- drivers
-set chip_inputs [get_ports {start chal_bg chal_len[*] chal_rows[*] selftest rst_n pd}]
+set chip_inputs [get_ports {start chal_bg chal_mode chal_len[*] chal_rows[*] selftest rst_n pd}]
 set array_inputs [get_ports {sa_out[*]}]
 # chip-side logic: a register through a sg13g2_buf_2
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $chip_inputs
@@ -59,8 +59,8 @@ set outside [at_mean_arrival clk]
 
 # chip-side inputs: the chip's logic takes 30 % of the period after the clock edge (1.5 ns); nothing
 # is credited early (0 ns: the chip's register with no clock-to-output delay)
-set_input_delay {*}$outside -max [expr {0.30 * $clk_period}] [get_ports {start chal_bg chal_len[*] chal_rows[*] selftest}]
-set_input_delay {*}$outside -min 0.0 [get_ports {start chal_bg chal_len[*] chal_rows[*] selftest}]
+set_input_delay {*}$outside -max [expr {0.30 * $clk_period}] [get_ports {start chal_bg chal_mode chal_len[*] chal_rows[*] selftest}]
+set_input_delay {*}$outside -min 0.0 [get_ports {start chal_bg chal_mode chal_len[*] chal_rows[*] selftest}]
 # rst_n and pd come from the chip's logic too; their paths are false (below), the delays keep each input constrained
 set_input_delay {*}$outside -max [expr {0.30 * $clk_period}] [get_ports {rst_n pd}]
 set_input_delay {*}$outside -min 0.0 [get_ports {rst_n pd}]

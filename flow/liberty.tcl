@@ -43,7 +43,7 @@ if {$mode eq "none"} {
 }
 
 # the macro's pins on the controller (cells/knotrow_macro.spice); the array-side ports stay inside the macro
-set chip_inputs [get_ports {start chal_bg chal_len[*] chal_rows[*] selftest rst_n pd}]
+set chip_inputs [get_ports {start chal_bg chal_mode chal_len[*] chal_rows[*] selftest rst_n pd}]
 set chip_outputs [get_ports {response[*] valid ready}]
 set clk_port [get_ports clk]
 sta::unset_path_exceptions -from [get_ports {rst_n pd}]

@@ -17,8 +17,8 @@
 // each violation is reported once.
 // Figures (module parameters): the routed controller's own at the slow corner (make liberty: the Liberty view's setup,
 // hold, recovery and removal, doc/datasheet.md's timing table) with the SDC's clock uncertainty added (0.10 ns to
-// setup and recovery, 0.05 ns to hold and removal), at the macro's clk pin: setup 1.572 ns (start), hold 0.273 ns
-// (chal_rows), recovery 0.457 ns (pd), removal 0.223 ns (rst_n), rounded up. The shortest pd and rst_n pulses are the
+// setup and recovery, 0.05 ns to hold and removal), at the macro's clk pin: setup 1.705 ns (start), hold 0.266 ns
+// (chal_rows), recovery 0.421 ns (pd), removal 0.229 ns (rst_n), rounded up. The shortest pd and rst_n pulses are the
 // datasheet's 1 ns (the flops' own 0.64 and 0.26 ns at slow); the clock 200 MHz, the speed every bench runs the
 // macro at, with its 0.1 ns of uncertainty taken from each half.
 // Parameters of a corner and sample: PARAMS names a file (benches/model_bench.py writes them), +params=FILE
@@ -33,7 +33,7 @@ module knotrow_macro #(
   parameter int    T_PERIOD_PS   = 5000,  // shortest clock period: 200 MHz
   parameter int    T_HIGH_PS     = 2400,  // shortest high phase, and low phase: the array acts at both edges
   parameter int    T_LOW_PS      = 2400,
-  parameter int    T_SETUP_PS    = 1700,
+  parameter int    T_SETUP_PS    = 1900,
   parameter int    T_HOLD_PS     = 350,
   parameter int    T_PD_PS       = 1000,  // shortest pd pulse (high): a sleep and a wake-up follow
   parameter int    T_RST_PS      = 1000,  // shortest rst_n pulse (low)

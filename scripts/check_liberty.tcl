@@ -4,8 +4,8 @@
 # - each file reads as the library knotrow_macro_slow or knotrow_macro_fast, holding the cell knotrow_macro;
 # - the cell has every pin of the macro in its direction (response, valid, ready out; the rest in), no other signal
 #   pin, and a pg_pin for each supply (vdd, vddc, vss);
-# - at each corner, an instance clocked at 5 ns has a set-up and a hold check on start against clk, and a
-#   clock-to-valid delay above 0 (and under the period);
+# - at each corner, an instance clocked at 5 ns has a set-up and a hold check against clk on every input but clk,
+#   rst_n and pd (start, selftest, each chal_* bit), and a clock-to-valid delay above 0 (and under the period);
 # - the slow corner's clock to valid, ready and response[0] are each larger than the fast corner's.
 # Prints 'liberty_check: pass' last when every check holds; any failure prints 'liberty_check: FAIL ...' and exits 1.
 
@@ -120,14 +120,17 @@ set_load 0.0123 [all_outputs]
 
 set delays {}
 foreach corner {slow fast} {
-  foreach side {max min} role {setup hold} {
-    set ends [find_timing_paths -corner $corner -to [get_pins u_macro/start] -path_delay $side -group_path_count 4]
-    set roles {}
-    foreach end $ends { if {[$end is_check]} { lappend roles [$end check_role] } }
-    if {$role ni $roles} { fail "$corner: no $role check of start against clk" } else {
-      puts "liberty_check: $corner: start has a $role check"
+  set checked 0
+  foreach pin $pins {
+    if {$pin in {clk rst_n pd} || [expected_direction $pin] ne "input"} continue
+    foreach side {max min} role {setup hold} {
+      set ends [find_timing_paths -corner $corner -to [get_pins u_macro/$pin] -path_delay $side -group_path_count 4]
+      set roles {}
+      foreach end $ends { if {[$end is_check]} { lappend roles [$end check_role] } }
+      if {$role ni $roles} { fail "$corner: no $role check of $pin against clk" } else { incr checked }
     }
   }
+  puts "liberty_check: $corner: $checked set-up and hold checks on the synchronous inputs"
   foreach port {valid ready response[0]} {
     set ends [find_timing_paths -corner $corner -rise_from [get_clocks clk] -to [get_ports $port] -path_delay max \
       -group_path_count 1]

@@ -22,7 +22,7 @@ import re
 import sys
 
 # cells/knotrow_macro.spice: the macro's logic pins (the controller's ports that leave the macro) and supplies
-INPUTS = ["clk", "rst_n", "pd", "start", "chal_bg", "selftest"] + \
+INPUTS = ["clk", "rst_n", "pd", "start", "chal_bg", "chal_mode", "selftest"] + \
     [f"chal_len[{i}]" for i in range(3)] + [f"chal_rows[{i}]" for i in range(20)]
 OUTPUTS = [f"response[{i}]" for i in range(16)] + ["valid", "ready"]
 BUSES = {"chal_len": 3, "chal_rows": 20, "response": 16}
@@ -421,7 +421,8 @@ def figures_table(corner, figures):
         values = [value for (port, rf, r, edge), value in figures["checks"].items() if r == role and port in ports]
         return max(values)
 
-    groups = [("start", ["start"]), ("chal_bg", ["chal_bg"]), ("chal_len", [f"chal_len[{i}]" for i in range(3)]),
+    groups = [("start", ["start"]), ("chal_bg", ["chal_bg"]), ("chal_mode", ["chal_mode"]),
+              ("chal_len", [f"chal_len[{i}]" for i in range(3)]),
               ("chal_rows", [f"chal_rows[{i}]" for i in range(20)]), ("selftest", ["selftest"])]
     for name, ports in groups:
         rows.append((f"setup {name}", check(ports, "setup")))
@@ -452,8 +453,8 @@ HEADER = """/*
  * uncertainty. The routed controller is the macro's whole digital interface; its array-side ports (sa_out, preb,
  * eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b, wl_keep, sleep) stay inside the macro and are not pins here.
  * Holds:
- *  - set-up and hold of start, chal_bg, chal_len, chal_rows and selftest against clk (the worst path end, derated;
- *    no clock uncertainty: the chip's STA adds its own);
+ *  - set-up and hold of start, chal_bg, chal_mode, chal_len, chal_rows and selftest against clk (the worst path end,
+ *    derated; no clock uncertainty: the chip's STA adds its own);
  *  - recovery and removal of rst_n and pd against clk at their two-flop synchronisers (both are asynchronous, held
  *    false in the SDC: a release that misses them moves by one clock cycle);
  *  - clock to response, valid (both clock edges) and ready at the controller's output ports, against the load;

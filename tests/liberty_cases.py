@@ -4,6 +4,7 @@
   liberty_cases.py SLOW.lib FAST.lib OUT_DIR   writes OUT_DIR/CASE_slow.lib and OUT_DIR/CASE_fast.lib for each case:
   swapped     the fast view named as the slow one and the slow as the fast (slow delays then smaller)
   no_setup    start's set-up arc removed from the slow view
+  no_mode_hold  chal_mode's hold arc removed from the slow view
   valid_in    valid made an input in the fast view
   valid_zero  every delay of valid's clock arcs in the slow view set to -1 ns
   extra_pin   an array-side pin (sa_out[0]) added to the slow view
@@ -48,6 +49,7 @@ def main(slow_path, fast_path, out):
     cases["swapped"] = (fast.replace("library(knotrow_macro_fast)", "library(knotrow_macro_slow)"),
                         slow.replace("library(knotrow_macro_slow)", "library(knotrow_macro_fast)"))
     cases["no_setup"] = (remove_timing(slow, "start", "setup_rising"), fast)
+    cases["no_mode_hold"] = (remove_timing(slow, "chal_mode", "hold_rising"), fast)
     start, end = pin_block(fast, "valid")
     cases["valid_in"] = (slow, fast[:start] + fast[start:end].replace("direction : output;", "direction : input;") + fast[end:])
     start, end = pin_block(slow, "valid")

@@ -48,7 +48,7 @@ run liberty_missing bash -c "! bash scripts/check_liberty.sh $out/liberty/no_suc
 run liberty_garbled bash -c "! bash scripts/check_liberty.sh tests/cases/liberty/garbled.lib $lib/knotrow_macro_fast.lib $out/liberty/garbled"
 mkdir -p "$out/liberty/cases"
 if python3 tests/liberty_cases.py $lib/knotrow_macro_slow.lib $lib/knotrow_macro_fast.lib "$out/liberty/cases" > "$out/liberty_cases.log" 2>&1; then
-  for case in swapped no_setup valid_in valid_zero extra_pin; do
+  for case in swapped no_setup no_mode_hold valid_in valid_zero extra_pin; do
     run "liberty_$case" bash -c "! bash scripts/check_liberty.sh $out/liberty/cases/${case}_slow.lib $out/liberty/cases/${case}_fast.lib $out/liberty/$case"
   done
 else

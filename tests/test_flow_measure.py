@@ -98,6 +98,13 @@ class Failures(unittest.TestCase):
     def test_missing_unrouted_report(self):
         self.assert_fails(run_folder(remove=["timing/slow/unrouted.rpt"]), "no such report")
 
+    def test_missing_check_setup_report(self):
+        self.assert_fails(run_folder(remove=["timing/slow/check_setup.rpt"]), "no such report")
+
+    def test_unconstrained_input(self):
+        # check_setup's warning on an input with no set_input_delay (the flow's run before chal_mode was in the SDC)
+        self.assert_fails(run_folder("unconstrained"), "1 input port missing set_input_delay. chal_mode")
+
     def test_garbled_slack(self):
         self.assert_fails(run_folder("garbled_slack"), "not a number")
 

@@ -1,6 +1,7 @@
 """scripts/liberty_view.py on the inputs in tests/cases/liberty/: raw.lib (a reduced write_timing_model output: every
-macro pin, two array-side ones, scalar checks of 0.1/0.2 (hold) and 0.3/0.4 ns (set-up), clock-to-output tables of 1
-and 2 ns), figures_none.txt (the same checks measured, two path ends each), figures_sdc.txt (every figure 1.1 times),
+macro pin, two array-side ones, scalar checks of 0.1/0.2 (hold) and 0.3/0.4 ns (set-up), chal_mode's 0.12/0.21 and
+0.32/0.41, clock-to-output tables of 1 and 2 ns), figures_none.txt (the same checks measured, two path ends each),
+figures_sdc.txt (the worst of each 1.1 times),
 mpw.rpt (five pulse width checks) and derate.sdc (0.95 early, 1.05 late)."""
 import os
 import shutil
@@ -127,6 +128,35 @@ class View(unittest.TestCase):
         self.assertIn('values("0.63000")', clk)
         self.assertIn("min_pulse_width_high : 0.40000;", clk)
         self.assertIn("min_period : 5.00000;", clk)
+
+    def test_chal_mode_checks(self):
+        # chal_mode's own arcs, derated (x 1.1): set-up 0.352 (rise) and 0.451 (fall), hold 0.132 and 0.231; the
+        # datasheet's table takes the worst edge of each
+        status, text = self.build()
+        self.assertEqual(status, 0)
+        mode = text[text.index('pin("chal_mode")'):text.index('pin("selftest")')]
+        for value in ("0.35200", "0.45100", "0.13200", "0.23100"):
+            self.assertIn(f'values("{value}")', mode)
+        self.assertNotIn('values("0.33000")', mode)
+        work = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, work)
+        for name in ("raw.lib", "figures_none.txt", "figures_sdc.txt", "mpw.rpt"):
+            shutil.copy(case(name), work)
+        table = os.path.join(work, "table.txt")
+        self.assertEqual(lv.main(["--sdc", case("derate.sdc"), "--corner-dir", work, "--out",
+                                  os.path.join(work, "v.lib"), "--table", table]), 0)
+        lines = open(table).read().splitlines()
+        self.assertIn("case setup chal_mode = 0.451", lines)
+        self.assertIn("case hold chal_mode = 0.231", lines)
+        self.assertIn("case setup chal_bg = 0.440", lines)
+
+    def test_chal_mode_missing_fails(self):
+        # a model or a measurement without chal_mode's checks writes no view
+        status, _ = self.build(**{"raw.lib": ('pin("chal_mode")', 'pin("chal_mode_gone")')})
+        self.assertEqual(status, 1)
+        status, _ = self.build(**{"figures_sdc.txt": ("check chal_mode fall setup rise 0.45100 a/D\n"
+                                                      "check chal_mode fall setup rise 0.39600 b/D\n", "")})
+        self.assertNotEqual(status, 0)
 
     def test_model_and_measurement_disagree(self):
         # the model's set-up of start 1 ps off the measurement is accepted, 10 ps is not

@@ -84,6 +84,30 @@ library (knotrow_macro_case) {
         }
       }
     }
+    pin("chal_mode") {
+      direction : input;
+      capacitance : 0.0040;
+      timing() {
+        related_pin : "clk";
+        timing_type : hold_rising;
+        rise_constraint(scalar) {
+          values("0.12000");
+        }
+        fall_constraint(scalar) {
+          values("0.21000");
+        }
+      }
+      timing() {
+        related_pin : "clk";
+        timing_type : setup_rising;
+        rise_constraint(scalar) {
+          values("0.32000");
+        }
+        fall_constraint(scalar) {
+          values("0.41000");
+        }
+      }
+    }
     pin("selftest") {
       direction : input;
       capacitance : 0.0040;

@@ -25,3 +25,12 @@ violations after the first pass instead of 307, detailed routing in 1.5 minutes,
 Seen: the flow's default OPENROAD_EXE and YOSYS_EXE are under $FLOW_HOME/../tools/install, which is empty here.
 Fix: scripts/flow.sh passes the openroad and yosys on PATH, and runs make -f $FLOW_HOME/Makefile from its own work
 folder (make -C $FLOW_HOME would leave the extraction's files in the flow's tree).
+
+## An input left out of the SDC passed the flow
+
+Seen: with chal_mode in the RTL and not yet in flow/knotrow_ctrl.sdc, `make test`'s flow run and the Liberty view
+passed, slacks and violations as before; timing/slow/check_setup.rpt read 'Warning: There is 1 input port missing
+set_input_delay. chal_mode', which nothing read, and the view had no pin chal_mode.
+Cause: an unconstrained input has no timed path, so no slack shows it.
+Fix: benches/flow_measure.py fails the flow on any line of check_setup.rpt at either corner (case
+tests/cases/flow/unconstrained), so `make flow`, `make liberty` and the flow bench stop on such an input.
