@@ -681,7 +681,8 @@ with the complement of its checkerboard value) changes the architecture, so it w
 the proposal, the RTL and the model alone, by two reviewers with no part in it: one on the write rule and the fights,
 one on validity, pd and reset, and every place the new pin must go. Their runs were scratch copies of the gated
 controller with the change sketched (Icarus, RTL and the synthesised netlist, in lockstep with the original) and
-the model's fight equation on the CI run of 5e0522e's parameters; no ngspice. Nothing is built yet. Findings:
+the model's fight equation on the CI run of 5e0522e's parameters; no ngspice. Built after it as S3, S4, S5, S7 and S8
+say (commits 6cb1512, 85d2638 and 3f5c809; doc/sequence_mode.md); S1 and S6 wait for the mode's figures. Findings:
 
 .. list-table::
    :header-rows: 1
@@ -708,7 +709,7 @@ the model's fight equation on the CI run of 5e0522e's parameters; no ngspice. No
        240 fights a column; forward = L2(a,b,bg) == d(a) ? L2(b,c,not bg) : d(b) held for 57,344 of 57,344 bits on tt
        sample 1. Mode 1 changes the Boolean function of the same fights and doubles the challenges of lengths 3 to 5;
        it adds no secret. Fix: say so wherever the mode is described.
-     - open: for the datasheet's security section
+     - said in doc/sequence_mode.md and doc/datasheet.md (Statistics)
    * - S3
      - major
      - The wd rule as written (wd = bg xor r[0] xor (mode and slot >= 2) at every edge) writes wrong data: written and
@@ -718,7 +719,12 @@ the model's fight equation on the CI run of 5e0522e's parameters; no ngspice. No
        loaded at write_next with (mode and slot >= 2), cleared at load_chal, wd = bg xor addr[0] xor flag (0 errors in
        4,800 challenges; without the clear a selftest after a mode-1 challenge reads ffff); a ctrl_tb rule that wd
        does not move between wl_en rising and wen falling (the present RTL passes it), with a planted fault.
-     - open
+     - built: the flag invert (rtl/knotrow_ctrl_gated.sv), loaded at write_next with mode and next_slot[4:2] != 0,
+       cleared at load_chal. tests/ctrl_tb.sv checks wd from wl_en rising to wen falling in every write and every
+       row at the first short against its own write rule, both modes, lengths 2 to 5, both backgrounds (RTL and
+       netlist, 0 failures); the planted wd_mode_unheld (next_slot without the flag) gives 630 failures, and a
+       flag without the clear fails its selftests after a mode-1 challenge (mask ffff; a copy by hand, not
+       planted); make test on 3f5c809
    * - S4
      - major
      - The d_cosim wrapper's input vectors are full (in_high 32 bits, clk its top bit, notes/cosim-32-bit-ports.md),
@@ -726,14 +732,23 @@ the model's fight equation on the CI run of 5e0522e's parameters; no ngspice. No
        insertion shifts by one, and length-2 benches still pass (the mode term is 0 in slots 0 and 1). Fix: a 1-bit
        third input at the end of the node list; a unit test of the ALOGIC node list against the ports file; the mixed
        benches failing on that warning.
-     - open
+     - built: in_mode, a third input port of one bit at the end of the wrapper's inputs and of the ALOGIC list
+       (rtl/knotrow_ctrl_cosim.sv, cells/knotrow_ctrl_logic.spice); tests/test_pin_lists.py derives the ALOGIC
+       lists from the wrapper's vectors and fails on one a node short or a bit moved. The warning, from a deck run
+       by hand with the list one short: 'mismatched XSPICE/co-simulator input counts: 45/46', and the controller
+       woke up regardless (notes/cosim-32-bit-ports.md); benches/knotrow_measure.py now fails a challenge or
+       wakeup log that holds it (tests/test_measure.py)
    * - S5
      - major
      - Positional pin lists are not checked against the controller's ports: the XCTRL lines of cells/knotrow_macro.spice
        and knotrow_macro_mixed.spice, knotrow_ctrl_logic's pins, the xdut lines of the macro fixtures. chal_mode
        placed differently in one of them lands on chal_len_0 with the count still right. Fix: a test that each node
        list equals the ports file; every driven pin's source present in each deck that includes a fixture.
-     - open
+     - built: tests/test_pin_lists.py (make test): both XCTRL lines, knotrow_ctrl_logic's pins, bridges and d_cosim
+       lists, the fixtures' xdut lines against the macro's pins, the controller instances of gated_outputs and
+       ctrl_smoke, against tests/cases/ctrl_to_spice/knotrow_ctrl_ports.txt (which test_ctrl_to_spice holds to the
+       synthesised netlist), and a source for every driven pin in challenge.sp, wakeup.sp and sleep.sp; each check
+       fails on a list with chal_mode moved or left out
    * - S6
      - major
      - Which mode the stretch row is read in is undefined; the specification's challenge is a background bit and rows.
@@ -746,26 +761,39 @@ the model's fight equation on the CI run of 5e0522e's parameters; no ngspice. No
        floating), sweep_tb, wakeup_tb, model_bench's plusargs, sleep.sp (hand-written) each keep their own list of the
        challenge inputs; the flow passes an unconstrained input silently (check_setup.rpt is not read). Fix: derive
        the lists where possible, fail the flow on an unconstrained endpoint, and update the rest by hand.
-     - open
+     - built, by hand (no list is derived but the d_cosim lists' test): the SDC, liberty.tcl, liberty_view.py, the
+       model's unknown list, processes and specify block, sweep_tb, wakeup_tb, model_bench's plusargs, sleep.sp;
+       hostile_tb's named instances tie chal_mode. The flow now fails on any line of check_setup.rpt at either corner
+       (benches/flow_measure.py): the flow run before the SDC held chal_mode passed with 'There is 1 input port
+       missing set_input_delay. chal_mode' in it (notes/flow-setup.md). The Liberty read-back checks set-up and hold
+       on every synchronous input and fails on a view without chal_mode's hold
    * - S8
      - minor
      - An unknown chal_mode (and today an unknown chal_bg) is accepted by the RTL's check: the check holds the rows and
        the length only. Fix: refuse in simulation on an unknown background or mode as on an unknown check; the macro's
        wrapper poisons either way.
-     - open
+     - built: chal_accept refuses on an unknown bg or mode in simulation, not under SYNTHESIS (the netlist holds the
+       check alone); ctrl_tb (RTL) refuses X on chal_bg, on chal_mode, and on chal_mode at length 2; the model poisons
+       on X at the accepting edge (hostile_tb: X on chal_mode)
    * - S9
      - minor
      - Length 2 in mode 1 equals mode 0 (256 duplicate challenges), selftest ignores the mode, the responses' bias
        hides in parity classes (the first or second row's background predicts 66 to 71 % of a class in either mode,
        75 % under fair coins), and the "Why" of the proposal garbled the mode-0 reason (both orders answer d(b) exactly
        when b beats a and b beats c). Fix: in the proposal and the datasheet.
-     - open
+     - in part: length 2 and selftest in doc/sequence_mode.md and the datasheet's pin table, and the 'Why' as
+       corrected; the parity classes' bias is not written
    * - S10
      - minor
      - Cost: one flop and about 16 gates in the gated part (482 to 499 cells, +2.1 % area), about 3 uA awake at 200
        MHz, nothing asleep; chal_mode's setup and hold as chal_bg's (-0.016 / 0.230 ns at slow). wd's D path grows by an
        OR3, a mux and an XOR: the flow's slack to be rerun.
-     - open
+     - measured: two flops, not one (mode and the flag): 54 gated flops, the gated part 493 cells and 7,017 um2 (482
+       and 6,910, +1.5 %; make ctrl). The flow (make flow on 3f5c809): 731 cells, 87 flops, 10,911 um2 after
+       synthesis, 12,153 um2 routed (730, 85, 10,699 and 11,844 on dacd3c5); setup slack 0.0713 ns slow, 0.5578
+       fast (0.0928, 0.5649), hold 0.1822 and 0.0454 (0.1779, 0.0464), wd's D path 0.3717 ns at slow (0.4684).
+       chal_mode's set-up and hold at slow -0.022 and 0.235 ns (chal_bg's -0.008 and 0.224; make liberty on
+       3f5c809). The awake current was not simulated
 
 Cases the reviews worked that held, on the sketch with the held flag: the write rule at every slot and both
 backgrounds, lengths 2 to 5 (300 random challenges a length, mode and background; each row written once before the

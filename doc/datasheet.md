@@ -42,7 +42,9 @@ the cells.spice of each bench's run folders.
   end, precharge and equaliser, write driver and StrongARM sense amplifier.
 - Sequence-dependent row shorting: two rows of complementary data are opened together onto floating bitlines and
   each column resolves by the mismatch of its twelve transistors; each later row is shorted against the last
-  resolved one. Challenge: 2 to 5 distinct rows in order and a background bit. Response: the final row.
+  resolved one. Challenge: 2 to 5 distinct rows in order, a background bit and a mode bit (chal_mode: in mode 1 the
+  rows from the third on are written with their checkerboard value's complement, doc/sequence_mode.md). Response: the
+  final row.
 - Power gating with two switches on one sleep: a PMOS header (24/0.3 um, slewed gate, 1.0 pF of MIM on vddv) for the
   array, periphery and decoder, and a logic switch (32/0.3 um, slewed gate, 4 pF on vddl) for the controller's
   operation machine. Asleep, only the two switches and the controller's always-on part (68 kit cells) leak.
@@ -95,6 +97,7 @@ vddl is internal: the logic switch makes it from vddc inside the macro.
 | pd | in | vddc | 1 = power down. Falling: wake-up through a two-flop synchroniser. Rising: ends any operation at once with no clock: gated_rst_n falls, the gated part is cleared and isolated, both switches turn off, every control into vddv goes to 0 |
 | start | in | vddl | sampled at each rising edge while ready is 1; 1 takes the challenge (or selftest) at that edge |
 | chal_bg | in | vddl | background: 0 = checkerboard, cell (r, c) written with (r + c) mod 2; 1 = its complement |
+| chal_mode | in | vddl | sampled with the challenge: 0 = every challenged row written with its background value; 1 = the rows in slots 2 to 4 (chal_rows bits 19:8) with its complement, slots 0 and 1 as in 0. Ignored by selftest; at length 2 both modes are one challenge |
 | chal_len[2:0] | in | vddl | number of rows in the challenge, 2 to 5 |
 | chal_rows[19:0] | in | vddl | the rows in shorting order, row k in bits 4k+3:4k; slots past chal_len are ignored |
 | selftest | in | vddl | sampled with start: 1 = run the memory test instead of a challenge |
@@ -102,8 +105,9 @@ vddl is internal: the logic switch makes it from vddc inside the macro.
 | valid | out | vddc | 1 = response answers the last accepted start. Falls at the accepting edge; rises at the falling clk edge after the capture edge, half a cycle after ready and response, only if no pd or reset came between; stays 0 after an invalid challenge; held through sleep, cleared by reset |
 | ready | out | vddc | 1 = awake and idle: a start is taken at the next rising edge. 0 while asleep, waking and busy |
 
-The receivers of start, chal_* and selftest are kit cells on vddl, unpowered while the macro sleeps; the sleep
-bench holds these inputs low (What was not run). Set-up and hold against clk follow from the controller's SDC (Controller timing).
+The receivers of start, chal_* (chal_mode among them) and selftest are kit cells on vddl, unpowered while the macro
+sleeps; the sleep bench holds these inputs low (What was not run). Set-up and hold against clk follow from the
+controller's SDC (Controller timing).
 
 Internal nets (not pins): sleep (1 = both switches off), vddv, vddl, gated_rst_n (0 = gated part cleared), preb
 and eqb (0 = precharge and equalise), wl_en, wen, wd, saen, addr_a[3:0], addr_b[3:0], en_b, sa_out[15:0]
@@ -117,12 +121,14 @@ A challenge is valid when all three hold; the controller checks them in the cycl
 - rows 0 and 1 (bits 3:0 and 7:4) are of opposite parity, so they start with complementary data.
 
 Rows 2 to 4 may have either parity. An invalid challenge returns ready after 1 cycle with valid low and response
-unchanged. A valid one writes every challenged row with its background (row r gets chal_bg xor r[0], column c
-xor c[0]: the checkerboard), in ascending row order, then shorts (row 0, row 1), then (row 1, row 2) and so on,
-each step on the pair just resolved and the next row, then reads the final row. The answer depends on the
-rows, their order, the background and the mismatch, not on what the array held before (row powerup_independent).
+unchanged. A valid one writes every challenged row with its background (row r gets chal_bg xor r[0], column c xor
+c[0]: the checkerboard; with chal_mode = 1 the rows of slots 2 to 4 get its complement), in ascending row order,
+then shorts (row 0, row 1), then (row 1, row 2) and so on, each step on the pair just resolved and the next row,
+then reads the final row. The answer depends on the rows, their order, the background, the mode (from length 3 on)
+and the mismatch, not on what the array held before (row powerup_independent).
 
-Example: rows (3, 8), length 2: chal_len = 3'd2, chal_rows = 20'h00083.
+Example: rows (3, 8), length 2: chal_len = 3'd2, chal_rows = 20'h00083. chal_mode changes no count of cycles
+below.
 
 ## Timing
 
@@ -199,24 +205,28 @@ pd stepped in 50 ps across both edges, 71 times; logic).
 ## Controller timing
 
 scripts/flow.sh (the flow bench, `make flow`) takes rtl/ through the stock OpenROAD flow (ORFS, ihp-sg13g2) to a
-routed block (696 cells, 85 flops, 10,430 um2 after synthesis, 35 % utilisation) and times it at the kit's slow
-(1.08 V, 125 C, extracted RC + 11 %) and fast (1.32 V, -40 C, RC - 11 %) Liberty corners, 200 MHz, 5 % derate early
-and late. Flow bench, CI runs of commits 293777c and f893f0e (build/signoff/knotrow/spec/flow/tt), flow view;
-limits (rows flow_*): slacks at least 0, violations 0.
+routed block (731 cells, 87 flops, 10,911 um2 after synthesis, 12,153 um2 routed, 35 % utilisation) and times it at
+the kit's slow (1.08 V, 125 C, extracted RC + 11 %) and fast (1.32 V, -40 C, RC - 11 %) Liberty corners, 200 MHz, 5 %
+derate early and late. `make flow` on commit 3f5c809 (chal_mode built), flow view; before it, the same flow on
+dacd3c5 by hand, whose slacks equal the CI run of 4d578ba's (730 cells, 85 flops, 10,699 um2 after synthesis,
+11,844 um2 routed); limits (rows flow_*): slacks at least 0, violations 0.
 
-| figure | value | worst path |
-|---|---|---|
-| setup_slack_slow_ns, setup_slack_fast_ns | 0.0738, 0.5589 | v_fall (falling edge) to the valid pin |
-| hold_slack_slow_ns, hold_slack_fast_ns | 0.1682, 0.0459 | chal_rows[19] into the gated row register |
-| route_violations | 0 (no unrouted net) | - |
+| figure | value | before chal_mode | worst path |
+|---|---|---|---|
+| setup_slack_slow_ns, setup_slack_fast_ns | 0.0713, 0.5578 | 0.0928, 0.5649 | v_fall (falling edge) to the valid pin |
+| hold_slack_slow_ns, hold_slack_fast_ns | 0.1822, 0.0454 | 0.1779, 0.0464 | chal_rows[19] into the gated row register |
+| route_violations | 0 (no unrouted net) | 0 | - |
 
-Recovery and removal of gated_rst_n and the reset synchroniser are timed as well: at least 1.50 ns of recovery
-slack at slow and 0.19 ns of removal slack at fast. What flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
+wd's D path, which the mode's flag lengthens, has 0.3717 ns of setup slack at slow (0.4684 before). Recovery and
+removal of gated_rst_n and the reset synchroniser are timed as well: at least 1.18 ns of recovery slack at slow (the
+gated g_saen flop; 1.26 ns before) and 0.217 ns of removal slack at fast (0.206 ns). The flow fails on any line of
+OpenSTA's check_setup report at either corner, such as an input with no input delay (benches/flow_measure.py). What
+flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
 - clk: 5.0 ns from a sg13g2_buf_4, uncertainty 0.10 ns (set-up) and 0.05 ns (hold); every port budget counts from
   the mean arrival of clk at the macro's registers, so the chip's clock tree is balanced to them.
-- start, chal_*, selftest: from a sg13g2_buf_2, settled up to 1.5 ns (30 % of the period) after a rising edge and
-  changing no sooner than 0 ns after it. The macro's set-up time is thus at most 3.4 ns (the period less that budget
-  and the uncertainty) and its hold time at most 0 ns, against that mean arrival.
+- start, chal_* (chal_mode among them), selftest: from a sg13g2_buf_2, settled up to 1.5 ns (30 % of the period) after
+  a rising edge and changing no sooner than 0 ns after it. The macro's set-up time is thus at most 3.4 ns (the period
+  less that budget and the uncertainty) and its hold time at most 0 ns, against that mean arrival.
 - rst_n, pd: false paths (two-flop synchronisers; pd clears the gated part with no clock).
 - response, valid, ready: 12.3 fF each (a sg13g2_buf_1 and 10 fF of wire), needed 1.5 ns before the next rising
   edge, held 0 ns after it. valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow
@@ -242,7 +252,7 @@ rtl/knotrow_ctrl_aon.sv and the kit's Liberty for sg13g2_dfrbpq_1, read, not sim
 ### Liberty view and timing table
 
 `make liberty` (scripts/liberty.sh) writes build/liberty/knotrow_macro_slow.lib and knotrow_macro_fast.lib: the
-cell knotrow_macro, its logic pins as cells/knotrow_macro.spice has them (clk, rst_n, pd, start, chal_bg,
+cell knotrow_macro, its logic pins as cells/knotrow_macro.spice has them (clk, rst_n, pd, start, chal_bg, chal_mode,
 chal_len[2:0], chal_rows[19:0], selftest in; response[15:0], valid, ready out), vdd, vddc and vss as pg_pins
 (every signal pin on vddc). It takes the routed controller of build/flow (running scripts/flow.sh first when that
 is missing or older than the flow's inputs) and times it as the flow's corner timing does (flow/liberty.tcl): the
@@ -253,8 +263,8 @@ in the same session with the 0.95/1.05 derate (the same measurement without dera
 within 1 ps, or no view is written), and each clock-to-output table and the clock's longest tree path is scaled
 by 1.05 (the shortest by 0.95), as every delay on those paths is derated alike.
 
-What the view holds: set-up and hold of start, chal_bg, chal_len, chal_rows and selftest against clk's rising edge;
-recovery and removal of rst_n and pd (the SDC's false path from them is lifted for the view: both stay
+What the view holds: set-up and hold of start, chal_bg, chal_mode, chal_len, chal_rows and selftest against clk's
+rising edge; recovery and removal of rst_n and pd (the SDC's false path from them is lifted for the view: both stay
 asynchronous, each enters a two-flop synchroniser, and a release that misses them moves by a cycle); clock to
 response, valid (from both clock edges) and ready at the controller's output ports, as tables of the load; clk's
 tree latency (min and max clock tree path); clk's minimum high and low pulse and min_period; rst_n's minimum low
@@ -267,31 +277,35 @@ alone closes faster (below). Timed with an ideal clock, OpenSTA takes the macro'
 the chip's timing reads the view with a propagated clock, as the read-back test does.
 
 Timing at the macro's pins, ns (clk's edge at the clk pin; the SDC's 0.10/0.05 ns clock uncertainty is not in them:
-the chip's own STA adds its clock's). From `make liberty` on commit 513c30a, routed controller, STA (the routed
-block of `make flow` on cda8d2b, whose RTL, flow and SDC are the same); the worst over each bus's bits, both data
-edges and every path end; outputs at the SDC's 12.3 fF:
+the chip's own STA adds its clock's). From `make liberty` on commit 3f5c809 (chal_mode built), routed controller,
+STA (the routed block of `make flow` on the same commit); in brackets the same on dacd3c5, before chal_mode, whose
+figures equal those of commit 513c30a that this table held before; the worst over each bus's bits, both data edges
+and every path end; outputs at the SDC's 12.3 fF. The routed block changed with the netlist (placement, tree,
+routes), so most figures moved, not only chal_mode's:
 
 | figure | slow (1.08 V, 125 C, RC + 11 %) | fast (1.32 V, -40 C, RC - 11 %) |
 |---|---|---|
-| set-up: start | 1.572 | 0.605 |
-| set-up: chal_bg | -0.016 | -0.018 |
-| set-up: chal_len | 0.309 | 0.113 |
-| set-up: chal_rows | 0.295 | 0.094 |
-| set-up: selftest | 1.342 | 0.507 |
-| hold: start | -0.038 | -0.004 |
-| hold: chal_bg | 0.230 | 0.098 |
-| hold: chal_len | 0.259 | 0.109 |
-| hold: chal_rows | 0.273 | 0.112 |
-| hold: selftest | 0.198 | 0.093 |
-| clock to response (rising edge) | 1.043 | 0.428 |
-| clock to valid (rising edge; falling edge) | 1.396; 1.361 | 0.577; 0.566 |
-| clock to ready (rising edge) | 1.621 | 0.655 |
-| rst_n: recovery; removal | -0.116; 0.223 | -0.055; 0.099 |
-| pd (its fall): recovery; removal | 0.457; -0.306 | 0.159; -0.097 |
-| rst_n minimum low pulse | 0.257 | 0.106 |
-| pd minimum high pulse | 0.643 | 0.309 |
-| clk minimum high; low pulse | 0.248; 0.240 | 0.085; 0.085 |
-| controller's shortest period (register to register; maximum clock) | 4.532 ns (220.7 MHz) | 1.840 ns (543.4 MHz) |
+| set-up: start | 1.705 (1.572) | 0.631 (0.605) |
+| set-up: chal_bg | -0.008 (-0.016) | -0.018 (-0.018) |
+| set-up: chal_mode | -0.022 | -0.022 |
+| set-up: chal_len | 0.455 (0.309) | 0.165 (0.113) |
+| set-up: chal_rows | 0.250 (0.295) | 0.081 (0.094) |
+| set-up: selftest | 1.051 (1.342) | 0.394 (0.507) |
+| hold: start | 0.052 (-0.038) | 0.035 (-0.004) |
+| hold: chal_bg | 0.224 (0.230) | 0.099 (0.098) |
+| hold: chal_mode | 0.235 | 0.103 |
+| hold: chal_len | 0.234 (0.259) | 0.102 (0.109) |
+| hold: chal_rows | 0.266 (0.273) | 0.113 (0.112) |
+| hold: selftest | 0.249 (0.198) | 0.111 (0.093) |
+| clock to response (rising edge) | 1.042 (1.043) | 0.428 (0.428) |
+| clock to valid (rising edge; falling edge) | 1.386; 1.379 (1.396; 1.361) | 0.576; 0.573 (0.577; 0.566) |
+| clock to ready (rising edge) | 1.539 (1.621) | 0.624 (0.655) |
+| rst_n: recovery; removal | -0.127; 0.229 (-0.116; 0.223) | -0.059; 0.102 (-0.055; 0.099) |
+| pd (its fall): recovery; removal | 0.421; -0.276 (0.457; -0.306) | 0.147; -0.086 (0.159; -0.097) |
+| rst_n minimum low pulse | 0.251 (0.257) | 0.104 (0.106) |
+| pd minimum high pulse | 0.620 (0.643) | 0.301 (0.309) |
+| clk minimum high; low pulse | 0.246; 0.251 (0.248; 0.240) | 0.084; 0.089 (0.085; 0.085) |
+| controller's shortest period (register to register; maximum clock) | 4.628 ns, 216.1 MHz (4.532 ns, 220.7 MHz) | 1.870 ns, 534.8 MHz (1.840 ns, 543.4 MHz) |
 
 The shortest period is that of the controller's register-to-register paths with the SDC's derate and uncertainty
 (same-edge paths need the period less their slack at 5 ns, opposite-edge ones the period less twice it); its
@@ -299,14 +313,15 @@ ports' budgets to the chip and the array are not in it, and the macro runs at 20
 OpenSTA's minimum pulse width checks at the registers' clock and RESET_B pins, taken back to the pin through the
 paths' rise and fall delays (rst_n and pd each timed as a probe clock for this); they are narrower than the 1.0 ns
 asked of the chip above, which keeps its margin for the edges' slew. The
-read-back test (tests/run_tests.sh: scripts/check_liberty.sh reads both files with OpenSTA's sta, times an instance,
-and must fail on a missing, a garbled and five broken views) costs 5 s with the routed block in place.
+read-back test (tests/run_tests.sh: scripts/check_liberty.sh reads both files with OpenSTA's sta, times an instance
+with a set-up and a hold check on every synchronous input, and must fail on a missing, a garbled and six broken
+views, one without chal_mode's hold) costs 5 s with the routed block in place.
 
 ## Timed model
 
 model/knotrow_macro.sv is the macro for the chip's simulations: module knotrow_macro, with the macro's pins and
-supplies as cells/knotrow_macro.spice has them (vdd, vddc, vss; clk, rst_n, pd, start, chal_bg, chal_len[2:0],
-chal_rows[19:0], selftest in; response[15:0], valid, ready out), around model/knotrow_macro_model.sv: the
+supplies as cells/knotrow_macro.spice has them (vdd, vddc, vss; clk, rst_n, pd, start, chal_bg, chal_mode,
+chal_len[2:0], chal_rows[19:0], selftest in; response[15:0], valid, ready out), around model/knotrow_macro_model.sv: the
 controller's RTL (every event keeps its cycle) and, behavioural in their equations, the header, the array, the
 sense amplifiers and the output pins.
 
@@ -324,16 +339,17 @@ cell is then X until rst_n is low again with the supplies up. So is a timing vio
 
 | check | figure | from |
 |---|---|---|
-| setup of start, chal_*, selftest to clk's rising edge (at the edges that sample them) | 1.7 ns | the Liberty view's worst at slow (start, 1.572 ns) with the SDC's 0.10 ns uncertainty |
-| hold of the same | 0.35 ns | chal_rows 0.273 ns at slow, with 0.05 ns |
+| setup of start, chal_* (chal_mode among them), selftest to clk's rising edge (at the edges that sample them) | 1.9 ns (1.7 ns before chal_mode) | the Liberty view's worst at slow (start, 1.705 ns) with the SDC's 0.10 ns uncertainty |
+| hold of the same | 0.35 ns | chal_rows 0.266 ns at slow, with 0.05 ns |
 | clock period; high and low phase | 5.0 ns; 2.4 ns each | 200 MHz, the speed every bench runs the macro at; the array acts at both edges |
 | pd high, rst_n low, shortest | 1.0 ns | the datasheet's pulses (the flops' own 0.64 and 0.26 ns at slow) |
-| recovery; removal of rst_n and pd (a warning: both enter synchronisers, the release moves by a cycle) | 0.6 ns; 0.3 ns | pd 0.457 ns, rst_n 0.223 ns at slow, with the uncertainty |
+| recovery; removal of rst_n and pd (a warning: both enter synchronisers, the release moves by a cycle) | 0.6 ns; 0.3 ns | pd 0.421 ns, rst_n 0.229 ns at slow, with the uncertainty |
 
 The checks stand twice: in a specify block for simulators that run timing checks, and as processes that every
 simulator runs (Icarus ignores timing checks); a simulator that runs the specify block takes CHECKS = 0. Each figure
-is a module parameter. The RTL itself refuses a challenge whose check is unknown (its CHECK state takes the accepting
-branch only on a definite chal_ok), so its netlist and the model agree on X.
+is a module parameter. The RTL itself refuses a challenge whose check, background or mode is unknown (its CHECK state
+takes the accepting branch only on a definite chal_ok, chal_bg and chal_mode; in simulation only, the netlist holds
+the check alone), so the model never answers from an unknown challenge input.
 
 Wake-up. The controller's count ends when it ends, whether vddv is up or not: a count shorter than the ramp is an
 error with its margin, and the writes that follow meet a half-powered array, whose cells become X (a ramp of 60 ns
@@ -376,17 +392,20 @@ the transient; the 1/f part is kept apart. `make model-sweeps` runs the model wi
 | model_count_short | 0 at the five corners | wake_count_covers_ramp, at most 0 | same |
 
 The hostile bench (model/hostile_tb.sv, `make hostile`, and in `make test`): X on each of pd, rst_n, clk, start,
-selftest, chal_bg and every bit of chal_len and chal_rows where the macro takes it in (an error each time and no
-definite answer, then a reset and the clean twin's answer), X on the challenge inputs with start low (no error), pd
-and rst_n pulses of 5 ns at 24 half cycles of a 2-row challenge (no error; the next answer right), 10 ps pd and
-rst_n glitches, 250 and 400 MHz clocks, the challenge changed 1 ps after and set 1 ns before the accepting edge
+selftest, chal_bg, chal_mode and every bit of chal_len and chal_rows where the macro takes it in (an error each time
+and no definite answer, then a reset and the clean twin's answer), X on the challenge inputs with start low (no
+error), pd and rst_n pulses of 5 ns at 24 half cycles of a 2-row challenge (no error; the next answer right), 10 ps pd
+and rst_n glitches, 250 and 400 MHz clocks, the challenge changed 1 ps after and set 1 ns before the accepting edge
 (errors, no definite answer), start held high through two challenges (both right, no error), a 60 ns ramp (the count
 counted short, unpowered writes, no definite answer), vdd lost in a challenge and vddc lost (no definite answer, X
-outputs until a reset), two instances on their default draws answering one challenge differently and two on one
-seed alike: 232 checks, 0 failures (make test in the CI run of d0e502e). The logic bench (model/logic_tb.sv, row logic_bench) runs around
-the model, checking the array's cells against its own copy of the fight: 5,089 checks, 0 failures (logic bench,
-logic); the planted wd_no_row_parity must fail it. The planted header_tenth_width slows the ramp about tenfold;
-wake_count_covers_ramp must catch it.
+outputs until a reset), two instances on their default draws answering one challenge differently and two on one seed
+alike, three mode-1 challenges against the write rule on the instance's own strengths (in the 47 of 48 columns whose
+fights are 2 mV or more from balance; the rule's mode-0 answer differs in 16 of them): 242 checks, 0 failures (make
+test on commit 3f5c809; 232 in the CI run of d0e502e, before chal_mode). The logic bench (model/logic_tb.sv, row
+logic_bench) runs around the model in both modes, checking the array's cells against its own copy of the write rule
+and the fight: 8,589 checks, 0 failures (make test on commit 3f5c809; 5,089 before chal_mode; logic); the planted
+wd_no_row_parity must fail it. The planted header_tenth_width slows the ramp about tenfold; wake_count_covers_ramp
+must catch it.
 
 What the model leaves out: from the fight, the column's periphery (a common offset; pair_balanced's balance point,
 4.5 mV at tt), the two rows' wordline skew (the deck prints its weight, about 3 to 4 mV a ps, but the rows' own
@@ -552,8 +571,10 @@ background for each order) and sequence_long (`make statistics-evidence` on comm
 | (3,4,6,8,5) against its reversal | 39.1 % | | sequence_long, evidence |
 
 A reversed length-3 challenge gives the same fights with the same data, so the same answer, by the scheme's logic
-(README.md, Statistics, with a proposed change); order shows where a later fight meets data a cell did not start
-with.
+(README.md, Statistics); order shows where a later fight meets data a cell did not start with. The figures above are
+of mode 0. chal_mode = 1 (doc/sequence_mode.md, built) writes the rows from slot 2 on with their complement, so the
+two orders end in different fights; it reaches no fight that mode 0 does not (below), and at length 2 it is mode 0.
+Neither the sequence bench nor the model's sweeps have run it yet.
 
 ### Sequence-length sweep, challenge counts and majority votes (timed model)
 
@@ -580,7 +601,9 @@ the first row's background predicts; then every valid challenge of lengths 2 and
 Independent fights: each short decides a fight between two cells of a column that hold opposite data, so a column
 has 120 row pairs, each in two data states: 240 fights a column, 3,840 in the macro. Every response follows from
 these (the counts above are of challenges, not of independent fights): an attacker who learns the 3,840 fights
-predicts every response, and the length-3 answers follow from the length-2 ones.
+predicts every response, and the length-3 answers follow from the length-2 ones. Mode 1 adds no fight to these: a
+short of two rows each holding the other's checkerboard value is that pair's checkerboard short at the other
+background (design review S2); it changes which function of the same 3,840 fights a challenge computes.
 
 Majority votes, an estimate from .noise (make pair-noise: the white noise of the shorted pair at its metastable
 balance, integrated over the decision window from the transient; not a transient noise simulation). 400 random
@@ -652,7 +675,7 @@ The items of signoff/pending, with their reasons there:
 |---|---|---|
 | controller_na | 885.7 nA at ff_hot (sleep bench, CI run of c10cc48; 839.1 nA before the array's controls were isolated on vddc) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
 | pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 6c93875, as in that of f893f0e; at all five in that of c10cc48, before the search's bracket was kept at full precision) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn bitlines (22 fF then, 17.6 fF now) (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
-| reversed_sequence_hd (stretch) | missed, 0 % (CI run of f893f0e) | at the numerical floor by the scheme's logic (Statistics); a change that would give reversals order dependence is proposed in README.md, not built |
+| reversed_sequence_hd (stretch) | missed, 0 % (CI run of f893f0e) | at the numerical floor by the scheme's logic (Statistics), in mode 0; chal_mode = 1, which gives reversals different fights, is built (doc/sequence_mode.md), not yet run on the sequence bench, and which mode the row is read in is not decided (design review S1, S6) |
 | neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF (with the bitlines 0.28 um from the strap, before their redraw) from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |

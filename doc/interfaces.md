@@ -18,8 +18,8 @@ register), vddv (gated domain), vss. Logic 1 is the rail of the driving domain.
 | knotrow_decoder | addr_a_0..3 addr_b_0..3 en_b wl_en wl_keep wl_0..wl_15 vddv vss | vddv |
 | knotrow_core | preb eqb wen wd saen wl_en addr_a_0..3 addr_b_0..3 en_b wl_keep sa_out_0..15 vddv vss | vddv |
 | knotrow_header | sleep vdd vddv vss | vdd |
-| knotrow_ctrl | clk rst_n pd start chal_bg chal_len_0..2 chal_rows_0..19 selftest sa_out_0..15 response_0..15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0..3 addr_b_0..3 en_b wl_keep vdd vddl vss | vddc (its vdd port), vddl |
-| knotrow_macro | vdd vddc vss rst_n pd clk start chal_bg chal_len_0..2 chal_rows_0..19 selftest response_0..15 valid ready | all |
+| knotrow_ctrl | clk rst_n pd start chal_bg chal_mode chal_len_0..2 chal_rows_0..19 selftest sa_out_0..15 response_0..15 valid ready sleep preb eqb wl_en wen wd saen addr_a_0..3 addr_b_0..3 en_b wl_keep vdd vddl vss | vddc (its vdd port), vddl |
+| knotrow_macro | vdd vddc vss rst_n pd clk start chal_bg chal_mode chal_len_0..2 chal_rows_0..19 selftest response_0..15 valid ready | all |
 
 Polarities:
 - preb, eqb: 0 = precharge / equalise on (on through sleep and wake-up).
@@ -38,4 +38,5 @@ Polarities:
   pd is high, without a clock; preb, eqb, wl_en, wen and saen leave it through an always-on AND
   with iso_n, so they stay at 0 V while its gated rail vddl ramps or decays.
 - Checkerboard background (chal_bg = 0): cell (r, c) holds (r + c) mod 2; chal_bg = 1 the complement.
-  The controller writes row r with wd = chal_bg ^ r[0].
+  The controller writes row r with wd = chal_bg ^ r[0]; with chal_mode = 1, a row in challenge slot 2 or later
+  with wd = chal_bg ^ r[0] ^ 1 (doc/sequence_mode.md).

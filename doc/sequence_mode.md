@@ -1,4 +1,4 @@
-# Sequence mode: a challenge input chal_mode (proposal, reviewed, not built)
+# Sequence mode: a challenge input chal_mode (built)
 
 ## Why
 
@@ -17,13 +17,18 @@ state), and bg(a) otherwise: the two orders answer alike by the scheme's logic. 
 reversed_sequence_hd reads 0 % (signoff/pending), and every reversible length-3 answer follows from the length-2
 answers (a, b) and (c, b) (design review D23).
 
-## The change
+## The input
 
 One more challenge input, chal_mode, latched with the challenge at the accepting edge like chal_bg:
-- chal_mode = 0: the specification's scheme, unchanged in every figure.
+- chal_mode = 0: the specification's scheme, unchanged in every figure and every cycle.
 - chal_mode = 1: the rows in slots 0 and 1 are written with their checkerboard value, and every row in slot k >= 2
   with its complement, not bg(r). The shorts, their order, the read, the timing and every count of cycles are as in
   mode 0.
+
+| slot k | mode 0 writes | mode 1 writes |
+|---|---|---|
+| 0, 1 | bg(r) | bg(r) |
+| 2 to 4 | bg(r) | not bg(r) |
 
 Worked through one column in mode 1 for (a, b, c): a holds bg(a), b holds bg(b), c holds not bg(c) = bg(b). The
 short (a, b) leaves w1; the short (b, c) meets b holding w1 and c holding bg(b). Where b won, both hold bg(b) and the
@@ -31,42 +36,61 @@ answer is bg(b); where a won, the fight is b holding bg(a) against c holding bg(
 background, the pair (b, c) in its other data state. For (c, b, a): c holds bg(c) = bg(a), b holds bg(b), a holds not
 bg(a) = bg(b); the answer is bg(b) where b beat c, otherwise the winner of a holding bg(b) against b holding bg(a).
 The two orders then end in different fights (the pair (b, c) in one state against the pair (a, b) in the other): with
-independent fair-coin fights a reversed bit differs from the forward one in 3/8 of the columns (the review, S1).
+independent fair-coin fights a reversed bit differs from the forward one in 3/8 of the columns; on the model's
+strengths, where a cell's two data states tend to resolve alike, 15.4 to 19.8 % (design review S1: the model's fight
+equation on the CI run of 5e0522e's parameters, ten corner samples, before the mode was built).
 
-## What it touches
+What the mode does not add (design review S2, S9):
+- It reaches no fight that mode 0 does not: a short of two rows each holding the other's checkerboard value is the
+  checkerboard short of that pair at the other background. Both modes rest on the same 240 fights a column (3,840
+  in the macro); mode 1 changes which function of them a challenge computes and doubles the challenges of lengths
+  3 to 5, and adds nothing an attacker who learns the fights must learn besides.
+- A length-2 challenge has no slot 2: in mode 1 it is the mode-0 challenge (256 duplicates).
+- Selftest ignores the mode.
 
-- rtl/knotrow_ctrl_gated.sv: a chal_mode input into the gated part, a mode register loaded with the challenge, and a
-  held flag loaded at each write's first edge with (mode and the row's slot >= 2) and cleared with the challenge's
-  load, wd = bg xor addr_a_d[0] xor flag (the review, S3: next_slot alone moves inside a write);
-  rtl/knotrow_ctrl.sv passes the input. The isolation, the reset and the
-  double-edge controls are untouched. An unknown chal_mode at the accepting edge refuses, as an unknown check does.
-- The macro's pins (cells/knotrow_macro.spice and knotrow_macro_mixed.spice, the controller's instances, the d_cosim
-  wrapper: a third input of one bit, its vectors being full), flow/knotrow_ctrl.sdc (chal_mode among the chip-side inputs), the Liberty view, the timed model's pins and wrapper checks and its hostile bench, sweep_tb and model_sweeps, tests/ctrl_tb.sv and model/logic_tb.sv (their own copy of the write rule),
-  benches/knotrow_plan.py and the decks that drive the pins (chal_mode held at 0 where mode 0 is run).
-- The sequence bench on transistors runs (a, b, c) and (c, b, a) in mode 1 as well, on the same draw.
+## How it is built
 
-## What the review is asked to work
+- rtl/knotrow_ctrl_gated.sv: a register mode, loaded with chal_mode at the challenge's load, and a write flag
+  invert, loaded at each write's first edge (write_next) with mode and the row's slot >= 2 (next_slot[4:2] != 0)
+  and cleared at the load; wd = bg xor addr_a[0] xor invert. written, and with it next_slot, move at a write's first
+  edge, so at the next one (W1's, where wl_en falls with wen still high) next_slot already names the following row:
+  a rule on next_slot alone writes wrong rows (design review S3), the planted wd_mode_unheld. The clear keeps a
+  selftest after a mode-1 challenge from writing with the flag of that challenge's last row. In simulation an
+  unknown chal_bg or chal_mode at the check refuses the challenge as an unknown check does (S8); the netlist holds
+  the check alone. The always-on part, the isolation, the reset and the double-edge controls are as before.
+  Synthesised: 54 gated flops (52 before: mode and the flag), the gated part 493 cells and 7,017 um2 (482 and
+  6,910 before; Yosys, make ctrl). Routed (make flow on commit 3f5c809): setup slack 0.0713 ns at slow (0.0928
+  before), wd's D path 0.3717 ns (0.4684); doc/datasheet.md, Controller timing.
+- rtl/knotrow_ctrl.sv: the input, after chal_bg in the port list, and so in every positional list after chal_bg:
+  the controller's subcircuit, cells/knotrow_macro.spice and knotrow_macro_mixed.spice (pin and XCTRL),
+  cells/knotrow_ctrl_logic.spice, the macro fixtures' xdut lines.
+- rtl/knotrow_ctrl_cosim.sv: in_high's 32 bits are full (notes/cosim-32-bit-ports.md), so chal_mode has a third
+  input port of one bit, in_mode, at the end of the d_cosim node list (S4).
+- The decks: benches/knotrow_plan.py's challenges carry a mode (0 in every deck), driven through a kit buffer like
+  chal_bg; sleep.sp holds it at 0.
+- The timed model: the pin after chal_bg, in the unknown list and the setup and hold checks (specify block and
+  processes); model/sweep_tb.sv reads 'BACKGROUND LENGTH ROWS MODE', and scripts/model_sweeps.py's run() takes
+  (bg, rows) or (bg, rows, mode).
+- flow/knotrow_ctrl.sdc: among the chip-side inputs with chal_bg's driver and budgets; the Liberty view carries its
+  set-up and hold.
 
-1. The write rule at every slot (0 to 4) and both backgrounds, for lengths 2 to 5, with the rows written in
-   ascending row order (the controller's min tree), not in slot order: the data each row holds at the first short.
-2. Every fight of a length-3 and a length-4 challenge in mode 1, forward and reversed, and the share of reversed bits
-   that differ with fair-coin fights; whether mode 1 reaches fights that mode 0 does not (the 240 fights a column:
-   120 row pairs by two data states) and what an attacker must then learn.
-3. Invalid challenges in mode 1 (length, parity, duplicates), chal_mode unknown, selftest with chal_mode high.
-4. pd at every half cycle of a mode-1 challenge's writes, and the next wake-up's challenge in mode 0.
-5. The new input's timing (setup and hold like chal_bg's), and what follows for the pins, the SDC and the views.
+## What tests it
 
-## The review (doc/design_review.rst, S1 to S10)
+make test on commit 3f5c809 (51 tests passed):
 
-Two reviewers with no part in it worked the cases above on scratch copies of the controller and on the model's
-fight equation (the CI run of 5e0522e's parameters). What it changes before anything is built:
-- On the model's strengths the reversed bits differ in 15.4 to 19.8 % of the columns (ten corner samples), not 3/8:
-  a cell's strengths holding 1 and holding 0 are anti-correlated, so a pair's two data states tend to resolve alike.
-  That sits under the stretch row's 20 %. The next step is the model's sweep and the sequence bench in mode 1, and a
-  decision on their figures, before the pins, the SDC and the views change.
-- Mode 1 reaches no fight that mode 0 does not (an anti short is the other background's checkerboard short): it
-  changes which function of the same 3,840 fights a challenge computes, and doubles the challenges of lengths 3 to
-  5; it adds nothing an attacker must learn.
-- The write data needs the held flag above; the new pin must go into positional lists that no test checks today
-  (the macro's netlists, the controller's logic instance, the d_cosim wrapper, whose vectors are full); which mode
-  the stretch row is read in must be decided.
+| test | what it runs | state |
+|---|---|---|
+| tests/ctrl_tb.sv (RTL and netlist, make test) | both modes over the fixed set and 200 random challenges each (lengths 2 to 5, both backgrounds), every row checked at the first short against the bench's own write rule; invalid challenges (lengths, parity, all 15 duplicate cases) in mode 1; chal_bg or chal_mode unknown at the check (RTL); selftest with chal_mode high, after mode-1 challenges; pd at every half cycle of a mode-1 length-5 challenge, a mode-0 challenge after each wake-up; wd held from wl_en rising to wen falling in every write | 0 failures |
+| tests/planted/wd_mode_unheld.patch | the wd rule on next_slot without the held flag | caught |
+| model/logic_tb.sv (logic bench) | 80 random challenges, modes alternating, rows at the first short and the responses on the model's own fight; invalid challenges in both modes; selftest with chal_mode high | 0 failures |
+| model/hostile_tb.sv | X on chal_mode at the accepting edge; three mode-1 challenges against the write rule on the instance's strengths, in the columns clear of the noise (47 of 48) | 0 failures |
+| tests/test_pin_lists.py | every positional list against the controller's ports, the d_cosim lists against the wrapper, a source for every driven pin in each deck of a fixture | pass |
+
+Mode 0 on transistors after the change (signoff sim on commit 85d2638's netlists, the column extracted where a deck
+holds it, against the CI run of 4d578ba): gated_outputs at ss_cold and ff_hot, wakeup at tt (2 samples), sleep at
+ff_hot and challenge at tt (2 samples) all met their rows, with no bit moved: times by at most 6 ps, levels by at most
+2.3 mV (vddl at wake_done, ff_hot) but gated_outputs' wordline lift at ff_hot, 63.6 to 67.8 mV against its 200 mV, and
+the controller's leakage asleep 885.73 to 885.69 nA.
+
+Not run yet: any deck in mode 1 (the sequence bench on transistors), and the model's sweeps in mode 1 (S1, S6: which
+mode the stretch row is read in is still to be decided on those figures).
