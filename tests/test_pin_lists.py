@@ -1,8 +1,6 @@
-"""The positional pin lists that carry the controller's ports, against tests/cases/ctrl_to_spice/knotrow_ctrl_ports.txt
-(which tests/test_ctrl_to_spice.py holds to the synthesised netlist): the XCTRL lines of both macro netlists,
-knotrow_ctrl_logic's pins and its d_cosim node lists (against rtl/knotrow_ctrl_cosim.sv), the other decks' controller
-instances, the fixtures' xdut lines against the macro's pins, and a source for every driven pin of a fixture in each
-deck that includes it. A pin moved or left out in any of them lands on its neighbour with nothing else to show it."""
+"""Every positional list of the controller's pins (macro netlists, knotrow_ctrl_logic and its d_cosim lists, fixtures,
+decks) against tests/cases/ctrl_to_spice/knotrow_ctrl_ports.txt and rtl/knotrow_ctrl_cosim.sv: a pin moved or left
+out lands on its neighbour with nothing else to show it."""
 
 import re
 import unittest
