@@ -37,6 +37,7 @@ run unit_model_sweeps python3 -m unittest -v tests.test_model_sweeps
 run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
 run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
 run unit_liberty_view python3 -m unittest -v tests.test_liberty_view
+run unit_pin_lists python3 -m unittest -v tests.test_pin_lists
 
 # the Liberty view (make liberty: the flow first when build/flow has no current routed block), read back by OpenSTA;
 # a missing, a garbled and five broken views (tests/liberty_cases.py) must each fail the read-back
@@ -47,7 +48,7 @@ run liberty_missing bash -c "! bash scripts/check_liberty.sh $out/liberty/no_suc
 run liberty_garbled bash -c "! bash scripts/check_liberty.sh tests/cases/liberty/garbled.lib $lib/knotrow_macro_fast.lib $out/liberty/garbled"
 mkdir -p "$out/liberty/cases"
 if python3 tests/liberty_cases.py $lib/knotrow_macro_slow.lib $lib/knotrow_macro_fast.lib "$out/liberty/cases" > "$out/liberty_cases.log" 2>&1; then
-  for case in swapped no_setup valid_in valid_zero extra_pin; do
+  for case in swapped no_setup no_mode_hold valid_in valid_zero extra_pin; do
     run "liberty_$case" bash -c "! bash scripts/check_liberty.sh $out/liberty/cases/${case}_slow.lib $out/liberty/cases/${case}_fast.lib $out/liberty/$case"
   done
 else
