@@ -652,3 +652,34 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the controller's timing (controller_timing.md), the model's sweeps (model_sweeps.md, generated), the layout pictures |
 | notes/ | design failures met, each with its cause and fix |
 
+
+## Attack bench
+
+`make attack [RUN=folder] [NOISE=file] [LABEL=...]` (scripts/attack.py, tests/test_attack.py; not in CI) attacks the
+timed model's CRPs and writes doc/attack.md (generated). Figures below: the timed model on the parameters of the CI
+run of 5e0522e (tt samples 1 and 2, ss_cold and ff_hot sample 1, both values of chal_mode), not transistors; 13.8
+core-minutes (7.4 minutes wall on two workers). An attacker must learn the 3,840 fights; mode 1 reaches no other
+(design review S2). Length-2 challenges reach only the 2,048 fights of opposite-parity pairs (128 distinct
+challenges), so 240 of them do not cover the table; the same-parity fights need length 3, where the chain reaches
+them: a chosen-challenge attacker learned all but 14 to 37 fights in 443 to 505 queries in one mode, all but 1 to 3
+in 405 to 437 with both. The table attacker runs the scheme's logic on its learned table and guesses the rest by a
+coin or by a fit on the fight's first-order form (strength); the linear learner is the source paper's kind of attack
+(a linear support vector classifier a column). CRPs to 90 % and 99 % of the held-out bits (600 challenges of lengths
+3 to 5 a mode; - not reached within 2,000):
+
+| attacker, queries | mode 0 | mode 1 | noisy, 1.08 V -20 C or 1.32 V 85 C, against the golden answers |
+|---|---|---|---|
+| table, coin, random lengths 2 and 3 | 480, 1,400 | 320, 1,400 | 480, - |
+| table, coin, chosen | 176, 320 to 480 | 176, 320 to 472 | 176 to 240, - |
+| table, strength, random lengths 2 and 3 | 96 to 128, 480 to 640 | 128, 480 to 640 | 128 to 176, - |
+| table, strength, chosen | 96, 240 | 96, 240 | 128, - |
+| table, eavesdropped random length 5 (tt sample 1) | coin 480, 1,400; strength 176, 640 | the same | - |
+| linear, random lengths 2 and 3 | -, - (84.4 to 84.9 % at 2,000) | -, - (81.7 to 82.7 %) | - |
+| linear, random length 5 (tt sample 1) | 10,000, - (91.0 %) | 10,000, - (90.7 %) | - |
+
+With noise the attacker learns from single noisy reads (make pair-noise's white sigma in each fight); against its
+own condition's noiseless answers it needs what the noiseless attacker needs, within one rung; against the golden
+answers the extremes stop at 95.7 to 96.7 % of bits, the flips between conditions. For a protocol that sends each
+challenge once in the clear: after 16, 64 and 240 eavesdropped length-5 CRPs the strength attacker predicts a new
+response within 3 wrong bits of 16 for 19.5, 60.0 and 97.5 % of challenges (a blind guess 1.06 %), so an instance's
+CRPs last tens of challenges, not thousands; the datasheet's Security section says what follows.

@@ -714,3 +714,47 @@ Also not run, or not in the runs named here:
 
 Technique after "A sequence dependent challenge-response PUF using 28nm SRAM 6T bit cell" (section Proposed PUF
 design).
+
+## Security
+
+From `make attack` (scripts/attack.py, doc/attack.md) on the parameters of the CI run of 5e0522e: figures of the timed
+model, not of the transistors (the model's bits follow the transistors' in 95.0 to 96.9 %, model_bits_agree). tt
+samples 1 and 2, ss_cold and ff_hot sample 1; 600 held-out challenges of lengths 3 to 5 a mode, none of them queried.
+
+What an attacker must learn: the 3,840 fights (120 row pairs by two data states, 16 columns); chal_mode = 1 reaches
+no other fight (design review S2) and changes none of the counts below beyond the spread between instances. A
+length-2 challenge meets only opposite-parity pairs: the 128 distinct ones teach 2,048 fights. The 1,792 fights of
+same-parity pairs are met from length 3 on, only in the columns where the chain leaves the pair holding opposite
+data (only a reversible length-3 answer follows from length-2 ones). A chosen-challenge attacker learned all but
+14 to 37 of the 3,840 with 443 to 505 length-2 and length-3 queries in one mode, all but 1 to 3 with 405 to 437 in
+both.
+
+Attackers: the table attacker learns fights by the scheme's logic and predicts by it, guessing a fight it has not
+learned by a coin or by a linear fit of the column's known fights on the fight's first-order form (each cell a
+strength holding 1 and one holding 0: strength); the linear learner is a linear support vector classifier a column
+on the challenge's rows, their order and the background (the source paper's kind of attack, "A sequence dependent
+challenge-response PUF using 28nm SRAM 6T bit cell", section Analysis & measured results). CRPs to 90 % and 99 % of
+the held-out bits (the first rung of a ladder of 16 to 2,000; - not reached):
+
+| attacker, queries | mode 0 | mode 1 | noisy reads at 1.08 V -20 C or 1.32 V 85 C, against the golden answers |
+|---|---|---|---|
+| table, coin, random lengths 2 and 3 | 480, 1,400 | 320, 1,400 | 480, - |
+| table, coin, chosen | 176, 320 to 480 | 176, 320 to 472 | 176 to 240, - |
+| table, strength, random lengths 2 and 3 | 96 to 128, 480 to 640 | 128, 480 to 640 | 128 to 176, - |
+| table, strength, chosen | 96, 240 | 96, 240 | 128, - |
+| table, eavesdropped random length 5 (tt sample 1) | coin 480, 1,400; strength 176, 640 | the same | - |
+| linear, random lengths 2 and 3 | -, - (84.4 to 84.9 % at 2,000) | -, - (81.7 to 82.7 %) | - |
+| linear, random length 5 (tt sample 1) | 10,000, - (91.0 % at 10,000) | 10,000, - (90.7 %) | - |
+
+Noise (the white sigma of make pair-noise in each fight, single reads): against the same condition's noiseless
+answers the counts are within one rung of the noiseless ones; against the golden answers the extremes stop at 95.7 to
+96.7 % of bits after 2,000 queries, the flips between the conditions, not noise.
+
+For a protocol (a verifier that sends each challenge once, in the clear): an eavesdropper on random length-5 CRPs
+(tt sample 1, mode 0, strength guess) predicts a new response within 3 wrong bits of 16 (the tolerance a verifier
+needs for the flips) for 19.5 % of challenges after 16 CRPs, 60.0 % after 64, 87.0 % after 128 and 97.5 % after 240
+(coin guess: 20.5, 28.5, 43.0 and 62.0 %); a blind guess gets 1.06 %. An instance's CRPs therefore last tens of
+challenges, not thousands, before its remaining responses are predictable; a verifier that must keep an
+eavesdropper's pass rate near the blind guess's cannot spend even 16 on one instance with a 3-bit tolerance. The
+macro serves as a weak PUF (its fight table a key source behind helper data, responses kept inside the chip) rather
+than as a strong one.
