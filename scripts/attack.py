@@ -29,7 +29,6 @@ COLUMNS = 16
 PAIRS = list(itertools.combinations(range(16), 2))
 PAIR_INDEX = {pair: k for k, pair in enumerate(PAIRS)}
 FIGHTS = 2 * len(PAIRS)           # 240 a column: 120 row pairs by which of the two holds 1
-LADDER = (16, 32, 64, 128, 240, 480, 1000, 2000)
 HELD_LENGTHS = (3, 4, 5)
 HELD_PER_LENGTH = 200
 TARGETS = (90.0, 99.0)
@@ -307,6 +306,11 @@ def within(predicted, reference, wrong_bits):
     return 100.0 * sum(ms.distance(p, r) <= wrong_bits for p, r in zip(predicted, reference)) / len(reference)
 
 
+def blind_within(wrong_bits):
+    """Share of 16-bit responses a fair coin gets within wrong_bits."""
+    return sum(math.comb(COLUMNS, k) for k in range(wrong_bits + 1)) / 2 ** COLUMNS
+
+
 def worst(by_condition):
     """(condition, accuracy) of the lowest accuracy; ties go to the first named."""
     if not by_condition:
@@ -505,8 +509,7 @@ def ladder(crps, targets, rungs, seed, linear=True):
         done = rung
         guesses = {"table_coin": coin_guess(seed), "table_strength": strength_guess(attacker.known, seed)}
         learner = Linear(seed).learn(crps[:rung]) if linear else None
-        row = {"queries": rung, "fights": attacker.count(), "contradictions": attacker.contradictions,
-               "stopped": rung == len(crps) and rung not in rungs}
+        row = {"queries": rung, "fights": attacker.count(), "contradictions": attacker.contradictions}
         for name, (held, reference) in targets.items():
             predicted = {who: [respond(attacker.known, c, g) for c in held] for who, g in guesses.items()}
             if learner:
@@ -556,8 +559,8 @@ def noiseless_job(job):
         found["paper"] = {}
         for m in modes:
             excluded = {key(c) for c in held[m]}
-            long = [c for c in ((bg, tuple(rows), m) for bg, rows in ms.random_challenges(5, PAPER_TRAINING + 1000, seed + 200))
-                    if key(c) not in excluded][:PAPER_TRAINING]
+            drawn = ms.random_challenges(5, PAPER_TRAINING + 1000, seed + 200)
+            long = [c for c in ((bg, tuple(rows), m) for bg, rows in drawn) if key(c) not in excluded][:PAPER_TRAINING]
             crps = list(zip(long, oracle(long)))
             held5 = [(c, r) for c, r in zip(*targets[f"m{m}"]) if len(c[1]) == 5]
             five = {f"m{m}": ([c for c, _ in held5], [r for _, r in held5])}
@@ -659,16 +662,18 @@ def report(label, run_dir, noise_path, modes, noise, noiseless, noisy):
         "challenge meets one fight a column, always of an opposite-parity pair: 64 pairs by two states, 128 a column,",
         "2,048 in all, from 128 distinct length-2 challenges ((a, b) and (b, a) on one background meet the same fights).",
         "The 56 same-parity pairs a column (1,792 fights) are met only from length 3 on, and only in the columns where",
-        "the chain leaves the two rows holding opposite data: in mode 0 where the middle row lost its first fight, in",
-        "mode 1 where it won. So no set of 240 length-2 challenges covers the table; 240 is the floor (3,840 / 16) for",
-        "challenges that each show 16 new fights.", "",
-        f"Check: the scheme's logic on the model's own fight table (the model's equation, scripts/model_sweeps.py",
+        "the chain leaves the two rows holding opposite data (at slots 1 and 2: in mode 0 where the middle row lost its",
+        "first fight, in mode 1 where it won). So no set of 240 length-2 challenges covers the table; 240 is the",
+        "floor (3,840 / 16) for challenges that each show 16 new fights.", "",
+        "Check: the scheme's logic on the model's own fight table (the model's equation, scripts/model_sweeps.py",
         f"margins(), for all 240 fights a column) gave the model's answer to every held-out challenge, {checks} sets of",
         f"{len(HELD_LENGTHS) * HELD_PER_LENGTH} (each instance, mode and reference).", "",
         "## Set-up", "",
-        f"- Held-out set: {HELD_PER_LENGTH} random valid challenges of each length 3, 4 and 5 a mode ({len(HELD_LENGTHS) * HELD_PER_LENGTH}"
-        f" challenges, {16 * len(HELD_LENGTHS) * HELD_PER_LENGTH:,} bits; fixed seeds, the same rows and backgrounds in "
-        "both modes); every query set is checked disjoint from it.",
+        f"- Held-out set: {HELD_PER_LENGTH} random valid challenges of each length 3, 4 and 5 a mode "
+        f"({len(HELD_LENGTHS) * HELD_PER_LENGTH} challenges,",
+        f"  {16 * len(HELD_LENGTHS) * HELD_PER_LENGTH:,} bits; fixed seeds, the same rows and backgrounds in both modes); "
+        "every query set is checked",
+        "  disjoint from it.",
         "- Random strategy: distinct random valid challenges, each of length 2 or 3 by a fair coin, the first N of one",
         "  fixed list of 2,000 (the same rows in both modes).",
         "- Chosen strategy: the 128 distinct length-2 challenges, then rounds of 16 length-3 challenges (rows a, x, y,",
@@ -694,7 +699,8 @@ def report(label, run_dir, noise_path, modes, noise, noiseless, noisy):
 
     lines += ["## The chosen strategy: fights learned", "",
               "Queries until it stopped and the fights it had learned; the rest no length-2 or length-3 challenge of the",
-              "modes queried reaches on this instance (the chain never leaves that pair holding opposite data):", ""]
+              "modes queried reaches on this instance (the chain never leaves that pair holding opposite data; the",
+              "held-out challenges are never asked):", ""]
     rows = []
     for (corner, sample), found in noiseless.items():
         for mode_set, (count, fights) in found["coverage"].items():
@@ -767,12 +773,12 @@ def report(label, run_dir, noise_path, modes, noise, noiseless, noisy):
         lines += md_table(["mode", "table coin 90 %", "99 %", "table strength 90 %", "99 %", "linear 90 %", "99 %"],
                           rows) + [""]
         lines += ["## What a verifier may spend", "",
-                  f"tt sample 1, mode {modes[0]}: the held-out responses (lengths 3 to 5 for the chosen strategy, 5 for the passive",
-                  f"one) that the attacker predicts whole, and within {ACCEPT_BITS} wrong bits (a verifier that accepts "
-                  f"{ACCEPT_BITS} of 16 wrong, for",
-                  "the flips, takes these), after N CRPs: passive, an eavesdropper on a verifier's random length-5",
-                  "CRPs; chosen, an attacker who asks the device. A fair coin gets "
-                  f"{100 * sum(math.comb(16, k) for k in range(ACCEPT_BITS + 1)) / 2 ** 16:.2f} % within {ACCEPT_BITS} bits.", ""]
+                  f"tt sample 1, mode {modes[0]}: the held-out responses (lengths 3 to 5 for the chosen strategy, 5 for the",
+                  f"passive one) that the attacker predicts whole, and within {ACCEPT_BITS} wrong bits (a verifier that "
+                  f"accepts {ACCEPT_BITS}",
+                  "of 16 wrong, for the flips, takes these), after N CRPs: passive, an eavesdropper on a verifier's random",
+                  "length-5 CRPs; chosen, an attacker who asks the device. A fair coin gets "
+                  f"{100 * blind_within(ACCEPT_BITS):.2f} % within {ACCEPT_BITS} bits.", ""]
         passive, chosen0, m = tt1["paper"][modes[0]], tt1["ladders"][(modes[0], "chosen")], f"m{modes[0]}"
         rows = []
         for r in passive:

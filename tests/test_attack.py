@@ -221,6 +221,7 @@ class Scores(unittest.TestCase):
         self.assertAlmostEqual(at.within(predicted, reference, 3), 200 / 3)
         with self.assertRaises(at.Failed):
             at.within([], [], 3)
+        self.assertAlmostEqual(at.blind_within(3), 697 / 65536)   # 1 + 16 + 120 + 560 of 2^16
 
     def test_worst_in_both_orders(self):
         self.assertEqual(at.worst({"golden": 99.0, "hot_high": 95.5}), ("hot_high", 95.5))

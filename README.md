@@ -665,7 +665,7 @@ them: a chosen-challenge attacker learned all but 14 to 37 fights in 443 to 505 
 in 405 to 437 with both. The table attacker runs the scheme's logic on its learned table and guesses the rest by a
 coin or by a fit on the fight's first-order form (strength); the linear learner is the source paper's kind of attack
 (a linear support vector classifier a column). CRPs to 90 % and 99 % of the held-out bits (600 challenges of lengths
-3 to 5 a mode; - not reached within 2,000):
+3 to 5 a mode; - not reached within the ladder, 16 to 2,000 and 10,000 for length 5):
 
 | attacker, queries | mode 0 | mode 1 | noisy, 1.08 V -20 C or 1.32 V 85 C, against the golden answers |
 |---|---|---|---|

@@ -734,7 +734,7 @@ learned by a coin or by a linear fit of the column's known fights on the fight's
 strength holding 1 and one holding 0: strength); the linear learner is a linear support vector classifier a column
 on the challenge's rows, their order and the background (the source paper's kind of attack, "A sequence dependent
 challenge-response PUF using 28nm SRAM 6T bit cell", section Analysis & measured results). CRPs to 90 % and 99 % of
-the held-out bits (the first rung of a ladder of 16 to 2,000; - not reached):
+the held-out bits (the first rung of a ladder of 16 to 2,000, 10,000 for length 5; - not reached):
 
 | attacker, queries | mode 0 | mode 1 | noisy reads at 1.08 V -20 C or 1.32 V 85 C, against the golden answers |
 |---|---|---|---|
