@@ -657,9 +657,9 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 
 `make attack [RUN=folder] [NOISE=file] [LABEL=...]` (scripts/attack.py, tests/test_attack.py; not in CI) attacks the
 timed model's CRPs and writes doc/attack.md (generated). Figures below: the timed model on the parameters of the CI
-run of 5e0522e (tt samples 1 and 2, ss_cold and ff_hot sample 1, both values of chal_mode), not transistors; 13.8
-core-minutes (7.4 minutes wall on two workers). An attacker must learn the 3,840 fights; mode 1 reaches no other
-(design review S2). Length-2 challenges reach only the 2,048 fights of opposite-parity pairs (128 distinct
+run of 5e0522e (tt samples 1 and 2, ss_cold and ff_hot sample 1, both values of chal_mode), not transistors. It
+took 11.6 core-minutes (6.1 minutes wall on two workers; 13.8 and 7.4 in a run before it, the same figures, on a
+busier machine). An attacker must learn the 3,840 fights; mode 1 reaches no other (design review S2). Length-2 challenges reach only the 2,048 fights of opposite-parity pairs (128 distinct
 challenges), so 240 of them do not cover the table; the same-parity fights need length 3, where the chain reaches
 them: a chosen-challenge attacker learned all but 14 to 37 fights in 443 to 505 queries in one mode, all but 1 to 3
 in 405 to 437 with both. The table attacker runs the scheme's logic on its learned table and guesses the rest by a

@@ -722,7 +722,7 @@ model, not of the transistors (the model's bits follow the transistors' in 95.0 
 samples 1 and 2, ss_cold and ff_hot sample 1; 600 held-out challenges of lengths 3 to 5 a mode, none of them queried.
 
 What an attacker must learn: the 3,840 fights (120 row pairs by two data states, 16 columns); chal_mode = 1 reaches
-no other fight (design review S2) and changes none of the counts below beyond the spread between instances. A
+no other fight (design review S2) and moves the counts below by at most one rung of the ladder. A
 length-2 challenge meets only opposite-parity pairs: the 128 distinct ones teach 2,048 fights. The 1,792 fights of
 same-parity pairs are met from length 3 on, only in the columns where the chain leaves the pair holding opposite
 data (only a reversible length-3 answer follows from length-2 ones). A chosen-challenge attacker learned all but
