@@ -596,12 +596,16 @@ the first row's background predicts; then every valid challenge of lengths 2 and
 
 - length 2: 256 valid challenges, 127 distinct responses
 - length 3: 3,584 valid challenges, 1,626 distinct responses; of the 896 pairs of a challenge and its reversal (both
-  valid, each pair counted once), all 896 answer alike.
+  valid, each pair counted once), all 896 answer alike in chal_mode 0. In chal_mode 1 the reversed bits differ in
+  15.36 to 19.84 % of the columns over the ten corner samples (19.84 and 16.22 % on tt samples 1 and 2; 21 to 75 of
+  the 896 pairs alike), under the stretch row's 20 %: a cell's strengths holding 1 and holding 0 are anti-correlated,
+  so a pair's two data states tend to resolve alike (design review S1; doc/model_sweeps.md).
 
 Independent fights: each short decides a fight between two cells of a column that hold opposite data, so a column
 has 120 row pairs, each in two data states: 240 fights a column, 3,840 in the macro. Every response follows from
 these (the counts above are of challenges, not of independent fights): an attacker who learns the 3,840 fights
-predicts every response, and the length-3 answers follow from the length-2 ones. Mode 1 adds no fight to these: a
+predicts every response, and in chal_mode 0 the answers of reversible length-3 challenges follow from the length-2
+ones (design review D23). Mode 1 adds no fight to these: a
 short of two rows each holding the other's checkerboard value is that pair's checkerboard short at the other
 background (design review S2); it changes which function of the same 3,840 fights a challenge computes.
 
