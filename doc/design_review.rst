@@ -701,7 +701,10 @@ say (commits 6cb1512, 85d2638 and 3f5c809; doc/sequence_mode.md); S1 and S6 wait
        in 15.4 to 19.8 % of the columns over the ten corner samples, under the stretch row's 20 % (the sequence bench's
        16 bits over 16 seeds carry about 2.5 % of standard error). Fix: decide on the mode by the model's sweep and
        the sequence bench in mode 1 before the pins, SDC and views are touched.
-     - open: the model and the sequence bench in mode 1 first
+     - built and run: make model-sweeps over all 896 reversible length-3 challenges in both modes on the ten corner
+       samples, 0 % in mode 0 and 15.36 to 19.84 % in mode 1 (doc/model_sweeps.md); the sequence bench in mode 1
+       on transistors, 17.58 % over its 16 seeds (CI run of 464be2f). The mode is built for the order dependence it
+       does give; the stretch row stays missed (signoff/pending)
    * - S2
      - major
      - Mode 1 reaches no fight that mode 0 does not: an anti short (each row holding the other's checkerboard value)
@@ -753,7 +756,8 @@ say (commits 6cb1512, 85d2638 and 3f5c809; doc/sequence_mode.md); S1 and S6 wait
      - major
      - Which mode the stretch row is read in is undefined; the specification's challenge is a background bit and rows.
        Fix: decide (mode 1's figure as the row with mode 0's beside it, or mode 1 as evidence only).
-     - open
+     - decided: the row's figure sequence.reversed_len3_pct is mode 1's, mode 0's printed beside it as
+       reversed_len3_mode0_pct (benches/statistics_measure.py, its tests); README.md says which mode each figure is from
    * - S7
      - minor
      - The SDC, the Liberty view (flow/liberty.tcl, liberty_view.py's INPUTS and table groups), the timed model's

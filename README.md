@@ -34,17 +34,26 @@ from vdd (doc/controller_split.md).
 
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
 inside the schematic array, decoder, header and controller. The latest run of `bash .ci/run` (a fresh clone beside
-../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of d0e502e, with the timed model's step (The timed
-model a chip can take in, below); 4d578ba after it (the same decks: shared code in scripts and benches) gave every
-figure the same in two more runs (CPU, below):
+../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of 464be2f, with the sequence mode chal_mode and the
+attack bench (below: Statistics, Attack bench); before it the CI run of d0e502e, with the timed model's step (The
+timed model a chip can take in, below):
 - `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 42 of its 43 rows passed; the one
-  that failed, pair_balanced_decided (at ss_cold and sf_hot), stands on signoff/pending. model_bits_agree and
-  model_statistics_agree, on pending before, are met. The three planted faults were caught.
+  that failed, pair_balanced_decided (at ss_cold and sf_hot), stands on signoff/pending. The three planted faults
+  were caught.
 - `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean, LVS
   matched, every row met, the planted layout fault caught.
-- `make test`: 48 tests passed, the hostile bench and the Liberty view's read-back among them.
-Every transistor figure of that run is the same, to the printed digit, as in the CI run of 6c93875 before the
-model's step (the controller's netlist is the same); the tables below name older runs where their figures have not
+- `make test`: 52 tests passed, the hostile bench and the Liberty view's read-back among them.
+Every figure in these pages is from chal_mode 0, the specification's scheme, except the sequence bench's mode-1
+figures, named as such: the stretch row reversed_sequence_hd is read in chal_mode 1, mode 0's figure beside it
+(design review S6). In the run of 464be2f every statistics figure (hd, ber, sequence in mode 0, model_bits_agree,
+model_statistics_agree), every challenge and memtest figure, and pair, pair_balanced and read_split came out as in the
+CI run of 4d578ba to the printed digit; the controller's extra two flops (chal_mode and the held write flag) moved
+wakeup_latency by at most 2.7 ps, energy_per_bit by at most 0.001 %, wakeup_margin by at most 9 ps,
+model_agreement by at most 0.010 percentage points,
+controller_leakage from 885.73 to 885.69 nA, gated_controls_ramp from 4.57 to 4.93 mV at ff_hot and
+wordline_ramp_lift from 63.6 to 67.8 mV there (limits 50 and 200 mV), and the flow's setup slack at slow from
+0.0928 to 0.0713 ns. Every transistor figure of the run of d0e502e is the same, to the printed digit, as in the CI
+run of 6c93875 before the model's step (the controller's netlist is the same); the tables below name older runs where their figures have not
 moved since. Before: the CI run of 293777c (every bench, memtest still on the full macro) and the CI run of f893f0e
 (memtest on the core; every other bench's deck the same, and every row's figure the same as in the first, to the
 printed digit); the CI run of 27e0d45, with column_rw moved to a make target, gave the same figures again, and so did
@@ -86,7 +95,7 @@ summary_netlist_label).
 | flips_low_cold: against the golden at 1.2 V, 27 C; mean of 16 seeds | at most 15 % | 4.10 % (two pairs) | 4.69 % (one pair) | tt, 16 seeds | ber, extracted |
 | flips_high_hot: the same at 1.32 V, 85 C | at most 15 % | 4.30 % (two pairs) | 2.34 % (one pair) | tt, 16 seeds | ber, extracted |
 | flips_low_cold_stretch, flips_high_hot_stretch (printed) | at most 8 % | 4.10 and 4.30 % | 4.69 and 2.34 % | tt, 16 seeds | ber, extracted |
-| reversed_sequence_hd (stretch, printed): (a,b,c) against (c,b,a) | at least 20 % | 0 % | 0 % (by the scheme's logic: below) | tt, 16 seeds | sequence, extracted |
+| reversed_sequence_hd (stretch, printed): (a,b,c) against (c,b,a), read in chal_mode 1 | at least 20 % | 0 % (mode 0) | 17.58 % in mode 1 (6.25 to 25 % a seed; CI run of 464be2f); mode 0 0 % (by the scheme's logic: below) | tt, 16 seeds | sequence, extracted |
 | model_agreement: the model's wake-up latency against the transistors' in the same run | at most 10 % | 0.07 to 0.28 % | 0.08 (ff_hot) to 0.37 % (ss_cold) | all five, 2 samples each | wakeup, model against extracted |
 | logic_bench: mismatches of the self-checking bench around the model | 0 | 0 | 0 | none (Icarus) | logic, model |
 | logic_reset: controller outputs unknown after reset | 0 | 0 | 0 (RTL and netlist) | none (Icarus) | logic, schematic |
@@ -242,8 +251,10 @@ the timed model, "extracted" the transistor benches on the drawn column.
   processes) or a supply down is an error, and every output and cell is X until rst_n is low with the supplies up.
   The wake count ends on time: a ramp longer than it answers X with an error, never late and right. Parameters by
   module parameter (PARAMS, SEED) with +params as override; with no file, the typical corner and a draw from the
-  instance's path. The RTL refuses a challenge whose check is unknown. The hostile bench (`make hostile`, in `make
-  test`): 232 checks, 0 failures.
+  instance's path. The RTL refuses a challenge whose check is unknown (and, since chal_mode, one with an unknown
+  background or mode). The hostile bench (`make hostile`, in `make test`): 232 checks, 0 failures; with chal_mode
+  (X on it, three mode-1 challenges against the write rule) 242 checks, 0 failures, and the model's setup check at
+  1.9 ns (start's setup at slow 1.705 ns).
 - Bit agreement (D20, D21). A fit on the hd bench's 4,096 fights (CI run of 6c93875; notes/bit-agreement-fit.md,
   `make fit-bits`) put the old rule's 84.4 % on its ln beta, which moved each device's drawn w and l as beta: 48
   drawn quantities with free weights gave 96.3 % held out; no per-column or per-row term showed. The fight is now the
@@ -293,10 +304,14 @@ benches/statistics_measure.py makes the figures (tests/test_statistics_measure.p
   with half the step limit (50 ps), whose flips are the numerical floor: 0.98 % over the 16 seeds (0.8 % in the CI
   run of 2be5509, 2.3 % on the schematic). The figures carry that floor; the specification's limits and the stretch
   bars hold with it included.
-- sequence (in CI): one core, three conditions from the same background on the same draw: (0,1,2), its reversal
-  (2,1,0) and its swap (1,0,2). Over the 16 seeds: (a,b,c) against (c,b,a) 0 % (the stretch row asks at least 20 %);
-  (a,b,c) against (b,a,c) 18.8 % (6.3 to 43.8 % a seed); answers equal to the first row's background 54.8 %; every
-  step's rows equal. Before, the swap was of another triple, (13,14,15) against (14,13,15): 15.2 %.
+- sequence (in CI): one core, five conditions on the same draw: in chal_mode 0 (the background) (0,1,2), its
+  reversal (2,1,0) and its swap (1,0,2); in chal_mode 1 (row 2, then row 0, held at its complement) (0,1,2) and
+  (2,1,0). The CI run of 464be2f, 16 seeds: in mode 1 (a,b,c) against (c,b,a) 17.58 % (6.25 to 25 % a seed; the
+  stretch row asks at least 20 %: missed, on pending); in mode 0 0 % (reversed_len3_mode0_pct); (a,b,c) against
+  (b,a,c) in mode 0 18.36 % (6.25 to 37.5 %); each mode-1 answer against mode 0's for the same challenge 38.48 %;
+  answers equal to the first row's background 55.21 % in mode 0, 30.66 % in mode 1; every step's rows equal in both
+  modes. The conditions follow each other by alter, without reset (notes/statistics-bench-cpu.md); the mode-0
+  figures are those of the run of 4d578ba, seed by seed.
 - sequence_long (`make statistics-evidence`, the same 16 seeds): the length-4 challenge (9,10,12,11) and the
   length-5 challenge (3,4,6,8,5), whose middle rows share a parity, against their reversals: 30.5 % and 39.1 %.
 
@@ -316,7 +331,7 @@ extracted alone, so the array has no coupling between columns and the neighbouri
 points: a fraction of a picosecond of error (notes/wordline-timing-step-limit.md), so steps with the smallest skews
 may be classed the wrong way, which pulls the share toward 50 %.
 
-Reversals of length 3 sit at the numerical floor by the scheme's logic. A reversible length-3 challenge (a,b,c) has
+In chal_mode 0, reversals of length 3 sit at the numerical floor by the scheme's logic. A reversible length-3 challenge (a,b,c) has
 a and c of one parity (both (a,b) and (c,b) must start complementary), so c holds the background a holds. In
 (a,b,c), where a beats b the rows hold bg(a) and c brings nothing new; where b beats a, c (holding bg(a)) fights b
 (holding bg(b)). The answer is bg(a) where a or c beats b and bg(b) otherwise. (c,b,a) gives the same fights with
@@ -326,13 +341,48 @@ order dependence the scheme does have shows where a later fight puts a cell agai
 bits under fair-coin fights, whether or not its middle rows share a parity, and 25 to 26 % on the model's strengths:
 the review of the sequence mode, doc/design_review.rst).
 
-A change that would give reversals order dependence, the sequence mode (doc/sequence_mode.md: a challenge input
-chal_mode; in mode 1 each row after the second written with the complement of its checkerboard value), is a
-proposal, reviewed and not built (doc/design_review.rst, S1 to S10). Under fair-coin fights it would make 3/8 of a
-reversed length-3 challenge's bits differ; on the model's strengths 15.4 to 19.8 %, since a cell's strengths holding
-1 and holding 0 are anti-correlated; and it reaches no fight mode 0 does not (the same 3,840). Its write data needs a
-held flag, and its pin goes into lists no test checks yet; the next step is the model's sweep and the sequence bench
-in mode 1.
+The sequence mode gives reversals order dependence (doc/sequence_mode.md, reviewed first: doc/design_review.rst S1
+to S10): a challenge input chal_mode, latched with the challenge; in mode 1 each row after the second is written
+with the complement of its checkerboard value, by a write flag held from each write's first edge. Under fair-coin
+fights 3/8 of a reversed length-3 challenge's bits would differ; on transistors they differ in 17.58 % (16 seeds,
+above), and on the timed model over all 896 reversible length-3 challenges in 15.36 to 19.84 % on the ten corner
+samples, 0 % in mode 0 (make model-sweeps, doc/model_sweeps.md): a cell's strengths holding 1 and holding 0 are
+anti-correlated, so a pair's two data states tend to resolve alike, and the stretch row's 20 % is not reached. Mode
+1 reaches no fight mode 0 does not (the same 3,840, design review S2): it changes which function of them a
+challenge computes, and adds nothing an attacker must learn (Attack bench, below). Length 2 in mode 1 is mode 0;
+selftest ignores the mode. The cost: two flops and some gates in the gated part (482 to 493 cells, +1.5 % area),
+the flow's setup slack at slow 0.0713 ns (0.0928), start's setup 1.705 ns at slow (1.572).
+
+### Attack bench (the timed model)
+
+`make attack [RUN=folder] [NOISE=file] [LABEL=...]` (scripts/attack.py, tests/test_attack.py; not in CI) attacks the
+timed model's CRPs and writes doc/attack.md (generated). Figures below: the timed model on the parameters of the CI
+run of 5e0522e (tt samples 1 and 2, ss_cold and ff_hot sample 1, both values of chal_mode), not transistors. It
+took 11.6 core-minutes (6.1 minutes wall on two workers; 13.8 and 7.4 in a run before it, the same figures, on a
+busier machine). An attacker must learn the 3,840 fights; mode 1 reaches no other (design review S2). Length-2 challenges reach only the 2,048 fights of opposite-parity pairs (128 distinct
+challenges), so 240 of them do not cover the table; the same-parity fights need length 3, where the chain reaches
+them: a chosen-challenge attacker learned all but 14 to 37 fights in 443 to 505 queries in one mode, all but 1 to 3
+in 405 to 437 with both. The table attacker runs the scheme's logic on its learned table and guesses the rest by a
+coin or by a fit on the fight's first-order form (strength); the linear learner is the source paper's kind of attack
+(a linear support vector classifier a column). CRPs to 90 % and 99 % of the held-out bits (600 challenges of lengths
+3 to 5 a mode; - not reached within the ladder, 16 to 2,000 and 10,000 for length 5):
+
+| attacker, queries | mode 0 | mode 1 | noisy, 1.08 V -20 C or 1.32 V 85 C, against the golden answers |
+|---|---|---|---|
+| table, coin, random lengths 2 and 3 | 480, 1,400 | 320, 1,400 | 480, - |
+| table, coin, chosen | 176, 320 to 480 | 176, 320 to 472 | 176 to 240, - |
+| table, strength, random lengths 2 and 3 | 96 to 128, 480 to 640 | 128, 480 to 640 | 128 to 176, - |
+| table, strength, chosen | 96, 240 | 96, 240 | 128, - |
+| table, eavesdropped random length 5 (tt sample 1) | coin 480, 1,400; strength 176, 640 | the same | - |
+| linear, random lengths 2 and 3 | -, - (84.4 to 84.9 % at 2,000) | -, - (81.7 to 82.7 %) | - |
+| linear, random length 5 (tt sample 1) | 10,000, - (91.0 %) | 10,000, - (90.7 %) | - |
+
+With noise the attacker learns from single noisy reads (make pair-noise's white sigma in each fight); against its
+own condition's noiseless answers it needs what the noiseless attacker needs, within one rung; against the golden
+answers the extremes stop at 95.7 to 96.7 % of bits, the flips between conditions. For a protocol that sends each
+challenge once in the clear: after 16, 64 and 240 eavesdropped length-5 CRPs the strength attacker predicts a new
+response within 3 wrong bits of 16 for 19.5, 60.0 and 97.5 % of challenges (a blind guess 1.06 %), so an instance's
+CRPs last tens of challenges, not thousands; the datasheet's Security section says what follows.
 
 ### Wordline order (design review C2, C3)
 
@@ -410,6 +460,19 @@ dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and
 it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
+
+The CI run of 464be2f (the sequence mode: the sequence bench with five conditions, two of them in chal_mode 1; the
+statistics decks' conditions by alter, without reset): 35 minutes wall (2121 s) and 248.3 core-minutes by .ci/run's
+count, no run over 9.1 minutes; sums of runs 250.9, 2-core estimate 125.4 minutes. Per bench (core-minutes): hd 68.7,
+wakeup 40.2, sequence 38.9 (five conditions; 35.9 with three in the second run of 4d578ba), memtest 38.9, ber 17.8
+(22.6), challenge 17.7, header_tenth_width 5.5, gated_outputs 4.9, pair_balanced 3.5, wake_count 3.4, the column
+3.4, flow 3.0. By hand at tt, sample 1, alone on the machine: the sequence deck of five conditions by alter 158 s
+against 115 s for the three of 4d578ba by reset, each reset having cost 8 to 13 s of re-expansion and parsing
+(notes/statistics-bench-cpu.md); ber's two resets likewise. The machine was lighter than in the runs of 4d578ba
+(the same wakeup, memtest and challenge decks took 40.2, 38.9 and 17.7 core-minutes against 51.4, 41.5 and 22.5).
+Met: 35 minutes and 248.3 core-minutes against 40 and 300, no run over 15. Not met: the aims of 30 minutes and 200
+core-minutes, and a 2-core machine (about 2 hours 4 minutes against 120): signoff/pending, ci_time. make attack (not
+in CI) takes 11.6 core-minutes, make model-sweeps about 3.
 
 Two CI runs of 4d578ba, the final code (the same decks and netlists as d0e502e; scripts, Tcl and benches' shared
 code only): the first took 45 minutes wall (2736 s) and 312.8 core-minutes, every bench slower alike with the same
@@ -607,6 +670,8 @@ Written down plainly, with their reasons:
     make model-sweeps RUN=build/signoff/knotrow   # the timed model's sweeps on that run's parameters, and its
                                # majority votes with make pair-noise's figures (NOISE=file)
     make pair-noise         # .noise of the shorted pair at its balance, three conditions (an estimate, not in CI)
+    make attack RUN=build/signoff/knotrow   # the attack bench on the timed model's CRPs in both modes, with
+                               # make pair-noise's noise (NOISE=file): doc/attack.md (scripts/attack.py)
     make hostile            # the hostile bench around the timed model (also in make test)
     make fit-bits RUN=build/signoff/knotrow   # the hd bench's fights fitted on 8 seeds, scored on 8 (scripts/fit_bits.py)
     make model-wake-cut     # the wake-up with the count cut below the vddv ramp: transistors and model, tt
@@ -631,7 +696,7 @@ list signoff/pending, which CI prints.
 Tools used where they are installed: ngspice 45 (with d_cosim and Icarus), Icarus Verilog, Yosys, Magic (the
 column's layout, with the kit's device generators), OpenVAF (benches/step_window.va, the statistics decks' step
 control), OpenROAD with the stock ORFS flow under $FLOW_HOME (the controller's flow bench), KLayout's Python module
-(the layout pictures only), Python 3 (the standard library, and NumPy for scripts/fit_bits.py, which .ci/run installs
+(the layout pictures only), Python 3 (the standard library, and NumPy for scripts/fit_bits.py and scripts/attack.py, which .ci/run installs
 where it is missing; `make plots` installs matplotlib into a virtual
 environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 
@@ -644,42 +709,10 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
-| scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
+| scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
 | benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
-| doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the controller's timing (controller_timing.md), the model's sweeps (model_sweeps.md, generated), the layout pictures |
+| doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the controller's timing (controller_timing.md), the model's sweeps (model_sweeps.md, generated), the sequence mode (sequence_mode.md), the attack bench's tables (attack.md, generated), the layout pictures |
 | notes/ | design failures met, each with its cause and fix |
-
-
-## Attack bench
-
-`make attack [RUN=folder] [NOISE=file] [LABEL=...]` (scripts/attack.py, tests/test_attack.py; not in CI) attacks the
-timed model's CRPs and writes doc/attack.md (generated). Figures below: the timed model on the parameters of the CI
-run of 5e0522e (tt samples 1 and 2, ss_cold and ff_hot sample 1, both values of chal_mode), not transistors. It
-took 11.6 core-minutes (6.1 minutes wall on two workers; 13.8 and 7.4 in a run before it, the same figures, on a
-busier machine). An attacker must learn the 3,840 fights; mode 1 reaches no other (design review S2). Length-2 challenges reach only the 2,048 fights of opposite-parity pairs (128 distinct
-challenges), so 240 of them do not cover the table; the same-parity fights need length 3, where the chain reaches
-them: a chosen-challenge attacker learned all but 14 to 37 fights in 443 to 505 queries in one mode, all but 1 to 3
-in 405 to 437 with both. The table attacker runs the scheme's logic on its learned table and guesses the rest by a
-coin or by a fit on the fight's first-order form (strength); the linear learner is the source paper's kind of attack
-(a linear support vector classifier a column). CRPs to 90 % and 99 % of the held-out bits (600 challenges of lengths
-3 to 5 a mode; - not reached within the ladder, 16 to 2,000 and 10,000 for length 5):
-
-| attacker, queries | mode 0 | mode 1 | noisy, 1.08 V -20 C or 1.32 V 85 C, against the golden answers |
-|---|---|---|---|
-| table, coin, random lengths 2 and 3 | 480, 1,400 | 320, 1,400 | 480, - |
-| table, coin, chosen | 176, 320 to 480 | 176, 320 to 472 | 176 to 240, - |
-| table, strength, random lengths 2 and 3 | 96 to 128, 480 to 640 | 128, 480 to 640 | 128 to 176, - |
-| table, strength, chosen | 96, 240 | 96, 240 | 128, - |
-| table, eavesdropped random length 5 (tt sample 1) | coin 480, 1,400; strength 176, 640 | the same | - |
-| linear, random lengths 2 and 3 | -, - (84.4 to 84.9 % at 2,000) | -, - (81.7 to 82.7 %) | - |
-| linear, random length 5 (tt sample 1) | 10,000, - (91.0 %) | 10,000, - (90.7 %) | - |
-
-With noise the attacker learns from single noisy reads (make pair-noise's white sigma in each fight); against its
-own condition's noiseless answers it needs what the noiseless attacker needs, within one rung; against the golden
-answers the extremes stop at 95.7 to 96.7 % of bits, the flips between conditions. For a protocol that sends each
-challenge once in the clear: after 16, 64 and 240 eavesdropped length-5 CRPs the strength attacker predicts a new
-response within 3 wrong bits of 16 for 19.5, 60.0 and 97.5 % of challenges (a blind guess 1.06 %), so an instance's
-CRPs last tens of challenges, not thousands; the datasheet's Security section says what follows.

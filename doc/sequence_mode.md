@@ -92,5 +92,11 @@ ff_hot and challenge at tt (2 samples) all met their rows, with no bit moved: ti
 2.3 mV (vddl at wake_done, ff_hot) but gated_outputs' wordline lift at ff_hot, 63.6 to 67.8 mV against its 200 mV, and
 the controller's leakage asleep 885.73 to 885.69 nA.
 
-Not run yet: any deck in mode 1 (the sequence bench on transistors), and the model's sweeps in mode 1 (S1, S6: which
-mode the stretch row is read in is still to be decided on those figures).
+Mode 1 on transistors: the sequence bench runs (0,1,2) and (2,1,0) in mode 1 beside mode 0's three conditions, on
+the same draw, the challenge's last row held at its complement (benches/statistics_plan.py). In the CI run of
+464be2f (16 seeds at tt, extracted column) the reversal's bits differ in 17.58 % in mode 1 (6.25 to 25 % a seed), 0 %
+in mode 0; each mode-1 answer differs from mode 0's for the same challenge in 38.48 % of its bits. On the model, over
+all 896 reversible length-3 challenges, 15.36 to 19.84 % on the ten corner samples, 0 % in mode 0 (make model-sweeps,
+doc/model_sweeps.md). The stretch row reversed_sequence_hd reads mode 1's figure, mode 0's beside it
+(reversed_len3_mode0_pct; design review S6), and stays missed against its 20 % (S1, signoff/pending). What an attacker
+must learn is the same in both modes (doc/attack.md).

@@ -23,3 +23,12 @@ own budgets: memtest (37.8 against 25), sequence (34.6 against 30; 42.0 in the r
 challenge (20.8 against 16). On a 2-core machine the run would take about 2 hours 4 minutes, past the 120 minutes a
 CI run may take. Design changes that would cut more: writes and reads of 1.5 cycles (falling-edge address and data
 registers: each selftest 49 cycles to 37); shorter bitlines (design review D3), which could allow a 2-cycle short.
+
+## The challenge deck at a coarser step limit (tried, not kept)
+
+Seen: the challenge deck (565 ns, the full macro with the co-simulated controller) spends most of its time points at
+its 100 ps step limit: 7,098 accepted points, 23,710 Newton iterations, 681 s in the CI run of 4d578ba, where the
+limit alone asks 5,650. Tried by hand on that run's own deck at tt, sample 1: a limit of 0.25 ns and one of 0.5 ns
+(xtrtol 15 as in CI) both stopped with 'timestep too small' 33.3 ns in, in the power-up (timesteps of 3.1e-22 and
+6.3e-22 s), as memtest did at 1 ns at a controller event (notes/memtest-step-limit.md). The full-macro decks keep
+100 ps.

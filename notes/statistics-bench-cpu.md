@@ -154,3 +154,7 @@ Runs (`signoff sim`, tt, samples 1 and 2, two runs side by side with two to four
   and every wordline crossing the same (248 levels and 12 crossings a sample), the same figures; 194 s a run
   (transients 32 to 35 s each).
 - ber, three conditions: the same 104 levels to 1e-12 V and the same figures; 77 s a run.
+
+In the CI run of 464be2f: the sequence bench (five conditions) 38.9 core-minutes, 2.9 minutes its longest run, every
+mode-0 figure of all 16 seeds as in the run of 4d578ba; ber 17.8 core-minutes (22.6 in the second run of 4d578ba, a
+busier machine), its figures the same.
