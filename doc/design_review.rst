@@ -785,8 +785,8 @@ say (commits 6cb1512, 85d2638 and 3f5c809; doc/sequence_mode.md); S1 and S6 wait
        hides in parity classes (the first or second row's background predicts 66 to 71 % of a class in either mode,
        75 % under fair coins), and the "Why" of the proposal garbled the mode-0 reason (both orders answer d(b) exactly
        when b beats a and b beats c). Fix: in the proposal and the datasheet.
-     - in part: length 2 and selftest in doc/sequence_mode.md and the datasheet's pin table, and the 'Why' as
-       corrected; the parity classes' bias is not written
+     - written: length 2 and selftest in doc/sequence_mode.md and the datasheet's pin table, the 'Why' as corrected,
+       the parity classes' bias in the datasheet's Statistics (the review's figures; not rerun)
    * - S10
      - minor
      - Cost: one flop and about 16 gates in the gated part (482 to 499 cells, +2.1 % area), about 3 uA awake at 200

@@ -365,6 +365,26 @@ def sweep_data(path):
 
 # ---- drawing
 
+# The timed model's figures: compared against the bench's own transistor run, or the model alone (its timing from
+# the bench's block decks). A model figure not listed here ends the table with an error rather than take the
+# transistors' view.
+MODEL_FIGURES = {"wakeup.model_error_pct": "against", "wakeup.model_bits_agree_pct": "against",
+                 "hd.model_agree_pct": "against", "wake_count.model_count_short": "alone",
+                 "wake_count.model_wake_ns": "alone"}
+
+
+def row_view(figure, bench_view):
+    """The view a row's figure comes from: the bench's netlist, or the timed model's for a model figure."""
+    if not figure.split(".", 1)[-1].startswith("model_"):
+        return bench_view
+    kind = MODEL_FIGURES.get(figure)
+    if kind is None:
+        raise Missing(f"figure {figure}: a model figure whose view (against the transistors or alone) is not listed")
+    if kind == "alone":
+        return f"model, its timing from block decks on the {bench_view}" if bench_view else "model"
+    return f"model against the {bench_view}" if bench_view else "model against transistors"
+
+
 def limit_text(spec):
     lo, hi = spec["min"], spec["max"]
     if lo is not None and hi is not None:
@@ -609,6 +629,7 @@ def print_table(run, label):
             view = ""
         view = view.replace("transistors, knotrow_column extracted (capacitance only), other blocks schematic",
                             "extracted column")
+        view = row_view(row["figure"], view)
         status = run.table[row["name"]]
         status = re.sub(r" on the (schematic|extracted layout|layout)", "", status)
         limit = limit_text(row)

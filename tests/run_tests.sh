@@ -35,6 +35,7 @@ run unit_measure_ngspice python3 -m unittest -v tests.test_measure_ngspice
 run unit_model_bench python3 -m unittest -v tests.test_model_bench
 run unit_model_sweeps python3 -m unittest -v tests.test_model_sweeps
 run unit_attack python3 -m unittest -v tests.test_attack
+run unit_plots_view python3 -m unittest -v tests.test_plots_view
 run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
 run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
 run unit_liberty_view python3 -m unittest -v tests.test_liberty_view

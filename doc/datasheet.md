@@ -474,7 +474,7 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | flips_low_cold_stretch | at most 8 (stretch) | % | 4.297 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | flips_high_hot_stretch | at most 8 (stretch) | % | 3.906 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | reversed_sequence_hd | at least 20 (stretch) | % | 17.58 (mean of 16) |  |  |  |  | sequence, extracted column | missed (stretch) |
-| model_agreement | at most 10 | % | 0.1752 to 0.1858 | 0.3588 to 0.3797 | 0.08130 to 0.08964 | 0.2596 to 0.2620 | 0.2563 to 0.2792 | wakeup, extracted column | met |
+| model_agreement | at most 10 | % | 0.1752 to 0.1858 | 0.3588 to 0.3797 | 0.08130 to 0.08964 | 0.2596 to 0.2620 | 0.2563 to 0.2792 | wakeup, model against the extracted column | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | flow_setup_slow | at least 0 | ns | 0.0713 |  |  |  |  | flow, logic simulation, no transistors | met |
@@ -482,9 +482,9 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | flow_setup_fast | at least 0 | ns | 0.5578 |  |  |  |  | flow, logic simulation, no transistors | met |
 | flow_hold_fast | at least 0 | ns | 0.0454 |  |  |  |  | flow, logic simulation, no transistors | met |
 | flow_violations | at most 0 |  | 0 |  |  |  |  | flow, logic simulation, no transistors | met |
-| wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, extracted column | met |
-| model_wakeup_latency | at most 200 | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 | wake_count, extracted column | met |
-| model_bits_agree | at least 95 | % | 96.25 (mean of 2) | 96.88 (mean of 2) | 95 (mean of 2) | 96.25 (mean of 2) | 95.62 (mean of 2) | wakeup, extracted column | met |
+| wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, model, its timing from block decks on the extracted column | met |
+| model_wakeup_latency | at most 200 | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 | wake_count, model, its timing from block decks on the extracted column | met |
+| model_bits_agree | at least 95 | % | 96.25 (mean of 2) | 96.88 (mean of 2) | 95 (mean of 2) | 96.25 (mean of 2) | 95.62 (mean of 2) | wakeup, model against the extracted column | met |
 | gated_controls_ramp | at most 0.05 | V |  | 0.004358 | 0.004928 |  |  | gated_outputs, transistors, schematic | met |
 | gated_controls_decay | at most 0.05 | V |  | 0.0001488 | 0.0002987 |  |  | gated_outputs, transistors, schematic | met |
 | wordline_ramp_lift | at most 0.2 | V |  | 0.06292 | 0.06782 |  |  | gated_outputs, transistors, schematic | met |
@@ -500,7 +500,7 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | written_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
 | wakeup_margin | at least 10 | ns | 22.59 to 22.76 | 20.07 to 20.50 | 23.47 to 23.57 | 20.94 to 21.25 | 21.10 to 21.34 | wakeup, extracted column | met |
 | first_risen_share | 45 to 55 | % | 52.1 (mean of 16) |  |  |  |  | hd, extracted column | met |
-| model_statistics_agree | at least 95 | % | 96.58 (mean of 16) |  |  |  |  | hd, extracted column | met |
+| model_statistics_agree | at least 95 | % | 96.58 (mean of 16) |  |  |  |  | hd, model against the extracted column | met |
 | ber_rows_equal | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
 | sequence_rows_equal | at most 0 |  | 0 |  |  |  |  | sequence, extracted column | met |
 
@@ -578,7 +578,11 @@ A reversed length-3 challenge gives the same fights with the same data, so the s
 (doc/sequence_mode.md) writes the rows from slot 2 on with their complement, so the two orders end in different
 fights: 17.58 % of the bits differ on transistors, 15.36 to 19.84 % on the model over every reversible length-3
 challenge (below), under the stretch row's 20 %, since a cell's strengths holding 1 and holding 0 are
-anti-correlated. It reaches no fight that mode 0 does not (below), and at length 2 it is mode 0.
+anti-correlated. It reaches no fight that mode 0 does not (below), and at length 2 it is mode 0. Responses lean
+to a background by parity class in either mode: within the challenges of one class (the parities of their rows in
+order), the first or the second row's background predicts 66 to 71 % of the bits on the model's strengths (75 %
+under fair-coin fights; the review of the sequence mode, design review S9, on the CI run of 5e0522e's parameters), so
+a verifier should not take a response's bits as unbiased within a class.
 
 ### Sequence-length sweep, challenge counts and majority votes (timed model)
 
