@@ -35,14 +35,16 @@ from vdd (doc/controller_split.md).
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
 inside the schematic array, decoder, header and controller. The latest run of `bash .ci/run` (a fresh clone beside
 ../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of 464be2f, with the sequence mode chal_mode and the
-attack bench (below: Statistics, Attack bench); before it the CI run of d0e502e, with the timed model's step (The
-timed model a chip can take in, below):
+attack bench (below: Statistics, Attack bench), and the CI run of 27727f2 after it (the final code: this table's
+views named by scripts/plots.py, docs), which gave every row's value the same; before them the CI run of d0e502e,
+with the timed model's step (The timed model a chip can take in, below):
 - `signoff run signoff/knotrow.toml` (the macro, kind models) ended SIGNOFF OPEN: 42 of its 43 rows passed; the one
   that failed, pair_balanced_decided (at ss_cold and sf_hot), stands on signoff/pending. The three planted faults
   were caught.
 - `signoff run signoff/knotrow_column.toml` (the drawn column alone, kind analog) ended SIGNOFF PASS: DRC clean, LVS
   matched, every row met, the planted layout fault caught.
-- `make test`: 53 tests passed, the hostile bench and the Liberty view's read-back among them.
+- `make test`: 52 tests passed in the run of 464be2f, 53 in that of 27727f2 (scripts/plots.py's view of a row
+  added), the hostile bench and the Liberty view's read-back among them.
 Every figure in these pages is from chal_mode 0, the specification's scheme, except the sequence bench's mode-1
 figures, named as such: the stretch row reversed_sequence_hd is read in chal_mode 1, mode 0's figure beside it
 (design review S6). In the run of 464be2f every statistics figure (hd, ber, sequence in mode 0, model_bits_agree,
@@ -527,8 +529,15 @@ wakeup 40.2, sequence 38.9 (five conditions; 35.9 with three in the second run o
 against 115 s for the three of 4d578ba by reset, each reset having cost 8 to 13 s of re-expansion and parsing
 (notes/statistics-bench-cpu.md); ber's two resets likewise. The machine was lighter than in the runs of 4d578ba
 (the same wakeup, memtest and challenge decks took 40.2, 38.9 and 17.7 core-minutes against 51.4, 41.5 and 22.5).
-Met: 35 minutes and 248.3 core-minutes against 40 and 300, no run over 15. Not met: the aims of 30 minutes and 200
-core-minutes, and a 2-core machine (about 2 hours 4 minutes against 120): signoff/pending, ci_time. make attack (not
+Met in that run: 35 minutes and 248.3 core-minutes against 40 and 300, no run over 15. The CI run of 27727f2, the
+final code, with the same decks and netlists: 47 minutes wall (2873 s) and 330.5 core-minutes, no run over 11.2
+minutes (hd 80.5, sequence 57.2, wakeup 52.0, memtest 44.3, ber 24.0, challenge 22.3, header_tenth_width 10.5,
+gated_outputs 9.8, the column 8.4, pair_balanced 8.0; 2-core estimate about 2 hours 45 minutes): over both 40
+minutes and 300 core-minutes. Its decks did the same work (the sequence deck of sample 1 6,938 transient iterations
+in both runs, 175 s against 135 s; the challenge deck 649 s against 531 s) and every value in values.csv is the
+same: the shared machine was slower, by up to 30 % a deck and 2.5 times in the column's configuration. So the budget
+is met or missed by the machine's load; not met in any run: the aims of 30 minutes and 200 core-minutes, and a
+2-core machine (about 2 hours 4 minutes to 2 hours 45 minutes against 120): signoff/pending, ci_time. make attack (not
 in CI) takes 11.6 core-minutes, make model-sweeps about 3.
 
 Two CI runs of 4d578ba, the final code (the same decks and netlists as d0e502e; scripts, Tcl and benches' shared

@@ -32,3 +32,12 @@ limit alone asks 5,650. Tried by hand on that run's own deck at tt, sample 1: a 
 (xtrtol 15 as in CI) both stopped with 'timestep too small' 33.3 ns in, in the power-up (timesteps of 3.1e-22 and
 6.3e-22 s), as memtest did at 1 ns at a controller event (notes/memtest-step-limit.md). The full-macro decks keep
 100 ps.
+
+## The same code, 35 and 47 minutes
+
+Seen: the CI runs of 464be2f and 27727f2 (27727f2 adds a unit test and the table script's view names; every deck
+and netlist the same) took 35 minutes and 248.3 core-minutes, then 47 minutes and 330.5. Every deck did the same
+work in both (the sequence deck of sample 1: 6,938 transient iterations, 135 s against 175 s; the hd deck 5,269; the
+challenge deck 531 s against 649 s) and every value in values.csv is the same; the column's configuration took 8.4
+core-minutes against 3.4. Cause: the shared machine's speed, not the project. The 40-minute budget holds only on a
+machine as fast as in the first run; no cut here removes a third of the CPU (signoff/pending, ci_time).
