@@ -4,11 +4,15 @@
   TIMING/slow/worst_slack.rpt, TIMING/fast/worst_slack.rpt   OpenSTA's report_worst_slack -max and -min (ns)
   TIMING/slow/check_setup.rpt, TIMING/fast/check_setup.rpt   OpenSTA's check_setup -verbose: empty, or the run fails
   TIMING/slow/unrouted.rpt                                   'unrouted nets N' (flow/time_corners.tcl)
+  TIMING/slow/launch.rpt, TIMING/fast/launch.rpt             each array control's arrival from the clock edges
+                                                             (flow/launch.tcl)
   DRC                                                        the detailed router's violation report
   ROUTE_LOG                                                  the detailed router's log
 
 Prints setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns and route_violations
-(the routed block's DRC violations plus its unrouted nets). A missing or unreadable report is an error, and so is
+(the routed block's DRC violations plus its unrouted nets), then read_launch_skew_slow_ns and
+read_launch_skew_fast_ns: at the falling edge that starts a read, the latest (derated late) arrival of the precharge's
+release, wl_en and saen less the earliest (derated early) one: the spread the core's sense timer takes up. A missing or unreadable report is an error, and so is
 any line of check_setup's (a port with no input or output delay, an unclocked register, a loop: its paths would go
 untimed, and the slacks would not show it): the script exits non-zero and prints no figure.
 """
@@ -27,6 +31,15 @@ UNROUTED_LINE = re.compile(r"^unrouted nets (\d+)\s*$")
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 NUMBER = r"\s*-?[0-9]+(?:\.[0-9]+)?\s*"
 BBOX_LINE = re.compile(rf"^\s*bbox = \({NUMBER},{NUMBER}\) - \({NUMBER},{NUMBER}\) on Layer \S+\s*$")
+
+
+LAUNCH_LINE = re.compile(r"^launch (\S+) (\S+)\s*$")
+ARRIVAL_LINE = re.compile(rf"^\(clk ([v^])\) r ({NUMBER}):({NUMBER}) f ({NUMBER}):({NUMBER})$")
+MEAN_LINE = re.compile(rf"^mean_clock_arrival ({NUMBER})$")
+# the controls a read launches at one falling edge (R0's), and the ports that carry them
+READ_LAUNCH = {"pre": ("preb", "eqb"), "wl_en": ("wl_en",), "saen": ("saen",)}
+LAUNCH_PORTS = ("preb", "eqb", "wl_en", "wen", "saen", "wd", "addr_a[0]", "addr_a[1]", "addr_a[2]", "addr_a[3]",
+                "addr_b[0]", "addr_b[1]", "addr_b[2]", "addr_b[3]", "en_b")
 
 
 class ReportError(Exception):
@@ -112,6 +125,67 @@ def final_route_violations(path):
     return counts[-1]
 
 
+def launch_arrivals(path):
+    """(mean clock arrival at the registers, {port: {(edge, transition): (early, late)}}) from flow/launch.tcl's
+    report, in ns; edge '^' or 'v' (the launching clock edge, as OpenSTA marks it), transition 'rise' or 'fall'.
+    Every port of LAUNCH_PORTS must be there once, each with at least one edge; any other line is an error."""
+    mean = None
+    ports = {}
+    port = None
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.startswith("mean_clock_arrival"):
+            match = MEAN_LINE.match(line)
+            if not match or mean is not None:
+                raise ReportError(f"{path}:{number}: unreadable or second mean clock arrival {line!r}")
+            mean = float(match.group(1))
+        elif line.startswith("launch "):
+            match = LAUNCH_LINE.match(line)
+            if not match:
+                raise ReportError(f"{path}:{number}: unreadable line {line!r}")
+            port = match.group(1)
+            if port in ports:
+                raise ReportError(f"{path}:{number}: port {port} a second time")
+            ports[port] = {}
+        else:
+            match = ARRIVAL_LINE.match(line)
+            if not match or port is None:
+                raise ReportError(f"{path}:{number}: unreadable line {line!r}")
+            edge = match.group(1)
+            if (edge, "rise") in ports[port]:
+                raise ReportError(f"{path}:{number}: port {port} has a second (clk {edge}) line")
+            rise = (float(match.group(2)), float(match.group(3)))
+            fall = (float(match.group(4)), float(match.group(5)))
+            for transition, (early, late) in (("rise", rise), ("fall", fall)):
+                if early > late:
+                    raise ReportError(f"{path}:{number}: {port} early arrival {early} after the late {late}")
+                ports[port][(edge, transition)] = (early, late)
+    if mean is None:
+        raise ReportError(f"{path}: no mean_clock_arrival line")
+    for name in LAUNCH_PORTS:
+        if not ports.get(name):
+            raise ReportError(f"{path}: no arrival of {name}")
+    extra = sorted(set(ports) - set(LAUNCH_PORTS))
+    if extra:
+        raise ReportError(f"{path}: unexpected ports {', '.join(extra)}")
+    return mean, ports
+
+
+def read_launch_skew(ports):
+    """The latest late arrival less the earliest early one among the controls a read launches at the falling edge,
+    each on its rising transition (precharge and equaliser released, wl_en and saen up), in ns."""
+    early, late = [], []
+    for control, names in READ_LAUNCH.items():
+        for name in names:
+            if ("v", "rise") not in ports[name]:
+                raise ReportError(f"no arrival of {name} rising from the falling clock edge")
+            first, last = ports[name][("v", "rise")]
+            early.append(first)
+            late.append(last)
+    return max(late) - min(early)
+
+
 def figures(timing_dir, drc_report, route_log):
     """The five figures, in print order."""
     values = {}
@@ -128,6 +202,9 @@ def figures(timing_dir, drc_report, route_log):
     order = ["setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"]
     result = [(name, values[name]) for name in order]
     result.append(("route_violations", drc + unrouted))
+    for corner in CORNERS:
+        _, ports = launch_arrivals(os.path.join(timing_dir, corner, "launch.rpt"))
+        result.append((f"read_launch_skew_{corner}_ns", read_launch_skew(ports)))
     return result
 
 

@@ -1,5 +1,5 @@
-# Timing of the routed controller at one corner, in a session of its own (scripts/flow.sh runs it once
-# for slow and once for fast). Extracts the routed nets (OpenRCX, the platform's rules), scales them to
+# Timing of the routed controller at one corner, in a session of its own (scripts/flow.sh runs it for slow
+# and fast, whose slacks are judged, and for typical, for the controls' launch alone). Extracts the routed nets (OpenRCX, the platform's rules), scales them to
 # the corner's RC, reads the committed constraints against the propagated tree and writes the worst
 # slacks; the slow session also counts the nets left without a wire.
 # Environment: KNOTROW_ODB, KNOTROW_SDC, KNOTROW_LIB, KNOTROW_RCX_RULES, KNOTROW_CORNER, KNOTROW_RC_FACTOR,
@@ -38,6 +38,10 @@ puts $report "corner $corner, extracted RC x $factor"
 close $report
 report_worst_slack -max -digits 4 >> $out/worst_slack.rpt
 report_worst_slack -min -digits 4 >> $out/worst_slack.rpt
+
+# Each array control's launch from the clock edges (flow/launch.tcl): the benches that drive the core from sources
+# take it from here (scripts/launch_table.py)
+source [file join [file dirname [info script]] launch.tcl]
 
 if {$corner eq "slow"} {
   # signal nets that join two or more pins and have no routed wire

@@ -64,6 +64,8 @@ time_corner() {  # time_corner NAME LIBERTY RC_FACTOR
 rm -rf "$out/timing"
 time_corner slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.11
 time_corner fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" 0.89
+# typical (1.2 V, 25 C, nominal RC): only the controls' launch, for the benches' 1.2 V corners
+time_corner typ "$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" 1.0
 
 python3 benches/flow_measure.py --timing "$out/timing" --drc "$reports/5_route_drc.rpt" \
   --route-log "$logs/5_2_route.log"

@@ -19,7 +19,7 @@ done
 
 # the routed block: reused while it is newer than everything the flow reads
 inputs=(rtl/*.sv flow/config.mk flow/knotrow_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
-        flow/time_corners.tcl flow/corner_rc.tcl scripts/flow.sh)
+        flow/time_corners.tcl flow/launch.tcl flow/corner_rc.tcl scripts/flow.sh)
 stale=""
 if [ ! -f "$odb" ]; then stale="no routed database"
 else

@@ -54,6 +54,8 @@ class KnownAnswers(unittest.TestCase):
             "setup_slack_fast_ns = -0.2500",
             "hold_slack_fast_ns = 0.0479",
             "route_violations = 6",
+            "read_launch_skew_slow_ns = 0.4000",
+            "read_launch_skew_fast_ns = 0.2500",
         ])
 
     def test_known_figures_by_name(self):
@@ -72,6 +74,24 @@ class KnownAnswers(unittest.TestCase):
         self.assertIn("hold_slack_fast_ns = -0.0120", out.splitlines())
         self.assertIn("setup_slack_slow_ns = 0.5342", out.splitlines())
         self.assertIn("route_violations = 0", out.splitlines())
+
+    def test_read_launch_skew_worst_in_either_order(self):
+        # slow: eqb's release is the latest (3.65) and saen the earliest (3.25); fast: wl_en the latest (3.10), saen
+        # the earliest (2.85): the figure follows whichever control is last
+        _, slow = measure.launch_arrivals(CASES / "known" / "timing" / "slow" / "launch.rpt")
+        _, fast = measure.launch_arrivals(CASES / "known" / "timing" / "fast" / "launch.rpt")
+        self.assertAlmostEqual(measure.read_launch_skew(slow), 0.40, places=6)
+        self.assertAlmostEqual(measure.read_launch_skew(fast), 0.25, places=6)
+        swapped = {name: dict(edges) for name, edges in slow.items()}
+        swapped["wl_en"][("v", "rise")], swapped["eqb"][("v", "rise")] = (3.41, 3.70), (3.42, 3.58)
+        self.assertAlmostEqual(measure.read_launch_skew(swapped), 0.45, places=6)
+
+    def test_launch_arrivals_read(self):
+        mean, ports = measure.launch_arrivals(CASES / "known" / "timing" / "slow" / "launch.rpt")
+        self.assertAlmostEqual(mean, 0.5, places=6)
+        self.assertEqual(ports["saen"][("v", "rise")], (3.25, 3.30))
+        self.assertNotIn(("^", "rise"), ports["saen"])
+        self.assertEqual(ports["wd"][("^", "fall")], (0.73, 0.81))
 
     def test_drc_entries_counted(self):
         self.assertEqual(measure.drc_violations(CASES / "known" / "5_route_drc.rpt"), 4)
@@ -126,6 +146,35 @@ class Failures(unittest.TestCase):
     def test_router_unfinished(self):
         with self.assertRaisesRegex(measure.ReportError, "did not finish"):
             measure.final_route_violations(CASES / "route_logs" / "unfinished.txt")
+
+    def test_missing_launch_report(self):
+        self.assert_fails(run_folder(remove=["timing/fast/launch.rpt"]), "no such report")
+
+    def test_launch_garbled(self):
+        path = run_folder()
+        report = path / "timing" / "slow" / "launch.rpt"
+        report.write_text(report.read_text().replace("(clk v) r 3.2500:3.3000", "(clk v) r 3.2500:", 1))
+        self.assert_fails(path, "unreadable line")
+
+    def test_launch_port_missing(self):
+        path = run_folder()
+        report = path / "timing" / "fast" / "launch.rpt"
+        lines = report.read_text().splitlines(keepends=True)
+        start = next(i for i, line in enumerate(lines) if line.startswith("launch saen "))
+        report.write_text("".join(lines[:start] + lines[start + 2:]))
+        self.assert_fails(path, "no arrival of saen")
+
+    def test_launch_early_after_late(self):
+        path = run_folder()
+        report = path / "timing" / "slow" / "launch.rpt"
+        report.write_text(report.read_text().replace("(clk v) r 3.2500:3.3000", "(clk v) r 3.3500:3.3000", 1))
+        self.assert_fails(path, "after the late")
+
+    def test_launch_no_mean(self):
+        path = run_folder()
+        report = path / "timing" / "slow" / "launch.rpt"
+        report.write_text("".join(report.read_text().splitlines(keepends=True)[1:]))
+        self.assert_fails(path, "no mean_clock_arrival line")
 
     def test_missing_slack_line(self):
         path = run_folder()
