@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers hostile fit-bits pair-noise attack clean
+.PHONY: all ctrl osdi layout layout-png decks launch-table read-split-extremes test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers hostile fit-bits pair-noise attack clean
 
 all: ctrl osdi layout
 
@@ -49,7 +49,19 @@ layout-png: layout
 
 decks:
 	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_memtest.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && \
-		$(PYTHON) make_model_decks.py
+		$(PYTHON) make_model_decks.py && $(PYTHON) make_read_split.py
+
+# The controller's launch of each array control (benches/controller_launch.inc, committed), from the routed
+# controller's timing at the slow, typical and fast corners (make flow: build/flow/timing/*/launch.rpt)
+launch-table:
+	test -f build/flow/timing/typ/launch.rpt || $(MAKE) flow
+	$(PYTHON) scripts/launch_table.py build/flow/timing --source "make flow on commit $$(git rev-parse --short HEAD)" --out benches/controller_launch.inc
+
+# The read (benches/read_split.sp) at the supply and temperature corners that CI leaves out: ff at 1.32 V -20 C and ss
+# at 1.08 V 85 C, 2 mismatch samples each; recorded in notes/read-split-extremes.md.
+read-split-extremes: ctrl osdi layout
+	signoff sim signoff/knotrow.toml read_split --corner ff_hot --at temp=-20 --out build/signoff/read_split_ff_cold
+	signoff sim signoff/knotrow.toml read_split --corner ss_cold --at temp=85 --out build/signoff/read_split_ss_hot
 
 # The hostile bench around the timed model (model/hostile_tb.sv): a chip driving the macro badly; also in make test.
 hostile:

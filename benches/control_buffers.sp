@@ -133,7 +133,7 @@ xbwdb wdb wd_c vddv_wd 0 sg13g2_inv_8
 .elseif (wd_size == 16)
 xbwdb wdb wd_c vddv_wd 0 sg13g2_inv_16
 .endif
-xtsaen saen_c saen_timed vddv 0 knotrow_sense_timer
+xtsaen saen_c wl_en preb_c eqb_c saen_timed vddv 0 knotrow_sense_timer
 .if (sae_size == 1)
 xbsaen saen saen_timed vddv_sae 0 sg13g2_buf_1
 .elseif (sae_size == 2)

@@ -83,7 +83,7 @@ xbeq eqb_d eqb vddv 0 sg13g2_buf_1
 xbwen wen_d wen vddv 0 sg13g2_buf_1
 xbwd wd_d wd vddv 0 sg13g2_buf_2
 xbwdb wdb_d wd vddv 0 sg13g2_inv_2
-xtsae saen saen_timed vddv 0 knotrow_sense_timer
+xtsae saen wl_en preb eqb saen_timed vddv 0 knotrow_sense_timer
 xbsae saen_d saen_timed vddv 0 sg13g2_buf_8
 cl_preb preb_d 0 115f
 cl_eqb eqb_d 0 60f

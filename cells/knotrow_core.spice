@@ -23,7 +23,7 @@ XBWDB wdb_d wd vddv vss sg13g2_inv_2
 * saen: the sense timer (knotrow_sense_timer) fires the sense amplifiers once the read's bitlines are split, then
 * the buffer drives 16 StrongARM tails and reset devices. Kept at buf_8, the StrongARMs' timing edge (0.13 ns at
 * ss_cold): buf_4 saves 30 fJ a read at tt but doubles the edge and settles the outputs 0.09 ns later
-XTSAE saen saen_timed vddv vss knotrow_sense_timer
+XTSAE saen wl_en preb eqb saen_timed vddv vss knotrow_sense_timer
 XBSAE saen_d saen_timed vddv vss sg13g2_buf_8
 * preb, eqb, wen and saen cross the array on each drawn column's Metal3 (in its extraction). wd and wdb reach
 * eight columns' d pins each by wire not drawn yet: estimated, about 50 um of Metal2.

@@ -38,6 +38,7 @@ run unit_attack python3 -m unittest -v tests.test_attack
 run unit_plots_view python3 -m unittest -v tests.test_plots_view
 run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
 run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
+run unit_launch_table python3 -m unittest -v tests.test_launch_table
 run unit_liberty_view python3 -m unittest -v tests.test_liberty_view
 run unit_pin_lists python3 -m unittest -v tests.test_pin_lists
 
@@ -119,6 +120,9 @@ rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
 run decks_current bash -c "cd $out/decks && python3 make_decks.py && python3 make_memtest.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run column_decks_current bash -c "cd $out/decks && python3 make_column_rw.py && for d in column_rw column; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber ber_floor ber_window sequence sequence_long; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
+run read_split_deck_current bash -c "cd $out/decks && python3 make_read_split.py && diff -q read_split.sp ../../../benches/read_split.sp"
+# the committed launch table is what the routed controller of build/flow (made above by the Liberty view) gives now
+run launch_table_current bash -c "python3 scripts/launch_table.py build/flow/timing --source check --out $out/launch.inc && diff <(tail -n +2 $out/launch.inc) <(tail -n +2 benches/controller_launch.inc)"
 run model_decks_current bash -c "cd $out/decks && python3 make_model_decks.py && for d in model_cell model_ramp; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 
 echo "tests: $passed passed, $failed failed"
