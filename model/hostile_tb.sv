@@ -11,20 +11,28 @@
 //   busy      start held high through a challenge and the one it starts again: both answers right, no error;
 //   timing    a clock of 250 MHz and of 400 MHz, a challenge changed 1 ps after the accepting edge and 1 ns before
 //             it: errors, no definite answer;
+//   clock     the clock stopped for 1 us inside a write, a short and the read: an error while it is stopped and no
+//             definite answer; one rising edge missed in a short, a 1 us stop while idle and a 100 MHz clock: no error,
+//             the right answer;
+//   sense     sa_out X from saen's rise until the sense delay has passed; an instance whose sense delay the bench
+//             raises to 9 ns after the load (past the capture, 7.5 ns after saen): an error, no definite answer;
 //   ramp      an instance whose vddv ramp (60 ns) outlasts the wake count: its count ends on time, its writes meet
 //             a half-powered array, and it answers X (errors from the model), never a late correct answer;
 //   supplies  vdd lost while awake: the array is lost (the response X); vddc lost: every output X; both back and a
 //             reset: the right answer;
 //   instances two instances on their default draws (seeds from their paths) answer one challenge differently, and
 //             two instances given one seed answer it alike.
-// Every wait is bounded by a count of clock cycles. Prints the checks, 'failures = N' and PASS or FAIL.
+// Every wait is bounded by a count of clock cycles. Prints the checks, 'failures = N' and PASS or FAIL. The second
+// module, hostile_params_tb, takes one parameter file a run (scripts/hostile_bench.sh): repeated, missing and
+// slipped lines must stop the load, and +params over an instance's SEED or PARAMS must be warned of.
 `timescale 1ps/1ps
 
 module hostile_tb;
   int half_ps = 2500;
-  logic clk_src = 1'b0, clk_x = 1'b0;
+  logic clk_src = 1'b0, clk_x = 1'b0, clk_hold = 1'b0, clk_held = 1'b0;
   always #(half_ps) clk_src = ~clk_src;
-  wire clk = clk_x ? 1'bx : clk_src;
+  // clk_hold stops the instance's clock at the level clk_held (the others run on)
+  wire clk = clk_x ? 1'bx : clk_hold ? clk_held : clk_src;
 
   logic        vdd = 1'b1, vddc = 1'b1, vss = 1'b0;
   logic        rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
@@ -61,6 +69,14 @@ module hostile_tb;
   knotrow_macro #(.PARAMS("tests/cases/model_long_ramp.txt")) slow (
     .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg), .chal_mode(1'b0),
     .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(s_response), .valid(s_valid), .ready(s_ready)
+  );
+
+  // one on seed 11 whose sense delay the bench raises past the read's capture edge after the load
+  logic [15:0] l_response;
+  logic        l_valid, l_ready;
+  knotrow_macro #(.SEED(11)) late_sense (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk(clk_src), .rst_n(r_rst_n), .pd(r_pd), .start(r_start), .chal_bg(r_bg), .chal_mode(1'b0),
+    .chal_len(r_len), .chal_rows(r_rows), .selftest(1'b0), .response(l_response), .valid(l_valid), .ready(l_ready)
   );
 
   int failures = 0, checks = 0;
@@ -258,6 +274,29 @@ module hostile_tb;
     recovers({"X on ", name});
   endtask
 
+  // The clock stopped for 1 us (200 periods, held high) from 1 ns after rising edge k of a 2-row challenge, k from the
+  // accepting edge E0: an error while it is stopped and no definite answer, then a reset and the clean twin's answer
+  task automatic clock_stop_in_challenge(int k, string what);
+    int was;
+    logic [15:0] word;
+    bit ok;
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    start = 1'b1; chal_bg = 1'b0; chal_mode = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A; selftest = 1'b0;
+    @(posedge clk_src); #1000;  // E0
+    start = 1'b0;
+    repeat (k) @(posedge clk_src);
+    #1000 clk_held = clk_src;
+    clk_hold = 1'b1;
+    cycles(100);
+    poisoned(was, $sformatf("the clock stopped in %s (edge %0d after E0), 500 ns on", what, k));
+    cycles(100);
+    #1000 clk_hold = 1'b0;      // clk_src is high again: no edge at the release
+    wait_valid(20, word, ok);
+    check(!ok, $sformatf("the clock stopped in %s: a definite answer %h after it ran again", what, word));
+    recovers({"the clock stopped in ", what});
+  endtask
+
   initial begin
     logic [15:0] word, word2;
     bit ok, ok2;
@@ -265,11 +304,16 @@ module hostile_tb;
 
     // ---- the reference answers, and the instances' draws
     #(20 * 5000);
+    late_sense.u_model.sense_ps = 9000;   // as a sense path slower than the capture window would make it
     @(negedge clk_src) r_rst_n = 1'b1;
     cycles(3);
     @(negedge clk_src) r_pd = 1'b0;
     cycles(6);
     twin_challenge(1'b0, 2, ROWS_A, answer_a);
+    check(late_sense.errors > 0, "a read captured before its sense delay passed: no error reported");
+    check(!definite(l_response, l_valid),
+          $sformatf("a read captured before its sense delay passed: a definite answer (valid %b, response %h)", l_valid,
+                    l_response));
     check(slow.u_model.count_short == 1, "the long ramp's count was not counted short");
     check(!definite(s_response, s_valid), $sformatf("the long ramp gave a definite answer (valid %b, response %h)",
                                                     s_valid, s_response));
@@ -282,7 +326,20 @@ module hostile_tb;
     // ---- a clean start, and start held high through a challenge (the held start begins the next one)
     reset_dut();
     wake_dut();
-    challenge(1'b0, 2, ROWS_A, word, ok);
+    begin
+      logic [15:0] sensing, sensed;
+      fork
+        challenge(1'b0, 2, ROWS_A, word, ok);
+        begin
+          @(posedge dut.u_model.saen);
+          #100 sensing = dut.u_model.sa_out;
+          #(dut.u_model.sense_ps) sensed = dut.u_model.sa_out;
+        end
+      join
+      check(sensing === 16'bx, $sformatf("sa_out 100 ps after saen rose: %h, not X (the sense delay is %0d ps)", sensing,
+                                         dut.u_model.sense_ps));
+      check((^sensed) !== 1'bx, $sformatf("sa_out after the sense delay: %h", sensed));
+    end
     check(ok && word === answer_a, $sformatf("a clean challenge: %h, the twin's %h", word, answer_a));
     was = dut.errors;
     @(posedge clk_src); #1000;
@@ -386,8 +443,43 @@ module hostile_tb;
     @(posedge clk_src); #1000;
     start = 1'b0;
     cycles(14);
-    poisoned(was, "the challenge set 1 ns was the accepting edge");
+    poisoned(was, "the challenge set 1 ns before the accepting edge");
     recovers("a setup violation");
+
+    // ---- the clock stopped for 1 us inside a write (W0), a short (S1) and the read (R1); one edge missed in a short,
+    // stopped 1 us while idle and run at 100 MHz it is no error
+    clock_stop_in_challenge(1, "a write");
+    clock_stop_in_challenge(6, "a short");
+    clock_stop_in_challenge(9, "the read");
+    // one rising edge missed in the short (the next one period late): no error, the right answer
+    was = dut.errors;
+    @(posedge clk_src); #1000;
+    start = 1'b1; chal_bg = 1'b0; chal_mode = 1'b0; chal_len = 3'd2; chal_rows = ROWS_A; selftest = 1'b0;
+    @(posedge clk_src); #1000;
+    start = 1'b0;
+    repeat (6) @(posedge clk_src);
+    #1000 clk_held = clk_src;
+    clk_hold = 1'b1;
+    @(posedge clk_src);
+    #1000 clk_hold = 1'b0;
+    wait_valid(20, word, ok);
+    check(dut.errors == was && ok && word === answer_a,
+          $sformatf("one rising edge missed in a short: errors %0d, answer %h, the twin's %h", dut.errors - was, word, answer_a));
+    was = dut.errors;
+    @(posedge clk_src); #1000 clk_held = clk_src;
+    clk_hold = 1'b1;
+    cycles(200);
+    #1000 clk_hold = 1'b0;
+    challenge(1'b0, 2, ROWS_A, word, ok);
+    check(dut.errors == was && ok && word === answer_a,
+          $sformatf("the clock stopped 1 us while idle: errors %0d, answer %h, the twin's %h", dut.errors - was, word, answer_a));
+    half_ps = 5000;
+    cycles(2);
+    challenge(1'b0, 2, ROWS_A, word, ok);
+    half_ps = 2500;
+    cycles(2);
+    check(dut.errors == was && ok && word === answer_a,
+          $sformatf("a 100 MHz clock: errors %0d, answer %h, the twin's %h", dut.errors - was, word, answer_a));
 
     // ---- supplies
     @(posedge clk_src); #1000;
@@ -415,6 +507,51 @@ module hostile_tb;
              dut.errors, dut.warnings);
     $display("failures = %0d", failures);
     if (failures == 0) $display("PASS hostile_tb"); else $display("FAIL hostile_tb");
+    $finish;
+  end
+endmodule
+
+// The parameter-file runs (scripts/hostile_bench.sh, one file a run through +params): two instances on their own
+// seeds, one on its own file and one on neither, all taking the file of +params, a reset, a wake-up and one
+// challenge; prints each instance's answer and errors. A file the model refuses ends the run at the load.
+module hostile_params_tb;
+  logic        clk = 1'b0, rst_n = 1'b0, pd = 1'b1, start = 1'b0;
+  logic [15:0] response_3, response_5, response_named, response_plain;
+  logic        valid_3, valid_5, valid_named, valid_plain, ready_3, ready_5, ready_named, ready_plain;
+  always #2500 clk = ~clk;
+
+  knotrow_macro #(.SEED(3)) seed_3 (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk, .rst_n, .pd, .start, .chal_bg(1'b0), .chal_mode(1'b0), .chal_len(3'd2),
+    .chal_rows(20'h00083), .selftest(1'b0), .response(response_3), .valid(valid_3), .ready(ready_3)
+  );
+  knotrow_macro #(.SEED(5)) seed_5 (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk, .rst_n, .pd, .start, .chal_bg(1'b0), .chal_mode(1'b0), .chal_len(3'd2),
+    .chal_rows(20'h00083), .selftest(1'b0), .response(response_5), .valid(valid_5), .ready(ready_5)
+  );
+  knotrow_macro #(.PARAMS("tests/cases/model_long_ramp.txt")) named (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk, .rst_n, .pd, .start, .chal_bg(1'b0), .chal_mode(1'b0), .chal_len(3'd2),
+    .chal_rows(20'h00083), .selftest(1'b0), .response(response_named), .valid(valid_named), .ready(ready_named)
+  );
+  knotrow_macro plain (
+    .vdd(1'b1), .vddc(1'b1), .vss(1'b0), .clk, .rst_n, .pd, .start, .chal_bg(1'b0), .chal_mode(1'b0), .chal_len(3'd2),
+    .chal_rows(20'h00083), .selftest(1'b0), .response(response_plain), .valid(valid_plain), .ready(ready_plain)
+  );
+
+  initial begin
+    int n;
+    n = 0;
+    repeat (3) @(posedge clk);
+    @(negedge clk) rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    @(negedge clk) pd = 1'b0;
+    while (ready_3 !== 1'b1 && n < 20) begin @(posedge clk); n++; end
+    #1000 start = 1'b1;   // challenge (3, 8), background 0
+    @(posedge clk) #1000 start = 1'b0;
+    repeat (20) @(posedge clk);
+    $display("hostile_params_tb: seed_3 valid %b response %h errors %0d", valid_3, response_3, seed_3.errors);
+    $display("hostile_params_tb: seed_5 valid %b response %h errors %0d", valid_5, response_5, seed_5.errors);
+    $display("hostile_params_tb: named valid %b response %h errors %0d", valid_named, response_named, named.errors);
+    $display("hostile_params_tb: plain valid %b response %h errors %0d", valid_plain, response_plain, plain.errors);
     $finish;
   end
 endmodule

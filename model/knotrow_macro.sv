@@ -11,10 +11,14 @@
 //              (at the edge that accepts a start), the clock's period and its high and low phases, the shortest
 //              pulses of pd (high) and rst_n (low): a violation is an error, and poisons the outputs as an unknown
 //              does; a release of rst_n or pd inside the recovery and removal window of a rising edge is a warning
-//              (both enter two-flop synchronisers: the controller leaves reset or sleep at that edge or the next).
-// The checks are written twice: in the specify block for simulators that run timing checks, and as processes,
-// which every simulator runs (Icarus ignores timing checks); set CHECKS = 0 where the specify block runs, so that
-// each violation is reported once.
+//              (both enter two-flop synchronisers: the controller leaves reset or sleep at that edge or the next);
+//   clock      while an operation runs (the model's busy), a rising edge more than two periods late (no edge within
+//              three of the last period seen) is an error at that time, so a clock stopped in a write, short or read
+//              poisons; asleep, in the wake count or idle the clock may stop;
+//   sense      a read captured before its sense delay had passed (the model's late_reads) is an error.
+// The timing checks are written twice: in the specify block for simulators that run timing checks, and as
+// processes, which every simulator runs (Icarus ignores timing checks); set CHECKS = 0 where the specify block runs,
+// so that each violation is reported once. The clock and sense checks have no specify form and run always.
 // Figures (module parameters): the routed controller's own at the slow corner (make liberty: the Liberty view's setup,
 // hold, recovery and removal, doc/datasheet.md's timing table) with the SDC's clock uncertainty added (0.10 ns to
 // setup and recovery, 0.05 ns to hold and removal), at the macro's clk pin: setup 1.705 ns (start), hold 0.266 ns
@@ -22,8 +26,8 @@
 // datasheet's 1 ns (the flops' own 0.64 and 0.26 ns at slow); the clock 200 MHz, the speed every bench runs the
 // macro at, with its 0.1 ns of uncertainty taken from each half.
 // Parameters of a corner and sample: PARAMS names a file (benches/model_bench.py writes them), +params=FILE
-// overrides it for every instance, and with neither the model takes the typical corner and a draw from SEED (0: a
-// seed from the instance's path, so two instances differ).
+// overrides it for every instance (a warning for each whose SEED or PARAMS it overrides), and with neither the model
+// takes the typical corner and a draw from SEED (0: a seed from the instance's path, so two instances differ).
 `timescale 1ps/1ps
 
 module knotrow_macro #(
@@ -61,12 +65,15 @@ module knotrow_macro #(
   wire vddc_ok = (vddc === 1'b1) && (vss === 1'b0);
 
   logic [15:0] m_response;
-  logic        m_valid, m_ready, accepting;
+  logic        m_valid, m_ready, accepting, busy;
+  int          late_reads;
   logic        poisoned = 1'b0;   // an unknown or a violation was taken in: outputs X until rst_n
   int          errors = 0, warnings = 0;
 
-  knotrow_macro_model #(.PARAMS(PARAMS), .SEED(SEED)) u_model (
-    .vdd_ok, .poison(poisoned), .accepting,
+  // the read's capture window at the shortest clock the checks allow: saen rises at R0's falling edge, the capture is
+  // the rising edge after R1, a low phase and a period later
+  knotrow_macro_model #(.PARAMS(PARAMS), .SEED(SEED), .T_CAPTURE_PS(T_LOW_PS + T_PERIOD_PS)) u_model (
+    .vdd_ok, .poison(poisoned), .accepting, .busy, .late_reads,
     .clk, .rst_n, .pd, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest,
     .response(m_response), .valid(m_valid), .ready(m_ready)
   );
@@ -133,6 +140,28 @@ module knotrow_macro #(
     sampled_chal = 0;
     last_rise = $realtime;
   end
+
+  // ---- the clock stopped inside an operation: while busy, a rising edge more than two periods late (none within
+  // three periods of the last one, the period being the interval between the two latest rising edges) is an error
+  // when it is due, no edge needed: the array's pulses, precharge and sense wait on the clock, which must run until
+  // the operation ends. Asleep, in the wake count and idle it may stop (the count only ends later). Runs whatever
+  // CHECKS is: no specify check bounds a period from above.
+  realtime rise_before = -1.0e9, period_seen = 0;
+  int rise_count = 0, rise_due = 0;
+  always @(posedge clk) if (clk === 1'b1) begin
+    if (rise_before > -1.0e8) period_seen = $realtime - rise_before;
+    rise_before = $realtime;
+    rise_count++;
+    if (period_seen > 0) rise_due <= #(3 * period_seen) rise_count;
+  end
+  always @(rise_due) if (rise_due == rise_count && busy === 1'b1 && vddc_ok && rst_n === 1'b1)
+    fault($sformatf("no rising edge for %0.0f ps, three periods of %0.0f ps, while an operation runs",
+                    $realtime - rise_before, period_seen));
+
+  // a read whose word was captured before the sense delay had passed (the model's sa_out is X then)
+  always @(late_reads) if (late_reads > 0)
+    fault($sformatf("a read captured %0.0f ps before its sense delay of %0d ps had passed", u_model.late_by_ps,
+                    u_model.sense_ps));
 
   always @(negedge clk) if (clk === 1'b0) begin
     if (CHECKS && vddc_ok && rst_n === 1'b1 && $realtime - last_rise < T_HIGH_PS)

@@ -12,17 +12,25 @@
 //             the pair's balance gives (function fight below): each cell's drawn devices weighed by the pair's
 //             sensitivities at the corner (benches/model_pair.sp), a common offset and, when given, noise;
 //   read      saen rising on a one-row pulse gives sa_out = the row's cells sense_ps later (the core's sense
-//             timer, the sense amplifiers, their latches);
+//             timer, the sense amplifiers, their latches), and X until then: a capture edge (the second rising edge
+//             after saen rose) that comes first takes X and counts in late_reads, an error in knotrow_macro;
 //   outputs   response, valid and ready follow the controller's registers out_rise_ps or out_fall_ps later.
 // A cell written, shorted or read while vddv is not up becomes X (an error), as does the whole array when sleep
 // rises, when an address or control into the array is unknown at a pulse, and when poison rises (knotrow_macro:
-// an unknown input or supply was taken in).
+// an unknown input or supply was taken in). busy tells knotrow_macro that an operation runs (its clock check).
 // Parameters: the file named by the module parameter PARAMS, or by the plusarg +params=FILE, which overrides it
-// for every instance (the benches' route). Lines 'vddv_ramp_ps N', 'sense_ps N', 'out_rise_ps N', 'out_fall_ps N',
-// 'vdd_mv N'; 24 lines 'weight DEVICE MOVE VALUE' and 1,536 lines 'device ROW COLUMN DEVICE VT_MV LN_FACTUO LN_W
-// LN_L' (or 'draw SEED': the devices drawn as below, with the typical weights unless weight lines are given; or
-// neither, for timing alone: the shorts' fighting columns are then X); optional 'offset_mv V', 'noise_mv SIGMA'
-// and 'noise_seed N'; and 'end'. benches/model_bench.py writes them from the block runs at a corner and mismatch
+// for every instance (the benches' route) with a warning for each instance whose SEED or PARAMS it overrides.
+// Lines 'vddv_ramp_ps N', 'sense_ps N', 'out_rise_ps N', 'out_fall_ps N', 'vdd_mv N'; 24 lines 'weight DEVICE MOVE
+// VALUE' and 1,536 lines 'device ROW COLUMN DEVICE VT_MV LN_FACTUO LN_W LN_L' (or 'draw SEED': the devices drawn
+// as below, with the typical weights unless weight lines are given; or neither, for timing alone: the shorts'
+// fighting columns are then X); optional 'offset_mv V', 'noise_mv SIGMA' and 'noise_seed N'; and 'end'. Each
+// device (row, column, device) and each weight (device, move) is given once: a repeat, a device missing from
+// device lines, a weight missing from device lines or from any weight lines (a draw's among them) stops the load
+// with $fatal naming the file and the key; a draw with no weight line takes the typical weights. sense_ps must end
+// before the read's capture edge at the shortest clock knotrow_macro's checks allow (T_CAPTURE_PS, 7.4 ns: a low
+// phase of 2.4 ns and a period of 5.0 ns), or the load stops; this is the model's window, and the routed
+// controller's own path from sa_out to its flops is timed by the flow with the sense outputs due 2.0 ns after saen
+// (flow/knotrow_ctrl.sdc). benches/model_bench.py writes the files from the block runs at a corner and mismatch
 // sample. With neither file nor plusarg, the model takes the typical corner's timing and weights and draws every
 // cell device from SEED (0: a seed from the instance's path, so two instances differ) with the kit's spreads, and
 // adds the typical white noise to each fight (0.155 mV, an estimate from .noise: make pair-noise).
@@ -30,11 +38,14 @@
 
 module knotrow_macro_model #(
   parameter        PARAMS = "",  // the parameter file ('' and no +params: typical timing and a seeded draw)
-  parameter int    SEED = 0      // the default draw's seed; 0: from the instance's path
+  parameter int    SEED = 0,     // the default draw's seed; 0: from the instance's path
+  parameter int    T_CAPTURE_PS = 7400  // saen's rise to the read's capture edge at the shortest clock allowed
 ) (
   input  logic        vdd_ok,    // the array's supply (vdd, before the header) is up
   input  logic        poison,    // rising: an unknown was taken in, every cell becomes X
   output logic        accepting, // the controller is idle and awake: a rising edge now samples start (and chal_*)
+  output logic        busy,      // an operation runs: the controller is awake, past its wake count and not idle
+  output int          late_reads,  // reads captured before their sense delay had passed
   input  logic        clk,
   input  logic        rst_n,
   input  logic        pd,
@@ -84,6 +95,12 @@ module knotrow_macro_model #(
     if (name == "l") return 3;
     return -1;
   endfunction
+  function automatic string device_name(int d);
+    return (d == 0) ? "pg_q" : (d == 1) ? "pd_q" : (d == 2) ? "pu_q" : (d == 3) ? "pg_qb" : (d == 4) ? "pd_qb" : "pu_qb";
+  endfunction
+  function automatic string move_name(int m);
+    return (m == 0) ? "vt" : (m == 1) ? "factuo" : (m == 2) ? "w" : "l";
+  endfunction
 
   // The typical corner, for a model with no parameter file: the timing of the wakeup bench at tt (sample 1, CI run of
   // 6c93875); the weights of benches/model_pair.sp at tt on that run's netlist (read at 0.6 ns); the kit's mismatch
@@ -125,8 +142,9 @@ module knotrow_macro_model #(
     end
   endtask
 
+  bit device_given [16][16][NDEV], weight_given [NDEV][NMOVE];
   initial begin : load
-    string file, key, dev, mv;
+    string file, named, key, dev, mv;
     int fd, r, c, n, d, m, devices, weights, seed;
     real a, b, f, g, v;
     bit done;
@@ -134,8 +152,14 @@ module knotrow_macro_model #(
     weights = 0;
     done = 0;
     seed = 0;
-    file = PARAMS;
-    void'($value$plusargs("params=%s", file));
+    named = PARAMS;
+    file = named;
+    // +params wins over the instance's own parameters: said, so that instances meant to differ are seen not to
+    if ($value$plusargs("params=%s", file)) begin
+      if (SEED != 0) $warning("knotrow_macro_model %m: +params=%s overrides the instance's SEED %0d", file, SEED);
+      if (named != "" && named != file)
+        $warning("knotrow_macro_model %m: +params=%s overrides the instance's PARAMS %s", file, named);
+    end
     if (file == "") begin
       seed = (SEED != 0) ? SEED : path_seed($sformatf("%m"));
       vddv_ramp_ps = TT_VDDV_RAMP_PS;
@@ -162,6 +186,9 @@ module knotrow_macro_model #(
               || device_index(dev) < 0)
             $fatal(1, "knotrow_macro_model: bad device line in %s", file);
           d = device_index(dev);
+          if (device_given[r][c][d])
+            $fatal(1, "knotrow_macro_model: device %0d %0d %s given twice in %s (each device once)", r, c, dev, file);
+          device_given[r][c][d] = 1;
           x[r][c][d][0] = a;
           x[r][c][d][1] = b;
           x[r][c][d][2] = f;
@@ -170,6 +197,9 @@ module knotrow_macro_model #(
         end else if (key == "weight") begin
           if ($fscanf(fd, "%s %s %f", dev, mv, v) != 3 || device_index(dev) < 0 || move_index(mv) < 0)
             $fatal(1, "knotrow_macro_model: bad weight line in %s", file);
+          if (weight_given[device_index(dev)][move_index(mv)])
+            $fatal(1, "knotrow_macro_model: weight %s %s given twice in %s (each weight once)", dev, mv, file);
+          weight_given[device_index(dev)][move_index(mv)] = 1;
           weight[device_index(dev)][move_index(mv)] = v;
           weights++;
         end else if (key == "offset_mv" || key == "noise_mv") begin
@@ -193,11 +223,24 @@ module knotrow_macro_model #(
       if (vddv_ramp_ps < 0 || sense_ps < 0 || out_rise_ps < 0 || out_fall_ps < 0 || vdd_mv < 0)
         $fatal(1, "knotrow_macro_model: a timing parameter is missing from %s", file);
       if (seed != 0 && devices > 0) $fatal(1, "knotrow_macro_model: %s has both device lines and a draw", file);
-      if (devices > 0 && devices != 16 * 16 * NDEV)
-        $fatal(1, "knotrow_macro_model: %0d device lines in %s, %0d needed", devices, file, 16 * 16 * NDEV);
-      if ((devices > 0 || seed != 0) && weights == 0) typical_weights();   // a draw alone takes the typical weights
-      else if ((devices > 0 || seed != 0) && weights != NDEV * NMOVE)
-        $fatal(1, "knotrow_macro_model: %0d weight lines in %s, %0d needed", weights, file, NDEV * NMOVE);
+      // with device lines every device and every weight once (repeats are refused above); a draw takes the typical
+      // weights unless weight lines are given, and then all 24
+      if (devices > 0)
+        for (r = 0; r < 16; r++) for (c = 0; c < 16; c++) for (d = 0; d < NDEV; d++)
+          if (!device_given[r][c][d])
+            $fatal(1, "knotrow_macro_model: no line device %0d %0d %s in %s (every device once)", r, c, device_name(d),
+                   file);
+      if (devices > 0 || weights > 0)
+        for (d = 0; d < NDEV; d++) for (m = 0; m < NMOVE; m++)
+          if (!weight_given[d][m])
+            $fatal(1, {"knotrow_macro_model: no line weight %s %s in %s (each of the 24 weights once, with device ",
+                       "lines or any weight line)"}, device_name(d), move_name(m), file);
+      if (seed != 0 && weights == 0) typical_weights();
+      // the read's word is out sense_ps after the model looks at the row (1 ps after saen rises); it must be out
+      // before the capture edge at the shortest clock the checks allow (T_CAPTURE_PS after saen rises)
+      if (sense_ps + 1 >= T_CAPTURE_PS)
+        $fatal(1, "knotrow_macro_model: sense_ps %0d in %s: the word would come after the read's capture, %0d ps after saen",
+               sense_ps, file, T_CAPTURE_PS);
       if (seed != 0) draw_cells(seed);
       strengths_given = devices > 0 || seed != 0;
     end
@@ -217,6 +260,7 @@ module knotrow_macro_model #(
     .addr_a, .addr_b, .en_b, .wl_keep
   );
   assign accepting = ready_c;
+  assign busy = (ready_c === 1'b0) && (wl_keep === 1'b0);   // wl_keep is high asleep, in the ramps and the count
 
   // The wake count ends at the rising edge where wake_done rises: wl_keep falls then (its inverse, a controller
   // port). Its margin: from vddv up to that edge; a count that ends first is short, and an error.
@@ -318,17 +362,42 @@ module knotrow_macro_model #(
   end
 
   // read: the row on the wordline when saen rises (at the edge where the read's wordline rises, so looked at 1 ps
-  // later), sense_ps later: the core's sense timer, the sense amplifiers and their latches
+  // later), sense_ps later: the core's sense timer, the sense amplifiers and their latches. sa_out is X from then
+  // until the word is out (the latches resolve), so a capture before it takes X. Each read carries its number, so
+  // only the latest read's word reaches sa_out.
   logic [15:0] word;
-  initial sa_out = '0;
+  int read_id = 0, sensed_id = 0, rises_in_read = -1;   // -1: no read waits for its capture edge
+  realtime sensed_at = 0, late_by_ps = 0;
+  initial begin
+    sa_out = '0;
+    late_reads = 0;
+  end
   always @(posedge saen) if (saen === 1'b1) #1 begin
     if (!vddv_up) begin
       unpowered_ops++;
       $error("knotrow_macro %m: a read while vddv is not up: its word is X");
     end
     for (int c = 0; c < 16; c++) word[c] = (vddv_up && wl_en && !two_rows) ? mem[row_a][c] : 1'bx;
-    sa_out <= #(sense_ps) word;
+    read_id++;
+    sa_out = 'x;
+    sensed_at = $realtime + sense_ps;
+    rises_in_read = 0;
+    sensed_id <= #(sense_ps) read_id;
   end
+  always @(sensed_id) if (sensed_id == read_id) sa_out = word;
+  // The capture is the second rising edge after saen rose (R0's falling edge; the edge after R1); the controller
+  // samples sa_out there before an update due at that same time lands, so the word must be out before it.
+  always @(posedge clk) if (clk === 1'b1 && rises_in_read >= 0) begin
+    rises_in_read++;
+    if (rises_in_read == 2) begin
+      rises_in_read = -1;
+      if ($realtime <= sensed_at) begin
+        late_by_ps = sensed_at - $realtime;
+        late_reads++;
+      end
+    end
+  end
+  always @(posedge sleep) rises_in_read = -1;   // pd or rst_n ended the read: no capture
 
   // ---- output pins
   always @(valid_c) valid <= #(valid_c ? out_rise_ps : out_fall_ps) valid_c;
