@@ -3,7 +3,9 @@
 // on the array (g_pre, g_wl_en, g_wen, g_saen) pass the always-on part's isolation gates on their way to the core,
 // so they sit at 0 V while vddl ramps or decays (doc/controller_split.md). Every flop is cleared
 // asynchronously by gated_rst_n, which the always-on part holds at 0 from vddc while vddl is off or ramping and
-// through the wake count, so every flop starts cleared whatever state it powered up in.
+// through the wake count, so every flop starts cleared whatever state it powered up in. In simulation only, the check
+// refuses a challenge with an unknown input it depends on and a refusal leaves no register unknown; synthesis sees
+// the check alone (the netlist is the same with or without the simulation branches).
 module knotrow_ctrl_gated (
   input  logic        clk,
   input  logic        gated_rst_n,
@@ -81,11 +83,19 @@ module knotrow_ctrl_gated (
   wire       chal_ok = len_ok & parity_ok & ~duplicate;
   // The decision taken on the check: in simulation an unknown check (X on a challenge input) refuses, as a definite
   // answer must never come from unknown inputs; synthesis sees the check itself, so the netlist is unchanged by it.
-  // An unknown background or mode refuses too: the check does not read them, but they set every written row.
+  // An unknown background or mode refuses too: the check does not read them, but they set every written row; so does
+  // an unknown bit of a slot within the length, though the compares may come out definite (rows 7, 1x00, 4 differ
+  // whatever x is), since it picks the row written. Slots past the length are no part of the challenge.
 `ifdef SYNTHESIS
   wire       chal_accept = chal_ok;
 `else
-  wire       chal_accept = (chal_ok === 1'b1) && ((bg ^ mode) !== 1'bx);
+  wire [19:0] used_bits   = {{4{use_4}}, {4{use_3}}, {4{use_2}}, 8'hff};
+  wire        chal_accept = (chal_ok === 1'b1) && ((bg ^ mode) !== 1'bx) && ((^(rows & used_bits)) !== 1'bx);
+  wire        refused     = (state == CHECK) && !chal_accept;
+  // the challenge's registers, unknown after a refusal: set to their reset values (simulation only, see below)
+  function automatic bit unknown(input logic [19:0] v);
+    return (^v) === 1'bx;
+  endfunction
 `endif
 
   // ---- write order: the smallest challenged row not yet written (for distinct rows, the smallest
@@ -256,6 +266,23 @@ module knotrow_ctrl_gated (
         rows <= chal_rows;
       end else if (shift_rows) rows <= {4'd0, rows[19:4]};
       else if (read_done) rows[15:0] <= read_word;
+`ifndef SYNTHESIS
+      // A refused check leaves no register unknown: the accepting edge loaded bg, mode, last and rows from the
+      // inputs, and an unknown among them (X in simulation only; on silicon some 0 or 1) would carry X into wd and
+      // the next operation. Nothing reads them before the next accepting edge loads all four again, and wd, which
+      // follows bg every cycle, matters only while wen is high: the first write raises it at the rising edge after a
+      // passed check, where wd already takes the new bg. So the netlist, which keeps what it loaded, is safe
+      // without this.
+      if (refused) begin
+        if (unknown(bg)) begin
+          bg <= 1'b0;
+          wd <= addr_a_d[0] ^ invert_d;
+        end
+        if (unknown(mode)) mode <= 1'b0;
+        if (unknown(last)) last <= 3'd0;
+        if (unknown(rows)) rows <= 20'd0;
+      end
+`endif
     end
 
   // preb/eqb, wl_en and wen switch on both clock edges. Each is the XOR of a posedge and a negedge

@@ -357,6 +357,21 @@ module ctrl_tb;
   int  x_seen = 0;
   always @(clk or all_outputs) if (x_watch && (^all_outputs) === 1'bx) x_seen++;  // ^ of any X or Z bit is X
 
+`ifndef GATE_LEVEL
+  // After a refused check: no gated flop unknown, and no output unknown through the challenge that follows
+  task automatic after_refusal(input string name);
+    int cycles;
+    check(gated_flops_known(), {name, ": a gated flop is unknown after the refusal"});
+    x_seen = 0;
+    x_watch = 1;
+    run_challenge(1'b0, 1'b0, 2, 20'h00043, {name, ": the 2-row (3,4) after the refusal"}, cycles);
+    x_watch = 0;
+    check(x_seen == 0, $sformatf("%s: an output unknown at %0d samples from the refusal through the next challenge", name,
+                                 x_seen));
+    x_seen = 0;
+  endtask
+`endif
+
   // One start strobe. Returns the rising edges from the accepting edge E0 to the edge at which ready
   // comes back (the capture edge), and that count again if valid rose at the falling edge after it (0 if it
   // stayed low). Returns 0.1 ns after that falling edge.
@@ -525,10 +540,31 @@ module ctrl_tb;
     run_invalid_set(1'b0);
     run_invalid_set(1'b1);
 `ifndef GATE_LEVEL
-    // an unknown background or mode at the check refuses, as an unknown check does (the RTL's simulation view)
+    // an unknown background or mode at the check refuses, as an unknown check does (the RTL's simulation view), and
+    // leaves no register unknown
     run_invalid(1'bx, 1'b0, 2, 20'h00043, "chal_bg unknown");
+    after_refusal("chal_bg unknown");
     run_invalid(1'b0, 1'bx, 3, 20'h00e27, "chal_mode unknown");
+    after_refusal("chal_mode unknown");
     run_invalid(1'b1, 1'bx, 2, 20'h00043, "chal_mode unknown, length 2");
+    after_refusal("chal_mode unknown, length 2");
+    // X on a used row bit that leaves the check definite: (7, 12 or 14, 4) with X on bit 5 (slot 1) and (7, 12, 4
+    // or 6) with X on bit 9 (slot 2), every pair distinct and rows 0 and 1 of opposite parity either way
+    begin
+      logic [19:0] rows;
+      rows = 20'hf44c7;
+      rows[5] = 1'bx;
+      run_invalid(1'b0, 1'b0, 3, rows, "chal_rows[5] unknown in slot 1, (7, 12 or 14, 4)");
+      after_refusal("chal_rows[5] unknown");
+      rows = 20'hf44c7;
+      rows[9] = 1'bx;
+      run_invalid(1'b1, 1'b1, 3, rows, "mode 1, chal_rows[9] unknown in slot 2, (7, 12, 4 or 6)");
+      after_refusal("chal_rows[9] unknown");
+      // X in a slot past the length is no part of the challenge: (7, 12) answers as with slot 2 known
+      rows = 20'hf44c7;
+      rows[9] = 1'bx;
+      run_challenge(1'b0, 1'b0, 2, rows, "2-row (7, 12), chal_rows[9] unknown past the length", cycles);
+    end
 `endif
     $display("invalid challenges: ready back at most %0d cycles after E0", invalid_cycles_max);
     // start while busy is ignored
