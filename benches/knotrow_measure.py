@@ -1,4 +1,5 @@
-"""Figures of the full-macro benches from the levels their decks print (knotrow_measure.py BENCH [LOG])."""
+"""Figures of the macro benches (challenge and wakeup on the full macro, memtest on the core) from the levels their
+decks print, refusing another bench's log (knotrow_measure.py BENCH [LOG])."""
 
 import math
 import os
@@ -17,6 +18,10 @@ ASSIGNED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 RESULT = re.compile(rf"({NUMBER})(?:\s+(?:at|from|to|targ|trig)=\s*{NUMBER})*")  # meas may add at=, from= to=, targ= trig=
 FAILED = re.compile(r"^\s*\.?meas\s+\w+\s+([A-Za-z_]\w*)\s.*\bfailed!\s*$", re.IGNORECASE)  # " meas tran NAME ... failed!"
 COSIM_MISMATCH = re.compile(r"mismatched XSPICE/co-simulator \w+ counts: \d+/\d+")
+# What marks another bench's log: the macro's pins (ready, valid, pd, the response), which the full-macro decks measure
+# and memtest (the core alone) has none of; and the sense outputs read at each capture, which only memtest measures
+PIN_LEVEL = re.compile(r"t_pd|\w+_(?:ready|tv|valid_max|resp_\d+)")
+SENSE_LEVEL = re.compile(r"\w+_sa_r\d+_c\d+")
 
 
 class Garbled(Exception):
@@ -186,14 +191,20 @@ def figures(bench, text):
     mismatch = COSIM_MISMATCH.search(text)
     if mismatch:
         raise Garbled(f"d_cosim: {mismatch[0]}")
-    levels = Levels(read_levels(text))
+    if bench not in ("memtest", "wakeup", "challenge"):
+        raise Garbled(f"no bench {bench}")
+    found = read_levels(text)
+    foreign = PIN_LEVEL if bench == "memtest" else SENSE_LEVEL
+    alien = sorted(name for name in found if foreign.fullmatch(name))
+    if alien:
+        raise Garbled(f"the log of another bench: {bench} measures no {', '.join(alien[:3])}"
+                      f"{f' (and {len(alien) - 3} more)' if len(alien) > 3 else ''}")
+    levels = Levels(found)
     if bench == "memtest":
         return memtest_figures(levels)
     if bench == "wakeup":
         return {**challenge_figures(levels, bench), **wakeup_figures(levels)}
-    if bench == "challenge":
-        return challenge_figures(levels, bench)
-    raise Garbled(f"no bench {bench}")
+    return challenge_figures(levels, bench)
 
 
 def print_figures(found):

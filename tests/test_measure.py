@@ -4,6 +4,7 @@ import math
 import random
 import re
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -13,6 +14,7 @@ import knotrow_plan  # noqa: E402
 from knotrow_plan import COLUMNS, ROWS, SETS, expected_cell  # noqa: E402
 
 VDD = 1.2
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
 
 def level(bit):
@@ -284,6 +286,29 @@ class Memtest(unittest.TestCase):
             found[name] = math.nan
             with self.assertRaises(measure.Garbled):
                 measure.figures("memtest", log(found))
+
+    def test_full_macro_bench_log_refused(self):
+        """A memtest log with the old full-macro bench's pin measures beside its healthy sense levels is that bench's
+        log, not the core's: refused, and the script exits 1; each pin measure alone is enough."""
+        pins = (CASES / "full_macro_memtest_pins.txt").read_text()
+        text = log(memtest_levels()) + pins
+        with self.assertRaisesRegex(measure.Garbled, "another bench"):
+            measure.figures("memtest", text)
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text(text)
+            self.assertEqual(measure.main(["memtest", str(path)]), 1)
+        for name in ("checker_tv", "complement_ready", "t_pd", "complement_resp_15"):
+            line = next(line for line in pins.splitlines() if line.startswith(name + " "))
+            with self.assertRaises(measure.Garbled, msg=name):
+                measure.figures("memtest", log(memtest_levels()) + line + "\n")
+
+    def test_sense_levels_in_a_macro_bench_log_refused(self):
+        """The memtest deck's sense levels in a challenge or wakeup log: another bench's log, refused."""
+        for bench in ("challenge", "wakeup"):
+            text = log(challenge_levels(bench)) + f"{'checker_sa_r0_c0':<20}=  1.000000e-08\n"
+            with self.assertRaisesRegex(measure.Garbled, "another bench", msg=bench):
+                measure.figures(bench, text)
 
 
 class Garbled(unittest.TestCase):
