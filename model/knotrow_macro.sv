@@ -14,7 +14,7 @@
 //              (both enter two-flop synchronisers: the controller leaves reset or sleep at that edge or the next);
 //   clock      while an operation runs (the model's busy), a rising edge more than two periods late (no edge within
 //              three of the last period seen) is an error at that time, so a clock stopped in a write, short or read
-//              poisons; asleep, in the wake count or idle the clock may stop;
+//              poisons; a stop asleep, in the wake count or idle is not flagged (the count only ends later);
 //   sense      a read captured before its sense delay had passed (the model's late_reads) is an error.
 // The timing checks are written twice: in the specify block for simulators that run timing checks, and as
 // processes, which every simulator runs (Icarus ignores timing checks); set CHECKS = 0 where the specify block runs,
@@ -144,8 +144,8 @@ module knotrow_macro #(
   // ---- the clock stopped inside an operation: while busy, a rising edge more than two periods late (none within
   // three periods of the last one, the period being the interval between the two latest rising edges) is an error
   // when it is due, no edge needed: the array's pulses, precharge and sense wait on the clock, which must run until
-  // the operation ends. Asleep, in the wake count and idle it may stop (the count only ends later). Runs whatever
-  // CHECKS is: no specify check bounds a period from above.
+  // the operation ends. A stop asleep, in the wake count or idle is not flagged (the count only ends later). Runs
+  // whatever CHECKS is: no specify check bounds a period from above.
   realtime rise_before = -1.0e9, period_seen = 0;
   int rise_count = 0, rise_due = 0;
   always @(posedge clk) if (clk === 1'b1) begin

@@ -313,7 +313,13 @@ the timed model, "extracted" the transistor benches on the drawn column.
   instance's path. The RTL refuses a challenge whose check is unknown (and, since chal_mode, one with an unknown
   background or mode). The hostile bench (`make hostile`, in `make test`): 232 checks, 0 failures; with chal_mode
   (X on it, three mode-1 challenges against the write rule) 242 checks, 0 failures, and the model's setup check at
-  1.9 ns (start's setup at slow 1.705 ns).
+  1.9 ns (start's setup at slow 1.705 ns). Since then (notes/model-hostile-cases.md): each device and weight line
+  of a parameter file given once or the load stops naming the key; a sense delay past the read's capture (7.4 ns
+  after saen at the shortest clock) stops the load, and sa_out is X until the sense delay has passed; a clock more
+  than two periods late inside an operation is an error; +params over an instance's SEED or PARAMS is warned of; the
+  RTL also refuses an unknown bit in a row within the length and leaves no register unknown after a refusal (in
+  simulation only, the netlist unchanged). The hostile bench: 264 checks and 8 parameter-file runs, 0 failures (make
+  test on commit 3e1ea38).
 - Bit agreement (D20, D21). A fit on the hd bench's 4,096 fights (CI run of 6c93875; notes/bit-agreement-fit.md,
   `make fit-bits`) put the old rule's 84.4 % on its ln beta, which moved each device's drawn w and l as beta: 48
   drawn quantities with free weights gave 96.3 % held out; no per-column or per-row term showed. The fight is now the
@@ -776,7 +782,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
-| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
+| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |

@@ -330,7 +330,10 @@ file the model takes the typical corner's timing, the pair's typical weights and
 cell device from SEED (0: a seed hashed from the instance's path, so two instances are two chips); PARAMS names a
 file of one corner and sample (the format is in the model's header; a sign-off run leaves one in
 spec/wakeup/CORNER_sample_N/params.txt), and the plusarg +params=FILE overrides PARAMS for every instance (the
-benches' route). The supplies are levels: vddc or vss not up makes every output X; vdd not up loses the array and
+benches' route), with a warning for each instance whose SEED or PARAMS it overrides. In a file each device and each
+weight is given once: a repeated line, a device or weight left out of device lines, or a weight left out of weight
+lines stops the load with a `$fatal` naming the file and the line's key (a draw with no weight lines takes the
+typical weights); so does a sense delay that would end after the read's capture. The supplies are levels: vddc or vss not up makes every output X; vdd not up loses the array and
 keeps vddv down.
 
 Unknowns and timing. X or Z on rst_n, on pd or clk while rst_n is not low, on start at a rising edge of a ready
@@ -344,12 +347,16 @@ cell is then X until rst_n is low again with the supplies up. So is a timing vio
 | clock period; high and low phase | 5.0 ns; 2.4 ns each | 200 MHz, the speed every bench runs the macro at; the array acts at both edges |
 | pd high, rst_n low, shortest | 1.0 ns | the datasheet's pulses (the flops' own 0.64 and 0.26 ns at slow) |
 | recovery; removal of rst_n and pd (a warning: both enter synchronisers, the release moves by a cycle) | 0.6 ns; 0.3 ns | pd 0.421 ns, rst_n 0.229 ns at slow, with the uncertainty |
+| clock inside an operation (start accepted to ready): no rising edge more than two periods late, the period the last one seen (an error when it is due) | 3 periods from the last rising edge | the array's pulses, precharge and sense wait on the clock (clk: needed to the end of an operation); a stop asleep, in the wake count or idle is not flagged (the count only ends later) |
+| sense delay of the parameter file (sense_ps): the read's word out before its capture (a read captured first is an error; a longer delay stops the load) | under 7.4 ns after saen | saen rises at R0's falling edge, the capture is a low phase (2.4 ns) and a period (5.0 ns) later at the shortest clock allowed |
 
 The checks stand twice: in a specify block for simulators that run timing checks, and as processes that every
-simulator runs (Icarus ignores timing checks); a simulator that runs the specify block takes CHECKS = 0. Each figure
-is a module parameter. The RTL itself refuses a challenge whose check, background or mode is unknown (its CHECK state
-takes the accepting branch only on a definite chal_ok, chal_bg and chal_mode; in simulation only, the netlist holds
-the check alone), so the model never answers from an unknown challenge input.
+simulator runs (Icarus ignores timing checks); a simulator that runs the specify block takes CHECKS = 0 (the clock
+and sense checks have no specify form and run always). Each figure is a module parameter. The RTL itself refuses a
+challenge whose check, background or mode is unknown, or with an unknown bit in a row within its length (its CHECK
+state takes the accepting branch only on a definite chal_ok, chal_bg, chal_mode and used rows), and a refused check
+leaves no register unknown (in simulation only; the netlist holds the check alone and is the same without these
+branches), so the model never answers from an unknown challenge input.
 
 Wake-up. The controller's count ends when it ends, whether vddv is up or not: a count shorter than the ramp is an
 error with its margin, and the writes that follow meet a half-powered array, whose cells become X (a ramp of 60 ns
@@ -400,8 +407,14 @@ and rst_n glitches, 250 and 400 MHz clocks, the challenge changed 1 ps after and
 counted short, unpowered writes, no definite answer), vdd lost in a challenge and vddc lost (no definite answer, X
 outputs until a reset), two instances on their default draws answering one challenge differently and two on one seed
 alike, three mode-1 challenges against the write rule on the instance's own strengths (in the 47 of 48 columns whose
-fights are 2 mV or more from balance; the rule's mode-0 answer differs in 16 of them): 242 checks, 0 failures (make
-test on commit 3f5c809; 232 in the CI run of d0e502e, before chal_mode). The logic bench (model/logic_tb.sv, row
+fights are 2 mV or more from balance; the rule's mode-0 answer differs in 16 of them), the clock stopped for 1 us in a
+write, a short and the read (an error while stopped, no definite answer; one edge missed in a short, a 1 us stop
+while idle and a 100 MHz clock no error), sa_out X while the sense amplifiers resolve and a sense delay raised past
+the capture (an error, no definite answer): 264 checks, 0 failures; and eight parameter-file runs (a repeated device
+line, a repeated weight line, device lines with no weight lines, a draw with a repeated weight line and a sense
+delay slipped by ten, 10880 ps, each stopping the load with its file and key; three good files loading with a
+warning for each instance whose SEED or PARAMS +params overrides), 0 failures (make test on commit 3e1ea38; 242
+checks on commit 3f5c809, 232 in the CI run of d0e502e, before chal_mode). The logic bench (model/logic_tb.sv, row
 logic_bench) runs around the model in both modes, checking the array's cells against its own copy of the write rule
 and the fight: 8,589 checks, 0 failures (make test on commit 3f5c809; 5,089 before chal_mode; logic); the planted
 wd_no_row_parity must fail it. The planted header_tenth_width slows the ramp about tenfold; wake_count_covers_ramp
