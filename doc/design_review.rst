@@ -806,3 +806,63 @@ first short, so the ascending write order does not matter); every invalid challe
 chal_mode high (mask 0000, 49 cycles); pd at each of 50 half cycles of a mode-1 length-5 challenge and rst_n at each of
 50 (every control low, valid 0, the response kept, the next mode-0 challenge right); the isolation check on the
 synthesised sketch (53 gated flops, all cleared by gated_rst_n); mode 0 matching the original at every half cycle.
+
+Review before the drawn macro
+-----------------------------
+
+The built macro of f722c7c was read and run as a whole before its core is drawn: findings E1 to E14
+(shared/review-f722c7c.md). This step answers the read's timing (E3 to E6), the gated rail's ramp (E7), the timed
+model and the RTL (E11 to E14) and CI's time (E1, E2); the sleep current (E8), the array and the macro drawn (E9,
+E10) and the write-back mode are the next steps', each on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - E3
+     - major
+     - The routed controller launches saen ahead of wl_en at a read's falling edge (an XOR in wl_en's double-edge
+       register): 0.31 ns at slow and 0.13 ns at fast with the SDC's 5 % derate at the isolation gates' inputs. The
+       sense timer started at saen alone. Fix: the timer starts at the last of saen, wl_en, preb and eqb at the
+       core's inputs (a NAND4, cells/knotrow_sense_timer.spice), so the read's order holds by construction. It holds
+       with the derate because it holds for any skew: a later control only delays the fire, and the split at the
+       fire is then set by the core's own paths after the last input (the decoder, the precharge buffers), which
+       the read_split bench times at each corner. What the skew still moves is when sa_out settles, which the
+       SDC's budget takes (E4)
+     - flow bench: read_launch_skew_slow_ns, read_launch_skew_fast_ns (printed); read_split (below)
+   * - E4
+     - major
+     - With that skew the bitlines were 48 mV apart at the fire at ss_cold (the row asks 78 mV); on the rebuilt bench
+       (E6) 0.07 mV, the StrongARM firing 21 ps before the wordline. Fix: E3. The split is now 155.6 to 255.6 mV at
+       every corner with 2 samples, 245 and 264 mV at ff 1.32 V -20 C and 167 and 172 mV at ss 1.08 V 85 C.
+       sa_out settles 2.08 to 2.53 ns after the edge at the 1.08 V corners: the row read_settle (2.0 ns, the first
+       cut's budget) is missed (signoff/pending, with the attempts of notes/read-order.md), and the SDC takes 2.75 ns
+       for sa_out (55 % of the period; the capture edge is 7.5 ns after the read's falling edge)
+     - read_split (rows read_split, read_settle, read_right), every corner, 2 samples; make read-split-extremes;
+       the flow bench's slacks with the SDC's 2.75 ns
+   * - E5
+     - major
+     - read_split's wordline came 230 ps after the controls at every corner (the ss_cold decoder figure): at ff 1.32 V
+       -20 C the bench read 41 mV. Fix: the bench drives the real decoder, which times each corner's wordline
+     - read_split; make read-split-extremes (ff 1.32 V -20 C)
+   * - E6
+     - major
+     - read_split held vddv on a source, while the read decides in the rail's dip. Fix: the bench runs the whole core
+       behind knotrow_header and its decap, all 16 columns read (vddv 0.95 to 1.15 V at its lowest over the corners)
+     - read_split
+   * - D-cosim
+     - minor
+     - The full-macro decks' co-simulated controller changes its outputs together. No bench's figure rests on an
+       order between them: the read's order is by construction (E3), and every other pair of controls the core
+       relies on is half a cycle or more apart by the RTL: an address changes at a rising edge half a cycle or more
+       after wl_en falls and before it rises; a short's precharge is released half a cycle before its wordline and
+       comes back half a cycle after it; wd and wen rise half a cycle before a write's wordline and fall half a cycle
+       after it (rtl/knotrow_ctrl_gated.sv, doc/controller_timing.md). Against that half cycle (2.5 ns) the routed
+       launch of every control spreads 0.38 ns at slow with the derate (wd's early arrival against wen's late one;
+       benches/controller_launch.inc). The read's edge is the only one at which the controller
+       launches two controls the core orders
+     - benches/controller_launch.inc; the RTL's tables high_half and low_half

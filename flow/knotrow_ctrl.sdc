@@ -65,12 +65,13 @@ set_input_delay {*}$outside -min 0.0 [get_ports {start chal_bg chal_mode chal_le
 set_input_delay {*}$outside -max [expr {0.30 * $clk_period}] [get_ports {rst_n pd}]
 set_input_delay {*}$outside -min 0.0 [get_ports {rst_n pd}]
 
-# sa_out: saen rises at a falling edge (R0's, with the read's wordline); the sense outputs settle 40 % of the
-# period after it (2.0 ns: the core's sense timer, saen buffer and the StrongARM; 0.78 to 1.49 ns over the
-# corners in benches/read_split.sp, row read_settle), and change no
-# sooner than 0.3 ns after it (the timer, the saen buffer and the latch at ff). They hold while saen is low, and
+# sa_out: saen rises at a falling edge (R0's, with the read's wordline); the sense outputs settle 55 % of the
+# period after it (2.75 ns: this controller's launch, the decoder, the core's sense timer, saen buffer and the
+# StrongARM in the rail's dip; 1.02 to 2.53 ns over the corners and at ff 1.32 V -20 C and ss 1.08 V 85 C in
+# benches/read_split.sp, each control at its routed arrival: notes/read-order.md), and change no
+# sooner than 0.3 ns after it (the StrongARM fires 0.57 ns after it at the earliest there). They hold while saen is low, and
 # the controller samples them only at the rising edge that ends the read (OP_R1).
-set_input_delay {*}$outside -clock_fall -max [expr {0.40 * $clk_period}] $array_inputs
+set_input_delay {*}$outside -clock_fall -max [expr {0.55 * $clk_period}] $array_inputs
 set_input_delay {*}$outside -clock_fall -min 0.3 $array_inputs
 
 # chip-side outputs: the chip's logic and register setup take 30 % of the period before the next edge

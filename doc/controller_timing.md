@@ -24,8 +24,10 @@ first proposal's one-cycle write and one-cycle read did not survive it.
   it. The decoder's select path (predecode NAND2 and OAI22, two or three stages) is no slower than wl_en's (the
   controller's XOR and AND, then the core's two wl_en inverters), so an address that changed at a wl_en edge could
   pulse a row while the bitlines hold another row's data (T2, T3).
-- saen rises with the read's wordline at R0's falling edge; knotrow_sense_timer (cells/) in the core delays its rising
-  edge until the bitlines are split by about 100 mV at the worst corner and passes its falling edge at once. The
+- saen rises with the read's wordline at R0's falling edge; knotrow_sense_timer (cells/) in the core passes its rising
+  edge once the last of saen, wl_en, preb and eqb has reached the core (the routed controller launches saen up to
+  0.31 ns before wl_en at slow with the derate), so that the bitlines are split whatever that order, and passes its
+  falling edge at once (notes/read-order.md). The
   StrongARM's SR latch holds sa_out from then until the next read, and the response is captured 7.5 ns after R0's
   falling edge: the setup the flow's SDC has checked since the first cut (sa_out sampled at the second rising edge
   after the falling edge that raised saen).
@@ -56,11 +58,13 @@ first proposal's one-cycle write and one-cycle read did not survive it.
   rises 15.2 ns after sleep falls at both ss corners. The gated flops are held cleared from vddc until then and act
   first at the next rising edge, 5 ns later.
 - Decoder: wl_en to wordline 217 ps at tt, 344 ps at ss_cold. The sense amplifier: saen to out 0.64 to 0.86 ns at
-  ss_cold; offset sigma 9 to 13 mV; 36 of 36 mismatch runs right at 100 mV. The sense timer (benches/read_split.sp,
-  the drawn column with the core's drivers, 2 mismatch samples a corner, run by hand): saen's edge to the
-  StrongARM's enable at half supply 0.34 ns (ff_hot) to 0.62 ns (ss_cold); the bitlines then split by 116 to 127 mV
-  at ff_hot, the worst corner, and 214 to 328 mV elsewhere; the sense output settled 0.78 to 1.49 ns after saen's
-  edge, 6.0 ns or more before the capture edge. Kit delay cells missed the window: dlygate4sd3 gave about 400 mV at
+  ss_cold; offset sigma 9 to 13 mV; 36 of 36 mismatch runs right at 100 mV. The sense timer (benches/read_split.sp: the core behind its header,
+  16 drawn columns, each control at its routed arrival with the derate, 2 mismatch samples a corner; on d19bb01): the
+  StrongARM fires 0.59 to 0.60 ns (ff_hot) to 1.31 to 1.32 ns (ss_cold) after the falling edge at the registers, 0.10
+  to 0.22 ns after the read's wordline crosses half supply; the bitlines then split by 155.6 mV (sf_hot) to 255.6 mV;
+  the sense outputs settled 1.10 to 2.47 ns after the edge, 5.0 ns or more before the capture edge. Before, with
+  every control launched at the edge and vddv on a source (run by hand): 0.34 to 0.62 ns from saen's edge, 116 to
+  328 mV, 0.78 to 1.49 ns. Kit delay cells missed the window: dlygate4sd3 gave about 400 mV at
   ss_cold, dlygate4sd2 1 to 4 mV at ff_hot (notes/sense-timer-delay.md).
 - A shorted pair 35 nV from balance resolves within 6.46 ns of its wordlines at fs_hot on the drawn column
   (pair_balanced_margin 1.08 ns of the 7.5 ns pulse): the short is not shortened.

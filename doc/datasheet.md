@@ -145,9 +145,10 @@ rises at the falling edge after it, half a cycle later:
 
 A write takes 2 cycles with its wordline up for half a cycle; a short takes 3 cycles with both wordlines up for
 1.5 cycles (7.5 ns); a read takes 2 cycles, its wordline up from the falling edge of the first to the falling edge of
-the second, and the sense amplifiers fired by the core's sense timer (knotrow_sense_timer) a fixed delay after the
-wordline, once the bitlines are split by about 100 mV at the worst corner (0.34 ns at ff_hot to 0.62 ns at ss_cold
-from saen's edge: benches/read_split.sp, doc/controller_timing.md). An address changes only half a cycle after the
+the second, and the sense amplifiers fired by the core's sense timer (knotrow_sense_timer) once the last of saen,
+wl_en, preb and eqb has reached the core, so in that order whatever the controller's outputs' skew: the bitlines are
+then 155.6 mV apart at the least (sf_hot) and the sense outputs settle 1.10 ns (ff_hot) to 2.47 ns (ss_cold) after
+the falling edge (benches/read_split.sp with the routed controller's launch, 2 samples a corner; notes/read-order.md). An address changes only half a cycle after the
 wordline enable fell and half a cycle before it rises. The next start is taken at E(5L + 1) at the earliest: a 2-row
 challenge every 11 cycles (55 ns). With start held high the macro takes a new challenge at each such edge: valid is
 then high for half a cycle, from the falling edge after the capture edge to E(5L + 1), and a receiver clocked on the
@@ -232,8 +233,9 @@ flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
   edge, held 0 ns after it. valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow
   corner's worst path.
 - inside: each control into the core is due 1.0 ns before either clock edge (9.7 to 15.3 fF with 6 fF of wire);
-  sa_out settles 2.0 ns after the falling edge that raises saen and is sampled two rising edges later (the
-  read_settle row holds the transistors to it: 0.78 to 1.49 ns, read_split bench).
+  sa_out settles 2.75 ns after the falling edge that raises saen and is sampled two rising edges later (the
+  read_split bench with the routed launch: 1.02 to 2.53 ns over the corners and at ff 1.32 V -20 C and ss 1.08 V
+  85 C; the row read_settle's first-cut 2.0 ns is missed at the 1.08 V corners and stands on signoff/pending).
 The routed block is timed, not simulated: the transistor benches run the Yosys netlist (make ctrl) with estimated
 wires.
 
