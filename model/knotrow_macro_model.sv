@@ -29,7 +29,7 @@
 // with $fatal naming the file and the key; a draw with no weight line takes the typical weights. sense_ps must end
 // before the read's capture edge at the shortest clock knotrow_macro's checks allow (T_CAPTURE_PS, 7.4 ns: a low
 // phase of 2.4 ns and a period of 5.0 ns), or the load stops; this is the model's window, and the routed
-// controller's own path from sa_out to its flops is timed by the flow with the sense outputs due 2.0 ns after saen
+// controller's own path from sa_out to its flops is timed by the flow with the sense outputs due 2.75 ns after saen
 // (flow/knotrow_ctrl.sdc). benches/model_bench.py writes the files from the block runs at a corner and mismatch
 // sample. With neither file nor plusarg, the model takes the typical corner's timing and weights and draws every
 // cell device from SEED (0: a seed from the instance's path, so two instances differ) with the kit's spreads, and
