@@ -47,6 +47,37 @@ class BenchTimes(unittest.TestCase):
             run(root, "faults/header_tenth_width/spec/wake_count/tt", 0, 120)
             self.assertEqual(ct.table([root])[0][1], "faults/header_tenth_width")
 
+    def test_hd_runs_against_the_mean_hd_run(self):
+        # hd runs of 3 and 5 minutes: one hd-run is 4 core-minutes; memtest's 8 are 2 hd-runs; a CI of 40, 10
+        for first, second in ((180, 300), (300, 180)):
+            with tempfile.TemporaryDirectory() as root:
+                run(root, "spec/hd/tt_sample_1", 0, first)
+                run(root, "spec/hd/tt_sample_2", 0, second)
+                run(root, "spec/memtest/tt", 0, 480)
+                rows = ct.table([root])
+                self.assertAlmostEqual(ct.hd_run_minutes(rows), 4.0)
+                done = subprocess.run([sys.executable, str(SCRIPTS / "ci_bench_times.py"), "--total", "40", root],
+                                      capture_output=True, text=True)
+                self.assertEqual(done.returncode, 0, done.stderr)
+                memtest = next(line for line in done.stdout.splitlines() if "spec/memtest" in line)
+                self.assertEqual(memtest.split()[-1], "2.0")
+                self.assertIn("CI: 40.0 core-minutes, 10.0 hd-runs", done.stdout)
+
+    def test_no_yardstick_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            run(root, "spec/memtest/tt", 0, 480)
+            with self.assertRaises(ct.Missing):
+                ct.hd_run_minutes(ct.table([root]))
+            done = subprocess.run([sys.executable, str(SCRIPTS / "ci_bench_times.py"), root], capture_output=True)
+            self.assertNotEqual(done.returncode, 0)
+
+    def test_garbled_total_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            run(root, "spec/hd/tt_sample_1", 0, 180)
+            done = subprocess.run([sys.executable, str(SCRIPTS / "ci_bench_times.py"), "--total", "many", root],
+                                  capture_output=True)
+            self.assertNotEqual(done.returncode, 0)
+
     def test_missing_or_empty_fails(self):
         with tempfile.TemporaryDirectory() as root:
             with self.assertRaises(ct.Missing):
