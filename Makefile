@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers hostile fit-bits pair-noise attack clean
+.PHONY: all ctrl osdi layout layout-png decks test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers rail-ramps hostile fit-bits pair-noise attack clean
 
 all: ctrl osdi layout
 
@@ -99,6 +99,14 @@ pair-noise: layout
 # corner (column_rw; design review C4), on the column alone as its configuration simulates it.
 column-rw: layout
 	signoff sim benches/evidence/knotrow_column_evidence.toml column_rw --out build/signoff/column_rw
+
+# Both gated rails' ramps at wake-up against the wake count, each with its real load: the whole macro as transistors
+# (benches/rail_ramps.sp; notes/rail-ramps.md) at the macro's five corners and at ss, 1.08 V, 85 C; one ngspice run a
+# core, at most 3 at once (about 6 CPU-minutes a run).
+rail-ramps: ctrl osdi layout
+	signoff sim $(EVIDENCE) rail_ramps --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 3 --out build/signoff/rail_ramps
+	signoff sim $(EVIDENCE) rail_ramps --corner ss_cold --at temp=85 -j 1 --out build/signoff/rail_ramps_ss_hot
+	grep -H 'Doing analysis at TEMP' build/signoff/rail_ramps/spec/rail_ramps/*/run.log build/signoff/rail_ramps_ss_hot/spec/rail_ramps/*/run.log
 
 # The core's control buffers on the 16 drawn columns with the decoder, at the core's sizes, at ss_cold and tt
 # (benches/control_buffers.sp, notes/control-buffer-sizing.md); other sizes with --at pre_size=1,2,4 (eq_size, wen_size,
