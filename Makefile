@@ -102,7 +102,7 @@ column-rw: layout
 
 # Both gated rails' ramps at wake-up against the wake count, each with its real load: the whole macro as transistors
 # (benches/rail_ramps.sp; notes/rail-ramps.md) at the macro's five corners and at ss, 1.08 V, 85 C; one ngspice run a
-# core, at most 3 at once (about 6 CPU-minutes a run).
+# core, at most 3 at once (5 to 9 minutes a run).
 rail-ramps: ctrl osdi layout
 	signoff sim $(EVIDENCE) rail_ramps --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 3 --out build/signoff/rail_ramps
 	signoff sim $(EVIDENCE) rail_ramps --corner ss_cold --at temp=85 -j 1 --out build/signoff/rail_ramps_ss_hot

@@ -44,17 +44,23 @@ first proposal's one-cycle write and one-cycle read did not survive it.
 | selftest, E0 to the capture edge | 65 | 49 |
 | pd falling to valid, 2 rows (RTL bench, pd half a cycle before a rising edge) | 110 ns | 80 ns |
 
-## Figures this rests on (CI run of 2be5509 and the block benches, extracted column)
+## Figures this rests on (make rail-ramps on commit e944f70, the CI runs named and the block benches, extracted column)
 
-- vddv at 95 % 10.6 to 11.0 ns after sleep falls at ss_cold, 11.1 to 11.5 ns at ss, 1.08 V, 85 C (make wakeup-ss-hot),
-  6.1 ns at ff_hot. With a count of 3 the count ends 15 ns after sleep falls, 4.0 to 4.4 ns after vddv is at 95 % at
-  ss_cold. The first wordline (the first write, W0's falling edge) comes 27.5 ns after sleep falls: the wake-up margin
-  (row wakeup_margin, at least 10 ns) becomes about 16.8 ns at ss_cold, against 41.8 ns. A count of 2 would end before
-  vddv is at 95 % at ss_cold (row wake_count_covers_ramp).
-- vddl (the logic switch, benches/ctrl_smoke.sp with every controller cell as transistors, run by hand for its first
-  40 ns): at 95 % 8.6 ns after sleep falls at tt, 11.1 ns at ss, 1.08 V, -20 C and 13.5 ns at ss, 1.08 V, 85 C; ready
-  rises 15.2 ns after sleep falls at both ss corners. The gated flops are held cleared from vddc until then and act
-  first at the next rising edge, 5 ns later.
+- vddv (the header and its 1.0 pF decap into the whole core, its controls as the controller holds them;
+  benches/rail_ramps.sp, the whole macro as transistors, nominal; notes/rail-ramps.md): at 95 % 7.43 ns after sleep
+  falls at ss_cold, 7.88 ns at ss, 1.08 V, 85 C, 4.16 ns at ff_hot (10.6 to 11.0, 11.1 to 11.5 and 6.1 ns with the 4
+  pF decap, the CI run of 2be5509 and make wakeup-ss-hot). The count (the controller's wake_done) ends 15.03 to 15.07
+  ns after sleep falls, 7.63 ns after vddv is at 95 % at ss_cold and 7.19 ns at ss, 1.08 V, 85 C (4.0 to 4.4 ns at
+  ss_cold with 4 pF). The first wordline (the first write, W0's falling edge) comes 27.5 ns after sleep falls: the
+  wake-up margin (row wakeup_margin, at least 10 ns) is 20.07 to 20.50 ns at ss_cold in the CI run of 464be2f (about
+  16.8 ns with 4 pF; 41.8 ns with the count of 8).
+- vddl (the logic switch and its 4 pF decap into the controller's gated part as transistors, clock at 200 MHz; the same
+  runs): at 95 % 8.50 ns after sleep falls at tt, 11.12 ns at ss_cold, 6.70 to 11.17 ns over the five corners and
+  13.50 ns at ss, 1.08 V, 85 C, where the count ends 1.57 ns after it (3.90 ns or more at the five corners).
+  benches/ctrl_smoke.sp by hand gave 8.6, 11.1 (ss, 1.08 V, -20 C) and 13.5 ns; ready rose 15.2 ns after sleep falls at
+  both ss corners there. The gated flops are held cleared from vddc until then and act first at the next rising edge,
+  5 ns later. A count of 2 (10 ns) would cover vddv at every corner but not vddl at ss_cold, sf_hot, fs_hot or ss,
+  1.08 V, 85 C (10.97 to 13.50 ns).
 - Decoder: wl_en to wordline 217 ps at tt, 344 ps at ss_cold. The sense amplifier: saen to out 0.64 to 0.86 ns at
   ss_cold; offset sigma 9 to 13 mV; 36 of 36 mismatch runs right at 100 mV. The sense timer (benches/read_split.sp,
   the drawn column with the core's drivers, 2 mismatch samples a corner, run by hand): saen's edge to the
