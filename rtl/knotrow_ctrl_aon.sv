@@ -28,8 +28,9 @@ module knotrow_ctrl_aon (
   output logic        wl_keep         // 1 = the decoder's wordline keepers on: asleep, through the ramps and the wake count
 );
 
-  // Sleep falling to ready rising: the count ends 15 ns after sleep falls at 200 MHz, 4 ns after vddv is at 95 % at
-  // ss_cold (row wake_count_covers_ramp); the first wordline 12.5 ns later (row wakeup_margin, design review T1).
+  // Sleep falling to ready rising: the count ends 15 ns after sleep falls at 200 MHz, 7.6 ns after vddv and 3.9 ns
+  // after vddl are at 95 % at ss_cold, 1.6 ns after vddl at ss 1.08 V 85 C (make rail-ramps; row
+  // wake_count_covers_ramp); the first wordline 12.5 ns later (row wakeup_margin, design review T1).
   localparam int WAKE_CYCLES = 3;  // the 3-bit counter counts 2, then wake_done
 
   // ---- reset and pd synchronisers

@@ -192,9 +192,9 @@ sleep (internal) falls at A2 and both switches turn on. The always-on part count
 held cleared; at A5 gated_rst_n and the isolation release and ready rises. At tt vddv reaches 95 % 5.43 to 5.58 ns
 after sleep falls and the first wordline rises 22.12 to 22.27 ns after vddv and every bitline are at 95 %; over the
 five corners the ramp is 4.45 (ff_hot) to 8.40 ns (ss_cold) and the margin at least 19.42 ns (ss_cold) (wakeup bench,
-2 samples a corner, extracted column; row wakeup_margin, at least 10 ns). vddl reaches 95 % 8.6 to 13.5 ns after
-sleep falls over tt and ss at -20 and 85 C (benches/ctrl_smoke.sp by hand, all transistors), inside the count's
-15 ns. valid before E0 is what it held before sleep. From pd falling, the first
+2 samples a corner, extracted column; row wakeup_margin, at least 10 ns). vddl reaches 95 % 6.70 (ff_hot) to 11.17 ns (fs_hot)
+after sleep falls over the five corners and 13.50 ns at ss, 1.08 V, 85 C, inside the count's 15 ns by 1.57 ns there
+(make rail-ramps: the whole macro as transistors, nominal; notes/rail-ramps.md). valid before E0 is what it held before sleep. From pd falling, the first
 valid of an L-row challenge comes t(pd to A1) + (5L + 5.5) cycles plus the clock-to-output delay later: 77.5 to
 82.5 ns at 200 MHz for L = 2 (80.0 ns in the RTL bench, pd 2.5 ns before A1); L = 3 to 5 were not simulated from a
 wake-up. A pd rising in any cycle ends the
