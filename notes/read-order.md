@@ -38,3 +38,10 @@ crosses half supply 1.10 ns after the edge (0.57 ns the controller's launch with
 decoder), and the sense amplifier, its latch and output stage take 0.85 to 1.1 ns from the fire in the rail's dip:
 with no time at all for the split the figure would still be about 2.0 ns. The sense path is in the drawn column.
 read_settle stands on signoff/pending; the SDC takes the measured figure (below).
+
+The bench's step: 20 ps from 0.2 to 1.8 ns after each read's falling edge, 100 ps around every other clock edge
+and to 3.5 ns after a read's edge, 500 ps between (three bench-side step windows, benches/step_window.va). Against
+a 20 ps window to 2.2 ns and 100 ps elsewhere, on the same deck at ss_cold, nominal: the same split (202.84 against
+202.82 mV) and fire, sa_out settled 32 ps later (2.435 against 2.403 ns), 2,474 against 2,731 transient iterations.
+A 50 ps fine step (not kept): 208.1 mV, the fire 16 ps later, 2,274 iterations. A run takes about 2,300 to 2,500
+iterations over the 35 ns, 80 to 160 s of analysis a run here on a shared machine.
