@@ -214,6 +214,7 @@ the wake_count bench keeps its own.
 | wordline-order: wordline_skew, decoder_skew, wordline_skew_flips | printed rows wordline_sensitivity, decoder_pair_skew_sigma, wordline_skew_flips | -1.11 (ss_cold) to -4.22 mV/ps (ff_hot); 1.14 to 2.16 ps; 0 to 25 %: as before | all five | extracted |
 | wordline-order: wordline_order (column) | the drawn column's sensitivity over the schematic's | 51.7 to 53.0 % (as before) | all five, nominal | extracted and schematic |
 | pair-noise: pair_noise | the shorted pair's noise at balance as sigma of XPG_Q's threshold, white over the decision window and flicker from 1 MHz (notes/pair-noise.md; an estimate from .noise at the metastable point, 7.8 core-minutes) | 0.159 mV (golden: 0.155 white, 0.038 flicker, window 0.761 ns), 0.040 mV (1.08 V -20 C), 0.667 mV (1.32 V 85 C) | tt at three conditions, nominal | extracted |
+| read-split-extremes: read_split (on d19bb01: the sense timer at the last of saen, wl_en, preb and eqb; each control at its routed arrival, through the header) | rows read_split, read_settle, read_right at two conditions no CI corner has | ff, 1.32 V, -20 C: 245.0 and 264.3 mV, settled 1.02 and 1.03 ns, 0 wrong; ss, 1.08 V, 85 C: 166.6 and 171.5 mV, 2.53 and 2.53 ns (over read_settle's 2.0 ns, as at the 1.08 V corners in CI), 0 wrong (notes/read-order.md) | two conditions, 2 samples each | extracted |
 | control-buffers: control_buffers (on 2a0ad18's netlists) | printed rows control_restore, control_write_low, control_challenge_energy: a full read swing within 10 mV of vddv, the written line below 10 %, the control buffers' energy in a 2-row challenge | 1.18 ns (ss_cold); 0.98 ns (ss_cold); 1.13 pJ at tt (1.44 with buf_8 on preb, buf_4 on eqb and wen; notes/control-buffer-sizing.md) | ss_cold, tt, nominal | extracted |
 
 `make rail-ramps` (benches/rail_ramps.sp, the whole macro as transistors, nominal; commit e944f70, notes/rail-ramps.md):
@@ -759,6 +760,10 @@ Written down plainly, with their reasons:
     make column-rw          # every cell of the drawn column written and read with mismatch, every corner
     make rail-ramps         # vddv's and vddl's ramps with their real loads against the wake count, every corner and
                             # ss, 1.08 V, 85 C (benches/rail_ramps.sp; notes/rail-ramps.md)
+    make read-split-extremes   # the read (benches/read_split.sp) at ff, 1.32 V, -20 C and ss, 1.08 V, 85 C, 2 samples
+                               # each (not CI corners; notes/read-order.md)
+    make launch-table       # benches/controller_launch.inc (committed): each array control's launch from the routed
+                            # controller at slow, typical and fast (make flow first when build/flow has no timing)
 
 The timed model, model/knotrow_macro.sv, is the macro for the chip's simulations: module knotrow_macro with the
 macro's pins and supplies, unknowns and timing violations reported as errors with the outputs X, the controller's
@@ -786,9 +791,9 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
 | rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
-| flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps; scripts/flow.sh runs it, benches/flow_measure.py reads its reports |
+| flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps (launch.tcl: each array control's arrival from the clock edges); scripts/flow.sh runs it, benches/flow_measure.py reads its reports, scripts/launch_table.py turns the arrivals into benches/controller_launch.inc |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
-| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp is the read's sense timing on the drawn column; gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
+| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
