@@ -58,7 +58,7 @@ launch-table:
 	$(PYTHON) scripts/launch_table.py build/flow/timing --source "make flow on commit $$(git rev-parse --short HEAD)" --out benches/controller_launch.inc
 
 # The read (benches/read_split.sp) at the supply and temperature corners that CI leaves out: ff at 1.32 V -20 C and ss
-# at 1.08 V 85 C, 2 mismatch samples each; recorded in notes/read-split-extremes.md.
+# at 1.08 V 85 C, 2 mismatch samples each; recorded in notes/read-order.md and README.md.
 read-split-extremes: ctrl osdi layout
 	signoff sim signoff/knotrow.toml read_split --corner ff_hot --at temp=-20 --out build/signoff/read_split_ff_cold
 	signoff sim signoff/knotrow.toml read_split --corner ss_cold --at temp=85 --out build/signoff/read_split_ss_hot

@@ -14,6 +14,7 @@ veqb eqb_src 0 pwl(0 0 5n 0 5.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 
 vwen wen_src 0 pwl(0 0 5n 0 5.05n {vdd} 12.5n {vdd} 12.55n 0 15n 0 15.05n {vdd} 22.5n {vdd} 22.55n 0 60n 0 60.05n {vdd} 67.5n {vdd} 67.55n 0 70n 0 70.05n {vdd} 77.5n {vdd} 77.55n 0 115n 0 115.05n {vdd} 122.5n {vdd} 122.55n 0 125n 0 125.05n {vdd} 132.5n {vdd} 132.55n 0 170n 0 170.05n {vdd} 177.5n {vdd} 177.55n 0 180n 0 180.05n {vdd} 187.5n {vdd} 187.55n 0)
 vwd wd_src 0 pwl(0 0 15n 0 15.05n {vdd} 25n {vdd} 25.05n 0 40n 0 40.05n {vdd} 70n {vdd} 70.05n 0 95n 0 95.05n {vdd} 125n {vdd} 125.05n 0 135n 0 135.05n {vdd} 150n {vdd} 150.05n 0 180n 0 180.05n {vdd} 205n {vdd} 205.05n 0)
 vsaen saen_src 0 pwl(0 0 42.5n 0 42.55n {vdd} 47.5n {vdd} 47.55n 0 97.5n 0 97.55n {vdd} 102.5n {vdd} 102.55n 0 152.5n 0 152.55n {vdd} 157.5n {vdd} 157.55n 0 207.5n 0 207.55n {vdd} 212.5n {vdd} 212.55n 0)
+vwl_en wl_en_src 0 pwl(0 0 7.73n 0 7.78n {vdd} 10.23n {vdd} 10.28n 0 17.73n 0 17.78n {vdd} 20.23n {vdd} 20.28n 0 30.23n 0 30.28n {vdd} 37.73n {vdd} 37.78n 0 42.73n 0 42.78n {vdd} 47.73n {vdd} 47.78n 0 62.73n 0 62.78n {vdd} 65.23n {vdd} 65.28n 0 72.73n 0 72.78n {vdd} 75.23n {vdd} 75.28n 0 85.23n 0 85.28n {vdd} 92.73n {vdd} 92.78n 0 97.73n 0 97.78n {vdd} 102.73n {vdd} 102.78n 0 117.73n 0 117.78n {vdd} 120.23n {vdd} 120.28n 0 127.73n 0 127.78n {vdd} 130.23n {vdd} 130.28n 0 140.23n 0 140.28n {vdd} 147.73n {vdd} 147.78n 0 152.73n 0 152.78n {vdd} 157.73n {vdd} 157.78n 0 172.73n 0 172.78n {vdd} 175.23n {vdd} 175.28n 0 182.73n 0 182.78n {vdd} 185.23n {vdd} 185.28n 0 195.23n 0 195.28n {vdd} 202.73n {vdd} 202.78n 0 207.73n 0 207.78n {vdd} 212.73n {vdd} 212.78n 0)
 vwl_0 wl_0_src 0 pwl(0 0 7.73n 0 7.78n {vdd} 10.23n {vdd} 10.28n 0 30.23n 0 30.28n {vdd} 37.73n {vdd} 37.78n 0 117.73n 0 117.78n {vdd} 120.23n {vdd} 120.28n 0 140.23n 0 140.28n {vdd} 147.73n {vdd} 147.78n 0)
 vwl_1 wl_1_src 0 0
 vwl_2 wl_2_src 0 0

@@ -1,7 +1,7 @@
 * column_fixture: knotrow_column as it sits in the core: the core's drivers on its controls, a decoder-sized driver on
 * every wordline, the other 15 columns' loads, the controller's isolation gate on its output.
-* The deck sets vddv and vddc and drives the sources preb_src, eqb_src, wen_src, wd_src, saen_src, wl_0_src to 15
-* and wake_done_src (the controller's wake_done: low asleep and through the ramp, high once awake).
+* The deck sets vddv and vddc and drives the sources preb_src, eqb_src, wen_src, wd_src, saen_src, wl_en_src,
+* wl_0_src to 15 and wake_done_src (the controller's wake_done: low asleep and through the ramp, high once awake).
 .include ../cells/knotrow_column.spice
 .include ../cells/knotrow_sense_timer.spice
 
@@ -41,10 +41,9 @@ xbpre preb preb_src vddv 0 sg13g2_buf_4
 xbeq eqb eqb_src vddv 0 sg13g2_buf_1
 xbwen wen wen_src vddv 0 sg13g2_buf_1
 xbwd wd wd_src vddv 0 sg13g2_buf_2
-* the sense timer's wl_en and precharge inputs: the fixture has no wl_en (its rows have their own sources, which the
-* deck times 0.23 ns after saen for the decoder), so saen_src stands for wl_en, and preb_src and eqb_src for the
-* controller's preb and eqb
-xtsaen saen_src saen_src preb_src eqb_src saen_timed vddv 0 knotrow_sense_timer
+* the sense timer's inputs as the core's: wl_en_src carries every operation's wordline span with the rows' lag for
+* the decoder (the deck's source), preb_src and eqb_src the controller's preb and eqb
+xtsaen saen_src wl_en_src preb_src eqb_src saen_timed vddv 0 knotrow_sense_timer
 xbsaen saen saen_timed vddv 0 sg13g2_buf_8
 * the other 15 columns' control wire from the drawn column's extraction (preb 1.68, eqb 1.30, wen 1.63, saen 3.90 fF
 * a column); wd: 7 more even columns' d (3.10 fF each) and the array's wire to their pins (knotrow_core)

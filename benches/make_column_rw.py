@@ -66,19 +66,21 @@ def levels(ops):
     write: preb/eqb and wen high from W0 rising to W1 falling, wordline W0 falling to W1 rising;
     short: preb/eqb high from S0 falling to S2 falling, both wordlines S1 rising to S2 falling;
     read: preb/eqb high from R0 falling to the rising edge after R1, wordline and saen R0 falling to R1 falling;
-    wd = background xor addr_a[0] from each operation's first edge (a short's port A row)."""
-    changes = {name: [] for name in ("preb", "wen", "saen", "wd", *(f"wl_{r}" for r in range(ROWS)))}
+    wd = background xor addr_a[0] from each operation's first edge (a short's port A row); wl_en, the sense timer's
+    input for the core's wl_en, with every operation's wordline span (the rows' lag for the decoder included)."""
+    changes = {name: [] for name in ("preb", "wen", "saen", "wd", "wl_en", *(f"wl_{r}" for r in range(ROWS)))}
     for kind, background, row, t in ops:
         changes["wd"].append((t, cell_value(background, row[0] if kind == "short" else row)))
         if kind == "write":
             spans = {"preb": (t, t + 3 * HALF), "wen": (t, t + 3 * HALF),
                      f"wl_{row}": (t + HALF + WL_LAG, t + 2 * HALF + WL_LAG)}
+            spans["wl_en"] = spans[f"wl_{row}"]
         elif kind == "short":
-            spans = {"preb": (t + HALF, t + 6 * HALF),
+            spans = {"preb": (t + HALF, t + 6 * HALF), "wl_en": (t + 2 * HALF + WL_LAG, t + 5 * HALF + WL_LAG),
                      **{f"wl_{r}": (t + 2 * HALF + WL_LAG, t + 5 * HALF + WL_LAG) for r in row}}
         else:
             spans = {"preb": (t + HALF, t + 4 * HALF), f"wl_{row}": (t + HALF + WL_LAG, t + 3 * HALF + WL_LAG),
-                     "saen": (t + HALF, t + 3 * HALF)}
+                     "saen": (t + HALF, t + 3 * HALF), "wl_en": (t + HALF + WL_LAG, t + 3 * HALF + WL_LAG)}
         for name, (up, down) in spans.items():
             changes[name] += [(up, 1), (down, 0)]
     return changes
@@ -128,7 +130,8 @@ def sources(changes, rows):
              f"veqb eqb_src 0 {pwl(changes['preb'])}",
              f"vwen wen_src 0 {pwl(changes['wen'])}",
              f"vwd wd_src 0 {pwl(changes['wd'])}",
-             f"vsaen saen_src 0 {pwl(changes['saen'])}"]
+             f"vsaen saen_src 0 {pwl(changes['saen'])}",
+             f"vwl_en wl_en_src 0 {pwl(changes['wl_en'])}"]
     return lines + [f"vwl_{r} wl_{r}_src 0 {pwl(changes[f'wl_{r}']) if r in rows else 0}" for r in range(ROWS)]
 
 

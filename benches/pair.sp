@@ -24,6 +24,8 @@ veqb eqb_src 0 pwl(0 0 30n 0 30.05n {vdd} 37.5n {vdd} 37.55n 0 40n 0 40.05n {vdd
 vwen wen_src 0 pwl(0 0 30n 0 30.05n {vdd} 37.5n {vdd} 37.55n 0 40n 0 40.05n {vdd} 47.5n {vdd} 47.55n 0)
 vwd wd_src 0 pwl(0 0 30n 0 30.05n {vdd} 40n {vdd} 40.05n 0 50n 0 50.05n {vdd} 65n {vdd} 65.05n 0)
 vsaen saen_src 0 0
+* no read: the sense timer's wl_en input held low with saen
+vwl_en wl_en_src 0 0
 * each row its own source and driver; 0.23 ns later than the controls for the decoder's wl_en buffer (as in
 * benches/make_column_rw.py)
 vwl_3 wl_3_src 0 pwl(0 0 32.73n 0 32.78n {vdd} 35.23n {vdd} 35.28n 0 55.23n 0 55.28n {vdd} 62.73n {vdd} 62.78n 0)

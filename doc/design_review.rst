@@ -857,8 +857,11 @@ E10) and the write-back mode are the next steps', each on signoff/pending.
    * - D-cosim
      - minor
      - The full-macro decks' co-simulated controller changes its outputs together. No bench's figure rests on an
-       order between them: the read's order is by construction (E3), and every other pair of controls the core
-       relies on is half a cycle or more apart by the RTL: an address changes at a rising edge half a cycle or more
+       order between them at the controller's pins: the sense amplifiers' fire waits for the last of the read's
+       controls at the core's inputs (E3); behind them, the array-side precharge release against the read's
+       wordline is the core's own path, measured in read_split's split but held by no row (signoff/pending,
+       read_precharge_release); every other pair of controls the core relies on is half a cycle or more apart by
+       the RTL: an address changes at a rising edge half a cycle or more
        after wl_en falls and before it rises; a short's precharge is released half a cycle before its wordline and
        comes back half a cycle after it; wd and wen rise half a cycle before a write's wordline and fall half a cycle
        after it (rtl/knotrow_ctrl_gated.sv, doc/controller_timing.md). Against that half cycle (2.5 ns) the routed
@@ -866,3 +869,27 @@ E10) and the write-back mode are the next steps', each on signoff/pending.
        benches/controller_launch.inc). The read's edge is the only one at which the controller
        launches two controls the core orders
      - benches/controller_launch.inc; the RTL's tables high_half and low_half
+
+The fix was read by a reviewer with no part in it, working every operation, pd and rst_n in a read, the wake-up
+ramp, the reset order, the equaliser at the fire, the half-cycle claims and the SDC against the RTL and the logs,
+with its own runs of read_split at ss_cold and ff_hot and of the column bench at both. Its findings:
+
+- The column fixture fed the timer's wl_en input from saen's source, so the timer no longer waited for the fixture's
+  rows, which lag saen by 0.23 ns for the decoder: at ff_hot the column bench's StrongARM fired 52 ps before the
+  wordline, the bitlines 0.025 to 0.061 mV apart (reads right only by integrating on). Fixed: the fixture's decks
+  drive wl_en_src with every operation's wordline span (benches/make_column_rw.py), and the column's configuration
+  holds the split as a row, column_read_split (at least 78 mV, every corner, 2 samples).
+- The array-side precharge release against the wordline is not ordered by the timer (D-cosim's wording fixed; back on
+  signoff/pending as read_precharge_release, with the review's figures).
+- The timed model's typical sense delay dates from before the change, and the model's read starts at saen with no
+  term for the controller's launch: the wakeup bench gives each CI run's sense_ps from its own transistor run,
+  where the co-simulated controls leave together; the model's header says so.
+- The SDC's loads on preb, eqb, wl_en and saen did not count the timer's inputs. Fixed (11.6, 10.2, 17.2 and 10.2
+  fF); the flow run again.
+
+Cases the review worked that held: no false fire in any operation (the four inputs are high together only between
+R0's falling edge and R1's; the double-edge pairs reload the same value at R1's rising edge); pd or rst_n in a read
+and the wake-up ramp (the isolation gates hold every input at 0 V, the and2's saen input holds the output low at any
+vddv); either reset order; the equaliser off at the fire (eqb_d at 90 % 216 ps before it at ss_cold, 70 ps at
+ff_hot); the half-cycle claims against high_half and low_half; the SDC's 2.75 ns against the worst 2.53 ns; the
+figures of notes/read-order.md against the logs.

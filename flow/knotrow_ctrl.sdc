@@ -35,18 +35,20 @@ set chip_outputs [get_ports {response[*] valid ready}]
 # chip side: one sg13g2_buf_1 input (2.3 fF) and 10 fF of wire
 set_load 0.0123 $chip_outputs
 # cells/knotrow_core.spice: preb into sg13g2_buf_4 (3.7 fF), eqb and wen into sg13g2_buf_1 (2.3 fF),
-# wd into sg13g2_buf_2 and sg13g2_inv_2 (2.6 + 5.7 fF), saen into sg13g2_buf_8 (8.6 fF); each with 6 fF of
+# wd into sg13g2_buf_2 and sg13g2_inv_2 (2.6 + 5.7 fF), saen into the sense timer's NAND4 and and2_1 (1.9 + 2.3
+# fF); preb, eqb and wl_en each also into a NAND4 input (1.26 um of gate, 1.9 fF); each with 6 fF of
 # wire (cells/knotrow_macro.spice's estimate, about 40 um)
-set_load 0.0097 [get_ports preb]
-set_load 0.0083 [get_ports {eqb wen}]
+set_load 0.0116 [get_ports preb]
+set_load 0.0102 [get_ports eqb]
+set_load 0.0083 [get_ports wen]
 set_load 0.0143 [get_ports wd]
-set_load 0.0146 [get_ports saen]
+set_load 0.0102 [get_ports saen]
 # cells/knotrow_decoder.spice: each address bit drives its complement inverter and two predecode
 # NAND inputs, 2.75 um of gate (4.2 fF); en_b four NAND3 inputs, 4.4 um (6.8 fF); wl_en the enable
-# inverter, 6 um (9.3 fF); each with 6 fF of wire
+# inverter, 6 um (9.3 fF), and the sense timer's NAND4 (1.9 fF); each with 6 fF of wire
 set_load 0.0102 [get_ports {addr_a[*] addr_b[*]}]
 set_load 0.0128 [get_ports en_b]
-set_load 0.0153 [get_ports wl_en]
+set_load 0.0172 [get_ports wl_en]
 # sleep: the header's first inverter (0.3 um at L = 0.3 um and 0.3 um at 0.13 um, about 1.5 fF)
 # and 6 fF of wire
 set_load 0.0075 [get_ports sleep]

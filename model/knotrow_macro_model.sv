@@ -13,7 +13,9 @@
 //             sensitivities at the corner (benches/model_pair.sp), a common offset and, when given, noise;
 //   read      saen rising on a one-row pulse gives sa_out = the row's cells sense_ps later (the core's sense
 //             timer, the sense amplifiers, their latches), and X until then: a capture edge (the second rising edge
-//             after saen rose) that comes first takes X and counts in late_reads, an error in knotrow_macro;
+//             after saen rose) that comes first takes X and counts in late_reads, an error in knotrow_macro.
+//             sense_ps is the wakeup bench's, whose co-simulated controller launches its controls together; the
+//             routed controller's launch (up to 0.57 ns at slow, benches/controller_launch.inc) is not in it;
 //   outputs   response, valid and ready follow the controller's registers out_rise_ps or out_fall_ps later.
 // A cell written, shorted or read while vddv is not up becomes X (an error), as does the whole array when sleep
 // rises, when an address or control into the array is unknown at a pulse, and when poison rises (knotrow_macro:

@@ -66,8 +66,8 @@ first proposal's one-cycle write and one-cycle read did not survive it.
 - Decoder: wl_en to wordline 217 ps at tt, 344 ps at ss_cold. The sense amplifier: saen to out 0.64 to 0.86 ns at
   ss_cold; offset sigma 9 to 13 mV; 36 of 36 mismatch runs right at 100 mV. The sense timer (benches/read_split.sp: the core behind its header,
   16 drawn columns, each control at its routed arrival with the derate, 2 mismatch samples a corner; on d19bb01): the
-  StrongARM fires 0.59 to 0.60 ns (ff_hot) to 1.31 to 1.32 ns (ss_cold) after the falling edge at the registers, 0.10
-  to 0.22 ns after the read's wordline crosses half supply; the bitlines then split by 155.6 mV (sf_hot) to 255.6 mV;
+  StrongARM fires 0.59 to 0.60 ns (ff_hot) to 1.31 to 1.32 ns (ss_cold) after the falling edge at the registers, 0.09
+  to 0.23 ns after the read's wordline crosses half supply; the bitlines then split by 155.6 mV (sf_hot) to 255.6 mV;
   the sense outputs settled 1.10 to 2.47 ns after the edge, 5.0 ns or more before the capture edge. Before, with
   every control launched at the edge and vddv on a source (run by hand): 0.34 to 0.62 ns from saen's edge, 116 to
   328 mV, 0.78 to 1.49 ns. Kit delay cells missed the window: dlygate4sd3 gave about 400 mV at

@@ -232,7 +232,7 @@ flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
 - response, valid, ready: 12.3 fF each (a sg13g2_buf_1 and 10 fF of wire), needed 1.5 ns before the next rising
   edge, held 0 ns after it. valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow
   corner's worst path.
-- inside: each control into the core is due 1.0 ns before either clock edge (9.7 to 15.3 fF with 6 fF of wire);
+- inside: each control into the core is due 1.0 ns before either clock edge (8.3 to 17.2 fF with 6 fF of wire);
   sa_out settles 2.75 ns after the falling edge that raises saen and is sampled two rising edges later (the
   read_split bench with the routed launch: 1.02 to 2.53 ns over the corners and at ff 1.32 V -20 C and ss 1.08 V
   85 C; the row read_settle's first-cut 2.0 ns is missed at the 1.08 V corners and stands on signoff/pending).
@@ -706,7 +706,8 @@ The items of signoff/pending, with their reasons there:
 | neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF (with the bitlines 0.28 um from the strap, before their redraw) from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |
-| read_precharge_release | no row bounds it | at ss_cold preb crosses half supply 26 ps before the read's wordline (benches/control_buffers.sp, nominal; 30 ps with buf_8); no read lost its split (read_split met at every corner), but a read whose wordline rose a quarter cycle after the release would widen it (notes/control-buffer-sizing.md) |
+| read_precharge_release | no row bounds it | the sense timer waits for preb and eqb at the core's inputs; behind them, in read_split with the routed launch, preb_d crosses half supply 209 ps before the read's wordline at ss_cold and 94 ps at ff_hot (27 ps from its 90 % to the wordline's 10 % there); the split at the fire carries any loss (read_split met at every corner, notes/read-order.md) |
+| read_settle | missed at the 1.08 V corners | sa_out settled 2.08 to 2.47 ns after the read's falling edge at ss_cold, sf_hot and fs_hot against the first cut's 2.0 ns (2.53 at ss 1.08 V 85 C), with each control at its routed arrival; the SDC takes 2.75 ns, the capture comes 7.5 ns after the edge (notes/read-order.md) |
 | ci_time | the budget without margin, the aims and a 2-core machine not | the CI run of d0e502e took 39 minutes wall and 275.2 core-minutes on 8 cores against 40 minutes and 300; the runs of 4d578ba, the same decks on a slower host, 45 and 312.8, then 41 and 285.4 (the aims 30 and 200); on a 2-core machine about 2 hours 18 minutes against the 120 a CI run may take (README.md, CPU) |
 
 Also not run, or not in the runs named here:
