@@ -21,8 +21,8 @@
 // so that each violation is reported once. The clock and sense checks have no specify form and run always.
 // Figures (module parameters): the routed controller's own at the slow corner (make liberty: the Liberty view's setup,
 // hold, recovery and removal, doc/datasheet.md's timing table) with the SDC's clock uncertainty added (0.10 ns to
-// setup and recovery, 0.05 ns to hold and removal), at the macro's clk pin: setup 1.705 ns (start), hold 0.266 ns
-// (chal_rows), recovery 0.421 ns (pd), removal 0.229 ns (rst_n), rounded up. The shortest pd and rst_n pulses are the
+// setup and recovery, 0.05 ns to hold and removal), at the macro's clk pin: setup 1.662 ns (start), hold 0.266 ns
+// (selftest), recovery 0.388 ns (pd), removal 0.237 ns (rst_n) on commit 5911202, rounded up. The shortest pd and rst_n pulses are the
 // datasheet's 1 ns (the flops' own 0.64 and 0.26 ns at slow); the clock 200 MHz, the speed every bench runs the
 // macro at, with its 0.1 ns of uncertainty taken from each half.
 // Parameters of a corner and sample: PARAMS names a file (benches/model_bench.py writes them), +params=FILE

@@ -318,7 +318,7 @@ the timed model, "extracted" the transistor benches on the drawn column.
   instance's path. The RTL refuses a challenge whose check is unknown (and, since chal_mode, one with an unknown
   background or mode). The hostile bench (`make hostile`, in `make test`): 232 checks, 0 failures; with chal_mode
   (X on it, three mode-1 challenges against the write rule) 242 checks, 0 failures, and the model's setup check at
-  1.9 ns (start's setup at slow 1.705 ns). Since then (notes/model-hostile-cases.md): each device and weight line
+  1.9 ns (start's setup at slow 1.705 ns then, 1.662 ns on 5911202). Since then (notes/model-hostile-cases.md): each device and weight line
   of a parameter file given once or the load stops naming the key; a sense delay past the read's capture (7.4 ns
   after saen at the shortest clock) stops the load, and sa_out is X until the sense delay has passed; a clock more
   than two periods late inside an operation is an error; +params over an instance's SEED or PARAMS is warned of; the

@@ -279,35 +279,35 @@ alone closes faster (below). Timed with an ideal clock, OpenSTA takes the macro'
 the chip's timing reads the view with a propagated clock, as the read-back test does.
 
 Timing at the macro's pins, ns (clk's edge at the clk pin; the SDC's 0.10/0.05 ns clock uncertainty is not in them:
-the chip's own STA adds its clock's). From `make liberty` on commit 3f5c809 (chal_mode built), routed controller,
-STA (the routed block of `make flow` on the same commit); in brackets the same on dacd3c5, before chal_mode, whose
-figures equal those of commit 513c30a that this table held before; the worst over each bus's bits, both data edges
-and every path end; outputs at the SDC's 12.3 fF. The routed block changed with the netlist (placement, tree,
-routes), so most figures moved, not only chal_mode's:
+the chip's own STA adds its clock's). From `make liberty` on commit 5911202 (the SDC's loads on the array controls
+with the sense timer's inputs), routed controller, STA (the routed block of `make flow` on the same commit); in
+brackets the same on 3f5c809 (chal_mode built); the worst over each bus's bits, both data edges and every path end;
+outputs at the SDC's 12.3 fF. The netlist is the same; the routed block changed with the loads (placement, tree,
+hold buffers), so most figures moved:
 
 | figure | slow (1.08 V, 125 C, RC + 11 %) | fast (1.32 V, -40 C, RC - 11 %) |
 |---|---|---|
-| set-up: start | 1.705 (1.572) | 0.631 (0.605) |
-| set-up: chal_bg | -0.008 (-0.016) | -0.018 (-0.018) |
-| set-up: chal_mode | -0.022 | -0.022 |
-| set-up: chal_len | 0.455 (0.309) | 0.165 (0.113) |
-| set-up: chal_rows | 0.250 (0.295) | 0.081 (0.094) |
-| set-up: selftest | 1.051 (1.342) | 0.394 (0.507) |
-| hold: start | 0.052 (-0.038) | 0.035 (-0.004) |
-| hold: chal_bg | 0.224 (0.230) | 0.099 (0.098) |
-| hold: chal_mode | 0.235 | 0.103 |
-| hold: chal_len | 0.234 (0.259) | 0.102 (0.109) |
-| hold: chal_rows | 0.266 (0.273) | 0.113 (0.112) |
-| hold: selftest | 0.249 (0.198) | 0.111 (0.093) |
-| clock to response (rising edge) | 1.042 (1.043) | 0.428 (0.428) |
-| clock to valid (rising edge; falling edge) | 1.386; 1.379 (1.396; 1.361) | 0.576; 0.573 (0.577; 0.566) |
-| clock to ready (rising edge) | 1.539 (1.621) | 0.624 (0.655) |
-| rst_n: recovery; removal | -0.127; 0.229 (-0.116; 0.223) | -0.059; 0.102 (-0.055; 0.099) |
-| pd (its fall): recovery; removal | 0.421; -0.276 (0.457; -0.306) | 0.147; -0.086 (0.159; -0.097) |
-| rst_n minimum low pulse | 0.251 (0.257) | 0.104 (0.106) |
-| pd minimum high pulse | 0.620 (0.643) | 0.301 (0.309) |
-| clk minimum high; low pulse | 0.246; 0.251 (0.248; 0.240) | 0.084; 0.089 (0.085; 0.085) |
-| controller's shortest period (register to register; maximum clock) | 4.628 ns, 216.1 MHz (4.532 ns, 220.7 MHz) | 1.870 ns, 534.8 MHz (1.840 ns, 543.4 MHz) |
+| set-up: start | 1.662 (1.705) | 0.632 (0.631) |
+| set-up: chal_bg | 0.606 (-0.008) | 0.234 (-0.018) |
+| set-up: chal_mode | 0.585 (-0.022) | 0.228 (-0.022) |
+| set-up: chal_len | 0.461 (0.455) | 0.170 (0.165) |
+| set-up: chal_rows | 0.264 (0.250) | 0.086 (0.081) |
+| set-up: selftest | 1.068 (1.051) | 0.395 (0.394) |
+| hold: start | 0.078 (0.052) | 0.039 (0.035) |
+| hold: chal_bg | -0.325 (0.224) | -0.127 (0.099) |
+| hold: chal_mode | -0.304 (0.235) | -0.121 (0.103) |
+| hold: chal_len | 0.234 (0.234) | 0.100 (0.102) |
+| hold: chal_rows | 0.265 (0.266) | 0.109 (0.113) |
+| hold: selftest | 0.266 (0.249) | 0.112 (0.111) |
+| clock to response (rising edge) | 1.060 (1.042) | 0.433 (0.428) |
+| clock to valid (rising edge; falling edge) | 1.382; 1.378 (1.386; 1.379) | 0.572; 0.572 (0.576; 0.573) |
+| clock to ready (rising edge) | 1.540 (1.539) | 0.629 (0.624) |
+| rst_n: recovery; removal | -0.134; 0.237 (-0.127; 0.229) | -0.061; 0.104 (-0.059; 0.102) |
+| pd (its fall): recovery; removal | 0.388; -0.242 (0.421; -0.276) | 0.135; -0.072 (0.147; -0.086) |
+| rst_n minimum low pulse | 0.250 (0.251) | 0.104 (0.104) |
+| pd minimum high pulse | 0.607 (0.620) | 0.296 (0.301) |
+| clk minimum high; low pulse | 0.245; 0.252 (0.246; 0.251) | 0.084; 0.089 (0.084; 0.089) |
+| controller's shortest period (register to register; maximum clock) | 4.545 ns, 220.0 MHz (4.628 ns, 216.1 MHz) | 1.850 ns, 540.7 MHz (1.870 ns, 534.8 MHz) |
 
 The shortest period is that of the controller's register-to-register paths with the SDC's derate and uncertainty
 (same-edge paths need the period less their slack at 5 ns, opposite-edge ones the period less twice it); its
@@ -344,7 +344,7 @@ cell is then X until rst_n is low again with the supplies up. So is a timing vio
 
 | check | figure | from |
 |---|---|---|
-| setup of start, chal_* (chal_mode among them), selftest to clk's rising edge (at the edges that sample them) | 1.9 ns (1.7 ns before chal_mode) | the Liberty view's worst at slow (start, 1.705 ns) with the SDC's 0.10 ns uncertainty |
+| setup of start, chal_* (chal_mode among them), selftest to clk's rising edge (at the edges that sample them) | 1.9 ns (1.7 ns before chal_mode) | the Liberty view's worst at slow (start, 1.662 ns on 5911202; 1.705 on 3f5c809) with the SDC's 0.10 ns uncertainty |
 | hold of the same | 0.35 ns | chal_rows 0.266 ns at slow, with 0.05 ns |
 | clock period; high and low phase | 5.0 ns; 2.4 ns each | 200 MHz, the speed every bench runs the macro at; the array acts at both edges |
 | pd high, rst_n low, shortest | 1.0 ns | the datasheet's pulses (the flops' own 0.64 and 0.26 ns at slow) |
