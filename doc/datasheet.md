@@ -348,7 +348,7 @@ cell is then X until rst_n is low again with the supplies up. So is a timing vio
 | hold of the same | 0.35 ns | chal_rows 0.266 ns at slow, with 0.05 ns |
 | clock period; high and low phase | 5.0 ns; 2.4 ns each | 200 MHz, the speed every bench runs the macro at; the array acts at both edges |
 | pd high, rst_n low, shortest | 1.0 ns | the datasheet's pulses (the flops' own 0.64 and 0.26 ns at slow) |
-| recovery; removal of rst_n and pd (a warning: both enter synchronisers, the release moves by a cycle) | 0.6 ns; 0.3 ns | pd 0.421 ns, rst_n 0.229 ns at slow, with the uncertainty |
+| recovery; removal of rst_n and pd (a warning: both enter synchronisers, the release moves by a cycle) | 0.6 ns; 0.3 ns | pd 0.388 ns, rst_n 0.237 ns at slow on 5911202 (0.421, 0.229 on 3f5c809), with the uncertainty |
 | clock inside an operation (start accepted to ready): no rising edge more than two periods late, the period the last one seen (an error when it is due) | 3 periods from the last rising edge | the array's pulses, precharge and sense wait on the clock (clk: needed to the end of an operation); a stop asleep, in the wake count or idle is not flagged (the count only ends later) |
 | sense delay of the parameter file (sense_ps): the read's word out before its capture (a read captured first is an error; a longer delay stops the load) | under 7.4 ns after saen | saen rises at R0's falling edge, the capture is a low phase (2.4 ns) and a period (5.0 ns) later at the shortest clock allowed |
 
