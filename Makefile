@@ -68,11 +68,12 @@ wakeup-ss-hot: ctrl
 	signoff sim signoff/knotrow.toml wakeup --corner ss_cold --at temp=85 --out build/signoff/wakeup_ss_hot
 
 # Evidence outside CI (benches/evidence/, recorded in README.md, failures too): on the statistics benches' 16 seeds at tt,
-# the golden condition again and at half the step limit (ber_floor) and the reversed length-4 and length-5 challenges
-# (sequence_long); the wordline-order benches at every corner, on the macro's netlist and on the drawn column alone.
+# the golden condition again and at half the step limit (ber_floor), the length-3 challenge's reversal and swap in
+# chal_mode 0 against mode 1's (sequence_mode0) and the reversed length-4 and length-5 challenges (sequence_long); the
+# wordline-order benches at every corner, on the macro's netlist and on the drawn column alone.
 EVIDENCE := benches/evidence/knotrow_evidence.toml
 statistics-evidence: ctrl osdi layout
-	signoff sim $(EVIDENCE) ber_floor sequence_long --out build/signoff/statistics_evidence
+	signoff sim $(EVIDENCE) ber_floor sequence_mode0 sequence_long --out build/signoff/statistics_evidence
 
 # The ber bench with the fight's fine-step window held to the wordlines' fall, against a sign-off run's ber bits on the
 # same seeds (design review D12): make statistics-window [RUN=folder], RUN defaulting to build/signoff/knotrow.

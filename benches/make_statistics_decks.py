@@ -1,6 +1,6 @@
-"""Writes the statistics decks hd.sp, ber.sp and sequence.sp from statistics_plan.py: the core alone, its controls
-driven through the controller's pin cells in the controller's order of events, the background held at the operating
-point, each step's rows read at the cell nodes once precharge is back."""
+"""Writes the statistics decks (hd.sp, ber.sp, sequence.sp, shorts.sp and the evidence decks) from statistics_plan.py:
+the core alone, its controls driven through the controller's pin cells in the controller's order of events, the
+background held at the operating point, each step's rows read at the cell nodes once precharge is back."""
 
 import sys
 from pathlib import Path
@@ -24,8 +24,10 @@ TITLES = {
                   "* kept) and both at half the step limit (the numerical floor); one mismatch draw throughout."],
     "ber_window": ["* ber_window: the ber bench with the fight's fine-step window held to the wordlines' fall; the same",
                    "* bits as ber's on the same seeds show that the window does not decide them."],
-    "sequence": ["* sequence: the length-3 challenge (a,b,c), its reversal (c,b,a) and its swap (b,a,c), then (a,b,c) and (c,b,a)",
-                 "* in chal_mode 1 (the last row written with its complement), each from its own data on the same mismatch draw."],
+    "sequence": ["* sequence: the length-3 challenge (a,b,c) and its reversal (c,b,a) in chal_mode 1 (the last row written with",
+                 "* its complement), each from its own data on the same mismatch draw."],
+    "sequence_mode0": ["* sequence_mode0: the length-3 challenge (a,b,c), its reversal (c,b,a) and its swap (b,a,c) in chal_mode 0,",
+                       "* then (a,b,c) and (c,b,a) in chal_mode 1, each from its own data on the same mismatch draw."],
     "shorts": ["* shorts: one core at the corner's own supply and temperature shorts four disjoint opposite-parity row pairs",
                "* one after another; 64 bits, read at the cell nodes, for the timed model's agreement (model_bench.py)."],
     "sequence_long": ["* sequence_long: a length-4 and a length-5 challenge whose middle rows share a parity, and their reversals,",

@@ -123,7 +123,8 @@ def hd_figures(log):
 
 def run_plan(log, bench):
     """({condition: {challenge: answer bits}}, every step, figures) of a one-instance bench; the order figures are
-    those of its first condition, which runs at the corner's own supply and temperature."""
+    those of its first condition, which runs at the corner's own supply and temperature, where it runs in chal_mode 0
+    (the sequence bench's two conditions in mode 1 print none)."""
     _, conditions = PLANS[bench]
     check_conditions(log, conditions)
     answers, all_steps, figures = {}, [], {}
@@ -131,7 +132,7 @@ def run_plan(log, bench):
         found, steps, fights, first_won = run_condition(log, condition, 0, f"{condition.name}_")
         answers[condition.name] = found
         all_steps += steps
-        if k == 0:
+        if k == 0 and condition.mode == 0:
             order_figures(found, steps, fights, first_won, "", figures)
     return answers, all_steps, figures
 
@@ -183,10 +184,20 @@ def sequence_answers(log, bench, mode=0):
 
 
 def sequence_figures(log):
-    """The reversal's distance in chal_mode 1 (reversed_len3_pct, the stretch row's) and in mode 0 beside it, the swap's
-    and the first row's background in mode 0, and each mode-1 answer against mode 0's for the same challenge."""
-    answers, hd, all_steps, figures = sequence_answers(log, "sequence")
-    mode1, hd1, _, _ = sequence_answers(log, "sequence", mode=1)
+    """CI's sequence bench, two conditions in chal_mode 1: the reversal's distance (reversed_len3_pct, the stretch
+    row's) and the answers equal to the first row's background."""
+    mode1, hd1, all_steps, figures = sequence_answers(log, "sequence", mode=1)
+    figures["reversed_len3_pct"] = hd1([(TRIPLE, reverse(TRIPLE))])
+    figures["first_background_len3_mode1_pct"] = first_background_pct(mode1, list(mode1))
+    common_figures(all_steps, figures)
+    return figures
+
+
+def sequence_mode0_figures(log):
+    """The evidence bench of both modes: the reversal's distance in chal_mode 1 and in mode 0 beside it, the swap's and
+    the first row's background in mode 0, and each mode-1 answer against mode 0's for the same challenge."""
+    answers, hd, all_steps, figures = sequence_answers(log, "sequence_mode0")
+    mode1, hd1, _, _ = sequence_answers(log, "sequence_mode0", mode=1)
     figures["reversed_len3_pct"] = hd1([(TRIPLE, reverse(TRIPLE))])
     figures["reversed_len3_mode0_pct"] = hd([(TRIPLE, reverse(TRIPLE))])
     figures["swapped_len3_pct"] = hd([(TRIPLE, swap(TRIPLE))])
@@ -209,7 +220,7 @@ def sequence_long_figures(log):
 
 
 FIGURES = {"hd": hd_figures, "ber": ber_figures, "ber_window": lambda log: ber_figures(log, "ber_window"),
-           "ber_floor": ber_floor_figures, "sequence": sequence_figures,
+           "ber_floor": ber_floor_figures, "sequence": sequence_figures, "sequence_mode0": sequence_mode0_figures,
            "sequence_long": sequence_long_figures}
 
 

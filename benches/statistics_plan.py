@@ -65,8 +65,8 @@ class Condition:
 HD_PAIRS = [(2 * k, 2 * k + 1) for k in range(8)]   # eight disjoint opposite-parity pairs
 BER_PAIRS = [(3, 8), (12, 5)]                         # ber: the first, one response a condition; ber_floor: both
 TRIPLE = (0, 1, 2)                                   # a and c of one parity, as any reversible length-3 challenge;
-                                                     # against (c,b,a) and against (b,a,c), the order dependence the
-                                                     # scheme has; (a,b,c) and (c,b,a) again in chal_mode 1
+                                                     # (a,b,c) against (c,b,a) in chal_mode 1 (CI); in mode 0 against
+                                                     # (c,b,a) and (b,a,c), the order dependence the scheme has
 LENGTH_4 = (9, 10, 12, 11)                           # middle rows 10 and 12 share a parity
 LENGTH_5 = (3, 4, 6, 8, 5)                           # middle rows 4, 6 and 8 share a parity
 
@@ -81,9 +81,11 @@ def swap(challenge):
 
 # bench: (instances, conditions). Every condition of a run holds the same background again at its operating point,
 # a chal_mode-1 condition with its rows after the second complemented.
-# hd, ber and sequence run in CI (signoff/knotrow.toml); ber_floor and sequence_long are make targets whose results
-# are recorded (make statistics-evidence, benches/knotrow_evidence.toml): the repeat of the golden condition and the
-# half-step floor, and the reversed length-4 and length-5 challenges.
+# hd, ber and sequence run in CI (signoff/knotrow.toml); ber_floor, sequence_mode0 and sequence_long are make targets
+# whose results are recorded (make statistics-evidence, benches/knotrow_evidence.toml): the repeat of the golden
+# condition and the half-step floor; mode 0's reversal and swap, then mode 1's pair again on the same draw for the
+# comparison of the modes (the sequence deck of the CI run of 464be2f, condition for condition); the reversed length-4
+# and length-5 challenges.
 PLANS = {
     "hd": (2, [Condition("hd", HD_PAIRS)]),
     "ber": (1, [Condition("golden", BER_PAIRS[:1]),
@@ -92,11 +94,13 @@ PLANS = {
     "ber_floor": (1, [Condition("golden", BER_PAIRS),
                       Condition("golden_again", BER_PAIRS[:1]),   # a kept draw repeats the golden bits exactly
                       Condition("golden_fine", BER_PAIRS, step_limit_ns=STEP_LIMIT_NS / 2)]),
-    "sequence": (1, [Condition("forward", [TRIPLE]),
-                     Condition("reversed", [reverse(TRIPLE)]),
-                     Condition("swapped", [swap(TRIPLE)]),
-                     Condition("forward_mode1", [TRIPLE], mode=1),
+    "sequence": (1, [Condition("forward_mode1", [TRIPLE], mode=1),
                      Condition("reversed_mode1", [reverse(TRIPLE)], mode=1)]),
+    "sequence_mode0": (1, [Condition("forward", [TRIPLE]),
+                           Condition("reversed", [reverse(TRIPLE)]),
+                           Condition("swapped", [swap(TRIPLE)]),
+                           Condition("forward_mode1", [TRIPLE], mode=1),
+                           Condition("reversed_mode1", [reverse(TRIPLE)], mode=1)]),
     "sequence_long": (1, [Condition("forward", [LENGTH_4, LENGTH_5]),
                           Condition("other", [reverse(LENGTH_4), reverse(LENGTH_5)])]),
 }

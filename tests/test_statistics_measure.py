@@ -167,19 +167,24 @@ class Sequence(unittest.TestCase):
     def log(self, result, bench="sequence"):
         return sm.Log(plan_log(bench, {c.name: result for c in PLANS[bench][1]}))
 
+    def both(self, result):
+        """(CI's sequence figures, the evidence bench's) with the same bits in every condition."""
+        return sm.sequence_figures(self.log(result)), sm.sequence_mode0_figures(self.log(result, "sequence_mode0"))
+
     def test_first_row_wins_everywhere(self):
         # a (the resolved row) wins every step: every answer is the first row's background, and (a,b,c) against
         # (c,b,a) differ wherever bg(a) differs from bg(c): never, a and c share a parity
-        figures = sm.sequence_figures(self.log(a_wins))
-        self.assertEqual(figures["reversed_len3_pct"], 0.0)
-        self.assertEqual(figures["swapped_len3_pct"], 100.0)   # bg(b) against bg(a)
-        self.assertEqual(figures["first_background_len3_pct"], 100.0)
+        ci, evidence = self.both(a_wins)
+        self.assertEqual(ci["reversed_len3_pct"], 0.0)
+        self.assertEqual(evidence["reversed_len3_mode0_pct"], 0.0)
+        self.assertEqual(evidence["swapped_len3_pct"], 100.0)   # bg(b) against bg(a)
+        self.assertEqual(evidence["first_background_len3_pct"], 100.0)
         self.assertEqual(sm.sequence_long_figures(self.log(a_wins, "sequence_long"))["reversed_len4_pct"], 0.0)
 
     def test_last_row_wins_everywhere(self):
-        figures = sm.sequence_figures(self.log(b_wins))
+        _, evidence = self.both(b_wins)
         # forward and reversed end on a row of the first row's parity, (b,a,c) does not: 2 of 3 challenges
-        self.assertAlmostEqual(figures["first_background_len3_pct"], 200.0 / 3)
+        self.assertAlmostEqual(evidence["first_background_len3_pct"], 200.0 / 3)
         long = sm.sequence_long_figures(self.log(b_wins, "sequence_long"))
         self.assertEqual(long["first_background_len4_pct"], 100.0)   # (9,10,12,11) ends on a row of 9's parity
         self.assertEqual(long["first_background_len5_pct"], 100.0)   # (3,4,6,8,5) and (5,8,6,4,3) end on a row of 3's
@@ -190,30 +195,61 @@ class Sequence(unittest.TestCase):
         # bg(1) after (2,1) and meets row 0 holding not bg(0) = bg(1): no fight, bg(1). Every bit differs.
         def lower_wins(s, row_a, row_b, before_a, before_b):
             return list(before_a if row_a < row_b else before_b)
-        figures = sm.sequence_figures(self.log(lower_wins))
-        self.assertEqual(figures["reversed_len3_pct"], 100.0)
-        self.assertEqual(figures["reversed_len3_mode0_pct"], 0.0)
-        self.assertEqual(figures["first_background_len3_mode1_pct"], 50.0)   # forward bg(0), reversed bg(1)
-        self.assertEqual(figures["mode1_against_mode0_len3_pct"], 50.0)      # reversed moved, forward did not
+        ci, evidence = self.both(lower_wins)
+        for figures in (ci, evidence):
+            self.assertEqual(figures["reversed_len3_pct"], 100.0)
+            self.assertEqual(figures["first_background_len3_mode1_pct"], 50.0)   # forward bg(0), reversed bg(1)
+        self.assertEqual(evidence["reversed_len3_mode0_pct"], 0.0)
+        self.assertEqual(evidence["mode1_against_mode0_len3_pct"], 50.0)      # reversed moved, forward did not
 
     def test_mode1_same_as_mode0_where_the_first_row_wins(self):
         # a wins every fight: mode 1's complemented last row loses, both orders answer bg(0) in both modes
-        figures = sm.sequence_figures(self.log(a_wins))
-        self.assertEqual(figures["reversed_len3_pct"], 0.0)
-        self.assertEqual(figures["mode1_against_mode0_len3_pct"], 0.0)
-        self.assertEqual(figures["first_background_len3_mode1_pct"], 100.0)
+        ci, evidence = self.both(a_wins)
+        self.assertEqual(ci["reversed_len3_pct"], 0.0)
+        self.assertEqual(evidence["mode1_against_mode0_len3_pct"], 0.0)
+        self.assertEqual(ci["first_background_len3_mode1_pct"], 100.0)
+
+    def test_ci_bench_prints_mode1_only(self):
+        # CI's deck runs mode 1's two conditions alone: no mode-0 figure, and no order figures (those of mode 0's
+        # first condition, printed by the evidence bench); its counts are over its own four steps
+        self.assertEqual([c.mode for c in PLANS["sequence"][1]], [1, 1])
+        self.assertEqual([c.challenges for c in PLANS["sequence"][1]],
+                         [c.challenges for c in PLANS["sequence_mode0"][1] if c.mode == 1])
+        ci, evidence = self.both(a_wins)
+        self.assertEqual(sorted(ci), ["first_background_len3_mode1_pct", "reversed_len3_pct", "split_min_mv",
+                                      "unequal_columns", "wordline_skew_max_ps"])
+        self.assertIn("ones_pct", evidence)
+        split = {(1, "a", 3): (0.8, 0.4)}   # the second step, column 3: unresolved
+
+        def lines(bench):
+            out = temp_lines([c.temp for c in PLANS[bench][1]])
+            for k, condition in enumerate(PLANS[bench][1]):
+                out += condition_lines(condition, 0, f"{condition.name}_", a_wins,
+                                       split=split if condition.name == "reversed_mode1" else None)
+            return sm.Log("\n".join(out) + "\n")
+        self.assertEqual(sm.sequence_figures(lines("sequence"))["unequal_columns"], 1)
+        self.assertEqual(sm.sequence_mode0_figures(lines("sequence_mode0"))["unequal_columns"], 1)
+
+    def test_mode0_conditions_not_read_by_ci(self):
+        # a CI log carries no mode-0 condition, and the evidence bench's figures need them
+        text = "\n".join(l for l in plan_log("sequence_mode0", {}).splitlines() if not l.startswith("swapped_"))
+        with self.assertRaises(Garbled):
+            sm.sequence_mode0_figures(sm.Log(text))
+        with self.assertRaises(Garbled):
+            sm.sequence_figures(sm.Log(plan_log("sequence_mode0", {})))   # five analyses, two planned
 
     def test_mode1_condition_missing_fails(self):
-        text = "\n".join(l for l in plan_log("sequence", {}).splitlines() if not l.startswith("reversed_mode1_"))
-        with self.assertRaises(Garbled):
-            sm.sequence_figures(sm.Log(text))
+        for bench, figures in (("sequence", sm.sequence_figures), ("sequence_mode0", sm.sequence_mode0_figures)):
+            text = "\n".join(l for l in plan_log(bench, {}).splitlines() if not l.startswith("reversed_mode1_"))
+            with self.assertRaises(Garbled, msg=bench):
+                figures(sm.Log(text))
 
     def test_reversal_differs_where_the_last_fight_differs(self):
         # a short of rows 1 and 0 in that order leaves every column 1: the last step of (2,1,0) and the first of
         # (1,0,2), which then carries the ones into row 2; (0,1,2) answers bg(0), the checkerboard: 8 of 16 bits each
         def ones_last(s, row_a, row_b, before_a, before_b):
             return [1] * COLUMNS if (row_a, row_b) == (1, 0) else list(before_a)
-        figures = sm.sequence_figures(self.log(ones_last))
+        figures = sm.sequence_mode0_figures(self.log(ones_last, "sequence_mode0"))
         self.assertEqual(figures["reversed_len3_mode0_pct"], 50.0)
         self.assertEqual(figures["swapped_len3_pct"], 50.0)
 

@@ -1,6 +1,6 @@
-"""The statistics decks' sources against the controller RTL in Icarus: each shorting step of hd.sp, ber.sp and
-sequence.sp holds, in every half cycle from S0 to S2, the levels the controller gives preb, eqb, wl_en, en_b, wen,
-saen and the two addresses in the short of the challenge (3, 8)."""
+"""The statistics decks' sources against the controller RTL in Icarus: each shorting step of every statistics deck
+(statistics_plan.PLANS) holds, in every half cycle from S0 to S2, the levels the controller gives preb, eqb, wl_en,
+en_b, wen, saen and the two addresses in the short of the challenge (3, 8)."""
 
 import re
 import sys
@@ -64,6 +64,10 @@ class StatisticsTiming(unittest.TestCase):
                       for name, value in PARAM.findall(line) if name != "vdd"}
             sources = deck_sources(ROOT / "benches" / f"{bench}.sp")
             levels = {m[0]: float(m[1]) for m in re.findall(r"^vlev_(\d+_\d) \S+ 0 (\S+)$", text, re.M)}
+            # the first condition's held levels are the deck's own (the sequence deck's first runs in chal_mode 1)
+            for name, level in levels.items():
+                row, parity = map(int, name.split("_"))
+                self.assertEqual(level, conditions[0].vdd * conditions[0].initial_bit(row, parity), f"{bench} {name}")
             control = text.split("\n.control\n")[1]
             blocks = re.split(r"^(?:run|tran .*)$", control, flags=re.M)[1:-1]
             self.assertEqual(len(blocks), len(conditions) - 1, bench)

@@ -201,7 +201,7 @@ records them, failures too). Of the benches whose rows are evidence rather than 
 they fit its budget: pair (10 runs, 1.3 core-minutes), pair_balanced, wake_count, read_split and the hd bench's
 model rows; these moved to make targets: the wordline-order benches (wordline_skew, wordline_skew_flips,
 decoder_skew, the column's wordline_order), ber's repeat and floor (ber_floor), the reversed length-4 and length-5
-challenges (sequence_long) and column_rw (after the two runs above, in which it ran in CI: 14.6 core-minutes against
+challenges (sequence_long), the sequence bench's chal_mode-0 conditions (sequence_mode0) and column_rw (after the two runs above, in which it ran in CI: 14.6 core-minutes against
 the column configuration's 15); the wakeup bench's ramp deck is gone (its figures come from its own transistor run),
 the wake_count bench keeps its own.
 
@@ -209,6 +209,7 @@ the wake_count bench keeps its own.
 |---|---|---|---|---|
 | statistics-evidence: ber_floor | golden bits that move when the golden condition runs again (ber_draw_kept, design review A4) | 0 in every seed | tt, 16 seeds | extracted |
 | statistics-evidence: ber_floor | the numerical floor: bits of two responses that move at half the step limit | 0.98 % (mean of 16) | tt, 16 seeds | extracted |
+| statistics-evidence: sequence_mode0 | (0,1,2) against (2,1,0) and against (1,0,2) in chal_mode 0; each mode-1 answer against mode 0's | 0 %, 18.36 % and 38.48 % (its deck the CI run of 464be2f's sequence deck) | tt, 16 seeds | extracted |
 | statistics-evidence: sequence_long | reversed length 4 (9,10,12,11), reversed length 5 (3,4,6,8,5) | 30.5 % and 39.1 % (30.5 and 39.1 before) | tt, 16 seeds | extracted |
 | statistics-window: ber_window | ber's cell levels with the fight's fine-step window to the wordlines' fall, against the CI run of 293777c's on the same seeds (design review D12) | 0 of 1,536 differ (16 seeds, three conditions, both rows of the short, 16 columns) | tt, 16 seeds | extracted |
 | wordline-order: wordline_skew, decoder_skew, wordline_skew_flips | printed rows wordline_sensitivity, decoder_pair_skew_sigma, wordline_skew_flips | -1.11 (ss_cold) to -4.22 mV/ps (ff_hot); 1.14 to 2.16 ps; 0 to 25 %: as before | all five | extracted |
@@ -363,14 +364,19 @@ benches/statistics_measure.py makes the figures (tests/test_statistics_measure.p
   with half the step limit (50 ps), whose flips are the numerical floor: 0.98 % over the 16 seeds (0.8 % in the CI
   run of 2be5509, 2.3 % on the schematic). The figures carry that floor; the specification's limits and the stretch
   bars hold with it included.
-- sequence (in CI): one core, five conditions on the same draw: in chal_mode 0 (the background) (0,1,2), its
-  reversal (2,1,0) and its swap (1,0,2); in chal_mode 1 (row 2, then row 0, held at its complement) (0,1,2) and
-  (2,1,0). The CI run of 464be2f, 16 seeds: in mode 1 (a,b,c) against (c,b,a) 17.58 % (6.25 to 25 % a seed; the
-  stretch row asks at least 20 %: missed, on pending); in mode 0 0 % (reversed_len3_mode0_pct); (a,b,c) against
-  (b,a,c) in mode 0 18.36 % (6.25 to 37.5 %); each mode-1 answer against mode 0's for the same challenge 38.48 %;
-  answers equal to the first row's background 55.21 % in mode 0, 30.66 % in mode 1; every step's rows equal in both
-  modes. The conditions follow each other by alter, without reset (notes/statistics-bench-cpu.md); the mode-0
-  figures are those of the run of 4d578ba, seed by seed.
+- sequence (in CI): one core, two conditions on the same draw, in chal_mode 1 (row 2, then row 0, held at its
+  complement): (0,1,2) and (2,1,0), what the stretch row reads and sequence_rows_equal counts over. The CI run of
+  464be2f, 16 seeds (the five conditions below in one deck): in mode 1 (a,b,c) against (c,b,a) 17.58 % (6.25 to 25 %
+  a seed; the stretch row asks at least 20 %: missed, on pending); answers equal to the first row's background
+  30.66 %; every step's rows equal. The conditions follow each other by alter, without reset
+  (notes/statistics-bench-cpu.md); the two-condition deck gives the five-condition deck's mode-1 cell levels within
+  1.2e-10 V and its wordline crossings to the printed digit (notes/sequence-ci-mode1.md).
+- sequence_mode0 (`make statistics-evidence`, the same 16 seeds): the CI run of 464be2f's sequence deck, condition
+  for condition: in chal_mode 0 (the background) (0,1,2), its reversal (2,1,0) and its swap (1,0,2), then mode 1's
+  pair again for the comparison. The CI run of 464be2f: in mode 0 (a,b,c) against (c,b,a) 0 % (reversed_len3_mode0_pct); (a,b,c)
+  against (b,a,c) 18.36 % (6.25 to 37.5 %); each mode-1 answer against mode 0's for the same challenge 38.48 %;
+  answers equal to the first row's background 55.21 %; every step's rows equal in both modes. The mode-0 figures
+  are those of the run of 4d578ba, seed by seed.
 - sequence_long (`make statistics-evidence`, the same 16 seeds): the length-4 challenge (9,10,12,11) and the
   length-5 challenge (3,4,6,8,5), whose middle rows share a parity, against their reversals: 30.5 % and 39.1 %.
 
@@ -384,7 +390,8 @@ shares lies beyond 2.0 and 2.8 sigma half the time. No bias that every chip shar
 Every statistics bench prints, per instance, the share of ones, the share of a short's fights won by the data of
 the row whose wordline crossed half the supply first, and the agreement of neighbouring columns' bits; means over
 the 16 seeds: hd 50.6, 52.4 and 49.9 %; ber 59.0, 50.4 and 45.4 %; sequence 48.8, 54.4 and 42.9 % (ber and sequence
-count 16 and 48 bits a seed). Each column is
+count 16 and 48 bits a seed; the sequence figures are mode 0's first condition, printed by sequence_mode0 since the
+CI deck runs mode 1 alone). Each column is
 extracted alone, so the array has no coupling between columns and the neighbouring agreement cannot show it
 (0.425 fF between abutted columns, estimated at 0.015 sigma: signoff/pending, neighbour_coupling). The wordline crossings come from runs at a 100 ps step limit, where an edge takes a few time
 points: a fraction of a picosecond of error (notes/wordline-timing-step-limit.md), so steps with the smallest skews
@@ -741,7 +748,8 @@ Written down plainly, with their reasons:
     make hostile            # the hostile bench around the timed model (also in make test)
     make fit-bits RUN=build/signoff/knotrow   # the hd bench's fights fitted on 8 seeds, scored on 8 (scripts/fit_bits.py)
     make model-wake-cut     # the wake-up with the count cut below the vddv ramp: transistors and model, tt
-    make statistics-evidence   # ber_floor (the golden condition again, the numerical floor) and sequence_long
+    make statistics-evidence   # ber_floor (the golden condition again, the numerical floor), sequence_mode0
+                               # (the length-3 challenge in chal_mode 0 against mode 1) and sequence_long
                                # (reversed length-4 and length-5 challenges) on the statistics benches' 16 seeds
     make statistics-window RUN=build/signoff/knotrow   # ber with the fight's fine-step window to the wordlines'
                                # fall, its bits against that sign-off run's ber bits (benches/compare_bits.py)

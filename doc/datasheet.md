@@ -562,7 +562,9 @@ statistics-window`). Thermal noise is not in the figure: ngspice's devices are s
 
 The sequence bench (CI run of commit 464be2f, extracted column, 16 seeds at tt, one core, the same draw for each
 order and mode; mode 0 from the background, mode 1 with the challenge's last row at its complement) and
-sequence_long (`make statistics-evidence` on commit 293777c, the same seeds, mode 0):
+sequence_long (`make statistics-evidence` on commit 293777c, the same seeds, mode 0). CI's sequence bench now runs
+the two mode-1 conditions alone; the mode-0 rows below come from the evidence bench sequence_mode0 (`make
+statistics-evidence`), whose deck is the one the CI run of 464be2f ran:
 
 | challenges compared | distance, mean of 16 seeds | range a seed | run |
 |---|---|---|---|

@@ -92,8 +92,9 @@ ff_hot and challenge at tt (2 samples) all met their rows, with no bit moved: ti
 2.3 mV (vddl at wake_done, ff_hot) but gated_outputs' wordline lift at ff_hot, 63.6 to 67.8 mV against its 200 mV, and
 the controller's leakage asleep 885.73 to 885.69 nA.
 
-Mode 1 on transistors: the sequence bench runs (0,1,2) and (2,1,0) in mode 1 beside mode 0's three conditions, on
-the same draw, the challenge's last row held at its complement (benches/statistics_plan.py). In the CI run of
+Mode 1 on transistors: the sequence bench runs (0,1,2) and (2,1,0) in mode 1, the challenge's last row held at its
+complement; the evidence bench sequence_mode0 (`make statistics-evidence`) runs mode 0's three conditions and then the
+same two on one draw (benches/statistics_plan.py, notes/sequence-ci-mode1.md). In the CI run of
 464be2f (16 seeds at tt, extracted column) the reversal's bits differ in 17.58 % in mode 1 (6.25 to 25 % a seed), 0 %
 in mode 0; each mode-1 answer differs from mode 0's for the same challenge in 38.48 % of its bits. On the model, over
 all 896 reversible length-3 challenges, 15.36 to 19.84 % on the ten corner samples, 0 % in mode 0 (make model-sweeps,
