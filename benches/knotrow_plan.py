@@ -2,8 +2,9 @@
 
 CLOCK_NS = 5.0            # 200 MHz
 FIRST_RISE_NS = 5.0       # the bench clock's first rising edge
-RESET_RELEASE_NS = 12.5   # rst_n rises between clock edges
-PD_FALL_NS = 22.5         # wake-up starts here, half a cycle before a rising edge
+RESET_RELEASE_NS = 2.5    # rst_n rises between clock edges; its synchroniser is released at the second rising edge
+PD_FALL_NS = 12.5         # wake-up starts here, half a cycle before the rising edge after that: the asleep span
+                          # before it carries only the output path's two clock edges (the timed model's output delay)
 ROWS, COLUMNS = 16, 16
 
 # Cycles from the accepting edge of a challenge until its controller is ready for the next start;

@@ -8,7 +8,7 @@
 `timescale 1ps/1ps
 
 module wakeup_tb;
-  logic        clk = 1'b1, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
+  logic        clk = 1'b1, rst_n, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = '0;
   logic [19:0] chal_rows = '0;
   logic [15:0] response;
@@ -42,7 +42,10 @@ module wakeup_tb;
         #(clock_ps / 2) clk = 1'b0;
         forever #(clock_ps / 2) clk = ~clk;
       end
-      #(reset_ps) rst_n = 1'b1;
+      begin  // the clear asserted from time 0, from unknown as at power-on, then released
+        #0 rst_n = 1'b0;
+        #(reset_ps) rst_n = 1'b1;
+      end
       begin
         #(pd_fall_ps);
         pd = 1'b0;

@@ -3,7 +3,7 @@
 // clock cycles.
 `timescale 1ns/10ps
 module ctrl_plan_tb;
-  logic        clk = 1'b0, rst_n = 1'b0, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
+  logic        clk = 1'b1, rst_n, pd = 1'b1, start = 1'b0, chal_bg = 1'b0, chal_mode = 1'b0, selftest = 1'b0;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out = 16'd0, response;
@@ -11,13 +11,15 @@ module ctrl_plan_tb;
   logic [3:0]  addr_a, addr_b;
   knotrow_ctrl dut (.*);
 
-  // edge k of the plan is the (k+1)-th rising edge; after it, cycle == k + 1
-  initial forever begin #2.5 clk = 1'b1; #2.5 clk = 1'b0; end
+  // the decks' clock and times: high for the first half cycle, rising at 5 ns and every 5 ns after; edge k of the
+  // plan is the (k+1)-th rising edge, and after it cycle == k + 1
+  initial forever begin #2.5 clk = 1'b0; #2.5 clk = 1'b1; end
   int cycle = 0;
   always @(posedge clk) cycle <= cycle + 1;
   logic ready_before;
 
   int  file, pd_cycle, start_cycle, held, bg, len, rows, st, code, last_valid = 0;
+  real reset_ns;
   string path;
   always @(posedge clk) begin
     if (valid && !last_valid) $display("valid_rise %0d", cycle - 1);  // the capture edge: valid rose half a cycle after it
@@ -28,9 +30,10 @@ module ctrl_plan_tb;
     if (!$value$plusargs("plan=%s", path)) $fatal(1, "ctrl_plan_tb: no +plan=FILE");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "ctrl_plan_tb: cannot open %s", path);
-    if ($fscanf(file, "pd %d held %d\n", pd_cycle, held) != 2) $fatal(1, "ctrl_plan_tb: no pd line in %s", path);
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
+    if ($fscanf(file, "reset %f pd %d held %d\n", reset_ns, pd_cycle, held) != 3)
+      $fatal(1, "ctrl_plan_tb: no reset and pd line in %s", path);
+    #0 rst_n = 1'b0;  // the clear asserted from time 0, as at power-on, then released at the plan's time
+    #(reset_ns) rst_n = 1'b1;
     while (cycle < pd_cycle) @(negedge clk);
     pd = 1'b0;
     if (held) start = 1'b1;

@@ -25,7 +25,7 @@ def play(bench):
     schedule, _ = plan.schedule(bench)
     held = bench == "wakeup"
     pd_edge = edge_index(plan.PD_FALL_NS + plan.CLOCK_NS / 2)
-    lines = [f"pd {pd_edge} held {int(held)}"]
+    lines = [f"reset {plan.RESET_RELEASE_NS} pd {pd_edge} held {int(held)}"]
     for challenge, edge in schedule[:1] if held else schedule:
         lines.append(f"start {edge_index(edge)} {challenge.background} {challenge.length} {challenge.word()} {int(challenge.selftest)}")
     (OUT / f"{bench}.txt").write_text("\n".join(lines) + "\n")

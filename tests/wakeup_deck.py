@@ -26,6 +26,7 @@ LATE_BITLINE = (5, "blb")           # this bitline ramps from 40 to 50 ns, 95 % 
 ROWS_RESOLVED, ROWS_REWRITTEN = (110.0, 140.0), 131.0
 # header current (start ns, stop ns, A): before pd falls, between pd falling and valid, after valid
 HEADER_PULSES = [(10.0, 20.0, 50e-6), (40.0, 100.0, 100e-6), (140.0, 150.0, 200e-6)]
+END_NS = 165.0                      # the transient's end, past the second valid edge: these edges, not the plan's
 
 
 def vddv_dips(short_min, read_min):
@@ -51,7 +52,8 @@ def steps(changes, start):
 
 def deck(valid_rises=2, short_min=1.16, read_min=1.13):
     """The deck text; valid_rises 0 or 1 leaves out valid's edges from the first or the second rise on."""
-    plan, end = schedule("wakeup")
+    plan, _ = schedule("wakeup")
+    end = END_NS
     rise_1, fall_1, rise_2 = VALID_EDGES
     valid = [(rise_1, VDD), (fall_1, 0.0), (rise_2, VDD)][:{0: 0, 1: 1, 2: 3}[valid_rises]]
     ready = list(zip(READY_EDGES, (VDD, 0.0, VDD)))[:len(valid)]
