@@ -26,13 +26,12 @@ build/ctrl/knotrow_ctrl.spice: build/ctrl/knotrow_ctrl.json scripts/ctrl_to_spic
 build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v
 	iverilog -g2012 -s knotrow_ctrl_cosim -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
 
-# The benches' step control, bench-side Verilog-A modules for ngspice: the statistics decks' windows
-# (benches/step_window.va) and the full-macro decks' (benches/step_follow.va)
-osdi: build/osdi/step_window.osdi build/osdi/step_follow.osdi
+# The statistics decks' step control, a bench-side Verilog-A module (benches/step_window.va), for ngspice
+osdi: build/osdi/step_window.osdi
 
-build/osdi/%.osdi: benches/%.va
+build/osdi/step_window.osdi: benches/step_window.va
 	mkdir -p build/osdi
-	openvaf --target_cpu generic -o $@ $< > build/osdi/openvaf_$*.log 2>&1 || { cat build/osdi/openvaf_$*.log; exit 1; }
+	openvaf --target_cpu generic -o $@ $< > build/osdi/openvaf.log 2>&1 || { cat build/osdi/openvaf.log; exit 1; }
 
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -10,10 +10,6 @@ ROWS, COLUMNS = 16, 16
 # Cycles from the accepting edge of a challenge until its controller is ready for the next start;
 # upper bounds of the controller's counts (tests/test_plan.py holds them against the RTL).
 WAKE_CYCLES = 7           # pd falling to the first accepting edge
-# The wake-up as rtl/knotrow_ctrl_aon.sv has it: sleep falls at the second rising edge after pd falls (the pd
-# synchroniser), wake_done and ready rise WAKE_COUNT rising edges after that, and a held start is accepted at the next
-SLEEP_EDGE = 2
-WAKE_COUNT = 3
 READ_CYCLES = 2
 SHORT_CYCLES = 3         # wordlines up 1.5 cycles
 # The response is loaded at the capture edge (the rising edge that ends the read, where ready rises); valid rises at
@@ -38,17 +34,6 @@ def busy_cycles(kind, length=2):
     else:
         ready = 1 + 2 * length + SHORT_CYCLES * (length - 1) + READ_CYCLES
     return ready + 1  # a start is taken on the edge after ready rises
-
-
-def operations(challenge):
-    """The controller's operation in each cycle from the accepting edge E0 to the capture edge, which ends the last
-    (rtl/knotrow_ctrl_gated.sv): CHECK, then W0 W1 a row, S0 S1 S2 a shorting step, R0 R1; an invalid challenge CHECK
-    alone. The selftest's cycles are benches/make_memtest.py's."""
-    if challenge.kind == "selftest":
-        raise ValueError(f"challenge {challenge.name}: a selftest's cycles are make_memtest.py's")
-    if challenge.kind == "invalid":
-        return ["CHECK"]
-    return ["CHECK"] + ["W0", "W1"] * challenge.length + ["S0", "S1", "S2"] * (challenge.length - 1) + ["R0", "R1"]
 
 
 class Challenge:
@@ -109,11 +94,6 @@ SETS = {
                        Challenge("complement", [], background=1, selftest=True, length=0)],
     },
 }
-
-
-def first_ready_edge():
-    """The rising edge at which ready first rises after pd falls (half a cycle before a rising edge)."""
-    return PD_FALL_NS + CLOCK_NS / 2 + CLOCK_NS * (SLEEP_EDGE - 1 + WAKE_COUNT)
 
 
 def schedule(bench):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from make_model_decks import output_measures, output_path
 from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYCLES, RESET_RELEASE_NS, SHORT_CYCLES,
-                          VALID_DELAY_NS, first_ready_edge, operations, schedule)
+                          VALID_DELAY_NS, schedule)
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
@@ -74,96 +74,10 @@ def save_lines(saved, per_line=64):
     return ["save " + " ".join(saved[i:i + per_line]) for i in range(0, len(saved), per_line)]
 
 
-# The step limit (notes/full-macro-step-windows.md): 100 ps in windows around every edge of the bench's sources and of
-# the controller, and through the power-up and each fight; 1 ns between them, where no node moves. A limit above
-# 100 ps throughout stopped with 'timestep too small' in the array's power-up (notes/macro-bench-cpu.md).
-FINE_STEP_NS = 0.1
-COARSE_STEP_NS = 1.0
-WINDOW_LEAD_NS = 0.3     # before an edge: the edges are breakpoints or events, so the step lands on them anyway
-EDGE_TAIL_NS = 1.0       # after a clock edge: d_cosim's 100 ps, the pin cells, the core's drivers and the decoder
-# Longer tails, by (operation, half: 0 from the rising edge, 1 from the falling edge): the write's wordline (the
-# cells flip), the short's wordlines (the fight: 3 ns from the wordlines' source edge, as in the statistics decks,
-# notes/statistics-bench-cpu.md), the read's wordline and saen (the sense timer, the StrongARM, sa_out into the
-# controller), and the capture edge (precharge back from the read's full swing, the response register, ready).
-TAILS_NS = {("W0", 1): 1.5, ("S1", 0): 3.5, ("R0", 1): 2.5, ("capture", 0): 1.5}
-# halves in which no output of the controller moves (tests/test_step_windows.py holds this against the RTL)
-QUIET_HALVES = {("CHECK", 1), ("S1", 1), ("S2", 0), ("R1", 0)}
-
-
-def accepting_edges(bench, plan, end):
-    """[(challenge, accepting edge ns)]: the plan's edges; for a held start, which the edge after the first ready edge
-    accepts (the plan's edges are upper bounds for it), the same challenge again as soon as ready rises, until the
-    deck ends."""
-    if not held_start(bench):
-        return plan
-    challenge, edges = plan[0][0], [first_ready_edge() + CLOCK_NS]
-    while edges[-1] < end:
-        edges.append(edges[-1] + CLOCK_NS * len(operations(challenge) + ["capture"]))
-    return [(challenge, edge) for edge in edges]
-
-
-def controller_edges(bench, plan, end):
-    """[(time ns, tail ns)]: every clock edge at which the controller moves an output, from each challenge's accepting
-    edge to the valid edge after its capture."""
-    edges = []
-    for challenge, e0 in accepting_edges(bench, plan, end):
-        ops = operations(challenge) + ["capture"]
-        for k, op in enumerate(ops):
-            for half in (0, 1):
-                if (op, half) in QUIET_HALVES or (op == "capture" and half and challenge.kind == "invalid"):
-                    continue
-                edges.append((e0 + k * CLOCK_NS + half * CLOCK_NS / 2, TAILS_NS.get((op, half), EDGE_TAIL_NS)))
-    return edges
-
-
-def source_edges(text):
-    """The corners of the bench's PWL sources in a deck's lines, in ns."""
-    times = set()
-    for line in text:
-        if line.startswith("v") and " pwl(" in line:
-            words = line.split("pwl(", 1)[1].rstrip(")").split()
-            times.update(float(word.rstrip("n")) for word in words[0::2] if float(word.rstrip("n")) > 0)
-    return sorted(times)
-
-
-def step_windows(bench, plan, end, sources):
-    """[(start, end) ns] of the fine step, merged: each source and controller edge from WINDOW_LEAD_NS before it to
-    its tail after it, and the power-up, from pd falling to the tail of the edge where ready first rises (sleep
-    falling, the header, the logic switch and vddv ramping, the cells leaving q = qb, the wake count, the keepers
-    off)."""
-    spans = [(t - WINDOW_LEAD_NS, t + EDGE_TAIL_NS) for t in source_edges(sources)]
-    spans += [(t - WINDOW_LEAD_NS, t + tail) for t, tail in controller_edges(bench, plan, end) if t < end]
-    spans.append((PD_FALL_NS - WINDOW_LEAD_NS, first_ready_edge() + EDGE_TAIL_NS))
-    merged = []
-    for start, end in sorted(spans):
-        if merged and start <= merged[-1][1]:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
-        else:
-            merged.append((start, end))
-    return merged
-
-
-def step_control(windows):
-    """The bench's step control (benches/step_follow.va, loaded by the configuration): a net of its own at 1 V inside
-    each window and 0 V outside, from a behavioural source of time (which sets no breakpoints), read by a module that
-    carries no current and bounds the step to FINE_STEP_NS while the net is high."""
-    points = [(0.0, 0.0)]
-    for start, end in windows:
-        points += [(max(start - 0.001, points[-1][0] + 0.001), 0.0), (start, 1.0), (end, 1.0), (end + 0.001, 0.0)]
-    pairs = [f"{t * 1e-9:.6g}, {v:g}" for t, v in points]
-    lines = ["* step control: 100 ps inside the windows around every edge, the power-up and each fight, 1 ns between",
-             "* (benches/step_follow.va; notes/full-macro-step-windows.md). The net step_ctl drives nothing but the module."]
-    body = ", ".join(pairs)
-    text = f"bstep_ctl step_ctl 0 v = pwl(time, {body})"
-    # continuation lines of about 100 characters
-    chunks, line = [], ""
-    for word in text.split(" "):
-        if len(line) + len(word) > 100:
-            chunks.append(line.rstrip())
-            line = "+ "
-        line += word + " "
-    chunks.append(line.rstrip())
-    return lines + chunks + [f".model step_fine step_follow fine={FINE_STEP_NS}n", "nstep_follow step_ctl step_fine"]
+def step_limit_ns(bench):
+    """100 ps for every full-macro deck: larger limits stopped with 'timestep too small' in the array's power-up, and
+    memtest at 1 ns did at ff_hot at a controller output event (notes/memtest-step-limit.md)."""
+    return 0.1
 
 
 def trtol(bench):
@@ -294,7 +208,7 @@ def deck(bench):
         # its own, so that the header's charge carries none of it
         saved += " v(xdut.saen) v(oclk_in) v(opin) " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
         text += ["vvout vdd_out 0 {vdd}"] + output_path("vdd_out")
-    text += asleep_state() + step_control(step_windows(bench, plan, end, text)) + [f".tran 100p {end:.3f}n 0 {COARSE_STEP_NS}n",
+    text += asleep_state() + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
              f"* xtrtol sets trtol, which ngspice would cut to 1 with d_cosim present: {trtol(bench)} (notes/full-macro-trtol.md)",
              ".control"] + save_lines(saved.split()) + [f"set xtrtol={trtol(bench)}", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
     return "\n".join(text) + "\n"

@@ -25,13 +25,6 @@ module ctrl_plan_tb;
     if (valid && !last_valid) $display("valid_rise %0d", cycle - 1);  // the capture edge: valid rose half a cycle after it
     last_valid <= valid;
   end
-  // every move of an output, in ns as the decks' time: the full-macro decks' step windows must hold each
-  // (tests/test_step_windows.py); the shorts' and reads' wordlines and saen apart, for their longer windows
-  always @(sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b, wl_keep, ready, valid, response)
-    $display("output %0.3f %b", $realtime, {sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b, wl_keep, ready,
-                                             valid, response});
-  always @(posedge wl_en) $display("wordlines %0.3f %0d", $realtime, en_b);
-  always @(posedge saen) $display("sense %0.3f", $realtime);
 
   initial begin
     if (!$value$plusargs("plan=%s", path)) $fatal(1, "ctrl_plan_tb: no +plan=FILE");

@@ -19,8 +19,8 @@ def edge_index(ns):
     return round(index)
 
 
-def play_text(bench):
-    """The bench's schedule run on the RTL (tests/ctrl_plan_tb.sv): its output, and the schedule's edges."""
+def play(bench):
+    """Run the bench's schedule on the RTL; returns (accepted flags, valid-rise edges, schedule edges)."""
     OUT.mkdir(parents=True, exist_ok=True)
     schedule, _ = plan.schedule(bench)
     held = bench == "wakeup"
@@ -32,12 +32,6 @@ def play_text(bench):
     binary = OUT / "ctrl_plan_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/ctrl_plan_tb.sv")] + CTRL_RTL, check=True)
     text = subprocess.run(["vvp", "-n", str(binary), f"+plan={OUT / bench}.txt"], check=True, capture_output=True, text=True).stdout
-    return text, schedule
-
-
-def play(bench):
-    """Run the bench's schedule on the RTL; returns (accepted flags, valid-rise edges, schedule edges)."""
-    text, schedule = play_text(bench)
     accepted = [int(line.split()[3]) for line in text.splitlines() if line.startswith("start ")]
     rises = [int(line.split()[1]) for line in text.splitlines() if line.startswith("valid_rise ")]
     if not any(line.startswith("end ") for line in text.splitlines()):
