@@ -369,8 +369,8 @@ benches/statistics_measure.py makes the figures (tests/test_statistics_measure.p
   464be2f, 16 seeds (the five conditions below in one deck): in mode 1 (a,b,c) against (c,b,a) 17.58 % (6.25 to 25 %
   a seed; the stretch row asks at least 20 %: missed, on pending); answers equal to the first row's background
   30.66 %; every step's rows equal. The conditions follow each other by alter, without reset
-  (notes/statistics-bench-cpu.md); the two-condition deck gives the five-condition deck's mode-1 cell levels within
-  1.2e-10 V and its wordline crossings to the printed digit (notes/sequence-ci-mode1.md).
+  (notes/statistics-bench-cpu.md); on the 16 seeds the two-condition deck gives the five-condition deck's mode-1
+  figures seed by seed and its cell levels within 2.4e-10 V (notes/sequence-ci-mode1.md).
 - sequence_mode0 (`make statistics-evidence`, the same 16 seeds): the CI run of 464be2f's sequence deck, condition
   for condition: in chal_mode 0 (the background) (0,1,2), its reversal (2,1,0) and its swap (1,0,2), then mode 1's
   pair again for the comparison. The CI run of 464be2f: in mode 0 (a,b,c) against (c,b,a) 0 % (reversed_len3_mode0_pct); (a,b,c)
@@ -526,6 +526,21 @@ dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and
 it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
+
+Cuts after the CI run of 27727f2, measured bench by bench with `signoff sim` at tt (two samples, wakeup at ss_cold
+too) against the decks of ef5d12c on the same seeds, not yet in a CI run; counted in runs of the hd bench (4.3
+core-minutes in the CI run of 464be2f), which stays as it was:
+- the sequence bench runs chal_mode 1's two conditions, the ones its rows read; mode 0's three go to the evidence
+  bench sequence_mode0 (notes/sequence-ci-mode1.md): 2,708 to 3,125 transient iterations a run against 6,757 to
+  8,076 (16 seeds), the same mode-1 figures seed by seed; about 15 core-minutes in CI against 38.9, some 5.5 hd-runs
+  less;
+- the full-macro decks start 10 ns closer to pd falling (notes/asleep-span-shortened.md): 3 % of the wake-up deck's
+  iterations, 0.8 % of the challenge deck's, about 1 core-minute; the output path's rising delay at ss_cold moved by
+  10 to 12 ps with the step grid;
+- the full-macro decks' step limit in windows around their edges (notes/full-macro-step-windows.md), tried and not
+  kept: 4 to 4.7 % fewer iterations, the wake-up energy per bit 0.3 % lower and its droop 0.5 % higher.
+From the 58 to 60 hd-runs of the last CI runs that makes about 52 to 54, over the aim of 42: the points that a step
+limit forces take about two Newton iterations each, and the CPU is in the edges' clusters (signoff/pending, ci_time).
 
 The CI run of 464be2f (the sequence mode: the sequence bench with five conditions, two of them in chal_mode 1; the
 statistics decks' conditions by alter, without reset): 35 minutes wall (2121 s) and 248.3 core-minutes by .ci/run's

@@ -41,3 +41,18 @@ work in both (the sequence deck of sample 1: 6,938 transient iterations, 135 s a
 challenge deck 531 s against 649 s) and every value in values.csv is the same; the column's configuration took 8.4
 core-minutes against 3.4. Cause: the shared machine's speed, not the project. The 40-minute budget holds only on a
 machine as fast as in the first run; no cut here removes a third of the CPU (signoff/pending, ci_time).
+
+## Three cuts after the run of 27727f2, by bench runs
+
+Seen: the last CI runs took 58 to 60 hd-runs (core-minutes over one hd run's); the aim is 42. Tried, each at tt with
+two samples against the decks of ef5d12c on the same seeds (`signoff sim ... -j 1`), iterations from ngspice's rusage:
+- the sequence bench at chal_mode 1's two conditions, mode 0's in the evidence bench sequence_mode0: 2,708 to 3,125
+  transient iterations a run against 6,757 to 8,076 (16 seeds), the same mode-1 figures seed by seed
+  (notes/sequence-ci-mode1.md); kept, about 23 core-minutes;
+- the full-macro decks' asleep span 10 ns shorter: 3 % of the wake-up deck's iterations, 0.8 % of the challenge
+  deck's, every count and bit the same (notes/asleep-span-shortened.md); kept, about 1 core-minute;
+- the full-macro decks' 100 ps limit in windows, 1 ns between: 4 to 4.7 % of their iterations, with the wake-up
+  energy 0.3 % lower and its droop 0.5 % higher (notes/full-macro-step-windows.md); not kept.
+Result: about 52 to 54 hd-runs by these estimates. A step limit's forced points are cheap (about two Newton
+iterations each, where nothing moves); the CPU of every transistor bench is in its edges' clusters, which no step
+limit outside them changes.

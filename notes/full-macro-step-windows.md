@@ -3,17 +3,18 @@
 Seen: the wake-up and challenge decks hold ngspice's step to 100 ps for their whole transient, and the limit alone
 asks most of their accepted points (ngspice's rusage at tt: 2,204 accepted points for the wake-up deck's 165 ns, of
 which the limit asks 1,650; 7,128 for the challenge deck's 565 ns, of which 5,650).
-Tried (commit f3a580b, reverted after these runs): the statistics decks' way with a bound that follows a net. benches/step_follow.va, a Verilog-A module with one
-terminal that carries no current, bounds the step to 100 ps while its net is above 0.5 V; the net is driven by a
-behavioural source of time alone (pwl(time, ...), which sets no breakpoints; a PWL voltage source's corners cut the
-step after each), on a net of its own that drives nothing else. make_decks.py wrote its level from the plan's event
-times: 100 ps from 0.3 ns before to 1.0 ns after every edge of the bench's sources and every clock edge at which the
-controller moves an output (from each accepting edge to the valid edge after its capture, the halves in which no
-output moves left out), 1.5 ns after a write's wordline, 3.5 ns after a short's wordlines (the fight), 2.5 ns after
-the read's wordline and saen, 1.5 ns after the capture edge, and the whole power-up from pd falling to the edge at
-which ready first rises; 1 ns (the transient's own limit) between. A test against the RTL in Icarus held every move
-of a controller output, with 0.9 ns of settling after it, inside a window (3.4 ns after a short's wordlines, 2.4 ns
-after saen). The windows covered 88 of the wake-up deck's 155 ns and 306 of the challenge deck's 555 ns.
+Tried (commit f3a580b, reverted after these runs): the statistics decks' way with a bound that follows a net.
+benches/step_follow.va, a Verilog-A module with one terminal that carries no current, bounds the step to 100 ps
+while its net is above 0.5 V; the net is driven by a behavioural source of time alone (pwl(time, ...), which sets no
+breakpoints; a PWL voltage source's corners cut the step after each), on a net of its own that drives nothing else.
+make_decks.py wrote its level from the plan's event times: 100 ps from 0.3 ns before to 1.0 ns after every edge of
+the bench's sources and every clock edge at which the controller moves an output (from each accepting edge to the
+valid edge after its capture, the halves in which no output moves left out), 1.5 ns after a write's wordline, 3.5 ns
+after a short's wordlines (the fight), 2.5 ns after the read's wordline and saen, 1.5 ns after the capture edge, and
+the whole power-up from pd falling to the edge at which ready first rises; 1 ns (the transient's own limit) between.
+A test against the RTL in Icarus held every move of a controller output, with 0.9 ns of settling after it, inside a
+window (3.4 ns after a short's wordlines, 2.4 ns after saen). The windows covered 88 of the wake-up deck's 155 ns
+and 306 of the challenge deck's 555 ns.
 
 Runs: `signoff sim signoff/knotrow.toml wakeup|challenge --corner tt --samples 2 -j 1`, the windows on top of the cut
 asleep span (notes/asleep-span-shortened.md) against the cut alone, one thread a run, two to nine other runs on the 8

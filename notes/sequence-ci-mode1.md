@@ -30,7 +30,7 @@ each condition (cumulative); wall from the run folder's files.
 | wordline_skew_max_ps (over the conditions run) | 0.67 | 0.67 | 3.37 | 3.36 (mode 0's reversal gave 3.37) |
 
 The mode-1 conditions did the same work in both decks (reversed_mode1: 1,388 transient iterations in each, sample 2),
-their 128 printed cell levels a sample within 1.2e-10 V (sample 1) and 5e-12 V (sample 2) of the five-condition
+their 256 printed cell levels a sample within 1.2e-10 V (sample 1) and 5e-12 V (sample 2) of the five-condition
 deck's, none across half supply, and their eight wordline crossings the same to the printed digit: the draw is
 kept across alter, and the operating point from the held levels does not depend on the conditions before it.
 sequence_mode0 through `signoff sim benches/evidence/knotrow_evidence.toml sequence_mode0 --corner tt --samples 2`:
@@ -38,5 +38,13 @@ every cell level and figure the same as the five-condition CI deck's (the same d
 and 37.5, first_risen_pct 52.17 and 45.45, neighbour_agree_pct 53.33 and 40, reversed_len3_mode0_pct 0 and 0,
 swapped_len3_pct 18.75 and 18.75, first_background_len3_pct 54.17 and 56.25, mode1_against_mode0_len3_pct 37.5 and
 37.5.
+All 16 seeds (`--samples 16`, the two-condition deck against sequence_mode0, the five-condition deck): reversed_len3_pct
+and first_background_len3_mode1_pct the same seed by seed, 17.58 % (6.25 to 25 %) and 30.66 % over the 16, as in the
+CI run of 464be2f; unequal_columns 0; the 256 mode-1 cell levels a seed within 2.4e-10 V, none across half supply;
+2,708 to 3,125 transient iterations a run against 6,757 to 8,076. The wordline crossings were the same to the
+printed digit but in seed 15, whose first step came 0.50 ps later on both rows in the five-condition deck (where it
+is the fourth transient, not the first), its skew the same. sequence_mode0's means over the 16: reversed_len3_mode0_pct
+0 %, swapped_len3_pct 18.36 %, mode1_against_mode0_len3_pct 38.48 %, first_background_len3_pct 55.21 %, as in the CI
+run of 464be2f; ones_pct 47.27 %, first_risen_pct 54.68 %, neighbour_agree_pct 41.25 % (16 bits a seed).
 Result: kept. A run costs 0.36 to 0.40 of the five-condition run's (its parsing and operating point stay): about 15
-core-minutes in CI instead of 38.9, some 23 core-minutes (5 hd-runs) less.
+core-minutes in CI instead of 38.9, some 23 core-minutes (about 5.5 hd-runs) less.
