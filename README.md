@@ -178,9 +178,9 @@ The project's own rows, from the same runs (before: the CI run of 2be5509):
 | pair_balanced_resolves: the pair 35 nV either side of its balance point left unequal | 0 | 0 | 0 | all five, nominal | pair_balanced, extracted |
 | pair_balanced_decided: balance found, opposite signs give opposite rows | 0 | 1 at ss_cold and sf_hot | 1 at ss_cold and sf_hot, 0 elsewhere: unmet, pending | all five, nominal | pair_balanced, extracted |
 | pair_balanced_margin: pulse left once that pair is 80 % of the supply apart | at least 0.5 ns | 1.08 ns (fs_hot) | 1.08 ns (fs_hot) | all five, nominal | pair_balanced, extracted |
-| read_split (new): bitline split when the StrongARM's saen crosses half supply, the smaller of a read of 0 and of 1 | at least 78 mV (6 sigma of the offset) | - | 116.2 mV (ff_hot) to 327.8 mV (fs_hot) | all five, 2 samples each | read_split, extracted |
-| read_settle (new): saen's edge to the sense output settled; the SDC takes 2.0 ns | at most 2.0 ns | - | 0.78 (ff_hot) to 1.49 ns (ss_cold) | all five, 2 samples each | read_split, extracted |
-| read_right (new): reads wrong at the capture edge | 0 | - | 0 | all five, 2 samples each | read_split, extracted |
+| read_split: bitline split when the StrongARM's saen crosses half supply, the smallest of the reads | at least 78 mV (6 sigma of the offset) | 116.2 mV (ff_hot) to 327.8 mV (fs_hot), one column, every control at the edge, vddv on a source | 155.6 mV (sf_hot) to 255.6 mV, 32 column reads of the core behind its header, each control at its routed arrival, the sense timer at the last of saen, wl_en, preb and eqb (d19bb01; notes/read-order.md) | all five, 2 samples each | read_split, extracted |
+| read_settle: the read's falling edge to the last sense output settled | at most 2.0 ns | 0.78 (ff_hot) to 1.49 ns (ss_cold), from saen's edge at the controller's pin | 1.10 (ff_hot) to 2.47 ns (ss_cold), from the edge at the controller's registers: missed at ss_cold, sf_hot and fs_hot, on signoff/pending (the SDC now takes 2.75 ns) | all five, 2 samples each | read_split, extracted |
+| read_right: reads wrong at the capture edge | 0 | 0 | 0 | all five, 2 samples each | read_split, extracted |
 | written_typical: challenged cells not holding the background before the first short | 0 | 0 | 0 | tt, 2 samples | challenge, extracted |
 | written_corners: the same for the wake-up challenge | 0 | 0 | 0 | all five, 2 samples each | wakeup, extracted |
 | wakeup_margin: first wordline less the latest of vddv and every bitline at 95 % | at least 10 ns | 41.8 ns (ss_cold) | 19.42 ns (ss_cold; 23.19 at ff_hot; 16.77 with 4 pF) | all five, 2 samples each | wakeup, extracted |
