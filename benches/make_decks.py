@@ -208,7 +208,8 @@ def deck(bench):
         # its own, so that the header's charge carries none of it
         saved += " v(xdut.saen) v(oclk_in) v(opin) " + " ".join(f"v(xdut.sa_out_{c})" for c in range(COLUMNS))
         text += ["vvout vdd_out 0 {vdd}"] + output_path("vdd_out")
-    text += asleep_state() + [f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
+    text += asleep_state() + ["* vntol 1e-4: the Newton test of nodes near ground at 0.1 mV, 3 % fewer iterations (notes/solver-options.md)",
+                              ".option vntol=1e-4", f".tran 100p {end:.3f}n 0 {step_limit_ns(bench)}n",
              f"* xtrtol sets trtol, which ngspice would cut to 1 with d_cosim present: {trtol(bench)} (notes/full-macro-trtol.md)",
              ".control"] + save_lines(saved.split()) + [f"set xtrtol={trtol(bench)}", "run", "rusage all"] + measures(bench, plan, end) + [".endc", ".end"]
     return "\n".join(text) + "\n"

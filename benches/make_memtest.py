@@ -131,8 +131,10 @@ def deck():
     saved = ["v(vdd)", "v(vddv)"] + [f"v(sa_out_{c})" for c in range(COLUMNS)]
     # Step control: the bench judges bits, and every control edge is a source breakpoint, so the step may grow to
     # 0.5 ns between edges and the truncation error to twice ngspice's default: 30 % fewer Newton iterations, every
-    # sense output within 0.5 mV and each write's flip 19 ps later (3.4 %) at ss_cold (notes/memtest-step-control.md)
-    lines += [".option trtol=15", f".tran 100p {end:.3f}n 0 0.5n", ".control"]
+    # sense output within 0.5 mV and each write's flip 19 ps later (3.4 %) at ss_cold (notes/memtest-step-control.md).
+    # vntol 1e-4: the Newton test of nodes near ground at 0.1 mV, 3 to 4 % fewer iterations, the same bits and
+    # sa_worst_v within 0.01 % at tt and ss_cold (notes/solver-options.md)
+    lines += [".option trtol=15 vntol=1e-4", f".tran 100p {end:.3f}n 0 0.5n", ".control"]
     lines += ["save " + " ".join(saved[i:i + SAVE_PER_LINE]) for i in range(0, len(saved), SAVE_PER_LINE)]
     lines += ["run", "rusage all", "meas tran vdd_v find v(vdd) at=1n"]
     for name, e0 in runs:
