@@ -893,3 +893,60 @@ and the wake-up ramp (the isolation gates hold every input at 0 V, the and2's sa
 vddv); either reset order; the equaliser off at the fire (eqb_d at 90 % 216 ps before it at ss_cold, 70 ps at
 ff_hot); the half-cycle claims against high_half and low_half; the SDC's 2.75 ns against the worst 2.53 ns; the
 figures of notes/read-order.md against the logs.
+
+The rest of the review's findings in this step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - E1, E2
+     - major
+     - CI took 60 hd-runs (its core-minutes over one hd run's); the locked rows alone about 43; a 2-core host does not
+       land. Done: the sequence bench in CI runs the two chal_mode-1 conditions its rows read (the other three in make
+       statistics-evidence), the full-macro decks 10 ns shorter, vntol 1e-4 in memtest, wakeup and challenge; tried and
+       not kept: step windows in the full-macro decks, chgtol, trap, maxord, itl4 (each moved a figure or nothing).
+       The read_split bench now runs the core behind its header (+1.9 hd-runs). Not met: about 56 hd-runs against 42;
+       the CPU is device evaluation in the edges' clusters. Left: writes and reads of 1.5 cycles (an architecture
+       change, to be reviewed first)
+     - .ci/run's bench times in hd-runs; signoff/pending, ci_time; notes/sequence-ci-mode1.md,
+       notes/asleep-span-shortened.md, notes/full-macro-step-windows.md, notes/solver-options.md
+   * - E7
+     - major
+     - The gated rail's ramp against the wake count had no bench with its real load (13.5 ns at ss 1.08 V 85 C by
+       hand against the count's 15 ns). Done: benches/rail_ramps.sp, the whole macro as transistors from both rails at
+       0 V: vddv at 95 % 4.16 to 7.88 ns, vddl 6.70 to 13.50 ns after sleep falls over the five corners and ss 1.08 V
+       85 C, the count's margin 1.57 ns at the least (vddl at ss 1.08 V 85 C); the power configuration of the next step
+       holds the ramps in CI (vddv_ramp 12 ns, vddl_ramp 15 ns)
+     - make rail-ramps (notes/rail-ramps.md)
+   * - E11
+     - major
+     - The model's parameter file took a repeated device or weight line in place of another, device lines with no
+       weights, and a sense delay past the capture. Fixed: every key once or the load stops; sa_out X until the sense
+       delay has passed, a late read an error, a delay past the 7.4 ns window refused at the load
+     - make hostile (the parameter-file runs); notes/model-hostile-cases.md
+   * - E12
+     - minor
+     - A clock stopped inside an operation gave a definite answer; +params overrode two instances' SEED silently.
+       Fixed: no rising edge within three periods while busy is an error with the outputs X; a warning per override
+     - make hostile
+   * - E13
+     - major
+     - The RTL accepted X on a used row bit when the check stayed definite, and a refused check left X in its
+       registers. Fixed in simulation (the netlist proven equivalent): such a challenge is refused; a refusal leaves no
+       register unknown
+     - tests/ctrl_tb.sv (RTL and netlist)
+   * - E14
+     - minor
+     - knotrow_measure.py took a log of the old full-macro memtest as a good memtest log. Fixed: a log of another
+       bench is refused
+     - tests/test_measure.py (tests/cases/measure/full_macro_memtest_pins.txt)
+   * - E8, E9, E10, write-back
+     - major
+     - The macro's sleep current, the array and macro drawn, the write-back mode: the next steps'
+     - signoff/pending: controller_na, neighbour_coupling, macro_lef_layout, array_drawn, decoder_drawn, power_drawn,
+       macro_drawn, stretch_reversed_sequence_hd
