@@ -56,3 +56,16 @@ two samples against the decks of ef5d12c on the same seeds (`signoff sim ... -j 
 Result: about 52 to 54 hd-runs by these estimates. A step limit's forced points are cheap (about two Newton
 iterations each, where nothing moves); the CPU of every transistor bench is in its edges' clusters, which no step
 limit outside them changes.
+
+## Counted in hd-runs, after the read's bench grew
+
+Seen: CI counted in hd-runs (its core-minutes over the mean of one hd run in the same run) was 60 in the review's run
+of f722c7c. With the sequence bench at its two chal_mode-1 conditions, the full-macro decks 10 ns shorter and vntol
+1e-4 in three decks, the CI run of 401e6a4 (alone on the machine) gave 62.1: the sequence bench went from 11 to 4.5
+hd-runs, but read_split, now the core behind its header with the routed launch (notes/read-order.md), from 0.3 to 2.5,
+and the wake-up bench took 12.4 against 9.4 in the run of 464be2f with 6 % fewer iterations: the benches' shares move
+by 10 to 30 % between runs on this shared machine. Its challenge runs took 11.9 minutes with an hd run at 4.64.
+Cause: the locked rows' benches alone come to about 51 hd-runs in that run; their CPU is device evaluation at the
+edges' clusters, which no step limit or solver option tried here moved by more than 5 % without moving a figure
+(notes/full-macro-step-windows.md, notes/solver-options.md).
+Not fixed: signoff/pending, ci_time. What would cut more is a design change: writes and reads of 1.5 cycles.
