@@ -150,11 +150,16 @@ class Failures(unittest.TestCase):
     def test_missing_launch_report(self):
         self.assert_fails(run_folder(remove=["timing/fast/launch.rpt"]), "no such report")
 
-    def test_launch_garbled(self):
+    def assert_launch_edit_fails(self, corner, old, new, words):
+        """The known reports with one line of a corner's launch report changed must fail with words."""
         path = run_folder()
-        report = path / "timing" / "slow" / "launch.rpt"
-        report.write_text(report.read_text().replace("(clk v) r 3.2500:3.3000", "(clk v) r 3.2500:", 1))
-        self.assert_fails(path, "unreadable line")
+        report = path / "timing" / corner / "launch.rpt"
+        self.assertIn(old, report.read_text())
+        report.write_text(report.read_text().replace(old, new, 1))
+        self.assert_fails(path, words)
+
+    def test_launch_garbled(self):
+        self.assert_launch_edit_fails("slow", "(clk v) r 3.2500:3.3000", "(clk v) r 3.2500:", "unreadable line")
 
     def test_launch_port_missing(self):
         path = run_folder()
@@ -165,10 +170,7 @@ class Failures(unittest.TestCase):
         self.assert_fails(path, "no arrival of saen")
 
     def test_launch_early_after_late(self):
-        path = run_folder()
-        report = path / "timing" / "slow" / "launch.rpt"
-        report.write_text(report.read_text().replace("(clk v) r 3.2500:3.3000", "(clk v) r 3.3500:3.3000", 1))
-        self.assert_fails(path, "after the late")
+        self.assert_launch_edit_fails("slow", "(clk v) r 3.2500:3.3000", "(clk v) r 3.3500:3.3000", "after the late")
 
     def test_launch_no_mean(self):
         path = run_folder()

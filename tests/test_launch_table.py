@@ -78,31 +78,27 @@ class Failures(unittest.TestCase):
         self.assertFalse(out.exists())
         self.assertIn("no such report", err)
 
-    def test_garbled_report(self):
+    def assert_edit_fails(self, corner, old, new, words):
+        """A copy of the reports with one line of a corner's launch report changed: no include, words in the error."""
         timing = self.copy()
-        report = timing / "fast" / "launch.rpt"
-        report.write_text(report.read_text().replace("launch wd ", "launch  wd", 1))
+        report = timing / corner / "launch.rpt"
+        self.assertIn(old, report.read_text())
+        report.write_text(report.read_text().replace(old, new, 1))
         status, out, err = self.run_main(timing)
         self.assertEqual(status, 1)
         self.assertFalse(out.exists())
+        self.assertIn(words, err)
+
+    def test_garbled_report(self):
+        self.assert_edit_fails("fast", "launch wd ", "launch  wd", "unreadable line")
 
     def test_edge_missing_at_one_corner(self):
         # saen launching from the rising edge at the fast corner alone: the corners disagree
-        timing = self.copy()
-        report = timing / "fast" / "launch.rpt"
-        report.write_text(report.read_text().replace("launch saen pin_saen/X\n",
-                                                     "launch saen pin_saen/X\n(clk ^) r 0.4000:0.4100 f 0.4000:0.4100\n"))
-        status, _, err = self.run_main(timing)
-        self.assertEqual(status, 1)
-        self.assertIn("other edges", err)
+        self.assert_edit_fails("fast", "launch saen pin_saen/X\n",
+                               "launch saen pin_saen/X\n(clk ^) r 0.4000:0.4100 f 0.4000:0.4100\n", "other edges")
 
     def test_launch_past_half_period(self):
-        timing = self.copy()
-        report = timing / "slow" / "launch.rpt"
-        report.write_text(report.read_text().replace("(clk v) r 3.4200:3.5800", "(clk v) r 3.4200:5.5800", 1))
-        status, _, err = self.run_main(timing)
-        self.assertEqual(status, 1)
-        self.assertIn("outside", err)
+        self.assert_edit_fails("slow", "(clk v) r 3.4200:3.5800", "(clk v) r 3.4200:5.5800", "outside")
 
 
 if __name__ == "__main__":

@@ -45,3 +45,13 @@ a 20 ps window to 2.2 ns and 100 ps elsewhere, on the same deck at ss_cold, nomi
 202.82 mV) and fire, sa_out settled 32 ps later (2.435 against 2.403 ns), 2,474 against 2,731 transient iterations.
 A 50 ps fine step (not kept): 208.1 mV, the fire 16 ps later, 2,274 iterations. A run takes about 2,300 to 2,500
 iterations over the 35 ns, 80 to 160 s of analysis a run here on a shared machine.
+
+## The column fixture's timer ahead of its rows
+
+Seen (review of d19bb01, column.sp at ff_hot): the column fixture fed the timer's wl_en input from saen's source, while
+its rows lag saen by 0.23 ns for the decoder; the StrongARM fired 52 ps before the read's wordline crossed half
+supply, the bitlines 0.025 to 0.061 mV apart (every read still right by integrating on).
+Cause: the fixture has no wl_en of its own, and saen stood in for it.
+Fix: the fixture's decks drive wl_en_src with every operation's wordline span, the rows' lag included
+(benches/make_column_rw.py; pair.sp holds it low); the column's configuration holds the split as the row
+column_read_split (at least 78 mV): 467 to 475 mV at ff_hot, 394 to 419 mV at ss_cold (column bench, 2 samples).
