@@ -1,14 +1,15 @@
 // knotrow controller, gated part (vddl, the logic switch's rail, off while asleep): the operation state machine,
-// the op sequencer, the challenge registers, the array's controls and the word to capture. The controls that act
-// on the array (g_pre, g_wl_en, g_wen, g_saen) pass the always-on part's isolation gates on their way to the core,
-// so they sit at 0 V while vddl ramps or decays (doc/controller_split.md). Every flop is cleared
-// asynchronously by gated_rst_n, which the always-on part holds at 0 from vddc while vddl is off or ramping and
-// through the wake count, so every flop starts cleared whatever state it powered up in. In simulation only, the check
-// refuses a challenge with an unknown input it depends on and a refusal leaves no register unknown; synthesis sees
-// the check alone (the netlist is the same with or without the simulation branches).
+// the op sequencer, the challenge registers, the array's controls, the response, valid and ready. Every flop is
+// cleared asynchronously by gated_rst_n (the wake part's wake_done, on vdda, up before vddl), and every output but wd,
+// addr_a, addr_b and en_b leaves through an AND with iso_n, which the always-on edge drives from vddc three gates after
+// pd and ahead of every clear, so no double-edge register's pair clearing apart, nor a runt clock edge at pd, reaches
+// a pin (doc/controller_split.md). In simulation only, the check refuses a challenge with an unknown input it depends
+// on and a refusal leaves no register unknown; synthesis sees the check alone (the netlist is the same with or
+// without the simulation branches).
 module knotrow_ctrl_gated (
   input  logic        clk,
   input  logic        gated_rst_n,
+  input  logic        iso_n,      // 0: every isolated output at 0 (asleep, waking, and from pd rising on)
   input  logic        start,
   input  logic        chal_bg,
   input  logic        chal_mode,  // 1: rows in slot 2 and later written with their checkerboard value's complement
@@ -16,16 +17,15 @@ module knotrow_ctrl_gated (
   input  logic [19:0] chal_rows,  // row k in bits 4k+3:4k, shorted in that order
   input  logic        selftest,
   input  logic [15:0] sa_out,
-  output logic        g_ready,    // to the always-on part, through its isolation
-  output logic        g_capture,
-  output logic [15:0] g_word,
-  output logic        g_done,
-  output logic        g_accept,
-  output logic        g_pre,      // precharge and equaliser off (preb, eqb), through the isolation
-  output logic        g_wl_en,    // through the isolation
-  output logic        g_wen,      // through the isolation
+  output logic [15:0] response,
+  output logic        valid,
+  output logic        ready,
+  output logic        preb,       // precharge off
+  output logic        eqb,        // equaliser off
+  output logic        wl_en,
+  output logic        wen,
   output logic        wd,
-  output logic        g_saen,     // through the isolation
+  output logic        saen,
   output logic [3:0]  addr_a,
   output logic [3:0]  addr_b,
   output logic        en_b
@@ -33,7 +33,7 @@ module knotrow_ctrl_gated (
 
   // Cycles from the accepting edge E0: challenge 1 (check) + 2L (writes) + 3(L-1) (shorts) + 2 (read)
   // = 5L to the capture edge, where ready rises; valid rises at the falling edge after it.
-  // Invalid 1; selftest 1 + 16 + 32 = 49 (doc/controller_timing.md). The wake-up is counted in the always-on part; this part leaves
+  // Invalid 1; selftest 1 + 16 + 32 = 49 (doc/controller_timing.md). The wake-up is counted in the wake part; this part leaves
   // reset in IDLE at the edge where ready rises.
   typedef enum logic [1:0] {
     IDLE      = 2'd0,  // gated_rst_n clears to this code
@@ -67,6 +67,7 @@ module knotrow_ctrl_gated (
   logic [4:0]  written;    // challenge slots written so far
   logic [2:0]  last_d;
   logic        load_chal, write_next, shift_rows, read_done, capture;
+  logic        g_done;     // high for the cycle after the capture edge
 
   wire [4:0][3:0] row = rows;  // row[k]: challenge slot k
   wire [3:0] short_a = row[0], short_b = row[1];  // next step's pair once the writes are done
@@ -224,7 +225,7 @@ module knotrow_ctrl_gated (
   end
 
   // ---- the word to capture. A selftest read lands in rows[15:0] (the rows are not needed then): the OR of its
-  // error columns with those of the rows before it. A challenge read is sa_out itself (same domain, no isolation).
+  // error columns with those of the rows before it. A challenge read is sa_out itself (the same rail's core reads it).
   wire        selftest_read = (state == SELFTEST);
   wire        exp_even = selftest_read & (bg ^ addr_a[0]);  // cell (r, c) holds bg ^ r[0] ^ c[0]
   wire [15:0] expected = {8{selftest_read & ~exp_even, exp_even}};
@@ -311,6 +312,7 @@ module knotrow_ctrl_gated (
   endfunction
 
   logic [2:0] edge_rise, edge_fall;
+  logic       saen_q;
   logic [3:0] low_now;
   assign low_now = low_half(op);
 
@@ -321,24 +323,44 @@ module knotrow_ctrl_gated (
   always_ff @(negedge clk or negedge gated_rst_n)
     if (!gated_rst_n) begin
       edge_fall <= 3'b000;
-      g_saen    <= 1'b0;
+      saen_q    <= 1'b0;
     end else begin
       edge_fall <= low_now[3:1] ^ edge_rise;
-      g_saen    <= low_now[0];
+      saen_q    <= low_now[0];
     end
 
-  // The two flops of a pair clear at slightly different times, so their XOR alone could pulse on pd; the
-  // always-on part's AND with iso_n (wake_done, the same flop as gated_rst_n, falling first) holds each control at
-  // 0 then, and while vddl ramps or decays.
   (* keep *) wire [2:0] double_edge = edge_rise ^ edge_fall;
-  assign g_pre   = double_edge[2];
-  assign g_wl_en = double_edge[1];
-  assign g_wen   = double_edge[0];
 
-  // ---- to the always-on part
-  assign g_ready   = (state == IDLE);
-  assign g_capture = capture;
-  assign g_word    = read_word;
-  assign g_accept  = load_chal;
+  // ---- response: loaded at the capture edge, cleared by gated_rst_n (pd, reset)
+  logic [15:0] response_q;
+  always_ff @(posedge clk or negedge gated_rst_n)
+    if (!gated_rst_n)  response_q <= 16'd0;
+    else if (capture)  response_q <= read_word;
+
+  // ---- valid: cleared at the rising edge that accepts a start, set at the falling edge after the capture edge from
+  // g_done, so it rises half a cycle after the response is complete. A double-edge register: valid = v_rise ^ v_fall;
+  // only one of them moves at a time, so no glitch.
+  logic v_rise, v_fall;
+  always_ff @(posedge clk or negedge gated_rst_n)
+    if (!gated_rst_n)   v_rise <= 1'b0;
+    else if (load_chal) v_rise <= v_fall;   // valid to 0
+  always_ff @(negedge clk or negedge gated_rst_n)
+    if (!gated_rst_n)   v_fall <= 1'b0;
+    else if (g_done)    v_fall <= ~v_rise;  // valid to 1
+
+  // ---- isolation: the two flops of a double-edge pair clear at slightly different times, so their XOR alone could
+  // pulse on pd; iso_n falls first (three gates after pd on vddc) and holds each output at 0 then. Kept as kit and2
+  // cells in this domain: while vddl is off or ramping, the macro's clamps on vddc hold these nets at 0 V. The kept
+  // nets stop synthesis folding an AND into the logic before it, so each output's last gate is its isolation.
+  (* keep *) wire valid_q = v_rise ^ v_fall;
+  (* keep *) wire idle    = (state == IDLE);
+  assign response = response_q & {16{iso_n}};
+  assign valid    = valid_q & iso_n;
+  assign ready    = idle & iso_n;
+  assign preb     = double_edge[2] & iso_n;
+  assign eqb      = double_edge[2] & iso_n;
+  assign wl_en    = double_edge[1] & iso_n;
+  assign wen      = double_edge[0] & iso_n;
+  assign saen     = saen_q & iso_n;
 
 endmodule

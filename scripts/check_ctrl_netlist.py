@@ -1,39 +1,22 @@
 #!/usr/bin/env python3
 """Structural checks of the synthesised controller (Yosys JSON, hierarchy kept), which simulation alone would not catch:
-- isolation: every net from the gated part (a g_* input of knotrow_ctrl_aon) enters only a 2-input AND or NAND whose
-  other input is iso_n, or the A0 input of a mux2 whose select S is a 2-input gate of iso_n and g_capture (Yosys folds
-  the AND of each g_word bit with iso_n into the response's hold mux; with S = 1 the mux's A0 stacks are off);
-- reset: every flip-flop of knotrow_ctrl_gated is cleared by its gated_rst_n port (it powers up in any state), and the
-  module holds no latch."""
+- isolation: every isolated output of knotrow_ctrl_gated (response, valid, ready, preb, eqb, wl_en, wen, saen) is the
+  output of a 2-input AND whose other input is its iso_n port, or a buffer of such an output;
+- reset: every flip-flop of knotrow_ctrl_gated is cleared by its gated_rst_n port and every one of knotrow_ctrl_wake
+  by its wake_clr_n port (each powers up in any state), and neither module holds a latch."""
 
 import argparse
 import json
 import sys
 
-AON, GATED = "knotrow_ctrl_aon", "knotrow_ctrl_gated"
-ISO_GATES = {"sg13g2_and2_1", "sg13g2_and2_2", "sg13g2_nand2_1", "sg13g2_nand2_2"}
-MUXES = {"sg13g2_mux2_1", "sg13g2_mux2_2"}
+WAKE, GATED = "knotrow_ctrl_wake", "knotrow_ctrl_gated"
+ISOLATED = ["response", "valid", "ready", "preb", "eqb", "wl_en", "wen", "saen"]
+AND2 = {"sg13g2_and2_1", "sg13g2_and2_2"}
+BUFFERS = {"sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4"}
 
 
 def port_bits(module, name):
     return module["ports"][name]["bits"]
-
-
-def net_bits(module, name):
-    info = module["netnames"].get(name)
-    if info is None:
-        raise KeyError(f"no net {name}")
-    return info["bits"]
-
-
-def sinks(module, bit):
-    """[(cell, type, pin)] of every cell input on bit."""
-    found = []
-    for cell_name, cell in module["cells"].items():
-        for pin, bits in cell["connections"].items():
-            if bit in bits and cell.get("port_directions", {}).get(pin) == "input":
-                found.append((cell_name, cell["type"], pin))
-    return found
 
 
 def driver(module, bit):
@@ -44,49 +27,41 @@ def driver(module, bit):
     return None, None
 
 
+def cell_inputs(cell):
+    return {p: b[0] for p, b in cell["connections"].items() if cell["port_directions"][p] == "input"}
+
+
 def check_isolation(module):
     errors = []
-    iso = net_bits(module, "wake_done")[0]  # iso_n is wake_done
-    capture = port_bits(module, "g_capture")[0]
-    for port in sorted(p for p in module["ports"] if p.startswith("g_")):
-        if module["ports"][port]["direction"] != "input":
-            continue
+    iso = port_bits(module, "iso_n")[0]
+    for port in ISOLATED:
         for k, bit in enumerate(port_bits(module, port)):
-            where = f"{AON}.{port}[{k}]"
-            found = sinks(module, bit)
-            if not found:
-                errors.append(f"{where} drives nothing")
-            for cell_name, ctype, pin in found:
-                cell = module["cells"][cell_name]
-                inputs = {p: b[0] for p, b in cell["connections"].items() if cell["port_directions"][p] == "input"}
-                if ctype in ISO_GATES and pin in ("A", "B") and inputs["B" if pin == "A" else "A"] == iso:
-                    continue
-                if ctype in MUXES and pin == "A0":
-                    _, select = driver(module, inputs["S"])
-                    select_inputs = [] if select is None else sorted(
-                        b[0] for p, b in select["connections"].items() if select["port_directions"][p] == "input")
-                    if select is not None and select["type"] in ISO_GATES and select_inputs == sorted([iso, capture]):
-                        continue
-                errors.append(f"{where} enters {ctype} {cell_name} pin {pin}, not an iso_n gate or an isolated mux A0")
+            where = f"{GATED}.{port}[{k}]"
+            name, cell = driver(module, bit)
+            if cell is not None and cell["type"] in BUFFERS:
+                name, cell = driver(module, cell_inputs(cell)["A"])
+            if cell is None:
+                errors.append(f"{where} has no driving cell")
+            elif cell["type"] not in AND2 or iso not in cell_inputs(cell).values():
+                errors.append(f"{where} comes from {cell['type']} {name}, not an AND with iso_n")
     return errors
 
 
-def check_gated_reset(module):
+def check_clears(module, name, clear_port):
     errors = []
-    clear = port_bits(module, "gated_rst_n")[0]
+    clear = port_bits(module, clear_port)[0]
     flops = 0
     for cell_name, cell in sorted(module["cells"].items()):
         ctype = cell["type"]
         if ctype.startswith("sg13g2_dl"):
-            errors.append(f"{GATED}: latch {cell_name} ({ctype})")
+            errors.append(f"{name}: latch {cell_name} ({ctype})")
         if not ctype.startswith(("sg13g2_df", "sg13g2_sdf")):
             continue
         flops += 1
-        reset = cell["connections"].get("RESET_B")
-        if reset != [clear]:
-            errors.append(f"{GATED}: flop {cell_name} ({ctype}) is not cleared by gated_rst_n")
+        if cell["connections"].get("RESET_B") != [clear]:
+            errors.append(f"{name}: flop {cell_name} ({ctype}) is not cleared by {clear_port}")
     if flops == 0:
-        errors.append(f"{GATED}: no flip-flop found")
+        errors.append(f"{name}: no flip-flop found")
     return errors, flops
 
 
@@ -97,9 +72,10 @@ def main(argv=None):
     try:
         with open(args.netlist) as f:
             modules = json.load(f)["modules"]
-        errors = check_isolation(modules[AON])
-        reset_errors, flops = check_gated_reset(modules[GATED])
-        errors += reset_errors
+        errors = check_isolation(modules[GATED])
+        gated_errors, gated_flops = check_clears(modules[GATED], GATED, "gated_rst_n")
+        wake_errors, wake_flops = check_clears(modules[WAKE], WAKE, "wake_clr_n")
+        errors += gated_errors + wake_errors
     except (OSError, ValueError, KeyError, TypeError) as e:
         print(f"check_ctrl_netlist: error: cannot check {args.netlist}: {e!r}", file=sys.stderr)
         return 1
@@ -107,7 +83,8 @@ def main(argv=None):
         print(f"check_ctrl_netlist: {error}", file=sys.stderr)
     if errors:
         return 1
-    print(f"check_ctrl_netlist: isolation holds; {flops} gated flops, all cleared by gated_rst_n")
+    print(f"check_ctrl_netlist: isolation holds; {gated_flops} gated flops cleared by gated_rst_n, "
+          f"{wake_flops} wake flops by wake_clr_n")
     return 0
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Yosys JSON netlist of kit standard cells -> one SPICE subcircuit for ngspice.
-Cell pin orders come from the kit's .subckt lines; supplies go on vdd and vss."""
+Cell pin orders come from the .subckt lines of the kit (and of hand-drawn cells kept as black boxes); a kit cell's VDD
+goes on its module's rail, VSS on vss, and a hand-drawn cell's pin named as a supply of the subcircuit on that supply."""
 
 import argparse
 import json
@@ -85,19 +86,31 @@ def is_design_module(modules, ctype):
     return not int(str(info.get("attributes", {}).get("blackbox", "0")), 2)
 
 
-def convert(json_path, cells_path, top_name=None, rails=None):
+def read_cell_libraries(paths):
+    """Pin orders of the .subckt lines of every library; a cell in two of them is an error."""
+    pins = {}
+    for path in paths:
+        for name, cell_pins in read_subckt_pins(path).items():
+            if name in pins:
+                raise NetlistError(f"cell {name} has a .subckt in two libraries (the second in {path})")
+            pins[name] = cell_pins
+    return pins
+
+
+def convert(json_path, cells_path, top_name=None, rails=None, supply="vdd"):
     """Flattens the top module into (top, port nets, [(instance, nodes, cell type)]). A submodule's cells are named
     and their internal nets prefixed by the instance path; rails maps a module's name to the supply net its cells
     (and those of the modules below it) run on, in place of vdd."""
     top, module, modules = load_top(json_path, top_name)
-    cell_pins = read_subckt_pins(cells_path)
+    cell_pins = read_cell_libraries([cells_path] if isinstance(cells_path, str) else cells_path)
     rails = dict(rails or {})
     for name, rail in rails.items():
         if not is_design_module(modules, name):
             raise NetlistError(f"--rail {name}={rail}: no module {name} in {json_path}")
-        if rail in SUPPLY_PINS.values():
+        if rail in (supply, "vss"):
             raise NetlistError(f"--rail {name}={rail}: {rail} is already a supply of the top")
-    used = set(SUPPLY_PINS.values()) | set(rails.values())
+    supply_nets = {supply, "vss"} | set(rails.values())
+    used = set(supply_nets)
     for key in ("ports", "cells", "netnames"):
         if not isinstance(module.get(key), dict):
             raise NetlistError(f"module {top} has no '{key}'")
@@ -126,7 +139,7 @@ def convert(json_path, cells_path, top_name=None, rails=None):
 
     instances = []
 
-    def flatten(mod_name, mod, net_of_bit, prefix, supply):
+    def flatten(mod_name, mod, net_of_bit, prefix, module_supply):
         # internal nets: the shortest visible Yosys name of each bit, else n<bit>, after the instance path
         visible_name = {}
         for name, info in sorted(mod.get("netnames", {}).items()):
@@ -166,7 +179,7 @@ def convert(json_path, cells_path, top_name=None, rails=None):
                         if child_nets.get(child_bit, name) != name:
                             raise NetlistError(f"module {ctype}: ports {child_nets[child_bit]} and {name} are one net")
                         child_nets[child_bit] = name
-                flatten(ctype, child, child_nets, f"{prefix}{plain_name(cell_name)}_", rails.get(ctype, supply))
+                flatten(ctype, child, child_nets, f"{prefix}{plain_name(cell_name)}_", rails.get(ctype, module_supply))
                 continue
             if ctype not in cell_pins:
                 raise NetlistError(f"cell {cell_name}: type {ctype or '?'} has no .subckt in {cells_path}")
@@ -178,10 +191,10 @@ def convert(json_path, cells_path, top_name=None, rails=None):
             inst = "X" + prefix + plain_name(cell_name, lead="")
             nodes = []
             for pin in pins:
-                if pin in SUPPLY_PINS:
+                if pin in SUPPLY_PINS or pin in supply_nets:
                     if pin in conns:
                         raise NetlistError(f"cell {cell_name} ({ctype}): supply pin {pin} is wired in the netlist")
-                    nodes.append(supply if SUPPLY_PINS[pin] == "vdd" else SUPPLY_PINS[pin])
+                    nodes.append(module_supply if SUPPLY_PINS.get(pin) == "vdd" else SUPPLY_PINS.get(pin, pin))
                     continue
                 bits = conns.get(pin)
                 if bits is None:
@@ -199,8 +212,8 @@ def convert(json_path, cells_path, top_name=None, rails=None):
                 nodes.append(net(bits[0]))
             instances.append((inst, nodes, ctype))
 
-    flatten(top, module, net_of_bit, "", "vdd")
-    supplies = ["vdd"] + sorted(set(rails.values()), key=list(rails.values()).index) + ["vss"]
+    flatten(top, module, net_of_bit, "", supply)
+    supplies = [supply] + sorted(set(rails.values()), key=list(rails.values()).index) + ["vss"]
     return top, port_nets, instances, supplies
 
 
@@ -221,7 +234,7 @@ def write_spice(path, json_path, top, port_nets, instances, supplies=("vdd", "vs
         "* Do not edit: regenerate from the RTL.",
     ]
     for name, rail in (rails or {}).items():
-        out.append(f"* the cells of module {name} run on {rail}, the others on vdd")
+        out.append(f"* the cells of module {name} run on {rail}, the others on {supplies[0]}")
     out += wrap(port_nets + list(supplies), f".subckt {top}")
     for inst, nodes, ctype in instances:
         out += wrap(nodes + [ctype], inst)
@@ -236,10 +249,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("netlist", help="Yosys JSON netlist")
     ap.add_argument("output", help="SPICE file to write")
-    ap.add_argument("--cells", default=default_cells, help="kit standard-cell SPICE library")
+    ap.add_argument("--cells", action="append", default=[], help="a .subckt library: the kit's standard cells "
+                    "(the default), hand-drawn cells; repeatable")
+    ap.add_argument("--supply", default="vdd", help="the subcircuit's main supply (default vdd)")
     ap.add_argument("--top", help="top module (default: the one Yosys marked top)")
     ap.add_argument("--rail", action="append", default=[], metavar="MODULE=NET",
-                    help="run the cells of MODULE on supply NET (a pin of the subcircuit after vdd); repeatable")
+                    help="run the cells of MODULE on supply NET (a pin of the subcircuit after the main supply); repeatable")
     args = ap.parse_args(argv)
     try:
         rails = {}
@@ -248,7 +263,10 @@ def main(argv=None):
             if not sep or not name or not re.fullmatch(r"[a-z][a-z0-9_]*", rail):
                 raise NetlistError(f"--rail {item}: give MODULE=net, the net in lower case")
             rails[name] = rail
-        top, ports, instances, supplies = convert(args.netlist, args.cells, args.top, rails)
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", args.supply):
+            raise NetlistError(f"--supply {args.supply}: give a net in lower case")
+        top, ports, instances, supplies = convert(args.netlist, args.cells or [default_cells], args.top, rails,
+                                                  args.supply)
         write_spice(args.output, args.netlist, top, ports, instances, supplies, rails)
     except NetlistError as e:
         print(f"ctrl_to_spice: error: {e}", file=sys.stderr)

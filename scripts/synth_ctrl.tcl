@@ -1,7 +1,7 @@
-# Synthesis of the controller (rtl/knotrow_ctrl.sv and its two parts) onto sg13g2_stdcell (typical Liberty) for the
-# transistor-level benches. The hierarchy is kept: every cell of knotrow_ctrl_aon runs on vddc and every cell of
-# knotrow_ctrl_gated on vddl (scripts/ctrl_to_spice.py gives each module its supply), and nothing is optimised across
-# the isolation. Run from the repository root: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
+# Synthesis of the controller (rtl/knotrow_ctrl.sv) onto sg13g2_stdcell (typical Liberty) for the transistor-level
+# benches. The hierarchy is kept: every cell of knotrow_ctrl_wake runs on vdda and every cell of knotrow_ctrl_gated on
+# vddl (scripts/ctrl_to_spice.py gives each module its supply), and nothing is optimised across the isolation. The
+# hand-drawn always-on edge (knotrow_wake_switch, knotrow_clock_input) stays a black box: its circuits are in cells/. Run from the repository root: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
 yosys -import
 
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -18,7 +18,8 @@ set dont_use {}
 foreach cell $excluded { lappend dont_use -dont_use $cell }
 
 read_liberty -lib $liberty
-read_verilog -sv rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl.sv
+read_verilog -sv rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv
+read_verilog -sv rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv
 hierarchy -check -top knotrow_ctrl
 synth -top knotrow_ctrl -nofsm   ;# no -flatten: one supply a module; keep the coded states: ready decodes IDLE
 dfflibmap -liberty $liberty {*}$dont_use
@@ -44,26 +45,24 @@ if {[regexp {\massign\M} $netlist]} {
   error "assign statement left in $out_dir/knotrow_ctrl.v"
 }
 
-# The isolation alone holds the array's controls at 0 (and the wordline keepers on) whatever the gated part's
-# outputs are, so gated flops that clear at slightly different times, or power up in any state, or output stages
-# that float while vddl ramps or decays, cannot reach the core: proved on the written netlist's always-on module,
-# its flops cut out (their outputs free)
+# The isolation alone holds the gated part's outputs into the core and to the chip at 0 whatever its flops hold, so
+# double-edge pairs that clear apart, flops that power up in any state, or runt clock edges at pd cannot reach a pin:
+# proved on the written netlist's gated module, its flops cut out (their outputs free)
 design -reset
 read_liberty -ignore_miss_func $liberty
 read_verilog $out_dir/knotrow_ctrl.v
-hierarchy -top knotrow_ctrl_aon
+hierarchy -top knotrow_ctrl_gated
 flatten
 delete t:\$_DFF_*
 select -assert-none t:\$_DFF* t:\$_DLATCH* t:\$_SR*
-sat -set wake_done 0 -prove preb 0 -prove eqb 0 -prove wl_en 0 -prove wen 0 -prove saen 0 -prove wl_keep 1 -verify
+sat -set iso_n 0 -prove preb 0 -prove eqb 0 -prove wl_en 0 -prove wen 0 -prove saen 0 -prove valid 0 -prove ready 0 \
+  -prove response 0 -verify
 
-# wake_done (the gated part's reset and the isolation enable) is cleared by awake_clr_n = rst_sync_n & ~pd, so it
-# falls with pd at once: the one flop driving wake_done has its RESET_B on awake_clr_n
+# wake_done (the gated part's clear and, through the always-on edge, the isolation enable) is cleared by wake_clr_n:
+# the one flop driving wake_done has its RESET_B on wake_clr_n
 design -reset
 read_liberty -lib $liberty
 read_verilog $out_dir/knotrow_ctrl.v
-hierarchy -top knotrow_ctrl
-yosys cd knotrow_ctrl_aon
+hierarchy -top knotrow_ctrl_wake
 select -assert-count 1 w:wake_done {%ci1:+[Q]} t:sg13g2_df* %i
-select -assert-count 1 w:wake_done {%ci1:+[Q]} t:sg13g2_df* %i w:awake_clr_n {%co1:+[RESET_B]} %i
-yosys cd ..
+select -assert-count 1 w:wake_done {%ci1:+[Q]} t:sg13g2_df* %i w:wake_clr_n {%co1:+[RESET_B]} %i

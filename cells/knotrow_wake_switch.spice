@@ -1,0 +1,62 @@
+* knotrow_wake_switch: the macro's always-on edge on vddc, hand-drawn for leakage: the wake part's own switch on pd
+* (vddc -> vdda), its rail detector and clear, and the gates that turn pd and the wake part's two flops into sleep
+* (header), logic_sleep (logic switch), keep (wordline keepers, output clamps) and iso_n (the gated part's isolation).
+* Each input from vdda is 0 V when that rail is off, which is its asleep level.
+.subckt knotrow_wake_switch pd rst_n awake wake_done sleep logic_sleep keep iso_n wake_clr_n vddc vdda vss
+* pd_b = not pd. Asleep its PMOS is off: L = 0.3u for the lowest PMOS leakage (as the header's driver)
+Xpdb_p pd_b pd vddc vddc sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xpdb_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* logic_sleep = pd, buffered: high asleep (wake switch off, discharge on, and the logic switch off, so vddl ramps
+* while the synchroniser counts). Its pull-down is the off device asleep: two minimum-L NMOS in series leak about a
+* third of one
+Xswg_p logic_sleep pd_b vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xswg_n1 logic_sleep pd_b swg_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xswg_n2 swg_1 pd_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* wake switch: L = 0.3u, the header's optimum of Ioff x Ron; W = 4u (2 fingers of 2u, drain shared): about 1.1 kohm
+* at tt, 2 nA off at ff_hot. The wake part draws about 15 uA clocked (5 flops and their clock inverter), 17 mV
+Xswitch vdda logic_sleep vddc vddc sg13_lv_pmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=2.76u ps=5.36u
+* discharge: holds vdda at 0 V asleep, so each wake-up starts from a cleared wake part and the detector's input sits
+* at 0 V, not at the rail's leakage balance; it carries only the switch's off current then
+Xdischarge vdda logic_sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* decap on vdda: 1 pF MIM (25.8u square): the buffer of gated_rst_n charges about 0.2 pC at wake_done's edge
+Xdecap vdda vss cap_cmim w=25.8u l=25.8u
+* rail detector: vdda_low = 1 until vdda passes about 60 % of the supply; a strong pull-up against three minimum
+* NMOS in series raises the trip, and the stack is the off path asleep (vdda at 0 V). The pull-up's second PMOS opens
+* once wake_clr_n has released: vdda_low then stays low until pd or rst_n clears again, so a dip of vdda (the clear
+* of the gated part charging its 80 pins) cannot clear the wake part while awake
+Xdet_p vdda_low vdda det_p vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xdet_pl det_p wake_clr_n vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xdet_n1 vdda_low vdda det_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdet_n2 det_1 vdda det_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdet_n3 det_2 vdda vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* rst_b = not rst_n; off PMOS at L = 0.3u while rst_n is high
+Xrstb_p rst_b rst_n vddc vddc sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xrstb_n rst_b rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* wake_clr_n = NOR3(pd, vdda_low, rst_b): the wake part's asynchronous clear, released only with pd low, vdda up and
+* rst_n high. Asleep two PMOS of the stack are off; it drives five RESET_B pins
+Xclr_p1 wake_clr_n pd clr_1 vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xclr_p2 clr_1 vdda_low clr_2 vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xclr_p3 clr_2 rst_b vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xclr_n1 wake_clr_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xclr_n2 wake_clr_n vdda_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xclr_n3 wake_clr_n rst_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* sleep = NAND2(pd_b, awake): 1 from pd at once, and while the wake part is unpowered or cleared. Drives the two
+* switch drivers' first inverters (0.6u of gate) and 3 fF of wire; asleep both NMOS are off in series
+Xslp_p1 sleep pd_b vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xslp_p2 sleep awake vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xslp_n1 sleep pd_b slp_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xslp_n2 slp_1 awake vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* keep = NAND3(pd_b, rst_n, wake_done): wl_keep along the decoder (16 keeper gates, 9 fF) and the 23 clamp gates
+* with their wire (about 25 fF): 1 asleep, through the ramps and the wake count, and at once on pd or rst_n
+Xkeep_p1 keep pd_b vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xkeep_p2 keep rst_n vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xkeep_p3 keep wake_done vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+Xkeep_n1 keep pd_b keep_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xkeep_n2 keep_1 rst_n keep_2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xkeep_n3 keep_2 wake_done vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* iso_n = not keep: the gated part's 23 isolation ANDs (about 40 fF with wire). It falls three gates after pd or two
+* after rst_n, ahead of the clears through the wake part, so no output moves while the gated flops clear; the
+* asleep-off PMOS at L = 0.3u
+Xiso_p iso_n keep vddc vddc sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xiso_n iso_n keep vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+.ends knotrow_wake_switch

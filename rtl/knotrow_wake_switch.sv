@@ -1,0 +1,22 @@
+// Logic view of cells/knotrow_wake_switch.spice, the macro's hand-drawn always-on edge on vddc, for the logic
+// benches; synthesis keeps it a black box and the transistor netlists place the circuit. Its rail detector is not
+// modelled: vdda is taken as up at once when pd falls (the circuit releases wake_clr_n 0.5 to 2 ns later).
+(* blackbox *)
+module knotrow_wake_switch (
+  input  logic pd,
+  input  logic rst_n,
+  input  logic awake,        // from the wake part (vdda)
+  input  logic wake_done,    // from the wake part (vdda)
+  output logic sleep,        // 1 = header off
+  output logic logic_sleep,  // 1 = logic switch and wake switch off: pd, buffered
+  output logic keep,         // 1 = wordline keepers and isolation clamps on
+  output logic iso_n,        // 0 = the gated part's outputs held at 0 by its isolation gates
+  output logic wake_clr_n    // 0 = the wake part cleared
+);
+  wire pd_b = ~pd;
+  assign logic_sleep = pd;
+  assign wake_clr_n  = ~(pd | ~rst_n);
+  assign sleep       = ~(pd_b & awake);
+  assign keep        = ~(pd_b & rst_n & wake_done);
+  assign iso_n       = ~keep;
+endmodule
