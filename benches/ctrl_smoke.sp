@@ -2,7 +2,7 @@ knotrow_ctrl smoke bench: reset, pd falling, sleep falls and ready rises WAKE_CY
 * Synthesised controller as kit standard cells at tt, 1.2 V, 27 C; clk 200 MHz, rst_n and pd through
 * 1 k with 50 ps edges. rst_n rises at 2.5 ns, pd falls mid-cycle at 12.5 ns: sleep falls at the
 * second rising edge after it (20 ns), ready at the third after that (35 ns). Challenge inputs low.
-* The gated part runs on vddl from knotrow_logic_switch on the same sleep: its ramp, its dips at the
+* The gated part runs on vddl from knotrow_logic_switch on logic_sleep (pd, buffered): its ramp, its dips at the
 * clock edges once the gated flops run (from 35 ns), and the mean current through the switch.
 .param vdd=1.2 tedge=50p tclk=5n
 .temp 27
@@ -11,6 +11,8 @@ knotrow_ctrl smoke bench: reset, pd falling, sleep falls and ready rises WAKE_CY
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../build/ctrl/knotrow_ctrl.spice
 .include ../cells/knotrow_logic_switch.spice
+.include ../cells/knotrow_wake_switch.spice
+.include ../cells/knotrow_clock_input.spice
 .options method=gear reltol=1e-4
 
 vsupply vdd 0 dc {vdd}
@@ -27,9 +29,9 @@ xdut clk rst_n pd 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7
 + resp_8 resp_9 resp_10 resp_11 resp_12 resp_13 resp_14 resp_15
-+ valid ready sleep preb eqb wl_en wen wd saen
-+ addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep vdd vddl 0 knotrow_ctrl
-xlsw sleep vdd vddl_sw 0 knotrow_logic_switch
++ valid ready sleep logic_sleep preb eqb wl_en wen wd saen
++ addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep clamp vdd vdda vddl 0 knotrow_ctrl
+xlsw logic_sleep vdd vddl_sw 0 knotrow_logic_switch
 * the switch's output current into the gated part: a 0 V meter between the switch and its load
 vmeter vddl_sw vddl 0
 

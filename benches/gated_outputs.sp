@@ -1,8 +1,9 @@
 gated_outputs: the array's controls at the core's inputs through both ramps of the controller's gated rail
-* The controller as transistors (knotrow_ctrl: always-on part on vddc, gated part on vddl from knotrow_logic_switch),
-* the header, the decoder with its wordline loads and the core's control input stages on vddv. Wake-up: pd falls at
-* 12.5 ns, sleep at the second rising edge after it, wake_done (iso_n) at the third after that; pd rises at 37.5 ns
-* and both rails decay. The clock stops at 45 ns. 20 kohm bleeds on vddl and vddv make the decays take about
+* The controller as transistors (knotrow_ctrl: its hand-drawn edge on vddc, the wake part on vdda, the gated part on
+* vddl from knotrow_logic_switch), the output clamps, the header, the decoder with its wordline loads and the core's
+* control input stages on vddv. Wake-up: pd falls at 12.5 ns (vdda and vddl ramp), sleep at the second rising edge
+* after the wake part's clear releases, wake_done (iso_n) at the third after that; pd rises at 37.5 ns and the rails
+* decay. The clock stops at 45 ns. 20 kohm bleeds on vddl and vddv make the decays take about
 * 100 ns instead of the microseconds (ff_hot) to milliseconds (ss_cold) that leakage alone takes: the levels the
 * controls reach depend on the rails' voltage, not on how fast they pass through it.
 .param vdd=1.2
@@ -25,9 +26,9 @@ xctrl clk rst_n pd lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7 resp_8 resp_9 resp_10 resp_11 resp_12 resp_13 resp_14 resp_15
-+ valid ready sleep preb eqb wl_en wen wd saen
-+ addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep vddc vddl 0 knotrow_ctrl
-xlsw sleep vddc vddl 0 knotrow_logic_switch
++ valid ready sleep logic_sleep preb eqb wl_en wen wd saen
++ addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep clamp vddc vdda vddl 0 knotrow_ctrl
+xlsw logic_sleep vddc vddl 0 knotrow_logic_switch
 xhdr sleep vdd vddv 0 knotrow_header
 rbleed_vddl vddl 0 20k
 rbleed_vddv vddv 0 20k
@@ -75,6 +76,7 @@ cw_b1 addr_b_1 0 6f
 cw_b2 addr_b_2 0 6f
 cw_b3 addr_b_3 0 6f
 cw_wl_keep wl_keep 0 9f
+cw_logic_sleep logic_sleep 0 3f
 
 * the core's input stages as cells/knotrow_core.spice has them, into the array's control nets (50 to 115 fF each,
 * the drawn column's Metal3 across 16 columns and its gates: estimates)
@@ -119,6 +121,10 @@ xwl14 wl_14 vddv 0 wl_load
 xwl15 wl_15 vddv 0 wl_load
 
 .ic v(vddl)=0 v(vddv)=0
+* the output clamps on clamp, as in knotrow_macro
+xclamp clamp resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7 resp_8 resp_9 resp_10 resp_11 resp_12 resp_13
++ resp_14 resp_15 valid ready preb eqb wl_en wen saen 0 knotrow_iso_clamps
+cw_clamp clamp 0 12f
 .control
 save vddc vddl vddv sleep wl_keep preb eqb wl_en wen saen wd wl_0 wl_15
 tran 100p 600n 0 1n

@@ -1,8 +1,10 @@
 * knotrow_wake_switch: the macro's always-on edge on vddc, hand-drawn for leakage: the wake part's own switch on pd
 * (vddc -> vdda), its rail detector and clear, and the gates that turn pd and the wake part's two flops into sleep
-* (header), logic_sleep (logic switch), keep (wordline keepers, output clamps) and iso_n (the gated part's isolation).
-* Each input from vdda is 0 V when that rail is off, which is its asleep level.
-.subckt knotrow_wake_switch pd rst_n awake wake_done sleep logic_sleep keep iso_n wake_clr_n vddc vdda vss
+* (header), logic_sleep (logic switch), clamp (output clamps), iso_n (the gated part's isolation) and wl_keep (the
+* wordline keepers, on through the wake-up only). Each input from vdda is 0 V when that rail is off, which is its
+* asleep level. Asleep every device with the supply across its gate oxide is minimum size: at ff_hot an NMOS on with
+* 1.32 V on its gate draws 4.8 nA per um2 of gate (0.01 nA at 0.15/0.13 um).
+.subckt knotrow_wake_switch pd rst_n awake wake_done sleep logic_sleep wl_keep clamp iso_n wake_clr_n vddc vdda vss
 * pd_b = not pd. Asleep its PMOS is off: L = 0.3u for the lowest PMOS leakage (as the header's driver)
 Xpdb_p pd_b pd vddc vddc sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xpdb_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -46,17 +48,24 @@ Xslp_p1 sleep pd_b vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204
 Xslp_p2 sleep awake vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xslp_n1 sleep pd_b slp_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xslp_n2 slp_1 awake vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* keep = NAND3(pd_b, rst_n, wake_done): wl_keep along the decoder (16 keeper gates, 9 fF) and the 23 clamp gates
-* with their wire (about 25 fF): 1 asleep, through the ramps and the wake count, and at once on pd or rst_n
-Xkeep_p1 keep pd_b vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xkeep_p2 keep rst_n vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xkeep_p3 keep wake_done vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-Xkeep_n1 keep pd_b keep_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xkeep_n2 keep_1 rst_n keep_2 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xkeep_n3 keep_2 wake_done vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* iso_n = not keep: the gated part's 23 isolation ANDs (about 40 fF with wire). It falls three gates after pd or two
+* clamp = NAND3(pd_b, rst_n, wake_done): the 23 output clamps' gates (7 fF) and iso_n's inverter, about 15 fF with
+* wire: 1 asleep, through the ramps and the wake count, and at once on pd or rst_n
+Xclamp_p1 clamp pd_b vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xclamp_p2 clamp rst_n vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xclamp_p3 clamp wake_done vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xclamp_n1 clamp pd_b clamp_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xclamp_n2 clamp_1 rst_n clamp_2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xclamp_n3 clamp_2 wake_done vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* iso_n = not clamp: the gated part's 23 isolation ANDs (about 40 fF with wire). It falls three gates after pd or two
 * after rst_n, ahead of the clears through the wake part, so no output moves while the gated flops clear; the
 * asleep-off PMOS at L = 0.3u
-Xiso_p iso_n keep vddc vddc sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xiso_n iso_n keep vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xiso_p iso_n clamp vddc vddc sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xiso_n iso_n clamp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* wl_keep = NOR2(pd, wake_done): the decoder's 16 keepers (0.15/1 um gates, 22 fF) and 9 fF of wire, on from pd
+* falling to wake_done, through both ramps; off asleep, where vddv is off and the keepers' gates would draw 0.7 nA
+* each at ff_hot. At pd rising the wordlines are driven low by the decoder, whose wl_en iso_n has cleared
+Xwlk_p1 wl_keep pd wlk_1 vddc sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xwlk_p2 wlk_1 wake_done vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xwlk_n1 wl_keep pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+Xwlk_n2 wl_keep wake_done vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends knotrow_wake_switch

@@ -30,13 +30,14 @@ module knotrow_ctrl (
   output logic [3:0]  addr_a,
   output logic [3:0]  addr_b,
   output logic        en_b,
-  output logic        wl_keep       // 1 = wordline keepers and the output clamps on (asleep, ramps, wake count)
+  output logic        wl_keep,      // 1 = wordline keepers on: from pd falling to the end of the wake count
+  output logic        clamp         // 1 = the output clamps on: asleep, through the wake-up, and at once on pd or rst_n
 );
 
   logic clk_wake, clk_logic, wake_clr_n, iso_n, awake, wake_done;
 
   knotrow_wake_switch u_wake_switch (
-    .pd, .rst_n, .awake, .wake_done, .sleep, .logic_sleep, .keep(wl_keep), .iso_n, .wake_clr_n
+    .pd, .rst_n, .awake, .wake_done, .sleep, .logic_sleep, .wl_keep, .clamp, .iso_n, .wake_clr_n
   );
 
   knotrow_clock_input u_clock_input (.clk, .clk_wake, .clk_logic);

@@ -9,7 +9,8 @@ module knotrow_wake_switch (
   input  logic wake_done,    // from the wake part (vdda)
   output logic sleep,        // 1 = header off
   output logic logic_sleep,  // 1 = logic switch and wake switch off: pd, buffered
-  output logic keep,         // 1 = wordline keepers and isolation clamps on
+  output logic wl_keep,      // 1 = wordline keepers on: from pd falling to wake_done
+  output logic clamp,        // 1 = the output clamps on: asleep, waking, and at once on pd or rst_n
   output logic iso_n,        // 0 = the gated part's outputs held at 0 by its isolation gates
   output logic wake_clr_n    // 0 = the wake part cleared
 );
@@ -17,6 +18,7 @@ module knotrow_wake_switch (
   assign logic_sleep = pd;
   assign wake_clr_n  = ~(pd | ~rst_n);
   assign sleep       = ~(pd_b & awake);
-  assign keep        = ~(pd_b & rst_n & wake_done);
-  assign iso_n       = ~keep;
+  assign clamp       = ~(pd_b & rst_n & wake_done);
+  assign iso_n       = ~clamp;
+  assign wl_keep     = ~(pd | wake_done);
 endmodule
