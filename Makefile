@@ -10,7 +10,7 @@ all: ctrl osdi layout
 ctrl: build/ctrl/knotrow_ctrl.spice build/ctrl/knotrow_ctrl_cosim.vvp
 
 # the controller: its top, the logic views of its hand-drawn always-on edge, its wake part (vdda) and gated part (vddl)
-CTRL_RTL := rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv
+CTRL_RTL := rtl/knotrow_wake_switch.sv rtl/knotrow_domain_drivers.sv rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv
 
 # synthesis with the hierarchy kept, then the isolation and the gated part's reset checked on the netlist
 build/ctrl/knotrow_ctrl.json build/ctrl/knotrow_ctrl.v &: $(CTRL_RTL) scripts/synth_ctrl.tcl scripts/check_ctrl_netlist.py
@@ -18,16 +18,16 @@ build/ctrl/knotrow_ctrl.json build/ctrl/knotrow_ctrl.v &: $(CTRL_RTL) scripts/sy
 	yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/check_ctrl_netlist.py build/ctrl/knotrow_ctrl.json
 
-# one flat subcircuit on vddc: the hand-drawn always-on edge (cells/knotrow_wake_switch.spice, knotrow_clock_input.spice),
+# one flat subcircuit on vddc: the hand-drawn always-on edge (cells/knotrow_wake_switch.spice, knotrow_domain_drivers.spice),
 # the wake part's cells on vdda (the wake switch's output) and the gated part's on vddl
-HAND_DRAWN := cells/knotrow_wake_switch.spice cells/knotrow_clock_input.spice
+HAND_DRAWN := cells/knotrow_wake_switch.spice cells/knotrow_domain_drivers.spice
 build/ctrl/knotrow_ctrl.spice: build/ctrl/knotrow_ctrl.json scripts/ctrl_to_spice.py $(HAND_DRAWN)
 	$(PYTHON) scripts/ctrl_to_spice.py --cells $(STDCELL)/spice/sg13g2_stdcell.spice $(foreach f,$(HAND_DRAWN),--cells $(f)) \
 		--supply vddc --rail knotrow_ctrl_wake=vdda --rail knotrow_ctrl_gated=vddl build/ctrl/knotrow_ctrl.json $@
 
 # the synthesised netlist with the kit's cell models, for d_cosim in the full-macro benches
 build/ctrl/knotrow_ctrl_cosim.vvp: rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v
-	iverilog -g2012 -s knotrow_ctrl_cosim -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
+	iverilog -g2012 -s knotrow_ctrl_cosim -o $@ rtl/knotrow_ctrl_cosim.sv build/ctrl/knotrow_ctrl.v rtl/knotrow_wake_switch.sv rtl/knotrow_domain_drivers.sv $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v 2> build/ctrl/iverilog_cosim.log
 
 # The statistics decks' step control, a bench-side Verilog-A module (benches/step_window.va), for ngspice
 osdi: build/osdi/step_window.osdi

@@ -3,7 +3,7 @@
 * of the kit-cell part drives a kit buffer (the pin's load and edge) before the digital model sees it, on the rail of
 * the part it enters; each output comes from a kit buffer on its part's rail, so the core and the wake switch are
 * driven with real impedance and edges: the wake part's awake and wake_done on vdda (the wake switch's rail), the gated
-* part's outputs on vddl. The clock input (cells/knotrow_clock_input.spice) is modelled in the wrapper
+* part's outputs on vddl. The domain drivers (cells/knotrow_domain_drivers.spice) are modelled in the wrapper
 * (rtl/knotrow_ctrl_cosim.sv): clk is a digital net straight into the model, since as an analog net through a driver
 * and a pin cell its edges cost as much CPU as all the macro's other activity (notes/macro-bench-cpu.md);
 * knotrow_ctrl, all transistors, keeps its clock input. Needs the model knotrow_ctrl_netlist (d_cosim) from the

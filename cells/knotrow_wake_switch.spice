@@ -10,18 +10,21 @@ Xpdb_p pd_b pd vddc vddc sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=
 Xpdb_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * logic_sleep = pd, buffered: high asleep (wake switch off, discharge on, and the logic switch off, so vddl ramps
 * while the synchroniser counts). Its pull-down is the off device asleep: two minimum-L NMOS in series leak about a
-* third of one
+* third of one; 0.6u each turns the wake switch on within about 0.3 ns of pd_b at ss_cold (about 20 fF of gates)
 Xswg_p logic_sleep pd_b vddc vddc sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xswg_n1 logic_sleep pd_b swg_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-Xswg_n2 swg_1 pd_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* wake switch: L = 0.3u, the header's optimum of Ioff x Ron; W = 4u (2 fingers of 2u, drain shared): about 1.1 kohm
-* at tt, 2 nA off at ff_hot. The wake part draws about 15 uA clocked (5 flops and their clock inverter), 17 mV
-Xswitch vdda logic_sleep vddc vddc sg13_lv_pmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=2.76u ps=5.36u
+Xswg_n1 logic_sleep pd_b swg_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xswg_n2 swg_1 pd_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* wake switch: L = 0.3u, the header's optimum of Ioff x Ron; W = 6u (3 fingers of 2u): about 0.7 kohm at tt, 1.2 kohm
+* at ss_cold, so vdda (0.35 pF) passes the detector's trip within about 1 ns of the switch turning on at ss_cold and
+* the clear releases well inside the half cycle the datasheet gives pd before a rising edge; 2.8 nA off at ff_hot.
+* The wake part draws about 15 uA clocked (5 flops and their clock inverter), 10 to 20 mV
+Xswitch vdda logic_sleep vddc vddc sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.52p as=1.56p pd=5.52u ps=6.68u
 * discharge: holds vdda at 0 V asleep, so each wake-up starts from a cleared wake part and the detector's input sits
 * at 0 V, not at the rail's leakage balance; it carries only the switch's off current then
 Xdischarge vdda logic_sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* decap on vdda: 1 pF MIM (25.8u square): the buffer of gated_rst_n charges about 0.2 pC at wake_done's edge
-Xdecap vdda vss cap_cmim w=25.8u l=25.8u
+* decap on vdda: 0.3 pF MIM (14.14u square) beside the wake part's own: a clock edge's charge of its 5 flops (about
+* 50 fC) dips it near 0.1 V for a few hundred ps; the gated part's clear is buffered on vddl, not here
+Xdecap vdda vss cap_cmim w=14.14u l=14.14u
 * rail detector: vdda_low = 1 until vdda passes about 60 % of the supply; a strong pull-up against three minimum
 * NMOS in series raises the trip, and the stack is the off path asleep (vdda at 0 V). The pull-up's second PMOS opens
 * once wake_clr_n has released: vdda_low then stays low until pd or rst_n clears again, so a dip of vdda (the clear

@@ -1,6 +1,7 @@
 // knotrow controller: power-gate wake-up, background write, row-shorting steps, readout, selftest.
 // Three supplies (doc/controller_split.md): the hand-drawn always-on edge on vddc (knotrow_wake_switch: pd's own
-// switch for vdda, sleep, the isolation enable, the keepers' and clamps' enable; knotrow_clock_input), the wake part
+// switch for vdda, sleep, the isolation enable, the keepers' and clamps' enable; knotrow_domain_drivers: the clock
+// pin and each switched domain's clock and clear drivers), the wake part
 // on vdda (synchroniser and wake count, 5 flops), and the gated part on vddl behind the logic switch (the operation
 // machine, the response, valid and ready, every control into the array). Asleep only vddc's off devices and the
 // three switches leak, and a running clock stops at the macro's first inverter, whose rail is off.
@@ -34,16 +35,16 @@ module knotrow_ctrl (
   output logic        clamp         // 1 = the output clamps on: asleep, through the wake-up, and at once on pd or rst_n
 );
 
-  logic clk_wake, clk_logic, wake_clr_n, iso_n, awake, wake_done;
+  logic clk_wake, clk_logic, gated_rst_n, wake_clr_n, iso_n, awake, wake_done;
 
   knotrow_wake_switch u_wake_switch (
     .pd, .rst_n, .awake, .wake_done, .sleep, .logic_sleep, .wl_keep, .clamp, .iso_n, .wake_clr_n
   );
 
-  knotrow_clock_input u_clock_input (.clk, .clk_wake, .clk_logic);
+  knotrow_domain_drivers u_drivers (.clk, .wake_done, .clk_wake, .clk_logic, .gated_rst_n);
 
   knotrow_ctrl_std u_std (
-    .clk_wake, .clk_logic, .wake_clr_n, .iso_n, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest,
+    .clk_wake, .clk_logic, .gated_rst_n, .wake_clr_n, .iso_n, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest,
     .sa_out, .awake, .wake_done, .response, .valid, .ready, .preb, .eqb, .wl_en, .wen, .wd, .saen, .addr_a, .addr_b,
     .en_b
   );

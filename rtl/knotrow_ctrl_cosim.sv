@@ -1,7 +1,8 @@
 // Wrapper of the synthesised controller's kit-cell part (knotrow_ctrl_std, its parts u_wake and u_gated, hierarchy
-// kept) for ngspice's d_cosim (Icarus), with the clock input (cells/knotrow_clock_input.spice) as its logic view: one
-// clock for both parts, a digital net (a clock as an analog net doubles the full-macro benches' CPU:
-// notes/macro-bench-cpu.md). The wake switch stays transistors beside it (cells/knotrow_ctrl_logic.spice). Its ports
+// kept) for ngspice's d_cosim (Icarus), with the domain drivers (cells/knotrow_domain_drivers.spice) as their logic
+// view: one clock for both parts, a digital net (a clock as an analog net doubles the full-macro benches' CPU:
+// notes/macro-bench-cpu.md), and the gated part's clear straight from wake_done. The wake switch stays transistors
+// beside it (cells/knotrow_ctrl_logic.spice). Its ports
 // run in order, each from its MSB, as the d_cosim node lists do; Icarus's d_cosim carries at most 32 bits a port, so
 // each side is split (notes/cosim-32-bit-ports.md). Every output starts at 0 for the operating point, which is the
 // asleep level of awake and wake_done.
@@ -18,7 +19,7 @@ module knotrow_ctrl_cosim (
   assign {out_high, out_low} = pins_out;
 
   knotrow_ctrl_std ctrl (
-    .clk_wake(pins_in[45]), .clk_logic(pins_in[45]), .wake_clr_n(pins_in[44]), .iso_n(pins_in[43]),
+    .clk_wake(pins_in[45]), .clk_logic(pins_in[45]), .gated_rst_n(pins_out[0]), .wake_clr_n(pins_in[44]), .iso_n(pins_in[43]),
     .start(pins_in[42]), .chal_bg(pins_in[41]), .chal_mode(pins_in[0]), .chal_len(pins_in[40:38]),
     .chal_rows(pins_in[37:18]), .selftest(pins_in[17]), .sa_out(pins_in[16:1]),
     .response(pins_out[34:19]), .valid(pins_out[18]), .ready(pins_out[17]), .awake(pins_out[16]),

@@ -1,6 +1,8 @@
 // knotrow controller, gated part (vddl, the logic switch's rail, off while asleep): the operation state machine,
 // the op sequencer, the challenge registers, the array's controls, the response, valid and ready. Every flop is
-// cleared asynchronously by gated_rst_n (the wake part's wake_done, on vdda, up before vddl), and every output but wd,
+// cleared asynchronously by gated_rst_n, the wake part's wake_done buffered on vddl by the hand-drawn domain drivers
+// (vdda is up within about 1 ns of pd falling, vddl ramps for 7 to 14 ns, so the clear is driven low as the flops
+// power up), and every output but wd,
 // addr_a, addr_b and en_b leaves through an AND with iso_n, which the always-on edge drives from vddc three gates after
 // pd and ahead of every clear, so no double-edge register's pair clearing apart, nor a runt clock edge at pd, reaches
 // a pin (doc/controller_split.md). In simulation only, the check refuses a challenge with an unknown input it depends
@@ -8,7 +10,7 @@
 // without the simulation branches).
 module knotrow_ctrl_gated (
   input  logic        clk,
-  input  logic        gated_rst_n,
+  input  logic        gated_rst_n,  // 0 clears every flop
   input  logic        iso_n,      // 0: every isolated output at 0 (asleep, waking, and from pd rising on)
   input  logic        start,
   input  logic        chal_bg,

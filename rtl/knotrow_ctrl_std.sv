@@ -1,9 +1,10 @@
 // knotrow controller, its kit-cell part: the wake part (vdda) and the gated part (vddl), the block that synthesis
-// maps onto sg13g2_stdcell and the OpenROAD flow routes. The hand-drawn always-on edge (wake switch, isolation
-// enable, clock input) lies outside it, in rtl/knotrow_ctrl.sv.
+// maps onto sg13g2_stdcell and the OpenROAD flow routes. The hand-drawn cells (the wake switch with the isolation
+// enable, the domains' clock and clear drivers) lie outside it, in rtl/knotrow_ctrl.sv.
 module knotrow_ctrl_std (
-  input  logic        clk_wake,    // the clock on vdda, from the clock input
+  input  logic        clk_wake,    // the clock on vdda, from the domain drivers
   input  logic        clk_logic,   // the clock on vddl
+  input  logic        gated_rst_n, // the gated part's clear: wake_done, buffered on vddl by the domain drivers
   input  logic        wake_clr_n,  // from the wake switch: clears the wake part
   input  logic        iso_n,       // from the wake switch: 0 holds every output of the gated part at 0
   input  logic        start,
@@ -29,9 +30,7 @@ module knotrow_ctrl_std (
   output logic        en_b
 );
 
-  logic gated_rst_n;
-
-  knotrow_ctrl_wake u_wake (.clk(clk_wake), .wake_clr_n, .awake, .wake_done, .gated_rst_n);
+  knotrow_ctrl_wake u_wake (.clk(clk_wake), .wake_clr_n, .awake, .wake_done);
 
   knotrow_ctrl_gated u_gated (
     .clk(clk_logic), .gated_rst_n, .iso_n, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest, .sa_out,

@@ -6,8 +6,8 @@ module knotrow_ctrl_wake (
   input  logic clk,
   input  logic wake_clr_n,    // asynchronous clear, released on vddc once vdda is up
   output logic awake,         // 1 = the header may turn on (sleep = ~(pd_b & awake) on vddc)
-  output logic wake_done,     // 1 = the count has ended: keepers and clamps off, isolation open
-  output logic gated_rst_n    // the gated part's asynchronous clear: wake_done, buffered
+  output logic wake_done      // 1 = the count has ended: keepers and clamps off, isolation open, the gated part's
+                              // clear released
 );
 
   // awake rises at the 2nd rising edge after the clear releases (synchroniser); wake_done 3 edges later, while vddv
@@ -18,6 +18,5 @@ module knotrow_ctrl_wake (
     if (!wake_clr_n) {wake_done, wake_2, wake_1, awake, awake_meta} <= 5'b0;
     else             {wake_done, wake_2, wake_1, awake, awake_meta} <= {wake_2, wake_1, awake, awake_meta, 1'b1};
 
-  assign gated_rst_n = wake_done;
 
 endmodule

@@ -1,7 +1,7 @@
 # Synthesis of the controller (rtl/knotrow_ctrl.sv) onto sg13g2_stdcell (typical Liberty) for the transistor-level
 # benches. The hierarchy is kept: every cell of knotrow_ctrl_wake runs on vdda and every cell of knotrow_ctrl_gated on
 # vddl (scripts/ctrl_to_spice.py gives each module its supply), and nothing is optimised across the isolation. The
-# hand-drawn always-on edge (knotrow_wake_switch, knotrow_clock_input) stays a black box: its circuits are in cells/. Run from the repository root: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
+# hand-drawn cells (knotrow_wake_switch on vddc, knotrow_domain_drivers) stay black boxes: its circuits are in cells/. Run from the repository root: TMPDIR=/tmp yosys -c scripts/synth_ctrl.tcl
 yosys -import
 
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -18,7 +18,7 @@ set dont_use {}
 foreach cell $excluded { lappend dont_use -dont_use $cell }
 
 read_liberty -lib $liberty
-read_verilog -sv rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv
+read_verilog -sv rtl/knotrow_wake_switch.sv rtl/knotrow_domain_drivers.sv
 read_verilog -sv rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv
 hierarchy -check -top knotrow_ctrl
 synth -top knotrow_ctrl -nofsm   ;# no -flatten: one supply a module; keep the coded states: ready decodes IDLE
