@@ -112,7 +112,7 @@ module ctrl_tb;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out, response;
-  logic        valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
+  logic        valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
   logic [3:0]  addr_a, addr_b;
 
   always #2.5 if (clk_run) clk = ~clk;  // 200 MHz
@@ -126,6 +126,22 @@ module ctrl_tb;
   always @(sleep or wl_keep) #0.01 if (sleep === 1'b1 && wl_keep !== 1'b1) begin
     failures++;
     $display("%.2f ns  wl_keep %b while asleep", $realtime, wl_keep);
+  end
+  // the logic switch follows pd (buffered), with no clock
+  always @(pd or logic_sleep) #0.01 if (logic_sleep !== pd) begin
+    failures++;
+    $display("%.2f ns  logic_sleep %b with pd %b", $realtime, logic_sleep, pd);
+  end
+  // Nothing is held through sleep: from pd rising to the first ready after it falls, response and valid read 0.
+  // resting is set at pd's edge and the check runs 0.01 ns after each change, so both must fall with pd itself.
+  bit rest_watch = 0, resting = 1;
+  int rest_errors = 0;
+  always @(posedge pd) resting = 1;
+  always @(posedge ready) if (pd === 1'b0) resting = 0;
+  always @(resting or valid or response) #0.01 if (rest_watch && resting && {valid, response} !== '0) begin
+    failures++;
+    rest_errors++;
+    if (rest_errors <= 10) $display("%.2f ns  valid %b response %h from pd rising to ready", $realtime, valid, response);
   end
   int invalid_cycles_max = 0;  // slowest return of ready for an invalid challenge
   localparam int WAKE_CYCLES = 3;
@@ -213,6 +229,7 @@ module ctrl_tb;
       if (ready !== 1'b1) check(!preb && !eqb && !wl_en, "precharge off or wordline on during wake-up");
     end
     check(edges == WAKE_CYCLES, $sformatf("ready rose %0d cycles after sleep fell (expected %0d)", edges, WAKE_CYCLES));
+    check(valid === 1'b0 && response === 16'd0, $sformatf("valid %b response %h at ready: held through sleep", valid, response));
   endtask
 
   // every duplicate pair (j, k) of a challenge, j < k, k within the length, is refused; (0, 1) is the parity check
@@ -249,9 +266,10 @@ module ctrl_tb;
     end
   endtask
 
-  // pd rising at each half cycle of a 5-row challenge in the mode given: the gated outputs drop at once with no
-  // pulse, valid stays 0, the response is kept, and the next wake-up is clean; after a mode-1 abort a mode-0
-  // challenge must answer as mode 0 does (nothing of the mode or the write flag survives the sleep)
+  // pd rising at each half cycle of a 5-row challenge in the mode given: up to pd the response is the word before the
+  // challenge (held) and valid 0; with pd the gated outputs drop at once with no pulse, and response and valid fall
+  // to 0 and stay there asleep and through the wake-up; after a mode-1 abort a mode-0 challenge must answer as mode 0
+  // does (nothing of the mode or the write flag survives the sleep). held leaves as the word the next step starts on.
   task automatic run_abort_sweep(input logic mode, inout logic [15:0] held);
     realtime pd_fall_at;
     int rises_before, cycles;
@@ -262,16 +280,22 @@ module ctrl_tb;
       @(posedge clk);  // E0
       fork #2.5 start = 1'b0; join_none
       #(2.5 * half + 1.2);
+      check(valid === 1'b0 && response === held,
+            $sformatf("abort %0d half cycles after E0: before pd, valid %b response %h, want 0 %h", half, valid, response, held));
       rises_before = array.rises;
       pd = 1'b1;
       #1;
       check(array.rises == rises_before, $sformatf("abort %0d half cycles after E0: a gated output pulsed", half));
       check(sleep === 1'b1 && ready === 1'b0 && gated_outputs_low(),
             $sformatf("abort %0d half cycles after E0: outputs not asleep", half));
+      check(valid === 1'b0 && response === 16'd0,
+            $sformatf("abort %0d half cycles after E0: valid %b response %h 1 ns after pd", half, valid, response));
       wait_cycles(3);
       check(array.rises == rises_before, $sformatf("abort %0d half cycles after E0: a gated output rose asleep", half));
-      check(valid === 1'b0 && response === held, $sformatf("abort %0d half cycles after E0: valid or response changed", half));
+      check(valid === 1'b0 && response === 16'd0,
+            $sformatf("abort %0d half cycles after E0: valid %b response %h asleep", half, valid, response));
       wake_up(pd_fall_at);
+      held = response;
       if (mode) begin
         run_challenge(~half[0], 1'b0, 3, 20'h00e27, $sformatf("mode 0 after a mode-1 abort at %0d half cycles", half), cycles);
         held = response;
@@ -280,79 +304,117 @@ module ctrl_tb;
   endtask
 
   // pd rising at 50 ps steps from 0.5 ns before the capture edge of a 2-row challenge to 0.5 ns after the
-  // falling edge that follows it (where valid rises): valid = 1 must come with the complete new word, and
-  // valid = 0 with the word held before or the complete new word, never a mix or an unknown.
+  // falling edge that follows it (where valid rises). From the accepting edge on, 0.02 ns after every change: valid 1
+  // only with the complete new word, the response the word before (0, the wake-up before each step cleared it) or the
+  // new word, never a mix, never an unknown; both 0 from pd rising. pd before the capture edge gives no valid, pd
+  // after valid rose finds it read 1.
+  bit          capture_watch = 0, capture_valid;
+  logic [15:0] capture_want, capture_held;
+  int          capture_errors = 0;
+  task automatic capture_sample();
+    string what = "";
+    if ((^{valid, response}) === 1'bx) what = "unknown";
+    else if (valid === 1'b1 && response !== capture_want) what = "valid with a word not the new one";
+    else if (response !== capture_held && response !== capture_want && response !== 16'd0) what = "a mixed word";
+    else if (pd === 1'b1 && {valid, response} !== '0) what = "not 0 after pd";
+    if (valid === 1'b1) capture_valid = 1;
+    if (what != "") begin
+      failures++;
+      capture_errors++;
+      if (capture_errors <= 10)
+        $display("%.2f ns  FAIL: capture sweep: %s (valid %b response %h, new %h, before %h)", $realtime, what, valid,
+                 response, capture_want, capture_held);
+    end
+  endtask
+  always @(valid or response or pd) if (capture_watch) fork #0.02 capture_sample(); join_none
+
   task automatic run_capture_sweep();
     realtime pd_fall_at, offset;
-    logic [15:0] held_word, want;
     logic [19:0] rows;
     logic bg;
     int steps = 0, valid_high = 0;
     for (int k = 0; k <= 70; k++) begin
       offset = -0.5 + 0.05 * k;  // from the capture edge; its falling edge is at +2.5
-      bg = steps[0];  // alternate the background so the held word differs from the new one
+      bg = steps[0];  // alternate the background so the words of one step and the next differ
       rows = bg ? 20'h000c9 : 20'h00043;
-      want = expected_response(bg, 1'b0, 2, rows);
-      held_word = response;
+      capture_want = expected_response(bg, 1'b0, 2, rows);
+      capture_held = response;
+      capture_valid = 0;
       @(negedge clk);
       check(ready === 1'b1, "capture sweep: not ready");
       start = 1'b1; chal_bg = bg; chal_mode = 1'b0; chal_len = 3'd2; chal_rows = rows; selftest = 1'b0;
-      @(posedge clk);  // E0
-      fork #2.5 start = 1'b0; join_none
+      @(posedge clk);  // E0: valid falls here
+      #0.1 capture_watch = 1;
+      capture_sample();
+      #2.4 start = 1'b0;
       repeat (challenge_cycles(2) - 1) @(posedge clk);
       #(5.0 + offset) pd = 1'b1;  // the next rising edge captures
+      #0.2;
+      check(valid === 1'b0 && response === 16'd0,
+            $sformatf("capture sweep %.2f ns: valid %b response %h 0.2 ns after pd", offset, valid, response));
       wait_cycles(3);
-      check((^{valid, response}) !== 1'bx, $sformatf("capture sweep %.2f ns: valid %b response %h", offset, valid, response));
-      if (valid === 1'b1) begin
-        valid_high++;
-        check(response === want, $sformatf("capture sweep %.2f ns: valid with response %h, want %h", offset, response, want));
-      end else
-        check(response === held_word || response === want,
-              $sformatf("capture sweep %.2f ns: response %h is neither %h nor %h", offset, response, held_word, want));
-      if (offset > 2.6) check(valid === 1'b1, $sformatf("capture sweep %.2f ns: pd after valid rose cleared it", offset));
-      if (offset < 0.0) check(valid === 1'b0, $sformatf("capture sweep %.2f ns: pd before the capture edge gave valid", offset));
+      if (offset > 2.6) check(capture_valid, $sformatf("capture sweep %.2f ns: pd after valid rose, valid never read 1", offset));
+      if (offset < 0.0) check(!capture_valid, $sformatf("capture sweep %.2f ns: pd before the capture edge gave valid", offset));
       wake_up(pd_fall_at);
+      #0.1 capture_watch = 0;
+      if (capture_valid) valid_high++;
       steps++;
     end
-    $display("capture sweep: %0d pd times, valid held 1 in %0d", steps, valid_high);
+    $display("capture sweep: %0d pd times, valid read 1 before pd in %0d", steps, valid_high);
   endtask
 
 `ifndef GATE_LEVEL
-  // Every gated flop set to X while asleep (its supply is off, so it powers up in any state); the wake-up and
-  // a challenge after it must show no X on any output or gated flop: each one is cleared by gated_rst_n.
+  // Every flop of the wake part (vdda) and of the gated part (vddl) set to X while asleep (both supplies are off, so
+  // each powers up in any state); the wake-up and a challenge after it must show no X on any output or flop: the wake
+  // part is cleared by wake_clr_n, the gated part by gated_rst_n.
   task automatic deposit_gated_x();
-    force dut.u_gated.state[0] = 1'bx; force dut.u_gated.state[1] = 1'bx;  // enums: bit by bit
-    force dut.u_gated.op[0] = 1'bx;    force dut.u_gated.op[1] = 1'bx;
-    force dut.u_gated.op[2] = 1'bx;    force dut.u_gated.op[3] = 1'bx;
-    force dut.u_gated.addr_a = 'x;    force dut.u_gated.addr_b = 'x;
-    force dut.u_gated.en_b = 'x;      force dut.u_gated.wd = 'x;
-    force dut.u_gated.bg = 'x;        force dut.u_gated.last = 'x;
-    force dut.u_gated.mode = 'x;      force dut.u_gated.invert = 'x;
-    force dut.u_gated.rows = 'x;      force dut.u_gated.written = 'x;
-    force dut.u_gated.g_done = 'x;    force dut.u_gated.g_saen = 'x;
-    force dut.u_gated.edge_rise = 'x; force dut.u_gated.edge_fall = 'x;
+    force dut.u_std.u_wake.awake_meta = 'x; force dut.u_std.u_wake.awake = 'x;
+    force dut.u_std.u_wake.wake_1 = 'x;     force dut.u_std.u_wake.wake_2 = 'x;
+    force dut.u_std.u_wake.wake_done = 'x;
+    force dut.u_std.u_gated.state[0] = 1'bx; force dut.u_std.u_gated.state[1] = 1'bx;  // enums: bit by bit
+    force dut.u_std.u_gated.op[0] = 1'bx;    force dut.u_std.u_gated.op[1] = 1'bx;
+    force dut.u_std.u_gated.op[2] = 1'bx;    force dut.u_std.u_gated.op[3] = 1'bx;
+    force dut.u_std.u_gated.addr_a = 'x;     force dut.u_std.u_gated.addr_b = 'x;
+    force dut.u_std.u_gated.en_b = 'x;       force dut.u_std.u_gated.wd = 'x;
+    force dut.u_std.u_gated.bg = 'x;         force dut.u_std.u_gated.last = 'x;
+    force dut.u_std.u_gated.mode = 'x;       force dut.u_std.u_gated.invert = 'x;
+    force dut.u_std.u_gated.rows = 'x;       force dut.u_std.u_gated.written = 'x;
+    force dut.u_std.u_gated.g_done = 'x;     force dut.u_std.u_gated.saen_q = 'x;
+    force dut.u_std.u_gated.edge_rise = 'x;  force dut.u_std.u_gated.edge_fall = 'x;
+    force dut.u_std.u_gated.response_q = 'x; force dut.u_std.u_gated.v_rise = 'x;
+    force dut.u_std.u_gated.v_fall = 'x;
     #0.01;
-    release dut.u_gated.state[0];  release dut.u_gated.state[1];
-    release dut.u_gated.op[0];     release dut.u_gated.op[1];
-    release dut.u_gated.op[2];     release dut.u_gated.op[3];
-    release dut.u_gated.addr_a;    release dut.u_gated.addr_b;
-    release dut.u_gated.en_b;      release dut.u_gated.wd;
-    release dut.u_gated.bg;        release dut.u_gated.last;
-    release dut.u_gated.mode;      release dut.u_gated.invert;
-    release dut.u_gated.rows;      release dut.u_gated.written;
-    release dut.u_gated.g_done;    release dut.u_gated.g_saen;
-    release dut.u_gated.edge_rise; release dut.u_gated.edge_fall;
+    release dut.u_std.u_wake.awake_meta; release dut.u_std.u_wake.awake;
+    release dut.u_std.u_wake.wake_1;     release dut.u_std.u_wake.wake_2;
+    release dut.u_std.u_wake.wake_done;
+    release dut.u_std.u_gated.state[0];  release dut.u_std.u_gated.state[1];
+    release dut.u_std.u_gated.op[0];     release dut.u_std.u_gated.op[1];
+    release dut.u_std.u_gated.op[2];     release dut.u_std.u_gated.op[3];
+    release dut.u_std.u_gated.addr_a;    release dut.u_std.u_gated.addr_b;
+    release dut.u_std.u_gated.en_b;      release dut.u_std.u_gated.wd;
+    release dut.u_std.u_gated.bg;        release dut.u_std.u_gated.last;
+    release dut.u_std.u_gated.mode;      release dut.u_std.u_gated.invert;
+    release dut.u_std.u_gated.rows;      release dut.u_std.u_gated.written;
+    release dut.u_std.u_gated.g_done;    release dut.u_std.u_gated.saen_q;
+    release dut.u_std.u_gated.edge_rise; release dut.u_std.u_gated.edge_fall;
+    release dut.u_std.u_gated.response_q; release dut.u_std.u_gated.v_rise;
+    release dut.u_std.u_gated.v_fall;
   endtask
 
   function automatic bit gated_flops_known();
-    return (^{dut.u_gated.state, dut.u_gated.op, dut.u_gated.addr_a, dut.u_gated.addr_b, dut.u_gated.en_b,
-               dut.u_gated.wd, dut.u_gated.bg, dut.u_gated.mode, dut.u_gated.invert, dut.u_gated.last,
-               dut.u_gated.rows, dut.u_gated.written,
-               dut.u_gated.g_done, dut.u_gated.g_saen, dut.u_gated.edge_rise, dut.u_gated.edge_fall}) !== 1'bx;
+    return (^{dut.u_std.u_wake.awake_meta, dut.u_std.u_wake.awake, dut.u_std.u_wake.wake_1, dut.u_std.u_wake.wake_2,
+              dut.u_std.u_wake.wake_done,
+              dut.u_std.u_gated.state, dut.u_std.u_gated.op, dut.u_std.u_gated.addr_a, dut.u_std.u_gated.addr_b,
+              dut.u_std.u_gated.en_b, dut.u_std.u_gated.wd, dut.u_std.u_gated.bg, dut.u_std.u_gated.mode,
+              dut.u_std.u_gated.invert, dut.u_std.u_gated.last, dut.u_std.u_gated.rows, dut.u_std.u_gated.written,
+              dut.u_std.u_gated.g_done, dut.u_std.u_gated.saen_q, dut.u_std.u_gated.edge_rise,
+              dut.u_std.u_gated.edge_fall, dut.u_std.u_gated.response_q, dut.u_std.u_gated.v_rise,
+              dut.u_std.u_gated.v_fall}) !== 1'bx;
   endfunction
 `endif
 
-  wire [33:0] all_outputs = {response, valid, ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b};
+  wire [35:0] all_outputs = {response, valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b,
+                             wl_keep};
   bit  x_watch = 0;
   int  x_seen = 0;
   always @(clk or all_outputs) if (x_watch && (^all_outputs) === 1'bx) x_seen++;  // ^ of any X or Z bit is X
@@ -504,7 +566,9 @@ module ctrl_tb;
     wait_cycles(3);
     @(negedge clk) rst_n = 1'b1;
     wait_cycles(4);
-    check(sleep === 1'b1 && ready === 1'b0 && valid === 1'b0 && gated_outputs_low(), "state after reset");
+    check(sleep === 1'b1 && ready === 1'b0 && valid === 1'b0 && response === 16'd0 && gated_outputs_low(),
+          "state after reset");
+    rest_watch = 1;
 
     // wake-up, then a 2-row challenge as soon as ready: pd falling to valid
     wake_up(pd_fall_at);
@@ -591,15 +655,24 @@ module ctrl_tb;
       check(array.events == want, $sformatf("start while busy: events '%s'", array.events));
     end
 
-    // valid and response hold through sleep
-    held = response;
-    @(negedge clk) pd = 1'b1;
+    // response and valid fall with pd, with no clock edge (the clock stops with pd), and read 0 asleep and through
+    // the wake-up: nothing is held through sleep
+    check(valid === 1'b1 && response !== 16'd0, $sformatf("before pd: valid %b response %h, no answer to clear", valid,
+                                                          response));
+    @(negedge clk);
+    pd = 1'b1;
+    clk_run = 1'b0;
     #1;
     check(sleep === 1'b1 && ready === 1'b0 && gated_outputs_low(), "pd: outputs not asleep");
+    check(valid === 1'b0 && response === 16'd0,
+          $sformatf("pd, clock stopped: valid %b response %h 1 ns after pd", valid, response));
+    #20;
+    check(valid === 1'b0 && response === 16'd0, "pd, clock stopped: valid or response back 21 ns after pd");
+    clk_run = 1'b1;
     wait_cycles(5);
-    check(valid === 1'b1 && response === held, "valid or response lost in sleep");
+    check(valid === 1'b0 && response === 16'd0, "valid or response not 0 asleep");
     wake_up(pd_fall_at);
-    check(valid === 1'b1 && response === held, "valid or response lost at wake-up");
+    held = response;
 
     // pd abort mid-challenge, clock stopped with pd: no clock needed to clear the gated outputs
     @(negedge clk);
@@ -612,13 +685,13 @@ module ctrl_tb;
     clk_run = 1'b0;
     #1;
     check(sleep === 1'b1 && ready === 1'b0 && gated_outputs_low(), "pd abort: outputs not asleep without clock");
-    check(valid === 1'b0 && response === held, "pd abort: valid or response changed");
+    check(valid === 1'b0 && response === 16'd0, "pd abort: valid or response not 0 without clock");
     #20;
     clk_run = 1'b1;
     wait_cycles(6);
-    check(valid === 1'b0 && response === held, "pd abort: valid or response changed in sleep");
+    check(valid === 1'b0 && response === 16'd0, "pd abort: valid or response not 0 in sleep");
     wake_up(pd_fall_at);
-    check(valid === 1'b0 && response === held, "pd abort: valid or response changed at wake-up");
+    held = response;
     run_abort_sweep(1'b0, held);
     run_challenge(1'b1, 1'b0, 5, 20'h9e5c1, "5-row after abort", cycles);
     // pd at every half cycle of a mode-1 challenge (its writes among them), a mode-0 challenge after each wake-up
@@ -627,7 +700,7 @@ module ctrl_tb;
     run_capture_sweep();
 
 `ifndef GATE_LEVEL
-    // unknown gated flops through sleep: cleared by gated_rst_n before the wake-up lets them run
+    // unknown wake and gated flops through sleep: cleared by wake_clr_n and gated_rst_n before the wake-up lets them run
     @(negedge clk) pd = 1'b1;
     wait_cycles(2);
     check(sleep === 1'b1, "X deposit: not asleep");

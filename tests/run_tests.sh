@@ -6,7 +6,9 @@ out=build/tests
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$out"
 passed=0 failed=0
-ctrl_rtl="rtl/knotrow_ctrl_aon.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl.sv"  # the top and its two parts
+# the logic views of the hand-drawn always-on edge, the wake and gated parts, the kit-cell part and the top
+edge_rtl="rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv"
+ctrl_rtl="$edge_rtl rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv"
 
 run() {  # run NAME COMMAND...: one test, its output kept in build/tests/NAME.log
   local name=$1; shift
@@ -64,10 +66,11 @@ run hostile_tb bash scripts/hostile_bench.sh "$out/hostile"
 
 iverilog -g2012 -o "$out/ctrl_tb_rtl.vvp" tests/ctrl_tb.sv $ctrl_rtl
 iverilog -g2012 -o "$out/ctrl_reset_rtl.vvp" tests/ctrl_reset_tb.sv $ctrl_rtl
-# the netlist view: GATE_LEVEL leaves out the X deposit into the RTL's gated registers (a netlist flop's state is inside
-# the kit's UDP); tests/test_ctrl_netlist.py checks instead that every gated flop is cleared by gated_rst_n
+# the netlist view, with the logic views of the hand-drawn cells it keeps as black boxes: GATE_LEVEL leaves out the X
+# deposit into the RTL's wake and gated registers (a netlist flop's state is inside the kit's UDP);
+# tests/test_ctrl_netlist.py checks instead that every such flop is cleared by wake_clr_n or gated_rst_n
 for tb in ctrl_tb ctrl_reset_tb; do
-  iverilog -g2012 -DGATE_LEVEL -o "$out/${tb}_gl.vvp" "tests/$tb.sv" build/ctrl/knotrow_ctrl.v "$stdcell/sg13g2_stdcell.v" "$stdcell/sg13g2_udp.v" 2> "$out/${tb}_gl.iverilog.log"
+  iverilog -g2012 -DGATE_LEVEL -o "$out/${tb}_gl.vvp" "tests/$tb.sv" build/ctrl/knotrow_ctrl.v $edge_rtl "$stdcell/sg13g2_stdcell.v" "$stdcell/sg13g2_udp.v" 2> "$out/${tb}_gl.iverilog.log"
 done
 run ctrl_tb_rtl vvp -n "$out/ctrl_tb_rtl.vvp"
 run ctrl_reset_rtl vvp -n "$out/ctrl_reset_rtl.vvp"
