@@ -1,6 +1,6 @@
 """Tests of scripts/ctrl_to_spice.py: hand-written netlists with a known SPICE answer (one flat, one of two submodules
-on two supplies), inputs that must fail, the kit library's pin orders, and the port order of the built controller
-netlist."""
+on two supplies, one with a hand-drawn black box on a named main supply), inputs that must fail, the kit library's pin
+orders, and the port order of the built controller netlist."""
 
 import os
 import subprocess
@@ -18,6 +18,10 @@ BUILT = os.path.join(ROOT, "build", "ctrl", "knotrow_ctrl.spice")
 
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import ctrl_to_spice  # noqa: E402
+
+
+EDGE_CELLS = os.path.join(CASES, "tiny_edge_cells.spice")
+EDGE_OPTIONS = ["--cells", EDGE_CELLS, "--supply", "vddc", "--rail", "part_a=vdda"]
 
 
 def run(netlist, cells=TINY_CELLS, extra=()):
@@ -44,6 +48,14 @@ class KnownAnswer(unittest.TestCase):
         proc, text = run(os.path.join(CASES, "tiny_hier.json"), extra=["--rail", "part_off=vddl"])
         self.assertEqual(proc.returncode, 0, proc.stderr)
         with open(os.path.join(CASES, "tiny_hier_expected.spice")) as f:
+            self.assertEqual(text, f.read())
+
+    def test_hand_drawn_cell_and_main_supply(self):
+        # the black box from a second library, its supply pins on the subcircuit's supplies of those names; the
+        # submodule's cell on vdda, the main supply vddc first in the port list
+        proc, text = run(os.path.join(CASES, "tiny_edge.json"), extra=EDGE_OPTIONS)
+        self.assertEqual(proc.returncode, 0, proc.stderr)
+        with open(os.path.join(CASES, "tiny_edge_expected.spice")) as f:
             self.assertEqual(text, f.read())
 
     def test_plain_names(self):
@@ -95,6 +107,27 @@ class MustFail(unittest.TestCase):
 
     def test_two_ports_one_net(self):
         self.expect_failure(os.path.join(CASES, "shared_port.json"), "are one net")
+
+    def expect_edge_failure(self, extra, message):
+        proc, text = run(os.path.join(CASES, "tiny_edge.json"), extra=extra)
+        self.assertNotEqual(proc.returncode, 0)
+        self.assertIsNone(text, "no output file may be written")
+        self.assertIn(message, proc.stderr)
+
+    def test_hand_drawn_cell_without_library(self):
+        self.expect_edge_failure(["--supply", "vddc", "--rail", "part_a=vdda"], "tiny_switch has no .subckt")
+
+    def test_cell_in_two_libraries(self):
+        self.expect_edge_failure(EDGE_OPTIONS + ["--cells", os.path.join(CASES, "tiny_twice_cells.spice")],
+                                 "sg13g2_inv_1 has a .subckt in two libraries")
+
+    def test_rail_on_the_main_supply(self):
+        self.expect_edge_failure(["--cells", EDGE_CELLS, "--supply", "vddc", "--rail", "part_a=vddc"],
+                                 "vddc is already a supply of the top")
+
+    def test_main_supply_not_a_net_name(self):
+        self.expect_edge_failure(["--cells", EDGE_CELLS, "--supply", "VDD C", "--rail", "part_a=vdda"],
+                                 "--supply VDD C")
 
 
 class BuiltController(unittest.TestCase):
