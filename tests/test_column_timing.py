@@ -14,6 +14,9 @@ from make_column_rw import (CYCLE, HALF, IDLE, READ, ROWS, SHORT, WRITE, cell_va
                             schedule)
 
 OUT = ROOT / "build" / "tests" / "column_timing"
+# the controller: the logic views of its hand-drawn always-on edge, its wake and gated parts, the kit-cell part, the top
+CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_wake_switch.sv", "knotrow_clock_input.sv", "knotrow_ctrl_wake.sv",
+                                                  "knotrow_ctrl_gated.sv", "knotrow_ctrl_std.sv", "knotrow_ctrl.sv")]
 CONTROLS = ("preb", "eqb", "wen", "saen", "wd")  # the decks' sources, <name>_src
 PWL = re.compile(r"^v\w+\s+(\w+)_src\s+0\s+(?:pwl\((.*?)\)|(\S+))\s*$", re.M)
 PARAM = re.compile(r"(\w+)=([\d.]+)")
@@ -23,8 +26,7 @@ def rtl_trace():
     """[(time, {output: level})] in the middle of each half cycle, from tests/column_timing_tb.sv."""
     OUT.mkdir(parents=True, exist_ok=True)
     binary = OUT / "column_timing_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/column_timing_tb.sv")]
-                   + [str(ROOT / "rtl" / name) for name in ("knotrow_ctrl_aon.sv", "knotrow_ctrl_gated.sv", "knotrow_ctrl.sv")],
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/column_timing_tb.sv")] + CTRL_RTL,
                    check=True)
     text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     names = ("sleep", "preb", "eqb", "wen", "wl_en", "saen", "wd", "addr_a", "addr_b", "en_b", "ready")

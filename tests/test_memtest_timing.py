@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from make_memtest import FIRST_EDGE_NS, schedule  # noqa: E402
-from tests.test_column_timing import deck_sources  # noqa: E402
+from tests.test_column_timing import CTRL_RTL, deck_sources  # noqa: E402
 
 OUT = ROOT / "build" / "tests" / "memtest_timing"
 NAMES = ("preb", "eqb", "wen", "wl_en", "saen", "wd", "addr_a", "addr_b", "en_b")
@@ -21,8 +21,7 @@ def rtl_trace():
     """([accepting edge ns], [(time, {output: value})]) from tests/memtest_timing_tb.sv."""
     OUT.mkdir(parents=True, exist_ok=True)
     binary = OUT / "memtest_timing_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/memtest_timing_tb.sv")]
-                   + [str(ROOT / "rtl" / name) for name in ("knotrow_ctrl_aon.sv", "knotrow_ctrl_gated.sv", "knotrow_ctrl.sv")],
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/memtest_timing_tb.sv")] + CTRL_RTL,
                    check=True)
     text = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     accepts, trace = [], []

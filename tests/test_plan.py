@@ -10,7 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import knotrow_plan as plan  # noqa: E402
 
 OUT = ROOT / "build" / "tests" / "plan"
-CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_ctrl_aon.sv", "knotrow_ctrl_gated.sv", "knotrow_ctrl.sv")]
+# the controller: the logic views of its hand-drawn always-on edge, its wake and gated parts, the kit-cell part, the top
+CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_wake_switch.sv", "knotrow_clock_input.sv", "knotrow_ctrl_wake.sv",
+                                                  "knotrow_ctrl_gated.sv", "knotrow_ctrl_std.sv", "knotrow_ctrl.sv")]
 
 
 def edge_index(ns):
