@@ -144,7 +144,7 @@ def cell_deck():
 # model_ramp.sp timing (ns): sleep falls at SLEEP_NS; the write of row 0 and its read follow the controller's phases at
 # 5 ns cycles (rtl/knotrow_ctrl_gated.sv: a write W0, W1; a read R0, R1 with wl_en and saen from R0's falling edge to R1's)
 SLEEP_NS = 2.0
-WAKE_COUNT_NS = 15.0   # sleep falling to wake_done: 3 cycles (rtl/knotrow_ctrl_aon.sv)
+WAKE_COUNT_NS = 15.0   # sleep falling to wake_done: 3 cycles (the wake chain, rtl/knotrow_ctrl_wake.sv)
 WRITE_NS = 20.0        # W0's rising edge
 READ_NS = WRITE_NS + 10.0
 FLOP_CLK_NS = (5.0, 10.0)  # the output flop's clock edges: D rises before the first, falls before the second

@@ -6,8 +6,9 @@
 //             challenge inputs while start is low is no error;
 //   mode 1    challenges in mode 1 answer as the write rule (slot 2 on complemented) and the model's strengths give,
 //             in every column whose fights are clear of the noise;
-//   pulses    pd (5 ns) and rst_n (5 ns) pulses starting at every half cycle of a 2-row challenge: no error, and
-//             the next challenge answers right; a 10 ps pd glitch and a 10 ps rst_n glitch are errors;
+//   pulses    pd (5 ns) and rst_n (5 ns) pulses starting at every half cycle of a 2-row challenge: no error, valid
+//             and the response 0 from 1 ns into the pulse to the ready after it (nothing is held through sleep or
+//             reset), and the next challenge answers right; a 10 ps pd glitch and a 10 ps rst_n glitch are errors;
 //   busy      start held high through a challenge and the one it starts again: both answers right, no error;
 //   timing    a clock of 250 MHz and of 400 MHz, a challenge changed 1 ps after the accepting edge and 1 ns before
 //             it: errors, no definite answer;
@@ -228,11 +229,12 @@ module hostile_tb;
   endtask
 
   // a 5 ns pd (on_rst 0) or rst_n (1) pulse starting at half cycle h after a 2-row challenge's accepting edge: no
-  // error, rst_n clears valid and the response, and the next challenge answers as the clean twin does
+  // error, valid and the response 0 from 1 ns into the pulse (the pins' fall delay is under it) to the ready after
+  // it, and the next challenge answers as the clean twin does
   task automatic pulse_in_challenge(int h, bit on_rst);
     int was, n;
     logic [15:0] word;
-    bit ok;
+    bit ok, cleared;
     string what;
     what = on_rst ? "rst_n" : "pd";
     was = dut.errors;
@@ -241,17 +243,21 @@ module hostile_tb;
     @(posedge clk_src);
     #(h * 2500 + 1000);
     start = 1'b0;
-    if (on_rst) begin
-      rst_n = 1'b0;
-      #5000 rst_n = 1'b1;
-      cycles(2);
-      check(valid === 1'b0 && response === 16'd0, $sformatf("rst_n pulse at half cycle %0d: valid %b response %h", h, valid, response));
-    end else begin
-      pd = 1'b1;
-      #5000 pd = 1'b0;
-    end
+    if (on_rst) rst_n = 1'b0;
+    else pd = 1'b1;
+    #1000 cleared = valid === 1'b0 && response === 16'd0;
+    #4000;
+    if (on_rst) rst_n = 1'b1;
+    else pd = 1'b0;
     n = 0;
-    while (ready !== 1'b1 && n < 40) begin @(posedge clk_src); n++; end
+    while (ready !== 1'b1 && n < 40) begin
+      cleared &= valid === 1'b0 && response === 16'd0;
+      @(posedge clk_src);
+      n++;
+    end
+    #100 cleared &= valid === 1'b0 && response === 16'd0;
+    check(cleared, $sformatf("%s pulse at half cycle %0d: valid or the response not 0 from the pulse to ready (valid %b response %h at ready)",
+                             what, h, valid, response));
     challenge(1'b0, 2, ROWS_A, word, ok);
     check(dut.errors == was && ok && word === answer_a,
           $sformatf("%s pulse at half cycle %0d: errors %0d, answer %h, the twin's %h", what, h, dut.errors - was, word, answer_a));

@@ -401,7 +401,13 @@ module knotrow_macro_model #(
   end
   always @(posedge sleep) rises_in_read = -1;   // pd or rst_n ended the read: no capture
 
-  // ---- output pins
+  // ---- output pins. The controller's outputs can be 0 from time 0 (pd high holds iso_n low), which is no event to
+  // the processes below, so the pins take the controller's levels once at 1 ps as well.
+  initial #1 begin
+    valid = valid_c;
+    ready = ready_c;
+    response = response_c;
+  end
   always @(valid_c) valid <= #(valid_c ? out_rise_ps : out_fall_ps) valid_c;
   always @(ready_c) ready <= #(ready_c ? out_rise_ps : out_fall_ps) ready_c;
   for (genvar i = 0; i < 16; i++) begin : pins

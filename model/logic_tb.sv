@@ -7,7 +7,8 @@
 //   - valid rises a fixed number of cycles after the accepting edge, ready returns, the wake count is exact;
 //   - invalid challenges (length, parity, duplicates) leave the array, valid and the response untouched;
 //   - pd aborts at every half cycle of a 5-row challenge (mode 1 in every other pair of half cycles) drop every
-//     array control at once, keep the response, and the next wake-up answers a mode-0 challenge correctly;
+//     array control at once and clear the response and valid, which read 0 asleep and through the wake-up (nothing
+//     is held through sleep), and the next wake-up answers a mode-0 challenge correctly;
 //   - selftest gives a zero mask on a good array and the stuck columns' bits with stuck sense outputs (forced from
 //     this bench on the model's sa_out).
 // The model's parameters come from +params=FILE (scripts/logic_figures.sh writes a file of pseudo-random strengths
@@ -117,6 +118,7 @@ module logic_tb;
       edges++;
       #(T / 4);
       if (ready !== 1'b1) check(array_controls_low(), "an array control high during the wake-up");
+      check(valid === 1'b0 && response === 16'd0, $sformatf("valid %b response %h during the wake-up", valid, response));
     end
     // ready leaves the model out_rise_ps after the edge; sleep fell just after the edge before the first counted
     check(edges == WAKE_CYCLES, $sformatf("ready %0d cycles after sleep fell, expected %0d", edges, WAKE_CYCLES));
@@ -200,8 +202,9 @@ module logic_tb;
     wait (ready === 1'b1);
   endtask
 
-  // pd rising at each half cycle of a 5-row challenge: the array's controls drop at once, valid stays 0, the
-  // response is kept; the next wake-up answers a challenge correctly
+  // pd rising at each half cycle of a 5-row challenge: up to pd the response is the last challenge's and valid 0;
+  // then the array's controls drop at once, and the response and valid fall to 0 (the pins' fall delay later) and
+  // stay 0 asleep and through the wake-up; the next wake-up answers a challenge correctly
   task automatic run_aborts();
     logic [19:0] rows;
     logic [15:0] held;
@@ -214,12 +217,17 @@ module logic_tb;
       @(posedge clk);  // E0
       fork #(T / 2) start = 1'b0; join_none
       #(half * T / 2 + T / 4);
+      check(valid === 1'b0 && response === held,
+            $sformatf("abort at half cycle %0d: before pd, valid %b response %h, want 0 %h", half, valid, response, held));
       pd = 1'b1;
       #(T / 5);
       check(array_controls_low() && ready === 1'b0, $sformatf("abort at half cycle %0d: array controls or ready high", half));
+      check(valid === 1'b0 && response === 16'd0,
+            $sformatf("abort at half cycle %0d: valid %b response %h 1 ns after pd", half, valid, response));
       repeat (3) @(posedge clk);
       check(array_controls_low(), $sformatf("abort at half cycle %0d: an array control rose asleep", half));
-      check(valid === 1'b0 && response === held, $sformatf("abort at half cycle %0d: valid or the response changed", half));
+      check(valid === 1'b0 && response === 16'd0,
+            $sformatf("abort at half cycle %0d: valid %b response %h asleep", half, valid, response));
       wake_up();
       run_challenge(half[0], 1'b0, 3, 20'h00e74, $sformatf("after the abort at half cycle %0d", half));
     end
@@ -236,7 +244,7 @@ module logic_tb;
     seed = 11;
     #(12 * T + T / 2) rst_n = 1'b1;
     repeat (3) @(posedge clk);
-    check(dut.u_model.sleep === 1'b1 && ready === 1'b0 && valid === 1'b0, "state after reset");
+    check(dut.u_model.sleep === 1'b1 && ready === 1'b0 && valid === 1'b0 && response === 16'd0, "state after reset");
     wake_up();
     check(dut.u_model.count_short == 0, "the wake count ended before vddv was up");
 

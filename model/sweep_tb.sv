@@ -2,6 +2,8 @@
 // sweeps (scripts/model_sweeps.py). +params=FILE as the model takes it; +challenges=FILE holds one challenge a line,
 // 'BACKGROUND LENGTH ROWS MODE' (ROWS in hex, row k in bits 4k+3:4k; BACKGROUND and MODE 0 or 1; any other line but
 // a blank one is fatal). Prints 'response N HEX' for the N-th challenge (or 'response N invalid'), then 'sweep done'.
+// Valid and the response must read 0 asleep, through the wake-up and from pd rising after the last challenge, or the
+// run stops with $fatal.
 `timescale 1ps/1ps
 
 module sweep_tb;
@@ -25,7 +27,14 @@ module sweep_tb;
     if (fd == 0) $fatal(1, "sweep_tb: cannot open %s", file);
     #(12 * T + T / 2) rst_n = 1'b1;
     @(negedge clk) pd = 1'b0;
-    wait (ready === 1'b1);
+    cycles = 0;
+    while (ready !== 1'b1 && cycles < 20) begin
+      if (valid !== 1'b0 || response !== 16'd0) $fatal(1, "sweep_tb: valid %b response %h asleep or waking", valid, response);
+      @(negedge clk);
+      cycles++;
+    end
+    if (ready !== 1'b1 || valid !== 1'b0 || response !== 16'd0)
+      $fatal(1, "sweep_tb: after the wake-up ready %b valid %b response %h, want 1 0 0", ready, valid, response);
     n = 0;
     line_number = 0;
     while ($fgets(line, fd) != 0) begin
@@ -51,6 +60,9 @@ module sweep_tb;
       else $display("response %0d invalid", n);
       n++;
     end
+    @(negedge clk) pd = 1'b1;
+    #1000;
+    if (valid !== 1'b0 || response !== 16'd0) $fatal(1, "sweep_tb: valid %b response %h 1 ns after pd", valid, response);
     $display("sweep done");
     $finish;
   end
