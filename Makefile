@@ -168,14 +168,18 @@ attack:
 	$(PYTHON) scripts/attack.py $(or $(RUN),build/signoff/knotrow) --out build/attack --noise $(or $(NOISE),build/pair_noise/noise.txt) $(if $(LABEL),--label "$(LABEL)")
 	cp build/attack/attack.md doc/attack.md
 
-# The wake-up with the controller's count cut to WAKE_CUT cycles, below the vddv ramp, on a copy of the project in
-# build/wake_cut: the transistors and the model side by side at tt, both samples (notes/model-wake-cut.md).
+# The wake-up with the controller's count cut to WAKE_CUT cycles (1 to 3), below the vddv ramp, on a copy of the project
+# in build/wake_cut: the transistors and the model side by side at tt, both samples (notes/model-wake-cut.md). The cut
+# is in the wake chain of rtl/knotrow_ctrl_wake.sv: wake_done takes the stage WAKE_CUT - 1 after awake (synthesis drops
+# the stages left over).
 WAKE_CUT ?= 1
+WAKE_CUT_FROM = $(word $(WAKE_CUT),awake wake_1 wake_2)
 model-wake-cut:
+	test -n "$(WAKE_CUT_FROM)" || { echo "WAKE_CUT must be 1, 2 or 3"; exit 1; }
 	rm -rf build/wake_cut && mkdir -p build/wake_cut
 	git ls-files -z | xargs -0 -I{} cp --parents {} build/wake_cut/
-	sed -i 's/localparam int WAKE_CYCLES = [0-9]*;/localparam int WAKE_CYCLES = $(WAKE_CUT);/' build/wake_cut/rtl/knotrow_ctrl_aon.sv
-	grep -q 'WAKE_CYCLES = $(WAKE_CUT);' build/wake_cut/rtl/knotrow_ctrl_aon.sv
+	sed -i 's/<= {wake_2, wake_1, awake, awake_meta, 1.b1};/<= {$(WAKE_CUT_FROM), wake_1, awake, awake_meta, 1'"'"'b1};/' build/wake_cut/rtl/knotrow_ctrl_wake.sv
+	grep -qF '<= {$(WAKE_CUT_FROM), wake_1, awake, awake_meta, 1'"'"'b1};' build/wake_cut/rtl/knotrow_ctrl_wake.sv
 	mkdir -p build/wake_cut/build && cp -r build/layout build/osdi build/wake_cut/build/
 	cd build/wake_cut && $(MAKE) ctrl && signoff sim signoff/knotrow.toml wakeup --corner tt --samples 2 --out build/signoff/wake_cut
 
