@@ -85,31 +85,32 @@ passes an isolation gate (doc/controller_split.md).
 ## Pins
 
 Ports of cells/knotrow_macro.spice (bus bit i is name_i there); the logic ports are those of rtl/knotrow_ctrl.sv.
-vddl is internal: the logic switch makes it from vddc inside the macro.
+vdda and vddl are internal: the wake switch and the logic switch make them from vddc inside the macro.
 
 | pin | direction | received by | description |
 |---|---|---|---|
 | vdd | supply | - | header source: feeds vddv through the header, 1.08 to 1.32 V |
-| vddc | supply | - | always-on part and the logic switch (hence vddl); the same rail as vdd on chip, apart in the macro so that the benches measure the two currents |
+| vddc | supply | - | the hand-drawn always-on edge (the wake switch, hence vdda; the clamps) and the logic switch (hence vddl); the same rail as vdd on chip, apart in the macro so that the benches measure the two currents |
 | vss | ground | - | ground of all three domains |
-| clk | in | both parts | 200 MHz. Needed from pd falling to the end of an operation; may stop while pd is high (the sleep bench stops it) |
-| rst_n | in | vddc | 0 = reset: asserts asynchronously, releases on the second rising clk edge (two-flop synchroniser). Clears response and valid at once; like pd, turns both switches off and clears the gated part; after release with pd low a wake-up follows as from pd falling |
-| pd | in | vddc | 1 = power down. Falling: wake-up through a two-flop synchroniser. Rising: ends any operation at once with no clock: gated_rst_n falls, the gated part is cleared and isolated, both switches turn off, every control into vddv goes to 0 |
+| clk | in | both parts | 200 MHz. Needed from pd falling to the end of an operation; may stop while pd is high (the sleep bench stops it); pd rising and rst_n falling clear response and valid without it |
+| rst_n | in | vddc | 0 = reset: asserts asynchronously and, like pd, clears response and valid at once, turns the switches off and clears the wake and gated parts. Releases through pd's two-flop synchroniser: with pd low, sleep falls at the 2nd rising clk edge after the release and ready 3 edges later, as from pd falling |
+| pd | in | vddc | 1 = power down. Falling: wake-up through a two-flop synchroniser. Rising: ends any operation at once with no clock: the isolation closes (response, valid, ready and every control into vddv to 0), the switches turn off, the wake part is cleared and with it gated_rst_n, which clears the gated part |
 | start | in | vddl | sampled at each rising edge while ready is 1; 1 takes the challenge (or selftest) at that edge |
 | chal_bg | in | vddl | background: 0 = checkerboard, cell (r, c) written with (r + c) mod 2; 1 = its complement |
 | chal_mode | in | vddl | sampled with the challenge: 0 = every challenged row written with its background value; 1 = the rows in slots 2 to 4 (chal_rows bits 19:8) with its complement, slots 0 and 1 as in 0. Ignored by selftest; at length 2 both modes are one challenge |
 | chal_len[2:0] | in | vddl | number of rows in the challenge, 2 to 5 |
 | chal_rows[19:0] | in | vddl | the rows in shorting order, row k in bits 4k+3:4k; slots past chal_len are ignored |
 | selftest | in | vddl | sampled with start: 1 = run the memory test instead of a challenge |
-| response[15:0] | out | vddc | the final row as read, bit c from column c (1 = the cell holds q = 1); after selftest, the failing columns. Loaded at the capture edge (where ready rises), held through sleep until the next capture or reset |
-| valid | out | vddc | 1 = response answers the last accepted start. Falls at the accepting edge; rises at the falling clk edge after the capture edge, half a cycle after ready and response, only if no pd or reset came between; stays 0 after an invalid challenge; held through sleep, cleared by reset |
-| ready | out | vddc | 1 = awake and idle: a start is taken at the next rising edge. 0 while asleep, waking and busy |
+| response[15:0] | out | vddl (clamped to 0 V from vddc asleep) | the final row as read, bit c from column c (1 = the cell holds q = 1); after selftest, the failing columns. Loaded at the capture edge (where ready rises), held until the next capture; 0 from pd rising or rst_n falling, asleep and through the wake-up: nothing is held through sleep, so the chip takes it after valid and before raising pd |
+| valid | out | vddl (clamped as response) | 1 = response answers the last accepted start. Falls at the accepting edge; rises at the falling clk edge after the capture edge, half a cycle after ready and response; stays 0 after an invalid challenge; 0 from pd rising or rst_n falling, asleep and through the wake-up, so valid = 1 always comes with a complete response |
+| ready | out | vddl (clamped as response) | 1 = awake and idle: a start is taken at the next rising edge. 0 while asleep, waking and busy |
 
 The receivers of start, chal_* (chal_mode among them) and selftest are kit cells on vddl, unpowered while the macro
 sleeps; the sleep bench holds these inputs low (What was not run). Set-up and hold against clk follow from the
 controller's SDC (Controller timing).
 
-Internal nets (not pins): sleep (1 = both switches off), vddv, vddl, gated_rst_n (0 = gated part cleared), preb
+Internal nets (not pins): sleep (1 = header off), logic_sleep (1 = logic switch off: pd, buffered), vddv, vdda, vddl,
+wake_clr_n (0 = wake part cleared), gated_rst_n (0 = gated part cleared), iso_n (0 = the gated part's outputs at 0), preb
 and eqb (0 = precharge and equalise), wl_en, wen, wd, saen, addr_a[3:0], addr_b[3:0], en_b, sa_out[15:0]
 (doc/interfaces.md gives their polarities).
 
@@ -184,24 +185,24 @@ pd       ===\____________________________________________ ~~ __________________
 sleep    ============\___________________________________ ~~ __________________
 ready    ______________________________/=====\___________ ~~ ______/===========
 start    ___/===================================\________ ~~ __________________
-valid    ====================================\___________ ~~ _________/========
+valid    ________________________________________________ ~~ _________/========
 state    asleep            wake count  IDLE  CHECK W0
 ```
 
-sleep (internal) falls at A2 and both switches turn on. The always-on part counts A3 to A5 with the gated part
-held cleared; at A5 gated_rst_n and the isolation release and ready rises. At tt vddv reaches 95 % 5.43 to 5.58 ns
+The wake and logic switches turn on with pd falling; sleep (internal) falls at A2 and the header turns on. The wake
+part counts A3 to A5 with the gated part held cleared; at A5 gated_rst_n and the isolation release and ready rises. At tt vddv reaches 95 % 5.43 to 5.58 ns
 after sleep falls and the first wordline rises 22.12 to 22.27 ns after vddv and every bitline are at 95 %; over the
 five corners the ramp is 4.45 (ff_hot) to 8.40 ns (ss_cold) and the margin at least 19.42 ns (ss_cold) (wakeup bench,
 2 samples a corner, extracted column; row wakeup_margin, at least 10 ns). vddl reaches 95 % 6.70 (ff_hot) to 11.17 ns (fs_hot)
 after sleep falls over the five corners and 13.50 ns at ss, 1.08 V, 85 C, inside the count's 15 ns by 1.57 ns there
-(make rail-ramps: the whole macro as transistors, nominal; notes/rail-ramps.md). valid before E0 is what it held before sleep. From pd falling, the first
+(make rail-ramps: the whole macro as transistors, nominal; notes/rail-ramps.md). Response and valid read 0 from pd rising, asleep and through the wake-up, up to the first capture. From pd falling, the first
 valid of an L-row challenge comes t(pd to A1) + (5L + 5.5) cycles plus the clock-to-output delay later: 77.5 to
 82.5 ns at 200 MHz for L = 2 (80.0 ns in the RTL bench, pd 2.5 ns before A1); L = 3 to 5 were not simulated from a
 wake-up. A pd rising in any cycle ends the
-operation: the array's controls go low with no clock, response keeps its value, valid stays low if the challenge
-had not finished, and the next wake-up starts from IDLE. A pd that cuts the capture edge clears the isolation 2.5 ns
-before the falling edge that would raise valid, so valid = 1 always comes with a complete response (tests/ctrl_tb.sv:
-pd stepped in 50 ps across both edges, 71 times; logic).
+operation: the array's controls, response and valid go to 0 with no clock, and the next wake-up starts from IDLE with
+response and valid 0, so the chip takes the response after valid and before raising pd. valid = 1 always comes with a
+complete response (tests/ctrl_tb.sv: pd stepped in 50 ps across the capture edge and the falling edge after it, 71
+times, response and valid watched from the accepting edge on; logic).
 
 ## Controller timing
 
@@ -240,16 +241,16 @@ The routed block is timed, not simulated: the transistor benches run the Yosys n
 wires.
 
 What the chip must give the asynchronous inputs, and when it may act on ready (design review D8; from
-rtl/knotrow_ctrl_aon.sv and the kit's Liberty for sg13g2_dfrbpq_1, read, not simulated):
-- rst_n low and pd high for at least 1.0 ns, each edge under 0.5 ns. Both reach the flops' RESET_B pins (rst_n the
-  reset synchroniser's, pd through awake_clr_n = rst_sync_n AND NOT pd the pd synchroniser's and the wake count's),
+rtl/knotrow_wake_switch.sv, rtl/knotrow_ctrl_wake.sv and the kit's Liberty for sg13g2_dfrbpq_1, read, not simulated):
+- rst_n low and pd high for at least 1.0 ns, each edge under 0.5 ns. Both reach the wake part's flops' RESET_B pins
+  through the wake switch's wake_clr_n = rst_n AND NOT pd (the synchroniser's and the wake count's),
   whose shortest reset pulse at the slow corner (1.08 V, 125 C) is 0.17 ns at a sharp edge and 0.85 ns at a 0.52 ns
   edge. A shorter pulse can leave those flops, and with them wake_done, gated_rst_n and the isolation, part way.
-- Their release needs no timing: rst_n and pd fall into two-flop synchronisers (0.20 to 0.40 ns recovery at slow),
-  and the wake count's flops hold their state while awake is 0.
+- Their release needs no timing: rst_n and pd release into one two-flop synchroniser (0.20 to 0.40 ns recovery at
+  slow), and the wake count's flops hold their state while awake is 0.
 - ready rises at the capture edge, valid at the falling edge after it: ready is 1 for half a cycle (2.5 ns at 200
   MHz) before valid. A chip that raises pd on ready inside that half cycle ends the answer before valid rises (valid
-  stays 0; the response register holds what was captured, but valid does not vouch for it): wait for valid.
+  stays 0 and the response is cleared with pd): wait for valid, and take the response before raising pd.
 
 ### Liberty view and timing table
 
