@@ -11,7 +11,7 @@
 //              (at the edge that accepts a start), the clock's period and its high and low phases, the shortest
 //              pulses of pd (high) and rst_n (low): a violation is an error, and poisons the outputs as an unknown
 //              does; a release of rst_n or pd inside the recovery and removal window of a rising edge is a warning
-//              (both enter two-flop synchronisers: the controller leaves reset or sleep at that edge or the next);
+//              (both enter the two-flop synchroniser: the controller leaves reset or sleep at that edge or the next);
 //   clock      while an operation runs (the model's busy), a rising edge more than two periods late (no edge within
 //              three of the last period seen) is an error at that time, so a clock stopped in a write, short or read
 //              poisons; a stop asleep, in the wake count or idle is not flagged (the count only ends later);
