@@ -37,7 +37,7 @@ import knotrow_plan  # noqa: E402
 from knotrow_plan import COLUMNS, ROWS, SETS  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "knotrow_macro.sv", ROOT / "model" / "knotrow_macro_model.sv"] + \
-    [ROOT / "rtl" / f"knotrow_{name}.sv" for name in ("wake_switch", "clock_input", "ctrl_wake", "ctrl_gated", "ctrl_std", "ctrl")]
+    [ROOT / "rtl" / f"knotrow_{name}.sv" for name in ("wake_switch", "domain_drivers", "ctrl_wake", "ctrl_gated", "ctrl_std", "ctrl")]
 WAKEUP_TB = ROOT / "model" / "wakeup_tb.sv"
 MODEL_FIGURE_ERRORS = ("the wake count ended before vddv was up", "while vddv is not up")
 # a failed measure ('Error: measure NAME ...') is left to the figures, which need each value once

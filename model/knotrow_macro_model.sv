@@ -4,7 +4,7 @@
 // The controller is the RTL itself (rtl/), so every event keeps its cycle. Around it, behavioural in its equations:
 //   header    vddv is up (95 % of the supply) vddv_ramp_ps after sleep falls, and gone when sleep rises or vdd is
 //             down;
-//   wake-up   the controller's count ends when it ends (wl_keep falls with wake_done), whether vddv is up or not: a
+//   wake-up   the controller's count ends when it ends (clamp falls with wake_done), whether vddv is up or not: a
 //             count shorter than the ramp is an error with its margin, and the writes that follow meet a half-powered
 //             array (their cells become X), as on silicon; count_short counts such wake-ups;
 //   write     a wordline pulse with wen high writes wd ^ c[0] into column c of each selected row;
@@ -250,7 +250,7 @@ module knotrow_macro_model #(
   end
 
   // ---- the controller, on the macro's clock: nothing holds it (the silicon's count ends on time)
-  logic        sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
+  logic        sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep, clamp;
   logic [3:0]  addr_a, addr_b;
   logic [15:0] sa_out, response_c;
   logic        valid_c, ready_c, vddv_up = 0;
@@ -258,16 +258,16 @@ module knotrow_macro_model #(
 
   knotrow_ctrl u_ctrl (
     .clk, .rst_n, .pd, .start, .chal_bg, .chal_mode, .chal_len, .chal_rows, .selftest, .sa_out,
-    .response(response_c), .valid(valid_c), .ready(ready_c), .sleep, .preb, .eqb, .wl_en, .wen, .wd, .saen,
-    .addr_a, .addr_b, .en_b, .wl_keep
+    .response(response_c), .valid(valid_c), .ready(ready_c), .sleep, .logic_sleep, .preb, .eqb, .wl_en, .wen, .wd, .saen,
+    .addr_a, .addr_b, .en_b, .wl_keep, .clamp
   );
   assign accepting = ready_c;
-  assign busy = (ready_c === 1'b0) && (wl_keep === 1'b0);   // wl_keep is high asleep, in the ramps and the count
+  assign busy = (ready_c === 1'b0) && (clamp === 1'b0);   // clamp is high asleep, in the ramps and the count
 
-  // The wake count ends at the rising edge where wake_done rises: wl_keep falls then (its inverse, a controller
-  // port). Its margin: from vddv up to that edge; a count that ends first is short, and an error.
+  // The wake count ends at the rising edge where wake_done rises: clamp falls then (a controller port, high from
+  // pd rising to the end of the count). Its margin: from vddv up to that edge; a count that ends first is short, and an error.
   realtime vddv_up_at = 0, count_end_at = 0;
-  always @(negedge wl_keep) if (wl_keep === 1'b0 && sleep === 1'b0) begin
+  always @(negedge clamp) if (clamp === 1'b0 && sleep === 1'b0) begin
     count_end_at = $realtime;
     if (!vddv_up) begin
       count_short++;

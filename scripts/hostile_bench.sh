@@ -10,7 +10,7 @@
 set -euo pipefail
 out=${1:-build/hostile}
 mkdir -p "$out"
-sources="model/knotrow_macro.sv model/knotrow_macro_model.sv rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv
+sources="model/knotrow_macro.sv model/knotrow_macro_model.sv rtl/knotrow_wake_switch.sv rtl/knotrow_domain_drivers.sv
   rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv"
 iverilog -g2012 -s hostile_tb -o "$out/hostile_tb.vvp" model/hostile_tb.sv $sources
 iverilog -g2012 -s hostile_params_tb -o "$out/hostile_params_tb.vvp" model/hostile_tb.sv $sources

@@ -16,7 +16,7 @@ draw 7
 end
 END
 iverilog -g2012 -o "$out/logic_tb.vvp" model/logic_tb.sv model/knotrow_macro.sv model/knotrow_macro_model.sv \
-  rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv \
+  rtl/knotrow_wake_switch.sv rtl/knotrow_domain_drivers.sv rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv \
   rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv
 status=0
 vvp -n "$out/logic_tb.vvp" "+params=$out/logic_params.txt" > "$out/logic_tb.log" 2>&1 || status=$?

@@ -6,7 +6,7 @@ out=${SIGNOFF_DIR:-build/logic}
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$out"
 [ -f build/ctrl/knotrow_ctrl.v ] || { echo "logic_figures: build/ctrl/knotrow_ctrl.v missing (make ctrl)" >&2; exit 1; }
-edge_rtl="rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv"  # logic views of the hand-drawn cells (black boxes)
+edge_rtl="rtl/knotrow_wake_switch.sv rtl/knotrow_domain_drivers.sv"  # logic views of the hand-drawn cells (black boxes)
 iverilog -g2012 -o "$out/reset_rtl.vvp" tests/ctrl_reset_tb.sv $edge_rtl rtl/knotrow_ctrl_wake.sv \
   rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv
 iverilog -g2012 -o "$out/reset_gl.vvp" tests/ctrl_reset_tb.sv build/ctrl/knotrow_ctrl.v $edge_rtl \

@@ -26,7 +26,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "sweep_tb.sv", ROOT / "model" / "knotrow_macro.sv", ROOT / "model" / "knotrow_macro_model.sv"] + \
-          [ROOT / "rtl" / f"knotrow_{name}.sv" for name in ("wake_switch", "clock_input", "ctrl_wake", "ctrl_gated",
+          [ROOT / "rtl" / f"knotrow_{name}.sv" for name in ("wake_switch", "domain_drivers", "ctrl_wake", "ctrl_gated",
                                                               "ctrl_std", "ctrl")]
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 

@@ -7,7 +7,7 @@ module column_timing_tb;
   logic [2:0]  chal_len = 3'd2;
   logic [19:0] chal_rows = 20'h00083;  // row 3 then row 8
   logic [15:0] sa_out = 16'd0, response;
-  logic        valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
+  logic        valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep, clamp;
   logic [3:0]  addr_a, addr_b;
   knotrow_ctrl dut (.*);
 

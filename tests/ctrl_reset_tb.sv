@@ -11,29 +11,29 @@ module ctrl_reset_tb;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out = 16'ha5c3, response;  // a challenge's read loads sa_out into the response
-  logic        valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
+  logic        valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep, clamp;
   logic [3:0]  addr_a, addr_b;
 
   always #2.5 clk = ~clk;  // rising edges at 2.5 + 5k ns, falling at 5k ns
 
   knotrow_ctrl dut (.*);
 
-  wire [35:0] outputs = {response, valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b,
-                         en_b, wl_keep};
+  wire [36:0] outputs = {response, valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b,
+                         en_b, wl_keep, clamp};
   wire [16:0] gated = {ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b};
   localparam logic [16:0] GATED_CLEARED = 17'b0_1_000000_0000_0000_0;  // sleep high, all else low
-  logic [35:0] unknown_seen = '0;
+  logic [36:0] unknown_seen = '0;
   bit sampling = 0;
   int failures = 0;
 
   // off from each edge on rst_n or pd until 0.5 ns after it; turning on samples at once
   always @(clk or outputs or sampling)
     if (sampling)
-      for (int i = 0; i < 36; i++) if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
+      for (int i = 0; i < 37; i++) if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
 
-  function automatic int count_unknown(input logic [35:0] bits);
+  function automatic int count_unknown(input logic [36:0] bits);
     int n = 0;
-    for (int i = 0; i < 36; i++) if ($isunknown(bits[i])) n++;
+    for (int i = 0; i < 37; i++) if ($isunknown(bits[i])) n++;
     return n;
   endfunction
 
@@ -49,8 +49,8 @@ module ctrl_reset_tb;
     check(!$isunknown(outputs), $sformatf("%s: outputs %b unknown", what, outputs));
     check(gated === GATED_CLEARED, $sformatf("%s: ready, sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b = %b", what, gated));
     check(response === 16'd0 && valid === 1'b0, $sformatf("%s: response %h valid %b, want 0 0", what, response, valid));
-    check(wl_keep === 1'b1 && logic_sleep === pd, $sformatf("%s: wl_keep %b, logic_sleep %b with pd %b", what, wl_keep,
-                                                          logic_sleep, pd));
+    check(clamp === 1'b1 && wl_keep === !pd && logic_sleep === pd,
+          $sformatf("%s: clamp %b, wl_keep %b, logic_sleep %b with pd %b", what, clamp, wl_keep, logic_sleep, pd));
   endtask
 
   task automatic settle;

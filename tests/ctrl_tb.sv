@@ -112,7 +112,7 @@ module ctrl_tb;
   logic [2:0]  chal_len = 3'd0;
   logic [19:0] chal_rows = 20'd0;
   logic [15:0] sa_out, response;
-  logic        valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep;
+  logic        valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, en_b, wl_keep, clamp;
   logic [3:0]  addr_a, addr_b;
 
   always #2.5 if (clk_run) clk = ~clk;  // 200 MHz
@@ -122,10 +122,19 @@ module ctrl_tb;
 
   int failures = 0;
 
-  // the wordline keepers hold the rows low whenever the core's supply is off or ramping
-  always @(sleep or wl_keep) #0.01 if (sleep === 1'b1 && wl_keep !== 1'b1) begin
+  // the output clamps are on whenever the switches are off; the wordline keepers are on as the core's supply ramps
+  // (from sleep falling), and off asleep (pd high)
+  always @(sleep or clamp) #0.01 if (sleep === 1'b1 && clamp !== 1'b1) begin
     failures++;
-    $display("%.2f ns  wl_keep %b while asleep", $realtime, wl_keep);
+    $display("%.2f ns  clamp %b while asleep", $realtime, clamp);
+  end
+  always @(negedge sleep) #0.01 if (wl_keep !== 1'b1) begin
+    failures++;
+    $display("%.2f ns  wl_keep %b as vddv ramps", $realtime, wl_keep);
+  end
+  always @(pd or wl_keep) #0.01 if (pd === 1'b1 && wl_keep !== 1'b0) begin
+    failures++;
+    $display("%.2f ns  wl_keep %b while pd is high", $realtime, wl_keep);
   end
   // the logic switch follows pd (buffered), with no clock
   always @(pd or logic_sleep) #0.01 if (logic_sleep !== pd) begin
@@ -413,8 +422,8 @@ module ctrl_tb;
   endfunction
 `endif
 
-  wire [35:0] all_outputs = {response, valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b,
-                             wl_keep};
+  wire [36:0] all_outputs = {response, valid, ready, sleep, logic_sleep, preb, eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b,
+                             wl_keep, clamp};
   bit  x_watch = 0;
   int  x_seen = 0;
   always @(clk or all_outputs) if (x_watch && (^all_outputs) === 1'bx) x_seen++;  // ^ of any X or Z bit is X

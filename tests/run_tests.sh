@@ -7,7 +7,7 @@ stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$out"
 passed=0 failed=0
 # the logic views of the hand-drawn always-on edge, the wake and gated parts, the kit-cell part and the top
-edge_rtl="rtl/knotrow_wake_switch.sv rtl/knotrow_clock_input.sv"
+edge_rtl="rtl/knotrow_wake_switch.sv rtl/knotrow_domain_drivers.sv"
 ctrl_rtl="$edge_rtl rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl.sv"
 
 run() {  # run NAME COMMAND...: one test, its output kept in build/tests/NAME.log

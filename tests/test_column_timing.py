@@ -15,7 +15,7 @@ from make_column_rw import (CYCLE, HALF, IDLE, READ, ROWS, SHORT, WRITE, cell_va
 
 OUT = ROOT / "build" / "tests" / "column_timing"
 # the controller: the logic views of its hand-drawn always-on edge, its wake and gated parts, the kit-cell part, the top
-CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_wake_switch.sv", "knotrow_clock_input.sv", "knotrow_ctrl_wake.sv",
+CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_wake_switch.sv", "knotrow_domain_drivers.sv", "knotrow_ctrl_wake.sv",
                                                   "knotrow_ctrl_gated.sv", "knotrow_ctrl_std.sv", "knotrow_ctrl.sv")]
 CONTROLS = ("preb", "eqb", "wen", "saen", "wd")  # the decks' sources, <name>_src
 PWL = re.compile(r"^v\w+\s+(\w+)_src\s+0\s+(?:pwl\((.*?)\)|(\S+))\s*$", re.M)

@@ -101,16 +101,16 @@ class CtrlNetlist(unittest.TestCase):
             lines = [line.split() for line in f.read().replace("\n+", " ").splitlines() if line.startswith("X")]
         gated = [fields for fields in lines if fields[0].startswith("Xu_std_u_gated_")]
         wake = [fields for fields in lines if fields[0].startswith("Xu_std_u_wake_")]
-        edge = {fields[0]: fields for fields in lines if fields[0] in ("Xu_wake_switch", "Xu_clock_input")}
+        edge = {fields[0]: fields for fields in lines if fields[0] in ("Xu_wake_switch", "Xu_drivers")}
         self.assertEqual(len(gated) + len(wake) + len(edge), len(lines), "a cell outside the parts and the edge")
         self.assertTrue(gated and wake)
         for fields in gated:
             self.assertEqual(fields[-3:-1], ["vddl", "vss"], fields[0])  # kit pins end VDD VSS
         for fields in wake:
             self.assertEqual(fields[-3:-1], ["vdda", "vss"], fields[0])
-        # the hand-drawn cells: the wake switch on vddc making vdda, the clock input's drivers on vdda and vddl
+        # the hand-drawn cells: the wake switch on vddc making vdda, the domain drivers on vdda and vddl
         self.assertEqual(edge["Xu_wake_switch"][-4:], ["vddc", "vdda", "vss", "knotrow_wake_switch"])
-        self.assertEqual(edge["Xu_clock_input"][-4:], ["vdda", "vddl", "vss", "knotrow_clock_input"])
+        self.assertEqual(edge["Xu_drivers"][-4:], ["vdda", "vddl", "vss", "knotrow_domain_drivers"])
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import knotrow_plan as plan  # noqa: E402
 
 OUT = ROOT / "build" / "tests" / "plan"
 # the controller: the logic views of its hand-drawn always-on edge, its wake and gated parts, the kit-cell part, the top
-CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_wake_switch.sv", "knotrow_clock_input.sv", "knotrow_ctrl_wake.sv",
+CTRL_RTL = [str(ROOT / "rtl" / name) for name in ("knotrow_wake_switch.sv", "knotrow_domain_drivers.sv", "knotrow_ctrl_wake.sv",
                                                   "knotrow_ctrl_gated.sv", "knotrow_ctrl_std.sv", "knotrow_ctrl.sv")]
 
 
