@@ -1,13 +1,14 @@
-# ORFS design configuration of the controller (knotrow_ctrl), IHP SG13G2 stock cells.
+# ORFS design configuration of the controller's kit-cell part (knotrow_ctrl_std: wake part and gated part), IHP
+# SG13G2 stock cells. The hand-drawn always-on edge (wake switch, clock input) is not routed here: the SDC models it.
 # Run through scripts/flow.sh: make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=...
 
 # The project's root, from this file's place, so a fresh clone anywhere works.
 KNOTROW_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
-# RTL: every SystemVerilog file under rtl/ but the co-simulation wrapper (not part of the design).
-export VERILOG_FILES = $(filter-out %/knotrow_ctrl_cosim.sv,$(sort $(wildcard $(KNOTROW_ROOT)/rtl/*.sv)))
+# RTL: the kit-cell part and its two parts only
+export VERILOG_FILES = $(addprefix $(KNOTROW_ROOT)/rtl/,knotrow_ctrl_std.sv knotrow_ctrl_wake.sv knotrow_ctrl_gated.sv)
 
-export DESIGN_NAME = knotrow_ctrl
+export DESIGN_NAME = knotrow_ctrl_std
 export PLATFORM    = ihp-sg13g2
 export SDC_FILE    = $(KNOTROW_ROOT)/flow/knotrow_ctrl.sdc
 # SDC_FILE is unset by clock tree synthesis; the post-tree hook reads the constraints under this name

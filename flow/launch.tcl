@@ -1,17 +1,20 @@
 # The launch of the array's controls from the routed controller, for the benches that drive the core from sources
 # (benches/read_split.sp through benches/controller_launch.inc): for each control port, report_arrival at the data
-# input of the last cell those benches simulate (the always-on isolation and2 of preb, eqb, wl_en, wen and saen; the
+# input of the last cell those benches simulate (the isolation and2 of preb, eqb, wl_en, wen and saen; the
 # register's output of wd, the addresses and en_b), and the mean clock arrival at the registers. Sourced by
 # flow/time_corners.tcl after the SDC and SPEF; writes $out/launch.rpt.
 
-# The driver of a net's one output pin; the pin behind a chain of the flow's buffers; the cell driving a port.
+# The driver of a net: its one output pin, or the block's input port that drives it; the pin behind a chain of the
+# flow's buffers; the cell driving a port.
 proc launch_driver {net} {
-  set drivers [get_pins -quiet -of_objects $net -filter "direction == output"]
+  set drivers [concat [get_pins -quiet -of_objects $net -filter "direction == output"] \
+    [get_ports -quiet -of_objects $net -filter "direction == input"]]
   if {[llength $drivers] != 1} { error "launch: net [get_full_name $net] has [llength $drivers] drivers" }
   return [lindex $drivers 0]
 }
 proc launch_root {pin} {
-  while {[string match "sg13g2_buf_*" [get_property [get_cells -of_objects $pin] ref_name]]} {
+  while {[get_ports -quiet [get_full_name $pin]] eq ""
+         && [string match "sg13g2_buf_*" [get_property [get_cells -of_objects $pin] ref_name]]} {
     set input [get_pins -of_objects [get_cells -of_objects $pin] -filter "direction == input"]
     set pin [launch_driver [get_nets -of_objects $input]]
   }
@@ -27,8 +30,8 @@ proc launch_source {pin} {
 set isolated {preb eqb wl_en wen saen}
 set registered {wd addr_a[0] addr_a[1] addr_a[2] addr_a[3] addr_b[0] addr_b[1] addr_b[2] addr_b[3] en_b}
 
-# The isolation gates share their enable (iso_n, split by the flow's buffers): the input whose source is common to all
-# five is the enable, the other the data.
+# The isolation gates share their enable (the port iso_n, split by the flow's buffers): the input whose source is
+# common to all five is the enable, the other the data.
 set gates {}
 foreach port $isolated {
   set cell [launch_cell $port]
@@ -52,6 +55,7 @@ foreach port $isolated {
   }
 }
 if {[llength $common] != 1} { error "launch: the isolation gates share [llength $common] input nets, not one enable" }
+if {[lindex $common 0] ne "iso_n"} { error "launch: the isolation gates' enable comes from [lindex $common 0], not iso_n" }
 
 set report [open $out/launch.rpt w]
 puts $report "mean_clock_arrival [format %.4f [mean_clock_arrival clk]]"

@@ -1,16 +1,19 @@
-# The macro's Liberty view at one corner, from the routed controller, in an openroad session of its own
-# (scripts/liberty.sh runs it twice a corner: KNOTROW_DERATE=sdc, then KNOTROW_DERATE=none).
+# The macro's Liberty view at one corner, from the routed controller's kit-cell part (knotrow_ctrl_std), in an
+# openroad session of its own (scripts/liberty.sh runs it twice a corner: KNOTROW_DERATE=sdc, then KNOTROW_DERATE=none).
 # The session is the flow's corner timing (flow/time_corners.tcl): the routed block, the corner's Liberty, the
 # extracted RC scaled by the corner's factor, the committed SDC against the propagated tree. Then:
-# - the SDC's false path from rst_n and pd is lifted, so that their recovery and removal at the synchronisers and
-#   their clearing arcs to the outputs are timed (they stay asynchronous inputs: doc/datasheet.md, Liberty view);
+# - the clock input's source latency is set to 0: every figure counts from the block's clock ports (clk_logic,
+#   clk_wake), as write_timing_model's do, and scripts/liberty_view.py adds the clock input's delay from the SDC;
+# - the SDC's false path from wake_clr_n is lifted, so that its recovery and removal at the wake part's flops are
+#   timed (the macro's rst_n and pd reach it through the wake switch: scripts/liberty_view.py);
 # - write_timing_model writes the block's model (raw.lib). OpenSTA sets the SDC's port delays, loads and derates
 #   aside while it does, so its figures carry no derate;
-# - figures.txt: every set-up, hold, recovery and removal path end from each chip input and every clock-to-output
-#   path end at the chip outputs, as the model measures them (data delay less the capturing clock's latency plus the
-#   library's check; the output's arrival less its clock edge) but with the session's derate; the register-to-register
-#   path ends that set the shortest period; and (KNOTROW_DERATE=sdc) the minimum pulse width checks of clk, and of
-#   rst_n and pd with each made a probe clock, in mpw.rpt. scripts/liberty_view.py picks the worst of each.
+# - figures.txt: every set-up, hold, recovery and removal path end from each input that the macro's pins reach and
+#   every clock-to-output path end from clk_logic's registers at the chip outputs, as the model measures them (data
+#   delay less the capturing clock's latency plus the library's check; the output's arrival less its clock edge) but
+#   with the session's derate; the register-to-register path ends that set the shortest period; and
+#   (KNOTROW_DERATE=sdc) the minimum pulse width checks of clk, and of wake_clr_n made a probe clock, in mpw.rpt.
+#   scripts/liberty_view.py picks the worst of each.
 # With KNOTROW_DERATE=none the derate is set to 1.0 before anything is measured: its check figures must equal the
 # model's (scripts/liberty_view.py compares them), which ties the measurement to write_timing_model's.
 # Environment: KNOTROW_ODB, KNOTROW_SDC, KNOTROW_LIB, KNOTROW_RCX_RULES, KNOTROW_CORNER, KNOTROW_RC_FACTOR,
@@ -41,12 +44,21 @@ if {$mode eq "none"} {
   set_timing_derate -early 1.0
   set_timing_derate -late 1.0
 }
+set_clock_latency -source 0.0 [get_clocks clk]
 
-# the macro's pins on the controller (cells/knotrow_macro.spice); the array-side ports stay inside the macro
-set chip_inputs [get_ports {start chal_bg chal_mode chal_len[*] chal_rows[*] selftest rst_n pd}]
+# the block's ports behind the macro's pins (cells/knotrow_macro.spice): the synchronous chip inputs, wake_clr_n
+# (rst_n and pd through the wake switch) and the chip outputs; the array-side ports stay inside the macro
+set chip_inputs [get_ports {start chal_bg chal_mode chal_len[*] chal_rows[*] selftest wake_clr_n}]
 set chip_outputs [get_ports {response[*] valid ready}]
-set clk_port [get_ports clk]
-sta::unset_path_exceptions -from [get_ports {rst_n pd}]
+sta::unset_path_exceptions -from [get_ports wake_clr_n]
+# The registers' clear-to-output arcs are disabled (their recovery and removal checks stay): the view has no
+# clearing arcs, and the wake part reaches the outputs only through the gated part's clear, where a clock edge never
+# lowers wake_done, so no path through a clear is a clock-to-output arc.
+foreach cell [get_lib_cells */sg13g2_dfrbp*] {
+  foreach output [get_lib_pins -of_objects $cell -filter "direction == output"] {
+    set_disable_timing -from RESET_B -to [get_name $output] $cell
+  }
+}
 
 if {$mode eq "none"} {
   write_timing_model -library_name knotrow_macro_$corner -cell_name knotrow_macro $out/raw.lib
@@ -84,12 +96,13 @@ proc port_checks {figures port} {
 }
 foreach port $chip_inputs { port_checks $figures $port }
 
-# Clock to output at the SDC's load on each output: the latest arrival less its launching edge's time
+# Clock to output at the SDC's load on each output: the latest arrival less its launching edge's time, from the
+# registers (iso_n's rise, timed from clk by its input delay, is the wake switch's, no pin of the macro's).
 set half [expr {[get_property [get_clocks clk] period] / 2.0}]
 foreach port $chip_outputs {
   set name [get_full_name $port]
   foreach launch {rise fall} {
-    set ends [find_timing_paths -${launch}_from [get_clocks clk] -to $port -path_delay max \
+    set ends [find_timing_paths -from [all_registers -${launch}_clock clk -clock_pins] -to $port -path_delay max \
       -group_path_count 100 -endpoint_path_count 2]
     foreach end $ends {
       set edge_time [expr {$launch eq "rise" ? 0.0 : $half * 1e-9}]
@@ -113,16 +126,14 @@ foreach launch {rise fall} {
 close $figures
 
 if {$mode eq "sdc"} {
-  # minimum pulse widths: clk as the SDC has it; then rst_n and pd each as a 10 ns probe clock (their pins'
-  # widths, with the paths' rise and fall delays). Nothing else is timed after the probes exist.
+  # minimum pulse widths: clk as the SDC has it; then wake_clr_n as a 10 ns probe clock (its pins' widths, with
+  # the paths' rise and fall delays). Nothing else is timed after the probe exists.
   sta::set_report_path_digits 5
-  create_clock -name probe_rst_n -period 10 [get_ports rst_n]
-  create_clock -name probe_pd -period 10 [get_ports pd]
-  set_propagated_clock [get_clocks {probe_rst_n probe_pd}]
+  create_clock -name probe_wake_clr_n -period 10 [get_ports wake_clr_n]
+  set_propagated_clock [get_clocks probe_wake_clr_n]
   set report [open $out/mpw.rpt w]
   puts $report "clock clk period [get_property [get_clocks clk] period]"
-  puts $report "clock probe_rst_n period 10"
-  puts $report "clock probe_pd period 10"
+  puts $report "clock probe_wake_clr_n period 10"
   close $report
   sta::redirect_file_append_begin $out/mpw.rpt
   sta::report_min_pulse_width_checks NULL 100000 0 1 [sta::scenes]

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# The controller through the stock OpenROAD flow (ORFS, ihp-sg13g2): RTL to a routed block, then its
-# timing at the slow and fast corners with a 5 % derate (flow/knotrow_ctrl.sdc), and the routed
-# block's violations. Prints setup and hold slack at each corner and route_violations, for signoff.
+# The controller's kit-cell part (knotrow_ctrl_std) through the stock OpenROAD flow (ORFS, ihp-sg13g2): RTL to a
+# routed block, then its timing at the slow and fast corners with a 5 % derate (flow/knotrow_ctrl.sdc), and the
+# routed block's violations. Prints setup and hold slack at each corner and route_violations, for signoff.
 # Works in $SIGNOFF_DIR when set, else build/flow; ORFS's work, results, logs and reports stay there.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -40,9 +40,9 @@ if [ "$status" -ne 0 ]; then
   exit 1
 fi
 
-results=$work/results/ihp-sg13g2/knotrow_ctrl/base
-reports=$work/reports/ihp-sg13g2/knotrow_ctrl/base
-logs=$work/logs/ihp-sg13g2/knotrow_ctrl/base
+results=$work/results/ihp-sg13g2/knotrow_ctrl_std/base
+reports=$work/reports/ihp-sg13g2/knotrow_ctrl_std/base
+logs=$work/logs/ihp-sg13g2/knotrow_ctrl_std/base
 [ -f "$results/5_route.odb" ] || { echo "flow: no routed database $results/5_route.odb" >&2; exit 1; }
 
 # Each corner in an openroad session of its own, with that corner's Liberty alone and its RC: the

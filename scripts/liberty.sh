@@ -10,7 +10,7 @@ export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 flow=$root/build/flow
-odb=$flow/orfs/results/ihp-sg13g2/knotrow_ctrl/base/5_route.odb
+odb=$flow/orfs/results/ihp-sg13g2/knotrow_ctrl_std/base/5_route.odb
 out=$root/build/liberty
 
 for tool in openroad python3 git; do
@@ -18,8 +18,8 @@ for tool in openroad python3 git; do
 done
 
 # the routed block: reused while it is newer than everything the flow reads
-inputs=(rtl/*.sv flow/config.mk flow/knotrow_ctrl.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl
-        flow/time_corners.tcl flow/launch.tcl flow/corner_rc.tcl scripts/flow.sh)
+inputs=(rtl/knotrow_ctrl_std.sv rtl/knotrow_ctrl_wake.sv rtl/knotrow_ctrl_gated.sv flow/config.mk flow/knotrow_ctrl.sdc
+        flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/time_corners.tcl flow/launch.tcl flow/corner_rc.tcl scripts/flow.sh)
 stale=""
 if [ ! -f "$odb" ]; then stale="no routed database"
 else

@@ -4,33 +4,50 @@
   liberty_view.py --sdc flow/knotrow_ctrl.sdc --corner-dir build/liberty/slow --out build/liberty/knotrow_macro_slow.lib
       [--label TEXT] [--table build/liberty/timing_slow.txt]
 
-Reads raw.lib (write_timing_model, no derate), figures_sdc.txt and figures_none.txt (the check, output and register
-path ends with the SDC's derate and with none) and mpw.rpt (OpenSTA's minimum pulse width checks). Writes the view:
-- the cell knotrow_macro with the macro's pins only (cells/knotrow_macro.spice), its supplies as pg_pins;
-- each set-up and hold arc of start, chal_*, selftest, and the recovery and removal of rst_n and pd, from the worst
-  derated path end (the figures without derate must equal write_timing_model's arcs, within 1 ps, or nothing is written);
-- each clock-to-output table and the clock's tree latency scaled by the SDC's late derate (its early derate for the
+Reads raw.lib (write_timing_model of the routed kit-cell part, knotrow_ctrl_std, no derate), figures_sdc.txt and
+figures_none.txt (the check, output and register path ends with the SDC's derate and with none) and mpw.rpt
+(OpenSTA's minimum pulse width checks). Writes the view of the macro's chip-facing pins (rtl/knotrow_ctrl.sv), each
+mapped onto the block's ports through the hand-drawn edge:
+- clk onto clk_logic (and clk_wake) through the clock input: its set-up checks less the input's least delay, its
+  hold checks, clock-to-output tables and tree latency plus its largest (the SDC's source latency lines);
+- start, chal_*, selftest onto the same ports: set-up and hold from the worst derated path end (the figures without
+  derate must equal write_timing_model's arcs, within 1 ps, or nothing is written);
+- rst_n and pd onto wake_clr_n, the wake switch's clear: recovery and removal at the wake part's flops (clk_wake),
+  with each pin's release delay to wake_clr_n (RELEASE_NS); pd's release is its fall;
+- each clock-to-output table and the tree latency scaled by the SDC's late derate (its early derate for the
   shortest tree path): every delay on those paths is derated alike, so the scaled table is the derated one;
-- clk's minimum high and low pulse and its period, rst_n's minimum low pulse and pd's minimum high pulse.
+- clk's minimum high and low pulse and its period; rst_n's minimum low pulse and pd's minimum high pulse, those of
+  wake_clr_n's low pulse at the wake part's clears.
 Prints the datasheet's figures (ns) and writes them to --table. Any missing, incomplete or unexpected input is an
 error: the script exits non-zero and writes no view.
 """
 import argparse
+import copy
 import math
 import os
 import re
 import sys
 
-# cells/knotrow_macro.spice: the macro's logic pins (the controller's ports that leave the macro) and supplies
-INPUTS = ["clk", "rst_n", "pd", "start", "chal_bg", "chal_mode", "selftest"] + \
+# the block's synchronous inputs, macro pins of the same names
+SYNC_INPUTS = ["start", "chal_bg", "chal_mode", "selftest"] + \
     [f"chal_len[{i}]" for i in range(3)] + [f"chal_rows[{i}]" for i in range(20)]
+# cells/knotrow_macro.spice: the macro's logic pins and supplies
+INPUTS = ["clk", "rst_n", "pd"] + SYNC_INPUTS
 OUTPUTS = [f"response[{i}]" for i in range(16)] + ["valid", "ready"]
 BUSES = {"chal_len": 3, "chal_rows": 20, "response": 16}
 SUPPLIES = [("vdd", "primary_power", "the header (knotrow_header) alone"),
-            ("vddc", "primary_power", "the controller's always-on part and the logic switch; vdd and vddc are one rail on chip"),
+            ("vddc", "primary_power", "the controller's always-on edge and its switches; vdd and vddc are one rail on chip"),
             ("vss", "primary_ground", "ground")]
-# inputs whose check arcs are recovery and removal (asynchronous clears through two-flop synchronisers)
-ASYNC_INPUTS = ("rst_n", "pd")
+# the block's clock ports (the clock input's two drivers) and the wake switch's clear
+LOGIC_CLOCK, WAKE_CLOCK, CLEAR = "clk_logic", "clk_wake", "wake_clr_n"
+BLOCK_INPUTS = SYNC_INPUTS + [CLEAR]
+# each asynchronous pin's release of wake_clr_n (cells/knotrow_wake_switch.spice), ns (least, largest), and the pin's
+# releasing transition. rst_n: its inverter rst_b ahead of the NOR3 (the NOR3 is the SDC's driving cell of wake_clr_n,
+# so timed in the figures), 0 to 0.1 ns estimated. pd: the rail detector's trip once vdda has risen, 0.5 to 2 ns after
+# pd falls (the wake switch's transistor benches will give the figure); it includes the NOR3, which the figures count
+# once more (about 0.1 ns: pessimistic on recovery, optimistic on removal).
+RELEASE_NS = {"rst_n": (0.0, 0.1, "rise"), "pd": (0.5, 2.0, "fall")}
+ASYNC_INPUTS = tuple(RELEASE_NS)
 # the worst figure may exceed the model's by this much in the check against write_timing_model (ns; it prints 5 digits)
 MODEL_TOLERANCE_NS = 0.001
 ROLES = {"setup": "setup", "hold": "hold", "recovery": "setup", "removal": "hold"}
@@ -102,10 +119,8 @@ def read_figures(path, derate):
     period = number(header["period"], path)
     if period <= 0:
         raise ViewError(f"{path}: period {period}")
-    for port in INPUTS:
-        if port == "clk":
-            continue
-        for role in ("setup", "hold") if port not in ASYNC_INPUTS else ("recovery", "removal"):
+    for port in BLOCK_INPUTS:
+        for role in ("setup", "hold") if port != CLEAR else ("recovery", "removal"):
             if not any(key[0] == port and key[2] == role for key in checks):
                 raise ViewError(f"{path}: no {role} path end from {port}")
     for port in OUTPUTS:
@@ -240,6 +255,12 @@ def write_group(group, indent, out):
     out.append(f'{"  " * indent}}}')
 
 
+def write_text(group):
+    out = []
+    write_group(group, 0, out)
+    return "\n".join(out)
+
+
 def values_of(group):
     """The numbers of a table group's values(...) attribute."""
     for tag, item in group.items:
@@ -277,6 +298,44 @@ def sdc_derates(path):
     return found["early"], found["late"]
 
 
+def sdc_clock_input(path):
+    """(least, largest) delay of the clock input in ns: the SDC's 'set clock_input_least' and 'set
+    clock_input_largest' lines, one of each (its source latency is their middle)."""
+    found = {}
+    for line in read_text(path).splitlines():
+        match = re.match(r"^\s*set\s+clock_input_(least|largest)\s+(\S+)\s*$", line)
+        if match:
+            if match.group(1) in found:
+                raise ViewError(f"{path}: a second clock_input_{match.group(1)}")
+            found[match.group(1)] = number(match.group(2), path)
+    if set(found) != {"least", "largest"}:
+        raise ViewError(f"{path}: no clock_input_least and clock_input_largest")
+    if not 0 <= found["least"] <= found["largest"] < 1:
+        raise ViewError(f"{path}: clock input {found['least']} to {found['largest']} ns")
+    return found["least"], found["largest"]
+
+
+def macro_checks(checks, clock_input):
+    """{(macro pin, rf, role, edge): ns}: the block's worst checks at the macro's pins. A synchronous input's set-up
+    less the clock input's least delay and its hold plus the largest; wake_clr_n's recovery and removal for rst_n
+    and pd, each plus its largest release delay less the clock input's least (recovery), plus the clock input's
+    largest less its least release (removal), on the pin's releasing transition."""
+    least, largest = clock_input
+    found = {}
+    for (port, rf, role, edge), value in checks.items():
+        if port in SYNC_INPUTS:
+            found[(port, rf, role, edge)] = value - least if role == "setup" else value + largest
+        elif port == CLEAR:
+            if rf != "rise":
+                raise ViewError(f"{CLEAR}: a {role} check on its fall (the clear releases on its rise)")
+            for pin, (first, last, release) in RELEASE_NS.items():
+                shifted = value + last - least if role == "recovery" else value + largest - first
+                found[(pin, release, role, edge)] = shifted
+        else:
+            raise ViewError(f"a check from {port}, no input of the macro's")
+    return found
+
+
 # ---- the view
 
 def cell_pins(cell):
@@ -292,23 +351,125 @@ def cell_pins(cell):
     return pins, buses
 
 
-def build_view(raw, derated, nominal, widths, early, late, label):
+def build_view(raw, derated, nominal, widths, early, late, clock_input, label):
     checks = worst_checks(derated["checks"])
     model_checks = worst_checks(nominal["checks"])
+    pin_checks = macro_checks(checks, clock_input)
+    least, largest = clock_input
     library = raw
     cells = library.groups("cell")
     if len(cells) != 1 or cells[0].args != "knotrow_macro":
         raise ViewError("the model holds no single cell knotrow_macro")
     cell = cells[0]
     pins, buses = cell_pins(cell)
-    for name in INPUTS + OUTPUTS:
+    for name in [LOGIC_CLOCK, WAKE_CLOCK] + BLOCK_INPUTS + OUTPUTS:
         if name not in pins:
-            raise ViewError(f"the model has no pin {name}")
+            raise ViewError(f"the model has no port {name}")
 
-    # keep the macro's pins only; the tool's VDD and VSS placeholders give way to pg_pins
-    keep = set(INPUTS + OUTPUTS)
+    # write_timing_model writes each arc of the clock once for each of its source ports, alike: clk_wake's copies
+    # must equal clk_logic's, and go
+    for name, pin in pins.items():
+        logic = [write_text(item).replace(f'"{LOGIC_CLOCK}"', '"clock"') for item in pin.groups("timing")
+                 if item.attr("related_pin") == LOGIC_CLOCK]
+        kept = []
+        for tag, item in pin.items:
+            if tag == "group" and item.kind == "timing" and item.attr("related_pin") == WAKE_CLOCK:
+                if write_text(item).replace(f'"{WAKE_CLOCK}"', '"clock"') not in logic:
+                    raise ViewError(f"{name}: an arc from {WAKE_CLOCK} that {LOGIC_CLOCK} has not")
+                continue
+            kept.append((tag, item))
+        pin.items = kept
+
+    # the block's checks: the model's against the undrated measurement, then the derated worst, moved to the macro's
+    # pin, in their place; every check is against clk_logic (wake_clr_n's at the wake part's flops, on clk_wake)
+    seen = set()
+    for name in BLOCK_INPUTS:
+        clock = LOGIC_CLOCK
+        for timing in pins[name].groups("timing"):
+            kind = timing.attr("timing_type")
+            related = timing.attr("related_pin")
+            match = re.match(r"^(setup|hold)_(rising|falling)$", kind or "")
+            if not match:
+                raise ViewError(f"{name}: unexpected timing type {kind}")
+            if related != clock:
+                raise ViewError(f"{name}: check against {related}, not {clock}")
+            timing.set_attr("related_pin", '"clk"')
+            role = match.group(1)
+            edge = "rise" if match.group(2) == "rising" else "fall"
+            if name == CLEAR:
+                role = "recovery" if role == "setup" else "removal"
+                timing.set_attr("timing_type", f"{role}_{match.group(2)}")
+            for table in timing.groups():
+                rf = {"rise_constraint": "rise", "fall_constraint": "fall"}.get(table.kind)
+                if rf is None:
+                    raise ViewError(f"{name}: unexpected {table.kind} in a check")
+                key = (name, rf, role, edge)
+                if key not in checks or key not in model_checks:
+                    raise ViewError(f"{name}: no measured {role} of its {rf} at clk's {edge}")
+                (model,) = values_of(table)
+                if abs(model - model_checks[key]) > MODEL_TOLERANCE_NS:
+                    raise ViewError(f"{name} {rf} {role} at clk {edge}: the model's {model:.5f} ns against "
+                                    f"{model_checks[key]:.5f} ns measured without derate")
+                if name != CLEAR:
+                    set_values(table, [pin_checks[key]])
+                seen.add(key)
+    missing = [key for key in checks if key not in seen]
+    if missing:
+        raise ViewError(f"measured checks with no arc in the model: {missing[:4]}")
+    for name in BLOCK_INPUTS:
+        roles = ("recovery", "removal") if name == CLEAR else ("setup", "hold")
+        for role in roles:
+            if not any(key[0] == name and key[2] == role for key in seen):
+                raise ViewError(f"{name}: no {role} arc in the model")
+
+    # rst_n and pd: wake_clr_n's pin group, each with its own figures; pd's release is its fall
+    clear_pins = []
+    for pin_name, (_, _, release) in RELEASE_NS.items():
+        pin = copy.deepcopy(pins[CLEAR])
+        pin.args = pin_name
+        for timing in pin.groups("timing"):
+            role, edge_word = timing.attr("timing_type").split("_")
+            edge = "rise" if edge_word == "rising" else "fall"
+            for table in timing.groups():
+                table.kind = f"{release}_constraint"
+                set_values(table, [pin_checks[(pin_name, release, role, edge)]])
+        clear_pins.append(("group", pin))
+
+    # the outputs: the arcs from clk_logic, from the clock's pin; any other (iso_n, wake_clr_n, clk_wake: the clears,
+    # which the view leaves out) removed. Clock to output and the tree latency derated, then the clock input added
+    for name in OUTPUTS + [LOGIC_CLOCK]:
+        kept = []
+        for tag, item in pins[name].items:
+            if tag == "group" and item.kind == "timing":
+                kind = item.attr("timing_type")
+                related = item.attr("related_pin")
+                if kind in ("rising_edge", "falling_edge", "combinational") and related != LOGIC_CLOCK:
+                    continue
+                if kind in ("rising_edge", "falling_edge") and related == LOGIC_CLOCK:
+                    item.set_attr("related_pin", '"clk"')
+                elif kind not in ("max_clock_tree_path", "min_clock_tree_path"):
+                    raise ViewError(f"{name}: unexpected timing type {kind}")
+                factor, added = (early, least) if kind == "min_clock_tree_path" else (late, largest)
+                for table in item.groups():
+                    if table.kind in ("cell_rise", "cell_fall"):
+                        set_values(table, [value * factor + added for value in values_of(table)])
+                    elif table.kind not in ("rise_transition", "fall_transition"):
+                        raise ViewError(f"{name}: unexpected {table.kind} in a {kind} arc")
+            kept.append((tag, item))
+        pins[name].items = kept
+    for name in OUTPUTS:
+        if not any(timing.attr("related_pin") == "clk" for timing in pins[name].groups("timing")):
+            raise ViewError(f"{name}: no arc from clk_logic")
+    pins[LOGIC_CLOCK].args = "clk"
+
+    # keep the macro's pins only, clk in clk_logic's place and rst_n, pd in wake_clr_n's; the tool's VDD and VSS
+    # placeholders give way to pg_pins
+    keep = set(["clk"] + SYNC_INPUTS + OUTPUTS)
     kept = []
     for tag, item in cell.items:
+        if tag == "group" and item.kind == "pin" and item.args == CLEAR:
+            kept.extend(clear_pins)
+            continue
         if tag == "group" and item.kind == "pin" and item.args not in keep:
             continue
         if tag == "group" and item.kind == "bus" and item.args not in BUSES:
@@ -318,75 +479,28 @@ def build_view(raw, derated, nominal, widths, early, late, label):
     library.items = [(tag, item) for tag, item in library.items
                      if not (tag == "group" and item.kind == "type" and item.args not in BUSES)]
     pins, buses = cell_pins(cell)
-
-    # checks: the model's against the undrated measurement, then the derated worst in their place
-    seen = set()
-    for name, pin in pins.items():
-        for timing in pin.groups("timing"):
-            kind = timing.attr("timing_type")
-            related = timing.attr("related_pin")
-            match = re.match(r"^(setup|hold)_(rising|falling)$", kind or "")
-            if match:
-                if related != "clk":
-                    raise ViewError(f"{name}: check against {related}")
-                role = match.group(1)
-                edge = "rise" if match.group(2) == "rising" else "fall"
-                if name in ASYNC_INPUTS:
-                    role = "recovery" if role == "setup" else "removal"
-                    timing.set_attr("timing_type", f"{role}_{match.group(2)}")
-                for table in timing.groups():
-                    rf = {"rise_constraint": "rise", "fall_constraint": "fall"}.get(table.kind)
-                    if rf is None:
-                        raise ViewError(f"{name}: unexpected {table.kind} in a check")
-                    key = (name, rf, role, edge)
-                    if key not in checks or key not in model_checks:
-                        raise ViewError(f"{name}: no measured {role} of its {rf} at clk's {edge}")
-                    (model,) = values_of(table)
-                    if abs(model - model_checks[key]) > MODEL_TOLERANCE_NS:
-                        raise ViewError(f"{name} {rf} {role} at clk {edge}: the model's {model:.5f} ns against "
-                                        f"{model_checks[key]:.5f} ns measured without derate")
-                    set_values(table, [checks[key]])
-                    seen.add(key)
-            elif kind in ("rising_edge", "falling_edge", "combinational", "max_clock_tree_path", "min_clock_tree_path"):
-                factor = early if kind == "min_clock_tree_path" else late
-                for table in timing.groups():
-                    if table.kind in ("cell_rise", "cell_fall"):
-                        set_values(table, [value * factor for value in values_of(table)])
-                    elif table.kind not in ("rise_transition", "fall_transition"):
-                        raise ViewError(f"{name}: unexpected {table.kind} in a {kind} arc")
-            else:
-                raise ViewError(f"{name}: unexpected timing type {kind}")
-    missing = [key for key in checks if key[0] in pins and key not in seen]
-    if missing:
-        raise ViewError(f"measured checks with no arc in the model: {missing[:4]}")
-    for name in INPUTS:
-        if name == "clk":
-            continue
-        roles = ("recovery", "removal") if name in ASYNC_INPUTS else ("setup", "hold")
-        for role in roles:
-            if not any(key[0] == name and key[2] == role for key in seen):
-                raise ViewError(f"{name}: no {role} arc in the view")
-    for name in OUTPUTS:
-        if not any(timing.attr("related_pin") == "clk" for timing in pins[name].groups("timing")):
-            raise ViewError(f"{name}: no arc from clk")
+    for name in INPUTS + OUTPUTS:
+        if name not in pins:
+            raise ViewError(f"the view has no pin {name}")
 
     # pulse widths and the period
-    for clock in ("clk", "probe_rst_n", "probe_pd"):
+    for clock in ("clk", f"probe_{CLEAR}"):
         if clock not in widths:
             raise ViewError(f"no pulse width check on {clock}")
     clk_widths = widths["clk"]
     if set(clk_widths) != {"high", "low"}:
         raise ViewError("clk's pulse width checks lack a polarity")
-    if "low" not in widths["probe_rst_n"] or "high" not in widths["probe_pd"]:
-        raise ViewError("no low pulse check of rst_n or no high pulse check of pd")
+    if "low" not in widths[f"probe_{CLEAR}"]:
+        raise ViewError(f"no low pulse check of {CLEAR}")
+    clear_low = widths[f"probe_{CLEAR}"]["low"]
     controller_period = min_period(derated["period"], derated["registers"])
     view_period = max(controller_period, derated["period"])
     clk = pins["clk"]
     clk.items.append(("attr", f"min_pulse_width_high : {clk_widths['high']:.5f};"))
     clk.items.append(("attr", f"min_pulse_width_low : {clk_widths['low']:.5f};"))
     clk.items.append(("attr", f"min_period : {view_period:.5f};"))
-    pins["rst_n"].items.append(("attr", f"min_pulse_width_low : {widths['probe_rst_n']['low']:.5f};"))
-    pins["pd"].items.append(("attr", f"min_pulse_width_high : {widths['probe_pd']['high']:.5f};"))
+    pins["rst_n"].items.append(("attr", f"min_pulse_width_low : {clear_low:.5f};"))
+    pins["pd"].items.append(("attr", f"min_pulse_width_high : {clear_low:.5f};"))
 
     # supplies
     for name, pin in pins.items():
@@ -409,8 +523,9 @@ def build_view(raw, derated, nominal, widths, early, late, label):
     library.set_attr("comment", f'"{label}"')
     # write_timing_model's area is its cells' (fill included), not the macro's: the view gives none
     cell.items = [(tag, item) for tag, item in cell.items if not (tag == "attr" and item.startswith("area"))]
-    return {"checks": checks, "outputs": {key: max(values) for key, values in derated["outputs"].items()},
-            "controller_period": controller_period, "view_period": view_period, "widths": widths}
+    outputs = {key: max(values) + largest for key, values in derated["outputs"].items()}
+    return {"checks": pin_checks, "outputs": outputs, "controller_period": controller_period,
+            "view_period": view_period, "widths": {"clk": clk_widths, "rst_n": clear_low, "pd": clear_low}}
 
 
 def figures_table(corner, figures):
@@ -440,8 +555,8 @@ def figures_table(corner, figures):
     rows.append(("clock to ready (rising edge)", max(v for (p, e, rf), v in outputs.items() if p == "ready")))
     rows.append(("clk minimum high", figures["widths"]["clk"]["high"]))
     rows.append(("clk minimum low", figures["widths"]["clk"]["low"]))
-    rows.append(("rst_n minimum low", figures["widths"]["probe_rst_n"]["low"]))
-    rows.append(("pd minimum high", figures["widths"]["probe_pd"]["high"]))
+    rows.append(("rst_n minimum low", figures["widths"]["rst_n"]))
+    rows.append(("pd minimum high", figures["widths"]["pd"]))
     rows.append(("controller minimum period", figures["controller_period"]))
     rows.append(("controller maximum clock, MHz", 1000.0 / figures["controller_period"]))
     return [f"{corner} {name} = {value:.3f}" for name, value in rows]
@@ -450,22 +565,30 @@ def figures_table(corner, figures):
 HEADER = """/*
  * knotrow_macro, {corner} corner: {label}.
  * {lib}; extracted RC x {rc}; flow/knotrow_ctrl.sdc with its derate ({early} early, {late} late) and
- * uncertainty. The routed controller is the macro's whole digital interface; its array-side ports (sa_out, preb,
- * eqb, wl_en, wen, wd, saen, addr_a, addr_b, en_b, wl_keep, sleep) stay inside the macro and are not pins here.
+ * uncertainty. The routed block is the controller's kit-cell part (knotrow_ctrl_std); the macro's pins reach it
+ * through the hand-drawn edge (rtl/knotrow_ctrl.sv): clk through the clock input ({least} to {largest} ns, the SDC's
+ * estimate) onto clk_logic and clk_wake; rst_n and pd through the wake switch onto wake_clr_n. Its array-side ports
+ * and the edge's own outputs (sleep, logic_sleep, wl_keep) stay inside the macro and are not pins here.
  * Holds:
  *  - set-up and hold of start, chal_bg, chal_mode, chal_len, chal_rows and selftest against clk (the worst path end,
- *    derated; no clock uncertainty: the chip's STA adds its own);
- *  - recovery and removal of rst_n and pd against clk at their two-flop synchronisers (both are asynchronous, held
- *    false in the SDC: a release that misses them moves by one clock cycle);
- *  - clock to response, valid (both clock edges) and ready at the controller's output ports, against the load;
- *    clk's tree latency (min and max clock tree path);
+ *    derated, with the clock input's least delay to set-up and its largest to hold; no clock uncertainty: the chip's
+ *    STA adds its own);
+ *  - recovery and removal of rst_n's rise and pd's fall against clk at the wake part's synchroniser (both are
+ *    asynchronous: a release that misses it moves the wake-up by one clock cycle). rst_n releases wake_clr_n
+ *    {rst_first} to {rst_last} ns after it rises (its inverter); pd {pd_first} to {pd_last} ns after it falls, once vdda has
+ *    risen past the wake switch's detector (cells/knotrow_wake_switch.spice; a figure its transistor benches will
+ *    give): pd's recovery is the clear's at the wake part plus that {pd_last} ns;
+ *  - clock to response, valid (both clock edges) and ready at the controller's output ports, against the load, with
+ *    the clock input's largest delay; clk's tree latency (min and max clock tree path, with the input's delays);
  *  - clk's minimum high and low pulse and its min_period: the larger of the macro's specified 200 MHz clock and
  *    the controller's own register-to-register period ({controller_period:.3f} ns at this corner);
- *    rst_n's minimum low pulse and pd's minimum high pulse at the synchronisers' and the wake count's clears.
- * Does not hold: the array (its sense outputs into the controller, the read and short timing, all simulated at
- * 200 MHz by the transistor benches); the wake-up latency, a count of clock cycles (doc/datasheet.md); the
- * asynchronous clearing of the outputs by rst_n and pd; power and leakage; the output path's wire beyond the
- * controller's ports. The supplies are pg_pins; every signal pin is on vddc.
+ *    rst_n's minimum low pulse and pd's minimum high pulse: the wake part's clear's.
+ * Does not hold: pd and rst_n clear response, valid and ready asynchronously, with no clock (iso_n, then the gated
+ * part's clear): they read 0 from pd's rise, through sleep and the wake-up, until the chip starts and an operation
+ * ends; no arc here models that clearing. Nor the array (its sense outputs, the read and short timing, simulated at
+ * 200 MHz by the transistor benches); the wake-up latency, a count of clock cycles (doc/datasheet.md); power and
+ * leakage; the output path's wire beyond the controller's ports. The supplies are pg_pins; every signal pin is on
+ * vddc.
  * Generated by make liberty (scripts/liberty.sh, flow/liberty.tcl, scripts/liberty_view.py); do not edit.
  */
 """
@@ -482,6 +605,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         early, late = sdc_derates(args.sdc)
+        clock_input = sdc_clock_input(args.sdc)
         derated = read_figures(os.path.join(args.corner_dir, "figures_sdc.txt"), "sdc")
         nominal = read_figures(os.path.join(args.corner_dir, "figures_none.txt"), "none")
         if derated["corner"] != nominal["corner"]:
@@ -489,12 +613,14 @@ def main(argv=None):
         widths = read_pulse_widths(os.path.join(args.corner_dir, "mpw.rpt"))
         raw = parse_liberty(os.path.join(args.corner_dir, "raw.lib"))
         rc = open(os.path.join(args.corner_dir, "figures_sdc.txt")).read().split("rc_factor ")[1].split()[0]
-        figures = build_view(raw, derated, nominal, widths, early, late, args.label)
+        figures = build_view(raw, derated, nominal, widths, early, late, clock_input, args.label)
     except ViewError as error:
         print(f"liberty_view: {error}", file=sys.stderr)
         return 1
     out = [HEADER.format(corner=derated["corner"], label=args.label, lib=args.lib_name, rc=rc, early=early,
-                         late=late, controller_period=figures["controller_period"])]
+                         late=late, controller_period=figures["controller_period"], least=clock_input[0],
+                         largest=clock_input[1], rst_first=RELEASE_NS["rst_n"][0], rst_last=RELEASE_NS["rst_n"][1],
+                         pd_first=RELEASE_NS["pd"][0], pd_last=RELEASE_NS["pd"][1])]
     write_group(raw, 0, out)
     with open(args.out, "w", encoding="utf-8") as handle:
         handle.write("\n".join(out) + "\n")

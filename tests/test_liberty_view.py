@@ -1,8 +1,9 @@
-"""scripts/liberty_view.py on the inputs in tests/cases/liberty/: raw.lib (a reduced write_timing_model output: every
-macro pin, two array-side ones, scalar checks of 0.1/0.2 (hold) and 0.3/0.4 ns (set-up), chal_mode's 0.12/0.21 and
-0.32/0.41, clock-to-output tables of 1 and 2 ns), figures_none.txt (the same checks measured, two path ends each),
-figures_sdc.txt (the worst of each 1.1 times),
-mpw.rpt (five pulse width checks) and derate.sdc (0.95 early, 1.05 late)."""
+"""scripts/liberty_view.py on the inputs in tests/cases/liberty/: raw.lib (a reduced write_timing_model output of the
+kit-cell block: its clock ports clk_logic and clk_wake with each clock arc written for both, wake_clr_n, iso_n, two
+array-side ports, scalar checks of 0.1/0.2 (hold) and 0.3/0.4 ns (set-up), chal_mode's 0.12/0.21 and 0.32/0.41,
+clock-to-output tables of 1 and 2 ns, valid's clearing arc from iso_n), figures_none.txt (the same checks measured,
+two path ends each), figures_sdc.txt (the worst of each 1.1 times), mpw.rpt (four pulse width checks) and derate.sdc
+(0.95 early, 1.05 late; the clock input 0.10 to 0.20 ns)."""
 import os
 import shutil
 import sys
@@ -38,9 +39,8 @@ class PulseWidths(unittest.TestCase):
         # clk high: 2.5 - 2.2 and 2.5 - 2.1 (the larger); low: the check that opens on the fall, 2.5 - 2.3
         self.assertAlmostEqual(widths["clk"]["high"], 0.4)
         self.assertAlmostEqual(widths["clk"]["low"], 0.2)
-        self.assertAlmostEqual(widths["probe_rst_n"]["low"], 0.3)
-        self.assertAlmostEqual(widths["probe_pd"]["high"], 0.6)
-        self.assertNotIn("high", widths["probe_rst_n"])
+        self.assertAlmostEqual(widths["probe_wake_clr_n"]["low"], 0.3)
+        self.assertNotIn("high", widths["probe_wake_clr_n"])
 
     def test_missing_or_garbled_report_fails(self):
         with self.assertRaises(lv.ViewError):
@@ -56,6 +56,42 @@ class Derates(unittest.TestCase):
     def test_one_missing_fails(self):
         with self.assertRaises(lv.ViewError):
             lv.sdc_derates(case("derate_late_only.sdc"))
+
+    def test_clock_input(self):
+        self.assertEqual(lv.sdc_clock_input(case("derate.sdc")), (0.10, 0.20))
+        with self.assertRaises(lv.ViewError):
+            lv.sdc_clock_input(case("derate_late_only.sdc"))
+        work = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, work)
+        bad = os.path.join(work, "swapped.sdc")
+        open(bad, "w").write("set clock_input_least 0.20\nset clock_input_largest 0.10\n")
+        with self.assertRaises(lv.ViewError):
+            lv.sdc_clock_input(bad)
+
+
+class MacroChecks(unittest.TestCase):
+    CHECKS = {("start", "rise", "setup", "rise"): 0.5, ("start", "rise", "hold", "rise"): 0.1,
+              ("wake_clr_n", "rise", "recovery", "rise"): 0.3, ("wake_clr_n", "rise", "removal", "rise"): -0.4}
+
+    def test_known_answers(self):
+        found = lv.macro_checks(self.CHECKS, (0.1, 0.2))
+        # set-up less the clock input's least delay, hold plus its largest (swapped: 0.3 and 0.2)
+        self.assertAlmostEqual(found[("start", "rise", "setup", "rise")], 0.4)
+        self.assertAlmostEqual(found[("start", "rise", "hold", "rise")], 0.3)
+        # rst_n on its rise: recovery 0.3 + 0.1 - 0.1, removal -0.4 + 0.2 - 0
+        self.assertAlmostEqual(found[("rst_n", "rise", "recovery", "rise")], 0.3)
+        self.assertAlmostEqual(found[("rst_n", "rise", "removal", "rise")], -0.2)
+        # pd on its fall: recovery 0.3 + 2.0 - 0.1 (half the release, 1.0 ns, would give 1.2), removal -0.4 + 0.2 - 0.5
+        self.assertAlmostEqual(found[("pd", "fall", "recovery", "rise")], 2.2)
+        self.assertAlmostEqual(found[("pd", "fall", "removal", "rise")], -0.7)
+        self.assertNotIn(("pd", "rise", "recovery", "rise"), found)
+        self.assertNotIn(("wake_clr_n", "rise", "recovery", "rise"), found)
+
+    def test_a_check_from_elsewhere_or_on_the_clear_fails(self):
+        with self.assertRaises(lv.ViewError):
+            lv.macro_checks({("iso_n", "rise", "setup", "rise"): 0.1}, (0.1, 0.2))
+        with self.assertRaises(lv.ViewError):
+            lv.macro_checks({("wake_clr_n", "fall", "recovery", "rise"): 0.1}, (0.1, 0.2))
 
 
 class Figures(unittest.TestCase):
@@ -87,11 +123,11 @@ class View(unittest.TestCase):
         self.addCleanup(shutil.rmtree, work)
         for name in ("raw.lib", "figures_none.txt", "figures_sdc.txt", "mpw.rpt"):
             shutil.copy(case(name), work)
-        for name, (old, new) in replace.items():
+        for name, (old, new, *count) in replace.items():  # the first occurrence, or count of them
             path = os.path.join(work, name)
             text = open(path).read()
             self.assertIn(old, text)
-            open(path, "w").write(text.replace(old, new, 1))
+            open(path, "w").write(text.replace(old, new, *(count or [1])))
         out = os.path.join(work, "view.lib")
         status = lv.main(["--sdc", case("derate.sdc"), "--corner-dir", work, "--out", out])
         if status:
@@ -104,40 +140,61 @@ class View(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertIn('cell("knotrow_macro")', text)
         body = text.split("*/", 1)[1]
-        self.assertNotIn('pin("sleep")', body)
-        self.assertNotIn("sa_out", body)
-        self.assertNotIn("area", body)
+        for gone in ('pin("sleep")', "sa_out", "area", "clk_logic", "clk_wake", "wake_clr_n", "iso_n", "awake"):
+            self.assertNotIn(gone, body)
         for supply in ("vdd", "vddc", "vss"):
             self.assertIn(f'pg_pin("{supply}")', text)
-        # the worst derated set-up of start's rise: 0.3 x 1.1; its hold 0.1 x 1.1
+        # start's worst derated set-up of its rise, 0.3 x 1.1, less the clock input's 0.1; its hold 0.1 x 1.1 plus 0.2
         start = text[text.index('pin("start")'):text.index('pin("chal_bg")')]
-        self.assertIn('values("0.33000")', start)
-        self.assertIn('values("0.11000")', start)
-        # rst_n's checks are recovery and removal
+        self.assertIn('values("0.23000")', start)
+        self.assertIn('values("0.31000")', start)
+        self.assertEqual(start.count("timing()"), 2)
+        self.assertIn('related_pin : "clk";', start)
+        # rst_n and pd from wake_clr_n's recovery (0.33) and removal (0.11): rst_n's rise 0.33 + 0.1 - 0.1 and
+        # 0.11 + 0.2 - 0; pd's fall 0.33 + 2.0 - 0.1 and 0.11 + 0.2 - 0.5
         rst = text[text.index('pin("rst_n")'):text.index('pin("pd")')]
         self.assertIn("recovery_rising", rst)
         self.assertIn("removal_rising", rst)
         self.assertNotIn("setup_rising", rst)
+        self.assertIn('rise_constraint(scalar) {\n          values("0.33000")', rst)
+        self.assertIn('values("0.31000")', rst)
         self.assertIn("min_pulse_width_low : 0.30000;", rst)
-        # clock to output x 1.05 (late), the shortest tree path x 0.95, the longest x 1.05; slews as they were
+        pd = text[text.index('pin("pd")'):text.index('pin("clk")')]
+        self.assertIn('fall_constraint(scalar) {\n          values("2.23000")', pd)
+        self.assertIn('values("-0.19000")', pd)
+        self.assertNotIn("rise_constraint", pd)
+        self.assertIn("min_pulse_width_high : 0.30000;", pd)
+        # clock to output x 1.05 (late) plus the clock input's 0.2; slews as they were; the clearing arc from iso_n
+        # and the clock's copies for clk_wake gone
         valid = text[text.index('pin("valid")'):text.index('pin("ready")')]
-        self.assertIn('values("1.05000,2.10000")', valid)
+        self.assertIn('values("1.25000,2.30000")', valid)
         self.assertIn('values("0.10000,0.50000")', valid)
+        self.assertEqual(valid.count("timing()"), 2)
+        self.assertNotIn("combinational", valid)
+        # the shortest tree path 0.5 x 0.95 + 0.1, the longest 0.6 x 1.05 + 0.2
         clk = text[text.index('pin("clk")'):text.index('pin("valid")')]
-        self.assertIn('values("0.47500")', clk)
-        self.assertIn('values("0.63000")', clk)
+        self.assertIn('values("0.57500")', clk)
+        self.assertIn('values("0.83000")', clk)
         self.assertIn("min_pulse_width_high : 0.40000;", clk)
         self.assertIn("min_period : 5.00000;", clk)
 
+    def test_clock_copies_that_differ_fail(self):
+        # the model's arcs from clk_wake must be clk_logic's: one that is not writes no view
+        status, _ = self.build(**{"raw.lib": ('        related_pin : "clk_wake";\n        timing_type : setup_rising;\n'
+                                              '        rise_constraint(scalar) {\n          values("0.30000");',
+                                              '        related_pin : "clk_wake";\n        timing_type : setup_rising;\n'
+                                              '        rise_constraint(scalar) {\n          values("0.60000");')})
+        self.assertEqual(status, 1)
+
     def test_chal_mode_checks(self):
-        # chal_mode's own arcs, derated (x 1.1): set-up 0.352 (rise) and 0.451 (fall), hold 0.132 and 0.231; the
-        # datasheet's table takes the worst edge of each
+        # chal_mode's own arcs, derated (x 1.1) and moved by the clock input: set-up 0.352 and 0.451 less 0.1, hold
+        # 0.132 and 0.231 plus 0.2; the datasheet's table takes the worst edge of each
         status, text = self.build()
         self.assertEqual(status, 0)
         mode = text[text.index('pin("chal_mode")'):text.index('pin("selftest")')]
-        for value in ("0.35200", "0.45100", "0.13200", "0.23100"):
+        for value in ("0.25200", "0.35100", "0.33200", "0.43100"):
             self.assertIn(f'values("{value}")', mode)
-        self.assertNotIn('values("0.33000")', mode)
+        self.assertNotIn('values("0.23000")', mode)
         work = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, work)
         for name in ("raw.lib", "figures_none.txt", "figures_sdc.txt", "mpw.rpt"):
@@ -146,9 +203,11 @@ class View(unittest.TestCase):
         self.assertEqual(lv.main(["--sdc", case("derate.sdc"), "--corner-dir", work, "--out",
                                   os.path.join(work, "v.lib"), "--table", table]), 0)
         lines = open(table).read().splitlines()
-        self.assertIn("case setup chal_mode = 0.451", lines)
-        self.assertIn("case hold chal_mode = 0.231", lines)
-        self.assertIn("case setup chal_bg = 0.440", lines)
+        self.assertIn("case setup chal_mode = 0.351", lines)
+        self.assertIn("case hold chal_mode = 0.431", lines)
+        self.assertIn("case setup chal_bg = 0.340", lines)
+        self.assertIn("case recovery pd = 2.230", lines)
+        self.assertIn("case clock to valid (rising edge) = 1.300", lines)
 
     def test_chal_mode_missing_fails(self):
         # a model or a measurement without chal_mode's checks writes no view
@@ -159,14 +218,14 @@ class View(unittest.TestCase):
         self.assertNotEqual(status, 0)
 
     def test_model_and_measurement_disagree(self):
-        # the model's set-up of start 1 ps off the measurement is accepted, 10 ps is not
-        status, _ = self.build(**{"raw.lib": ('values("0.30000")', 'values("0.30090")')})
+        # the model's set-up of start (both clock ports' copies) 1 ps off the measurement is accepted, 10 ps is not
+        status, _ = self.build(**{"raw.lib": ('values("0.30000")', 'values("0.30090")', 2)})
         self.assertEqual(status, 0)
-        status, _ = self.build(**{"raw.lib": ('values("0.30000")', 'values("0.31000")')})
+        status, _ = self.build(**{"raw.lib": ('values("0.30000")', 'values("0.31000")', 2)})
         self.assertEqual(status, 1)
 
     def test_garbled_or_missing_model_fails(self):
-        status, _ = self.build(**{"raw.lib": ('    pin("clk") {', '    pin("clk") {{')})
+        status, _ = self.build(**{"raw.lib": ('    pin("clk_logic") {', '    pin("clk_logic") {{')})
         self.assertEqual(status, 1)
         work = tempfile.mkdtemp()
         self.addCleanup(shutil.rmtree, work)

@@ -40,7 +40,7 @@ library (knotrow_macro_case) {
       direction : input;
       capacitance : 0.0040;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : hold_rising;
         rise_constraint(scalar) {
           values("0.10000");
@@ -50,7 +50,27 @@ library (knotrow_macro_case) {
         }
       }
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
+        timing_type : setup_rising;
+        rise_constraint(scalar) {
+          values("0.30000");
+        }
+        fall_constraint(scalar) {
+          values("0.40000");
+        }
+      }
+      timing() {
+        related_pin : "clk_wake";
+        timing_type : hold_rising;
+        rise_constraint(scalar) {
+          values("0.10000");
+        }
+        fall_constraint(scalar) {
+          values("0.20000");
+        }
+      }
+      timing() {
+        related_pin : "clk_wake";
         timing_type : setup_rising;
         rise_constraint(scalar) {
           values("0.30000");
@@ -64,7 +84,7 @@ library (knotrow_macro_case) {
       direction : input;
       capacitance : 0.0040;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : hold_rising;
         rise_constraint(scalar) {
           values("0.10000");
@@ -74,7 +94,7 @@ library (knotrow_macro_case) {
         }
       }
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : setup_rising;
         rise_constraint(scalar) {
           values("0.30000");
@@ -88,7 +108,7 @@ library (knotrow_macro_case) {
       direction : input;
       capacitance : 0.0040;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : hold_rising;
         rise_constraint(scalar) {
           values("0.12000");
@@ -98,7 +118,7 @@ library (knotrow_macro_case) {
         }
       }
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : setup_rising;
         rise_constraint(scalar) {
           values("0.32000");
@@ -112,7 +132,7 @@ library (knotrow_macro_case) {
       direction : input;
       capacitance : 0.0040;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : hold_rising;
         rise_constraint(scalar) {
           values("0.10000");
@@ -122,7 +142,7 @@ library (knotrow_macro_case) {
         }
       }
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : setup_rising;
         rise_constraint(scalar) {
           values("0.30000");
@@ -132,43 +152,39 @@ library (knotrow_macro_case) {
         }
       }
     }
-    pin("rst_n") {
+    pin("wake_clr_n") {
       direction : input;
       capacitance : 0.0040;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_wake";
         timing_type : hold_rising;
         rise_constraint(scalar) {
           values("0.10000");
         }
       }
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_wake";
         timing_type : setup_rising;
         rise_constraint(scalar) {
           values("0.30000");
         }
       }
-    }
-    pin("pd") {
-      direction : input;
-      capacitance : 0.0040;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : hold_rising;
         rise_constraint(scalar) {
           values("0.10000");
         }
       }
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : setup_rising;
         rise_constraint(scalar) {
           values("0.30000");
         }
       }
     }
-    pin("clk") {
+    pin("clk_logic") {
       direction : input;
       clock : true;
       capacitance : 0.0300;
@@ -187,11 +203,62 @@ library (knotrow_macro_case) {
         }
       }
     }
+    pin("clk_wake") {
+      direction : input;
+      clock : true;
+      capacitance : 0.0300;
+      timing() {
+        timing_sense : positive_unate;
+        timing_type : min_clock_tree_path;
+        cell_rise(scalar) {
+          values("0.10000");
+        }
+      }
+      timing() {
+        timing_sense : positive_unate;
+        timing_type : max_clock_tree_path;
+        cell_rise(scalar) {
+          values("0.15000");
+        }
+      }
+    }
+    pin("iso_n") {
+      direction : input;
+      capacitance : 0.0400;
+    }
+    pin("awake") {
+      direction : output;
+      capacitance : 0.0000;
+      timing() {
+        related_pin : "clk_wake";
+        timing_type : rising_edge;
+        cell_rise(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.30000,0.40000");
+        }
+        rise_transition(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.10000,0.50000");
+        }
+      }
+      timing() {
+        related_pin : "clk_logic";
+        timing_type : rising_edge;
+        cell_rise(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.30000,0.40000");
+        }
+        rise_transition(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.10000,0.50000");
+        }
+      }
+    }
     pin("valid") {
       direction : output;
       capacitance : 0.0000;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : rising_edge;
         cell_rise(template_1) {
           index_1("0.00100,  0.10000");
@@ -203,7 +270,44 @@ library (knotrow_macro_case) {
         }
       }
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
+        timing_type : falling_edge;
+        cell_rise(template_1) {
+          index_1("0.00100,  0.10000");
+          values("1.00000,2.00000");
+        }
+        rise_transition(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.10000,0.50000");
+        }
+      }
+      timing() {
+        related_pin : "iso_n";
+        timing_type : combinational;
+        timing_sense : positive_unate;
+        cell_fall(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.20000,0.30000");
+        }
+        fall_transition(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.10000,0.50000");
+        }
+      }
+      timing() {
+        related_pin : "clk_wake";
+        timing_type : rising_edge;
+        cell_rise(template_1) {
+          index_1("0.00100,  0.10000");
+          values("1.00000,2.00000");
+        }
+        rise_transition(template_1) {
+          index_1("0.00100,  0.10000");
+          values("0.10000,0.50000");
+        }
+      }
+      timing() {
+        related_pin : "clk_wake";
         timing_type : falling_edge;
         cell_rise(template_1) {
           index_1("0.00100,  0.10000");
@@ -219,7 +323,7 @@ library (knotrow_macro_case) {
       direction : output;
       capacitance : 0.0000;
       timing() {
-        related_pin : "clk";
+        related_pin : "clk_logic";
         timing_type : rising_edge;
         cell_rise(template_1) {
           index_1("0.00100,  0.10000");
@@ -243,7 +347,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -253,7 +357,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -267,7 +371,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -277,7 +381,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -291,7 +395,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -301,7 +405,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -320,7 +424,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -330,7 +434,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -344,7 +448,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -354,7 +458,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -368,7 +472,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -378,7 +482,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -392,7 +496,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -402,7 +506,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -416,7 +520,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -426,7 +530,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -440,7 +544,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -450,7 +554,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -464,7 +568,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -474,7 +578,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -488,7 +592,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -498,7 +602,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -512,7 +616,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -522,7 +626,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -536,7 +640,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -546,7 +650,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -560,7 +664,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -570,7 +674,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -584,7 +688,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -594,7 +698,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -608,7 +712,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -618,7 +722,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -632,7 +736,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -642,7 +746,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -656,7 +760,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -666,7 +770,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -680,7 +784,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -690,7 +794,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -704,7 +808,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -714,7 +818,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -728,7 +832,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -738,7 +842,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -752,7 +856,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -762,7 +866,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -776,7 +880,7 @@ library (knotrow_macro_case) {
         direction : input;
         capacitance : 0.0040;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : hold_rising;
           rise_constraint(scalar) {
             values("0.10000");
@@ -786,7 +890,7 @@ library (knotrow_macro_case) {
           }
         }
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : setup_rising;
           rise_constraint(scalar) {
             values("0.30000");
@@ -805,7 +909,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -821,7 +925,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -837,7 +941,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -853,7 +957,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -869,7 +973,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -885,7 +989,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -901,7 +1005,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -917,7 +1021,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -933,7 +1037,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -949,7 +1053,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -965,7 +1069,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -981,7 +1085,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -997,7 +1101,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -1013,7 +1117,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -1029,7 +1133,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
@@ -1045,7 +1149,7 @@ library (knotrow_macro_case) {
         direction : output;
         capacitance : 0.0000;
         timing() {
-          related_pin : "clk";
+          related_pin : "clk_logic";
           timing_type : rising_edge;
           cell_rise(template_1) {
             index_1("0.00100,  0.10000");
