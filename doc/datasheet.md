@@ -279,41 +279,48 @@ alone closes faster (below). Timed with an ideal clock, OpenSTA takes the macro'
 the chip's timing reads the view with a propagated clock, as the read-back test does.
 
 Timing at the macro's pins, ns (clk's edge at the clk pin; the SDC's 0.10/0.05 ns clock uncertainty is not in them:
-the chip's own STA adds its clock's). From `make liberty` on commit 5911202 (the SDC's loads on the array controls
-with the sense timer's inputs), routed controller, STA (the routed block of `make flow` on the same commit); in
-brackets the same on 3f5c809 (chal_mode built); the worst over each bus's bits, both data edges and every path end;
-outputs at the SDC's 12.3 fF. The netlist is the same; the routed block changed with the loads (placement, tree,
-hold buffers), so most figures moved:
+the chip's own STA adds its clock's). From `make liberty` on commit 215a984 (the routed block of `make flow` on the
+same commit: the kit-cell part knotrow_ctrl_std alone, the hand-drawn edge in the SDC), routed controller, STA; the
+worst over each bus's bits, both data edges and every path end; outputs at the SDC's 12.8 fF (12.3 fF and the
+clamp's drain). The macro's pins reach the block through the hand-drawn edge: clk through the clock input, 0.10 to
+0.20 ns (the SDC's estimate: its least delay off every set-up, its largest on every hold and clock-to-output
+figure); rst_n and pd onto wake_clr_n through the wake switch. pd's recovery is the wake part's clear's plus the
+2 ns by which, at the latest, the wake switch releases that clear after pd falls (once vdda has passed its
+detector's trip, 0.5 to 2 ns: an estimate until the wake switch's transistor benches print it); rst_n's counts its
+inverter, 0 to 0.1 ns. Response, valid and ready are cleared by pd and rst_n with no clock and read 0 from pd's
+rise through sleep and the wake-up; the view has no arc for that clearing. Against the previous block (5911202,
+always-on and gated parts routed together) most figures moved by the clock input's 0.1 to 0.2 ns and a new
+placement:
 
 | figure | slow (1.08 V, 125 C, RC + 11 %) | fast (1.32 V, -40 C, RC - 11 %) |
 |---|---|---|
-| set-up: start | 1.662 (1.705) | 0.632 (0.631) |
-| set-up: chal_bg | 0.606 (-0.008) | 0.234 (-0.018) |
-| set-up: chal_mode | 0.585 (-0.022) | 0.228 (-0.022) |
-| set-up: chal_len | 0.461 (0.455) | 0.170 (0.165) |
-| set-up: chal_rows | 0.264 (0.250) | 0.086 (0.081) |
-| set-up: selftest | 1.068 (1.051) | 0.395 (0.394) |
-| hold: start | 0.078 (0.052) | 0.039 (0.035) |
-| hold: chal_bg | -0.325 (0.224) | -0.127 (0.099) |
-| hold: chal_mode | -0.304 (0.235) | -0.121 (0.103) |
-| hold: chal_len | 0.234 (0.234) | 0.100 (0.102) |
-| hold: chal_rows | 0.265 (0.266) | 0.109 (0.113) |
-| hold: selftest | 0.266 (0.249) | 0.112 (0.111) |
-| clock to response (rising edge) | 1.060 (1.042) | 0.433 (0.428) |
-| clock to valid (rising edge; falling edge) | 1.382; 1.378 (1.386; 1.379) | 0.572; 0.572 (0.576; 0.573) |
-| clock to ready (rising edge) | 1.540 (1.539) | 0.629 (0.624) |
-| rst_n: recovery; removal | -0.134; 0.237 (-0.127; 0.229) | -0.061; 0.104 (-0.059; 0.102) |
-| pd (its fall): recovery; removal | 0.388; -0.242 (0.421; -0.276) | 0.135; -0.072 (0.147; -0.086) |
-| rst_n minimum low pulse | 0.250 (0.251) | 0.104 (0.104) |
-| pd minimum high pulse | 0.607 (0.620) | 0.296 (0.301) |
-| clk minimum high; low pulse | 0.245; 0.252 (0.246; 0.251) | 0.084; 0.089 (0.084; 0.089) |
-| controller's shortest period (register to register; maximum clock) | 4.545 ns, 220.0 MHz (4.628 ns, 216.1 MHz) | 1.850 ns, 540.7 MHz (1.870 ns, 534.8 MHz) |
+| set-up: start | 1.890 | 0.603 |
+| set-up: chal_bg | 0.480 | 0.096 |
+| set-up: chal_mode | 0.470 | 0.092 |
+| set-up: chal_len | 0.847 | 0.241 |
+| set-up: chal_rows | 0.501 | 0.107 |
+| set-up: selftest | 1.416 | 0.466 |
+| hold: start | 0.318 | 0.294 |
+| hold: chal_bg | -0.099 | 0.113 |
+| hold: chal_mode | -0.088 | 0.118 |
+| hold: chal_len | 0.325 | 0.293 |
+| hold: chal_rows | 0.338 | 0.283 |
+| hold: selftest | -0.102 | 0.113 |
+| clock to response (rising edge) | 1.398 | 0.722 |
+| clock to valid (rising edge; falling edge) | 1.578; 1.580 | 0.802; 0.806 |
+| clock to ready (rising edge) | 1.452 | 0.740 |
+| rst_n: recovery; removal | 0.406; -0.107 | 0.128; 0.114 |
+| pd (its fall): recovery; removal | 2.306; -0.607 | 2.028; -0.386 |
+| rst_n minimum low pulse | 0.289 | 0.142 |
+| pd minimum high pulse | 0.289 | 0.142 |
+| clk minimum high; low pulse | 0.241; 0.247 | 0.083; 0.086 |
+| controller's shortest period (register to register; maximum clock) | 4.554 ns, 219.6 MHz | 1.872 ns, 534.2 MHz |
 
 The shortest period is that of the controller's register-to-register paths with the SDC's derate and uncertainty
 (same-edge paths need the period less their slack at 5 ns, opposite-edge ones the period less twice it); its
 ports' budgets to the chip and the array are not in it, and the macro runs at 200 MHz only. The pulse widths are
 OpenSTA's minimum pulse width checks at the registers' clock and RESET_B pins, taken back to the pin through the
-paths' rise and fall delays (rst_n and pd each timed as a probe clock for this); they are narrower than the 1.0 ns
+paths' rise and fall delays (wake_clr_n timed as a probe clock for this, rst_n's and pd's being its); they are narrower than the 1.0 ns
 asked of the chip above, which keeps its margin for the edges' slew. The
 read-back test (tests/run_tests.sh: scripts/check_liberty.sh reads both files with OpenSTA's sta, times an instance
 with a set-up and a hold check on every synchronous input, and must fail on a missing, a garbled and six broken
