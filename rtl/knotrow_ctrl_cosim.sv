@@ -16,10 +16,11 @@ module knotrow_ctrl_cosim (
 );
   wire [45:0] pins_in = {in_high, in_low, in_mode};
   wire [34:0] pins_out;
-  assign {out_high, out_low} = pins_out;
+  wire        wake_done_net = pins_out[0];  // the domain drivers' clear buffer, modelled as a wire
+  assign {out_high, out_low} = {pins_out[34:0]};
 
   knotrow_ctrl_std ctrl (
-    .clk_wake(pins_in[45]), .clk_logic(pins_in[45]), .gated_rst_n(pins_out[0]), .wake_clr_n(pins_in[44]), .iso_n(pins_in[43]),
+    .clk_wake(pins_in[45]), .clk_logic(pins_in[45]), .gated_rst_n(wake_done_net), .wake_clr_n(pins_in[44]), .iso_n(pins_in[43]),
     .start(pins_in[42]), .chal_bg(pins_in[41]), .chal_mode(pins_in[0]), .chal_len(pins_in[40:38]),
     .chal_rows(pins_in[37:18]), .selftest(pins_in[17]), .sa_out(pins_in[16:1]),
     .response(pins_out[34:19]), .valid(pins_out[18]), .ready(pins_out[17]), .awake(pins_out[16]),

@@ -71,7 +71,7 @@ class CtrlNetlist(unittest.TestCase):
         modules = copy.deepcopy(self.modules)
         wake = modules["knotrow_ctrl_wake"]
         flop = next(c for c in wake["cells"].values() if c["type"].startswith("sg13g2_df"))
-        flop["connections"]["RESET_B"] = wake["ports"]["gated_rst_n"]["bits"]
+        flop["connections"]["RESET_B"] = wake["ports"]["wake_done"]["bits"]
         proc = check(modules)
         self.assertNotEqual(proc.returncode, 0)
         self.assertIn("knotrow_ctrl_wake: flop", proc.stderr)

@@ -1,6 +1,7 @@
 """Every positional list of the controller's pins (macro netlists, knotrow_ctrl_logic and its d_cosim lists, fixtures,
 decks) against tests/cases/ctrl_to_spice/knotrow_ctrl_ports.txt and rtl/knotrow_ctrl_cosim.sv: a pin moved or left
-out lands on its neighbour with nothing else to show it."""
+out lands on its neighbour with nothing else to show it. The wrapper's d_cosim lists carry the kit-cell part's ports:
+the controller's, less those of its hand-drawn cells, and the nets between those cells and the part."""
 
 import re
 import unittest
@@ -15,6 +16,10 @@ MACROS = {"knotrow_macro": ROOT / "cells" / "knotrow_macro.spice",
 FIXTURES = {"knotrow_macro": ROOT / "benches" / "macro_fixture.inc",
             "knotrow_macro_mixed": ROOT / "benches" / "macro_fixture_mixed.inc"}
 CTRL_DECKS = [ROOT / "benches" / "gated_outputs.sp", ROOT / "benches" / "ctrl_smoke.sp"]
+# the nets between the hand-drawn wake switch (transistors in knotrow_ctrl_logic) and the co-simulated part
+EDGE_NETS = ["wake_clr_n", "iso_n", "awake", "wake_done"]
+# the kit-cell part's two clocks, both the pin clk in the wrapper (the domain drivers' logic view)
+CLOCKS = {"clk_wake": "clk", "clk_logic": "clk"}
 
 
 class Mismatch(Exception):
@@ -81,9 +86,9 @@ def cosim_lists(verilog, controller_ports):
         lsb = msb if lsb == "" else lsb
         for k, bit in enumerate(range(int(msb), int(lsb) - 1, -1)):
             width = int(msb) - int(lsb) + 1
-            name = port if width == 1 else f"{port}_{width - 1 - k}"
-            if name not in controller_ports:
-                raise Mismatch(f"wrapper: {name} is not a port of the controller")
+            name = CLOCKS.get(port, port) if width == 1 else f"{port}_{width - 1 - k}"
+            if name not in controller_ports and name not in EDGE_NETS:
+                raise Mismatch(f"wrapper: {name} is not a port of the controller or its kit-cell part")
             bit_name[(vector, bit)] = name
     inputs = []
     for bit in range(int(concat[1]), -1, -1):
@@ -142,7 +147,7 @@ def macro_pins(controller_ports):
 def check_macro(text, cell, controller_ports):
     same(f"{cell}'s pins", subckt_pins(text, cell), macro_pins(controller_ports))
     controller = "knotrow_ctrl" if cell == "knotrow_macro" else "knotrow_ctrl_logic"
-    want = controller_ports[:-3] + ["vddc", "vddl", "vss", controller]
+    want = controller_ports + [controller]
     same(f"{cell}'s XCTRL", instance(text, "XCTRL"), want)
 
 
