@@ -7,9 +7,10 @@
 set clk_period 5.0
 
 # ---- clock
-# The chip's clock enters at the macro's clock input (cells/knotrow_clock_input.spice): an inverter on vdda, then one
-# driver for each domain, clk_wake (5 flops) and clk_logic (the gated part's tree). One clock on both ports, so the
-# wake part's clear of the gated part (wake_done, gated_rst_n) is timed across them. The clock input is a source
+# The chip's clock enters at the macro's domain drivers (cells/knotrow_domain_drivers.spice): an inverter on vdda, then
+# one driver for each domain, clk_wake (5 flops) and clk_logic (the gated part's tree). One clock on both ports, so the
+# wake part's wake_done and its return as gated_rst_n (through the drivers' clear buffer, outside this block) are timed
+# against the same edges. The clock input is a source
 # latency, one value on both ports, 0.15 ns: the middle of its 0.1 to 0.2 ns (estimated until the transistor benches
 # give it). Every budget here counts from the registers' mean arrival, where it cancels; an early/late spread would
 # not (OpenSTA credits no source latency as common path) and would cost every port 0.1 ns for nothing. The range
@@ -41,9 +42,11 @@ set array_inputs [get_ports {sa_out[*]}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $chip_inputs
 # the wake switch's clear, NOR3(pd, vdda_low, rst_b) at 0.6/0.3 um, much as a sg13g2_nor3_1, into 5 RESET_B pins
 set_driving_cell -lib_cell sg13g2_nor3_1 -pin Y [get_ports wake_clr_n]
-# iso_n: the wake switch's last inverter (0.6 um NMOS, 0.6 um PMOS at L = 0.3 um) into the 23 isolation ANDs and
+# iso_n: the wake switch's last inverter (0.3 um NMOS, 0.6 um PMOS at L = 0.3 um) into the 23 isolation ANDs and
 # 40 fF with the wire; its delay is in the input delay below (the gates' 0.3 ns), its edge an estimated 0.25 ns
 set_input_transition 0.25 [get_ports iso_n]
+# gated_rst_n: the domain drivers' clear buffer on vddl (4/2 um output inverter, about a sg13g2_inv_4) from wake_done
+set_driving_cell -lib_cell sg13g2_inv_4 -pin Y [get_ports gated_rst_n]
 # each sense amplifier's output buffer (1.0/0.5 um), about a sg13g2_inv_1
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y $array_inputs
 
@@ -70,10 +73,12 @@ set_load [expr {0.0102 + $clamp_drain}] [get_ports saen]
 set_load 0.0102 [get_ports {addr_a[*] addr_b[*]}]
 set_load 0.0128 [get_ports en_b]
 set_load [expr {0.0172 + $clamp_drain}] [get_ports wl_en]
-# awake and wake_done: the wake switch's gates on vddc (cells/knotrow_wake_switch.spice). awake into the sleep NAND2
-# (0.6 + 0.6 um of gate, 1.8 fF), wake_done into the keep NAND3 (1 + 0.6 um, 2.5 fF); each with 3 fF of wire
+# awake and wake_done: the wake switch's gates on vddc (cells/knotrow_wake_switch.spice) and the domain drivers'
+# clear buffer. awake into the sleep NAND2 (0.6 + 0.6 um of gate, 1.8 fF); wake_done into the clamp NAND3 (0.3 +
+# 0.3 um), the wl_keep NOR2 (0.6 + 0.6 um) and the clear buffer's first inverter (0.6 + 0.3 um), 4.1 um, 6.3 fF; each
+# with 3 fF of wire
 set_load 0.0048 [get_ports awake]
-set_load 0.0055 [get_ports wake_done]
+set_load 0.0093 [get_ports wake_done]
 
 # ---- port budgets, from the mean clock arrival at the registers (after the drivers, loads and derates)
 source /opt/signoff/sdc.tcl
@@ -96,6 +101,13 @@ set wake_budget 0.60
 set iso_gates 0.30
 set_input_delay {*}$outside -max [expr {$wake_budget + $iso_gates}] [get_ports iso_n]
 set_input_delay {*}$outside -min $iso_gates [get_ports iso_n]
+# gated_rst_n: wake_done through the clear buffer's two inverters on vddl (about 0.15 ns into its 0.4 pF at tt, the
+# routed block's own buffers after the port): it rises within wake_budget + 0.3 ns of the edge where wake_done rises,
+# and the gated flops' recovery and removal are checked against the next edges; it falls at pd or rst_n,
+# asynchronously, and that edge is not timed
+set clear_buffer 0.30
+set_input_delay {*}$outside -max [expr {$wake_budget + $clear_buffer}] [get_ports gated_rst_n]
+set_input_delay {*}$outside -min 0.10 [get_ports gated_rst_n]
 
 # sa_out: saen rises at a falling edge (R0's, with the read's wordline); the sense outputs settle 55 % of the
 # period after it (2.75 ns: this controller's launch, the decoder, the core's sense timer, saen buffer and the
@@ -135,5 +147,6 @@ set_multicycle_path -hold 1 -from $array_inputs
 # wake_clr_n is asynchronous (above): no path from it is timed to clk. iso_n's fall (pd, rst_n) is asynchronous too.
 set_false_path -from [get_ports wake_clr_n]
 set_false_path -fall_from [get_ports iso_n]
+set_false_path -fall_from [get_ports gated_rst_n]
 # awake and wake_done drive gates with no clock (sleep, keep, iso_n): nothing needs them held after an edge
 set_false_path -hold -to [get_ports {awake wake_done}]
