@@ -126,8 +126,8 @@ xclamp clamp resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7 resp_8 resp
 + resp_14 resp_15 valid ready preb eqb wl_en wen saen 0 knotrow_iso_clamps
 cw_clamp clamp 0 12f
 .control
-save vddc vdda vddl vddv pd rst_n clk logic_sleep sleep wl_keep clamp iso_n ready preb wl_en xctrl.gated_rst_n xctrl.wake_clr_n xctrl.xu_wake_switch.vdda_low xctrl.xu_wake_switch.det_p xctrl.xu_wake_switch.pd_b xctrl.awake xctrl.wake_done xctrl.clk_wake xctrl.clk_logic
-tran 20p 60n 0 100p
+save vdda vddl pd rst_n clk logic_sleep xctrl.wake_clr_n xctrl.xu_wake_switch.vdda_low xctrl.xu_wake_switch.pd_b xctrl.clk_wake xctrl.awake sleep vddv xctrl.wake_done xctrl.gated_rst_n wl_keep clamp xctrl.iso_n ready preb wl_en
+tran 20p 30n 0 100p
 wrdata /work/main/build/s27/go_dbg_ff_hot.txt v(vdda) v(vddl) v(pd) v(rst_n) v(clk) v(logic_sleep) v(xctrl.wake_clr_n) v(xctrl.xu_wake_switch.vdda_low) v(xctrl.xu_wake_switch.pd_b) v(xctrl.clk_wake) v(xctrl.awake) v(sleep) v(vddv) v(xctrl.wake_done) v(xctrl.gated_rst_n) v(wl_keep) v(clamp) v(xctrl.iso_n) v(ready) v(preb) v(wl_en)
 .endc
 .end

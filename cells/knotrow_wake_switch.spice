@@ -5,8 +5,9 @@
 * asleep level. Asleep every device with the supply across its gate oxide is minimum size: at ff_hot an NMOS on with
 * 1.32 V on its gate draws 4.8 nA per um2 of gate (0.01 nA at 0.15/0.13 um).
 .subckt knotrow_wake_switch pd rst_n awake wake_done sleep logic_sleep wl_keep clamp iso_n wake_clr_n vddc vdda vss
-* pd_b = not pd. Asleep its PMOS is off: L = 0.3u for the lowest PMOS leakage (as the header's driver)
-Xpdb_p pd_b pd vddc vddc sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* pd_b = not pd. Asleep its PMOS is off: L = 0.3u for the lowest PMOS leakage (as the header's driver); 0.6u drives
+* the 5.5 fF of gates after it within about 0.2 ns at ss_cold
+Xpdb_p pd_b pd vddc vddc sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xpdb_n pd_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * logic_sleep = pd, buffered: high asleep (wake switch off, discharge on, and the logic switch off, so vddl ramps
 * while the synchroniser counts). Its pull-down is the off device asleep: two minimum-L NMOS in series leak about a
@@ -22,26 +23,29 @@ Xswitch vdda logic_sleep vddc vddc sg13_lv_pmos w=6u l=0.3u ng=3 ad=1.52p as=1.5
 * discharge: holds vdda at 0 V asleep, so each wake-up starts from a cleared wake part and the detector's input sits
 * at 0 V, not at the rail's leakage balance; it carries only the switch's off current then
 Xdischarge vdda logic_sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* decap on vdda: 0.3 pF MIM (14.14u square) beside the wake part's own: a clock edge's charge of its 5 flops (about
-* 50 fC) dips it near 0.1 V for a few hundred ps; the gated part's clear is buffered on vddl, not here
-Xdecap vdda vss cap_cmim w=14.14u l=14.14u
-* rail detector: vdda_low = 1 until vdda passes about 60 % of the supply; a strong pull-up against three minimum
-* NMOS in series raises the trip, and the stack is the off path asleep (vdda at 0 V). The pull-up's second PMOS opens
-* once wake_clr_n has released: vdda_low then stays low until pd or rst_n clears again, so a dip of vdda (the clear
-* of the gated part charging its 80 pins) cannot clear the wake part while awake
+* decap on vdda: 0.1 pF MIM (8.16u square) beside the wake part's own capacitance, small so that vdda passes the
+* detector's trip quickly (with 0.3 pF the clear released 1.9 ns after pd at ss_cold, too late for the rising edge
+* 2.5 ns after it); a clock edge's charge of its 5 flops dips it near 0.1 V for a few hundred ps (the detector's latch
+* keeps the clear released through it); the gated part's clear is buffered on vddl, not here
+Xdecap vdda vss cap_cmim w=8.16u l=8.16u
+* rail detector: vdda_low = 1 until vdda passes about half the supply (the wake part's flops hold and clock there,
+* slowly; the synchroniser's first edge comes later); two 0.6u NMOS in series against two PMOS in series, and the NMOS
+* stack is the off path asleep (vdda at 0 V). The pull-up's second PMOS opens once wake_clr_n has released: vdda_low
+* then stays low until pd or rst_n clears again, so a dip of vdda cannot clear the wake part while awake. (Three
+* 0.15u NMOS against 0.6u put the trip near 75 % of the supply at ss_cold, 1.2 ns after the switch opened.)
 Xdet_p vdda_low vdda det_p vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 Xdet_pl det_p wake_clr_n vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xdet_n1 vdda_low vdda det_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xdet_n2 det_1 vdda det_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-Xdet_n3 det_2 vdda vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+Xdet_n1 vdda_low vdda det_1 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+Xdet_n2 det_1 vdda vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * rst_b = not rst_n; off PMOS at L = 0.3u while rst_n is high
 Xrstb_p rst_b rst_n vddc vddc sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xrstb_n rst_b rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * wake_clr_n = NOR3(pd, vdda_low, rst_b): the wake part's asynchronous clear, released only with pd low, vdda up and
-* rst_n high. Asleep two PMOS of the stack are off; it drives five RESET_B pins
-Xclr_p1 wake_clr_n pd clr_1 vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xclr_p2 clr_1 vdda_low clr_2 vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-Xclr_p3 clr_2 rst_b vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* rst_n high. Asleep two PMOS of the stack are off; it drives five RESET_B pins (5.1 fF each) and the detector's
+* latch, about 30 fF: 1.2u PMOS rise in about 0.25 ns at ss_cold
+Xclr_p1 wake_clr_n pd clr_1 vddc sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xclr_p2 clr_1 vdda_low clr_2 vddc sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+Xclr_p3 clr_2 rst_b vddc vddc sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xclr_n1 wake_clr_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xclr_n2 wake_clr_n vdda_low vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 Xclr_n3 wake_clr_n rst_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
