@@ -126,7 +126,7 @@ xclamp clamp resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7 resp_8 resp
 + resp_14 resp_15 valid ready preb eqb wl_en wen saen 0 knotrow_iso_clamps
 cw_clamp clamp 0 12f
 .control
-save vddc vddl vddv sleep wl_keep preb eqb wl_en wen saen wd wl_0 wl_15
+save vddc vddl vddv sleep wl_keep clamp preb eqb wl_en wen saen wd wl_0 wl_15
 tran 100p 600n 0 1n
 rusage all
 wrdata gated_outputs.txt v(vddl) v(vddv) v(sleep) v(wl_keep) v(preb) v(wl_en) v(wen) v(saen) v(wl_0)
@@ -154,8 +154,8 @@ meas tran decay_saen max v(saen) from=$&t_pd to=600n
 meas tran decay_wl_0 max v(wl_0) from=$&t_pd to=600n
 meas tran decay_wl_15 max v(wl_15) from=$&t_pd to=600n
 let t_decay_from = t_pd + 1e-9
-* wl_keep falls at wake_done (t_awake) and is high again from pd on
-meas tran keep_decay_min_v min v(wl_keep) from=$&t_decay_from to=600n
+* wl_keep falls at wake_done (t_awake); the output clamps are on again from pd on
+meas tran clamp_decay_min_v min v(clamp) from=$&t_decay_from to=600n
 let wake_ns = (t_awake - t_sleep) * 1e9
 * the highest of each set: max(a, b) = (a + b + |a - b|) / 2
 let m1 = (ramp_preb + ramp_eqb + abs(ramp_preb - ramp_eqb)) / 2

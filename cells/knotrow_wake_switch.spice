@@ -42,8 +42,9 @@ Xrstb_p rst_b rst_n vddc vddc sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102
 Xrstb_n rst_b rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * wake_clr_n = NOR3(pd, vdda_low, rst_b): the wake part's asynchronous clear, released only with pd low, vdda up and
 * rst_n high. Asleep two PMOS of the stack are off; it drives five RESET_B pins (5.1 fF each) and the detector's
-* latch, about 30 fF: 1.2u PMOS rise in about 0.25 ns at ss_cold
-Xclr_p1 wake_clr_n pd clr_1 vddc sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* latch, about 30 fF: 1.2u PMOS rise in about 0.3 ns at ss_cold. pd's PMOS at L = 0.3u: the off stack asleep leaks
+* about 0.9 nA at ff_hot with all three at 0.13u
+Xclr_p1 wake_clr_n pd clr_1 vddc sg13_lv_pmos w=1.2u l=0.3u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xclr_p2 clr_1 vdda_low clr_2 vddc sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xclr_p3 clr_2 rst_b vddc vddc sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 Xclr_n1 wake_clr_n pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

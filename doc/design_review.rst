@@ -950,3 +950,92 @@ The rest of the review's findings in this step:
      - The macro's sleep current, the array and macro drawn, the write-back mode: the next steps'
      - signoff/pending: controller_na, neighbour_coupling, macro_lef_layout, array_drawn, decoder_drawn, power_drawn,
        macro_drawn, stretch_reversed_sequence_hd
+
+Review of the sleep current
+---------------------------
+
+The change to a switched wake part, a hand-drawn always-on edge and a clock stopped at its input (doc/controller_split.md)
+changes the architecture, so it was reviewed before it was built, from the requirement and the proposal alone, by two
+reviewers each given one part: the logic's sequences (pd at every half cycle and near a clock edge, rst_n with pd, a
+clock running, stopped or glitching asleep, the response interface, the views); the circuits and budgets (the sleep
+current device by device with the clock stopped and running, the wake switch's ramp and droop, the detector, the slow
+corners' ramps). The circuit reviewer's two runs were scratch decks outside the project (the proposed clock NAND and
+detector with kit cells in their place). The proposal they read had the gated part's isolation on its buffered clear,
+a NAND2 clock gate on vddc, the logic switch on sleep, and a 4/0.3 um wake switch with 1 pF. Findings P1 to P5 are the
+reviewers', P6 to P8 were found while building. Runs named "scratch" are decks of build/, not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - P1
+     - major
+     - A pd while a double-edge pair holds 1 and 1 (wl_en after a short, valid after an answer): with the gated ANDs
+       on the buffered clear, the pair's two flops clear apart over a 1.3 ns edge at ss_cold and the XOR pulses into the
+       array or raises valid with a clearing response; the 0.3 um clamps lose to an and2_1. Fixed: iso_n comes from
+       vddc, NAND3(pd_b, rst_n, wake_done) then an inverter, three gates after pd and two after rst_n, ahead of every
+       clear through the wake part
+     - scripts/synth_ctrl.tcl (iso_n = 0 forces every isolated output to 0); gated_outputs (gated_controls_decay,
+       ff_hot and ss_cold); tests/ctrl_tb.sv
+   * - P2
+     - major
+     - The NAND2 clock gate gives a runt falling edge when pd rises while clk is high: the negedge flops take their
+       next values (R0's low half releases the precharge, raises wl_en and saen; v_fall sets valid after pd). Fixed by
+       P1 (the outputs are blocked before any runt edge reaches them) and by the clock's first inverter on vdda (P5):
+       as vdda collapses the flops it clocks are cleared
+     - tests/ctrl_tb.sv (pd stepped across the capture edge and the falling edge after it); gated_outputs
+   * - P3
+     - major
+     - The wake count's margin over vddl at ss, 1.08 V, 85 C is 1.57 ns against the 2 ns asked, and 19 more flops, the
+       isolation ANDs and the clock driver on vddl only lengthen its ramp. Fixed: the logic switch turns on with the
+       wake switch at pd (logic_sleep), so vddl ramps through the synchroniser's two cycles, 10 ns before sleep falls
+     - make rail-ramps (vddl_count_margin_ns at the five corners and ss 1.08 V 85 C; notes/rail-ramps.md)
+   * - P4
+     - minor
+     - The views disagree on the wake-up's cycle if vdda's ramp to the detector's trip exceeds the time from pd to
+       the next rising edge: the logic views count from that edge, the circuit from the next. Fixed: vdda sized so that
+       the clear releases 0.7 to 1.3 ns after pd (P7), the benches' pd 2.5 ns before an edge; the datasheet and the
+       Liberty view give pd's recovery from the clear's release
+     - make rail-ramps (pd_to_clear_ns); the wakeup bench (wake_ns, the same cycle as the RTL bench)
+   * - P5
+     - major
+     - The NAND2 clock gate on vddc draws 7.4 nA with the clock running at ff_hot (its stack's inner node is pushed
+       below ground at each falling edge and refilled from vddc; the other order returns charge), and the co-simulated
+       benches, which model the clock gate digitally, would never show it. Fixed: the clock's first inverter runs on
+       vdda, held at 0 V asleep; the sleep bench runs the whole macro as transistors with the clock stopped low,
+       running at 200 MHz and stopped high
+     - sleep bench (macro_asleep_na, macro_asleep_clocked_na, clock_cost_na)
+   * - P6
+     - major
+     - Found building: the first cut drew 52.8 nA asleep at ff_hot, 41.2 nA from vddc. The keepers' 16 gates (0.15/1
+       um) and the clamps' sat at 1.32 V asleep: an NMOS on draws 4.8 nA per um2 of gate at ff_hot, 11.6 nA for the
+       keepers. Fixed: wl_keep = NOR2(pd, wake_done), on only from pd falling to the end of the wake count; the clamps
+       on their own net (clamp); the edge's on devices near minimum (notes/sleep-gate-leakage.md)
+     - sleep bench (controller_na, macro_asleep_na)
+   * - P7
+     - major
+     - Found building: with the 4/0.3 um switch and 1 pF, vdda took 6 to 7 ns to rise at ss_cold and the clear released
+       5.5 ns after pd, two edges late; with 6 um, 0.3 pF and a detector tripping near 75 % it was 1.9 ns, still missing
+       the edge 2.5 ns after pd (the flops' recovery). Fixed: 6/0.3 um, 0.1 pF, a detector tripping near half the supply
+       with a latch that holds the clear released through vdda's dips, a stronger NOR3: 0.7 ns at ff_hot, 1.3 ns at
+       ss_cold (notes/wake-rail-clear.md)
+     - make rail-ramps (pd_to_clear_ns, vdda_ramp_ns, vdda_min_v); the wakeup bench at every corner (wake_ns)
+   * - P8
+     - minor
+     - Found building: synthesis folds a buffer of the gated part's clear into the wire, and a buffer in the wake part
+       would draw the 72 RESET_B pins' 0.4 pF from vdda. Fixed: the clear's buffer is hand-drawn on vddl, in
+       cells/knotrow_domain_drivers.spice with the clock drivers; vdda is up before vddl, so the clear is driven low as
+       the gated flops power up
+     - scripts/check_ctrl_netlist.py (every gated flop on gated_rst_n); gated_outputs; tests/ctrl_tb.sv (X deposited in
+       every gated flop while asleep)
+
+Cases the reviewers worked that held: a clock running, stopped or glitching asleep (blocked); runt edges at pd falling,
+which reach only unpowered or cleared flops; rst_n low while asleep, rst_n and pd released in either order; a pd pulse
+shorter than vdda's discharge; the clear's release near a clock edge, taken by the two-flop synchroniser; every vdda
+output reading asleep at 0 V; the discharge NMOS and the wake switch conducting together only on logic_sleep's edges;
+the clamps' fight at pd rising ending low. Not checked by the review and not run: the synchroniser's MTBF with the clear
+released at half supply at ss_cold; power-up without rst_n.

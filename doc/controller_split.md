@@ -1,168 +1,151 @@
-# Controller split: an always-on part and a gated part
+# Controller: a hand-drawn always-on edge, a wake part and a gated part
 
-Asleep at ff_hot (1.32 V, 85 C) the controller, all of it on the always-on supply vddc, leaked 4.09 uA (sleep
-bench, all transistors, 611 cells of which 77 flops), 350 times the header's 11.7 nA. Only what must live through
-sleep stays always on; the rest moves onto vddl, a rail of its own behind a second power switch on the same sleep,
-and is reset by the wake-up.
+Asleep at ff_hot (1.32 V, 85 C) the macro drew about 897 nA: the header and all it feeds 11.6 nA, the controller's
+always-on part 885.7 nA (26 kit flops, 17 muxes, 23 and2 cells on vddc: sleep bench, CI run of 401e6a4). And the
+datasheet let clk run while pd was high: a kit flop clocked at 200 MHz draws about 3.8 uA, so the always-on part's
+26 flops would have drawn on the order of 100 uA asleep. Now nothing that holds state stays powered while pd is high,
+and the clock stops at the macro's first inverter, whose rail is off. The change was reviewed before it was built
+(doc/design_review.rst, Review of the sleep current, P1 to P8).
 
-## The two parts
+## Three switched domains and an always-on edge
 
-knotrow_ctrl (rtl/knotrow_ctrl.sv, the same ports as before) holds two modules, each in its own file:
+| supply | switch | what it feeds |
+|---|---|---|
+| vddv | header (cells/knotrow_header.spice) on sleep | the core: array, decoder, sense amplifiers, its control buffers |
+| vddl | logic switch (cells/knotrow_logic_switch.spice) on logic_sleep (pd, buffered) | the gated part, knotrow_ctrl_gated (72 kit flops): operation machine, challenge registers, the array's controls, the response, valid and ready; the gated clock and clear drivers |
+| vdda | wake switch (in cells/knotrow_wake_switch.spice) on logic_sleep | the wake part, knotrow_ctrl_wake (5 kit flops): the pd and reset synchroniser and the wake count; the clock pin's first inverter |
+| vddc | none | hand-drawn devices only: cells/knotrow_wake_switch.spice's gates, the switches' drivers, the 23 output clamps |
 
-- u_aon, knotrow_ctrl_aon (rtl/knotrow_ctrl_aon.sv), on vddc: 68 kit cells, 26 of them flops:
-  - the reset synchroniser (2 flops, asynchronous assert from rst_n, release on clk);
-  - the pd synchroniser, awake (2 flops, cleared by awake_clr_n = rst_sync_n & ~pd, with no clock);
-  - the switches' driver input: sleep = ~awake, to the header and to the logic switch;
-  - the wake counter wake_count (3 bits) and wake_done (1 flop), both cleared by awake_clr_n: wake_done rises at the
-    3rd rising edge after sleep falls (the 8th when the split was built; doc/controller_timing.md cut it);
-  - gated_rst_n = wake_done (through one buf_1): the gated part's asynchronous clear, low while asleep, through the
-    vddl ramp and through the wake count; it falls with pd at once (no clock) and rises at a clock edge;
-  - iso_n = wake_done, the isolation enable (below);
-  - the response register (16 flops), loaded from g_word at the capture edge (g_capture high), reset only;
-  - valid, a double-edge register of 2 flops (below), reset only; response and valid hold through sleep;
-  - ready = iso_n & g_ready;
-  - the last gate of each array control: preb = eqb = iso_n & g_pre, wl_en = iso_n & g_wl_en, wen = iso_n & g_wen,
-    saen = iso_n & g_saen (and2_1 cells on vddc), so the controls sit at 0 V while vddl ramps or decays;
-  - wl_keep = ~iso_n, the decoder's wordline keepers' enable: on asleep, through the ramps and the wake count.
-- u_gated, knotrow_ctrl_gated (rtl/knotrow_ctrl_gated.sv), on vddl: 496 kit cells, 53 of them flops, every flop cleared
-  asynchronously by gated_rst_n: the operation state machine (IDLE, CHECK, CHALLENGE, SELFTEST; IDLE is its reset
-  state, the old SLEEP and WAKE states are gone with the wake count), the op sequencer, addr_a, addr_b, en_b, wd, the
-  double-edge flops of preb, eqb, wl_en and wen and the saen flop (their raw values g_pre, g_wl_en, g_wen and g_saen go to
-the always-on part's isolation gates), the challenge registers (bg, last, rows, written), the selftest's
-  error mask and g_done. Its other outputs to the array (addr_a, addr_b, en_b, wd) stay in the gated domain; they act
-  only under wl_en or wen. It reads sa_out straight (the same domain), forms the word (sa_out for a challenge, the error mask for
-  a selftest) and offers it as g_word with the strobe g_capture; g_accept marks an accepting edge and g_done (a flop)
-  is high for the cycle after the capture edge.
+vddv, vddl and vdda are internal; vdd and vddc are the macro's supply pins (one rail on chip).
 
-Every event keeps its cycle after sleep falls except valid: ready rises at the same edge (the capture edge, or the
-wake-up's last counted edge), so the writes, shorts and read, and every transistor bench's stimulus, were unchanged by the split.
+Every signal that leaves a switched domain has 0 V as its asleep level, so an unpowered domain reads as asleep where
+it lands: awake and wake_done (vdda) into vddc's gates; the gated part's outputs, which are also clamped to 0 V from
+vddc (below). Every net that enters a switched domain only drives gates.
 
-## Valid: half a cycle after the capture edge
+## The hand-drawn always-on edge (cells/knotrow_wake_switch.spice, on vddc)
 
-Before the split a pd at the capture edge could leave valid 1 with a mixed or old response: iso_n falls within the
-setup and hold of the 16 response flops and valid, on a net of 75 pins that takes up to 1.3 ns to switch at ss_cold
-(design review of the split, S2). Now:
+| net | function | asleep | why |
+|---|---|---|---|
+| pd_b | not pd | 0 | |
+| logic_sleep | pd, buffered | 1 | wake switch and logic switch off; vdda's discharge NMOS on, so vdda sits at 0 V |
+| vdda_low | vdda below about half the supply | 1 | the rail detector; latched low once the clear releases, until pd or rst_n clears again |
+| wake_clr_n | NOR3(pd, vdda_low, not rst_n) | 0 | the wake part's asynchronous clear: released only with pd low, vdda up and rst_n high |
+| sleep | NAND2(pd_b, awake) | 1 | the header's driver; 1 at once on pd, and while vdda is down or the synchroniser counts |
+| clamp | NAND3(pd_b, rst_n, wake_done) | 1 | the 23 output clamps' gates; 1 at once on pd or rst_n |
+| iso_n | not clamp | 0 | the gated part's isolation ANDs: three gates after pd, ahead of every clear through the wake part |
+| wl_keep | NOR2(pd, wake_done) | 0 | the decoder's wordline keepers: on from pd falling to the end of the wake count, through both ramps |
 
-- the response is loaded at the capture edge, as before;
-- valid is the XOR of two flops, v_rise (rising edge) and v_fall (falling edge): at the accepting edge v_rise copies
-  v_fall (valid to 0, at the same edge as before); at the falling edge after the capture edge v_fall takes ~v_rise
-  (valid to 1), only if iso_n & g_done is 1 then. Only one flop moves at a time, so the XOR cannot glitch, and it is
-  ANDed with rst_sync_n as the double-edge controls are with their clear;
-- a pd that cut the capture edge has cleared iso_n (and g_done, through gated_rst_n) 2.5 ns before that falling edge,
-  so valid stays 0; a pd after the capture edge finds the response complete, and valid, 0 or 1, is consistent with it.
-  Valid = 1 therefore always comes with a complete response.
+The wake switch is a 6/0.3 um PMOS (3 fingers of 2 um) with 0.1 pF of MIM on vdda: the clear releases 0.7 ns after pd
+falls at ff_hot and 1.3 ns at ss_cold (scratch runs of benches/gated_outputs.sp's netlist; the rail_ramps bench prints
+pd_to_clear_ns at every corner), inside the half cycle the datasheet gives pd before a rising edge. Its off current is
+2.8 nA at ff_hot. Each device that has the full supply across its gate oxide asleep is minimum or near it: an NMOS on
+with 1.32 V on its gate draws 4.8 nA per um2 of gate at ff_hot (0.01 nA at 0.15/0.13 um; notes/sleep-gate-leakage.md).
 
-Valid rose 2.5 ns later than before the split: the 2-row wake-up answer 110.0 ns after pd falls in the RTL bench
-(107.5 ns before), 110.08 to 110.10 ns in the wakeup bench at tt (107.58 to 107.60 before), against the 200 ns limit
-(80 ns since the timing change, doc/controller_timing.md). The full-macro decks (benches/make_decks.py) still find valid's rising edge and place every sample from the
-capture edge behind it (knotrow_plan.VALID_DELAY_NS = 2.5 ns), so each sample lands where it did against the writes,
-shorts and read; the wake-up's header charge was integrated from pd falling to the capture edge (to valid since
-the timing change, as the row energy_per_bit says: design review D10).
-tests/ctrl_tb.sv steps pd in 50 ps across the capture edge and the falling edge after it (71 times): valid 1 comes
-with the new word every time, valid 0 with the held or the new word.
+cells/knotrow_iso_clamps.spice: an NMOS pull-down (0.3/0.13 um) on each of response[15:0], valid, ready, preb, eqb,
+wl_en, wen and saen, its gate on clamp. While vddl is off or ramping the gated part's ANDs drive nothing, and the
+clamps hold the pins and the core's controls at 0 V; from the end of the wake count they are off. The macros place them
+after every other device, so no mismatch draw before them moves.
 
-## The logic switch (cells/knotrow_logic_switch.spice)
+cells/knotrow_domain_drivers.spice: the clock pin's first inverter on vdda, then one clock driver in each domain
+(clk_wake for the 5 wake flops, clk_logic, 4/2 um, for the 72 gated ones), and the gated part's clear: wake_done through
+two inverters on vddl into its 72 RESET_B pins (0.4 pF), so that charge comes from vddl's 4 pF and not from vdda. Its
+logic view (rtl/knotrow_domain_drivers.sv) passes the clock and the clear.
 
-The gated flops on the core's vddv would draw 5.9 and 10.3 fC each at the rising and falling clock edges (tt): for
-53 flops 57 and 99 mV on the core's 5.5 pF, at the edges where the wordlines rise and the sense amplifiers fire, on
-top of the core's 5.5 to 7.3 % droop (S3). The gated part therefore has a switch of its own from vddc, on the same
-sleep, and vddv, its droop and the wake-up energy carry none of the logic's charge:
+## The clock while asleep
 
-- sg13_lv_pmos, W = 32 um (16 fingers of 2 um), L = 0.3 um, the header's optimum of Ioff x Ron; off, 15.4 nA at
-  ff_hot with the full supply across it (an operating point of the cell alone), which controller_na counts;
-- a gate driver as the header's (an inverter, then a PMOS pull-up and a weak three-high NMOS pull-down stack) that
-  turns the switch on slowly: 3.6 mA peak from vddc against about 9 mA with the gate stepped;
-- 4 x 1 pF of kit MIM (cap_cmim) on vddl;
-- the figures at tt, from benches/ctrl_smoke.sp (all transistors, the controller and the switch): see the table.
+The clock's first inverter runs on vdda, which logic_sleep holds at 0 V through the discharge NMOS: a running, stopped
+or glitching clk moves only that inverter's gates, whose charge the chip's driver supplies, and nothing of the macro's
+supplies. The review's first proposal, a NAND2 of clk and pd_b on vddc, drew 7.4 nA with the clock running (its
+stack's inner node, pushed below ground at each falling edge, refilled from vddc; review P5), and 22 nA with its
+devices at 0.3/0.6 um in a scratch run here.
 
-| figure (ctrl_smoke, tt, 1.2 V, 27 C) | value |
-|---|---|
-| vddl to 95 % after sleep falls | 8.6 ns |
-| deepest dip of vddl at a clock edge, gated flops running (62.5 to 80 ns) | 63 mV (5.3 %) |
-| mean drop of vddl, gated flops running | 26.5 mV (2.2 %) |
-| mean current into the gated part, idle, 200 MHz | 187 uA |
-| peak supply current during the wake-up ramp | 3.6 mA (the always-on part's clocking included) |
+## Wake-up
 
-Before the array's controls moved to the always-on part's gates (the energy step; notes/gated-outputs-vddl-ramp.md),
-while vddl ramped the gated part's output stages were not driven low until vddl passed the NMOS threshold: in
-ctrl_smoke wl_en reached 0.34 V and preb 0.38 V 3.5 ns after sleep fell; in the wakeup bench (co-simulated logic,
-pin cells on vddl, tt) wl_en 0.20 to 0.21 V, wen 0.15 to 0.16 V and the first wordline 0.20 V during the vddv ramp
-(printed as wl_en_ramp_max, wen_ramp_max, wl_ramp_max). Now, in benches/gated_outputs.sp (the controller as
-transistors) at ff_hot and ss_cold, the five controls stay under 4.6 mV through the ramps and 0.3 mV through the
-decays (rows gated_controls_ramp, gated_controls_decay; CI run of c10cc48).
+pd falls. pd_b rises and logic_sleep falls: the wake switch and the logic switch turn on; vdda passes the detector's
+trip and wake_clr_n releases (0.7 to 1.3 ns); vddl ramps (to 95 % in 7 to 14 ns). The synchroniser's two edges
+raise awake and sleep falls: the header turns on and vddv ramps. Three edges later wake_done rises: clamp falls,
+iso_n rises, wl_keep falls, and gated_rst_n releases through the domain drivers; ready rises. So every event keeps its
+cycle from pd falling, as before the change: sleep at the 2nd rising edge, ready 3 edges later, for pd falling at least
+the clear's release time plus the flops' recovery before a rising edge (datasheet: pd recovery). vddl now ramps while
+the synchroniser counts, 10 ns before the old logic switch on sleep would have started: the wake count's margin over
+vddl grows by those 10 ns (review P3: 1.57 ns at ss, 1.08 V, 85 C before).
 
-In the co-simulated controller (cells/knotrow_ctrl_logic.spice) the gated part's pin cells, its inputs and its outputs
-into the core, sit on vddl; the macros (cells/knotrow_macro.spice, knotrow_macro_mixed.spice) place the switch XLSW
-after XCORE, so the header's and core's devices keep their order and their mismatch draws.
+While vdda ramps the wake flops are cleared by wake_clr_n from vddc; while vddl ramps the gated flops are cleared by
+gated_rst_n, driven low on vddl from wake_done = 0 (vdda is up within about 1 ns, vddl takes 7 to 14 ns), and the
+clamps and iso_n hold every output at 0.
 
-## Power-up of the gated part
+## Going to sleep, pd aborts and reset
 
-pd falls; two edges later awake rises and sleep falls; the header turns on and vddv ramps (7.6 ns at tt, 10.4 ns at
-ss, 1.08 V, 85 C in the header bench), and the logic switch ramps vddl. All through the ramp gated_rst_n is held at
-0 V by a vddc gate, so each gated flop is cleared as soon as its supply rises, and the always-on AND on each array
-control holds it at 0 V; wl_keep holds the decoder's keepers on until the count ends. The isolation holds ready, the capture strobe, the accept strobe, g_done and the word
-at 0 while vddl is low, so an unpowered or half-powered gated output cannot reach the always-on flops.
+pd rises. At once, with no clock: pd_b falls, so sleep rises (header off), clamp rises and iso_n falls (every isolated
+output to 0), and the NOR3 clears the wake part (wake_done falls: gated_rst_n clears the gated part, response and
+valid with it); logic_sleep rises (logic and wake switches off, vdda discharged). iso_n falls three gates after pd and
+the gated flops clear through the wake flop and the clear buffer, later, so no double-edge pair clearing apart and no
+runt clock edge at pd reaches a pin (review P1, P2). At pd rising wl_keep stays low: the decoder drives the wordlines
+low, its wl_en already cleared by iso_n.
 
-## Going to sleep and pd aborts
+rst_n low does the same through rst_b and clamp, except that the logic switch and the wake switch stay on (pd low):
+the wake part and the gated part are held cleared, the header off. Its release with pd low gives a wake-up as from pd
+falling (rst_n releases through the same synchroniser as pd).
 
-pd rises: awake_clr_n falls at once, which clears awake (sleep rises, both switches turn off), wake_done
-(gated_rst_n and iso_n fall) and the wake counter, all without a clock. The gated part is reset and isolated while
-vddl is still at the supply, then loses its supply. A pd in any state or half cycle ends the operation: the array's
-controls go low, the response register and valid keep what they held (valid is 0 once a start was accepted and not
-answered), and the next wake-up starts from IDLE with every gated flop cleared.
+## Response and valid
 
-## Isolation as synthesised
+Both live in the gated part now. The response loads at the capture edge; valid is the double-edge register it was
+(v_rise at the accepting edge, v_fall at the falling edge after the capture edge), so valid rises half a cycle after
+the response is complete. Both are cleared by gated_rst_n and pass the isolation ANDs: they read 0 from pd rising or
+rst_n falling, while asleep and through the wake-up. Nothing is held through sleep: the chip takes the response
+after valid and before raising pd (doc/datasheet.md).
 
-Yosys keeps the hierarchy (scripts/synth_ctrl.tcl, no flatten), so nothing is optimised across the parts. Inside
-knotrow_ctrl_aon each net from the gated part enters:
+## Leakage asleep (ff_hot, all transistors)
 
-- g_ready, g_capture, g_accept, g_done: a 2-input and2 or nand2 whose other input is iso_n (wake_done);
-- g_word[i]: the A0 input of the response bit's hold mux (mux2_1, A1 the bit itself), whose select is
-  S = nand(iso_n, g_capture). The AND of each g_word bit with iso_n written in the RTL is folded into that select.
+| part | nA | from |
+|---|---|---|
+| header and all it feeds (sleep_na, vdd) | 11.62 | sleep bench |
+| logic switch with its driver | 15.38 | scratch run of the block alone |
+| wake switch (6/0.3 um) | 2.8 | scratch run, 1.86 nA at 4 um |
+| the edge's gates, the clamps' and keepers' gates | 2 to 3 | scratch run of the block alone |
+| whole macro, clock stopped low | 34.48 | sleep bench (macro_asleep_na) |
+| whole macro, clock running at 200 MHz | 34.65 | sleep bench (macro_asleep_clocked_na) |
+| whole macro, clock stopped high | 34.45 | sleep bench |
 
-This isolates: while iso_n = 0, S = 1 and the mux passes A1, the held bit, whatever g_word[i] is. In the kit's
-mux2_1 (an AOI of A0 & ~S and A1 & S, then an inverter) A0 drives only the gates of one PMOS, in series with a PMOS
-gated by S, and one NMOS, in series with an NMOS gated by ~S; with S = 1 both series devices are off, so a mid-rail
-g_word[i] (vddl ramping or decaying) opens no conducting stack: no crowbar and no change of the bit, only gate
-leakage into A0. The 16 ANDs this saves would leak about 85 nA asleep.
-scripts/check_ctrl_netlist.py (run by `make ctrl` and by tests/test_ctrl_netlist.py) fails the build if a gated
-net enters anything else, or a mux whose select is not that gate of iso_n and g_capture.
+The sleep bench figures are those of the run on commit 0fbaa92's netlists (wake switch 6/0.3 um, 0.3 pF); README.md's
+results table gives the CI run's.
+
+## Views
+
+- rtl/knotrow_ctrl.sv: the chip-facing top (ports as the macro's controller: clk, rst_n, pd, ... , sleep,
+  logic_sleep, wl_keep, clamp). It instantiates the logic views of the two hand-drawn cells (rtl/knotrow_wake_switch.sv,
+  rtl/knotrow_domain_drivers.sv: black boxes for synthesis) and knotrow_ctrl_std (rtl/knotrow_ctrl_std.sv), the kit-cell
+  part: knotrow_ctrl_wake and knotrow_ctrl_gated. The logic views take vdda as up at once when pd falls.
+- Synthesis (scripts/synth_ctrl.tcl) keeps the hierarchy and the two black boxes; scripts/ctrl_to_spice.py maps them
+  onto their subcircuits and puts the wake part's cells on vdda and the gated part's on vddl (build/ctrl/knotrow_ctrl.spice,
+  pins ... vddc vdda vddl vss).
+- The full-macro benches co-simulate knotrow_ctrl_std in Icarus (rtl/knotrow_ctrl_cosim.sv) with the wake switch as
+  transistors (cells/knotrow_ctrl_logic.spice, its pin cells on vdda and vddl); the domain drivers are modelled there
+  (one digital clock, the clear straight from wake_done). The sleep, gated_outputs and rail_ramps benches run the whole
+  controller as transistors.
+- The OpenROAD flow routes knotrow_ctrl_std (flow/config.mk); its SDC gives the hand-drawn cells' delays as
+  budgets (flow/knotrow_ctrl.sdc), and the Liberty view maps the macro's pins onto the block's ports
+  (scripts/liberty_view.py).
 
 ## Checks
 
-- scripts/synth_ctrl.tcl proves on the written netlist's always-on module, its flops cut out, that wake_done = 0
-  forces preb, eqb, wl_en, wen and saen to 0 and wl_keep to 1, whatever the gated part's outputs are; and that the
-  one flop driving wake_done has its RESET_B on awake_clr_n.
-- scripts/check_ctrl_netlist.py: the isolation above, and every flop of knotrow_ctrl_gated cleared by its gated_rst_n
-  port (no latch).
-- tests/ctrl_tb.sv (RTL): every gated register is set to X while asleep; through the wake-up and a challenge after
-  it no output and no gated register may be unknown. A gated flop on another clear keeps its X and fails it.
-- tests/ctrl_reset_tb.sv (RTL and netlist) and the planted bugs in tests/planted/ (now against the part they change).
+- scripts/synth_ctrl.tcl proves on the written netlist's gated module, its flops cut out, that iso_n = 0 forces
+  response, valid, ready, preb, eqb, wl_en, wen and saen to 0, and that the one flop driving wake_done is cleared by
+  wake_clr_n.
+- scripts/check_ctrl_netlist.py: each isolated output's last gate is an AND with iso_n; every gated flop is cleared by
+  gated_rst_n and every wake flop by wake_clr_n; no latch.
+- tests/ctrl_tb.sv and tests/ctrl_reset_tb.sv (RTL and netlist): response and valid 0 from pd rising and with the clock
+  stopped, asleep and through the wake-up; valid 1 only with the complete new word; clamp high and wl_keep low while pd
+  is high, wl_keep high as vddv ramps; logic_sleep equal to pd.
+- benches/gated_outputs.sp (CI, ff_hot and ss_cold): the core's controls through both ramps and the decay.
+- benches/sleep.sp (CI, ff_hot): the whole macro asleep with the clock stopped low, running and stopped high.
+- benches/rail_ramps.sp (make rail-ramps): vdda's and vddl's ramps from pd, vddv's from sleep, the clear's release
+  and each rail's margin inside the wake count, at the five corners and at ss, 1.08 V, 85 C.
 
-## Leakage asleep (sleep bench, ff_hot)
+## The logic switch (cells/knotrow_logic_switch.spice)
 
-| figure | before the split | after |
-|---|---|---|
-| sleep_na (vdd: header and all it feeds; limit 50 nA) | 11.66 nA | 11.66 nA |
-| controller_na (vddc: always-on part and the logic switch's off-current) | 4090 nA | 833 nA (about 817 the always-on part, 15.4 the switch) |
-
-The aim for controller_na is 200 nA; the review's estimate for this always-on part was 783 nA, most of it the 26
-kit flops and the response's hold muxes. Kit cells alone at ff_hot (inputs low, an operating point each): dfrbpq_1
-20.9 nA, mux2_1 8.0, dlhrq_1 (latch with reset) 16.1, dlhq_1 14.9, and2_1 8.9. Kit latches for the 16 response bits
-(loaded while iso_n & g_capture & ~clk) would save about 16 x 12.8 = 205 nA, to about 630 nA: still three times
-the aim, and they close at the capture edge while the selftest's word changes after it, a race of about one gate
-delay. They were synthesised (16 dlhrq_1, 51 cells) but not taken. The aim needs custom stacked-device latches for
-the response and valid, with the word held past the capture edge (signoff/pending, controller_na).
-
-The wake-up at tt (wakeup bench, 2 samples; before: the CI run of 5638b52): wake_ns 110.08 to 110.10 (107.58 to
-107.60), pj_per_bit 1.065 to 1.068 (1.067 to 1.069), vddv_ramp_ns 7.45 to 7.61, vddv droop 6.57 to 6.60 %,
-wake_margin_ns 45.08 to 45.24 (45.07 to 45.24), errors, write errors and unequal columns 0; vddl at 95 % 5.3 ns after
-sleep falls (the co-simulated logic loads vddl with its pin cells only).
-
-## What changed in the views
-
-- rtl/: knotrow_ctrl.sv is the top of knotrow_ctrl_aon.sv and knotrow_ctrl_gated.sv; the cosim wrapper is unchanged
-  in its ports and reads the hierarchical netlist.
-- scripts/ctrl_to_spice.py flattens the hierarchy into one subcircuit and gives each module's cells their supply
-  (--rail knotrow_ctrl_gated=vddl): knotrow_ctrl has the pins vdd vddl vss, vdd being vddc in the macro.
-- The sleep bench reports sleep_na from vdd and controller_na from vddc, with vddv and vddl both starting at 0 V.
+Unchanged in size since the first split: a 32/0.3 um PMOS (16 fingers of 2 um) from vddc with a slewed driver and
+4 pF of MIM on vddl; off, 15.4 nA at ff_hot with the full supply across it. Its input is now logic_sleep (pd,
+buffered) rather than sleep, and its load grew from 53 to 72 flops (the response, valid), the isolation ANDs and the
+domain drivers' clock and clear drivers. The gated flops stay off the core's vddv (review S3 of the first split: they
+would draw 5.9 and 10.3 fC each at the clock's edges).
