@@ -24,11 +24,13 @@ Proposed PUF design).
    response[15:0], valid, ready                                                      └──────────────────┘
 ```
 
-Always on (vddc): the controller's always-on part (synchronisers, wake count, the gated part's reset
-and isolation, response and valid). Gated (vddl, behind knotrow_logic_switch on the same sleep): the
-controller's operation machine and its controls into the core. Gated (vddv): array, column periphery,
-decoder and their drivers. Asleep, every control into the core sits at 0 V and only the header leaks
-from vdd (doc/controller_split.md).
+Always on (vddc): hand-drawn devices only, no kit cell and no flop: pd's buffer, the wake switch and its
+rail detector, sleep, the isolation enable and the output clamps (cells/knotrow_wake_switch.spice,
+knotrow_iso_clamps.spice). Switched on pd: vdda, the wake part (synchroniser and wake count, 5 kit flops)
+and the clock's first inverter; vddl, behind knotrow_logic_switch, the controller's operation machine,
+response, valid and ready. Switched on sleep: vddv, the array, column periphery, decoder and their drivers.
+Asleep nothing holds state, every output and every control into the core sits at 0 V, and a running clock
+moves nothing (doc/controller_split.md).
 
 ## Results
 

@@ -45,12 +45,15 @@ the cells.spice of each bench's run folders.
   resolved one. Challenge: 2 to 5 distinct rows in order, a background bit and a mode bit (chal_mode: in mode 1 the
   rows from the third on are written with their checkerboard value's complement, doc/sequence_mode.md). Response: the
   final row.
-- Power gating with two switches on one sleep: a PMOS header (24/0.3 um, slewed gate, 1.0 pF of MIM on vddv) for the
-  array, periphery and decoder, and a logic switch (32/0.3 um, slewed gate, 4 pF on vddl) for the controller's
-  operation machine. Asleep, only the two switches and the controller's always-on part (68 kit cells) leak.
+- Power gating with three switches: a PMOS header (24/0.3 um, slewed gate, 1.0 pF of MIM on vddv) on sleep for the
+  array, periphery and decoder; a logic switch (32/0.3 um, slewed gate, 4 pF on vddl) on pd for the controller's
+  operation machine, response and valid; a wake switch (6/0.3 um, 0.1 pF on vdda) on pd for its synchroniser and
+  wake count. Asleep only the three switches and the hand-drawn always-on edge (no kit cell, no flop) leak, and a
+  running clock stops at the macro's first inverter, whose rail is off.
 - Single supply 1.08 to 1.32 V, -20 to 85 C, 200 MHz clock, nothing trimmed.
 - Built-in memory test of all 256 cells (selftest), both backgrounds.
-- Views: SPICE subcircuits (cells/); synthesisable SystemVerilog controller (rtl/knotrow_ctrl.sv and its two parts);
+- Views: SPICE subcircuits (cells/); synthesisable SystemVerilog controller (rtl/knotrow_ctrl.sv: its kit-cell part,
+  rtl/knotrow_ctrl_std.sv, and the logic views of its two hand-drawn cells);
   the timed SystemVerilog model of the macro for the chip's simulations (model/knotrow_macro.sv, module knotrow_macro
   with the macro's pins and supplies, around model/knotrow_macro_model.sv); the
   controller's OpenROAD flow and SDC (flow/); the drawn column (layout/knotrow_column.tcl); a Liberty timing view of
@@ -75,12 +78,13 @@ the cells.spice of each bench's run folders.
    response[15:0], valid, ready                                                      └──────────────────┘
 ```
 
-Always on (vddc): the controller's always-on part, knotrow_ctrl_aon (synchronisers, wake count, the gated part's
-reset and isolation, response, valid). Gated (vddl, behind knotrow_logic_switch on the same sleep): its operation
-machine, knotrow_ctrl_gated, and the controls into the core. Gated (vddv): array, column periphery, decoder and
-their drivers. Asleep, every control into the core sits at 0 V and only the header leaks from vdd; gated_rst_n holds
-the gated part cleared from pd rising to the end of the wake count, and every net from it into the always-on part
-passes an isolation gate (doc/controller_split.md).
+Always on (vddc): the controller's hand-drawn edge, cells/knotrow_wake_switch.spice (pd's buffer, the wake switch and
+its rail detector, the wake part's clear, sleep, the isolation enable iso_n, the clamps' enable, wl_keep), and the
+output clamps, cells/knotrow_iso_clamps.spice. Switched on pd (vdda): the wake part, knotrow_ctrl_wake (synchroniser and
+wake count, 5 kit flops), and the clock's first inverter. Switched on pd (vddl, behind knotrow_logic_switch): the gated
+part, knotrow_ctrl_gated (operation machine, response, valid, ready, the controls into the core). Switched on sleep
+(vddv): array, column periphery, decoder and their drivers. Asleep, every control into the core and every output sits
+at 0 V (the clamps), nothing holds state, and the clock moves nothing (doc/controller_split.md).
 
 ## Pins
 
@@ -92,9 +96,9 @@ vdda and vddl are internal: the wake switch and the logic switch make them from 
 | vdd | supply | - | header source: feeds vddv through the header, 1.08 to 1.32 V |
 | vddc | supply | - | the hand-drawn always-on edge (the wake switch, hence vdda; the clamps) and the logic switch (hence vddl); the same rail as vdd on chip, apart in the macro so that the benches measure the two currents |
 | vss | ground | - | ground of all three domains |
-| clk | in | both parts | 200 MHz. Needed from pd falling to the end of an operation; may stop while pd is high (the sleep bench stops it); pd rising and rst_n falling clear response and valid without it |
-| rst_n | in | vddc | 0 = reset: asserts asynchronously and, like pd, clears response and valid at once, turns the switches off and clears the wake and gated parts. Releases through pd's two-flop synchroniser: with pd low, sleep falls at the 2nd rising clk edge after the release and ready 3 edges later, as from pd falling |
-| pd | in | vddc | 1 = power down. Falling: wake-up through a two-flop synchroniser. Rising: ends any operation at once with no clock: the isolation closes (response, valid, ready and every control into vddv to 0), the switches turn off, the wake part is cleared and with it gated_rst_n, which clears the gated part |
+| clk | in | the domain drivers' first inverter (vdda) | 200 MHz. Needed from pd falling to the end of an operation; while pd is high it may run, stop or glitch: its first inverter's rail is off and held at 0 V, so it moves nothing of the macro's (sleep bench: the clock stopped low, running and stopped high); pd rising and rst_n falling clear response and valid without it |
+| rst_n | in | vddc | 0 = reset: asserts asynchronously and, like pd, clears response and valid at once, turns the header off and clears the wake and gated parts (the logic and wake switches follow pd and stay on). Releases through pd's two-flop synchroniser: with pd low, sleep falls at the 2nd rising clk edge after the release and ready 3 edges later, as from pd falling |
+| pd | in | vddc | 1 = power down. Falling: the wake and logic switches turn on, the wake part's clear releases once vdda is up (0.7 to 1.3 ns, make rail-ramps: pd_to_clear_ns), then wake-up through a two-flop synchroniser; for sleep to fall at the 2nd rising edge after it, pd falls at least its recovery time before a rising edge (Liberty view). Rising: ends any operation at once with no clock: the isolation closes (response, valid, ready and every control into vddv to 0), the switches turn off, the wake part is cleared and with it gated_rst_n, which clears the gated part |
 | start | in | vddl | sampled at each rising edge while ready is 1; 1 takes the challenge (or selftest) at that edge |
 | chal_bg | in | vddl | background: 0 = checkerboard, cell (r, c) written with (r + c) mod 2; 1 = its complement |
 | chal_mode | in | vddl | sampled with the challenge: 0 = every challenged row written with its background value; 1 = the rows in slots 2 to 4 (chal_rows bits 19:8) with its complement, slots 0 and 1 as in 0. Ignored by selftest; at length 2 both modes are one challenge |

@@ -1,5 +1,34 @@
 # The gated rails' ramps with their real loads, against the wake count
 
+## With the wake part behind its own switch (the sleep-current change)
+
+vdda (the wake switch, 6/0.3 um, 0.1 pF) and vddl (the logic switch) now turn on at pd through logic_sleep, vddv at
+sleep as before; the bench prints each ramp from its switch's input (vddl_ramp_ns and vdda_ramp_ns from logic_sleep
+falling, vddv_ramp_ns from sleep falling), pd falling to the wake part's clear released (pd_to_clear_ns), vdda's least
+once up (vdda_min_v), and each rail's margin inside the wake count (wake_done less the rail at 95 %). Runs: `make
+rail-ramps` by hand on commit 5a4e2b0's netlists (the five corners 3 at once, ss 85 C beside them), nominal; each log
+says 'Doing analysis at TEMP' at its corner's temperature.
+
+| corner | sleep after pd | vdda ramp | pd to clear | vddl ramp | vddv ramp | sleep to wake_done | vddv margin | vddl margin | vdda least (V) | wl_keep least (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7.96 | 1.02 | 0.91 | 9.29 | 5.07 | 14.94 | 9.87 | 13.37 | 1.058 | 1.176 |
+| ss_cold | 8.27 | 1.34 | 1.31 | 12.39 | 7.52 | 14.90 | 7.38 | 10.44 | 0.978 | 1.057 |
+| ff_hot | 7.82 | 0.84 | 0.72 | 8.74 | 4.18 | 14.96 | 10.78 | 13.84 | 1.123 | 1.297 |
+| sf_hot | 8.09 | 1.28 | 1.19 | 12.09 | 6.62 | 14.89 | 8.27 | 10.57 | 0.956 | 1.055 |
+| fs_hot | 8.09 | 1.40 | 1.21 | 14.16 | 6.43 | 14.95 | 8.52 | 8.56 | 0.957 | 1.058 |
+| ss, 1.08 V, 85 C | 8.25 | 1.56 | 1.41 | 16.71 | 7.88 | 14.90 | 7.02 | 6.07 | 0.967 | 1.054 |
+
+Times in ns. The thinnest margin is vddl's at ss, 1.08 V, 85 C, 6.07 ns (1.57 ns before, with the logic switch on
+sleep); every margin is at least the 2 ns asked. The clear releases 0.72 to 1.41 ns after pd, inside the half cycle
+before the next rising edge. vddl's ramp from its switch's input is longer than before (8.74 to 14.16 ns at the five
+corners, 16.71 ns at ss 85 C, against 6.70 to 13.50 ns): its load grew from 53 to 72 flops, the isolation ANDs and the
+clock driver, and the flops are clocked (held cleared) through the ramp, so vddl approaches 95 % slowly against the
+switch's resistance; the power configuration's locked vddl_ramp (at most 15 ns, the five corners) counts from the
+switch's input. CPU (rusage all): 177 to 279 s of analysis a run, 202 to 321 s wall, 6 runs at once beside other
+simulations.
+
+## Before: the logic switch on sleep
+
 The full-macro decks loaded vddl with the controller's pin cells only (95 % at 6.7 to 7.5 ns after sleep falls), and
 the only figures with the gated part as transistors were benches/ctrl_smoke.sp's, run by hand (8.6 ns at tt, 11.1 at
 ss 1.08 V -20 C, 13.5 at ss 1.08 V 85 C, against the count's end at 15 ns). vddv's figures in doc/ were the 4 pF
