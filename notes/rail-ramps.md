@@ -6,7 +6,7 @@ vdda (the wake switch, 6/0.3 um, 0.1 pF) and vddl (the logic switch) now turn on
 sleep as before; the bench prints each ramp from its switch's input (vddl_ramp_ns and vdda_ramp_ns from logic_sleep
 falling, vddv_ramp_ns from sleep falling), pd falling to the wake part's clear released (pd_to_clear_ns), vdda's least
 once up (vdda_min_v), and each rail's margin inside the wake count (wake_done less the rail at 95 %). Runs: `make
-rail-ramps` by hand on commit 5a4e2b0's netlists (the five corners 3 at once, ss 85 C beside them), nominal; each log
+rail-ramps` by hand on commit 2349640 (the five corners 3 at once, ss 85 C beside them), nominal; each log
 says 'Doing analysis at TEMP' at its corner's temperature.
 
 | corner | sleep after pd | vdda ramp | pd to clear | vddl ramp | vddv ramp | sleep to wake_done | vddv margin | vddl margin | vdda least (V) | wl_keep least (V) |
