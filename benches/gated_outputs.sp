@@ -35,7 +35,7 @@ rbleed_vddv vddv 0 20k
 * the array's charge at wake-up (bitlines, cells, sense nodes: 2.25 pJ from 0 V, about 1.6 pF at 1.2 V)
 carray vddv 0 1.6p
 
-* chip-side loads on the always-on outputs
+* chip-side loads on the chip-facing outputs
 xl_ready ready_l ready vbench 0 sg13g2_buf_1
 xl_valid valid_l valid vbench 0 sg13g2_buf_1
 .subckt chip_load in vbench

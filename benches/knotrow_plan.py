@@ -16,8 +16,8 @@ SHORT_CYCLES = 3         # wordlines up 1.5 cycles
 # the falling edge after it. The decks find valid's edge and place every sample from the capture edge behind it.
 VALID_DELAY_NS = CLOCK_NS / 2
 
-# The controller's output pin cells into the core (cells/knotrow_ctrl_logic.spice): the array's controls and the
-# keepers' enable leave its always-on part through an and2_1 (an inv_1 for wl_keep), the rest its gated part's buf_2.
+# The controller's output pin cells into the core (cells/knotrow_ctrl_logic.spice): the array's controls leave its
+# gated part through an isolation and2_1 (wl_keep the wake switch's NOR2), the rest its gated part's buf_2.
 ISOLATED_CONTROLS = ("preb", "eqb", "wen", "saen", "wl_en", "wl_keep")
 
 

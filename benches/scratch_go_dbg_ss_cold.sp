@@ -1,133 +1,0 @@
-gated_outputs: the array's controls at the core's inputs through both ramps of the controller's gated rail
-* The controller as transistors (knotrow_ctrl: its hand-drawn edge on vddc, the wake part on vdda, the gated part on
-* vddl from knotrow_logic_switch), the output clamps, the header, the decoder with its wordline loads and the core's
-* control input stages on vddv. Wake-up: pd falls at 12.5 ns (vdda and vddl ramp), sleep at the second rising edge
-* after the wake part's clear releases, wake_done (iso_n) at the third after that; pd rises at 37.5 ns and the rails
-* decay. The clock stops at 45 ns. 20 kohm bleeds on vddl and vddv make the decays take about
-* 100 ns instead of the microseconds (ff_hot) to milliseconds (ss_cold) that leakage alone takes: the levels the
-* controls reach depend on the rails' voltage, not on how fast they pass through it.
-.param vdd=1.2
-.include ../cells/knotrow_logic_switch.spice
-vvdd  vdd  0 {vdd}
-vvddc vddc 0 {vdd}
-vbench vbench 0 {vdd}
-
-* chip-side drivers: kit buffers on the bench supply, real edges; every challenge input and sa_out low
-v_rst_n_src rst_n_src 0 pwl(0 0 2.5n 0 2.55n {vdd})
-v_pd_src pd_src 0 pwl(0 {vdd} 12.5n {vdd} 12.55n 0 37.5n 0 37.55n {vdd})
-v_clk_src clk_src 0 pulse(0 {vdd} 4.975n 50p 50p 2.45n 5n 9)
-v_lo_src lo_src 0 0
-xdrv_rst_n rst_n rst_n_src vbench 0 sg13g2_buf_2
-xdrv_pd pd pd_src vbench 0 sg13g2_buf_2
-xdrv_clk clk clk_src vbench 0 sg13g2_buf_8
-xdrv_lo lo lo_src vbench 0 sg13g2_buf_8
-
-xctrl clk rst_n pd lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
-+ resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7 resp_8 resp_9 resp_10 resp_11 resp_12 resp_13 resp_14 resp_15
-+ valid ready sleep logic_sleep preb eqb wl_en wen wd saen
-+ addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_keep clamp vddc vdda vddl 0 knotrow_ctrl
-xlsw logic_sleep vddc vddl 0 knotrow_logic_switch
-xhdr sleep vdd vddv 0 knotrow_header
-rbleed_vddl vddl 0 20k
-rbleed_vddv vddv 0 20k
-* the array's charge at wake-up (bitlines, cells, sense nodes: 2.25 pJ from 0 V, about 1.6 pF at 1.2 V)
-carray vddv 0 1.6p
-
-* chip-side loads on the always-on outputs
-xl_ready ready_l ready vbench 0 sg13g2_buf_1
-xl_valid valid_l valid vbench 0 sg13g2_buf_1
-.subckt chip_load in vbench
-xl l in vbench 0 sg13g2_buf_1
-.ends chip_load
-xl_r0 resp_0 vbench chip_load
-xl_r1 resp_1 vbench chip_load
-xl_r2 resp_2 vbench chip_load
-xl_r3 resp_3 vbench chip_load
-xl_r4 resp_4 vbench chip_load
-xl_r5 resp_5 vbench chip_load
-xl_r6 resp_6 vbench chip_load
-xl_r7 resp_7 vbench chip_load
-xl_r8 resp_8 vbench chip_load
-xl_r9 resp_9 vbench chip_load
-xl_r10 resp_10 vbench chip_load
-xl_r11 resp_11 vbench chip_load
-xl_r12 resp_12 vbench chip_load
-xl_r13 resp_13 vbench chip_load
-xl_r14 resp_14 vbench chip_load
-xl_r15 resp_15 vbench chip_load
-
-* the controller's wires into the core (as in knotrow_macro)
-cw_sleep sleep 0 3f
-cw_preb preb 0 6f
-cw_eqb eqb 0 6f
-cw_wen wen 0 6f
-cw_wd wd 0 6f
-cw_saen saen 0 6f
-cw_wl_en wl_en 0 6f
-cw_en_b en_b 0 6f
-cw_a0 addr_a_0 0 6f
-cw_a1 addr_a_1 0 6f
-cw_a2 addr_a_2 0 6f
-cw_a3 addr_a_3 0 6f
-cw_b0 addr_b_0 0 6f
-cw_b1 addr_b_1 0 6f
-cw_b2 addr_b_2 0 6f
-cw_b3 addr_b_3 0 6f
-cw_wl_keep wl_keep 0 9f
-cw_logic_sleep logic_sleep 0 3f
-
-* the core's input stages as cells/knotrow_core.spice has them, into the array's control nets (50 to 115 fF each,
-* the drawn column's Metal3 across 16 columns and its gates: estimates)
-xbpre preb_d preb vddv 0 sg13g2_buf_4
-xbeq eqb_d eqb vddv 0 sg13g2_buf_1
-xbwen wen_d wen vddv 0 sg13g2_buf_1
-xbwd wd_d wd vddv 0 sg13g2_buf_2
-xbwdb wdb_d wd vddv 0 sg13g2_inv_2
-xtsae saen wl_en preb eqb saen_timed vddv 0 knotrow_sense_timer
-xbsae saen_d saen_timed vddv 0 sg13g2_buf_8
-cl_preb preb_d 0 115f
-cl_eqb eqb_d 0 60f
-cl_wen wen_d 0 60f
-cl_wd wd_d 0 50f
-cl_wdb wdb_d 0 50f
-cl_saen saen_d 0 80f
-
-xdec addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_en wl_keep
-+ wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 vddv 0 knotrow_decoder
-* a wordline's load: 16 cells' two access gates (the 0 side's channel at 0 V, the 1 side's at vddv) and 16 x 1.75 fF
-* of wire, the drawn column's extraction
-.subckt wl_load wl vddv vss
-xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-cwire wl vss 28f
-.ends wl_load
-xwl0 wl_0 vddv 0 wl_load
-xwl1 wl_1 vddv 0 wl_load
-xwl2 wl_2 vddv 0 wl_load
-xwl3 wl_3 vddv 0 wl_load
-xwl4 wl_4 vddv 0 wl_load
-xwl5 wl_5 vddv 0 wl_load
-xwl6 wl_6 vddv 0 wl_load
-xwl7 wl_7 vddv 0 wl_load
-xwl8 wl_8 vddv 0 wl_load
-xwl9 wl_9 vddv 0 wl_load
-xwl10 wl_10 vddv 0 wl_load
-xwl11 wl_11 vddv 0 wl_load
-xwl12 wl_12 vddv 0 wl_load
-xwl13 wl_13 vddv 0 wl_load
-xwl14 wl_14 vddv 0 wl_load
-xwl15 wl_15 vddv 0 wl_load
-
-.ic v(vddl)=0 v(vddv)=0
-* the output clamps on clamp, as in knotrow_macro
-xclamp clamp resp_0 resp_1 resp_2 resp_3 resp_4 resp_5 resp_6 resp_7 resp_8 resp_9 resp_10 resp_11 resp_12 resp_13
-+ resp_14 resp_15 valid ready preb eqb wl_en wen saen 0 knotrow_iso_clamps
-cw_clamp clamp 0 12f
-.control
-save vdda vddl pd rst_n clk logic_sleep xctrl.wake_clr_n xctrl.xu_wake_switch.vdda_low xctrl.xu_wake_switch.pd_b xctrl.clk_wake xctrl.awake sleep vddv xctrl.wake_done xctrl.gated_rst_n wl_keep clamp xctrl.iso_n ready preb wl_en
-tran 20p 30n 0 100p
-wrdata /work/main/build/s27/go_dbg_ss_cold.txt v(vdda) v(vddl) v(pd) v(rst_n) v(clk) v(logic_sleep) v(xctrl.wake_clr_n) v(xctrl.xu_wake_switch.vdda_low) v(xctrl.xu_wake_switch.pd_b) v(xctrl.clk_wake) v(xctrl.awake) v(sleep) v(vddv) v(xctrl.wake_done) v(xctrl.gated_rst_n) v(wl_keep) v(clamp) v(xctrl.iso_n) v(ready) v(preb) v(wl_en)
-.endc
-.end
