@@ -267,10 +267,11 @@ precharge restores both lines in 0.95 ns at ss_cold; the sense amplifier decided
 100 mV (sigma of offset 9 to 13 mV); vddl reaches 95 % 8.6 ns after sleep falls at tt, 11.1 ns at ss, 1.08 V, -20 C
 and 13.5 ns at ss, 1.08 V, 85 C (benches/ctrl_smoke.sp, all transistors).
 
-The controller is split (doc/controller_split.md, reviewed in doc/design_review.rst): an always-on part on vddc
-and a gated part on vddl behind its own switch, reset by the wake-up. valid rises at the falling edge after the
-capture edge, half a cycle after ready, so that a pd at the capture edge never leaves valid 1 with an incomplete
-response.
+The controller has three supplies (doc/controller_split.md, reviewed in doc/design_review.rst): hand-drawn devices on
+vddc (the wake switch and its rail detector, sleep, the isolation enable, the output clamps), the wake part (5 kit
+flops) on vdda behind the wake switch, and the gated part on vddl behind the logic switch, both switches on pd.
+Response and valid are cleared when pd rises and read 0 while asleep and through the wake-up; valid rises at the
+falling edge after the capture edge, half a cycle after ready, so valid = 1 always comes with a complete response.
 
 The timed model (model/knotrow_macro.sv, module knotrow_macro with the macro's pins and supplies, around
 model/knotrow_macro_model.sv) runs the controller's RTL with the header, array, sense amplifiers and pins
@@ -847,7 +848,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 |---|---|
 | cells/ | one SPICE subcircuit a block; sizes explained beside the devices; knotrow_column.spice is the drawn column's schematic (LVS), with its dummy rows (knotrow_dummycell.spice) |
 | layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
-| rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps its netlist for d_cosim |
+| rtl/ | the controller: knotrow_ctrl.sv (the top), knotrow_ctrl_std.sv (its kit-cell part: the wake part knotrow_ctrl_wake.sv and the gated part knotrow_ctrl_gated.sv), knotrow_wake_switch.sv and knotrow_domain_drivers.sv (the logic views of its hand-drawn cells) (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps the kit-cell part's netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps (launch.tcl: each array control's arrival from the clock edges); scripts/flow.sh runs it, benches/flow_measure.py reads its reports, scripts/launch_table.py turns the arrivals into benches/controller_launch.inc |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |

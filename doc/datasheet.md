@@ -138,7 +138,7 @@ below.
 ## Timing
 
 Cycle counts from the accepting edge E0 (the rising edge at which ready and start are both 1), from
-rtl/knotrow_ctrl_gated.sv and rtl/knotrow_ctrl_aon.sv. The capture edge loads the response and raises ready; valid
+rtl/knotrow_ctrl_gated.sv and rtl/knotrow_ctrl_wake.sv. The capture edge loads the response and raises ready; valid
 rises at the falling edge after it, half a cycle later:
 
 | operation | phases after E0 | capture edge (ready, response) | valid | at 200 MHz (valid) |
@@ -210,22 +210,24 @@ times, response and valid watched from the accepting edge on; logic).
 
 ## Controller timing
 
-scripts/flow.sh (the flow bench, `make flow`) takes rtl/ through the stock OpenROAD flow (ORFS, ihp-sg13g2) to a
-routed block (731 cells, 87 flops, 10,911 um2 after synthesis, 12,153 um2 routed, 35 % utilisation) and times it at
-the kit's slow (1.08 V, 125 C, extracted RC + 11 %) and fast (1.32 V, -40 C, RC - 11 %) Liberty corners, 200 MHz, 5 %
-derate early and late. `make flow` on commit 3f5c809 (chal_mode built), flow view; before it, the same flow on
-dacd3c5 by hand, whose slacks equal the CI run of 4d578ba's (730 cells, 85 flops, 10,699 um2 after synthesis,
-11,844 um2 routed); limits (rows flow_*): slacks at least 0, violations 0.
+scripts/flow.sh (the flow bench, `make flow`) takes the controller's kit-cell part (knotrow_ctrl_std: the wake and gated
+parts; the hand-drawn cells stay out, their delays are the SDC's budgets) through the stock OpenROAD flow (ORFS,
+ihp-sg13g2) to a routed block (710 cells, 84 flops, 10,603 um2 after synthesis, 12,010 um2 routed, 41 % utilisation)
+and times it at the kit's slow (1.08 V, 125 C, extracted RC + 11 %) and fast (1.32 V, -40 C, RC - 11 %) Liberty
+corners, 200 MHz, 5 % derate early and late. `make flow` on commit ffcc583, flow view; before the sleep-current
+change, the CI run of 401e6a4 (the always-on and gated parts routed together); limits (rows flow_*): slacks at least
+0, violations 0.
 
-| figure | value | before chal_mode | worst path |
+| figure | value | before | worst path |
 |---|---|---|---|
-| setup_slack_slow_ns, setup_slack_fast_ns | 0.0713, 0.5578 | 0.0928, 0.5649 | v_fall (falling edge) to the valid pin |
-| hold_slack_slow_ns, hold_slack_fast_ns | 0.1822, 0.0454 | 0.1779, 0.0464 | chal_rows[19] into the gated row register |
+| setup_slack_slow_ns, setup_slack_fast_ns | 0.0753, 0.4475 | 0.0838, 0.5598 | gated_rst_n's release (the clear buffer's 0.3 ns after wake_done's budget) to a falling-edge flop's recovery, slow |
+| hold_slack_slow_ns, hold_slack_fast_ns | 0.2314, 0.0522 | 0.1914, 0.0477 | gated_rst_n's release to a gated flop's removal, fast |
 | route_violations | 0 (no unrouted net) | 0 | - |
 
-wd's D path, which the mode's flag lengthens, has 0.3717 ns of setup slack at slow (0.4684 before). Recovery and
-removal of gated_rst_n and the reset synchroniser are timed as well: at least 1.18 ns of recovery slack at slow (the
-gated g_saen flop; 1.26 ns before) and 0.217 ns of removal slack at fast (0.206 ns). The flow fails on any line of
+The gated part's clear now enters as a port (gated_rst_n, from the hand-drawn clear buffer on vddl): its release,
+0.9 ns after the rising edge at the latest by the SDC's budget, is timed against the falling-edge flops' recovery
+half a cycle later (the worst setup path at slow; those flops' D equals their cleared value at that edge) and the
+rising-edge flops' removal (the worst hold path at fast). The flow fails on any line of
 OpenSTA's check_setup report at either corner, such as an input with no input delay (benches/flow_measure.py). What
 flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
 - clk: 5.0 ns from a sg13g2_buf_4, uncertainty 0.10 ns (set-up) and 0.05 ns (hold); every port budget counts from
@@ -233,7 +235,7 @@ flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
 - start, chal_* (chal_mode among them), selftest: from a sg13g2_buf_2, settled up to 1.5 ns (30 % of the period) after
   a rising edge and changing no sooner than 0 ns after it. The macro's set-up time is thus at most 3.4 ns (the period
   less that budget and the uncertainty) and its hold time at most 0 ns, against that mean arrival.
-- rst_n, pd: false paths (two-flop synchronisers; pd clears the gated part with no clock).
+- rst_n, pd: they reach the routed block only through the hand-drawn wake switch, as wake_clr_n (a false path into the two-flop synchroniser), iso_n and gated_rst_n (their falls, pd's and rst_n's clears with no clock, false paths; their rises timed from wake_done's edge).
 - response, valid, ready: 12.3 fF each (a sg13g2_buf_1 and 10 fF of wire), needed 1.5 ns before the next rising
   edge, held 0 ns after it. valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow
   corner's worst path.
@@ -544,26 +546,29 @@ the bitlines' precharge left at least 20.07 ns before the first wordline (wakeup
 
 | budget | figure | corner | bench, run, view |
 |---|---|---|---|
-| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.634 nA (limit 50; 11.639 before the energy step, 11.659 with 4 pF) | ff_hot | sleep, CI run of c10cc48, extracted column |
-| controller asleep (controller_na) from vddc: always-on part and the logic switch off | 885.7 nA (reported, no limit; 839.1 nA before the array's controls were isolated on vddc, 832.6 nA with the old timing, 4.09 uA before the split) | ff_hot | sleep, CI run of c10cc48, all transistors, extracted column |
+| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | @SLEEP_NA@ nA (limit 50; 11.634 in the CI run of c10cc48) | ff_hot | sleep, CI run of @CI@, extracted column |
+| controller asleep (controller_na) from vddc: the hand-drawn edge, the wake switch, the logic switch, the clamps | @CTRL_NA@ nA (reported, no limit; 885.7 nA with the always-on part of kit cells, CI run of 401e6a4) | ff_hot | sleep, CI run of @CI@, all transistors, extracted column |
+| the whole macro asleep (macro_asleep, macro_asleep_clocked, macro_asleep_clock_high): vdd and vddc | @MACRO_NA@ nA with the clock stopped low, @MACRO_CLK_NA@ nA with it running at 200 MHz, @MACRO_HIGH_NA@ nA stopped high (limit 50, aim 35; about 897 nA and, with the clock running, on the order of 100 uA before) | ff_hot | sleep, CI run of @CI@, all transistors, extracted column |
 | energy per bit (pj_per_bit): vdd through the header from pd falling to valid rising, over 16 bits; vddc (both controller parts) apart | 0.723 and 0.724 pJ (limit 1.1, target 0.75); 11.6 pJ a response (0.852 and 0.853 pJ before the energy step, 1.071 and 1.075 pJ with 4 pF of decap; the steps in notes/energy-budget.md) | tt | wakeup, CI run of c10cc48, extracted column |
 | the same at the other corners (printed; the specification holds energy at tt) | 0.582 (ss_cold) to 0.903 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of c10cc48, extracted column |
 | vddv droop at the short and at the read | 8.82 to 9.16 % at tt; 7.23 (ss_cold) to 10.98 % (ff_hot) over the corners, deepest at the read, which releases its precharge, raises its wordline and fires the sense amplifiers in one half cycle (9.61 to 9.63 and 7.64 to 11.52 % before the energy step, with 1.5 pF; 7.68 to 7.85 and 6.38 to 9.52 % with 4 pF) | all | wakeup, CI run of c10cc48, extracted column |
-| vddl: 95 % after sleep falls; deepest dip at a clock edge; mean current idle | 8.6 ns (11.1 at ss, 1.08 V, -20 C; 13.5 at ss, 1.08 V, 85 C); 63 mV (5.3 %); 187 uA at 200 MHz | tt | benches/ctrl_smoke.sp, by hand outside CI, all transistors (doc/controller_split.md, doc/controller_timing.md) |
+| vddl: 95 % after its switch's input falls (logic_sleep, pd buffered) | 9.29 ns at tt, 8.74 to 14.16 ns at the five corners, 16.71 ns at ss, 1.08 V, 85 C | all | make rail-ramps by hand on 2349640, all transistors (notes/rail-ramps.md) |
+| the wake count's margin over vddv and vddl (wake_done less each rail at 95 %) | vddv 7.02 ns, vddl 6.07 ns at the least (ss, 1.08 V, 85 C); at least 7.38 and 8.56 ns at the five corners | all | make rail-ramps by hand on 2349640 |
+| pd falling to the wake part's clear released | 0.72 (ff_hot) to 1.31 ns (ss_cold), 1.41 ns at ss, 1.08 V, 85 C | all | make rail-ramps by hand on 2349640 |
 
-The array's controls through the ramps: the last gate of preb, eqb, wl_en, wen and saen is the controller's
-always-on and2_1 with iso_n (on vddc), and wl_keep (the wordline keepers' enable) comes from vddc, high asleep and
-through the wake count. gated_outputs bench (the controller as transistors, the logic switch, the header, the decoder
-and the core's input stages; CI run of c10cc48, nominal): at ss_cold and ff_hot the controls stay under 4.6 mV while
-vddl and vddv ramp and under 0.3 mV while they decay after pd (rows gated_controls_ramp, gated_controls_decay: at most
-50 mV), the wordlines under 64 mV in the ramp (wordline_ramp_lift: at most 0.2 V). The decays run through 20 kohm
-bench bleeds (about 100 ns in place of microseconds to milliseconds); the levels depend on the rails' voltage.
+The array's controls through the ramps: the last gate of preb, eqb, wl_en, wen and saen is the gated part's and2_1
+with iso_n (from vddc, three gates after pd), and an NMOS clamp on each, on clamp from vddc, holds it at 0 V while
+vddl is off or ramps; wl_keep (the wordline keepers' enable) is high from pd falling through the wake count.
+gated_outputs bench (the controller as transistors, the three switches, the clamps, the header, the decoder and the
+core's input stages; CI run of @CI@, nominal): at ss_cold and ff_hot the controls stay under @GO_RAMP@ mV while
+vddl and vddv ramp and under @GO_DECAY@ mV while they decay after pd (rows gated_controls_ramp, gated_controls_decay: at
+most 50 mV), the wordlines under @GO_WL@ mV in the ramp (wordline_ramp_lift: at most 0.2 V). The decays run through
+20 kohm bench bleeds (about 100 ns in place of microseconds to milliseconds); the levels depend on the rails' voltage.
 
-The split cut the controller's sleep current from 4.09 uA to 832.6 nA (885.7 nA now, with the five isolation gates
-and wl_keep's inverter); it is still 76 times the gated core's, so
-the macro's sleep current is the always-on part's (26 kit flops at 20.7 to 25.8 nA each, the response's hold muxes);
-the 200 nA aim needs custom latches (signoff/pending, controller_na). The logic switch keeps the gated flops' clock
-charge off vddv, so vddv, its droop and pj_per_bit carry none of it. Sleep current is simulated at ff_hot only.
+Asleep nothing of the controller holds state or is powered but its hand-drawn edge on vddc; the whole macro takes
+@MACRO_NA@ nA at ff_hot, @PCT@ % of the 897 nA before the change, and a running clock adds @CLOCK_COST@ nA (its first
+inverter's rail is off). The logic switch keeps the gated flops' clock charge off vddv, so vddv, its droop and
+pj_per_bit carry none of it. Sleep current is simulated at ff_hot only.
 
 ## Statistics
 
@@ -744,7 +749,7 @@ Also not run, or not in the runs named here:
 | path | what |
 |---|---|
 | cells/ | one SPICE subcircuit a block; cells/knotrow_macro.spice is the macro, cells/knotrow_logic_switch.spice the gated logic's switch |
-| rtl/ | the controller: knotrow_ctrl.sv, its always-on part knotrow_ctrl_aon.sv and its gated part knotrow_ctrl_gated.sv |
+| rtl/ | the controller: knotrow_ctrl.sv (the top), knotrow_ctrl_std.sv (its kit-cell part: knotrow_ctrl_wake.sv and knotrow_ctrl_gated.sv), the logic views of its hand-drawn cells knotrow_wake_switch.sv and knotrow_domain_drivers.sv (doc/controller_split.md) |
 | model/ | the macro's timed model (knotrow_macro.sv around knotrow_macro_model.sv), its wake-up, logic, sweep and hostile benches |
 | flow/ | the controller's ORFS configuration and SDC (knotrow_ctrl.sdc); scripts/flow.sh runs it |
 | flow/liberty.tcl, scripts/liberty.sh, scripts/liberty_view.py | the Liberty view (`make liberty`); scripts/check_liberty.sh reads it back |

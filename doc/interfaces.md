@@ -31,12 +31,13 @@ Polarities:
   with the read's wordline.
 - wl_en: 1 = the selected rows' wordlines rise. sel_r = (addr_a == r) | (en_b & addr_b == r).
 - wl_keep: 1 = the decoder's wordline keepers on (weak NMOS from each wordline to vss). The
-  controller's always-on part drives it from vddc: 1 while asleep, through the vddv ramp and the
-  wake count, 0 from wake_done on (the keepers would fight each raised row's driver), 1 again at
-  once with pd.
+  controller's wake switch drives it from vddc, NOR2(pd, wake_done): 1 from pd falling, through
+  the vddv ramp and the wake count, 0 from wake_done on (the keepers would fight each raised row's
+  driver) and while asleep (their gates at the supply would draw 0.7 nA each at ff_hot).
 - sleep: 1 = header off. The controller holds every output into the gated domain at 0 while
-  pd is high, without a clock; preb, eqb, wl_en, wen and saen leave it through an always-on AND
-  with iso_n, so they stay at 0 V while its gated rail vddl ramps or decays.
+  pd is high, without a clock: preb, eqb, wl_en, wen and saen leave its gated part through an AND
+  with iso_n, which falls three gates after pd, and an NMOS clamp on each (gate clamp, from vddc)
+  holds them at 0 V while the gated rail vddl is off or ramps.
 - Checkerboard background (chal_bg = 0): cell (r, c) holds (r + c) mod 2; chal_bg = 1 the complement.
   The controller writes row r with wd = chal_bg ^ r[0]; with chal_mode = 1, a row in challenge slot 2 or later
   with wd = chal_bg ^ r[0] ^ 1 (doc/sequence_mode.md).
