@@ -35,20 +35,96 @@ moves nothing (doc/controller_split.md).
 ## Results
 
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
-inside the schematic array, decoder, header and controller. The latest runs of `bash .ci/run` (fresh clones beside
-../shared with an empty HOME, 8 cores, 2026-12-21) are the CI runs of 0949b33 and of 401e6a4 (the final code; vntol
-in three decks and docs after 0949b33): the read's order by construction (the sense timer at the last of saen,
-wl_en, preb and eqb; notes/read-order.md) with read_split on the core behind its header and each control at its
-routed arrival, the timed model's and the RTL's refusals (notes/model-hostile-cases.md), the sequence bench in CI
-at chal_mode 1 alone and the full-macro decks 10 ns shorter (CPU, below):
-- `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN in both: 41 of its 43 rows passed; the two that failed,
-  pair_balanced_decided (at ss_cold and sf_hot, as before) and read_settle (2.08 to 2.47 ns at the 1.08 V corners
-  against 2.0 ns, with the routed launch), stand on signoff/pending. The three planted faults were caught.
-- `signoff run signoff/knotrow_column.toml` ended SIGNOFF PASS, its new row column_read_split met (the column
-  bench's split at the fire, at least 78 mV).
-- `make test`: 57 tests passed in both.
-The table below is the run of 401e6a4's; every value in it is the run of 0949b33's but two last digits (wakeup_latency
-and model_agreement at fs_hot and ff_hot, vntol's). Against the run of 464be2f: the statistics and the model's bit
+inside the schematic array, decoder, header and controller. The latest run of `bash .ci/run` (a fresh clone beside
+../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of 6ce7271: the sleep-current change (the
+controller's wake part behind its own switch on pd, a hand-drawn always-on edge with no kit cell, response and valid
+cleared at pd, the clock stopped at its first inverter; doc/controller_split.md, reviewed in doc/design_review.rst):
+- `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN: 44 of its 46 rows passed, the three new ones (the whole
+  macro asleep: macro_asleep, macro_asleep_clocked, macro_asleep_clock_high, at most 50 nA) among them, and the 35 nA
+  aim (macro_asleep_aim, a stretch row, printed) was met; the two that failed, pair_balanced_decided (at ss_cold and sf_hot, as before) and
+  read_settle (2.13 to 2.53 ns at the 1.08 V corners against 2.0 ns), stand on signoff/pending. The three planted
+  faults were caught.
+- `signoff run signoff/knotrow_column.toml` ended SIGNOFF PASS.
+- `make test`: 57 tests passed.
+
+### Asleep: the whole macro before and after the sleep-current change
+
+| figure (sleep bench, ff_hot, all transistors, extracted column) | before (CI run of 401e6a4) | after (CI run of 6ce7271) |
+|---|---|---|
+| the header and all it feeds, from vdd (sleep_current, limit 50 nA) | 11.63 nA | 11.62 nA |
+| the controller, from vddc (controller_leakage, reported) | 885.7 nA | 21.98 nA |
+| the whole macro, clock stopped low (macro_asleep, limit 50 nA, aim 35) | 897.3 nA (the sum of the two) | 33.60 nA |
+| the whole macro, clock running at 200 MHz (macro_asleep_clocked, limit 50 nA) | not simulated; 26 kit flops clocked at about 3.8 uA each, on the order of 100 uA | 33.78 nA (0.18 nA above stopped) |
+| the whole macro, clock stopped high (macro_asleep_clock_high, limit 50 nA) | not simulated | 33.47 nA |
+
+Of the 33.6 nA (block by block in a scratch run at ff_hot): the header 11.6, the logic switch with its driver 15.4,
+the wake switch 2.8, the edge's gates 0.26 to 0.57 each. Every locked row, before and after on the same seeds (a cell
+with one value is the same in both runs; "-" a row that did not exist before):
+
+| row | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|
+| function_typical |  | 0 |  |  |  |  |
+| powerup_independent |  | 0 |  |  |  |  |
+| order_independent |  | 0 |  |  |  |  |
+| function_corners |  | 0 | 0 | 0 | 0 | 0 |
+| wakeup_latency | ns | 80.096 to 80.097 / 80.07 to 80.10 | 80.093 to 80.094 / 80.09 to 80.10 | 80.1006 to 80.1009 / 80.091 to 80.093 | 80.100 to 80.102 / 80.0967 to 80.0968 | 80.0955 to 80.0961 / 80.07 to 80.09 |
+| sleep_current | nA |  |  | 11.63 / 11.62 |  |  |
+| controller_leakage | nA |  |  | 885.7 / 21.98 |  |  |
+| energy_per_bit | pJ | 0.7219 to 0.7225 / 0.7198 to 0.7210 |  |  |  |  |
+| write_read |  | 0 | 0 | 0 | 0 | 0 |
+| inter_instance_hd | % | 49.85 (mean of 16) |  |  |  |  |
+| flips_low_cold | % | 4.688 (mean of 16) |  |  |  |  |
+| flips_high_hot | % | 3.906 (mean of 16) |  |  |  |  |
+| flips_low_cold_stretch | % | 4.688 (mean of 16) |  |  |  |  |
+| flips_high_hot_stretch | % | 3.906 (mean of 16) |  |  |  |  |
+| reversed_sequence_hd | % | 17.97 (mean of 16) |  |  |  |  |
+| model_agreement | % | 0.1805 to 0.1825 / 0.1818 to 0.2119 | 0.3732 to 0.3848 / 0.3803 to 0.3858 | 0.08499 to 0.08663 / 0.09692 to 0.09855 | 0.2424 to 0.2495 / 0.2499 to 0.2551 | 0.2678 to 0.2695 / 0.2794 to 0.2976 |
+| logic_bench |  | 0 |  |  |  |  |
+| logic_reset |  | 0 |  |  |  |  |
+| flow_setup_slow | ns | 0.0838 / 0.0753 |  |  |  |  |
+| flow_hold_slow | ns | 0.1914 / 0.2314 |  |  |  |  |
+| flow_setup_fast | ns | 0.5598 / 0.4475 |  |  |  |  |
+| flow_hold_fast | ns | 0.0477 / 0.0522 |  |  |  |  |
+| flow_violations |  | 0 |  |  |  |  |
+| wake_count_covers_ramp |  | 0 | 0 | 0 | 0 | 0 |
+| model_wakeup_latency | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 |
+| model_bits_agree | % | 95.62 (mean of 2) | 96.88 (mean of 2) | 95 (mean of 2) | 95.62 (mean of 2) | 95.62 (mean of 2) |
+| macro_asleep | nA |  |  | - / 33.6 |  |  |
+| macro_asleep_clocked | nA |  |  | - / 33.78 |  |  |
+| macro_asleep_clock_high | nA |  |  | - / 33.47 |  |  |
+| macro_asleep_aim | nA |  |  | - / 33.78 |  |  |
+| gated_controls_ramp | V |  | 0.005052 / 0.005467 | 0.005685 / 0.005997 |  |  |
+| gated_controls_decay | V |  | 0.0001516 / 0.0002554 | 0.0003107 / 0.0003314 |  |  |
+| wordline_ramp_lift | V |  | 0.06298 / 0.05994 | 0.06791 / 0.08428 |  |  |
+| pair_resolves |  | 0 | 0 | 0 | 0 | 0 |
+| pair_resolve_margin | ns | 6.424 to 6.640 | 5.986 to 6.197 | 6.626 to 6.785 | 6.084 to 6.272 | 5.940 to 6.407 |
+| pair_balanced_resolves |  | 0 | 0 | 0 | 0 | 0 |
+| pair_balanced_decided |  | 0 | 1 | 0 | 1 | 0 |
+| pair_balanced_margin | ns | 4.152 | 3.508 | 5.169 | 4.034 | 1.678 |
+| read_split | mV | 219.0 to 230.9 / 205.9 to 218.2 | 176.6 to 180.2 / 169.8 to 174.2 | 251.2 to 268.8 / 235.9 to 255.1 | 164.6 to 172.3 / 155.8 to 163.8 | 223.8 to 233.1 / 213.1 to 223.5 |
+| read_settle | ns | 1.532 to 1.541 / 1.558 to 1.568 | 2.458 to 2.467 / 2.522 to 2.527 | 1.102 to 1.113 / 1.119 to 1.128 | 2.080 to 2.092 / 2.126 to 2.139 | 2.097 to 2.102 / 2.136 to 2.149 |
+| read_right |  | 0 | 0 | 0 | 0 | 0 |
+| written_typical |  | 0 |  |  |  |  |
+| written_corners |  | 0 | 0 | 0 | 0 | 0 |
+| wakeup_margin | ns | 22.60 to 22.77 / 22.50 to 22.66 | 20.09 to 20.53 / 19.90 to 20.32 | 23.48 to 23.57 / 23.41 to 23.50 | 20.96 to 21.26 / 20.80 to 21.12 | 21.11 to 21.34 / 21.00 to 21.22 |
+| first_risen_share | % | 52.81 (mean of 16) |  |  |  |  |
+| model_statistics_agree | % | 96.46 (mean of 16) |  |  |  |  |
+| ber_rows_equal |  | 0 |  |  |  |  |
+| sequence_rows_equal |  | 0 |  |  |  |  |
+
+The statistics, the model's bits and its wake-up are the same to the last digit (the core and its mismatch draws
+did not move); wakeup_latency keeps its cycle (within 0.03 ns); energy_per_bit 0.720 pJ (0.722); read_split and
+read_settle moved with the routed launch of the new kit-cell block (benches/controller_launch.inc): the split at the
+fire 155.8 mV at the least (164.6), against 78; read_settle 2.53 ns at ss_cold (2.47), still on signoff/pending.
+The wake count's margin over both rails, from make rail-ramps by hand (notes/rail-ramps.md): at least 7.38 ns (vddv)
+and 8.56 ns (vddl) at the five corners, 7.02 and 6.07 ns at ss, 1.08 V, 85 C (1.57 ns for vddl before), against
+the 2 ns asked; the wake part's clear released 0.72 to 1.41 ns after pd.
+
+Before it, the CI runs of 0949b33 and of 401e6a4: the read's order by construction (the sense timer at the last of
+saen, wl_en, preb and eqb; notes/read-order.md) with read_split on the core behind its header and each control at its
+routed arrival, the timed model's and the RTL's refusals (notes/model-hostile-cases.md), the sequence bench in CI at
+chal_mode 1 alone and the full-macro decks 10 ns shorter (CPU, below); SIGNOFF OPEN with 41 of 43 rows (the same two
+on pending), the column SIGNOFF PASS, 57 tests passed. Against the run of 464be2f: the statistics and the model's bit
 agreement moved with the core's sense timer (its devices change the mismatch draws after it, and wl_en's load):
 inter_instance_hd 49.85 % (48.83), flips_low_cold 4.688 % (4.297), reversed_sequence_hd 17.97 % (17.58),
 first_risen_share 52.81 % (52.1), model_statistics_agree 96.46 % (96.58), model_bits_agree 95.62 % at tt (96.25);
@@ -93,13 +169,13 @@ step after it (the wordline keepers off once awake, the bitlines redrawn, the de
 resized, the array's controls isolated on vddc) is in Energy with margin below, with every figure it moved, from the
 CI run of c10cc48; the tables here keep the figures from before it.
 
-Every row of the macro's configuration in the CI run of 401e6a4, per corner (the two samples' range where a row
+Every row of the macro's configuration in the CI run of 6ce7271, per corner (the two samples' range where a row
 has samples), with the bench and the view its figure comes from: "extracted column" the transistor benches with
 the drawn column's extraction inside the schematic array, decoder, header and controller; "transistors,
 schematic" a bench with no drawn block; "model" the timed model (against that bench's transistors, or alone);
 "logic simulation" Icarus or the flow. The tables after it hold the before and after of earlier steps.
 
-<!-- generated by scripts/plots.py --table from build/signoff/ci_401e6a4/knotrow of the CI run of commit 401e6a4; do not edit -->
+<!-- generated by scripts/plots.py --table from build/signoff/ci_6ce7271/knotrow of the CI run of commit 6ce7271; do not edit -->
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
@@ -108,10 +184,10 @@ schematic" a bench with no drawn block; "model" the timed model (against that be
 | order_independent | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | function_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
 | rows_equal_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_latency | at most 200 | ns | 80.096 to 80.097 | 80.093 to 80.094 | 80.1006 to 80.1009 | 80.100 to 80.102 | 80.0955 to 80.0961 | wakeup, extracted column | met |
-| sleep_current | at most 50 | nA |  |  | 11.63 |  |  | sleep, extracted column | met |
-| controller_leakage | none (printed) | nA |  |  | 885.7 |  |  | sleep, extracted column | measured (stretch) |
-| energy_per_bit | at most 1.1 | pJ | 0.7219 to 0.7225 |  |  |  |  | wakeup, extracted column | met |
+| wakeup_latency | at most 200 | ns | 80.07 to 80.10 | 80.09 to 80.10 | 80.091 to 80.093 | 80.0967 to 80.0968 | 80.07 to 80.09 | wakeup, extracted column | met |
+| sleep_current | at most 50 | nA |  |  | 11.62 |  |  | sleep, extracted column | met |
+| controller_leakage | none (printed) | nA |  |  | 21.98 |  |  | sleep, extracted column | measured (stretch) |
+| energy_per_bit | at most 1.1 | pJ | 0.7198 to 0.7210 |  |  |  |  | wakeup, extracted column | met |
 | write_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | memtest, extracted column | met |
 | inter_instance_hd | 42 to 58 | % | 49.85 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | rows_equal_mismatch | at most 0 |  | 0 |  |  |  |  | hd, extracted column | met |
@@ -120,31 +196,35 @@ schematic" a bench with no drawn block; "model" the timed model (against that be
 | flips_low_cold_stretch | at most 8 (stretch) | % | 4.688 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | flips_high_hot_stretch | at most 8 (stretch) | % | 3.906 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | reversed_sequence_hd | at least 20 (stretch) | % | 17.97 (mean of 16) |  |  |  |  | sequence, extracted column | missed (stretch) |
-| model_agreement | at most 10 | % | 0.1805 to 0.1825 | 0.3732 to 0.3848 | 0.08499 to 0.08663 | 0.2424 to 0.2495 | 0.2678 to 0.2695 | wakeup, model against the extracted column | met |
+| model_agreement | at most 10 | % | 0.1818 to 0.2119 | 0.3803 to 0.3858 | 0.09692 to 0.09855 | 0.2499 to 0.2551 | 0.2794 to 0.2976 | wakeup, model against the extracted column | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
-| flow_setup_slow | at least 0 | ns | 0.0838 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_slow | at least 0 | ns | 0.1914 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_setup_fast | at least 0 | ns | 0.5598 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_fast | at least 0 | ns | 0.0477 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_slow | at least 0 | ns | 0.0753 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_slow | at least 0 | ns | 0.2314 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_fast | at least 0 | ns | 0.4475 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_fast | at least 0 | ns | 0.0522 |  |  |  |  | flow, logic simulation, no transistors | met |
 | flow_violations | at most 0 |  | 0 |  |  |  |  | flow, logic simulation, no transistors | met |
 | wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, model, its timing from block decks on the extracted column | met |
 | model_wakeup_latency | at most 200 | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 | wake_count, model, its timing from block decks on the extracted column | met |
 | model_bits_agree | at least 95 | % | 95.62 (mean of 2) | 96.88 (mean of 2) | 95 (mean of 2) | 95.62 (mean of 2) | 95.62 (mean of 2) | wakeup, model against the extracted column | met |
-| gated_controls_ramp | at most 0.05 | V |  | 0.005052 | 0.005685 |  |  | gated_outputs, transistors, schematic | met |
-| gated_controls_decay | at most 0.05 | V |  | 0.0001516 | 0.0003107 |  |  | gated_outputs, transistors, schematic | met |
-| wordline_ramp_lift | at most 0.2 | V |  | 0.06298 | 0.06791 |  |  | gated_outputs, transistors, schematic | met |
+| macro_asleep | at most 50 | nA |  |  | 33.6 |  |  | sleep, extracted column | met |
+| macro_asleep_clocked | at most 50 | nA |  |  | 33.78 |  |  | sleep, extracted column | met |
+| macro_asleep_clock_high | at most 50 | nA |  |  | 33.47 |  |  | sleep, extracted column | met |
+| macro_asleep_aim | at most 35 (stretch) | nA |  |  | 33.78 |  |  | sleep, extracted column | met (stretch) |
+| gated_controls_ramp | at most 0.05 | V |  | 0.005467 | 0.005997 |  |  | gated_outputs, transistors, schematic | met |
+| gated_controls_decay | at most 0.05 | V |  | 0.0002554 | 0.0003314 |  |  | gated_outputs, transistors, schematic | met |
+| wordline_ramp_lift | at most 0.2 | V |  | 0.05994 | 0.08428 |  |  | gated_outputs, transistors, schematic | met |
 | pair_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair, extracted column | met |
 | pair_resolve_margin | at least 0.5 | ns | 6.424 to 6.640 | 5.986 to 6.197 | 6.626 to 6.785 | 6.084 to 6.272 | 5.940 to 6.407 | pair, extracted column | met |
 | pair_balanced_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair_balanced, extracted column | met |
 | pair_balanced_decided | at most 0 |  | 0 | 1 | 0 | 1 | 0 | pair_balanced, extracted column | missed |
 | pair_balanced_margin | at least 0.5 | ns | 4.152 | 3.508 | 5.169 | 4.034 | 1.678 | pair_balanced, extracted column | met |
-| read_split | at least 78 | mV | 219.0 to 230.9 | 176.6 to 180.2 | 251.2 to 268.8 | 164.6 to 172.3 | 223.8 to 233.1 | read_split, extracted column | met |
-| read_settle | at most 2 | ns | 1.532 to 1.541 | 2.458 to 2.467 | 1.102 to 1.113 | 2.080 to 2.092 | 2.097 to 2.102 | read_split, extracted column | missed |
+| read_split | at least 78 | mV | 205.9 to 218.2 | 169.8 to 174.2 | 235.9 to 255.1 | 155.8 to 163.8 | 213.1 to 223.5 | read_split, extracted column | met |
+| read_settle | at most 2 | ns | 1.558 to 1.568 | 2.522 to 2.527 | 1.119 to 1.128 | 2.126 to 2.139 | 2.136 to 2.149 | read_split, extracted column | missed |
 | read_right | at most 0 |  | 0 | 0 | 0 | 0 | 0 | read_split, extracted column | met |
 | written_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | written_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_margin | at least 10 | ns | 22.60 to 22.77 | 20.09 to 20.53 | 23.48 to 23.57 | 20.96 to 21.26 | 21.11 to 21.34 | wakeup, extracted column | met |
+| wakeup_margin | at least 10 | ns | 22.50 to 22.66 | 19.90 to 20.32 | 23.41 to 23.50 | 20.80 to 21.12 | 21.00 to 21.22 | wakeup, extracted column | met |
 | first_risen_share | 45 to 55 | % | 52.81 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | model_statistics_agree | at least 95 | % | 96.46 (mean of 16) |  |  |  |  | hd, model against the extracted column | met |
 | ber_rows_equal | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
@@ -559,6 +639,15 @@ dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and
 it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
+
+The CI run of 6ce7271, alone on the machine (a host where one hd run took 7.61 core-minutes, 1.6 times the run of
+401e6a4's): 60 minutes wall, 431.4 core-minutes by .ci/run's count: 56.7 hd-runs, no run over 16.4 minutes
+(challenge; 10.8 at an hd run of 5 minutes: over the 10 allowed). Per bench in hd-runs: hd 16.0, wakeup 10.2, memtest
+8.6, challenge 4.3, sequence 4.2, ber 4.0, read_split 2.3, pair_balanced 1.6, gated_outputs 1.6, the column 1.4,
+header_tenth_width 1.4, wake_count 1.1, flow 1.1, sleep 0.6. The sleep bench now runs the whole macro asleep over
+three clock spans (120 ns against 60): 4.4 core-minutes, 0.6 hd-runs; gated_outputs, with the wake switch and the
+clamps, stays at 1.6. Still over the 42 hd-runs asked (signoff/pending, ci_time); a 2-core host of this speed would
+need about 216 minutes.
 
 The CI run of 401e6a4, alone on the machine: 40 minutes wall (2454 s), 287.8 core-minutes by .ci/run's count, one hd
 run 4.64 core-minutes: 62.1 hd-runs (63.1 counted by the runs' own minutes), no run over 11.9 minutes (challenge;

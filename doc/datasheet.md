@@ -1,10 +1,10 @@
 # knotrow datasheet
 
 Power-gated 16 x 16 6T SRAM challenge-response PUF macro, IHP SG13G2 (sg13_lv devices). It answers one challenge
-with one 16-bit response, valid 80.09 to 80.11 ns after leaving sleep at 200 MHz (wakeup bench, five corners, 2
-samples each, extracted column; the specification's limit is 200 ns), for 0.723 to 0.724 pJ a bit at tt. Asleep, the
-gated core takes 11.63 nA and the always-on controller 885.7 nA at ff_hot (sleep bench, all transistors, extracted
-column).
+with one 16-bit response, valid 80.07 to 80.10 ns after leaving sleep at 200 MHz (wakeup bench, five corners, 2
+samples each, extracted column; the specification's limit is 200 ns), for 0.720 to 0.721 pJ a bit at tt. Asleep the
+whole macro takes 33.6 nA at ff_hot with the clock stopped and 33.8 nA with it running at 200 MHz, 11.6 nA of it the
+header and all it feeds (sleep bench, all transistors, extracted column, CI run of 6ce7271).
 
 The figures are those of the **CI runs of commits 293777c and f893f0e** (README.md, Results: every bench but
 memtest gave the same figures in both; memtest ran on the full macro in the first and on the core in the second; the
@@ -286,14 +286,15 @@ alone closes faster (below). Timed with an ideal clock, OpenSTA takes the macro'
 the chip's timing reads the view with a propagated clock, as the read-back test does.
 
 Timing at the macro's pins, ns (clk's edge at the clk pin; the SDC's 0.10/0.05 ns clock uncertainty is not in them:
-the chip's own STA adds its clock's). From `make liberty` on commit 215a984 (the routed block of `make flow` on the
+the chip's own STA adds its clock's). From `make liberty` on commit ffcc583 (the routed block of `make flow` on the
 same commit: the kit-cell part knotrow_ctrl_std alone, the hand-drawn edge in the SDC), routed controller, STA; the
 worst over each bus's bits, both data edges and every path end; outputs at the SDC's 12.8 fF (12.3 fF and the
 clamp's drain). The macro's pins reach the block through the hand-drawn edge: clk through the clock input, 0.10 to
 0.20 ns (the SDC's estimate: its least delay off every set-up, its largest on every hold and clock-to-output
 figure); rst_n and pd onto wake_clr_n through the wake switch. pd's recovery is the wake part's clear's plus the
 2 ns by which, at the latest, the wake switch releases that clear after pd falls (once vdda has passed its
-detector's trip, 0.5 to 2 ns: an estimate until the wake switch's transistor benches print it); rst_n's counts its
+detector's trip: 0.72 to 1.41 ns over the corners and at ss, 1.08 V, 85 C in make rail-ramps on 2349640, all
+transistors, under the 2 ns the view takes); rst_n's counts its
 inverter, 0 to 0.1 ns. Response, valid and ready are cleared by pd and rst_n with no clock and read 0 from pd's
 rise through sleep and the wake-up; the view has no arc for that clearing. Against the previous block (5911202,
 always-on and gated parts routed together) most figures moved by the clock input's 0.1 to 0.2 ns and a new
@@ -301,27 +302,27 @@ placement:
 
 | figure | slow (1.08 V, 125 C, RC + 11 %) | fast (1.32 V, -40 C, RC - 11 %) |
 |---|---|---|
-| set-up: start | 1.890 | 0.603 |
-| set-up: chal_bg | 0.480 | 0.096 |
-| set-up: chal_mode | 0.470 | 0.092 |
-| set-up: chal_len | 0.847 | 0.241 |
-| set-up: chal_rows | 0.501 | 0.107 |
-| set-up: selftest | 1.416 | 0.466 |
-| hold: start | 0.318 | 0.294 |
-| hold: chal_bg | -0.099 | 0.113 |
-| hold: chal_mode | -0.088 | 0.118 |
-| hold: chal_len | 0.325 | 0.293 |
-| hold: chal_rows | 0.338 | 0.283 |
-| hold: selftest | -0.102 | 0.113 |
-| clock to response (rising edge) | 1.398 | 0.722 |
-| clock to valid (rising edge; falling edge) | 1.578; 1.580 | 0.802; 0.806 |
-| clock to ready (rising edge) | 1.452 | 0.740 |
-| rst_n: recovery; removal | 0.406; -0.107 | 0.128; 0.114 |
-| pd (its fall): recovery; removal | 2.306; -0.607 | 2.028; -0.386 |
-| rst_n minimum low pulse | 0.289 | 0.142 |
-| pd minimum high pulse | 0.289 | 0.142 |
-| clk minimum high; low pulse | 0.241; 0.247 | 0.083; 0.086 |
-| controller's shortest period (register to register; maximum clock) | 4.554 ns, 219.6 MHz | 1.872 ns, 534.2 MHz |
+| set-up: start | 1.401 | 0.425 |
+| set-up: chal_bg | 0.499 | 0.111 |
+| set-up: chal_mode | 0.488 | 0.108 |
+| set-up: chal_len | 0.837 | 0.245 |
+| set-up: chal_rows | 0.484 | 0.113 |
+| set-up: selftest | 0.786 | 0.204 |
+| hold: start | 0.332 | 0.293 |
+| hold: chal_bg | -0.119 | 0.097 |
+| hold: chal_mode | -0.108 | 0.100 |
+| hold: chal_len | 0.399 | 0.312 |
+| hold: chal_rows | 0.315 | 0.279 |
+| hold: selftest | 0.414 | 0.328 |
+| clock to response (rising edge) | 1.393 | 0.717 |
+| clock to valid (rising edge; falling edge) | 1.554; 1.572 | 0.787; 0.798 |
+| clock to ready (rising edge) | 1.561 | 0.770 |
+| rst_n: recovery; removal | 0.393; -0.096 | 0.125; 0.117 |
+| pd (its fall): recovery; removal | 2.293; -0.596 | 2.025; -0.383 |
+| rst_n minimum low pulse | 0.289 | 0.143 |
+| pd minimum high pulse | 0.289 | 0.143 |
+| clk minimum high; low pulse | 0.240; 0.248 | 0.083; 0.086 |
+| controller's shortest period (register to register; maximum clock) | 4.767 ns, 209.8 MHz | 1.943 ns, 514.6 MHz |
 
 The shortest period is that of the controller's register-to-register paths with the SDC's derate and uncertainty
 (same-edge paths need the period less their slack at 5 ns, opposite-edge ones the period less twice it); its
@@ -479,10 +480,10 @@ Every row of signoff/knotrow.toml, with the specification's limit, the figure at
 range where a row has samples), the bench and view, and the sign-off status ("stretch": a stretch row; "none
 (printed)": reported, not bound). Rows with no figure were not measured (What was not run).
 
-The per-corner table is regenerated from the CI run of commit 401e6a4 by scripts/plots.py --table. The wordline-order
+The per-corner table is regenerated from the CI run of commit 6ce7271 by scripts/plots.py --table. The wordline-order
 rows are evidence outside CI now (make wordline-order; Wordline order).
 
-<!-- generated by scripts/plots.py --table from build/signoff/ci_401e6a4/knotrow of the CI run of commit 401e6a4; do not edit -->
+<!-- generated by scripts/plots.py --table from build/signoff/ci_6ce7271/knotrow of the CI run of commit 6ce7271; do not edit -->
 | row | limit | unit | tt | ss_cold | ff_hot | sf_hot | fs_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|---|---|
 | function_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
@@ -491,10 +492,10 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | order_independent | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | function_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
 | rows_equal_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_latency | at most 200 | ns | 80.096 to 80.097 | 80.093 to 80.094 | 80.1006 to 80.1009 | 80.100 to 80.102 | 80.0955 to 80.0961 | wakeup, extracted column | met |
-| sleep_current | at most 50 | nA |  |  | 11.63 |  |  | sleep, extracted column | met |
-| controller_leakage | none (printed) | nA |  |  | 885.7 |  |  | sleep, extracted column | measured (stretch) |
-| energy_per_bit | at most 1.1 | pJ | 0.7219 to 0.7225 |  |  |  |  | wakeup, extracted column | met |
+| wakeup_latency | at most 200 | ns | 80.07 to 80.10 | 80.09 to 80.10 | 80.091 to 80.093 | 80.0967 to 80.0968 | 80.07 to 80.09 | wakeup, extracted column | met |
+| sleep_current | at most 50 | nA |  |  | 11.62 |  |  | sleep, extracted column | met |
+| controller_leakage | none (printed) | nA |  |  | 21.98 |  |  | sleep, extracted column | measured (stretch) |
+| energy_per_bit | at most 1.1 | pJ | 0.7198 to 0.7210 |  |  |  |  | wakeup, extracted column | met |
 | write_read | at most 0 |  | 0 | 0 | 0 | 0 | 0 | memtest, extracted column | met |
 | inter_instance_hd | 42 to 58 | % | 49.85 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | rows_equal_mismatch | at most 0 |  | 0 |  |  |  |  | hd, extracted column | met |
@@ -503,31 +504,35 @@ rows are evidence outside CI now (make wordline-order; Wordline order).
 | flips_low_cold_stretch | at most 8 (stretch) | % | 4.688 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | flips_high_hot_stretch | at most 8 (stretch) | % | 3.906 (mean of 16) |  |  |  |  | ber, extracted column | met (stretch) |
 | reversed_sequence_hd | at least 20 (stretch) | % | 17.97 (mean of 16) |  |  |  |  | sequence, extracted column | missed (stretch) |
-| model_agreement | at most 10 | % | 0.1805 to 0.1825 | 0.3732 to 0.3848 | 0.08499 to 0.08663 | 0.2424 to 0.2495 | 0.2678 to 0.2695 | wakeup, model against the extracted column | met |
+| model_agreement | at most 10 | % | 0.1818 to 0.2119 | 0.3803 to 0.3858 | 0.09692 to 0.09855 | 0.2499 to 0.2551 | 0.2794 to 0.2976 | wakeup, model against the extracted column | met |
 | logic_bench | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
 | logic_reset | at most 0 |  | 0 |  |  |  |  | logic, logic simulation, no transistors | met |
-| flow_setup_slow | at least 0 | ns | 0.0838 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_slow | at least 0 | ns | 0.1914 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_setup_fast | at least 0 | ns | 0.5598 |  |  |  |  | flow, logic simulation, no transistors | met |
-| flow_hold_fast | at least 0 | ns | 0.0477 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_slow | at least 0 | ns | 0.0753 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_slow | at least 0 | ns | 0.2314 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_setup_fast | at least 0 | ns | 0.4475 |  |  |  |  | flow, logic simulation, no transistors | met |
+| flow_hold_fast | at least 0 | ns | 0.0522 |  |  |  |  | flow, logic simulation, no transistors | met |
 | flow_violations | at most 0 |  | 0 |  |  |  |  | flow, logic simulation, no transistors | met |
 | wake_count_covers_ramp | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wake_count, model, its timing from block decks on the extracted column | met |
 | model_wakeup_latency | at most 200 | ns | 80.24 | 80.39 | 80.17 | 80.3 | 80.31 | wake_count, model, its timing from block decks on the extracted column | met |
 | model_bits_agree | at least 95 | % | 95.62 (mean of 2) | 96.88 (mean of 2) | 95 (mean of 2) | 95.62 (mean of 2) | 95.62 (mean of 2) | wakeup, model against the extracted column | met |
-| gated_controls_ramp | at most 0.05 | V |  | 0.005052 | 0.005685 |  |  | gated_outputs, transistors, schematic | met |
-| gated_controls_decay | at most 0.05 | V |  | 0.0001516 | 0.0003107 |  |  | gated_outputs, transistors, schematic | met |
-| wordline_ramp_lift | at most 0.2 | V |  | 0.06298 | 0.06791 |  |  | gated_outputs, transistors, schematic | met |
+| macro_asleep | at most 50 | nA |  |  | 33.6 |  |  | sleep, extracted column | met |
+| macro_asleep_clocked | at most 50 | nA |  |  | 33.78 |  |  | sleep, extracted column | met |
+| macro_asleep_clock_high | at most 50 | nA |  |  | 33.47 |  |  | sleep, extracted column | met |
+| macro_asleep_aim | at most 35 (stretch) | nA |  |  | 33.78 |  |  | sleep, extracted column | met (stretch) |
+| gated_controls_ramp | at most 0.05 | V |  | 0.005467 | 0.005997 |  |  | gated_outputs, transistors, schematic | met |
+| gated_controls_decay | at most 0.05 | V |  | 0.0002554 | 0.0003314 |  |  | gated_outputs, transistors, schematic | met |
+| wordline_ramp_lift | at most 0.2 | V |  | 0.05994 | 0.08428 |  |  | gated_outputs, transistors, schematic | met |
 | pair_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair, extracted column | met |
 | pair_resolve_margin | at least 0.5 | ns | 6.424 to 6.640 | 5.986 to 6.197 | 6.626 to 6.785 | 6.084 to 6.272 | 5.940 to 6.407 | pair, extracted column | met |
 | pair_balanced_resolves | at most 0 |  | 0 | 0 | 0 | 0 | 0 | pair_balanced, extracted column | met |
 | pair_balanced_decided | at most 0 |  | 0 | 1 | 0 | 1 | 0 | pair_balanced, extracted column | missed |
 | pair_balanced_margin | at least 0.5 | ns | 4.152 | 3.508 | 5.169 | 4.034 | 1.678 | pair_balanced, extracted column | met |
-| read_split | at least 78 | mV | 219.0 to 230.9 | 176.6 to 180.2 | 251.2 to 268.8 | 164.6 to 172.3 | 223.8 to 233.1 | read_split, extracted column | met |
-| read_settle | at most 2 | ns | 1.532 to 1.541 | 2.458 to 2.467 | 1.102 to 1.113 | 2.080 to 2.092 | 2.097 to 2.102 | read_split, extracted column | missed |
+| read_split | at least 78 | mV | 205.9 to 218.2 | 169.8 to 174.2 | 235.9 to 255.1 | 155.8 to 163.8 | 213.1 to 223.5 | read_split, extracted column | met |
+| read_settle | at most 2 | ns | 1.558 to 1.568 | 2.522 to 2.527 | 1.119 to 1.128 | 2.126 to 2.139 | 2.136 to 2.149 | read_split, extracted column | missed |
 | read_right | at most 0 |  | 0 | 0 | 0 | 0 | 0 | read_split, extracted column | met |
 | written_typical | at most 0 |  | 0 |  |  |  |  | challenge, extracted column | met |
 | written_corners | at most 0 |  | 0 | 0 | 0 | 0 | 0 | wakeup, extracted column | met |
-| wakeup_margin | at least 10 | ns | 22.60 to 22.77 | 20.09 to 20.53 | 23.48 to 23.57 | 20.96 to 21.26 | 21.11 to 21.34 | wakeup, extracted column | met |
+| wakeup_margin | at least 10 | ns | 22.50 to 22.66 | 19.90 to 20.32 | 23.41 to 23.50 | 20.80 to 21.12 | 21.00 to 21.22 | wakeup, extracted column | met |
 | first_risen_share | 45 to 55 | % | 52.81 (mean of 16) |  |  |  |  | hd, extracted column | met |
 | model_statistics_agree | at least 95 | % | 96.46 (mean of 16) |  |  |  |  | hd, model against the extracted column | met |
 | ber_rows_equal | at most 0 |  | 0 |  |  |  |  | ber, extracted column | met |
@@ -546,9 +551,9 @@ the bitlines' precharge left at least 20.07 ns before the first wordline (wakeup
 
 | budget | figure | corner | bench, run, view |
 |---|---|---|---|
-| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | @SLEEP_NA@ nA (limit 50; 11.634 in the CI run of c10cc48) | ff_hot | sleep, CI run of @CI@, extracted column |
-| controller asleep (controller_na) from vddc: the hand-drawn edge, the wake switch, the logic switch, the clamps | @CTRL_NA@ nA (reported, no limit; 885.7 nA with the always-on part of kit cells, CI run of 401e6a4) | ff_hot | sleep, CI run of @CI@, all transistors, extracted column |
-| the whole macro asleep (macro_asleep, macro_asleep_clocked, macro_asleep_clock_high): vdd and vddc | @MACRO_NA@ nA with the clock stopped low, @MACRO_CLK_NA@ nA with it running at 200 MHz, @MACRO_HIGH_NA@ nA stopped high (limit 50, aim 35; about 897 nA and, with the clock running, on the order of 100 uA before) | ff_hot | sleep, CI run of @CI@, all transistors, extracted column |
+| sleep current of the gated core (sleep_na): header and all it feeds, full supply across the header, clock stopped | 11.62 nA (limit 50; 11.634 in the CI run of c10cc48) | ff_hot | sleep, CI run of 6ce7271, extracted column |
+| controller asleep (controller_na) from vddc: the hand-drawn edge, the wake switch, the logic switch, the clamps | 21.98 nA (reported, no limit; 885.7 nA with the always-on part of kit cells, CI run of 401e6a4) | ff_hot | sleep, CI run of 6ce7271, all transistors, extracted column |
+| the whole macro asleep (macro_asleep, macro_asleep_clocked, macro_asleep_clock_high): vdd and vddc | 33.60 nA with the clock stopped low, 33.78 nA with it running at 200 MHz, 33.47 nA stopped high (limit 50, aim 35; about 897 nA and, with the clock running, on the order of 100 uA before) | ff_hot | sleep, CI run of 6ce7271, all transistors, extracted column |
 | energy per bit (pj_per_bit): vdd through the header from pd falling to valid rising, over 16 bits; vddc (both controller parts) apart | 0.723 and 0.724 pJ (limit 1.1, target 0.75); 11.6 pJ a response (0.852 and 0.853 pJ before the energy step, 1.071 and 1.075 pJ with 4 pF of decap; the steps in notes/energy-budget.md) | tt | wakeup, CI run of c10cc48, extracted column |
 | the same at the other corners (printed; the specification holds energy at tt) | 0.582 (ss_cold) to 0.903 pJ (ff_hot, 1.32 V) | all | wakeup, CI run of c10cc48, extracted column |
 | vddv droop at the short and at the read | 8.82 to 9.16 % at tt; 7.23 (ss_cold) to 10.98 % (ff_hot) over the corners, deepest at the read, which releases its precharge, raises its wordline and fires the sense amplifiers in one half cycle (9.61 to 9.63 and 7.64 to 11.52 % before the energy step, with 1.5 pF; 7.68 to 7.85 and 6.38 to 9.52 % with 4 pF) | all | wakeup, CI run of c10cc48, extracted column |
@@ -560,13 +565,13 @@ The array's controls through the ramps: the last gate of preb, eqb, wl_en, wen a
 with iso_n (from vddc, three gates after pd), and an NMOS clamp on each, on clamp from vddc, holds it at 0 V while
 vddl is off or ramps; wl_keep (the wordline keepers' enable) is high from pd falling through the wake count.
 gated_outputs bench (the controller as transistors, the three switches, the clamps, the header, the decoder and the
-core's input stages; CI run of @CI@, nominal): at ss_cold and ff_hot the controls stay under @GO_RAMP@ mV while
-vddl and vddv ramp and under @GO_DECAY@ mV while they decay after pd (rows gated_controls_ramp, gated_controls_decay: at
-most 50 mV), the wordlines under @GO_WL@ mV in the ramp (wordline_ramp_lift: at most 0.2 V). The decays run through
+core's input stages; CI run of 6ce7271, nominal): at ss_cold and ff_hot the controls stay under 6.0 mV while
+vddl and vddv ramp and under 0.34 mV while they decay after pd (rows gated_controls_ramp, gated_controls_decay: at
+most 50 mV), the wordlines under 85 mV in the ramp (wordline_ramp_lift: at most 0.2 V). The decays run through
 20 kohm bench bleeds (about 100 ns in place of microseconds to milliseconds); the levels depend on the rails' voltage.
 
 Asleep nothing of the controller holds state or is powered but its hand-drawn edge on vddc; the whole macro takes
-@MACRO_NA@ nA at ff_hot, @PCT@ % of the 897 nA before the change, and a running clock adds @CLOCK_COST@ nA (its first
+33.60 nA at ff_hot, 3.7 % of the 897 nA before the change, and a running clock adds 0.18 nA (its first
 inverter's rail is off). The logic switch keeps the gated flops' clock charge off vddv, so vddv, its droop and
 pj_per_bit carry none of it. Sleep current is simulated at ff_hot only.
 
@@ -719,14 +724,13 @@ The items of signoff/pending, with their reasons there:
 
 | item | state | reason |
 |---|---|---|
-| controller_na | 885.7 nA at ff_hot (sleep bench, CI run of c10cc48; 839.1 nA before the array's controls were isolated on vddc) against the 200 nA aim (not a limit) | kit flops cannot reach it; the response and valid need custom low-leakage latches with the word held past the capture edge (doc/controller_split.md, Leakage asleep) |
 | pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 6c93875, as in that of f893f0e; at all five in that of c10cc48, before the search's bracket was kept at full precision) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn bitlines (22 fF then, 17.6 fF now) (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
 | reversed_sequence_hd (stretch) | missed, 17.97 % in chal_mode 1 (CI run of 401e6a4; 17.58 % in that of 464be2f), 0 % in mode 0 | the row is read in mode 1 (design review S6); mode 0 sits at the numerical floor by the scheme's logic (Statistics); mode 1's reversals meet different fights, but a cell's strengths holding 1 and holding 0 are anti-correlated, so its two data states tend to resolve alike (S1): 15.36 to 19.84 % on the model over every reversible length-3 challenge |
 | neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF (with the bitlines 0.28 um from the strap, before their redraw) from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |
 | read_precharge_release | no row bounds it | the sense timer waits for preb and eqb at the core's inputs; behind them, in read_split with the routed launch, preb_d crosses half supply 209 ps before the read's wordline at ss_cold and 94 ps at ff_hot (27 ps from its 90 % to the wordline's 10 % there); the split at the fire carries any loss (read_split met at every corner, notes/read-order.md) |
-| read_settle | missed at the 1.08 V corners | sa_out settled 2.08 to 2.47 ns after the read's falling edge at ss_cold, sf_hot and fs_hot against the first cut's 2.0 ns (2.53 at ss 1.08 V 85 C), with each control at its routed arrival; the SDC takes 2.75 ns, the capture comes 7.5 ns after the edge (notes/read-order.md) |
+| read_settle | missed at the 1.08 V corners | sa_out settled 2.13 to 2.53 ns after the read's falling edge at ss_cold, sf_hot and fs_hot (CI run of 6ce7271; 2.08 to 2.47 in that of 401e6a4) against the first cut's 2.0 ns (2.53 at ss 1.08 V 85 C), with each control at its routed arrival; the SDC takes 2.75 ns, the capture comes 7.5 ns after the edge (notes/read-order.md) |
 | ci_time | the budget without margin, the aims and a 2-core machine not | the CI run of d0e502e took 39 minutes wall and 275.2 core-minutes on 8 cores against 40 minutes and 300; the runs of 4d578ba, the same decks on a slower host, 45 and 312.8, then 41 and 285.4 (the aims 30 and 200); on a 2-core machine about 2 hours 18 minutes against the 120 a CI run may take (README.md, CPU) |
 
 Also not run, or not in the runs named here:
