@@ -35,9 +35,9 @@ vddc (below). Every net that enters a switched domain only drives gates.
 | iso_n | not clamp | 0 | the gated part's isolation ANDs: three gates after pd, ahead of every clear through the wake part |
 | wl_keep | NOR2(pd, wake_done) | 0 | the decoder's wordline keepers: on from pd falling to the end of the wake count, through both ramps |
 
-The wake switch is a 6/0.3 um PMOS (3 fingers of 2 um) with 0.1 pF of MIM on vdda: the clear releases 0.7 ns after pd
-falls at ff_hot and 1.3 ns at ss_cold (scratch runs of benches/gated_outputs.sp's netlist; the rail_ramps bench prints
-pd_to_clear_ns at every corner), inside the half cycle the datasheet gives pd before a rising edge. Its off current is
+The wake switch is a 6/0.3 um PMOS (3 fingers of 2 um) with 0.1 pF of MIM on vdda: the clear releases 0.72 ns after
+pd falls at ff_hot, 1.31 ns at ss_cold and 1.41 ns at ss, 1.08 V, 85 C (make rail-ramps by hand on 2349640,
+pd_to_clear_ns; notes/wake-rail-clear.md), inside the half cycle the benches give pd before a rising edge. Its off current is
 2.8 nA at ff_hot. Each device that has the full supply across its gate oxide asleep is minimum or near it: an NMOS on
 with 1.32 V on its gate draws 4.8 nA per um2 of gate at ff_hot (0.01 nA at 0.15/0.13 um; notes/sleep-gate-leakage.md).
 
@@ -99,16 +99,17 @@ after valid and before raising pd (doc/datasheet.md).
 
 | part | nA | from |
 |---|---|---|
-| header and all it feeds (sleep_na, vdd) | 11.62 | sleep bench |
-| logic switch with its driver | 15.38 | scratch run of the block alone |
-| wake switch (6/0.3 um) | 2.8 | scratch run, 1.86 nA at 4 um |
-| the edge's gates, the clamps' and keepers' gates | 2 to 3 | scratch run of the block alone |
-| whole macro, clock stopped low | 34.48 | sleep bench (macro_asleep_na) |
-| whole macro, clock running at 200 MHz | 34.65 | sleep bench (macro_asleep_clocked_na) |
-| whole macro, clock stopped high | 34.45 | sleep bench |
+| header and all it feeds (sleep_na, vdd) | 11.62 | sleep bench, CI run of 6ce7271 |
+| logic switch with its driver | 15.38 | scratch run, each block on a supply of its own |
+| wake switch (6/0.3 um) and vdda's discharge | 2.78 | the same run (1.86 at 4 um) |
+| the edge's nine gates (pd_b, logic_sleep, detector, rst_b, NOR3, sleep, clamp, iso_n, wl_keep), with the clamps' gates | 3.61 (0.26 to 0.57 each) | the same run |
+| the controller from vddc (controller_na) | 21.98 | sleep bench, CI run of 6ce7271 |
+| whole macro, clock stopped low (macro_asleep) | 33.60 | sleep bench, CI run of 6ce7271 |
+| whole macro, clock running at 200 MHz (macro_asleep_clocked) | 33.78 | the same |
+| whole macro, clock stopped high (macro_asleep_clock_high) | 33.47 | the same |
 
-The sleep bench figures are those of the run on commit 0fbaa92's netlists (wake switch 6/0.3 um, 0.3 pF); README.md's
-results table gives the CI run's.
+Before: 897.3 nA with the clock stopped (11.63 + 885.7, CI run of 401e6a4). The scratch run's blocks add to 33.39
+nA against the bench's 33.60.
 
 ## Views
 
