@@ -53,6 +53,16 @@ module ctrl_reset_tb;
           $sformatf("%s: clamp %b, wl_keep %b, logic_sleep %b with pd %b", what, clamp, wl_keep, logic_sleep, pd));
   endtask
 
+  // rising edges (at most 10) until sleep falls (for_sleep) or ready rises, each looked at 0.1 ns after its edge
+  task automatic count_edges(input bit for_sleep, output int edges);
+    edges = 0;
+    while ((for_sleep ? sleep !== 1'b0 : ready !== 1'b1) && edges < 10) begin
+      @(posedge clk);
+      #0.1;
+      edges++;
+    end
+  endtask
+
   task automatic settle;
     #0.5 sampling = 1;
   endtask
@@ -140,19 +150,9 @@ module ctrl_reset_tb;
     check_cleared("rst_n while awake");
     repeat (2) @(posedge clk);
     @(negedge clk) rst_n = 1'b1;
-    edges = 0;
-    while (sleep !== 1'b0 && edges < 10) begin
-      @(posedge clk);
-      #0.1;
-      edges++;
-    end
+    count_edges(1'b1, edges);
     check(edges == 2, $sformatf("rst_n released: sleep fell %0d rising edges later, want 2", edges));
-    edges = 0;
-    while (ready !== 1'b1 && edges < 10) begin
-      @(posedge clk);
-      #0.1;
-      edges++;
-    end
+    count_edges(1'b0, edges);
     check(edges == 3, $sformatf("rst_n released: ready rose %0d rising edges after sleep fell, want 3", edges));
     wake_ready("wake-up after rst_n while awake");
 

@@ -58,22 +58,22 @@ class CtrlNetlist(unittest.TestCase):
         self.assertIn("gated flops cleared by gated_rst_n", proc.stdout)
         self.assertIn("5 wake flops by wake_clr_n", proc.stdout)
 
-    def test_gated_flop_on_another_clear_fails(self):
+    def flop_on_port(self, module_name, port):
+        """The checker's run on a copy whose first flop of module_name has its RESET_B on port."""
         modules = copy.deepcopy(self.modules)
-        gated = modules["knotrow_ctrl_gated"]
-        flop = next(c for c in gated["cells"].values() if c["type"].startswith("sg13g2_df"))
-        flop["connections"]["RESET_B"] = gated["ports"]["start"]["bits"]
+        module = modules[module_name]
+        flop = next(c for c in module["cells"].values() if c["type"].startswith("sg13g2_df"))
+        flop["connections"]["RESET_B"] = module["ports"][port]["bits"]
         proc = check(modules)
         self.assertNotEqual(proc.returncode, 0)
+        return proc
+
+    def test_gated_flop_on_another_clear_fails(self):
+        proc = self.flop_on_port("knotrow_ctrl_gated", "start")
         self.assertIn("is not cleared by gated_rst_n", proc.stderr)
 
     def test_wake_flop_on_another_clear_fails(self):
-        modules = copy.deepcopy(self.modules)
-        wake = modules["knotrow_ctrl_wake"]
-        flop = next(c for c in wake["cells"].values() if c["type"].startswith("sg13g2_df"))
-        flop["connections"]["RESET_B"] = wake["ports"]["wake_done"]["bits"]
-        proc = check(modules)
-        self.assertNotEqual(proc.returncode, 0)
+        proc = self.flop_on_port("knotrow_ctrl_wake", "wake_done")
         self.assertIn("knotrow_ctrl_wake: flop", proc.stderr)
         self.assertIn("is not cleared by wake_clr_n", proc.stderr)
 

@@ -57,7 +57,8 @@ cleared at pd, the clock stopped at its first inverter; doc/controller_split.md,
 | the whole macro, clock running at 200 MHz (macro_asleep_clocked, limit 50 nA) | not simulated; 26 kit flops clocked at about 3.8 uA each, on the order of 100 uA | 33.78 nA (0.18 nA above stopped) |
 | the whole macro, clock stopped high (macro_asleep_clock_high, limit 50 nA) | not simulated | 33.47 nA |
 
-Of the 33.6 nA (block by block in a scratch run at ff_hot): the header 11.6, the logic switch with its driver 15.4,
+Each row's bench and view are those of the per-corner table below (the sleep bench: all transistors, the column
+extracted). Of the 33.6 nA (block by block in a scratch run at ff_hot): the header 11.6, the logic switch with its driver 15.4,
 the wake switch 2.8, the edge's gates 0.26 to 0.57 each. Every locked row, before and after on the same seeds (a cell
 with one value is the same in both runs; "-" a row that did not exist before):
 
@@ -648,6 +649,33 @@ header_tenth_width 1.4, wake_count 1.1, flow 1.1, sleep 0.6. The sleep bench now
 three clock spans (120 ns against 60): 4.4 core-minutes, 0.6 hd-runs; gated_outputs, with the wake switch and the
 clamps, stays at 1.6. Still over the 42 hd-runs asked (signoff/pending, ci_time); a 2-core host of this speed would
 need about 216 minutes.
+
+Each bench's CPU in that run, as .ci/run printed it (scripts/ci_bench_times.py; one hd run 7.61 core-minutes; the
+rows with no CPU, cells and the logic bench, left out):
+
+| configuration | bench or fault | runs | longest, min | core-min | 2-core min | hd-runs |
+|---|---|---|---|---|---|---|
+| knotrow | spec/hd | 16 | 8.0 | 121.7 | 60.9 | 16.0 |
+| knotrow | spec/wakeup | 10 | 8.0 | 77.7 | 38.9 | 10.2 |
+| knotrow | spec/memtest | 5 | 13.7 | 65.5 | 32.7 | 8.6 |
+| knotrow | spec/challenge | 2 | 16.4 | 32.4 | 16.2 | 4.3 |
+| knotrow | spec/sequence | 16 | 2.3 | 32.3 | 16.1 | 4.2 |
+| knotrow | spec/ber | 16 | 2.1 | 30.2 | 15.1 | 4.0 |
+| knotrow | spec/read_split | 10 | 1.9 | 17.6 | 8.8 | 2.3 |
+| knotrow | spec/pair_balanced | 5 | 3.7 | 12.2 | 6.1 | 1.6 |
+| knotrow | spec/gated_outputs | 2 | 6.1 | 12.1 | 6.1 | 1.6 |
+| knotrow_column | spec/column | 10 | 1.4 | 10.9 | 5.4 | 1.4 |
+| knotrow | faults/header_tenth_width | 7 | 3.9 | 10.5 | 5.3 | 1.4 |
+| knotrow | spec/wake_count | 5 | 1.7 | 8.5 | 4.2 | 1.1 |
+| knotrow | spec/flow | 1 | 4.2 | 8.3 | 4.2 | 1.1 |
+| knotrow | faults/bitcell_pullup_logic_width | 12 | 1.5 | 4.4 | 2.2 | 0.6 |
+| knotrow | spec/sleep | 1 | 4.4 | 4.4 | 2.2 | 0.6 |
+| knotrow | spec/pair | 10 | 0.3 | 2.4 | 1.2 | 0.3 |
+| knotrow | faults/wd_no_row_parity | 2 | 0.1 | 0.1 | 0.1 | 0.0 |
+| knotrow_column | faults/column_wordline_via | 2 | 0.1 | 0.1 | 0.0 | 0.0 |
+
+The benches' sum, 451.5 core-minutes, counts each run's own minutes; .ci/run's whole, 431.4 core-minutes (56.7
+hd-runs), the process's CPU.
 
 The CI run of 401e6a4, alone on the machine: 40 minutes wall (2454 s), 287.8 core-minutes by .ci/run's count, one hd
 run 4.64 core-minutes: 62.1 hd-runs (63.1 counted by the runs' own minutes), no run over 11.9 minutes (challenge;
