@@ -30,6 +30,8 @@ TITLES = {
                        "* then (a,b,c) and (c,b,a) in chal_mode 1, each from its own data on the same mismatch draw."],
     "shorts": ["* shorts: one core at the corner's own supply and temperature shorts four disjoint opposite-parity row pairs",
                "* one after another; 64 bits, read at the cell nodes, for the timed model's agreement (model_bench.py)."],
+    "sequence_drive": ["* sequence_drive: two reversible length-3 challenges and their reversals in chal_mode 1 at both backgrounds,",
+                       "* then the forward ones at 1.08 V -20 C and 1.32 V 85 C, on one mismatch draw (the short's drive)."],
     "sequence_long": ["* sequence_long: a length-4 and a length-5 challenge whose middle rows share a parity, and their reversals,",
                       "* each order from the same background on the same mismatch draw."],
 }
@@ -188,9 +190,9 @@ def deck(bench):
     instances, conditions = PLANS[bench]
     first = conditions[0]
     steps = max(len(c.steps()) for c in conditions)
-    if any(c.background != first.background for c in conditions):
-        raise ValueError(f"{bench}: the held background is one for the whole run")
     by_alter = len(conditions) > 1 and all(c.step_limit_ns == first.step_limit_ns for c in conditions)
+    if not by_alter and any(c.background != first.background for c in conditions):
+        raise ValueError(f"{bench}: a run by reset holds one background throughout")
     if not by_alter and any(c.mode for c in conditions):
         raise ValueError(f"{bench}: a chal_mode-1 condition moves the held levels, which only alter does")
     rows = sorted({r for condition in conditions for _, a, b in condition.steps() for r in (a, b)})

@@ -8,7 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from knotrow_measure import Garbled, print_figures, read_levels  # noqa: E402
-from statistics_plan import COLUMNS, LENGTH_4, LENGTH_5, PLANS, TRIPLE, background_bit, reverse, swap  # noqa: E402
+from statistics_plan import (COLUMNS, DRIVE_TRIPLES, LENGTH_4, LENGTH_5, PLANS, TRIPLE, background_bit, reverse,  # noqa: E402
+                             swap)
 
 TEMP_LINE = re.compile(r"^Doing analysis at TEMP = ([-+\d.eE]+)")
 
@@ -219,9 +220,40 @@ def sequence_long_figures(log):
     return figures
 
 
+def sequence_drive_figures(log):
+    """The short's drive: the reversal's distance in chal_mode 1 over both backgrounds; r, the share of first shorts
+    (each triple's and each reversal's) that resolve to the same value in both data states; the share of fights won
+    by the first-risen row's data; each step's bits at 1.08 V -20 C and 1.32 V 85 C against the nominal forward run."""
+    _, conditions = PLANS["sequence_drive"]
+    check_conditions(log, conditions)
+    runs = {c.name: run_condition(log, c, 0, f"{c.name}_") for c in conditions}
+    figures, pairs, fights, first_won = {}, [], 0, 0
+    for bg in (0, 1):
+        forward, reverse_run = runs[f"forward_bg{bg}"][0], runs[f"reversed_bg{bg}"][0]
+        pairs += [(forward[t], reverse_run[reverse(t)]) for t in DRIVE_TRIPLES]
+    figures["reversed_len3_pct"] = pct(sum(distance(x, y) for x, y in pairs), COLUMNS * len(pairs))
+    same = total = 0
+    for order in ("forward", "reversed"):
+        steps0, steps1 = runs[f"{order}_bg0"][1], runs[f"{order}_bg1"][1]
+        for k in range(len(DRIVE_TRIPLES)):   # each challenge's first short is its step 2k
+            same += COLUMNS - distance(steps0[2 * k].a, steps1[2 * k].a)
+            total += COLUMNS
+    figures["same_value_pct"] = pct(same, total)
+    for name in ("forward_bg0", "reversed_bg0", "forward_bg1", "reversed_bg1"):
+        fights += runs[name][2]
+        first_won += runs[name][3]
+    figures["first_risen_pct"] = pct(first_won, fights)
+    nominal = [b for step in runs["forward_bg0"][1] for b in step.a]
+    for name in ("low_cold", "high_hot"):
+        bits = [b for step in runs[name][1] for b in step.a]
+        figures[f"flips_{name}_pct"] = pct(distance(nominal, bits), len(nominal))
+    common_figures([step for run in runs.values() for step in run[1]], figures)
+    return figures
+
+
 FIGURES = {"hd": hd_figures, "ber": ber_figures, "ber_window": lambda log: ber_figures(log, "ber_window"),
            "ber_floor": ber_floor_figures, "sequence": sequence_figures, "sequence_mode0": sequence_mode0_figures,
-           "sequence_long": sequence_long_figures}
+           "sequence_long": sequence_long_figures, "sequence_drive": sequence_drive_figures}
 
 
 def main(argv):

@@ -28,7 +28,8 @@ def background_bit(row, column, background):
 class Condition:
     """One transient: supply, temperature, step limit, and challenges on disjoint rows, shorted in list order."""
 
-    def __init__(self, name, challenges, vdd=1.2, temp=27.0, step_limit_ns=STEP_LIMIT_NS, background=0, mode=0):
+    def __init__(self, name, challenges, vdd=1.2, temp=27.0, step_limit_ns=STEP_LIMIT_NS, background=0, mode=0,
+                 swapped=False):
         if mode not in (0, 1):
             raise ValueError(f"{name}: mode {mode} is neither 0 nor 1")
         rows = [r for challenge in challenges for r in challenge]
@@ -41,6 +42,10 @@ class Condition:
         self.step_limit_ns, self.background, self.mode = step_limit_ns, background, mode
         # chal_mode 1: every row after a challenge's second is written with the complement of its checkerboard value
         self.flipped = {r for challenge in self.challenges for r in challenge[2:]} if mode else set()
+        # swapped: the challenges' rows start from the other background, every other row from this one (each pair in
+        # its other data state, with the fewest cells moved between conditions)
+        if swapped:
+            self.flipped ^= set(rows)
         self.coarse_step_ns = step_limit_ns * COARSE_STEP_NS / STEP_LIMIT_NS   # halved with the fine limit
 
     def initial_bit(self, row, column):
@@ -69,6 +74,7 @@ TRIPLE = (0, 1, 2)                                   # a and c of one parity, as
                                                      # (c,b,a) and (b,a,c), the order dependence the scheme has
 LENGTH_4 = (9, 10, 12, 11)                           # middle rows 10 and 12 share a parity
 LENGTH_5 = (3, 4, 6, 8, 5)                           # middle rows 4, 6 and 8 share a parity
+DRIVE_TRIPLES = [(0, 1, 2), (3, 4, 5)]               # sequence_drive: two disjoint reversible triples a condition
 
 
 def reverse(challenge):
@@ -103,6 +109,14 @@ PLANS = {
                            Condition("reversed_mode1", [reverse(TRIPLE)], mode=1)]),
     "sequence_long": (1, [Condition("forward", [LENGTH_4, LENGTH_5]),
                           Condition("other", [reverse(LENGTH_4), reverse(LENGTH_5)])]),
+    # the short's wordline drive: in chal_mode 1 each triple and its reversal, from the background and with the
+    # challenges' rows swapped to the other one (each first short's pair in both data states: r), then the forward triples at ber's two conditions
+    "sequence_drive": (1, [Condition("forward_bg0", DRIVE_TRIPLES, mode=1),
+                           Condition("reversed_bg0", [reverse(t) for t in DRIVE_TRIPLES], mode=1),
+                           Condition("forward_bg1", DRIVE_TRIPLES, mode=1, swapped=True),
+                           Condition("reversed_bg1", [reverse(t) for t in DRIVE_TRIPLES], mode=1, swapped=True),
+                           Condition("low_cold", DRIVE_TRIPLES, vdd=1.08, temp=-20.0, mode=1),
+                           Condition("high_hot", DRIVE_TRIPLES, vdd=1.32, temp=85.0, mode=1)]),
 }
 PLANS["ber_window"] = PLANS["ber"]
 # shorts: the wakeup bench's own core, at every corner and sample, four of hd's pairs on one core: the timed model's

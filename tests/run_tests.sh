@@ -25,6 +25,7 @@ run unit_column_measure python3 -m unittest -v tests.test_column_measure
 run unit_column_caps python3 -m unittest -v tests.test_column_caps
 run unit_device_bench python3 -m unittest -v tests.test_device_bench
 run unit_statistics_measure python3 -m unittest -v tests.test_statistics_measure
+run unit_drive_study python3 -m unittest -v tests.test_drive_study
 run unit_compare_bits python3 -m unittest -v tests.test_compare_bits
 run unit_ci_bench_times python3 -m unittest -v tests.test_ci_bench_times
 run unit_bit_bias python3 -m unittest -v tests.test_bit_bias
@@ -123,7 +124,7 @@ run logic_bench_bad_params bash -c "! (cd $out/logic_bench_clean && sed -i '/^en
 rm -rf "$out/decks" && mkdir -p "$out/decks" && cp benches/*.py "$out/decks/"
 run decks_current bash -c "cd $out/decks && python3 make_decks.py && python3 make_memtest.py && for d in challenge wakeup memtest; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run column_decks_current bash -c "cd $out/decks && python3 make_column_rw.py && for d in column_rw column; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
-run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber ber_floor ber_window sequence sequence_long; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
+run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber ber_floor ber_window sequence sequence_long sequence_drive; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run read_split_deck_current bash -c "cd $out/decks && python3 make_read_split.py && diff -q read_split.sp ../../../benches/read_split.sp"
 # the committed launch table is what the routed controller of build/flow (made above by the Liberty view) gives now
 run launch_table_current bash -c "python3 scripts/launch_table.py build/flow/timing --source check --out $out/launch.inc && diff <(tail -n +2 $out/launch.inc) <(tail -n +2 benches/controller_launch.inc)"

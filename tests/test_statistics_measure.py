@@ -254,6 +254,54 @@ class Sequence(unittest.TestCase):
         self.assertEqual(figures["swapped_len3_pct"], 50.0)
 
 
+class SequenceDrive(unittest.TestCase):
+    def figures(self, results):
+        return sm.sequence_drive_figures(sm.Log(plan_log("sequence_drive", results)))
+
+    def test_lower_row_wins(self):
+        # mode 1, the lower row wins: each triple (a < b < c) and its reversal differ in every bit, in both data states
+        # (test_mode1_reversal_where_the_lower_row_wins); a first short's value follows the lower row's data, which
+        # the swap complements: no first short keeps its value
+        def lower_wins(s, row_a, row_b, before_a, before_b):
+            return list(before_a if row_a < row_b else before_b)
+        figures = self.figures({c.name: lower_wins for c in PLANS["sequence_drive"][1]})
+        self.assertEqual(figures["reversed_len3_pct"], 100.0)
+        self.assertEqual(figures["same_value_pct"], 0.0)
+        self.assertEqual(figures["flips_low_cold_pct"], 0.0)
+
+    def test_one_value_whatever_the_data(self):
+        # every fight ends 1: the value is the same in both data states, and both orders answer all ones
+        def ones(s, row_a, row_b, before_a, before_b):
+            return [1 if x != y else x for x, y in zip(before_a, before_b)]
+        figures = self.figures({c.name: ones for c in PLANS["sequence_drive"][1]})
+        self.assertEqual(figures["same_value_pct"], 100.0)
+        self.assertEqual(figures["reversed_len3_pct"], 0.0)
+        # row a (first, 1 ps ahead) holds 1 in 8 of a first short's 16 fights and in all 8 fights of the second
+        # short, where the resolved row holds ones against the last row's zeros
+        self.assertAlmostEqual(figures["first_risen_pct"], 200.0 / 3)
+
+    def test_flips_count_the_steps_that_moved(self):
+        # nominal: row a wins; at 1.08 V -20 C row b wins in the second triple's two steps only (32 of 64 step bits),
+        # at 1.32 V 85 C in every step
+        def b_in_second(s, row_a, row_b, before_a, before_b):
+            return list(before_b if s >= 2 else before_a)
+        figures = self.figures({"low_cold": b_in_second, "high_hot": b_wins})
+        self.assertEqual(figures["flips_low_cold_pct"], 50.0)
+        self.assertEqual(figures["flips_high_hot_pct"], 100.0)
+
+    def test_swapped_rows_hold_the_other_data(self):
+        by_name = {c.name: c for c in PLANS["sequence_drive"][1]}
+        forward, swapped = by_name["forward_bg0"], by_name["forward_bg1"]
+        for row in (0, 1, 2, 3, 4, 5):
+            self.assertEqual(swapped.initial_bit(row, 0), 1 - forward.initial_bit(row, 0), row)
+        self.assertEqual(swapped.initial_bit(9, 0), forward.initial_bit(9, 0))   # a row in no challenge stays
+
+    def test_missing_condition_fails(self):
+        text = "\n".join(l for l in plan_log("sequence_drive", {}).splitlines() if not l.startswith("reversed_bg1_"))
+        with self.assertRaises(Garbled):
+            sm.sequence_drive_figures(sm.Log(text))
+
+
 class CommandLine(unittest.TestCase):
     def test_exit_codes(self):
         with tempfile.TemporaryDirectory() as folder:
