@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks launch-table read-split-extremes test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence statistics-window wordline-order column-rw control-buffers rail-ramps hostile fit-bits pair-noise attack clean
+.PHONY: all ctrl osdi layout layout-png decks launch-table read-split-extremes test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence drive-study statistics-window wordline-order column-rw control-buffers rail-ramps hostile fit-bits pair-noise attack clean
 
 all: ctrl osdi layout
 
@@ -90,6 +90,12 @@ EVIDENCE := benches/evidence/knotrow_evidence.toml
 statistics-evidence: ctrl osdi layout
 	signoff sim $(EVIDENCE) ber_floor sequence_mode0 sequence_long --out build/signoff/statistics_evidence
 
+# The short's wordline drive as a lever on sequence dependence (notes/sequence-drive-lever.md): benches/sequence_drive.sp
+# on the project's netlists and six that differ in one thing each, 8 seeds at tt, table in build/drive/study.md;
+# 92 to 123 core-minutes an option on this machine, 8 workers: make drive-study [OPTIONS="base header"].
+drive-study: ctrl osdi layout
+	$(PYTHON) scripts/drive_study.py $(OPTIONS)
+
 # The ber bench with the fight's fine-step window held to the wordlines' fall, against a sign-off run's ber bits on the
 # same seeds (design review D12): make statistics-window [RUN=folder], RUN defaulting to build/signoff/knotrow.
 statistics-window: ctrl osdi layout
@@ -104,7 +110,7 @@ wordline-order: ctrl osdi layout
 # process at 1.2 V 27 C, 1.08 V -20 C and 1.32 V 85 C on the drawn column, an estimate from .noise at the pair's
 # metastable point. Writes build/pair_noise/noise.txt, a line a condition: CONDITION white_mv flicker_mv window_ns.
 # One ngspice run at a time (one core); not in CI.
-pair-noise: layout
+pair-noise: osdi layout
 	signoff sim $(EVIDENCE) pair_noise --corner tt --out build/signoff/pair_noise
 	mkdir -p build/pair_noise
 	$(PYTHON) benches/pair_noise_measure.py table build/signoff/pair_noise/spec/pair_noise/tt/pair_noise > build/pair_noise/noise.tmp

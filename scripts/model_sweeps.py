@@ -1,16 +1,17 @@
 """The timed model's sweeps on the parameters that a sign-off run's wake-up bench made (make model-sweeps).
 
 For each corner and sample of RUN/spec/wakeup/ it reads params.txt (the block decks' figures at that corner, the
-per-cell strengths of that sample's draw) and runs model/sweep_tb.sv in Icarus on fixed-seed challenge sets:
+per-cell strengths of that sample's draw) and runs model/sweep_tb.sv in Icarus on fixed-seed challenge sets, each in
+chal_mode 0 and 1 (doc/sequence_mode.md; at length 2 the modes are one challenge, checked and reported once):
   - per length 2 to 5, CHALLENGES random valid challenges (both backgrounds): the inter-instance Hamming distance
     (sample 1 against sample 2 at tt), the flips of each other corner against tt on the same sample (the same seed
     draws the same mismatch), and the share of response bits that the simple rule 'the first row's background
     value' predicts;
   - every valid challenge of lengths 2 and 3 on tt sample 1: how many distinct responses they give, and how many
     length-3 challenges answer as their reversal (a, b, c) and (c, b, a).
-Writes OUT/sequence_sweep.csv (length, hd_pct, flips_pct) and OUT/model_sweeps.md (generated; every figure from the
-model, with the run it took its parameters from). Majority-voted error rates need a noise term that the model does
-not have; they are not computed, and the report says so.
+Writes OUT/sequence_sweep.csv (length, hd_pct, flips_pct; mode 0) and OUT/model_sweeps.md (generated; every figure
+from the model, with the run it took its parameters from). Majority-voted error rates need a noise term that the
+model does not have; they are not computed, and the report says so.
 """
 
 import argparse
@@ -254,6 +255,36 @@ def distance(a, b):
     return bin(a ^ b).count("1")
 
 
+def length_figures(challenges, answers):
+    """(HD tt sample 1 against 2 in %, {corner: flips against tt in %}, % of response bits the first row's background
+    predicts) of answers {(corner, sample): [response]} to challenges [(bg, rows)]."""
+    wanted = [(corner, s) for corner in CORNERS for s in (1, 2)]
+    missing = [key for key in wanted if len(answers.get(key, ())) != len(challenges)]
+    if missing or not challenges:
+        raise Failed(f"no answers of {len(challenges)} challenges for {missing or 'any'}")
+    bits = 16 * len(challenges)
+    hd = 100 * sum(distance(a, b) for a, b in zip(answers[("tt", 1)], answers[("tt", 2)])) / bits
+    flips = {corner: 100 * sum(distance(a, b) for s in (1, 2) for a, b in
+                               zip(answers[("tt", s)], answers[(corner, s)])) / (2 * bits)
+             for corner in CORNERS[1:]}
+    predicted = 0
+    for s in (1, 2):
+        for (bg, rows), response in zip(challenges, answers[("tt", s)]):
+            # slot 0 is written with its checkerboard value in both modes
+            rule = sum((bg ^ (rows[0] & 1) ^ (c & 1)) << c for c in range(16))
+            predicted += 16 - distance(rule, response)
+    return hd, flips, 100 * predicted / (2 * bits)
+
+
+def check_alike(mode0, mode1, what):
+    """A length-2 challenge has no slot 2: mode 1 must answer as mode 0, or the report's single row is wrong."""
+    if len(mode0) != len(mode1) or not mode0:
+        raise Failed(f"{what}: {len(mode0)} answers in mode 0, {len(mode1)} in mode 1")
+    differ = sum(a != b for a, b in zip(mode0, mode1))
+    if differ:
+        raise Failed(f"{what}: {differ} of {len(mode0)} length-2 challenges answer otherwise in mode 1")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff" / "knotrow"))
@@ -276,45 +307,46 @@ def main(argv):
         rows_csv, lines = [], []
         for length in range(2, 6):
             challenges = random_challenges(length, args.challenges, 100 + length)
-            answers = {key: run(path, challenges, out / "work", f"len{length}_{key[0]}_{key[1]}")
-                       for key, path in params.items()}
-            bits = 16 * len(challenges)
-            hd = 100 * sum(distance(a, b) for a, b in zip(answers[("tt", 1)], answers[("tt", 2)])) / bits
-            flips = {corner: 100 * sum(distance(a, b) for s in (1, 2) for a, b in
-                                       zip(answers[("tt", s)], answers[(corner, s)])) / (2 * bits)
-                     for corner in CORNERS[1:]}
-            predicted = []
-            for s in (1, 2):
-                for (bg, rows), response in zip(challenges, answers[("tt", s)]):
-                    rule = sum((bg ^ (rows[0] & 1) ^ (c & 1)) << c for c in range(16))
-                    predicted.append(16 - distance(rule, response))
-            share = 100 * sum(predicted) / (2 * bits)
-            worst = max(flips.values())
-            rows_csv.append((length, hd, worst))
-            lines.append(f"| {length} | {hd:.1f} | " + " | ".join(f"{flips[c]:.2f}" for c in CORNERS[1:]) + f" | {share:.1f} |")
-        counts = []
-        for length in (2, 3):
-            challenges = list(all_challenges(length))
-            answers = run(params[("tt", 1)], challenges, out / "work", f"all{length}")
-            distinct = len(set(answers))
-            note = ""
-            if length == 3:
-                pairs = reversal_pairs(challenges)
-                alike, _ = reversal_figures({(bg, tuple(rows)): a for (bg, rows), a in zip(challenges, answers)}, pairs)
-                note = f"; of the {len(pairs)} pairs of a challenge and its reversal (both valid, each pair counted once), {alike} answer alike"
-            counts.append(f"- length {length}: {len(challenges)} valid challenges, {distinct} distinct responses{note}")
+            for mode in (0, 1):
+                tag = f"len{length}" + ("_mode1" if mode else "")
+                answers = {key: run(path, [(bg, rows, mode) for bg, rows in challenges], out / "work",
+                                    f"{tag}_{key[0]}_{key[1]}") for key, path in params.items()}
+                if length == 2 and mode == 1:
+                    for key in params:
+                        check_alike(mode0_answers[key], answers[key], f"{tag} on {key[0]} sample {key[1]}")
+                    continue
+                mode0_answers = answers
+                hd, flips, share = length_figures(challenges, answers)
+                if mode == 0:
+                    rows_csv.append((length, hd, max(flips.values())))
+                modes = "0 and 1" if length == 2 else str(mode)
+                lines.append(f"| {length} | {modes} | {hd:.1f} | " + " | ".join(f"{flips[c]:.2f}" for c in CORNERS[1:]) +
+                             f" | {share:.1f} |")
         # every reversible length-3 challenge in both modes on every corner sample: the sequence bench's reversal
-        # figure (reversed_len3_pct, on transistors a single challenge) over all of them
+        # figure (reversed_len3_pct, on transistors a single challenge) over all of them; tt sample 1's answers
+        # give the length-3 counts too
         challenges = list(all_challenges(3))
         pairs = reversal_pairs(challenges)
-        reversal_lines = []
+        reversal_lines, all3 = [], {}
         for key, path in params.items():
             cells = []
             for mode in (0, 1):
                 answers = run(path, [(bg, rows, mode) for bg, rows in challenges], out / "work", f"all3_mode{mode}_{key[0]}_{key[1]}")
+                all3[(key, mode)] = answers
                 alike, share = reversal_figures({(bg, tuple(rows)): a for (bg, rows), a in zip(challenges, answers)}, pairs)
                 cells += [f"{share:.2f}", f"{alike}"]
             reversal_lines.append(f"| {key[0]} | {key[1]} | " + " | ".join(cells) + " |")
+        all2 = list(all_challenges(2))
+        answers2 = run(params[("tt", 1)], all2, out / "work", "all2")
+        check_alike(answers2, run(params[("tt", 1)], [(bg, rows, 1) for bg, rows in all2], out / "work", "all2_mode1"),
+                    "every length-2 challenge on tt sample 1")
+        counts = [f"| 2 | 0 and 1 | {len(all2)} | {len(set(answers2))} | - |"]
+        for mode in (0, 1):
+            answers = all3[(("tt", 1), mode)]
+            alike, _ = reversal_figures({(bg, tuple(rows)): a for (bg, rows), a in zip(challenges, answers)}, pairs)
+            counts.append(f"| 3 | {mode} | {len(challenges)} | {len(set(answers))} | {alike} |")
+        both = set(all3[(("tt", 1), 0)]) | set(all3[(("tt", 1), 1)])
+        counts.append(f"| 3 | 0 and 1 together | {2 * len(challenges)} | {len(both)} | - |")
         # majority votes: each sample's tt draw, the weights and white noise of each condition, nine noisy reads of
         # each challenge (noise seeds 1 to 9), against the golden condition's noiseless answers
         noise = read_noise(args.noise)
@@ -352,15 +384,23 @@ def main(argv):
         for length, hd, worst in rows_csv:
             writer.writerow([length, f"{hd:.3f}", f"{worst:.3f}"])
     label = args.label or str(run_dir)
+    # the default noise file is absolute; the committed report names it from the project's root, not a checkout
+    noise_name = os.path.relpath(args.noise, ROOT) if Path(args.noise).resolve().is_relative_to(ROOT) else args.noise
     report = ["# The timed model's sweeps", "",
               f"Generated by scripts/model_sweeps.py (make model-sweeps) from the model's parameters of {label}: the block",
               "decks' figures at each corner (the pair's weights among them) and each sample's drawn cell devices. Every figure is",
               "the model's.",
-              "", f"Per length, {args.challenges} random valid challenges (fixed seeds, both backgrounds):", "",
-              "| length | HD tt sample 1 against 2 (%) | flips ss_cold (%) | ff_hot | sf_hot | fs_hot | bits the first row's background predicts (%) |",
-              "|---|---|---|---|---|---|---|", *lines, "",
-              "Flips: the same sample's response at the corner against tt (the same seed draws the same mismatch).", "",
-              "Challenge-response counts on tt sample 1:", "", *counts, "",
+              "", f"Per length, {args.challenges} random valid challenges (fixed seeds, both backgrounds), each run in chal_mode 0",
+              "and in chal_mode 1 (rows in slot 2 and later written with their checkerboard complement; doc/sequence_mode.md):", "",
+              "| length | chal_mode | HD tt sample 1 against 2 (%) | flips ss_cold (%) | ff_hot | sf_hot | fs_hot | bits the first row's background predicts (%) |",
+              "|---|---|---|---|---|---|---|---|", *lines, "",
+              "Flips: the same sample's response at the corner against tt (the same seed draws the same mismatch). A",
+              "length-2 challenge has no slot 2, so it is the same challenge in both modes: one row (the model answered",
+              "alike in both modes on every corner sample).", "",
+              "Challenge-response counts on tt sample 1, every valid challenge (length 2 once, for the same reason; the",
+              "last row counts the distinct responses of both modes' length-3 challenges taken together):", "",
+              f"| length | chal_mode | valid challenges | distinct responses | of the {len(pairs)} pairs of a challenge and its reversal (both valid, each once), answering alike |",
+              "|---|---|---|---|---|", *counts, "",
               f"Reversals: every valid length-3 challenge whose reversal is valid too ({len(pairs)} pairs, each once),",
               "in chal_mode 0 and 1 on each corner sample; the share of response bits that differ between a challenge and",
               "its reversal (the sequence bench's reversed_len3_pct over every such pair) and the pairs that answer alike:", "",
@@ -371,7 +411,7 @@ def main(argv):
               "two holds 1): 240 fights a column, 3,840 over the 16 columns. Every response follows from these: the",
               "counts above are of challenges, not of independent fights, and an attacker who learns the 3,840 fights",
               "predicts every response.", "",
-              f"Majority votes (the model with a noise term; make pair-noise's figures from {args.noise}, an estimate",
+              f"Majority votes (the model with a noise term; make pair-noise's figures from {noise_name}, an estimate",
               "from .noise at the pair's balance, not a transient noise simulation): for each tt sample's draw, "
               f"{args.votes_challenges} random",
               "length-2 challenges read nine times at each condition (its pair weights from benches/model_pair.sp at",

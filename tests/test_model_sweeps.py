@@ -70,6 +70,35 @@ class Reversals(unittest.TestCase):
         self.assertEqual(ms.reversal_figures(index, pairs), (0, 75.0))
 
 
+
+class LengthFigures(unittest.TestCase):
+    """One challenge, background 0, rows (3, 8): the first row's rule gives 0x5555 (row 3 holds 1 in even columns)."""
+    ANSWERS = {("tt", 1): [0x5555], ("tt", 2): [0x5554], ("ss_cold", 1): [0x5555], ("ss_cold", 2): [0x5554],
+               ("ff_hot", 1): [0x5557], ("ff_hot", 2): [0x5554], ("sf_hot", 1): [0xaaaa], ("sf_hot", 2): [0xaaab],
+               ("fs_hot", 1): [0x5555], ("fs_hot", 2): [0x5554]}
+
+    def test_known_figures(self):
+        """HD 1 of 16 bits; flips 0, 1, 32 and 0 of 32; the rule predicts 16 + 15 of 32 bits."""
+        hd, flips, share = ms.length_figures([(0, [3, 8])], self.ANSWERS)
+        self.assertAlmostEqual(hd, 6.25)
+        self.assertEqual(flips, {"ss_cold": 0.0, "ff_hot": 3.125, "sf_hot": 100.0, "fs_hot": 0.0})
+        self.assertAlmostEqual(share, 96.875)
+
+    def test_missing_answers_fail(self):
+        """A corner sample left out, fewer answers than challenges, no challenges."""
+        missing = {key: value for key, value in self.ANSWERS.items() if key != ("fs_hot", 2)}
+        for challenges, answers in (([(0, [3, 8])], missing), ([(0, [3, 8])] * 2, self.ANSWERS), ([], self.ANSWERS)):
+            with self.assertRaises(ms.Failed):
+                ms.length_figures(challenges, answers)
+
+    def test_length_2_modes_alike(self):
+        ms.check_alike([0x1234, 0xffff], [0x1234, 0xffff], "alike")
+        for mode1 in ([0x1234, 0xfffe], [0x1234], []):
+            with self.assertRaises(ms.Failed, msg=repr(mode1)):
+                ms.check_alike([0x1234, 0xffff], mode1, "differing")
+        with self.assertRaises(ms.Failed):
+            ms.check_alike([], [], "empty")
+
 class Listing(unittest.TestCase):
     def test_known_lines(self):
         """(bg, rows) is mode 0; (bg, rows, mode) gives its mode; rows in hex, slot k in bits 4k+3:4k."""
