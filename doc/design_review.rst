@@ -1039,3 +1039,128 @@ shorter than vdda's discharge; the clear's release near a clock edge, taken by t
 output reading asleep at 0 V; the discharge NMOS and the wake switch conducting together only on logic_sleep's edges;
 the clamps' fight at pd rising ending low. Not checked by the review and not run: the synchroniser's MTBF with the clear
 released at half supply at ss_cold; power-up without rst_n.
+
+Review of the short's drive
+---------------------------
+
+Whether the short's wordline drive could set how often a pair resolves to the same value in both of its data states
+(r), and with it the reversed share of chal_mode 1 (about (1 - r^2) / 2 for independent pairs), was reviewed before
+anything was built, from a proposal of five drives (as drawn; the driver's size; an edge set by a shared rail's small
+feed, with a wide feed off in a short; a wordline under vddv from an NMOS follower; the decap's dip), by a reviewer
+with no part in it, whose runs were scratch decks outside the project (two loaded rows on a shared rail with 14 idle
+drivers, an access device's current at the follower's level). Findings W1 to W10 are the reviewer's; W11 to W15 come
+from the measurement that followed, make drive-study (scripts/drive_study.py, benches/sequence_drive.sp: (0,1,2) and
+(3,4,5) against their reversals in mode 1, from the checkerboard and with the challenges' rows swapped to the other
+background, then the forward ones at 1.08 V -20 C and 1.32 V 85 C; 8 seeds at tt, the core alone, the drawn column's
+extraction, the same mismatch draws unless said; notes/sequence-drive-lever.md). Nothing was built: only a slower
+edge in the short moved r (W1), and its open findings (W2, W4, W6 to W8) come first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - W1
+     - critical
+     - A shared rail's feed multiplies the rows' skew: the row that turns on first takes the rail's stored charge,
+       so a 2 ps lead at the drivers' input became 12.5 ps at half supply at tt and 17.5 ps at ss_cold (1u/0.13 feed),
+       23 and 42 ps with a 0.3u one; a row-level order effect makes all 16 columns follow one row. Do: measure each
+       option with the decoder's mismatch on and off, and the first-risen share
+     - make drive-study, feed_1u (5 of 8 seeds; three lost a condition to an operating point that did not
+       converge): the largest skew 36.5 ps against 4.0 ps as drawn, the first-risen share 51.6 % (51.4 %); r 64.7 % and
+       25.3 % [20.9, 30.4] reversed, flips 0.94 and 4.69 %. The one lever found; not built (W2, W4, W6 to W8 open)
+   * - W2
+     - major
+     - The feed does not set the edge: the rail's own capacitance shares onto the wordlines, which reach 549 to 628 mV
+       within 100 ps at tt; the step depends on a layout capacitance ratio (549 to 616 mV for a 12 to 48 um wide PMOS).
+       Do: extract the rail before choosing
+     - not built; the study's feed_1u takes a 48 um wide PMOS and the schematic's junctions only
+   * - W3
+     - major
+     - A follower's level fails at ss_cold: 551 mV at the pulse's end (702 mV at tt, 886 mV at ff_hot); the access
+       device then carries 1.0 % of its full-level current at ss_cold (46 % at ff_hot), which cannot overturn a
+       pull-up: unequal rows, and a lever 46 times stronger at one corner than another. Do: drop it
+     - make drive-study, follower: at tt already no pair resolved, every column of every step left unequal (768
+       in the 4 seeds that ran; the other 4 lost conditions to an operating point that did not converge); dropped
+   * - W4
+     - major
+     - The pulse is 7.5 ns, and pair_balanced_margin is 1.678 ns at fs_hot, where a PMOS feed is slowest (1u: 90 %
+       at 1.29 ns; 0.3u: 3.94 ns). Do: no feed weaker than 1u/0.13u; run pair_balanced at fs_hot and ss_cold first
+     - not built
+   * - W5
+     - major
+     - The lever's strength moves with supply and temperature: with the 1u feed the half-supply crossing comes 168 ps
+       after the edge at 1.08 V -20 C and 103 ps at 1.32 V 85 C (a 1.6 times spread against 1.16 today): flips. Do:
+       the flips at both conditions on the same draws
+     - make drive-study (every option's flips at both conditions)
+   * - W6
+     - major
+     - en_b & ~wen is no settled qualifier: wen rises at W0's falling edge with wl_en, so in selftest's two-row writes
+       it lets go as the wordlines rise; en_b alone would give a two-row write's wordlines the short's weak drive (5.2 ns
+       to 90 % at ss_cold with the 0.3u feed, past the 2.5 ns write). Do: a registered short signal from the
+       controller, or the two-row writes at ss_cold and fs_hot
+     - not built
+   * - W7
+     - minor
+     - A wide PMOS in series costs every wordline edge: two-row and selftest writes rise in 67 ps at tt and 96 ps at
+       ss_cold with 24 um (53 and 76 ps with 48 um); a read goes through it too, and read_settle is already over its
+       2.0 ns at ss_cold. Do: 48 um at the slice's end, the rail strapped on two metals
+     - not built
+   * - W8
+     - minor
+     - Energy (+0.005 pJ a bit), the sleep current (the new devices on vddv) and the wake-up lift (only lower) need
+       their runs
+     - not built
+   * - W9
+     - major
+     - The supply's dip is a confound: vddv dips to 1.110 V with the decoder's drivers; the statistics benches run the
+       core on an ideal supply. Do: run the drawn drive with vddv from the header
+     - make drive-study, header: r 73.0 % and reversed 21.9 % [18.3, 25.9] against 74.8 and 20.1 % [16.9, 23.8] on the
+       ideal supply, vddv's low point 1.101 to 1.106 V in the shorts; no lever
+   * - W10
+     - minor
+     - model_bits_agree is 95.0 % at ff_hot against its 95 %, and the model has no row skew: a drive that changes the
+       fight needs the pair deck rerun with it
+     - no drive built; the model is unchanged
+   * - W11
+     - -
+     - Found measuring: the driver's size is no lever. At 2/1 um (about the kit's inv_2) r is 73.8 % and the reversed
+       share 20.7 % [17.4, 24.4] on the same draws (3.0 % of the step bits moved), the first-risen share 52.2 % (51.4 %
+       as drawn) and the largest skew 8.7 ps (4.0 ps)
+     - make drive-study, driver_2_1
+   * - W12
+     - -
+     - Found measuring: the decoder's random skew is not behind r: with the decoder's devices at mm_ok=0, r 75.6 % and
+       17.0 % [14.0, 20.5] reversed, the largest skew 0.13 ps. The kit draws nothing for a device at mm_ok=0, so the
+       array's draws moved (47.8 % of the step bits): a comparison of populations, not of instances
+     - make drive-study, decoder_no_mismatch
+   * - W13
+     - -
+     - Found measuring: what sets r is the cell. On the model's pair weights at tt the access devices carry 81 % of a
+       fight's variance (the low side's 63 %, the high side's 18 %) and the low side's pull-down 18 %; a cell's two
+       access devices enter its two data states with weights of opposite sign (one protects its 1, the other carries
+       its read current), so an access mismatch within a cell reads as a value preference: rho = 0.64 between a pair's
+       two margins, r = 0.72 (notes/sequence-drive-lever.md). The pair deck with the driver at 1/0.5 to 16/8 um (a
+       scratch run) moves rho by at most 0.06
+     - the model's typical weights (model/knotrow_macro_model.sv); make drive-study
+   * - W14
+     - -
+     - Found measuring: a wider cell is no lever either. The cells' access devices at 0.20 um and pull-downs at 0.40 um
+       (the cell ratio kept; drawn at 3.00 x 2.40 um with DRC and LVS passing, on a branch not kept) give r 71.7 % and
+       20.9 % [17.6, 24.6] reversed on the drawn column's extraction with the devices widened (10.1 % of the step bits
+       moved), the first-risen share 51.9 %, flips 3.71 and 3.91 %; on the model the weight stays on the access devices
+       (88 %)
+     - make drive-study, cell_pg20
+   * - W15
+     - -
+     - Left: the write-back, in which every step fights (each next row written column by column with the complement
+       of the last resolved one, so no step leaves a column without a fight), changes the function rather than r. It
+       needs a write path from each column's sense latch (a selector at each column's write driver and a line across
+       the array), the sense amplifiers fired at the end of each short that has another after it, chal_mode two bits,
+       and writes interleaved with the shorts. The reviewer's case against it: with every step fighting, an answer
+       rests mostly on the last rows' cells, so fewer distinct responses for the same rows (not evaluated here). Not
+       built; the stretch row stays missed on pending
+     - signoff/pending, stretch_reversed_sequence_hd

@@ -313,6 +313,7 @@ the wake_count bench keeps its own.
 | statistics-evidence: ber_floor | the numerical floor: bits of two responses that move at half the step limit | 0.98 % (mean of 16) | tt, 16 seeds | extracted |
 | statistics-evidence: sequence_mode0 | (0,1,2) against (2,1,0) and against (1,0,2) in chal_mode 0; each mode-1 answer against mode 0's | 0 %, 18.36 % and 38.48 % (its deck the CI run of 464be2f's sequence deck) | tt, 16 seeds | extracted |
 | statistics-evidence: sequence_long | reversed length 4 (9,10,12,11), reversed length 5 (3,4,6,8,5) | 30.5 % and 39.1 % (30.5 and 39.1 before) | tt, 16 seeds | extracted |
+| drive-study: sequence_drive | r and mode 1's reversed share on seven netlists: as drawn, the driver, the decoder's mismatch, the header's dip, a slower edge, a lower wordline, a wider cell (notes/sequence-drive-lever.md) | 20.1 % reversed as drawn; 17.0 to 21.9 % but for the slower edge, 25.3 % (5 of 8 seeds); the follower resolved no pair | tt, 8 seeds, on 53da8ec's netlists | extracted column, schematic decoder |
 | statistics-window: ber_window | ber's cell levels with the fight's fine-step window to the wordlines' fall, against the CI run of 293777c's on the same seeds (design review D12) | 0 of 1,536 differ (16 seeds, three conditions, both rows of the short, 16 columns) | tt, 16 seeds | extracted |
 | wordline-order: wordline_skew, decoder_skew, wordline_skew_flips | printed rows wordline_sensitivity, decoder_pair_skew_sigma, wordline_skew_flips | -1.11 (ss_cold) to -4.22 mV/ps (ff_hot); 1.14 to 2.16 ps; 0 to 25 %: as before | all five | extracted |
 | wordline-order: wordline_order (column) | the drawn column's sensitivity over the schematic's | 51.7 to 53.0 % (as before) | all five, nominal | extracted and schematic |
@@ -493,6 +494,29 @@ benches/statistics_measure.py makes the figures (tests/test_statistics_measure.p
   are those of the run of 4d578ba, seed by seed.
 - sequence_long (`make statistics-evidence`, the same 16 seeds): the length-4 challenge (9,10,12,11) and the
   length-5 challenge (3,4,6,8,5), whose middle rows share a parity, against their reversals: 30.5 % and 39.1 %.
+- sequence_drive (`make drive-study`, scripts/drive_study.py; 8 seeds at tt, 92 to 123 core-minutes an option):
+  (0,1,2) and (3,4,5) against their reversals in chal_mode 1, from the checkerboard and with the challenges' rows
+  swapped, then the forward ones at 1.08 V -20 C and 1.32 V 85 C, on the project's netlists and on six that differ in
+  the short's drive or the cell (design review W1 to W15, notes/sequence-drive-lever.md). r, the share of pairs that
+  end on the same value in both data states, and the reversed share, on the netlists of commit 53da8ec (the same
+  circuits as this change's):
+
+  | option | what differs | seeds | reversed HD [95 %] | r | first-risen | flips 1.08 V -20 C / 1.32 V 85 C |
+  |---|---|---|---|---|---|---|
+  | as drawn | 8/4 um driver on vddv, the core on an ideal supply | 8 | 20.1 % [16.9, 23.8] | 74.8 % | 51.4 % | 2.93 / 4.10 % |
+  | driver_2_1 | every row's driver at 2/1 um | 8 | 20.7 % [17.4, 24.4] | 73.8 % | 52.2 % | 3.52 / 2.34 % |
+  | decoder_no_mismatch | the decoder without mismatch (the array's draws then move) | 8 | 17.0 % [14.0, 20.5] | 75.6 % | 53.0 % | 3.32 / 2.34 % |
+  | header | vddv from the header and its decap, dipping to 1.10 V | 7 | 21.9 % [18.3, 25.9] | 73.0 % | 51.4 % | 2.23 / 4.24 % |
+  | feed_1u | a shared rail fed by a 1/0.13 um PMOS alone in the short: a slower edge | 5 | 25.3 % [20.9, 30.4] | 64.7 % | 51.6 % | 0.94 / 4.69 % |
+  | follower | the rail fed in the short by an NMOS follower: a wordline under vddv | 4 | no pair resolved | - | - | - |
+  | cell_pg20 | the cells' access and pull-down devices at 0.20 and 0.40 um | 8 | 20.9 % [17.6, 24.6] | 71.7 % | 51.9 % | 3.71 / 3.91 % |
+
+  Seeds missing from a row stopped on an operating point that did not converge after a condition's alter (or, for
+  the header's seed 7, 'timestep too small'); build/drive/study.md lists them.
+
+  The cell's access devices set r (81 % of a fight's variance on the model, with weights of opposite sign in its two
+  data states); only the slower edge moved it, with the largest skew between the two wordlines at 36.5 ps, and it is
+  not built (its open findings: design review W2, W4, W6 to W8). The write-back mode is not built either.
 
 Bias by bit position (design review D13; scripts/bit_bias.py, which .ci/run prints after sign-off, from the
 response_bits.txt that each hd run writes): the share of ones at each of the 128 bit positions over the hd bench's 32

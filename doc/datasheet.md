@@ -625,28 +625,36 @@ a verifier should not take a response's bits as unbiased within a class.
 
 ### Sequence-length sweep, challenge counts and majority votes (timed model)
 
-Filled from doc/model_sweeps.md, which `make model-sweeps RUN=build/signoff/knotrow LABEL="the CI run of 5e0522e"`
-(scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct; `make plots` draws
-doc/knotrow_sequence_sweep.png from it), running the model on the parameters that the CI run of 5e0522e made at each
-corner and sample (the pair-balance rule). Per length 2 to 5, 400 random valid challenges (fixed seeds): the Hamming
-distance between the two tt samples, each corner's flips against tt on the same sample, and the share of bits that
-the first row's background predicts; then every valid challenge of lengths 2 and 3 on tt sample 1 (model):
+Filled from doc/model_sweeps.md, which `make model-sweeps RUN=build/signoff/knotrow LABEL="the CI run of 6ce7271"`
+(scripts/model_sweeps.py) writes with build/model/sequence_sweep.csv (length, hd_pct, flips_pct, mode 0; `make plots`
+draws doc/knotrow_sequence_sweep.png from it), running the model on the parameters that the CI run of 6ce7271 made at
+each corner and sample (the pair-balance rule). Per length 2 to 5, 400 random valid challenges (fixed seeds), each in
+chal_mode 0 and 1: the Hamming distance between the two tt samples, each corner's flips against tt on the same
+sample, and the share of bits that the first row's background predicts; then every valid challenge of lengths 2 and
+3 on tt sample 1 (model). A length-2 challenge is the same in both modes:
 
-| length | HD tt sample 1 against 2 (%) | flips ss_cold (%) | ff_hot | sf_hot | fs_hot | bits the first row's background predicts (%) |
-|---|---|---|---|---|---|---|
-| 2 | 50.8 | 4.12 | 5.90 | 2.91 | 2.59 | 50.1 |
-| 3 | 43.1 | 3.55 | 6.07 | 2.45 | 2.23 | 48.7 |
-| 4 | 39.9 | 3.71 | 5.80 | 2.75 | 2.23 | 47.7 |
-| 5 | 40.0 | 3.93 | 5.93 | 2.72 | 2.13 | 50.4 |
+| length | chal_mode | HD tt sample 1 against 2 (%) | flips ss_cold (%) | ff_hot | sf_hot | fs_hot | bits the first row's background predicts (%) |
+|---|---|---|---|---|---|---|---|
+| 2 | 0 and 1 | 50.8 | 4.12 | 5.90 | 2.91 | 2.59 | 50.1 |
+| 3 | 0 | 43.1 | 3.55 | 6.07 | 2.45 | 2.23 | 48.7 |
+| 3 | 1 | 44.0 | 3.95 | 6.05 | 2.70 | 2.40 | 48.0 |
+| 4 | 0 | 39.9 | 3.71 | 5.80 | 2.75 | 2.23 | 47.7 |
+| 4 | 1 | 41.3 | 4.09 | 5.92 | 2.55 | 2.24 | 51.2 |
+| 5 | 0 | 40.0 | 3.93 | 5.93 | 2.72 | 2.13 | 50.4 |
+| 5 | 1 | 39.3 | 3.97 | 5.95 | 2.99 | 2.47 | 49.0 |
 
 ![Sequence-length sweep](knotrow_sequence_sweep.png)
 
-- length 2: 256 valid challenges, 127 distinct responses
-- length 3: 3,584 valid challenges, 1,626 distinct responses; of the 896 pairs of a challenge and its reversal (both
-  valid, each pair counted once), all 896 answer alike in chal_mode 0. In chal_mode 1 the reversed bits differ in
-  15.36 to 19.84 % of the columns over the ten corner samples (19.84 and 16.22 % on tt samples 1 and 2; 21 to 75 of
-  the 896 pairs alike), under the stretch row's 20 %: a cell's strengths holding 1 and holding 0 are anti-correlated,
-  so a pair's two data states tend to resolve alike (design review S1; doc/model_sweeps.md).
+| length | chal_mode | valid challenges | distinct responses | of the 896 reversible pairs, answering alike |
+|---|---|---|---|---|
+| 2 | 0 and 1 | 256 | 127 | - |
+| 3 | 0 | 3,584 | 1,626 | 896 |
+| 3 | 1 | 3,584 | 2,068 | 24 |
+| 3 | 0 and 1 together | 7,168 | 2,967 | - |
+
+In chal_mode 1 the reversed bits differ in 15.36 to 19.84 % of the columns over the ten corner samples (19.84 and
+16.22 % on tt samples 1 and 2), under the stretch row's 20 %: a cell's strengths holding 1 and holding 0 are
+anti-correlated, so a pair's two data states tend to resolve alike (design review S1, W13; doc/model_sweeps.md).
 
 Independent fights: each short decides a fight between two cells of a column that hold opposite data, so a column
 has 120 row pairs, each in two data states: 240 fights a column, 3,840 in the macro. Every response follows from
@@ -767,6 +775,21 @@ Technique after "A sequence dependent challenge-response PUF using 28nm SRAM 6T 
 design).
 
 ## Security
+
+Each mode, in short (the view and the run of each figure in its own section: Sequence dependence, Sequence-length
+sweep, and below). A weak PUF in either mode: an attacker who learns the 3,840 fights predicts every response.
+
+| figure | chal_mode 0 | chal_mode 1 | view |
+|---|---|---|---|
+| (a,b,c) against (c,b,a), share of bits differing | 0 % by the scheme's logic | 17.97 % (16 seeds, CI run of 401e6a4); 15.36 to 19.84 % over all 896 reversible challenges | transistors; model |
+| (a,b,c) against (b,a,c) | 18.36 % | not run | transistors (CI run of 464be2f's deck) |
+| flips at the worst corner against tt, lengths 2 / 3 / 4 / 5 | 5.90 / 6.07 / 5.80 / 5.93 % (ff_hot) | 5.90 / 6.05 / 5.92 / 5.95 % (ff_hot) | model |
+| distinct responses, length 2 / 3 (tt sample 1) | 127 of 256 / 1,626 of 3,584 | the same 127 / 2,068 of 3,584 | model |
+| chosen length-2 and length-3 queries that learn all but 14 to 37 of the 3,840 fights | 443 to 505 in one mode | the same; 405 to 437 using both modes (all but 1 to 3) | model (CI run of 5e0522e) |
+
+Mode 1's reversed share is set by the cell: in a study on transistors the driver's size, the decoder's mismatch, the
+supply's dip and wider cells left it at 17 to 22 %; only a slower wordline edge in the short moved it, and that drive is
+not built (design review W1 to W15, notes/sequence-drive-lever.md).
 
 From `make attack` (scripts/attack.py, doc/attack.md) on the parameters of the CI run of 5e0522e: figures of the timed
 model, not of the transistors (the model's bits follow the transistors' in 95.0 to 96.9 %, model_bits_agree). tt

@@ -101,3 +101,18 @@ all 896 reversible length-3 challenges, 15.36 to 19.84 % on the ten corner sampl
 doc/model_sweeps.md). The stretch row reversed_sequence_hd reads mode 1's figure, mode 0's beside it
 (reversed_len3_mode0_pct; design review S6), and stays missed against its 20 % (S1, signoff/pending). What an attacker
 must learn is the same in both modes (doc/attack.md).
+
+## The short's drive: measured, no lever
+
+Whether the drive of the short's wordlines sets r (how often a pair ends on the same value in both data states, the
+reversed share being about (1 - r^2) / 2) was measured on transistors before anything was built (design review W1 to
+W15, notes/sequence-drive-lever.md): `make drive-study` (scripts/drive_study.py) runs benches/sequence_drive.sp, two
+reversible triples and their reversals in mode 1 from the checkerboard and with the challenges' rows swapped, then
+the forward ones at 1.08 V -20 C and 1.32 V 85 C, on the project's netlists and on six that differ in one thing each,
+8 seeds at tt. The driver's size, the decoder's mismatch, vddv from the header with its dip and the cells' access and
+pull-down devices widened left r between 71.7 and 75.6 % and the reversed share between 17.0 and 21.9 % (20.1 % as
+drawn, 95 % interval 16.9 to 23.8); a follower's lower wordline resolved no pair. Only a slower edge in the short (a
+shared rail fed by a 1 um PMOS alone) moved it: r 64.7 %, 25.3 % reversed [20.9, 30.4] on 5 of 8 seeds, with the
+first-risen share at 51.6 %; it is not built (design review W2, W4, W6 to W8 open). The cell sets r: its access
+devices carry most of a fight's variance and enter its two data states with weights of opposite sign. The write-back
+(every step fights) is not built; reversed_sequence_hd stays missed on signoff/pending.
