@@ -1126,19 +1126,19 @@ edge in the short moved r (W1), and its open findings (W2, W4, W6 to W8) come fi
        fight needs the pair deck rerun with it
      - no drive built; the model is unchanged
    * - W11
-     - -
+     - finding
      - Found measuring: the driver's size is no lever. At 2/1 um (about the kit's inv_2) r is 73.8 % and the reversed
        share 20.7 % [17.4, 24.4] on the same draws (3.0 % of the step bits moved), the first-risen share 52.2 % (51.4 %
        as drawn) and the largest skew 8.7 ps (4.0 ps)
      - make drive-study, driver_2_1
    * - W12
-     - -
+     - finding
      - Found measuring: the decoder's random skew is not behind r: with the decoder's devices at mm_ok=0, r 75.6 % and
        17.0 % [14.0, 20.5] reversed, the largest skew 0.13 ps. The kit draws nothing for a device at mm_ok=0, so the
        array's draws moved (47.8 % of the step bits): a comparison of populations, not of instances
      - make drive-study, decoder_no_mismatch
    * - W13
-     - -
+     - finding
      - Found measuring: what sets r is the cell. On the model's pair weights at tt the access devices carry 81 % of a
        fight's variance (the low side's 63 %, the high side's 18 %) and the low side's pull-down 18 %; a cell's two
        access devices enter its two data states with weights of opposite sign (one protects its 1, the other carries
@@ -1147,7 +1147,7 @@ edge in the short moved r (W1), and its open findings (W2, W4, W6 to W8) come fi
        scratch run) moves rho by at most 0.06
      - the model's typical weights (model/knotrow_macro_model.sv); make drive-study
    * - W14
-     - -
+     - finding
      - Found measuring: a wider cell is no lever either. The cells' access devices at 0.20 um and pull-downs at 0.40 um
        (the cell ratio kept; drawn at 3.00 x 2.40 um with DRC and LVS passing, on a branch not kept) give r 71.7 % and
        20.9 % [17.6, 24.6] reversed on the drawn column's extraction with the devices widened (10.1 % of the step bits
@@ -1155,7 +1155,7 @@ edge in the short moved r (W1), and its open findings (W2, W4, W6 to W8) come fi
        (88 %)
      - make drive-study, cell_pg20
    * - W15
-     - -
+     - finding
      - Left: the write-back, in which every step fights (each next row written column by column with the complement
        of the last resolved one, so no step leaves a column without a fight), changes the function rather than r. It
        needs a write path from each column's sense latch (a selector at each column's write driver and a line across

@@ -441,7 +441,7 @@ the timed model, "extracted" the transistor benches on the drawn column.
   metastable balance, referred to the high cell's access threshold: white sigma 0.155 mV at 1.2 V 27 C, 0.039 mV at
   1.08 V -20 C, 0.642 mV at 1.32 V 85 C over decision windows of 0.76, 0.72 and 0.67 ns; the 1/f part 0.038, 0.008 and
   0.179 mV from 1 MHz up, kept apart. `make model-sweeps` with that white noise in each fight (doc/model_sweeps.md, on the parameters of the
-  CI run of 5e0522e, 400 length-2 challenges a sample read nine times): at the golden condition a single read errs
+  CI runs of 5e0522e and 6ce7271, the same figures; 400 length-2 challenges a sample read nine times): at the golden condition a single read errs
   on 0.031 and 0.000 % of the bits of the two samples' draws, 9 votes on 0.031 and 0.000 % (expected from the
   model's equation 0.065 and 0.033 % single, 0.020 and 0.005 % for 9 votes: near-balanced fights do not average
   out); against the golden answer at 1.08 V -20 C 3.41 and 3.28 % and at 1.32 V 85 C 4.00 and 2.83 % a single read,

@@ -102,7 +102,7 @@ doc/model_sweeps.md). The stretch row reversed_sequence_hd reads mode 1's figure
 (reversed_len3_mode0_pct; design review S6), and stays missed against its 20 % (S1, signoff/pending). What an attacker
 must learn is the same in both modes (doc/attack.md).
 
-## The short's drive: measured, no lever
+## The short's drive: measured, one lever found, not built
 
 Whether the drive of the short's wordlines sets r (how often a pair ends on the same value in both data states, the
 reversed share being about (1 - r^2) / 2) was measured on transistors before anything was built (design review W1 to

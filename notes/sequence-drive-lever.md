@@ -2,7 +2,7 @@
 
 Seen: the stretch row reversed_sequence_hd (at least 20 %, aim 30 %) reads 17.6 to 18.0 % in chal_mode 1 on
 transistors. With independent pairs the reversed share is about (1 - r^2) / 2, r the share of pairs that resolve to the
-same value whichever of their cells holds which data; the CI logs give r near 0.75.
+same value whichever of their cells holds which data: 74.8 % as drawn (below).
 
 Cause: the cell, more than the drive. On the timed model's pair weights at tt (benches/model_pair.sp, the model's typical
 weights in model/knotrow_macro_model.sv) the access devices carry 81 % of a fight's variance (pg_qb, the low side's,
@@ -10,8 +10,8 @@ weights in model/knotrow_macro_model.sv) the access devices carry 81 % of a figh
 s1 = sum w_d x_d and s0 = sum w_d x_mirror(d); the two access weights have opposite signs (the high side's access
 device protects its 1, the low side's carries its read current), so a cell whose access devices differ reads as a
 value preference in both data states. The correlation of a pair's two margins is
-rho = -sum w_d w_mirror(d) sigma_d^2 / sum w_d^2 sigma_d^2 = 0.64, and r = 1/2 + asin(rho) / pi = 0.72 (0.72 to 0.80 on
-the ten corner samples of the CI run of 6ce7271).
+rho = -sum w_d w_mirror(d) sigma_d^2 / sum w_d^2 sigma_d^2 = 0.64, and r = 1/2 + asin(rho) / pi = 0.72 (0.72 to 0.80 in
+the model's fight tables on the ten corner samples of the CI run of 6ce7271, a scratch run).
 
 Tried (make drive-study, benches/sequence_drive.sp: (0,1,2) and (3,4,5) against their reversals in chal_mode 1, from
 the checkerboard and with the challenges' rows on the other background, then the forward ones at 1.08 V -20 C and
@@ -28,13 +28,13 @@ the checkerboard and with the challenges' rows on the other background, then the
 | cells at PG 0.20 / PD 0.40 um | 71.7 % | 20.9 % [17.6, 24.6] | 51.9 % | 3.71 / 3.91 % | yes (10.1 % of step bits moved) |
 
 On the model the driver's size moves rho by at most 0.06 (the pair deck at 1/0.5 to 16/8 um, a scratch run), and the
-wider cell keeps the weight on its access devices (88 %). The header's seed 7 stopped with 'timestep too small' at
+wider cell keeps the weight on its access devices (88 %, also a scratch run). The header's seed 7 stopped with 'timestep too small' at
 38.9 ns in both forward conditions (node xi0.xdec.addr_a_0_b), as the solver does on these decks now and then
 (notes/gated-outputs-timestep.md); with the shared rail, seeds 1, 3 and 7 lost one or two conditions to an
 operating point that did not converge after the alter to the condition's data (gmin and source stepping failed, node
-xi0.xdec.addr_a_0_b), so its figures are over 5 seeds; with the follower, seeds 1, 3, 5 and 7 did. Its largest skew between a short's two wordlines is 36.5 ps
-(4.0 ps as drawn), yet the first-risen share stays at 51.6 %: the lower r comes from the cells meeting a slower edge,
-not from the row that rises first.
+xi0.xdec.addr_a_0_b), so its figures are over 5 seeds; with the follower, seeds 1, 3, 5 and 7 did. The shared
+rail's largest skew between a short's two wordlines is 36.5 ps (4.0 ps as drawn), yet the first-risen share stays at
+51.6 %: the lower r comes from the cells meeting a slower edge, not from the row that rises first.
 
 Found: a slower edge in the short lowers r (a shared rail fed by a 1 um PMOS alone: r 64.7 %, 25.3 % reversed), the
 only option that did; the others leave r at 72 to 76 %. Not built: the rail's capacitance sets its first step and must
