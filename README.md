@@ -665,6 +665,14 @@ it. The rules met while drawing are in notes/column-layout-rules.md.
 
 ### CPU
 
+The CI run of f4bdaf0 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the same circuits and benches as
+6ce7271's, the drive study not in CI): 50 minutes wall, 358.6 core-minutes, one hd run 6.18 core-minutes: 58.0 hd-runs
+(59.2 counting the cells' rows), a 2-core host about 183 minutes; the longest run 14.3 minutes (challenge; 11.6 at an hd
+run of 5). Per bench, core-minutes (hd-runs): hd 98.9 (16.0), wakeup 65.7 (10.6), memtest 53.4 (8.6), challenge 27.6
+(4.5), ber 25.2 (4.1), sequence 24.5 (4.0), read_split 13.4 (2.2), header_tenth_width 9.9 (1.6), gated_outputs 8.7
+(1.4), the column 8.6 (1.4), pair_balanced 8.6 (1.4), wake_count 6.1 (1.0), flow 5.6 (0.9), bitcell_pullup_logic_width
+3.9 (0.6), sleep 3.7 (0.6), pair 1.7 (0.3). Still over the 42 hd-runs asked (signoff/pending, ci_time).
+
 The CI run of 6ce7271, alone on the machine (a host where one hd run took 7.61 core-minutes, 1.6 times the run of
 401e6a4's): 60 minutes wall, 431.4 core-minutes by .ci/run's count: 56.7 hd-runs, no run over 16.4 minutes
 (challenge; 10.8 at an hd run of 5 minutes: over the 10 allowed). Per bench in hd-runs: hd 16.0, wakeup 10.2, memtest
