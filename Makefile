@@ -38,21 +38,27 @@ build/osdi/step_window.osdi: benches/step_window.va
 
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/knotrow_column.gds
+layout: build/layout/knotrow_column.gds build/layout/knotrow_array.gds
 
 build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_column.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
 	test -s build/layout/knotrow_column.mag
 
-# The layout pictures in doc/ (committed): the whole column, and its bottom two cells with the periphery.
+# The array: the drawn column abutted 16 times between two dummy columns; loads the column's cells, so it comes after.
+build/layout/knotrow_array.gds: layout/knotrow_array.tcl layout/knotrow_column.tcl build/layout/knotrow_column.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_array.tcl > build/layout/magic_array.log 2>&1 || { tail -n 20 build/layout/magic_array.log; exit 1; }
+	test -s build/layout/knotrow_array.mag
+
+# The layout pictures in doc/ (committed): the whole column, its bottom two cells with the periphery, the array.
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_layout.png 150 1000
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_periphery.png 180 1480 -0.3 -24.1 3.3 6.3
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_array.gds doc/knotrow_array_layout.png 440 560
 
 decks:
 	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_memtest.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && \
-		$(PYTHON) make_model_decks.py && $(PYTHON) make_read_split.py
+		$(PYTHON) make_model_decks.py && $(PYTHON) make_read_split.py && $(PYTHON) make_array_bench.py
 
 # The controller's launch of each array control (benches/controller_launch.inc, committed), from the routed
 # controller's timing at the slow, typical and fast corners (make flow: build/flow/timing/*/launch.rpt)

@@ -2,7 +2,6 @@
 * The same instances, in the same order and with the same wire loads, as knotrow_macro_mixed, so that a sample's
 * mismatch draw reaches each header and core device as in the full-macro decks; the controller is left out and
 * the core's controls are ports, driven in the deck as the controller's output pins drive them.
-.include ../cells/knotrow_column.spice
 .include ../cells/knotrow_array.spice
 .include ../cells/knotrow_core.spice
 .subckt knotrow_macro_block vdd vss sleep preb eqb wen wd saen wl_en addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0

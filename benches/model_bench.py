@@ -135,47 +135,67 @@ OTHER = {"q": "qb", "qb": "q"}
 
 
 def cell_devices(text):
-    """{(row, 'pg_q' ... 'pu_qb'): (path in the column, model, nominal w, nominal l)}: the column is found in the
-    netlist (drawn and flat, or the schematic), each device by its nets."""
+    """{(row, 'pg_q' ... 'pu_qb'): (paths, model, nominal w, nominal l)}, paths the device's instance path under the
+    array in each of the 16 columns: the array is found in the netlist drawn and flat (the schematic's xcol2/xc3/q is
+    then the net xcol2_xc3_q), or as 16 columns, each drawn and flat or the schematic; each device by its nets."""
     import device_bench
     found = device_bench.subcircuits(text)
-    wanted = {}
-    for model in set(MODELS.values()):
-        device_bench.MODEL = model
-        devices, _, deep = device_bench.flatten(found, device_bench.COLUMN)
-        wanted[model] = devices
-    device_bench.MODEL = "sg13_lv_nmos"
+    array = found.get("knotrow_array")
+    flat = array is not None and any(model in MODELS.values() for _, _, model in array[1])
+    if flat:
+        wanted = {m: [(instance, nodes) for instance, nodes, model in array[1] if model == m] for m in set(MODELS.values())}
+        deep = False
+    else:
+        wanted = {}
+        for model in set(MODELS.values()):
+            device_bench.MODEL = model
+            devices, _, deep = device_bench.flatten(found, device_bench.COLUMN)
+            wanted[model] = devices
+        device_bench.MODEL = "sg13_lv_nmos"
     sizes = {}
     for line in spice_cards.cards(text, Failed):
         words = line.lower().split()
         if words[0][0] == "x":
             sizes.setdefault(words[0], dict(w.split("=", 1) for w in words if "=" in w))
     table = {}
+    columns = range(COLUMNS) if flat else (0,)
     for r in range(ROWS):
-        node = (lambda n: f"xc{r}.{n}") if deep else (lambda n: f"xc{r}_{n}")
-        for side, (line, other) in SIDES.items():
-            tests = {"pg": lambda d, g, s: g == f"wl_{r}" and {d, s} == {line, node(side)},
-                     "pd": lambda d, g, s: g == node(other) and {d, s} == {node(side), "vss"},
-                     "pu": lambda d, g, s: g == node(other) and {d, s} == {node(side), "vddv"}}
-            for kind, test in tests.items():
-                model = MODELS[kind]
-                hits = [path for path, (d, g, src, _) in wanted[model] if test(d, g, src)]
-                if len(hits) != 1:
-                    raise Failed(f"{len(hits)} {kind} devices for cell row {r} side {side} in {device_bench.COLUMN}")
-                size = sizes.get(hits[0].split(".")[-1], {})
-                try:
-                    w, l = (float(size[k][:-1]) * 1e-6 if size[k].endswith("u") else float(size[k]) for k in "wl")
-                except (KeyError, ValueError):
-                    raise Failed(f"no w and l on {hits[0]} in the netlist") from None
-                table[(r, f"{kind}_{side}")] = (hits[0], model, w, l)
+        for side, (line_name, other) in SIDES.items():
+            for kind in ("pg", "pd", "pu"):
+                model, paths, size_of = MODELS[kind], [], set()
+                for c in columns:
+                    prefix = f"xcol{c}_" if flat else ""
+                    def node(n):
+                        return f"{prefix}xc{r}.{n}" if deep else f"{prefix}xc{r}_{n}"
+                    line = f"{prefix}{line_name}"
+                    test = {"pg": lambda d, g, s: g == f"wl_{r}" and {d, s} == {line, node(side)},
+                            "pd": lambda d, g, s: g == node(other) and {d, s} == {node(side), "vss"},
+                            "pu": lambda d, g, s: g == node(other) and {d, s} == {node(side), "vddv"}}[kind]
+                    hits = [path for path, (d, g, src, _) in wanted[model] if test(d, g, src)]
+                    if len(hits) != 1:
+                        where = "knotrow_array" if flat else device_bench.COLUMN
+                        raise Failed(f"{len(hits)} {kind} devices for cell row {r} side {side} of column {c} in {where}")
+                    size = sizes.get(hits[0].split(".")[-1], {})
+                    try:
+                        w, l = (float(size[k][:-1]) * 1e-6 if size[k].endswith("u") else float(size[k]) for k in "wl")
+                    except (KeyError, ValueError):
+                        raise Failed(f"no w and l on {hits[0]} in the netlist") from None
+                    paths.append(hits[0])
+                    size_of.add((w, l))
+                if len(size_of) != 1:
+                    raise Failed(f"cell row {r} {kind}_{side}: the columns' devices differ in size {sorted(size_of)}")
+                if not flat:
+                    paths = [f"xcol{c}.{paths[0]}" for c in range(COLUMNS)]
+                w, l = size_of.pop()
+                table[(r, f"{kind}_{side}")] = (tuple(paths), model, w, l)
     return table
 
 
 ARRAY = "xdut.xcore.xarr"   # the array's instance path in the full-macro decks (the statistics decks: xiN.xarr)
 
 
-def vector(column, path, model, param, array=ARRAY):
-    return f"@n.{array}.xcol{column}.{path}.n{model}[{param}]"
+def vector(column, paths, model, param, array=ARRAY):
+    return f"@n.{array}.{paths[column]}.n{model}[{param}]"
 
 
 def draw_prints(table, array=ARRAY):

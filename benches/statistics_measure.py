@@ -76,9 +76,12 @@ def distance(x, y):
 
 
 def order_figures(answers, steps, fights, first_won, suffix, figures):
-    """Share of ones, of fights won by the first-risen row's data, and of neighbouring columns that agree."""
+    """Share of ones (of all bits, and of the first and the last column's, whose neighbour is a dummy column), of fights
+    won by the first-risen row's data, and of neighbouring columns that agree."""
     bits = [b for word in answers.values() for b in word]
     figures[f"ones_pct{suffix}"] = pct(sum(bits), len(bits))
+    figures[f"first_column_ones_pct{suffix}"] = pct(sum(word[0] for word in answers.values()), len(answers))
+    figures[f"last_column_ones_pct{suffix}"] = pct(sum(word[COLUMNS - 1] for word in answers.values()), len(answers))
     figures[f"first_risen_pct{suffix}"] = pct(first_won, fights)
     agree = sum(1 for word in answers.values() for c in range(COLUMNS - 1) if word[c] == word[c + 1])
     figures[f"neighbour_agree_pct{suffix}"] = pct(agree, len(answers) * (COLUMNS - 1))

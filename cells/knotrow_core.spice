@@ -25,8 +25,6 @@ XBWDB wdb_d wd vddv vss sg13g2_inv_2
 * ss_cold): buf_4 saves 30 fJ a read at tt but doubles the edge and settles the outputs 0.09 ns later
 XTSAE saen wl_en preb eqb saen_timed vddv vss knotrow_sense_timer
 XBSAE saen_d saen_timed vddv vss sg13g2_buf_8
-* preb, eqb, wen and saen cross the array on each drawn column's Metal3 (in its extraction). wd and wdb reach
-* eight columns' d pins each by wire not drawn yet: estimated, about 50 um of Metal2.
-CW_WD   wd_d   vss 10f
-CW_WDB  wdb_d  vss 10f
+* preb, eqb, wen and saen cross the array on each drawn column's Metal3, wd and wdb on the array's Metal5 buses
+* (layout/knotrow_array.tcl): all of it in the array's extraction.
 .ends knotrow_core

@@ -1164,3 +1164,82 @@ edge in the short moved r (W1), and its open findings (W2, W4, W6 to W8) come fi
        rests mostly on the last rows' cells, so fewer distinct responses for the same rows (not evaluated here). Not
        built; the stretch row stays missed on pending
      - signoff/pending, stretch_reversed_sequence_hd
+
+Review of the core floorplan
+----------------------------
+
+The floorplan of the gated core (doc/core_floorplan.md: the array between end dummies, the decoder's row slices, the
+power switches, wells and ties) was reviewed before anything was drawn, by a reviewer with no part in it, working
+concrete cases: scratch extractions of 16 abutted columns with five kinds of end, scratch decks of the decoder's rows
+on a shared supply spine and wl_en spine, a test slice through the kit's KLayout deck, and the kit's rules
+(sg13g2_maximal.drc, the extraction tech file's sheet resistances, the LEF's current densities). Findings F1 to F11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - F1
+     - critical
+     - A half-column of lines at each end does not balance the end columns: column 0's bl 0.51 fF under an inner
+       column's, 3.47 % against array_bitline_balance's 1 %. An inner bl's 0.468 fF to its neighbour's blb comes
+       through the cells' Metal1 bitline pads and the periphery, not the Metal2 line, which the vddv strap shields;
+       whole dummy columns (dummy cells and the periphery) came within 0.007 fF. Fix: a whole dummy column at each
+       end, its cells' gates off the wordlines
+     - layout/knotrow_array.tcl: each dummy column is the column's metal, poly and ties in all 18 rows with no
+       transistor, over the column's periphery, live (68 transistors for both). Extracted: column 0's bl - blb
+       -0.101 fF, column 15's -0.100, an inner column's -0.100; array_bitline_balance 0.562 % (signoff/knotrow_array.toml)
+   * - F2
+     - major
+     - A supply spine for the drivers' PMOS fed from one end puts 1.35 ps between rows 0 and 15 (a driver's delay moves
+       30 fs a mV); each row fed from its own rail, 0.107 ps. Fix: feed every slice's vddv alike
+     - the decoder's layout (layout/knotrow_decoder.tcl)
+   * - F3
+     - major
+     - The wl_en_v feed between rows 7 and 8 has 0.50 um between the wordlines where the via stack needs 0.62; at the
+       centre on 0.40 Metal2 the worst pair is (0, 7) at 0.153 ps, not 0.05. Fix: a 2.0 um Metal4 spine over the slices,
+       via stacks in the free band between wl_2k and wl_2k+1: 0.031 ps
+     - the decoder's layout
+   * - F4
+     - major
+     - Two 0.8 um fingers do not fit a 2.40 um slice; 0.44 um NMOS under 0.80 um PMOS passes the kit's deck, and the
+       NMOS row is then about 19 um. Fix: plan the slice at those fingers, the ties at the slice's ends
+     - the decoder's layout
+   * - F5
+     - major
+     - A MIM plate's edge over a column unbalances it: 1.05 % for the column under the edge. Fix: one Metal5 plate over
+       every column, its edges outside both dummies
+     - not drawn: the decap's place is the core's assembly
+   * - F6
+     - major
+     - The header's vdd NWell must keep 1.80 um from the array's vddv NWell (NW.b1): it starts at y >= 46.39
+     - not drawn: the header's place is the core's assembly
+   * - F7
+     - minor
+     - The wordline's load is above the decoder benches' 28 fF: 27.45 fF for 16 columns, 30.87 with whole dummy columns
+     - the array's extraction: 28.3 fF of wire a wordline (metal-only dummy strips); the decoder's bench
+   * - F8
+     - minor
+     - Dummy peripheries load the controls (preb 26.3 to 29.6 fF of wire, saen 61.8 to 69.5 fF, and their gates).
+       Fix: rerun benches/control_buffers.sp
+     - not run: make control-buffers on the drawn array
+   * - F9
+     - minor
+     - The floorplan places neither the core's control buffers, the sense timer nor its pins
+     - not drawn: the core's assembly
+   * - F10
+     - minor
+     - vddv fed from the top only: 12 to 17 mV at the farthest column during the restore. Fix: the header at the rail's
+       middle, a 2 um rail, two cuts a strap, and vddv into the straps at several heights from a Metal5 sheet
+     - not drawn: the core's assembly
+   * - F11
+     - minor
+     - wd and wdb on Metal2 below the periphery cannot cross the 16 sense outputs leaving on Metal2
+     - layout/knotrow_array.tcl: wd and wdb on Metal5 across the periphery, a via4 onto each column's Metal4 d line
+
+Cases the review worked that held: the mirrored row pairs share the strip's rails and wordline heights; the coupling
+of a pair's two wordlines is alike; the predecode settles 2.5 ns before wl_en; antenna ratios about 27 against Ant.b's
+200; ties every 4.80 um against the 20 um of LU.a and LU.b; no kit rule restricts what lies under a MIM.

@@ -906,6 +906,8 @@ proc kr::periphery {{x0 0.0} {y0 0.0}} {
 # ==============================================================================================================
 # Part 3: the column
 # ==============================================================================================================
+# layout/knotrow_array.tcl sources this file for its procedures and draws nothing here
+if {[info exists ::krc_procs_only]} { return }
 set root [pwd]
 set out $root/build/layout
 file mkdir $out

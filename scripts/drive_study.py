@@ -92,21 +92,24 @@ def behind_header(deck):
     return "\n".join(lines) + "\n"
 
 
-def widen_cells(column, access=0.20, pull_down=0.40):
-    """The extracted column's cell devices widened: access devices (a bitline terminal, 0.15 um) and pull-downs (a
-    cell node gate, a vss terminal, 0.30 um); junction areas scaled with the width, perimeters by twice its change."""
+def widen_cells(column, access=0.20, pull_down=0.40, columns=1):
+    """The extracted column's cell devices widened (or the drawn array's, flat, with columns = 16: its nets named
+    xcol<c>_xc<r>_q): access devices (a bitline terminal, 0.15 um) and pull-downs (a cell node gate, a vss terminal,
+    0.30 um); junction areas scaled with the width, perimeters by twice its change."""
     out, counts = [], {"access": 0, "pull_down": 0}
+    cell_net = re.compile(r"(?:xcol\d+_)?(?:xc\d+_q|xdum_)")
+    bitline = re.compile(r"(?:xcol\d+_)?blb?$")
     pattern = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_nmos ad=(\S+) pd=(\S+)u as=(\S+) ps=(\S+)u "
                          r"w=(\S+)u l=0\.13u(.*)$")
     for line in column.splitlines():
         m = pattern.match(line)
         if m:
             name, d, g, s, b, ad, pd, as_, ps, w, rest = m.groups()
-            in_cell = any(re.match(r"xc\d+_q|xdum_", node) for node in (d, g, s))
+            in_cell = any(cell_net.match(node) for node in (d, g, s))
             new = None
-            if in_cell and w == "0.3" and re.match(r"xc\d+_q|xdum_", g) and "vss" in (d, s):
+            if in_cell and w == "0.3" and cell_net.match(g) and "vss" in (d, s):
                 new, kind = pull_down, "pull_down"
-            elif in_cell and w == "0.15" and ({d, s} & {"bl", "blb"}):
+            elif in_cell and w == "0.15" and any(bitline.match(node) for node in (d, s)):
                 new, kind = access, "access"
             if new is not None:
                 counts[kind] += 1
@@ -121,29 +124,30 @@ def widen_cells(column, access=0.20, pull_down=0.40):
                 line = (f"{name} {d} {g} {s} {b} sg13_lv_nmos ad={area(ad)} pd={perimeter(pd)} as={area(as_)} "
                         f"ps={perimeter(ps)} w={new}u l=0.13u{rest}")
         out.append(line)
-    if counts != {"access": 34, "pull_down": 34}:
-        raise Failed(f"widened {counts}, not the 17 cells' 34 and 34 (16 cells and the dummy row's)")
+    if counts != {"access": 34 * columns, "pull_down": 34 * columns}:
+        raise Failed(f"widened {counts}, not the 17 cells' 34 and 34 a column (16 cells and the dummy row's) in "
+                     f"{columns} column(s)")
     return "\n".join(out) + "\n"
 
 
-def extracted_column(run_folder):
+def extracted(run_folder, cell="knotrow_array"):
     text = (run_folder / "cells.spice").read_text()
-    start, end = text.find(".subckt knotrow_column "), text.find(".ends knotrow_column")
+    start, end = text.find(f".subckt {cell} "), text.find(f".ends {cell}")
     if start < 0 or end < 0:
-        raise Failed(f"no extracted knotrow_column in {run_folder / 'cells.spice'}")
-    return text[start:end + len(".ends knotrow_column")]
+        raise Failed(f"no extracted {cell} in {run_folder / 'cells.spice'}")
+    return text[start:end + len(f".ends {cell}")]
 
 
 def configuration(option, folder):
     """The project's configuration with the option's decoder or column and the one bench."""
     text = (ROOT / "signoff/knotrow.toml").read_text()
     text = text[:text.index("[[bench]]")]
-    drawn = 'name = "knotrow_column"\nlayout = "build/layout/knotrow_column.mag"'
+    drawn = 'name = "knotrow_array"\nlayout = "build/layout/knotrow_array.mag"'
     if drawn not in text:
-        raise Failed("signoff/knotrow.toml names the drawn column otherwise")
+        raise Failed("signoff/knotrow.toml names the drawn array otherwise")
     rel = folder.relative_to(ROOT)
     if option == "cell_pg20":
-        text = text.replace(drawn, f'name = "knotrow_column"\nschematic = "{rel}/cells/knotrow_column.spice"\nlayout = ""')
+        text = text.replace(drawn, f'name = "knotrow_array"\nschematic = "{rel}/cells/knotrow_array.spice"\nlayout = ""')
     text += f'\n[[cell]]\nname = "knotrow_decoder"\nschematic = "{rel}/cells/knotrow_decoder.spice"\n'
     text += (f'\n[[bench]]\nname = "{BENCH}"\ndeck = "{rel}/benches/{BENCH}.sp"\n'
              f'post = "python3 benches/statistics_measure.py {BENCH}"\nminutes = 60\n')
@@ -168,8 +172,8 @@ def prepare(option, out):
         deck = behind_header(deck)
     elif option == "cell_pg20":
         base_run = out / "base" / "r8" / "spec" / BENCH / "tt_sample_1"
-        cells["knotrow_column.spice"] = ("* the drawn column's extraction (from the base option's run), the cells' access "
-                                         "and pull-down devices widened\n" + widen_cells(extracted_column(base_run)))
+        cells["knotrow_array.spice"] = ("* the drawn array's extraction (from the base option's run), the cells' access "
+                                        "and pull-down devices widened\n" + widen_cells(extracted(base_run), columns=16))
     elif option != "base":
         raise Failed(f"no option {option}")
     cells["knotrow_decoder.spice"], cells["knotrow_core.spice"] = decoder, core

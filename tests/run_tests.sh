@@ -23,6 +23,8 @@ run unit_pair_noise_measure python3 -m unittest -v tests.test_pair_noise_measure
 run unit_skew_measure python3 -m unittest -v tests.test_skew_measure
 run unit_column_measure python3 -m unittest -v tests.test_column_measure
 run unit_column_caps python3 -m unittest -v tests.test_column_caps
+run unit_array_caps python3 -m unittest -v tests.test_array_caps
+run unit_array_measure python3 -m unittest -v tests.test_array_measure
 run unit_device_bench python3 -m unittest -v tests.test_device_bench
 run unit_statistics_measure python3 -m unittest -v tests.test_statistics_measure
 run unit_drive_study python3 -m unittest -v tests.test_drive_study
@@ -126,6 +128,7 @@ run decks_current bash -c "cd $out/decks && python3 make_decks.py && python3 mak
 run column_decks_current bash -c "cd $out/decks && python3 make_column_rw.py && for d in column_rw column; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run statistics_decks_current bash -c "cd $out/decks && python3 make_statistics_decks.py && for d in hd ber ber_floor ber_window sequence sequence_long sequence_drive; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 run read_split_deck_current bash -c "cd $out/decks && python3 make_read_split.py && diff -q read_split.sp ../../../benches/read_split.sp"
+run array_deck_current bash -c "cd $out/decks && python3 make_array_bench.py && diff -q array.sp ../../../benches/array.sp"
 # the committed launch table is what the routed controller of build/flow (made above by the Liberty view) gives now
 run launch_table_current bash -c "python3 scripts/launch_table.py build/flow/timing --source check --out $out/launch.inc && diff <(tail -n +2 $out/launch.inc) <(tail -n +2 benches/controller_launch.inc)"
 run model_decks_current bash -c "cd $out/decks && python3 make_model_decks.py && for d in model_cell model_ramp; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"

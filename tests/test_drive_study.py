@@ -65,6 +65,22 @@ class Options(unittest.TestCase):
         self.assertIn("X2 vss xc0_qb xc0_q vss sg13_lv_nmos ad=0.076p pd=0.88u as=0.075p ps=0.91u w=0.4u", wide)
         self.assertIn("X3 xprech wl_3 bl vss sg13_lv_nmos ad=56.25f", wide)   # not a cell device
 
+    def test_array_cells_widened(self):
+        # the drawn array, flat: each column's nets prefixed xcol<c>_, 34 access devices and 34 pull-downs a column
+        access = "X{n} xcol{c}_xc{r}_q wl_3 xcol{c}_bl vss sg13_lv_nmos ad=56.25f pd=0.71u as=0.1005p ps=1.34u w=0.15u l=0.13u"
+        pull = "X{n} vss xcol{c}_xc{r}_qb xcol{c}_xc{r}_q vss sg13_lv_nmos ad=57f pd=0.68u as=56.25f ps=0.71u w=0.3u l=0.13u"
+        lines = [".subckt knotrow_array wl_3 vddv vss"]
+        for c in range(2):
+            for r in range(34):
+                lines += [access.format(n=100 * c + 2 * r, c=c, r=r), pull.format(n=100 * c + 2 * r + 1, c=c, r=r)]
+        lines.append(".ends knotrow_array")
+        text = "\n".join(lines)
+        wide = ds.widen_cells(text, columns=2)
+        self.assertIn("X100 xcol1_xc0_q wl_3 xcol1_bl vss sg13_lv_nmos ad=0.075p pd=0.81u as=0.134p ps=1.44u w=0.2u", wide)
+        self.assertIn("X101 vss xcol1_xc0_qb xcol1_xc0_q vss sg13_lv_nmos ad=0.076p pd=0.88u", wide)
+        with self.assertRaises(ds.Failed):   # two columns' devices, sixteen expected
+            ds.widen_cells(text, columns=16)
+
     def test_unknown_option_fails(self):
         self.assertEqual(ds.main(["nokit_drive", "--report-only", "--out", "build/nothing"]), 1)
 

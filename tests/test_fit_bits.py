@@ -257,7 +257,7 @@ class Folder(unittest.TestCase):
             lines[at] = " ".join(words)
             (f / "params_i0.txt").write_text("\n".join(lines) + "\n")
 
-        vector = mb.vector(7, "xc9.xpd_qb", "sg13_lv_nmos", "factuo", "xi1.xarr")
+        vector = mb.vector(7, tuple(f"xcol{c}.xc9.xpd_qb" for c in range(16)), "sg13_lv_nmos", "factuo", "xi1.xarr")
         cases = {"no_log": drop("transistor/run.log"), "no_cell_log": drop("cell/run.log"),
                  "no_params": drop("params_i1.txt"), "no_command_log": drop("command.log"),
                  "no_cells": drop("cells.spice"), "bit_flipped": flip_bit, "params_off": cell_line,

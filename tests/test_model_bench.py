@@ -143,8 +143,9 @@ class Strengths(unittest.TestCase):
     DEVICES = ("pg_q", "pd_q", "pu_q", "pg_qb", "pd_qb", "pu_qb")
 
     def table(self):
-        return {(r, d): (f"x{r}{d.replace('_', '')}", "sg13_lv_pmos" if d.startswith("pu") else "sg13_lv_nmos",
-                         0.15e-6, 0.13e-6) for r in range(16) for d in self.DEVICES}
+        return {(r, d): (tuple(f"xcol{c}.x{r}{d.replace('_', '')}" for c in range(16)),
+                         "sg13_lv_pmos" if d.startswith("pu") else "sg13_lv_nmos", 0.15e-6, 0.13e-6)
+                for r in range(16) for d in self.DEVICES}
 
     def log(self, table, moved=None):
         lines = []
@@ -174,6 +175,45 @@ class Strengths(unittest.TestCase):
         text = self.log(table).replace(mb.vector(3, table[(2, "pd_q")][0], "sg13_lv_nmos", "factuo"), "@gone")
         with self.assertRaises(mb.Failed):
             mb.strengths(text, table, 50.0, 0.49, {}, {})
+
+
+def flat_array(skip=None, wide=None):
+    """A drawn array's flat netlist as signoff extracts it: each cell's six devices numbered through the array, nets
+    xcol<c>_xc<r>_q; skip leaves one (c, r, device) out, wide draws one at w=0.3u."""
+    lines, n = [".subckt knotrow_array wl_0 vddv vss"], 0
+    for c in range(16):
+        for r in range(16):
+            q, qb = f"xcol{c}_xc{r}_q", f"xcol{c}_xc{r}_qb"
+            devices = {"pg_q": (f"xcol{c}_bl", f"wl_{r}", q, "nmos"), "pg_qb": (f"xcol{c}_blb", f"wl_{r}", qb, "nmos"),
+                       "pd_q": (q, qb, "vss", "nmos"), "pd_qb": (qb, q, "vss", "nmos"),
+                       "pu_q": (q, qb, "vddv", "pmos"), "pu_qb": (qb, q, "vddv", "pmos")}
+            for name, (d, g, s, kind) in devices.items():
+                if skip == (c, r, name):
+                    continue
+                w = "0.3u" if wide == (c, r, name) else "0.15u"
+                lines.append(f"X{n} {d} {g} {s} {'vddv' if kind == 'pmos' else 'vss'} sg13_lv_{kind} w={w} l=0.13u")
+                n += 1
+    return "\n".join(lines + [".ends knotrow_array"]) + "\n"
+
+
+class FlatArray(unittest.TestCase):
+    def test_paths_per_column(self):
+        table = mb.cell_devices(flat_array())
+        paths, model, w, l = table[(3, "pd_qb")]
+        self.assertEqual(model, "sg13_lv_nmos")
+        self.assertEqual(len(paths), 16)
+        # column 5, row 3, the fourth device of that cell: 6 devices a cell, 16 cells a column
+        self.assertEqual(paths[5], f"x{6 * (16 * 5 + 3) + 3}")
+        self.assertAlmostEqual(w, 0.15e-6)
+        self.assertEqual(mb.vector(5, paths, model, "w", "xi0.xarr"), f"@n.xi0.xarr.x{6 * (16 * 5 + 3) + 3}.nsg13_lv_nmos[w]")
+
+    def test_missing_device_fails(self):
+        with self.assertRaises(mb.Failed):
+            mb.cell_devices(flat_array(skip=(15, 0, "pu_q")))
+
+    def test_sizes_differ_fails(self):
+        with self.assertRaises(mb.Failed):
+            mb.cell_devices(flat_array(wide=(7, 2, "pg_qb")))
 
 
 class Bits(unittest.TestCase):

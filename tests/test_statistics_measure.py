@@ -90,6 +90,15 @@ class HammingDistance(unittest.TestCase):
         figures = sm.hd_figures(sm.Log(hd_log(result1=some)))
         self.assertAlmostEqual(figures["inter_instance_pct"], 25.0)
 
+    def test_end_columns_ones(self):
+        # column 0 always resolves to 1 and column 15 to 0, and the other way round: each end's share is its own
+        for first, last in ((1, 0), (0, 1)):
+            def ends(s, row_a, row_b, before_a, before_b):
+                return [first if c == 0 else last if c == COLUMNS - 1 else before_a[c] for c in range(COLUMNS)]
+            figures = sm.hd_figures(sm.Log(hd_log(result0=ends, result1=ends)))
+            self.assertEqual(figures["first_column_ones_pct_i0"], 100.0 * first)
+            self.assertEqual(figures["last_column_ones_pct_i1"], 100.0 * last)
+
     def test_first_risen_follows_the_crossing(self):
         self.assertEqual(sm.hd_figures(sm.Log(hd_log(skew_ps=2.0)))["first_risen_pct"], 100.0)
         self.assertEqual(sm.hd_figures(sm.Log(hd_log(skew_ps=-2.0)))["first_risen_pct"], 0.0)

@@ -1,0 +1,182 @@
+# knotrow_array.tcl: draws the knotrow array in Magic (IHP SG13G2): the 16 drawn columns abutted at 3.00 um between
+# two dummy columns, and the wd / wdb buses; writes build/layout/knotrow_array.mag and .gds. Run from the project's
+# root after layout/knotrow_column.tcl (make layout), whose procedures it sources and whose cells it loads.
+#
+# Floorplan (doc/core_floorplan.md, design review F1, F11): column c at x = 3c, the left dummy column at x = -3.00
+# and the right one at x = 48.00, so that the first column's bl and the last one's blb see a neighbour as an inner
+# column's do (alone they lost 0.5 fF against an inner column). A dummy column is the column's metal, poly and
+# ties in all 18 rows with no transistor (every piece tied to vddv or vss, the wordlines passing over unconnected),
+# above the column's own periphery, live: its bitlines precharge, write and sense like a neighbour's, and its
+# output is left open. wd and wdb run on Metal5 across the periphery with a via4 onto each column's Metal4 d line:
+# the even columns and the right dummy (column 16) take wd, the odd ones and the left dummy (column -1) wdb.
+
+set ::krc_procs_only 1
+source [file join [file dirname [info script]] knotrow_column.tcl]
+
+namespace eval kra {
+    # the periphery's depth below the strip (precharge, write driver, sense amplifier) and the d line's span
+    variable ys [expr {-$::kr::H_pre - $::kr::H_wd}]
+    # Metal5 bus centres, 0.40 wide and 0.40 apart, inside the Metal4 d line (ys - 15.19 to ys)
+    variable ywd [expr {-$::kr::H_pre - $::kr::H_wd - 12.00}]
+    variable ywdb [expr {-$::kr::H_pre - $::kr::H_wd - 12.80}]
+}
+
+# The dummy column's cell: the bitcell's shapes with no transistor (krc::dev draws nothing here), the wordline's
+# gate stack stopped below Metal3 and its Metal2 pads joined to the vss line, q and qb carried to the vddv rail.
+proc kra::dummy_cell_make {name} {
+    cellname create $name
+    load $name
+    rename ::krc::dev ::krc::dev_drawn
+    proc ::krc::dev {args} {}
+    krc::bitcell_draw 0 0 0.89
+    rename ::krc::dev {}
+    rename ::krc::dev_drawn ::krc::dev
+    set ::krc::ox 0.0
+    set ::krc::oy 0.0
+    # no via2 from the gate stack: the Metal3 wordline passes over unconnected (erasing the via takes its Metal2 and
+    # Metal3 with it, so both are painted back)
+    foreach {x1 x2} {0.94 1.14 1.86 2.06} {
+        box [krc::um $x1] [krc::um 0.27] [krc::um $x2] [krc::um 0.47]
+        erase via2
+        paint metal2
+        paint metal3
+    }
+    # gate stack to the vss line on Metal2 (the pads fill [0.89, 1.19] and [1.81, 2.11], the line [1.40, 1.60])
+    krc::sym metal2 1.19 0.27 1.40 0.47
+    # q's and qb's Metal1 columns up to the vddv rail (the dummy row cell's qb tie, and its mirror)
+    krc::sym metal1 0.765 1.90 0.925 $::krc::H
+    return $name
+}
+
+# The dummy strip: the dummy cell in all 18 rows at the strip's places and orientations (krc::strip_draw), the
+# dummy rows' wordlines on the vss line as in the column, and the strip's Metal2 lines.
+proc kra::dummy_strip_make {name cell} {
+    cellname create $name
+    load $name
+    set H $::krc::H
+    set Y0 $::krc::Y0
+    for {set r -1} {$r <= 16} {incr r} {
+        if {$r == 16} {
+            set inst [getcell $cell h child 3.0um 0 parent 0 [krc::um [expr {$Y0 + $r * $H}]]]
+        } elseif {$r % 2 == 0} {
+            set inst [getcell $cell child 0 0 parent 0 [krc::um [expr {$Y0 + $r * $H}]]]
+        } else {
+            set inst [getcell $cell v child 0 0 parent 0 [krc::um [expr {$Y0 + ($r + 1) * $H}]]]
+        }
+        select cell $inst
+        identify [expr {$r < 0 ? "XDUM_BOT" : $r > 15 ? "XDUM_TOP" : "XD$r"}]
+        select clear
+    }
+    set ::krc::ox 0.0
+    set ::krc::oy 0.0
+    foreach r {-1 16} {
+        set w [krc::wly $r]
+        krc::rect via2 1.40 [expr {$w - 0.10}] 1.60 [expr {$w + 0.10}]
+    }
+    set top [expr {$Y0 + 17 * $H + 0.15}]
+    set bltop [expr {$Y0 + 16 * $H + 0.89}]
+    foreach x {0.0 1.50 3.0} {
+        krc::rect metal2 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] $top
+    }
+    foreach x {0.58 2.42} {
+        krc::rect metal2 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] $bltop
+    }
+    return $name
+}
+
+proc kra::dummy_column_make {name strip} {
+    cellname create $name
+    load $name
+    box 0 0 0 0
+    foreach {inst cell} [list XCELLS $strip XPERI knotrow_periphery] {
+        select cell [getcell $cell child 0 0 parent 0 0]
+        identify $inst
+        select clear
+    }
+    return $name
+}
+
+# a via4 onto a column's Metal4 d line (x = 1.91 to 2.11) from a Metal5 bus at y: painted 0.20 square, the line's
+# width, for its one 0.19 cut (Magic's output draws a cut only where 0.005 is left around it)
+proc kra::via4 {x y} {
+    krc::rect via4 [expr {$x + 1.91}] [expr {$y - 0.10}] [expr {$x + 2.11}] [expr {$y + 0.10}]
+}
+
+set root [pwd]
+set out $root/build/layout
+cd $out
+if {[catch {
+    foreach f {knotrow_array knotrow_dummycolumn knotrow_dummystrip knotrow_dummycolcell} {
+        file delete -force $out/$f.mag
+    }
+    load knotrow_column
+    kra::dummy_cell_make knotrow_dummycolcell
+    kra::dummy_strip_make knotrow_dummystrip knotrow_dummycolcell
+    kra::dummy_column_make knotrow_dummycolumn knotrow_dummystrip
+
+    cellname create knotrow_array
+    load knotrow_array
+    set ::krc::ox 0.0
+    set ::krc::oy 0.0
+    foreach {inst cell x} [list XDUML knotrow_dummycolumn -3.0 XDUMR knotrow_dummycolumn 48.0] {
+        box 0 0 0 0
+        select cell [getcell $cell child 0 0 parent [krc::um $x] 0]
+        identify $inst
+        select clear
+    }
+    for {set c 0} {$c < 16} {incr c} {
+        box 0 0 0 0
+        select cell [getcell knotrow_column child 0 0 parent [krc::um [expr {3.0 * $c}]] 0]
+        identify xcol$c
+        select clear
+    }
+    # wd and wdb on Metal5 from the left dummy's edge to the right one's, 0.40 wide; columns -1 to 16
+    foreach y [list $kra::ywd $kra::ywdb] {
+        krc::rect metal5 -3.0 [expr {$y - 0.20}] 51.0 [expr {$y + 0.20}]
+    }
+    for {set c -1} {$c <= 16} {incr c} {
+        kra::via4 [expr {3.0 * $c}] [expr {$c % 2 == 0 ? $kra::ywd : $kra::ywdb}]
+    }
+
+    # Ports in the schematic's order (cells/knotrow_array.spice), each label on a patch of the child's metal painted
+    # wholly inside the child's wire: the wordlines and column controls at the left dummy's outer edge, the buses at
+    # their left end, each sense output on its column's out pad, vddv and vss on column 0's straps.
+    foreach {name layer x1 y1 x2 y2} [kr::periphery_pins 0 0] { set peri($name) [list $x1 $y1 $x2 $y2 $layer] }
+    set pins {}
+    for {set r 0} {$r < 16} {incr r} {
+        set y [krc::wly $r]
+        lappend pins wl_$r metal3 -2.90 [expr {$y - 0.10}] -2.70 [expr {$y + 0.10}]
+    }
+    foreach name {preb eqb wen} {
+        lassign $peri($name) x1 y1 x2 y2 layer
+        lappend pins $name $layer [expr {$x1 - 3.0}] $y1 [expr {$x2 - 3.0}] $y2
+    }
+    lappend pins wd metal5 -2.90 [expr {$kra::ywd - 0.10}] -2.70 [expr {$kra::ywd + 0.10}]
+    lappend pins wdb metal5 -2.90 [expr {$kra::ywdb - 0.10}] -2.70 [expr {$kra::ywdb + 0.10}]
+    lassign $peri(saen) x1 y1 x2 y2 layer
+    lappend pins saen $layer [expr {$x1 - 3.0}] $y1 [expr {$x2 - 3.0}] $y2
+    lassign $peri(out) x1 y1 x2 y2 layer
+    for {set c 0} {$c < 16} {incr c} {
+        lappend pins sa_out_$c $layer [expr {$x1 + 3.0 * $c}] $y1 [expr {$x2 + 3.0 * $c}] $y2
+    }
+    foreach name {vddv vss} {
+        lassign $peri($name) x1 y1 x2 y2 layer
+        lappend pins $name $layer $x1 $y1 $x2 $y2
+    }
+    set n 1
+    foreach {name layer x1 y1 x2 y2} $pins {
+        kr::rect $layer $x1 $y1 $x2 $y2
+        kr::pin $name $layer $x1 $y1 $x2 $y2 $n
+        incr n
+    }
+    # only the cells drawn here: writing the column's loaded cells again would not keep their grid
+    writeall force knotrow_dummycolcell knotrow_dummystrip knotrow_dummycolumn knotrow_array
+    gds write $out/knotrow_array.gds
+} err]} {
+    puts stderr "knotrow_array.tcl: $err\n$::errorInfo"
+    cd $root
+    quit -noprompt
+    exit 1
+}
+cd $root
+quit -noprompt

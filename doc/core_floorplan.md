@@ -1,0 +1,80 @@
+# knotrow core floorplan
+
+The gated core (cells/knotrow_core.spice) as drawn blocks from the kit's device generators, each a layout script in
+layout/ (`make layout`). Units um; x to the right, y up; the origin is column 0's bottom-left corner at the strip's
+origin (layout/knotrow_column.tcl: row 0's cell spans y = 3.40 to 5.80, the periphery lies below y = 0).
+
+```
+ y
+ 44.2 +--------+--+------------------------------------------------+--+
+      | dummy  |  |  top dummy row of every column (wl on vss)     |  |
+      | slice  |  |                                                |  |
+      |--------|D |                                                |D |
+      | row 15 |L |   knotrow_array: 16 x knotrow_column           |R |
+      |  ...   |  |   abutted at 3.00 (vddv straps shared at       |  |
+      | slices |  |   x = 3c), wl_r on Metal3 straight across      |  |
+      | 2.40   |  |                                                |  |
+      | pitch  |  |                                                |  |
+      | row 0  |  |                                                |  |
+  3.4 |--------|  |                                                |  |
+      | dummy  |  |  bottom dummy row                              |  |
+  0.0 +--------+  +------------------------------------------------+  +
+      | predec.|  |  periphery: precharge, write driver, StrongARM |  |
+      | wl_en  |  |  (preb, eqb, wen, saen on Metal3 across)       |  |
+      | buffer |  |                                                |  |
+-24.3 +--------+--+------------------------------------------------+--+
+     x=-27    -3   0                                              48  51
+```
+
+## Array (knotrow_array)
+
+| item | choice | why |
+|---|---|---|
+| columns | 16 x knotrow_column at x = 3c, c = 0..15, as drawn (3.00 x 68.48) | the column is signed off alone; abutment shares the vddv strap at x = 3c |
+| end dummies | a whole dummy column at x = -3.00..0 and 48.00..51.00 (columns -1 and 16): the column's metal, poly and ties in all 18 rows with no transistor (every piece tied to vddv or vss; the wordlines' Metal3 passes over unconnected), above the column's own periphery, which is live (its bitlines precharge, write and sense like a neighbour's; its output is left open) | alone the first column's bl lost 0.5 fF against an inner one, which flipped its nominal bit; the neighbour's coupling comes through the cells' Metal1 bitline pads and the periphery, not the Metal2 line (design review F1): a line alone left 3.47 % |
+| data | wd and wdb on Metal5 across the periphery, 0.40 wide, a via4 onto each column's Metal4 d line: even columns and column 16 wd, odd ones and column -1 wdb | the 16 sense outputs leave on Metal2 below; Metal5 crosses nothing of the column's (F11) |
+| wordlines | Metal3, 0.24 wide, from the decoder's driver through both dummies | 16 columns and the dummies' metal: 28.3 fF of wire a row in the extraction (gates apart; F7) |
+| size | 54.00 x 68.48 with the dummies | |
+
+Extracted (`signoff extract signoff/knotrow_array.toml`): column 0's bl - blb -0.101 fF, column 15's -0.100, an inner
+column's -0.100; the largest |C(bl) - C(blb)| / C(bl) 0.562 %; blb to the next column's bl 0.468 fF. The dummies add
+68 transistors (their peripheries) to the array's 2,272.
+
+## Decoder (knotrow_decoder)
+
+| item | choice | why |
+|---|---|---|
+| slice | one row: OAI22 (sel), NAND2 (wl_en_v, sel), driver 8/4 um, keeper 0.15/1; 2.40 tall, about 24 wide, x = -27..-3 | the schematic's sizes; the driver's PMOS and NMOS fingered along x (about 0.8 um fingers in a 2.40 slice) |
+| pairs | rows 2k and 2k+1 one slice mirrored in y, sharing the vddv rail at the strip's vddv rail height; rows 2k+1 and 2k+2 sharing vss | the strip's own rail pattern: each rail runs straight on from the array |
+| output | wl_r on Metal3 at the row's wordline height (3.77 + 2.40r for even r, mirrored for odd), no jog into the array | a jog would add a row-dependent load and skew |
+| ends | a dummy slice below row 0 and above row 15 (devices drawn, inputs tied off, output on the dummy row's vss wordline) | rows 0 and 15 see the same neighbours as the others |
+| vertical tracks | Metal2 through every slice: 16 predecode lines (pa_lo_b_i, pa_hi_b_j, pb_lo_b_i, pb_hi_b_j), wl_en_v, wl_keep, vddv, vss | each slice taps four predecode lines, wl_en_v and wl_keep |
+| wl_en_v spine | Metal2 0.40 wide, fed at its centre (between rows 7 and 8) through a Metal4 strap from the buffer below | fed from one end 0.2 um Metal2 gives 2.1 ps (Elmore) between rows 0 and 15 against 1.7 to 2.2 ps sigma random skew; at the centre about 0.05 ps |
+| predecode | the address inverters, 8 NAND2 and 4 NAND3 and the wl_en buffer below row 0's dummy slice, y < 0 | beside the periphery's height, which the array leaves free |
+| drivers' PMOS source | a vddv spine in the driver's own column of the slice, joined to the vddv rails | the rail a slower short feed would take (notes/sequence-drive-lever.md); drawn on vddv today |
+
+The decoder_pair_skew row (at most 0.5 ps, no mismatch, 64 pairs) is met only if every slice sees the same wire: the
+spine's centre feed and the mirrored pairs carry that.
+
+## Power switches (knotrow_header, knotrow_logic_switch, knotrow_wake_switch)
+
+| block | devices | placement | current |
+|---|---|---|---|
+| header | PMOS 24/0.3, 12 fingers of 2 um, source and body on vdd; slewed driver (6 devices); decap 2 x 18.26 um MIM on vddv | above the array's top dummy row, vddv taken into every column strap by a Metal4 rail | inrush 1.1 to 2.2 mA (header bench); a read's restore draws its charge from the decap |
+| logic switch | PMOS 32/0.3, 16 fingers of 2 um, body on vddc; slewed driver; decap 4 x 25.8 um MIM on vddl | beside the controller (the macro's floorplan) | 0.24 mA mean, 3.6 mA peak (ctrl_smoke) |
+| wake switch | the always-on edge: 6/0.3 switch, 0.3/0.13 discharge, detector, the gates of pd and the wake part | beside the logic switch, on vddc | 15 uA |
+
+Each is its own cell, extracted with wire resistance where its current flows, and signed off in
+signoff/knotrow_power.toml against vddv_ramp and vddl_ramp, loaded by the circuits they feed.
+
+## Wells and ties
+
+| well | net | where |
+|---|---|---|
+| array and decoder NWell | vddv | the strip's shared NWell, the decoder slices' PMOS rows, continuous with it |
+| header NWell | vdd | the header's own, kept apart from vddv's by the kit's spacing for wells of different nets |
+| logic switch and wake switch NWell | vddc | their own |
+| the controller's gated cells | vddl | the kit cells' rows (the macro's floorplan) |
+
+Substrate ties on every vss rail of the strip (one a cell pair) and of every decoder slice; NWell ties on every vddv
+rail; the switches ringed by ties on their own wells' nets.
