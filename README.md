@@ -655,13 +655,39 @@ write driver and StrongARM. Pictures above: the whole column, and its periphery 
   1.651 fF, preb 1.55, eqb 1.21, wen 1.51, saen 3.92, d 3.07 fF a column. The fixtures that stand for the rest of
   the array take their loads from these figures, and the array's and core's wire estimates for what is now drawn
   are gone. Between abutted columns blb couples 0.425 fF to the next bl across the strap (an extraction of three
-  abutted columns); the array simulates each column extracted alone, so that coupling is in no bench
-  (signoff/pending, neighbour_coupling).
-- Not drawn: the decoder, the header, the controller and the macro's supply grid; they stay schematic.
+  abutted columns); in the drawn array (below) it is 0.468 fF, in every bench.
 
 The layout was reviewed against the plan before the results below were run (doc/design_review.rst, L1 to L8): the
 dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and the balance search's stop came of
 it. The rules met while drawing are in notes/column-layout-rules.md.
+
+### The drawn array
+
+![the drawn array](doc/knotrow_array_layout.png)
+
+The array is drawn by layout/knotrow_array.tcl (`make layout`, after the column, whose procedures and cells it
+takes): the drawn column abutted 16 times at 3.00 um between two dummy columns, 54.00 x 68.48 um (signoff's figure
+knotrow_array.area_um2: 3,713 um2); floorplan in doc/core_floorplan.md, reviewed before
+drawing (doc/design_review.rst, F1 to F11).
+- Dummy columns (columns -1 and 16): the column's metal, poly and ties in all 18 rows with no transistor, every piece
+  tied to vddv or vss and the wordlines' Metal3 passing over unconnected, above the column's own periphery, which is
+  live (its bitlines precharge, write and sense as a neighbour's do; its output is left open; 68 transistors for
+  both). A line at the array's edge alone left the end column's bl 0.51 fF light (3.47 %, review F1): the
+  neighbour's coupling comes through the cells' Metal1 bitline pads and the periphery.
+- wd and wdb on Metal5 across the periphery, a via4 onto each column's Metal4 d line (even columns and column 16
+  take wd); the sense outputs stay on each column's Metal2 pad.
+- Extracted (`signoff extract signoff/knotrow_array.toml`, capacitance only): column 0's bl - blb -0.101 fF,
+  column 15's -0.100, an inner column's -0.100; largest |C(bl) - C(blb)| /
+  C(bl) 0.562 %; blb to the next column's bl 0.468 fF; a wordline 28.3 fF of wire across the array, wd and wdb
+  37.4 fF each with their columns' d lines, preb 29.6, eqb 23.0, wen 28.7, saen 69.5 fF.
+- `signoff run signoff/knotrow_array.toml` (by hand on 893b820, -j 2): SIGNOFF PASS. DRC (KLayout, one core,
+  41 s), LVS, array_function 0 errors at tt, ss_cold and ff_hot with 2 samples each (benches/array.sp: each
+  background written into two opposite-parity rows of every column, shorted, the final row read through each sense
+  amplifier; read split at the fire 382 to 467 mV), array_bitline_balance 0.562 % (at most 1 %), the planted
+  fault (tests/faults/array_data_via.patch: the right dummy column's d left off wd) caught by LVS. 18.2
+  core-minutes, of them 17 for the six array runs (2.6 to 3.2 each).
+- Every bench of signoff/knotrow.toml simulates the array's flat extraction (the decks name its nets as the
+  extraction does, xcol3_xc5_q for the schematic's xcol3/xc5/q); the pair benches keep the column alone.
 
 ### CPU
 
