@@ -3,9 +3,9 @@
 .include knotrow_column.spice
 .include knotrow_dummycolumn.spice
 .subckt knotrow_array wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wd wdb saen sa_out_0 sa_out_1 sa_out_2 sa_out_3 sa_out_4 sa_out_5 sa_out_6 sa_out_7 sa_out_8 sa_out_9 sa_out_10 sa_out_11 sa_out_12 sa_out_13 sa_out_14 sa_out_15 vddv vss
-* the end columns, as columns -1 (wdb) and 16 (wd); their sense outputs are left open
-XDUML preb eqb wen wdb saen dum_out_l vddv vss knotrow_dummycolumn
-XDUMR preb eqb wen wd saen dum_out_r vddv vss knotrow_dummycolumn
+* the end columns, as columns -1 (wdb) and 16 (wd)
+XDUML preb eqb wen wdb vddv vss knotrow_dummycolumn
+XDUMR preb eqb wen wd vddv vss knotrow_dummycolumn
 XCOL0 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wd saen sa_out_0 vddv vss knotrow_column
 XCOL1 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wdb saen sa_out_1 vddv vss knotrow_column
 XCOL2 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wd saen sa_out_2 vddv vss knotrow_column

@@ -1190,8 +1190,10 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
        whole dummy columns (dummy cells and the periphery) came within 0.007 fF. Fix: a whole dummy column at each
        end, its cells' gates off the wordlines
      - layout/knotrow_array.tcl: each dummy column is the column's metal, poly and ties in all 18 rows with no
-       transistor, over the column's periphery, live (68 transistors for both). Extracted: column 0's bl - blb
-       -0.101 fF, column 15's -0.100, an inner column's -0.100; array_bitline_balance 0.562 % (signoff/knotrow_array.toml)
+       transistor, over the column's precharge and write driver, live, with the sense amplifier's Metal2 lines only
+       (18 transistors for both). Extracted: column 0's bl - blb -0.105 fF, column 15's -0.094, an inner column's
+       -0.100; array_bitline_balance 0.585 % (signoff/knotrow_array.toml). With the dummies' sense amplifiers too: within
+       0.001 fF, at 10.6 % more CPU in the hd bench
    * - F2
      - major
      - A supply spine for the drivers' PMOS fed from one end puts 1.35 ps between rows 0 and 15 (a driver's delay moves

@@ -84,15 +84,30 @@ proc kra::dummy_strip_make {name cell} {
     return $name
 }
 
+# The dummy column: the dummy strip over the column's precharge and write driver (live), and in the sense amplifier's
+# place only its Metal2 lines and the Metal4 d line from the data bus up to the write driver: no sense amplifier (the
+# 25 transistors of each would switch at every read for nothing).
 proc kra::dummy_column_make {name strip} {
     cellname create $name
     load $name
     box 0 0 0 0
-    foreach {inst cell} [list XCELLS $strip XPERI knotrow_periphery] {
-        select cell [getcell $cell child 0 0 parent 0 0]
+    foreach {inst cell y} [list XCELLS $strip 0 XPRE knotrow_precharge 0 XWD knotrow_writedrv [expr {-$::kr::H_pre}]] {
+        select cell [getcell $cell child 0 0 parent 0 [krc::um $y]]
         identify $inst
         select clear
     }
+    # the sense amplifier's Metal2 lines (kr::m2lines in its block: the straps over its height, bl and blb to its
+    # input vias) and the d line, in the block's coordinates
+    set ::krc::ox 0.0
+    set ::krc::oy $kra::ys
+    foreach x {0.0 1.50 3.0} {
+        krc::rect metal2 [expr {$x - 0.10}] [expr {-$::kr::H_sa}] [expr {$x + 0.10}] 0
+    }
+    foreach x {0.58 2.42} {
+        krc::rect metal2 [expr {$x - 0.10}] -6.545 [expr {$x + 0.10}] 0
+    }
+    krc::rect metal4 1.91 -15.19 2.11 0
+    set ::krc::oy 0.0
     return $name
 }
 
@@ -154,7 +169,7 @@ if {[catch {
     lappend pins wd metal5 -2.90 [expr {$kra::ywd - 0.10}] -2.70 [expr {$kra::ywd + 0.10}]
     lappend pins wdb metal5 -2.90 [expr {$kra::ywdb - 0.10}] -2.70 [expr {$kra::ywdb + 0.10}]
     lassign $peri(saen) x1 y1 x2 y2 layer
-    lappend pins saen $layer [expr {$x1 - 3.0}] $y1 [expr {$x2 - 3.0}] $y2
+    lappend pins saen $layer $x1 $y1 $x2 $y2
     lassign $peri(out) x1 y1 x2 y2 layer
     for {set c 0} {$c < 16} {incr c} {
         lappend pins sa_out_$c $layer [expr {$x1 + 3.0 * $c}] $y1 [expr {$x2 + 3.0 * $c}] $y2

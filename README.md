@@ -670,15 +670,17 @@ takes): the drawn column abutted 16 times at 3.00 um between two dummy columns, 
 knotrow_array.area_um2: 3,713 um2); floorplan in doc/core_floorplan.md, reviewed before
 drawing (doc/design_review.rst, F1 to F11).
 - Dummy columns (columns -1 and 16): the column's metal, poly and ties in all 18 rows with no transistor, every piece
-  tied to vddv or vss and the wordlines' Metal3 passing over unconnected, above the column's own periphery, which is
-  live (its bitlines precharge, write and sense as a neighbour's do; its output is left open; 68 transistors for
-  both). A line at the array's edge alone left the end column's bl 0.51 fF light (3.47 %, review F1): the
-  neighbour's coupling comes through the cells' Metal1 bitline pads and the periphery.
+  tied to vddv or vss and the wordlines' Metal3 passing over unconnected, above the column's precharge and write
+  driver, live (its bitlines precharge and swing with the writes as a neighbour's do), and in the sense amplifier's
+  place only its Metal2 lines and the d line: 18 transistors for both. A line at the array's edge alone left the end
+  column's bl 0.51 fF light (3.47 %, review F1): the neighbour's coupling comes through the cells' Metal1 bitline
+  pads and the periphery. With the dummies' sense amplifiers drawn too (68 transistors) the end columns came within
+  0.001 fF of an inner one, without them within 0.006 fF, and the hd bench's simulation took 10.6 % more CPU than on
+  the columns extracted one by one (side by side, 2 seeds at tt): the 50 devices fired at every read for nothing.
 - wd and wdb on Metal5 across the periphery, a via4 onto each column's Metal4 d line (even columns and column 16
   take wd); the sense outputs stay on each column's Metal2 pad.
-- Extracted (`signoff extract signoff/knotrow_array.toml`, capacitance only): column 0's bl - blb -0.101 fF,
-  column 15's -0.100, an inner column's -0.100; largest |C(bl) - C(blb)| /
-  C(bl) 0.562 %; blb to the next column's bl 0.468 fF; a wordline 28.3 fF of wire across the array, wd and wdb
+- Extracted (`signoff extract signoff/knotrow_array.toml`, capacitance only): column 0's bl - blb -0.105 fF,
+  column 15's -0.094, an inner column's -0.100; largest |C(bl) - C(blb)| / C(bl) 0.585 %; blb to the next column's bl 0.468 fF; a wordline 28.3 fF of wire across the array, wd and wdb
   37.4 fF each with their columns' d lines, preb 29.6, eqb 23.0, wen 28.7, saen 69.5 fF.
 - `signoff run signoff/knotrow_array.toml` (by hand on 893b820, -j 2): SIGNOFF PASS. DRC (KLayout, one core,
   41 s), LVS, array_function 0 errors at tt, ss_cold and ff_hot with 2 samples each (benches/array.sp: each
