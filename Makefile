@@ -38,12 +38,20 @@ build/osdi/step_window.osdi: benches/step_window.va
 
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/knotrow_column.gds
+layout: build/layout/knotrow_column.gds build/layout/power/knotrow_header.gds
 
 build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_column.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
 	test -s build/layout/knotrow_column.mag
+
+# The power switches (header, logic switch, wake switch), drawn by one script into build/layout/power/, apart from the
+# column's folder, whose rule deletes every .mag there.
+POWER_CELLS := knotrow_header knotrow_logic_switch knotrow_wake_switch
+build/layout/power/knotrow_header.gds: layout/knotrow_power.tcl
+	mkdir -p build/layout/power
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_power.tcl > build/layout/power/magic.log 2>&1 || { tail -n 20 build/layout/power/magic.log; exit 1; }
+	for c in $(POWER_CELLS); do test -s build/layout/power/$$c.mag && test -s build/layout/power/$$c.gds || exit 1; done
 
 # The layout pictures in doc/ (committed): the whole column, and its bottom two cells with the periphery.
 layout-png: layout

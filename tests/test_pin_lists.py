@@ -15,7 +15,7 @@ MACROS = {"knotrow_macro": ROOT / "cells" / "knotrow_macro.spice",
           "knotrow_macro_mixed": ROOT / "cells" / "knotrow_macro_mixed.spice"}
 FIXTURES = {"knotrow_macro": ROOT / "benches" / "macro_fixture.inc",
             "knotrow_macro_mixed": ROOT / "benches" / "macro_fixture_mixed.inc"}
-CTRL_DECKS = [ROOT / "benches" / "gated_outputs.sp", ROOT / "benches" / "ctrl_smoke.sp"]
+CTRL_DECKS = [ROOT / "benches" / "gated_outputs.sp", ROOT / "benches" / "ctrl_smoke.sp", ROOT / "benches" / "power.sp"]
 # the nets between the hand-drawn wake switch (transistors in knotrow_ctrl_logic) and the co-simulated part
 EDGE_NETS = ["wake_clr_n", "iso_n", "awake", "wake_done"]
 # the kit-cell part's two clocks, both the pin clk in the wrapper (the domain drivers' logic view)
@@ -203,7 +203,7 @@ class Project(unittest.TestCase):
                     check_deck_sources(deck.read_text(), fixture.read_text(), deck.name)
 
     def test_other_controller_instances(self):
-        for deck, name in zip(CTRL_DECKS, ("xctrl", "xdut")):
+        for deck, name in zip(CTRL_DECKS, ("xctrl", "xdut", "xctrl")):
             with self.subTest(deck.name):
                 check_ctrl_instance(deck.read_text(), name, ports())
 

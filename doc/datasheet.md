@@ -46,7 +46,7 @@ the cells.spice of each bench's run folders.
   rows from the third on are written with their checkerboard value's complement, doc/sequence_mode.md). Response: the
   final row.
 - Power gating with three switches: a PMOS header (24/0.3 um, slewed gate, 1.0 pF of MIM on vddv) on sleep for the
-  array, periphery and decoder; a logic switch (32/0.3 um, slewed gate, 4 pF on vddl) on pd for the controller's
+  array, periphery and decoder; a logic switch (48/0.3 um, slewed gate, 4 pF on vddl; 32/0.3 in the runs recorded here, widened with its layout: notes/power-switches-drawn.md) on pd for the controller's
   operation machine, response and valid; a wake switch (6/0.3 um, 0.1 pF on vdda) on pd for its synchroniser and
   wake count. Asleep only the three switches and the hand-drawn always-on edge (no kit cell, no flop) leak, and a
   running clock stops at the macro's first inverter, whose rail is off.
