@@ -21,22 +21,23 @@ cuts a level down to the rail. The decaps sit in the switch cells, not over the 
 
 ## Runs
 
-`signoff run signoff/knotrow_power.toml -j 2` by hand on this branch's commit (both configuration and layout as
-committed, `make ctrl layout` first): SIGNOFF PASS; DRC, LVS and extraction of the four cells (the three switches and
-the drawn column) 13, 9 and 9 s, the fault 5 s, the bench's five runs 404 s wall. Ramps in ns, extracted switches,
+`signoff run signoff/knotrow_power.toml -j 2` by hand, twice: on the tree of commit acfcbc7 before its last comment
+edits, and on acfcbc7 itself after `make layout` from an empty build/layout/power (`make ctrl` before): SIGNOFF PASS
+both times, every figure the same to the digit. DRC, LVS and extraction of the four cells (the three switches and the
+drawn column) took 13 to 24, 3 to 9 and 8 to 9 s, the fault 5 to 10 s, the bench's five runs 404 and 518 s wall. Ramps in ns, extracted switches,
 the column's extraction in the core:
 
-| corner | vddv_ramp (max 12) | vddl_ramp (max 15) | ngspice elapsed, s (of it analysis) |
+| corner | vddv_ramp (max 12) | vddl_ramp (max 15) | ngspice elapsed, s (of it analysis), first and second run |
 |---|---|---|---|
-| tt | 5.27 | 8.25 | 119.5 (97.7) |
-| ss_cold | 7.91 | 12.50 | 118.8 (96.6) |
-| ff_hot | 4.33 | 7.29 | 116.5 (94.2) |
-| sf_hot | 6.93 | 12.19 | 114.7 (92.4) |
-| fs_hot | 6.98 | 12.25 | 129.4 (95.6) |
+| tt | 5.27 | 8.25 | 119.5 (97.7), 152.4 (122.0) |
+| ss_cold | 7.91 | 12.50 | 118.8 (96.6), 165.0 (122.9) |
+| ff_hot | 4.33 | 7.29 | 116.5 (94.2), 164.1 (137.4) |
+| sf_hot | 6.93 | 12.19 | 114.7 (92.4), 158.4 (122.2) |
+| fs_hot | 6.98 | 12.25 | 129.4 (95.6), 146.8 (114.4) |
 
-CPU: 11.1 core-minutes for the whole run (user and system time of signoff and its tools), of it about 10.5 in the
-bench (five runs of 115 to 129 s, one ngspice thread each, plus signoff's own work per run) and 0.6 in DRC, LVS,
-extraction and the fault. The aim was 5 core-minutes. The bench's cost is the controller's 555 gated cells as
+CPU (user and system time of signoff and its tools): 11.1 core-minutes for the first whole run, 14.9 for the second
+(8 min 50 s wall, the machine's load average near 4.5 beside other projects' runs); of it about 95 % the bench's five
+runs, one ngspice thread each, and the rest DRC, LVS, extraction and the fault. The aim was 5 core-minutes. The bench's cost is the controller's 555 gated cells as
 transistors: on the schematic the controller and logic switch alone took 120 s of analysis at tt (419 time points),
 the core and header alone 24 s; a still load does not stand for the clocked one (below). What would cut it: a smaller
 time window is set by the row's 15 ns; the 100 ps step limit (200 ps stopped on 'timestep too small' at tt).
