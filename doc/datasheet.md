@@ -434,8 +434,8 @@ warning for each instance whose SEED or PARAMS +params overrides), 0 failures (m
 checks on commit 3f5c809, 232 in the CI run of d0e502e, before chal_mode). The logic bench (model/logic_tb.sv, row
 logic_bench) runs around the model in both modes, checking the array's cells against its own copy of the write rule
 and the fight: 8,589 checks, 0 failures (make test on commit 3f5c809; 5,089 before chal_mode; logic); the planted
-wd_no_row_parity must fail it. The planted header_tenth_width slows the ramp about tenfold; wake_count_covers_ramp
-must catch it.
+wd_no_row_parity must fail it. The planted header_two_fingers (the drawn header with 2 of its 12 fingers, layout and schematic
+alike) slows the ramp about sixfold; wake_count_covers_ramp must catch it.
 
 What the model leaves out: from the fight, the column's periphery (a common offset; pair_balanced's balance point,
 4.5 mV at tt), the two rows' wordline skew (the deck prints its weight, about 3 to 4 mV a ps, but the rows' own
