@@ -691,6 +691,21 @@ drawing (doc/design_review.rst, F1 to F11).
 - Every bench of signoff/knotrow.toml simulates the array's flat extraction (the decks name its nets as the
   extraction does, xcol3_xc5_q for the schematic's xcol3/xc5/q); the pair benches keep the column alone.
 
+### The drawn power switches
+
+layout/knotrow_power.tcl (`make layout`, into build/layout/power/) draws the header with its 1.0 pF decap, the logic
+switch with its 4.0 pF and the wake switch (the hand-drawn always-on edge) with its 0.1 pF, each its own cell with one
+NWell (the header's on vdd, the others' on vddc) 0.90 um or more inside its outline, tie strips under both rails and
+metal sized to the kit's current densities (notes/power-switches-drawn.md): 39.52 x 33.46, 54.60 x 68.60 and 69.00 x
+22.85 um. `signoff run signoff/knotrow_power.toml -j 2` (by hand on acfcbc7, twice): SIGNOFF PASS, extracted with
+wire resistance; vddv_ramp 4.33 to 7.91 ns (at most 12), vddl_ramp 7.29 to 12.50 ns (at most 15) at the five corners,
+the header into the core at its asleep controls and the logic switch into the clocked controller as transistors
+(benches/power.sp); the planted fault power_decap_via (the decaps' TopVia1 cuts left out) caught by LVS; 11.1 and
+14.9 core-minutes. The logic switch went from 32 to 48 um (24 fingers of 2/0.3 um): at 32 um vddl took 15.09 to
+15.24 ns at fs_hot; off, it leaks about 23 nA at ff_hot against 15. The macro's configuration simulates all three
+switches' extractions. The planted header fault is now the drawn header with 2 of its 12 fingers, layout and
+schematic alike (header_two_fingers): vddv took 17.2 to 17.4 ns at tt against the count's 15 in a run by hand.
+
 ### CPU
 
 The CI run of f4bdaf0 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the same circuits and benches as

@@ -57,7 +57,8 @@ Cause: each net's track spanned the devices of every gate that used it, and a ne
 stubs across the tracks below.
 Fix: the devices ordered so that each gate's inputs and output sit together, and the nets with the most stubs on the
 lowest tracks: pd_b 12.4 fF, logic_sleep 7.0 fF of wire. The schematic's comments still give pd_b's and the other
-nets' loads without wire; the macro's benches simulate the schematic (signoff/knotrow.toml lists no layout for it).
+nets' loads without wire; the macro's benches simulate the drawn cells' extraction (signoff/knotrow.toml lists
+their layouts).
 
 ## The switches' driver wire slowed the slewed turn-on
 
