@@ -723,7 +723,20 @@ From `signoff run signoff/knotrow_column.toml`, CI runs of commits 293777c and f
 | wordline_order_ratio (printed; `make wordline-order` on 293777c) | the drawn column's sensitivity 51.7 to 53.0 % of the schematic's |
 | planted layout fault (column_wordline_via) | caught by LVS |
 
-The decoder, header, logic switch, controller and the macro's supply grid are not drawn; they stay schematic (the
+The array (layout/knotrow_array.tcl) is the drawn column abutted 16 times between two dummy columns, 54.00 x 68.48
+um (3,713 um2): `signoff run signoff/knotrow_array.toml` SIGNOFF PASS by hand (array_function 0 errors at tt, ss_cold
+and ff_hot, 2 samples each; array_bitline_balance 0.585 %, the end columns' bl - blb within 0.006 fF of an inner
+column's; the planted data-bus via fault caught by LVS).
+
+![the drawn array](knotrow_array_layout.png)
+
+The power switches (layout/knotrow_power.tcl): header 39.52 x 33.46 um with its 1.0 pF decap, logic switch 54.60 x
+68.60 um (48/0.3 um, 4.0 pF), wake switch 69.00 x 22.85 um (0.1 pF): `signoff run signoff/knotrow_power.toml` SIGNOFF
+PASS by hand (vddv_ramp 4.33 to 7.91 ns, vddl_ramp 7.29 to 12.50 ns at the five corners, extracted with wire
+resistance).
+
+The macro's benches simulate the array's and the switches' extractions. The decoder, the sense timer, the control
+buffers, the controller and the macro's supply grid are not drawn; the core and the macro are not assembled (the
 controller's routed block from the flow is timed only).
 
 ## What was not run
