@@ -1227,7 +1227,9 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
      - minor
      - Dummy peripheries load the controls (preb 26.3 to 29.6 fF of wire, saen 61.8 to 69.5 fF, and their gates).
        Fix: rerun benches/control_buffers.sp
-     - not run: make control-buffers on the drawn array
+     - make control-buffers on the drawn array (by hand, ss_cold and tt): a read's restore within 10 mV of vddv
+       1.212 ns after the controller's edge at ss_cold (1.18 ns on the columns alone), a write's line low in 1.016 ns
+       (0.98): inside half of the 2.5 ns half cycle, so the buffers stay
    * - F9
      - minor
      - The floorplan places neither the core's control buffers, the sense timer nor its pins
