@@ -228,6 +228,53 @@ def decoder_skew(folder, log):
     return found
 
 
+def opposite_parity_pairs():
+    """The 64 pairs of benches/decoder_pair_skew.sp in its order: even row 2i against odd row 2j + 1, port A on the
+    even row when i + j is even."""
+    pairs = []
+    for i in range(8):
+        for j in range(8):
+            even, odd = 2 * i, 2 * j + 1
+            pairs.append((even, odd) if (i + j) % 2 == 0 else (odd, even))
+    return pairs
+
+
+def decoder_pair_skew(folder, log):
+    """Largest |t(wl_b) - t(wl_a)| at half the supply over the 64 pairs, with the decode checked in every run."""
+    expected = opposite_parity_pairs()
+    pairs = PAIR.findall(log)
+    got = [(int(number(a, "row_a")), int(number(b, "row_b"))) for _, a, b in pairs]
+    if got != expected or [int(step) for step, _, _ in pairs] != list(range(1, len(expected) + 1)):
+        raise Garbled(f"{len(got)} pairs {got[:4]}..., expected the 64 opposite-parity pairs in the deck's order")
+    names = ["time", "v(wl_en)", "v(vddv)"] + [f"v(wl_{r})" for r in range(16)]
+    skews, delays, rises = {}, {r: [] for r in range(16)}, []
+    for step, (row_a, row_b) in enumerate(expected, 1):
+        wave = read_table(Path(folder) / f"pair_skew{step}", names)
+        time, supply = wave["time"], wave["v(vddv)"]
+        for row in range(16):
+            values = wave[f"v(wl_{row})"]
+            if row in (row_a, row_b):
+                if values[-1] < ROW_HIGH * supply[-1]:
+                    raise Garbled(f"pair ({row_a}, {row_b}): row {row} ends at {values[-1]:.3g} V")
+            elif max(v - ROW_LOW * s for v, s in zip(values, supply)) > 0:
+                raise Garbled(f"pair ({row_a}, {row_b}): row {row} rose")
+        t_en = half_supply_rise(time, wave["v(wl_en)"], supply, f"pair {step}: wl_en")
+        t_a, t_b = (half_supply_rise(time, wave[f"v(wl_{r})"], supply, f"pair {step}: wl_{r}") for r in (row_a, row_b))
+        skews[(row_a, row_b)] = (t_b - t_a) * 1e12
+        for row, t in ((row_a, t_a), (row_b, t_b)):
+            delays[row].append((t - t_en) * 1e12)
+            rises.append(rise_time(time, wave[f"v(wl_{row})"], supply[-1]) * 1e12)
+    worst = max(skews, key=lambda pair: abs(skews[pair]))
+    row_delay = {row: statistics.fmean(values) for row, values in delays.items()}
+    found = {"pair_skew_ps": abs(skews[worst]), "pair_skew_worst_row_a": worst[0], "pair_skew_worst_row_b": worst[1],
+             "pair_skew_signed_ps": skews[worst], "pair_skew_mean_ps": statistics.fmean(skews.values()),
+             "wl_delay_ps": statistics.fmean(row_delay.values()),
+             "wl_delay_spread_ps": max(row_delay.values()) - min(row_delay.values()), "wl_rise_ps": max(rises)}
+    for row in range(16):
+        found[f"wl_delay_ps_{row}"] = row_delay[row]
+    return found
+
+
 def rise_time(time, values, supply):
     """10 to 90 % of the supply on the first rise."""
     def through(level):
@@ -268,7 +315,7 @@ def column_sigma(folder, log):
 
 
 BENCHES = {"wordline_skew": wordline_skew, "wordline_skew_flips": wordline_skew_flips,
-           "decoder_skew": decoder_skew, "column_sigma": column_sigma}
+           "decoder_skew": decoder_skew, "decoder_pair_skew": decoder_pair_skew, "column_sigma": column_sigma}
 
 
 def figures(bench, folder):

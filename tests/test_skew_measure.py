@@ -274,6 +274,90 @@ class DecoderSkew(unittest.TestCase):
         self.assertEqual(measure.main(["decoder_skew", str(path)]), 1)
 
 
+def pair_skew_log(skews=None, late=None, rows=None, stray=None, low_row=None, points=350):
+    """The 64 runs of decoder_pair_skew.sp: wl_en crosses half supply at 0.10 ns, each raised row at 0.32 ns plus
+    late[row] ps, and wl_b another skews[(row_a, row_b)] ps; stray = (step, row) of a row that also rises, low_row =
+    (step, row) of a raised row that stays low. 2 ps a point, linear ramps, so interpolation is exact."""
+    skews, late = skews or {}, late or {}
+    rows = rows or measure.opposite_parity_pairs()
+    names = ["time", "v(wl_en)", "v(vddv)"] + [f"v(wl_{r})" for r in range(16)]
+    lines, files = [], []
+    for step, (row_a, row_b) in enumerate(rows, 1):
+        lines.append(f"decoder_pair {step}: row_a = {row_a}, row_b = {row_b}")
+        start_a = 0.28e-9 + late.get(row_a, 0.0) * 1e-12
+        start_b = 0.28e-9 + (late.get(row_b, 0.0) + skews.get((row_a, row_b), 0.0)) * 1e-12
+        data = []
+        for n in range(points):
+            t = n * 2e-12
+            wl = [0.0] * 16
+            wl[row_a] = ramp(t, start_a)
+            wl[row_b] = ramp(t, start_b)
+            if stray and stray[0] == step:
+                wl[stray[1]] = ramp(t, 0.30e-9)
+            if low_row and low_row[0] == step:
+                wl[low_row[1]] = 0.0
+            data.append([t, ramp(t, 0.06e-9), VDD] + wl)
+        files.append((f"pair_skew{step}", table(names, data)))
+    return folder("\n".join(lines) + "\n", files)
+
+
+class DecoderPairSkew(unittest.TestCase):
+    def test_pairs_are_the_64_opposite_parity_pairs_each_port_both_parities(self):
+        pairs = measure.opposite_parity_pairs()
+        self.assertEqual(len(pairs), 64)
+        self.assertEqual(len({frozenset(p) for p in pairs}), 64)
+        self.assertTrue(all((a + b) % 2 == 1 for a, b in pairs))
+        self.assertEqual(sum(a % 2 == 0 for a, _ in pairs), 32)       # port A on an even row in half the runs
+        self.assertEqual(pairs[:3], [(0, 1), (3, 0), (0, 5)])
+
+    def test_largest_skew_its_pair_and_sign(self):
+        got = measure.figures("decoder_pair_skew", pair_skew_log({(0, 5): 0.3, (9, 6): -0.1, (14, 15): 0.2}))
+        self.assertAlmostEqual(got["pair_skew_ps"], 0.3, delta=0.002)
+        self.assertAlmostEqual(got["pair_skew_signed_ps"], 0.3, delta=0.002)
+        self.assertEqual((got["pair_skew_worst_row_a"], got["pair_skew_worst_row_b"]), (0, 5))
+        self.assertAlmostEqual(got["pair_skew_mean_ps"], 0.4 / 64, delta=0.001)
+        self.assertAlmostEqual(got["wl_rise_ps"], 64.0, delta=0.5)                # 80 % of an 80 ps ramp
+
+    def test_largest_skew_in_both_orders(self):
+        for first, second in ((0.45, -0.2), (0.2, -0.45)):
+            got = measure.figures("decoder_pair_skew", pair_skew_log({(0, 1): first, (11, 8): second}))
+            self.assertAlmostEqual(got["pair_skew_ps"], 0.45, delta=0.002)
+            self.assertAlmostEqual(got["pair_skew_signed_ps"], max(first, second, key=abs), delta=0.002)
+
+    def test_a_late_row_sets_the_pairs_it_is_in(self):
+        got = measure.figures("decoder_pair_skew", pair_skew_log(late={7: 1.5}))
+        self.assertAlmostEqual(got["pair_skew_ps"], 1.5, delta=0.002)
+        self.assertIn(7, (got["pair_skew_worst_row_a"], got["pair_skew_worst_row_b"]))
+        self.assertAlmostEqual(got["wl_delay_ps_7"], 221.5, delta=0.01)          # 0.32 ns - 0.10 ns, 1.5 late
+        self.assertAlmostEqual(got["wl_delay_ps_6"], 220.0, delta=0.01)
+        self.assertAlmostEqual(got["wl_delay_spread_ps"], 1.5, delta=0.002)
+
+    def test_a_third_row_that_rises(self):
+        with self.assertRaises(measure.Garbled):
+            measure.figures("decoder_pair_skew", pair_skew_log(stray=(20, 12)))
+
+    def test_a_raised_row_that_stays_low(self):
+        pair = measure.opposite_parity_pairs()[40]
+        with self.assertRaises(measure.Garbled):
+            measure.figures("decoder_pair_skew", pair_skew_log(low_row=(41, pair[1])))
+
+    def test_a_missing_or_swapped_pair(self):
+        pairs = measure.opposite_parity_pairs()
+        for rows in (pairs[:-1], pairs[:10] + [pairs[10][::-1]] + pairs[11:]):
+            with self.assertRaises(measure.Garbled):
+                measure.figures("decoder_pair_skew", pair_skew_log(rows=rows))
+
+    def test_missing_or_garbled_file(self):
+        path = pair_skew_log()
+        (path / "pair_skew33").unlink()
+        self.assertEqual(measure.main(["decoder_pair_skew", str(path)]), 1)
+        path = pair_skew_log()
+        text = (path / "pair_skew12").read_text().split("\n")
+        text[100] = text[100].replace("e", "x", 1)
+        (path / "pair_skew12").write_text("\n".join(text))
+        self.assertEqual(measure.main(["decoder_pair_skew", str(path)]), 1)
+
+
 def sigma_log(shifts, sigma_ref=0.0279, delta=0.02, base=0.1e-3):
     lines = [f"reference device = xc3.xpg_q sigma_v = {sigma_ref:g}",
              "perturbed device = none delta_v = 0"] + search("device", "none", base)
