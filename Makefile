@@ -38,12 +38,18 @@ build/osdi/step_window.osdi: benches/step_window.va
 
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/knotrow_column.gds
+layout: build/layout/knotrow_column.gds build/layout/knotrow_decoder.gds
 
 build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_column.tcl > build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
 	test -s build/layout/knotrow_column.mag
+
+# The drawn decoder (layout/knotrow_decoder.tcl), after the column, whose script first deletes every .mag in build/layout.
+build/layout/knotrow_decoder.gds: layout/knotrow_decoder.tcl build/layout/knotrow_column.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_decoder.tcl > build/layout/magic_decoder.log 2>&1 || { tail -n 20 build/layout/magic_decoder.log; exit 1; }
+	test -s build/layout/knotrow_decoder.mag
 
 # The layout pictures in doc/ (committed): the whole column, and its bottom two cells with the periphery.
 layout-png: layout

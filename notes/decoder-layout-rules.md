@@ -1,0 +1,28 @@
+# Rules met while drawing the decoder in Magic, each with its cause and fix
+
+The decoder (layout/knotrow_decoder.tcl) was drawn flat from the kit's generator cells in two steps: the 16 row
+slices with their tracks and spine alone (a scratch cell against the schematic's rows), then the predecode rows and
+the wl_en buffer below them. The rows passed LVS at their second run and the whole decoder at its first; what failed
+on the way, all DRC:
+
+- Gat.b (0.18 poly space or notch), 544 places: the generator's gate poly ends 0.18 past the diffusion (y = 0.86 in a
+  slice) and the painted gate bars and gate-contact pads began at 0.865, a 0.005 notch; the gates were also left apart
+  from their bars, so LVS saw 676 nets for 132. Fix: bars from 0.85, and a poly stub under each lone gate contact.
+- M1.d (Metal1 area 0.09): the OAI22 PMOS gate contacts' Metal1, 0.26 x 0.34. Fix: 0.28 x 0.34.
+- V1.c1 / V2.c1 (0.05 end caps): the NAND2's nand_s strap ended 0.005 past its end vias, and the inverters' 0.20
+  Metal2 risers 0.005 past theirs. Fix: the strap 0.05 longer at both ends (the sel strap beside it shortened and the
+  NAND2's sel gate contact moved 0.05 left to keep M2.b), the risers 0.15 past their vias.
+- V4.b (via4 space 0.22) and M5.c1: the spine feed's via4 cluster at 0.30 pitch and the Metal5 strap ending on its
+  last cut. Fix: 0.50 pitch, strap 0.60 past the centre.
+- NW.e (NWell 0.24 around a well tie): the predecode rows' and the buffer's NWell ended 0.175 above and 0.225 left of
+  their ties. Fix: the wells grown.
+- NW.f (NWell 0.24 from a substrate tie) and pSD.e: a gate row's end substrate tie sat 0.13 below the NWell of the row
+  under it, and its NWell tie 0.17 from the last PMOS's diffusion. Fix: the substrate ties outside every row's well
+  (x = 11.20 and 31.20), the NWell tie 0.8 from the last PMOS gate.
+
+Layout choices that the floorplan (doc/core_floorplan.md) left open, and why:
+- The slice is 35.40 wide, not 24: one 2.40 row holds only one line of gate contacts between the NMOS and PMOS
+  diffusions (0.40 and 0.80 fingers, 0.62 apart), so the OAI22's PMOS and NMOS sit side by side with their gate
+  contacts fed from four Metal3 lanes, and the predecode tracks take a strip of their own (18 x 0.41).
+- The dummy slices are metal only (rails and a Metal3 wordline on vss): drawn devices there would be devices the
+  schematic does not hold.
