@@ -657,11 +657,48 @@ write driver and StrongARM. Pictures above: the whole column, and its periphery 
   are gone. Between abutted columns blb couples 0.425 fF to the next bl across the strap (an extraction of three
   abutted columns); the array simulates each column extracted alone, so that coupling is in no bench
   (signoff/pending, neighbour_coupling).
-- Not drawn: the decoder, the header, the controller and the macro's supply grid; they stay schematic.
+- Not drawn: the header, the controller and the macro's supply grid; they stay schematic. The decoder is drawn and
+  signed off alone (The drawn decoder, below); the macro's benches still simulate its schematic.
 
 The layout was reviewed against the plan before the results below were run (doc/design_review.rst, L1 to L8): the
 dummy rows, the drawn loads in every bench, a substrate tie in the StrongARM and the balance search's stop came of
 it. The rules met while drawing are in notes/column-layout-rules.md.
+
+### The drawn decoder
+
+The decoder is drawn in Magic from the kit's device generators by layout/knotrow_decoder.tcl (`make layout`, after
+the column), flat: 35.40 x 64.95 um, 2299.2 um2 (knotrow_decoder.area_um2), x = -38.40 to -3.00 (its right edge on
+the left dummy column's edge), y = -20.60 to 44.35. Above y = 0, 16 row slices at the strip's 2.40 pitch, rows 2k
+and 2k+1 one slice mirrored in y so that their rails are the strip's, each row's wordline on Metal3 at its height in
+the column (3.77 + 2.40 r for even r, the mirror for odd) straight to the right edge; a metal dummy slice below row 0
+and above row 15 (rails, a Metal3 wordline and a driver plate on vss). A slice, left to right: 18 Metal2 tracks (vss,
+the 16 predecode lines, vddv), the OAI22's PMOS and NMOS side by side with their gates fed from four Metal3 lanes, the
+NAND2 (2 x 10 NMOS fingers of 0.4, 2 x 4 PMOS of 0.8), the driver (10 fingers of 0.8 over 10 of 0.4 on common gates,
+at the array end), the keeper and the wl_keep track. wl_en_v runs on a Metal4 spine 2.0 wide over the NAND2s, fed at
+its centre (between rows 7 and 8) by a Metal5 strap and via4 from the buffer. Below y = 0 four gate rows (two address
+inverters and four NAND2 or NAND3 each) and the wl_en buffer; the inputs enter on Metal2 at the bottom edge. The rules
+met while drawing: notes/decoder-layout-rules.md.
+
+`signoff run signoff/knotrow_decoder.toml -j 2` on f245d70 ended SIGNOFF PASS: DRC clean, LVS matched (1,040 devices
+before merging, the schematic's port order), the planted fault (row 5's driver without its via2 cuts) caught by LVS.
+decoder_pair_skew (benches/decoder_pair_skew.sp: the 64 opposite-parity pairs, one run each from its operating point,
+no mismatch, each wordline loaded by its row's 32 access gates and 30.9 fF of wire), in ps:
+
+| corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| schematic (`signoff sim signoff/knotrow_decoder.toml decoder` before the layout) | 0.009 | 0.018 | 0.006 | 0.014 | 0.011 |
+| extracted, capacitance only | 0.200 | 0.261 | 0.163 | 0.248 | 0.247 |
+| wl_en to wordline, extracted | 230.7 | 384.6 | 158.3 | 288.7 | 295.7 |
+
+The worst pair at every corner is (15, 4): rows 0 and 15 rise 0.05 to 0.14 ps ahead of the inner rows, whose
+neighbours across the vss rail carry a slice's wiring where theirs is a dummy (with no driver plate in the dummy the
+skew was 0.27 to 0.50 ps). CPU of that run: the bench 23.8 core-minutes (249 to 315 s a corner, 64 runs each, on a
+host with 5 to 6 other jobs on its 8 cores), DRC 18 s, LVS, extraction and the fault a few seconds each: about 24.4
+core-minutes, against the 5 aimed at. On the schematic the bench took 9.6 core-minutes. What it costs: each run is an
+operating point (137 Newton iterations from gmin stepping: Newton alone fails on the stacks' floating nodes) and a
+0.7 ns transient (about 250 iterations) of 420 transistors and, extracted, 1,561 capacitors.
+Not run: the extraction with wire resistance (parasitics = "rc"), so the spine's, rails' and tracks' resistance is in
+no figure above.
 
 ### CPU
 
@@ -945,6 +982,7 @@ Written down plainly, with their reasons:
                                  # draw the column, run the project's tests
     signoff run signoff/knotrow.toml
     signoff run signoff/knotrow_column.toml
+    signoff run signoff/knotrow_decoder.toml
     make layout-png         # the layout pictures in doc/ (KLayout's Python, $PYTHON_EXE)
     make wakeup-ss-hot      # the macro's wake-up at ss, 1.08 V, 85 C (not a CI corner; notes/wakeup-ss-hot.md)
     make flow               # the controller through the stock OpenROAD flow, as the flow bench runs it
@@ -997,13 +1035,14 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 |---|---|
 | cells/ | one SPICE subcircuit a block; sizes explained beside the devices; knotrow_column.spice is the drawn column's schematic (LVS), with its dummy rows (knotrow_dummycell.spice) |
 | layout/knotrow_column.tcl | the column drawn in Magic from the kit's generators: the bitcell and the 16-cell strip between its dummy rows, the periphery, the column; `make layout` writes build/layout/ (GDS and .mag, not committed) |
+| layout/knotrow_decoder.tcl | the decoder drawn in Magic from the kit's generators, flat: 16 row slices, metal dummy slices, tracks and spine, the predecode rows and the wl_en buffer; `make layout` draws it after the column |
 | rtl/ | the controller: knotrow_ctrl.sv (the top), knotrow_ctrl_std.sv (its kit-cell part: the wake part knotrow_ctrl_wake.sv and the gated part knotrow_ctrl_gated.sv), knotrow_wake_switch.sv and knotrow_domain_drivers.sv (the logic views of its hand-drawn cells) (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps the kit-cell part's netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps (launch.tcl: each array control's arrival from the clock edges); scripts/flow.sh runs it, benches/flow_measure.py reads its reports, scripts/launch_table.py turns the arrivals into benches/controller_launch.inc |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
 | benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
-| signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, kind analog), the locked limits (copied), the pending list |
+| signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml: the drawn column, knotrow_decoder.toml: the drawn decoder, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
 | doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the controller's timing (controller_timing.md), the model's sweeps (model_sweeps.md, generated), the sequence mode (sequence_mode.md), the attack bench's tables (attack.md, generated), the layout pictures |
 | notes/ | design failures met, each with its cause and fix |

@@ -20,6 +20,12 @@ on the way, all DRC:
   under it, and its NWell tie 0.17 from the last PMOS's diffusion. Fix: the substrate ties outside every row's well
   (x = 11.20 and 31.20), the NWell tie 0.8 from the last PMOS gate.
 
+Failed on the first signed-off extraction (capacitance only): decoder_pair_skew 0.27 (ff_hot) to 0.498 ps (ss_cold)
+against 0.5, the worst pair (15, 4) at every corner; rows 0 and 15 rose 0.21 and 0.27 ps ahead of the inner rows at
+tt. Cause: the dummy slices had only rails and a wordline, so the end rows' wordline and driver plate saw nothing
+across their vss rail where every other row sees its neighbour's driver plate (held low). Fix: the dummies carry the
+driver's Metal2 plate, tied to vss with their wordline: 0.163 to 0.261 ps, rows 0 and 15 now 0.05 to 0.14 ps ahead.
+
 Layout choices that the floorplan (doc/core_floorplan.md) left open, and why:
 - The slice is 35.40 wide, not 24: one 2.40 row holds only one line of gate contacts between the NMOS and PMOS
   diffusions (0.40 and 0.80 fingers, 0.62 apart), so the OAI22's PMOS and NMOS sit side by side with their gate
