@@ -1,5 +1,6 @@
 * decoder_pair_skew: the rise skew between the two wordlines that wl_en raises, for all 64 opposite-parity row pairs;
-* no mismatch, so what is left is the decoder's own: its drivers, the wl_en_v spine and the rows' distance from its feed.
+* no mismatch, so what is left is the decoder's own: its drivers, its wiring's load on each row and, where the wire's
+* resistance is extracted, the wl_en_v spine and the rows' distance from its feed.
 * Loads: each wordline carries its row of the array as lumped devices, not the 16 extracted columns (16 x 120 devices
 * more a run, six times the decoder): with no mismatch a row's load is the same on every row, so only its size sets
 * the edge; the 32 access gates (16 cells, bitcell sizes; the end dummy columns' cells keep their gates off it) and

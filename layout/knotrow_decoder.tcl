@@ -15,6 +15,7 @@
 #   12.40 - 14.98  OAI22 NMOS (0.4), gates pa_lo pb_lo pb_hi pa_hi; sel out on a Metal2 strap to the NAND2
 #   16.30 - 26.50  NAND2: NMOS stack as 2 x 10 fingers of 0.4 (sel, then wl_en_v beside wl_b), PMOS 2 x 4 of 0.8;
 #                  wl_en_v from the Metal4 spine (x = 25.50..27.50, fed at its centre) by a via stack at 26.50
+#   19.40 - 24.40  Metal4 vddv and vss straps over the NAND2, via stacks down to every rail
 #   27.60 - 32.70  driver: 10 fingers of 0.8 PMOS over 10 of 0.4 NMOS on common gates; wl on a Metal2 plate, up to
 #                  the row's Metal3 wordline (y = 0.25..0.49), which runs to the right edge with no jog
 #   33.42          keeper 0.15 / 1, gate from the wl_keep track at 34.90
@@ -148,13 +149,27 @@ proc kd::wly {r} {
     return [expr {$::kd::oy + $::kd::sy * 0.37}]
 }
 
-# rails of a slice and their vias to the vss and vddv tracks
+# Rails of a slice, their vias to the vss and vddv tracks, and via stacks from each rail up to its Metal4 strap over
+# the NAND2s (vddv x = 19.40..21.60, vss 22.20..24.40), where no wordline runs beside the vss rail: every slice is fed
+# alike from the straps, not along the 0.20 tracks (with the wire's resistance extracted, the tracks fed from below
+# put row 15 1.8 ps behind rows 0 and 8)
 proc kd::rails {} {
     variable W
     kd::rect metal1 0 -0.12 $W 0.12
     kd::rect metal1 0 2.28 $W 2.52
     kd::via1 [kd::track 0] 0
     kd::via1 [kd::track 17] 2.40
+    foreach x {20.00 21.00} y {2.40 2.40} { kd::stack14 $x $y }
+    foreach x {22.80 23.80} y {0 0} { kd::stack14 $x $y }
+}
+
+# via1 to via3 from a rail at (x, y) to the Metal4 above, pads 0.48 x 0.30
+proc kd::stack14 {x y} {
+    kd::crect metal2 $x $y 0.48 0.30
+    kd::crect metal3 $x $y 0.48 0.30
+    kd::via1 $x $y
+    kd::via2 $x $y
+    kd::via3 $x $y
 }
 
 # ---------------------------------------------------------------- row slice
@@ -346,6 +361,8 @@ proc kd::rows {ybot} {
     set x $::kd::xkeep_track
     kd::rect metal2 [expr {$x - 0.10}] $ybot [expr {$x + 0.10}] [expr {$Y0 + 16 * $H}]
     kd::rect metal4 25.50 [expr {$Y0 - 0.10}] 27.50 [expr {$Y0 + 16 * $H + 0.10}]
+    kd::rect metal4 19.40 [expr {$Y0 - $H - 0.30}] 21.60 [expr {$Y0 + 17 * $H + 0.15}]
+    kd::rect metal4 22.20 [expr {$Y0 - $H - 0.30}] 24.40 [expr {$Y0 + 17 * $H + 0.15}]
 }
 
 # ==============================================================================================================
@@ -639,10 +656,10 @@ proc kd::decoder {} {
     set ::kd::ox $X0
     set ::kd::oy 0.0
     set ::kd::sy 1
-    foreach {name t} {vddv 17 vss 0} {
-        set x [kd::track $t]
-        lappend pins $name metal2 [expr {$x - 0.10}] $ybot [expr {$x + 0.10}] [expr {$ybot + 0.30}]
-    }
+    # the supplies on their Metal4 straps at the rows' centre, from where every slice is fed alike
+    set yc [expr {$Y0 + 8 * $H}]
+    lappend pins vddv metal4 20.40 [expr {$yc - 0.10}] 20.60 [expr {$yc + 0.10}]
+    lappend pins vss metal4 23.20 [expr {$yc - 0.10}] 23.40 [expr {$yc + 0.10}]
     set n 1
     foreach {name layer x1 y1 x2 y2} $pins {
         kd::rect $layer $x1 $y1 $x2 $y2
