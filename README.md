@@ -674,12 +674,13 @@ the column (3.77 + 2.40 r for even r, the mirror for odd) straight to the right 
 and above row 15 (rails, a Metal3 wordline and a driver plate on vss). A slice, left to right: 18 Metal2 tracks (vss,
 the 16 predecode lines, vddv), the OAI22's PMOS and NMOS side by side with their gates fed from four Metal3 lanes, the
 NAND2 (2 x 10 NMOS fingers of 0.4, 2 x 4 PMOS of 0.8), the driver (10 fingers of 0.8 over 10 of 0.4 on common gates,
-at the array end), the keeper and the wl_keep track. wl_en_v runs on a Metal4 spine 2.0 wide over the NAND2s, fed at
-its centre (between rows 7 and 8) by a Metal5 strap and via4 from the buffer. Below y = 0 four gate rows (two address
-inverters and four NAND2 or NAND3 each) and the wl_en buffer; the inputs enter on Metal2 at the bottom edge. The rules
-met while drawing: notes/decoder-layout-rules.md.
+at the array end), the keeper and the wl_keep track. Over the NAND2s, Metal4: vddv and vss straps (2.2 wide, a via
+stack down to every rail, the supply ports on them at the rows' centre) and the wl_en_v spine (2.0 wide, fed at its
+centre between rows 7 and 8 by a Metal5 strap and via4 from the buffer). Below y = 0 four gate rows (two address
+inverters and four NAND2 or NAND3 each) and the wl_en buffer; the other inputs enter on Metal2 at the bottom edge.
+The rules met while drawing, and the skew's failures on the way: notes/decoder-layout-rules.md.
 
-`signoff run signoff/knotrow_decoder.toml -j 2` on f245d70 ended SIGNOFF PASS: DRC clean, LVS matched (1,040 devices
+`signoff run signoff/knotrow_decoder.toml -j 1` on 1d45beb ended SIGNOFF PASS: DRC clean, LVS matched (1,040 devices
 before merging, the schematic's port order), the planted fault (row 5's driver without its via2 cuts) caught by LVS.
 decoder_pair_skew (benches/decoder_pair_skew.sp: the 64 opposite-parity pairs, one run each from its operating point,
 no mismatch, each wordline loaded by its row's 32 access gates and 30.9 fF of wire), in ps:
@@ -687,18 +688,18 @@ no mismatch, each wordline loaded by its row's 32 access gates and 30.9 fF of wi
 | corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | schematic (`signoff sim signoff/knotrow_decoder.toml decoder` before the layout) | 0.009 | 0.018 | 0.006 | 0.014 | 0.011 |
-| extracted, capacitance only | 0.200 | 0.261 | 0.163 | 0.248 | 0.247 |
-| wl_en to wordline, extracted | 230.7 | 384.6 | 158.3 | 288.7 | 295.7 |
+| extracted, capacitance only (the configuration's) | 0.171 | 0.226 | 0.142 | 0.215 | 0.216 |
+| wl_en to wordline, extracted | 231.6 | 386.1 | 158.9 | 289.8 | 296.9 |
 
-The worst pair at every corner is (15, 4): rows 0 and 15 rise 0.05 to 0.14 ps ahead of the inner rows, whose
-neighbours across the vss rail carry a slice's wiring where theirs is a dummy (with no driver plate in the dummy the
-skew was 0.27 to 0.50 ps). CPU of that run: the bench 23.8 core-minutes (249 to 315 s a corner, 64 runs each, on a
-host with 5 to 6 other jobs on its 8 cores), DRC 18 s, LVS, extraction and the fault a few seconds each: about 24.4
-core-minutes, against the 5 aimed at. On the schematic the bench took 9.6 core-minutes. What it costs: each run is an
-operating point (137 Newton iterations from gmin stepping: Newton alone fails on the stacks' floating nodes) and a
-0.7 ns transient (about 250 iterations) of 420 transistors and, extracted, 1,561 capacitors.
-Not run: the extraction with wire resistance (parasitics = "rc"), so the spine's, rails' and tracks' resistance is in
-no figure above.
+The worst pair is (15, 4) at every corner. Not signed off: the wire's resistance. Extracted with it (parasitics =
+"rc"; 2.5 minutes a pair, so six pairs at tt by hand), pairs (7, 0), (15, 4) and (0, 1) give 1.31, -1.26 and
+-1.15 ps, against 0.5: rows 0 and 15 come about 1 ps after the inner rows, for a cause not yet found
+(notes/decoder-layout-rules.md). CPU: the bench 28.0 core-minutes (259 to 379 s a corner, 64 runs each, with
+other jobs on the host), LVS, extraction and the fault under a minute together, DRC 18 to 39 s in runs of DRC and LVS
+alone (748 s of wall time in this run, beside the bench): about 29 core-minutes, against the 5 aimed at. On the
+schematic the bench took 9.6 core-minutes. What it costs: each run is an operating point (137 Newton iterations of
+gmin stepping: Newton alone fails on the stacks' floating nodes) and a 0.7 ns transient (about 250 iterations) of 420
+transistors and, extracted, 1,559 capacitors.
 
 ### CPU
 

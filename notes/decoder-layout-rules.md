@@ -26,6 +26,15 @@ tt. Cause: the dummy slices had only rails and a wordline, so the end rows' word
 across their vss rail where every other row sees its neighbour's driver plate (held low). Fix: the dummies carry the
 driver's Metal2 plate, tied to vss with their wordline: 0.163 to 0.261 ps, rows 0 and 15 now 0.05 to 0.14 ps ahead.
 
+With the wire's resistance extracted (parasitics = "rc", 3,805 resistors; 2.5 minutes a pair, so six pairs at tt by
+hand, not the configuration's 64): with vddv and vss fed only along the 0.20 Metal2 tracks from the ports at their
+bottom, pair (15, 0) was -1.81 ps and (15, 8) -1.76 ps, row 15 late. Fix: Metal4 straps for vddv and vss over the
+NAND2s (2.2 wide) with a via stack down to every rail, the ports on them at the rows' centre: (15, 0) -0.03 ps (and
+the capacitance-only figures 0.142 to 0.226 ps). The
+other pairs still fail: (7, 0) 1.31, (15, 4) -1.26, (0, 1) -1.15, (15, 8) -0.87, (7, 8) 0.48 ps; rows 0 and 15 come
+about 1 ps after the inner rows (253.2 to 253.5 ps from wl_en against 252.0 to 252.9). Not found yet: what makes the
+end rows late only where resistance is extracted (the spine's ends, the single-cut stacks, the dummies' vss ties).
+
 Layout choices that the floorplan (doc/core_floorplan.md) left open, and why:
 - The slice is 35.40 wide, not 24: one 2.40 row holds only one line of gate contacts between the NMOS and PMOS
   diffusions (0.40 and 0.80 fingers, 0.62 apart), so the OAI22's PMOS and NMOS sit side by side with their gate
