@@ -32,8 +32,10 @@ bottom, pair (15, 0) was -1.81 ps and (15, 8) -1.76 ps, row 15 late. Fix: Metal4
 NAND2s (2.2 wide) with a via stack down to every rail, the ports on them at the rows' centre: (15, 0) -0.03 ps (and
 the capacitance-only figures 0.142 to 0.226 ps). The
 other pairs still fail: (7, 0) 1.31, (15, 4) -1.26, (0, 1) -1.15, (15, 8) -0.87, (7, 8) 0.48 ps; rows 0 and 15 come
-about 1 ps after the inner rows (253.2 to 253.5 ps from wl_en against 252.0 to 252.9). Not found yet: what makes the
-end rows late only where resistance is extracted (the spine's ends, the single-cut stacks, the dummies' vss ties).
+about 1 ps after the inner rows (253.2 to 253.5 ps from wl_en against 252.0 to 252.9). Probed in pair (7, 0): wl_en_v
+reaches the two NAND2s' gate bars 0.026 ps apart and the drivers' supplies differ by under 1 mV, but wl_b_0 falls
+0.89 ps after wl_b_7 (the driver adds 0.43 ps): the difference is in the NAND2 or its wl_b wire of the end row. Not
+found yet what in the end rows' NAND2 differs only where resistance is extracted.
 
 Layout choices that the floorplan (doc/core_floorplan.md) left open, and why:
 - The slice is 35.40 wide, not 24: one 2.40 row holds only one line of gate contacts between the NMOS and PMOS
