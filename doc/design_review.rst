@@ -1198,18 +1198,26 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
      - major
      - A supply spine for the drivers' PMOS fed from one end puts 1.35 ps between rows 0 and 15 (a driver's delay moves
        30 fs a mV); each row fed from its own rail, 0.107 ps. Fix: feed every slice's vddv alike
-     - the decoder's layout (layout/knotrow_decoder.tcl)
+     - layout/knotrow_decoder.tcl: each driver on its own slice's rail, Metal4 vddv and vss straps over the NAND2s
+       with a via stack to every rail, the supply ports at the rows' centre (fed from below, row 15 came 1.8 ps late
+       with the wire's resistance extracted). decoder_pair_skew 0.142 to 0.226 ps on the capacitance-only extraction
+       (signoff/knotrow_decoder.toml); with resistance, six pairs at tt by hand, up to 1.31 ps: rows 0 and 15 about
+       1 ps after the inner rows, the end rows' NAND2 output later, cause not found (signoff/pending, decoder_drawn)
    * - F3
      - major
      - The wl_en_v feed between rows 7 and 8 has 0.50 um between the wordlines where the via stack needs 0.62; at the
        centre on 0.40 Metal2 the worst pair is (0, 7) at 0.153 ps, not 0.05. Fix: a 2.0 um Metal4 spine over the slices,
        via stacks in the free band between wl_2k and wl_2k+1: 0.031 ps
-     - the decoder's layout
+     - layout/knotrow_decoder.tcl: the wl_en_v spine on Metal4, 2.0 wide, fed at its centre from above by a Metal5
+       strap, clear of the 0.50 um gap; in the resistance-extracted pair (7, 0) wl_en_v reaches both NAND2s within
+       0.03 ps
    * - F4
      - major
      - Two 0.8 um fingers do not fit a 2.40 um slice; 0.44 um NMOS under 0.80 um PMOS passes the kit's deck, and the
        NMOS row is then about 19 um. Fix: plan the slice at those fingers, the ties at the slice's ends
-     - the decoder's layout
+     - layout/knotrow_decoder.tcl: 0.40 / 0.80 um fingers (LVS needs the fingers to sum to the schematic's 4, 8 and
+       3.2 um), ties at the slice's ends; the slice is 35.4 um wide, not 24: a 2.40 row holds one line of gate
+       contacts, so the OAI22's halves and the 18 tracks take their own width
    * - F5
      - major
      - A MIM plate's edge over a column unbalances it: 1.05 % for the column under the edge. Fix: one Metal5 plate over
@@ -1222,7 +1230,9 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
    * - F7
      - minor
      - The wordline's load is above the decoder benches' 28 fF: 27.45 fF for 16 columns, 30.87 with whole dummy columns
-     - the array's extraction: 28.3 fF of wire a wordline (metal-only dummy strips); the decoder's bench
+     - the array's extraction: 28.3 fF of wire a wordline (metal-only dummy strips); benches/decoder_pair_skew.sp
+       loads each wordline with its 32 access gates and 30.9 fF, the driver at the slice's array end; decoder.sp and
+       decoder_skew.sp (block benches outside CI) keep 28 fF
    * - F8
      - minor
      - Dummy peripheries load the controls (preb 26.3 to 29.6 fF of wire, saen 61.8 to 69.5 fF, and their gates).
