@@ -57,6 +57,11 @@ came within 0.001 fF, at 10.6 % more CPU in the hd bench.
 The decoder_pair_skew row (at most 0.5 ps, no mismatch, 64 pairs) is met only if every slice sees the same wire: the
 spine's centre feed and the mirrored pairs carry that.
 
+As drawn (layout/knotrow_decoder.tcl; design review F2 to F4): 35.40 x 64.95 um, x = -38.40 to -3.00, y = -20.60 to
+44.35; the slice is 35.4 um wide (one line of gate contacts a 2.40 row), fingers 0.40 / 0.80 um, the wl_en_v spine on
+Metal4 2.0 wide fed at its centre by a Metal5 strap from above, Metal4 vddv and vss straps over the NAND2s with the
+supply ports at the rows' centre; the dummy slices are metal only.
+
 ## Power switches (knotrow_header, knotrow_logic_switch, knotrow_wake_switch)
 
 | block | devices | placement | current |
@@ -67,6 +72,11 @@ spine's centre feed and the mirrored pairs carry that.
 
 Each is its own cell, extracted with wire resistance where its current flows, and signed off in
 signoff/knotrow_power.toml against vddv_ramp and vddl_ramp, loaded by the circuits they feed.
+
+As drawn (layout/knotrow_power.tcl): header 39.52 x 33.46 um, logic switch 54.60 x 68.60 um (widened to 48/0.3 um for
+vddl_ramp at fs_hot), wake switch 69.00 x 22.85 um, each decap inside its switch's cell (not over the array, F5), each
+NWell 0.90 um or more inside its cell (F6). Not placed: the core's and the macro's assembly (the header's place and
+vddv's distribution, F10; the core's buffers, timer and pins, F9).
 
 ## Wells and ties
 
