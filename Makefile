@@ -39,7 +39,7 @@ build/osdi/step_window.osdi: benches/step_window.va
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/knotrow_column.gds build/layout/knotrow_array.gds build/layout/knotrow_decoder.gds \
-	build/layout/power/knotrow_header.gds
+	build/layout/power/knotrow_header.gds build/layout/knotrow_decoder_merged.spice
 
 build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 	mkdir -p build/layout
@@ -50,6 +50,14 @@ build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 build/layout/knotrow_array.gds: layout/knotrow_array.tcl layout/knotrow_column.tcl build/layout/knotrow_column.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_array.tcl > build/layout/magic_array.log 2>&1 || { tail -n 20 build/layout/magic_array.log; exit 1; }
 	test -s build/layout/knotrow_array.mag
+
+# The decoder's extraction with its parallel fingers merged (1,040 devices to the schematic's 332), which the
+# configurations simulate (the cell's extracted key; signoff matches it against the schematic). A layout that does not
+# match leaves no merged netlist, so every configuration that needs it stops on the missing file.
+build/layout/knotrow_decoder_merged.spice: build/layout/knotrow_decoder.gds cells/knotrow_decoder.spice scripts/merge_fingers.py
+	rm -f $@
+	signoff extract layout/knotrow_decoder_extract.toml knotrow_decoder > build/layout/extract_decoder.log 2>&1 && \
+		python3 scripts/merge_fingers.py build/extracted/knotrow_decoder.spice $@ || { tail -n 3 build/layout/extract_decoder.log; true; }
 
 # The power switches (header, logic switch, wake switch), drawn by one script into build/layout/power/, apart from the
 # column's folder, whose rule deletes every .mag there.

@@ -25,6 +25,7 @@ run unit_column_measure python3 -m unittest -v tests.test_column_measure
 run unit_column_caps python3 -m unittest -v tests.test_column_caps
 run unit_array_caps python3 -m unittest -v tests.test_array_caps
 run unit_array_measure python3 -m unittest -v tests.test_array_measure
+run unit_merge_fingers python3 -m unittest -v tests.test_merge_fingers
 run unit_device_bench python3 -m unittest -v tests.test_device_bench
 run unit_statistics_measure python3 -m unittest -v tests.test_statistics_measure
 run unit_drive_study python3 -m unittest -v tests.test_drive_study
