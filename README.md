@@ -743,6 +743,12 @@ schematic the bench took 9.6 core-minutes. What it costs: each run is an operati
 gmin stepping: Newton alone fails on the stacks' floating nodes) and a 0.7 ns transient (about 250 iterations) of 420
 transistors and, extracted, 1,559 capacitors.
 
+The configuration now simulates the extraction with each device's parallel fingers merged into one of that many
+fingers (scripts/merge_fingers.py, `make layout`: 332 devices for Magic's 1,040; decoder_pair_skew 0.1713 ps at tt as
+with the fingers apart, 2.2 core-minutes at tt against 4.3; notes/decoder-fingers-merged.md). The macro's benches keep
+the decoder's schematic: with its extraction, merged or not, memtest stopped at ss_cold on 'timestep too small'
+(signoff/pending, decoder_in_macro).
+
 ### CPU
 
 The CI run of f4bdaf0 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the same circuits and benches as
