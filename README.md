@@ -34,6 +34,13 @@ moves nothing (doc/controller_split.md).
 
 ## Results
 
+Drawn and signed off alone since the CI run of f4bdaf0 (each by hand; no CI run on these commits completed): the
+array (signoff/knotrow_array.toml, SIGNOFF PASS), the decoder (signoff/knotrow_decoder.toml, SIGNOFF PASS on its
+capacitance-only extraction) and the power switches (signoff/knotrow_power.toml, SIGNOFF PASS); below, The drawn
+array, The drawn power switches, The drawn decoder. The macro's benches still simulate the array as 16 columns each
+extracted alone and the other blocks' schematics (signoff/pending: array_in_macro, decoder_in_macro, power_in_macro);
+the figures below are those of the CI run of 6ce7271 and f4bdaf0 unless a line says otherwise.
+
 The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
 inside the schematic array, decoder, header and controller. The latest run of `bash .ci/run` (a fresh clone beside
 ../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of 6ce7271: the sleep-current change (the
@@ -688,8 +695,11 @@ drawing (doc/design_review.rst, F1 to F11).
   amplifier; read split at the fire 382 to 467 mV), array_bitline_balance 0.562 % (at most 1 %), the planted
   fault (tests/faults/array_data_via.patch: the right dummy column's d left off wd) caught by LVS. 18.2
   core-minutes, of them 17 for the six array runs (2.6 to 3.2 each).
-- Every bench of signoff/knotrow.toml simulates the array's flat extraction (the decks name its nets as the
-  extraction does, xcol3_xc5_q for the schematic's xcol3/xc5/q); the pair benches keep the column alone.
+- The macro's benches keep the array as 16 columns each extracted alone. On the array's flat extraction (run by hand
+  on 7c9edd8, the decks naming its nets as the extraction does, xcol3_xc5_q) hd, wakeup, memtest, challenge and sleep
+  ran, but every ber run crawled from its first time points (the first 0.2 ns took 1,616 iterations against 157 for
+  6 ns on the columns alone) until the bench's 30-minute limit, and the model's bit agreement fell under 95 % at every
+  corner (signoff/pending, array_in_macro and the model's row there).
 
 ### The drawn power switches
 
@@ -702,8 +712,8 @@ wire resistance; vddv_ramp 4.33 to 7.91 ns (at most 12), vddl_ramp 7.29 to 12.50
 the header into the core at its asleep controls and the logic switch into the clocked controller as transistors
 (benches/power.sp); the planted fault power_decap_via (the decaps' TopVia1 cuts left out) caught by LVS; 11.1 and
 14.9 core-minutes. The logic switch went from 32 to 48 um (24 fingers of 2/0.3 um): at 32 um vddl took 15.09 to
-15.24 ns at fs_hot; off, it leaks about 23 nA at ff_hot against 15. The macro's configuration simulates all three
-switches' extractions. The planted header fault is now the drawn header with 2 of its 12 fingers, layout and
+15.24 ns at fs_hot; off, it leaks about 23 nA at ff_hot against 15. The macro's benches keep the three switches'
+schematics (signoff/pending, power_in_macro). The planted header fault is now the drawn header with 2 of its 12 fingers, layout and
 schematic alike (header_two_fingers): vddv took 17.2 to 17.4 ns at tt against the count's 15 in a run by hand.
 
 ### The drawn decoder

@@ -735,9 +735,10 @@ The power switches (layout/knotrow_power.tcl): header 39.52 x 33.46 um with its 
 PASS by hand (vddv_ramp 4.33 to 7.91 ns, vddl_ramp 7.29 to 12.50 ns at the five corners, extracted with wire
 resistance).
 
-The macro's benches simulate the array's and the switches' extractions. The decoder, the sense timer, the control
-buffers, the controller and the macro's supply grid are not drawn; the core and the macro are not assembled (the
-controller's routed block from the flow is timed only).
+The decoder is drawn too and signed off alone (signoff/knotrow_decoder.toml). The macro's benches keep the array as
+16 columns each extracted alone and the decoder's and switches' schematics (signoff/pending). The sense timer, the
+control buffers, the controller and the macro's supply grid are not drawn; the core and the macro are not assembled
+(the controller's routed block from the flow is timed only).
 
 ## What was not run
 
