@@ -689,7 +689,9 @@ drawing (doc/design_review.rst, F1 to F11).
 - Extracted (`signoff extract signoff/knotrow_array.toml`, capacitance only): column 0's bl - blb -0.105 fF,
   column 15's -0.094, an inner column's -0.100; largest |C(bl) - C(blb)| / C(bl) 0.585 %; blb to the next column's bl 0.468 fF; a wordline 28.3 fF of wire across the array, wd and wdb
   37.4 fF each with their columns' d lines, preb 29.6, eqb 23.0, wen 28.7, saen 69.5 fF.
-- `signoff run signoff/knotrow_array.toml` (by hand on 893b820, -j 2): SIGNOFF PASS. DRC (KLayout, one core,
+- `signoff run signoff/knotrow_array.toml` by hand on 7576ab2's tree (the dummies without sense amplifiers, -j 3):
+  SIGNOFF PASS, array_function 0 errors at tt, ss_cold and ff_hot with 2 samples, array_bitline_balance 0.585 %, read
+  split at the fire 387.5 to 450.6 mV, the planted fault caught. Before, on 893b820 (-j 2): SIGNOFF PASS. DRC (KLayout, one core,
   41 s), LVS, array_function 0 errors at tt, ss_cold and ff_hot with 2 samples each (benches/array.sp: each
   background written into two opposite-parity rows of every column, shorted, the final row read through each sense
   amplifier; read split at the fire 382 to 467 mV), array_bitline_balance 0.562 % (at most 1 %), the planted
@@ -732,7 +734,9 @@ centre between rows 7 and 8 by a Metal5 strap and via4 from the buffer). Below y
 inverters and four NAND2 or NAND3 each) and the wl_en buffer; the other inputs enter on Metal2 at the bottom edge.
 The rules met while drawing, and the skew's failures on the way: notes/decoder-layout-rules.md.
 
-`signoff run signoff/knotrow_decoder.toml -j 1` on 1d45beb ended SIGNOFF PASS: DRC clean, LVS matched (1,040 devices
+`signoff run signoff/knotrow_decoder.toml -j 3` by hand on 7576ab2's tree, the fingers merged: SIGNOFF PASS,
+decoder_pair_skew 0.171, 0.249, 0.148, 0.237 and 0.229 ps at tt, ss_cold, ff_hot, sf_hot and fs_hot, the planted fault
+caught. Before, `signoff run signoff/knotrow_decoder.toml -j 1` on 1d45beb ended SIGNOFF PASS: DRC clean, LVS matched (1,040 devices
 before merging, the schematic's port order), the planted fault (row 5's driver without its via2 cuts) caught by LVS.
 decoder_pair_skew (benches/decoder_pair_skew.sp: the 64 opposite-parity pairs, one run each from its operating point,
 no mismatch, each wordline loaded by its row's 32 access gates and 30.9 fF of wire), in ps:
