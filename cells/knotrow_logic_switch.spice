@@ -14,20 +14,18 @@ Xdrv1_n sleep_b sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.10
 * stage 2, drives the switch gate. PMOS: turns the switch off within about 1 ns of sleep rising; the logic is
 * already cleared by then, so speed here only ends the switch's on-current sooner
 Xdrv2_p sw_gate sleep_b vddc vddc sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-* weak pull-down stack sets the turn-on slew: the Miller plateau on sw_gate held the inrush from vddc into vddl
-* (decap and cells) to 3.6 mA peak of the whole supply in ctrl_smoke with the 32u switch (tt, the always-on clocking
-* included; the 48u switch's larger gate slows the plateau), against
+* weak pull-down stack sets the turn-on slew: the Miller plateau on sw_gate holds the inrush from vddc into vddl
+* (decap and cells) to 3.6 mA peak of the whole supply in ctrl_smoke (tt, the always-on clocking included), against
 * about 9 mA (vddc / Ron) with the gate stepped; three minimum-L devices leak less than one long-L device (header)
 Xdrv2_n1 sw_gate sleep_b slew_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xdrv2_n2 slew_1 sleep_b slew_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xdrv2_n3 slew_2 sleep_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * switch: L = 0.3u for the lowest Ioff x Ron of this kit (the header's reasoning: 3.1 nA.kohm per um against 11 at
-* L = 0.13u). W = 48u: Ron about 90 ohm at tt, 133 at fs_hot (4.3 and 6.4 kohm.um), so the logic's 0.24 mA mean
-* costs 22 to 32 mV (2 to 3 %) and Ron x C(vddl) is about 0.5 ns. At 32u (200 ohm at fs_hot) the clocked gated part
-* held vddl near 95 % of vddc at fs_hot, and the drawn switch reached 95 % 15.09 ns after logic_sleep there, over the
-* 15 ns wake count (notes/power-switches-drawn.md). Off, about 23 nA at ff_hot (15.4 at 32u; full vddc across it),
-* counted in controller_na. 24 fingers of 2u, drain (vddl) shared.
-Xswitch vddl sw_gate vddc vddc sg13_lv_pmos w=48u l=0.3u ng=24 ad=9.12p as=9.72p pd=57.12u ps=61.72u
+* L = 0.13u). W = 32u: Ron about 135 ohm at tt, 200 at fs_hot (4.3 and 6.4 kohm.um), so the logic's 0.24 mA mean
+* costs 32 to 48 mV (3 to 4 %; 26.5 mV measured at tt, 0.19 mA) and Ron x C(vddl) is about 0.7 ns, well inside the
+* 2.5 ns half cycle; off, 15.4 nA at ff_hot (full vddc across it), counted in controller_na. 16 fingers of 2u,
+* drain (vddl) shared.
+Xswitch vddl sw_gate vddc vddc sg13_lv_pmos w=32u l=0.3u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
 * decap: 4 x 1.0 pF MIM (25.8u square, 1.5 fF/um2) = 4.0 pF beside the cells' own; the 0.55 pC of a falling edge
 * was estimated to dip vddl by up to 110 mV (9 %) for a few hundred ps, restored with Ron x C before the next
 * edge; ctrl_smoke measures 63 mV (5.3 %) at tt. The flops have sampled by then and the paths have more than a

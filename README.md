@@ -713,8 +713,10 @@ metal sized to the kit's current densities (notes/power-switches-drawn.md): 39.5
 wire resistance; vddv_ramp 4.33 to 7.91 ns (at most 12), vddl_ramp 7.29 to 12.50 ns (at most 15) at the five corners,
 the header into the core at its asleep controls and the logic switch into the clocked controller as transistors
 (benches/power.sp); the planted fault power_decap_via (the decaps' TopVia1 cuts left out) caught by LVS; 11.1 and
-14.9 core-minutes. The logic switch went from 32 to 48 um (24 fingers of 2/0.3 um): at 32 um vddl took 15.09 to
-15.24 ns at fs_hot; off, it leaks about 23 nA at ff_hot against 15. The macro's benches keep the three switches'
+14.9 core-minutes, with the logic switch at 48 um (24 fingers of 2/0.3 um): at 32 um vddl took 15.09 to 15.24 ns at
+fs_hot. It is back at 32 um (16 fingers, DRC and LVS by hand): at 48 um it leaked about 23 nA at ff_hot against 15
+(the whole macro asleep 41.3 nA) and the macro's gated_outputs bench stopped at ss_cold on 'timestep too small'; so
+vddl_ramp stands on signoff/pending at fs_hot. The macro's benches keep the three switches'
 schematics (signoff/pending, power_in_macro). The planted header fault is now the drawn header with 2 of its 12 fingers, layout and
 schematic alike (header_two_fingers): vddv took 17.2 to 17.4 ns at tt against the count's 15 in a run by hand.
 

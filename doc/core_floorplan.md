@@ -73,8 +73,8 @@ supply ports at the rows' centre; the dummy slices are metal only.
 Each is its own cell, extracted with wire resistance where its current flows, and signed off in
 signoff/knotrow_power.toml against vddv_ramp and vddl_ramp, loaded by the circuits they feed.
 
-As drawn (layout/knotrow_power.tcl): header 39.52 x 33.46 um, logic switch 54.60 x 68.60 um (widened to 48/0.3 um for
-vddl_ramp at fs_hot), wake switch 69.00 x 22.85 um, each decap inside its switch's cell (not over the array, F5), each
+As drawn (layout/knotrow_power.tcl): header 39.52 x 33.46 um, logic switch 32/0.3 um (48 um met vddl_ramp at fs_hot
+but stopped gated_outputs at ss_cold; notes/power-switches-drawn.md), wake switch 69.00 x 22.85 um, each decap inside its switch's cell (not over the array, F5), each
 NWell 0.90 um or more inside its cell (F6). Not placed: the core's and the macro's assembly (the header's place and
 vddv's distribution, F10; the core's buffers, timer and pins, F9).
 

@@ -46,7 +46,7 @@ the cells.spice of each bench's run folders.
   rows from the third on are written with their checkerboard value's complement, doc/sequence_mode.md). Response: the
   final row.
 - Power gating with three switches: a PMOS header (24/0.3 um, slewed gate, 1.0 pF of MIM on vddv) on sleep for the
-  array, periphery and decoder; a logic switch (48/0.3 um, slewed gate, 4 pF on vddl; 32/0.3 in the runs recorded here, widened with its layout: notes/power-switches-drawn.md) on pd for the controller's
+  array, periphery and decoder; a logic switch (32/0.3 um, slewed gate, 4 pF on vddl; notes/power-switches-drawn.md) on pd for the controller's
   operation machine, response and valid; a wake switch (6/0.3 um, 0.1 pF on vdda) on pd for its synchroniser and
   wake count. Asleep only the three switches and the hand-drawn always-on edge (no kit cell, no flop) leak, and a
   running clock stops at the macro's first inverter, whose rail is off.
@@ -730,10 +730,10 @@ column's; the planted data-bus via fault caught by LVS).
 
 ![the drawn array](knotrow_array_layout.png)
 
-The power switches (layout/knotrow_power.tcl): header 39.52 x 33.46 um with its 1.0 pF decap, logic switch 54.60 x
-68.60 um (48/0.3 um, 4.0 pF), wake switch 69.00 x 22.85 um (0.1 pF): `signoff run signoff/knotrow_power.toml` SIGNOFF
-PASS by hand (vddv_ramp 4.33 to 7.91 ns, vddl_ramp 7.29 to 12.50 ns at the five corners, extracted with wire
-resistance).
+The power switches (layout/knotrow_power.tcl): header 39.52 x 33.46 um with its 1.0 pF decap, logic switch (32/0.3
+um, 4.0 pF), wake switch 69.00 x 22.85 um (0.1 pF): `signoff run signoff/knotrow_power.toml` SIGNOFF PASS by hand
+with the logic switch at 48 um (vddv_ramp 4.33 to 7.91 ns, vddl_ramp 7.29 to 12.50 ns at the five corners, extracted
+with wire resistance); at 32 um vddl_ramp is 15.09 to 15.24 ns at fs_hot, over its 15 ns (signoff/pending).
 
 The decoder is drawn too and signed off alone (signoff/knotrow_decoder.toml). The macro's benches keep the array as
 16 columns each extracted alone and the decoder's and switches' schematics (signoff/pending). The sense timer, the

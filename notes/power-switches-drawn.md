@@ -96,3 +96,14 @@ The gated part is clocked while held cleared through vddl's ramp (the domain dri
 flops' clock charge sets how close vddl comes to vddc. With the clock stopped the ramp was 8.35 ns at tt and 11.20 at
 fs_hot against 10.16 ns clocked at tt: 1.8 ns short. benches/power.sp runs the clock, with the wakeup bench's
 challenge (start, length 2, rows 0, 1 and 7) set with pd as benches/rail_ramps.sp does.
+
+## The logic switch back at 32 um
+
+Seen: with the logic switch at 48 um in cells/, the macro's gated_outputs bench stopped at ss_cold on 'timestep too
+small' (node xdrv_rst_n.net1 at 22.1 ns, by hand on 7576ab2's tree), and the whole macro asleep took 41.3 nA at ff_hot
+against 33.8 (the 35 nA aim missed). At 32 um gated_outputs ran through at ss_cold (ramp 5.5 mV, decay 0.3 mV, lift
+60 mV).
+Cause: the first, the gated part's ramp against the step control as in notes/gated-outputs-timestep.md; the second,
+the wider switch's off current.
+Fix: the switch back at 32 um (16 fingers in layout/knotrow_power.tcl; DRC and LVS by hand); vddl_ramp at fs_hot
+(15.09 to 15.24 ns against 15) stands on signoff/pending with the clock held off through the ramp as the lever left.
