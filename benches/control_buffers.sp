@@ -177,41 +177,41 @@ xsa_load_15 sa_out_15 vddc 0 sense_load
 
 * background 0, cell (r, c) = (r + c) mod 2, but row 14 starts opposite so that its write flips it; each sense latch
 * starts opposite to its first read (cells named as in the extracted column, which the array's level leaves unchanged)
-.ic v(xarr.xcol0.xc0_q)=0 v(xarr.xcol0.xc0_qb)={vdd} v(xarr.xcol0.xc1_q)={vdd} v(xarr.xcol0.xc1_qb)=0 v(xarr.xcol0.xc2_q)=0 v(xarr.xcol0.xc2_qb)={vdd} v(xarr.xcol0.xc3_q)={vdd} v(xarr.xcol0.xc3_qb)=0 v(xarr.xcol0.xc4_q)=0 v(xarr.xcol0.xc4_qb)={vdd} v(xarr.xcol0.xc5_q)={vdd} v(xarr.xcol0.xc5_qb)=0 v(xarr.xcol0.xc6_q)=0 v(xarr.xcol0.xc6_qb)={vdd} v(xarr.xcol0.xc7_q)={vdd} v(xarr.xcol0.xc7_qb)=0
-.ic v(xarr.xcol0.xc8_q)=0 v(xarr.xcol0.xc8_qb)={vdd} v(xarr.xcol0.xc9_q)={vdd} v(xarr.xcol0.xc9_qb)=0 v(xarr.xcol0.xc10_q)=0 v(xarr.xcol0.xc10_qb)={vdd} v(xarr.xcol0.xc11_q)={vdd} v(xarr.xcol0.xc11_qb)=0 v(xarr.xcol0.xc12_q)=0 v(xarr.xcol0.xc12_qb)={vdd} v(xarr.xcol0.xc13_q)={vdd} v(xarr.xcol0.xc13_qb)=0 v(xarr.xcol0.xc14_q)={vdd} v(xarr.xcol0.xc14_qb)=0 v(xarr.xcol0.xc15_q)={vdd} v(xarr.xcol0.xc15_qb)=0 v(xarr.xcol0.xsa_q)=0 v(xarr.xcol0.xsa_q_n)={vdd}
-.ic v(xarr.xcol1.xc0_q)={vdd} v(xarr.xcol1.xc0_qb)=0 v(xarr.xcol1.xc1_q)=0 v(xarr.xcol1.xc1_qb)={vdd} v(xarr.xcol1.xc2_q)={vdd} v(xarr.xcol1.xc2_qb)=0 v(xarr.xcol1.xc3_q)=0 v(xarr.xcol1.xc3_qb)={vdd} v(xarr.xcol1.xc4_q)={vdd} v(xarr.xcol1.xc4_qb)=0 v(xarr.xcol1.xc5_q)=0 v(xarr.xcol1.xc5_qb)={vdd} v(xarr.xcol1.xc6_q)={vdd} v(xarr.xcol1.xc6_qb)=0 v(xarr.xcol1.xc7_q)=0 v(xarr.xcol1.xc7_qb)={vdd}
-.ic v(xarr.xcol1.xc8_q)={vdd} v(xarr.xcol1.xc8_qb)=0 v(xarr.xcol1.xc9_q)=0 v(xarr.xcol1.xc9_qb)={vdd} v(xarr.xcol1.xc10_q)={vdd} v(xarr.xcol1.xc10_qb)=0 v(xarr.xcol1.xc11_q)=0 v(xarr.xcol1.xc11_qb)={vdd} v(xarr.xcol1.xc12_q)={vdd} v(xarr.xcol1.xc12_qb)=0 v(xarr.xcol1.xc13_q)=0 v(xarr.xcol1.xc13_qb)={vdd} v(xarr.xcol1.xc14_q)=0 v(xarr.xcol1.xc14_qb)={vdd} v(xarr.xcol1.xc15_q)=0 v(xarr.xcol1.xc15_qb)={vdd} v(xarr.xcol1.xsa_q)={vdd} v(xarr.xcol1.xsa_q_n)=0
-.ic v(xarr.xcol2.xc0_q)=0 v(xarr.xcol2.xc0_qb)={vdd} v(xarr.xcol2.xc1_q)={vdd} v(xarr.xcol2.xc1_qb)=0 v(xarr.xcol2.xc2_q)=0 v(xarr.xcol2.xc2_qb)={vdd} v(xarr.xcol2.xc3_q)={vdd} v(xarr.xcol2.xc3_qb)=0 v(xarr.xcol2.xc4_q)=0 v(xarr.xcol2.xc4_qb)={vdd} v(xarr.xcol2.xc5_q)={vdd} v(xarr.xcol2.xc5_qb)=0 v(xarr.xcol2.xc6_q)=0 v(xarr.xcol2.xc6_qb)={vdd} v(xarr.xcol2.xc7_q)={vdd} v(xarr.xcol2.xc7_qb)=0
-.ic v(xarr.xcol2.xc8_q)=0 v(xarr.xcol2.xc8_qb)={vdd} v(xarr.xcol2.xc9_q)={vdd} v(xarr.xcol2.xc9_qb)=0 v(xarr.xcol2.xc10_q)=0 v(xarr.xcol2.xc10_qb)={vdd} v(xarr.xcol2.xc11_q)={vdd} v(xarr.xcol2.xc11_qb)=0 v(xarr.xcol2.xc12_q)=0 v(xarr.xcol2.xc12_qb)={vdd} v(xarr.xcol2.xc13_q)={vdd} v(xarr.xcol2.xc13_qb)=0 v(xarr.xcol2.xc14_q)={vdd} v(xarr.xcol2.xc14_qb)=0 v(xarr.xcol2.xc15_q)={vdd} v(xarr.xcol2.xc15_qb)=0 v(xarr.xcol2.xsa_q)=0 v(xarr.xcol2.xsa_q_n)={vdd}
-.ic v(xarr.xcol3.xc0_q)={vdd} v(xarr.xcol3.xc0_qb)=0 v(xarr.xcol3.xc1_q)=0 v(xarr.xcol3.xc1_qb)={vdd} v(xarr.xcol3.xc2_q)={vdd} v(xarr.xcol3.xc2_qb)=0 v(xarr.xcol3.xc3_q)=0 v(xarr.xcol3.xc3_qb)={vdd} v(xarr.xcol3.xc4_q)={vdd} v(xarr.xcol3.xc4_qb)=0 v(xarr.xcol3.xc5_q)=0 v(xarr.xcol3.xc5_qb)={vdd} v(xarr.xcol3.xc6_q)={vdd} v(xarr.xcol3.xc6_qb)=0 v(xarr.xcol3.xc7_q)=0 v(xarr.xcol3.xc7_qb)={vdd}
-.ic v(xarr.xcol3.xc8_q)={vdd} v(xarr.xcol3.xc8_qb)=0 v(xarr.xcol3.xc9_q)=0 v(xarr.xcol3.xc9_qb)={vdd} v(xarr.xcol3.xc10_q)={vdd} v(xarr.xcol3.xc10_qb)=0 v(xarr.xcol3.xc11_q)=0 v(xarr.xcol3.xc11_qb)={vdd} v(xarr.xcol3.xc12_q)={vdd} v(xarr.xcol3.xc12_qb)=0 v(xarr.xcol3.xc13_q)=0 v(xarr.xcol3.xc13_qb)={vdd} v(xarr.xcol3.xc14_q)=0 v(xarr.xcol3.xc14_qb)={vdd} v(xarr.xcol3.xc15_q)=0 v(xarr.xcol3.xc15_qb)={vdd} v(xarr.xcol3.xsa_q)={vdd} v(xarr.xcol3.xsa_q_n)=0
-.ic v(xarr.xcol4.xc0_q)=0 v(xarr.xcol4.xc0_qb)={vdd} v(xarr.xcol4.xc1_q)={vdd} v(xarr.xcol4.xc1_qb)=0 v(xarr.xcol4.xc2_q)=0 v(xarr.xcol4.xc2_qb)={vdd} v(xarr.xcol4.xc3_q)={vdd} v(xarr.xcol4.xc3_qb)=0 v(xarr.xcol4.xc4_q)=0 v(xarr.xcol4.xc4_qb)={vdd} v(xarr.xcol4.xc5_q)={vdd} v(xarr.xcol4.xc5_qb)=0 v(xarr.xcol4.xc6_q)=0 v(xarr.xcol4.xc6_qb)={vdd} v(xarr.xcol4.xc7_q)={vdd} v(xarr.xcol4.xc7_qb)=0
-.ic v(xarr.xcol4.xc8_q)=0 v(xarr.xcol4.xc8_qb)={vdd} v(xarr.xcol4.xc9_q)={vdd} v(xarr.xcol4.xc9_qb)=0 v(xarr.xcol4.xc10_q)=0 v(xarr.xcol4.xc10_qb)={vdd} v(xarr.xcol4.xc11_q)={vdd} v(xarr.xcol4.xc11_qb)=0 v(xarr.xcol4.xc12_q)=0 v(xarr.xcol4.xc12_qb)={vdd} v(xarr.xcol4.xc13_q)={vdd} v(xarr.xcol4.xc13_qb)=0 v(xarr.xcol4.xc14_q)={vdd} v(xarr.xcol4.xc14_qb)=0 v(xarr.xcol4.xc15_q)={vdd} v(xarr.xcol4.xc15_qb)=0 v(xarr.xcol4.xsa_q)=0 v(xarr.xcol4.xsa_q_n)={vdd}
-.ic v(xarr.xcol5.xc0_q)={vdd} v(xarr.xcol5.xc0_qb)=0 v(xarr.xcol5.xc1_q)=0 v(xarr.xcol5.xc1_qb)={vdd} v(xarr.xcol5.xc2_q)={vdd} v(xarr.xcol5.xc2_qb)=0 v(xarr.xcol5.xc3_q)=0 v(xarr.xcol5.xc3_qb)={vdd} v(xarr.xcol5.xc4_q)={vdd} v(xarr.xcol5.xc4_qb)=0 v(xarr.xcol5.xc5_q)=0 v(xarr.xcol5.xc5_qb)={vdd} v(xarr.xcol5.xc6_q)={vdd} v(xarr.xcol5.xc6_qb)=0 v(xarr.xcol5.xc7_q)=0 v(xarr.xcol5.xc7_qb)={vdd}
-.ic v(xarr.xcol5.xc8_q)={vdd} v(xarr.xcol5.xc8_qb)=0 v(xarr.xcol5.xc9_q)=0 v(xarr.xcol5.xc9_qb)={vdd} v(xarr.xcol5.xc10_q)={vdd} v(xarr.xcol5.xc10_qb)=0 v(xarr.xcol5.xc11_q)=0 v(xarr.xcol5.xc11_qb)={vdd} v(xarr.xcol5.xc12_q)={vdd} v(xarr.xcol5.xc12_qb)=0 v(xarr.xcol5.xc13_q)=0 v(xarr.xcol5.xc13_qb)={vdd} v(xarr.xcol5.xc14_q)=0 v(xarr.xcol5.xc14_qb)={vdd} v(xarr.xcol5.xc15_q)=0 v(xarr.xcol5.xc15_qb)={vdd} v(xarr.xcol5.xsa_q)={vdd} v(xarr.xcol5.xsa_q_n)=0
-.ic v(xarr.xcol6.xc0_q)=0 v(xarr.xcol6.xc0_qb)={vdd} v(xarr.xcol6.xc1_q)={vdd} v(xarr.xcol6.xc1_qb)=0 v(xarr.xcol6.xc2_q)=0 v(xarr.xcol6.xc2_qb)={vdd} v(xarr.xcol6.xc3_q)={vdd} v(xarr.xcol6.xc3_qb)=0 v(xarr.xcol6.xc4_q)=0 v(xarr.xcol6.xc4_qb)={vdd} v(xarr.xcol6.xc5_q)={vdd} v(xarr.xcol6.xc5_qb)=0 v(xarr.xcol6.xc6_q)=0 v(xarr.xcol6.xc6_qb)={vdd} v(xarr.xcol6.xc7_q)={vdd} v(xarr.xcol6.xc7_qb)=0
-.ic v(xarr.xcol6.xc8_q)=0 v(xarr.xcol6.xc8_qb)={vdd} v(xarr.xcol6.xc9_q)={vdd} v(xarr.xcol6.xc9_qb)=0 v(xarr.xcol6.xc10_q)=0 v(xarr.xcol6.xc10_qb)={vdd} v(xarr.xcol6.xc11_q)={vdd} v(xarr.xcol6.xc11_qb)=0 v(xarr.xcol6.xc12_q)=0 v(xarr.xcol6.xc12_qb)={vdd} v(xarr.xcol6.xc13_q)={vdd} v(xarr.xcol6.xc13_qb)=0 v(xarr.xcol6.xc14_q)={vdd} v(xarr.xcol6.xc14_qb)=0 v(xarr.xcol6.xc15_q)={vdd} v(xarr.xcol6.xc15_qb)=0 v(xarr.xcol6.xsa_q)=0 v(xarr.xcol6.xsa_q_n)={vdd}
-.ic v(xarr.xcol7.xc0_q)={vdd} v(xarr.xcol7.xc0_qb)=0 v(xarr.xcol7.xc1_q)=0 v(xarr.xcol7.xc1_qb)={vdd} v(xarr.xcol7.xc2_q)={vdd} v(xarr.xcol7.xc2_qb)=0 v(xarr.xcol7.xc3_q)=0 v(xarr.xcol7.xc3_qb)={vdd} v(xarr.xcol7.xc4_q)={vdd} v(xarr.xcol7.xc4_qb)=0 v(xarr.xcol7.xc5_q)=0 v(xarr.xcol7.xc5_qb)={vdd} v(xarr.xcol7.xc6_q)={vdd} v(xarr.xcol7.xc6_qb)=0 v(xarr.xcol7.xc7_q)=0 v(xarr.xcol7.xc7_qb)={vdd}
-.ic v(xarr.xcol7.xc8_q)={vdd} v(xarr.xcol7.xc8_qb)=0 v(xarr.xcol7.xc9_q)=0 v(xarr.xcol7.xc9_qb)={vdd} v(xarr.xcol7.xc10_q)={vdd} v(xarr.xcol7.xc10_qb)=0 v(xarr.xcol7.xc11_q)=0 v(xarr.xcol7.xc11_qb)={vdd} v(xarr.xcol7.xc12_q)={vdd} v(xarr.xcol7.xc12_qb)=0 v(xarr.xcol7.xc13_q)=0 v(xarr.xcol7.xc13_qb)={vdd} v(xarr.xcol7.xc14_q)=0 v(xarr.xcol7.xc14_qb)={vdd} v(xarr.xcol7.xc15_q)=0 v(xarr.xcol7.xc15_qb)={vdd} v(xarr.xcol7.xsa_q)={vdd} v(xarr.xcol7.xsa_q_n)=0
-.ic v(xarr.xcol8.xc0_q)=0 v(xarr.xcol8.xc0_qb)={vdd} v(xarr.xcol8.xc1_q)={vdd} v(xarr.xcol8.xc1_qb)=0 v(xarr.xcol8.xc2_q)=0 v(xarr.xcol8.xc2_qb)={vdd} v(xarr.xcol8.xc3_q)={vdd} v(xarr.xcol8.xc3_qb)=0 v(xarr.xcol8.xc4_q)=0 v(xarr.xcol8.xc4_qb)={vdd} v(xarr.xcol8.xc5_q)={vdd} v(xarr.xcol8.xc5_qb)=0 v(xarr.xcol8.xc6_q)=0 v(xarr.xcol8.xc6_qb)={vdd} v(xarr.xcol8.xc7_q)={vdd} v(xarr.xcol8.xc7_qb)=0
-.ic v(xarr.xcol8.xc8_q)=0 v(xarr.xcol8.xc8_qb)={vdd} v(xarr.xcol8.xc9_q)={vdd} v(xarr.xcol8.xc9_qb)=0 v(xarr.xcol8.xc10_q)=0 v(xarr.xcol8.xc10_qb)={vdd} v(xarr.xcol8.xc11_q)={vdd} v(xarr.xcol8.xc11_qb)=0 v(xarr.xcol8.xc12_q)=0 v(xarr.xcol8.xc12_qb)={vdd} v(xarr.xcol8.xc13_q)={vdd} v(xarr.xcol8.xc13_qb)=0 v(xarr.xcol8.xc14_q)={vdd} v(xarr.xcol8.xc14_qb)=0 v(xarr.xcol8.xc15_q)={vdd} v(xarr.xcol8.xc15_qb)=0 v(xarr.xcol8.xsa_q)=0 v(xarr.xcol8.xsa_q_n)={vdd}
-.ic v(xarr.xcol9.xc0_q)={vdd} v(xarr.xcol9.xc0_qb)=0 v(xarr.xcol9.xc1_q)=0 v(xarr.xcol9.xc1_qb)={vdd} v(xarr.xcol9.xc2_q)={vdd} v(xarr.xcol9.xc2_qb)=0 v(xarr.xcol9.xc3_q)=0 v(xarr.xcol9.xc3_qb)={vdd} v(xarr.xcol9.xc4_q)={vdd} v(xarr.xcol9.xc4_qb)=0 v(xarr.xcol9.xc5_q)=0 v(xarr.xcol9.xc5_qb)={vdd} v(xarr.xcol9.xc6_q)={vdd} v(xarr.xcol9.xc6_qb)=0 v(xarr.xcol9.xc7_q)=0 v(xarr.xcol9.xc7_qb)={vdd}
-.ic v(xarr.xcol9.xc8_q)={vdd} v(xarr.xcol9.xc8_qb)=0 v(xarr.xcol9.xc9_q)=0 v(xarr.xcol9.xc9_qb)={vdd} v(xarr.xcol9.xc10_q)={vdd} v(xarr.xcol9.xc10_qb)=0 v(xarr.xcol9.xc11_q)=0 v(xarr.xcol9.xc11_qb)={vdd} v(xarr.xcol9.xc12_q)={vdd} v(xarr.xcol9.xc12_qb)=0 v(xarr.xcol9.xc13_q)=0 v(xarr.xcol9.xc13_qb)={vdd} v(xarr.xcol9.xc14_q)=0 v(xarr.xcol9.xc14_qb)={vdd} v(xarr.xcol9.xc15_q)=0 v(xarr.xcol9.xc15_qb)={vdd} v(xarr.xcol9.xsa_q)={vdd} v(xarr.xcol9.xsa_q_n)=0
-.ic v(xarr.xcol10.xc0_q)=0 v(xarr.xcol10.xc0_qb)={vdd} v(xarr.xcol10.xc1_q)={vdd} v(xarr.xcol10.xc1_qb)=0 v(xarr.xcol10.xc2_q)=0 v(xarr.xcol10.xc2_qb)={vdd} v(xarr.xcol10.xc3_q)={vdd} v(xarr.xcol10.xc3_qb)=0 v(xarr.xcol10.xc4_q)=0 v(xarr.xcol10.xc4_qb)={vdd} v(xarr.xcol10.xc5_q)={vdd} v(xarr.xcol10.xc5_qb)=0 v(xarr.xcol10.xc6_q)=0 v(xarr.xcol10.xc6_qb)={vdd} v(xarr.xcol10.xc7_q)={vdd} v(xarr.xcol10.xc7_qb)=0
-.ic v(xarr.xcol10.xc8_q)=0 v(xarr.xcol10.xc8_qb)={vdd} v(xarr.xcol10.xc9_q)={vdd} v(xarr.xcol10.xc9_qb)=0 v(xarr.xcol10.xc10_q)=0 v(xarr.xcol10.xc10_qb)={vdd} v(xarr.xcol10.xc11_q)={vdd} v(xarr.xcol10.xc11_qb)=0 v(xarr.xcol10.xc12_q)=0 v(xarr.xcol10.xc12_qb)={vdd} v(xarr.xcol10.xc13_q)={vdd} v(xarr.xcol10.xc13_qb)=0 v(xarr.xcol10.xc14_q)={vdd} v(xarr.xcol10.xc14_qb)=0 v(xarr.xcol10.xc15_q)={vdd} v(xarr.xcol10.xc15_qb)=0 v(xarr.xcol10.xsa_q)=0 v(xarr.xcol10.xsa_q_n)={vdd}
-.ic v(xarr.xcol11.xc0_q)={vdd} v(xarr.xcol11.xc0_qb)=0 v(xarr.xcol11.xc1_q)=0 v(xarr.xcol11.xc1_qb)={vdd} v(xarr.xcol11.xc2_q)={vdd} v(xarr.xcol11.xc2_qb)=0 v(xarr.xcol11.xc3_q)=0 v(xarr.xcol11.xc3_qb)={vdd} v(xarr.xcol11.xc4_q)={vdd} v(xarr.xcol11.xc4_qb)=0 v(xarr.xcol11.xc5_q)=0 v(xarr.xcol11.xc5_qb)={vdd} v(xarr.xcol11.xc6_q)={vdd} v(xarr.xcol11.xc6_qb)=0 v(xarr.xcol11.xc7_q)=0 v(xarr.xcol11.xc7_qb)={vdd}
-.ic v(xarr.xcol11.xc8_q)={vdd} v(xarr.xcol11.xc8_qb)=0 v(xarr.xcol11.xc9_q)=0 v(xarr.xcol11.xc9_qb)={vdd} v(xarr.xcol11.xc10_q)={vdd} v(xarr.xcol11.xc10_qb)=0 v(xarr.xcol11.xc11_q)=0 v(xarr.xcol11.xc11_qb)={vdd} v(xarr.xcol11.xc12_q)={vdd} v(xarr.xcol11.xc12_qb)=0 v(xarr.xcol11.xc13_q)=0 v(xarr.xcol11.xc13_qb)={vdd} v(xarr.xcol11.xc14_q)=0 v(xarr.xcol11.xc14_qb)={vdd} v(xarr.xcol11.xc15_q)=0 v(xarr.xcol11.xc15_qb)={vdd} v(xarr.xcol11.xsa_q)={vdd} v(xarr.xcol11.xsa_q_n)=0
-.ic v(xarr.xcol12.xc0_q)=0 v(xarr.xcol12.xc0_qb)={vdd} v(xarr.xcol12.xc1_q)={vdd} v(xarr.xcol12.xc1_qb)=0 v(xarr.xcol12.xc2_q)=0 v(xarr.xcol12.xc2_qb)={vdd} v(xarr.xcol12.xc3_q)={vdd} v(xarr.xcol12.xc3_qb)=0 v(xarr.xcol12.xc4_q)=0 v(xarr.xcol12.xc4_qb)={vdd} v(xarr.xcol12.xc5_q)={vdd} v(xarr.xcol12.xc5_qb)=0 v(xarr.xcol12.xc6_q)=0 v(xarr.xcol12.xc6_qb)={vdd} v(xarr.xcol12.xc7_q)={vdd} v(xarr.xcol12.xc7_qb)=0
-.ic v(xarr.xcol12.xc8_q)=0 v(xarr.xcol12.xc8_qb)={vdd} v(xarr.xcol12.xc9_q)={vdd} v(xarr.xcol12.xc9_qb)=0 v(xarr.xcol12.xc10_q)=0 v(xarr.xcol12.xc10_qb)={vdd} v(xarr.xcol12.xc11_q)={vdd} v(xarr.xcol12.xc11_qb)=0 v(xarr.xcol12.xc12_q)=0 v(xarr.xcol12.xc12_qb)={vdd} v(xarr.xcol12.xc13_q)={vdd} v(xarr.xcol12.xc13_qb)=0 v(xarr.xcol12.xc14_q)={vdd} v(xarr.xcol12.xc14_qb)=0 v(xarr.xcol12.xc15_q)={vdd} v(xarr.xcol12.xc15_qb)=0 v(xarr.xcol12.xsa_q)=0 v(xarr.xcol12.xsa_q_n)={vdd}
-.ic v(xarr.xcol13.xc0_q)={vdd} v(xarr.xcol13.xc0_qb)=0 v(xarr.xcol13.xc1_q)=0 v(xarr.xcol13.xc1_qb)={vdd} v(xarr.xcol13.xc2_q)={vdd} v(xarr.xcol13.xc2_qb)=0 v(xarr.xcol13.xc3_q)=0 v(xarr.xcol13.xc3_qb)={vdd} v(xarr.xcol13.xc4_q)={vdd} v(xarr.xcol13.xc4_qb)=0 v(xarr.xcol13.xc5_q)=0 v(xarr.xcol13.xc5_qb)={vdd} v(xarr.xcol13.xc6_q)={vdd} v(xarr.xcol13.xc6_qb)=0 v(xarr.xcol13.xc7_q)=0 v(xarr.xcol13.xc7_qb)={vdd}
-.ic v(xarr.xcol13.xc8_q)={vdd} v(xarr.xcol13.xc8_qb)=0 v(xarr.xcol13.xc9_q)=0 v(xarr.xcol13.xc9_qb)={vdd} v(xarr.xcol13.xc10_q)={vdd} v(xarr.xcol13.xc10_qb)=0 v(xarr.xcol13.xc11_q)=0 v(xarr.xcol13.xc11_qb)={vdd} v(xarr.xcol13.xc12_q)={vdd} v(xarr.xcol13.xc12_qb)=0 v(xarr.xcol13.xc13_q)=0 v(xarr.xcol13.xc13_qb)={vdd} v(xarr.xcol13.xc14_q)=0 v(xarr.xcol13.xc14_qb)={vdd} v(xarr.xcol13.xc15_q)=0 v(xarr.xcol13.xc15_qb)={vdd} v(xarr.xcol13.xsa_q)={vdd} v(xarr.xcol13.xsa_q_n)=0
-.ic v(xarr.xcol14.xc0_q)=0 v(xarr.xcol14.xc0_qb)={vdd} v(xarr.xcol14.xc1_q)={vdd} v(xarr.xcol14.xc1_qb)=0 v(xarr.xcol14.xc2_q)=0 v(xarr.xcol14.xc2_qb)={vdd} v(xarr.xcol14.xc3_q)={vdd} v(xarr.xcol14.xc3_qb)=0 v(xarr.xcol14.xc4_q)=0 v(xarr.xcol14.xc4_qb)={vdd} v(xarr.xcol14.xc5_q)={vdd} v(xarr.xcol14.xc5_qb)=0 v(xarr.xcol14.xc6_q)=0 v(xarr.xcol14.xc6_qb)={vdd} v(xarr.xcol14.xc7_q)={vdd} v(xarr.xcol14.xc7_qb)=0
-.ic v(xarr.xcol14.xc8_q)=0 v(xarr.xcol14.xc8_qb)={vdd} v(xarr.xcol14.xc9_q)={vdd} v(xarr.xcol14.xc9_qb)=0 v(xarr.xcol14.xc10_q)=0 v(xarr.xcol14.xc10_qb)={vdd} v(xarr.xcol14.xc11_q)={vdd} v(xarr.xcol14.xc11_qb)=0 v(xarr.xcol14.xc12_q)=0 v(xarr.xcol14.xc12_qb)={vdd} v(xarr.xcol14.xc13_q)={vdd} v(xarr.xcol14.xc13_qb)=0 v(xarr.xcol14.xc14_q)={vdd} v(xarr.xcol14.xc14_qb)=0 v(xarr.xcol14.xc15_q)={vdd} v(xarr.xcol14.xc15_qb)=0 v(xarr.xcol14.xsa_q)=0 v(xarr.xcol14.xsa_q_n)={vdd}
-.ic v(xarr.xcol15.xc0_q)={vdd} v(xarr.xcol15.xc0_qb)=0 v(xarr.xcol15.xc1_q)=0 v(xarr.xcol15.xc1_qb)={vdd} v(xarr.xcol15.xc2_q)={vdd} v(xarr.xcol15.xc2_qb)=0 v(xarr.xcol15.xc3_q)=0 v(xarr.xcol15.xc3_qb)={vdd} v(xarr.xcol15.xc4_q)={vdd} v(xarr.xcol15.xc4_qb)=0 v(xarr.xcol15.xc5_q)=0 v(xarr.xcol15.xc5_qb)={vdd} v(xarr.xcol15.xc6_q)={vdd} v(xarr.xcol15.xc6_qb)=0 v(xarr.xcol15.xc7_q)=0 v(xarr.xcol15.xc7_qb)={vdd}
-.ic v(xarr.xcol15.xc8_q)={vdd} v(xarr.xcol15.xc8_qb)=0 v(xarr.xcol15.xc9_q)=0 v(xarr.xcol15.xc9_qb)={vdd} v(xarr.xcol15.xc10_q)={vdd} v(xarr.xcol15.xc10_qb)=0 v(xarr.xcol15.xc11_q)=0 v(xarr.xcol15.xc11_qb)={vdd} v(xarr.xcol15.xc12_q)={vdd} v(xarr.xcol15.xc12_qb)=0 v(xarr.xcol15.xc13_q)=0 v(xarr.xcol15.xc13_qb)={vdd} v(xarr.xcol15.xc14_q)=0 v(xarr.xcol15.xc14_qb)={vdd} v(xarr.xcol15.xc15_q)=0 v(xarr.xcol15.xc15_qb)={vdd} v(xarr.xcol15.xsa_q)={vdd} v(xarr.xcol15.xsa_q_n)=0
+.ic v(xarr.xcol0_xc0_q)=0 v(xarr.xcol0_xc0_qb)={vdd} v(xarr.xcol0_xc1_q)={vdd} v(xarr.xcol0_xc1_qb)=0 v(xarr.xcol0_xc2_q)=0 v(xarr.xcol0_xc2_qb)={vdd} v(xarr.xcol0_xc3_q)={vdd} v(xarr.xcol0_xc3_qb)=0 v(xarr.xcol0_xc4_q)=0 v(xarr.xcol0_xc4_qb)={vdd} v(xarr.xcol0_xc5_q)={vdd} v(xarr.xcol0_xc5_qb)=0 v(xarr.xcol0_xc6_q)=0 v(xarr.xcol0_xc6_qb)={vdd} v(xarr.xcol0_xc7_q)={vdd} v(xarr.xcol0_xc7_qb)=0
+.ic v(xarr.xcol0_xc8_q)=0 v(xarr.xcol0_xc8_qb)={vdd} v(xarr.xcol0_xc9_q)={vdd} v(xarr.xcol0_xc9_qb)=0 v(xarr.xcol0_xc10_q)=0 v(xarr.xcol0_xc10_qb)={vdd} v(xarr.xcol0_xc11_q)={vdd} v(xarr.xcol0_xc11_qb)=0 v(xarr.xcol0_xc12_q)=0 v(xarr.xcol0_xc12_qb)={vdd} v(xarr.xcol0_xc13_q)={vdd} v(xarr.xcol0_xc13_qb)=0 v(xarr.xcol0_xc14_q)={vdd} v(xarr.xcol0_xc14_qb)=0 v(xarr.xcol0_xc15_q)={vdd} v(xarr.xcol0_xc15_qb)=0 v(xarr.xcol0_xsa_q)=0 v(xarr.xcol0_xsa_q_n)={vdd}
+.ic v(xarr.xcol1_xc0_q)={vdd} v(xarr.xcol1_xc0_qb)=0 v(xarr.xcol1_xc1_q)=0 v(xarr.xcol1_xc1_qb)={vdd} v(xarr.xcol1_xc2_q)={vdd} v(xarr.xcol1_xc2_qb)=0 v(xarr.xcol1_xc3_q)=0 v(xarr.xcol1_xc3_qb)={vdd} v(xarr.xcol1_xc4_q)={vdd} v(xarr.xcol1_xc4_qb)=0 v(xarr.xcol1_xc5_q)=0 v(xarr.xcol1_xc5_qb)={vdd} v(xarr.xcol1_xc6_q)={vdd} v(xarr.xcol1_xc6_qb)=0 v(xarr.xcol1_xc7_q)=0 v(xarr.xcol1_xc7_qb)={vdd}
+.ic v(xarr.xcol1_xc8_q)={vdd} v(xarr.xcol1_xc8_qb)=0 v(xarr.xcol1_xc9_q)=0 v(xarr.xcol1_xc9_qb)={vdd} v(xarr.xcol1_xc10_q)={vdd} v(xarr.xcol1_xc10_qb)=0 v(xarr.xcol1_xc11_q)=0 v(xarr.xcol1_xc11_qb)={vdd} v(xarr.xcol1_xc12_q)={vdd} v(xarr.xcol1_xc12_qb)=0 v(xarr.xcol1_xc13_q)=0 v(xarr.xcol1_xc13_qb)={vdd} v(xarr.xcol1_xc14_q)=0 v(xarr.xcol1_xc14_qb)={vdd} v(xarr.xcol1_xc15_q)=0 v(xarr.xcol1_xc15_qb)={vdd} v(xarr.xcol1_xsa_q)={vdd} v(xarr.xcol1_xsa_q_n)=0
+.ic v(xarr.xcol2_xc0_q)=0 v(xarr.xcol2_xc0_qb)={vdd} v(xarr.xcol2_xc1_q)={vdd} v(xarr.xcol2_xc1_qb)=0 v(xarr.xcol2_xc2_q)=0 v(xarr.xcol2_xc2_qb)={vdd} v(xarr.xcol2_xc3_q)={vdd} v(xarr.xcol2_xc3_qb)=0 v(xarr.xcol2_xc4_q)=0 v(xarr.xcol2_xc4_qb)={vdd} v(xarr.xcol2_xc5_q)={vdd} v(xarr.xcol2_xc5_qb)=0 v(xarr.xcol2_xc6_q)=0 v(xarr.xcol2_xc6_qb)={vdd} v(xarr.xcol2_xc7_q)={vdd} v(xarr.xcol2_xc7_qb)=0
+.ic v(xarr.xcol2_xc8_q)=0 v(xarr.xcol2_xc8_qb)={vdd} v(xarr.xcol2_xc9_q)={vdd} v(xarr.xcol2_xc9_qb)=0 v(xarr.xcol2_xc10_q)=0 v(xarr.xcol2_xc10_qb)={vdd} v(xarr.xcol2_xc11_q)={vdd} v(xarr.xcol2_xc11_qb)=0 v(xarr.xcol2_xc12_q)=0 v(xarr.xcol2_xc12_qb)={vdd} v(xarr.xcol2_xc13_q)={vdd} v(xarr.xcol2_xc13_qb)=0 v(xarr.xcol2_xc14_q)={vdd} v(xarr.xcol2_xc14_qb)=0 v(xarr.xcol2_xc15_q)={vdd} v(xarr.xcol2_xc15_qb)=0 v(xarr.xcol2_xsa_q)=0 v(xarr.xcol2_xsa_q_n)={vdd}
+.ic v(xarr.xcol3_xc0_q)={vdd} v(xarr.xcol3_xc0_qb)=0 v(xarr.xcol3_xc1_q)=0 v(xarr.xcol3_xc1_qb)={vdd} v(xarr.xcol3_xc2_q)={vdd} v(xarr.xcol3_xc2_qb)=0 v(xarr.xcol3_xc3_q)=0 v(xarr.xcol3_xc3_qb)={vdd} v(xarr.xcol3_xc4_q)={vdd} v(xarr.xcol3_xc4_qb)=0 v(xarr.xcol3_xc5_q)=0 v(xarr.xcol3_xc5_qb)={vdd} v(xarr.xcol3_xc6_q)={vdd} v(xarr.xcol3_xc6_qb)=0 v(xarr.xcol3_xc7_q)=0 v(xarr.xcol3_xc7_qb)={vdd}
+.ic v(xarr.xcol3_xc8_q)={vdd} v(xarr.xcol3_xc8_qb)=0 v(xarr.xcol3_xc9_q)=0 v(xarr.xcol3_xc9_qb)={vdd} v(xarr.xcol3_xc10_q)={vdd} v(xarr.xcol3_xc10_qb)=0 v(xarr.xcol3_xc11_q)=0 v(xarr.xcol3_xc11_qb)={vdd} v(xarr.xcol3_xc12_q)={vdd} v(xarr.xcol3_xc12_qb)=0 v(xarr.xcol3_xc13_q)=0 v(xarr.xcol3_xc13_qb)={vdd} v(xarr.xcol3_xc14_q)=0 v(xarr.xcol3_xc14_qb)={vdd} v(xarr.xcol3_xc15_q)=0 v(xarr.xcol3_xc15_qb)={vdd} v(xarr.xcol3_xsa_q)={vdd} v(xarr.xcol3_xsa_q_n)=0
+.ic v(xarr.xcol4_xc0_q)=0 v(xarr.xcol4_xc0_qb)={vdd} v(xarr.xcol4_xc1_q)={vdd} v(xarr.xcol4_xc1_qb)=0 v(xarr.xcol4_xc2_q)=0 v(xarr.xcol4_xc2_qb)={vdd} v(xarr.xcol4_xc3_q)={vdd} v(xarr.xcol4_xc3_qb)=0 v(xarr.xcol4_xc4_q)=0 v(xarr.xcol4_xc4_qb)={vdd} v(xarr.xcol4_xc5_q)={vdd} v(xarr.xcol4_xc5_qb)=0 v(xarr.xcol4_xc6_q)=0 v(xarr.xcol4_xc6_qb)={vdd} v(xarr.xcol4_xc7_q)={vdd} v(xarr.xcol4_xc7_qb)=0
+.ic v(xarr.xcol4_xc8_q)=0 v(xarr.xcol4_xc8_qb)={vdd} v(xarr.xcol4_xc9_q)={vdd} v(xarr.xcol4_xc9_qb)=0 v(xarr.xcol4_xc10_q)=0 v(xarr.xcol4_xc10_qb)={vdd} v(xarr.xcol4_xc11_q)={vdd} v(xarr.xcol4_xc11_qb)=0 v(xarr.xcol4_xc12_q)=0 v(xarr.xcol4_xc12_qb)={vdd} v(xarr.xcol4_xc13_q)={vdd} v(xarr.xcol4_xc13_qb)=0 v(xarr.xcol4_xc14_q)={vdd} v(xarr.xcol4_xc14_qb)=0 v(xarr.xcol4_xc15_q)={vdd} v(xarr.xcol4_xc15_qb)=0 v(xarr.xcol4_xsa_q)=0 v(xarr.xcol4_xsa_q_n)={vdd}
+.ic v(xarr.xcol5_xc0_q)={vdd} v(xarr.xcol5_xc0_qb)=0 v(xarr.xcol5_xc1_q)=0 v(xarr.xcol5_xc1_qb)={vdd} v(xarr.xcol5_xc2_q)={vdd} v(xarr.xcol5_xc2_qb)=0 v(xarr.xcol5_xc3_q)=0 v(xarr.xcol5_xc3_qb)={vdd} v(xarr.xcol5_xc4_q)={vdd} v(xarr.xcol5_xc4_qb)=0 v(xarr.xcol5_xc5_q)=0 v(xarr.xcol5_xc5_qb)={vdd} v(xarr.xcol5_xc6_q)={vdd} v(xarr.xcol5_xc6_qb)=0 v(xarr.xcol5_xc7_q)=0 v(xarr.xcol5_xc7_qb)={vdd}
+.ic v(xarr.xcol5_xc8_q)={vdd} v(xarr.xcol5_xc8_qb)=0 v(xarr.xcol5_xc9_q)=0 v(xarr.xcol5_xc9_qb)={vdd} v(xarr.xcol5_xc10_q)={vdd} v(xarr.xcol5_xc10_qb)=0 v(xarr.xcol5_xc11_q)=0 v(xarr.xcol5_xc11_qb)={vdd} v(xarr.xcol5_xc12_q)={vdd} v(xarr.xcol5_xc12_qb)=0 v(xarr.xcol5_xc13_q)=0 v(xarr.xcol5_xc13_qb)={vdd} v(xarr.xcol5_xc14_q)=0 v(xarr.xcol5_xc14_qb)={vdd} v(xarr.xcol5_xc15_q)=0 v(xarr.xcol5_xc15_qb)={vdd} v(xarr.xcol5_xsa_q)={vdd} v(xarr.xcol5_xsa_q_n)=0
+.ic v(xarr.xcol6_xc0_q)=0 v(xarr.xcol6_xc0_qb)={vdd} v(xarr.xcol6_xc1_q)={vdd} v(xarr.xcol6_xc1_qb)=0 v(xarr.xcol6_xc2_q)=0 v(xarr.xcol6_xc2_qb)={vdd} v(xarr.xcol6_xc3_q)={vdd} v(xarr.xcol6_xc3_qb)=0 v(xarr.xcol6_xc4_q)=0 v(xarr.xcol6_xc4_qb)={vdd} v(xarr.xcol6_xc5_q)={vdd} v(xarr.xcol6_xc5_qb)=0 v(xarr.xcol6_xc6_q)=0 v(xarr.xcol6_xc6_qb)={vdd} v(xarr.xcol6_xc7_q)={vdd} v(xarr.xcol6_xc7_qb)=0
+.ic v(xarr.xcol6_xc8_q)=0 v(xarr.xcol6_xc8_qb)={vdd} v(xarr.xcol6_xc9_q)={vdd} v(xarr.xcol6_xc9_qb)=0 v(xarr.xcol6_xc10_q)=0 v(xarr.xcol6_xc10_qb)={vdd} v(xarr.xcol6_xc11_q)={vdd} v(xarr.xcol6_xc11_qb)=0 v(xarr.xcol6_xc12_q)=0 v(xarr.xcol6_xc12_qb)={vdd} v(xarr.xcol6_xc13_q)={vdd} v(xarr.xcol6_xc13_qb)=0 v(xarr.xcol6_xc14_q)={vdd} v(xarr.xcol6_xc14_qb)=0 v(xarr.xcol6_xc15_q)={vdd} v(xarr.xcol6_xc15_qb)=0 v(xarr.xcol6_xsa_q)=0 v(xarr.xcol6_xsa_q_n)={vdd}
+.ic v(xarr.xcol7_xc0_q)={vdd} v(xarr.xcol7_xc0_qb)=0 v(xarr.xcol7_xc1_q)=0 v(xarr.xcol7_xc1_qb)={vdd} v(xarr.xcol7_xc2_q)={vdd} v(xarr.xcol7_xc2_qb)=0 v(xarr.xcol7_xc3_q)=0 v(xarr.xcol7_xc3_qb)={vdd} v(xarr.xcol7_xc4_q)={vdd} v(xarr.xcol7_xc4_qb)=0 v(xarr.xcol7_xc5_q)=0 v(xarr.xcol7_xc5_qb)={vdd} v(xarr.xcol7_xc6_q)={vdd} v(xarr.xcol7_xc6_qb)=0 v(xarr.xcol7_xc7_q)=0 v(xarr.xcol7_xc7_qb)={vdd}
+.ic v(xarr.xcol7_xc8_q)={vdd} v(xarr.xcol7_xc8_qb)=0 v(xarr.xcol7_xc9_q)=0 v(xarr.xcol7_xc9_qb)={vdd} v(xarr.xcol7_xc10_q)={vdd} v(xarr.xcol7_xc10_qb)=0 v(xarr.xcol7_xc11_q)=0 v(xarr.xcol7_xc11_qb)={vdd} v(xarr.xcol7_xc12_q)={vdd} v(xarr.xcol7_xc12_qb)=0 v(xarr.xcol7_xc13_q)=0 v(xarr.xcol7_xc13_qb)={vdd} v(xarr.xcol7_xc14_q)=0 v(xarr.xcol7_xc14_qb)={vdd} v(xarr.xcol7_xc15_q)=0 v(xarr.xcol7_xc15_qb)={vdd} v(xarr.xcol7_xsa_q)={vdd} v(xarr.xcol7_xsa_q_n)=0
+.ic v(xarr.xcol8_xc0_q)=0 v(xarr.xcol8_xc0_qb)={vdd} v(xarr.xcol8_xc1_q)={vdd} v(xarr.xcol8_xc1_qb)=0 v(xarr.xcol8_xc2_q)=0 v(xarr.xcol8_xc2_qb)={vdd} v(xarr.xcol8_xc3_q)={vdd} v(xarr.xcol8_xc3_qb)=0 v(xarr.xcol8_xc4_q)=0 v(xarr.xcol8_xc4_qb)={vdd} v(xarr.xcol8_xc5_q)={vdd} v(xarr.xcol8_xc5_qb)=0 v(xarr.xcol8_xc6_q)=0 v(xarr.xcol8_xc6_qb)={vdd} v(xarr.xcol8_xc7_q)={vdd} v(xarr.xcol8_xc7_qb)=0
+.ic v(xarr.xcol8_xc8_q)=0 v(xarr.xcol8_xc8_qb)={vdd} v(xarr.xcol8_xc9_q)={vdd} v(xarr.xcol8_xc9_qb)=0 v(xarr.xcol8_xc10_q)=0 v(xarr.xcol8_xc10_qb)={vdd} v(xarr.xcol8_xc11_q)={vdd} v(xarr.xcol8_xc11_qb)=0 v(xarr.xcol8_xc12_q)=0 v(xarr.xcol8_xc12_qb)={vdd} v(xarr.xcol8_xc13_q)={vdd} v(xarr.xcol8_xc13_qb)=0 v(xarr.xcol8_xc14_q)={vdd} v(xarr.xcol8_xc14_qb)=0 v(xarr.xcol8_xc15_q)={vdd} v(xarr.xcol8_xc15_qb)=0 v(xarr.xcol8_xsa_q)=0 v(xarr.xcol8_xsa_q_n)={vdd}
+.ic v(xarr.xcol9_xc0_q)={vdd} v(xarr.xcol9_xc0_qb)=0 v(xarr.xcol9_xc1_q)=0 v(xarr.xcol9_xc1_qb)={vdd} v(xarr.xcol9_xc2_q)={vdd} v(xarr.xcol9_xc2_qb)=0 v(xarr.xcol9_xc3_q)=0 v(xarr.xcol9_xc3_qb)={vdd} v(xarr.xcol9_xc4_q)={vdd} v(xarr.xcol9_xc4_qb)=0 v(xarr.xcol9_xc5_q)=0 v(xarr.xcol9_xc5_qb)={vdd} v(xarr.xcol9_xc6_q)={vdd} v(xarr.xcol9_xc6_qb)=0 v(xarr.xcol9_xc7_q)=0 v(xarr.xcol9_xc7_qb)={vdd}
+.ic v(xarr.xcol9_xc8_q)={vdd} v(xarr.xcol9_xc8_qb)=0 v(xarr.xcol9_xc9_q)=0 v(xarr.xcol9_xc9_qb)={vdd} v(xarr.xcol9_xc10_q)={vdd} v(xarr.xcol9_xc10_qb)=0 v(xarr.xcol9_xc11_q)=0 v(xarr.xcol9_xc11_qb)={vdd} v(xarr.xcol9_xc12_q)={vdd} v(xarr.xcol9_xc12_qb)=0 v(xarr.xcol9_xc13_q)=0 v(xarr.xcol9_xc13_qb)={vdd} v(xarr.xcol9_xc14_q)=0 v(xarr.xcol9_xc14_qb)={vdd} v(xarr.xcol9_xc15_q)=0 v(xarr.xcol9_xc15_qb)={vdd} v(xarr.xcol9_xsa_q)={vdd} v(xarr.xcol9_xsa_q_n)=0
+.ic v(xarr.xcol10_xc0_q)=0 v(xarr.xcol10_xc0_qb)={vdd} v(xarr.xcol10_xc1_q)={vdd} v(xarr.xcol10_xc1_qb)=0 v(xarr.xcol10_xc2_q)=0 v(xarr.xcol10_xc2_qb)={vdd} v(xarr.xcol10_xc3_q)={vdd} v(xarr.xcol10_xc3_qb)=0 v(xarr.xcol10_xc4_q)=0 v(xarr.xcol10_xc4_qb)={vdd} v(xarr.xcol10_xc5_q)={vdd} v(xarr.xcol10_xc5_qb)=0 v(xarr.xcol10_xc6_q)=0 v(xarr.xcol10_xc6_qb)={vdd} v(xarr.xcol10_xc7_q)={vdd} v(xarr.xcol10_xc7_qb)=0
+.ic v(xarr.xcol10_xc8_q)=0 v(xarr.xcol10_xc8_qb)={vdd} v(xarr.xcol10_xc9_q)={vdd} v(xarr.xcol10_xc9_qb)=0 v(xarr.xcol10_xc10_q)=0 v(xarr.xcol10_xc10_qb)={vdd} v(xarr.xcol10_xc11_q)={vdd} v(xarr.xcol10_xc11_qb)=0 v(xarr.xcol10_xc12_q)=0 v(xarr.xcol10_xc12_qb)={vdd} v(xarr.xcol10_xc13_q)={vdd} v(xarr.xcol10_xc13_qb)=0 v(xarr.xcol10_xc14_q)={vdd} v(xarr.xcol10_xc14_qb)=0 v(xarr.xcol10_xc15_q)={vdd} v(xarr.xcol10_xc15_qb)=0 v(xarr.xcol10_xsa_q)=0 v(xarr.xcol10_xsa_q_n)={vdd}
+.ic v(xarr.xcol11_xc0_q)={vdd} v(xarr.xcol11_xc0_qb)=0 v(xarr.xcol11_xc1_q)=0 v(xarr.xcol11_xc1_qb)={vdd} v(xarr.xcol11_xc2_q)={vdd} v(xarr.xcol11_xc2_qb)=0 v(xarr.xcol11_xc3_q)=0 v(xarr.xcol11_xc3_qb)={vdd} v(xarr.xcol11_xc4_q)={vdd} v(xarr.xcol11_xc4_qb)=0 v(xarr.xcol11_xc5_q)=0 v(xarr.xcol11_xc5_qb)={vdd} v(xarr.xcol11_xc6_q)={vdd} v(xarr.xcol11_xc6_qb)=0 v(xarr.xcol11_xc7_q)=0 v(xarr.xcol11_xc7_qb)={vdd}
+.ic v(xarr.xcol11_xc8_q)={vdd} v(xarr.xcol11_xc8_qb)=0 v(xarr.xcol11_xc9_q)=0 v(xarr.xcol11_xc9_qb)={vdd} v(xarr.xcol11_xc10_q)={vdd} v(xarr.xcol11_xc10_qb)=0 v(xarr.xcol11_xc11_q)=0 v(xarr.xcol11_xc11_qb)={vdd} v(xarr.xcol11_xc12_q)={vdd} v(xarr.xcol11_xc12_qb)=0 v(xarr.xcol11_xc13_q)=0 v(xarr.xcol11_xc13_qb)={vdd} v(xarr.xcol11_xc14_q)=0 v(xarr.xcol11_xc14_qb)={vdd} v(xarr.xcol11_xc15_q)=0 v(xarr.xcol11_xc15_qb)={vdd} v(xarr.xcol11_xsa_q)={vdd} v(xarr.xcol11_xsa_q_n)=0
+.ic v(xarr.xcol12_xc0_q)=0 v(xarr.xcol12_xc0_qb)={vdd} v(xarr.xcol12_xc1_q)={vdd} v(xarr.xcol12_xc1_qb)=0 v(xarr.xcol12_xc2_q)=0 v(xarr.xcol12_xc2_qb)={vdd} v(xarr.xcol12_xc3_q)={vdd} v(xarr.xcol12_xc3_qb)=0 v(xarr.xcol12_xc4_q)=0 v(xarr.xcol12_xc4_qb)={vdd} v(xarr.xcol12_xc5_q)={vdd} v(xarr.xcol12_xc5_qb)=0 v(xarr.xcol12_xc6_q)=0 v(xarr.xcol12_xc6_qb)={vdd} v(xarr.xcol12_xc7_q)={vdd} v(xarr.xcol12_xc7_qb)=0
+.ic v(xarr.xcol12_xc8_q)=0 v(xarr.xcol12_xc8_qb)={vdd} v(xarr.xcol12_xc9_q)={vdd} v(xarr.xcol12_xc9_qb)=0 v(xarr.xcol12_xc10_q)=0 v(xarr.xcol12_xc10_qb)={vdd} v(xarr.xcol12_xc11_q)={vdd} v(xarr.xcol12_xc11_qb)=0 v(xarr.xcol12_xc12_q)=0 v(xarr.xcol12_xc12_qb)={vdd} v(xarr.xcol12_xc13_q)={vdd} v(xarr.xcol12_xc13_qb)=0 v(xarr.xcol12_xc14_q)={vdd} v(xarr.xcol12_xc14_qb)=0 v(xarr.xcol12_xc15_q)={vdd} v(xarr.xcol12_xc15_qb)=0 v(xarr.xcol12_xsa_q)=0 v(xarr.xcol12_xsa_q_n)={vdd}
+.ic v(xarr.xcol13_xc0_q)={vdd} v(xarr.xcol13_xc0_qb)=0 v(xarr.xcol13_xc1_q)=0 v(xarr.xcol13_xc1_qb)={vdd} v(xarr.xcol13_xc2_q)={vdd} v(xarr.xcol13_xc2_qb)=0 v(xarr.xcol13_xc3_q)=0 v(xarr.xcol13_xc3_qb)={vdd} v(xarr.xcol13_xc4_q)={vdd} v(xarr.xcol13_xc4_qb)=0 v(xarr.xcol13_xc5_q)=0 v(xarr.xcol13_xc5_qb)={vdd} v(xarr.xcol13_xc6_q)={vdd} v(xarr.xcol13_xc6_qb)=0 v(xarr.xcol13_xc7_q)=0 v(xarr.xcol13_xc7_qb)={vdd}
+.ic v(xarr.xcol13_xc8_q)={vdd} v(xarr.xcol13_xc8_qb)=0 v(xarr.xcol13_xc9_q)=0 v(xarr.xcol13_xc9_qb)={vdd} v(xarr.xcol13_xc10_q)={vdd} v(xarr.xcol13_xc10_qb)=0 v(xarr.xcol13_xc11_q)=0 v(xarr.xcol13_xc11_qb)={vdd} v(xarr.xcol13_xc12_q)={vdd} v(xarr.xcol13_xc12_qb)=0 v(xarr.xcol13_xc13_q)=0 v(xarr.xcol13_xc13_qb)={vdd} v(xarr.xcol13_xc14_q)=0 v(xarr.xcol13_xc14_qb)={vdd} v(xarr.xcol13_xc15_q)=0 v(xarr.xcol13_xc15_qb)={vdd} v(xarr.xcol13_xsa_q)={vdd} v(xarr.xcol13_xsa_q_n)=0
+.ic v(xarr.xcol14_xc0_q)=0 v(xarr.xcol14_xc0_qb)={vdd} v(xarr.xcol14_xc1_q)={vdd} v(xarr.xcol14_xc1_qb)=0 v(xarr.xcol14_xc2_q)=0 v(xarr.xcol14_xc2_qb)={vdd} v(xarr.xcol14_xc3_q)={vdd} v(xarr.xcol14_xc3_qb)=0 v(xarr.xcol14_xc4_q)=0 v(xarr.xcol14_xc4_qb)={vdd} v(xarr.xcol14_xc5_q)={vdd} v(xarr.xcol14_xc5_qb)=0 v(xarr.xcol14_xc6_q)=0 v(xarr.xcol14_xc6_qb)={vdd} v(xarr.xcol14_xc7_q)={vdd} v(xarr.xcol14_xc7_qb)=0
+.ic v(xarr.xcol14_xc8_q)=0 v(xarr.xcol14_xc8_qb)={vdd} v(xarr.xcol14_xc9_q)={vdd} v(xarr.xcol14_xc9_qb)=0 v(xarr.xcol14_xc10_q)=0 v(xarr.xcol14_xc10_qb)={vdd} v(xarr.xcol14_xc11_q)={vdd} v(xarr.xcol14_xc11_qb)=0 v(xarr.xcol14_xc12_q)=0 v(xarr.xcol14_xc12_qb)={vdd} v(xarr.xcol14_xc13_q)={vdd} v(xarr.xcol14_xc13_qb)=0 v(xarr.xcol14_xc14_q)={vdd} v(xarr.xcol14_xc14_qb)=0 v(xarr.xcol14_xc15_q)={vdd} v(xarr.xcol14_xc15_qb)=0 v(xarr.xcol14_xsa_q)=0 v(xarr.xcol14_xsa_q_n)={vdd}
+.ic v(xarr.xcol15_xc0_q)={vdd} v(xarr.xcol15_xc0_qb)=0 v(xarr.xcol15_xc1_q)=0 v(xarr.xcol15_xc1_qb)={vdd} v(xarr.xcol15_xc2_q)={vdd} v(xarr.xcol15_xc2_qb)=0 v(xarr.xcol15_xc3_q)=0 v(xarr.xcol15_xc3_qb)={vdd} v(xarr.xcol15_xc4_q)={vdd} v(xarr.xcol15_xc4_qb)=0 v(xarr.xcol15_xc5_q)=0 v(xarr.xcol15_xc5_qb)={vdd} v(xarr.xcol15_xc6_q)={vdd} v(xarr.xcol15_xc6_qb)=0 v(xarr.xcol15_xc7_q)=0 v(xarr.xcol15_xc7_qb)={vdd}
+.ic v(xarr.xcol15_xc8_q)={vdd} v(xarr.xcol15_xc8_qb)=0 v(xarr.xcol15_xc9_q)=0 v(xarr.xcol15_xc9_qb)={vdd} v(xarr.xcol15_xc10_q)={vdd} v(xarr.xcol15_xc10_qb)=0 v(xarr.xcol15_xc11_q)=0 v(xarr.xcol15_xc11_qb)={vdd} v(xarr.xcol15_xc12_q)={vdd} v(xarr.xcol15_xc12_qb)=0 v(xarr.xcol15_xc13_q)=0 v(xarr.xcol15_xc13_qb)={vdd} v(xarr.xcol15_xc14_q)=0 v(xarr.xcol15_xc14_qb)={vdd} v(xarr.xcol15_xc15_q)=0 v(xarr.xcol15_xc15_qb)={vdd} v(xarr.xcol15_xsa_q)={vdd} v(xarr.xcol15_xsa_q_n)=0
 .control
 save v(preb) v(eqb) v(wen) v(wd) v(wdb) v(saen) v(wl_14) v(wl_15) v(vddv) v(sa_out_14) v(sa_out_15)
-+ v(xarr.xcol14.bl) v(xarr.xcol14.blb) v(xarr.xcol15.bl) v(xarr.xcol15.blb) v(xarr.xcol14.xc14_q) v(xarr.xcol15.xc14_q)
++ v(xarr.xcol14_bl) v(xarr.xcol14_blb) v(xarr.xcol15_bl) v(xarr.xcol15_blb) v(xarr.xcol14_xc14_q) v(xarr.xcol15_xc14_q)
 + i(vbuf_pre) i(vbuf_eq) i(vbuf_wen) i(vbuf_wd) i(vbuf_sae)
 tran $&step_limit 38n 0 $&step_limit
 let v_dd = v(vddv)[0]
@@ -255,26 +255,26 @@ meas tran wdb_fall_at when v(wdb)=$&half fall=1 from=15n
 * restores: from the controller's edge to the line that was pulled down back within 10 mV of vddv (and at 95 %),
 * in columns 14 and 15 (opposite data); after the write (12.5 ns), from the first read's full swing (25 ns), from
 * the second's (35 ns)
-meas tran rw_14 when v(xarr.xcol14.bl)=$&v_near rise=1 from=12.5n
-meas tran rw_15 when v(xarr.xcol15.blb)=$&v_near rise=1 from=12.5n
-meas tran rr_14 when v(xarr.xcol14.blb)=$&v_near rise=1 from=25n
-meas tran rr_15 when v(xarr.xcol15.bl)=$&v_near rise=1 from=25n
-meas tran re_14 when v(xarr.xcol14.bl)=$&v_near rise=1 from=35n
-meas tran re_15 when v(xarr.xcol15.blb)=$&v_near rise=1 from=35n
+meas tran rw_14 when v(xarr.xcol14_bl)=$&v_near rise=1 from=12.5n
+meas tran rw_15 when v(xarr.xcol15_blb)=$&v_near rise=1 from=12.5n
+meas tran rr_14 when v(xarr.xcol14_blb)=$&v_near rise=1 from=25n
+meas tran rr_15 when v(xarr.xcol15_bl)=$&v_near rise=1 from=25n
+meas tran re_14 when v(xarr.xcol14_bl)=$&v_near rise=1 from=35n
+meas tran re_15 when v(xarr.xcol15_blb)=$&v_near rise=1 from=35n
 * on the header the rail itself dips and recovers: the same restore against the rail at each moment
-let gap_14 = v(vddv) - v(xarr.xcol14.blb)
-let gap_15 = v(vddv) - v(xarr.xcol15.bl)
+let gap_14 = v(vddv) - v(xarr.xcol14_blb)
+let gap_15 = v(vddv) - v(xarr.xcol15_bl)
 meas tran rg_14 when gap_14=0.01 fall=1 from=25n
 meas tran rg_15 when gap_15=0.01 fall=1 from=25n
-meas tran r95_14 when v(xarr.xcol14.blb)=$&v_95 rise=1 from=25n
-meas tran r95_15 when v(xarr.xcol15.bl)=$&v_95 rise=1 from=25n
+meas tran r95_14 when v(xarr.xcol14_blb)=$&v_95 rise=1 from=25n
+meas tran r95_15 when v(xarr.xcol15_bl)=$&v_95 rise=1 from=25n
 * the swing the restore starts from, and the lines at the edge that releases the precharge for the second read
-meas tran swing_14 find v(xarr.xcol14.blb) at=25n
-meas tran swing_15 find v(xarr.xcol15.bl) at=25n
-meas tran rel_bl_14 find v(xarr.xcol14.bl) at=27.5n
-meas tran rel_blb_14 find v(xarr.xcol14.blb) at=27.5n
-meas tran rel_bl_15 find v(xarr.xcol15.bl) at=27.5n
-meas tran rel_blb_15 find v(xarr.xcol15.blb) at=27.5n
+meas tran swing_14 find v(xarr.xcol14_blb) at=25n
+meas tran swing_15 find v(xarr.xcol15_bl) at=25n
+meas tran rel_bl_14 find v(xarr.xcol14_bl) at=27.5n
+meas tran rel_blb_14 find v(xarr.xcol14_blb) at=27.5n
+meas tran rel_bl_15 find v(xarr.xcol15_bl) at=27.5n
+meas tran rel_blb_15 find v(xarr.xcol15_blb) at=27.5n
 * the rail's deepest dip in the restore from the first read's swing (0 on a source)
 meas tran vddv_min min v(vddv) from=25n to=27.5n
 * release against the read's wordline: precharge and equaliser at 90 % before row 14's wordline is at 10 %
@@ -284,22 +284,22 @@ meas tran wl_on when v(wl_14)=$&v_10 rise=1 from=27.5n
 meas tran wl_half when v(wl_14)=$&half rise=1 from=27.5n
 
 * write: wen's and wd's edge to the driven line below 10 % (columns 14 and 15), the cells flipped
-meas tran wb_14 when v(xarr.xcol14.bl)=$&v_10 fall=1 from=5n
-meas tran wb_15 when v(xarr.xcol15.blb)=$&v_10 fall=1 from=5n
-meas tran wq_14 find v(xarr.xcol14.xc14_q) at=12n
-meas tran wq_15 find v(xarr.xcol15.xc14_q) at=12n
+meas tran wb_14 when v(xarr.xcol14_bl)=$&v_10 fall=1 from=5n
+meas tran wb_15 when v(xarr.xcol15_blb)=$&v_10 fall=1 from=5n
+meas tran wq_14 find v(xarr.xcol14_xc14_q) at=12n
+meas tran wq_15 find v(xarr.xcol15_xc14_q) at=12n
 meas tran wl_write when v(wl_14)=$&half rise=1 from=5n
 
 * reads: the split where saen crosses half the supply, and the sense output settled (10 or 90 %) from the falling
 * edge that raised saen; the capture edges are at 25 and 35 ns
-meas tran s1_bl_14 find v(xarr.xcol14.bl) when v(saen)=$&half rise=1 from=17.5n
-meas tran s1_blb_14 find v(xarr.xcol14.blb) when v(saen)=$&half rise=1 from=17.5n
-meas tran s1_bl_15 find v(xarr.xcol15.bl) when v(saen)=$&half rise=1 from=17.5n
-meas tran s1_blb_15 find v(xarr.xcol15.blb) when v(saen)=$&half rise=1 from=17.5n
-meas tran s2_bl_14 find v(xarr.xcol14.bl) when v(saen)=$&half rise=1 from=27.5n
-meas tran s2_blb_14 find v(xarr.xcol14.blb) when v(saen)=$&half rise=1 from=27.5n
-meas tran s2_bl_15 find v(xarr.xcol15.bl) when v(saen)=$&half rise=1 from=27.5n
-meas tran s2_blb_15 find v(xarr.xcol15.blb) when v(saen)=$&half rise=1 from=27.5n
+meas tran s1_bl_14 find v(xarr.xcol14_bl) when v(saen)=$&half rise=1 from=17.5n
+meas tran s1_blb_14 find v(xarr.xcol14_blb) when v(saen)=$&half rise=1 from=17.5n
+meas tran s1_bl_15 find v(xarr.xcol15_bl) when v(saen)=$&half rise=1 from=17.5n
+meas tran s1_blb_15 find v(xarr.xcol15_blb) when v(saen)=$&half rise=1 from=17.5n
+meas tran s2_bl_14 find v(xarr.xcol14_bl) when v(saen)=$&half rise=1 from=27.5n
+meas tran s2_blb_14 find v(xarr.xcol14_blb) when v(saen)=$&half rise=1 from=27.5n
+meas tran s2_bl_15 find v(xarr.xcol15_bl) when v(saen)=$&half rise=1 from=27.5n
+meas tran s2_blb_15 find v(xarr.xcol15_blb) when v(saen)=$&half rise=1 from=27.5n
 * expected: first read 1 in column 14, 0 in 15; second read 0 and 1
 meas tran st1_14 when v(sa_out_14)=$&v_90 rise=last from=17.5n to=25n
 meas tran st1_15 when v(sa_out_15)=$&v_10 fall=last from=17.5n to=25n

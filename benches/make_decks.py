@@ -9,10 +9,9 @@ from knotrow_plan import (CLOCK_NS, COLUMNS, FIRST_RISE_NS, PD_FALL_NS, READ_CYC
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
-# A cell node inside the drawn column: the macro's benches simulate the array as 16 columns each from its flat extracted
-# netlist, where the schematic's xc3/q is the net xc3_q (signoff renames probes only on a listed cell's top-level
-# instance).
-CELL = "xdut.xcore.xarr.xcol{column}.xc{row}_{node}"
+# A cell node inside the drawn array: the array is simulated from its flat extracted netlist, where the schematic's
+# xcol2/xc3/q is the net xcol2_xc3_q (signoff renames probes only on a listed cell's top-level instance).
+CELL = "xdut.xcore.xarr.xcol{column}_xc{row}_{node}"
 TITLES = {
     "challenge": ["* challenge: the challenge set at typical, from wake-up: lengths 2 to 5, both backgrounds, invalid",
                   "* challenges, reversed order and a repeat after the array was overwritten. Expected bits are the final row's cells."],
@@ -98,7 +97,7 @@ def wordline(row):
 
 
 def bitline(column, line):
-    return f"xdut.xcore.xarr.xcol{column}.{line}"
+    return f"xdut.xcore.xarr.xcol{column}_{line}"
 
 
 def cell(row, column, node="q"):

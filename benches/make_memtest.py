@@ -85,8 +85,9 @@ def pwl(port, changes):
 
 
 def cell(row, column, node="q"):
-    """A cell node inside the drawn column, whose flat extracted netlist names the schematic's xc3/q as xc3_q."""
-    return f"xcore.xarr.xcol{column}.xc{row}_{node}"
+    """A cell node inside the drawn array, whose flat extracted netlist names the schematic's xcol2/xc3/q as
+    xcol2_xc3_q."""
+    return f"xcore.xarr.xcol{column}_xc{row}_{node}"
 
 
 def powered_state():

@@ -25,9 +25,9 @@ from knotrow_plan import COLUMNS, ROWS, pin_cell
 
 HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05
-# nodes of the drawn column, flat: the schematic's xc3/q is the net xc3_q
-CELL = "xdut.xcore.xarr.xcol{column}.xc{row}_{node}"
-BITLINE = "xdut.xcore.xarr.xcol{column}.{line}"
+# nodes of the drawn array, flat: the schematic's xcol2/xc3/q is the net xcol2_xc3_q
+CELL = "xdut.xcore.xarr.xcol{column}_xc{row}_{node}"
+BITLINE = "xdut.xcore.xarr.xcol{column}_{line}"
 CONTROLS = ["preb", "eqb", "wen", "wd", "saen", "wl_en", "addr_a_0", "addr_a_1", "addr_a_2", "addr_a_3",
             "addr_b_0", "addr_b_1", "addr_b_2", "addr_b_3", "en_b", "wl_keep"]
 SA = [f"sa_out_{c}" for c in range(COLUMNS)]

@@ -98,9 +98,9 @@ def deck():
     lines.append("* ngspice a matrix sweep per node at every operating-point iteration); each sense latch opposite its first read")
     for c in range(COLUMNS):
         for r in range(ROWS):
-            node = f"xcore.xarr.xcol{c}.xc{r}_q"
+            node = f"xcore.xarr.xcol{c}_xc{r}_q"
             lines.append(f"bhold_{r}_{c} {node} 0 i = (time > 0) ? 0 : (v({node}) - {'vdd' if cell_bit(r, c) else '0'})")
-        node = f"xcore.xarr.xcol{c}.xsa_q"
+        node = f"xcore.xarr.xcol{c}_xsa_q"
         first = cell_bit(READS[0][0], c)
         lines.append(f"bhold_sa_{c} {node} 0 i = (time > 0) ? 0 : (v({node}) - {'0' if first else 'vdd'})")
     first_fall = READS[0][1] + CLOCK_NS / 2
@@ -126,8 +126,8 @@ def measures():
     saved = ["v(xcore.saen_d)", "v(vddv)", f"v(xcore.wl_{WRITE_ROW})"] + \
             [f"v(xcore.wl_{row})" for row, _ in READS if row != WRITE_ROW]
     for c in range(COLUMNS):
-        saved += [f"v(xcore.xarr.xcol{c}.bl)", f"v(xcore.xarr.xcol{c}.blb)", f"v(sa_out_{c})",
-                  f"v(xcore.xarr.xcol{c}.xc{WRITE_ROW}_q)"]
+        saved += [f"v(xcore.xarr.xcol{c}_bl)", f"v(xcore.xarr.xcol{c}_blb)", f"v(sa_out_{c})",
+                  f"v(xcore.xarr.xcol{c}_xc{WRITE_ROW}_q)"]
     lines = [f"save {' '.join(saved[i:i + 32])}" for i in range(0, len(saved), 32)]
     lines += [f"tran {COARSE_PS}p {END_NS}n 0 {COARSE_PS}p",
               "let half = v(vddv)[0] / 2",
@@ -138,7 +138,7 @@ def measures():
               "let write_errors = 0"]
     write_check = READS[0][1] - 3.0   # the write's wordline fell at 10 ns, wen at 12.5 ns
     for c in range(COLUMNS):
-        lines.append(f"meas tran w_q_{c} find v(xcore.xarr.xcol{c}.xc{WRITE_ROW}_q) at={write_check}n")
+        lines.append(f"meas tran w_q_{c} find v(xcore.xarr.xcol{c}_xc{WRITE_ROW}_q) at={write_check}n")
         lines.append(f"let write_errors = write_errors + (w_q_{c} {'lt' if (WRITE_ROW + c) % 2 else 'gt'} half)")
     for k, (row, rising) in enumerate(READS):
         fall = rising + CLOCK_NS / 2
@@ -153,8 +153,8 @@ def measures():
             # settled: within 10 % of vddv as it is at each moment (the output stage runs on vddv, which dips as the
             # sense amplifiers fire and the precharge restores)
             lines.append(f"let out_{c}_{'high' if bit else 'low'} = v(sa_out_{c}) - {'0.9' if bit else '0.1'} * v(vddv)")
-            lines += [f"meas tran r{k}_bl_{c} find v(xcore.xarr.xcol{c}.bl) when v(xcore.saen_d)=$&half rise=1 {window}",
-                      f"meas tran r{k}_blb_{c} find v(xcore.xarr.xcol{c}.blb) when v(xcore.saen_d)=$&half rise=1 {window}",
+            lines += [f"meas tran r{k}_bl_{c} find v(xcore.xarr.xcol{c}_bl) when v(xcore.saen_d)=$&half rise=1 {window}",
+                      f"meas tran r{k}_blb_{c} find v(xcore.xarr.xcol{c}_blb) when v(xcore.saen_d)=$&half rise=1 {window}",
                       f"let splits[{index}] = 1000 * abs(r{k}_bl_{c} - r{k}_blb_{c})",
                       (f"meas tran r{k}_settle_{c} when out_{c}_high=0 rise=last from={fall}n to={capture}n"
                        if bit else

@@ -38,8 +38,9 @@ TITLES = {
 
 
 def cell_node(instance, row, column, node="q"):
-    """A cell node inside the drawn column, whose flat extracted netlist names the schematic's xc3/q as xc3_q."""
-    return f"xi{instance}.xarr.xcol{column}.xc{row}_{node}"
+    """A cell node inside the drawn array, whose flat extracted netlist names the schematic's xcol2/xc3/q as
+    xcol2_xc3_q."""
+    return f"xi{instance}.xarr.xcol{column}_xc{row}_{node}"
 
 
 def address_params(condition, steps):

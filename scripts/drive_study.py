@@ -142,12 +142,12 @@ def configuration(option, folder):
     """The project's configuration with the option's decoder or column and the one bench."""
     text = (ROOT / "signoff/knotrow.toml").read_text()
     text = text[:text.index("[[bench]]")]
-    drawn = 'name = "knotrow_column"\nlayout = "build/layout/knotrow_column.mag"'
+    drawn = 'name = "knotrow_array"\nlayout = "build/layout/knotrow_array.mag"'
     if drawn not in text:
-        raise Failed("signoff/knotrow.toml names the drawn column otherwise")
+        raise Failed("signoff/knotrow.toml names the drawn array otherwise")
     rel = folder.relative_to(ROOT)
     if option == "cell_pg20":
-        text = text.replace(drawn, f'name = "knotrow_column"\nschematic = "{rel}/cells/knotrow_column.spice"\nlayout = ""')
+        text = text.replace(drawn, f'name = "knotrow_array"\nschematic = "{rel}/cells/knotrow_array.spice"\nlayout = ""')
     text += f'\n[[cell]]\nname = "knotrow_decoder"\nschematic = "{rel}/cells/knotrow_decoder.spice"\n'
     text += (f'\n[[bench]]\nname = "{BENCH}"\ndeck = "{rel}/benches/{BENCH}.sp"\n'
              f'post = "python3 benches/statistics_measure.py {BENCH}"\nminutes = 60\n')
@@ -172,8 +172,8 @@ def prepare(option, out):
         deck = behind_header(deck)
     elif option == "cell_pg20":
         base_run = out / "base" / "r8" / "spec" / BENCH / "tt_sample_1"
-        cells["knotrow_column.spice"] = ("* the drawn column's extraction (from the base option's run), the cells' access "
-                                         "and pull-down devices widened\n" + widen_cells(extracted(base_run, "knotrow_column")))
+        cells["knotrow_array.spice"] = ("* the drawn array's extraction (from the base option's run), the cells' access "
+                                        "and pull-down devices widened\n" + widen_cells(extracted(base_run), columns=16))
     elif option != "base":
         raise Failed(f"no option {option}")
     cells["knotrow_decoder.spice"], cells["knotrow_core.spice"] = decoder, core

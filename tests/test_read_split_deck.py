@@ -96,7 +96,7 @@ class Timing(unittest.TestCase):
         text = deck.deck()
         for k in range(2):
             for c in range(16):
-                self.assertIn(f"meas tran r{k}_bl_{c} find v(xcore.xarr.xcol{c}.bl)", text)
+                self.assertIn(f"meas tran r{k}_bl_{c} find v(xcore.xarr.xcol{c}_bl)", text)
                 self.assertIn(f"meas tran r{k}_settle_{c} when out_{c}_", text)
         # a read of 1 settles rising past 90 % of vddv, a read of 0 falling past 10 %
         self.assertIn("let out_0_high = v(sa_out_0) - 0.9 * v(vddv)", text)
