@@ -6,9 +6,17 @@ first 0.2 ns took 1,616 Newton iterations (59 s, with the dummy columns drawn wh
 5.8 s for the first 6 ns on the columns extracted one by one. hd, wakeup, memtest, challenge and sleep ran through.
 The wakeup bench's model_bits_agree fell to 90.0 to 94.4 % at the five corners (at least 95 %; 95.0 to 96.9 % on
 the columns alone).
-Cause: the crawl, not found (the ber deck's start, where its background holds release, against the flat extraction;
-hd's deck, built the same way, ran). The agreement: the model takes each column's fight alone, while in the drawn array
-each bl couples 0.468 fF to its neighbour's blb.
-Fix: none yet. The macro's benches keep the array as 16 columns each extracted alone, with the dummy columns after
-the 16 in the array's schematic so that the columns' mismatch draws stay (model_bits_agree at ff_hot 95.0 % by hand,
-as in the CI run of f4bdaf0); signoff/pending, array_in_macro. The drawn array is signed off alone.
+
+Cause of the crawl: the KLU solver on the flat array's matrix. Nothing moves in the deck's first nanosecond (every
+node within 5 uV), yet on the first 60 ps (tt, sample 1, by hand) the transient took 1,253 iterations for 31 points
+with KLU, and 30 iterations for 16 points with Sparse 1.3 on the same netlist, as on the columns alone with KLU;
+whether a run crawled or stopped on 'timestep too small' at its first point moved with unrelated edits (coupling
+capacitors moved to ground in one group of nets or another). Every node shunted to ground by 1e16 ohm (rshunt,
+0.1 fS: about 1 pA over the whole macro at 1.2 V) makes KLU converge as Sparse does (30 iterations; 1e12 to 1e16 all
+do): the matrix holds a node that KLU's pivoting takes as near-singular. The node was not found (no net of the array
+touches only capacitors or only gates).
+Fix: rshunt = 1e16 in signoff/knotrow.toml's options. The whole ber deck (three conditions, sample 1, by hand): 97.2 s
+on the flat array with KLU and rshunt, 121 s with Sparse, 73.8 s on the columns alone with KLU: the flat matrix costs
+22 % more a Newton iteration (the cross-column coupling and the dummies' capacitors) and 10 % more iterations.
+The model's agreement: the model takes each column's fight alone, while in the drawn array each column's blb couples
+0.468 fF to the next column's bl.
