@@ -39,7 +39,7 @@ build/osdi/step_window.osdi: benches/step_window.va
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/knotrow_column.gds build/layout/knotrow_array.gds build/layout/knotrow_decoder.gds \
-	build/layout/power/knotrow_header.gds build/layout/knotrow_decoder_merged.spice
+	build/layout/power/knotrow_header.gds build/layout/knotrow_decoder_merged.spice build/layout/knotrow_core.gds
 
 build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 	mkdir -p build/layout
@@ -73,11 +73,18 @@ build/layout/knotrow_decoder.gds: layout/knotrow_decoder.tcl build/layout/knotro
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_decoder.tcl > build/layout/magic_decoder.log 2>&1 || { tail -n 20 build/layout/magic_decoder.log; exit 1; }
 	test -s build/layout/knotrow_decoder.mag
 
-# The layout pictures in doc/ (committed): the whole column, its bottom two cells with the periphery, the array.
+# The core (layout/knotrow_core.tcl): the drawn decoder and array as they are, the sense timer and the control buffers
+# (the kit's cells, read from its GDS), wires, straps and pins; GDS only, as the kit's cells have no .mag here.
+build/layout/knotrow_core.gds: layout/knotrow_core.tcl build/layout/knotrow_array.gds build/layout/knotrow_decoder.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_core.tcl > build/layout/magic_core.log 2>&1 || { tail -n 20 build/layout/magic_core.log; exit 1; }
+	test -s build/layout/knotrow_core.gds
+
+# The layout pictures in doc/ (committed): the whole column, its bottom two cells with the periphery, the array, the core.
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_layout.png 150 1000
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_periphery.png 180 1480 -0.3 -24.1 3.3 6.3
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_array.gds doc/knotrow_array_layout.png 440 560
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_core.gds doc/knotrow_core_layout.png 640 400
 
 decks:
 	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_memtest.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && \

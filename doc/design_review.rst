@@ -1222,11 +1222,12 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
      - major
      - A MIM plate's edge over a column unbalances it: 1.05 % for the column under the edge. Fix: one Metal5 plate over
        every column, its edges outside both dummies
-     - not drawn: the decap's place is the core's assembly
+     - the decap is in the header's cell (layout/knotrow_power.tcl), not over the array; the core has no MIM
    * - F6
      - major
      - The header's vdd NWell must keep 1.80 um from the array's vddv NWell (NW.b1): it starts at y >= 46.39
-     - not drawn: the header's place is the core's assembly
+     - layout/knotrow_core.tcl: the core ends at y = 46.80 with its vddv rail, the header outside it above; the
+       macro's assembly, which places the header, is not drawn
    * - F7
      - minor
      - The wordline's load is above the decoder benches' 28 fF: 27.45 fF for 16 columns, 30.87 with whole dummy columns
@@ -1243,12 +1244,15 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
    * - F9
      - minor
      - The floorplan places neither the core's control buffers, the sense timer nor its pins
-     - not drawn: the core's assembly
+     - layout/knotrow_core.tcl: one row of the kit's height right of the array (timer, buf_8, buf_4, two buf_1,
+       buf_2, inv_2), outputs into the array's lines at its right edge, inputs and sa_out pins at the bottom edge;
+       DRC and LVS pass (signoff/knotrow_core.toml, no bench of its own)
    * - F10
      - minor
      - vddv fed from the top only: 12 to 17 mV at the farthest column during the restore. Fix: the header at the rail's
        middle, a 2 um rail, two cuts a strap, and vddv into the straps at several heights from a Metal5 sheet
-     - not drawn: the core's assembly
+     - layout/knotrow_core.tcl: a 2.0 um Metal4 rail over the top dummy row, two cuts onto each column strap, and a
+       Metal2 strap at the array's right edge taking each vddv rail; no Metal5 sheet, and the drop not measured
    * - F11
      - minor
      - wd and wdb on Metal2 below the periphery cannot cross the 16 sense outputs leaving on Metal2

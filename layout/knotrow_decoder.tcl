@@ -380,11 +380,12 @@ set ::kd::pout {1.13 1.65 2.17 2.69}
 set ::kd::yo 1.13
 set ::kd::ypc 1.60
 
-# rails of a gate row and their vias to the vss and vddv tracks
+# rails of a gate row and their vias to the vss and vddv tracks; they stop 0.40 short of the right edge, where the
+# array's periphery rails meet the edge at other heights (pa_hi's vddv rail touched the write driver's vss rail)
 proc kd::grails {} {
     variable W
-    kd::rect metal1 0 -0.12 $W 0.12
-    kd::rect metal1 0 3.08 $W 3.32
+    kd::rect metal1 0 -0.12 [expr {$W - 0.40}] 0.12
+    kd::rect metal1 0 3.08 [expr {$W - 0.40}] 3.32
     kd::via1 [kd::track 0] 0
     kd::via1 [kd::track 17] 3.20
 }

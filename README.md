@@ -37,7 +37,10 @@ moves nothing (doc/controller_split.md).
 Drawn and signed off alone since the CI run of f4bdaf0 (each by hand; no CI run on these commits completed): the
 array (signoff/knotrow_array.toml, SIGNOFF PASS), the decoder (signoff/knotrow_decoder.toml, SIGNOFF PASS on its
 capacitance-only extraction) and the power switches (signoff/knotrow_power.toml, SIGNOFF PASS); below, The drawn
-array, The drawn power switches, The drawn decoder. The macro's benches still simulate the array as 16 columns each
+array, The drawn power switches, The drawn decoder. The core is assembled from the drawn decoder and array, the sense
+timer and the control buffers (layout/knotrow_core.tcl, doc/core_floorplan.md): signoff/knotrow_core.toml by hand,
+DRC and LVS pass (2,660 devices), SIGNOFF OPEN on its one pending row (no bench measures the core), 0.86
+core-minutes. The macro's benches still simulate the array as 16 columns each
 extracted alone and the other blocks' schematics (signoff/pending: array_in_macro, decoder_in_macro, power_in_macro);
 the figures below are those of the CI run of 6ce7271 and f4bdaf0 unless a line says otherwise.
 
@@ -1044,11 +1047,12 @@ Written down plainly, with their reasons:
 ## Use
 
     make ctrl osdi layout test   # synthesise the controller, compile the statistics decks' step control,
-                                 # draw the column, array, decoder and power switches, run the tests
+                                 # draw the column, array, decoder, power switches and core, run the tests
     signoff run signoff/knotrow.toml
     signoff run signoff/knotrow_column.toml
     signoff run signoff/knotrow_array.toml        # the drawn array
     signoff run signoff/knotrow_decoder.toml      # the drawn decoder
+    signoff run signoff/knotrow_core.toml         # the drawn core's DRC and LVS (decoder, array, timer, buffers)
     signoff run signoff/knotrow_power.toml -j 2   # the drawn power switches (notes/power-switches-drawn.md)
     make layout-png         # the layout pictures in doc/ (KLayout's Python, $PYTHON_EXE)
     make wakeup-ss-hot      # the macro's wake-up at ss, 1.08 V, 85 C (not a CI corner; notes/wakeup-ss-hot.md)
@@ -1111,7 +1115,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
 | benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; power.sp the power configuration's two ramps, each drawn switch into what it feeds; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
-| signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml, knotrow_array.toml, knotrow_decoder.toml, knotrow_power.toml: the drawn column, array, decoder and power switches, kind analog), the locked limits (copied), the pending list |
+| signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml, knotrow_array.toml, knotrow_decoder.toml, knotrow_power.toml, knotrow_core.toml: the drawn column, array, decoder, power switches and core, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
 | doc/ | the datasheet (datasheet.md) and its plots, block interfaces, design review tables, the controller split, the controller's timing (controller_timing.md), the model's sweeps (model_sweeps.md, generated), the sequence mode (sequence_mode.md), the attack bench's tables (attack.md, generated), the layout pictures |
 | notes/ | design failures met, each with its cause and fix |

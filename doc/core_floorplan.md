@@ -75,8 +75,42 @@ signoff/knotrow_power.toml against vddv_ramp and vddl_ramp, loaded by the circui
 
 As drawn (layout/knotrow_power.tcl): header 39.52 x 33.46 um, logic switch 32/0.3 um (48 um met vddl_ramp at fs_hot
 but stopped gated_outputs at ss_cold; notes/power-switches-drawn.md), wake switch 69.00 x 22.85 um, each decap inside its switch's cell (not over the array, F5), each
-NWell 0.90 um or more inside its cell (F6). Not placed: the core's and the macro's assembly (the header's place and
-vddv's distribution, F10; the core's buffers, timer and pins, F9).
+NWell 0.90 um or more inside its cell (F6). The core's assembly is below; the macro's (the header's place above the
+core's vddv rail) is not drawn.
+
+## Core (knotrow_core)
+
+As drawn (layout/knotrow_core.tcl, `make layout`, GDS only: the kit's cells come from its GDS): 118.88 x 74.65 um,
+x = -38.40 to 80.48, y = -27.85 to 46.80 (8,874 um2). signoff/knotrow_core.toml: DRC and LVS pass (2,660 devices, 34
+ports), 0.86 core-minutes a run; no bench of its own (signoff/pending, knotrow_core:spec).
+
+```
+ 46.8 +---------------- vddv rail, Metal4 2.0 (port at x = 7.5) ---------------+
+      | decoder        | array (dummy, 16 columns, dummy)          |vss|vddv   |
+      | x -38.4..-3.0  | x -3.0..51.0                              |M2 straps  |
+  0.0 |                |                                           |51.6..53.6 |
+      | predecode      | periphery    preb eqb wen saen (Metal3) <------ row  |
+-13.5 |                |              wd wdb (Metal5)        <---- x 54.6..80.5|
+-24.4 +--------------- vss rail, Metal4 0.8 (port at x = 24.5) --+            |
+-27.8 +-- pins: decoder inputs, sa_out_0..15 (Metal2), buses (Metal3), control inputs --+
+```
+
+| item | where | why |
+|---|---|---|
+| decoder, array | as drawn, the decoder's right edge on the left dummy's (x = -3.00) | every wordline and strip rail runs straight on (F2, F3 as signed off) |
+| buffer row | kit height 3.78, vss rail at y = -13.50, from x = 54.60: sense timer (NAND4 and inverter from the generators, and2_1) 7.40, buf_8 (saen), buf_4 (preb), buf_1 (eqb), buf_1 (wen), buf_2 (wd), inv_2 (wdb), abutted | between the periphery's Metal3 controls above and the Metal5 buses below, so no via stack meets them (F9) |
+| controls | each output stacked to a 0.30 Metal4 riser, then Metal3 into the column's line at x = 51.00 (saen from x = 47.90: the dummy column has no sense amplifier) or Metal5 into wd / wdb | the array's lines end at its right edge; the decoder fills the left |
+| inputs | a Metal2 drop from each gate to a Metal3 bus under the array (y = -25.20 wl_en, -25.70 saen, -26.20 preb, -26.70 eqb, -27.20 wd), one drop a net on to its pin | wl_en feeds the decoder and the timer, saen, preb and eqb the timer and their buffers (the timer takes them at the core's inputs) |
+| pins | Metal2 at the bottom edge: decoder inputs at their verticals, sa_out_c at x = 3c + 0.99, the controls below their buffers; vddv and vss on the Metal4 rails | the controller sits below (the macro's floorplan) |
+| vddv | Metal4 rail 2.0 over the top dummy row, two via2 / via3 cuts onto each of the 19 column straps, the decoder's Metal4 strap, the right-hand 0.80 Metal2 strap; that strap takes every vddv rail at the array's right edge and the row's | fed at the top and along the right edge at every rail (F10 in part; no Metal5 sheet) |
+| vss | Metal4 rail under the periphery with a stack onto each of the 18 column vss straps, and the right-hand 0.80 strap taking every vss rail | the array's vss rails reach the decoder's through the strip |
+| header | not in the core; above the vddv rail, its vdd NWell 1.80 from the array's (y = 44.59, so y >= 46.39) | F6; F5's MIM plate is in the header's cell |
+
+The decoder's four predecode rows' rails stop 0.40 short of its right edge (pa_hi's vddv rail at y = -4.80 touched the
+left dummy's write-driver vss rail at the shared edge); the decoder's DRC and LVS passed again, its decoder_pair_skew
+was not rerun.
+
+![core layout](knotrow_core_layout.png)
 
 ## Wells and ties
 
