@@ -12,6 +12,7 @@ power: the header's and the logic switch's wake-up ramps, each switch into what 
 * 15.5 ns or more after either input falls: a rail short of 95 % then prints the window, a lower bound, with done = 0.
 * About 2 core-minutes a run, nearly all of it the controller's gated part (notes/power-switches-drawn.md).
 .param vdd=1.2
+.include ../cells/knotrow_column.spice
 .include ../cells/knotrow_array.spice
 .include ../cells/knotrow_decoder.spice
 .include ../cells/knotrow_sense_timer.spice

@@ -735,10 +735,25 @@ um, 4.0 pF), wake switch 69.00 x 22.85 um (0.1 pF): `signoff run signoff/knotrow
 with the logic switch at 48 um (vddv_ramp 4.33 to 7.91 ns, vddl_ramp 7.29 to 12.50 ns at the five corners, extracted
 with wire resistance); at 32 um vddl_ramp is 15.09 to 15.24 ns at fs_hot, over its 15 ns (signoff/pending).
 
-The decoder is drawn too and signed off alone (signoff/knotrow_decoder.toml). The macro's benches keep the array as
-16 columns each extracted alone and the decoder's and switches' schematics (signoff/pending). The sense timer, the
-control buffers, the controller and the macro's supply grid are not drawn; the core and the macro are not assembled
-(the controller's routed block from the flow is timed only).
+The decoder (layout/knotrow_decoder.tcl) is 35.40 x 64.95 um, its 16 row slices at the strip's 2.40 um pitch, each
+driver meeting its wordline on Metal3 with no jog, wl_en's spine fed at its centre: `signoff run
+signoff/knotrow_decoder.toml` SIGNOFF PASS by hand (decoder_pair_skew 0.148 to 0.249 ps on its capacitance-only
+extraction against 0.5 ps; with the wire's resistance six pairs at tt reach 1.31 ps, signoff/pending).
+
+![the drawn core](knotrow_core_layout.png)
+
+The core (layout/knotrow_core.tcl) is 118.88 x 74.65 um (8,874 um2): the decoder and the array abutted so that every
+wordline and rail runs straight on, the sense timer and the six control buffers in one row of kit cells right of the
+array, the input buses and every pin on Metal2 at the bottom edge, vddv on a Metal4 rail over the top dummy row and
+on straps at the right edge, vss on a Metal4 rail under the periphery (doc/core_floorplan.md). signoff/knotrow_core.toml:
+DRC and LVS pass (2,660 devices, 34 ports); no bench measures the core as one (signoff/pending).
+
+What the macro's benches simulate: the drawn array's flat extraction (the coupling between neighbouring columns and
+the dummy columns included) and the drawn header, logic switch and wake switch extracted with wire resistance; the
+decoder's, the sense timer's and the control buffers' schematics with their estimated wire loads (the decoder's
+extraction stopped memtest at ss_cold: signoff/pending, decoder_in_macro). Not drawn: the controller's layout, the
+macro's assembly and supply grid, its LEF (signoff/pending, macro_lef_layout; the controller's routed block from the
+flow is timed only).
 
 ## What was not run
 
