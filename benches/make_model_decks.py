@@ -221,7 +221,7 @@ def output_measures():
 # s = (q_y - qb_y) + (q_x - qb_x) a few times into the pulse, against the nominal copy's, over that of the reference
 # copy (y's bl-side access device pg_q, its threshold PAIR_STEP_V up), is each device's weight in the balance in mV of
 # that threshold: benches/model_bench.py takes the latest time at which every copy is still within PAIR_LINEAR_V of
-# the nominal one.
+# the nominal one. Nine more copies (nb_*, below) put the nominal pair between two neighbour columns.
 PAIR_STEP_V, PAIR_STEP_M = 0.005, 1.02
 PAIR_LEAD_PS = 5.0
 PAIR_WL_NS = 0.5                     # the wordlines' source edge
@@ -230,6 +230,24 @@ PAIR_LINEAR_V = 0.15              # the splits stay in the pair's linear range (
 PAIR_BL_F, PAIR_WL_F = 17.6e-15, 41e-15
 PAIR_DEVICES = ("pg_q", "pd_q", "pu_q", "pg_qb", "pd_qb", "pu_qb")
 PAIR_ROLES = ("y", "x")              # y: the high cell (q = 1), x: the low cell (q = 0)
+# The neighbour copies: the nominal pair between two nominal neighbour columns on the same two wordlines, as in the
+# drawn array (layout/knotrow_array.tcl: column c at x = 3c, none mirrored), where column c's bl couples to column
+# c - 1's blb and its blb to column c + 1's bl, PAIR_NEIGHBOUR_F each (build/extracted/knotrow_array.spice: 0.4678 fF
+# from xcol{c}_blb to xcol{c+1}_bl, through the cells' Metal1 bitline pads under the shared vddv strap, and 0.4605 fF
+# from the end columns to the dummies'). A neighbour line is pulled by 0, 1 or 2 of its column's cells: 2 where the
+# neighbour's cells agree on the value that pulls it, 1 where they fight, 0 where they agree on the other value (or
+# at a dummy column, precharged and without cells). Copy nb_{n_bl}{n_blb}: the line beside bl pulled by n_bl cells,
+# the one beside blb by n_blb; nb_00 is the reference. The copies couple PAIR_NEIGHBOUR_SCALE of the drawn figure,
+# taken out of each line's PAIR_BL_F: at the whole 0.468 fF a neighbour pulled by two cells moves the split 0.35 V by
+# 0.6 ns at tt, past the linear range in which the device weights are read; benches/model_bench.py scales back.
+PAIR_NEIGHBOUR_F = 0.468e-15
+PAIR_NEIGHBOUR_SCALE = 0.1
+PAIR_NEIGHBOUR_PULLS = (0, 1, 2)
+
+
+def neighbour_copies():
+    """[(name, pulls on the line beside bl, pulls on the line beside blb)]: every pair of states, nb_00 first."""
+    return [(f"nb_{a}{b}", a, b) for a in PAIR_NEIGHBOUR_PULLS for b in PAIR_NEIGHBOUR_PULLS]
 
 
 def pair_copies():
@@ -238,7 +256,8 @@ def pair_copies():
                                              for m in MOVES] + [("lead", "x", None, "lead")])
 
 
-def pair_copy(name, role, device, move):
+def pair_copy(name, role, device, move, neighbours=None):
+    """One copy's lines; neighbours (pulls beside bl, pulls beside blb) adds the two neighbour columns."""
     k = name
     lines = [f"* pair copy {name}"]
     for cell in PAIR_ROLES:
@@ -265,8 +284,38 @@ def pair_copy(name, role, device, move):
                   f"xdrvp{cell}_{k} {wl} {wl}_b vdd vdd {p} w=8u l=0.13u ng=1 mm_ok=0 ad=2.72p as=2.72p pd=16.7u ps=16.7u",
                   f"xdrvn{cell}_{k} {wl} {wl}_b 0 0 {n} w=4u l=0.13u ng=1 mm_ok=0 ad=1.36p as=1.36p pd=8.68u ps=8.68u",
                   f"cwl{cell}_{k} {wl} 0 {PAIR_WL_F:.3g}"]
-    lines += [f"cbl_{k} bl_{k} 0 {PAIR_BL_F:.3g}", f"cblb_{k} blb_{k} 0 {PAIR_BL_F:.3g}",
-              f".ic v(bl_{k})={{vdd}} v(blb_{k})={{vdd}} v(qy_{k})={{vdd}} v(qby_{k})=0 v(qx_{k})=0 v(qbx_{k})={{vdd}}"]
+    if neighbours is None:
+        lines += [f"cbl_{k} bl_{k} 0 {PAIR_BL_F:.3g}", f"cblb_{k} blb_{k} 0 {PAIR_BL_F:.3g}"]
+    else:
+        lines += neighbour_columns(k, *neighbours)
+    lines.append(f".ic v(bl_{k})={{vdd}} v(blb_{k})={{vdd}} v(qy_{k})={{vdd}} v(qby_{k})=0 v(qx_{k})=0 "
+                 f"v(qbx_{k})={{vdd}}")
+    return lines
+
+
+def neighbour_columns(k, pulls_bl, pulls_blb):
+    """Copy k's neighbour columns: the left one's blb beside bl_k, the right one's bl beside blb_k, each column two
+    nominal cells on the copy's wordlines (their gates are in PAIR_WL_F already: 0.4 fF of it counted twice). A cell
+    holding q = 1 pulls its blb, q = 0 its bl; where a column fights, the high cell is on row y."""
+    left = {"y": pulls_bl >= 1, "x": pulls_bl == 2}        # q of each row's cell: 1 pulls the left column's blb
+    right = {"y": pulls_blb < 2, "x": pulls_blb == 0}      # 0 pulls the right column's bl
+    coupled = PAIR_NEIGHBOUR_F * PAIR_NEIGHBOUR_SCALE
+    rest = PAIR_BL_F - coupled
+    lines = []
+    for side, held in (("l", left), ("r", right)):
+        bl, blb = f"bl{side}_{k}", f"blb{side}_{k}"
+        for cell in PAIR_ROLES:
+            q, qb, wl = f"q{cell}{side}_{k}", f"qb{cell}{side}_{k}", f"wl{cell}_{k}"
+            gates = {"pd_q": qb, "pd_qb": q, "pg_q": wl, "pg_qb": wl, "pu_q": qb, "pu_qb": q}
+            lines += bitcell_devices(lambda d: f"x{d}{cell}{side}_{k}", q, qb, bl, blb, gates, {d: 1.0 for d in gates},
+                                     {d: list(SIZES[d.split("_")[0]]) for d in gates})
+            high, low = (q, qb) if held[cell] else (qb, q)
+            lines.append(f".ic v({high})={{vdd}} v({low})=0")
+        near, far = (blb, bl) if side == "l" else (bl, blb)
+        lines += [f"c{near}_g {near} 0 {rest:.4g}", f"c{far} {far} 0 {PAIR_BL_F:.3g}",
+                  f".ic v({bl})={{vdd}} v({blb})={{vdd}}"]
+    lines += [f"cbl_{k} bl_{k} 0 {rest:.4g}", f"cblb_{k} blb_{k} 0 {rest:.4g}",
+              f"cbl_{k}_nb bl_{k} blbl_{k} {coupled:.4g}", f"cblb_{k}_nb blb_{k} blr_{k} {coupled:.4g}"]
     return lines
 
 
@@ -274,7 +323,8 @@ def pair_deck():
     lines = ["* model_pair: the balance of a shorted pair and each cell device's weight in it, for the macro's timed model.",
              "* Generated by benches/make_model_decks.py; edit that, not this file.",
              "* Sizes and junctions as cells/knotrow_bitcell.spice and the decoder's row driver; mm_ok = 0: no copy draws",
-             "* mismatch. The bitlines float from the supply, as once the precharge is released.",
+             "* mismatch. The bitlines float from the supply, as once the precharge is released. Copies nb_*: the",
+             "* nominal pair between two neighbour columns, each bitline coupled to the one beside it as in the drawn array.",
              ".param vdd=1.2", "vvdd vdd 0 {vdd}",
              # the row drivers' input falls (the decoder's NAND2 output): the wordlines rise
              f"v_wl wl_src 0 pwl(0 0 {PAIR_WL_NS:.3f}n 0 {PAIR_WL_NS + 0.05:.3f}n {{vdd}})",
@@ -282,10 +332,13 @@ def pair_deck():
              f"{PAIR_WL_NS + PAIR_LEAD_PS / 1000 + 0.05:.4f}n {{vdd}})"]
     for copy in pair_copies():
         lines += pair_copy(*copy)
+    for name, pulls_bl, pulls_blb in neighbour_copies():
+        lines += pair_copy(name, None, None, None, (pulls_bl, pulls_blb))
     end = PAIR_WL_NS + max(PAIR_TIMES_NS) + 0.1
-    saves = [f"v(q{c}_{k}) v(qb{c}_{k})" for k, *_ in pair_copies() for c in PAIR_ROLES]
+    names = [k for k, *_ in pair_copies()] + [k for k, *_ in neighbour_copies()]
+    saves = [f"v(q{c}_{k}) v(qb{c}_{k})" for k in names for c in PAIR_ROLES]
     lines += [f".tran 5p {end:.2f}n 0 5p", ".control", "save " + " ".join(saves), "run", "rusage all"]
-    for k, *_ in pair_copies():
+    for k in names:
         lines.append(f"let s_{k} = v(qy_{k}) - v(qby_{k}) + v(qx_{k}) - v(qbx_{k})")
         for j, t in enumerate(PAIR_TIMES_NS):
             lines.append(f"meas tran split_{k}_{j} find s_{k} at={PAIR_WL_NS + t:.3f}n")

@@ -249,22 +249,27 @@ def cell_figures(text, vdd=None):
 
 def pair_weights(text):
     """The pair deck's log (model_pair.sp): ({(device, move): weight} of the high cell, in mV of its pg_q threshold per
-    mV of threshold or per unit of ln factuo, w, l; the wordline lead's weight in mV per ps; the time in ns after the
-    wordlines' source edge at which they were read). The time is the latest at which every copy's split is within
-    PAIR_LINEAR_V of the nominal copy's and the reference copy's has left it by a millivolt."""
+    mV of threshold or per unit of ln factuo, w, l; {pulls: mV} the neighbour term; the wordline lead's weight in mV
+    per ps; the time in ns after the wordlines' source edge at which they were read). The time is the latest at which
+    every copy's split is within PAIR_LINEAR_V of the nominal copy's and the reference copy's has left it by a
+    millivolt. The neighbour term for 1 and 2 pulls is the margin's shift, in the same mV, when the line beside blb
+    is pulled by that many of its column's cells, at the drawn coupling (the copies' shift over PAIR_NEIGHBOUR_SCALE);
+    the line beside bl shifts it by as much the other way (checked, as is that the shifts of both lines add)."""
     import make_model_decks as decks
     copies = decks.pair_copies()
+    neighbours = decks.neighbour_copies()
     splits = {}
     for name, value in re.findall(rf"^\s*split_(\w+?_\d+)\s*=\s*({NUMBER})(?=\s|$)", text, re.M):
         if name in splits:
             raise Failed(f"split_{name}: two values in the pair deck's log")
         splits[name] = float(value)
     times = range(len(decks.PAIR_TIMES_NS))
-    missing = [f"{n}_{j}" for n, *_ in copies for j in times if f"{n}_{j}" not in splits]
+    names = [n for n, *_ in copies] + [n for n, *_ in neighbours]
+    missing = [f"{n}_{j}" for n in names for j in times if f"{n}_{j}" not in splits]
     if missing:
         raise Failed(f"the pair deck's log lacks split_{missing[0]} ({len(missing)} missing)")
     usable = [j for j in times if abs(splits[f"y_pg_q_vt_{j}"] - splits[f"base_{j}"]) >= 1e-3
-              and max(abs(splits[f"{n}_{j}"] - splits[f"base_{j}"]) for n, *_ in copies) <= decks.PAIR_LINEAR_V]
+              and max(abs(splits[f"{n}_{j}"] - splits[f"base_{j}"]) for n in names) <= decks.PAIR_LINEAR_V]
     if not usable:
         raise Failed("no time in the pair deck at which every copy is within its linear range and the reference moved")
     j = max(usable)
@@ -285,7 +290,31 @@ def pair_weights(text):
     if not (ratio[("x", "pg_q", "vt")] > 0 and ratio[("y", "pg_qb", "vt")] < 0):
         raise Failed(f"pair deck: access-device weights of the wrong sign ({ratio[('x', 'pg_q', 'vt')]:.3g}, "
                      f"{ratio[('y', 'pg_qb', 'vt')]:.3g})")
-    return weights, ratio[("x", None, "lead")] * unit["lead"], decks.PAIR_TIMES_NS[j]
+    return weights, neighbour_term(splits, j, ref), ratio[("x", None, "lead")] * unit["lead"], decks.PAIR_TIMES_NS[j]
+
+
+def neighbour_term(splits, j, ref):
+    """{pulls: mV} from the neighbour copies' splits at time index j (ref: the reference copy's split there)."""
+    import make_model_decks as decks
+    scale = 1000 * decks.PAIR_STEP_V / decks.PAIR_NEIGHBOUR_SCALE
+    quiet = splits[f"nb_00_{j}"]
+    shift = {(a, b): (splits[f"nb_{a}{b}_{j}"] - quiet) / ref * scale for _, a, b in decks.neighbour_copies()}
+    term = {}
+    for n in decks.PAIR_NEIGHBOUR_PULLS[1:]:
+        beside_bl, beside_blb = shift[(n, 0)], shift[(0, n)]
+        if abs(beside_bl + beside_blb) > 0.05 * max(abs(beside_bl), abs(beside_blb)) + 0.1:
+            raise Failed(f"pair deck: the line beside bl pulled by {n} shifts the margin {beside_bl:.4g} mV, the line "
+                         f"beside blb {beside_blb:.4g} mV: not mirror images")
+        term[n] = (beside_blb - beside_bl) / 2
+    # a lower blb (its neighbour pulled) lifts the low cell's qb side and spares the high cell's: toward q = 1
+    if not 0 < term[1] < term[2]:
+        raise Failed(f"pair deck: neighbour term {term} not positive and growing with the pulls")
+    for (a, b), value in shift.items():
+        alone = shift[(a, 0)] + shift[(0, b)]
+        if abs(value - alone) > 0.05 * max(abs(value), abs(alone)) + 0.1:
+            raise Failed(f"pair deck: neighbour copy nb_{a}{b} shifts the margin {value:.4g} mV, its two lines alone "
+                         f"{alone:.4g} mV: they do not add")
+    return term
 
 
 def mirror(device, side):
@@ -378,9 +407,10 @@ def ramp_figures(text, read=None):
     return found
 
 
-def write_params(path, ramp, corner, weights=None, drawn=None, noise_mv=None):
-    """The model's parameter file: timing; the pair's weights ({(device, move): mV}) and every cell device's drawn
-    quantities ({(row, column): {device: {'vt': V, 'ln_factuo', 'ln_w', 'ln_l'}}}), or neither (timing alone)."""
+def write_params(path, ramp, corner, weights=None, drawn=None, noise_mv=None, neighbour=None):
+    """The model's parameter file: timing; the pair's weights ({(device, move): mV}), its neighbour term ({pulls: mV})
+    and every cell device's drawn quantities ({(row, column): {device: {'vt': V, 'ln_factuo', 'ln_w', 'ln_l'}}}), or
+    none of them (timing alone)."""
     import make_model_decks as decks
     lines = [f"# knotrow timed model parameters, written by benches/model_bench.py from the block decks at {corner}",
              f"vddv_ramp_ps {round(ramp['vddv_ramp_ns'] * 1000)}",
@@ -388,13 +418,14 @@ def write_params(path, ramp, corner, weights=None, drawn=None, noise_mv=None):
              f"out_rise_ps {round(ramp['out_rise_ns'] * 1000)}",
              f"out_fall_ps {round(ramp['out_fall_ns'] * 1000)}",
              f"vdd_mv {round(float(os.environ['SIGNOFF_VDD']) * 1000)}"]
-    if (weights is None) != (drawn is None):
-        raise Failed("write_params: weights and drawn devices go together")
+    if not (weights is None) == (drawn is None) == (neighbour is None):
+        raise Failed("write_params: weights, the neighbour term and drawn devices go together")
     if noise_mv is not None:
         lines.append(f"noise_mv {noise_mv:.4g}")
     if weights is not None:
         lines += [f"weight {device} {move} {weights[(device, move)]:.6g}" for device in decks.PAIR_DEVICES
                   for move in decks.MOVES]
+        lines += [f"neighbour {n} {neighbour[n]:.6g}" for n in decks.PAIR_NEIGHBOUR_PULLS[1:]]
         for (r, c), devices in sorted(drawn.items()):
             for device in decks.PAIR_DEVICES:
                 x = devices[device]
@@ -481,16 +512,17 @@ def main(argv):
             # the wake-up's ramp, sense and output delays and every cell device's drawn parameters come from the
             # transistor deck itself, which runs the same span the ramp deck would (design review D1)
             table = cell_devices(netlist.read_text(errors="replace"))
-            weights, lead, pair_ns = pair_weights(run_block(HERE / "model_pair.sp", netlist, header, folder / "pair"))
+            weights, neighbour, lead, pair_ns = pair_weights(run_block(HERE / "model_pair.sp", netlist, header,
+                                                                       folder / "pair"))
             write_deck(HERE / "wakeup.sp", netlist, header, folder / "transistor", draw_prints(table))
             text = simulate(folder / "transistor")
             levels = knotrow_measure.Levels(knotrow_measure.read_levels(text))
             transistor = knotrow_measure.figures("wakeup", text)
             _, final, _, _ = knotrow_measure.answer(levels, SETS["wakeup"]["challenges"][0].name)
             ramp = ramp_figures(text, final)
-            write_params(params, ramp, corner, weights, drawn_devices(text, table))
+            write_params(params, ramp, corner, weights, drawn_devices(text, table), neighbour=neighbour)
             # 64 more bits on a core of its own at the corner (benches/shorts.sp), the model on the same draw
-            shorts = shorts_agreement("shorts", netlist, header, folder / "shorts", table, weights)
+            shorts = shorts_agreement("shorts", netlist, header, folder / "shorts", table, weights, neighbour)
         found, bits = model_figures(run_model(folder, params))
         figures = {"model_wake_ns": found["model_wake_ns"], "model_vddv_ramp_ns": ramp["vddv_ramp_ns"],
                    "model_sense_ns": ramp["sense_ns"], "model_out_ns": max(ramp["out_rise_ns"], ramp["out_fall_ns"]),
@@ -505,7 +537,8 @@ def main(argv):
                        "model_shorts_agree_pct": 100 * shorts["agree"] / shorts["total"],
                        "model_bits_compared": COLUMNS + shorts["total"],
                        "model_bits_agree_pct": 100 * (wake_agree + shorts["agree"]) / (COLUMNS + shorts["total"]),
-                       "model_pair_lead_mv_per_ps": lead, "model_pair_read_ns": pair_ns}
+                       "model_pair_lead_mv_per_ps": lead, "model_pair_read_ns": pair_ns,
+                       "model_neighbour_1_mv": neighbour[1], "model_neighbour_2_mv": neighbour[2]}
         knotrow_measure.print_figures(figures)
     except (Failed, knotrow_measure.Garbled, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
@@ -522,9 +555,10 @@ def run_block(template, netlist, header, folder):
     return simulate(folder)
 
 
-def shorts_agreement(bench, netlist, header, folder, table, weights):
+def shorts_agreement(bench, netlist, header, folder, table, weights, neighbour):
     """A statistics deck (benches/BENCH.sp: hd or shorts, each row pair shorted from the background, the cell devices'
-    drawn parameters printed after the run) and the model on each instance's draw with the pair's weights: each
+    drawn parameters printed after the run) and the model on each instance's draw with the pair's weights and
+    neighbour term: each
     short a 2-row challenge from the background (the model writes the rows as the background holds them), its final
     row against the transistors' cells. {'agree', 'total', 'words' (each instance's bits), 'log'}."""
     import statistics_measure
@@ -548,7 +582,7 @@ def shorts_agreement(bench, netlist, header, folder, table, weights):
         params = folder / f"params_i{i}.txt"
         write_params(params, {"vddv_ramp_ns": 1.0, "sense_ns": 0.5, "out_rise_ns": 0.1, "out_fall_ns": 0.1},
                      f"{os.environ.get('SIGNOFF_CORNER', '?')} (the pair's weights and this draw; the core's timing "
-                     "does not enter)", weights, drawn_devices(text, table, array))
+                     "does not enter)", weights, drawn_devices(text, table, array), neighbour=neighbour)
         out = run_model(folder, params, SWEEP_TB, [f"+challenges={listing}"])
         responses = re.findall(r"^response (\d+) ([0-9a-fx]{4})$", out, re.M)
         if len(responses) != len(condition.challenges):
@@ -565,11 +599,13 @@ def hd(netlist, header, folder):
     weights from benches/model_pair.sp at the corner."""
     import statistics_measure
     table = cell_devices(netlist.read_text(errors="replace"))
-    weights, lead, pair_ns = pair_weights(run_block(HERE / "model_pair.sp", netlist, header, folder / "pair"))
-    found = shorts_agreement("hd", netlist, header, folder, table, weights)
+    pair = run_block(HERE / "model_pair.sp", netlist, header, folder / "pair")
+    weights, neighbour, lead, pair_ns = pair_weights(pair)
+    found = shorts_agreement("hd", netlist, header, folder, table, weights, neighbour)
     figures = statistics_measure.hd_figures(found["log"])
     figures["model_agree_pct"] = 100 * found["agree"] / found["total"]
     figures["model_pair_lead_mv_per_ps"] = lead
+    figures["model_neighbour_1_mv"], figures["model_neighbour_2_mv"] = neighbour[1], neighbour[2]
     # each instance's 128 bits, bit 16 k + c column c of the k-th short, for the bias over all runs (scripts/bit_bias.py)
     (folder / "response_bits.txt").write_text("".join(word + "\n" for word in found["words"]))
     return figures

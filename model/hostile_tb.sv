@@ -149,14 +149,16 @@ module hostile_tb;
   endtask
 
   // The write rule (slot k holds bg ^ r[0] ^ c[0], complemented in mode 1 from slot 2 on) and the shorts in order on
-  // the instance's own strengths, as the model's fight weighs them. clear marks the columns whose every fight is at
-  // least CLEAR_MV from balance (13 sigma of the typical noise, 0.155 mV): only there is the answer definite.
+  // the instance's own strengths and its neighbour term, as the model's fight weighs them, each short's columns from
+  // the cells before it. clear marks the columns whose every fight is at least CLEAR_MV from balance (13 sigma of the
+  // typical noise, 0.155 mV) with both neighbours clear: only there is the answer definite.
   localparam real CLEAR_MV = 2.0;
   task automatic rule_response(logic bg, logic mode, int len, logic [19:0] rows, output logic [15:0] word,
                                output logic [15:0] clear);
     logic [15:0] data [5];
+    logic [15:0] settled;
     logic [3:0] r, row_a, row_b;
-    int high, low;
+    int high, low, n_bl, n_blb;
     real margin;
     clear = 16'hffff;
     for (int k = 0; k < len; k++) begin
@@ -166,15 +168,23 @@ module hostile_tb;
     for (int i = 1; i < len; i++) begin
       row_a = rows[4 * (i - 1) +: 4];
       row_b = rows[4 * i +: 4];
-      for (int c = 0; c < 16; c++)
+      for (int c = 0; c < 16; c++) begin
+        settled[c] = data[i - 1][c];
         if (data[i - 1][c] != data[i][c]) begin
           high = data[i - 1][c] ? row_a : row_b;  // the cell holding 1
           low = data[i - 1][c] ? row_b : row_a;
-          margin = dut.u_model.s1[high][c] - dut.u_model.s0[low][c] + dut.u_model.offset_mv;
-          if (margin < CLEAR_MV && margin > -CLEAR_MV) clear[c] = 1'b0;
-          data[i - 1][c] = margin > 0;
-          data[i][c] = data[i - 1][c];
+          // column c - 1's cells holding 1 pull the blb beside c's bl; column c + 1's holding 0 the bl beside blb
+          n_bl = (c == 0) ? 0 : int'(data[i - 1][c - 1] == 1'b1) + int'(data[i][c - 1] == 1'b1);
+          n_blb = (c == 15) ? 0 : int'(data[i - 1][c + 1] == 1'b0) + int'(data[i][c + 1] == 1'b0);
+          margin = dut.u_model.s1[high][c] - dut.u_model.s0[low][c] + dut.u_model.neighbour_mv[n_blb]
+                   - dut.u_model.neighbour_mv[n_bl] + dut.u_model.offset_mv;
+          if ((margin < CLEAR_MV && margin > -CLEAR_MV) || (c > 0 && !clear[c - 1]) || (c < 15 && !clear[c + 1]))
+            clear[c] = 1'b0;
+          settled[c] = margin > 0;
         end
+      end
+      data[i - 1] = settled;
+      data[i] = settled;
     end
     word = data[len - 1];
   endtask

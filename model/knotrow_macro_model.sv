@@ -10,7 +10,8 @@
 //   write     a wordline pulse with wen high writes wd ^ c[0] into column c of each selected row;
 //   short     a pulse on two rows without wen: in each column where the two cells differ, both keep the value that
 //             the pair's balance gives (function fight below): each cell's drawn devices weighed by the pair's
-//             sensitivities at the corner (benches/model_pair.sp), a common offset and, when given, noise;
+//             sensitivities at the corner (benches/model_pair.sp), the pull on the neighbouring columns' bitlines
+//             beside its own, a common offset and, when given, noise; every column from the cells before the pulse;
 //   read      saen rising on a one-row pulse gives sa_out = the row's cells sense_ps later (the core's sense
 //             timer, the sense amplifiers, their latches), and X until then: a capture edge (the second rising edge
 //             after saen rose) that comes first takes X and counts in late_reads, an error in knotrow_macro.
@@ -23,12 +24,13 @@
 // Parameters: the file named by the module parameter PARAMS, or by the plusarg +params=FILE, which overrides it
 // for every instance (the benches' route) with a warning for each instance whose SEED or PARAMS it overrides.
 // Lines 'vddv_ramp_ps N', 'sense_ps N', 'out_rise_ps N', 'out_fall_ps N', 'vdd_mv N'; 24 lines 'weight DEVICE MOVE
-// VALUE' and 1,536 lines 'device ROW COLUMN DEVICE VT_MV LN_FACTUO LN_W LN_L' (or 'draw SEED': the devices drawn
-// as below, with the typical weights unless weight lines are given; or neither, for timing alone: the shorts'
-// fighting columns are then X); optional 'offset_mv V', 'noise_mv SIGMA' and 'noise_seed N'; and 'end'. Each
-// device (row, column, device) and each weight (device, move) is given once: a repeat, a device missing from
-// device lines, a weight missing from device lines or from any weight lines (a draw's among them) stops the load
-// with $fatal naming the file and the key; a draw with no weight line takes the typical weights. sense_ps must end
+// VALUE', 2 lines 'neighbour PULLS MV' (PULLS 1 and 2) and 1,536 lines 'device ROW COLUMN DEVICE VT_MV LN_FACTUO LN_W
+// LN_L' (or 'draw SEED': the devices drawn as below, with the typical weights and neighbour term unless weight and
+// neighbour lines are given; or neither, for timing alone: the shorts' fighting columns are then X); optional
+// 'offset_mv V', 'noise_mv SIGMA' and 'noise_seed N'; and 'end'. Each device (row, column, device), each weight
+// (device, move) and each neighbour line (pulls) is given once: a repeat, a device missing from device lines, a
+// weight or neighbour line missing from device lines or from any weight or neighbour lines (a draw's among them)
+// stops the load with $fatal naming the file and the key; a draw with neither takes the typical ones. sense_ps must end
 // before the read's capture edge at the shortest clock knotrow_macro's checks allow (T_CAPTURE_PS, 7.4 ns: a low
 // phase of 2.4 ns and a period of 5.0 ns), or the load stops; this is the model's window, and the routed
 // controller's own path from sa_out to its flops is timed by the flow with the sense outputs due 2.75 ns after saen
@@ -66,13 +68,19 @@ module knotrow_macro_model #(
   int vddv_ramp_ps = -1, sense_ps = -1, out_rise_ps = -1, out_fall_ps = -1;
   int vdd_mv = -1;
   // The fight (benches/model_pair.sp): a shorted pair's balance, in mV of the high cell's bl-side access threshold,
-  //   margin = S1[y] - S0[x] + offset_mv + noise,   q ends 1 (the high cell y wins) when margin > 0,
+  //   margin = S1[y] - S0[x] + N[n_blb] - N[n_bl] + offset_mv + noise,   q ends 1 (the high cell y wins) when > 0,
   // S1 a cell's strength holding 1, S0 holding 0: the sum over its six devices d and four drawn quantities m of
   // weight[d][m] x[d][m], with x read from the cell's high side (as drawn for S1, mirrored for S0: the column is
   // symmetric, so the low cell's weights are the high cell's mirrored and negated). Quantities m: threshold shift
   // (mV), ln factuo, ln of w and of l against the drawn size; devices d: pg_q, pd_q, pu_q, pg_qb, pd_qb, pu_qb.
+  // The neighbours (layout/knotrow_array.tcl, columns at x = 3c, none mirrored): column c's bl couples to column
+  // c - 1's blb, its blb to column c + 1's bl. n_bl is the number of column c - 1's two shorted cells holding 1 (they
+  // pull its blb), n_blb of column c + 1's holding 0 (they pull its bl); 0 beyond columns 0 and 15, where the dummy
+  // columns' lines float at the precharge with no cell. N[0] = 0; N[1] and N[2], positive, the shift when the line
+  // beside blb is pulled by one or two cells (a lower blb favours q = 1), the same against q = 1 beside bl.
   localparam int NDEV = 6, NMOVE = 4;
   real weight [NDEV][NMOVE];        // mV per mV of threshold, or per unit of ln
+  real neighbour_mv [3];            // N[pulls], mV
   real x [16][16][NDEV][NMOVE];     // each cell device's drawn quantities
   real s1 [16][16], s0 [16][16];    // mV
   real offset_mv = 0.0, noise_mv = 0.0;
@@ -110,11 +118,16 @@ module knotrow_macro_model #(
   localparam int TT_VDDV_RAMP_PS = 5144, TT_SENSE_PS = 1088, TT_OUT_PS = 244, TT_VDD_MV = 1200;
   // the white noise of a fight at 1.2 V 27 C: an estimate from .noise at the pair's balance (make pair-noise)
   localparam real TT_NOISE_MV = 0.155;
+  localparam real TT_NEIGHBOUR_1_MV = 27.91, TT_NEIGHBOUR_2_MV = 40.85;
   task automatic typical_weights();   // pg_q, pd_q, pu_q, pg_qb, pd_qb, pu_qb; vt, factuo, w, l
     real w [24];
     w = '{1.0, -126.88, 275.52, 23.11,     0.010, 35.42, 27.15, -1.364,    -0.430, 189.61, 62.71, -120.82,
           -1.751, 624.25, -396.66, -418.03, -1.243, 593.76, 524.33, 6.82,    0.045, 14.01, 25.76, 19.60};
     for (int d = 0; d < NDEV; d++) for (int m = 0; m < NMOVE; m++) weight[d][m] = w[NMOVE * d + m];
+  endtask
+  // the neighbour term of benches/model_pair.sp at tt (read at 0.6 ns, with the weights above)
+  task automatic typical_neighbours();
+    neighbour_mv = '{0.0, TT_NEIGHBOUR_1_MV, TT_NEIGHBOUR_2_MV};
   endtask
   function automatic real sigma(int kind, int m);  // kind 0 pg, 1 pd, 2 pu
     real t [12];
@@ -144,14 +157,15 @@ module knotrow_macro_model #(
     end
   endtask
 
-  bit device_given [16][16][NDEV], weight_given [NDEV][NMOVE];
+  bit device_given [16][16][NDEV], weight_given [NDEV][NMOVE], neighbour_given [3];
   initial begin : load
     string file, named, key, dev, mv;
-    int fd, r, c, n, d, m, devices, weights, seed;
+    int fd, r, c, n, d, m, devices, weights, neighbours, seed;
     real a, b, f, g, v;
     bit done;
     devices = 0;
     weights = 0;
+    neighbours = 0;
     done = 0;
     seed = 0;
     named = PARAMS;
@@ -170,6 +184,7 @@ module knotrow_macro_model #(
       out_fall_ps = TT_OUT_PS;
       vdd_mv = TT_VDD_MV;
       typical_weights();
+      typical_neighbours();
       draw_cells(seed);
       noise_mv = TT_NOISE_MV;
       noise_seed = seed;
@@ -179,6 +194,7 @@ module knotrow_macro_model #(
       fd = $fopen(file, "r");
       if (fd == 0) $fatal(1, "knotrow_macro_model: cannot open %s", file);
       for (d = 0; d < NDEV; d++) for (m = 0; m < NMOVE; m++) weight[d][m] = 0.0;
+      neighbour_mv = '{0.0, 0.0, 0.0};
       while (!done && $fscanf(fd, "%s", key) == 1) begin
         if (key == "#") begin
           void'($fgets(key, fd));  // a comment to the end of its line
@@ -204,6 +220,14 @@ module knotrow_macro_model #(
           weight_given[device_index(dev)][move_index(mv)] = 1;
           weight[device_index(dev)][move_index(mv)] = v;
           weights++;
+        end else if (key == "neighbour") begin
+          if ($fscanf(fd, "%d %f", n, v) != 2 || n < 1 || n > 2)
+            $fatal(1, "knotrow_macro_model: bad neighbour line in %s (neighbour 1 or 2, then mV)", file);
+          if (neighbour_given[n])
+            $fatal(1, "knotrow_macro_model: neighbour %0d given twice in %s (each neighbour line once)", n, file);
+          neighbour_given[n] = 1;
+          neighbour_mv[n] = v;
+          neighbours++;
         end else if (key == "offset_mv" || key == "noise_mv") begin
           if ($fscanf(fd, "%f", v) != 1 || (key == "noise_mv" && v < 0))
             $fatal(1, "knotrow_macro_model: bad value of %s in %s", key, file);
@@ -232,12 +256,20 @@ module knotrow_macro_model #(
           if (!device_given[r][c][d])
             $fatal(1, "knotrow_macro_model: no line device %0d %0d %s in %s (every device once)", r, c, device_name(d),
                    file);
-      if (devices > 0 || weights > 0)
+      if (devices > 0 || weights > 0 || neighbours > 0) begin
         for (d = 0; d < NDEV; d++) for (m = 0; m < NMOVE; m++)
           if (!weight_given[d][m])
             $fatal(1, {"knotrow_macro_model: no line weight %s %s in %s (each of the 24 weights once, with device ",
-                       "lines or any weight line)"}, device_name(d), move_name(m), file);
-      if (seed != 0 && weights == 0) typical_weights();
+                       "lines or any weight or neighbour line)"}, device_name(d), move_name(m), file);
+        for (n = 1; n <= 2; n++)
+          if (!neighbour_given[n])
+            $fatal(1, {"knotrow_macro_model: no line neighbour %0d in %s (neighbour 1 and 2 once each, with device ",
+                       "lines or any weight or neighbour line)"}, n, file);
+      end
+      if (seed != 0 && weights == 0) begin
+        typical_weights();
+        typical_neighbours();
+      end
       // the read's word is out sense_ps after the model looks at the row (1 ps after saen rises); it must be out
       // before the capture edge at the shortest clock the checks allow (T_CAPTURE_PS after saen rises)
       if (sense_ps + 1 >= T_CAPTURE_PS)
@@ -302,19 +334,31 @@ module knotrow_macro_model #(
   always @(negedge vdd_ok) lose_array();
   always @(posedge poison) lose_array();
 
+  // the cells of rows a and b in column c holding v (they pull its bl for 0, its blb for 1); 0 for the dummy columns
+  // beyond the array, -1 if either is unknown
+  function automatic int pulls(int a, int b, int c, logic v);
+    if (c < 0 || c > 15) return 0;
+    if (mem[a][c] === 1'bx || mem[b][c] === 1'bx) return -1;
+    return int'(mem[a][c] == v) + int'(mem[b][c] == v);
+  endfunction
+
   // short: the value both cells of column c keep, from the balance of the pair (above): the cell holding 1 is y,
-  // the one holding 0 is x; each fight draws its own noise (noise_mv, from the pair's .noise: an estimate)
+  // the one holding 0 is x; each fight draws its own noise (noise_mv, from the pair's .noise: an estimate). An
+  // unknown neighbour cell leaves the coupling unknown, and the fight X.
   real last_margin_mv;
   function automatic logic fight(int a, int b, int c);
-    int xr, yr;
+    int xr, yr, n_bl, n_blb;
     real margin;
     logic qa = mem[a][c], qb = mem[b][c];
     if (qa === 1'bx || qb === 1'bx) return 1'bx;
     if (qa == qb) return qa;
     if (!strengths_given) return 1'bx;
+    n_bl = pulls(a, b, c - 1, 1'b1);    // column c - 1's blb, beside bl
+    n_blb = pulls(a, b, c + 1, 1'b0);   // column c + 1's bl, beside blb
+    if (n_bl < 0 || n_blb < 0) return 1'bx;
     yr = qa ? a : b;
     xr = qa ? b : a;
-    margin = s1[yr][c] - s0[xr][c] + offset_mv;
+    margin = s1[yr][c] - s0[xr][c] + neighbour_mv[n_blb] - neighbour_mv[n_bl] + offset_mv;
     if (noise_mv > 0) margin += noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1000000.0;
     last_margin_mv = margin;
     if (margin == 0.0) return 1'bx;
@@ -340,6 +384,7 @@ module knotrow_macro_model #(
 
   always @(negedge wl_en) if (pulse_open) begin : pulse
     logic v;
+    logic [15:0] settled;   // each column's fight from the cells before the pulse (its neighbours' among them)
     pulse_open = 0;
     if (!pulse_known) begin
       $error("knotrow_macro %m: a wordline pulse with an unknown address or enable (a %b b %b en_b %b wen %b): every cell becomes X", addr_a, addr_b, en_b, wen);
@@ -350,15 +395,16 @@ module knotrow_macro_model #(
       unpowered_ops++;
       $error("knotrow_macro %m: a wordline pulse while vddv is not up: its cells become X");
     end
+    if (!writing && two_rows)
+      for (int c = 0; c < 16; c++) settled[c] = vddv_up ? fight(row_a, row_b, c) : 1'bx;
     for (int c = 0; c < 16; c++) begin
       if (writing) begin
         v = vddv_up ? (wd ^ c[0]) : 1'bx;
         mem[row_a][c] = v;
         if (two_rows) mem[row_b][c] = v;
       end else if (two_rows) begin
-        v = vddv_up ? fight(row_a, row_b, c) : 1'bx;
-        mem[row_a][c] = v;
-        mem[row_b][c] = v;
+        mem[row_a][c] = settled[c];
+        mem[row_b][c] = settled[c];
       end
     end
   end

@@ -66,14 +66,15 @@ module logic_tb;
     return rows[4 * k +: 4];
   endfunction
 
-  // the model's rule, on the bench's own copy: y holds q = 1, x q = 0; q ends 1 when the balance favours y
-  function automatic logic fight(logic qa, logic qb, int a, int b, int c);
+  // the model's rule, on the bench's own copy: y holds q = 1, x q = 0; q ends 1 when the balance favours y; n_bl
+  // and n_blb the neighbouring columns' cells that pull the lines beside bl and blb
+  function automatic logic fight(logic qa, logic qb, int a, int b, int c, int n_bl, int n_blb);
     int xr, yr;
     real margin;
     if (qa == qb) return qa;
     yr = qa ? a : b;
     xr = qa ? b : a;
-    margin = dut.u_model.offset_mv;
+    margin = dut.u_model.offset_mv + dut.u_model.neighbour_mv[n_blb] - dut.u_model.neighbour_mv[n_bl];
     for (int d = 0; d < 6; d++) for (int m = 0; m < 4; m++)
       margin += dut.u_model.weight[d][m] * (dut.u_model.x[yr][c][d][m] - dut.u_model.x[xr][c][(d + 3) % 6][m]);
     return (margin > 0) ? 1'b1 : 1'b0;
@@ -84,15 +85,23 @@ module logic_tb;
     return bg ^ r[0] ^ c[0] ^ (mode && k >= 2);
   endfunction
 
+  // each short's columns from the cells before it: column c - 1's cells holding 1 pull the blb beside c's bl, column
+  // c + 1's holding 0 the bl beside its blb, none beyond the array (the dummy columns)
   function automatic logic [15:0] expected_response(logic bg, logic mode, int len, logic [19:0] rows);
     logic [15:0] data [5];
+    logic [15:0] settled;
+    int n_bl, n_blb;
     for (int k = 0; k < len; k++)
       for (int c = 0; c < 16; c++) data[k][c] = written(bg, mode, k, row_of(rows, k), c);
-    for (int i = 1; i < len; i++)
+    for (int i = 1; i < len; i++) begin
       for (int c = 0; c < 16; c++) begin
-        data[i][c] = fight(data[i - 1][c], data[i][c], row_of(rows, i - 1), row_of(rows, i), c);
-        data[i - 1][c] = data[i][c];
+        n_bl = (c == 0) ? 0 : int'(data[i - 1][c - 1] == 1'b1) + int'(data[i][c - 1] == 1'b1);
+        n_blb = (c == 15) ? 0 : int'(data[i - 1][c + 1] == 1'b0) + int'(data[i][c + 1] == 1'b0);
+        settled[c] = fight(data[i - 1][c], data[i][c], row_of(rows, i - 1), row_of(rows, i), c, n_bl, n_blb);
       end
+      data[i - 1] = settled;
+      data[i] = settled;
+    end
     return data[len - 1];
   endfunction
 

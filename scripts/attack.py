@@ -106,9 +106,9 @@ def full_table(margins_of):
     return table
 
 
-def model_table(weights, devices, offset):
+def model_table(weights, devices, offset, neighbour=None):
     """The model's fight table from a parameter file's terms (scripts/model_sweeps.py margins())."""
-    return full_table(lambda rows, bg: ms.margins(weights, devices, offset, [(bg, rows)]))
+    return full_table(lambda rows, bg: ms.margins(weights, devices, offset, [(bg, rows)], neighbour))
 
 
 # --- the structure-aware attacker ----------------------------------------------------------------------------------
@@ -444,7 +444,7 @@ WHO = ("table_coin", "table_strength", "linear")
 
 
 def read_params(path):
-    """The parameter file's (weights, devices, offset), failing clearly on a missing or garbled file."""
+    """The parameter file's (weights, devices, offset, neighbour), failing clearly on a missing or garbled file."""
     path = Path(path)
     if not path.is_file():
         raise Failed(f"no model parameters: {path}")
@@ -573,12 +573,13 @@ def noise_job(job):
     answers and its own condition's."""
     run_dir, work, sample, condition, weights, white, modes, seed = job
     params = run_dir / "spec" / "wakeup" / f"tt_sample_{sample}" / "params.txt"
-    _, devices, offset = read_params(params)
+    _, devices, offset, neighbour = read_params(params)
     name = f"tt_{sample}_{condition}"
     references = {}
     for which in ("golden", condition):
         path = ms.with_terms(params, weights[which], out=work / f"params_{name}_{which}_noiseless.txt")
-        references[which] = (model_table(weights[which], devices, offset), model_oracle(path, work, f"{name}_{which}"))
+        references[which] = (model_table(weights[which], devices, offset, neighbour),
+                             model_oracle(path, work, f"{name}_{which}"))
     held, queries = challenge_sets(modes, seed)
     targets = {}
     for m in modes:

@@ -48,6 +48,8 @@ repeat_in_place "device 3 5 pu_q" "device 3 4 pu_q" "$work/full.txt" > "$work/de
 repeat_in_place "weight pd_q vt" "weight pd_q w" "$work/full.txt" > "$work/weight_repeat.txt"
 grep -v '^weight ' "$work/full.txt" > "$work/no_weights.txt"
 repeat_in_place "weight pd_q vt" "weight pd_q w" "$cases/draw_weights.txt" > "$work/draw_weight_repeat.txt"
+repeat_in_place "neighbour 1" "neighbour 2" "$work/full.txt" > "$work/neighbour_repeat.txt"
+grep -v '^neighbour 1 ' "$work/full.txt" > "$work/no_neighbour.txt"
 
 runs=0 run_failures=0
 params_case() {  # params_case NAME FILE loads|'refused KEY': one run of hostile_params_tb on FILE
@@ -87,6 +89,8 @@ params_case device_repeat "$work/device_repeat.txt" "refused device 3 5 pu_q"
 params_case weight_repeat "$work/weight_repeat.txt" "refused weight pd_q vt"
 params_case no_weights "$work/no_weights.txt" "refused weight pg_q vt"
 params_case draw_weight_repeat "$work/draw_weight_repeat.txt" "refused weight pd_q vt"
+params_case neighbour_repeat "$work/neighbour_repeat.txt" "refused neighbour 1"
+params_case no_neighbour "$work/no_neighbour.txt" "refused neighbour 1"
 echo "hostile_bench: parameter files: $runs runs, $run_failures failures"
 
 [ "$count" -eq 0 ] && grep -qx 'PASS hostile_tb' "$out/hostile_tb.log" && [ "$run_failures" -eq 0 ]

@@ -167,7 +167,7 @@ def condition_weights(run_dir, work, condition):
         (folder / ".spiceinit").write_text(spiceinit.read_text())
     try:
         model_bench.write_deck(ROOT / "benches" / "model_pair.sp", source / "cells.spice", folder / "header.spice", folder)
-        weights, _, _ = model_bench.pair_weights(model_bench.simulate(folder))
+        weights, _, _, _ = model_bench.pair_weights(model_bench.simulate(folder))
     except model_bench.Failed as error:
         raise Failed(f"pair deck at {condition}: {error}") from None
     return weights
@@ -187,40 +187,50 @@ def with_terms(params, weights=None, noise_mv=None, noise_seed=None, out=None):
 
 
 def read_terms(path):
-    """(weights {(device, move): mV}, {(row, column): {device: [vt_mV, ln_factuo, ln_w, ln_l]}}, offset_mv) of a
-    model parameter file."""
-    weights, devices, offset = {}, {}, 0.0
+    """(weights {(device, move): mV}, {(row, column): {device: [vt_mV, ln_factuo, ln_w, ln_l]}}, offset_mv,
+    neighbour {pulls: mV}) of a model parameter file."""
+    weights, devices, offset, neighbour = {}, {}, 0.0, {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if words[:1] == ["weight"]:
             weights[(words[1], words[2])] = float(words[3])
+        elif words[:1] == ["neighbour"]:
+            neighbour[int(words[1])] = float(words[2])
         elif words[:1] == ["device"]:
             devices.setdefault((int(words[1]), int(words[2])), {})[words[3]] = [float(w) for w in words[4:8]]
         elif words[:1] == ["offset_mv"]:
             offset = float(words[1])
     if len(weights) != 24 or len(devices) != 256 or any(len(d) != 6 for d in devices.values()):
         raise Failed(f"{path}: {len(weights)} weights and {len(devices)} cells, 24 and 256 (six devices each) needed")
-    return weights, devices, offset
+    if set(neighbour) != {1, 2}:
+        raise Failed(f"{path}: neighbour lines for {sorted(neighbour)} pulls, 1 and 2 needed")
+    return weights, devices, offset, neighbour
 
 
 DEVICES = ("pg_q", "pd_q", "pu_q", "pg_qb", "pd_qb", "pu_qb")
 MOVES = ("vt", "factuo", "w", "l")
 
 
-def margins(weights, devices, offset, challenges):
+def margins(weights, devices, offset, challenges, neighbour=None):
     """Each fight's margin in mV (positive: the pair ends 1), the model's equation, for length-2 challenges: the
-    cell holding 1 (its devices as drawn) against the one holding 0 (mirrored: pg_q for pg_qb and so on)."""
+    cell holding 1 (its devices as drawn) against the one holding 0 (mirrored: pg_q for pg_qb and so on), and the
+    neighbour term ({pulls: mV}, none if not given): column c - 1's cells holding 1 pull the line beside c's bl,
+    column c + 1's holding 0 the line beside its blb, none beyond the array."""
     def strength(cell, holding):
         x = devices[cell]
         return sum(weights[(d, m)] * x[DEVICES[(k + (0 if holding else 3)) % 6]][j]
                    for k, d in enumerate(DEVICES) for j, m in enumerate(MOVES))
+    term = {0: 0.0, **(neighbour or {1: 0.0, 2: 0.0})}
     found = []
     for bg, rows in challenges:
         a, b = rows[:2]
+        held = lambda r, c: bg ^ (r & 1) ^ (c & 1)   # the background's checkerboard
         for c in range(16):
-            qa = bg ^ (a & 1) ^ (c & 1)
+            qa = held(a, c)
             y, x = (a, b) if qa else (b, a)
-            found.append(strength((y, c), 1) - strength((x, c), 0) + offset)
+            n_bl = 0 if c == 0 else held(a, c - 1) + held(b, c - 1)
+            n_blb = 0 if c == 15 else 2 - held(a, c + 1) - held(b, c + 1)
+            found.append(strength((y, c), 1) - strength((x, c), 0) + term[n_blb] - term[n_bl] + offset)
     return found
 
 
@@ -364,11 +374,11 @@ def main(argv):
                              challenges, out / "work", f"votes_{condition}_{sample}_{seed}") for seed in range(1, 10)]
                 rates = vote_rates(reference, reads)
                 terms = read_terms(tt)
-                golden_m = margins(weights["golden"], terms[1], terms[2], challenges)
+                golden_m = margins(weights["golden"], terms[1], terms[2], challenges, terms[3])
                 bits = [(word >> c) & 1 for word in reference for c in range(16)]
                 if any((m > 0) != bool(b) for m, b in zip(golden_m, bits)):
                     raise Failed(f"sample {sample}: the margins computed here disagree with the model's golden answers")
-                read_m = margins(weights[condition], terms[1], terms[2], challenges)
+                read_m = margins(weights[condition], terms[1], terms[2], challenges, terms[3])
                 expected = expected_vote_rates(golden_m, read_m, white)
                 vote_lines.append(f"| {condition} | {sample} | {white:.3g} | " +
                                   " | ".join(f"{rates[n]:.3f} ({expected[n]:.2g})" for n in VOTES) + " |")

@@ -132,7 +132,7 @@ run read_split_deck_current bash -c "cd $out/decks && python3 make_read_split.py
 run array_deck_current bash -c "cd $out/decks && python3 make_array_bench.py && diff -q array.sp ../../../benches/array.sp"
 # the committed launch table is what the routed controller of build/flow (made above by the Liberty view) gives now
 run launch_table_current bash -c "python3 scripts/launch_table.py build/flow/timing --source check --out $out/launch.inc && diff <(tail -n +2 $out/launch.inc) <(tail -n +2 benches/controller_launch.inc)"
-run model_decks_current bash -c "cd $out/decks && python3 make_model_decks.py && for d in model_cell model_ramp; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
+run model_decks_current bash -c "cd $out/decks && python3 make_model_decks.py && for d in model_cell model_ramp model_pair; do diff -q \$d.sp ../../../benches/\$d.sp || exit 1; done"
 
 echo "tests: $passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -244,14 +244,15 @@ class ModelFigures(unittest.TestCase):
                 mb.model_figures(out)
 
 
-def params(ramp_ps=7600, devices=None, weights=None):
+def params(ramp_ps=7600, devices=None, weights=None, neighbour=None):
     """A model parameter file: devices {(row, column, device): threshold shift in mV} (every other quantity 0; all
-    cells listed when given), weights {(device, move): mV} (the rest 0)."""
+    cells listed when given), weights {(device, move): mV} (the rest 0), neighbour {pulls: mV} (0 if not given)."""
     lines = [f"vddv_ramp_ps {ramp_ps}", "sense_ps 650", "out_rise_ps 120", "out_fall_ps 110", "vdd_mv 1200"]
     if devices is not None:
         for device in decks.PAIR_DEVICES:
             for move in decks.MOVES:
                 lines.append(f"weight {device} {move} {(weights or {}).get((device, move), 0.0)}")
+        lines += [f"neighbour {n} {(neighbour or {}).get(n, 0.0)}" for n in (1, 2)]
         for r in range(16):
             for c in range(16):
                 for device in decks.PAIR_DEVICES:
@@ -259,10 +260,19 @@ def params(ramp_ps=7600, devices=None, weights=None):
     return "\n".join(lines + ["end"]) + "\n"
 
 
-def pair_log(weights=None, lead=3.0, base=0.0, scale=1.0, drop=None):
+NEIGHBOUR = {1: 28.0, 2: 41.0}   # mV, about tt's
+
+
+def neighbour_shift(a, b, term):
+    """The margin's shift in mV of neighbour copy nb_ab: the line beside blb pulled by b cells, beside bl by a."""
+    return term.get(b, 0.0) - term.get(a, 0.0)
+
+
+def pair_log(weights=None, lead=3.0, base=0.0, scale=1.0, drop=None, neighbour=None, shift=neighbour_shift):
     """A pair deck's log whose splits make the high cell's weights the given ones ({(device, move): per step}, the
     rest 0.1), the low cell's their mirror negated, the reference copy's split 7 mV a step at every time but the last
-    (which saturates at 0.3 V), scaled by scale; the high cell's pg_qb threshold -1.75 unless given."""
+    (which saturates at 0.3 V), scaled by scale; the high cell's pg_qb threshold -1.75 unless given. The neighbour
+    copies shift the margin by shift(a, b, neighbour) mV (NEIGHBOUR unless given), at the copies' coupling."""
     weights = {("pg_qb", "vt"): -1.75, **(weights or {})}   # the high cell's blb-side access device, as at tt
     lines = []
     times = len(decks.PAIR_TIMES_NS)
@@ -281,12 +291,21 @@ def pair_log(weights=None, lead=3.0, base=0.0, scale=1.0, drop=None):
             if name == drop and j == 0:
                 continue
             lines.append(f"split_{name}_{j} = {base + ratio * step}")
+    term = NEIGHBOUR if neighbour is None else neighbour
+    for name, a, b in decks.neighbour_copies():
+        ratio = shift(a, b, term) * decks.PAIR_NEIGHBOUR_SCALE / (1000 * decks.PAIR_STEP_V)
+        for j in range(times):
+            step = 0.007 * scale if j < times - 1 else 0.3
+            if name == drop and j == 0:
+                continue
+            lines.append(f"split_{name}_{j} = {base + ratio * step}")
     return "\n".join(lines) + "\n"
 
 
 class Pair(unittest.TestCase):
     def test_known_weights(self):
-        weights, lead, at = mb.pair_weights(pair_log({("pd_qb", "vt"): -1.25, ("pg_qb", "factuo"): 2.0}, lead=3.0))
+        weights, neighbour, lead, at = mb.pair_weights(pair_log({("pd_qb", "vt"): -1.25, ("pg_qb", "factuo"): 2.0},
+                                                                lead=3.0))
         per = 1000 * decks.PAIR_STEP_V / math.log(decks.PAIR_STEP_M)
         self.assertAlmostEqual(weights[("pg_q", "vt")], 1.0, places=9)
         self.assertAlmostEqual(weights[("pd_qb", "vt")], -1.25, places=9)
@@ -294,6 +313,32 @@ class Pair(unittest.TestCase):
         self.assertAlmostEqual(lead, 3.0 * 1000 * decks.PAIR_STEP_V / decks.PAIR_LEAD_PS, places=9)
         # the last time saturates: the one before it is taken
         self.assertEqual(at, decks.PAIR_TIMES_NS[-2])
+        self.assertAlmostEqual(neighbour[1], 28.0, places=6)
+        self.assertAlmostEqual(neighbour[2], 41.0, places=6)
+
+    def test_neighbour_term(self):
+        """Unequal terms in both orders come back as given, the line beside blb toward 1; the copies read at the
+        reference's time, scaled from their coupling to the drawn one."""
+        for term in ({1: 12.5, 2: 30.0}, {1: 30.0, 2: 31.0}):
+            _, neighbour, _, _ = mb.pair_weights(pair_log(neighbour=term))
+            self.assertAlmostEqual(neighbour[1], term[1], places=6)
+            self.assertAlmostEqual(neighbour[2], term[2], places=6)
+
+    def test_broken_neighbour_fails(self):
+        cases = {
+            # the line beside bl pulls the margin the same way as the line beside blb: no mirror
+            "no mirror": pair_log(shift=lambda a, b, t: t.get(b, 0.0) + t.get(a, 0.0)),
+            # both lines pulled shift the margin by more than each alone
+            "not additive": pair_log(shift=lambda a, b, t: neighbour_shift(a, b, t) + (8.0 if a and b else 0.0)),
+            # bl and blb swapped: the line beside blb toward 0
+            "wrong sign": pair_log(neighbour={1: -28.0, 2: -41.0}),
+            # two cells pulling weigh less than one
+            "not growing": pair_log(neighbour={1: 41.0, 2: 28.0}),
+            "copy missing": pair_log(drop="nb_21"),
+        }
+        for why, text in cases.items():
+            with self.assertRaises(mb.Failed, msg=why):
+                mb.pair_weights(text)
 
     def test_broken_mirror_or_sign_fails(self):
         text = pair_log()
@@ -342,6 +387,21 @@ class Model(unittest.TestCase):
         _, minus = self.run_model(params(devices=devices, weights={("pg_q", "vt"): -1.0}))
         self.assertEqual(plus, "".join("1" if b == "0" else "0" for b in minus))
 
+    def test_neighbour_at_the_ends(self):
+        """Every column of the wake-up challenge fights, so an inner column's two neighbours pull one line each and
+        cancel; column 0's bl and column 15's blb lie beside the dummy columns, whose lines no cell pulls. Column 0's
+        low cell and column 15's high cell are given the edge by 10 mV: a neighbour term of 15 mV turns column 0 to
+        1 and column 15 to 0, one of 5 mV does not; the inner columns keep their winners."""
+        winners = [3 if c % 2 else 8 for c in range(16)]     # the cell holding 0 wins every column
+        winners[15] = 8                                      # but 15, where row 8 holds 1
+        devices = self.winners(winners)
+        _, weak = self.run_model(params(devices=devices, weights=self.WEIGHTS, neighbour={1: 5.0, 2: 50.0}))
+        _, strong = self.run_model(params(devices=devices, weights=self.WEIGHTS, neighbour={1: 15.0, 2: 50.0}))
+        want = "".join(str((row + c) % 2) for c, row in enumerate(winners))[::-1]   # bit 15 first
+        self.assertEqual(weak, want)
+        self.assertEqual(want[0] + want[-1], "10")
+        self.assertEqual(strong, "0" + want[1:-1] + "1")
+
     def test_ramp_past_the_count(self):
         """A ramp of 40 ns against 7.6 ns: the count ends 15 ns after sleep falls whatever the ramp, so valid comes
         at the same time, the count is flagged short with a negative margin, and the first write (27.5 ns after
@@ -363,7 +423,9 @@ class Model(unittest.TestCase):
         full = params(devices={}, weights=self.WEIGHTS)
         for text in (params().replace("end\n", ""), params().replace("sense_ps 650\n", ""),
                      full.replace("device 0 0 pg_q 0.0 0 0 0\n", ""), full.replace("weight pu_qb l", "weight pu_qb len"),
-                     full.replace("device 5 5 pd_q", "device 5 5 pd_x"), params().replace("vdd_mv", "vdd_volts")):
+                     full.replace("device 5 5 pd_q", "device 5 5 pd_x"), params().replace("vdd_mv", "vdd_volts"),
+                     full.replace("neighbour 2 0.0\n", ""), full.replace("neighbour 2 0.0", "neighbour 1 0.0"),
+                     full.replace("neighbour 2 0.0", "neighbour 3 0.0")):
             with self.assertRaises(AssertionError, msg=text[:40]):
                 self.run_model(text)
 

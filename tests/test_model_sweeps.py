@@ -53,6 +53,23 @@ class Expected(unittest.TestCase):
         self.assertAlmostEqual(found[1], 0.0)
         self.assertAlmostEqual(ms.margins(weights, devices, -1.5, [(0, [3, 8])])[0], 3.5)
 
+    def test_margins_neighbour_term(self):
+        """Rows 3 and 8 fight in every column: an inner column's neighbours pull one line each and cancel, column 0
+        (the dummy beside bl) gains N[1], column 15 (the dummy beside blb) loses it; rows 3 and 5 agree in every
+        column, and an inner column's neighbours pull both of its lines with two cells each."""
+        weights = {(d, m): 0.0 for d in ms.DEVICES for m in ms.MOVES}
+        devices = {(r, c): {d: [0.0, 0.0, 0.0, 0.0] for d in ms.DEVICES} for r in range(16) for c in range(16)}
+        for term in ({1: 6.0, 2: 20.0}, {1: 20.0, 2: 6.0}):
+            found = ms.margins(weights, devices, 0.0, [(0, [3, 8]), (0, [3, 5])], term)
+            self.assertEqual([round(m, 9) for m in found[:16]], [term[1]] + [0.0] * 14 + [-term[1]])
+            # rows 3 and 5 in column 0 hold 1: column 1's bl is beside column 0's blb (two pulls), its blb beside
+            # column 2's bl, whose cells hold 1 (no pull); column 0 has the dummy beside bl, column 1 (two pulls
+            # on its bl, from 0) beside blb
+            self.assertAlmostEqual(found[16 + 1], 0.0 - term[2])
+            self.assertAlmostEqual(found[16 + 2], term[2] - 0.0)
+            self.assertAlmostEqual(found[16 + 0], term[2])
+        self.assertEqual(ms.margins(weights, devices, 0.0, [(0, [3, 8])]), [0.0] * 16)
+
 
 class Reversals(unittest.TestCase):
     def test_pairs_once_and_valid(self):
@@ -126,7 +143,7 @@ class SweepBench(unittest.TestCase):
             found = ms.run(params, [(0, [3, 8]), (0, [3, 8], 1), (1, [5, 10, 1]), (1, [5, 10, 1], 1),
                                     (1, [5, 10, 1], 0)], Path(work), "modes")
         self.assertEqual(found[0], found[1])
-        self.assertEqual(found[2:], [0xe891, 0x6555, 0xe891])
+        self.assertEqual(found[2:], [0xe891, 0x4555, 0xe891])
 
     def test_three_fields_fail(self):
         with tempfile.TemporaryDirectory() as work:

@@ -384,7 +384,7 @@ and the sense and output delays, not the ramp.
 The fight. Where a short's two cells differ, both keep the value of the pair's balance, in mV of the high cell's
 bl-side access threshold:
 
-    margin = S1[y] - S0[x] + offset + noise,    q = 1 when margin > 0,
+    margin = S1[y] - S0[x] + N[n_blb] - N[n_bl] + offset + noise,    q = 1 when margin > 0,
     S1[cell] = sum over d, m of weight[d][m] x[cell][d][m],    S0[cell] = the same with x mirrored (q side for qb),
 
 y the cell holding 1 and x the one holding 0; x[cell][d][m] the cell's drawn quantities: each of its six devices'
@@ -393,7 +393,12 @@ weights are the high cell's, from benches/model_pair.sp at the corner: two nomin
 bitline load, in copies each moving one device of one cell by a small step, their splits against the nominal copy's
 over the reference copy's (the high cell's pg_q threshold), read at the latest time every copy is still within
 150 mV of the nominal one (0.6 ns after the drivers' input edge at tt); the low cell's are the high cell's mirrored
-and negated, which the deck must show (benches/model_bench.py fails it otherwise). The offset (the column's
+and negated, which the deck must show (benches/model_bench.py fails it otherwise). The neighbour term: in the drawn
+array column c's bl couples 0.468 fF to column c - 1's blb and its blb to column c + 1's bl; n_bl is the number of
+column c - 1's two shorted cells holding 1 (they pull its blb), n_blb of column c + 1's holding 0 (they pull its bl),
+0 beside the dummy columns. N[0] = 0, N[1] and N[2] from the same deck's copies with the nominal pair between two
+nominal neighbour columns in each state (27.9 and 40.9 mV at tt); a short from the background fights in every
+column, so the term moves only columns 0 (+N[1]) and 15 (-N[1]) there. The offset (the column's
 periphery) is 0: no block deck measures it. The noise term is white, drawn for each fight: noise_mv of the
 parameter file (0 in every sign-off run: the transistors' transient has no noise), 0.155 mV with no file.
 
