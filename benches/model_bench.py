@@ -306,7 +306,7 @@ def neighbour_term(splits, j, ref):
             raise Failed(f"pair deck: the line beside bl pulled by {n} shifts the margin {beside_bl:.4g} mV, the line "
                          f"beside blb {beside_blb:.4g} mV: not mirror images")
         term[n] = (beside_blb - beside_bl) / 2
-    # a lower blb (its neighbour pulled) lifts the low cell's qb side and spares the high cell's: toward q = 1
+    # a lower blb (the line beside it pulled) draws the low cell's qb down and spares the high cell's: toward q = 1
     if not 0 < term[1] < term[2]:
         raise Failed(f"pair deck: neighbour term {term} not positive and growing with the pulls")
     for (a, b), value in shift.items():
@@ -558,9 +558,8 @@ def run_block(template, netlist, header, folder):
 def shorts_agreement(bench, netlist, header, folder, table, weights, neighbour):
     """A statistics deck (benches/BENCH.sp: hd or shorts, each row pair shorted from the background, the cell devices'
     drawn parameters printed after the run) and the model on each instance's draw with the pair's weights and
-    neighbour term: each
-    short a 2-row challenge from the background (the model writes the rows as the background holds them), its final
-    row against the transistors' cells. {'agree', 'total', 'words' (each instance's bits), 'log'}."""
+    neighbour term: each short a 2-row challenge from the background (the model writes the rows as the background
+    holds them), its final row against the transistors' cells. {'agree', 'total', 'words' (each instance's bits), 'log'}."""
     import statistics_measure
     from statistics_plan import PLANS
     instances, (condition,) = PLANS[bench]
