@@ -3,8 +3,8 @@
 * resistance is extracted, the wl_en_v spine and the rows' distance from its feed.
 * Loads: each wordline carries its row of the array as lumped devices, not the 16 extracted columns (16 x 120 devices
 * more a run, six times the decoder): with no mismatch a row's load is the same on every row, so only its size sets
-* the edge; the 32 access gates (16 cells, bitcell sizes; the end dummy columns' cells keep their gates off it) and
-* 30.9 fF of Metal3 (16 abutted columns and a dummy column at each end, extracted together); its 20 ohm is left out.
+* the edge; the 36 access gates (16 cells and the two end dummy columns' cells, bitcell sizes) and 30.9 fF of Metal3
+* (16 abutted columns and a dummy column at each end, extracted together: 30.88 fF); its 20 ohm is left out.
 .param vdd=1.2
 .include ../cells/knotrow_header.spice
 vvdd vdd 0 {vdd}
@@ -54,11 +54,11 @@ xpin_keep wl_keep wake_done_src vbench 0 sg13g2_inv_1
 cw_keep wl_keep 0 9f
 xdec addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_en wl_keep
 + wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 vddv 0 knotrow_decoder
-* A row of the array: each of its 16 cells' two access gates, one with its channel at 0 V and one at vddv (the 0 and
-* 1 sides of a cell, as in benches/decoder.sp), and the wordline's Metal3 across 16 columns and the two dummies
+* A row of the array: each of its 18 cells' two access gates (16 columns and the two dummies), one with its channel at
+* 0 V and one at vddv (the 0 and 1 sides of a cell, as in benches/decoder.sp), and the wordline's Metal3 across them
 .subckt row_load wl vddv vss
-xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=18 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=18 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 cwire wl vss 30.9f
 .ends row_load
 xload_0 wl_0 vddv 0 row_load

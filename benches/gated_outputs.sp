@@ -96,12 +96,12 @@ cl_saen saen_d 0 80f
 
 xdec addr_a_0 addr_a_1 addr_a_2 addr_a_3 addr_b_0 addr_b_1 addr_b_2 addr_b_3 en_b wl_en wl_keep
 + wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 vddv 0 knotrow_decoder
-* a wordline's load: 16 cells' two access gates (the 0 side's channel at 0 V, the 1 side's at vddv) and 16 x 1.75 fF
-* of wire, the drawn column's extraction
+* a wordline's load: 18 cells' two access gates (16 columns and the two dummy columns; the 0 side's channel at 0 V,
+* the 1 side's at vddv) and 30.9 fF of wire, the drawn array's extraction
 .subckt wl_load wl vddv vss
-xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=16 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-cwire wl vss 28f
+xacc_0 vss wl vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=18 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xacc_1 vddv wl vddv vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=18 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+cwire wl vss 30.9f
 .ends wl_load
 xwl0 wl_0 vddv 0 wl_load
 xwl1 wl_1 vddv 0 wl_load

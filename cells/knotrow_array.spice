@@ -20,8 +20,8 @@ XCOL13 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13
 XCOL14 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wd saen sa_out_14 vddv vss knotrow_column
 XCOL15 wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wdb saen sa_out_15 vddv vss knotrow_column
 * the end columns, as columns -1 (wdb) and 16 (wd), after the 16 so that the columns' mismatch draws come first
-XDUML preb eqb wen wdb vddv vss knotrow_dummycolumn
-XDUMR preb eqb wen wd vddv vss knotrow_dummycolumn
+XDUML wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wdb vddv vss knotrow_dummycolumn
+XDUMR wl_0 wl_1 wl_2 wl_3 wl_4 wl_5 wl_6 wl_7 wl_8 wl_9 wl_10 wl_11 wl_12 wl_13 wl_14 wl_15 preb eqb wen wd vddv vss knotrow_dummycolumn
 * The wordlines, preb, eqb, wen and saen run on Metal3 across each drawn column and both dummies and join by abutment;
 * wd and wdb on Metal5 across the periphery: every wire is in the array's extraction.
 .ends knotrow_array

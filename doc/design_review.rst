@@ -1189,11 +1189,12 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
        through the cells' Metal1 bitline pads and the periphery, not the Metal2 line, which the vddv strap shields;
        whole dummy columns (dummy cells and the periphery) came within 0.007 fF. Fix: a whole dummy column at each
        end, its cells' gates off the wordlines
-     - layout/knotrow_array.tcl: each dummy column is the column's metal, poly and ties in all 18 rows with no
-       transistor, over the column's precharge and write driver, live, with the sense amplifier's Metal2 lines only
-       (18 transistors for both). Extracted: column 0's bl - blb -0.105 fF, column 15's -0.094, an inner column's
-       -0.100; array_bitline_balance 0.585 % (signoff/knotrow_array.toml). With the dummies' sense amplifiers too: within
-       0.001 fF, at 10.6 % more CPU in the hd bench
+     - layout/knotrow_array.tcl: each dummy column is the column's strip, its 16 cells on the array's wordlines, over
+       the column's precharge and write driver, live, with the sense amplifier's Metal2 lines only (235 transistors
+       for both; first drawn with no transistor in the strip, which left nothing to pull the end columns' outer lines
+       in a short: notes/array-dummy-columns.md). Extracted: column 0's bl - blb -0.104 fF, column 15's -0.094, an
+       inner column's -0.100; array_bitline_balance 0.583 % (signoff/knotrow_array.toml). With the dummies' sense
+       amplifiers too: within 0.001 fF, at 10.6 % more CPU in the hd bench
    * - F2
      - major
      - A supply spine for the drivers' PMOS fed from one end puts 1.35 ps between rows 0 and 15 (a driver's delay moves
@@ -1231,9 +1232,10 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
    * - F7
      - minor
      - The wordline's load is above the decoder benches' 28 fF: 27.45 fF for 16 columns, 30.87 with whole dummy columns
-     - the array's extraction: 28.3 fF of wire a wordline (metal-only dummy strips); benches/decoder_pair_skew.sp
-       loads each wordline with its 32 access gates and 30.9 fF, the driver at the slice's array end; decoder.sp and
-       decoder_skew.sp (block benches outside CI) keep 28 fF
+     - the array's extraction: 30.88 fF of wire a wordline and 36 access gates (the dummy columns' cells on it);
+       benches/decoder_pair_skew.sp loads each wordline with its 36 access gates and 30.9 fF, the driver at the
+       slice's array end, as benches/gated_outputs.sp does; decoder.sp and decoder_skew.sp (block benches outside CI)
+       keep 28 fF and 32 gates
    * - F8
      - minor
      - Dummy peripheries load the controls (preb 26.3 to 29.6 fF of wire, saen 61.8 to 69.5 fF, and their gates).

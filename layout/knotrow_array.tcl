@@ -4,10 +4,12 @@
 #
 # Floorplan (doc/core_floorplan.md, design review F1, F11): column c at x = 3c, the left dummy column at x = -3.00
 # and the right one at x = 48.00, so that the first column's bl and the last one's blb see a neighbour as an inner
-# column's do (alone they lost 0.5 fF against an inner column). A dummy column is the column's metal, poly and
-# ties in all 18 rows with no transistor (every piece tied to vddv or vss, the wordlines passing over unconnected),
-# above the column's own periphery, live: its bitlines precharge, write and sense like a neighbour's, and its
-# output is left open. wd and wdb run on Metal5 across the periphery with a via4 onto each column's Metal4 d line:
+# column's do (alone they lost 0.5 fF against an inner column). A dummy column is the column's own strip of 16 cells
+# on the array's wordlines over its precharge and write driver, live: its cells are written with the checkerboard a
+# column -1 or 16 would hold and fight in every short, so that the first column's bl and the last one's blb are pulled
+# in a short as an inner column's are by its neighbours (with no cells the end columns' fights leaned 28 mV each way:
+# notes/model-neighbour-term.md); no sense amplifier. wd and wdb run on Metal5 across the periphery with a via4 onto
+# each column's Metal4 d line:
 # the even columns and the right dummy (column 16) take wd, the odd ones and the left dummy (column -1) wdb.
 
 set ::krc_procs_only 1
@@ -21,72 +23,9 @@ namespace eval kra {
     variable ywdb [expr {-$::kr::H_pre - $::kr::H_wd - 12.80}]
 }
 
-# The dummy column's cell: the bitcell's shapes with no transistor (krc::dev draws nothing here), the wordline's
-# gate stack stopped below Metal3 and its Metal2 pads joined to the vss line, q and qb carried to the vddv rail.
-proc kra::dummy_cell_make {name} {
-    cellname create $name
-    load $name
-    rename ::krc::dev ::krc::dev_drawn
-    proc ::krc::dev {args} {}
-    krc::bitcell_draw 0 0 0.89
-    rename ::krc::dev {}
-    rename ::krc::dev_drawn ::krc::dev
-    set ::krc::ox 0.0
-    set ::krc::oy 0.0
-    # no via2 from the gate stack: the Metal3 wordline passes over unconnected (erasing the via takes its Metal2 and
-    # Metal3 with it, so both are painted back)
-    foreach {x1 x2} {0.94 1.14 1.86 2.06} {
-        box [krc::um $x1] [krc::um 0.27] [krc::um $x2] [krc::um 0.47]
-        erase via2
-        paint metal2
-        paint metal3
-    }
-    # gate stack to the vss line on Metal2 (the pads fill [0.89, 1.19] and [1.81, 2.11], the line [1.40, 1.60])
-    krc::sym metal2 1.19 0.27 1.40 0.47
-    # q's and qb's Metal1 columns up to the vddv rail (the dummy row cell's qb tie, and its mirror)
-    krc::sym metal1 0.765 1.90 0.925 $::krc::H
-    return $name
-}
-
-# The dummy strip: the dummy cell in all 18 rows at the strip's places and orientations (krc::strip_draw), the
-# dummy rows' wordlines on the vss line as in the column, and the strip's Metal2 lines.
-proc kra::dummy_strip_make {name cell} {
-    cellname create $name
-    load $name
-    set H $::krc::H
-    set Y0 $::krc::Y0
-    for {set r -1} {$r <= 16} {incr r} {
-        if {$r == 16} {
-            set inst [getcell $cell h child 3.0um 0 parent 0 [krc::um [expr {$Y0 + $r * $H}]]]
-        } elseif {$r % 2 == 0} {
-            set inst [getcell $cell child 0 0 parent 0 [krc::um [expr {$Y0 + $r * $H}]]]
-        } else {
-            set inst [getcell $cell v child 0 0 parent 0 [krc::um [expr {$Y0 + ($r + 1) * $H}]]]
-        }
-        select cell $inst
-        identify [expr {$r < 0 ? "XDUM_BOT" : $r > 15 ? "XDUM_TOP" : "XD$r"}]
-        select clear
-    }
-    set ::krc::ox 0.0
-    set ::krc::oy 0.0
-    foreach r {-1 16} {
-        set w [krc::wly $r]
-        krc::rect via2 1.40 [expr {$w - 0.10}] 1.60 [expr {$w + 0.10}]
-    }
-    set top [expr {$Y0 + 17 * $H + 0.15}]
-    set bltop [expr {$Y0 + 16 * $H + 0.89}]
-    foreach x {0.0 1.50 3.0} {
-        krc::rect metal2 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] $top
-    }
-    foreach x {0.58 2.42} {
-        krc::rect metal2 [expr {$x - 0.10}] 0.0 [expr {$x + 0.10}] $bltop
-    }
-    return $name
-}
-
-# The dummy column: the dummy strip over the column's precharge and write driver (live), and in the sense amplifier's
-# place only its Metal2 lines and the Metal4 d line from the data bus up to the write driver: no sense amplifier (the
-# 25 transistors of each would switch at every read for nothing).
+# The dummy column: the column's strip (its 16 cells and dummy rows) over the column's precharge and write driver, and
+# in the sense amplifier's place only its Metal2 lines and the Metal4 d line from the data bus up to the write driver:
+# no sense amplifier (the 25 transistors of each would switch at every read for nothing).
 proc kra::dummy_column_make {name strip} {
     cellname create $name
     load $name
@@ -125,9 +64,7 @@ if {[catch {
         file delete -force $out/$f.mag
     }
     load knotrow_column
-    kra::dummy_cell_make knotrow_dummycolcell
-    kra::dummy_strip_make knotrow_dummystrip knotrow_dummycolcell
-    kra::dummy_column_make knotrow_dummycolumn knotrow_dummystrip
+    kra::dummy_column_make knotrow_dummycolumn knotrow_strip
 
     cellname create knotrow_array
     load knotrow_array
@@ -185,7 +122,7 @@ if {[catch {
         incr n
     }
     # only the cells drawn here: writing the column's loaded cells again would not keep their grid
-    writeall force knotrow_dummycolcell knotrow_dummystrip knotrow_dummycolumn knotrow_array
+    writeall force knotrow_dummycolumn knotrow_array
     gds write $out/knotrow_array.gds
 } err]} {
     puts stderr "knotrow_array.tcl: $err\n$::errorInfo"

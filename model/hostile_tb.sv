@@ -153,17 +153,27 @@ module hostile_tb;
   // the cells before it. clear marks the columns whose every fight is at least CLEAR_MV from balance (13 sigma of the
   // typical noise, 0.155 mV) with both neighbours clear: only there is the answer definite.
   localparam real CLEAR_MV = 2.0;
+  function automatic real neighbour(real n);   // N at n pulls, linear between whole pulls
+    return (n <= 1.0) ? n * dut.u_model.neighbour_mv[1]
+                      : dut.u_model.neighbour_mv[1] + (n - 1.0) * (dut.u_model.neighbour_mv[2] - dut.u_model.neighbour_mv[1]);
+  endfunction
+  function automatic real dummy_pulls(logic qa, logic qb, logic v);   // a dummy column's cells holding v
+    return (qa === 1'bx ? 0.5 : real'(qa == v)) + (qb === 1'bx ? 0.5 : real'(qb == v));
+  endfunction
   task automatic rule_response(logic bg, logic mode, int len, logic [19:0] rows, output logic [15:0] word,
                                output logic [15:0] clear);
     logic [15:0] data [5];
     logic [15:0] settled;
     logic [3:0] r, row_a, row_b;
-    int high, low, n_bl, n_blb;
-    real margin;
+    logic dummy [5][2];   // the dummy columns -1 and 16: written as those columns, unknown once a fight there ends
+    int high, low;
+    real margin, n_bl, n_blb;
     clear = 16'hffff;
     for (int k = 0; k < len; k++) begin
       r = rows[4 * k +: 4];
       for (int c = 0; c < 16; c++) data[k][c] = bg ^ r[0] ^ c[0] ^ (mode && k >= 2);
+      dummy[k][0] = bg ^ r[0] ^ 1'b1 ^ (mode && k >= 2);
+      dummy[k][1] = bg ^ r[0] ^ (mode && k >= 2);
     end
     for (int i = 1; i < len; i++) begin
       row_a = rows[4 * (i - 1) +: 4];
@@ -174,10 +184,13 @@ module hostile_tb;
           high = data[i - 1][c] ? row_a : row_b;  // the cell holding 1
           low = data[i - 1][c] ? row_b : row_a;
           // column c - 1's cells holding 1 pull the blb beside c's bl; column c + 1's holding 0 the bl beside blb
-          n_bl = (c == 0) ? 0 : int'(data[i - 1][c - 1] == 1'b1) + int'(data[i][c - 1] == 1'b1);
-          n_blb = (c == 15) ? 0 : int'(data[i - 1][c + 1] == 1'b0) + int'(data[i][c + 1] == 1'b0);
-          margin = dut.u_model.s1[high][c] - dut.u_model.s0[low][c] + dut.u_model.neighbour_mv[n_blb]
-                   - dut.u_model.neighbour_mv[n_bl] + dut.u_model.offset_mv;
+          // (a dummy's unknown cell half a pull, N linear between whole pulls)
+          n_bl = (c == 0) ? dummy_pulls(dummy[i - 1][0], dummy[i][0], 1'b1)
+                          : int'(data[i - 1][c - 1] == 1'b1) + int'(data[i][c - 1] == 1'b1);
+          n_blb = (c == 15) ? dummy_pulls(dummy[i - 1][1], dummy[i][1], 1'b0)
+                            : int'(data[i - 1][c + 1] == 1'b0) + int'(data[i][c + 1] == 1'b0);
+          margin = dut.u_model.s1[high][c] - dut.u_model.s0[low][c] + neighbour(n_blb) - neighbour(n_bl)
+                   + dut.u_model.offset_mv;
           if ((margin < CLEAR_MV && margin > -CLEAR_MV) || (c > 0 && !clear[c - 1]) || (c < 15 && !clear[c + 1]))
             clear[c] = 1'b0;
           settled[c] = margin > 0;
@@ -185,6 +198,11 @@ module hostile_tb;
       end
       data[i - 1] = settled;
       data[i] = settled;
+      for (int side = 0; side < 2; side++)
+        if (dummy[i - 1][side] !== dummy[i][side]) begin
+          dummy[i - 1][side] = 1'bx;
+          dummy[i][side] = 1'bx;
+        end
     end
     word = data[len - 1];
   endtask

@@ -75,9 +75,11 @@ module knotrow_macro_model #(
   // (mV), ln factuo, ln of w and of l against the drawn size; devices d: pg_q, pd_q, pu_q, pg_qb, pd_qb, pu_qb.
   // The neighbours (layout/knotrow_array.tcl, columns at x = 3c, none mirrored): column c's bl couples to column
   // c - 1's blb, its blb to column c + 1's bl. n_bl is the number of column c - 1's two shorted cells holding 1 (they
-  // pull its blb), n_blb of column c + 1's holding 0 (they pull its bl); 0 beyond columns 0 and 15, where the dummy
-  // columns' lines float at the precharge with no cell. N[0] = 0; N[1] and N[2], positive, the shift when the line
-  // beside blb is pulled by one or two cells (a lower blb favours q = 1), the same against q = 1 beside bl.
+  // pull its blb), n_blb of column c + 1's holding 0 (they pull its bl). Beyond columns 0 and 15 the dummy columns
+  // (-1 and 16) hold cells written as those columns would be; a dummy's own fight ends unknown to the model, which
+  // draws no dummy device, and such a cell counts half a pull. N[0] = 0; N[1] and N[2], positive, the shift when the
+  // line beside blb is pulled by one or two cells (a lower blb favours q = 1), the same against q = 1 beside bl, and
+  // linear between them for a half pull.
   localparam int NDEV = 6, NMOVE = 4;
   real weight [NDEV][NMOVE];        // mV per mV of threshold, or per unit of ln
   real neighbour_mv [3];            // N[pulls], mV
@@ -326,20 +328,38 @@ module knotrow_macro_model #(
 
   // ---- array
   logic mem [16][16];
-  initial for (int r = 0; r < 16; r++) for (int c = 0; c < 16; c++) mem[r][c] = 1'bx;
+  logic dummy [16][2];   // the dummy columns' cells: [row][0] column -1, [row][1] column 16
+  initial for (int r = 0; r < 16; r++) begin
+    for (int c = 0; c < 16; c++) mem[r][c] = 1'bx;
+    for (int side = 0; side < 2; side++) dummy[r][side] = 1'bx;
+  end
   task automatic lose_array();
-    for (int r = 0; r < 16; r++) for (int c = 0; c < 16; c++) mem[r][c] = 1'bx;
+    for (int r = 0; r < 16; r++) begin
+      for (int c = 0; c < 16; c++) mem[r][c] = 1'bx;
+      for (int side = 0; side < 2; side++) dummy[r][side] = 1'bx;
+    end
   endtask
   always @(posedge sleep) lose_array();
   always @(negedge vdd_ok) lose_array();
   always @(posedge poison) lose_array();
 
-  // the cells of rows a and b in column c holding v (they pull its bl for 0, its blb for 1); 0 for the dummy columns
-  // beyond the array, -1 if either is unknown
-  function automatic int pulls(int a, int b, int c, logic v);
-    if (c < 0 || c > 15) return 0;
+  // the cells of rows a and b in column c holding v (they pull its bl for 0, its blb for 1); a dummy column's unknown
+  // cell half a pull; -1 if a cell of the array is unknown
+  function automatic real pulls(int a, int b, int c, logic v);
+    logic ca, cb;
+    if (c < 0 || c > 15) begin
+      ca = dummy[a][c > 15];
+      cb = dummy[b][c > 15];
+      return (ca === 1'bx ? 0.5 : real'(ca == v)) + (cb === 1'bx ? 0.5 : real'(cb == v));
+    end
     if (mem[a][c] === 1'bx || mem[b][c] === 1'bx) return -1;
     return int'(mem[a][c] == v) + int'(mem[b][c] == v);
+  endfunction
+
+  // N at n pulls, linear between whole pulls
+  function automatic real term(real n);
+    int k = (n >= 1.0) ? 1 : 0;
+    return neighbour_mv[k] + (n - k) * (neighbour_mv[k + 1] - neighbour_mv[k]);
   endfunction
 
   // short: the value both cells of column c keep, from the balance of the pair (above): the cell holding 1 is y,
@@ -347,8 +367,8 @@ module knotrow_macro_model #(
   // unknown neighbour cell leaves the coupling unknown, and the fight X.
   real last_margin_mv;
   function automatic logic fight(int a, int b, int c);
-    int xr, yr, n_bl, n_blb;
-    real margin;
+    int xr, yr;
+    real margin, n_bl, n_blb;
     logic qa = mem[a][c], qb = mem[b][c];
     if (qa === 1'bx || qb === 1'bx) return 1'bx;
     if (qa == qb) return qa;
@@ -358,7 +378,7 @@ module knotrow_macro_model #(
     if (n_bl < 0 || n_blb < 0) return 1'bx;
     yr = qa ? a : b;
     xr = qa ? b : a;
-    margin = s1[yr][c] - s0[xr][c] + neighbour_mv[n_blb] - neighbour_mv[n_bl] + offset_mv;
+    margin = s1[yr][c] - s0[xr][c] + term(n_blb) - term(n_bl) + offset_mv;
     if (noise_mv > 0) margin += noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1000000.0;
     last_margin_mv = margin;
     if (margin == 0.0) return 1'bx;
@@ -405,6 +425,17 @@ module knotrow_macro_model #(
       end else if (two_rows) begin
         mem[row_a][c] = settled[c];
         mem[row_b][c] = settled[c];
+      end
+    end
+    // the dummy columns -1 (on wdb) and 16 (on wd): written as those columns; a fight there ends unknown
+    for (int side = 0; side < 2; side++) begin
+      if (writing) begin
+        v = vddv_up ? (wd ^ (side == 0)) : 1'bx;
+        dummy[row_a][side] = v;
+        if (two_rows) dummy[row_b][side] = v;
+      end else if (two_rows && (!vddv_up || dummy[row_a][side] !== dummy[row_b][side])) begin
+        dummy[row_a][side] = 1'bx;
+        dummy[row_b][side] = 1'bx;
       end
     end
   end

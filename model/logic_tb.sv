@@ -68,13 +68,23 @@ module logic_tb;
 
   // the model's rule, on the bench's own copy: y holds q = 1, x q = 0; q ends 1 when the balance favours y; n_bl
   // and n_blb the neighbouring columns' cells that pull the lines beside bl and blb
-  function automatic logic fight(logic qa, logic qb, int a, int b, int c, int n_bl, int n_blb);
+  function automatic real neighbour(real n);   // N at n pulls, linear between whole pulls
+    return (n <= 1.0) ? n * dut.u_model.neighbour_mv[1]
+                      : dut.u_model.neighbour_mv[1] + (n - 1.0) * (dut.u_model.neighbour_mv[2] - dut.u_model.neighbour_mv[1]);
+  endfunction
+
+  // a dummy column's two cells holding v, an unknown one (left by a fight there) half a pull
+  function automatic real dummy_pulls(logic qa, logic qb, logic v);
+    return (qa === 1'bx ? 0.5 : real'(qa == v)) + (qb === 1'bx ? 0.5 : real'(qb == v));
+  endfunction
+
+  function automatic logic fight(logic qa, logic qb, int a, int b, int c, real n_bl, real n_blb);
     int xr, yr;
     real margin;
     if (qa == qb) return qa;
     yr = qa ? a : b;
     xr = qa ? b : a;
-    margin = dut.u_model.offset_mv + dut.u_model.neighbour_mv[n_blb] - dut.u_model.neighbour_mv[n_bl];
+    margin = dut.u_model.offset_mv + neighbour(n_blb) - neighbour(n_bl);
     for (int d = 0; d < 6; d++) for (int m = 0; m < 4; m++)
       margin += dut.u_model.weight[d][m] * (dut.u_model.x[yr][c][d][m] - dut.u_model.x[xr][c][(d + 3) % 6][m]);
     return (margin > 0) ? 1'b1 : 1'b0;
@@ -86,21 +96,33 @@ module logic_tb;
   endfunction
 
   // each short's columns from the cells before it: column c - 1's cells holding 1 pull the blb beside c's bl, column
-  // c + 1's holding 0 the bl beside its blb, none beyond the array (the dummy columns)
+  // c + 1's holding 0 the bl beside its blb; beyond the array the dummy columns -1 and 16, written as those columns,
+  // their cells unknown (half a pull) once a fight there has ended
   function automatic logic [15:0] expected_response(logic bg, logic mode, int len, logic [19:0] rows);
     logic [15:0] data [5];
+    logic dummy [5][2];
     logic [15:0] settled;
-    int n_bl, n_blb;
-    for (int k = 0; k < len; k++)
+    real n_bl, n_blb;
+    for (int k = 0; k < len; k++) begin
       for (int c = 0; c < 16; c++) data[k][c] = written(bg, mode, k, row_of(rows, k), c);
+      dummy[k][0] = written(bg, mode, k, row_of(rows, k), -1);
+      dummy[k][1] = written(bg, mode, k, row_of(rows, k), 16);
+    end
     for (int i = 1; i < len; i++) begin
       for (int c = 0; c < 16; c++) begin
-        n_bl = (c == 0) ? 0 : int'(data[i - 1][c - 1] == 1'b1) + int'(data[i][c - 1] == 1'b1);
-        n_blb = (c == 15) ? 0 : int'(data[i - 1][c + 1] == 1'b0) + int'(data[i][c + 1] == 1'b0);
+        n_bl = (c == 0) ? dummy_pulls(dummy[i - 1][0], dummy[i][0], 1'b1)
+                        : int'(data[i - 1][c - 1] == 1'b1) + int'(data[i][c - 1] == 1'b1);
+        n_blb = (c == 15) ? dummy_pulls(dummy[i - 1][1], dummy[i][1], 1'b0)
+                          : int'(data[i - 1][c + 1] == 1'b0) + int'(data[i][c + 1] == 1'b0);
         settled[c] = fight(data[i - 1][c], data[i][c], row_of(rows, i - 1), row_of(rows, i), c, n_bl, n_blb);
       end
       data[i - 1] = settled;
       data[i] = settled;
+      for (int side = 0; side < 2; side++)
+        if (dummy[i - 1][side] !== dummy[i][side]) begin
+          dummy[i - 1][side] = 1'bx;
+          dummy[i][side] = 1'bx;
+        end
     end
     return data[len - 1];
   endfunction

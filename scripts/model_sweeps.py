@@ -215,7 +215,8 @@ def margins(weights, devices, offset, challenges, neighbour=None):
     """Each fight's margin in mV (positive: the pair ends 1), the model's equation, for length-2 challenges: the
     cell holding 1 (its devices as drawn) against the one holding 0 (mirrored: pg_q for pg_qb and so on), and the
     neighbour term ({pulls: mV}, none if not given): column c - 1's cells holding 1 pull the line beside c's bl,
-    column c + 1's holding 0 the line beside its blb, none beyond the array."""
+    column c + 1's holding 0 the line beside its blb; beyond the array the dummy columns -1 and 16, whose cells hold
+    the background's checkerboard as those columns would."""
     def strength(cell, holding):
         x = devices[cell]
         return sum(weights[(d, m)] * x[DEVICES[(k + (0 if holding else 3)) % 6]][j]
@@ -228,8 +229,8 @@ def margins(weights, devices, offset, challenges, neighbour=None):
         for c in range(16):
             qa = held(a, c)
             y, x = (a, b) if qa else (b, a)
-            n_bl = 0 if c == 0 else held(a, c - 1) + held(b, c - 1)
-            n_blb = 0 if c == 15 else 2 - held(a, c + 1) - held(b, c + 1)
+            n_bl = held(a, c - 1) + held(b, c - 1)
+            n_blb = 2 - held(a, c + 1) - held(b, c + 1)
             found.append(strength((y, c), 1) - strength((x, c), 0) + term[n_blb] - term[n_bl] + offset)
     return found
 

@@ -388,10 +388,11 @@ class Model(unittest.TestCase):
         self.assertEqual(plus, "".join("1" if b == "0" else "0" for b in minus))
 
     def test_neighbour_at_the_ends(self):
-        """Every column of the wake-up challenge fights, so an inner column's two neighbours pull one line each and
-        cancel; column 0's bl and column 15's blb lie beside the dummy columns, whose lines no cell pulls. Column 0's
-        low cell and column 15's high cell are given the edge by 10 mV: a neighbour term of 15 mV turns column 0 to
-        1 and column 15 to 0, one of 5 mV does not; the inner columns keep their winners."""
+        """Every column of the wake-up challenge fights, the dummy columns' too (their cells written as columns -1
+        and 16), so each column's two neighbours pull one line each and cancel, column 0's bl beside the left dummy's
+        blb and column 15's blb beside the right dummy's bl as the inner ones. Column 0's low cell and column 15's
+        high cell are given the edge by 10 mV: with a neighbour term of 15 mV as with 5 mV every column keeps its
+        winner (with no cell in the dummies, 15 mV would turn column 0 to 1 and column 15 to 0)."""
         winners = [3 if c % 2 else 8 for c in range(16)]     # the cell holding 0 wins every column
         winners[15] = 8                                      # but 15, where row 8 holds 1
         devices = self.winners(winners)
@@ -400,7 +401,7 @@ class Model(unittest.TestCase):
         want = "".join(str((row + c) % 2) for c, row in enumerate(winners))[::-1]   # bit 15 first
         self.assertEqual(weak, want)
         self.assertEqual(want[0] + want[-1], "10")
-        self.assertEqual(strong, "0" + want[1:-1] + "1")
+        self.assertEqual(strong, want)
 
     def test_ramp_past_the_count(self):
         """A ramp of 40 ns against 7.6 ns: the count ends 15 ns after sleep falls whatever the ramp, so valid comes

@@ -54,20 +54,19 @@ class Expected(unittest.TestCase):
         self.assertAlmostEqual(ms.margins(weights, devices, -1.5, [(0, [3, 8])])[0], 3.5)
 
     def test_margins_neighbour_term(self):
-        """Rows 3 and 8 fight in every column: an inner column's neighbours pull one line each and cancel, column 0
-        (the dummy beside bl) gains N[1], column 15 (the dummy beside blb) loses it; rows 3 and 5 agree in every
-        column, and an inner column's neighbours pull both of its lines with two cells each."""
+        """Rows 3 and 8 fight in every column, the dummy columns' too: each column's neighbours pull one line each
+        and cancel, columns 0 and 15 as the inner ones; rows 3 and 5 agree in every column, and a column's
+        neighbours pull both of its lines with two cells each or none."""
         weights = {(d, m): 0.0 for d in ms.DEVICES for m in ms.MOVES}
         devices = {(r, c): {d: [0.0, 0.0, 0.0, 0.0] for d in ms.DEVICES} for r in range(16) for c in range(16)}
         for term in ({1: 6.0, 2: 20.0}, {1: 20.0, 2: 6.0}):
             found = ms.margins(weights, devices, 0.0, [(0, [3, 8]), (0, [3, 5])], term)
-            self.assertEqual([round(m, 9) for m in found[:16]], [term[1]] + [0.0] * 14 + [-term[1]])
-            # rows 3 and 5 in column 0 hold 1: column 1's bl is beside column 0's blb (two pulls), its blb beside
-            # column 2's bl, whose cells hold 1 (no pull); column 0 has the dummy beside bl, column 1 (two pulls
-            # on its bl, from 0) beside blb
-            self.assertAlmostEqual(found[16 + 1], 0.0 - term[2])
-            self.assertAlmostEqual(found[16 + 2], term[2] - 0.0)
-            self.assertAlmostEqual(found[16 + 0], term[2])
+            self.assertEqual([round(m, 9) for m in found[:16]], [0.0] * 16)
+            # rows 3 and 5 hold 1 in the even columns and the right dummy (16), 0 in the odd ones and the left dummy
+            # (-1): an even column's blb is beside an odd column's bl, pulled by both cells (+N[2]), its bl beside an
+            # odd column's blb or the left dummy's, not pulled; an odd column the mirror (-N[2]); the end columns as
+            # the inner ones
+            self.assertEqual([round(m, 9) for m in found[16:]], [term[2], -term[2]] * 8)
         self.assertEqual(ms.margins(weights, devices, 0.0, [(0, [3, 8])]), [0.0] * 16)
 
 

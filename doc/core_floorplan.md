@@ -31,15 +31,15 @@ origin (layout/knotrow_column.tcl: row 0's cell spans y = 3.40 to 5.80, the peri
 | item | choice | why |
 |---|---|---|
 | columns | 16 x knotrow_column at x = 3c, c = 0..15, as drawn (3.00 x 68.48) | the column is signed off alone; abutment shares the vddv strap at x = 3c |
-| end dummies | a whole dummy column at x = -3.00..0 and 48.00..51.00 (columns -1 and 16): the column's metal, poly and ties in all 18 rows with no transistor (every piece tied to vddv or vss; the wordlines' Metal3 passes over unconnected), above the column's precharge and write driver, live (its bitlines precharge and swing with the writes like a neighbour's), and in the sense amplifier's place only its Metal2 lines and the d line | alone the first column's bl lost 0.5 fF against an inner one, which flipped its nominal bit; the neighbour's coupling comes through the cells' Metal1 bitline pads and the periphery, not the Metal2 line (design review F1): a line alone left 3.47 % |
+| end dummies | a whole dummy column at x = -3.00..0 and 48.00..51.00 (columns -1 and 16): the column's strip (16 cells and the dummy rows on the array's wordlines) above the column's precharge and write driver, live (written with the checkerboard of a column -1 or 16, its cells fight in every short), and in the sense amplifier's place only its Metal2 lines and the d line | alone the first column's bl lost 0.5 fF against an inner one, which flipped its nominal bit; the neighbour's coupling comes through the cells' Metal1 bitline pads and the periphery, not the Metal2 line (design review F1): a line alone left 3.47 %; with no cells in the dummies the end columns' fights leaned 28 mV each way (notes/array-dummy-columns.md) |
 | data | wd and wdb on Metal5 across the periphery, 0.40 wide, a via4 onto each column's Metal4 d line: even columns and column 16 wd, odd ones and column -1 wdb | the 16 sense outputs leave on Metal2 below; Metal5 crosses nothing of the column's (F11) |
 | wordlines | Metal3, 0.24 wide, from the decoder's driver through both dummies | 16 columns and the dummies' metal: 28.3 fF of wire a row in the extraction (gates apart; F7) |
 | size | 54.00 x 68.48 with the dummies | |
 
 Extracted (`signoff extract signoff/knotrow_array.toml`): column 0's bl - blb -0.105 fF, column 15's -0.094, an inner
 column's -0.100; the largest |C(bl) - C(blb)| / C(bl) 0.585 %; blb to the next column's bl 0.468 fF. The dummies add
-18 transistors (their precharge and write drivers) to the array's 2,272; with their sense amplifiers too (68) the ends
-came within 0.001 fF, at 10.6 % more CPU in the hd bench.
+235 transistors (their cells, dummy rows, precharge and write drivers) to the array's 2,272 (2,507); with their sense
+amplifiers too the ends came within 0.001 fF, at 10.6 % more CPU in the hd bench.
 
 ## Decoder (knotrow_decoder)
 

@@ -61,3 +61,9 @@ Left: the inner columns' misses, where the term cancels in these shorts; ff_hot,
 were not run with the term.
 scripts/attack.py's scheme logic reads the model as one fight table a column, which the term breaks for challenges
 of three rows or more (a column's later fights see its neighbours' results); not changed, not run.
+
+Then the dummy columns were given cells (notes/array-dummy-columns.md): the end columns' lean came from the dummies'
+empty lines, a bias of the array, not of the model. The rule now takes the dummy columns -1 and 16 as written with the
+checkerboard those columns would hold, and, since the model draws no dummy device, a dummy cell left by a fight there
+as unknown, half a pull, N linear between whole pulls (model/knotrow_macro_model.sv pulls and term; the logic and
+hostile benches' copies; scripts/model_sweeps.py margins()). A short from the background then moves no column.
