@@ -86,8 +86,9 @@ def pwl(port, changes):
 
 def cell(row, column, node="q"):
     """A cell node inside the drawn array, whose flat extracted netlist names the schematic's xcol2/xc3/q as
-    xcol2_xc3_q."""
-    return f"xcore.xarr.xcol{column}_xc{row}_{node}"
+    xcol2_xc3_q; columns -1 and 16 are the dummy columns xduml and xdumr."""
+    name = {-1: "xduml", COLUMNS: "xdumr"}.get(column, f"xcol{column}")
+    return f"xcore.xarr.{name}_xc{row}_{node}"
 
 
 def powered_state():
@@ -98,12 +99,14 @@ def powered_state():
     matrix at each operating-point iteration, notes/statistics-bench-cpu.md)."""
     first = SETS["memtest"]["challenges"][0].background
     lines = ["* powered at the operating point: vddv up, each cell holding the complement of the first background",
+             "* (the dummy columns' cells as columns -1 and 16)",
              ".ic v(vddv)={vdd}"]
-    for column in range(COLUMNS):
+    for column in range(-1, COLUMNS + 1):
         for row in range(ROWS):
             node = cell(row, column)
             level = "0" if expected_cell(first, row, column) else "vdd"
-            lines.append(f"bhold_{row}_{column} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
+            name = {-1: "dl", COLUMNS: "dr"}.get(column, column)
+            lines.append(f"bhold_{row}_{name} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
     return lines
 
 

@@ -96,10 +96,14 @@ def deck():
         lines += [f"xsa_pin_{c} sa_in_{c} sa_out_{c} vdd 0 sg13g2_buf_1", f"cw_sa_{c} sa_out_{c} 0 6f"]
     lines.append("* the background at the operating point, one node a latch (1 S at time 0, none after: not .ic, which costs")
     lines.append("* ngspice a matrix sweep per node at every operating-point iteration); each sense latch opposite its first read")
-    for c in range(COLUMNS):
+    for c in range(-1, COLUMNS + 1):   # -1 and 16: the dummy columns' cells, as those columns
+        column = {-1: "xduml", COLUMNS: "xdumr"}.get(c, f"xcol{c}")
         for r in range(ROWS):
-            node = f"xcore.xarr.xcol{c}_xc{r}_q"
-            lines.append(f"bhold_{r}_{c} {node} 0 i = (time > 0) ? 0 : (v({node}) - {'vdd' if cell_bit(r, c) else '0'})")
+            node = f"xcore.xarr.{column}_xc{r}_q"
+            name = {-1: "dl", COLUMNS: "dr"}.get(c, c)
+            lines.append(f"bhold_{r}_{name} {node} 0 i = (time > 0) ? 0 : (v({node}) - {'vdd' if cell_bit(r, c) else '0'})")
+        if column != f"xcol{c}":
+            continue
         node = f"xcore.xarr.xcol{c}_xsa_q"
         first = cell_bit(READS[0][0], c)
         lines.append(f"bhold_sa_{c} {node} 0 i = (time > 0) ? 0 : (v({node}) - {'0' if first else 'vdd'})")

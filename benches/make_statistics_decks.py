@@ -39,8 +39,12 @@ TITLES = {
 
 def cell_node(instance, row, column, node="q"):
     """A cell node inside the drawn array, whose flat extracted netlist names the schematic's xcol2/xc3/q as
-    xcol2_xc3_q."""
-    return f"xi{instance}.xarr.xcol{column}_xc{row}_{node}"
+    xcol2_xc3_q; columns -1 and 16 are the dummy columns xduml and xdumr."""
+    return f"xi{instance}.xarr.{column_instance(column)}_xc{row}_{node}"
+
+
+def column_instance(column):
+    return {-1: "xduml", COLUMNS: "xdumr"}.get(column, f"xcol{column}")
 
 
 def address_params(condition, steps):
@@ -126,16 +130,17 @@ def background_hold(instance, background, levels=False):
     looking up every node of the matrix at each operating-point iteration, which took 90 s of the 2-core deck's
     operating point here against 10 s with these sources, in the same iterations (notes/statistics-bench-cpu.md).
     With levels, each cell's level is the node lev_R_P of its row and column parity (level_sources), which an alter
-    moves between conditions."""
+    moves between conditions. The dummy columns' cells too, as columns -1 and 16 (they are written so)."""
     lines = []
-    for c in range(COLUMNS):
+    for c in range(-1, COLUMNS + 1):
         for r in range(ROWS):
             node = cell_node(instance, r, c)
             if levels:
                 level = f"v(lev_{r}_{c % 2})"
             else:
                 level = "vdd" if background_bit(r, c, background) else "0"
-            lines.append(f"bhold_{instance}_{r}_{c} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
+            name = {-1: "dl", COLUMNS: "dr"}.get(c, c)
+            lines.append(f"bhold_{instance}_{r}_{name} {node} 0 i = (time > 0) ? 0 : (v({node}) - {level})")
     return lines
 
 
