@@ -679,32 +679,37 @@ The array is drawn by layout/knotrow_array.tcl (`make layout`, after the column,
 takes): the drawn column abutted 16 times at 3.00 um between two dummy columns, 54.00 x 68.48 um (signoff's figure
 knotrow_array.area_um2: 3,713 um2); floorplan in doc/core_floorplan.md, reviewed before
 drawing (doc/design_review.rst, F1 to F11).
-- Dummy columns (columns -1 and 16): the column's metal, poly and ties in all 18 rows with no transistor, every piece
-  tied to vddv or vss and the wordlines' Metal3 passing over unconnected, above the column's precharge and write
-  driver, live (its bitlines precharge and swing with the writes as a neighbour's do), and in the sense amplifier's
-  place only its Metal2 lines and the d line: 18 transistors for both. A line at the array's edge alone left the end
-  column's bl 0.51 fF light (3.47 %, review F1): the neighbour's coupling comes through the cells' Metal1 bitline
-  pads and the periphery. With the dummies' sense amplifiers drawn too (68 transistors) the end columns came within
-  0.001 fF of an inner one, without them within 0.006 fF, and the hd bench's simulation took 10.6 % more CPU than on
-  the columns extracted one by one (side by side, 2 seeds at tt): the 50 devices fired at every read for nothing.
+- Dummy columns (columns -1 and 16): the column's own strip, its 16 cells and dummy rows on the array's wordlines,
+  above the column's precharge and write driver, live: written with the checkerboard a column -1 or 16 would hold
+  (the left dummy on wdb, the right on wd), its cells fight in every short and pull its bitlines as an inner
+  neighbour's do; in the sense amplifier's place only its Metal2 lines and the d line: 235 transistors for both. A
+  line at the array's edge alone left the end column's bl 0.51 fF light (3.47 %, review F1): the neighbour's coupling
+  comes through the cells' Metal1 bitline pads and the periphery. Drawn first as the column's metal, poly and ties
+  with no transistor (18 transistors for both): the capacitances were as now, but in a short nothing pulled the lines
+  beside column 0's bl and column 15's blb, which the timed model's neighbour term put at 27.9 mV of lean at tt (column
+  0 toward 1, 15 toward 0; notes/array-dummy-columns.md). With the dummies' sense amplifiers too (68 transistors
+  more) the end columns came within 0.001 fF of an inner one, at 10.6 % more CPU in the hd bench.
 - wd and wdb on Metal5 across the periphery, a via4 onto each column's Metal4 d line (even columns and column 16
   take wd); the sense outputs stay on each column's Metal2 pad.
-- Extracted (`signoff extract signoff/knotrow_array.toml`, capacitance only): column 0's bl - blb -0.105 fF,
-  column 15's -0.094, an inner column's -0.100; largest |C(bl) - C(blb)| / C(bl) 0.585 %; blb to the next column's bl 0.468 fF; a wordline 28.3 fF of wire across the array, wd and wdb
-  37.4 fF each with their columns' d lines, preb 29.6, eqb 23.0, wen 28.7, saen 69.5 fF.
-- `signoff run signoff/knotrow_array.toml` by hand on 7576ab2's tree (the dummies without sense amplifiers, -j 3):
-  SIGNOFF PASS, array_function 0 errors at tt, ss_cold and ff_hot with 2 samples, array_bitline_balance 0.585 %, read
+- Extracted (signoff's array_caps bench, capacitance only, the dummies with their cells): column 0's bl - blb -0.104
+  fF, column 15's -0.094, an inner column's -0.100; largest |C(bl) - C(blb)| / C(bl) 0.583 %; blb to the next
+  column's bl 0.468 fF; a wordline 30.88 fF of wire and 36 access gates across the array (28.3 fF with the dummies
+  metal only); with those dummies wd and wdb 37.4 fF each with their columns' d lines, preb 29.6, eqb 23.0, wen
+  28.7, saen 69.5 fF.
+- `signoff run signoff/knotrow_array.toml -j 2` by hand with the dummies' cells drawn (ce2b1dc's tree): SIGNOFF
+  PASS. On 7576ab2's tree (the dummies metal only, -j 3): SIGNOFF PASS, array_function 0 errors at tt, ss_cold and ff_hot with 2 samples, array_bitline_balance 0.585 %, read
   split at the fire 387.5 to 450.6 mV, the planted fault caught. Before, on 893b820 (-j 2): SIGNOFF PASS. DRC (KLayout, one core,
   41 s), LVS, array_function 0 errors at tt, ss_cold and ff_hot with 2 samples each (benches/array.sp: each
   background written into two opposite-parity rows of every column, shorted, the final row read through each sense
   amplifier; read split at the fire 382 to 467 mV), array_bitline_balance 0.562 % (at most 1 %), the planted
   fault (tests/faults/array_data_via.patch: the right dummy column's d left off wd) caught by LVS. 18.2
   core-minutes, of them 17 for the six array runs (2.6 to 3.2 each).
-- The macro's benches keep the array as 16 columns each extracted alone. On the array's flat extraction (run by hand
-  on 7c9edd8, the decks naming its nets as the extraction does, xcol3_xc5_q) hd, wakeup, memtest, challenge and sleep
-  ran, but every ber run crawled from its first time points (the first 0.2 ns took 1,616 iterations against 157 for
-  6 ns on the columns alone) until the bench's 30-minute limit, and the model's bit agreement fell under 95 % at every
-  corner (signoff/pending, array_in_macro and the model's row there).
+- The macro's benches simulate the array's flat extraction (signoff/knotrow.toml lists knotrow_array with its
+  layout), the coupling between neighbouring columns and the dummy columns in it. On it, with KLU, the ber deck first
+  crawled from its first time points (1,253 Newton iterations for its first 60 ps against 30 with Sparse 1.3 on the
+  same netlist): every node shunted by 1e16 ohm (rshunt, 0.1 fS, about 1 pA over the macro) makes KLU converge as
+  Sparse does (notes/array-flat-in-macro.md). The timed model's fight has a neighbour term for the coupling, measured
+  in benches/model_pair.sp (notes/model-neighbour-term.md).
 
 ### The drawn power switches
 
@@ -719,8 +724,9 @@ the header into the core at its asleep controls and the logic switch into the cl
 14.9 core-minutes, with the logic switch at 48 um (24 fingers of 2/0.3 um): at 32 um vddl took 15.09 to 15.24 ns at
 fs_hot. It is back at 32 um (16 fingers, DRC and LVS by hand): at 48 um it leaked about 23 nA at ff_hot against 15
 (the whole macro asleep 41.3 nA) and the macro's gated_outputs bench stopped at ss_cold on 'timestep too small'; so
-vddl_ramp stands on signoff/pending at fs_hot. The macro's benches keep the three switches'
-schematics (signoff/pending, power_in_macro). The planted header fault is now the drawn header with 2 of its 12 fingers, layout and
+vddl_ramp stands on signoff/pending at fs_hot. The macro's benches simulate the three switches' extractions with wire
+resistance, as their own configuration does (by hand on the drawn array before the CI run: gated_outputs at ss_cold
+met, wordline_ramp_lift 46.5 mV; the whole macro asleep at ff_hot 33.3 nA, its 35 nA aim met). The planted header fault is now the drawn header with 2 of its 12 fingers, layout and
 schematic alike (header_two_fingers): vddv took 17.2 to 17.4 ns at tt against the count's 15 in a run by hand.
 
 ### The drawn decoder
@@ -766,7 +772,10 @@ The configuration now simulates the extraction with each device's parallel finge
 fingers (scripts/merge_fingers.py, `make layout`: 332 devices for Magic's 1,040; decoder_pair_skew 0.1713 ps at tt as
 with the fingers apart, 2.2 core-minutes at tt against 4.3; notes/decoder-fingers-merged.md). The macro's benches keep
 the decoder's schematic: with its extraction, merged or not, memtest stopped at ss_cold on 'timestep too small'
-(signoff/pending, decoder_in_macro).
+(signoff/pending, decoder_in_macro, with the attempts: rshunt and Sparse 1.3 stopped at the same time point, the
+decoder's capacitors to ground at both ends ran further, a 0.25 ns step limit ran one of two samples through). Its
+row loads now carry the dummy columns' cells: 36 access gates and 30.9 fF a wordline (decoder_pair_skew 0.1717 ps at
+tt by hand, 0.1713 with 32 gates).
 
 ### CPU
 

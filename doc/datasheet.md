@@ -396,9 +396,11 @@ over the reference copy's (the high cell's pg_q threshold), read at the latest t
 and negated, which the deck must show (benches/model_bench.py fails it otherwise). The neighbour term: in the drawn
 array column c's bl couples 0.468 fF to column c - 1's blb and its blb to column c + 1's bl; n_bl is the number of
 column c - 1's two shorted cells holding 1 (they pull its blb), n_blb of column c + 1's holding 0 (they pull its bl),
-0 beside the dummy columns. N[0] = 0, N[1] and N[2] from the same deck's copies with the nominal pair between two
-nominal neighbour columns in each state (27.9 and 40.9 mV at tt); a short from the background fights in every
-column, so the term moves only columns 0 (+N[1]) and 15 (-N[1]) there. The offset (the column's
+the dummy columns -1 and 16 taken as written (the checkerboard of those columns) and a dummy cell left by a fight
+there as half a pull, since the model draws no dummy device. N[0] = 0, N[1] and N[2] from the same deck's copies
+with the nominal pair between two nominal neighbour columns in each state (27.9 and 40.9 mV at tt), linear between
+them; a short from the background fights in every column and both dummies, so the term cancels in every column
+there. The offset (the column's
 periphery) is 0: no block deck measures it. The noise term is white, drawn for each fight: noise_mv of the
 parameter file (0 in every sign-off run: the transistors' transient has no noise), 0.155 mV with no file.
 
@@ -747,6 +749,10 @@ extraction against 0.5 ps; with the wire's resistance six pairs at tt reach 1.31
 
 ![the drawn core](knotrow_core_layout.png)
 
+The array's dummy columns hold the column's 16 cells on the array's wordlines, written as columns -1 and 16, so that
+the end columns' outer bitlines are pulled in a short as an inner column's neighbours pull them
+(notes/array-dummy-columns.md).
+
 The core (layout/knotrow_core.tcl) is 118.88 x 74.65 um (8,874 um2): the decoder and the array abutted so that every
 wordline and rail runs straight on, the sense timer and the six control buffers in one row of kit cells right of the
 array, the input buses and every pin on Metal2 at the bottom edge, vddv on a Metal4 rail over the top dummy row and
@@ -768,7 +774,12 @@ The items of signoff/pending, with their reasons there:
 |---|---|---|
 | pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 6c93875, as in that of f893f0e; at all five in that of c10cc48, before the search's bracket was kept at full precision) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn bitlines (22 fF then, 17.6 fF now) (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
 | reversed_sequence_hd (stretch) | missed, 17.97 % in chal_mode 1 (CI run of 401e6a4; 17.58 % in that of 464be2f), 0 % in mode 0 | the row is read in mode 1 (design review S6); mode 0 sits at the numerical floor by the scheme's logic (Statistics); mode 1's reversals meet different fights, but a cell's strengths holding 1 and holding 0 are anti-correlated, so its two data states tend to resolve alike (S1): 15.36 to 19.84 % on the model over every reversible length-3 challenge |
-| neighbour_coupling | in no bench | each column is extracted alone; 0.425 fF (with the bitlines 0.28 um from the strap, before their redraw) from one column's blb to the next column's bl, estimated at 0.015 sigma of balance point |
+| decoder_in_macro | the decoder's schematic in the macro's benches | its drawn extraction stopped memtest at ss_cold on 'timestep too small' (rshunt, Sparse 1.3, a step limit and the couplings to ground tried); the decoder is signed off alone (decoder_pair_skew 0.148 to 0.249 ps on its capacitance-only extraction) |
+| decoder_pair_skew_resistance | missed with the wire's resistance | six pairs at tt by hand up to 1.31 ps against 0.5 ps: rows 0 and 15 about 1 ps late, cause not found |
+| knotrow_power:spec:vddl_ramp | missed at fs_hot | the logic switch at 32/0.3 um: 15.09 to 15.24 ns against 15 ns; at 48 um the macro asleep took 41.3 nA |
+| knotrow:spec:model_bits_agree | on pending | the model's bits against the transistors' on the drawn array: 98.13 % at tt and 95.63 % at ss_cold by hand with the dummy columns' cells, the other corners in CI |
+| knotrow_core:spec | no bench | the drawn core's configuration signs off DRC, LVS and its area; its blocks' rows are signed off alone |
+| attack_neighbour_term | not run | the attack bench's fight table is the model's only for shorts from the background since the neighbour term |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |
 | read_precharge_release | no row bounds it | the sense timer waits for preb and eqb at the core's inputs; behind them, in read_split with the routed launch, preb_d crosses half supply 209 ps before the read's wordline at ss_cold and 94 ps at ff_hot (27 ps from its 90 % to the wordline's 10 % there); the split at the fire carries any loss (read_split met at every corner, notes/read-order.md) |
@@ -787,8 +798,8 @@ Also not run, or not in the runs named here:
   f893f0e): run by hand, make targets, recorded in README.md;
 - the cut wake count (`make model-wake-cut`) and the wake-up at ss, 1.08 V, 85 C were not rerun with the new timing;
 - column_sigma and the header, precharge, write driver, sense-offset and ctrl_smoke benches: run by hand outside CI;
-- wire resistance (not extracted); the decoder, header, logic switch and controller are not drawn, and the
-  controller's routed block is timed only.
+- wire resistance: extracted for the power switches only (the array, the decoder and the core capacitance only); the
+  controller is not drawn, and its routed block is timed only.
 
 ## Files
 

@@ -20,3 +20,11 @@ on the flat array with KLU and rshunt, 121 s with Sparse, 73.8 s on the columns 
 22 % more a Newton iteration (the cross-column coupling and the dummies' capacitors) and 10 % more iterations.
 The model's agreement: the model takes each column's fight alone, while in the drawn array each column's blb couples
 0.468 fF to the next column's bl.
+
+Then (CI run of 25f49a9): with rshunt 1e16 the planted fault bitcell_pullup_logic_width's pair deck at tt sample 2
+stopped on 'timestep too small' at 8.94 ns (node xrow_0.xrow.wl_b), so the fault was not caught; the same deck ran
+through with no rshunt and with 1e15 and 1e14 (by hand). The power configuration's deck at ff_hot stopped the same way
+with no rshunt (the dummy columns' cells unpowered at its start) and ran through with 1e16 (vddv 4.39 ns, vddl 7.97 ns).
+Kept: rshunt 1e15 (1 fS a node, about 15 pA over the macro at 1.2 V) in signoff/knotrow.toml and
+signoff/knotrow_power.toml; 1e15 also cleared the ber deck's first 60 ps (30 iterations). The solver's trouble at
+these corners moves with the shunt's size: it stands at the numerical edge, not at a circuit's.
