@@ -34,19 +34,27 @@ moves nothing (doc/controller_split.md).
 
 ## Results
 
-Drawn and signed off alone since the CI run of f4bdaf0 (each by hand; no CI run on these commits completed): the
-array (signoff/knotrow_array.toml, SIGNOFF PASS), the decoder (signoff/knotrow_decoder.toml, SIGNOFF PASS on its
-capacitance-only extraction) and the power switches (signoff/knotrow_power.toml, SIGNOFF PASS); below, The drawn
-array, The drawn power switches, The drawn decoder. The core is assembled from the drawn decoder and array, the sense
-timer and the control buffers (layout/knotrow_core.tcl, doc/core_floorplan.md): signoff/knotrow_core.toml by hand,
-DRC and LVS pass (2,660 devices), SIGNOFF OPEN on its one pending row (no bench measures the core), 0.86
-core-minutes. The macro's benches still simulate the array as 16 columns each
-extracted alone and the other blocks' schematics (signoff/pending: array_in_macro, decoder_in_macro, power_in_macro);
-the figures below are those of the CI run of 6ce7271 and f4bdaf0 unless a line says otherwise.
+The core is drawn: the array (16 drawn columns between two dummy columns that hold cells), the decoder with its
+wordline drivers, the power switches with their decaps, each a layout script in layout/ signed off alone
+(signoff/knotrow_array.toml, knotrow_decoder.toml, knotrow_power.toml), and the core assembled from the decoder, the
+array, the sense timer and the control buffers (layout/knotrow_core.tcl, knotrow_core.toml: DRC and LVS; below, The
+drawn array, The drawn power switches, The drawn decoder; doc/core_floorplan.md). Every bench of the macro
+(signoff/knotrow.toml) simulates the drawn array's flat extraction, with the coupling between neighbouring columns,
+and the drawn header, logic switch and wake switch extracted with wire resistance; the decoder, the sense timer and
+the control buffers stay schematics with estimated wire loads (signoff/pending, decoder_in_macro: the decoder's
+extraction stopped memtest at ss_cold; the timer and buffers are kit cells and a few devices, placed only in the
+core's layout, which no macro bench simulates).
 
-The column is drawn (below: The drawn column) and every bench of both configurations simulates its extraction
-inside the schematic array, decoder, header and controller. The latest run of `bash .ci/run` (a fresh clone beside
-../shared with an empty HOME, 8 cores, 2026-12-21) is the CI run of 6ce7271: the sleep-current change (the
+The latest run of `bash .ci/run` is CI_RUN_TEXT
+
+Before and after the drawn core, on the same seeds (values.csv of each run; the before is the CI run of f4bdaf0,
+whose benches simulated the column extracted alone 16 times and the other blocks' schematics):
+
+BEFORE_AFTER_TABLE
+
+Earlier, with the column drawn alone and every bench simulating its extraction inside the schematic array, decoder,
+header and controller, the CI run of 6ce7271 (a fresh clone beside ../shared with an empty HOME, 8 cores,
+2026-12-21): the sleep-current change (the
 controller's wake part behind its own switch on pd, a hand-drawn always-on edge with no kit cell, response and valid
 cleared at pd, the clock stopped at its first inverter; doc/controller_split.md, reviewed in doc/design_review.rst):
 - `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN: 44 of its 46 rows passed, the three new ones (the whole
@@ -539,9 +547,11 @@ Every statistics bench prints, per instance, the share of ones, the share of a s
 the row whose wordline crossed half the supply first, and the agreement of neighbouring columns' bits; means over
 the 16 seeds: hd 50.6, 52.4 and 49.9 %; ber 59.0, 50.4 and 45.4 %; sequence 48.8, 54.4 and 42.9 % (ber and sequence
 count 16 and 48 bits a seed; the sequence figures are mode 0's first condition, printed by sequence_mode0 since the
-CI deck runs mode 1 alone). Each column is
-extracted alone, so the array has no coupling between columns and the neighbouring agreement cannot show it
-(0.425 fF between abutted columns, estimated at 0.015 sigma: signoff/pending, neighbour_coupling). The wordline crossings come from runs at a 100 ps step limit, where an edge takes a few time
+CI deck runs mode 1 alone); those runs had each column extracted alone. On the drawn array's flat extraction (blb
+of each column 0.468 fF to the next column's bl, the dummy columns holding cells), the hd bench of HD_RUN gave, over
+its 32 instances: ones HD_ONES %, the first column's ones HD_FIRST %, the last column's HD_LAST %, neighbouring
+columns agreeing HD_NEIGH % (49.2 % in the CI run of f4bdaf0, columns alone): the coupling shows no lean between
+neighbours and no end column apart. The wordline crossings come from runs at a 100 ps step limit, where an edge takes a few time
 points: a fraction of a picosecond of error (notes/wordline-timing-step-limit.md), so steps with the smallest skews
 may be classed the wrong way, which pulls the share toward 50 %.
 
@@ -778,6 +788,8 @@ row loads now carry the dummy columns' cells: 36 access gates and 30.9 fF a word
 tt by hand, 0.1713 with 32 gates).
 
 ### CPU
+
+CPU_TEXT
 
 The CI run of f4bdaf0 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the same circuits and benches as
 6ce7271's, the drive study not in CI): 50 minutes wall, 358.6 core-minutes, one hd run 6.18 core-minutes: 58.0 hd-runs

@@ -25,6 +25,8 @@ Then (CI run of 25f49a9): with rshunt 1e16 the planted fault bitcell_pullup_logi
 stopped on 'timestep too small' at 8.94 ns (node xrow_0.xrow.wl_b), so the fault was not caught; the same deck ran
 through with no rshunt and with 1e15 and 1e14 (by hand). The power configuration's deck at ff_hot stopped the same way
 with no rshunt (the dummy columns' cells unpowered at its start) and ran through with 1e16 (vddv 4.39 ns, vddl 7.97 ns).
-Kept: rshunt 1e15 (1 fS a node, about 15 pA over the macro at 1.2 V) in signoff/knotrow.toml and
-signoff/knotrow_power.toml; 1e15 also cleared the ber deck's first 60 ps (30 iterations). The solver's trouble at
-these corners moves with the shunt's size: it stands at the numerical edge, not at a circuit's.
+Kept: rshunt 1e15 (1 fS a node, about 15 pA over the macro at 1.2 V) in signoff/knotrow.toml (1e15 also cleared the
+ber deck's first 60 ps, 30 iterations); the power deck at ff_hot stopped again with 1e15 at the same 4.21 ns (by
+hand), so signoff/knotrow_power.toml keeps 1e16. The solver's trouble at these corners moves with the shunt's size:
+it stands at a numerical edge (each stop names a driver's inner node that holds still, the first the check meets),
+not at a circuit's; the node that KLU's pivoting loses was not found.
