@@ -45,12 +45,28 @@ the control buffers stay schematics with estimated wire loads (signoff/pending, 
 extraction stopped memtest at ss_cold; the timer and buffers are kit cells and a few devices, placed only in the
 core's layout, which no macro bench simulates).
 
-The latest run of `bash .ci/run` is CI_RUN_TEXT
+The latest run of `bash .ci/run` is the CI run of cba53e3 (a fresh clone beside ../shared with an empty HOME, 8 cores, alone, 2026-12-22): `make test` 62 passed; `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN (43 of 46 rows passed; the rows that failed, model_bits_agree at ff_hot, pair_balanced_decided and read_settle, stand on signoff/pending; the three planted faults caught); knotrow_array, knotrow_column and knotrow_decoder SIGNOFF PASS, PASS and PASS; knotrow_power SIGNOFF OPEN (vddl_ramp at fs_hot on pending) and knotrow_core SIGNOFF OPEN (no bench of its own, on pending). 66 minutes wall, 462.4 core-minutes (below, CPU).
 
 Before and after the drawn core, on the same seeds (values.csv of each run; the before is the CI run of f4bdaf0,
 whose benches simulated the column extracted alone 16 times and the other blocks' schematics):
 
-BEFORE_AFTER_TABLE
+| figure | before: CI run of f4bdaf0 | after: CI run of cba53e3 |
+|---|---|---|
+| wake-up, power-down to a valid response, five corners (wakeup_latency) | 80.07 to 80.1 ns | 80.07 to 85.07 ns |
+| energy a response bit, tt (energy_per_bit) | 0.7198 to 0.721 pJ | 0.7527 to 0.7553 pJ |
+| the whole macro asleep, ff_hot (macro_asleep) | 33.6 nA | 33.33 nA |
+| inter-instance HD, hd, 16 seeds (inter_instance_hd) | 49.85 % | 48.68 % |
+| first-risen share, hd (first_risen_share) | 52.81 % | 51.78 % |
+| the model against the transistors, hd (model_statistics_agree) | 96.46 % | 96 % |
+| the model's bits against the transistors', wakeup, five corners (model_bits_agree) | 95 to 96.88 % | 94.38 to 98.12 % |
+| flips at 1.08 V -20 C, ber (flips_low_cold) | 4.688 % | 7.031 % |
+| flips at 1.32 V 85 C, ber (flips_high_hot) | 3.906 % | 3.125 % |
+| reversed-sequence HD in mode 1, sequence (stretch) (reversed_sequence_hd) | 17.97 % | 17.97 % |
+| ones, hd, 32 instances | 48.7 % | 48.2 % |
+| columns 0 and 15, ones (scripts/bit_bias.py) | 48.0 and 47.7 % | 48.0 and 45.7 % |
+| neighbouring columns agreeing, hd | 49.2 % | 48.1 % |
+| the worst position (bit_bias) | bit 6 (short 0, column 6) 25.0 % of 32 bits (sigma of an unbiased bit's share 8.8 %) | bit 2 (short 0, column 2) 71.9 % of 32 bits (sigma of an unbiased bit's share 8.8 %) |
+| the worst column (bit_bias) | 3 41.8 % of 256 bits (sigma 3.1 %) | 1 44.9 % of 256 bits (sigma 3.1 %) |
 
 Earlier, with the column drawn alone and every bench simulating its extraction inside the schematic array, decoder,
 header and controller, the CI run of 6ce7271 (a fresh clone beside ../shared with an empty HOME, 8 cores,
@@ -548,9 +564,9 @@ the row whose wordline crossed half the supply first, and the agreement of neigh
 the 16 seeds: hd 50.6, 52.4 and 49.9 %; ber 59.0, 50.4 and 45.4 %; sequence 48.8, 54.4 and 42.9 % (ber and sequence
 count 16 and 48 bits a seed; the sequence figures are mode 0's first condition, printed by sequence_mode0 since the
 CI deck runs mode 1 alone); those runs had each column extracted alone. On the drawn array's flat extraction (blb
-of each column 0.468 fF to the next column's bl, the dummy columns holding cells), the hd bench of HD_RUN gave, over
-its 32 instances: ones HD_ONES %, the first column's ones HD_FIRST %, the last column's HD_LAST %, neighbouring
-columns agreeing HD_NEIGH % (49.2 % in the CI run of f4bdaf0, columns alone): the coupling shows no lean between
+of each column 0.468 fF to the next column's bl, the dummy columns holding cells), the hd bench of the CI run of cba53e3 gave, over
+its 32 instances: ones 48.2 %, the first column's ones 48.0 %, the last column's 45.7 %, neighbouring
+columns agreeing 48.1 % (49.2 % in the CI run of f4bdaf0, columns alone): the coupling shows no lean between
 neighbours and no end column apart. The wordline crossings come from runs at a 100 ps step limit, where an edge takes a few time
 points: a fraction of a picosecond of error (notes/wordline-timing-step-limit.md), so steps with the smallest skews
 may be classed the wrong way, which pulls the share toward 50 %.
@@ -789,7 +805,99 @@ tt by hand, 0.1713 with 32 gates).
 
 ### CPU
 
-CPU_TEXT
+The CI run of cba53e3 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the macro's benches on the drawn array and power switches, the configurations of the drawn array, decoder, power switches and core new in CI): 66 minutes wall, 462.4 core-minutes, one hd run 6.68 core-minutes: 69.2 hd-runs (at most 42 asked, aim 35: signoff/pending, ci_time). Each configuration's wall time: knotrow 54 min 41 s, knotrow_array 4 min 43 s, knotrow_column 1 min 32 s, knotrow_core 0 min 22 s, knotrow_decoder 3 min 2 s, knotrow_power 3 min 25 s. Each bench's and fault's runs as .ci/run printed them (scripts/ci_bench_times.py: a run's wall time, one core a run):
+
+```
+configuration    bench or fault                            runs  longest min  core-min  2-core min  hd-runs
+knotrow          spec/hd                                     16          7.2     107.0        53.5     16.0
+knotrow          spec/wakeup                                 10          9.1      80.3        40.1     12.0
+knotrow          spec/memtest                                 5         13.3      60.3        30.1      9.0
+knotrow          spec/challenge                               2         17.8      35.0        17.5      5.2
+knotrow          spec/sequence                               16          2.0      29.9        15.0      4.5
+knotrow          spec/ber                                    16          1.9      27.2        13.6      4.1
+knotrow_array    spec/array                                   6          4.3      23.9        11.9      3.6
+knotrow          spec/read_split                             10          1.8      16.3         8.2      2.4
+knotrow          faults/header_two_fingers                   11          4.8      12.8         6.4      1.9
+knotrow_power    spec/power                                   5          2.6      12.1         6.1      1.8
+knotrow_decoder  spec/decoder                                 5          2.7      10.8         5.4      1.6
+knotrow          spec/pair_balanced                           5          2.7      10.2         5.1      1.5
+knotrow          spec/gated_outputs                           2          4.9       9.6         4.8      1.4
+knotrow          spec/wake_count                              5          1.7       7.6         3.8      1.1
+knotrow_column   spec/column                                 10          0.9       6.7         3.4      1.0
+knotrow          spec/flow                                    1          3.0       6.0         3.0      0.9
+knotrow          faults/bitcell_pullup_logic_width           14          1.6       4.1         2.0      0.6
+knotrow          spec/sleep                                   1          3.6       3.6         1.8      0.5
+knotrow          spec/pair                                   10          0.2       2.0         1.0      0.3
+knotrow_array    faults/array_data_via                        2          0.3       0.4         0.2      0.1
+knotrow_decoder  faults/decoder_driver_via                    2          0.3       0.3         0.2      0.0
+knotrow_column   faults/column_wordline_via                   2          0.3       0.3         0.1      0.0
+knotrow_power    faults/power_decap_via                       5          0.1       0.2         0.1      0.0
+knotrow_core     cells/knotrow_core                           1          0.1       0.1         0.1      0.0
+knotrow          cells/knotrow_array                          1          0.1       0.1         0.1      0.0
+knotrow_array    cells/knotrow_array                          1          0.1       0.1         0.1      0.0
+knotrow          faults/wd_no_row_parity                      2          0.1       0.1         0.0      0.0
+knotrow_decoder  cells/knotrow_decoder                        2          0.1       0.1         0.0      0.0
+knotrow_power    cells/knotrow_header                         2          0.0       0.0         0.0      0.0
+knotrow_power    cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
+knotrow_power    cells/knotrow_logic_switch                   2          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_header                         2          0.0       0.0         0.0      0.0
+knotrow          spec/logic                                   1          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_logic_switch                   2          0.0       0.0         0.0      0.0
+knotrow_column   cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor2b_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2b_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand4_1                         1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or2_1                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a221oi_1                        1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_array    spec/array_caps                              1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a22oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_dfrbpq_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21o_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_mux2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3b_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor4_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_tiehi                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xor2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or3_1                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3_1                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xnor2_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_o21ai_1                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_column   spec/column_caps                             1          0.0       0.0         0.0      0.0
+all                                                         231         17.8     467.6       233.8     70.0
+one hd-run: 6.68 core-minutes
+CI: 462.4 core-minutes, 69.2 hd-runs
+```
 
 The CI run of f4bdaf0 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the same circuits and benches as
 6ce7271's, the drive study not in CI): 50 minutes wall, 358.6 core-minutes, one hd run 6.18 core-minutes: 58.0 hd-runs
