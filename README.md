@@ -47,8 +47,10 @@ core's layout, which no macro bench simulates).
 
 The latest run of `bash .ci/run` is the CI run of cba53e3 (a fresh clone beside ../shared with an empty HOME, 8 cores, alone, 2026-12-22): `make test` 62 passed; `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN (43 of 46 rows passed; the rows that failed, model_bits_agree at ff_hot, pair_balanced_decided and read_settle, stand on signoff/pending; the three planted faults caught); knotrow_array, knotrow_column and knotrow_decoder SIGNOFF PASS, PASS and PASS; knotrow_power SIGNOFF OPEN (vddl_ramp at fs_hot on pending) and knotrow_core SIGNOFF OPEN (no bench of its own, on pending). 66 minutes wall, 462.4 core-minutes (below, CPU).
 
-Before and after the drawn core, on the same seeds (values.csv of each run; the before is the CI run of f4bdaf0,
-whose benches simulated the column extracted alone 16 times and the other blocks' schematics):
+Before and after the drawn core, on the same seeds (values.csv of each run). Before: the CI run of f4bdaf0, on the
+column's extraction 16 times with the other blocks' schematics. After: the CI run of cba53e3, on the drawn array's and
+power switches' extractions with the decoder's, sense timer's and buffers' schematics. Every row is a transistor figure
+on those netlists, except the two model rows (the timed model against those transistors):
 
 | figure | before: CI run of f4bdaf0 | after: CI run of cba53e3 |
 |---|---|---|
