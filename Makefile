@@ -39,7 +39,8 @@ build/osdi/step_window.osdi: benches/step_window.va
 # The drawn column: Magic draws it from the kit's device generators (GDS and .mag files stay in build/).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/knotrow_column.gds build/layout/knotrow_array.gds build/layout/knotrow_decoder.gds \
-	build/layout/power/knotrow_header.gds build/layout/knotrow_decoder_merged.spice build/layout/knotrow_core.gds
+	build/layout/power/knotrow_header.gds build/layout/knotrow_decoder_merged.spice build/layout/knotrow_core.gds \
+	build/layout/knotrow_core_merged.spice
 
 build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 	mkdir -p build/layout
@@ -54,10 +55,15 @@ build/layout/knotrow_array.gds: layout/knotrow_array.tcl layout/knotrow_column.t
 # The decoder's extraction with its parallel fingers merged (1,040 devices to the schematic's 332), which the
 # configurations simulate (the cell's extracted key; signoff matches it against the schematic). A layout that does not
 # match leaves no merged netlist, so every configuration that needs it stops on the missing file.
+# The macro's benches simulate knotrow_decoder_macro.spice: the same, with each row's NAND2 pull-down stack (the
+# devices on nand_s_*) as one finger of its total width, as their ten 0.4 um fingers stopped every memtest run at
+# ss_cold (notes/decoder-narrow-fingers.md).
 build/layout/knotrow_decoder_merged.spice: build/layout/knotrow_decoder.gds cells/knotrow_decoder.spice scripts/merge_fingers.py
-	rm -f $@
+	rm -f $@ build/layout/knotrow_decoder_macro.spice
 	signoff extract layout/knotrow_decoder_extract.toml knotrow_decoder > build/layout/extract_decoder.log 2>&1 && \
-		python3 scripts/merge_fingers.py build/extracted/knotrow_decoder.spice $@ || { tail -n 3 build/layout/extract_decoder.log; true; }
+		python3 scripts/merge_fingers.py build/extracted/knotrow_decoder.spice $@ && \
+		python3 scripts/merge_fingers.py --one-finger nand_s_ build/extracted/knotrow_decoder.spice \
+			build/layout/knotrow_decoder_macro.spice || { tail -n 3 build/layout/extract_decoder.log; true; }
 
 # The power switches (header, logic switch, wake switch), drawn by one script into build/layout/power/, apart from the
 # column's folder, whose rule deletes every .mag there.
@@ -78,6 +84,15 @@ build/layout/knotrow_decoder.gds: layout/knotrow_decoder.tcl build/layout/knotro
 build/layout/knotrow_core.gds: layout/knotrow_core.tcl build/layout/knotrow_array.gds build/layout/knotrow_decoder.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_core.tcl > build/layout/magic_core.log 2>&1 || { tail -n 20 build/layout/magic_core.log; exit 1; }
 	test -s build/layout/knotrow_core.gds
+
+# The core's flat extraction as signoff/knotrow_core.toml's bench simulates it: fingers merged, the decoder's NAND2
+# pull-down stacks (xdec_nand_s_*) as one finger each, as the macro's benches take the decoder
+# (notes/decoder-narrow-fingers.md). A layout that does not match leaves no netlist, so the bench stops on it.
+build/layout/knotrow_core_merged.spice: build/layout/knotrow_core.gds cells/knotrow_core.spice scripts/merge_fingers.py
+	rm -f $@
+	signoff extract layout/knotrow_core_extract.toml knotrow_core > build/layout/extract_core.log 2>&1 && \
+		python3 scripts/merge_fingers.py --one-finger xdec_nand_s_ build/extracted/knotrow_core.spice $@ || \
+		{ tail -n 3 build/layout/extract_core.log; true; }
 
 # The layout pictures in doc/ (committed): the whole column, its bottom two cells with the periphery, the array, the core.
 layout-png: layout

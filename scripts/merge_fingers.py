@@ -1,4 +1,5 @@
-"""Merges the parallel fingers of a drawn block's extracted netlist into one device each (merge_fingers.py IN OUT).
+"""Merges the parallel fingers of a drawn block's extracted netlist into one device each
+(merge_fingers.py [--one-finger PREFIX]... IN OUT).
 
 Magic extracts every finger of a multi-finger device as a device of its own: the drawn decoder's 332 schematic
 devices come out as 1,040. Fingers with the same drain, gate, source (either way round), body, model and length are
@@ -6,6 +7,12 @@ one device of as many fingers (ng): their widths add, and so do the junction are
 nets. Every other
 line (capacitors, resistors, the .subckt and .ends) is kept as it is. The result is what the configuration simulates
 (its cell's `extracted` key); signoff matches it against the schematic as it does its own extraction.
+
+--one-finger PREFIX writes each merged device with a drain or source on a net whose name starts with PREFIX as one
+finger of the fingers' total width (ng=1), every other device as its fingers. The macro's benches need it for the
+decoder's NAND2 pull-down stacks (nand_s_*): with their ten 0.4 um fingers every memtest run at ss_cold stopped on
+'timestep too small' (notes/decoder-narrow-fingers.md). One 4 um finger conducts more than ten of 0.4 um (the
+narrow fingers' threshold is lost), so the option is an approximation the netlist's header states.
 
 Fails on a device line it cannot read (nodes, model, w, l, ad, as, pd, ps) or a netlist with no .subckt."""
 
@@ -42,8 +49,9 @@ def parameters(text, line):
     return found
 
 
-def merge(text):
-    """(merged netlist text, devices in, devices out)."""
+def merge(text, one_finger=()):
+    """(merged netlist text, devices in, devices out); devices on a net starting with a prefix in one_finger are
+    written as one finger."""
     lines, groups, order = [], {}, []
     subckt = False
     for line in text.splitlines():
@@ -90,6 +98,8 @@ def merge(text):
         # w is the fingers' sum and ng their count: the kit's model takes each finger as w / ng wide, so the narrow
         # fingers' own threshold and mobility stand (one 4 um device is not ten 0.4 um ones)
         fingers = group["count"] * int(group["params"].get("ng", "1"))
+        if any(node.startswith(prefix) for node in (d, s) for prefix in one_finger):
+            fingers = 1
         out.append(f"{group['name']} {d} {group['g']} {s} {group['b']} {group['model']} ad={ad * 1e12:.6g}p "
                    f"pd={pd * 1e6:.6g}u as={as_ * 1e12:.6g}p ps={ps * 1e6:.6g}u w={group['w'] * 1e6:.6g}u "
                    f"l={group['params']['l']} ng={fingers}" + (f" {others}" if others else ""))
@@ -98,16 +108,32 @@ def merge(text):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("merge_fingers.py IN OUT", file=sys.stderr)
+    one_finger, paths = [], []
+    words = list(argv)
+    while words:
+        word = words.pop(0)
+        if word == "--one-finger":
+            if not words or not words[0] or words[0].startswith("-"):
+                print("merge_fingers: --one-finger needs a net prefix", file=sys.stderr)
+                return 2
+            one_finger.append(words.pop(0))
+        elif word.startswith("-"):
+            print(f"merge_fingers: unknown option {word}", file=sys.stderr)
+            return 2
+        else:
+            paths.append(word)
+    if len(paths) != 2:
+        print("merge_fingers.py [--one-finger PREFIX]... IN OUT", file=sys.stderr)
         return 2
     try:
-        text, before, after = merge(Path(argv[0]).read_text())
+        text, before, after = merge(Path(paths[0]).read_text(), one_finger)
     except (OSError, Unreadable) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
-    Path(argv[1]).write_text(f"* {Path(argv[0]).name} with its parallel fingers merged by scripts/merge_fingers.py: "
-                             f"{before} devices to {after}\n" + text)
+    joined = "".join(f"; the devices on nets {prefix}* as one finger of their total width (an approximation: their "
+                     f"narrow fingers' threshold is not simulated)" for prefix in one_finger)
+    Path(paths[1]).write_text(f"* {Path(paths[0]).name} with its parallel fingers merged by scripts/merge_fingers.py: "
+                              f"{before} devices to {after}{joined}\n" + text)
     print(f"merge_fingers: {before} devices to {after}")
     return 0
 

@@ -66,6 +66,35 @@ class Known(unittest.TestCase):
         self.assertEqual(got["w"], "0.8u")
         self.assertEqual(got["ng"], "2")
 
+    def test_one_finger_on_a_named_net(self):
+        # a two-device stack of 10 fingers each through nand_s_3, and a 4-finger device beside it: --one-finger
+        # nand_s_ writes the stack's two devices with ng=1 at their summed width, the other with its fingers
+        stack = "".join(f"X{k} wl_b g1 nand_s_3 vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=0.13u\n"
+                        for k in range(10))
+        stack += "".join(f"X{10 + k} nand_s_3 g2 vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=0.13u\n"
+                         for k in range(10))
+        stack += "".join(f"X{20 + k} wl_b g1 vdd vdd sg13_lv_pmos ad=0.1p pd=1u as=0.1p ps=1u w=0.8u l=0.13u\n"
+                         for k in range(4))
+        out, before, after = mf.merge(HEAD + stack + TAIL, ["nand_s_"])
+        self.assertEqual((before, after), (24, 3))
+        got = {(words[2], words[5]): params(words) for words in devices(out)}
+        self.assertEqual((got["g1", "sg13_lv_nmos"]["w"], got["g1", "sg13_lv_nmos"]["ng"]), ("4u", "1"))
+        self.assertEqual((got["g2", "sg13_lv_nmos"]["w"], got["g2", "sg13_lv_nmos"]["ng"]), ("4u", "1"))
+        self.assertEqual((got["g1", "sg13_lv_pmos"]["w"], got["g1", "sg13_lv_pmos"]["ng"]), ("3.2u", "4"))
+        # without the option every device keeps its fingers
+        plain = {(words[2], words[5]): params(words) for words in devices(mf.merge(HEAD + stack + TAIL)[0])}
+        self.assertEqual(plain["g1", "sg13_lv_nmos"]["ng"], "10")
+
+    def test_main_writes_the_one_finger_note(self):
+        with tempfile.TemporaryDirectory() as folder:
+            src, dst = Path(folder) / "in.spice", Path(folder) / "out.spice"
+            src.write_text(HEAD + "X0 nand_s_0 g vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=0.13u\n"
+                           "X1 nand_s_0 g vss vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=0.13u\n" + TAIL)
+            self.assertEqual(mf.main(["--one-finger", "nand_s_", str(src), str(dst)]), 0)
+            text = dst.read_text()
+            self.assertIn("nand_s_* as one finger", text.splitlines()[0])
+            self.assertEqual(params(devices(text)[0])["ng"], "1")
+
 
 class Refused(unittest.TestCase):
     def test_no_width(self):
@@ -83,6 +112,12 @@ class Refused(unittest.TestCase):
     def test_no_subckt(self):
         with self.assertRaises(mf.Unreadable):
             mf.merge("X0 a g b vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=0.4u l=0.13u\n")
+
+    def test_main_refuses_a_bare_option(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(mf.main(["in.spice", str(Path(folder) / "out.spice"), "--one-finger"]), 2)
+            self.assertEqual(mf.main(["--joined", "in.spice", str(Path(folder) / "out.spice")]), 2)
+            self.assertFalse((Path(folder) / "out.spice").exists())
 
     def test_main_fails_on_a_missing_file(self):
         with tempfile.TemporaryDirectory() as folder:

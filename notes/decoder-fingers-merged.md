@@ -12,6 +12,6 @@ fingers (w the sum, ng the count, so the kit's model still sees each finger's ow
 net); `make layout` writes it from `signoff extract` (layout/knotrow_decoder_extract.toml, no sign-off) and the
 decoder's configuration simulates it as its cell's extracted netlist, which signoff matches against the schematic:
 332 devices, decoder_pair_skew 0.1713 ps at tt as with every finger apart, 2.2 core-minutes at tt against 4.3. Merged,
-memtest still stopped at ss_cold (both samples, 21.6 ns), so the macro's benches keep the decoder's schematic
-(signoff/pending, decoder_in_macro). Tried on memtest with the fingers apart, one run each: trtol 7 (stopped at 402
+memtest still stopped at ss_cold (both samples, 21.6 ns); the cause was the NAND2 stacks' narrow fingers, and the
+macro's benches simulate the extraction with those stacks as one finger each (notes/decoder-narrow-fingers.md). Tried on memtest with the fingers apart, one run each: trtol 7 (stopped at 402
 ns), reltol 3e-4 (262 ns), a 0.25 ns step limit (ran through at 1.25 times the ngspice time); none kept.
