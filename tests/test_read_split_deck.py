@@ -104,6 +104,27 @@ class Timing(unittest.TestCase):
         self.assertRegex(text, r"print read_split_min_mv read_split_max_mv read_settle_ns read_settle_margin_ns "
                                r"read_errors write_errors")
 
+    def test_flat_core_probes(self):
+        # core_read.sp: the same read on the core's flat extraction, each level's dot an underscore; it includes no
+        # schematic of the core or the array, whose extraction signoff gives
+        flat, nested = deck.deck(flat=True), deck.deck()
+        self.assertIn("meas tran r0_bl_5 find v(xcore.xarr_xcol5_bl) when v(xcore.saen_d)", flat)
+        self.assertIn("meas tran w_q_3 find v(xcore.xarr_xcol3_xc14_q)", flat)
+        self.assertIn("bhold_2_dl xcore.xarr_xduml_xc2_q 0", flat)
+        self.assertIn("bhold_sa_0 xcore.xarr_xcol0_xsa_q 0", flat)
+        self.assertNotIn("xcore.xarr.", flat)
+        self.assertNotIn("knotrow_core.spice", flat)
+        self.assertNotIn("knotrow_array.spice", flat)
+        self.assertIn(".include ../cells/knotrow_core.spice", nested)
+        # the rest of the deck is the same: sources, pins, windows and figures
+        strip = lambda text: [line for line in text.splitlines()
+                              if "xarr" not in line and not line.startswith("*") and ".include ../cells/knotrow_" not in line]
+        self.assertEqual([l for l in strip(flat) if "header" not in l], [l for l in strip(nested) if "header" not in l])
+
+    def test_committed_decks_are_the_generators(self):
+        self.assertEqual((ROOT / "benches" / "read_split.sp").read_text(), deck.deck())
+        self.assertEqual((ROOT / "benches" / "core_read.sp").read_text(), deck.deck(flat=True))
+
 
 if __name__ == "__main__":
     unittest.main()

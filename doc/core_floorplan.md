@@ -67,14 +67,14 @@ supply ports at the rows' centre; the dummy slices are metal only.
 | block | devices | placement | current |
 |---|---|---|---|
 | header | PMOS 24/0.3, 12 fingers of 2 um, source and body on vdd; slewed driver (6 devices); decap 2 x 18.26 um MIM on vddv | above the array's top dummy row, vddv taken into every column strap by a Metal4 rail | inrush 1.1 to 2.2 mA (header bench); a read's restore draws its charge from the decap |
-| logic switch | PMOS 32/0.3, 16 fingers of 2 um, body on vddc; slewed driver; decap 4 x 25.8 um MIM on vddl | beside the controller (the macro's floorplan) | 0.24 mA mean, 3.6 mA peak (ctrl_smoke) |
+| logic switch | PMOS 34/0.3, 17 fingers of 2 um, body on vddc; slewed driver; decap 4 x 25.8 um MIM on vddl | beside the controller (the macro's floorplan) | 0.24 mA mean, 3.6 mA peak (ctrl_smoke) |
 | wake switch | the always-on edge: 6/0.3 switch, 0.3/0.13 discharge, detector, the gates of pd and the wake part | beside the logic switch, on vddc | 15 uA |
 
 Each is its own cell, extracted with wire resistance where its current flows, and signed off in
 signoff/knotrow_power.toml against vddv_ramp and vddl_ramp, loaded by the circuits they feed.
 
-As drawn (layout/knotrow_power.tcl): header 39.52 x 33.46 um, logic switch 32/0.3 um (48 um met vddl_ramp at fs_hot
-but stopped gated_outputs at ss_cold; notes/power-switches-drawn.md), wake switch 69.00 x 22.85 um, each decap inside its switch's cell (not over the array, F5), each
+As drawn (layout/knotrow_power.tcl): header 39.52 x 33.46 um, logic switch 34/0.3 um (32 um missed vddl_ramp at
+fs_hot; 48 um met it but stopped gated_outputs at ss_cold; notes/power-switches-drawn.md), wake switch 69.00 x 22.85 um, each decap inside its switch's cell (not over the array, F5), each
 NWell 0.90 um or more inside its cell (F6). The core's assembly is below; the macro's (the header's place above the
 core's vddv rail) is not drawn.
 
@@ -82,7 +82,8 @@ core's vddv rail) is not drawn.
 
 As drawn (layout/knotrow_core.tcl, `make layout`, GDS only: the kit's cells come from its GDS): 118.88 x 74.65 um,
 x = -38.40 to 80.48, y = -27.85 to 46.80 (8,874 um2). signoff/knotrow_core.toml: DRC and LVS pass (2,660 devices, 34
-ports), 0.86 core-minutes a run; no bench of its own (signoff/pending, knotrow_core:spec).
+ports), 0.86 core-minutes a run for DRC and LVS; its bench core_read (a write and two reads on the whole core's flat
+extraction) and a planted layout fault (README.md, The drawn core).
 
 ```
  46.8 +---------------- vddv rail, Metal4 2.0 (port at x = 7.5) ---------------+

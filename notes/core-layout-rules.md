@@ -23,4 +23,4 @@ Tool facts met here:
 - A procedure kc::label hid Magic's `label` inside the kc namespace ("wrong # args"), as a global `port` would.
 - The blocks' .mag files are loaded before any generator cell is made, so no new cell takes a name found on disk.
 - signoff's spec check fails a configuration of kind analog with no binding row that a bench measures, even with
-  core_area in it; the core's row stands in signoff/pending (knotrow_core:spec).
+  core_area in it; the bench core_read (benches/core_read.sp) gives it its rows.
