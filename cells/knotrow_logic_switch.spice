@@ -21,11 +21,13 @@ Xdrv2_n1 sw_gate sleep_b slew_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p 
 Xdrv2_n2 slew_1 sleep_b slew_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 Xdrv2_n3 slew_2 sleep_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * switch: L = 0.3u for the lowest Ioff x Ron of this kit (the header's reasoning: 3.1 nA.kohm per um against 11 at
-* L = 0.13u). W = 32u: Ron about 135 ohm at tt, 200 at fs_hot (4.3 and 6.4 kohm.um), so the logic's 0.24 mA mean
-* costs 32 to 48 mV (3 to 4 %; 26.5 mV measured at tt, 0.19 mA) and Ron x C(vddl) is about 0.7 ns, well inside the
-* 2.5 ns half cycle; off, 15.4 nA at ff_hot (full vddc across it), counted in controller_na. 16 fingers of 2u,
-* drain (vddl) shared.
-Xswitch vddl sw_gate vddc vddc sg13_lv_pmos w=32u l=0.3u ng=16 ad=6.08p as=6.68p pd=38.08u ps=42.68u
+* L = 0.13u). W = 34u: Ron about 127 ohm at tt, 188 at fs_hot (4.3 and 6.4 kohm.um), so the logic's 0.24 mA mean
+* costs 30 to 45 mV (3 to 4 %) and Ron x C(vddl) is about 0.7 ns, well inside the 2.5 ns half cycle. At 32u the
+* clocked gated part held vddl at 1.027 V (95.1 % of vddc) at fs_hot, so vddl_ramp took 15.09 ns against 15; at
+* 34u it settles at 1.033 V and ramps in 13.12 ns (benches/power.sp on the drawn switch, by hand). Off, about 16.4 nA
+* at ff_hot (full vddc across it), counted in controller_na: the whole macro asleep 34.5 nA clocked, its 35 nA aim
+* (48u had met the ramp but leaked 23 nA: notes/power-switches-drawn.md). 17 fingers of 2u.
+Xswitch vddl sw_gate vddc vddc sg13_lv_pmos w=34u l=0.3u ng=17 ad=6.84p as=6.68p pd=42.84u ps=42.68u
 * decap: 4 x 1.0 pF MIM (25.8u square, 1.5 fF/um2) = 4.0 pF beside the cells' own; the 0.55 pC of a falling edge
 * was estimated to dip vddl by up to 110 mV (9 %) for a few hundred ps, restored with Ron x C before the next
 * edge; ctrl_smoke measures 63 mV (5.3 %) at tt. The flops have sampled by then and the paths have more than a

@@ -540,7 +540,7 @@ foreach f [glob -nocomplain $out/*.mag] { file delete $f }
 cd $out
 if {[catch {
     kps::gated_switch knotrow_header vdd vddv hdr_gate Xheader 12 18.26 2 1
-    kps::gated_switch knotrow_logic_switch vddc vddl sw_gate Xswitch 16 25.8 2 2
+    kps::gated_switch knotrow_logic_switch vddc vddl sw_gate Xswitch 17 25.8 2 2
     kps::wake_switch
     writeall force
     foreach cell {knotrow_header knotrow_logic_switch knotrow_wake_switch} {

@@ -145,8 +145,8 @@ nA against the bench's 33.60.
 
 ## The logic switch (cells/knotrow_logic_switch.spice)
 
-Unchanged in size from the first split (drawn at 48 um for a while, back at 32: notes/power-switches-drawn.md): a 32/0.3 um PMOS (16 fingers of 2 um) from vddc with a slewed driver and
-4 pF of MIM on vddl; off, 15.4 nA at ff_hot with the full supply across it. Its input is now logic_sleep (pd,
+Drawn at 34 um (32 um at the first split, 48 um for a while: notes/power-switches-drawn.md): a 34/0.3 um PMOS (17 fingers of 2 um) from vddc with a slewed driver and
+4 pF of MIM on vddl; off, about 16.4 nA at ff_hot with the full supply across it (15.4 nA at 32 um). Its input is now logic_sleep (pd,
 buffered) rather than sleep, and its load grew from 53 to 72 flops (the response, valid), the isolation ANDs and the
 domain drivers' clock and clear drivers. The gated flops stay off the core's vddv (review S3 of the first split: they
 would draw 5.9 and 10.3 fC each at the clock's edges).

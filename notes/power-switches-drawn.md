@@ -107,3 +107,15 @@ Cause: the first, the gated part's ramp against the step control as in notes/gat
 the wider switch's off current.
 Fix: the switch back at 32 um (16 fingers in layout/knotrow_power.tcl; DRC and LVS by hand); vddl_ramp at fs_hot
 (15.09 to 15.24 ns against 15) stands on signoff/pending with the clock held off through the ramp as the lever left.
+
+## The logic switch at 34 um
+
+Seen: at 32 um vddl's highest level at fs_hot was 1.027 V, 95.1 % of vddc, so the 95 % crossing sat in the ramp's
+slow tail (15.09 ns); 48 um met the ramp and missed the 35 nA aim asleep.
+Cause: as above, the clocked gated part's mean current across Ron; the crossing time falls steeply once the settled
+level clears 95 % by a few mV.
+Fix: 34 um (17 fingers of 2 um; the cell's outline is the decaps', unchanged at 54.60 x 68.60 um). By hand, one run
+each, the drawn switches extracted with wire resistance: benches/power.sp at fs_hot vddl settled at 1.033 V and took
+13.12 ns (36 um: 1.039 V, 12.92 ns); the whole macro asleep at ff_hot (benches/sleep.sp, on the tree before the
+decoder's extraction joined the macro's benches) 34.25 nA with the clock stopped, 34.48 nA running, 34.14 nA stopped
+high, against 33.3 at 32 um (36 um: 35.41 nA running, the aim missed). DRC and LVS pass at both widths.
