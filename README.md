@@ -37,13 +37,13 @@ moves nothing (doc/controller_split.md).
 The core is drawn: the array (16 drawn columns between two dummy columns that hold cells), the decoder with its
 wordline drivers, the power switches with their decaps, each a layout script in layout/ signed off alone
 (signoff/knotrow_array.toml, knotrow_decoder.toml, knotrow_power.toml), and the core assembled from the decoder, the
-array, the sense timer and the control buffers (layout/knotrow_core.tcl, knotrow_core.toml: DRC and LVS; below, The
-drawn array, The drawn power switches, The drawn decoder; doc/core_floorplan.md). Every bench of the macro
-(signoff/knotrow.toml) simulates the drawn array's flat extraction, with the coupling between neighbouring columns,
-and the drawn header, logic switch and wake switch extracted with wire resistance; the decoder, the sense timer and
-the control buffers stay schematics with estimated wire loads (signoff/pending, decoder_in_macro: the decoder's
-extraction stopped memtest at ss_cold; the timer and buffers are kit cells and a few devices, placed only in the
-core's layout, which no macro bench simulates).
+array, the sense timer and the control buffers (layout/knotrow_core.tcl, knotrow_core.toml: DRC, LVS, and a write
+and two reads on the whole core's flat extraction, bench core_read; below, The drawn array, The drawn power switches,
+The drawn decoder, The drawn core; doc/core_floorplan.md). Every bench of the macro (signoff/knotrow.toml) simulates
+the drawn array's flat extraction, with the coupling between neighbouring columns, the drawn decoder's extraction
+(its NAND2 pull-down stacks as one finger each: notes/decoder-narrow-fingers.md) and the drawn header, logic switch
+and wake switch extracted with wire resistance; the sense timer and the six control buffers (kit cells and a few
+devices) are their schematics there, and drawn and extracted in core_read.
 
 The latest run of `bash .ci/run` is the CI run of cba53e3 (a fresh clone beside ../shared with an empty HOME, 8 cores, alone, 2026-12-22): `make test` 62 passed; `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN (43 of 46 rows passed; the rows that failed, model_bits_agree at ff_hot, pair_balanced_decided and read_settle, stand on signoff/pending; the three planted faults caught); knotrow_array, knotrow_column and knotrow_decoder SIGNOFF PASS, PASS and PASS; knotrow_power SIGNOFF OPEN (vddl_ramp at fs_hot on pending) and knotrow_core SIGNOFF OPEN (no bench of its own, on pending). 66 minutes wall, 462.4 core-minutes (below, CPU).
 
@@ -750,9 +750,12 @@ wire resistance; vddv_ramp 4.33 to 7.91 ns (at most 12), vddl_ramp 7.29 to 12.50
 the header into the core at its asleep controls and the logic switch into the clocked controller as transistors
 (benches/power.sp); the planted fault power_decap_via (the decaps' TopVia1 cuts left out) caught by LVS; 11.1 and
 14.9 core-minutes, with the logic switch at 48 um (24 fingers of 2/0.3 um): at 32 um vddl took 15.09 to 15.24 ns at
-fs_hot. It is back at 32 um (16 fingers, DRC and LVS by hand): at 48 um it leaked about 23 nA at ff_hot against 15
-(the whole macro asleep 41.3 nA) and the macro's gated_outputs bench stopped at ss_cold on 'timestep too small'; so
-vddl_ramp stands on signoff/pending at fs_hot. The macro's benches simulate the three switches' extractions with wire
+fs_hot. At 48 um it leaked about 23 nA at ff_hot against 15 (the whole macro asleep 41.3 nA) and the macro's
+gated_outputs bench stopped at ss_cold on 'timestep too small'. It is drawn at 34 um (17 fingers): `signoff run
+signoff/knotrow_power.toml -j 5` by hand on this tree met every row, vddv_ramp 4.39 to 7.96 ns and vddl_ramp 7.82 to
+13.12 ns (fs_hot the slowest, vddl settling at 1.033 V, 95.6 % of vddc), 8.2 core-minutes; by hand at ff_hot the
+whole macro asleep took 34.25 nA with the clock stopped and 34.48 nA running (its 35 nA aim met; 36 um: 35.41 nA), and
+gated_outputs ran through at ss_cold (ramp 5.3 mV, decay 0.2 mV, wordline lift 49.4 mV; notes/power-switches-drawn.md). The macro's benches simulate the three switches' extractions with wire
 resistance, as their own configuration does (by hand on the drawn array before the CI run: gated_outputs at ss_cold
 met, wordline_ramp_lift 46.5 mV; the whole macro asleep at ff_hot 33.3 nA, its 35 nA aim met). The planted header fault is now the drawn header with 2 of its 12 fingers, layout and
 schematic alike (header_two_fingers): vddv took 17.2 to 17.4 ns at tt against the count's 15 in a run by hand.
@@ -798,12 +801,41 @@ transistors and, extracted, 1,559 capacitors.
 
 The configuration now simulates the extraction with each device's parallel fingers merged into one of that many
 fingers (scripts/merge_fingers.py, `make layout`: 332 devices for Magic's 1,040; decoder_pair_skew 0.1713 ps at tt as
-with the fingers apart, 2.2 core-minutes at tt against 4.3; notes/decoder-fingers-merged.md). The macro's benches keep
-the decoder's schematic: with its extraction, merged or not, memtest stopped at ss_cold on 'timestep too small'
-(signoff/pending, decoder_in_macro, with the attempts: rshunt and Sparse 1.3 stopped at the same time point, the
-decoder's capacitors to ground at both ends ran further, a 0.25 ns step limit ran one of two samples through). Its
-row loads now carry the dummy columns' cells: 36 access gates and 30.9 fF a wordline (decoder_pair_skew 0.1717 ps at
-tt by hand, 0.1713 with 32 gates).
+with the fingers apart, 2.2 core-minutes at tt against 4.3; notes/decoder-fingers-merged.md). Its row loads now carry
+the dummy columns' cells: 36 access gates and 30.9 fF a wordline (decoder_pair_skew 0.1717 ps at tt by hand, 0.1713
+with 32 gates).
+
+The macro's benches simulate the same extraction with one change: each row's NAND2 pull-down stack (the two devices
+on nand_s_r, ten 0.4 um fingers each) is one finger of its 4 um (`scripts/merge_fingers.py --one-finger nand_s_`,
+build/layout/knotrow_decoder_macro.spice). With the drawn fingers every memtest run at ss_cold stopped on 'timestep
+too small' 1.5 to 3.7 ns after an address edge; runs by hand, one change each, traced it to those stacks' narrow
+fingers (every other device may keep its fingers; the capacitors, couplings included, only move the stop;
+notes/decoder-narrow-fingers.md). What it costs in fidelity, from a scratch deck by hand (one row, its pin buffer, the
+header, a row's load): one 4 um NMOS conducts 25 % more than ten of 0.4 um at ss_cold, and the wordline's half-supply
+crossing after wl_en's comes at ss_cold 313.6 ps against 318.2 with the fingers on the rise and 351.9 against 334.8 on
+the fall (tt: 192.5 against 192.8, 211.7 against 202.2 ps); the schematic the benches simulated before gave 354.2 and
+398.8 ps at ss_cold. By hand on this tree at ss_cold: memtest ran through on all three runs (nominal and two samples,
+394 to 423 s each beside other runs), wakeup's two samples ran (model_bits_agree 96.25 %, wake-up 85.06 to 85.07 ns).
+
+### The drawn core
+
+signoff/knotrow_core.toml signs off the core as drawn (layout/knotrow_core.tcl, 118.88 x 74.65 um): DRC, LVS against
+cells/knotrow_core.spice, core_area, a planted layout fault (wen's buffer without its via3 to the array's wen line,
+which LVS finds), and the bench core_read (benches/core_read.sp, written by benches/make_read_split.py beside
+read_split.sp): the read of the macro's read_split bench on the whole core's flat extraction, the decoder, the 16
+columns and dummies, the sense timer, the control buffers and their wires included (Magic's, 2,876 devices once the
+fingers are merged, the NAND2 stacks one finger each as in the macro's benches). Row 14 is written, every cell flipped,
+then rows 15 and 14 are read, each control launched at the routed controller's arrival at the corner; no mismatch. By
+hand (`signoff run signoff/knotrow_core.toml` on this tree, 83 s wall, 3.8 core-minutes, 53 to 57 s a run):
+
+| corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| write errors, read errors (rows core_written, core_read_right: 0) | 0, 0 | 0, 0 | 0, 0 |
+| least split at the fire, mV (row core_read_split: at least 78) | 226.6 | 185.0 | 262.4 |
+| last sense output settled after the read's edge, ns (printed) | 1.56 | 2.53 | 1.11 |
+| saen's fire, wordline's rise after the edge, ns (printed) | 0.87, 0.75 | 1.38, 1.18 | 0.61, 0.51 |
+
+The settle at ss_cold is the macro's read_settle miss (signoff/pending, knotrow:spec:read_settle) on the drawn core.
 
 ### CPU
 
@@ -1240,11 +1272,12 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | layout/knotrow_array.tcl | the array: the drawn column abutted 16 times between two dummy columns, the wd and wdb buses; `make layout` draws it after the column, whose procedures it sources |
 | layout/knotrow_decoder.tcl | the decoder drawn in Magic from the kit's generators, flat: 16 row slices, metal dummy slices, tracks and spine, the predecode rows and the wl_en buffer; `make layout` draws it after the column |
 | layout/knotrow_power.tcl | the three power switches drawn in Magic from the kit's generators (header, logic switch, wake switch, each with its MIM decap); `make layout` writes build/layout/power/ |
+| layout/knotrow_core.tcl | the core: the drawn decoder and array abutted, the sense timer and the control buffers (kit cells) with their wires, straps and pins; `make layout` draws it last and extracts it (knotrow_core_extract.toml) for signoff/knotrow_core.toml's bench, as the decoder's extraction (knotrow_decoder_extract.toml) for the macro's |
 | rtl/ | the controller: knotrow_ctrl.sv (the top), knotrow_ctrl_std.sv (its kit-cell part: the wake part knotrow_ctrl_wake.sv and the gated part knotrow_ctrl_gated.sv), knotrow_wake_switch.sv and knotrow_domain_drivers.sv (the logic views of its hand-drawn cells) (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps the kit-cell part's netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps (launch.tcl: each array control's arrival from the clock edges); scripts/flow.sh runs it, benches/flow_measure.py reads its reports, scripts/launch_table.py turns the arrivals into benches/controller_launch.inc |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
-| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; power.sp the power configuration's two ramps, each drawn switch into what it feeds; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
+| benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); core_read.sp, from the same script, that read on the drawn core's flat extraction (signoff/knotrow_core.toml); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; power.sp the power configuration's two ramps, each drawn switch into what it feeds; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
 | signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml, knotrow_array.toml, knotrow_decoder.toml, knotrow_power.toml, knotrow_core.toml: the drawn column, array, decoder, power switches and core, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |

@@ -46,7 +46,7 @@ the cells.spice of each bench's run folders.
   rows from the third on are written with their checkerboard value's complement, doc/sequence_mode.md). Response: the
   final row.
 - Power gating with three switches: a PMOS header (24/0.3 um, slewed gate, 1.0 pF of MIM on vddv) on sleep for the
-  array, periphery and decoder; a logic switch (32/0.3 um, slewed gate, 4 pF on vddl; notes/power-switches-drawn.md) on pd for the controller's
+  array, periphery and decoder; a logic switch (34/0.3 um, slewed gate, 4 pF on vddl; notes/power-switches-drawn.md) on pd for the controller's
   operation machine, response and valid; a wake switch (6/0.3 um, 0.1 pF on vdda) on pd for its synchroniser and
   wake count. Asleep only the three switches and the hand-drawn always-on edge (no kit cell, no flop) leak, and a
   running clock stops at the macro's first inverter, whose rail is off.
@@ -737,10 +737,11 @@ column's; the planted data-bus via fault caught by LVS).
 
 ![the drawn array](knotrow_array_layout.png)
 
-The power switches (layout/knotrow_power.tcl): header 39.52 x 33.46 um with its 1.0 pF decap, logic switch (32/0.3
-um, 4.0 pF), wake switch 69.00 x 22.85 um (0.1 pF): `signoff run signoff/knotrow_power.toml` SIGNOFF PASS by hand
-with the logic switch at 48 um (vddv_ramp 4.33 to 7.91 ns, vddl_ramp 7.29 to 12.50 ns at the five corners, extracted
-with wire resistance); at 32 um vddl_ramp is 15.09 to 15.24 ns at fs_hot, over its 15 ns (signoff/pending).
+The power switches (layout/knotrow_power.tcl): header 39.52 x 33.46 um with its 1.0 pF decap, logic switch (34/0.3
+um, 54.60 x 68.60 um, 4.0 pF), wake switch 69.00 x 22.85 um (0.1 pF): `signoff run signoff/knotrow_power.toml -j 5`
+by hand ended with every row met (vddv_ramp 4.39 to 7.96 ns, vddl_ramp 7.82 to 13.12 ns at the five corners, extracted
+with wire resistance; the planted fault caught) and only the pending row vddl_ramp to remove, which is off signoff/pending
+now. At 32 um vddl_ramp had been 15.09 to 15.24 ns at fs_hot.
 
 The decoder (layout/knotrow_decoder.tcl) is 35.40 x 64.95 um, its 16 row slices at the strip's 2.40 um pitch, each
 driver meeting its wordline on Metal3 with no jog, wl_en's spine fed at its centre: `signoff run
@@ -757,12 +758,14 @@ The core (layout/knotrow_core.tcl) is 118.88 x 74.65 um (8,874 um2): the decoder
 wordline and rail runs straight on, the sense timer and the six control buffers in one row of kit cells right of the
 array, the input buses and every pin on Metal2 at the bottom edge, vddv on a Metal4 rail over the top dummy row and
 on straps at the right edge, vss on a Metal4 rail under the periphery (doc/core_floorplan.md). signoff/knotrow_core.toml:
-DRC and LVS pass (2,660 devices, 34 ports); no bench measures the core as one (signoff/pending).
+DRC and LVS pass (2,660 devices, 34 ports); its bench core_read writes a row and reads two on the whole core's flat
+extraction: no errors, the least split 226.6, 185.0 and 262.4 mV at tt, ss_cold and ff_hot (a run by hand, no
+mismatch; README.md, The drawn core).
 
 What the macro's benches simulate: the drawn array's flat extraction (the coupling between neighbouring columns and
-the dummy columns included) and the drawn header, logic switch and wake switch extracted with wire resistance; the
-decoder's, the sense timer's and the control buffers' schematics with their estimated wire loads (the decoder's
-extraction stopped memtest at ss_cold: signoff/pending, decoder_in_macro). Not drawn: the controller's layout, the
+the dummy columns included), the drawn decoder's extraction with its NAND2 pull-down stacks as one finger each (their
+ten 0.4 um fingers stopped memtest at ss_cold: notes/decoder-narrow-fingers.md), and the drawn header, logic switch
+and wake switch extracted with wire resistance; the sense timer's and the control buffers' schematics. Not drawn: the controller's layout, the
 macro's assembly and supply grid, its LEF (signoff/pending, macro_lef_layout; the controller's routed block from the
 flow is timed only).
 
@@ -774,11 +777,8 @@ The items of signoff/pending, with their reasons there:
 |---|---|---|
 | pair_balanced_decided | missed at ss_cold and sf_hot (CI run of 6c93875, as in that of f893f0e; at all five in that of c10cc48, before the search's bracket was kept at full precision) | the runs 35 nV either side of the found balance point gave equal rows; the test sits at the solver's resolution on the drawn bitlines (22 fF then, 17.6 fF now) (notes/pair-balanced-precision.md); pair_balanced_resolves and pair_balanced_margin hold at every corner |
 | reversed_sequence_hd (stretch) | missed, 17.97 % in chal_mode 1 (CI run of 401e6a4; 17.58 % in that of 464be2f), 0 % in mode 0 | the row is read in mode 1 (design review S6); mode 0 sits at the numerical floor by the scheme's logic (Statistics); mode 1's reversals meet different fights, but a cell's strengths holding 1 and holding 0 are anti-correlated, so its two data states tend to resolve alike (S1): 15.36 to 19.84 % on the model over every reversible length-3 challenge |
-| decoder_in_macro | the decoder's schematic in the macro's benches | its drawn extraction stopped memtest at ss_cold on 'timestep too small' (rshunt, Sparse 1.3, a step limit and the couplings to ground tried); the decoder is signed off alone (decoder_pair_skew 0.148 to 0.249 ps on its capacitance-only extraction) |
 | decoder_pair_skew_resistance | missed with the wire's resistance | six pairs at tt by hand up to 1.31 ps against 0.5 ps: rows 0 and 15 about 1 ps late, cause not found |
-| knotrow_power:spec:vddl_ramp | missed at fs_hot | the logic switch at 32/0.3 um: 15.09 to 15.24 ns against 15 ns; at 48 um the macro asleep took 41.3 nA |
 | knotrow:spec:model_bits_agree | on pending | the model's bits against the transistors' on the drawn array: 98.13 % at tt and 95.63 % at ss_cold by hand with the dummy columns' cells, the other corners in CI |
-| knotrow_core:spec | no bench | the drawn core's configuration signs off DRC, LVS and its area; its blocks' rows are signed off alone |
 | attack_neighbour_term | not run | the attack bench's fight table is the model's only for shorts from the background since the neighbour term |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |
