@@ -125,8 +125,14 @@ hostile:
 test: ctrl
 	bash tests/run_tests.sh
 
-signoff: ctrl osdi
-	signoff run signoff/knotrow.toml
+# Everything built (the controller, the step control, every drawn block), then every configuration in signoff/ signed
+# off whole, one after another; fails if any configuration fails (SIGNOFF OPEN passes: its misses are on pending)
+signoff: ctrl osdi layout
+	@failed=""; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "== signoff run $$config"; signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make signoff: failed:$$failed" >&2; exit 1; fi
 
 # The macro's wake-up at ss, 1.08 V, 85 C (slowest header ramp with the hottest leakage), both samples; not a CI
 # corner. Its figures are recorded in notes/wakeup-ss-hot.md.
