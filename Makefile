@@ -112,7 +112,7 @@ launch-table:
 	$(PYTHON) scripts/launch_table.py build/flow/timing --source "make flow on commit $$(git rev-parse --short HEAD)" --out benches/controller_launch.inc
 
 # The read (benches/read_split.sp) at the supply and temperature corners that CI leaves out: ff at 1.32 V -20 C and ss
-# at 1.08 V 85 C, 2 mismatch samples each; recorded in notes/read-order.md and README.md.
+# at 1.08 V 85 C, 2 mismatch samples each; recorded in notes/read-order.md and doc/results.md.
 read-split-extremes: ctrl osdi layout
 	signoff sim signoff/knotrow.toml read_split --corner ff_hot --at temp=-20 --out build/signoff/read_split_ff_cold
 	signoff sim signoff/knotrow.toml read_split --corner ss_cold --at temp=85 --out build/signoff/read_split_ss_hot
@@ -139,7 +139,7 @@ signoff: ctrl osdi layout
 wakeup-ss-hot: ctrl
 	signoff sim signoff/knotrow.toml wakeup --corner ss_cold --at temp=85 --out build/signoff/wakeup_ss_hot
 
-# Evidence outside CI (benches/evidence/, recorded in README.md, failures too): on the statistics benches' 16 seeds at tt,
+# Evidence outside CI (benches/evidence/, recorded in doc/results.md, failures too): on the statistics benches' 16 seeds at tt,
 # the golden condition again and at half the step limit (ber_floor), the length-3 challenge's reversal and swap in
 # chal_mode 0 against mode 1's (sequence_mode0) and the reversed length-4 and length-5 challenges (sequence_long); the
 # wordline-order benches at every corner, on the macro's netlist and on the drawn column alone.

@@ -89,7 +89,7 @@ from a second reading of the plan; both cases held.
      - blocker
      - CPU: the full-macro benches run the controller's synthesised netlist in Icarus (d_cosim) behind
        kit-cell pins; all transistors cost 11.6 s per simulated ns (notes/controller-transistor-cpu.md).
-     - core-minutes per bench in README.md
+     - core-minutes per bench in doc/results.md
    * - V2
      - major
      - rows_equal_mismatch counted on the 16 Hamming-distance seeds.
@@ -154,7 +154,7 @@ is still to be built; each open item stands on signoff/pending with its reason.
        statistics benches came in: the CI run of 9456ccf took 59 minutes and 468 core-minutes; with the extracted
        column in every bench the CI run of 8796790 took 102 minutes and 784 core-minutes; with the background
        held by behavioural sources in place of .ic, save lines of 64 names and the statistics decks' step limit
-       in windows, the CI run of 5638b52 took 89 minutes and 696 core-minutes (README.md), every figure as before,
+       in windows, the CI run of 5638b52 took 89 minutes and 696 core-minutes (doc/results.md), every figure as before,
        still over the aims of 30 and 200 (signoff/pending, ci_time); the same seeds before and after at tt in
        notes/macro-bench-cpu.md, the extraction's cost and the later cuts in notes/statistics-bench-cpu.md
    * - C2
@@ -166,19 +166,19 @@ is still to be built; each open item stands on signoff/pending with its reason.
        are now drawn at 4x the area for matching, which halves the skew sigma (notes/wordline-order-drivers.md):
        3.7 % at tt, 5.8 % at ff_hot
      - benches wordline_skew, wordline_skew_flips, decoder_skew at all five corners (stretch rows
-       wordline_sensitivity, wordline_skew_flips, decoder_pair_skew_sigma); the CI run recorded in README.md
+       wordline_sensitivity, wordline_skew_flips, decoder_pair_skew_sigma); the CI run recorded in doc/results.md
    * - C3
      - major
      - the statistics benches (hd, ber, sequence) print per instance the share of ones and the share of a
        short's fights won by the data of the row whose wordline crossed half the supply first
-     - own row first_risen_share (hd, 16 seeds, mean 45 to 55 %); the CI run recorded in README.md
+     - own row first_risen_share (hd, 16 seeds, mean 45 to 55 %); the CI run recorded in doc/results.md
    * - C4
      - major
      - benches/column_rw.sp: every cell of column 0 written and read with mismatch, both backgrounds, at the
        controller's 2-cycle write and 3-cycle read, each write flipping its cell, each read checked at the
        capture edge; the drawn column (extracted) on the core's drivers and the decoder's row circuit per row
      - own row column_write_read in signoff/knotrow_column.toml, five corners, 2 samples; tests/test_column_measure.py,
-       tests/test_column_timing.py; the CI run recorded in README.md
+       tests/test_column_timing.py; the CI run recorded in doc/results.md
    * - C5
      - minor
      - wakeup bench: wake_margin_ns, the first wordline rise less the latest of vddv and all 32 bitlines at
@@ -191,7 +191,7 @@ is still to be built; each open item stands on signoff/pending with its reason.
        sense amplifier, vddv from knotrow_header switched on by sleep, a driver per row, written then shorted at
        the controller's timing
      - rows pair_resolves and pair_resolve_margin, five corners, 2 samples; the planted fault
-       bitcell_pullup_logic_width fails pair_resolves; the CI run recorded in README.md
+       bitcell_pullup_logic_width fails pair_resolves; the CI run recorded in doc/results.md
    * - C7
      - major
      - The controller split into an always-on part (vddc: synchronisers, wake count, the switches' sleep, isolation,
@@ -217,7 +217,7 @@ is still to be built; each open item stands on signoff/pending with its reason.
        columns gives 0.425 fF between them (design review L5 below), against the 2 fF estimated; each column is
        extracted alone, so the simulated array still has no coupling between columns
      - open for the coupling itself: signoff/pending (neighbour_coupling); the agreement in the CI run recorded
-       in README.md
+       in doc/results.md
    * - C10
      - minor
      - signoff/knotrow.toml lists leaf cells only: the drawn column (with its layout key) and the schematic
@@ -260,7 +260,7 @@ findings L1 to L8 and what the design does about each.
        holds; moving bl/blb off the vddv straps or sharing the bitline contacts between mirrored cells (a
        redrawn cell) would lower it.
      - rows pair_resolve_margin and pair_balanced_margin at every corner on the extracted column; the CI run
-       recorded in README.md
+       recorded in doc/results.md
    * - L2
      - major
      - The benches' wordline and control loads were the first cut's estimates (6 fF of wordline wire against
@@ -270,7 +270,7 @@ findings L1 to L8 and what the design does about each.
        (1.65 fF of wordline, 1.55 preb, 1.28 eqb, 1.51 wen, 3.92 saen, 3.07 d a column); the column benches drive
        each row through the decoder's own row circuit (benches/row_driver.inc).
      - benches wordline_skew, wordline_skew_flips, decoder_skew, column_rw, pair and pair_balanced; the CI run
-       recorded in README.md
+       recorded in doc/results.md
    * - L3
      - major
      - No dummy row: wl_0 and wl_15 carried 1.460 and 1.412 fF a column against 1.651 fF, so the edge rows
@@ -478,7 +478,7 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
        0.5 ns step limit and trtol 15 and the challenge deck at trtol 15 (notes/memtest-step-control.md,
        notes/full-macro-trtol.md), the column's configuration beside the macro's faults. The budget met: 33 minutes
        and 248.0 core-minutes on 8 cores; still about 2 hours on a 2-core machine (signoff/pending, ci_time).
-     - the CI run of 24469d3 (README.md, CPU); .ci/run prints each bench's runs and minutes (scripts/ci_bench_times.py)
+     - the CI run of 24469d3 (doc/results.md, CPU); .ci/run prints each bench's runs and minutes (scripts/ci_bench_times.py)
    * - D5
      - major
      - The read was full swing: the sense amplifier fired 2.5 ns after the wordline, bl at 1.3 mV. Fixed in part:
@@ -506,7 +506,7 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
        regenerates for up to 6.5 ns (fs_hot). Shown: ber with the fight's window held to the wordlines' fall, on
        the ber bench's 16 seeds, gave the same cell levels as the CI run of 293777c, 0 of 1,536 apart; the window
        is kept.
-     - make statistics-window (benches/compare_bits.py, tests/test_compare_bits.py); README.md
+     - make statistics-window (benches/compare_bits.py, tests/test_compare_bits.py); doc/results.md
    * - D2
      - major
      - 4 pF of decap, charged from 0 V at every wake-up, took 0.36 pJ of the 1.07 a bit. Fixed: sized by the dip it
@@ -567,7 +567,7 @@ each named on signoff/pending or in README.md where it bears on a figure. Findin
        .ci/run prints the share of ones at each of the 128 positions over the 32 instances, and at each column:
        the worst column 57.0 % (sigma 3.1 %), the worst position 28.1 % of 32 (sigma 8.8 %); in the CI run of
        6c93875 43.8 % and 18.8 %.
-     - scripts/bit_bias.py (tests/test_bit_bias.py); README.md, Statistics
+     - scripts/bit_bias.py (tests/test_bit_bias.py); doc/results.md, Statistics
 
 Found while building the energy step, with the run that covers each:
 

@@ -686,7 +686,7 @@ def report(label, run_dir, noise_path, modes, noise, noiseless, noisy):
         "  (fixed seed: table coin) or by a linear fit of the column's known fights on the model's first-order form,",
         "  each cell a strength holding 1 and one holding 0 (32 unknowns and a bias a column, linear support vector",
         "  classification, C = 10: table strength). The second uses the form of the fight, not only the scheme's logic;",
-        "  on transistors that form holds as far as the model does (95.0 to 96.9 % of bits, README.md).",
+        "  on transistors that form holds as far as the model does (95.0 to 96.9 % of bits, doc/results.md).",
         "- Linear learner (the source paper's kind of attack): a linear support vector classifier a column, hinge loss,",
         "  C = 1, solved in the dual by coordinate descent with LIBLINEAR's stopping rule (tolerance 0.1, at most 50",
         "  epochs), in numpy. Features: the row at each slot from the start (5 x 16 one-hot) and from the end (3 x 16),",

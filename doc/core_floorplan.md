@@ -83,7 +83,7 @@ core's vddv rail) is not drawn.
 As drawn (layout/knotrow_core.tcl, `make layout`, GDS only: the kit's cells come from its GDS): 118.88 x 74.65 um,
 x = -38.40 to 80.48, y = -27.85 to 46.80 (8,874 um2). signoff/knotrow_core.toml: DRC and LVS pass (2,660 devices, 34
 ports), 0.86 core-minutes a run for DRC and LVS; its bench core_read (a write and two reads on the whole core's flat
-extraction) and a planted layout fault (README.md, The drawn core).
+extraction) and a planted layout fault (doc/results.md, The drawn core).
 
 ```
  46.8 +---------------- vddv rail, Metal4 2.0 (port at x = 7.5) ---------------+

@@ -12,7 +12,7 @@ CI runs of 27e0d45 and 24469d3 gave the same figures again), and for what the he
 wake-up, energy, sleep current, the model's wake-up figures, the pair's margin) those of the **CI run of 58f4fc3**;
 the per-corner table below and every figure that the energy step moved (the keepers off once awake, the bitlines
 redrawn to 17.6 fF, the decap at 1.0 pF, the control buffers resized, the array's controls isolated on vddc) are those
-of the **CI run of c10cc48** (README.md, Energy with margin; the per-corner table from that of 6c93875, the same
+of the **CI run of c10cc48** (doc/results.md, Energy with margin; the per-corner table from that of 6c93875, the same
 figures but pair_balanced's after its search was fixed),
 except where a line names another run: the evidence benches (make statistics-evidence, statistics-window,
 wordline-order, run by hand on 293777c); the cut wake count (`make model-wake-cut`, run by hand once on commit
@@ -620,7 +620,7 @@ statistics-evidence`), whose deck is the one the CI run of 464be2f ran:
 | (3,4,6,8,5) against its reversal | 39.1 % | | sequence_long, evidence |
 
 A reversed length-3 challenge gives the same fights with the same data, so the same answer, by the scheme's logic
-(README.md, Statistics); order shows where a later fight meets data a cell did not start with. chal_mode = 1
+(doc/results.md, Statistics); order shows where a later fight meets data a cell did not start with. chal_mode = 1
 (doc/sequence_mode.md) writes the rows from slot 2 on with their complement, so the two orders end in different
 fights: 17.58 % of the bits differ on transistors, 15.36 to 19.84 % on the model over every reversible length-3
 challenge (below), under the stretch row's 20 %, since a cell's strengths holding 1 and holding 0 are
@@ -706,7 +706,7 @@ on row 3's access threshold moves -2.56 mV/ps at tt, -1.11 (ss_cold) to -4.22 (f
 decoder, drawn wordline loads, mismatch): skew sigma within the short pairs 1.14 (ff_hot) to 2.16 ps (ss_cold).
 wordline_skew_flips (extracted column, 4 columns a sample): 10 ps moved 1 of 4 columns in 8 of the 10 samples.
 The share of bits the order sets, (2/pi) atan(|S| sigma_skew / sigma_column), is 1.3 to 3.4 % (2.3 % at tt;
-README.md, Wordline order), with sigma_column (100 mV at tt) from column_sigma, run by hand on the schematic column:
+doc/results.md, Wordline order), with sigma_column (100 mV at tt) from column_sigma, run by hand on the schematic column:
 an estimate, not a figure of a run.
 
 ## Layout
@@ -760,7 +760,7 @@ array, the input buses and every pin on Metal2 at the bottom edge, vddv on a Met
 on straps at the right edge, vss on a Metal4 rail under the periphery (doc/core_floorplan.md). signoff/knotrow_core.toml:
 DRC and LVS pass (2,660 devices, 34 ports); its bench core_read writes a row and reads two on the whole core's flat
 extraction: no errors, the least split 226.6, 185.0 and 262.4 mV at tt, ss_cold and ff_hot (a run by hand, no
-mismatch; README.md, The drawn core).
+mismatch; doc/results.md, The drawn core).
 
 What the macro's benches simulate: the drawn array's flat extraction (the coupling between neighbouring columns and
 the dummy columns included), the drawn decoder's extraction with its NAND2 pull-down stacks as one finger each (their
@@ -784,7 +784,7 @@ The items of signoff/pending, with their reasons there:
 | macro_lef_layout | not built | the macro's LEF and its whole layout: the column alone is drawn and the controller routed alone; the timing view is the Liberty of `make liberty` |
 | read_precharge_release | no row bounds it | the sense timer waits for preb and eqb at the core's inputs; behind them, in read_split with the routed launch, preb_d crosses half supply 209 ps before the read's wordline at ss_cold and 94 ps at ff_hot (27 ps from its 90 % to the wordline's 10 % there); the split at the fire carries any loss (read_split met at every corner, notes/read-order.md) |
 | read_settle | missed at the 1.08 V corners | sa_out settled 2.13 to 2.53 ns after the read's falling edge at ss_cold, sf_hot and fs_hot (CI run of 6ce7271; 2.08 to 2.47 in that of 401e6a4) against the first cut's 2.0 ns (2.53 at ss 1.08 V 85 C), with each control at its routed arrival; the SDC takes 2.75 ns, the capture comes 7.5 ns after the edge (notes/read-order.md) |
-| ci_time | the budget without margin, the aims and a 2-core machine not | the CI run of d0e502e took 39 minutes wall and 275.2 core-minutes on 8 cores against 40 minutes and 300; the runs of 4d578ba, the same decks on a slower host, 45 and 312.8, then 41 and 285.4 (the aims 30 and 200); on a 2-core machine about 2 hours 18 minutes against the 120 a CI run may take (README.md, CPU) |
+| ci_time | the budget without margin, the aims and a 2-core machine not | the CI run of d0e502e took 39 minutes wall and 275.2 core-minutes on 8 cores against 40 minutes and 300; the runs of 4d578ba, the same decks on a slower host, 45 and 312.8, then 41 and 285.4 (the aims 30 and 200); on a 2-core machine about 2 hours 18 minutes against the 120 a CI run may take (doc/results.md, CPU) |
 
 Also not run, or not in the runs named here:
 - statistics on the schematic (the specification's view): the runs simulate hd and the flips on the extracted column;
@@ -795,7 +795,7 @@ Also not run, or not in the runs named here:
 - the wake-up at ss, 1.08 V, 85 C (not a CI corner): 107.6 ns and 41.3 ns of margin on the schematic column before
   the column was drawn and before the split (`make wakeup-ss-hot`, notes/wakeup-ss-hot.md);
 - the evidence benches outside CI (ber_floor, ber_window, sequence_long, the wordline-order benches, column_rw after
-  f893f0e): run by hand, make targets, recorded in README.md;
+  f893f0e): run by hand, make targets, recorded in doc/results.md;
 - the cut wake count (`make model-wake-cut`) and the wake-up at ss, 1.08 V, 85 C were not rerun with the new timing;
 - column_sigma and the header, precharge, write driver, sense-offset and ctrl_smoke benches: run by hand outside CI;
 - wire resistance: extracted for the power switches only (the array, the decoder and the core capacitance only); the

@@ -20,7 +20,7 @@ Fix: 1.5 pF (two 0.75 pF MIM squares, cells/knotrow_header.spice): 0.22 pJ a bit
 before. The deepest dip at ff_hot rises from 9.5 to 11.5 %. The CI run of e006b96 stopped at the planted
 header_tenth_width fault: its patch's context held the 4 pF lines, so it no longer applied (fixed in 58f4fc3, the
 patch regenerated; by hand it still makes wake_count_covers_ramp fail at ff_hot, the fastest ramp); its rows passed
-as in the CI run of 58f4fc3, which README.md and the datasheet give. The rest of the energy budget (the wordline
+as in the CI run of 58f4fc3, which doc/results.md and the datasheet give. The rest of the energy budget (the wordline
 keepers, the bitlines, the control buffers, design review D3, D4, D6) is not changed yet.
 
 Then 1.0 pF, once the bitlines were redrawn (22 to 17.6 fF) and the keepers turned off after the wake count: the dip

@@ -50,7 +50,7 @@ Same seeds, tt, both samples (whole wake-up deck, 215 ns): with the header fix a
 same 16 response bits, every count 0. Wall time of a run: 594 and 601 s as landed, 544 and 579 s with the header
 fix alone, 442 and 467 s with every change (with 6 to 10 runs on the machine).
 
-The CI run after these changes (fresh clone, 8 cores, README.md): 36.8 minutes wall and 215.6 core-minutes against
+The CI run after these changes (fresh clone, 8 cores, doc/results.md): 36.8 minutes wall and 215.6 core-minutes against
 88.5 and about 550; memtest 22.2 to 25.1 minutes a run (118 core-minutes, over half the total), challenge 19.2 to
 19.7, wakeup 5.7 to 6.5. Still over the aims of 20 minutes, 120 core-minutes and 10 minutes a run. Left for a later
 step, as design questions rather than simulator settings: memtest spends two thirds of its 755 ns in the selftest's
