@@ -25,5 +25,39 @@ class RowView(unittest.TestCase):
             plots.row_view("wakeup.model_new_pct", "extracted column")
 
 
+def row(name, unit="ns", low=None, high=200, statistic=None, stretch=False):
+    return {"name": name, "figure": f"b.{name}", "unit": unit, "min": low, "max": high, "statistic": statistic,
+            "stretch": stretch}
+
+
+class Characteristics(unittest.TestCase):
+    def test_least_typical_greatest(self):
+        # tt's two samples 80 and 82 (mean 81), ss_cold 85.5, ff_hot 79: in either order of the lines
+        values = [("tt sample 1", 80.0), ("ss_cold sample 1", 85.5), ("tt sample 2", 82.0), ("ff_hot sample 2", 79.0)]
+        for order in (values, values[::-1]):
+            low, typ, high, corners, samples = plots.characteristic(row("wake"), [v + ("ns", "x") for v in order])
+            self.assertEqual((low, typ, high, samples), (79.0, 81.0, 85.5, 2))
+            self.assertEqual(sorted(corners), ["ff_hot", "ss_cold", "tt"])
+
+    def test_no_typical_corner(self):
+        low, typ, high, corners, samples = plots.characteristic(row("leak"), [("ff_hot", 33.3, "nA", "x")])
+        self.assertEqual((low, typ, high, corners, samples), (33.3, None, 33.3, ["ff_hot"], 1))
+
+    def test_missing_values_fail(self):
+        with self.assertRaises(plots.Missing):
+            plots.characteristic(row("wake"), [])
+
+    def test_table_lines(self):
+        rows = [row("wake"), row("errors", unit=""), row("aim", unit="nA", high=35, stretch=True)]
+        values = {"wake": [("tt", 80.0, "ns", "x"), ("ss_cold", 85.0, "ns", "x")], "errors": [("tt", 0.0, "", "x")],
+                  "aim": [("ff_hot", 34.5, "nA", "x")]}
+        lines = plots.characteristics_lines(rows, values, {"wake": "wakeup, extracted"}, "CI run of abc", "f")
+        self.assertEqual(len(lines), 5)   # comment, head, rule, two rows with a unit
+        self.assertEqual(lines[3], "| wake | 80 | 80 | 85 | ns | at most 200 | tt, ss_cold | wakeup, extracted |")
+        self.assertEqual(lines[4], "| aim | 34.5 | - | 34.5 | nA | at most 35 (aim) | ff_hot | - |")
+        with self.assertRaises(plots.Missing):
+            plots.characteristics_lines(rows, {"wake": values["wake"]}, {}, "l", "f")
+
+
 if __name__ == "__main__":
     unittest.main()
