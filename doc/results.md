@@ -778,6 +778,10 @@ crossing after wl_en's comes at ss_cold 313.6 ps against 318.2 with the fingers 
 the fall (tt: 192.5 against 192.8, 211.7 against 202.2 ps); the schematic the benches simulated before gave 354.2 and
 398.8 ps at ss_cold. By hand on this tree at ss_cold: memtest ran through on all three runs (nominal and two samples,
 394 to 423 s each beside other runs), wakeup's two samples ran (model_bits_agree 96.25 %, wake-up 85.06 to 85.07 ns).
+In the same memtest at ss_cold (its first 100 ns saved, by hand) the select of the second row of the writes (4, 6),
+(8, 10) and (12, 14) reached 90 % 0.30 to 0.39 ns after wl_en_v began to rise, behind adjacent predecode tracks
+switching in opposite directions (13.6 fF between neighbours of a 40.7 fF line): the writes pass, and no row bounds the
+margin yet (signoff/pending, decoder_select_settling; notes/decoder-select-settling.md).
 
 ## The drawn core
 
