@@ -3,7 +3,7 @@ PYTHON ?= python3
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 export TMPDIR := /tmp
 
-.PHONY: all ctrl osdi layout layout-png decks launch-table read-split-extremes test test-python test-logic check-decks signoff wakeup-ss-hot plots flow liberty model-sweeps model-wake-cut statistics-evidence drive-study statistics-window wordline-order column-rw control-buffers rail-ramps hostile fit-bits pair-noise attack clean
+.PHONY: all ctrl osdi layout layout-png decks launch-table read-split-extremes test test-python test-logic check-decks signoff wakeup-ss-hot plots flow ctrl-layout ctrl-layout-png liberty model-sweeps model-wake-cut statistics-evidence drive-study statistics-window wordline-order column-rw control-buffers rail-ramps hostile fit-bits pair-noise attack clean
 
 all: ctrl osdi layout
 
@@ -203,6 +203,17 @@ plots:
 # corners: prints the slacks and route violations; ORFS's work, results and reports stay in build/flow.
 flow:
 	env -u SIGNOFF_DIR bash scripts/flow.sh
+
+# The controller's kit-cell part laid out from the project's own netlist (make ctrl), one block a supply, to GDS and a
+# LEF abstract in build/ctrl_layout/: knotrow_ctrl_gated on vddl, knotrow_ctrl_wake on vdda (flow/blocks/). Each timed
+# at slow and fast as the flow's corner timing; prints each block's figures (scripts/ctrl_layout_measure.py).
+ctrl-layout: build/ctrl/knotrow_ctrl.v
+	bash scripts/ctrl_layout.sh
+
+# The gated block's picture in doc/ (committed), from make ctrl-layout's GDS
+ctrl-layout-png:
+	test -s build/ctrl_layout/knotrow_ctrl_gated.gds || $(MAKE) ctrl-layout
+	$(PYTHON_EXE) scripts/layout_png.py build/ctrl_layout/knotrow_ctrl_gated.gds doc/knotrow_ctrl_gated_layout.png 400 400
 
 # The macro's Liberty view at the slow and fast corners (build/liberty/knotrow_macro_{slow,fast}.lib, not committed), from
 # the routed controller of build/flow (the flow runs first when that is missing or older than its inputs), timed as the

@@ -837,6 +837,38 @@ hand (`signoff run signoff/knotrow_core.toml` on this tree, 83 s wall, 3.8 core-
 
 The settle at ss_cold is the macro's read_settle miss (signoff/pending, knotrow:spec:read_settle) on the drawn core.
 
+### The controller's layout from its netlist
+
+`make ctrl-layout` (scripts/ctrl_layout.sh, flow/blocks/) lays out the controller's kit-cell part from the netlist the
+benches simulate (build/ctrl/knotrow_ctrl.v, make ctrl), with no synthesis, one block a supply: knotrow_ctrl_gated on
+vddl and knotrow_ctrl_wake on vdda (the top's always-on part on vddc is hand-drawn, no kit cell). Each block goes
+through the stock ORFS flow (ihp-sg13g2, 2 threads) to its GDS and LEF abstract in build/ctrl_layout/ (not committed):
+Metal1 rails and TopMetal1 straps to the edge as its power pins (vddl or vdda, and vss), its signal pins on Metal2 and
+Metal3 at the edge. The flow may add buffers, delay cells, tie cells and fill, and may not resize, swap or remove a
+cell of the netlist (the kit's other cells dont_use; notes/ctrl-layout.md). Each routed block is timed as `make flow`
+times the flat one: slow (1.08 V, 125 C, RC x 1.11) and fast (1.32 V, -40 C, RC x 0.89), each in its own session,
+with flow/knotrow_ctrl.sdc's constraints and 5 % derate on the block's ports (flow/blocks/*.sdc).
+scripts/ctrl_layout_measure.py reads the figures (tests/test_ctrl_layout_measure.py). One run on this tree (`make
+ctrl-layout`, 2026-12-22, 2 threads, alone):
+
+| figure | knotrow_ctrl_gated (vddl) | knotrow_ctrl_wake (vdda) |
+|---|---|---|
+| die, um | 162.875 x 162.875 | 36.995 x 36.995 |
+| core, um2; cells but fill in it | 23 297; 44.4 % (the netlist's own 8 394 um2: 36.0 %) | 642; 42.7 % (252 um2: 39.3 %) |
+| cells: the netlist's (knotrow_ctrl_stat.txt); routed less fill | 571; 710 | 6; 9 |
+| the netlist's cells in the routed netlist (6_final.v), same type | all 571: 566 by name, the 5 clock inverters on clk as the clock tree's one copy each (_481_ as _481__62, ...) | all 6: 5 by name, the tiehi as the flow's own |
+| cells the flow added | 139 buffers: 74 buf_1, 7 buf_2, 3 buf_4, 23 buf_8, 8 buf_16, 24 dlygate4sd3_1; 3 710 fill | 3 buf_1; 104 fill |
+| setup, hold slack at slow, ns | 0.1374, 0.2305 | 0.1943, 0.2144 |
+| setup, hold slack at fast, ns | 0.5872, 0.0639 | 0.3753, 0.0613 |
+| route violations (the router's and unrouted nets) | 0 | 0 |
+| pins: signal, off the edge; power pins | 79, 0; vddl, vss | 4, 0; vdda, vss |
+| run: wall, core-minutes | 171.5 s, 3.91 | 103.6 s, 2.29 |
+
+The flat `make flow` (knotrow_ctrl_std from the RTL, port buffers) gives 0.0753, 0.2314, 0.4475 and 0.0522 ns
+(the CI run of 6ce7271). Not done yet: the blocks' DRC and LVS against the netlist (the flow's `make lvs` fails as
+installed), the benches on the routed netlist with its buffers and extraction, the pins' order for the macro.
+doc/knotrow_ctrl_gated_layout.png shows the gated block (make ctrl-layout-png).
+
 ### CPU
 
 The CI run of cba53e3 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the macro's benches on the drawn array and power switches, the configurations of the drawn array, decoder, power switches and core new in CI): 66 minutes wall, 462.4 core-minutes, one hd run 6.68 core-minutes: 69.2 hd-runs (at most 42 asked, aim 35: signoff/pending, ci_time). Each configuration's wall time: knotrow 54 min 41 s, knotrow_array 4 min 43 s, knotrow_column 1 min 32 s, knotrow_core 0 min 22 s, knotrow_decoder 3 min 2 s, knotrow_power 3 min 25 s. Each bench's and fault's runs as .ci/run printed them (scripts/ci_bench_times.py: a run's wall time, one core a run):
@@ -1220,6 +1252,8 @@ Written down plainly, with their reasons:
     make layout-png         # the layout pictures in doc/ (KLayout's Python, $PYTHON_EXE)
     make wakeup-ss-hot      # the macro's wake-up at ss, 1.08 V, 85 C (not a CI corner; notes/wakeup-ss-hot.md)
     make flow               # the controller through the stock OpenROAD flow, as the flow bench runs it
+    make ctrl-layout        # the controller's gated (vddl) and wake (vdda) blocks laid out from make ctrl's netlist
+                            # to GDS and LEF in build/ctrl_layout/, timed at slow and fast (notes/ctrl-layout.md)
     make liberty            # the macro's Liberty view at slow and fast (build/liberty, from the routed controller;
                             # the flow first if build/flow is stale; doc/datasheet.md, Liberty view and timing table)
     make plots RUN=build/signoff/knotrow   # the datasheet's plots from a sign-off run (matplotlib in build/)
@@ -1276,6 +1310,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | rtl/ | the controller: knotrow_ctrl.sv (the top), knotrow_ctrl_std.sv (its kit-cell part: the wake part knotrow_ctrl_wake.sv and the gated part knotrow_ctrl_gated.sv), knotrow_wake_switch.sv and knotrow_domain_drivers.sv (the logic views of its hand-drawn cells) (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps the kit-cell part's netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps (launch.tcl: each array control's arrival from the clock edges); scripts/flow.sh runs it, benches/flow_measure.py reads its reports, scripts/launch_table.py turns the arrivals into benches/controller_launch.inc |
+| flow/blocks/ | the gated and wake blocks' ORFS configurations from the project's netlist (gated.mk, wake.mk, common.mk), their SDCs, power grid (pdn.tcl), dont_use list (dont_use.sh) and corner timing (time_block.tcl); scripts/ctrl_layout.sh runs them, scripts/ctrl_layout_measure.py reads their figures |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
 | benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); core_read.sp, from the same script, that read on the drawn core's flat extraction (signoff/knotrow_core.toml); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; power.sp the power configuration's two ramps, each drawn switch into what it feeds; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
