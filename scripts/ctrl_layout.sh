@@ -2,8 +2,9 @@
 # The controller's kit-cell part laid out from the project's own netlist (build/ctrl/knotrow_ctrl.v, make ctrl), one
 # block a supply, through the stock OpenROAD flow (ORFS, ihp-sg13g2) to its GDS and LEF abstract:
 # knotrow_ctrl_gated on vddl (flow/blocks/gated.mk) and knotrow_ctrl_wake on vdda (flow/blocks/wake.mk). Each routed
-# block is then timed at the slow and fast corners with the 5 % derate as `make flow` times the flat block, and
-# scripts/ctrl_layout_measure.py prints its figures. Usage: scripts/ctrl_layout.sh [gated] [wake] (default both).
+# block's GDS is checked by KLayout with the platform's minimal deck (ORFS's make drc), the block is timed at the slow
+# and fast corners with the 5 % derate as `make flow` times the flat block, and scripts/ctrl_layout_measure.py prints
+# its figures. Usage: scripts/ctrl_layout.sh [gated] [wake] (default both).
 # Works in build/ctrl_layout/BLOCK; the GDS and LEF are copied to build/ctrl_layout/BLOCK.gds and .lef.
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -58,7 +59,7 @@ for block in "${blocks[@]}"; do
   status=0
   (cd "$dir/orfs" && HOME=$dir/home make -f "$FLOW_HOME/Makefile" --no-print-directory \
      FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/blocks/$block.mk" WORK_HOME="$dir/orfs" NUM_CORES=2 \
-     OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" generate_abstract) \
+     OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" generate_abstract drc) \
      > "$dir/orfs.log" 2>&1 || status=$?
   if [ "$status" -ne 0 ]; then
     echo "ctrl_layout: the ORFS flow of $design failed (exit $status); the end of $dir/orfs.log:" >&2
@@ -68,8 +69,8 @@ for block in "${blocks[@]}"; do
   results=$dir/orfs/results/ihp-sg13g2/$design/base
   reports=$dir/orfs/reports/ihp-sg13g2/$design/base
   logs=$dir/orfs/logs/ihp-sg13g2/$design/base
-  for f in 6_final.odb 6_final.gds 6_final.v $design.lef; do
-    [ -s "$results/$f" ] || { echo "ctrl_layout: no $results/$f" >&2; exit 1; }
+  for f in $results/6_final.odb $results/6_final.gds $results/6_final.v $results/$design.lef $reports/6_drc.lyrdb; do
+    [ -s "$f" ] || { echo "ctrl_layout: no $f" >&2; exit 1; }
   done
   sdc=$root/flow/blocks/$design.sdc
   time_corner "$dir" slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.11 "$results/6_final.odb" "$sdc"
@@ -83,5 +84,5 @@ for block in "${blocks[@]}"; do
     'BEGIN { printf "wall_s %.1f\ncpu_s %.1f\n", e - s, b - a }' > "$dir/cost.txt"
   python3 scripts/ctrl_layout_measure.py --block "$design" --netlist "$netlist" --stat "$stat" \
     --power "$power" --final "$results/6_final.v" --timing "$dir/timing" --drc "$reports/5_route_drc.rpt" \
-    --route-log "$logs/5_2_route.log" --cost "$dir/cost.txt" | tee "$dir/figures.txt"
+    --route-log "$logs/5_2_route.log" --drc-db "$reports/6_drc.lyrdb" --cost "$dir/cost.txt" | tee "$dir/figures.txt"
 done

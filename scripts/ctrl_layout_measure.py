@@ -7,12 +7,14 @@
   --timing     the block's corner timing (flow/blocks/time_block.tcl): slow/ and fast/ worst_slack.rpt,
                check_setup.rpt, unrouted.rpt, and slow/geometry.rpt (die, core, cell area, cell counts)
   --drc, --route-log   the detailed router's violation report and log
+  --drc-db     KLayout's report database of the GDS (ORFS's make drc, the platform's minimal deck, 6_drc.lyrdb)
   --cost       'wall_s N' and 'cpu_s N' of the run
   --power      the block's supply net: its power pins must be that net's alone, its ground pins vss's
 
 Prints the block's size and utilisation, its signal pins and those with no shape at the die's edge, whether its
 power pins are named as its supply and vss (power_pins_named = 1), its cell counts against the netlist's, setup and hold slack at slow and
-fast, route_violations (the router's violations plus unrouted nets), the run's wall and core-minutes, and whether
+fast, route_violations (the router's violations plus unrouted nets), KLayout's DRC errors of the GDS on density rules
+(a chip's, met by its fill) and on the others, the run's wall and core-minutes, and whether
 the routed netlist holds every cell of the project's netlist, of its own type and under its own name or as the
 clock tree's one copy NAME_N of it, or a tie cell as the flow's own (same_cells = 1), with the cells the flow added (fill, tie, buffers), each type's
 count. A cell of the netlist missing or of another type in the routed one, or an added cell that is no fill, tie or
@@ -23,6 +25,7 @@ import argparse
 import os
 import re
 import sys
+import xml.etree.ElementTree as ElementTree
 from collections import Counter
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
@@ -161,6 +164,39 @@ def cost(path):
     return values["wall_s"], values["cpu_s"]
 
 
+def klayout_drc(path):
+    """(density errors, other errors, Counter of the other errors' rules) of a KLayout report database. A density or
+    coverage rule (its description says so) is a chip's rule, met by the chip's fill; a block alone fails it."""
+    text = read_text(path)
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"{path}: not a report database ({error})") from None
+    if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
+        raise ReportError(f"{path}: not a report database (no categories or items)")
+    density = set()
+    rules = set()
+    for category in root.find("categories").iter("category"):
+        name, description = category.findtext("name"), category.findtext("description") or ""
+        if not name:
+            raise ReportError(f"{path}: a category with no name")
+        rules.add(name)
+        if re.search(r"density|coverage", description, re.I):
+            density.add(name)
+    if not rules:
+        raise ReportError(f"{path}: no rules")
+    found, other = 0, Counter()
+    for item in root.find("items").iter("item"):
+        name = (item.findtext("category") or "").strip("'")
+        if name not in rules:
+            raise ReportError(f"{path}: an error of an unknown rule {name!r}")
+        if name in density:
+            found += 1
+        else:
+            other[name] += 1
+    return found, sum(other.values()), other
+
+
 def compare(project, routed):
     """(kept, renamed, changed, missing, added): the netlist's instances in the routed one under the same name and
     type; those there under a new name of the same type ({name: routed name}: the clock tree's repair_clock_inverters
@@ -235,6 +271,8 @@ def figures(args):
     if drc != logged:
         raise ReportError(f"{args.drc} lists {drc} violations, {args.route_log} ends on {logged}")
     result.append(("route_violations", drc + unrouted_nets(os.path.join(args.timing, "slow", "unrouted.rpt"))))
+    density, drc_other, drc_rules = klayout_drc(args.drc_db)
+    result += [("drc_density_errors", density), ("drc_other_errors", drc_other)]
     wall, cpu = cost(args.cost)
     result += [("wall_s", wall), ("core_minutes", cpu / 60.0)]
     notes = [f"power pins {' '.join(supplies['POWER']) or '-'}, ground pins {' '.join(supplies['GROUND']) or '-'}"]
@@ -242,6 +280,7 @@ def figures(args):
     for label in ("fill", "tie", "buffer", "other"):
         for kind, count in sorted(added[label].items()):
             notes.append(f"added {label} {kind} {count}")
+    notes += [f"drc {rule} {count}" for rule, count in sorted(drc_rules.items())]
     for name, now in sorted(renamed.items()):
         notes.append(f"renamed {name} {project[name]} -> {now}")
     for name, (was, now) in sorted(changed.items()):
@@ -253,7 +292,7 @@ def figures(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    for name in ("--block", "--power", "--netlist", "--stat", "--final", "--timing", "--drc", "--route-log", "--cost"):
+    for name in ("--block", "--power", "--netlist", "--stat", "--final", "--timing", "--drc", "--route-log", "--drc-db", "--cost"):
         parser.add_argument(name, required=True)
     args = parser.parse_args(argv)
     try:

@@ -40,7 +40,7 @@ def run(path, block="blk", power="vdda"):
         status = measure.main(["--block", block, "--power", power, "--netlist", str(path / "netlist.v"), "--stat", str(path / "stat.txt"),
                                "--final", str(path / "final.v"), "--timing", str(path / "timing"),
                                "--drc", str(path / "5_route_drc.rpt"), "--route-log", str(path / "route_log.txt"),
-                               "--cost", str(path / "cost.txt")])
+                               "--drc-db", str(path / "6_drc.lyrdb"), "--cost", str(path / "cost.txt")])
     return status, out.getvalue().splitlines(), err.getvalue()
 
 
@@ -60,7 +60,7 @@ class KnownAnswers(unittest.TestCase):
             "added_fill = 3", "added_tie = 1", "added_buffer = 2", "added_other = 0", "same_cells = 1",
             "setup_slack_slow_ns = 0.1007", "hold_slack_slow_ns = 0.1857",
             "setup_slack_fast_ns = -0.2500", "hold_slack_fast_ns = 0.0479",
-            "route_violations = 6", "wall_s = 120.0000", "core_minutes = 3.0000",
+            "route_violations = 6", "drc_density_errors = 2", "drc_other_errors = 0", "wall_s = 120.0000", "core_minutes = 3.0000",
             "power pins vdda, ground pins vss",
             "added fill sg13g2_fill_1 1", "added fill sg13g2_fill_2 2", "added tie sg13g2_tiehi 1",
             "added buffer sg13g2_buf_2 1", "added buffer sg13g2_buf_8 1",
@@ -76,6 +76,16 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(status, 0, err)
         self.assertIn("signal_pins_off_edge = 1", out)
         self.assertIn("pin off the edge clk", out)
+
+    def test_drc_other_errors(self):
+        # a Metal2 spacing error beside the two density errors: counted apart, its rule listed
+        item = ("  <item>\n   <category>'M2.b'</category>\n   <cell>blk</cell>\n   <values>\n"
+                "    <value>edge-pair: (1,1;1,2)|(1.1,1;1.1,2)</value>\n   </values>\n  </item>\n </items>")
+        status, out, err = run(case({"6_drc.lyrdb": (" </items>", item)}))
+        self.assertEqual(status, 0, err)
+        self.assertIn("drc_density_errors = 2", out)
+        self.assertIn("drc_other_errors = 1", out)
+        self.assertIn("drc M2.b 1", out)
 
     def test_resized_cell_is_not_the_same(self):
         # the netlist's nand2_1 routed as a nand2_2: same_cells 0, listed
@@ -147,7 +157,7 @@ class BadInputs(unittest.TestCase):
         self.assertIn(text, err)
 
     def test_missing_files(self):
-        for name in ("final.v", "stat.txt", "cost.txt", "timing/slow/geometry.rpt", "timing/fast/worst_slack.rpt"):
+        for name in ("final.v", "stat.txt", "cost.txt", "6_drc.lyrdb", "timing/slow/geometry.rpt", "timing/fast/worst_slack.rpt"):
             with self.subTest(name=name):
                 self.assertFails(case(remove=[name]), "no such report")
 
@@ -168,6 +178,10 @@ class BadInputs(unittest.TestCase):
     def test_geometry_counts_disagree(self):
         self.assertFails(case({"timing/slow/geometry.rpt": ("cell sg13g2_buf_8 1", "cell sg13g2_buf_8 2")}),
                          "cell counts disagree")
+
+    def test_drc_db_garbled(self):
+        self.assertFails(case({"6_drc.lyrdb": ("</report-database>", "")}), "not a report database")
+        self.assertFails(case({"6_drc.lyrdb": ("'AFil.g/g1'", "'Nosuch.a'")}), "unknown rule")
 
     def test_cost_garbled(self):
         self.assertFails(case({"cost.txt": ("cpu_s 180.0", "cpu_s many")}), "not a number")

@@ -849,7 +849,7 @@ cell of the netlist (the kit's other cells dont_use; notes/ctrl-layout.md). Each
 times the flat one: slow (1.08 V, 125 C, RC x 1.11) and fast (1.32 V, -40 C, RC x 0.89), each in its own session,
 with flow/knotrow_ctrl.sdc's constraints and 5 % derate on the block's ports (flow/blocks/*.sdc).
 scripts/ctrl_layout_measure.py reads the figures (tests/test_ctrl_layout_measure.py). One run on this tree (`make
-ctrl-layout`, 2026-12-22, 2 threads, alone):
+ctrl-layout`, 2026-12-22, 2 threads, beside other work on the machine, load about 8):
 
 | figure | knotrow_ctrl_gated (vddl) | knotrow_ctrl_wake (vdda) |
 |---|---|---|
@@ -861,12 +861,16 @@ ctrl-layout`, 2026-12-22, 2 threads, alone):
 | setup, hold slack at slow, ns | 0.1374, 0.2305 | 0.1943, 0.2144 |
 | setup, hold slack at fast, ns | 0.5872, 0.0639 | 0.3753, 0.0613 |
 | route violations (the router's and unrouted nets) | 0 | 0 |
+| KLayout DRC of the GDS (the platform's minimal deck, ORFS's make drc): density rules; others | 13; 0 | 15; 0 |
 | pins: signal, off the edge; power pins | 79, 0; vddl, vss | 4, 0; vdda, vss |
-| run: wall, core-minutes | 171.5 s, 3.91 | 103.6 s, 2.29 |
+| run (flow, DRC, corner timing): wall, core-minutes | 221.3 s, 4.05 | 151.3 s, 2.29 |
 
-The flat `make flow` (knotrow_ctrl_std from the RTL, port buffers) gives 0.0753, 0.2314, 0.4475 and 0.0522 ns
-(the CI run of 6ce7271). Not done yet: the blocks' DRC and LVS against the netlist (the flow's `make lvs` fails as
-installed), the benches on the routed netlist with its buffers and extraction, the pins' order for the macro.
+The density rules are the chip's, met by its fill; a block alone fails each once. `make flow` on the same tree
+(knotrow_ctrl_std flat from the RTL, with port buffers; 85 s wall, 2.0 core-minutes) gave its rows as in the CI run
+of 6ce7271: setup and hold 0.0753 and 0.2314 ns at slow, 0.4475 and 0.0522 ns at fast, 0 violations. Not done yet:
+the blocks' full DRC (the kit's run_drc.py) and LVS against the netlist (the flow's `make lvs` fails as installed),
+the benches on the routed netlist with its buffers and extraction, the pins' order and the die on a grid for the
+macro.
 doc/knotrow_ctrl_gated_layout.png shows the gated block (make ctrl-layout-png).
 
 ### CPU
