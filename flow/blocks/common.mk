@@ -13,8 +13,9 @@ export DESIGN_NICKNAME = $(DESIGN_NAME)
 export KNOTROW_SDC = $(SDC_FILE)
 
 # Every cell of the netlist kept as it is: the flow's repairs may add buffers (sg13g2_buf_*, the delay cells for hold)
-# and its tie cells and fill, and may not resize, clone, pin-swap or remove a cell of the netlist. The kit's other
-# cells are dont_use: each kit cell that DESIGN_NAME's module does not instantiate, but for those.
+# and its tie cells and fill, and may not clone, pin-swap or remove a cell of the netlist, nor resize one but a
+# buffer (scripts/ctrl_layout_measure.py reports any cell of another type). The kit's other cells are dont_use: each
+# kit cell that DESIGN_NAME's module does not instantiate, but for those.
 export DONT_USE_CELLS = $(shell bash $(KNOTROW_ROOT)/flow/blocks/dont_use.sh $(DESIGN_NAME) $(SYNTH_NETLIST_FILES) \
   $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib)
 export SKIP_PIN_SWAP = 1

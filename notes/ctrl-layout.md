@@ -16,15 +16,16 @@ Cause: dont_touch also freezes an instance's connections: its supply pins are no
 may be put on its input.
 Fix: no dont_touch. The kit's cells that the block's module does not instantiate are dont_use (flow/blocks/dont_use.sh;
 buffers, delay cells, tie cells, fill and the antenna diode stay usable), and the repairs skip pin swaps, gate
-cloning and buffer removal (flow/blocks/common.mk): a cell of the netlist can then be neither resized nor swapped,
-and the flow may only add its own buffers.
+cloning and buffer removal (flow/blocks/common.mk): a cell of the netlist other than a buffer can then be neither
+resized nor swapped (none was, buffers included), and the flow adds its own buffers.
 
 ## Timing-driven placement removed the netlist's buffer
 
 Seen: the netlist's one buffer (_464_, sg13g2_buf_1 from eqb to preb) was gone from the routed netlist; the
 placement log read 'Removed 1 buffers'.
 Cause: ORFS's global placement runs remove_buffers whenever it is timing-driven, whatever SKIP_BUFFER_REMOVAL says.
-Fix: GPL_TIMING_DRIVEN = 0. The slacks stayed within a few ps of the flat flow's (README, The controller's layout).
+Fix: GPL_TIMING_DRIVEN = 0 (with the dummy loads below gone too, the slacks moved by at most 6 ps: setup at slow
+0.0767 to 0.0757 ns, hold at fast 0.0499 to 0.0482 ns, port buffers in both runs).
 
 ## Dummy loads on the clock tree
 
