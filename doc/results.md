@@ -803,6 +803,42 @@ hand (`signoff run signoff/knotrow_core.toml` on this tree, 83 s wall, 3.8 core-
 
 The settle at ss_cold is the macro's read_settle miss (signoff/pending, knotrow:spec:read_settle) on the drawn core.
 
+## The controller's layout from its netlist
+
+`make ctrl-layout` (scripts/ctrl_layout.sh, flow/blocks/) lays out the controller's kit-cell part from the netlist the
+benches simulate (build/ctrl/knotrow_ctrl.v, make ctrl), with no synthesis, one block a supply: knotrow_ctrl_gated on
+vddl and knotrow_ctrl_wake on vdda (the top's always-on part on vddc is hand-drawn, no kit cell). Each block goes
+through the stock ORFS flow (ihp-sg13g2, 2 threads) to its GDS and LEF abstract in build/ctrl_layout/ (not committed):
+Metal1 rails and TopMetal1 straps to the edge as its power pins (vddl or vdda, and vss), its signal pins on Metal2 and
+Metal3 at the edge. The flow may add buffers, delay cells, tie cells and fill, and may not resize, swap or remove a
+cell of the netlist (the kit's other cells dont_use; notes/ctrl-layout.md). Each routed block is timed as `make flow`
+times the flat one: slow (1.08 V, 125 C, RC x 1.11) and fast (1.32 V, -40 C, RC x 0.89), each in its own session,
+with flow/knotrow_ctrl.sdc's constraints and 5 % derate on the block's ports (flow/blocks/*.sdc).
+scripts/ctrl_layout_measure.py reads the figures (tests/test_ctrl_layout_measure.py). One run on this tree (`make
+ctrl-layout`, 2026-12-22, 2 threads, beside other work on the machine, load about 8):
+
+| figure | knotrow_ctrl_gated (vddl) | knotrow_ctrl_wake (vdda) |
+|---|---|---|
+| die, um | 162.875 x 162.875 | 36.995 x 36.995 |
+| core, um2; cells but fill in it | 23 297; 44.4 % (the netlist's own 8 394 um2: 36.0 %) | 642; 42.7 % (252 um2: 39.3 %) |
+| cells: the netlist's (knotrow_ctrl_stat.txt); routed less fill | 571; 710 | 6; 9 |
+| the netlist's cells in the routed netlist (6_final.v), same type | all 571: 566 by name, the 5 clock inverters on clk as the clock tree's one copy each (_481_ as _481__62, ...) | all 6: 5 by name, the tiehi as the flow's own |
+| cells the flow added | 139 buffers: 74 buf_1, 7 buf_2, 3 buf_4, 23 buf_8, 8 buf_16, 24 dlygate4sd3_1; 3 710 fill | 3 buf_1; 104 fill |
+| setup, hold slack at slow, ns | 0.1374, 0.2305 | 0.1943, 0.2144 |
+| setup, hold slack at fast, ns | 0.5872, 0.0639 | 0.3753, 0.0613 |
+| route violations (the router's and unrouted nets) | 0 | 0 |
+| KLayout DRC of the GDS (the platform's minimal deck, ORFS's make drc): density rules; others | 13; 0 | 15; 0 |
+| pins: signal, off the edge; power pins | 79, 0; vddl, vss | 4, 0; vdda, vss |
+| run (flow, DRC, corner timing): wall, core-minutes | 221.3 s, 4.05 | 151.3 s, 2.29 |
+
+The density rules are the chip's, met by its fill; a block alone fails each once. `make flow` on the same tree
+(knotrow_ctrl_std flat from the RTL, with port buffers; 85 s wall, 2.0 core-minutes) gave its rows as in the CI run
+of 6ce7271: setup and hold 0.0753 and 0.2314 ns at slow, 0.4475 and 0.0522 ns at fast, 0 violations. Not done yet:
+the blocks' full DRC (the kit's run_drc.py) and LVS against the netlist (the flow's `make lvs` fails as installed),
+the benches on the routed netlist with its buffers and extraction, the pins' order and the die on a grid for the
+macro.
+doc/knotrow_ctrl_gated_layout.png shows the gated block (make ctrl-layout-png).
+
 ## CPU
 
 The CI run of cba53e3 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the macro's benches on the drawn array and power switches, the configurations of the drawn array, decoder, power switches and core new in CI): 66 minutes wall, 462.4 core-minutes, one hd run 6.68 core-minutes: 69.2 hd-runs (at most 42 asked, aim 35: signoff/pending, ci_time). Each configuration's wall time: knotrow 54 min 41 s, knotrow_array 4 min 43 s, knotrow_column 1 min 32 s, knotrow_core 0 min 22 s, knotrow_decoder 3 min 2 s, knotrow_power 3 min 25 s. Each bench's and fault's runs as .ci/run printed them (scripts/ci_bench_times.py: a run's wall time, one core a run):
