@@ -50,6 +50,7 @@ run unit_read_split_deck python3 -m unittest -v tests.test_read_split_deck
 run unit_liberty_view python3 -m unittest -v tests.test_liberty_view
 run unit_pin_lists python3 -m unittest -v tests.test_pin_lists
 run unit_macro_views python3 -m unittest -v tests.test_macro_views
+run unit_fault_patches python3 -m unittest -v tests.test_fault_patches
 
 # the Liberty view (make liberty: the flow first when build/flow has no current routed block), read back by OpenSTA;
 # a missing, a garbled and five broken views (tests/liberty_cases.py) must each fail the read-back
