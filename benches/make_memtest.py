@@ -11,6 +11,9 @@ HERE = Path(__file__).resolve().parent
 EDGE_NS = 0.05           # PWL edge into the pin cells; the pin cells make the real edge
 CLOCK_TO_OUT_NS = 0.1    # the controller's flops: outputs move this long after their clock edge
 FIRST_EDGE_NS = 5.0      # the first selftest's accepting edge E0; before it the core sits precharged
+ADDRESS_PERIOD_NS = 10.0  # each selftest op is two cycles: its addresses move at its first rising edge
+ADDRESS_WINDOW_NS = 2.5   # the step bounded from each address edge to this long after it ...
+ADDRESS_FINE_PS = 50      # ... to this
 SAMPLE_BEFORE_NS = 0.5   # each read's sense outputs are sampled this long before its capture edge
 PORTS = ["preb", "eqb", "wen", "wd", "saen", "wl_en"] + [f"addr_a_{b}" for b in range(4)] + \
         [f"addr_b_{b}" for b in range(4)] + ["en_b", "wl_keep"]   # knotrow_core's control inputs, in its port order
@@ -138,7 +141,15 @@ def deck():
     # sense output within 0.5 mV and each write's flip 19 ps later (3.4 %) at ss_cold (notes/memtest-step-control.md).
     # vntol 1e-4: the Newton test of nodes near ground at 0.1 mV, 3 to 4 % fewer iterations, the same bits and
     # sa_worst_v within 0.01 % at tt and ss_cold (notes/solver-options.md)
-    lines += [".option trtol=15 vntol=1e-4", f".tran 100p {end:.3f}n 0 0.5n", ".control"]
+    # The drawn decoder's predecode and select lines settle 1 to 3 ns after each op's address edge (every 10 ns, 0.1 ns
+    # after the op's first rising edge); with the step free to grow to 0.5 ns there, runs stopped on 'timestep too
+    # small' (fs_hot in the CI run of 800e0ff): 50 ps from the edge to 2.5 ns after it (benches/step_window.va),
+    # which ran all five corners through by hand at 1.4 times the time (notes/decoder-narrow-fingers.md)
+    lines += [".option trtol=15 vntol=1e-4",
+              f".model address_windows step_window first={CLOCK_TO_OUT_NS}n period={ADDRESS_PERIOD_NS}n "
+              f"fine={ADDRESS_FINE_PS}p w1a=0 w1b={ADDRESS_WINDOW_NS}n w2a=0 w2b=0 w3a=0 w3b=0 w4a=0 w4b=0",
+              "nstep_address 0 address_windows",
+              f".tran 100p {end:.3f}n 0 0.5n", ".control"]
     lines += ["save " + " ".join(saved[i:i + SAVE_PER_LINE]) for i in range(0, len(saved), SAVE_PER_LINE)]
     lines += ["run", "rusage all", "meas tran vdd_v find v(vdd) at=1n"]
     for name, e0 in runs:

@@ -39,3 +39,19 @@ ps against 318.2 with the fingers, fall 351.9 against 334.8 ps; at tt rise 192.5
 202.2 ps. So the macro's benches see the wordline rise up to 5 ps early and fall up to 17 ps late; the skew between
 two rows, which every row shares, is the decoder configuration's. The schematic these benches simulated before
 (wide single-finger devices, no wires) gave 354.2 and 398.8 ps at ss_cold.
+
+## Then memtest stopped at fs_hot
+
+Seen: in the CI run of 800e0ff (the stacks one finger, the rest as drawn) memtest stopped at fs_hot on 'timestep too
+small' at 271.2 ns, 1.1 ns after an address edge; the other four corners and every other bench of the macro ran
+through. By hand on that run's folder, to 300 ns, one change each: every decoder device one finger, stopped at the
+same point; the decoder's capacitors removed, or its couplings moved to ground, ran; reltol 5e-4, trtol 7 or a 50 ps
+step limit for 2.5 ns after each address edge ran. Over the whole deck at all five corners: trtol 7 stopped sf_hot at
+261.6 ns, the couplings to ground stopped sf_hot at 331.2 ns, and the 50 ps windows ran all five (592 to 630 s a run
+beside other runs, against 412 to 449 s in CI).
+Cause: the decoder's couplings between its own signal nets (the predecode tracks and address lanes,
+notes/decoder-select-settling.md) with the step free to grow to 0.5 ns while the select lines settle; which corner
+stops moves with any change of the solver's path.
+Fix: benches/make_memtest.py bounds memtest's step to 50 ps from each address edge to 2.5 ns after it
+(benches/step_window.va), about 1.4 times the deck's time. The layout's couplings are the lasting fix (pending,
+decoder_select_settling).
