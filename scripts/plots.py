@@ -19,7 +19,8 @@ CSV (columns length, hd_pct, flips_pct) it is reported as not run and not drawn.
 --table prints every row of the run per corner as a Markdown table (no plot, no matplotlib needed).
 --characteristics prints the datasheet's electrical characteristics from the run: each row with a unit, its least,
 typical (the tt corner: its value, or its samples' mean) and greatest value over every corner and sample it ran at,
-the corners, the limit and the view (no plot).
+the corners, the limit and the view (no plot); rows of benches with no transistors (the flow, the logic) are left to
+the timing tables.
 """
 
 import argparse
@@ -691,7 +692,9 @@ def print_characteristics(run, label):
             except Missing:
                 view = ""
             views[row["name"]] = f"{bench}, {row_view(row['figure'], view)}"
-    print("\n".join(characteristics_lines(run.rows, run.values, views, label, folder)))
+    # the controller's flow and logic benches simulate no transistors: their slacks belong to the timing tables
+    rows = [row for row in run.rows if not views.get(row["name"], "").split(", ", 1)[-1].startswith("logic simulation")]
+    print("\n".join(characteristics_lines(rows, run.values, views, label, folder)))
 
 
 # ---- main

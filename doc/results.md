@@ -841,6 +841,114 @@ doc/knotrow_ctrl_gated_layout.png shows the gated block (make ctrl-layout-png).
 
 ## CPU
 
+The CI run of 949ffc8 (fresh clone beside ../shared, empty HOME, 8 cores, alone; every bench of the macro on the
+drawn array's, decoder's and power switches' extractions, the core's configuration with its bench, the drawn blocks'
+configurations on two cores each): 52 minutes wall, 282.8 core-minutes, one hd run 4.21 core-minutes: 67.2 hd-runs
+(at most 42 asked, aim 35: signoff/pending, ci_time); a 2-core host about 141 minutes. This host ran an hd run in
+4.21 core-minutes against 6.68 in the CI run of cba53e3 (69.2 hd-runs there). Each configuration's wall time:
+knotrow 33 min 19 s, knotrow_array 6 min 51 s, knotrow_column 1 min 51 s, knotrow_core 2 min 22 s, knotrow_decoder
+3 min 25 s, knotrow_power 4 min 30 s. memtest's runs take about 1.4 times as long with the step bound after each
+address edge (notes/decoder-narrow-fingers.md). The configurations of the drawn array, decoder and power switches
+together: 26.0 core-minutes with their faults (6.2 hd-runs: array 13.2, power 6.9, decoder 5.9) against the 15
+asked; the core's 3.4 and the column's 3.3 beside them. Each bench's and fault's runs as .ci/run printed them:
+
+```
+configuration    bench or fault                            runs  longest min  core-min  2-core min  hd-runs
+knotrow          spec/hd                                     16          4.3      67.3        33.7     16.0
+knotrow          spec/wakeup                                 10          4.8      45.5        22.7     10.8
+knotrow          spec/memtest                                 5          9.1      43.9        22.0     10.4
+knotrow          spec/challenge                               2         10.2      20.1        10.1      4.8
+knotrow          spec/ber                                    16          1.2      17.0         8.5      4.0
+knotrow          spec/sequence                               16          1.1      16.6         8.3      4.0
+knotrow_array    spec/array                                   6          2.4      12.9         6.4      3.1
+knotrow          spec/read_split                             10          1.2      10.7         5.3      2.5
+knotrow_power    spec/power                                   5          1.5       6.8         3.4      1.6
+knotrow          faults/header_two_fingers                   13          2.5       6.6         3.3      1.6
+knotrow          spec/gated_outputs                           2          3.1       6.1         3.1      1.5
+knotrow_decoder  spec/decoder                                 5          1.4       5.6         2.8      1.3
+knotrow          spec/wake_count                              5          1.0       4.5         2.3      1.1
+knotrow          spec/pair_balanced                           5          1.2       4.4         2.2      1.0
+knotrow          spec/flow                                    1          1.6       3.2         1.6      0.8
+knotrow_core     spec/core_read                               3          1.1       3.1         1.5      0.7
+knotrow_column   spec/column                                 10          0.4       3.0         1.5      0.7
+knotrow          spec/sleep                                   1          2.1       2.1         1.1      0.5
+knotrow          faults/bitcell_pullup_logic_width           14          0.7       1.6         0.8      0.4
+knotrow          spec/pair                                   10          0.1       0.9         0.5      0.2
+knotrow_array    faults/array_data_via                        2          0.2       0.3         0.1      0.1
+knotrow_column   faults/column_wordline_via                   2          0.2       0.3         0.1      0.1
+knotrow_decoder  faults/decoder_driver_via                    2          0.2       0.3         0.1      0.1
+knotrow_core     faults/core_wen_via                          2          0.2       0.2         0.1      0.0
+knotrow_core     cells/knotrow_core                           2          0.1       0.1         0.1      0.0
+knotrow          cells/knotrow_array                          1          0.1       0.1         0.0      0.0
+knotrow_power    cells/knotrow_header                         2          0.1       0.1         0.0      0.0
+knotrow_power    faults/power_decap_via                       5          0.0       0.1         0.0      0.0
+knotrow_power    cells/knotrow_wake_switch                    2          0.1       0.1         0.0      0.0
+knotrow_array    cells/knotrow_array                          1          0.1       0.1         0.0      0.0
+knotrow_power    cells/knotrow_logic_switch                   2          0.1       0.1         0.0      0.0
+knotrow          faults/wd_no_row_parity                      2          0.0       0.1         0.0      0.0
+knotrow          cells/knotrow_decoder                        2          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/knotrow_decoder                        2          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_header                         2          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
+knotrow_column   cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_logic_switch                   2          0.0       0.0         0.0      0.0
+knotrow          spec/logic                                   1          0.0       0.0         0.0      0.0
+knotrow_power    cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21o_1                          1          0.0       0.0         0.0      0.0
+knotrow_core     cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor2b_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or2_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_mux2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3_1                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2b_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a22oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand4_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_dfrbpq_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or3_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3b_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xnor2_1                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_tiehi                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_o21ai_1                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_core     cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a221oi_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xor2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor4_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_array    spec/array_caps                              1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_column   spec/column_caps                             1          0.0       0.0         0.0      0.0
+all                                                         243         10.2     284.1       142.0     67.5
+```
+
+Earlier runs:
+
 The CI run of cba53e3 (fresh clone beside ../shared, empty HOME, 8 cores, alone; the macro's benches on the drawn array and power switches, the configurations of the drawn array, decoder, power switches and core new in CI): 66 minutes wall, 462.4 core-minutes, one hd run 6.68 core-minutes: 69.2 hd-runs (at most 42 asked, aim 35: signoff/pending, ci_time). Each configuration's wall time: knotrow 54 min 41 s, knotrow_array 4 min 43 s, knotrow_column 1 min 32 s, knotrow_core 0 min 22 s, knotrow_decoder 3 min 2 s, knotrow_power 3 min 25 s. Each bench's and fault's runs as .ci/run printed them (scripts/ci_bench_times.py: a run's wall time, one core a run):
 
 ```
