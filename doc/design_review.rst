@@ -1172,7 +1172,8 @@ The floorplan of the gated core (doc/core_floorplan.md: the array between end du
 power switches, wells and ties) was reviewed before anything was drawn, by a reviewer with no part in it, working
 concrete cases: scratch extractions of 16 abutted columns with five kinds of end, scratch decks of the decoder's rows
 on a shared supply spine and wl_en spine, a test slice through the kit's KLayout deck, and the kit's rules
-(sg13g2_maximal.drc, the extraction tech file's sheet resistances, the LEF's current densities). Findings F1 to F11.
+(sg13g2_maximal.drc, the extraction tech file's sheet resistances, the LEF's current densities). Findings F1 to F11;
+F12 to F14 came from the drawn blocks' extractions in the macro's benches afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -1203,7 +1204,8 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
        with a via stack to every rail, the supply ports at the rows' centre (fed from below, row 15 came 1.8 ps late
        with the wire's resistance extracted). decoder_pair_skew 0.142 to 0.226 ps on the capacitance-only extraction
        (signoff/knotrow_decoder.toml); with resistance, six pairs at tt by hand, up to 1.31 ps: rows 0 and 15 about
-       1 ps after the inner rows, the end rows' NAND2 output later, cause not found (signoff/pending, decoder_drawn)
+       1 ps after the inner rows, the end rows' NAND2 output later, cause not found (signoff/pending,
+       decoder_pair_skew_resistance)
    * - F3
      - major
      - The wl_en_v feed between rows 7 and 8 has 0.50 um between the wordlines where the via stack needs 0.62; at the
@@ -1248,7 +1250,8 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
      - The floorplan places neither the core's control buffers, the sense timer nor its pins
      - layout/knotrow_core.tcl: one row of the kit's height right of the array (timer, buf_8, buf_4, two buf_1,
        buf_2, inv_2), outputs into the array's lines at its right edge, inputs and sa_out pins at the bottom edge;
-       DRC and LVS pass (signoff/knotrow_core.toml, no bench of its own)
+       DRC and LVS pass (signoff/knotrow_core.toml), and its bench core_read (a write and two reads on the whole
+       core's extraction) met at tt, ss_cold and ff_hot in the CI run of 949ffc8, its planted fault core_wen_via caught
    * - F10
      - minor
      - vddv fed from the top only: 12 to 17 mV at the farthest column during the restore. Fix: the header at the rail's
@@ -1259,7 +1262,33 @@ on a shared supply spine and wl_en spine, a test slice through the kit's KLayout
      - minor
      - wd and wdb on Metal2 below the periphery cannot cross the 16 sense outputs leaving on Metal2
      - layout/knotrow_array.tcl: wd and wdb on Metal5 across the periphery, a via4 onto each column's Metal4 d line
+   * - F12
+     - major
+     - On the drawn decoder's extraction, memtest at ss_cold: the select of the second row of the writes (4, 6),
+       (8, 10) and (12, 14) reaches 90 % 0.30 to 0.39 ns after wl_en_v starts to rise. Adjacent predecode tracks
+       (0.41 um pitch) couple 13.6 fF of a 40.7 fF line and switch in opposite directions behind 0.5 um pull-downs; a
+       complement address lane between two address lanes is kicked 0.38 V past the rail. Fix: wider track pitch or
+       supply tracks between them, or wider predecode pull-downs
+     - not fixed: runs by hand (notes/decoder-select-settling.md); the writes pass (memtest's write_read met in the
+       CI run of 949ffc8) and the shorts set their addresses a cycle ahead; no row bounds the margin
+       (signoff/pending, decoder_select_settling)
+   * - F13
+     - major
+     - The drawn decoder's extraction in the macro's benches stopped memtest on 'timestep too small': at ss_cold on
+       the NAND2 pull-down stacks' ten 0.4 um fingers, then at fs_hot on its couplings
+     - ``scripts/merge_fingers.py --one-finger nand_s_`` (the stacks one finger of 4 um in the macro's and the core's
+       benches, 25 % more NMOS current, wordline edges within 17 ps; signoff/pending, decoder_fingers_in_macro) and
+       memtest's step bound to 50 ps for 2.5 ns after each address edge (notes/decoder-narrow-fingers.md); every
+       bench of the macro ran through in the CI run of 949ffc8
+   * - F14
+     - major
+     - The drawn logic switch at 32/0.3 um leaves vddl settled at 95.1 % of vddc at fs_hot under the clocked gated
+       part: vddl_ramp 15.09 ns against 15
+     - the switch at 34/0.3 um (notes/power-switches-drawn.md): vddl_ramp 7.82 to 13.12 ns, the whole macro asleep
+       34.48 nA at ff_hot with the clock running (aim 35), signoff/knotrow_power.toml SIGNOFF PASS and sleep met in the
+       CI run of 949ffc8
 
 Cases the review worked that held: the mirrored row pairs share the strip's rails and wordline heights; the coupling
-of a pair's two wordlines is alike; the predecode settles 2.5 ns before wl_en; antenna ratios about 27 against Ant.b's
+of a pair's two wordlines is alike; the predecode settles 2.5 ns before wl_en (on the floorplan's estimates; on the
+drawn decoder's extraction it does not on every write at ss_cold: F12); antenna ratios about 27 against Ant.b's
 200; ties every 4.80 um against the 20 um of LU.a and LU.b; no kit rule restricts what lies under a MIM.
