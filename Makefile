@@ -40,7 +40,7 @@ build/osdi/step_window.osdi: benches/step_window.va
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/knotrow_column.gds build/layout/knotrow_array.gds build/layout/knotrow_decoder.gds \
 	build/layout/power/knotrow_header.gds build/layout/knotrow_decoder_merged.spice build/layout/knotrow_core.gds \
-	build/layout/knotrow_core_merged.spice
+	build/layout/knotrow_core_merged.spice build/layout/edge/knotrow_domain_drivers.gds
 
 build/layout/knotrow_column.gds: layout/knotrow_column.tcl
 	mkdir -p build/layout
@@ -72,6 +72,14 @@ build/layout/power/knotrow_header.gds: layout/knotrow_power.tcl
 	mkdir -p build/layout/power
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_power.tcl > build/layout/power/magic.log 2>&1 || { tail -n 20 build/layout/power/magic.log; exit 1; }
 	for c in $(POWER_CELLS); do test -s build/layout/power/$$c.mag && test -s build/layout/power/$$c.gds || exit 1; done
+
+# The macro's edge blocks (the domain drivers, the isolation clamp unit and its 18-unit test row), drawn by one script
+# into build/layout/edge/, where the macro's layout script takes them.
+EDGE_CELLS := knotrow_domain_drivers knotrow_iso_clamp knotrow_iso_clamp_row18
+build/layout/edge/knotrow_domain_drivers.gds: layout/knotrow_edge.tcl
+	mkdir -p build/layout/edge
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_edge.tcl > build/layout/edge/magic.log 2>&1 || { tail -n 20 build/layout/edge/magic.log; exit 1; }
+	for c in $(EDGE_CELLS); do test -s build/layout/edge/$$c.mag && test -s build/layout/edge/$$c.gds || exit 1; done
 
 # The drawn decoder (layout/knotrow_decoder.tcl), after the column, whose script first deletes every .mag in build/layout.
 build/layout/knotrow_decoder.gds: layout/knotrow_decoder.tcl build/layout/knotrow_column.gds
