@@ -102,12 +102,15 @@ build/layout/knotrow_core_merged.spice: build/layout/knotrow_core.gds cells/knot
 		python3 scripts/merge_fingers.py --one-finger xdec_nand_s_ build/extracted/knotrow_core.spice $@ || \
 		{ tail -n 3 build/layout/extract_core.log; true; }
 
-# The layout pictures in doc/ (committed): the whole column, its bottom two cells with the periphery, the array, the core.
+# The layout pictures in doc/ (committed): the whole column, its bottom two cells with the periphery, the array, the core,
+# the domain drivers, the clamp row's first four units.
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_layout.png 150 1000
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_column.gds doc/knotrow_column_periphery.png 180 1480 -0.3 -24.1 3.3 6.3
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_array.gds doc/knotrow_array_layout.png 440 560
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/knotrow_core.gds doc/knotrow_core_layout.png 640 400
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/edge/knotrow_domain_drivers.gds doc/knotrow_domain_drivers_layout.png 660 430
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/edge/knotrow_iso_clamp_row18.gds doc/knotrow_iso_clamp_row_layout.png 640 200 0 0 7.68 2.4
 
 decks:
 	cd benches && $(PYTHON) make_decks.py && $(PYTHON) make_memtest.py && $(PYTHON) make_statistics_decks.py && $(PYTHON) make_column_rw.py && \

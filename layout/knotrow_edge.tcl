@@ -6,7 +6,8 @@
 # The drivers follow the power cells' pattern (layout/knotrow_power.tcl), bottom to top:
 #   y = 0    .. 0.50  vss rail, Metal1, on a substrate tie strip; stacked to Metal4 along its length
 #   y < 1.80          NMOS row, top-aligned at 1.80; sources straight down to vss
-#   y = 2.20          gate contacts, each at the left of its device, on a poly bar under the fingers
+#   y = 2.20          gate contacts, each at the left of its device, on a poly bar under the fingers; the two
+#                     inner nets (clk_nb, clr_b) run in this band on Metal1 and Metal2
 #   y = 2.70          PMOS row, bottom-aligned; sources straight up to the rail
 #   y = 5.30 .. 5.90  PMOS rails on NWell tie strips: vdda at the left, vddl at the right, NWells 1.80 apart (NW.b1)
 #   y = 6.80          channel: one Metal3 track a net, 0.41 pitch; each gate and drain rises on a Metal2 stub
@@ -104,8 +105,9 @@ proc ked::stub {net x y} {
 }
 
 # Draw the stubs and one Metal3 track a net from ych up, in the order given. ends: a dict net -> "left" or "right":
-# that track runs on to the cell's edge (x = 0 or xmax), where its pin sits.
-proc ked::route {order ends xmax} {
+# that track runs on to the cell's edge (x = 0 or xmax), where its pin sits. doubled: nets whose stubs (a drain
+# strap's) get two Via1 and two Via2 cuts.
+proc ked::route {order ends xmax {doubled {}}} {
     variable stubs
     variable tracks
     variable ych
@@ -136,6 +138,13 @@ proc ked::route {order ends xmax} {
         ked::rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$yt + 0.15}]
         ked::crect via2 $x $yt 0.20 0.20
         lappend xs($net) $x
+        # a doubled output: a second Via1 up its drain strap, a second Via2 0.45 to the right on the track
+        if {[lsearch $doubled $net] >= 0} {
+            ked::crect via1 $x [expr {$y + 0.45}] 0.20 0.20
+            ked::rect metal2 $x [expr {$yt - 0.15}] [expr {$x + 0.55}] [expr {$yt + 0.15}]
+            ked::crect via2 [expr {$x + 0.45}] $yt 0.20 0.20
+            lappend xs($net) [expr {$x + 0.45}]
+        }
     }
     foreach net $order {
         set yt [dict get $tracks $net]
@@ -161,8 +170,10 @@ proc ked::track {net} {
 # An inverter at x: PMOS of wp and NMOS of wn (total widths, nf fingers each, L = 0.13) on one gate. nf = 1: source
 # contact at x - 0.255, drain at x + 0.255; nf = 2: sources at x -/+ 0.51 (the rails), the shared drain at x (the
 # schematic's ad < as). Both drains on one Metal1 strap from the NMOS to the PMOS, the output's stub on it at yG; the
-# gate contact left of the left source, on a poly bar at yG joining the fingers, the input's stub on it.
-proc ked::inv {name x wp wn nf in out} {
+# gate contact left of the left source, on a poly bar at yG joining the fingers, the input's stub on it. instub 0:
+# no stub on the gate; outy: the output stub's height on the strap ("none": no stub). Returns the gate contact's x
+# and the drain strap's x.
+proc ked::inv {name x wp wn nf in out {instub 1} {outy ""}} {
     variable yNt
     variable yG
     variable yPb
@@ -194,7 +205,8 @@ proc ked::inv {name x wp wn nf in out} {
     # drains joined
     ked::rect metal1 [expr {$xd - 0.13}] [expr {$ycn - $hcn / 2.0 - 0.05}] [expr {$xd + 0.13}] \
         [expr {$ycp + $hcp / 2.0 + 0.05}]
-    ked::stub $out $xd $yG
+    if {$outy eq ""} { set outy $yG }
+    if {$outy ne "none"} { ked::stub $out $xd $outy }
     # gate: each finger's poly from the NMOS channel to the PMOS one, a bar at yG out to the contact at the left
     foreach xg $gates {
         ked::rect poly [expr {$xg - 0.065}] [expr {$ycn + $wnf / 2.0}] [expr {$xg + 0.065}] [expr {$ycp - $wpf / 2.0}]
@@ -202,7 +214,8 @@ proc ked::inv {name x wp wn nf in out} {
     set xpc [expr {[lindex $srcs 0] - 0.35}]
     ked::rect poly [expr {$xpc - 0.15}] [expr {$yG - 0.15}] [expr {[lindex $gates end] + 0.065}] [expr {$yG + 0.15}]
     ked::pc $xpc $yG
-    ked::stub $in $xpc $yG
+    if {$instub} { ked::stub $in $xpc $yG }
+    return [list $xpc $xd]
 }
 
 # ---------------------------------------------------------------- knotrow_domain_drivers
@@ -211,6 +224,7 @@ proc ked::inv {name x wp wn nf in out} {
 # clock driver, the clear buffer). Pins: clk, wake_done and clk_wake on Metal3 at the left edge; clk_logic and
 # gated_rst_n on Metal3 at the right edge; vdda, vddl and vss on their Metal1 rails and on a Metal4 patch each.
 proc ked::domain_drivers {} {
+    variable yG
     variable yR1
     variable yR2
     variable stubs
@@ -228,14 +242,25 @@ proc ked::domain_drivers {} {
     set a2 4.40
     set l1 6.20
     set l2 [expr {$W - 0.90}]
-    ked::inv Xin 1.80 1.2 0.6 1 clk clk_nb
-    ked::inv Xwake 3.50 0.6 0.3 1 clk_nb clk_wake
-    ked::inv Xlogic 7.40 4 2 2 clk_nb clk_logic
-    ked::inv Xclr1 9.30 0.6 0.3 1 wake_done clr_b
-    ked::inv Xclr2 11.20 4 2 2 clr_b gated_rst_n
-    # clk_nb (three stubs) lowest; the left-edge nets next, then the right-edge ones
-    ked::route {clk_nb clk clk_wake wake_done clr_b clk_logic gated_rst_n} \
-        [dict create clk left clk_wake left wake_done left clk_logic right gated_rst_n right] $W
+    # clk_nb and clr_b stay low, in the band between the rows at yG: clk_nb on Metal1 from the input inverter's
+    # drain to the wake inverter's gate and on Metal2 on to the logic driver's, under the wake inverter's output stub
+    # (set on its PMOS half); clr_b on Metal1 from the first clear inverter's drain to the second's gate
+    lassign [ked::inv Xin 1.80 1.2 0.6 1 clk clk_nb 1 none] xin_g xin_d
+    lassign [ked::inv Xwake 3.50 0.6 0.3 1 clk_nb clk_wake 0 3.10] xwk_g xwk_d
+    lassign [ked::inv Xlogic 7.40 4 2 2 clk_nb clk_logic 0] xlg_g xlg_d
+    lassign [ked::inv Xclr1 9.30 0.6 0.3 1 wake_done clr_b 1 none] xc1_g xc1_d
+    lassign [ked::inv Xclr2 11.20 4 2 2 clr_b gated_rst_n 0] xc2_g xc2_d
+    ked::rect metal1 $xin_d [expr {$yG - 0.17}] $xwk_g [expr {$yG + 0.17}]
+    ked::via1 $xwk_g $yG
+    ked::via1 $xlg_g $yG
+    ked::rect metal2 [expr {$xwk_g - 0.15}] [expr {$yG - 0.10}] [expr {$xlg_g + 0.15}] [expr {$yG + 0.10}]
+    ked::rect metal1 $xc1_d [expr {$yG - 0.17}] $xc2_g [expr {$yG + 0.17}]
+    # the left-edge nets lowest, then the right-edge ones. clk_logic's output carries
+    # about 0.28 mA rms at 200 MHz into 230 fF (0.28 pC an edge in about 0.4 ns), near the 0.4 mA a cut: two cuts a
+    # level on both large drivers' outputs
+    ked::route {clk clk_wake wake_done clk_logic gated_rst_n} \
+        [dict create clk left clk_wake left wake_done left clk_logic right gated_rst_n right] $W \
+        {clk_logic gated_rst_n}
     # vss rail on a substrate tie strip, a cut every 0.60; stacked to Metal4 along its whole length, and a Metal4
     # patch over the NMOS row for a strap
     ked::rect metal1 0 0 $W 0.50

@@ -60,6 +60,51 @@ Width 179.0. Height 6.0 + H + 7.0 + 74.65 + 34.0 (the header row): with H = 93, 
 macro_area's 40,000. H above about 101 misses the row: the gated block's height is the floorplan's one free
 figure, set by its utilisation.
 
+## Edge blocks as drawn
+
+layout/knotrow_edge.tcl (`make layout`) draws both from the kit's generators into build/layout/edge/ (.mag and .gds,
+pins on metal, labelled as ports), in the power cells' pattern (layout/knotrow_power.tcl). Each cell's origin is its
+lower-left corner; sizes are the drawn shapes' bounding box.
+
+| cell | size (um) | pins (layer, where) | wells and rails |
+|---|---|---|---|
+| knotrow_domain_drivers | 13.20 x 8.59 | left edge, Metal3 0.20 tall, x = 0 .. 0.40: clk (y = 6.80), clk_wake (7.21), wake_done (7.62); right edge, Metal3, x = 12.80 .. 13.20: clk_logic (8.03), gated_rst_n (8.44); Metal4 patches for straps: vdda x = 0 .. 4.60, y = 2.40 .. 5.90; vddl x = 6.00 .. 13.20, y = 2.40 .. 5.90; vss x = 0 .. 13.20, y = 0 .. 1.90 | Metal1 rails: vss y = 0 .. 0.50 the whole width (stacked to Metal4 along it); vdda y = 5.30 .. 5.90, x = 0 .. 4.60; vddl the same y, x = 6.00 .. 13.20. NWells y = 2.30 .. 6.20: vdda x = 0.90 .. 4.40, vddl x = 6.20 .. 12.30, 1.80 apart (NW.b1), each 0.90 inside the outline |
+| knotrow_iso_clamp | 1.92 x 2.40 (four 0.48 tracks) | out: Metal2 0.20 wide at x = 0.86 .. 1.06 from the bottom edge to the top edge; keep: Metal1 y = 1.73 .. 2.07, the whole width; vss: Metal1 rail y = 0 .. 0.50, the whole width, over a substrate tie strip (y = 0.10 .. 0.40) | no NWell; the tie's p+ implant reaches 0.03 past each side edge (abutted units share it; a neighbour's n+ at a row's end keeps the kit's implant spacing from it) |
+| knotrow_iso_clamp_row18 | 34.56 x 2.40 | 18 units abutted at 1.92: out_0 .. out_17 (unit k's line at x = 1.92 k + 0.96), keep and vss joined by abutment | the test row for the 18 output clamps (schematic tests/cases/iso_clamp/knotrow_iso_clamp_row.spice) |
+
+The drivers: the input and wake inverters on vdda at the left (beside the wake block), the logic clock driver and
+the clear buffer on vddl at the right; each inverter one column (NMOS below, PMOS above, one gate, both drains on one
+Metal1 strap), the cells/ file's sizes and fingers (the two large drivers in two fingers each, sources outside, the
+drain shared). The inner nets clk_nb and clr_b run between the rows on Metal1 and Metal2; the five pin nets on one
+Metal3 track each. Port order as cells/knotrow_domain_drivers.spice: clk wake_done clk_wake clk_logic gated_rst_n
+vdda vddl vss.
+
+In the top row the drivers' left edge meets the wake block, so clk_wake and wake_done leave at their side and clk at
+the same edge (the macro's clk pin above, a drop to y = 6.80); clk_logic and gated_rst_n leave at the right edge,
+where the gap's vertical lines (x = 119.48 .. 124.40) take them down. vdda's Metal4 patch sits at the left end, on
+the Metal4 line from the wake switch.
+
+The clamps: each unit sits on its line, so the 18 output lines pass at 1.92 through the row in the pin channel and
+the five control clamps sit alone on their Metal2 lines in the channel above the gated block; keep (the clamp net)
+enters a row or a lone unit on Metal1 at a side edge.
+
+![domain drivers layout](knotrow_domain_drivers_layout.png)
+
+![clamp row, first four units](knotrow_iso_clamp_row_layout.png)
+
+Extracted (`signoff extract`, Magic, capacitance only; each net's total wire capacitance, all couplings summed):
+
+| net | wire in the cell, fF | the schematic's comment |
+|---|---|---|
+| clk | 1.39 | about 3 fF of gates on the chip's clock |
+| clk_nb | 1.98 | the two clock drivers' gates, about 12 fF |
+| clk_wake | 2.09 | 5 fF of wire in the net's 20 fF (the rest is the wire to the wake block's 5 flops) |
+| clk_logic | 2.99 | 230 fF of CLK pins and wire |
+| clr_b | 1.01 | (none given; the second clear inverter's gate, 6 um) |
+| gated_rst_n | 2.43 | about 0.4 pF of RESET_B pins and wire |
+| wake_done | 2.72 | (none given; one Metal3 track from the left edge to the clear inverter, 8.7 um) |
+| clamp unit: out, keep, vss | 0.35, 0.40, 0.63 | (none given); in the row keep 6.53 fF and each out 0.35 to 0.37 fF |
+
 ## Not drawn here
 
 Fill and density (the kit's density rules are the chip's), the seal ring and pads (the chip's), a Metal5 decap
