@@ -12,6 +12,8 @@ platform=$FLOW_HOME/platforms/ihp-sg13g2
 flow=$root/build/flow
 odb=$flow/orfs/results/ihp-sg13g2/knotrow_ctrl_std/base/5_route.odb
 out=$root/build/liberty
+# the macro's outline, the view's area (make macro)
+lef=$root/build/macro/knotrow_macro.lef
 
 for tool in openroad python3 git; do
   command -v "$tool" > /dev/null || { echo "liberty: $tool is not installed" >&2; exit 1; }
@@ -32,6 +34,7 @@ if [ -n "$stale" ]; then
   env -u SIGNOFF_DIR bash scripts/flow.sh
 fi
 [ -f "$odb" ] || { echo "liberty: no routed database $odb" >&2; exit 1; }
+[ -s "$lef" ] || { echo "liberty: no macro LEF $lef (make macro)" >&2; exit 1; }
 
 commit=$(git rev-parse --short HEAD)
 [ -z "$(git status --porcelain -- rtl flow scripts cells)" ] || commit="$commit with uncommitted changes"
@@ -54,7 +57,7 @@ corner() {  # corner NAME LIBERTY RC_FACTOR
     fi
   done
   python3 scripts/liberty_view.py --sdc flow/knotrow_ctrl.sdc --corner-dir "$dir" --out "$out/knotrow_macro_$1.lib" \
-    --label "$label" --lib-name "$(basename "$2")" --table "$out/timing_$1.txt"
+    --label "$label" --lib-name "$(basename "$2")" --table "$out/timing_$1.txt" --lef "$lef"
 }
 corner slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.11
 corner fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" 0.89

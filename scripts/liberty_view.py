@@ -67,6 +67,21 @@ def read_text(path):
     return text
 
 
+def lef_area(path):
+    """The macro's outline area (um2) from its LEF abstract: MACRO knotrow_macro's SIZE W BY H."""
+    text = read_text(path)
+    macro = re.search(r"^\s*MACRO\s+knotrow_macro\s*$(.*?)^\s*END\s+knotrow_macro\s*$", text, re.S | re.M)
+    if not macro:
+        raise ViewError(f"{path}: no MACRO knotrow_macro ... END knotrow_macro")
+    sizes = re.findall(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro.group(1), re.M)
+    if len(sizes) != 1:
+        raise ViewError(f"{path}: {len(sizes)} SIZE lines in MACRO knotrow_macro")
+    width, height = (number(v, f"{path} SIZE") for v in sizes[0])
+    if width <= 0 or height <= 0:
+        raise ViewError(f"{path}: SIZE {width} BY {height}")
+    return width * height
+
+
 def number(text, where):
     try:
         value = float(text)
@@ -351,7 +366,7 @@ def cell_pins(cell):
     return pins, buses
 
 
-def build_view(raw, derated, nominal, widths, early, late, clock_input, label):
+def build_view(raw, derated, nominal, widths, early, late, clock_input, label, area=None):
     checks = worst_checks(derated["checks"])
     model_checks = worst_checks(nominal["checks"])
     pin_checks = macro_checks(checks, clock_input)
@@ -521,8 +536,10 @@ def build_view(raw, derated, nominal, widths, early, late, clock_input, label):
     first_group = next(index for index, (tag, item) in enumerate(library.items) if tag == "group")
     library.items[first_group:first_group] = maps
     library.set_attr("comment", f'"{label}"')
-    # write_timing_model's area is its cells' (fill included), not the macro's: the view gives none
+    # write_timing_model's area is its cells' (fill included), not the macro's: the macro's outline from its LEF
     cell.items = [(tag, item) for tag, item in cell.items if not (tag == "attr" and item.startswith("area"))]
+    if area is not None:
+        cell.items.insert(0, ("attr", f"area : {area:.4f};"))
     outputs = {key: max(values) + largest for key, values in derated["outputs"].items()}
     return {"checks": pin_checks, "outputs": outputs, "controller_period": controller_period,
             "view_period": view_period, "widths": {"clk": clk_widths, "rst_n": clear_low, "pd": clear_low}}
@@ -602,6 +619,7 @@ def main(argv=None):
     parser.add_argument("--label", default="routed controller, OpenSTA")
     parser.add_argument("--lib-name", default="the kit's stdcell Liberty")
     parser.add_argument("--table")
+    parser.add_argument("--lef", help="the macro's LEF abstract, whose SIZE gives the cell's area")
     args = parser.parse_args(argv)
     try:
         early, late = sdc_derates(args.sdc)
@@ -613,7 +631,8 @@ def main(argv=None):
         widths = read_pulse_widths(os.path.join(args.corner_dir, "mpw.rpt"))
         raw = parse_liberty(os.path.join(args.corner_dir, "raw.lib"))
         rc = open(os.path.join(args.corner_dir, "figures_sdc.txt")).read().split("rc_factor ")[1].split()[0]
-        figures = build_view(raw, derated, nominal, widths, early, late, clock_input, args.label)
+        area = lef_area(args.lef) if args.lef else None
+        figures = build_view(raw, derated, nominal, widths, early, late, clock_input, args.label, area)
     except ViewError as error:
         print(f"liberty_view: {error}", file=sys.stderr)
         return 1

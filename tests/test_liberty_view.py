@@ -236,3 +236,46 @@ class View(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MacroArea(unittest.TestCase):
+    LEF = "VERSION 5.7 ;\nMACRO knotrow_macro\n  CLASS BLOCK ;\n  SIZE 179.000 BY 210.500 ;\n  PIN vss\n  END vss\nEND knotrow_macro\nEND LIBRARY\n"
+
+    def lef(self, text):
+        work = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, work)
+        path = os.path.join(work, "knotrow_macro.lef")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_known_area(self):
+        self.assertAlmostEqual(lv.lef_area(self.lef(self.LEF)), 179.0 * 210.5, places=6)
+        # width and height swapped give the same area; half the height gives half of it
+        self.assertAlmostEqual(lv.lef_area(self.lef(self.LEF.replace("179.000 BY 210.500", "210.500 BY 179.000"))),
+                               179.0 * 210.5, places=6)
+        self.assertAlmostEqual(lv.lef_area(self.lef(self.LEF.replace("210.500", "105.250"))), 179.0 * 105.25, places=6)
+
+    def test_missing_or_garbled_lef_fails(self):
+        with self.assertRaises(lv.ViewError):
+            lv.lef_area(os.path.join(tempfile.gettempdir(), "no_such_knotrow_macro.lef"))
+        for text in (self.LEF.replace("  SIZE 179.000 BY 210.500 ;\n", ""), self.LEF.replace("179.000", "wide"),
+                     self.LEF.replace("MACRO knotrow_macro", "MACRO other").replace("END knotrow_macro", "END other"),
+                     self.LEF.replace("210.500", "0"), ""):
+            with self.assertRaises(lv.ViewError):
+                lv.lef_area(self.lef(text))
+
+    def test_view_carries_the_area(self):
+        work = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, work)
+        for name in ("raw.lib", "figures_none.txt", "figures_sdc.txt", "mpw.rpt"):
+            shutil.copy(case(name), work)
+        out = os.path.join(work, "view.lib")
+        status = lv.main(["--sdc", case("derate.sdc"), "--corner-dir", work, "--out", out, "--lef", self.lef(self.LEF)])
+        self.assertEqual(status, 0)
+        text = open(out).read()
+        self.assertEqual(text.count("area :"), 1)
+        self.assertIn("area : 37679.5000;", text)
+        status = lv.main(["--sdc", case("derate.sdc"), "--corner-dir", work, "--out", out,
+                          "--lef", self.lef(self.LEF.replace("179.000", "x"))])
+        self.assertEqual(status, 1)

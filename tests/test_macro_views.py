@@ -1,7 +1,7 @@
 """The macro's pins as each of its views gives them, against the ports of cells/knotrow_macro.spice: the timed model
 (model/knotrow_macro.sv), the Liberty view's pin lists (scripts/liberty_view.py, which writes every pin of the view from
-them) and the datasheet's pin table (doc/datasheet.md, Pins). Buses are bit by bit (response[3] is response_3). The
-macro's LEF is not built yet (signoff/pending, macro_lef_layout), so no LEF is compared here."""
+them), the datasheet's pin table (doc/datasheet.md, Pins) and the drawn macro's LEF abstract
+(build/macro/knotrow_macro.lef, make macro: a missing LEF fails). Buses are bit by bit (response[3] is response_3)."""
 
 import re
 import sys
@@ -98,6 +98,38 @@ def datasheet_ports(text):
     return ports
 
 
+def lef_ports(text):
+    """{pin: direction} of MACRO knotrow_macro's PINs in a LEF abstract (supply for USE POWER or GROUND)."""
+    macro = re.search(r"^\s*MACRO\s+knotrow_macro\s*$(.*?)^\s*END\s+knotrow_macro\s*$", text, re.S | re.M)
+    if not macro:
+        raise Unread("no MACRO knotrow_macro")
+    ports = {}
+    for match in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+(\S+)\s*$", macro.group(1), re.S | re.M):
+        name, body, end = match.groups()
+        if end != name:
+            raise Unread(f"PIN {name} ends as {end}")
+        bit = re.fullmatch(r"(\w+?)(?:\[(\d+)\])?", name)
+        if not bit:
+            raise Unread(f"cannot read the pin '{name}'")
+        use = re.search(r"^\s*USE\s+(\w+)\s*;", body, re.M)
+        direction = re.search(r"^\s*DIRECTION\s+(\w+)\s*;", body, re.M)
+        if use and use.group(1) in ("POWER", "GROUND"):
+            kind = "supply"
+        elif direction and direction.group(1) in ("INPUT", "OUTPUT"):
+            kind = direction.group(1).lower()
+        else:
+            raise Unread(f"pin {name}: no input, output or supply use")
+        if not re.search(r"^\s*LAYER\s+\S+\s*;\s*$\s*RECT\s", body, re.M):
+            raise Unread(f"pin {name} has no shape")
+        key = f"{bit[1]}_{bit[2]}" if bit[2] else bit[1]
+        if key in ports:
+            raise Unread(f"pin {key} twice")
+        ports[key] = kind
+    if not ports:
+        raise Unread("MACRO knotrow_macro has no pins")
+    return ports
+
+
 class Views(unittest.TestCase):
     def setUp(self):
         self.spice = spice_ports((ROOT / "cells" / "knotrow_macro.spice").read_text())
@@ -113,6 +145,13 @@ class Views(unittest.TestCase):
 
     def test_liberty(self):
         self.assertEqual(sorted(liberty_ports()), sorted(self.spice))
+
+    def test_lef(self):
+        path = ROOT / "build" / "macro" / "knotrow_macro.lef"
+        self.assertTrue(path.is_file(), f"{path} is missing (make macro)")
+        lef = lef_ports(path.read_text())
+        self.assertEqual(sorted(lef), sorted(self.spice))
+        self.assertEqual(lef, liberty_ports())
 
     def test_datasheet(self):
         sheet = datasheet_ports((ROOT / "doc" / "datasheet.md").read_text())
@@ -138,6 +177,19 @@ class Readers(unittest.TestCase):
             model_ports("module knotrow_macro #(parameter int A = 1) (\n  input clk mystery,\n);\n")
         with self.assertRaises(Unread):
             model_ports("module other (input clk);\nendmodule\n")
+
+    def test_lef_pins(self):
+        pin = "  PIN {n}\n    DIRECTION {d} ;\n{u}    PORT\n      LAYER Metal2 ;\n        RECT 0 0 0.2 0.5 ;\n    END\n  END {e}\n"
+        body = (pin.format(n="vss", d="INOUT", u="    USE GROUND ;\n", e="vss")
+                + pin.format(n="response[1]", d="OUTPUT", u="", e="response[1]")
+                + pin.format(n="clk", d="INPUT", u="    USE SIGNAL ;\n", e="clk"))
+        text = f"VERSION 5.7 ;\nMACRO knotrow_macro\n  CLASS BLOCK ;\n{body}END knotrow_macro\nEND LIBRARY\n"
+        self.assertEqual(lef_ports(text), {"vss": "supply", "response_1": "output", "clk": "input"})
+        for bad in (text.replace("OUTPUT", "SIDEWAYS"), text.replace("END clk", "END clock"),
+                    text.replace("MACRO knotrow_macro", "MACRO other"), text.replace("response[1]", "response_1", 1),
+                    text.replace("      LAYER Metal2 ;\n        RECT 0 0 0.2 0.5 ;\n", "", 1)):
+            with self.assertRaises(Unread):
+                lef_ports(bad)
 
     def test_datasheet_table(self):
         text = ("## Pins\n\n| pin | direction | received by | description |\n|---|---|---|---|\n"
