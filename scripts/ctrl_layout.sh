@@ -5,7 +5,9 @@
 # block's GDS is checked by KLayout with the platform's minimal deck (ORFS's make drc), the block is timed at the slow
 # and fast corners with the 5 % derate as `make flow` times the flat block, and scripts/ctrl_layout_measure.py prints
 # its figures. Usage: scripts/ctrl_layout.sh [gated] [wake] (default both).
-# Works in build/ctrl_layout/BLOCK; the GDS and LEF are copied to build/ctrl_layout/BLOCK.gds and .lef.
+# Works in build/ctrl_layout/BLOCK; the GDS and LEF are copied to build/ctrl_layout/BLOCK.gds and .lef, each pin's
+# layer and rectangle written to BLOCK_pins.txt. With both blocks routed, scripts/ctrl_routed_spice.sh writes the
+# controller's SPICE with them as routed (build/ctrl_layout/knotrow_ctrl_routed.spice).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -21,6 +23,12 @@ blocks=("$@")
 for tool in make openroad yosys klayout python3; do
   command -v "$tool" > /dev/null || { echo "ctrl_layout: $tool is not installed" >&2; exit 1; }
 done
+
+# both blocks routed: the controller's SPICE with them as routed, for the macro's LVS
+if [ -s "$out/gated/orfs/results/ihp-sg13g2/knotrow_ctrl_gated/base/6_final.v" ] && \
+   [ -s "$out/wake/orfs/results/ihp-sg13g2/knotrow_ctrl_wake/base/6_final.v" ]; then
+  bash scripts/ctrl_routed_spice.sh
+fi
 [ -f "$FLOW_HOME/Makefile" ] || { echo "ctrl_layout: no ORFS Makefile in $FLOW_HOME" >&2; exit 1; }
 [ -s "$netlist" ] && [ -s "$stat" ] || { echo "ctrl_layout: no $netlist or $stat (make ctrl)" >&2; exit 1; }
 mkdir -p "$out"
@@ -72,11 +80,29 @@ for block in "${blocks[@]}"; do
   for f in $results/6_final.odb $results/6_final.gds $results/6_final.v $results/$design.lef $reports/6_drc.lyrdb; do
     [ -s "$f" ] || { echo "ctrl_layout: no $f" >&2; exit 1; }
   done
+
+# both blocks routed: the controller's SPICE with them as routed, for the macro's LVS
+if [ -s "$out/gated/orfs/results/ihp-sg13g2/knotrow_ctrl_gated/base/6_final.v" ] && \
+   [ -s "$out/wake/orfs/results/ihp-sg13g2/knotrow_ctrl_wake/base/6_final.v" ]; then
+  bash scripts/ctrl_routed_spice.sh
+fi
   sdc=$root/flow/blocks/$design.sdc
   time_corner "$dir" slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.11 "$results/6_final.odb" "$sdc"
   time_corner "$dir" fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" 0.89 "$results/6_final.odb" "$sdc"
   cp "$results/6_final.gds" "$out/$design.gds"
   cp "$results/$design.lef" "$out/$design.lef"
+  # each pin as placed in the routed block, 'pin NAME LAYER x0 y0 x1 y1' (um, the block's own), from its geometry
+  awk '$1 == "pin" { n = split($0, part, " ; "); for (i = 1; i <= n; i++) { split(part[i], w, " ")
+         if (i == 1) { name = w[2]; shape = w[4] " " w[5] " " w[6] " " w[7] " " w[8] } else shape = part[i]
+         print "pin " name " " shape } }' "$dir/timing/slow/geometry.rpt" > "$out/${design}_pins.txt"
+  # pins fixed by the floorplan's IO constraints (their 'pin' lines in its log) must be where it put them
+  if grep -q '^pin ' "$logs/2_1_floorplan.log"; then
+    if ! diff <(grep '^pin ' "$logs/2_1_floorplan.log" | sort) <(grep -v -E '^pin (vss|'"$power"') ' "$out/${design}_pins.txt" | sort) \
+        > "$dir/pins.diff"; then
+      echo "ctrl_layout: $design's pins are not where its IO constraints put them ($dir/pins.diff)" >&2
+      exit 1
+    fi
+  fi
   end=$(date +%s.%N)
   # the run's cost: wall time, and the CPU of every tool it ran (its children's user and system time)
   times > "$dir/times_end.txt"
@@ -86,3 +112,9 @@ for block in "${blocks[@]}"; do
     --power "$power" --final "$results/6_final.v" --timing "$dir/timing" --drc "$reports/5_route_drc.rpt" \
     --route-log "$logs/5_2_route.log" --drc-db "$reports/6_drc.lyrdb" --cost "$dir/cost.txt" | tee "$dir/figures.txt"
 done
+
+# both blocks routed: the controller's SPICE with them as routed, for the macro's LVS
+if [ -s "$out/gated/orfs/results/ihp-sg13g2/knotrow_ctrl_gated/base/6_final.v" ] && \
+   [ -s "$out/wake/orfs/results/ihp-sg13g2/knotrow_ctrl_wake/base/6_final.v" ]; then
+  bash scripts/ctrl_routed_spice.sh
+fi

@@ -45,6 +45,7 @@ run unit_plots_view python3 -m unittest -v tests.test_plots_view
 run unit_ctrl_netlist python3 -m unittest -v tests.test_ctrl_netlist
 run unit_flow_measure python3 -m unittest -v tests.test_flow_measure
 run unit_ctrl_layout_measure python3 -m unittest -v tests.test_ctrl_layout_measure
+run unit_check_routed_spice python3 -m unittest -v tests.test_check_routed_spice
 run unit_launch_table python3 -m unittest -v tests.test_launch_table
 run unit_read_split_deck python3 -m unittest -v tests.test_read_split_deck
 run unit_liberty_view python3 -m unittest -v tests.test_liberty_view
