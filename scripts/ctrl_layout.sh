@@ -23,12 +23,6 @@ blocks=("$@")
 for tool in make openroad yosys klayout python3; do
   command -v "$tool" > /dev/null || { echo "ctrl_layout: $tool is not installed" >&2; exit 1; }
 done
-
-# both blocks routed: the controller's SPICE with them as routed, for the macro's LVS
-if [ -s "$out/gated/orfs/results/ihp-sg13g2/knotrow_ctrl_gated/base/6_final.v" ] && \
-   [ -s "$out/wake/orfs/results/ihp-sg13g2/knotrow_ctrl_wake/base/6_final.v" ]; then
-  bash scripts/ctrl_routed_spice.sh
-fi
 [ -f "$FLOW_HOME/Makefile" ] || { echo "ctrl_layout: no ORFS Makefile in $FLOW_HOME" >&2; exit 1; }
 [ -s "$netlist" ] && [ -s "$stat" ] || { echo "ctrl_layout: no $netlist or $stat (make ctrl)" >&2; exit 1; }
 mkdir -p "$out"
@@ -80,12 +74,6 @@ for block in "${blocks[@]}"; do
   for f in $results/6_final.odb $results/6_final.gds $results/6_final.v $results/$design.lef $reports/6_drc.lyrdb; do
     [ -s "$f" ] || { echo "ctrl_layout: no $f" >&2; exit 1; }
   done
-
-# both blocks routed: the controller's SPICE with them as routed, for the macro's LVS
-if [ -s "$out/gated/orfs/results/ihp-sg13g2/knotrow_ctrl_gated/base/6_final.v" ] && \
-   [ -s "$out/wake/orfs/results/ihp-sg13g2/knotrow_ctrl_wake/base/6_final.v" ]; then
-  bash scripts/ctrl_routed_spice.sh
-fi
   sdc=$root/flow/blocks/$design.sdc
   time_corner "$dir" slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.11 "$results/6_final.odb" "$sdc"
   time_corner "$dir" fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" 0.89 "$results/6_final.odb" "$sdc"
