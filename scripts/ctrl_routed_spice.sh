@@ -4,7 +4,8 @@
 # build/ctrl/knotrow_ctrl.spice, its kit cells those of the routed netlists (ORFS's 6_final.v: the netlist's cells and
 # the buffers, delay cells and tie cells the flow added; fill has no devices) and its hand-drawn cells (the domain
 # drivers, the wake switch) as there. Also each block alone, build/ctrl_layout/BLOCK_routed.spice (its cells on its
-# own supply), for the block's LVS. scripts/check_routed_spice.py checks the first against the netlist's.
+# own supply, its vector ports' bits named as the layout's pin labels, addr_a[0]), for the block's LVS.
+# scripts/check_routed_spice.py checks the first against the netlist's.
 # Usage: scripts/ctrl_routed_spice.sh (after scripts/ctrl_layout.sh gated wake).
 set -euo pipefail
 cd "$(dirname "$0")/.."
@@ -25,7 +26,7 @@ python3 scripts/ctrl_to_spice.py --cells "$kit" --cells cells/knotrow_wake_switc
   --rail knotrow_ctrl_gated=vddl $out/knotrow_ctrl_routed.json $out/knotrow_ctrl_routed.spice
 python3 scripts/check_routed_spice.py --reference build/ctrl/knotrow_ctrl.spice --routed $out/knotrow_ctrl_routed.spice \
   --cells "$kit" --block "knotrow_ctrl_gated=$gated=vddl" --block "knotrow_ctrl_wake=$wake=vdda"
-python3 scripts/ctrl_to_spice.py --cells "$kit" --supply vddl --top knotrow_ctrl_gated \
+python3 scripts/ctrl_to_spice.py --cells "$kit" --supply vddl --top knotrow_ctrl_gated --bus-brackets \
   $out/knotrow_ctrl_routed.json $out/knotrow_ctrl_gated_routed.spice
-python3 scripts/ctrl_to_spice.py --cells "$kit" --supply vdda --top knotrow_ctrl_wake \
+python3 scripts/ctrl_to_spice.py --cells "$kit" --supply vdda --top knotrow_ctrl_wake --bus-brackets \
   $out/knotrow_ctrl_routed.json $out/knotrow_ctrl_wake_routed.spice

@@ -97,10 +97,11 @@ def read_cell_libraries(paths):
     return pins
 
 
-def convert(json_path, cells_path, top_name=None, rails=None, supply="vdd"):
+def convert(json_path, cells_path, top_name=None, rails=None, supply="vdd", bus_brackets=False):
     """Flattens the top module into (top, port nets, [(instance, nodes, cell type)]). A submodule's cells are named
     and their internal nets prefixed by the instance path; rails maps a module's name to the supply net its cells
-    (and those of the modules below it) run on, in place of vdd."""
+    (and those of the modules below it) run on, in place of vdd. A vector port's bits are NAME_i, or with
+    bus_brackets NAME[i], as a routed block's pin labels read."""
     top, module, modules = load_top(json_path, top_name)
     cell_pins = read_cell_libraries([cells_path] if isinstance(cells_path, str) else cells_path)
     rails = dict(rails or {})
@@ -125,7 +126,8 @@ def convert(json_path, cells_path, top_name=None, rails=None, supply="vdd"):
         if len(bits) == 1 and not info.get("offset"):
             names = [base]
         else:
-            names = [f"{base}_{i}" for i in bit_names(bits, info.get("offset", 0), info.get("upto", 0))]
+            form = "{}[{}]" if bus_brackets else "{}_{}"
+            names = [form.format(base, i) for i in bit_names(bits, info.get("offset", 0), info.get("upto", 0))]
         for bit, name in zip(bits, names):
             if not isinstance(bit, int):
                 raise NetlistError(f"port {port} is tied to constant '{bit}'")
@@ -253,6 +255,8 @@ def main(argv=None):
                     "(the default), hand-drawn cells; repeatable")
     ap.add_argument("--supply", default="vdd", help="the subcircuit's main supply (default vdd)")
     ap.add_argument("--top", help="top module (default: the one Yosys marked top)")
+    ap.add_argument("--bus-brackets", action="store_true", help="a vector port's bits as NAME[i], the pin labels of "
+                    "a routed block's layout (default NAME_i)")
     ap.add_argument("--rail", action="append", default=[], metavar="MODULE=NET",
                     help="run the cells of MODULE on supply NET (a pin of the subcircuit after the main supply); repeatable")
     args = ap.parse_args(argv)
@@ -266,7 +270,7 @@ def main(argv=None):
         if not re.fullmatch(r"[a-z][a-z0-9_]*", args.supply):
             raise NetlistError(f"--supply {args.supply}: give a net in lower case")
         top, ports, instances, supplies = convert(args.netlist, args.cells or [default_cells], args.top, rails,
-                                                  args.supply)
+                                                  args.supply, args.bus_brackets)
         write_spice(args.output, args.netlist, top, ports, instances, supplies, rails)
     except NetlistError as e:
         print(f"ctrl_to_spice: error: {e}", file=sys.stderr)

@@ -43,6 +43,15 @@ class KnownAnswer(unittest.TestCase):
         with open(os.path.join(CASES, "tiny_expected.spice")) as f:
             self.assertEqual(text, f.read())
 
+    def test_bus_brackets(self):
+        # a vector port's bits named as a routed block's pin labels, d[0] and d[1], wherever they appear
+        proc, text = run(os.path.join(CASES, "tiny.json"), extra=["--bus-brackets"])
+        self.assertEqual(proc.returncode, 0, proc.stderr)
+        with open(os.path.join(CASES, "tiny_expected.spice")) as f:
+            expected = f.read().replace("d_0", "d[0]").replace("d_1", "d[1]")
+        self.assertIn("d[0] d[1]", expected)
+        self.assertEqual(text, expected)
+
     def test_hierarchy_and_rail(self):
         # two submodules flattened, the second's cells on vddl, its inner net named after the instance
         proc, text = run(os.path.join(CASES, "tiny_hier.json"), extra=["--rail", "part_off=vddl"])
