@@ -212,14 +212,16 @@ flow:
 
 # The controller's kit-cell part laid out from the project's own netlist (make ctrl), one block a supply, to GDS and a
 # LEF abstract in build/ctrl_layout/: knotrow_ctrl_gated on vddl, knotrow_ctrl_wake on vdda (flow/blocks/). Each timed
-# at slow and fast as the flow's corner timing; prints each block's figures (scripts/ctrl_layout_measure.py).
+# at slow and fast as the flow's corner timing; prints each block's figures (scripts/ctrl_layout_measure.py), writes
+# each block's pins (BLOCK_pins.txt) and the controller's SPICE with both blocks as routed, for the macro's LVS
+# (knotrow_ctrl_routed.spice; scripts/ctrl_routed_spice.sh).
 ctrl-layout: build/ctrl/knotrow_ctrl.v
 	bash scripts/ctrl_layout.sh
 
-# The gated block's picture in doc/ (committed), from make ctrl-layout's GDS
+# The gated block's picture in doc/ (committed), from make ctrl-layout's GDS, at the die's 179.0 x 93.0 aspect
 ctrl-layout-png:
 	test -s build/ctrl_layout/knotrow_ctrl_gated.gds || $(MAKE) ctrl-layout
-	$(PYTHON_EXE) scripts/layout_png.py build/ctrl_layout/knotrow_ctrl_gated.gds doc/knotrow_ctrl_gated_layout.png 400 400
+	$(PYTHON_EXE) scripts/layout_png.py build/ctrl_layout/knotrow_ctrl_gated.gds doc/knotrow_ctrl_gated_layout.png 600 312
 
 # The macro's Liberty view at the slow and fast corners (build/liberty/knotrow_macro_{slow,fast}.lib, not committed), from
 # the routed controller of build/flow (the flow runs first when that is missing or older than its inputs), timed as the

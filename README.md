@@ -143,7 +143,8 @@ CPU of each bench. The configurations one at a time:
     make wakeup-ss-hot      # the macro's wake-up at ss, 1.08 V, 85 C (not a CI corner; notes/wakeup-ss-hot.md)
     make flow               # the controller through the stock OpenROAD flow, as the flow bench runs it
     make ctrl-layout        # the controller's gated (vddl) and wake (vdda) blocks laid out from make ctrl's netlist
-                            # to GDS and LEF in build/ctrl_layout/, timed at slow and fast (notes/ctrl-layout.md)
+                            # to GDS and LEF in build/ctrl_layout/ (the gated one at the macro's 179.0 x 93.0 outline),
+                            # timed at slow and fast, and the controller's SPICE as routed (notes/ctrl-layout.md)
     make liberty            # the macro's Liberty view at slow and fast (build/liberty, from the routed controller;
                             # the flow first if build/flow is stale; doc/datasheet.md, Liberty view and timing table)
     make plots RUN=build/signoff/knotrow   # the datasheet's plots from a sign-off run (matplotlib in build/)
@@ -196,7 +197,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | rtl/ | the controller: knotrow_ctrl.sv (the top), knotrow_ctrl_std.sv (its kit-cell part: the wake part knotrow_ctrl_wake.sv and the gated part knotrow_ctrl_gated.sv), knotrow_wake_switch.sv and knotrow_domain_drivers.sv (the logic views of its hand-drawn cells) (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps the kit-cell part's netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps (launch.tcl: each array control's arrival from the clock edges); scripts/flow.sh runs it, benches/flow_measure.py reads its reports, scripts/launch_table.py turns the arrivals into benches/controller_launch.inc |
-| flow/blocks/ | the gated and wake blocks' ORFS configurations from the project's netlist (gated.mk, wake.mk, common.mk), their SDCs, power grid (pdn.tcl), dont_use list (dont_use.sh) and corner timing (time_block.tcl); scripts/ctrl_layout.sh runs them, scripts/ctrl_layout_measure.py reads their figures |
+| flow/blocks/ | the gated and wake blocks' ORFS configurations from the project's netlist (gated.mk, wake.mk, common.mk), the gated block's pins at the macro's places (knotrow_ctrl_gated_pins.tcl), their SDCs, power grid (pdn.tcl), dont_use list (dont_use.sh), the buffer kept through placement (keep_buffer.tcl, free_buffer.tcl) and corner timing (time_block.tcl); scripts/ctrl_layout.sh runs them, scripts/ctrl_layout_measure.py reads their figures, scripts/ctrl_routed_spice.sh writes the controller's SPICE as routed (checked by check_routed_spice.py) |
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
 | benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); core_read.sp, from the same script, that read on the drawn core's flat extraction (signoff/knotrow_core.toml); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; power.sp the power configuration's two ramps, each drawn switch into what it feeds; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |

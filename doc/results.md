@@ -809,34 +809,51 @@ The settle at ss_cold is the macro's read_settle miss (signoff/pending, knotrow:
 benches simulate (build/ctrl/knotrow_ctrl.v, make ctrl), with no synthesis, one block a supply: knotrow_ctrl_gated on
 vddl and knotrow_ctrl_wake on vdda (the top's always-on part on vddc is hand-drawn, no kit cell). Each block goes
 through the stock ORFS flow (ihp-sg13g2, 2 threads) to its GDS and LEF abstract in build/ctrl_layout/ (not committed):
-Metal1 rails and TopMetal1 straps to the edge as its power pins (vddl or vdda, and vss), its signal pins on Metal2 and
-Metal3 at the edge. The flow may add buffers, delay cells, tie cells and fill, and may not resize, swap or remove a
-cell of the netlist (the kit's other cells dont_use; notes/ctrl-layout.md). Each routed block is timed as `make flow`
-times the flat one: slow (1.08 V, 125 C, RC x 1.11) and fast (1.32 V, -40 C, RC x 0.89), each in its own session,
-with flow/knotrow_ctrl.sdc's constraints and 5 % derate on the block's ports (flow/blocks/*.sdc).
-scripts/ctrl_layout_measure.py reads the figures (tests/test_ctrl_layout_measure.py). One run on this tree (`make
-ctrl-layout`, 2026-12-22, 2 threads, beside other work on the machine, load about 8):
+Metal1 rails and TopMetal1 straps to the edge as its power pins (vddl or vdda, and vss). The gated block is laid out
+to the macro's floorplan (doc/macro_floorplan.md): the die x = 0 .. 179.0 and 93.0 tall, its 79 pins on Metal2 at
+fixed places (flow/blocks/knotrow_ctrl_gated_pins.tcl), each on the Metal2 track nearest its target (at most 0.235 um
+off; the nine address and bank-enable pins on consecutive tracks 8.64 .. 12.48, at most 0.40 um off the decoder's
+0.41 um pitch), the chip's inputs and outputs on the bottom edge at 1.92 um from x = 10.08 and 70.08; every pin's
+layer and rectangle in build/ctrl_layout/knotrow_ctrl_gated_pins.txt, checked against the floorplan's. The wake
+block's four pins are placed by the flow on Metal3 at its sides (knotrow_ctrl_wake_pins.txt). The flow may add
+buffers, delay cells, tie cells and fill, and may not resize, swap or remove a cell of the netlist (the kit's other
+cells dont_use; notes/ctrl-layout.md). Each routed block is timed as `make flow` times the flat one: slow (1.08 V,
+125 C, RC x 1.11) and fast (1.32 V, -40 C, RC x 0.89), each in its own session, with flow/knotrow_ctrl.sdc's
+constraints and 5 % derate on the block's ports (flow/blocks/*.sdc). scripts/ctrl_layout_measure.py reads the figures
+(tests/test_ctrl_layout_measure.py). One run of `make ctrl-layout` on this tree (2026-12-22, 2 threads; 5 min 4 s
+wall for both blocks):
 
 | figure | knotrow_ctrl_gated (vddl) | knotrow_ctrl_wake (vdda) |
 |---|---|---|
-| die, um | 162.875 x 162.875 | 36.995 x 36.995 |
-| core, um2; cells but fill in it | 23 297; 44.4 % (the netlist's own 8 394 um2: 36.0 %) | 642; 42.7 % (252 um2: 39.3 %) |
-| cells: the netlist's (knotrow_ctrl_stat.txt); routed less fill | 571; 710 | 6; 9 |
-| the netlist's cells in the routed netlist (6_final.v), same type | all 571: 566 by name, the 5 clock inverters on clk as the clock tree's one copy each (_481_ as _481__62, ...) | all 6: 5 by name, the tiehi as the flow's own |
-| cells the flow added | 139 buffers: 74 buf_1, 7 buf_2, 3 buf_4, 23 buf_8, 8 buf_16, 24 dlygate4sd3_1; 3 710 fill | 3 buf_1; 104 fill |
-| setup, hold slack at slow, ns | 0.1374, 0.2305 | 0.1943, 0.2144 |
-| setup, hold slack at fast, ns | 0.5872, 0.0639 | 0.3753, 0.0613 |
+| die, um | 179.0 x 93.0 | 24.0 x 24.66 |
+| core, um2; cells but fill in it | 14 898 (23 rows); 66.7 % (the netlist's own 8 394 um2: 56.3 %) | 399 (5 rows); 68.6 % (252 um2: 63.1 %) |
+| cells: the netlist's (knotrow_ctrl_stat.txt); routed less fill | 571; 677 | 6; 9 |
+| the netlist's cells in the routed netlist (6_final.v), same type | all 571: 566 by name, the 5 clock inverters on clk as the clock tree's one copy each (_481_ as _481__156, ...) | all 6: 5 by name, the tiehi as the flow's own |
+| cells the flow added | 106 buffers: 71 buf_1, 2 buf_2, 1 buf_8, 16 buf_16, 16 dlygate4sd3_1; 1 451 fill | 3 buf_1; 37 fill |
+| setup, hold slack at slow, ns | 0.1144, 0.2113 | 0.1672, 0.2482 |
+| setup, hold slack at fast, ns | 0.5819, 0.0453 | 0.3648, 0.0730 |
 | route violations (the router's and unrouted nets) | 0 | 0 |
-| KLayout DRC of the GDS (the platform's minimal deck, ORFS's make drc): density rules; others | 13; 0 | 15; 0 |
+| KLayout DRC of the GDS (the platform's minimal deck, ORFS's make drc): density rules; others | 12; 0 | 14; 0 |
 | pins: signal, off the edge; power pins | 79, 0; vddl, vss | 4, 0; vdda, vss |
-| run (flow, DRC, corner timing): wall, core-minutes | 221.3 s, 4.05 | 151.3 s, 2.29 |
+| run (flow, DRC, corner timing): wall, core-minutes | 184.4 s, 4.17 | 118.9 s, 2.64 |
 
-The density rules are the chip's, met by its fill; a block alone fails each once. `make flow` on the same tree
-(knotrow_ctrl_std flat from the RTL, with port buffers; 85 s wall, 2.0 core-minutes) gave its rows as in the CI run
-of 6ce7271: setup and hold 0.0753 and 0.2314 ns at slow, 0.4475 and 0.0522 ns at fast, 0 violations. Not done yet:
-the blocks' full DRC (the kit's run_drc.py) and LVS against the netlist (the flow's `make lvs` fails as installed),
-the benches on the routed netlist with its buffers and extraction, the pins' order and the die on a grid for the
-macro.
+The density rules are the chip's, met by its fill; a block alone fails each once. The gated block's placement is
+timing-driven, the netlist's one buffer kept through it: with wirelength-driven placement the same outline missed
+setup at slow by 0.323 ns (notes/ctrl-layout.md).
+
+Each block's GDS was also checked with signoff's drc and lvs (`signoff run CONFIG --only drc,lvs`, the configuration
+of kind analog with that block as its one cell, its layout build/ctrl_layout/BLOCK.gds and its schematic
+build/ctrl_layout/BLOCK_routed.spice, the routed netlist as SPICE; not committed): the kit's full KLayout deck found
+no violation in either (density off for a block, antennas not run), and Magic's extraction matched the routed
+netlist in netgen, 5 922 devices and 81 ports for the gated block, 176 devices and 6 ports for the wake block
+(19 s and 1 s).
+
+The macro's LVS takes the controller as routed from build/ctrl_layout/knotrow_ctrl_routed.spice
+(scripts/ctrl_routed_spice.sh, run by make ctrl-layout): the .subckt knotrow_ctrl of build/ctrl/knotrow_ctrl.spice,
+its 87 ports in the same order, with the two routed netlists' 686 kit cells (677 on vddl, 9 on vdda: the netlist's
+577 and the flow's buffers, delay cells and tie cells) and the hand-drawn domain drivers and wake switch as there;
+scripts/check_routed_spice.py checks that against both (tests/test_check_routed_spice.py). Not done yet: the benches
+on the routed netlist with its buffers and extraction, antenna rules.
 doc/knotrow_ctrl_gated_layout.png shows the gated block (make ctrl-layout-png).
 
 ## CPU
