@@ -35,11 +35,11 @@ out by `make ctrl-layout` to the outline given here.
 | block | where | why |
 |---|---|---|
 | core | x = 0.60 .. 119.48 (its own x + 39.00), bottom edge at y = 6.0 + H + 7.0 (H the gated block's height) | its pins are all on its bottom edge (doc/core_floorplan.md), so the block that drives and reads them sits under it |
-| gated block | x = 0 .. 179.0, y = 6.0 .. 6.0 + H, H about 93 (60 to 70 % of its core area in cells: 8,394 um2 of the netlist and about 900 of the flow's buffers) | the controller's cells are two thirds of the macro; a full-width block below the core leaves every core pin a short vertical wire and every chip pin one on the bottom edge |
+| gated block | x = 0 .. 179.0, y = 6.0 .. 6.0 + H, H about 93 (60 to 70 % of its core area in cells: 8,394 um2 of the netlist and about 900 of the flow's buffers); as laid out, H = 93.0, 23 rows, 66.7 % (9,939 um2 with 106 buffers), its pins on Metal2 on the 0.48 um tracks nearest the core's pins and at the chip pins' x (Wires, below; flow/blocks/knotrow_ctrl_gated_pins.tcl, build/ctrl_layout/knotrow_ctrl_gated_pins.txt) | the controller's cells are two thirds of the macro; a full-width block below the core leaves every core pin a short vertical wire and every chip pin one on the bottom edge |
 | logic switch | bbox x = 124.40 .. 179.00, its bottom at the core's bottom | its vddl (Metal4, near its bottom) goes straight down into the gated block's vddl straps; its 3.6 mA peak travels about 10 um |
 | header | above the core's vddv rail (the core's Metal4 rail at its top), x = 71.0 .. 110.5 | its vddv output lands on the rail that feeds every column strap (doc/core_floorplan.md, vddv); its NWell (vdd) 1.80 or more from the array's |
 | wake switch | top row, x = 0.60 .. 69.60 | always on (vddc); pd and rst_n enter at its left end, next to their pins on the left edge |
-| wake block | top row, right of the header | vdda from the wake switch, a short line; its 6 cells |
+| wake block | top row, right of the header; 24.0 x 24.66 as laid out, its four pins on Metal3 at its left and right edges (build/ctrl_layout/knotrow_ctrl_wake_pins.txt) | vdda from the wake switch, a short line; its 6 cells |
 | domain drivers | top row, right of the wake block | clk enters there from its pin; clk_wake and wake_done stay in the top row; clk_logic and gated_rst_n go down the gap |
 | gap | x = 119.48 .. 124.40, the core's height | the long nets between the top row and the gated block on Metal3 to Metal5 lines: logic_sleep, iso_n, clamp, wl_keep, clk_logic, gated_rst_n and the drivers' vddl |
 | iso clamps | one unit cell a clamp (NMOS 0.15/0.13, the net's Metal2 line straight through it, keep and vss across): 18 units abutted on the output lines in the pin channel, 5 on the control lines in the channel above the block | each clamp sits on the wire it holds, so the output lines stay straight to their pins |
