@@ -10,7 +10,7 @@ set pin_pitch 0.48
 set pin_width 0.20
 set pin_length 0.80
 
-# (the floorplan sources this file inside a procedure: the track pitch goes to the helper as an argument)
+# (the floorplan sources this file inside a procedure: the track pitch goes to knotrow_track as an argument)
 proc knotrow_track {x pitch} {
   return [expr {round($x / $pitch) * $pitch}]
 }

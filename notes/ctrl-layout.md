@@ -99,7 +99,7 @@ Fix: CORE_AREA from y = 3.78 (flow/blocks/gated.mk, wake.mk), the row count set 
 Seen: the floorplan stopped on 'can't read "::pin_pitch": no such variable' in flow/blocks/knotrow_ctrl_gated_pins.tcl.
 Cause: ORFS sources IO_CONSTRAINTS from inside a procedure (source_env_var_if_exists), so the file's top-level
 variables are that procedure's locals, not globals.
-Fix: the track helper takes the pitch as an argument.
+Fix: the track procedure (knotrow_track) takes the pitch as an argument.
 
 ## Pins fixed across the full width: the chip inputs' setup at slow
 
