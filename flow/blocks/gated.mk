@@ -9,10 +9,11 @@ export PWR_NETS_VOLTAGES = vddl 1.2
 # The die: x = 0 .. 179.0, the macro's whole width (its x is the macro's), and 93.0 tall, the floorplan's one free
 # figure (the macro's header row is missed above about 101). The core: 23 rows of 3.78 um (86.94) from y = 3.78 (the
 # floorplan snaps the core's lower edge to the row grid) and 357 sites of 0.48 um from x = 3.84 (on the 0.48 um Metal2
-# grid): 14 898 um2, which the netlist's 8 394 um2 and the flow's buffers fill to 66.7 % (make ctrl-layout, 2026-12-22). With 22 rows (the die's
-# top 6 um above the core) the flow's buffers filled it to 71 % (notes/ctrl-layout.md). The margins (3.78 below, 2.28
-# above, 3.84 and 3.80 at the sides) hold the Metal2 pins, 0.80 long at the top and bottom edges, and the TopMetal1
-# straps' ends.
+# grid): 14 898 um2, which the netlist's 8 394 um2 and the flow's buffers fill to 66.7 % (make ctrl-layout,
+# 2026-12-22). One row less (the die 89.22 tall) also routed with no violation, but at 69.7 %, the top of the 60 to
+# 70 % the floorplan allows, and with setup slack at slow 0.0636 ns against 0.1144 (notes/ctrl-layout.md): 23 rows
+# keep the margin. The margins (3.78 below, 2.28 above, 3.84 and 3.80 at the sides) hold the Metal2 pins, 0.80 long
+# at the top and bottom edges, and the TopMetal1 straps' ends.
 export DIE_AREA  = 0 0 179.0 93.0
 export CORE_AREA = 3.84 3.78 175.20 90.72
 # the pins at the macro's places (flow/blocks/knotrow_ctrl_gated_pins.tcl): Metal2 on the top and bottom edges

@@ -133,3 +133,11 @@ Cause: the routed layout's pin labels are the Verilog's bit names, addr_a[0]; ct
 Fix: ctrl_to_spice.py --bus-brackets for each block's own SPICE (scripts/ctrl_routed_spice.sh,
 build/ctrl_layout/BLOCK_routed.spice); the controller's routed SPICE for the macro keeps make ctrl's port names.
 With it, 5 922 devices and 81 ports of the gated block match, 176 devices and 6 ports of the wake block.
+
+## How short the gated block goes
+
+Not a failure, a measurement for the floorplan's one free figure: the same setup with 22 rows, the die 179.0 x 89.22
+um (a copy of this tree, `make ctrl` and scripts/ctrl_layout.sh gated, 2026-12-22), routed with no violation and every
+cell of the netlist kept, at 69.7 % of its core in cells (104 buffers added), setup and hold slack 0.0636 and 0.2366 ns
+at slow, 0.5611 and 0.0596 ns at fast. flow/blocks/gated.mk keeps 23 rows (93.0 um, 66.7 %, setup at slow 0.1144 ns):
+the middle of the 60 to 70 % band and nearly twice the setup margin, for 3.78 um of the macro's height.
