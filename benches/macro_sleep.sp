@@ -4,7 +4,7 @@
 * switch). sleep_na is the current from vdd (the header and all it feeds), controller_na the current from vddc (the
 * wake switch, the logic switch and what they feed), as benches/sleep.sp's first span on the blocks' netlists.
 .param vdd=1.2
-.include macro_fixture.inc
+.include macro_pins.inc
 * pd high throughout, rst_n released at 2 ns, every other input low
 v_rst_n_src rst_n_src 0 pwl(0 0 2n 0 2.05n {vdd})
 v_pd_src pd_src 0 {vdd}

@@ -581,7 +581,7 @@ Found while building the energy step, with the run that covers each:
   it: signoff/pending, read_precharge_release.
 
 The timed model's step answers D14 to D23 and the Liberty view and timing table of D24 (its LEF and the whole
-macro's layout stand on signoff/pending, macro_lef_layout). The run that covers each is the CI run of d0e502e (make
+macro's layout stood then on signoff/pending, macro_lef_layout; built since, signoff/knotrow_macro.toml). The run that covers each is the CI run of d0e502e (make
 test and the sign-off) unless a row names another:
 
 .. list-table::
@@ -660,7 +660,8 @@ test and the sign-off) unless a row names another:
      - No Liberty, LEF, whole layout or timing table. Fixed in part: make liberty writes the macro's logic pins'
        Liberty view at slow and fast from the routed controller (OpenSTA), read back in make test; the datasheet's
        timing table in ns. Open: LEF and the whole macro's layout.
-     - make liberty, scripts/check_liberty.sh (make test); doc/datasheet.md; signoff/pending (macro_lef_layout)
+     - make liberty, scripts/check_liberty.sh (make test); doc/datasheet.md; the LEF and the whole macro's layout
+       since: make macro, signoff/knotrow_macro.toml
 
 Found while building the model's step, with the run that covers each:
 
@@ -1292,3 +1293,70 @@ Cases the review worked that held: the mirrored row pairs share the strip's rail
 of a pair's two wordlines is alike; the predecode settles 2.5 ns before wl_en (on the floorplan's estimates; on the
 drawn decoder's extraction it does not on every write at ss_cold: F12); antenna ratios about 27 against Ant.b's
 200; ties every 4.80 um against the 20 um of LU.a and LU.b; no kit rule restricts what lies under a MIM.
+
+Review of the macro floorplan
+-----------------------------
+
+The whole macro's floorplan (doc/macro_floorplan.md: the gated controller block along the bottom, the core over it,
+the switches, the wake part and the domain drivers, the long nets' gap, the supplies and pins) was reviewed before it
+was drawn, by a reviewer with no part in it, by reading the floorplan, the blocks' netlists, the locked rows and the
+kit's rules. Ten findings, M1 to M10; what was done with each is in doc/macro_floorplan.md, Review, and the drawn
+macro is signed off by signoff/knotrow_macro.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 45 40
+
+   * - #
+     - severity
+     - failing case and fix
+     - covered by
+   * - M1
+     - critical
+     - The vdd and vddc TopMetal2 straps of the first floorplan cross over the header (a vdd-vddc short), and no vss
+       reaches past x = 70; the header's decap returns its inrush through a 0.5 um Metal1 rail. Fix: each supply its
+       own strap, vss on TopMetal2 to every block
+     - the drawn macro: LVS of the flattened macro passes (signoff/knotrow_macro.toml)
+   * - M2
+     - major
+     - clamp has no route to the output clamps under a full-width block, and the isolation nets are several times their
+       estimates (clamp about 65 fF against 12). Fix: clamp over the block on a top metal; the loads into the benches
+     - clamp on TopMetal2 (LVS); the drawn loads (54, 32, 87 and 56 fF on logic_sleep, sleep, clamp and wl_keep) not
+       in the function benches: signoff/pending, macro_wire_estimates
+   * - M3
+     - major
+     - The area margin: the flow's buffers and the wake block at 37 um square leave about 1 % of macro_area. Fix: route
+       the gated block on its fixed outline, flatten the wake block
+     - macro_area 38,888 um2 (signoff/knotrow_macro.toml)
+   * - M4
+     - major
+     - vddl_ramp's 7 mV margin at fs_hot was measured without the routed block's clock tree. Fix: the switch sized
+       on the routed block's clocked current
+     - not rerun: signoff/pending, macro_wire_estimates
+   * - M5
+     - major
+     - The domain drivers' vddl stages 75 to 90 um up the gap from vddl, their 1.4 mA edges beside the isolation
+       nets. Fix: those stages on the logic switch's vddl
+     - the drivers in the logic switch's corner on its drain bus (doc/macro_floorplan.md)
+   * - M6
+     - major
+     - The header at the vddv rail's end puts a slope of the restore drop across the 16 columns, the same on every
+       die. Fix: feed the rail along its length
+     - a TopMetal1 bar along the rail, stacked onto it at five points over the array
+   * - M7
+     - minor
+     - The switches' landings: vddl's 1 um Metal4 pin against a 3.6 mA peak, too few cuts. Fix: wider landings, more
+       cuts
+     - vddl from the drain bus 4 um wide with 12 TopVia1 cuts, vddc and vdd stacks 3 x 3 um
+   * - M8
+     - minor
+     - sa_out and the controls long inside the gated block if its pins fall anywhere. Fix: pins under the core's
+     - the block's pins placed under the core's (make ctrl-layout); the cells' places not constrained
+   * - M9
+     - major
+     - LVS of the flattened macro cannot match the synthesised netlist (the flow's buffers). Fix: the routed netlist
+     - build/ctrl_layout/knotrow_ctrl_routed.spice; LVS passes
+   * - M10
+     - minor
+     - Pins on three edges, supplies only at the top. Fix: signals on one edge, supplies on two
+     - every signal pin on the bottom edge; vss along the bottom, vddc at the right, vdd at the top

@@ -660,7 +660,7 @@ proc km::vdda {} {
     variable F
     variable P
     variable WP
-    set yv [expr {$F(ytop) - 0.45}]
+    set yv [expr {$F(ytop) - 0.65}]
     set F(track,vdda) $yv
     lassign $P(ws,vdda) a b c d
     set x0 [expr {($a + $c) / 2.0}]
@@ -881,7 +881,8 @@ proc km::supplies {} {
 
 # ---------------------------------------------------------------- pins
 
-# the macro's pins in cells/knotrow_macro.spice's order: signals on Metal2 at the bottom edge, the supplies on
+# the macro's pins in cells/knotrow_macro.spice's order, bus bits named as the Liberty view's: signals on Metal2 at
+# the bottom edge, the supplies on
 # TopMetal2 (vss the bottom bar, vdd its strap at the top edge, vddc its bar at the right edge)
 proc km::pins {} {
     variable F
@@ -901,7 +902,10 @@ proc km::pins {} {
             default {
                 if {![dict exists $bottom $net]} { error "no line to the bottom edge for pin $net" }
                 set x [dict get $bottom $net]
-                km::pin $net metal2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] 0.50
+                # a bus bit under the Liberty view's and the model's name (response[3]); cells/knotrow_macro.spice's
+                # response_3 (make macro writes the LVS schematic so named)
+                set label [regsub {^(chal_len|chal_rows|response)_(\d+)$} $net {\1[\2]}]
+                km::pin $label metal2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] 0.50
                 port use signal
                 port class [expr {[regexp {^(response_\d+|valid|ready)$} $net] ? "output" : "input"}]
             }

@@ -13,7 +13,7 @@ COSIM = ROOT / "rtl" / "knotrow_ctrl_cosim.sv"
 LOGIC = ROOT / "cells" / "knotrow_ctrl_logic.spice"
 MACROS = {"knotrow_macro": ROOT / "cells" / "knotrow_macro.spice",
           "knotrow_macro_mixed": ROOT / "cells" / "knotrow_macro_mixed.spice"}
-FIXTURES = {"knotrow_macro": ROOT / "benches" / "macro_fixture.inc",
+FIXTURES = {"knotrow_macro": ROOT / "benches" / "macro_pins.inc",
             "knotrow_macro_mixed": ROOT / "benches" / "macro_fixture_mixed.inc"}
 CTRL_DECKS = [ROOT / "benches" / "gated_outputs.sp", ROOT / "benches" / "ctrl_smoke.sp", ROOT / "benches" / "power.sp"]
 # the nets between the hand-drawn wake switch (transistors in knotrow_ctrl_logic) and the co-simulated part

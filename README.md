@@ -46,6 +46,16 @@ the drawn array's flat extraction, with the coupling between neighbouring column
 and wake switch extracted with wire resistance; the sense timer and the six control buffers (kit cells and a few
 devices) are their schematics there, and drawn and extracted in core_read.
 
+The whole macro is drawn too (layout/knotrow_macro.tcl, `make macro`; doc/macro_floorplan.md, reviewed before it was
+drawn): the core, the power switches, the domain drivers and isolation clamps, and the controller laid out by the
+stock OpenROAD flow from the project's own netlist in its two supply domains (make ctrl-layout: the gated block on
+vddl, the wake block on vdda), with its wires, TopMetal2 supply straps and every signal pin on the bottom edge;
+183.0 x 212.5 um (38,888 um2). signoff/knotrow_macro.toml signs it off: DRC in the kit's deck, LVS of the flattened
+macro against cells/knotrow_macro.spice with the routed controller's netlist, the LEF abstract, macro_area and the
+extracted macro asleep at ff_hot (11.49 nA from vdd, 31.32 nA from vddc), and a planted wiring fault: SIGNOFF PASS
+by hand (doc/results.md, The whole macro). The function benches above still run the blocks' extractions under the
+schematic top level, not the drawn macro's wires (signoff/pending, macro_wire_estimates).
+
 The latest run of `bash .ci/run` is the CI run of 949ffc8 (a fresh clone beside ../shared with an empty HOME, 8 cores, alone, 2026-12-22): `make test` 65 passed; `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN (the rows that failed, model_bits_agree at ff_hot (93.12 %), pair_balanced_decided and read_settle, and the stretch row reversed_sequence_hd, stand on signoff/pending; the three planted faults caught); knotrow_array, knotrow_column, knotrow_core, knotrow_decoder and knotrow_power SIGNOFF PASS. 52 minutes wall, 282.8 core-minutes, 67.2 hd-runs (one hd run 4.21 core-minutes; doc/results.md, CPU). Against the CI run of cba53e3 on the same seeds, with the decoder now drawn in every bench and the logic switch at 34 um: the wake-up 80.06 to 85.07 ns (80.07 to 85.07), energy 0.791 to 0.793 pJ a bit at tt (0.753 to 0.755), the whole macro asleep 34.26 nA at ff_hot, clock stopped (33.33), inter-instance HD 48.97 % (48.68), first-risen share 53.00 % (51.78), flips 4.69 % and 4.30 % (7.03 and 3.13), the model's bits 93.12 to 98.12 % (94.38 to 98.12).
 
 The per-row, per-corner table of that run is below (generated). The record of the runs behind each block and
@@ -119,9 +129,10 @@ row of this configuration (signoff/pending, summary_netlist_label); the views he
 
 Two commands on a fresh clone (with ../shared beside it, PDK_ROOT and FLOW_HOME set as .ci/run sets them):
 
-    make test      # builds what the tests need (the controller's netlist) and runs them (tests/run_tests.sh)
-    make signoff   # builds everything (controller, step control, every drawn block), then signs off every
-                   # configuration in signoff/ one after another
+    make test      # builds what the tests need (the controller's netlist, the drawn macro for its LEF) and
+                   # runs them (tests/run_tests.sh)
+    make signoff   # builds everything (controller, step control, every drawn block, the macro), then signs off
+                   # every configuration in signoff/ one after another
 
 Sign-off needs the installed command `signoff` (see `signoff help`); only its last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means every failure left stands on the list signoff/pending, which CI prints. `bash .ci/run` is CI:
@@ -134,6 +145,7 @@ CPU of each bench. The configurations one at a time:
     signoff run signoff/knotrow_decoder.toml      # the drawn decoder
     signoff run signoff/knotrow_core.toml         # the drawn core: DRC, LVS, a write and two reads on its extraction
     signoff run signoff/knotrow_power.toml -j 2   # the drawn power switches (notes/power-switches-drawn.md)
+    signoff run signoff/knotrow_macro.toml -j 2   # the whole macro drawn: DRC, LVS, LEF, area and sleep current
 
 ## Use
 
@@ -145,6 +157,8 @@ CPU of each bench. The configurations one at a time:
     make ctrl-layout        # the controller's gated (vddl) and wake (vdda) blocks laid out from make ctrl's netlist
                             # to GDS and LEF in build/ctrl_layout/ (the gated one at the macro's 179.0 x 93.0 outline),
                             # timed at slow and fast, and the controller's SPICE as routed (notes/ctrl-layout.md)
+    make macro              # the whole macro: build/macro/knotrow_macro.gds and .lef (runs make ctrl-layout when
+                            # its blocks are missing or stale; notes/macro-layout.md); make macro-png its picture
     make liberty            # the macro's Liberty view at slow and fast (build/liberty, from the routed controller;
                             # the flow first if build/flow is stale; doc/datasheet.md, Liberty view and timing table)
     make plots RUN=build/signoff/knotrow   # the datasheet's plots from a sign-off run (matplotlib in build/)
@@ -194,6 +208,8 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | layout/knotrow_decoder.tcl | the decoder drawn in Magic from the kit's generators, flat: 16 row slices, metal dummy slices, tracks and spine, the predecode rows and the wl_en buffer; `make layout` draws it after the column |
 | layout/knotrow_power.tcl | the three power switches drawn in Magic from the kit's generators (header, logic switch, wake switch, each with its MIM decap); `make layout` writes build/layout/power/ |
 | layout/knotrow_core.tcl | the core: the drawn decoder and array abutted, the sense timer and the control buffers (kit cells) with their wires, straps and pins; `make layout` draws it last and extracts it (knotrow_core_extract.toml) for signoff/knotrow_core.toml's bench, as the decoder's extraction (knotrow_decoder_extract.toml) for the macro's |
+| layout/knotrow_edge.tcl | the domain drivers and the isolation clamp unit drawn in Magic from the kit's generators; `make layout` writes build/layout/edge/ |
+| layout/knotrow_macro.tcl | the whole macro: every drawn and routed block placed, the channel, gap and band wiring, the supply straps and the pins; `make macro` writes build/macro/knotrow_macro.gds and .lef (doc/macro_floorplan.md) |
 | rtl/ | the controller: knotrow_ctrl.sv (the top), knotrow_ctrl_std.sv (its kit-cell part: the wake part knotrow_ctrl_wake.sv and the gated part knotrow_ctrl_gated.sv), knotrow_wake_switch.sv and knotrow_domain_drivers.sv (the logic views of its hand-drawn cells) (doc/controller_split.md); knotrow_ctrl_cosim.sv wraps the kit-cell part's netlist for d_cosim |
 | model/ | the macro's timed model: knotrow_macro.sv (the macro's pins and supplies, the checks on unknowns and timing) around knotrow_macro_model.sv (the controller's RTL, header, array, sense and pins in their equations); its wake-up bench (wakeup_tb.sv), the self-checking logic bench around it (logic_tb.sv), the sweeps' bench (sweep_tb.sv) and the hostile bench (hostile_tb.sv, make hostile) |
 | flow/ | the controller's ORFS configuration, SDC and the flow's Tcl steps (launch.tcl: each array control's arrival from the clock edges); scripts/flow.sh runs it, benches/flow_measure.py reads its reports, scripts/launch_table.py turns the arrivals into benches/controller_launch.inc |
@@ -201,7 +217,7 @@ environment under build/), the IHP SG13G2 kit under PDK_ROOT.
 | scripts/ | controller synthesis (Yosys), its netlist to SPICE on kit cells and its netlist checks; the logic bench and reset test; the flow; layout_png.py and plots.py draw doc/'s pictures; model_sweeps.py runs the model's sweeps; attack.py the attack bench on the model's CRPs (make attack); ci_bench_times.py prints each bench's runs and minutes at the end of CI; hostile_bench.sh runs the hostile bench; liberty.sh, liberty_view.py and check_liberty.sh make and read back the Liberty view; fit_bits.py fits the hd bench's fights |
 | benches/ | ngspice decks; make_decks.py writes challenge and wakeup from knotrow_plan.py, make_memtest.py writes memtest (the core alone, the controller's order of events), knotrow_measure.py turns their levels into figures and refuses another bench's log; make_statistics_decks.py writes hd, ber and sequence (and ber_floor, ber_window, sequence_long, the make targets') from statistics_plan.py, statistics_measure.py makes their figures, compare_bits.py holds two runs' cell levels against each other; make_column_rw.py writes column_rw (column_fixture.inc, also under pair.sp), column_measure.py; make_column_rw.py also writes column (the column configuration's locked row); row_driver.inc is the decoder's row circuit under the column fixtures; wordline_pair_fixture.inc under wordline_skew and column_sigma, skew_measure.py for the wordline-order benches; pair_measure.py for pair_balanced; device_bench.py runs the decks that alter one device of the extracted column (pair_balanced, wordline_skew, wordline_order); column_caps.py reads the extracted bitline capacitances; spice_cards.py joins a netlist's lines for both; step_window.va (Verilog-A, `make osdi`) bounds the statistics decks' time step in windows around each short; read_split.sp (from make_read_split.py) is the read's sense timing on the core behind its header, each control at its routed arrival (controller_launch.inc, generated); core_read.sp, from the same script, that read on the drawn core's flat extraction (signoff/knotrow_core.toml); gated_outputs.sp holds the array's controls through the gated rail's ramps (the controller as transistors); control_buffers.sp (make control-buffers) sizes the core's control buffers on the 16 drawn columns; rail_ramps.sp (make rail-ramps) both gated rails' ramps against the wake count, the whole macro as transistors; power.sp the power configuration's two ramps, each drawn switch into what it feeds; model_bench.py is the wakeup, wake_count and hd command benches (the model's block decks model_ramp.sp and model_pair.sp, written by make_model_decks.py, model_ramp.sp on macro_block.inc; shorts.sp, a core's four shorts, from make_statistics_decks.py; model_cell.sp, the older cell deck, for scripts/fit_bits.py); pair_noise.sp and pair_noise_op.sp the shorted pair's .noise (make pair-noise) |
 | tests/ | unit tests of the scripts, controller benches in Icarus, the benches' timing against the RTL; tests/planted/ holds deliberate test bugs that the controller bench must catch, tests/planted/logic_figures/ those that the reset test and scripts/logic_figures.sh must fail on; tests/faults/ the circuit and layout faults that signoff plants ([[fault]]) |
-| signoff/ | the sign-off configurations (knotrow.toml: the macro, kind models; knotrow_column.toml, knotrow_array.toml, knotrow_decoder.toml, knotrow_power.toml, knotrow_core.toml: the drawn column, array, decoder, power switches and core, kind analog), the locked limits (copied), the pending list |
+| signoff/ | the sign-off configurations (knotrow.toml: the macro's function, kind models; knotrow_column.toml, knotrow_array.toml, knotrow_decoder.toml, knotrow_power.toml, knotrow_core.toml, knotrow_macro.toml: the drawn column, array, decoder, power switches, core and whole macro, kind analog), the locked limits (copied), the pending list |
 | benches/evidence/ | configurations of the benches that are evidence rather than limits, run by make targets and recorded here, not in CI (knotrow_evidence.toml, knotrow_column_evidence.toml) |
 | doc/ | the datasheet (datasheet.md) and its plots, the record of the runs behind each block and decision (results.md: earlier before and after tables, each drawn block's sign-off, statistics, CPU), block interfaces, design review tables, the controller split, the controller's timing (controller_timing.md), the model's sweeps (model_sweeps.md, generated), the sequence mode (sequence_mode.md), the attack bench's tables (attack.md, generated), the layout pictures |
 | notes/ | design failures met, each with its cause and fix |

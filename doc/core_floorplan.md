@@ -75,8 +75,8 @@ signoff/knotrow_power.toml against vddv_ramp and vddl_ramp, loaded by the circui
 
 As drawn (layout/knotrow_power.tcl): header 39.52 x 33.46 um, logic switch 34/0.3 um (32 um missed vddl_ramp at
 fs_hot; 48 um met it but stopped gated_outputs at ss_cold; notes/power-switches-drawn.md), wake switch 69.00 x 22.85 um, each decap inside its switch's cell (not over the array, F5), each
-NWell 0.90 um or more inside its cell (F6). The core's assembly is below; the macro's (the header's place above the
-core's vddv rail) is not drawn.
+NWell 0.90 um or more inside its cell (F6). The core's assembly is below; the macro's, with the header in the right column
+above the logic switch, its vddv onto the core's top rail through a TopMetal1 bar, is doc/macro_floorplan.md.
 
 ## Core (knotrow_core)
 

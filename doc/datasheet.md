@@ -28,10 +28,12 @@ figures, near the end.
   rtl/knotrow_ctrl_std.sv, and the logic views of its two hand-drawn cells);
   the timed SystemVerilog model of the macro for the chip's simulations (model/knotrow_macro.sv, module knotrow_macro
   with the macro's pins and supplies, around model/knotrow_macro_model.sv); the
-  controller's OpenROAD flow and SDC (flow/); the drawn column (layout/knotrow_column.tcl); a Liberty timing view of
-  the macro's logic pins at the slow and fast corners (`make liberty`, built in build/liberty, not committed:
-  Liberty view below). No LEF. The sign-off does not read the Liberty view (signoff/knotrow.limits.toml, locked,
-  still names none).
+  controller's OpenROAD flow and SDC (flow/); the whole macro drawn: GDS and LEF abstract, 183.0 x 212.5 um, every
+  signal pin on Metal2 at the bottom edge (`make macro`, build/macro, not committed; Layout, The whole macro); a
+  Liberty timing view of the macro's logic pins at the slow and fast corners, its area the LEF's (`make liberty`,
+  built in build/liberty, not committed: Liberty view below). The LEF's pins, the Liberty view's and the model's
+  ports are one list, tested against cells/knotrow_macro.spice (tests/test_macro_views.py). The sign-off does not
+  read the Liberty view (signoff/knotrow.limits.toml, locked, still names none).
 
 ## Block diagram
 
@@ -776,8 +778,22 @@ What the macro's benches simulate: the drawn array's flat extraction (the coupli
 the dummy columns included), the drawn decoder's extraction with its NAND2 pull-down stacks as one finger each (their
 ten 0.4 um fingers stopped memtest at ss_cold: notes/decoder-narrow-fingers.md), and the drawn header, logic switch
 and wake switch extracted with wire resistance; the sense timer's and the control buffers' schematics (drawn and
-extracted in the core's bench). Not drawn: the controller's layout, the macro's assembly and supply grid, its LEF
-(signoff/pending, macro_lef_layout; the controller's routed block from the flow is timed only).
+extracted in the core's bench). They do not simulate the whole macro's top-level wires nor the routed controller
+(signoff/pending, macro_wire_estimates).
+
+### The whole macro
+
+![the whole macro](knotrow_macro_layout.png)
+
+| item | value |
+|---|---|
+| outline | 183.0 x 212.5 um, 38,888 um2 (macro_area at most 40,000); origin at the lower-left corner |
+| views | build/macro/knotrow_macro.gds and knotrow_macro.lef (`make macro`, not committed); the Liberty view's area is the LEF's outline (make liberty) |
+| signal pins | Metal2, 0.20 x 0.50 um, on the bottom edge: pd and rst_n at x = 0.60 and 1.30, the 27 chip inputs from x = 12.08 at 1.92 (start, chal_bg, chal_mode, chal_len[0..2], chal_rows[0..19], selftest), the 18 outputs from x = 72.08 at 1.92 (response[0..15], valid, ready), clk at x = 182.00 |
+| supply pins | TopMetal2: vss the whole bottom edge (y = 0 .. 2.0), vddc on the right edge (x = 154.9 .. 183.0), vdd a strap to the top edge (x = 151.9 .. 154.9); vdd and vddc are the same rail on chip |
+| blocks | the gated controller 179.0 x 93.0 um along the bottom (vddl), the core above it, the logic switch and the header on the right, the wake switch and the wake block (vdda) at the top; doc/macro_floorplan.md |
+| routing layers | Metal1 to Metal5 and TopMetal1 inside, TopMetal2 for the supplies; the LEF obstructs every layer but the pins |
+| sign-off (`signoff run signoff/knotrow_macro.toml`, by hand on the tree of this commit) | DRC in the kit's KLayout deck: no violation (density and antenna rules not run); LVS of the flattened macro against cells/knotrow_macro.spice with the routed controller's netlist: pass; LEF: pass; the extracted macro asleep at ff_hot, clock stopped: 11.49 nA from vdd (limit 50), 31.32 nA from vddc (reported); the planted wiring fault macro_iso_n_via caught by LVS: SIGNOFF PASS |
 
 ## Sources of the figures
 
@@ -820,7 +836,7 @@ The items of signoff/pending, with their reasons there:
 | read_precharge_release | no row bounds it | the array-side precharge release against the read's wordline is the core's own path: 209 ps of margin at ss_cold and 94 ps at ff_hot in read_split (notes/read-order.md) |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | attack_neighbour_term | not run | the attack bench's fight table is the model's only for shorts from the background since the model's neighbour term; doc/attack.md's tables are from the model without it |
-| macro_lef_layout, macro_drawn | not built | the macro's whole layout, its LEF and its configuration (macro_area, the whole macro asleep on its extraction): the core and the power switches are drawn, the controller routed alone |
+| macro_wire_estimates | not simulated | the function benches run the blocks' extractions under the schematic top level with its estimated wires and the synthesised controller; the drawn macro's long nets carry 54, 32, 87 and 56 fF (logic_sleep, sleep, clamp, wl_keep) against 3, 3, 12 and 9; gated_outputs at ss_cold on the drawn loads stopped on 'timestep too small'; the drawn macro is simulated asleep only (signoff/knotrow_macro.toml) |
 | summary_netlist_label | tool | signoff's summary lines read 'on the schematic' for every row of the macro's configuration, whose benches simulate the drawn blocks' extractions; README.md's tables name each figure's netlist |
 | ci_time | over budget | the CI run of 949ffc8 took 52 minutes wall and 282.8 core-minutes on 8 cores, 67.2 hd-runs against at most 42 (aim 35); a 2-core host would need about 141 minutes against CI's 120; the configurations of the drawn array, decoder and power switches 26.0 core-minutes against 15; its longest run 10.2 minutes (doc/results.md, CPU) |
 

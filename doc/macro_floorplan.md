@@ -1,66 +1,107 @@
 # knotrow macro floorplan
 
-The whole macro (cells/knotrow_macro.spice) as drawn blocks placed by one layout script, layout/knotrow_macro.tcl
-(`make macro`, build/macro/). Units um; x to the right, y up; the origin is the macro's lower-left corner. Block
-sizes are as drawn today (doc/core_floorplan.md, notes/power-switches-drawn.md); the controller's gated block is laid
-out by `make ctrl-layout` to the outline given here.
+The whole macro (cells/knotrow_macro.spice) as drawn and routed blocks placed by one layout script,
+layout/knotrow_macro.tcl (`make macro`: build/macro/knotrow_macro.gds and .lef, not committed). Units um; x to the
+right, y up; the origin is the macro's lower-left corner. The first floorplan (a full-width gated block under the
+core, the switches and the wake part in a top row, the logic switch beside the core) was reviewed before it was
+drawn by a reviewer with no part in it; its ten findings and what was done with each are under Review. Signed off by
+signoff/knotrow_macro.toml: DRC, LVS, LEF, the locked rows macro_area and macro_sleep_current, and a planted wiring
+fault (doc/results.md, The whole macro).
 
 ```
- y
- ~215 +--------------------------------------------------------------------------------+
-      | wake switch 69.0 x 22.85 | header 39.52 x 33.46 | wake block | domain   |          |
-      | (vddc; pd, rst_n at left)| (vdd in, vddv out    | (vdda)     | drivers  |          |
-      |                          |  down to the core)   |            | (vdda,   |          |
-      |                          |                      |            |  vddl)   |          |
- ~181 +--------------------------+-----+----------------+------------+----------+---+------+
-      |                                                                | gap  | logic       |
-      | core 118.88 x 74.65 (decoder | array | buffer row)             | 4.9  | switch      |
-      |   x = 0.60 .. 119.48                                           | um:  | 54.6 x 68.6 |
-      |   pins on Metal2 along its bottom edge                         | long | (vddc in,   |
-      |                                                                | nets | vddl out)   |
- ~106 +----------------------------------------------------------------+------+-------------+
-      | channel 7.0: Metal2/3 jogs core pin -> block pin; 5 control clamps; wl_keep, clamp    |
-  ~99 +--------------------------------------------------------------------------------------+
-      | controller's gated block (vddl), 179.0 wide, about 93 tall (make ctrl-layout)       |
-      |   top edge: sa_out_*, controls, addresses under the core's pins; clk, gated_rst_n,    |
-      |   iso_n at its right end; bottom edge: the chip's inputs and outputs                 |
-  6.0 +--------------------------------------------------------------------------------------+
-      | pin channel 6.0: output clamps (18 units) on the output lines; pins at y = 0        |
-  0.0 +--------------------------------------------------------------------------------------+
-     x=0                                                                                 179.0
+ y  212.5 +-------------------------------------------------------------------------+----------------+ vdd pin
+          | top band: the wake switch's nets, one Metal3 track each, vdda's Metal5  | header         | (TopMetal2)
+          |-------------------------------------------------------------------------| 39.52 x 33.46  |
+          | wake switch 69.0 x 22.85 (vddc) | wake block 33.6 x 18.9 (vdda)         | (vdd in, vddv  |
+    183.2 +---------------------------------+----------------------------------+gap+ out)           |
+          | core 118.88 x 74.65: decoder | array | buffer row                   |   +----------------+
+          |   x = 2.60 .. 121.48; pins on Metal2 along its bottom edge          | 4.9| logic switch   |
+          |   vddv: a TopMetal1 bar over its top rail, stacked at five points   |   | 54.6 x 68.6     |
+          |   vss: a TopMetal2 bar over its bottom rail, stacked at five points | um | (vddc in, vddl |
+          |                                                                     |   |  out); drivers  |
+    108.5 +---------------------------------------------------------------------+---+ in its corner --+ vddc pin
+          | channel 9.0: Metal2 lines core pin -> block pin, Metal3 or Metal2 jogs; control clamps;     |
+     99.5 |   the drivers' nets on Metal3 tracks; vddl on a TopMetal1 bar onto the block's straps         |
+          +-----------------------------------------------------------------------------------------------+
+          | controller's gated block (vddl), 179.0 x 93.0, x = 2.0 .. 181.0 (make ctrl-layout)         |
+          |   top edge: sa_out, controls, addresses under the core's pins; clk, gated_rst_n, iso_n      |
+          |   bottom edge: the chip's 27 inputs and 18 outputs at 1.92                                   |
+      6.5 +-----------------------------------------------------------------------------------------------+
+          | pin channel: 18 output clamps on the output lines; vss TopMetal2 bar 0 .. 2.0 (its pin)     |
+      0.0 +-----------------------------------------------------------------------------------------------+
+         x=0  (left channel: pd, rst_n)                                        (right channel: clk)  183.0
 ```
 
-## Blocks
+Outline 183.0 x 212.5 um, 38,888 um2 against macro_area's 40,000 (the gated block's 93.0 is the one free height; one
+row less, 89.22, also routes, at 0.064 ns of setup slack at slow: notes/ctrl-layout.md).
 
-| block | where | why |
+## Placement
+
+| block | where (lower-left) | why |
 |---|---|---|
-| core | x = 0.60 .. 119.48 (its own x + 39.00), bottom edge at y = 6.0 + H + 7.0 (H the gated block's height) | its pins are all on its bottom edge (doc/core_floorplan.md), so the block that drives and reads them sits under it |
-| gated block | x = 0 .. 179.0, y = 6.0 .. 6.0 + H, H about 93 (60 to 70 % of its core area in cells: 8,394 um2 of the netlist and about 900 of the flow's buffers); as laid out, H = 93.0, 23 rows, 66.7 % (9,939 um2 with 106 buffers), its pins on Metal2 on the 0.48 um tracks nearest the core's pins and at the chip pins' x (Wires, below; flow/blocks/knotrow_ctrl_gated_pins.tcl, build/ctrl_layout/knotrow_ctrl_gated_pins.txt) | the controller's cells are two thirds of the macro; a full-width block below the core leaves every core pin a short vertical wire and every chip pin one on the bottom edge |
-| logic switch | bbox x = 124.40 .. 179.00, its bottom at the core's bottom | its vddl (Metal4, near its bottom) goes straight down into the gated block's vddl straps; its 3.6 mA peak travels about 10 um |
-| header | above the core's vddv rail (the core's Metal4 rail at its top), x = 71.0 .. 110.5 | its vddv output lands on the rail that feeds every column strap (doc/core_floorplan.md, vddv); its NWell (vdd) 1.80 or more from the array's |
-| wake switch | top row, x = 0.60 .. 69.60 | always on (vddc); pd and rst_n enter at its left end, next to their pins on the left edge |
-| wake block | top row, right of the header; 24.0 x 24.66 as laid out, its four pins on Metal3 at its left and right edges (build/ctrl_layout/knotrow_ctrl_wake_pins.txt) | vdda from the wake switch, a short line; its 6 cells |
-| domain drivers | top row, right of the wake block | clk enters there from its pin; clk_wake and wake_done stay in the top row; clk_logic and gated_rst_n go down the gap |
-| gap | x = 119.48 .. 124.40, the core's height | the long nets between the top row and the gated block on Metal3 to Metal5 lines: logic_sleep, iso_n, clamp, wl_keep, clk_logic, gated_rst_n and the drivers' vddl |
-| iso clamps | one unit cell a clamp (NMOS 0.15/0.13, the net's Metal2 line straight through it, keep and vss across): 18 units abutted on the output lines in the pin channel, 5 on the control lines in the channel above the block | each clamp sits on the wire it holds, so the output lines stay straight to their pins |
+| gated block | (2.00, 6.50), 179.0 x 93.0 | the controller's cells are two thirds of the macro; a full-width block under the core leaves every core pin a short vertical line and every chip pin one on the bottom edge |
+| core | its own origin at (41.00, 136.35): x = 2.60 .. 121.48, y = 108.50 .. 183.15 | its pins are all on its bottom edge (doc/core_floorplan.md), over the block's pins at the same x |
+| logic switch | (129.40, 108.50), to x = 181.0 | beside the core; its drain bus (vddl) drops 10 um into the channel's vddl bar |
+| domain drivers | in the logic switch's empty lower right corner (its cell x 27.0 .. 40.3, y 1.0 ..), mirrored | their vddl stages (the clock driver and the clear buffer) on the switch's drain bus; clk enters from the right channel; clk_logic and gated_rst_n go down into the channel (review 5) |
+| header | (129.40, 178.50), above the logic switch | its vddv reaches the core's top rail through a TopMetal1 bar stacked onto it at five points over the array, and its vdd leaves at its right on a TopMetal2 strap to the top edge (review 1, 6) |
+| wake switch | (5.60, 183.75), top left | always on (vddc); pd and rst_n enter at its left end from the left channel |
+| wake block | (77.50, 184.85), right of the wake switch | vdda from the wake switch; under the wake switch's height so the top band runs over both (at 24.0 x 24.66 it put 1.1 um on the macro's height) |
+| gap | x = 121.48 .. 126.40, the core's height | the long nets on Metal4 lines: wl_keep, clamp, logic_sleep, wake_done, clk_wake, iso_n, vdda, sleep |
+| clamps | 18 units abutted on the output lines in the pin channel; wl_en's, saen's, eqb's and wen's units in a band under the core, preb's 2.70 lower (eqb's line is 1.40 away) | each clamp on the wire it holds |
 
 ## Wires
 
-| nets | how | why |
+| nets | how |
+|---|---|
+| core to gated block (31) | Metal2 down from the core's pin; where the block's pin is off the core's x, a jog on a track of the channel: on Metal2 alone under 0.42 um (two Via2 cuts would be closer than V2.b), on Metal3 above; the decoder's nine inputs (the core's 0.41 pitch over the block's 0.48) take up to eight tracks in x = 10 .. 17 |
+| chip pins (48) | Metal2 from each block pin straight down to the bottom edge; pd and rst_n up the left channel (x = 0.6, 1.3) to the wake switch, clk up the right channel (x = 182.0) to the drivers |
+| wake switch's nets | Via3 on its pin, Metal4 up to the top band's track, Metal3 across; the long ones down the gap |
+| drivers' nets | clk_logic and gated_rst_n down on Metal5 beside the drivers and left on Metal3 tracks of the channel to the block's pins; wake_done, clk_wake and vdda from their gap lines right on Metal3 tracks and up at the drivers' far side |
+| clamp | from the gap onto the control clamps' keep line; down to the pin channel on TopMetal2 over the gated block |
+| vss | TopMetal2: the bottom bar (the pin), the left strap, a bar over the core's bottom rail, the top row's bar, the header's strap; TopVia2 onto the block's TopMetal1 straps, stacks onto the core's rail, the switches' and the drivers' vss |
+| vddc | the logic switch's Metal3 rail out to a stack right of its switch, a TopMetal2 bar to the right edge (the pin), up and across the core to the wake switch's stack |
+| vdd | the header's Metal3 rail out to a stack right of its switch, a TopMetal2 strap to the top edge (the pin) |
+| vddl | the logic switch's drain bus on Metal4 4 um wide down into the channel, a stack (12 TopVia1 cuts) onto a TopMetal1 bar over the block's top edge and onto its vddl straps; a Metal4 bar along the bus to the drivers |
+| vddv | a TopMetal1 bar from the header's decap plates over the core's top rail, stacked onto it at five points |
+
+Inner nets are labelled in the top cell (vddv, vddl, vdda, sleep, logic_sleep, wl_keep, clamp, iso_n, and the
+drivers' nets), so the extraction and a bench's probes keep their names. Bus pins carry the Liberty view's names
+(response[3]); make macro writes the LVS schematic with them (build/macro/knotrow_macro_lvs.spice:
+cells/knotrow_macro.spice less its estimated wire capacitors, which the layout draws).
+
+## Drawn wire against the schematic's estimates
+
+Magic's extraction of the drawn macro (`signoff extract signoff/knotrow_macro.toml`, capacitance only), each net's
+wire in total less what the blocks' own extractions hold (the wake switch's, header's and logic switch's in
+signoff/knotrow_power.toml, the clamp units', the decoder's):
+
+| net | drawn top-level wire, fF | cells/knotrow_macro.spice's estimate, fF |
 |---|---|---|
-| core to gated block (sa_out_0..15, preb, eqb, wen, wd, saen, wl_en, addr_a_*, addr_b_*, en_b) | Metal2 down from the core's pin, a Metal3 jog on a track of the channel where the core's x is off the block's Metal2 track, Metal2 down to the block's pin | the core's pins sit at its own pitches (sa_out at 3.00), the block's on the 0.48 tracks; jogs under 0.5 um keep every line within a few fF and the 16 sa_out alike |
-| chip pins | Metal2 from each block pin straight down to the macro's bottom edge, the pins there on the same x: inputs, then outputs, each group at 1.92 (four tracks) | one edge for the chip's signals; the output clamps need the pitch |
-| pd, rst_n | pins on the left edge at the wake switch's height | their gates are at its left end |
-| clk | pin on the top edge above the domain drivers | one short wire to the input inverter, as the schematic's 3 fF |
-| supplies | TopMetal2 straps: vss along the left edge and across the bottom and the core's vss rail, vdd over the header, vddc over the wake switch and down the right edge to the logic switch; vddl a TopMetal2 bar over the gated block's top onto its TopMetal1 straps and the logic switch's output; vdda a Metal4 line from the wake switch to the wake block's straps and the drivers | the blocks route on Metal2 to Metal5 and strap on TopMetal1, so TopMetal2 crosses all of them; each macro supply pin is a TopMetal2 strap at the top edge |
+| logic_sleep (wake switch to logic switch) | 54 | 3 |
+| sleep (wake switch to header) | 32 | 3 |
+| clamp (wake switch to 23 clamps and iso_n) | 87 | 12 |
+| wl_keep (wake switch to the decoder's keepers) | 56 | 9 |
 
-## Sizes
+The macro's function benches (signoff/knotrow.toml) still carry the estimates: on pending as macro_wire_estimates.
 
-Width 179.0. Height 6.0 + H + 7.0 + 74.65 + 34.0 (the header row): with H = 93, 214.7, so 38,430 um2 against
-macro_area's 40,000. H above about 101 misses the row: the gated block's height is the floorplan's one free
-figure, set by its utilisation.
+## Review
 
-## Edge blocks as drawn
+Findings of the floorplan's review (by reading, before drawing), each with what was done:
+
+| # | finding | done |
+|---|---|---|
+| 1 | vdd and vddc TopMetal2 straps would cross; no vss past x = 70; the header's decap return | vdd leaves the header to the top edge on its own strap, vddc leaves the logic switch to the right edge and reaches the wake switch below the header; vss on TopMetal2 to every block, the header's plate through the top row's bar |
+| 2 | clamp had no route to the output clamps; the isolation nets several times their estimates | clamp on TopMetal2 over the gated block; the loads as drawn are in the table above and not yet in the function benches (pending macro_wire_estimates) |
+| 3 | the area margin | the gated block 179.0 x 93.0 at 66.7 %, the wake block flattened: 38,888 um2 |
+| 4 | vddl_ramp's margin on the routed block's clock | not rerun on the routed netlist (pending macro_wire_estimates) |
+| 5 | the drivers' vddl stages far from vddl | the drivers in the logic switch's corner on its drain bus |
+| 6 | the header at the vddv rail's end | a TopMetal1 bar along the rail stacked at five points over the array |
+| 7 | the switches' landings and cut counts | vddl from the drain bus 4 um wide with 12 TopVia1 cuts; vddc and vdd stacks beside the rails' ends, 3 x 3 um; no substrate-tie strip of its own in the channel |
+| 8 | sa_out long inside the gated block | its pins fixed under the core's; the cells' places not constrained or measured |
+| 9 | LVS of the flattened macro | the routed controller's netlist (make ctrl-layout) and the schematic less its estimates: LVS passes; no antenna cell in the routed netlist |
+| 10 | pins on three edges, supplies only at the top | every signal pin on the bottom edge; vss the full bottom bar, vddc the right edge, vdd the top edge; the LEF obstructs every layer but the pins |
+
+## Edge blocks
 
 layout/knotrow_edge.tcl (`make layout`) draws both from the kit's generators into build/layout/edge/ (.mag and .gds,
 pins on metal, labelled as ports), in the power cells' pattern (layout/knotrow_power.tcl). Each cell's origin is its
@@ -79,10 +120,9 @@ drain shared). The inner nets clk_nb and clr_b run between the rows on Metal1 an
 Metal3 track each. Port order as cells/knotrow_domain_drivers.spice: clk wake_done clk_wake clk_logic gated_rst_n
 vdda vddl vss.
 
-In the top row the drivers' left edge meets the wake block, so clk_wake and wake_done leave at their side and clk at
-the same edge (the macro's clk pin above, a drop to y = 6.80); clk_logic and gated_rst_n leave at the right edge,
-where the gap's vertical lines (x = 119.48 .. 124.40) take them down. vdda's Metal4 patch sits at the left end, on
-the Metal4 line from the wake switch.
+The drivers were first placed in the top row (their pins' sides chosen for it); the floorplan's review moved them
+into the logic switch's lower right corner, mirrored left to right, so that their vddl stages sit on the switch's
+drain bus and clk_logic and gated_rst_n leave towards the gated block's pins (Placement, below).
 
 The clamps: each unit sits on its line, so the 18 output lines pass at 1.92 through the row in the pin channel and
 the five control clamps sit alone on their Metal2 lines in the channel above the gated block; keep (the clamp net)
@@ -108,4 +148,6 @@ Extracted (`signoff extract`, Magic, capacitance only; each net's total wire cap
 ## Not drawn here
 
 Fill and density (the kit's density rules are the chip's), the seal ring and pads (the chip's), a Metal5 decap
-plate over the core (F10, not built).
+plate over the core (design review F10, not built), antenna rules (signoff runs none).
+
+![macro layout](knotrow_macro_layout.png)

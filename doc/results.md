@@ -449,7 +449,7 @@ the timed model, "extracted" the transistor benches on the drawn column.
   controller, read back by OpenSTA in `make test`; the datasheet's timing table in ns (setup 1.572 ns slow for start,
   hold 0.273 ns for chal_rows, clock to valid 1.396 ns, to ready 1.621 ns at slow). The responses rest on 240 fights a
   column (120 row pairs by two data states), 3,840 in all (doc/model_sweeps.md). No LEF and no whole-macro layout
-  (signoff/pending, macro_lef_layout).
+  then (signoff/pending, macro_lef_layout; both built since: The whole macro).
 
 ## Statistics (extracted column)
 
@@ -821,21 +821,22 @@ cells dont_use; notes/ctrl-layout.md). Each routed block is timed as `make flow`
 125 C, RC x 1.11) and fast (1.32 V, -40 C, RC x 0.89), each in its own session, with flow/knotrow_ctrl.sdc's
 constraints and 5 % derate on the block's ports (flow/blocks/*.sdc). scripts/ctrl_layout_measure.py reads the figures
 (tests/test_ctrl_layout_measure.py). One run of `make ctrl-layout` on this tree (2026-12-22, 2 threads; 5 min 4 s
-wall for both blocks):
+wall for both blocks; the wake block's column from a later run of `scripts/ctrl_layout.sh wake` at its flatter
+outline, for the macro's top row):
 
 | figure | knotrow_ctrl_gated (vddl) | knotrow_ctrl_wake (vdda) |
 |---|---|---|
-| die, um | 179.0 x 93.0 | 24.0 x 24.66 |
-| core, um2; cells but fill in it | 14 898 (23 rows); 66.7 % (the netlist's own 8 394 um2: 56.3 %) | 399 (5 rows); 68.6 % (252 um2: 63.1 %) |
+| die, um | 179.0 x 93.0 | 33.6 x 18.9 (24.0 x 24.66, 5 rows, in the first run) |
+| core, um2; cells but fill in it | 14 898 (23 rows); 66.7 % (the netlist's own 8 394 um2: 56.3 %) | 348 (3 rows); 78.6 % (252 um2: 72.3 %) |
 | cells: the netlist's (knotrow_ctrl_stat.txt); routed less fill | 571; 677 | 6; 9 |
 | the netlist's cells in the routed netlist (6_final.v), same type | all 571: 566 by name, the 5 clock inverters on clk as the clock tree's one copy each (_481_ as _481__156, ...) | all 6: 5 by name, the tiehi as the flow's own |
-| cells the flow added | 106 buffers: 71 buf_1, 2 buf_2, 1 buf_8, 16 buf_16, 16 dlygate4sd3_1; 1 451 fill | 3 buf_1; 37 fill |
-| setup, hold slack at slow, ns | 0.1144, 0.2113 | 0.1672, 0.2482 |
-| setup, hold slack at fast, ns | 0.5819, 0.0453 | 0.3648, 0.0730 |
+| cells the flow added | 106 buffers: 71 buf_1, 2 buf_2, 1 buf_8, 16 buf_16, 16 dlygate4sd3_1; 1 451 fill | 3 buf_1; 23 fill |
+| setup, hold slack at slow, ns | 0.1144, 0.2113 | 0.2078, 0.2389 |
+| setup, hold slack at fast, ns | 0.5819, 0.0453 | 0.3797, 0.0703 |
 | route violations (the router's and unrouted nets) | 0 | 0 |
 | KLayout DRC of the GDS (the platform's minimal deck, ORFS's make drc): density rules; others | 12; 0 | 14; 0 |
 | pins: signal, off the edge; power pins | 79, 0; vddl, vss | 4, 0; vdda, vss |
-| run (flow, DRC, corner timing): wall, core-minutes | 184.4 s, 4.17 | 118.9 s, 2.64 |
+| run (flow, DRC, corner timing): wall, core-minutes | 184.4 s, 4.17 | 107.6 s, 2.41 |
 
 The density rules are the chip's, met by its fill; a block alone fails each once. The gated block's placement is
 timing-driven, the netlist's one buffer kept through it: with wirelength-driven placement the same outline missed
@@ -855,6 +856,31 @@ its 87 ports in the same order, with the two routed netlists' 686 kit cells (677
 scripts/check_routed_spice.py checks that against both (tests/test_check_routed_spice.py). Not done yet: the benches
 on the routed netlist with its buffers and extraction, antenna rules.
 doc/knotrow_ctrl_gated_layout.png shows the gated block (make ctrl-layout-png).
+
+## The whole macro
+
+`make macro` (layout/knotrow_macro.tcl, doc/macro_floorplan.md) places the drawn core, the power switches, the domain
+drivers and the clamp units and the two routed controller blocks (make ctrl-layout), and draws their wires, the
+supply straps and the pins: 183.0 x 212.5 um, 38,888 um2; build/macro/knotrow_macro.gds and .lef (not committed),
+doc/knotrow_macro_layout.png (make macro-png). The magic run takes about 10 s; make ctrl-layout, which it needs,
+5 to 6 minutes on 2 threads (7.5 core-minutes). What went wrong on the way: notes/macro-layout.md.
+
+`signoff run signoff/knotrow_macro.toml` by hand on this tree (2026-12-22, 8 cores): SIGNOFF PASS; the first whole
+run took 1 min 36 s wall and 2.5 core-minutes.
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation (35 s); density rules not run (the chip's fill), antenna rules not run |
+| LVS, Magic's flat extraction and netgen | pass against build/macro/knotrow_macro_lvs.spice (cells/knotrow_macro.spice less its CW_ estimates, bus bits as the layout's pins) with the routed controller (build/ctrl_layout/knotrow_ctrl_routed.spice) (24 s) |
+| LEF | pass: size, pins on their nets' metal, all metal under a PIN or OBS |
+| macro_area | 38,888 um2 as signoff measures the outline (at most 40,000) |
+| macro_sleep_current | 11.49 nA from vdd at ff_hot, clock stopped, on the flat extraction (at most 50) |
+| macro_controller_leakage (reported) | 31.32 nA from vddc at the same point; vddl 0.24 mV, vdda 0.05 mV at its end |
+| planted fault macro_iso_n_via | caught by LVS |
+
+Both supplies together, 42.81 nA, against 34.26 nA for the whole macro asleep in signoff/knotrow.toml's sleep bench
+(CI run of 949ffc8: the blocks' extractions under the schematic top level, the synthesised controller): the 8.5 nA
+more come from vddc, with vddl and vdda at 0 V; which devices draw them has not been traced.
 
 ## CPU
 
