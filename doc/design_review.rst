@@ -1327,7 +1327,7 @@ macro is signed off by signoff/knotrow_macro.toml.
      - major
      - The area margin: the flow's buffers and the wake block at 37 um square leave about 1 % of macro_area. Fix: route
        the gated block on its fixed outline, flatten the wake block
-     - macro_area 38,888 um2 (signoff/knotrow_macro.toml)
+     - macro_area 38,870 um2 (signoff/knotrow_macro.toml)
    * - M4
      - major
      - vddl_ramp's 7 mV margin at fs_hot was measured without the routed block's clock tree. Fix: the switch sized

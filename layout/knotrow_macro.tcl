@@ -19,9 +19,10 @@
 
 namespace eval km {
     variable root [pwd]
-    # the left channel (pd, rst_n), then the gated block's 179.0, then the right channel (clk)
-    variable X0 2.00
-    variable W 183.00
+    # the left channel (pd, rst_n), then the gated block's 179.0, then the right channel (clk); X0 four Metal2 tracks,
+    # so the block's pins (on its 0.48 um tracks) and the macro's are on the chip's 0.48 um grid from the macro's origin
+    variable X0 1.92
+    variable W 182.92
     # the pin channel under the gated block: the output clamps, and TopMetal2 vss along the bottom (0 .. 2.0)
     variable y_gb 6.50
     # the core's x offset in the block's frame: the decoder's left edge (core x = -38.40) at 0.60
@@ -340,6 +341,7 @@ proc km::frame {} {
     lassign [km::lef_size $gl] gw gh
     lassign [km::lef_size $wl] F(ww) F(wh)
     if {abs($X0 + $gw + 2.0 - $W) > 0.001} { error "the gated block is $gw wide: the macro's $W holds 179.0" }
+    if {abs($X0 / 0.48 - round($X0 / 0.48)) > 1e-6} { error "the block's offset $X0 is off the 0.48 um grid" }
     set F(yb) [expr {$y_gb + $gh}]
     set F(ycb) [expr {$F(yb) + $c1_h}]
     set F(core) [list [km::bx $cx] [expr {$F(ycb) + 27.85}]]
@@ -689,16 +691,17 @@ proc km::side_channels {} {
     variable F
     variable P
     variable W
-    foreach {net x} {pd 0.60 rst_n 1.30} {
+    foreach {net x ys} {pd 0.48 0.80 rst_n 0.96 1.50} {
         set y [km::ym $P(ws,$net)]
-        km::wire metal2 0.20 $x 0.10 $x 0.80
-        km::stack 2 4 $x 0.80
-        km::wire metal4 0.20 $x 0.80 $x $y
+        km::wire metal2 0.20 $x 0.10 $x $ys
+        km::stack 2 4 $x $ys
+        km::wire metal4 0.20 $x $ys $x $y
         km::via3 $x $y
         km::wire metal3 0.20 $x $y [expr {[lindex $P(ws,$net) 0] + 0.20}] $y
         lappend F(bottom) [list $net $x]
     }
     set x [expr {$W - 1.00}]
+    if {abs($x / 0.48 - round($x / 0.48)) > 1e-6} { error "clk's pin at $x is off the 0.48 um grid" }
     set y [km::ym $P(dr,clk)]
     km::wire metal2 0.20 $x 0.10 $x 0.80
     km::stack 2 4 $x 0.80

@@ -50,7 +50,7 @@ The whole macro is drawn too (layout/knotrow_macro.tcl, `make macro`; doc/macro_
 drawn): the core, the power switches, the domain drivers and isolation clamps, and the controller laid out by the
 stock OpenROAD flow from the project's own netlist in its two supply domains (make ctrl-layout: the gated block on
 vddl, the wake block on vdda), with its wires, TopMetal2 supply straps and every signal pin on the bottom edge;
-183.0 x 212.5 um (38,888 um2). signoff/knotrow_macro.toml signs it off: DRC in the kit's deck, LVS of the flattened
+182.92 x 212.5 um (38,870 um2). signoff/knotrow_macro.toml signs it off: DRC in the kit's deck, LVS of the flattened
 macro against cells/knotrow_macro.spice with the routed controller's netlist, the LEF abstract, macro_area and the
 extracted macro asleep at ff_hot (11.49 nA from vdd, 31.32 nA from vddc), and a planted wiring fault: SIGNOFF PASS
 by hand (doc/results.md, The whole macro). The function benches above still run the blocks' extractions under the

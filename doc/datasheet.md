@@ -28,7 +28,7 @@ figures, near the end.
   rtl/knotrow_ctrl_std.sv, and the logic views of its two hand-drawn cells);
   the timed SystemVerilog model of the macro for the chip's simulations (model/knotrow_macro.sv, module knotrow_macro
   with the macro's pins and supplies, around model/knotrow_macro_model.sv); the
-  controller's OpenROAD flow and SDC (flow/); the whole macro drawn: GDS and LEF abstract, 183.0 x 212.5 um, every
+  controller's OpenROAD flow and SDC (flow/); the whole macro drawn: GDS and LEF abstract, 182.92 x 212.5 um, every
   signal pin on Metal2 at the bottom edge (`make macro`, build/macro, not committed; Layout, The whole macro); a
   Liberty timing view of the macro's logic pins at the slow and fast corners, its area the LEF's (`make liberty`,
   built in build/liberty, not committed: Liberty view below). The LEF's pins, the Liberty view's and the model's
@@ -787,10 +787,10 @@ extracted in the core's bench). They do not simulate the whole macro's top-level
 
 | item | value |
 |---|---|
-| outline | 183.0 x 212.5 um, 38,888 um2 (macro_area at most 40,000); origin at the lower-left corner |
+| outline | 182.92 x 212.5 um, 38,870 um2 (macro_area at most 40,000); origin at the lower-left corner |
 | views | build/macro/knotrow_macro.gds and knotrow_macro.lef (`make macro`, not committed); the Liberty view's area is the LEF's outline (make liberty) |
-| signal pins | Metal2, 0.20 x 0.50 um, on the bottom edge: pd and rst_n at x = 0.60 and 1.30, the 27 chip inputs from x = 12.08 at 1.92 (start, chal_bg, chal_mode, chal_len[0..2], chal_rows[0..19], selftest), the 18 outputs from x = 72.08 at 1.92 (response[0..15], valid, ready), clk at x = 182.00 |
-| supply pins | TopMetal2: vss the whole bottom edge (y = 0 .. 2.0), vddc on the right edge (x = 154.9 .. 183.0), vdd a strap to the top edge (x = 151.9 .. 154.9); vdd and vddc are the same rail on chip |
+| signal pins | Metal2, 0.20 x 0.50 um, on the bottom edge: pd and rst_n at x = 0.48 and 0.96, the 27 chip inputs from x = 12.00 at 1.92 (start, chal_bg, chal_mode, chal_len[0..2], chal_rows[0..19], selftest), the 18 outputs from x = 72.00 at 1.92 (response[0..15], valid, ready), clk at x = 181.92 (every pin on the 0.48 um Metal2 grid from the origin) |
+| supply pins | TopMetal2: vss the whole bottom edge (y = 0 .. 2.0), vddc on the right edge (x = 154.82 .. 182.92, y = 113.5 .. 116.5), vdd a strap to the top edge (x = 151.82 .. 154.82); vdd and vddc are the same rail on chip |
 | blocks | the gated controller 179.0 x 93.0 um along the bottom (vddl), the core above it, the logic switch and the header on the right, the wake switch and the wake block (vdda) at the top; doc/macro_floorplan.md |
 | routing layers | Metal1 to Metal5 and TopMetal1 inside, TopMetal2 for the supplies; the LEF obstructs every layer but the pins |
 | sign-off (`signoff run signoff/knotrow_macro.toml`, by hand on the tree of this commit) | DRC in the kit's KLayout deck: no violation (density and antenna rules not run); LVS of the flattened macro against cells/knotrow_macro.spice with the routed controller's netlist: pass; LEF: pass; the extracted macro asleep at ff_hot, clock stopped: 11.49 nA from vdd (limit 50), 31.32 nA from vddc (reported); the planted wiring fault macro_iso_n_via caught by LVS: SIGNOFF PASS |

@@ -15,7 +15,7 @@ fault (doc/results.md, The whole macro).
           | wake switch 69.0 x 22.85 (vddc) | wake block 33.6 x 18.9 (vdda)         | (vdd in, vddv  |
     183.2 +---------------------------------+----------------------------------+gap+ out)           |
           | core 118.88 x 74.65: decoder | array | buffer row                   |   +----------------+
-          |   x = 2.60 .. 121.48; pins on Metal2 along its bottom edge          | 4.9| logic switch   |
+          |   x = 2.52 .. 121.40; pins on Metal2 along its bottom edge          | 4.9| logic switch   |
           |   vddv: a TopMetal1 bar over its top rail, stacked at five points   |   | 54.6 x 68.6     |
           |   vss: a TopMetal2 bar over its bottom rail, stacked at five points | um | (vddc in, vddl |
           |                                                                     |   |  out); drivers  |
@@ -23,30 +23,30 @@ fault (doc/results.md, The whole macro).
           | channel 9.0: Metal2 lines core pin -> block pin, Metal3 or Metal2 jogs; control clamps;     |
      99.5 |   the drivers' nets on Metal3 tracks; vddl on a TopMetal1 bar onto the block's straps         |
           +-----------------------------------------------------------------------------------------------+
-          | controller's gated block (vddl), 179.0 x 93.0, x = 2.0 .. 181.0 (make ctrl-layout)         |
+          | controller's gated block (vddl), 179.0 x 93.0, x = 1.92 .. 180.92 (make ctrl-layout)       |
           |   top edge: sa_out, controls, addresses under the core's pins; clk, gated_rst_n, iso_n      |
           |   bottom edge: the chip's 27 inputs and 18 outputs at 1.92                                   |
       6.5 +-----------------------------------------------------------------------------------------------+
           | pin channel: 18 output clamps on the output lines; vss TopMetal2 bar 0 .. 2.0 (its pin)     |
       0.0 +-----------------------------------------------------------------------------------------------+
-         x=0  (left channel: pd, rst_n)                                        (right channel: clk)  183.0
+         x=0  (left channel: pd, rst_n)                                        (right channel: clk) 182.92
 ```
 
-Outline 183.0 x 212.5 um, 38,888 um2 against macro_area's 40,000 (the gated block's 93.0 is the one free height; one
+Outline 182.92 x 212.5 um, 38,870 um2 against macro_area's 40,000 (the gated block's 93.0 is the one free height; one
 row less, 89.22, also routes, at 0.064 ns of setup slack at slow: notes/ctrl-layout.md).
 
 ## Placement
 
 | block | where (lower-left) | why |
 |---|---|---|
-| gated block | (2.00, 6.50), 179.0 x 93.0 | the controller's cells are two thirds of the macro; a full-width block under the core leaves every core pin a short vertical line and every chip pin one on the bottom edge |
-| core | its own origin at (41.00, 136.35): x = 2.60 .. 121.48, y = 108.50 .. 183.15 | its pins are all on its bottom edge (doc/core_floorplan.md), over the block's pins at the same x |
-| logic switch | (129.40, 108.50), to x = 181.0 | beside the core; its drain bus (vddl) drops 10 um into the channel's vddl bar |
+| gated block | (1.92, 6.50), 179.0 x 93.0 | the controller's cells are two thirds of the macro; a full-width block under the core leaves every core pin a short vertical line and every chip pin one on the bottom edge |
+| core | its own origin at (40.92, 136.35): x = 2.52 .. 121.40, y = 108.50 .. 183.15 | its pins are all on its bottom edge (doc/core_floorplan.md), over the block's pins at the same x |
+| logic switch | (129.32, 108.50), to x = 180.92 | beside the core; its drain bus (vddl) drops 10 um into the channel's vddl bar |
 | domain drivers | in the logic switch's empty lower right corner (its cell x 27.0 .. 40.3, y 1.0 ..), mirrored | their vddl stages (the clock driver and the clear buffer) on the switch's drain bus; clk enters from the right channel; clk_logic and gated_rst_n go down into the channel (review 5) |
-| header | (129.40, 178.50), above the logic switch | its vddv reaches the core's top rail through a TopMetal1 bar stacked onto it at five points over the array, and its vdd leaves at its right on a TopMetal2 strap to the top edge (review 1, 6) |
-| wake switch | (5.60, 183.75), top left | always on (vddc); pd and rst_n enter at its left end from the left channel |
-| wake block | (77.50, 184.85), right of the wake switch | vdda from the wake switch; under the wake switch's height so the top band runs over both (at 24.0 x 24.66 it put 1.1 um on the macro's height) |
-| gap | x = 121.48 .. 126.40, the core's height | the long nets on Metal4 lines: wl_keep, clamp, logic_sleep, wake_done, clk_wake, iso_n, vdda, sleep |
+| header | (129.32, 178.50), above the logic switch | its vddv reaches the core's top rail through a TopMetal1 bar stacked onto it at five points over the array, and its vdd leaves at its right on a TopMetal2 strap to the top edge (review 1, 6) |
+| wake switch | (5.52, 183.75), top left | always on (vddc); pd and rst_n enter at its left end from the left channel |
+| wake block | (77.42, 184.85), right of the wake switch | vdda from the wake switch; under the wake switch's height so the top band runs over both (at 24.0 x 24.66 it put 1.1 um on the macro's height) |
+| gap | x = 121.40 .. 126.32, the core's height | the long nets on Metal4 lines: wl_keep, clamp, logic_sleep, wake_done, clk_wake, iso_n, vdda, sleep |
 | clamps | 18 units abutted on the output lines in the pin channel; wl_en's, saen's, eqb's and wen's units in a band under the core, preb's 2.70 lower (eqb's line is 1.40 away) | each clamp on the wire it holds |
 
 ## Wires
@@ -54,7 +54,7 @@ row less, 89.22, also routes, at 0.064 ns of setup slack at slow: notes/ctrl-lay
 | nets | how |
 |---|---|
 | core to gated block (31) | Metal2 down from the core's pin; where the block's pin is off the core's x, a jog on a track of the channel: on Metal2 alone under 0.42 um (two Via2 cuts would be closer than V2.b), on Metal3 above; the decoder's nine inputs (the core's 0.41 pitch over the block's 0.48) take up to eight tracks in x = 10 .. 17 |
-| chip pins (48) | Metal2 from each block pin straight down to the bottom edge; pd and rst_n up the left channel (x = 0.6, 1.3) to the wake switch, clk up the right channel (x = 182.0) to the drivers |
+| chip pins (48) | Metal2 from each block pin straight down to the bottom edge; pd and rst_n up the left channel (x = 0.48, 0.96) to the wake switch, clk up the right channel (x = 181.92) to the drivers |
 | wake switch's nets | Via3 on its pin, Metal4 up to the top band's track, Metal3 across; the long ones down the gap |
 | drivers' nets | clk_logic and gated_rst_n down on Metal5 beside the drivers and left on Metal3 tracks of the channel to the block's pins; wake_done, clk_wake and vdda from their gap lines right on Metal3 tracks and up at the drivers' far side |
 | clamp | from the gap onto the control clamps' keep line; down to the pin channel on TopMetal2 over the gated block |
@@ -92,7 +92,7 @@ Findings of the floorplan's review (by reading, before drawing), each with what 
 |---|---|---|
 | 1 | vdd and vddc TopMetal2 straps would cross; no vss past x = 70; the header's decap return | vdd leaves the header to the top edge on its own strap, vddc leaves the logic switch to the right edge and reaches the wake switch below the header; vss on TopMetal2 to every block, the header's plate through the top row's bar |
 | 2 | clamp had no route to the output clamps; the isolation nets several times their estimates | clamp on TopMetal2 over the gated block; the loads as drawn are in the table above and not yet in the function benches (pending macro_wire_estimates) |
-| 3 | the area margin | the gated block 179.0 x 93.0 at 66.7 %, the wake block flattened: 38,888 um2 |
+| 3 | the area margin | the gated block 179.0 x 93.0 at 66.7 %, the wake block flattened: 38,870 um2 |
 | 4 | vddl_ramp's margin on the routed block's clock | not rerun on the routed netlist (pending macro_wire_estimates) |
 | 5 | the drivers' vddl stages far from vddl | the drivers in the logic switch's corner on its drain bus |
 | 6 | the header at the vddv rail's end | a TopMetal1 bar along the rail stacked at five points over the array |

@@ -861,7 +861,7 @@ doc/knotrow_ctrl_gated_layout.png shows the gated block (make ctrl-layout-png).
 
 `make macro` (layout/knotrow_macro.tcl, doc/macro_floorplan.md) places the drawn core, the power switches, the domain
 drivers and the clamp units and the two routed controller blocks (make ctrl-layout), and draws their wires, the
-supply straps and the pins: 183.0 x 212.5 um, 38,888 um2; build/macro/knotrow_macro.gds and .lef (not committed),
+supply straps and the pins: 182.92 x 212.5 um, 38,870 um2; build/macro/knotrow_macro.gds and .lef (not committed),
 doc/knotrow_macro_layout.png (make macro-png). The magic run takes about 10 s; make ctrl-layout, which it needs,
 5 to 6 minutes on 2 threads (7.5 core-minutes). What went wrong on the way: notes/macro-layout.md.
 
@@ -873,7 +873,7 @@ run took 1 min 36 s wall and 2.5 core-minutes.
 | DRC, the kit's KLayout deck | no violation (35 s); density rules not run (the chip's fill), antenna rules not run |
 | LVS, Magic's flat extraction and netgen | pass against build/macro/knotrow_macro_lvs.spice (cells/knotrow_macro.spice less its CW_ estimates, bus bits as the layout's pins) with the routed controller (build/ctrl_layout/knotrow_ctrl_routed.spice) (24 s) |
 | LEF | pass: size, pins on their nets' metal, all metal under a PIN or OBS |
-| macro_area | 38,888 um2 as signoff measures the outline (at most 40,000) |
+| macro_area | 38,870 um2 as signoff measures the outline (at most 40,000) |
 | macro_sleep_current | 11.49 nA from vdd at ff_hot, clock stopped, on the flat extraction (at most 50) |
 | macro_controller_leakage (reported) | 31.32 nA from vddc at the same point; vddl 0.24 mV, vdda 0.05 mV at its end |
 | planted fault macro_iso_n_via | caught by LVS |
