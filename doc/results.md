@@ -875,119 +875,129 @@ run took 1 min 36 s wall and 2.5 core-minutes.
 | LEF | pass: size, pins on their nets' metal, all metal under a PIN or OBS |
 | macro_area | 38,870 um2 as signoff measures the outline (at most 40,000) |
 | macro_sleep_current | 11.49 nA from vdd at ff_hot, clock stopped, on the flat extraction (at most 50) |
-| macro_controller_leakage (reported) | 31.32 nA from vddc at the same point; vddl 0.24 mV, vdda 0.05 mV at its end |
+| macro_controller_leakage (reported) | 31.32 nA from vddc at the same point; vddl 0.24 mV, vdda 0.05 mV at its end (in the CI run of e59673a the same) |
 | planted fault macro_iso_n_via | caught by LVS |
 
 Both supplies together, 42.81 nA, against 34.26 nA for the whole macro asleep in signoff/knotrow.toml's sleep bench
-(CI run of 949ffc8: the blocks' extractions under the schematic top level, the synthesised controller): the 8.5 nA
-more come from vddc, with vddl and vdda at 0 V; which devices draw them has not been traced.
+(CI run of 949ffc8: the blocks' extractions under the schematic top level, the synthesised controller; the same in
+that of e59673a): the 8.6 nA more come from vddc after rst_n's release, through the always-on wake switch's clamp
+stack, which wake_done, floating at about 0.1 V asleep, leaves conducting; with wake_done held at 0 V by hand the
+drawn macro draws 22.39 nA from vddc (notes/wake-done-floating.md; signoff/pending, wake_done_floating_asleep).
 
 ## CPU
 
-The CI run of 949ffc8 (fresh clone beside ../shared, empty HOME, 8 cores, alone; every bench of the macro on the
-drawn array's, decoder's and power switches' extractions, the core's configuration with its bench, the drawn blocks'
-configurations on two cores each): 52 minutes wall, 282.8 core-minutes, one hd run 4.21 core-minutes: 67.2 hd-runs
-(at most 42 asked, aim 35: signoff/pending, ci_time); a 2-core host about 141 minutes. This host ran an hd run in
-4.21 core-minutes against 6.68 in the CI run of cba53e3 (69.2 hd-runs there). Each configuration's wall time:
-knotrow 33 min 19 s, knotrow_array 6 min 51 s, knotrow_column 1 min 51 s, knotrow_core 2 min 22 s, knotrow_decoder
-3 min 25 s, knotrow_power 4 min 30 s. memtest's runs take about 1.4 times as long with the step bound after each
-address edge (notes/decoder-narrow-fingers.md). The configurations of the drawn array, decoder and power switches
-together: 26.0 core-minutes with their faults (6.2 hd-runs: array 13.2, power 6.9, decoder 5.9) against the 15
-asked; the core's 3.4 and the column's 3.3 beside them. Each bench's and fault's runs as .ci/run printed them:
+The CI run of e59673a (fresh clone beside ../shared, empty HOME, 8 cores, alone; as 949ffc8's, with make macro,
+which lays out the controller's two blocks (make ctrl-layout), and the whole macro's configuration added): 59 minutes
+wall, 288.7 core-minutes, one hd run 4.18 core-minutes: 69.1 hd-runs (at most 42 asked, aim 35: signoff/pending,
+ci_time); a 2-core host about 144 minutes. Each configuration's wall time: knotrow 32 min 46 s, knotrow_array 6 min
+17 s, knotrow_column 1 min 55 s, knotrow_core 2 min 26 s, knotrow_decoder 3 min 40 s, knotrow_macro 2 min 3 s,
+knotrow_power 5 min 9 s. The whole macro's configuration: about 2 core-minutes (its bench 0.8, its fault 0.7, the
+extraction 0.6; DRC, LVS and LEF besides) against the 15 asked; make ctrl-layout in the build, about 7.5 core-minutes
+on 2 threads. The benches of signoff/knotrow.toml simulate the same netlists as in the CI run of 949ffc8 (52
+minutes, 282.8 core-minutes, one hd run 4.21: 67.2 hd-runs), and their figures are the same on the same seeds. Each
+bench's and fault's runs as .ci/run printed them:
 
 ```
 configuration    bench or fault                            runs  longest min  core-min  2-core min  hd-runs
-knotrow          spec/hd                                     16          4.3      67.3        33.7     16.0
-knotrow          spec/wakeup                                 10          4.8      45.5        22.7     10.8
-knotrow          spec/memtest                                 5          9.1      43.9        22.0     10.4
-knotrow          spec/challenge                               2         10.2      20.1        10.1      4.8
-knotrow          spec/ber                                    16          1.2      17.0         8.5      4.0
-knotrow          spec/sequence                               16          1.1      16.6         8.3      4.0
-knotrow_array    spec/array                                   6          2.4      12.9         6.4      3.1
-knotrow          spec/read_split                             10          1.2      10.7         5.3      2.5
-knotrow_power    spec/power                                   5          1.5       6.8         3.4      1.6
-knotrow          faults/header_two_fingers                   13          2.5       6.6         3.3      1.6
-knotrow          spec/gated_outputs                           2          3.1       6.1         3.1      1.5
-knotrow_decoder  spec/decoder                                 5          1.4       5.6         2.8      1.3
-knotrow          spec/wake_count                              5          1.0       4.5         2.3      1.1
-knotrow          spec/pair_balanced                           5          1.2       4.4         2.2      1.0
-knotrow          spec/flow                                    1          1.6       3.2         1.6      0.8
-knotrow_core     spec/core_read                               3          1.1       3.1         1.5      0.7
-knotrow_column   spec/column                                 10          0.4       3.0         1.5      0.7
-knotrow          spec/sleep                                   1          2.1       2.1         1.1      0.5
-knotrow          faults/bitcell_pullup_logic_width           14          0.7       1.6         0.8      0.4
+knotrow          spec/hd                                     16          4.5      66.9        33.4     16.0
+knotrow          spec/memtest                                 5          9.2      44.5        22.3     10.6
+knotrow          spec/wakeup                                 10          4.5      43.1        21.5     10.3
+knotrow          spec/challenge                               2          9.5      19.1         9.5      4.6
+knotrow          spec/ber                                    16          1.1      16.6         8.3      4.0
+knotrow          spec/sequence                               16          1.1      16.4         8.2      3.9
+knotrow_array    spec/array                                   6          2.2      11.6         5.8      2.8
+knotrow          spec/read_split                             10          1.1      10.5         5.3      2.5
+knotrow_power    spec/power                                   5          1.7       8.0         4.0      1.9
+knotrow          faults/header_two_fingers                   13          2.6       6.8         3.4      1.6
+knotrow_decoder  spec/decoder                                 5          1.6       6.2         3.1      1.5
+knotrow          spec/gated_outputs                           2          3.0       6.0         3.0      1.4
+knotrow          spec/wake_count                              5          1.0       4.8         2.4      1.1
+knotrow          spec/pair_balanced                           5          1.2       4.3         2.2      1.0
+knotrow_column   spec/column                                 10          0.4       3.2         1.6      0.8
+knotrow_core     spec/core_read                               3          1.1       3.2         1.6      0.8
+knotrow          spec/flow                                    1          1.6       3.1         1.6      0.7
+knotrow          spec/sleep                                   1          2.0       2.0         1.0      0.5
+knotrow          faults/bitcell_pullup_logic_width           14          0.8       1.8         0.9      0.4
 knotrow          spec/pair                                   10          0.1       0.9         0.5      0.2
+knotrow_macro    spec/macro_sleep                             1          0.8       0.8         0.4      0.2
+knotrow_macro    faults/macro_iso_n_via                       2          0.4       0.7         0.3      0.2
+knotrow_macro    cells/knotrow_macro                          1          0.6       0.6         0.3      0.1
+knotrow_decoder  faults/decoder_driver_via                    2          0.3       0.3         0.2      0.1
 knotrow_array    faults/array_data_via                        2          0.2       0.3         0.1      0.1
-knotrow_column   faults/column_wordline_via                   2          0.2       0.3         0.1      0.1
-knotrow_decoder  faults/decoder_driver_via                    2          0.2       0.3         0.1      0.1
-knotrow_core     faults/core_wen_via                          2          0.2       0.2         0.1      0.0
+knotrow_core     faults/core_wen_via                          2          0.2       0.2         0.1      0.1
+knotrow_column   faults/column_wordline_via                   2          0.2       0.2         0.1      0.1
 knotrow_core     cells/knotrow_core                           2          0.1       0.1         0.1      0.0
-knotrow          cells/knotrow_array                          1          0.1       0.1         0.0      0.0
-knotrow_power    cells/knotrow_header                         2          0.1       0.1         0.0      0.0
 knotrow_power    faults/power_decap_via                       5          0.0       0.1         0.0      0.0
-knotrow_power    cells/knotrow_wake_switch                    2          0.1       0.1         0.0      0.0
 knotrow_array    cells/knotrow_array                          1          0.1       0.1         0.0      0.0
-knotrow_power    cells/knotrow_logic_switch                   2          0.1       0.1         0.0      0.0
+knotrow          cells/knotrow_array                          1          0.1       0.1         0.0      0.0
 knotrow          faults/wd_no_row_parity                      2          0.0       0.1         0.0      0.0
 knotrow          cells/knotrow_decoder                        2          0.0       0.0         0.0      0.0
 knotrow_decoder  cells/knotrow_decoder                        2          0.0       0.0         0.0      0.0
-knotrow          cells/knotrow_header                         2          0.0       0.0         0.0      0.0
-knotrow          cells/knotrow_column                         1          0.0       0.0         0.0      0.0
-knotrow          cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
+knotrow_power    cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
+knotrow_power    cells/knotrow_header                         2          0.0       0.0         0.0      0.0
 knotrow_column   cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
+knotrow_power    cells/knotrow_logic_switch                   2          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_column                         1          0.0       0.0         0.0      0.0
 knotrow          cells/knotrow_logic_switch                   2          0.0       0.0         0.0      0.0
-knotrow          spec/logic                                   1          0.0       0.0         0.0      0.0
 knotrow_power    cells/knotrow_column                         1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a21o_1                          1          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_header                         2          0.0       0.0         0.0      0.0
+knotrow          spec/logic                                   1          0.0       0.0         0.0      0.0
 knotrow_core     cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_and3_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nor3_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nor2b_1                         1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_or2_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nor2_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_mux2_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a21oi_1                         1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand3_1                         1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand2b_1                        1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand2_1                         1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a22oi_1                         1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand4_1                         1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_dfrbpq_1                        1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_or3_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand3b_1                        1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_xnor2_1                         1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_tiehi                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_o21ai_1                         1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
-knotrow_core     cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a221oi_1                        1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_xor2_1                          1          0.0       0.0         0.0      0.0
 knotrow_power    cells/sg13g2_nor4_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_macro    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3_1                         1          0.0       0.0         0.0      0.0
 knotrow_array    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
-knotrow_decoder  cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_macro    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor2b_1                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a22oi_1                         1          0.0       0.0         0.0      0.0
 knotrow_array    spec/array_caps                              1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21o_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a221oi_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or2_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xor2_1                          1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xnor2_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_o21ai_1                         1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_mux2_1                          1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_dfrbpq_1                        1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_tiehi                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_macro    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3b_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
 knotrow_decoder  cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or3_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand4_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2b_1                        1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_core     cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
 knotrow_decoder  cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
 knotrow_column   spec/column_caps                             1          0.0       0.0         0.0      0.0
-all                                                         243         10.2     284.1       142.0     67.5
+all                                                         250          9.5     283.0       141.5     67.7
+one hd-run: 4.18 core-minutes
+CI: 288.7 core-minutes, 69.1 hd-runs
 ```
 
 Earlier runs:
