@@ -886,118 +886,120 @@ drawn macro draws 22.39 nA from vddc (notes/wake-done-floating.md; signoff/pendi
 
 ## CPU
 
-The CI run of e59673a (fresh clone beside ../shared, empty HOME, 8 cores, alone; as 949ffc8's, with make macro,
-which lays out the controller's two blocks (make ctrl-layout), and the whole macro's configuration added): 59 minutes
-wall, 288.7 core-minutes, one hd run 4.18 core-minutes: 69.1 hd-runs (at most 42 asked, aim 35: signoff/pending,
-ci_time); a 2-core host about 144 minutes. Each configuration's wall time: knotrow 32 min 46 s, knotrow_array 6 min
-17 s, knotrow_column 1 min 55 s, knotrow_core 2 min 26 s, knotrow_decoder 3 min 40 s, knotrow_macro 2 min 3 s,
-knotrow_power 5 min 9 s. The whole macro's configuration: about 2 core-minutes (its bench 0.8, its fault 0.7, the
-extraction 0.6; DRC, LVS and LEF besides) against the 15 asked; make ctrl-layout in the build, about 7.5 core-minutes
-on 2 threads. The benches of signoff/knotrow.toml simulate the same netlists as in the CI run of 949ffc8 (52
-minutes, 282.8 core-minutes, one hd run 4.21: 67.2 hd-runs), and their figures are the same on the same seeds. Each
-bench's and fault's runs as .ci/run printed them:
+The CI run of a602c1c (fresh clone beside ../shared, empty HOME, 8 cores, alone; as 949ffc8's, with make macro,
+which lays out the controller's two blocks (make ctrl-layout), and the whole macro's configuration added): 60 minutes
+wall, 299.3 core-minutes, one hd run 4.26 core-minutes: 70.2 hd-runs (at most 42 asked, aim 35: signoff/pending,
+ci_time); a 2-core host about 150 minutes; its longest run 10.4 minutes (challenge; 12.2 at an hd run of 5). Each
+configuration's wall time: knotrow 34 min 18 s, knotrow_array 6 min 38 s, knotrow_column 1 min 42 s, knotrow_core 2
+min 25 s, knotrow_decoder 3 min 36 s, knotrow_macro 1 min 58 s, knotrow_power 4 min 48 s. The whole macro's
+configuration: about 2 core-minutes (its bench 0.9, its fault 0.7, the extraction 0.4; DRC, LVS and LEF besides)
+against the 15 asked; make ctrl-layout in the build, about 7.5 core-minutes on 2 threads. The CI run of e59673a (the
+same but for the macro's pins on the 0.48 um grid and documents): 59 minutes, 288.7 core-minutes, one hd run 4.18:
+69.1 hd-runs. The benches of signoff/knotrow.toml simulate the same netlists as in the CI run of 949ffc8 (52 minutes,
+282.8 core-minutes, one hd run 4.21: 67.2 hd-runs), and their figures are the same on the same seeds. Each bench's
+and fault's runs in the CI run of a602c1c, as .ci/run printed them:
 
 ```
 configuration    bench or fault                            runs  longest min  core-min  2-core min  hd-runs
-knotrow          spec/hd                                     16          4.5      66.9        33.4     16.0
-knotrow          spec/memtest                                 5          9.2      44.5        22.3     10.6
-knotrow          spec/wakeup                                 10          4.5      43.1        21.5     10.3
-knotrow          spec/challenge                               2          9.5      19.1         9.5      4.6
-knotrow          spec/ber                                    16          1.1      16.6         8.3      4.0
-knotrow          spec/sequence                               16          1.1      16.4         8.2      3.9
-knotrow_array    spec/array                                   6          2.2      11.6         5.8      2.8
-knotrow          spec/read_split                             10          1.1      10.5         5.3      2.5
-knotrow_power    spec/power                                   5          1.7       8.0         4.0      1.9
-knotrow          faults/header_two_fingers                   13          2.6       6.8         3.4      1.6
-knotrow_decoder  spec/decoder                                 5          1.6       6.2         3.1      1.5
-knotrow          spec/gated_outputs                           2          3.0       6.0         3.0      1.4
-knotrow          spec/wake_count                              5          1.0       4.8         2.4      1.1
-knotrow          spec/pair_balanced                           5          1.2       4.3         2.2      1.0
-knotrow_column   spec/column                                 10          0.4       3.2         1.6      0.8
-knotrow_core     spec/core_read                               3          1.1       3.2         1.6      0.8
-knotrow          spec/flow                                    1          1.6       3.1         1.6      0.7
-knotrow          spec/sleep                                   1          2.0       2.0         1.0      0.5
-knotrow          faults/bitcell_pullup_logic_width           14          0.8       1.8         0.9      0.4
-knotrow          spec/pair                                   10          0.1       0.9         0.5      0.2
-knotrow_macro    spec/macro_sleep                             1          0.8       0.8         0.4      0.2
-knotrow_macro    faults/macro_iso_n_via                       2          0.4       0.7         0.3      0.2
-knotrow_macro    cells/knotrow_macro                          1          0.6       0.6         0.3      0.1
-knotrow_decoder  faults/decoder_driver_via                    2          0.3       0.3         0.2      0.1
-knotrow_array    faults/array_data_via                        2          0.2       0.3         0.1      0.1
-knotrow_core     faults/core_wen_via                          2          0.2       0.2         0.1      0.1
-knotrow_column   faults/column_wordline_via                   2          0.2       0.2         0.1      0.1
+knotrow          spec/hd                                     16          4.6      68.2        34.1     16.0
+knotrow          spec/wakeup                                 10          5.0      46.7        23.3     10.9
+knotrow          spec/memtest                                 5          9.5      45.8        22.9     10.7
+knotrow          spec/challenge                               2         10.4      20.6        10.3      4.8
+knotrow          spec/sequence                               16          1.1      17.6         8.8      4.1
+knotrow          spec/ber                                    16          1.1      16.2         8.1      3.8
+knotrow_array    spec/array                                   6          2.3      12.5         6.2      2.9
+knotrow          spec/read_split                             10          1.3      11.8         5.9      2.8
+knotrow_power    spec/power                                   5          1.6       7.2         3.6      1.7
+knotrow          faults/header_two_fingers                   13          2.7       7.1         3.6      1.7
+knotrow          spec/gated_outputs                           2          3.2       6.4         3.2      1.5
+knotrow_decoder  spec/decoder                                 5          1.5       5.9         3.0      1.4
+knotrow          spec/wake_count                              5          0.9       4.6         2.3      1.1
+knotrow          spec/pair_balanced                           5          1.3       4.3         2.2      1.0
+knotrow_core     spec/core_read                               3          1.1       3.1         1.5      0.7
+knotrow          spec/flow                                    1          1.5       3.0         1.5      0.7
+knotrow_column   spec/column                                 10          0.4       2.6         1.3      0.6
+knotrow          spec/sleep                                   1          2.6       2.6         1.3      0.6
+knotrow          faults/bitcell_pullup_logic_width           14          0.7       1.5         0.8      0.4
+knotrow          spec/pair                                   10          0.1       1.0         0.5      0.2
+knotrow_macro    spec/macro_sleep                             1          0.9       0.9         0.5      0.2
+knotrow_macro    faults/macro_iso_n_via                       2          0.5       0.7         0.4      0.2
+knotrow_macro    cells/knotrow_macro                          1          0.4       0.4         0.2      0.1
+knotrow_core     faults/core_wen_via                          2          0.3       0.3         0.2      0.1
+knotrow_column   faults/column_wordline_via                   2          0.3       0.3         0.1      0.1
+knotrow_decoder  faults/decoder_driver_via                    2          0.2       0.2         0.1      0.1
+knotrow_array    faults/array_data_via                        2          0.2       0.2         0.1      0.1
 knotrow_core     cells/knotrow_core                           2          0.1       0.1         0.1      0.0
-knotrow_power    faults/power_decap_via                       5          0.0       0.1         0.0      0.0
+knotrow_power    cells/knotrow_header                         2          0.1       0.1         0.1      0.0
 knotrow_array    cells/knotrow_array                          1          0.1       0.1         0.0      0.0
+knotrow_power    cells/knotrow_wake_switch                    2          0.1       0.1         0.0      0.0
+knotrow_power    faults/power_decap_via                       5          0.0       0.1         0.0      0.0
+knotrow          faults/wd_no_row_parity                      2          0.1       0.1         0.0      0.0
 knotrow          cells/knotrow_array                          1          0.1       0.1         0.0      0.0
-knotrow          faults/wd_no_row_parity                      2          0.0       0.1         0.0      0.0
 knotrow          cells/knotrow_decoder                        2          0.0       0.0         0.0      0.0
 knotrow_decoder  cells/knotrow_decoder                        2          0.0       0.0         0.0      0.0
-knotrow_power    cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
-knotrow_power    cells/knotrow_header                         2          0.0       0.0         0.0      0.0
-knotrow_column   cells/knotrow_column                         1          0.0       0.0         0.0      0.0
-knotrow          cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
 knotrow_power    cells/knotrow_logic_switch                   2          0.0       0.0         0.0      0.0
-knotrow          cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_wake_switch                    2          0.0       0.0         0.0      0.0
 knotrow          cells/knotrow_logic_switch                   2          0.0       0.0         0.0      0.0
 knotrow_power    cells/knotrow_column                         1          0.0       0.0         0.0      0.0
 knotrow          cells/knotrow_header                         2          0.0       0.0         0.0      0.0
+knotrow          cells/knotrow_column                         1          0.0       0.0         0.0      0.0
+knotrow_column   cells/knotrow_column                         1          0.0       0.0         0.0      0.0
 knotrow          spec/logic                                   1          0.0       0.0         0.0      0.0
 knotrow_core     cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nor4_1                          1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_macro    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand3_1                         1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
 knotrow_array    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_macro    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nor2b_1                         1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a22oi_1                         1          0.0       0.0         0.0      0.0
-knotrow_array    spec/array_caps                              1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a21o_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a221oi_1                        1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_or2_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_xor2_1                          1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_and3_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_xnor2_1                         1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand2_1                         1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nor3_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_o21ai_1                         1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_mux2_1                          1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
-knotrow_column   cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
 knotrow_power    cells/sg13g2_dfrbpq_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2b_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and3_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand4_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor2b_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a22oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_o21ai_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xor2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or2_1                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nor4_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
 knotrow_array    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_tiehi                           1          0.0       0.0         0.0      0.0
 knotrow_array    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
-knotrow_macro    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3b_1                        1          0.0       0.0         0.0      0.0
+knotrow_decoder  cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a221oi_1                        1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_a21o_1                          1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_or3_1                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand3_1                         1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
+knotrow_column   cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
 knotrow_column   cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
 knotrow_power    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_mux2_1                          1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_nand2_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_xnor2_1                         1          0.0       0.0         0.0      0.0
+knotrow_array    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
 knotrow_power    cells/sg13g2_nor2_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand3b_1                        1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
-knotrow_decoder  cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_array    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_or3_1                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_and2_1                          1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand4_1                         1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_buf_4                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_inv_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_nand2b_1                        1          0.0       0.0         0.0      0.0
-knotrow_decoder  cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
-knotrow_power    cells/sg13g2_a21oi_1                         1          0.0       0.0         0.0      0.0
+knotrow_power    cells/sg13g2_tiehi                           1          0.0       0.0         0.0      0.0
+knotrow_macro    cells/sg13g2_buf_8                           1          0.0       0.0         0.0      0.0
 knotrow_core     cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
-knotrow_decoder  cells/sg13g2_inv_1                           1          0.0       0.0         0.0      0.0
+knotrow_macro    cells/sg13g2_buf_1                           1          0.0       0.0         0.0      0.0
+knotrow_macro    cells/sg13g2_buf_2                           1          0.0       0.0         0.0      0.0
+knotrow_array    spec/array_caps                              1          0.0       0.0         0.0      0.0
 knotrow_column   spec/column_caps                             1          0.0       0.0         0.0      0.0
-all                                                         250          9.5     283.0       141.5     67.7
-one hd-run: 4.18 core-minutes
-CI: 288.7 core-minutes, 69.1 hd-runs
+all                                                         250         10.4     293.0       146.5     68.7
+one hd-run: 4.26 core-minutes
+CI: 299.3 core-minutes, 70.2 hd-runs
 ```
 
 Earlier runs:
