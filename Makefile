@@ -76,7 +76,7 @@ build/layout/power/knotrow_header.gds: layout/knotrow_power.tcl
 # The macro's edge blocks (the domain drivers, the isolation clamp unit and its 18-unit test row), drawn by one script
 # into build/layout/edge/, where the macro's layout script takes them.
 EDGE_CELLS := knotrow_domain_drivers knotrow_iso_clamp knotrow_iso_clamp_row18
-build/layout/edge/knotrow_domain_drivers.gds: layout/knotrow_edge.tcl
+build/layout/edge/knotrow_domain_drivers.gds: layout/knotrow_edge.tcl layout/knotrow_power.tcl
 	mkdir -p build/layout/edge
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/knotrow_edge.tcl > build/layout/edge/magic.log 2>&1 || { tail -n 20 build/layout/edge/magic.log; exit 1; }
 	for c in $(EDGE_CELLS); do test -s build/layout/edge/$$c.mag && test -s build/layout/edge/$$c.gds || exit 1; done

@@ -1300,8 +1300,9 @@ Review of the macro floorplan
 The whole macro's floorplan (doc/macro_floorplan.md: the gated controller block along the bottom, the core over it,
 the switches, the wake part and the domain drivers, the long nets' gap, the supplies and pins) was reviewed before it
 was drawn, by a reviewer with no part in it, by reading the floorplan, the blocks' netlists, the locked rows and the
-kit's rules. Ten findings, M1 to M10; what was done with each is in doc/macro_floorplan.md, Review, and the drawn
-macro is signed off by signoff/knotrow_macro.toml.
+kit's rules. Ten findings, M1 to M10; what was done with each is in doc/macro_floorplan.md, Review. The run that
+covers each is the CI run of a602c1c (signoff/knotrow_macro.toml SIGNOFF PASS: DRC, LVS, LEF, macro_area 38,870 um2,
+the extracted macro asleep); the rows left open stand on signoff/pending as named.
 
 .. list-table::
    :header-rows: 1

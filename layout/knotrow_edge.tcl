@@ -16,8 +16,6 @@
 # Units: microns, on the 5 nm grid.
 
 namespace eval ked {
-    variable genopts {topc 0 botc 0 viasrc 0 viadrn 0 viagate 0}
-    variable devcache [dict create]
     variable stubs {}
     variable tracks [dict create]
     variable yNt 1.80
@@ -28,41 +26,16 @@ namespace eval ked {
     variable ych 6.80
 }
 
-# ---------------------------------------------------------------- primitives (as layout/knotrow_power.tcl's)
+# ---------------------------------------------------------------- primitives
 
-proc ked::box {x1 y1 x2 y2} {
-    magic::box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-}
-
-proc ked::rect {layer x1 y1 x2 y2} {
-    ked::box $x1 $y1 $x2 $y2
-    magic::paint $layer
-}
-
-proc ked::crect {layer x y w h} {
-    ked::rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-proc ked::pin {name layer x1 y1 x2 y2 num} {
-    ked::rect $layer $x1 $y1 $x2 $y2
-    ked::box $x1 $y1 $x2 $y2
-    magic::label $name c $layer
-    magic::port make $num
-}
+# box, rect, crect, pin, gen, pc, via1 and newcell are layout/knotrow_power.tcl's (kps::), sourced for its
+# procedures only; the stubs, tracks and placement below keep their own state
+set ::kps_procs_only 1
+source [file join [file dirname [info script]] knotrow_power.tcl]
 
 # generator cells, made before the cell being drawn is loaded (making one disturbs the edit cell)
-proc ked::gen {type w l {nf 1}} {
-    variable genopts
-    variable devcache
-    set key "$type $w $l $nf"
-    if {![dict exists $devcache $key]} {
-        dict set devcache $key [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf m 1 {*}$genopts]
-    }
-    return [dict get $devcache $key]
-}
-
 proc ked::place {name cell x y} {
-    ked::box 0 0 0 0
+    kps::box 0 0 0 0
     set inst [magic::getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]]
     magic::select cell $inst
     magic::identify $name
@@ -71,36 +44,20 @@ proc ked::place {name cell x y} {
 }
 
 # poly contact: 0.16 cut in a 0.30 poly pad (Cnt.d 0.07), Metal1 0.30 x 0.34 (M1.d area)
-proc ked::pc {x y} {
-    ked::crect poly $x $y 0.30 0.30
-    ked::crect pc $x $y 0.16 0.16
-    ked::crect metal1 $x $y 0.30 0.34
-}
-
 # Via1 on a Metal1 pad 0.26 x 0.36 (V1 endcaps)
-proc ked::via1 {x y} {
-    ked::crect metal1 $x $y 0.26 0.36
-    ked::crect via1 $x $y 0.20 0.20
-}
-
 # Metal1 -> Metal4 over (x1 y1 x2 y2), cut arrays 0.10 inside
 proc ked::stack1to4 {x1 y1 x2 y2} {
-    foreach m {metal1 metal2 metal3 metal4} { ked::rect $m $x1 $y1 $x2 $y2 }
+    foreach m {metal1 metal2 metal3 metal4} { kps::rect $m $x1 $y1 $x2 $y2 }
     foreach v {via1 via2 via3} {
-        ked::rect $v [expr {$x1 + 0.10}] [expr {$y1 + 0.10}] [expr {$x2 - 0.10}] [expr {$y2 - 0.10}]
+        kps::rect $v [expr {$x1 + 0.10}] [expr {$y1 + 0.10}] [expr {$x2 - 0.10}] [expr {$y2 - 0.10}]
     }
-}
-
-proc ked::newcell {name} {
-    magic::cellname create $name
-    magic::load $name
 }
 
 # ---------------------------------------------------------------- stubs and tracks
 
 proc ked::stub {net x y} {
     variable stubs
-    ked::via1 $x $y
+    kps::via1 $x $y
     lappend stubs [list $net $x $y]
 }
 
@@ -135,14 +92,14 @@ proc ked::route {order ends xmax {doubled {}}} {
     foreach s $stubs {
         lassign $s net x y
         set yt [dict get $tracks $net]
-        ked::rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$yt + 0.15}]
-        ked::crect via2 $x $yt 0.20 0.20
+        kps::rect metal2 [expr {$x - 0.10}] [expr {$y - 0.15}] [expr {$x + 0.10}] [expr {$yt + 0.15}]
+        kps::crect via2 $x $yt 0.20 0.20
         lappend xs($net) $x
         # a doubled output: a second Via1 up its drain strap, a second Via2 0.45 to the right on the track
         if {[lsearch $doubled $net] >= 0} {
-            ked::crect via1 $x [expr {$y + 0.45}] 0.20 0.20
-            ked::rect metal2 $x [expr {$yt - 0.15}] [expr {$x + 0.55}] [expr {$yt + 0.15}]
-            ked::crect via2 [expr {$x + 0.45}] $yt 0.20 0.20
+            kps::crect via1 $x [expr {$y + 0.45}] 0.20 0.20
+            kps::rect metal2 $x [expr {$yt - 0.15}] [expr {$x + 0.55}] [expr {$yt + 0.15}]
+            kps::crect via2 [expr {$x + 0.45}] $yt 0.20 0.20
             lappend xs($net) [expr {$x + 0.45}]
         }
     }
@@ -155,7 +112,7 @@ proc ked::route {order ends xmax {doubled {}}} {
         }
         # M3.d: 0.144 um2 at least
         if {$x2 - $x1 < 0.80} { set x2 [expr {$x1 + 0.80}] }
-        ked::rect metal3 $x1 [expr {$yt - 0.10}] $x2 [expr {$yt + 0.10}]
+        kps::rect metal3 $x1 [expr {$yt - 0.10}] $x2 [expr {$yt + 0.10}]
         dict set tracks $net [list $yt $x1 $x2]
     }
 }
@@ -180,8 +137,8 @@ proc ked::inv {name x wp wn nf in out {instub 1} {outy ""}} {
     variable yR1
     set wpf [expr {$wp / double($nf)}]
     set wnf [expr {$wn / double($nf)}]
-    set pcell [ked::gen sg13_lv_pmos $wpf 0.13 $nf]
-    set ncell [ked::gen sg13_lv_nmos $wnf 0.13 $nf]
+    set pcell [kps::gen sg13_lv_pmos $wpf 0.13 $nf]
+    set ncell [kps::gen sg13_lv_nmos $wnf 0.13 $nf]
     set ycn [expr {$yNt - $wnf / 2.0}]
     set ycp [expr {$yPb + $wpf / 2.0}]
     ked::place ${name}_p $pcell $x $ycp
@@ -199,21 +156,21 @@ proc ked::inv {name x wp wn nf in out {instub 1} {outy ""}} {
     set hcp [expr {max(0.16, $wpf - 0.14)}]
     # sources: NMOS down into the vss rail, PMOS up into its rail
     foreach xs $srcs {
-        ked::rect metal1 [expr {$xs - 0.13}] 0.25 [expr {$xs + 0.13}] [expr {$ycn + $hcn / 2.0 + 0.05}]
-        ked::rect metal1 [expr {$xs - 0.13}] [expr {$ycp - $hcp / 2.0 - 0.05}] [expr {$xs + 0.13}] [expr {$yR1 + 0.30}]
+        kps::rect metal1 [expr {$xs - 0.13}] 0.25 [expr {$xs + 0.13}] [expr {$ycn + $hcn / 2.0 + 0.05}]
+        kps::rect metal1 [expr {$xs - 0.13}] [expr {$ycp - $hcp / 2.0 - 0.05}] [expr {$xs + 0.13}] [expr {$yR1 + 0.30}]
     }
     # drains joined
-    ked::rect metal1 [expr {$xd - 0.13}] [expr {$ycn - $hcn / 2.0 - 0.05}] [expr {$xd + 0.13}] \
+    kps::rect metal1 [expr {$xd - 0.13}] [expr {$ycn - $hcn / 2.0 - 0.05}] [expr {$xd + 0.13}] \
         [expr {$ycp + $hcp / 2.0 + 0.05}]
     if {$outy eq ""} { set outy $yG }
     if {$outy ne "none"} { ked::stub $out $xd $outy }
     # gate: each finger's poly from the NMOS channel to the PMOS one, a bar at yG out to the contact at the left
     foreach xg $gates {
-        ked::rect poly [expr {$xg - 0.065}] [expr {$ycn + $wnf / 2.0}] [expr {$xg + 0.065}] [expr {$ycp - $wpf / 2.0}]
+        kps::rect poly [expr {$xg - 0.065}] [expr {$ycn + $wnf / 2.0}] [expr {$xg + 0.065}] [expr {$ycp - $wpf / 2.0}]
     }
     set xpc [expr {[lindex $srcs 0] - 0.35}]
-    ked::rect poly [expr {$xpc - 0.15}] [expr {$yG - 0.15}] [expr {[lindex $gates end] + 0.065}] [expr {$yG + 0.15}]
-    ked::pc $xpc $yG
+    kps::rect poly [expr {$xpc - 0.15}] [expr {$yG - 0.15}] [expr {[lindex $gates end] + 0.065}] [expr {$yG + 0.15}]
+    kps::pc $xpc $yG
     if {$instub} { ked::stub $in $xpc $yG }
     return [list $xpc $xd]
 }
@@ -232,10 +189,10 @@ proc ked::domain_drivers {} {
     set stubs {}
     set tracks [dict create]
     foreach {wp wn nf} {1.2 0.6 1  0.6 0.3 1  4 2 2} {
-        ked::gen sg13_lv_pmos [expr {$wp / double($nf)}] 0.13 $nf
-        ked::gen sg13_lv_nmos [expr {$wn / double($nf)}] 0.13 $nf
+        kps::gen sg13_lv_pmos [expr {$wp / double($nf)}] 0.13 $nf
+        kps::gen sg13_lv_nmos [expr {$wn / double($nf)}] 0.13 $nf
     }
-    ked::newcell knotrow_domain_drivers
+    kps::newcell knotrow_domain_drivers
     set W 13.20
     # NWells: vdda 0.90 .. 4.40, vddl 6.20 .. 12.30 (1.80 apart, each 0.90 inside the outline)
     set a1 0.90
@@ -250,11 +207,11 @@ proc ked::domain_drivers {} {
     lassign [ked::inv Xlogic 7.40 4 2 2 clk_nb clk_logic 0] xlg_g xlg_d
     lassign [ked::inv Xclr1 9.30 0.6 0.3 1 wake_done clr_b 1 none] xc1_g xc1_d
     lassign [ked::inv Xclr2 11.20 4 2 2 clr_b gated_rst_n 0] xc2_g xc2_d
-    ked::rect metal1 $xin_d [expr {$yG - 0.17}] $xwk_g [expr {$yG + 0.17}]
-    ked::via1 $xwk_g $yG
-    ked::via1 $xlg_g $yG
-    ked::rect metal2 [expr {$xwk_g - 0.15}] [expr {$yG - 0.10}] [expr {$xlg_g + 0.15}] [expr {$yG + 0.10}]
-    ked::rect metal1 $xc1_d [expr {$yG - 0.17}] $xc2_g [expr {$yG + 0.17}]
+    kps::rect metal1 $xin_d [expr {$yG - 0.17}] $xwk_g [expr {$yG + 0.17}]
+    kps::via1 $xwk_g $yG
+    kps::via1 $xlg_g $yG
+    kps::rect metal2 [expr {$xwk_g - 0.15}] [expr {$yG - 0.10}] [expr {$xlg_g + 0.15}] [expr {$yG + 0.10}]
+    kps::rect metal1 $xc1_d [expr {$yG - 0.17}] $xc2_g [expr {$yG + 0.17}]
     # the left-edge nets lowest, then the right-edge ones. clk_logic's output carries
     # about 0.28 mA rms at 200 MHz into 230 fF (0.28 pC an edge in about 0.4 ns), near the 0.4 mA a cut: two cuts a
     # level on both large drivers' outputs
@@ -263,47 +220,47 @@ proc ked::domain_drivers {} {
         {clk_logic gated_rst_n}
     # vss rail on a substrate tie strip, a cut every 0.60; stacked to Metal4 along its whole length, and a Metal4
     # patch over the NMOS row for a strap
-    ked::rect metal1 0 0 $W 0.50
-    ked::rect psd 0.10 0.10 [expr {$W - 0.10}] 0.40
-    for {set x 0.40} {$x < $W - 0.30} {set x [expr {$x + 0.60}]} { ked::crect psc $x 0.25 0.16 0.16 }
+    kps::rect metal1 0 0 $W 0.50
+    kps::rect psd 0.10 0.10 [expr {$W - 0.10}] 0.40
+    for {set x 0.40} {$x < $W - 0.30} {set x [expr {$x + 0.60}]} { kps::crect psc $x 0.25 0.16 0.16 }
     ked::stack1to4 0 0 $W 0.50
-    ked::rect metal4 0 0 $W 1.90
+    kps::rect metal4 0 0 $W 1.90
     # PMOS rails on NWell tie strips; vdda's stacked to Metal4 left of the first stub, vddl's right of the last
-    ked::rect nwell $a1 2.30 $a2 6.20
-    ked::rect nwell $l1 2.30 $l2 6.20
-    ked::rect metal1 0 $yR1 [expr {$a2 + 0.20}] $yR2
-    ked::rect metal1 [expr {$l1 - 0.20}] $yR1 $W $yR2
+    kps::rect nwell $a1 2.30 $a2 6.20
+    kps::rect nwell $l1 2.30 $l2 6.20
+    kps::rect metal1 0 $yR1 [expr {$a2 + 0.20}] $yR2
+    kps::rect metal1 [expr {$l1 - 0.20}] $yR1 $W $yR2
     foreach {n1 n2} [list $a1 $a2 $l1 $l2] {
-        ked::rect nsd [expr {$n1 + 0.40}] [expr {$yR1 + 0.15}] [expr {$n2 - 0.40}] [expr {$yR2 - 0.15}]
+        kps::rect nsd [expr {$n1 + 0.40}] [expr {$yR1 + 0.15}] [expr {$n2 - 0.40}] [expr {$yR2 - 0.15}]
         for {set x [expr {$n1 + 0.60}]} {$x < $n2 - 0.50} {set x [expr {$x + 0.60}]} {
-            ked::crect nsc $x [expr {($yR1 + $yR2) / 2.0}] 0.16 0.16
+            kps::crect nsc $x [expr {($yR1 + $yR2) / 2.0}] 0.16 0.16
         }
     }
     ked::stack1to4 0.10 $yR1 0.85 $yR2
     ked::stack1to4 11.70 $yR1 [expr {$W - 0.10}] $yR2
-    ked::rect metal4 0 2.40 [expr {$a2 + 0.20}] $yR2
-    ked::rect metal4 [expr {$l1 - 0.20}] 2.40 $W $yR2
+    kps::rect metal4 0 2.40 [expr {$a2 + 0.20}] $yR2
+    kps::rect metal4 [expr {$l1 - 0.20}] 2.40 $W $yR2
     # ports in the schematic's order
     set n 1
     foreach net {clk wake_done clk_wake} {
         lassign [ked::track $net] yt x1 x2
-        ked::pin $net metal3 0 [expr {$yt - 0.10}] 0.40 [expr {$yt + 0.10}] $n
+        kps::pin $net metal3 0 [expr {$yt - 0.10}] 0.40 [expr {$yt + 0.10}] $n
         incr n
     }
     foreach net {clk_logic gated_rst_n} {
         lassign [ked::track $net] yt x1 x2
-        ked::pin $net metal3 [expr {$W - 0.40}] [expr {$yt - 0.10}] $W [expr {$yt + 0.10}] $n
+        kps::pin $net metal3 [expr {$W - 0.40}] [expr {$yt - 0.10}] $W [expr {$yt + 0.10}] $n
         incr n
     }
-    ked::pin vdda metal4 0.10 3.00 2.10 5.00 $n
-    ked::pin vddl metal4 [expr {$W - 2.10}] 3.00 [expr {$W - 0.10}] 5.00 [incr n]
-    ked::pin vss metal4 0.10 0.60 2.10 1.80 [incr n]
+    kps::pin vdda metal4 0.10 3.00 2.10 5.00 $n
+    kps::pin vddl metal4 [expr {$W - 2.10}] 3.00 [expr {$W - 0.10}] 5.00 [incr n]
+    kps::pin vss metal4 0.10 0.60 2.10 1.80 [incr n]
     # the rails' Metal1 labelled too, as the power cells' are (the same nets, joined in the cell)
-    ked::box 0 $yR1 0.10 $yR2
+    kps::box 0 $yR1 0.10 $yR2
     magic::label vdda c metal1
-    ked::box [expr {$W - 0.10}] $yR1 $W $yR2
+    kps::box [expr {$W - 0.10}] $yR1 $W $yR2
     magic::label vddl c metal1
-    ked::box [expr {$W / 2.0}] 0 [expr {$W / 2.0 + 0.10}] 0.50
+    kps::box [expr {$W / 2.0}] 0 [expr {$W / 2.0 + 0.10}] 0.50
     magic::label vss c metal1
 }
 
@@ -319,8 +276,8 @@ namespace eval ked {
     variable clampH 2.40
 }
 proc ked::iso_clamp {} {
-    set ncell [ked::gen sg13_lv_nmos 0.15 0.13]
-    ked::newcell knotrow_iso_clamp
+    set ncell [kps::gen sg13_lv_nmos 0.15 0.13]
+    kps::newcell knotrow_iso_clamp
     set W $ked::clampW
     set H $ked::clampH
     set xd 0.96
@@ -330,36 +287,36 @@ proc ked::iso_clamp {} {
     set yk 1.90
     ked::place Xclamp $ncell $x $yc
     # vss rail on its tie strip
-    ked::rect metal1 0 0 $W 0.50
-    ked::rect psd 0 0.10 $W 0.40
-    foreach xc {0.48 1.44} { ked::crect psc $xc 0.25 0.16 0.16 }
-    ked::rect metal1 [expr {$xs - 0.13}] 0.25 [expr {$xs + 0.13}] [expr {$yc + 0.13}]
+    kps::rect metal1 0 0 $W 0.50
+    kps::rect psd 0 0.10 $W 0.40
+    foreach xc {0.48 1.44} { kps::crect psc $xc 0.25 0.16 0.16 }
+    kps::rect metal1 [expr {$xs - 0.13}] 0.25 [expr {$xs + 0.13}] [expr {$yc + 0.13}]
     # drain: Via1 onto the line
-    ked::via1 $xd $yc
-    ked::rect metal2 [expr {$xd - 0.10}] 0 [expr {$xd + 0.10}] $H
+    kps::via1 $xd $yc
+    kps::rect metal2 [expr {$xd - 0.10}] 0 [expr {$xd + 0.10}] $H
     # gate: poly up from the channel to a contact on the keep line
-    ked::rect poly [expr {$x - 0.065}] [expr {$yc + 0.075}] [expr {$x + 0.065}] $yk
-    ked::pc $x $yk
-    ked::rect metal1 0 [expr {$yk - 0.17}] $W [expr {$yk + 0.17}]
-    ked::pin out metal2 [expr {$xd - 0.10}] 0 [expr {$xd + 0.10}] 0.40 1
-    ked::pin keep metal1 0 [expr {$yk - 0.17}] 0.30 [expr {$yk + 0.17}] 2
-    ked::pin vss metal1 0 0 0.30 0.50 3
+    kps::rect poly [expr {$x - 0.065}] [expr {$yc + 0.075}] [expr {$x + 0.065}] $yk
+    kps::pc $x $yk
+    kps::rect metal1 0 [expr {$yk - 0.17}] $W [expr {$yk + 0.17}]
+    kps::pin out metal2 [expr {$xd - 0.10}] 0 [expr {$xd + 0.10}] 0.40 1
+    kps::pin keep metal1 0 [expr {$yk - 0.17}] 0.30 [expr {$yk + 0.17}] 2
+    kps::pin vss metal1 0 0 0.30 0.50 3
 }
 
 # 18 units abutted at 1.92 (the output lines: response_0..15, valid, ready). Ports on patches of the units' metal
 # painted in this cell, wholly inside the unit's wire: out_0..out_17, keep, vss.
 proc ked::iso_clamp_row {n} {
-    ked::newcell knotrow_iso_clamp_row$n
+    kps::newcell knotrow_iso_clamp_row$n
     set W $ked::clampW
     for {set i 0} {$i < $n} {incr i} {
         ked::place Xu$i knotrow_iso_clamp [expr {$W * $i}] 0
     }
     for {set i 0} {$i < $n} {incr i} {
         set xc [expr {$W * $i + 0.96}]
-        ked::pin out_$i metal2 [expr {$xc - 0.08}] 0.05 [expr {$xc + 0.08}] 0.35 [expr {$i + 1}]
+        kps::pin out_$i metal2 [expr {$xc - 0.08}] 0.05 [expr {$xc + 0.08}] 0.35 [expr {$i + 1}]
     }
-    ked::pin keep metal1 0.05 1.78 0.35 2.02 [expr {$n + 1}]
-    ked::pin vss metal1 0.05 0.05 0.35 0.45 [expr {$n + 2}]
+    kps::pin keep metal1 0.05 1.78 0.35 2.02 [expr {$n + 1}]
+    kps::pin vss metal1 0.05 0.05 0.35 0.45 [expr {$n + 2}]
 }
 
 # ---------------------------------------------------------------- the cells

@@ -66,14 +66,6 @@ proc km::wire {layer w x1 y1 x2 y2} {
     }
 }
 
-# a signal via between metal n and n+1 (n = 1..4) at (x, y): the 0.19 cut painted 0.20 (Magic draws the cut where
-# 0.005 is left around it), and each metal 0.30 x 0.30 around it (V*.c1 end caps either way)
-proc km::via {n x y} {
-    km::crect metal$n $x $y 0.30 0.30
-    km::crect via$n $x $y 0.20 0.20
-    km::crect metal[expr {$n + 1}] $x $y 0.30 0.30
-}
-
 # signal stack from metal a up to metal b at (x, y); the pads between 0.30 x 0.50 (M2.d to M4.d areas)
 proc km::stack {a b x y} {
     for {set n $a} {$n < $b} {incr n} {
@@ -279,8 +271,6 @@ proc km::cell_pin {cell name ox oy {layer ""}} {
     lassign [km::label_box $cell $name $layer] x1 y1 x2 y2
     return [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
 }
-
-proc km::mid {r} { return [list [expr {([lindex $r end-3] + [lindex $r end-1]) / 2.0}] [expr {([lindex $r end-2] + [lindex $r end]) / 2.0}]] }
 
 # Supply stack over (x1 y1 x2 y2), at least 2.0 x 2.0, from metal a (1 to 5) up to metal top (6 or 7): full plates
 # on every metal, Via1 to Via4 as arrays of single 0.20 squares at a 0.50 pitch (V*.b1's 0.29 in arrays over 3 x 3),

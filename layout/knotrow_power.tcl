@@ -532,6 +532,8 @@ proc kps::wake_switch {} {
 
 # ---------------------------------------------------------------- the cells
 
+# layout/knotrow_edge.tcl sources this file for its primitives only
+if {[info exists ::kps_procs_only]} { return }
 set root [pwd]
 set out $root/build/layout/power
 file mkdir $out

@@ -793,7 +793,7 @@ extracted in the core's bench). They do not simulate the whole macro's top-level
 | supply pins | TopMetal2: vss the whole bottom edge (y = 0 .. 2.0), vddc on the right edge (x = 154.82 .. 182.92, y = 113.5 .. 116.5), vdd a strap to the top edge (x = 151.82 .. 154.82); vdd and vddc are the same rail on chip |
 | blocks | the gated controller 179.0 x 93.0 um along the bottom (vddl), the core above it, the logic switch and the header on the right, the wake switch and the wake block (vdda) at the top; doc/macro_floorplan.md |
 | routing layers | Metal1 to Metal5 and TopMetal1 inside, TopMetal2 for the supplies; the LEF obstructs every layer but the pins |
-| sign-off (`signoff run signoff/knotrow_macro.toml`, by hand on the tree of this commit) | DRC in the kit's KLayout deck: no violation (density and antenna rules not run); LVS of the flattened macro against cells/knotrow_macro.spice with the routed controller's netlist: pass; LEF: pass; the extracted macro asleep at ff_hot, clock stopped: 11.49 nA from vdd (limit 50), 31.32 nA from vddc (reported; 8.9 nA of it from wake_done floating asleep, notes/wake-done-floating.md); the planted wiring fault macro_iso_n_via caught by LVS: SIGNOFF PASS |
+| sign-off (`signoff run signoff/knotrow_macro.toml`, CI run of a602c1c and by hand) | DRC in the kit's KLayout deck: no violation (density and antenna rules not run); LVS of the flattened macro against cells/knotrow_macro.spice with the routed controller's netlist: pass; LEF: pass; the extracted macro asleep at ff_hot, clock stopped: 11.49 nA from vdd (limit 50), 31.32 nA from vddc (reported; 8.9 nA of it from wake_done floating asleep, notes/wake-done-floating.md); the planted wiring fault macro_iso_n_via caught by LVS: SIGNOFF PASS |
 
 ## Sources of the figures
 

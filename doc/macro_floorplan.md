@@ -6,7 +6,7 @@ right, y up; the origin is the macro's lower-left corner. The first floorplan (a
 core, the switches and the wake part in a top row, the logic switch beside the core) was reviewed before it was
 drawn by a reviewer with no part in it; its ten findings and what was done with each are under Review. Signed off by
 signoff/knotrow_macro.toml: DRC, LVS, LEF, the locked rows macro_area and macro_sleep_current, and a planted wiring
-fault (doc/results.md, The whole macro).
+fault, SIGNOFF PASS in the CI run of a602c1c (doc/results.md, The whole macro).
 
 ```
  y  212.5 +-------------------------------------------------------------------------+----------------+ vdd pin

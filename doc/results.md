@@ -865,8 +865,8 @@ supply straps and the pins: 182.92 x 212.5 um, 38,870 um2; build/macro/knotrow_m
 doc/knotrow_macro_layout.png (make macro-png). The magic run takes about 10 s; make ctrl-layout, which it needs,
 5 to 6 minutes on 2 threads (7.5 core-minutes). What went wrong on the way: notes/macro-layout.md.
 
-`signoff run signoff/knotrow_macro.toml` by hand on this tree (2026-12-22, 8 cores): SIGNOFF PASS; the first whole
-run took 1 min 36 s wall and 2.5 core-minutes.
+`signoff run signoff/knotrow_macro.toml` by hand (2026-12-22, 8 cores) and in the CI run of a602c1c: SIGNOFF PASS;
+the first whole run by hand took 1 min 36 s wall and 2.5 core-minutes, the CI run's 1 min 58 s with -j 2.
 
 | check | result |
 |---|---|
