@@ -53,8 +53,9 @@ vddl, the wake block on vdda), with its wires, TopMetal2 supply straps and every
 182.92 x 212.5 um (38,870 um2). signoff/knotrow_macro.toml signs it off: DRC in the kit's deck, LVS of the flattened
 macro against cells/knotrow_macro.spice with the routed controller's netlist, the LEF abstract, macro_area and the
 extracted macro asleep at ff_hot (11.49 nA from vdd, 31.32 nA from vddc), and a planted wiring fault: SIGNOFF PASS
-in the CI run of a602c1c (doc/results.md, The whole macro). The function benches above still run the blocks' extractions under the
-schematic top level, not the drawn macro's wires (signoff/pending, macro_wire_estimates).
+in the CI run of a602c1c (doc/results.md, The whole macro). The function benches above run on the blocks' netlists under the
+schematic top level; the drawn whole macro, awake, fails its wake-up challenge at ss, 1.08 V (doc/datasheet.md, What
+was not run; signoff/pending, macro_wire_estimates).
 
 The latest run of `bash .ci/run` is the CI run of a602c1c (a fresh clone beside ../shared with an empty HOME, 8 cores, alone, 2026-12-23): `make test` 66 passed; `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN (the rows that failed, model_bits_agree at ff_hot (93.12 %), pair_balanced_decided and read_settle, and the stretch row reversed_sequence_hd, stand on signoff/pending; the three planted faults caught); knotrow_array, knotrow_column, knotrow_core, knotrow_decoder, knotrow_macro and knotrow_power SIGNOFF PASS. 60 minutes wall, 299.3 core-minutes, 70.2 hd-runs (one hd run 4.26 core-minutes; doc/results.md, CPU; that of e59673a, 59 minutes, 69.1 hd-runs). The macro's function benches simulate the same netlists as in the CI run of 949ffc8 and gave the same figures on the same seeds: the wake-up 80.06 to 85.07 ns, energy 0.791 to 0.793 pJ a bit at tt, the whole macro asleep 34.26 nA at ff_hot with the clock stopped, inter-instance HD 48.97 %, first-risen share 53.00 %, flips 4.69 % and 4.30 %, the model's bits 93.12 to 98.12 %. Those runs are on the blocks' netlists; the drawn macro asleep (its own configuration) draws 42.81 nA from both supplies (signoff/pending, wake_done_floating_asleep).
 

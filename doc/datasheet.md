@@ -2,9 +2,10 @@
 
 Power-gated 16 x 16 6T SRAM challenge-response PUF macro, IHP SG13G2 (sg13_lv devices). It answers one challenge
 with one 16-bit response, valid 80.06 to 85.07 ns after leaving sleep at 200 MHz over the five corners (the
-specification's limit is 200 ns), for 0.792 pJ a bit at tt. Asleep the whole macro takes 34.26 nA at ff_hot with the
-clock stopped and 34.48 nA with it running at 200 MHz. Inter-instance Hamming distance 48.97 %, flips 4.69 % at 1.08 V
--20 C and 4.30 % at 1.32 V 85 C. All of these are transistor figures on the drawn blocks' extractions, from the CI run
+specification's limit is 200 ns), on the blocks' netlists under the schematic top level; the drawn whole macro,
+awake, fails its wake-up challenge at ss, 1.08 V (What was not run). It takes 0.792 pJ a bit at tt. Asleep the whole
+macro takes 34.26 nA at ff_hot with the clock stopped and 34.48 nA with it running at 200 MHz. Inter-instance
+Hamming distance 48.97 %, flips 4.69 % at 1.08 V -20 C and 4.30 % at 1.32 V 85 C. All of these are transistor figures on the drawn blocks' extractions, from the CI run
 of commit e59673a (the drawn whole macro asleep, on its own extraction: 42.81 nA; Layout); where every figure of this datasheet comes from, and what each view means, is in Sources of the
 figures, near the end.
 
@@ -72,7 +73,7 @@ vdda and vddl are internal: the wake switch and the logic switch make them from 
 | vss | ground | - | ground of all three domains |
 | clk | in | the domain drivers' first inverter (vdda) | 200 MHz. Needed from pd falling to the end of an operation; while pd is high it may run, stop or glitch: its first inverter's rail is off and held at 0 V, so it moves nothing of the macro's (sleep bench: the clock stopped low, running and stopped high); pd rising and rst_n falling clear response and valid without it |
 | rst_n | in | vddc | 0 = reset: asserts asynchronously and, like pd, clears response and valid at once, turns the header off and clears the wake and gated parts (the logic and wake switches follow pd and stay on). Releases through pd's two-flop synchroniser: with pd low, sleep falls at the 2nd rising clk edge after the release and ready 3 edges later, as from pd falling |
-| pd | in | vddc | 1 = power down. Falling: the wake and logic switches turn on, the wake part's clear releases once vdda is up (0.7 to 1.3 ns, make rail-ramps: pd_to_clear_ns), then wake-up through a two-flop synchroniser; for sleep to fall at the 2nd rising edge after it, pd falls at least its recovery time before a rising edge (Liberty view). Rising: ends any operation at once with no clock: the isolation closes (response, valid, ready and every control into vddv to 0), the switches turn off, the wake part is cleared and with it gated_rst_n, which clears the gated part |
+| pd | in | vddc | 1 = power down. Falling: the wake and logic switches turn on, the wake part's clear releases once vdda is up (0.7 to 1.3 ns, make rail-ramps: pd_to_clear_ns), then wake-up through a two-flop synchroniser; for sleep to fall at the 2nd rising edge after it, pd falls at least its recovery time before a rising edge (Liberty view, which times the routed controller with its cells at the full supply: on the drawn macro at 1.08 V pd's recovery is longer than the slow view's). Rising: ends any operation at once with no clock: the isolation closes (response, valid, ready and every control into vddv to 0), the switches turn off, the wake part is cleared and with it gated_rst_n, which clears the gated part |
 | start | in | vddl | sampled at each rising edge while ready is 1; 1 takes the challenge (or selftest) at that edge |
 | chal_bg | in | vddl | background: 0 = checkerboard, cell (r, c) written with (r + c) mod 2; 1 = its complement |
 | chal_mode | in | vddl | sampled with the challenge: 0 = every challenged row written with its background value; 1 = the rows in slots 2 to 4 (chal_rows bits 19:8) with its complement, slots 0 and 1 as in 0. Ignored by selftest; at length 2 both modes are one challenge |
@@ -211,14 +212,14 @@ flow/knotrow_ctrl.sdc assumes, and so what the chip gives:
   less that budget and the uncertainty) and its hold time at most 0 ns, against that mean arrival.
 - rst_n, pd: they reach the routed block only through the hand-drawn wake switch, as wake_clr_n (a false path into the two-flop synchroniser), iso_n and gated_rst_n (their falls, pd's and rst_n's clears with no clock, false paths; their rises timed from wake_done's edge).
 - response, valid, ready: 12.3 fF each (a sg13g2_buf_1 and 10 fF of wire), needed 1.5 ns before the next rising
-  edge, held 0 ns after it. valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow
-  corner's worst path.
+  edge (met by the routed block at the full supply; missed on the drawn macro at ss, 1.08 V), held 0 ns after it.
+  valid leaves a falling-edge register, so it has 1.0 ns less the uncertainty: the slow corner's worst path.
 - inside: each control into the core is due 1.0 ns before either clock edge (8.3 to 17.2 fF with 6 fF of wire);
   sa_out settles 2.75 ns after the falling edge that raises saen and is sampled two rising edges later (the
   read_split bench with the routed launch: 1.02 to 2.53 ns over the corners and at ff 1.32 V -20 C and ss 1.08 V
   85 C; the row read_settle's first-cut 2.0 ns is missed at the 1.08 V corners and stands on signoff/pending).
-The routed block is timed, not simulated: the transistor benches run the Yosys netlist (make ctrl) with estimated
-wires.
+The routed block is timed by OpenSTA; the function benches run the Yosys netlist (make ctrl) with estimated wires
+(What was not run, macro_wire_estimates).
 
 What the chip must give the asynchronous inputs, and when it may act on ready (design review D8; from
 rtl/knotrow_wake_switch.sv, rtl/knotrow_ctrl_wake.sv and the kit's Liberty for sg13g2_dfrbpq_1, read, not simulated):
@@ -258,6 +259,10 @@ flop's clear), power and leakage, the macro's area, and the output path's wire b
 view's min_period is 5.0 ns at both corners: the macro is specified and simulated at 200 MHz, though the controller
 alone closes faster (below). Timed with an ideal clock, OpenSTA takes the macro's clock tree latency off its arcs:
 the chip's timing reads the view with a propagated clock, as the read-back test does.
+
+The view times the routed controller with its cells at the full supply; the drop across the logic switch is not in
+it, and on the drawn macro at 1.08 V clock to valid, clock to ready and pd's recovery are longer than the slow
+view's.
 
 Timing at the macro's pins, ns (clk's edge at the clk pin; the SDC's 0.10/0.05 ns clock uncertainty is not in them:
 the chip's own STA adds its clock's). From `make liberty` on commit ffcc583 (the routed block of `make flow` on the
@@ -837,7 +842,7 @@ The items of signoff/pending, with their reasons there:
 | read_precharge_release | no row bounds it | the array-side precharge release against the read's wordline is the core's own path: 209 ps of margin at ss_cold and 94 ps at ff_hot in read_split (notes/read-order.md) |
 | sense_pair_dummies | not drawn | the StrongARM input pair has no dummies: at the 3.00 um pitch they need a redrawn sense amplifier |
 | attack_neighbour_term | not run | the attack bench's fight table is the model's only for shorts from the background since the model's neighbour term; doc/attack.md's tables are from the model without it |
-| macro_wire_estimates | not simulated | the function benches run the blocks' extractions under the schematic top level with its estimated wires and the synthesised controller; the drawn macro's long nets carry 54, 32, 87 and 56 fF (logic_sleep, sleep, clamp, wl_keep) against 3, 3, 12 and 9; gated_outputs at ss_cold on the drawn loads stopped on 'timestep too small'; the drawn macro is simulated asleep only (signoff/knotrow_macro.toml) |
+| macro_wire_estimates | fails at ss | the drawn macro, simulated awake, answers the 2-row wake-up challenge with valid high and a response that is not the final row at ss, 1.08 V, -20 C and 85 C (the challenged rows are not addressed); it answers at tt, ff_hot, sf_hot and fs_hot (notes/drawn-macro-awake-ss.md); the function benches run the blocks' extractions under the schematic top level with its estimated wires and the synthesised controller; the drawn macro's long nets carry 54, 32, 87 and 56 fF (logic_sleep, sleep, clamp, wl_keep) against 3, 3, 12 and 9; gated_outputs at ss_cold on the drawn loads stopped on 'timestep too small'; the drawn macro's own configuration simulates it asleep only (signoff/knotrow_macro.toml) |
 | wake_done_floating_asleep | above the aim | the drawn macro asleep draws 42.81 nA at ff_hot from both supplies (31.32 nA from vddc) against 34.26 nA on the blocks' netlists: wake_done, from a flop on the collapsed vdda, floats at about 0.1 V and leaves the always-on clamp stack conducting; held at 0 V, 22.39 nA from vddc (notes/wake-done-floating.md); a hold NMOS on pd not built |
 | summary_netlist_label | tool | signoff's summary lines read 'on the schematic' for every row of the macro's configuration, whose benches simulate the drawn blocks' extractions; README.md's tables name each figure's netlist |
 | ci_time | over budget | the CI run of a602c1c took 60 minutes wall and 299.3 core-minutes on 8 cores, 70.2 hd-runs against at most 42 (aim 35); a 2-core host would need about 150 minutes against CI's 120; the whole macro's configuration about 2 core-minutes against its 15, make ctrl-layout about 7.5 in the build; its longest run 10.4 minutes (doc/results.md, CPU) |
@@ -856,9 +861,10 @@ Also not run, or not in the runs named here:
 - column_sigma and the header, precharge, write driver, sense-offset and ctrl_smoke benches: run by hand outside CI;
 - wire resistance: extracted for the power switches only (the array, the decoder, the core and the whole macro
   capacitance only);
-- the whole macro's extraction is simulated asleep only (macro_sleep); the function benches run the blocks'
-  extractions under the schematic top level with estimated wires and the synthesised controller, not the routed
-  controller (signoff/pending, macro_wire_estimates); the routed blocks are timed by OpenSTA at slow and fast.
+- the whole macro's extraction awake fails its wake-up challenge at ss, 1.08 V (macro_wire_estimates); its own
+  configuration simulates it asleep only (macro_sleep); the function benches run the blocks' extractions under the
+  schematic top level with estimated wires and the synthesised controller, not the routed controller (signoff/pending,
+  macro_wire_estimates); the routed blocks are timed by OpenSTA at slow and fast.
 
 ## Files
 
