@@ -57,7 +57,7 @@ in the CI run of a602c1c (doc/results.md, The whole macro). The function benches
 schematic top level; the drawn whole macro, awake, fails its wake-up challenge at ss, 1.08 V (doc/datasheet.md, What
 was not run; signoff/pending, macro_wire_estimates).
 
-The latest run of `bash .ci/run` is the CI run of a602c1c (a fresh clone beside ../shared with an empty HOME, 8 cores, alone, 2026-12-23): `make test` 66 passed; `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN (the rows that failed, model_bits_agree at ff_hot (93.12 %), pair_balanced_decided and read_settle, and the stretch row reversed_sequence_hd, stand on signoff/pending; the three planted faults caught); knotrow_array, knotrow_column, knotrow_core, knotrow_decoder, knotrow_macro and knotrow_power SIGNOFF PASS. 60 minutes wall, 299.3 core-minutes, 70.2 hd-runs (one hd run 4.26 core-minutes; doc/results.md, CPU; that of e59673a, 59 minutes, 69.1 hd-runs). The macro's function benches simulate the same netlists as in the CI run of 949ffc8 and gave the same figures on the same seeds: the wake-up 80.06 to 85.07 ns, energy 0.791 to 0.793 pJ a bit at tt, the whole macro asleep 34.26 nA at ff_hot with the clock stopped, inter-instance HD 48.97 %, first-risen share 53.00 %, flips 4.69 % and 4.30 %, the model's bits 93.12 to 98.12 %. Those runs are on the blocks' netlists; the drawn macro asleep (its own configuration) draws 42.81 nA from both supplies (signoff/pending, wake_done_floating_asleep).
+The latest run of `bash .ci/run` is the CI run of c64adfd (a fresh clone beside ../shared with an empty HOME, 8 cores, alone, 2026-12-23): `make test` 66 passed; `signoff run signoff/knotrow.toml` ended SIGNOFF OPEN (the rows that failed, model_bits_agree at ff_hot (93.12 %), pair_balanced_decided and read_settle, and the stretch row reversed_sequence_hd, stand on signoff/pending; the three planted faults caught); knotrow_array, knotrow_column, knotrow_core, knotrow_decoder, knotrow_macro and knotrow_power SIGNOFF PASS. 127 minutes wall, 599.2 core-minutes, 64.9 hd-runs on a host where one hd run took 9.23 core-minutes (doc/results.md, CPU; that of a602c1c, on a host where it took 4.26, 60 minutes, 299.3 core-minutes, 70.2 hd-runs). The macro's function benches simulate the same netlists as in the CI run of 949ffc8 and gave the same figures on the same seeds: the wake-up 80.06 to 85.07 ns, energy 0.791 to 0.793 pJ a bit at tt, the whole macro asleep 34.26 nA at ff_hot with the clock stopped, inter-instance HD 48.97 %, first-risen share 53.00 %, flips 4.69 % and 4.30 %, the model's bits 93.12 to 98.12 %. Those runs are on the blocks' netlists; the drawn macro asleep (its own configuration) draws 42.81 nA from both supplies (signoff/pending, wake_done_floating_asleep).
 
 The per-row, per-corner table of that run is below (generated). The record of the runs behind each block and
 decision, each drawn block's sign-off, the before and after tables of earlier steps and the CI's CPU are in

@@ -803,7 +803,7 @@ extracted in the core's bench). They do not simulate the whole macro's top-level
 ## Sources of the figures
 
 The summary at the top, Electrical characteristics and Figures per corner are the **CI run of commit e59673a**
-(2026-12-22; the CI run of a602c1c, the final tree, gave the same figures on the same seeds: `bash .ci/run` on a fresh clone beside ../shared, 8 cores): `signoff run` of each configuration in
+(2026-12-22; the CI runs of a602c1c and of c64adfd, the final tree, gave the same figures on the same seeds: `bash .ci/run` on a fresh clone beside ../shared, 8 cores): `signoff run` of each configuration in
 signoff/, SIGNOFF OPEN for the macro's function (its unmet rows on signoff/pending, What was not run) and SIGNOFF PASS
 for the drawn column, array, decoder, power switches, core and whole macro; the function benches gave the figures of
 the CI run of 949ffc8 on the same seeds (the same netlists). Every other figure names its run beside it: the sections
@@ -845,7 +845,7 @@ The items of signoff/pending, with their reasons there:
 | macro_wire_estimates | fails at ss | the drawn macro, simulated awake, answers the 2-row wake-up challenge with valid high and a response that is not the final row at ss, 1.08 V, -20 C and 85 C (the challenged rows are not addressed); it answers at tt, ff_hot, sf_hot and fs_hot (notes/drawn-macro-awake-ss.md); the function benches run the blocks' extractions under the schematic top level with its estimated wires and the synthesised controller; the drawn macro's long nets carry 54, 32, 87 and 56 fF (logic_sleep, sleep, clamp, wl_keep) against 3, 3, 12 and 9; gated_outputs at ss_cold on the drawn loads stopped on 'timestep too small'; the drawn macro's own configuration simulates it asleep only (signoff/knotrow_macro.toml) |
 | wake_done_floating_asleep | above the aim | the drawn macro asleep draws 42.81 nA at ff_hot from both supplies (31.32 nA from vddc) against 34.26 nA on the blocks' netlists: wake_done, from a flop on the collapsed vdda, floats at about 0.1 V and leaves the always-on clamp stack conducting; held at 0 V, 22.39 nA from vddc (notes/wake-done-floating.md); a hold NMOS on pd not built |
 | summary_netlist_label | tool | signoff's summary lines read 'on the schematic' for every row of the macro's configuration, whose benches simulate the drawn blocks' extractions; README.md's tables name each figure's netlist |
-| ci_time | over budget | the CI run of a602c1c took 60 minutes wall and 299.3 core-minutes on 8 cores, 70.2 hd-runs against at most 42 (aim 35); a 2-core host would need about 150 minutes against CI's 120; the whole macro's configuration about 2 core-minutes against its 15, make ctrl-layout about 7.5 in the build; its longest run 10.4 minutes (doc/results.md, CPU) |
+| ci_time | over budget | the CI run of c64adfd took 127 minutes wall and 599.2 core-minutes on 8 cores of a host where one hd run took 9.23 core-minutes, 64.9 hd-runs against at most 42 (aim 35), its longest run 18.9 minutes (memtest; 10.2 at an hd run of 5); that of a602c1c (one hd run 4.26) 60 minutes, 299.3 core-minutes, 70.2 hd-runs, a 2-core host about 150 minutes against CI's 120; the whole macro's configuration about 2 core-minutes against its 15, make ctrl-layout about 7.5 in the build (doc/results.md, CPU) |
 
 Also not run, or not in the runs named here:
 - statistics on the schematic (the specification's view): the runs simulate hd and the flips on the extracted column;

@@ -886,6 +886,15 @@ drawn macro draws 22.39 nA from vddc (notes/wake-done-floating.md; signoff/pendi
 
 ## CPU
 
+The CI run of c64adfd (fresh clone beside ../shared, empty HOME, 8 cores, alone; the netlists and benches of
+a602c1c's, documents changed) ran on a slower host, where one hd run took 9.23 core-minutes: 127 minutes wall, 599.2
+core-minutes, 64.9 hd-runs (signoff/pending, ci_time); a 2-core host of that speed about 300 minutes; its longest
+run 18.9 minutes (memtest; 10.2 at an hd run of 5; challenge 18.7, 10.1). Each configuration's wall time: knotrow
+68 min 55 s, knotrow_array 16 min 47 s, knotrow_column 4 min 31 s, knotrow_core 5 min 17 s, knotrow_decoder 9 min
+10 s, knotrow_macro 4 min 25 s, knotrow_power 8 min 19 s. Per bench in hd-runs: hd 16.0, memtest 10.0, wakeup 9.2,
+sequence 4.0, challenge 4.0, ber 3.8, the array 3.5, read_split 2.1, header_two_fingers 1.8, the decoder 1.6,
+power 1.4, gated_outputs 1.1; the figures of every configuration are those of a602c1c's run on the same seeds.
+
 The CI run of a602c1c (fresh clone beside ../shared, empty HOME, 8 cores, alone; as 949ffc8's, with make macro,
 which lays out the controller's two blocks (make ctrl-layout), and the whole macro's configuration added): 60 minutes
 wall, 299.3 core-minutes, one hd run 4.26 core-minutes: 70.2 hd-runs (at most 42 asked, aim 35: signoff/pending,
