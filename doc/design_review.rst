@@ -1333,7 +1333,8 @@ the extracted macro asleep); the rows left open stand on signoff/pending as name
      - major
      - vddl_ramp's 7 mV margin at fs_hot was measured without the routed block's clock tree. Fix: the switch sized
        on the routed block's clocked current
-     - not rerun: signoff/pending, macro_wire_estimates
+     - not rerun and the switch not resized; the drawn macro awake fails its wake-up challenge at ss, 1.08 V
+       (notes/drawn-macro-awake-ss.md; signoff/pending, macro_wire_estimates)
    * - M5
      - major
      - The domain drivers' vddl stages 75 to 90 um up the gap from vddl, their 1.4 mA edges beside the isolation

@@ -894,6 +894,51 @@ run 18.9 minutes (memtest; 10.2 at an hd run of 5; challenge 18.7, 10.1). Each c
 10 s, knotrow_macro 4 min 25 s, knotrow_power 8 min 19 s. Per bench in hd-runs: hd 16.0, memtest 10.0, wakeup 9.2,
 sequence 4.0, challenge 4.0, ber 3.8, the array 3.5, read_split 2.1, header_two_fingers 1.8, the decoder 1.6,
 power 1.4, gated_outputs 1.1; the figures of every configuration are those of a602c1c's run on the same seeds.
+Each bench's and fault's runs in the CI run of c64adfd, as .ci/run printed them (its rows under 0.1 core-minutes,
+of cells' netlists and the logic bench, left out here):
+
+```
+configuration    bench or fault                            runs  longest min  core-min  2-core min  hd-runs
+knotrow          spec/hd                                     16         10.2     147.7        73.9     16.0
+knotrow          spec/memtest                                 5         18.9      92.4        46.2     10.0
+knotrow          spec/wakeup                                 10          9.2      85.2        42.6      9.2
+knotrow          spec/sequence                               16          2.5      37.0        18.5      4.0
+knotrow          spec/challenge                               2         18.7      36.9        18.4      4.0
+knotrow          spec/ber                                    16          2.3      35.0        17.5      3.8
+knotrow_array    spec/array                                   6          5.6      32.0        16.0      3.5
+knotrow          spec/read_split                             10          2.2      19.5         9.7      2.1
+knotrow          faults/header_two_fingers                   13          6.2      16.2         8.1      1.8
+knotrow_decoder  spec/decoder                                 5          3.5      14.9         7.5      1.6
+knotrow_power    spec/power                                   5          2.9      12.7         6.3      1.4
+knotrow          spec/gated_outputs                           2          4.9       9.7         4.9      1.1
+knotrow          spec/wake_count                              5          1.7       8.6         4.3      0.9
+knotrow          spec/pair_balanced                           5          2.3       8.3         4.1      0.9
+knotrow_column   spec/column                                 10          0.9       7.2         3.6      0.8
+knotrow          spec/flow                                    1          3.5       7.0         3.5      0.8
+knotrow_core     spec/core_read                               3          2.7       7.0         3.5      0.8
+knotrow          faults/bitcell_pullup_logic_width           14          1.9       4.3         2.2      0.5
+knotrow          spec/sleep                                   1          3.5       3.5         1.8      0.4
+knotrow          spec/pair                                   10          0.3       2.1         1.0      0.2
+knotrow_macro    spec/macro_sleep                             1          2.0       2.0         1.0      0.2
+knotrow_macro    faults/macro_iso_n_via                       2          1.0       1.4         0.7      0.1
+knotrow_macro    cells/knotrow_macro                          1          1.2       1.2         0.6      0.1
+knotrow_column   faults/column_wordline_via                   2          0.6       0.6         0.3      0.1
+knotrow_decoder  faults/decoder_driver_via                    2          0.6       0.6         0.3      0.1
+knotrow_core     faults/core_wen_via                          2          0.5       0.6         0.3      0.1
+knotrow_array    faults/array_data_via                        2          0.5       0.6         0.3      0.1
+knotrow_core     cells/knotrow_core                           2          0.3       0.4         0.2      0.0
+knotrow_power    cells/knotrow_wake_switch                    2          0.1       0.2         0.1      0.0
+knotrow_array    cells/knotrow_array                          1          0.2       0.2         0.1      0.0
+knotrow_power    faults/power_decap_via                       5          0.1       0.2         0.1      0.0
+knotrow          faults/wd_no_row_parity                      2          0.1       0.2         0.1      0.0
+knotrow          cells/knotrow_array                          1          0.1       0.1         0.1      0.0
+knotrow_decoder  cells/knotrow_decoder                        2          0.1       0.1         0.0      0.0
+knotrow          cells/knotrow_decoder                        2          0.1       0.1         0.0      0.0
+knotrow_power    cells/knotrow_logic_switch                   2          0.0       0.1         0.0      0.0
+all                                                         250         18.9     596.2       298.1     64.6
+one hd-run: 9.23 core-minutes
+CI: 599.2 core-minutes, 64.9 hd-runs
+```
 
 The CI run of a602c1c (fresh clone beside ../shared, empty HOME, 8 cores, alone; as 949ffc8's, with make macro,
 which lays out the controller's two blocks (make ctrl-layout), and the whole macro's configuration added): 60 minutes
